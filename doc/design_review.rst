@@ -1,0 +1,207 @@
+Design review
+=============
+
+The plan was reviewed before any code was written. Each finding below was shown by a failing
+case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
+DR-1 to DR-11 come from that review. DR-12 to DR-15 were found while the first cells were built
+and changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of the
+second reading of the plan; each ends with what became of it.
+
+A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - FAx1 in the CI sample: 18 runs a point at 0.87 s over 176 points is 92 core-minutes, past
+       the 60 minutes of a 2-core CI before sign-off.
+     - high
+     - One transient serves every output and both edges, CI runs its own budget (64, 32, 320,
+       24), FAx1 stays out of the CI sample, and a fault build remakes one cell.
+     - ``make check`` prints the wall time of each stage. FAx1 in CI is pending
+       (``release1:ci:sample``).
+   * - DR-2
+     - The whole default set at 37.5 core-seconds a point needs 64.6 core-hours against 64.
+     - high
+     - Restated from the first full run. DR-15 now simulates every side state, which raises the
+       count for multi-input cells.
+     - Not run yet: ``release1:dr2:full-run``.
+   * - DR-3
+     - FAx1 A to SN at 0.9 V, -40 C, 5 ps, 0.72 fF: a 17.4 ns window at a 14.6 ps step reads the
+       slew 2.44 ps high.
+     - high
+     - Each point has its own window and a step tied to its edges, and one point an arc is rerun
+       at a 0.1 ps maximum step and must agree within 0.5 % or 0.2 ps.
+     - The fine-step check of every arc in the playback report; ``tests/test_spice.py``
+       and ``tests/test_characterise.py``.
+   * - DR-4
+     - AOI22xp5 SL A1 to Y rise at 0.459 V, 125 C, 253 ps, 1.00 fF: a fit of the log of ramp
+       start to crossing is 3.27 ps off against a 2.13 ps bound.
+     - high
+     - The asinh of the 50 to 50 delay is fitted, errors are counted in bound units, the bound
+       is split 0.6 fit, 0.2 interpolation, 0.1 measurement, and playback includes the 16 domain
+       corners.
+     - The DR-4 point is a fixed playback case of every AOI22xp5 (``config/playback.toml``);
+       interpolation tests in ``tests/test_liberty.py``.
+   * - DR-5
+     - BUFx2 R fall at 20 ps, 11.52 fF: surface errors of 3.4 % of opposite sign at -40 C and
+       125 C move the inversion root by 33 mV.
+     - high
+     - A line surface in (V, T) for the inversion, refined until g is known to 0.5 ps, and
+       bisection in ngspice to 2 mV.
+     - Not built yet: ``release1:inversion:map``.
+   * - DR-6
+     - An L cell on SL cards: the guard stops the patched build, which the sign-off counts as a
+       crash, and a guard sharing the binding table sees nothing.
+     - high
+     - One binding table in ``kit.py`` and a guard in ``guard.py`` with its own spelling of the
+       rule. The fault is caught by ``make check-netlists``.
+     - ``[[fault]] l_cell_on_sl_cards``; ``tests/test_guard.py``.
+   * - DR-7
+     - Temperature in kelvin: 348 C and above return NaN, and at tt 0.70 V 25 C the delays move
+       only 2 to 3 %.
+     - high
+     - The fault is judged at the locked corner tt 0.45 V -40 C, where 233 C is simulated, and a
+       failed point is recorded while the build goes on.
+     - ``[[fault]] temperature_in_kelvin``.
+   * - DR-8
+     - OSI with M_D on the source side: the sign-off simulates the same patched netlist, so no
+       arc can fail.
+     - medium
+     - Bench rows on the SD idle level and on the OSI falling delay.
+     - Not built yet: ``release3:fault:osi_limiter_on_source``.
+   * - DR-9
+     - A drift tolerance of three times the worst playback error can reach 41 %, so TT to FF
+       (-17 %) is not flagged.
+     - high
+     - Drift in bound units against the class median and spread.
+     - Not built yet: ``release2:watch:drift``.
+   * - DR-10
+     - The delay cells have no slew and load axes for Liberty tables.
+     - low
+     - No Liberty for the delay cells in this release; benches over corners instead.
+     - Not built yet: ``release3:delaycells:csi`` and ``release3:delaycells:osi``.
+   * - DR-11
+     - A baseline of 147 arcs with exponent tables is 4.6 MB a model file.
+     - low
+     - Target under 2 MB a model file. DR-12 changes what a surface stores, so the figure must be
+       measured again.
+     - Not built yet: ``release2:watch:baseline``.
+
+Findings while building the first cells
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - BUFx2 R at the CI budget with a ridge polynomial of degree 3 to 6: after 320 points the
+       cross-validated worst is 0.64 bound units and playback is 1.82 at the domain corner
+       (0.40 V, 125 C, 320 ps, 1.44 fF). On 512 extra points the best polynomial reached 0.61
+       inside the box and 1.2 to 3.4 at the corners.
+     - high
+     - Each surface is a Gaussian process (Matern 5/2, one length scale an input) on the same
+       asinh target and scaled inputs. Its exact leave-one-out worst error is the stop test and
+       its posterior spread the sampling score. Half of the 4096 candidates are pressed toward
+       the faces of the box so that rounds reach the corners.
+     - Playback of every arc against ngspice (``make check``, report stage);
+       ``tests/test_surface.py``.
+   * - DR-13
+     - A step of a fortieth of the input ramp: AOI22xp5 L at 0.40 V, 6 ps, 23 fF runs an 8.2 ns
+       window at 0.19 ps, 43,000 steps, and the CI sample would need about 37 minutes on 2 cores.
+     - high
+     - The maximum step is a fortieth of the expected output slew, at most 2 ps. On ten hard
+       points of BUFx2 R and AOI22xp5 L every delay and slew stayed within 0.5 % or 0.2 ps of a
+       0.1 ps run, and the set ran 7 times faster.
+     - The fine-step check of every arc (DR-3); ``tests/test_spice.py``.
+   * - DR-14
+     - BUFx2 R at 0.618 V, 125 C: dynamic gmin stepping converges to an output of
+       -1.3e18 V, and the transient then crawls (0.29 ps in 100 s).
+     - high
+     - Each output gets a ``.nodeset`` at its logic level, and an ``op`` before each transient
+       records a point whose outputs are off the rails as failed.
+     - ``tests/test_spice.py`` (deck contents); the failure count of every run.
+   * - DR-15
+     - Only the side state that was slowest at the nearest first-design points is simulated
+       later. AOI22xp5 L B2 to Y fall at 0.9 V, -40 C, 320 ps, 0.36 fF: the three states give
+       12.96, 10.90 and 8.50 ps, the fit read 10.75 ps (1.1 bound units), and the slowest state
+       of the slew is another one.
+     - high
+     - Every side state is simulated at every point.
+     - Playback simulates every side state; ``tests/test_characterise.py``.
+   * - DR-16
+     - Both edges in one transient: AOI22xp5 L at 0.9 V, -40 C, 5 ps, 23 fF, whose output sits
+       3 % off its rail when the input falls, reads the next delay 5.2 % short. 1 % of the
+       supply gave 1.7 %, and 0.04 % gave 0.1 %.
+     - high
+     - Before the second input edge the output must lie within 0.1 % of the supply of its rail,
+       or the point is rerun with twice the window.
+     - ``tests/test_measure.py``.
+   * - DR-17
+     - Snapping the first design's temperature to the nearest rung gives -40 C and 125 C half as
+       many points as the inner rungs, and those two rungs hold the worst corners.
+     - medium
+     - The temperature coordinate picks a rung by equal shares.
+     - ``tests/test_sampling.py``.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R2-1
+     - The guard passed an L cell on ``nmos_slvt`` and ``pmos_slvt``, because both names end in
+       ``lvt``.
+     - high
+     - Fixed. The guard compares the whole word after the last underscore with the flavour's
+       word.
+     - ``tests/test_guard.py`` (L cell on slvt cards); ``[[fault]] l_cell_on_sl_cards``.
+   * - R2-2
+     - A median drift test misses a model change that makes cold probes slower and hot ones
+       faster by the same amount.
+     - high
+     - Not built yet. The drift report must also flag an arc whose worst single probe passes a
+       per-class limit kept with the class statistics.
+     - ``release2:watch:drift``.
+   * - R2-3
+     - A changed corner supply or temperature shows no drift, because the probes and the baseline
+       surface move together.
+     - high
+     - Not built yet. The baseline must store each corner's process, V and T, and a corner change
+       is compared against the baseline surface at the old corner.
+     - ``release2:watch:corner-change``.
+   * - R2-4
+     - The cache key left out ``bsimcmg.osdi``, so a rebuilt model library at the same path
+       returned old results, as did a corrected measurement.
+     - high
+     - Fixed. The key holds the SHA-256 of the OSDI library and of ``measure.py``.
+     - ``tests/test_cache.py``.
+   * - R2-5
+     - The CI sample cannot run the path and mapping checks, and FAx1 does not fit the time
+       limit.
+     - high
+     - Not built yet. The mapping check must come with INVx1 and NAND2xp5 of every flavour written
+       in CI, and FAx1 is characterised in CI only at the locked corners.
+     - ``release1:check:mapping``, ``release1:ci:sample``.

@@ -1,0 +1,6 @@
+# Module entry
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,72 @@
+# Characteriser throughput bench
+import os
+import resource
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit, kitlib, sampling
+from .characterise import first_estimates, new_design
+from .arcs import cell_arcs
+from .config import load_domain
+from .measure import Thresholds
+from .spice import Session, Simulator, deck_text, plan_window, spiceinit_text
+
+CELL = "BUFx2_ASAP7_75t_R"
+
+
+def core_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_sessions(count):
+    """The first design of BUFx2 R at one point per temperature rung and session."""
+    inputs, outputs, table, _, arcs = cell_arcs(CELL)
+    _, index_2 = kitlib.index_grid(CELL)
+    domain = load_domain(index_2[0], index_2[-1])
+    design = new_design(CELL, "tt", "A", arcs, inputs, outputs, table, domain)
+    points = sampling.first_design(domain, count, sampling.design_seed(CELL, "bench") & 0xFFFFFFFF)
+    groups = {}
+    for point in points:
+        delay, slew = first_estimates(CELL, design, point)
+        window = plan_window(float(point[0]), float(point[2]), float(point[3]), delay, slew)
+        groups.setdefault(float(point[1]), []).append(window)
+    return [Session(CELL, "tt", temp, "A", (), design.outputs[()], tuple(windows))
+            for temp, windows in sorted(groups.items())]
+
+
+def run_bench(count=32, workers=1):
+    sessions = bench_sessions(count)
+    points = sum(len(session.windows) for session in sessions)
+    thresholds = Thresholds.from_header(kitlib.read_header(kitlib.find_cell(CELL)))
+    scratch = Path(tempfile.mkdtemp(prefix="bench", dir=kit.BUILD if kit.BUILD.is_dir() else None))
+    try:
+        # Time the characteriser path: decks, ngspice, raw files, measurement
+        simulator = Simulator(thresholds, workers=1, cache=scratch / "cache", runs=scratch / "runs", use_cache=False)
+        start = core_seconds()
+        results = simulator.run_once(sessions)
+        own = core_seconds() - start
+        failed = sum(1 for outcome in results for result in outcome if "failed" in result)
+
+        # Time a bare ngspice loop over the same decks
+        folder = scratch / "runs" / "w0"
+        netlist = kit.prepare(CELL)
+        start = core_seconds()
+        for session in sessions:
+            (folder / "deck.sp").write_text(deck_text(session, netlist, folder))
+            (folder / ".spiceinit").write_text(spiceinit_text())
+            subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                           env=dict(os.environ, OMP_NUM_THREADS="1"), check=False)
+        bare = core_seconds() - start
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+    print(f"[bench] {CELL}: {points} points in {len(sessions)} sessions, {failed} failed")
+    print(f"[bench] characteriser   {points / own:6.2f} points per core-second ({own:.1f} core-seconds)")
+    print(f"[bench] bare ngspice    {points / bare:6.2f} points per core-second ({bare:.1f} core-seconds)")
+    print(f"[bench] ratio           {bare / own:6.3f} (characteriser over bare ngspice)")
+    return 0

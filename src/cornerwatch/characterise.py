@@ -1,0 +1,413 @@
+# Adaptive characterisation of kit cells
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs as arcs_module
+from . import guard, kit, kitlib, sampling
+from .config import CONFIG, cell_spec, load_domain, read_toml
+from .errors import CornerwatchError
+from .measure import Thresholds
+from .spice import Session, Simulator, plan_window
+from .surface import bound_units, fit_surface, load_surfaces, save_surfaces
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MEASURED = {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
+            "rise_transition": "rise_slew", "fall_transition": "fall_slew"}
+DELAYS = ("cell_rise", "cell_fall")
+
+# Share of the bound given to the fit, and the fine-step agreement
+FIT_SHARE = 0.6
+FINE_STEP = 0.1
+FINE_PERCENT = 0.5
+FINE_PS = 0.2
+
+CANDIDATES = 4096
+SURFACES = kit.BUILD / "surfaces"
+
+
+def log(message):
+    print(f"[characterise] {message}", flush=True)
+
+
+def state_key(state):
+    return "".join(f"{pin}{value}" for pin, value in state) or "none"
+
+
+@dataclass
+class PinDesign:
+    cell: str
+    process: str
+    pin: str
+    arcs: list
+    states: list
+    outputs: dict                      # state -> ((output, before, after), ...)
+    domain: object
+    points: list = field(default_factory=list)
+    measured: list = field(default_factory=list)   # per point: state -> result
+    first: int = 0
+    surfaces: dict = field(default_factory=dict)   # (arc name, quantity) -> Surface
+    rounds: int = 0
+    done: bool = False
+    playback: dict = field(default_factory=dict)
+    fine: dict = field(default_factory=dict)
+
+    @property
+    def seed(self):
+        return sampling.design_seed(self.cell, self.pin, self.process)
+
+
+def arc_value(arc, measured, quantity):
+    """Slowest side state of the arc among those simulated at a point; NaN if any failed."""
+    values = []
+    for state in arc.side_states:
+        result = measured.get(state)
+        if result is None:
+            continue
+        if "failed" in result:
+            return np.nan
+        values.append(result[arc.output][MEASURED[quantity]])
+    return max(values) if values else np.nan
+
+
+def arc_samples(design, arc, quantity, indices=None):
+    indices = range(len(design.points)) if indices is None else indices
+    points = np.array([design.points[i] for i in indices], dtype=float).reshape(-1, 4)
+    values = np.array([arc_value(arc, design.measured[i], quantity) for i in indices], dtype=float)
+    keep = np.isfinite(values)
+    return points[keep], values[keep]
+
+
+def first_estimates(cell, design, point):
+    """Kit-table delay and slew at the nearest slew and load, scaled by (0.7 / V)^2."""
+    vdd, _, slew, load = point
+    scale = (0.7 / vdd) ** 2
+    delays, slews = [], []
+    for arc in design.arcs:
+        for edge in ("rise", "fall"):
+            delays.append(kitlib.kit_estimate(cell, arc.output, design.pin, edge, slew, load))
+            slews.append(kitlib.kit_slew_estimate(cell, arc.output, design.pin, edge, slew, load))
+    return max(delays) * scale, max(slews) * scale
+
+
+def surface_estimates(design, points):
+    points = np.asarray(points, dtype=float).reshape(-1, 4)
+    delays = np.zeros(len(points))
+    slews = np.zeros(len(points))
+    for (arc_name, quantity), surface in design.surfaces.items():
+        values = np.abs(surface.evaluate(points))
+        if quantity in DELAYS:
+            delays = np.maximum(delays, values)
+        else:
+            slews = np.maximum(slews, values)
+    return delays, slews
+
+
+def sessions_for(design, indices, states_of, step=None):
+    """Group points by side state and temperature, one session each."""
+    if design.surfaces:
+        delays, slews = surface_estimates(design, [design.points[i] for i in indices])
+        estimates = dict(zip(indices, zip(delays, slews)))
+    else:
+        estimates = {i: first_estimates(design.cell, design, design.points[i]) for i in indices}
+
+    groups = {}
+    for i in indices:
+        for state in states_of(i):
+            groups.setdefault((state, float(design.points[i][1])), []).append(i)
+    sessions, owners = [], []
+    for (state, temp), members in sorted(groups.items(), key=lambda item: (state_key(item[0][0]), item[0][1])):
+        windows = []
+        for i in members:
+            vdd, _, slew, load = design.points[i]
+            delay, out_slew = estimates[i]
+            windows.append(plan_window(float(vdd), float(slew), float(load), delay, out_slew, step=step))
+        sessions.append(Session(design.cell, design.process, temp, design.pin, state,
+                                design.outputs[state], tuple(windows)))
+        owners.append((state, members))
+    return sessions, owners
+
+
+def fit_job(job):
+    points, values, domain, name, seed, start = job
+    return fit_surface(points, values, domain, name, seed=seed, start=start)
+
+
+def fit_designs(designs, workers):
+    """Fit every surface of the designs in a process pool; returns the worst CV error of each design."""
+    jobs, owners = [], []
+    for design in designs:
+        for arc in design.arcs:
+            for quantity in QUANTITIES:
+                points, values = arc_samples(design, arc, quantity)
+                jobs.append((points, values, design.domain, f"{arc.name}/{quantity}", design.seed,
+                             design.surfaces.get((arc.name, quantity))))
+                owners.append((design, arc.name, quantity))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        surfaces = list(pool.map(fit_job, jobs))
+    worst = {id(design): 0.0 for design in designs}
+    for (design, arc_name, quantity), surface in zip(owners, surfaces):
+        design.surfaces[(arc_name, quantity)] = surface
+        worst[id(design)] = max(worst[id(design)], surface.cv_worst)
+    return [worst[id(design)] for design in designs]
+
+
+def spread_function(design):
+    """Largest posterior spread over the pin's surfaces, in bound units."""
+    surfaces = list(design.surfaces.values())
+
+    def spread(candidates):
+        return np.max([surface.uncertainty(candidates) for surface in surfaces], axis=0)
+    return spread
+
+
+def record(design, owners, results):
+    for (state, members), outcome in zip(owners, results):
+        for i, result in zip(members, outcome):
+            design.measured[i][state] = result
+
+
+def new_design(cell, process, pin, pin_arcs, inputs, outputs, table, domain):
+    states = []
+    for arc in pin_arcs:
+        for state in arc.side_states:
+            if state not in states:
+                states.append(state)
+    outputs_of = {}
+    for state in states:
+        low = dict(state)
+        low[pin] = 0
+        high = dict(low, **{pin: 1})
+        before = table[tuple(low[name] for name in inputs)]
+        after = table[tuple(high[name] for name in inputs)]
+        outputs_of[state] = tuple((name, before[k], after[k]) for k, name in enumerate(outputs))
+    return PinDesign(cell, process, pin, pin_arcs, states, outputs_of, domain)
+
+
+def playback_cases(cell, path=None):
+    data = read_toml(path or CONFIG / "playback.toml")
+    rows = []
+    for case in data.get("case", []):
+        if cell in case.get("cells", []):
+            point = case.get("point")
+            if not isinstance(point, list) or len(point) != 4:
+                raise CornerwatchError(f"{path or CONFIG / 'playback.toml'}: case {case.get('name')} needs point = [V, T, slew, load]")
+            rows.append((case["name"], [float(value) for value in point]))
+    return rows
+
+
+class Characteriser:
+    def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True):
+        self.cells = list(cells)
+        self.process = process
+        self.budget = budget
+        self.build = Path(build)
+        header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
+        self.thresholds = Thresholds.from_header(header)
+        self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache)
+        self.cell_info = {}
+
+    def simulate(self, jobs):
+        """jobs: (design, sessions, owners); results are written back into each design."""
+        sessions = [session for _, batch, _ in jobs for session in batch]
+        results = self.simulator.run(sessions)
+        position = 0
+        for design, batch, owners in jobs:
+            record(design, owners, results[position:position + len(batch)])
+            position += len(batch)
+        return results
+
+    def prepare(self, cell):
+        spec = cell_spec(cell)
+        netlist = kit.prepare(cell)
+        inputs, outputs, table, functions, cell_arcs = arcs_module.cell_arcs(cell)
+        guard.check_cards(cell, netlist.read_text(), [arc.name for arc in cell_arcs])
+        index_1, index_2 = kitlib.index_grid(cell)
+        domain = load_domain(index_2[0], index_2[-1])
+        self.cell_info[cell] = dict(spec=spec, inputs=inputs, outputs=outputs, table=table,
+                                    functions=functions, arcs=cell_arcs, domain=domain,
+                                    index_1=list(index_1), index_2=list(index_2))
+        designs = []
+        for pin in inputs:
+            pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
+            if pin_arcs:
+                designs.append(new_design(cell, self.process, pin, pin_arcs, inputs, outputs, table, domain))
+        return designs
+
+    def run(self):
+        started = time.time()
+        designs = [design for cell in self.cells for design in self.prepare(cell)]
+
+        # Simulate the first design on every side state
+        jobs = []
+        for design in designs:
+            # Add points near the box corners, where a surface would otherwise extrapolate
+            points = np.vstack([sampling.first_design(design.domain, self.budget["first"], design.seed & 0xFFFFFFFF),
+                                sampling.corner_points(design.domain)])
+            design.points = [tuple(map(float, point)) for point in points]
+            design.measured = [{} for _ in design.points]
+            design.first = len(design.points)
+            sessions, owners = sessions_for(design, list(range(design.first)), lambda i: design.states)
+            jobs.append((design, sessions, owners))
+        log(f"first design: {sum(d.first for d in designs)} points on {len(designs)} pins")
+        self.simulate(jobs)
+
+        # Add rounds until the fit is inside its share or the cap is reached
+        while True:
+            active = [design for design in designs if not design.done]
+            if not active:
+                break
+            jobs = []
+            for design, worst in zip(active, fit_designs(active, self.simulator.workers)):
+                count = len(design.points)
+                log(f"{design.cell} {design.pin}: {count} points, cross-validated worst {worst:.2f} bound units")
+                if worst < FIT_SHARE or count >= self.budget["cap"]:
+                    design.done = True
+                    continue
+                batch = min(self.budget["round"], self.budget["cap"] - count)
+                candidates = sampling.candidates(design.domain, CANDIDATES, (design.seed + 7919 * (design.rounds + 1)) & 0xFFFFFFFF)
+                spread = spread_function(design)
+                # Place new rungs only midway between ladder rungs, so that sessions stay full
+                new_points, _ = sampling.next_batch(
+                    np.array(design.points), spread(candidates), candidates, batch, design.domain.ladder,
+                    spread_at=spread, domain=design.domain)
+                design.rounds += 1
+                start = len(design.points)
+                for point in new_points:
+                    design.points.append(tuple(map(float, point)))
+                    design.measured.append({})
+                indices = list(range(start, len(design.points)))
+                sessions, owners = sessions_for(design, indices, lambda i: design.states)
+                jobs.append((design, sessions, owners))
+            if jobs:
+                self.simulate(jobs)
+
+        self.playback(designs)
+        self.fine_step(designs)
+        for cell in self.cells:
+            self.save(cell, [design for design in designs if design.cell == cell])
+        log(f"done in {time.time() - started:.0f} s: {self.simulator.simulated} points simulated, "
+            f"{self.simulator.cached} from cache")
+        return designs
+
+    def playback(self, designs):
+        jobs, layout = [], []
+        for design in designs:
+            points = sampling.playback_points(design.domain, self.budget["playback"],
+                                              sampling.design_seed(design.cell, design.pin, "playback") & 0xFFFFFFFF)
+            names = [f"sobol {i}" for i in range(self.budget["playback"])] + [f"corner {i}" for i in range(16)]
+            for name, point in playback_cases(design.cell):
+                points = np.vstack([points, point])
+                names.append(name)
+            holder = replace(design, points=[tuple(map(float, p)) for p in points],
+                             measured=[{} for _ in points], surfaces=dict(design.surfaces))
+            sessions, owners = sessions_for(holder, list(range(len(points))), lambda i: holder.states)
+            jobs.append((holder, sessions, owners))
+            layout.append((design, holder, names))
+        log(f"playback: {sum(len(h.points) for _, h, _ in layout)} points")
+        self.simulate(jobs)
+
+        for design, holder, names in layout:
+            design.playback = {}
+            for arc in design.arcs:
+                entry = {"worst": 0.0, "quantity": None, "point": None, "failed": 0, "points": len(holder.points)}
+                for quantity in QUANTITIES:
+                    values = np.array([arc_value(arc, m, quantity) for m in holder.measured])
+                    fits = design.surfaces[(arc.name, quantity)].evaluate(np.array(holder.points))
+                    errors = bound_units(fits, values)
+                    entry["failed"] = max(entry["failed"], int(np.sum(~np.isfinite(values))))
+                    entry[quantity] = float(np.nanmax(errors)) if np.any(np.isfinite(errors)) else None
+                    if entry[quantity] is not None and entry[quantity] > entry["worst"]:
+                        k = int(np.nanargmax(errors))
+                        entry.update(worst=entry[quantity], quantity=quantity,
+                                     point={"name": names[k], "at": list(holder.points[k]),
+                                            "ngspice_ps": float(values[k]), "fit_ps": float(fits[k])})
+                for name, point in playback_cases(design.cell):
+                    k = names.index(name)
+                    entry[name] = {q: float(bound_units(design.surfaces[(arc.name, q)].evaluate(np.array([point]))[0],
+                                                        arc_value(arc, holder.measured[k], q)))
+                                   for q in QUANTITIES}
+                design.playback[arc.name] = entry
+
+    def fine_step(self, designs):
+        """Rerun one point an arc at a 0.1 ps maximum step and compare."""
+        jobs, picks = [], []
+        for design in designs:
+            for arc in design.arcs:
+                best, best_ratio = None, -1.0
+                for i in range(design.first):
+                    slews = [arc_value(arc, design.measured[i], q) for q in ("rise_transition", "fall_transition")]
+                    if not np.all(np.isfinite(slews)):
+                        continue
+                    ramp = design.points[i][2] / 0.8
+                    ratio = 1.0 / min(ramp, min(slews))
+                    if ratio > best_ratio:
+                        best, best_ratio = i, ratio
+                if best is None:
+                    design.fine[arc.name] = {"passed": False, "reason": "no first-design point measured"}
+                    continue
+                holder = replace(design, points=[design.points[best]], measured=[{}], surfaces=dict(design.surfaces))
+                sessions, owners = sessions_for(holder, [0], lambda i: list(arc.side_states), step=FINE_STEP)
+                jobs.append((holder, sessions, owners))
+                picks.append((design, arc, best, holder))
+        self.simulate(jobs)
+
+        for design, arc, index, holder in picks:
+            rows, passed = {}, True
+            for quantity in QUANTITIES:
+                coarse = arc_value(arc, design.measured[index], quantity)
+                fine = arc_value(arc, holder.measured[0], quantity)
+                limit = max(FINE_PERCENT / 100 * abs(fine), FINE_PS)
+                ok = bool(np.isfinite(fine) and abs(coarse - fine) <= limit)
+                passed &= ok
+                rows[quantity] = {"coarse_ps": float(coarse), "fine_ps": float(fine), "limit_ps": float(limit), "passed": ok}
+            design.fine[arc.name] = {"passed": passed, "point": list(design.points[index]), "quantities": rows}
+
+    def save(self, cell, designs):
+        info = self.cell_info[cell]
+        surfaces, arcs_out = {}, []
+        for design in designs:
+            fitted = [p for p, m in zip(design.points, design.measured) if any("failed" not in r for r in m.values())]
+            fitted = np.array(fitted, dtype=float).reshape(-1, 4)
+            for arc in design.arcs:
+                for quantity in QUANTITIES:
+                    surfaces[f"{arc.name}/{quantity}"] = design.surfaces[(arc.name, quantity)]
+                playback = design.playback[arc.name]
+                fine = design.fine.get(arc.name, {"passed": False, "reason": "not run"})
+                reasons = []
+                if playback["worst"] > FIT_SHARE:
+                    reasons.append(f"playback worst {playback['worst']:.2f} bound units")
+                if not fine["passed"]:
+                    reasons.append("fine-step check failed")
+                arcs_out.append({
+                    "name": arc.name, "output": arc.output, "related_pin": arc.related_pin,
+                    "sense": arc.sense, "when": arc.when,
+                    "side_states": [state_key(state) for state in arc.side_states],
+                    "points": len(design.points), "rounds": design.rounds,
+                    "coverage": {"v": [float(fitted[:, 0].min()), float(fitted[:, 0].max())],
+                                 "t": [float(fitted[:, 1].min()), float(fitted[:, 1].max())]},
+                    "failed_points": sum(1 for m in design.measured if any("failed" in r for r in m.values())),
+                    "playback": playback, "fine_step": fine,
+                    "status": "missed" if reasons else "passed", "reasons": reasons,
+                })
+        metadata = {
+            "cell": cell, "process": self.process, "flavour": info["spec"].flavour, "family": info["spec"].family,
+            "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
+            "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
+        }
+        path = surface_path(cell, self.process, self.build)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        save_surfaces(path, surfaces, metadata)
+        log(f"wrote {path.relative_to(self.build.parent)}")
+        return path
+
+
+def surface_path(cell, process, build=kit.BUILD):
+    return Path(build) / "surfaces" / process / kit.flavour_of(cell) / f"{cell}.json"
+
+
+def read_cell_surfaces(cell, process, build=kit.BUILD):
+    return load_surfaces(surface_path(cell, process, build))

@@ -1,0 +1,99 @@
+# Command line
+import argparse
+import sys
+import time
+
+from .config import CONFIG, all_cells, corner_by_name, load_job
+from .errors import CornerwatchError
+
+
+def job_cells(job, chosen):
+    return chosen.split(",") if chosen else list(job["cells"])
+
+
+def job_corners(job, chosen):
+    names = chosen.split(",") if chosen else list(job["corners"])
+    return [corner_by_name(name) for name in names]
+
+
+def command_characterise(options):
+    from .characterise import Characteriser
+    job = load_job(options.job)
+    cells = job_cells(job, options.cells)
+    for process in job.get("processes", ["tt"]):
+        Characteriser(cells, process, job["budget"], workers=options.workers).run()
+
+
+def command_liberty(options):
+    from .liberty import write_libraries
+    job = load_job(options.job)
+    cells = job_cells(job, options.cells)
+    written, left_out = write_libraries(cells, job_corners(job, options.corners), job["set"], workers=options.workers)
+    for cell, corner, arc, reason in left_out:
+        print(f"[liberty] left out {cell} {arc} at {corner}: {reason}")
+
+
+def command_report(options):
+    from .report import write_report
+    job = load_job(options.job)
+    return write_report(job, job_cells(job, options.cells))
+
+
+def command_check_netlists(options):
+    from .netcheck import check_netlists
+    cells = options.cells.split(",") if options.cells else all_cells()
+    return check_netlists(cells)
+
+
+def command_histogram(options):
+    from .histogram import write_histograms
+    return write_histograms(out=options.out, run=options.run)
+
+
+def command_bench(options):
+    from .bench import run_bench
+    return run_bench(options.points, options.workers)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cornerwatch")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name, function, text in (
+            ("characterise", command_characterise, "simulate and fit every arc of a job's cells"),
+            ("liberty", command_liberty, "write NLDM libraries at the job's corners"),
+            ("report", command_report, "playback report and the pending rows that it needs")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
+        sub.add_argument("--cells", help="comma-separated cells, default the job's")
+        sub.add_argument("--corners", help="comma-separated corners, default the job's")
+        sub.add_argument("--workers", type=int, help="ngspice processes at once, default one a core")
+        sub.set_defaults(function=function)
+
+    sub = commands.add_parser("check-netlists", help="prepare kit netlists and run the flavour guard")
+    sub.add_argument("--cells", help="comma-separated cells, default every cell of config/cells.toml")
+    sub.set_defaults(function=command_check_netlists)
+
+    sub = commands.add_parser("histogram", help="kit error histograms from the last sign-off run")
+    sub.add_argument("--out", default="build/reports/ci", help="folder for the histogram files")
+    sub.add_argument("--run", default="this run", help="name of the run, written into each file")
+    sub.set_defaults(function=command_histogram)
+
+    sub = commands.add_parser("bench", help="points per core-second against a bare ngspice loop")
+    sub.add_argument("--points", type=int, default=32)
+    sub.add_argument("--workers", type=int, default=1)
+    sub.set_defaults(function=command_bench)
+
+    options = parser.parse_args(argv)
+    started = time.time()
+    try:
+        status = options.function(options)
+    except CornerwatchError as error:
+        print(f"cornerwatch {options.command}: error: {error}", file=sys.stderr)
+        return 1
+    print(f"[{options.command}] wall time {time.time() - started:.1f} s", flush=True)
+    return int(status or 0)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,335 @@
+# NLDM Liberty writer
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, kitlib
+from .characterise import QUANTITIES, read_cell_surfaces
+from .config import load_domain
+from .errors import CornerwatchError
+from .measure import Thresholds
+from .spice import Session, Simulator, plan_window
+from .surface import bound_units
+
+# Interpolation share of the bound, and the most points an axis may hold
+INTERPOLATION_SHARE = 0.2
+MAX_AXIS_POINTS = 12
+
+# Pin capacitance run: input slew in ps
+CAPACITANCE_SLEW = 20.0
+
+
+def log(message):
+    print(f"[liberty] {message}", flush=True)
+
+
+def grid_errors(evaluate, index_1, index_2):
+    """Worst interpolation error per interval of each axis, in bound units.
+
+    evaluate(slews, loads) gives the surface at the corner's V and T. Each interval is
+    judged at the midpoints of its edges and at the centres of the grid cells beside it.
+    """
+    index_1, index_2 = np.asarray(index_1, float), np.asarray(index_2, float)
+    grid_1, grid_2 = np.meshgrid(index_1, index_2, indexing="ij")
+    values = evaluate(grid_1.ravel(), grid_2.ravel()).reshape(grid_1.shape)
+    mid_1 = 0.5 * (index_1[:-1] + index_1[1:])
+    mid_2 = 0.5 * (index_2[:-1] + index_2[1:])
+
+    # Judge the edge midpoints of each axis
+    def errors_at(xs, ys):
+        points_1, points_2 = np.meshgrid(xs, ys, indexing="ij")
+        exact = evaluate(points_1.ravel(), points_2.ravel()).reshape(points_1.shape)
+        return bound_units(kitlib.lookup_grid(index_1, index_2, values, points_1, points_2), exact)
+    along_1 = errors_at(mid_1, index_2)
+    along_2 = errors_at(index_1, mid_2)
+    worst_1 = along_1.max(axis=1)
+    worst_2 = along_2.max(axis=0)
+
+    # Charge a cell-centre miss to the axis whose edges beside it miss more
+    centres = errors_at(mid_1, mid_2)
+    for i in range(len(mid_1)):
+        for j in range(len(mid_2)):
+            edge_1 = max(along_1[i, j], along_1[i, j + 1])
+            edge_2 = max(along_2[i, j], along_2[i + 1, j])
+            if edge_1 >= edge_2:
+                worst_1[i] = max(worst_1[i], centres[i, j])
+            if edge_2 >= edge_1:
+                worst_2[j] = max(worst_2[j], centres[i, j])
+    return worst_1, worst_2
+
+
+def refine_grid(evaluators, index_1, index_2, share=INTERPOLATION_SHARE, limit=MAX_AXIS_POINTS):
+    """Insert midpoints where bilinear interpolation misses any surface by more than the share."""
+    index_1, index_2 = list(map(float, index_1)), list(map(float, index_2))
+    while True:
+        worst_1 = np.zeros(len(index_1) - 1)
+        worst_2 = np.zeros(len(index_2) - 1)
+        for evaluate in evaluators:
+            errors_1, errors_2 = grid_errors(evaluate, index_1, index_2)
+            worst_1, worst_2 = np.maximum(worst_1, errors_1), np.maximum(worst_2, errors_2)
+
+        # Insert the worst intervals first while the axis has room
+        added = False
+        for index, worst in ((index_1, worst_1), (index_2, worst_2)):
+            for interval in np.argsort(-worst, kind="stable"):
+                if worst[interval] <= share or len(index) >= limit:
+                    break
+                index.append(round(0.5 * (index[interval] + index[interval + 1]), 4))
+                added = True
+            index.sort()
+        if not added:
+            return index_1, index_2, float(max(worst_1.max(), worst_2.max()))
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    inputs: list
+    outputs: list
+    functions: dict
+    max_capacitance: float
+    capacitance: dict            # pin -> (rise, fall) in fF
+    timing: list                 # (arc entry, index_1, index_2, tables, interpolation worst)
+
+
+def covered(arc, corner):
+    coverage = arc["coverage"]
+    return (coverage["v"][0] <= corner.vdd <= coverage["v"][1]
+            and coverage["t"][0] <= corner.temp <= coverage["t"][1])
+
+
+def cell_model(cell, corner, build, capacitance):
+    surfaces, metadata = read_cell_surfaces(cell, corner.process, build)
+    domain = load_domain(metadata["index_2"][0], metadata["index_2"][-1])
+    if not domain.contains(corner.vdd, corner.temp):
+        raise CornerwatchError(f"corner {corner.name} ({corner.vdd} V, {corner.temp} C) lies outside the fitted "
+                               f"domain {domain.v_min}-{domain.v_max} V, {domain.t_min}-{domain.t_max} C")
+    timing, left_out = [], []
+    for arc in metadata["arcs"]:
+        if arc["status"] != "passed":
+            left_out.append((arc["name"], "; ".join(arc["reasons"])))
+            continue
+        if not covered(arc, corner):
+            left_out.append((arc["name"], f"fitted points do not cover {corner.name}"))
+            continue
+
+        def evaluator(surface):
+            return lambda slews, loads: surface.evaluate(np.column_stack([
+                np.full(len(slews), corner.vdd), np.full(len(slews), corner.temp), slews, loads]))
+        evaluators = [evaluator(surfaces[f"{arc['name']}/{quantity}"]) for quantity in QUANTITIES]
+        index_1, index_2, worst = refine_grid(evaluators, metadata["index_1"], metadata["index_2"])
+        grid_1, grid_2 = np.meshgrid(index_1, index_2, indexing="ij")
+        tables = {quantity: evaluate(grid_1.ravel(), grid_2.ravel()).reshape(grid_1.shape)
+                  for quantity, evaluate in zip(QUANTITIES, evaluators)}
+        timing.append((arc, index_1, index_2, tables, worst))
+    return CellModel(cell, kit.lef_area(cell), metadata["inputs"], metadata["outputs"], metadata["functions"],
+                     float(metadata["index_2"][-1]), capacitance, timing), left_out
+
+
+def measure_capacitance(cells, corner, build, thresholds, workers=None):
+    """Input pin capacitance at the corner: charge over swing, rise and fall, in fF."""
+    sessions, owners = [], []
+    for cell in cells:
+        _, metadata = read_cell_surfaces(cell, corner.process, build)
+        inputs, outputs = metadata["inputs"], metadata["outputs"]
+        load = float(metadata["index_2"][0])
+        for pin in inputs:
+            arc = next((arc for arc in metadata["arcs"] if arc["related_pin"] == pin), None)
+            if arc is None:
+                raise CornerwatchError(f"{cell}: input {pin} has no arc to take a side state from")
+            state = parse_state(arc["side_states"][0], [name for name in inputs if name != pin])
+            window = plan_window(corner.vdd, CAPACITANCE_SLEW, load,
+                                 kitlib.kit_estimate(cell, arc["output"], pin, "rise", CAPACITANCE_SLEW, load) * (0.7 / corner.vdd) ** 2,
+                                 kitlib.kit_slew_estimate(cell, arc["output"], pin, "rise", CAPACITANCE_SLEW, load) * (0.7 / corner.vdd) ** 2)
+            levels = output_levels(metadata, pin, dict(state))
+            sessions.append(Session(cell, corner.process, corner.temp, pin, state, levels, (window,), save_current=True))
+            owners.append((cell, pin))
+    results = Simulator(thresholds, workers=workers).run(sessions)
+    capacitance = {}
+    for (cell, pin), outcome in zip(owners, results):
+        result = outcome[0]
+        if "failed" in result:
+            raise CornerwatchError(f"{cell} pin {pin}: capacitance run failed at {corner.name}: {result['failed']}")
+        capacitance.setdefault(cell, {})[pin] = (result["charge"]["rise"] / corner.vdd * 1e15,
+                                                 result["charge"]["fall"] / corner.vdd * 1e15)
+    return capacitance
+
+
+def parse_state(name, side_pins):
+    """Turn a stored side state such as 'A21B10B21' back into pin values."""
+    if name == "none":
+        return ()
+    state, rest = [], name
+    for pin in side_pins:
+        if not rest.startswith(pin) or len(rest) < len(pin) + 1 or rest[len(pin)] not in "01":
+            raise CornerwatchError(f"side state {name} does not fit pins {side_pins}")
+        state.append((pin, int(rest[len(pin)])))
+        rest = rest[len(pin) + 1:]
+    if rest:
+        raise CornerwatchError(f"side state {name} does not fit pins {side_pins}")
+    return tuple(state)
+
+
+def output_levels(metadata, pin, side):
+    from .logic import parse_function
+    levels = []
+    for output in metadata["outputs"]:
+        function = parse_function(metadata["functions"][output])
+        low = dict(side, **{pin: 0})
+        high = dict(side, **{pin: 1})
+        levels.append((output, int(function.evaluate({k: bool(v) for k, v in low.items()})),
+                       int(function.evaluate({k: bool(v) for k, v in high.items()}))))
+    return tuple(levels)
+
+
+def numbers(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def format_library(name, corner, header, models):
+    lines = [
+        "/* Written by cornerwatch from its own ngspice runs of the ASAP7 kit netlists; regenerate, do not edit. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        f"  time_unit : \"{header.time_unit}\";",
+        f"  voltage_unit : \"{header.voltage_unit}\";",
+        f"  current_unit : \"{header.current_unit}\";",
+        f"  leakage_power_unit : \"{header.leakage_power_unit}\";",
+        f"  pulling_resistance_unit : \"{header.pulling_resistance_unit}\";",
+        f"  capacitive_load_unit ({header.capacitive_load_unit[0]:g}, {header.capacitive_load_unit[1]});",
+    ]
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                "default_max_transition"):
+        lines.append(f"  {key} : {getattr(header, key):g};")
+    lines += [
+        f"  nom_process : {header.nom_process:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : {header.nom_process:g};",
+        f"    voltage : {corner.vdd:g};",
+        f"    temperature : {corner.temp:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+    ]
+
+    # Declare one template per grid shape
+    shapes = {}
+    for model in models:
+        for _, index_1, index_2, _, _ in model.timing:
+            shapes.setdefault((len(index_1), len(index_2)), (index_1, index_2))
+    for (rows, columns), (index_1, index_2) in sorted(shapes.items()):
+        lines += [
+            f"  lu_table_template (delay_template_{rows}x{columns}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 (\"{numbers(index_1)}\");",
+            f"    index_2 (\"{numbers(index_2)}\");",
+            "  }",
+        ]
+    for model in models:
+        lines += format_cell(model)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def format_cell(model):
+    lines = [
+        f"  cell ({model.name}) {{",
+        f"    area : {model.area:g};",
+        "    pg_pin (VDD) {",
+        "      voltage_name : VDD;",
+        "      pg_type : primary_power;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      voltage_name : VSS;",
+        "      pg_type : primary_ground;",
+        "    }",
+    ]
+    for pin in model.inputs:
+        rise, fall = model.capacitance[pin]
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {max(rise, fall):.6g};",
+            f"      rise_capacitance : {rise:.6g};",
+            f"      fall_capacitance : {fall:.6g};",
+            "    }",
+        ]
+    for output in model.outputs:
+        lines += [
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f"      function : \"{model.functions[output]}\";",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      max_capacitance : {model.max_capacitance:g};",
+        ]
+        for arc, index_1, index_2, tables, _ in model.timing:
+            if arc["output"] != output:
+                continue
+            lines += [
+                "      timing () {",
+                f"        related_pin : \"{arc['related_pin']}\";",
+                f"        timing_sense : {arc['sense']};",
+                "        timing_type : combinational;",
+            ]
+            if arc["when"]:
+                lines.append(f"        when : \"{arc['when']}\";")
+            template = f"delay_template_{len(index_1)}x{len(index_2)}"
+            for quantity in QUANTITIES:
+                rows = [f"\"{numbers(row)}\"" for row in tables[quantity]]
+                lines += [
+                    f"        {quantity} ({template}) {{",
+                    f"          index_1 (\"{numbers(index_1)}\");",
+                    f"          index_2 (\"{numbers(index_2)}\");",
+                    "          values ( \\",
+                    *[f"            {row}{', ' if k < len(rows) - 1 else ''}\\" for k, row in enumerate(rows)],
+                    "          );",
+                    "        }",
+                ]
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
+    """One library per flavour and corner; returns the written paths and the arcs left out."""
+    written, left_out = [], []
+    by_flavour = {}
+    for cell in cells:
+        by_flavour.setdefault(kit.flavour_of(cell), []).append(cell)
+    for corner in corners:
+        for flavour, members in by_flavour.items():
+            header = kitlib.read_header(kitlib.find_cell(members[0]))
+            thresholds = Thresholds.from_header(header)
+            capacitance = measure_capacitance(members, corner, build, thresholds, workers)
+            models = []
+            for cell in members:
+                model, missed = cell_model(cell, corner, build, capacitance[cell])
+                left_out += [(cell, corner.name, name, reason) for name, reason in missed]
+                if model.timing:
+                    models.append(model)
+                else:
+                    left_out.append((cell, corner.name, "*", "no arc passed"))
+            name = f"cornerwatch_{flavour}_{corner.name}"
+            path = Path(build) / "lib" / set_name / f"{name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_suffix(f".{os.getpid()}.tmp")
+            temporary.write_text(format_library(name, corner, header, models))
+            temporary.replace(path)
+            written.append(path)
+            worst = max((entry[4] for model in models for entry in model.timing), default=0.0)
+            log(f"wrote {path.relative_to(Path(build).parent)}: {len(models)} cells, "
+                f"interpolation worst {worst:.2f} bound units")
+    return written, left_out

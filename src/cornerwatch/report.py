@@ -1,0 +1,107 @@
+# Playback report and pending rows
+import re
+from pathlib import Path
+
+from . import kit
+from .characterise import FIT_SHARE, QUANTITIES, read_cell_surfaces
+from .config import ROOT
+from .errors import CornerwatchError
+
+PENDING = ROOT / "signoff" / "pending"
+KEY = "playback"
+
+
+def log(message):
+    print(f"[report] {message}", flush=True)
+
+
+def pending_rows(path=PENDING):
+    """Pending rows as key -> reason; a row is a key, white space, then its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerwatchError(f"{path}: pending list not found")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise CornerwatchError(f"{path}:{number}: row has a key but no reason: {line.strip()}")
+        rows[fields[0]] = fields[1].strip()
+    return rows
+
+
+def arc_key(set_name, cell, arc):
+    return f"{KEY}:{set_name}/{cell}/{arc}"
+
+
+def describe_point(point):
+    if not point:
+        return "-"
+    vdd, temp, slew, load = point["at"]
+    return f"{point['name']} ({vdd:.3g} V, {temp:.4g} C, {slew:.4g} ps, {load:.4g} fF)"
+
+
+def table_rows(set_name, cells, process, build):
+    rows, missed = [], {}
+    for cell in cells:
+        _, metadata = read_cell_surfaces(cell, process, build)
+        for arc in metadata["arcs"]:
+            playback = arc["playback"]
+            fine = arc["fine_step"]
+            case = next((value for key, value in playback.items() if key.startswith("DR-")), None)
+            rows.append([
+                cell, arc["name"], arc["sense"].replace("_unate", ""), str(arc["points"]),
+                f"{playback['worst']:.2f}", playback["quantity"] or "-", describe_point(playback["point"]),
+                *[f"{playback[q]:.2f}" if playback[q] is not None else "-" for q in QUANTITIES],
+                f"{max(case.values()):.2f}" if case else "-",
+                "pass" if fine.get("passed") else "fail",
+                arc["status"],
+            ])
+            if arc["status"] != "passed":
+                missed[arc_key(set_name, cell, arc["name"])] = "; ".join(arc["reasons"])
+    return rows, missed
+
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def check_pending(set_name, missed, rows):
+    """Every arc left out needs its row, and every playback row of the set an arc that is left out."""
+    problems = []
+    for key, reason in missed.items():
+        if key not in rows:
+            problems.append(f"{key} is left out ({reason}) but signoff/pending has no row for it")
+    for key in rows:
+        if key.startswith(f"{KEY}:{set_name}/") and key not in missed:
+            problems.append(f"signoff/pending row {key} names an arc that passes or is not in this job")
+    return problems
+
+
+def write_report(job, cells, build=kit.BUILD, pending=PENDING):
+    header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "DR-4 case",
+              "fine step", "status"]
+    out = Path(build) / "reports" / job["set"]
+    out.mkdir(parents=True, exist_ok=True)
+    all_missed = {}
+    for process in job.get("processes", ["tt"]):
+        rows, missed = table_rows(job["set"], cells, process, build)
+        all_missed.update(missed)
+        text = (f"# Playback of the {job['set']} set, {process}\n\n"
+                f"Worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, "
+                f"whichever is larger); an arc past {FIT_SHARE} is not written.\n\n" + markdown(header, rows))
+        path = out / f"playback_{process}.md"
+        path.write_text(text)
+        print(text, flush=True)
+        log(f"wrote {path.relative_to(Path(build).parent)}")
+
+    problems = check_pending(job["set"], all_missed, pending_rows(pending))
+    for problem in problems:
+        log(problem)
+    if problems:
+        raise CornerwatchError(f"{len(problems)} playback rows disagree with signoff/pending")
+    log(f"{len(all_missed)} arcs left out, each with its pending row")
+    return 0

@@ -1,0 +1,261 @@
+# ngspice sessions
+import os
+import queue
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+from string import Template
+
+from spicelib import RawRead
+
+from . import kit
+from .cache import Cache, deck_key
+from .config import ROOT
+from .errors import CornerwatchError
+from .measure import MeasureFailure, input_charge, measure_point
+
+DECKS = ROOT / "decks"
+RUNS = kit.BUILD / "runs"
+CACHE = kit.BUILD / "cache"
+
+# A session that runs this long is hung, not slow; the build stops rather than guess
+HANG_SECONDS = 3600
+
+# Start of the rising input edge and the largest maximum step, in ps
+EDGE_START = 5.0
+MAX_STEP = 2.0
+
+
+@dataclass(frozen=True)
+class Window:
+    vdd: float
+    slew: float
+    load: float
+    t_rise: float
+    t_fall: float
+    stop: float
+    step: float
+
+    @property
+    def ramp(self):
+        return self.slew / 0.8
+
+    def stretched(self, factor=2.0):
+        """The same point with each edge's settling time, and so the stop time, scaled."""
+        t_fall = self.t_rise + factor * (self.t_fall - self.t_rise)
+        return replace(self, t_fall=t_fall, stop=t_fall + factor * (self.stop - self.t_fall))
+
+
+def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, step=None):
+    """Window of one point: each edge gets its ramp, 4 delays and 3 output slews.
+
+    The maximum step is a fortieth of the expected output slew. The input ramp
+    needs no fine step of its own, because its crossings lie on a straight line
+    and ngspice breaks at its corners.
+    """
+    ramp = slew / 0.8
+    delay_estimate = max(abs(delay_estimate), 1.0)
+    slew_estimate = max(slew_estimate, 1.0)
+    edge = (ramp + 4 * delay_estimate + 3 * slew_estimate) * stretch
+    if step is None:
+        step = min(MAX_STEP, slew_estimate / 40)
+    return Window(vdd=vdd, slew=slew, load=load, t_rise=EDGE_START,
+                  t_fall=EDGE_START + edge, stop=EDGE_START + 2 * edge, step=step)
+
+
+@dataclass(frozen=True)
+class Session:
+    cell: str
+    process: str
+    temp: float
+    pin: str
+    state: tuple          # side inputs as ((pin, 0 or 1), ...)
+    outputs: tuple        # ((output, level before, level after the rising input), ...)
+    windows: tuple
+    save_current: bool = False
+
+    @property
+    def state_name(self):
+        return "".join(f"{pin}{value}" for pin, value in self.state) or "none"
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def deck_text(session, netlist, folder):
+    template = Template((DECKS / "transient.sp").read_text())
+    point_template = Template((DECKS / "point.sp").read_text())
+    ports = kit.cell_ports(session.cell)
+    side = dict(session.state)
+
+    # Drive the related pin with two ramps, hold side pins at a rail
+    inputs = [f"VIN {session.pin} 0 PWL(0 0 {{t_rise}} 0 {{t_rise+slew/0.8}} {{vdd}} "
+              f"{{t_fall}} {{vdd}} {{t_fall+slew/0.8}} 0)"]
+    for pin, value in session.state:
+        inputs.append(f"V{pin} {pin} 0 {{vdd}}" if value else f"V{pin} {pin} 0 0")
+    missing = [pin for pin in [session.pin, *side] if pin not in ports]
+    if missing:
+        raise CornerwatchError(f"{session.cell} has no port {', '.join(missing)}")
+
+    # Load every output and start it at its logic level
+    loads = [f"CL{name} {name} 0 {{load}}" for name, _, _ in session.outputs]
+    nodesets = [f".nodeset v({name})={{vdd}}" if before else f".nodeset v({name})=0"
+                for name, before, _ in session.outputs]
+
+    vectors = [f"v({session.pin})"] + [f"v({name})" for name, _, _ in session.outputs]
+    if session.save_current:
+        vectors.append("i(VIN)")
+    points = []
+    for index, window in enumerate(session.windows):
+        outside = []
+        for name, before, _ in session.outputs:
+            low, high = ((-0.1, 0.1) if not before else (0.9, 1.1))
+            outside.append(f"(v({name}) lt {number(low * window.vdd)}) or (v({name}) gt {number(high * window.vdd)})")
+        points.append(point_template.substitute(
+            index=index, vdd=number(window.vdd), slew=number(window.slew), load=number(window.load),
+            t_rise=number(window.t_rise), t_fall=number(window.t_fall), stop=number(window.stop),
+            step=number(window.step), outside=" or ".join(outside), raw=f"p{index}.raw",
+            vectors=" ".join(vectors)).rstrip())
+
+    return template.substitute(
+        cell=session.cell, pin=session.pin, state=session.state_name, process=session.process,
+        temp=number(session.temp), model=kit.model_file(session.process),
+        netlist=os.path.relpath(netlist, folder), ports=" ".join(ports),
+        inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets),
+        points="\n".join(points))
+
+
+def spiceinit_text():
+    return Template((DECKS / "spiceinit").read_text()).substitute(osdi=kit.OSDI)
+
+
+def read_point(folder, index, session, window, thresholds):
+    path = folder / f"p{index}.raw"
+    try:
+        raw = RawRead(str(path), verbose=False)
+        time = raw.get_trace("time").get_wave()
+        vin = raw.get_trace(f"v({session.pin.lower()})").get_wave()
+        waves = {name: raw.get_trace(f"v({name.lower()})").get_wave() for name, _, _ in session.outputs}
+        current = raw.get_trace("i(vin)").get_wave() if session.save_current else None
+    except Exception as error:
+        return {"failed": f"raw file unreadable: {error}"}
+    finally:
+        path.unlink(missing_ok=True)
+
+    vdd = window.vdd
+    outputs = {name: (waves[name], before, after) for name, before, after in session.outputs}
+    try:
+        result = measure_point(time, vin, outputs, vdd, window.t_fall * 1e-12, window.stop * 1e-12, thresholds)
+    except MeasureFailure as failure:
+        return {"failed": str(failure)}
+    if current is not None:
+        rise = input_charge(time, current, 0.0, window.t_fall * 1e-12)
+        fall = input_charge(time, current, window.t_fall * 1e-12, window.stop * 1e-12)
+        result["charge"] = {"rise": abs(rise), "fall": abs(fall)}
+    return result
+
+
+def run_session(session, netlist, folder, thresholds):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("p*.raw"):
+        stale.unlink()
+    (folder / "deck.sp").write_text(deck_text(session, netlist, folder))
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             env=environment, timeout=HANG_SECONDS)
+    except FileNotFoundError:
+        raise CornerwatchError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CornerwatchError(f"{folder / 'deck.sp'}: ngspice hung past {HANG_SECONDS} s") from None
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+
+    bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
+    errors = [line.strip() for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    results = []
+    for index, window in enumerate(session.windows):
+        if index in bad:
+            results.append({"failed": "operating point outside the rails"})
+        elif not (folder / f"p{index}.raw").is_file():
+            reason = errors[-1] if errors else f"ngspice wrote no result (exit {run.returncode})"
+            results.append({"failed": f"ngspice: {reason}"})
+        else:
+            result = read_point(folder, index, session, window, thresholds)
+            if "failed" in result and errors:
+                result["failed"] += f" (ngspice: {errors[-1]})"
+            results.append(result)
+    return results
+
+
+class Simulator:
+    """Runs sessions through the cache and a pool of workers, one run folder each."""
+
+    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True):
+        self.thresholds = thresholds
+        self.workers = workers or os.cpu_count() or 1
+        self.cache = Cache(cache)
+        self.runs = Path(runs)
+        self.use_cache = use_cache
+        self.simulated = 0
+        self.cached = 0
+        self.failures = []
+
+    def key(self, session, netlist):
+        folder = self.runs / "w0"
+        return deck_key(deck_text(session, netlist, folder), netlist, kit.model_file(session.process),
+                        spiceinit_text(), kit.OSDI)
+
+    def run(self, sessions):
+        """Results per session, in order; failed points are rerun once with twice the stop time."""
+        results = self.run_once(sessions)
+        retries = []
+        for position, (session, outcome) in enumerate(zip(sessions, results)):
+            failed = [index for index, result in enumerate(outcome) if "failed" in result]
+            if failed:
+                windows = tuple(session.windows[index].stretched() for index in failed)
+                retries.append((position, failed, replace(session, windows=windows)))
+        if retries:
+            second = self.run_once([retry for _, _, retry in retries])
+            for (position, failed, retry), outcome in zip(retries, second):
+                for index, result in zip(failed, outcome):
+                    if "failed" in result:
+                        window = sessions[position].windows[index]
+                        self.failures.append((sessions[position], window, result["failed"]))
+                    results[position][index] = result
+        return results
+
+    def run_once(self, sessions):
+        netlists = {cell: kit.prepare(cell) for cell in {session.cell for session in sessions}}
+        results, pending = [None] * len(sessions), []
+        for index, session in enumerate(sessions):
+            key = self.key(session, netlists[session.cell])
+            hit = self.cache.get(key) if self.use_cache else None
+            if hit is not None and len(hit) == len(session.windows):
+                results[index] = hit
+                self.cached += len(hit)
+            else:
+                pending.append((index, key))
+
+        folders = queue.Queue()
+        for worker in range(self.workers):
+            folders.put(self.runs / f"w{worker}")
+
+        def work(item):
+            index, key = item
+            folder = folders.get()
+            try:
+                return index, key, run_session(sessions[index], netlists[sessions[index].cell], folder, self.thresholds)
+            finally:
+                folders.put(folder)
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            for index, key, outcome in pool.map(work, pending):
+                results[index] = outcome
+                self.simulated += len(outcome)
+                if self.use_cache:
+                    self.cache.put(key, outcome)
+        return results

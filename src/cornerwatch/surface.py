@@ -1,0 +1,330 @@
+# Surface fits
+import json
+import math
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .config import Domain
+from .errors import CornerwatchError
+
+MIN_POINTS = 10
+TARGET_SCALE = 40.0
+RELATIVE_BOUND = 0.05
+FLOOR_PS = 2.0
+SUPPLY_OFFSET = 0.15
+FILE_VERSION = 2
+BOX_FIELDS = ("v_min", "v_max", "t_min", "t_max", "slew_min", "slew_max", "load_min", "load_max")
+SURFACE_FIELDS = ("name", "domain", "amplitude", "length_scales", "noise", "offset", "spread",
+                  "inputs", "weights", "cv_worst", "samples")
+
+# Kernel search box in scaled units, and the optimiser's restarts
+LENGTH_BOUNDS = (1e-2, 1e2)
+AMPLITUDE_BOUNDS = (1e-3, 1e4)
+NOISE_BOUNDS = (1e-10, 1e-3)
+RESTARTS = 1
+SQRT5 = math.sqrt(5.0)
+
+
+def bound_units(fit, ref):
+    fit = np.asarray(fit, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    return np.abs(fit - ref) / np.maximum(RELATIVE_BOUND * np.abs(ref), FLOOR_PS)
+
+
+def to_target(values_ps):
+    return np.arcsinh(np.asarray(values_ps, dtype=float) / TARGET_SCALE)
+
+
+def from_target(target):
+    return TARGET_SCALE * np.sinh(target)
+
+
+def target_slope(target):
+    """d(ps)/d(target), to turn a spread of the target into ps."""
+    return TARGET_SCALE * np.cosh(target)
+
+
+def scale_points(points, domain):
+    """Map (V, T, slew, load) rows onto [-1, 1] in each transformed input."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 4:
+        raise CornerwatchError(f"points must have shape (n, 4), got {points.shape}")
+
+    # Set the box ends of each transformed input
+    low = np.array([
+        1.0 / (domain.v_max - SUPPLY_OFFSET), domain.t_min,
+        math.log(domain.slew_min), math.log(domain.load_min),
+    ])
+    high = np.array([
+        1.0 / (domain.v_min - SUPPLY_OFFSET), domain.t_max,
+        math.log(domain.slew_max), math.log(domain.load_max),
+    ])
+
+    # Transform the columns
+    inputs = np.empty_like(points)
+    inputs[:, 0] = 1.0 / (points[:, 0] - SUPPLY_OFFSET)
+    inputs[:, 1] = points[:, 1]
+    inputs[:, 2] = np.log(points[:, 2])
+    inputs[:, 3] = np.log(points[:, 3])
+    return 2.0 * (inputs - low) / (high - low) - 1.0
+
+
+def check_domain(domain):
+    box = [getattr(domain, field) for field in BOX_FIELDS]
+    if not all(math.isfinite(value) for value in box):
+        raise CornerwatchError(f"domain box has a non-finite edge: {box}")
+    for low, high in zip(box[0::2], box[1::2]):
+        if not low < high:
+            raise CornerwatchError(f"domain box has an empty range: {box}")
+    if domain.v_min <= SUPPLY_OFFSET or domain.slew_min <= 0 or domain.load_min <= 0:
+        raise CornerwatchError(f"domain box must have V above {SUPPLY_OFFSET} V and positive slew and load: {box}")
+
+
+def matern(first, second, length_scales):
+    """Matern 5/2 correlation between two sets of scaled points."""
+    a = np.asarray(first, dtype=float) / length_scales
+    b = np.asarray(second, dtype=float) / length_scales
+    squared = np.maximum((a * a).sum(1)[:, None] + (b * b).sum(1)[None, :] - 2.0 * a @ b.T, 0.0)
+    r = SQRT5 * np.sqrt(squared)
+    return (1.0 + r + r * r / 3.0) * np.exp(-r)
+
+
+@dataclass
+class Surface:
+    """Gaussian-process surface of asinh(q / 40 ps) over the scaled box.
+
+    The target is normalised by offset and spread; weights are the dual
+    coefficients, so a prediction is offset + spread * k(x, inputs) @ weights.
+    """
+    name: str
+    domain: Domain
+    amplitude: float
+    length_scales: np.ndarray
+    noise: float
+    offset: float
+    spread: float
+    inputs: np.ndarray
+    weights: np.ndarray
+    cv_worst: float
+    samples: int
+
+    def target(self, points):
+        scaled = scale_points(points, self.domain)
+        return self.offset + self.spread * self.amplitude * (matern(scaled, self.inputs, self.length_scales) @ self.weights)
+
+    def evaluate(self, points):
+        """Quantity in ps at (n, 4) points."""
+        return from_target(self.target(points))
+
+    def factor(self):
+        """Cholesky factor of the training covariance, kept for spread queries."""
+        if getattr(self, "_factor", None) is None:
+            covariance = self.amplitude * matern(self.inputs, self.inputs, self.length_scales)
+            covariance[np.diag_indices_from(covariance)] += self.noise
+            self._factor = np.linalg.cholesky(covariance)
+        return self._factor
+
+    def uncertainty(self, points):
+        """Posterior standard deviation in bound units at (n, 4) points."""
+        scaled = scale_points(np.asarray(points, dtype=float).reshape(-1, 4), self.domain)
+        cross = self.amplitude * matern(scaled, self.inputs, self.length_scales)
+        solved = np.linalg.solve(self.factor(), cross.T)
+        variance = np.maximum(self.amplitude - (solved * solved).sum(0), 0.0)
+        target = self.offset + self.spread * (cross @ self.weights)
+        deviation = self.spread * np.sqrt(variance) * target_slope(target)
+        return deviation / np.maximum(RELATIVE_BOUND * np.abs(from_target(target)), FLOOR_PS)
+
+    def to_dict(self):
+        return {
+            "name": self.name,
+            "domain": {field: float(getattr(self.domain, field)) for field in BOX_FIELDS},
+            "amplitude": float(self.amplitude),
+            "length_scales": [float(value) for value in self.length_scales],
+            "noise": float(self.noise),
+            "offset": float(self.offset),
+            "spread": float(self.spread),
+            "inputs": [[float(value) for value in row] for row in self.inputs],
+            "weights": [float(value) for value in self.weights],
+            "cv_worst": float(self.cv_worst),
+            "samples": int(self.samples),
+        }
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise CornerwatchError(f"surface entry is a {type(data).__name__}, not a mapping")
+        label = data.get("name", "?")
+        for field in SURFACE_FIELDS:
+            if field not in data:
+                raise CornerwatchError(f"surface {label}: missing field '{field}'")
+
+        # Read the scalar fields
+        name = data["name"]
+        if not isinstance(name, str) or not name:
+            raise CornerwatchError(f"surface {label}: bad field 'name': {name!r}")
+        scalars = {field: read_number(data, field, name) for field in ("amplitude", "noise", "offset", "spread", "cv_worst")}
+        for field in ("amplitude", "spread"):
+            if scalars[field] <= 0:
+                raise CornerwatchError(f"surface {name}: bad field '{field}': {scalars[field]!r} is not positive")
+        samples = data["samples"]
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < MIN_POINTS:
+            raise CornerwatchError(f"surface {name}: bad field 'samples': {samples!r}")
+
+        # Read the domain box
+        box = data["domain"]
+        if not isinstance(box, dict):
+            raise CornerwatchError(f"surface {name}: bad field 'domain': not a mapping")
+        for field in BOX_FIELDS:
+            if field not in box:
+                raise CornerwatchError(f"surface {name}: missing field 'domain.{field}'")
+        domain = Domain(**{field: read_number(box, field, name, prefix="domain.") for field in BOX_FIELDS})
+        try:
+            check_domain(domain)
+        except CornerwatchError as error:
+            raise CornerwatchError(f"surface {name}: bad field 'domain': {error}") from None
+
+        # Read the arrays
+        length_scales = read_array(data, "length_scales", name, (4,))
+        if np.any(length_scales <= 0):
+            raise CornerwatchError(f"surface {name}: bad field 'length_scales': not all positive")
+        inputs = read_array(data, "inputs", name, (samples, 4))
+        weights = read_array(data, "weights", name, (samples,))
+        return cls(name, domain, scalars["amplitude"], length_scales, scalars["noise"], scalars["offset"],
+                   scalars["spread"], inputs, weights, scalars["cv_worst"], samples)
+
+
+def read_array(data, field, name, shape):
+    try:
+        values = np.array(data[field], dtype=float)
+    except (TypeError, ValueError):
+        raise CornerwatchError(f"surface {name}: bad field '{field}': non-numeric or ragged entry") from None
+    if values.shape != shape or not np.all(np.isfinite(values)):
+        raise CornerwatchError(f"surface {name}: bad field '{field}': shape {values.shape}, expected {shape}, "
+                               "or a non-finite entry")
+    return values
+
+
+def read_number(data, field, name, prefix=""):
+    value = data[field]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CornerwatchError(f"surface {name}: bad field '{prefix}{field}': {value!r}")
+    return float(value)
+
+
+def single_thread():
+    """Limit BLAS to one thread.
+
+    The fits are small, and a threaded BLAS on a host busy with simulations
+    runs them several times slower than a single thread.
+    """
+    from threadpoolctl import threadpool_limits
+
+    return threadpool_limits(limits=1, user_api="blas")
+
+
+def check_samples(points, values_ps):
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values_ps, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 4:
+        raise CornerwatchError(f"points must have shape (n, 4), got {points.shape}")
+    if values.shape != (points.shape[0],):
+        raise CornerwatchError(f"{values.shape[0] if values.ndim else 0} values for {points.shape[0]} points")
+    bad = ~np.isfinite(values) | ~np.all(np.isfinite(points), axis=1)
+    if bad.any():
+        raise CornerwatchError(
+            f"{int(bad.sum())} non-finite samples, first at row {int(np.argmax(bad))}; drop them before fitting")
+    if points.shape[0] < MIN_POINTS:
+        raise CornerwatchError(f"{points.shape[0]} samples; a surface needs at least {MIN_POINTS}")
+    return points, values
+
+
+def fit_surface(points, values_ps, domain, name, seed=0, start=None):
+    """Fit a quantity over the domain; the kernel comes from the marginal likelihood.
+
+    cv_worst is the exact leave-one-out worst error in bound units. start is a
+    previous surface whose kernel seeds the search.
+    """
+    from sklearn.gaussian_process import GaussianProcessRegressor
+    from scipy.linalg import cho_solve
+    from sklearn.exceptions import ConvergenceWarning
+    from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+
+    points, values = check_samples(points, values_ps)
+    check_domain(domain)
+    scaled = scale_points(points, domain)
+    target = to_target(values)
+    offset, spread = float(target.mean()), float(target.std()) or 1.0
+    normal = (target - offset) / spread
+
+    # Search the kernel, starting from the last fit where there is one
+    amplitude, lengths, noise = (1.0, np.ones(4), 1e-6) if start is None else \
+        (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS), np.clip(start.noise, *NOISE_BOUNDS))
+    kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
+              + WhiteKernel(noise, NOISE_BOUNDS))
+    # The data are deterministic, so the noise often sits on its lower bound
+    with single_thread(), warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=0 if start else RESTARTS,
+                                         random_state=seed % (2 ** 32)).fit(scaled, normal)
+    amplitude = float(model.kernel_.k1.k1.constant_value)
+    lengths = np.asarray(model.kernel_.k1.k2.length_scale, dtype=float)
+    noise = float(model.kernel_.k2.noise_level)
+
+    # Solve for the weights and the leave-one-out residuals
+    covariance = amplitude * matern(scaled, scaled, lengths)
+    covariance[np.diag_indices_from(covariance)] += noise
+    factor = np.linalg.cholesky(covariance)
+    dual = cho_solve((factor, True), normal)
+
+    # Take the inverse only for its diagonal, which the triangular solve does not give
+    inverse = np.linalg.inv(factor)
+    held_out = normal - dual / (inverse * inverse).sum(axis=0)
+    cv_worst = float(bound_units(from_target(offset + spread * held_out), values).max())
+    return Surface(name, domain, amplitude, lengths, noise, offset, spread, scaled, dual,
+                   cv_worst, int(values.size))
+
+
+def save_surfaces(path, surfaces, metadata=None):
+    """Write named surfaces and a metadata mapping to one JSON file."""
+    path = Path(path)
+    document = {
+        "version": FILE_VERSION,
+        "metadata": dict(metadata or {}),
+        "surfaces": {key: surface.to_dict() for key, surface in surfaces.items()},
+    }
+    try:
+        text = json.dumps(document, indent=1, allow_nan=False)
+    except (TypeError, ValueError) as error:
+        raise CornerwatchError(f"{path}: cannot write surfaces: {error}") from None
+    path.write_text(text + "\n")
+
+
+def load_surfaces(path):
+    """Read a surface file; returns (surfaces by name, metadata)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerwatchError(f"{path}: file not found")
+    try:
+        document = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CornerwatchError(f"{path}: not a surface file: {error}") from None
+    if not isinstance(document, dict):
+        raise CornerwatchError(f"{path}: not a surface file: top level is not a mapping")
+    if document.get("version") != FILE_VERSION:
+        raise CornerwatchError(f"{path}: unknown surface file version {document.get('version')!r}")
+    entries = document.get("surfaces")
+    metadata = document.get("metadata", {})
+    if not isinstance(entries, dict) or not isinstance(metadata, dict):
+        raise CornerwatchError(f"{path}: 'surfaces' and 'metadata' must be mappings")
+
+    # Rebuild each surface
+    surfaces = {}
+    for key, entry in entries.items():
+        try:
+            surfaces[key] = Surface.from_dict(entry)
+        except CornerwatchError as error:
+            raise CornerwatchError(f"{path}: entry {key}: {error}") from None
+    return surfaces, metadata

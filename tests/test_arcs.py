@@ -1,0 +1,143 @@
+# DC truth table tests
+import functools
+import itertools
+import os
+from pathlib import Path
+
+import pytest
+
+from cornerwatch import arcs, kit
+from cornerwatch.config import CellSpec
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.logic import NEGATIVE, POSITIVE
+
+CASES = Path(__file__).parent / "cases"
+AOI22 = "AOI22xp5_ASAP7_75t_L"
+AOI22_INPUTS = ["A1", "A2", "B2", "B1"]
+BUFFER = "BUFx2_ASAP7_75t_R"
+
+
+def aoi22(a1, a2, b2, b1):
+    return int(not ((a1 and a2) or (b1 and b2)))
+
+
+@pytest.fixture
+def isolated(tmp_path, monkeypatch):
+    """Keep DC runs and their cache under tmp_path."""
+    monkeypatch.setattr(arcs, "truth_table", functools.partial(
+        arcs.truth_table, cache_folder=tmp_path / "cache", runs=tmp_path / "runs"))
+    return tmp_path
+
+
+# Reading a DC log
+
+def test_read_volts():
+    print("arcs: read sixteen AOI22 vectors from a DC log")
+    text = (CASES / "dc_aoi22_ok.log").read_text()
+    volts = arcs.read_volts(AOI22, AOI22_INPUTS, ["Y"], text)
+    assert len(volts) == 16
+    assert volts[0] == {"Y": 0.699999}
+    assert volts[3] == {"Y": pytest.approx(3.91269e-6)}
+    assert volts[15] == {"Y": pytest.approx(6.25669e-7)}
+
+
+def test_read_volts_missing_vector():
+    print("arcs: a DC log without vector 9 fails")
+    text = (CASES / "dc_aoi22_missing_vector.log").read_text()
+    with pytest.raises(CornerwatchError, match=f"{AOI22}: DC run gave no values for vector 9"):
+        arcs.read_volts(AOI22, AOI22_INPUTS, ["Y"], text)
+
+
+def test_read_volts_not_number():
+    print("arcs: a DC log with a word for a voltage fails")
+    text = (CASES / "dc_aoi22_not_number.log").read_text()
+    with pytest.raises(CornerwatchError, match=f"{AOI22}: DC line not understood: cw-dc 6 unknown"):
+        arcs.read_volts(AOI22, AOI22_INPUTS, ["Y"], text)
+
+
+def test_read_volts_extra_value():
+    print("arcs: a DC line with two values for one output fails")
+    text = (CASES / "dc_aoi22_extra_value.log").read_text()
+    with pytest.raises(CornerwatchError, match="vector 12 has 2 values, expected 1"):
+        arcs.read_volts(AOI22, AOI22_INPUTS, ["Y"], text)
+
+
+# Logic levels
+
+@pytest.mark.parametrize("low, high", [(0.069, 0.631), (0.0, 0.7)])
+def test_levels_at_rails(low, high):
+    print(f"arcs: {low} V reads 0 and {high} V reads 1")
+    volts = [{"Y": low}, {"Y": high}, {"Y": high}, {"Y": low}]
+    table = arcs.levels("XOR2xp5_ASAP7_75t_R", ["A", "B"], ["Y"], volts)
+    assert table == {(0, 0): (0,), (0, 1): (1,), (1, 0): (1,), (1, 1): (0,)}
+
+
+def test_levels_exactly_at_limits():
+    print("arcs: 0.07 V and 0.63 V are within 10% of a rail")
+    volts = [{"Y": 0.07}, {"Y": 0.63}]
+    assert arcs.levels(BUFFER, ["A"], ["Y"], volts) == {(0,): (0,), (1,): (1,)}
+
+
+@pytest.mark.parametrize("value", [0.071, 0.629])
+def test_levels_off_rail(value):
+    print(f"arcs: {value} V is at neither rail")
+    volts = [{"Y": 0.0}, {"Y": 0.7}, {"Y": value}, {"Y": 0.0}]
+    with pytest.raises(CornerwatchError) as error:
+        arcs.levels("XOR2xp5_ASAP7_75t_R", ["A", "B"], ["Y"], volts)
+    message = str(error.value)
+    assert f"Y sits at {value:.3f} V" in message
+    assert "A=1 B=0" in message
+
+
+# DC deck
+
+def test_dc_deck(tmp_path):
+    print("arcs: DC deck of AOI22xp5 holds sixteen vectors")
+    netlist = kit.prepare(AOI22)
+    deck = arcs.dc_deck(AOI22, AOI22_INPUTS, ["Y"], netlist, tmp_path)
+    assert deck.count("\nop\n") == 16
+    assert "echo cw-dc 15 $&out_Y" in deck
+    assert "X1 VSS VDD A1 A2 B2 B1 Y AOI22xp5_ASAP7_75t_L" in deck
+    assert f'.include "{os.path.relpath(netlist, tmp_path)}"' in deck
+    assert ".temp 25\n" in deck
+
+
+# Truth tables from ngspice
+
+def test_cell_arcs_buffer(isolated):
+    print("arcs: BUFx2_ASAP7_75t_R is Y = A with one positive arc")
+    inputs, outputs, table, functions, found = arcs.cell_arcs(BUFFER)
+    assert (inputs, outputs) == (["A"], ["Y"])
+    assert table == {(0,): (0,), (1,): (1,)}
+    assert functions == {"Y": "A"}
+    assert [(arc.name, arc.sense, arc.when) for arc in found] == [("A->Y", POSITIVE, None)]
+
+
+def test_cell_arcs_aoi22(isolated):
+    print("arcs: AOI22xp5_ASAP7_75t_L has four negative arcs")
+    inputs, outputs, table, functions, found = arcs.cell_arcs(AOI22)
+    assert (inputs, outputs) == (AOI22_INPUTS, ["Y"])
+    assert table == {vector: (aoi22(*vector),) for vector in itertools.product((0, 1), repeat=4)}
+    assert functions == {"Y": "(!A1 * !B2) + (!A1 * !B1) + (!A2 * !B2) + (!A2 * !B1)"}
+    expected = [(f"{pin}->Y", NEGATIVE, None) for pin in AOI22_INPUTS]
+    assert [(arc.name, arc.sense, arc.when) for arc in found] == expected
+
+
+def test_truth_table_cached(tmp_path):
+    print("arcs: a second DC table comes from the cache")
+    first = arcs.truth_table(BUFFER, cache_folder=tmp_path / "cache", runs=tmp_path / "runs")
+    (tmp_path / "runs" / "dc" / "deck.sp").unlink()
+    second = arcs.truth_table(BUFFER, cache_folder=tmp_path / "cache", runs=tmp_path / "runs")
+    assert second == first
+    assert not (tmp_path / "runs" / "dc" / "deck.sp").exists()
+
+
+def test_config_function_disagrees(isolated, monkeypatch):
+    print("arcs: a config function of !A for the buffer fails")
+    spec = CellSpec(BUFFER, "BUFx2", "R", "buffer", {"Y": "!A"})
+    monkeypatch.setattr(arcs, "cell_spec", lambda cell, path=None: spec)
+    with pytest.raises(CornerwatchError) as error:
+        arcs.cell_arcs(BUFFER)
+    message = str(error.value)
+    assert f"{BUFFER} output Y" in message
+    assert "first difference at A=0" in message

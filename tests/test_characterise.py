@@ -1,0 +1,134 @@
+# Characterisation bookkeeping tests
+import numpy as np
+import pytest
+
+from cornerwatch import kitlib
+from cornerwatch.characterise import (
+    arc_value, first_estimates, new_design, sessions_for, state_key,
+)
+from cornerwatch.config import Domain
+from cornerwatch.logic import find_arcs, truth_table
+from cornerwatch.spice import plan_window
+
+LADDER = (-40.0, -15.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
+DOMAIN = Domain(0.40, 0.90, -40.0, 125.0, 5.0, 320.0, 0.72, 46.08, LADDER)
+AOI22 = "AOI22xp5_ASAP7_75t_R"
+AOI22_INPUTS = ("A1", "A2", "B1", "B2")
+XOR2 = "XOR2xp5_ASAP7_75t_R"
+
+# Query point, four close neighbours, a fifth nearest and a far one
+HERE = (0.60, 25.0, 40.0, 5.0)
+NEAR = [(0.61, 25.0, 42.0, 5.2), (0.59, 25.0, 38.0, 4.8), (0.60, 25.0, 44.0, 5.0), (0.62, 25.0, 40.0, 4.6)]
+FIFTH = (0.70, 50.0, 80.0, 10.0)
+FAR = (0.90, 125.0, 320.0, 46.08)
+
+
+def pin_design(cell, function, inputs, pin):
+    table = {vector: (value,) for vector, value in truth_table(function, inputs).items()}
+    arcs = [arc for arc in find_arcs(cell, inputs, ("Y",), table) if arc.related_pin == pin]
+    return new_design(cell, "tt", pin, arcs, inputs, ("Y",), table, DOMAIN)
+
+
+def aoi22_design():
+    return pin_design(AOI22, "!((A1 * A2) + (B1 * B2))", AOI22_INPUTS, "A1")
+
+
+def result(rise, fall, rise_slew=10.0, fall_slew=9.0):
+    return {"Y": {"rise_delay": rise, "fall_delay": fall, "rise_slew": rise_slew, "fall_slew": fall_slew}}
+
+
+# Arc values
+
+def test_arc_value_takes_the_slower_state_in_both_orders():
+    design = aoi22_design()
+    arc = design.arcs[0]
+    first, second = arc.side_states[0], arc.side_states[1]
+    print(f"arc value: slower of {state_key(first)} and {state_key(second)}, in both orders")
+    assert arc_value(arc, {first: result(31.0, 20.0), second: result(30.0, 25.0)}, "cell_rise") == 31.0
+    assert arc_value(arc, {first: result(30.0, 20.0), second: result(31.0, 25.0)}, "cell_rise") == 31.0
+    assert arc_value(arc, {first: result(30.0, 26.0), second: result(31.0, 25.0)}, "cell_fall") == 26.0
+    assert arc_value(arc, {first: result(30.0, 25.0), second: result(31.0, 26.0)}, "cell_fall") == 26.0
+    slews = {first: result(30.0, 25.0, 12.0, 7.0), second: result(30.0, 25.0, 11.0, 8.0)}
+    assert arc_value(arc, slews, "rise_transition") == 12.0
+    assert arc_value(arc, slews, "fall_transition") == 8.0
+
+
+def test_arc_value_failed_state_gives_nan():
+    design = aoi22_design()
+    arc = design.arcs[0]
+    first, second = arc.side_states[0], arc.side_states[1]
+    print("arc value: a failed side state gives NaN, first or second")
+    assert np.isnan(arc_value(arc, {first: {"failed": "no crossing"}, second: result(30.0, 25.0)}, "cell_rise"))
+    assert np.isnan(arc_value(arc, {first: result(30.0, 25.0), second: {"failed": "no crossing"}}, "cell_rise"))
+
+
+def test_arc_value_skips_states_not_simulated():
+    design = aoi22_design()
+    arc = design.arcs[0]
+    print("arc value: states not simulated are skipped")
+    assert arc_value(arc, {arc.side_states[2]: result(27.0, 21.0)}, "cell_rise") == 27.0
+    assert arc_value(arc, {arc.side_states[1]: result(27.0, 21.0), arc.side_states[2]: result(26.0, 22.0)},
+                     "cell_fall") == 22.0
+    assert np.isnan(arc_value(arc, {}, "cell_rise"))
+
+
+# Sessions
+
+def test_sessions_group_by_state_and_temperature():
+    design = aoi22_design()
+    states = design.states
+    design.points = [(0.6, 25.0, 20.0, 2.0), (0.7, 25.0, 40.0, 4.0), (0.5, 25.0, 80.0, 8.0),
+                     (0.6, 100.0, 20.0, 2.0), (0.8, 100.0, 40.0, 4.0), (0.9, 100.0, 10.0, 1.0)]
+    design.measured = [{} for _ in design.points]
+
+    # Ask for every state at even points and one state at odd points
+    sessions, owners = sessions_for(design, list(range(6)), lambda i: states if i % 2 == 0 else [states[1]])
+    expected = [(states[0], 25.0, [0, 2]), (states[0], 100.0, [4]),
+                (states[1], 25.0, [0, 1, 2]), (states[1], 100.0, [3, 4, 5]),
+                (states[2], 25.0, [0, 2]), (states[2], 100.0, [4])]
+    print(f"sessions: {[(state_key(s.state), s.temp, len(s.windows)) for s in sessions]}")
+    assert len(sessions) == 6
+    assert [(state, members) for state, members in owners] == [(state, members) for state, _, members in expected]
+    for session, (state, temp, members) in zip(sessions, expected):
+        assert (session.cell, session.process, session.pin) == (AOI22, "tt", "A1")
+        assert session.state == state and session.temp == temp
+        assert session.outputs == design.outputs[state]
+        assert [(w.vdd, w.slew, w.load) for w in session.windows] == \
+            [(design.points[i][0], design.points[i][2], design.points[i][3]) for i in members]
+
+    # Plan each window from the kit estimate of its point
+    point = design.points[5]
+    delay, slew = first_estimates(AOI22, design, point)
+    assert sessions[3].windows[2] == plan_window(point[0], point[2], point[3], delay, slew)
+
+
+class ConstantSurface:
+    def __init__(self, value):
+        self.value = value
+
+    def evaluate(self, points):
+        return np.full(len(points), self.value)
+
+
+def test_sessions_use_largest_surface_estimate_in_both_orders():
+    print("sessions: windows from the largest surface delay and slew, in both orders")
+    for rise, fall in ((30.0, -50.0), (-50.0, 30.0)):
+        design = aoi22_design()
+        design.points = [(0.6, 25.0, 20.0, 2.0)]
+        design.measured = [{}]
+        design.surfaces = {("A1->Y", "cell_rise"): ConstantSurface(rise),
+                           ("A1->Y", "cell_fall"): ConstantSurface(fall),
+                           ("A1->Y", "rise_transition"): ConstantSurface(12.0),
+                           ("A1->Y", "fall_transition"): ConstantSurface(17.0)}
+        sessions, _ = sessions_for(design, [0], lambda i: [design.states[0]])
+        assert sessions[0].windows[0] == plan_window(0.6, 20.0, 2.0, 50.0, 17.0)
+
+
+def test_first_estimates_scale_kit_tables():
+    print("first estimates: slowest kit delay and slew at 0.5 V, scaled by (0.7 / 0.5)^2")
+    design = aoi22_design()
+    delay, slew = first_estimates(AOI22, design, (0.5, 25.0, 40.0, 5.0))
+    delays = [kitlib.kit_estimate(AOI22, "Y", "A1", edge, 40.0, 5.0) for edge in ("rise", "fall")]
+    slews = [kitlib.kit_slew_estimate(AOI22, "Y", "A1", edge, 40.0, 5.0) for edge in ("rise", "fall")]
+    assert delay == pytest.approx(max(delays) * 1.96, rel=1e-12)
+    assert slew == pytest.approx(max(slews) * 1.96, rel=1e-12)

@@ -1,0 +1,282 @@
+# Liberty writer tests
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from cornerwatch import kitlib
+from cornerwatch.characterise import QUANTITIES
+from cornerwatch.config import Corner, corner_by_name
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.liberty import (
+    CellModel, cell_model, format_library, grid_errors, parse_state, refine_grid,
+)
+from cornerwatch.surface import save_surfaces
+
+SLEWS = [5.0, 10.0, 20.0]
+LOADS = [1.0, 2.0, 4.0]
+
+# Curvature that puts the 10-20 ps slew interval at 0.2 bound units under the 2 ps floor
+FLOOR_K = 0.016
+
+# Same on a 1000 ps offset, where the 5 percent side applies:
+# 25 k = 0.2 * 0.05 * (1001 + 225 k) at the edge midpoint (15 ps, 1 fF)
+RELATIVE_K = 0.2 * 0.05 * 1001 / (25 - 0.2 * 0.05 * 225)
+
+
+def edge_error(k, offset):
+    """Bound units at the edge midpoint (15 ps, 1 fF) of k s^2 + l + offset."""
+    return k * 100 / 4 / max(0.05 * (offset + k * 225 + 1), 2.0)
+
+
+def slew_curve(k, offset=0.0):
+    return lambda slews, loads: offset + k * np.asarray(slews) ** 2 + np.asarray(loads)
+
+
+def load_curve(k):
+    return lambda slews, loads: np.asarray(slews) / 10 + k * np.asarray(loads) ** 2
+
+
+# Grid errors
+
+def test_grid_errors_by_hand():
+    print("grid errors of k s^2 + l and s/10 + k l^2 under the floor")
+    k = 0.01
+
+    # Take the midpoint error (b - a)^2 / 4 over the 2 ps floor
+    worst_1, _ = grid_errors(slew_curve(k), SLEWS, LOADS)
+    assert worst_1 == pytest.approx([k * 25 / 4 / 2, k * 100 / 4 / 2], rel=1e-9)
+    _, worst_2 = grid_errors(load_curve(k), SLEWS, LOADS)
+    assert worst_2 == pytest.approx([k * 1 / 4 / 2, k * 4 / 4 / 2], rel=1e-9)
+
+
+def test_grid_errors_relative_side():
+    print("grid errors on a 1000 ps offset, 5 percent side")
+    k = 0.3
+    worst_1, _ = grid_errors(slew_curve(k, 1000.0), SLEWS, LOADS)
+
+    # Find the worst at the edge midpoint on the smallest load
+    first = k * 25 / 4 / (0.05 * (1000 + k * 7.5 ** 2 + 1))
+    second = k * 100 / 4 / (0.05 * (1000 + k * 15.0 ** 2 + 1))
+    assert worst_1 == pytest.approx([first, second], rel=1e-9)
+
+
+# Grid refinement
+
+@pytest.mark.parametrize("k, offset", [(FLOOR_K, 0.0), (RELATIVE_K, 1000.0)])
+def test_refine_just_over_and_just_under(k, offset):
+    print(f"refine: k {k:.5f} on offset {offset:g}, just over and just under 0.2")
+    assert 0.2 < edge_error(k * 1.001, offset) < 0.201
+    index_1, _, worst = refine_grid([slew_curve(k * 1.001, offset)], SLEWS, LOADS)
+    assert index_1 == [5.0, 10.0, 15.0, 20.0]
+    assert worst < 0.2
+    index_1, _, worst = refine_grid([slew_curve(k * 0.999, offset)], SLEWS, LOADS)
+    assert index_1 == SLEWS
+    assert 0.199 < worst < 0.2
+    assert worst == pytest.approx(edge_error(k * 0.999, offset), rel=1e-9)
+
+
+def test_refine_floor_worst_by_hand():
+    print("refine: interpolation worst after the split, by hand")
+    k = FLOOR_K * 1.001
+    _, _, worst = refine_grid([slew_curve(k)], SLEWS, LOADS)
+    assert worst == pytest.approx(k * 25 / 4 / 2, rel=1e-9)
+
+
+def test_refine_inserts_in_the_right_axis():
+    print("refine: slew curvature splits slew only, load curvature splits load only")
+    index_1, index_2, _ = refine_grid([slew_curve(FLOOR_K * 1.001)], SLEWS, LOADS)
+    print(f"  slew curvature: index_1 {index_1}, index_2 {index_2}")
+    assert index_1 == [5.0, 10.0, 15.0, 20.0]
+    assert index_2 == LOADS
+
+    # Put 0.2 bound units on the 2-4 fF interval: k * 4 / 4 / 2
+    index_1, index_2, _ = refine_grid([load_curve(0.4 * 1.001)], SLEWS, LOADS)
+    print(f"  load curvature: index_1 {index_1}, index_2 {index_2}")
+    assert index_1 == SLEWS
+    assert index_2 == [1.0, 2.0, 3.0, 4.0]
+
+
+def test_refine_takes_worst_surface_in_both_orders():
+    print("refine: the worse of two surfaces decides, in both orders")
+    flat = slew_curve(0.0)
+    curved = slew_curve(FLOOR_K * 1.001)
+    for evaluators in ([flat, curved], [curved, flat]):
+        index_1, _, _ = refine_grid(evaluators, SLEWS, LOADS)
+        assert index_1 == [5.0, 10.0, 15.0, 20.0]
+
+
+def kink(at, k, rising):
+    """k (s - at)^2 on one side of the kink, zero on the other."""
+    def evaluate(slews, loads):
+        gap = np.asarray(slews) - at if rising else at - np.asarray(slews)
+        return k * np.maximum(gap, 0.0) ** 2
+    return evaluate
+
+
+def test_refine_axis_cap_takes_worst_first():
+    print("refine: 11 points take one midpoint, the worst interval, in both orders")
+
+    # Miss by 4 ps on the wide interval and 1 ps at the kink, both over
+    index = [float(s) for s in range(10)] + [11.0]
+    index_1, _, _ = refine_grid([kink(8.0, 4.0, True)], index, LOADS)
+    assert len(index_1) == 12
+    assert index_1 == index[:10] + [10.0, 11.0]
+
+    # Mirror the grid so the worst interval comes first
+    index = [0.0] + [float(s) for s in range(2, 12)]
+    index_1, _, _ = refine_grid([kink(3.0, 4.0, False)], index, LOADS)
+    assert len(index_1) == 12
+    assert index_1 == [0.0, 1.0] + index[1:]
+
+
+def test_refine_axis_cap_at_twelve():
+    print("refine: an axis of 12 points takes no midpoint")
+    index = [float(s) for s in range(11)] + [12.0]
+    index_1, _, worst = refine_grid([kink(9.0, 4.0, True)], index, LOADS)
+    assert index_1 == index
+    assert worst > 0.2
+
+
+# Table lookup
+
+GRID_1 = [1.0, 2.0, 4.0]
+GRID_2 = [0.0, 1.0, 3.0]
+
+# f(x, y) = x y + 2 x + y^2 at the grid; corners 2, 14, 8 and 29 all differ
+VALUES = [[2.0, 4.0, 14.0],
+          [4.0, 7.0, 19.0],
+          [8.0, 13.0, 29.0]]
+
+
+@pytest.mark.parametrize("x, y, expected, where", [
+    # Weights 0.5, 0.5 on 7, 13, 19, 29
+    (3.0, 2.0, 17.0, "last interval of both axes"),
+    # Weights 0.75, 0.75: 7/16 + 3*13/16 + 3*19/16 + 9*29/16
+    (3.5, 2.5, 22.75, "last interval, off centre"),
+    # Along x at y = 1: 7 + 3*3 = 16; at y = 3: 19 + 3*5 = 34; along y: 16 + 1.5*18 = 43
+    (5.0, 4.0, 43.0, "above both axes"),
+    # At y = 0: 2 - 2 = 0; at y = 1: 4 - 3 = 1; along y: 0 - 1 = -1
+    (0.0, -1.0, -1.0, "below both axes"),
+    # At y = 1: 4 - 1.5 = 2.5; at y = 3: 14 - 2.5 = 11.5; along y: 2.5 + 2*9 = 20.5
+    (0.5, 5.0, 20.5, "below x, above y"),
+    # At y = 1: 7 + 1.25*6 = 14.5; at y = 3: 19 + 1.25*10 = 31.5; along y: 14.5 + 0.75*17 = 27.25
+    (4.5, 2.5, 27.25, "above x, last interval of y"),
+    (4.0, 3.0, 29.0, "last corner"),
+])
+def test_lookup_grid_by_hand(x, y, expected, where):
+    print(f"lookup at ({x}, {y}), {where}: {expected}")
+    assert kitlib.lookup_grid(GRID_1, GRID_2, VALUES, x, y) == pytest.approx(expected, abs=1e-12)
+
+
+def test_lookup_grid_arrays():
+    print("lookup of several points at once")
+    result = kitlib.lookup_grid(GRID_1, GRID_2, VALUES, np.array([3.0, 5.0, 0.0]), np.array([2.0, 4.0, -1.0]))
+    assert np.allclose(result, [17.0, 43.0, -1.0], rtol=0, atol=1e-12)
+
+
+# Side states
+
+def test_parse_state():
+    print("side state A21B20B11")
+    assert parse_state("A21B20B11", ["A2", "B2", "B1"]) == (("A2", 1), ("B2", 0), ("B1", 1))
+    assert parse_state("none", []) == ()
+
+
+@pytest.mark.parametrize("name", ["A21B2xB11", "A21B20", "A21B20B110", "B20A21B11", "A2B20B11"])
+def test_parse_state_garbled(name):
+    with pytest.raises(CornerwatchError, match=f"side state {name} does not fit") as caught:
+        parse_state(name, ["A2", "B2", "B1"])
+    print(f"garbled side state stops: {caught.value}")
+
+
+# Library text
+
+def constant_tables(index_1, index_2, base):
+    shape = (len(index_1), len(index_2))
+    return {quantity: np.full(shape, base + step) for step, quantity in enumerate(QUANTITIES)}
+
+
+def arc_entry(name, related_pin, sense, when=None):
+    return {"name": name, "output": "Y", "related_pin": related_pin, "sense": sense, "when": when}
+
+
+def small_models():
+    slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    refined = slews[:2] + [15.0] + slews[2:]
+    buffer = CellModel("BUFx2_ASAP7_75t_R", 0.08748, ["A"], ["Y"], {"Y": "A"}, 46.08, {"A": (0.52, 0.49)},
+                       [(arc_entry("A->Y", "A", "positive_unate"), slews, loads,
+                         constant_tables(slews, loads, 12.0), 0.1)])
+    xor = CellModel("XOR2xp5_ASAP7_75t_R", 0.1458, ["A", "B"], ["Y"], {"Y": "(A ^ B)"}, 46.08,
+                    {"A": (0.61, 0.58), "B": (0.63, 0.60)},
+                    [(arc_entry("A->Y:pos", "A", "positive_unate", "!B"), refined, loads,
+                      constant_tables(refined, loads, 15.0), 0.15),
+                     (arc_entry("A->Y:neg", "A", "negative_unate", "B"), slews, loads,
+                      constant_tables(slews, loads, 16.0), 0.12),
+                     (arc_entry("B->Y:pos", "B", "positive_unate", "!A"), slews, loads,
+                      constant_tables(slews, loads, 17.0), 0.1),
+                     (arc_entry("B->Y:neg", "B", "negative_unate", "A"), slews, loads,
+                      constant_tables(slews, loads, 18.0), 0.1)])
+    return [buffer, xor]
+
+
+def test_library_text():
+    print("library text: one template per grid shape, each arc written")
+    header = kitlib.read_header(kitlib.find_cell("BUFx2_ASAP7_75t_R"))
+    text = format_library("cornerwatch_R_tt_0p70v_25c", corner_by_name("tt_0p70v_25c"), header, small_models())
+    assert text.count("lu_table_template (") == 2
+    assert "lu_table_template (delay_template_7x7)" in text
+    assert "lu_table_template (delay_template_8x7)" in text
+    assert text.count("timing ()") == 5
+    assert 'when : "!B";' in text
+    assert "nom_voltage : 0.7;" in text and "nom_temperature : 25;" in text
+    assert text.count("{") == text.count("}")
+
+
+def test_opensta_reads_library(tmp_path):
+    header = kitlib.read_header(kitlib.find_cell("BUFx2_ASAP7_75t_R"))
+    path = tmp_path / "cornerwatch_R_tt_0p70v_25c.lib"
+    path.write_text(format_library("cornerwatch_R_tt_0p70v_25c", corner_by_name("tt_0p70v_25c"), header,
+                                   small_models()))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path.name}\n"
+                      "puts \"cells [llength [get_lib_cells cornerwatch_R_tt_0p70v_25c/*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", script.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    output = run.stdout + run.stderr
+    print(f"OpenSTA: {output.strip().splitlines()[-1] if output.strip() else '(no output)'}")
+    assert run.returncode == 0, output
+    assert not re.search(r"Warning|Error", output), output
+    assert "cells 2" in output
+
+
+# Cell models
+
+def write_cell_surfaces(build, cell):
+    path = build / "surfaces" / "tt" / "R" / f"{cell}.json"
+    path.parent.mkdir(parents=True)
+    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    metadata = {"cell": cell, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
+                "index_1": [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], "index_2": loads, "arcs": []}
+    save_surfaces(path, {}, metadata)
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.95, 25.0), (0.9001, 25.0), (0.3999, 25.0), (0.7, 125.01), (0.7, -40.01)])
+def test_cell_model_refuses_corner_outside_domain(tmp_path, vdd, temp):
+    write_cell_surfaces(tmp_path, "BUFx2_ASAP7_75t_R")
+    corner = Corner("tt_hot_corner", "tt", vdd, temp)
+    with pytest.raises(CornerwatchError, match="corner tt_hot_corner .* outside") as caught:
+        cell_model("BUFx2_ASAP7_75t_R", corner, tmp_path, {"A": (0.5, 0.5)})
+    print(f"corner outside the domain stops: {caught.value}")
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.9, 125.0), (0.4, -40.0)])
+def test_cell_model_accepts_domain_edge(tmp_path, vdd, temp):
+    print(f"corner on the domain edge {vdd} V, {temp} C")
+    write_cell_surfaces(tmp_path, "BUFx2_ASAP7_75t_R")
+    model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("edge", "tt", vdd, temp), tmp_path, {"A": (0.5, 0.5)})
+    assert model.name == "BUFx2_ASAP7_75t_R"
+    assert model.max_capacitance == 46.08
+    assert model.timing == [] and left_out == []

@@ -1,0 +1,46 @@
+# Report and pending tests
+import pytest
+
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.report import arc_key, check_pending, pending_rows
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_rows_read_with_their_reasons(tmp_path):
+    print("report: pending rows are read as key and reason")
+    path = write(tmp_path, "# comment\n\nplayback:ci/X/A->Y   worst 0.71 bound units\nrelease2:watch  not built\n")
+    assert pending_rows(path) == {"playback:ci/X/A->Y": "worst 0.71 bound units", "release2:watch": "not built"}
+
+
+def test_row_without_reason_fails(tmp_path):
+    print("report: a row with no reason fails with its line")
+    with pytest.raises(CornerwatchError, match=r"pending:2: row has a key but no reason"):
+        pending_rows(write(tmp_path, "release2:watch  not built\nplayback:ci/X/A->Y\n"))
+
+
+def test_missing_pending_list_fails(tmp_path):
+    print("report: a missing pending list fails")
+    with pytest.raises(CornerwatchError, match="pending list not found"):
+        pending_rows(tmp_path / "nowhere")
+
+
+def test_left_out_arc_needs_its_row():
+    print("report: an arc left out without a row is a problem, with a row it is not")
+    key = arc_key("ci", "AOI22xp5_ASAP7_75t_L", "B2->Y")
+    missed = {key: "playback worst 1.10 bound units"}
+    assert check_pending("ci", missed, {}) == [
+        f"{key} is left out (playback worst 1.10 bound units) but signoff/pending has no row for it"]
+    assert check_pending("ci", missed, {key: "worst 1.10"}) == []
+
+
+def test_row_of_a_passing_arc_is_a_problem():
+    print("report: a row for an arc that passes must go, in this set only")
+    key = arc_key("ci", "BUFx2_ASAP7_75t_R", "A->Y")
+    other = arc_key("default", "BUFx2_ASAP7_75t_R", "A->Y")
+    problems = check_pending("ci", {}, {key: "worst 0.7", other: "worst 0.7", "release2:watch": "not built"})
+    assert problems == [f"signoff/pending row {key} names an arc that passes or is not in this job"]

@@ -1,0 +1,242 @@
+# ngspice session tests
+import os
+import re
+import subprocess
+from dataclasses import replace
+
+import pytest
+
+from cornerwatch import kit
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.measure import Thresholds
+from cornerwatch.spice import Session, Simulator, deck_text, plan_window
+
+BUFFER = "BUFx2_ASAP7_75t_R"
+VDD = 0.7
+SLEW = 20.0
+LOAD = 1.44
+
+
+def buffer_session(*windows, outputs=(("Y", 0, 1),), cell=BUFFER, pin="A", state=()):
+    return Session(cell, "tt", 25.0, pin, state, outputs, windows)
+
+
+def agrees(first, second, share=0.005):
+    return abs(first - second) <= share * abs(second)
+
+
+# Windows
+
+@pytest.mark.parametrize("slew, slew_estimate, step", [
+    (20.0, 40.0, 40.0 / 40),
+    (40.0, 30.0, 30.0 / 40),
+    (5.0, 60.0, 60.0 / 40),
+])
+def test_step_from_output_slew(slew, slew_estimate, step):
+    print(f"spice: step for ramp {slew / 0.8} ps and slew estimate {slew_estimate} ps is {step} ps")
+    assert plan_window(VDD, slew, LOAD, 10.0, slew_estimate).step == pytest.approx(step)
+
+
+@pytest.mark.parametrize("slew_estimate, step", [
+    (79.9, 79.9 / 40),
+    (80.0, 2.0),
+    (80.1, 2.0),
+    (400.0, 2.0),
+])
+def test_step_cap(slew_estimate, step):
+    print(f"spice: step for slew estimate {slew_estimate:.1f} ps is {step} ps")
+    assert plan_window(VDD, 20.0, LOAD, 10.0, slew_estimate).step == pytest.approx(step, abs=1e-12)
+
+
+def test_window_edges():
+    print("spice: t_fall and stop follow ramp + 4 delays + 3 slews")
+    window = plan_window(VDD, SLEW, LOAD, 15.0, 12.0)
+    edge = SLEW / 0.8 + 4 * 15.0 + 3 * 12.0
+    assert window.t_rise == 5.0
+    assert window.t_fall == pytest.approx(5.0 + edge)
+    assert window.stop == pytest.approx(5.0 + 2 * edge)
+    assert window.ramp == pytest.approx(25.0)
+
+
+def test_window_stretch():
+    print("spice: a stretch of 2 doubles each edge")
+    window = plan_window(VDD, SLEW, LOAD, 15.0, 12.0, stretch=2.0)
+    assert window.t_fall == pytest.approx(5.0 + 2 * 121.0)
+    assert window.stop == pytest.approx(5.0 + 4 * 121.0)
+
+
+def test_negative_delay_estimate():
+    print("spice: a negative delay estimate counts by its size")
+    assert plan_window(VDD, SLEW, LOAD, -15.0, 12.0) == plan_window(VDD, SLEW, LOAD, 15.0, 12.0)
+
+
+@pytest.mark.parametrize("delay, slew_estimate, edge", [
+    (0.99, 12.0, 25.0 + 4.0 + 36.0),
+    (1.01, 12.0, 25.0 + 4.04 + 36.0),
+    (15.0, 0.99, 25.0 + 60.0 + 3.0),
+    (15.0, 1.01, 25.0 + 60.0 + 3.03),
+])
+def test_estimate_floor(delay, slew_estimate, edge):
+    print(f"spice: estimates {delay} and {slew_estimate} ps give an edge of {edge:.2f} ps")
+    assert plan_window(VDD, SLEW, LOAD, delay, slew_estimate).t_fall == pytest.approx(5.0 + edge)
+
+
+# Deck text
+
+def test_buffer_deck(tmp_path):
+    print("spice: BUFx2 deck holds temperature, nodeset, points and op guard")
+    netlist = kit.prepare(BUFFER)
+    folder = tmp_path / "w0"
+    first = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    second = plan_window(0.9, 40.0, 5.76, 15.0, 10.0)
+    deck = deck_text(buffer_session(first, second), netlist, folder)
+    assert ".temp 25\n" in deck
+    assert "298.15" not in deck
+    assert ".nodeset v(Y)=0\n" in deck
+    assert f'.include "{os.path.relpath(netlist, folder)}"' in deck
+    assert not os.path.isabs(os.path.relpath(netlist, folder))
+    assert f'.include "{kit.model_file("tt")}"' in deck
+    assert "X1 VSS VDD A Y BUFx2_ASAP7_75t_R" in deck
+    for name in ("vdd", "slew", "load", "t_rise", "t_fall"):
+        assert deck.count(f"alterparam {name}=") == 2
+    assert "alterparam vdd=0.7\nalterparam slew=20p\nalterparam load=1.44f\n" in deck
+    assert "alterparam vdd=0.9\nalterparam slew=40p\nalterparam load=5.76f\n" in deck
+    assert f"alterparam t_fall={first.t_fall:g}p" in deck
+    assert f"tran {second.step:g}p {second.stop:g}p 0 {second.step:g}p" in deck
+    assert "let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\nif outside\n  echo cw-bad-op 0" in deck
+    assert "echo cw-bad-op 1" in deck
+    assert "write p1.raw v(A) v(Y)\n" in deck
+
+
+def test_inverter_deck(tmp_path):
+    print("spice: an inverting output starts at vdd with the op guard at the top rail")
+    session = buffer_session(plan_window(VDD, SLEW, LOAD, 10.0, 10.0), cell="INVx1_ASAP7_75t_R",
+                             outputs=(("Y", 1, 0),))
+    deck = deck_text(session, kit.prepare("INVx1_ASAP7_75t_R"), tmp_path)
+    assert ".nodeset v(Y)={vdd}\n" in deck
+    assert "let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)" in deck
+
+
+def test_side_pins_and_current(tmp_path):
+    print("spice: side pins sit at their rails and the input current is written")
+    session = replace(buffer_session(plan_window(VDD, SLEW, LOAD, 10.0, 10.0), cell="AOI22xp5_ASAP7_75t_L",
+                                     pin="A1", state=(("A2", 1), ("B2", 0), ("B1", 0)),
+                                     outputs=(("Y", 1, 0),)), save_current=True)
+    deck = deck_text(session, kit.prepare(session.cell), tmp_path)
+    assert "VA2 A2 0 {vdd}\nVB2 B2 0 0\nVB1 B1 0 0\n" in deck
+    assert "write p0.raw v(A1) v(Y) i(VIN)" in deck
+    assert "from A1, side state A21B20B10" in deck
+
+
+def test_deck_unknown_port(tmp_path):
+    print("spice: a session on a port the cell lacks fails")
+    session = buffer_session(plan_window(VDD, SLEW, LOAD, 10.0, 10.0), pin="nokit")
+    with pytest.raises(CornerwatchError, match=f"{BUFFER} has no port nokit"):
+        deck_text(session, kit.prepare(BUFFER), tmp_path)
+
+
+# Simulation
+
+@pytest.fixture(scope="module")
+def buffer_run(tmp_path_factory):
+    """One BUFx2 point at 0.7 V, 25 C, 20 ps, 1.44 fF, simulated twice."""
+    folder = tmp_path_factory.mktemp("buffer")
+    session = buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0))
+    simulator = Simulator(Thresholds(), workers=1, cache=folder / "cache", runs=folder / "runs")
+    first = simulator.run([session])
+    counts = (simulator.simulated, simulator.cached)
+    second = simulator.run([session])
+    return session, simulator, first, counts, second
+
+
+def test_simulated_delays(buffer_run):
+    print("spice: BUFx2 delays lie between 10 and 40 ps")
+    _, simulator, first, counts, _ = buffer_run
+    result = first[0][0]["Y"]
+    assert 10.0 < result["rise_delay"] < 40.0
+    assert 10.0 < result["fall_delay"] < 40.0
+    assert result["rise_slew"] > 0 and result["fall_slew"] > 0
+    assert counts == (1, 0)
+    assert simulator.failures == []
+
+
+def test_second_run_cached(buffer_run):
+    print("spice: the second run comes from the cache")
+    _, simulator, first, _, second = buffer_run
+    assert second == first
+    assert (simulator.simulated, simulator.cached) == (1, 1)
+
+
+def test_delays_against_plain_deck(buffer_run, tmp_path):
+    print("spice: delays agree with a plain .meas deck within 0.5%")
+    session, _, first, _, _ = buffer_run
+    window = session.windows[0]
+    ramp = window.ramp
+    half = VDD / 2
+
+    # Write a deck with the same edges, load and step
+    deck = f"""* BUFx2 hand check
+.include "{kit.model_file('tt')}"
+.include "{kit.prepare(BUFFER)}"
+.temp 25
+VDD VDD 0 {VDD}
+VSS VSS 0 0
+VA A 0 PWL(0 0 {window.t_rise}p 0 {window.t_rise + ramp}p {VDD} {window.t_fall}p {VDD} {window.t_fall + ramp}p 0)
+X1 VSS VDD A Y {BUFFER}
+CL Y 0 {LOAD}f
+.tran {window.step}p {window.stop}p 0 {window.step}p
+.meas tran rise_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} RISE=1
+.meas tran fall_delay TRIG v(A) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=1
+.end
+"""
+    (tmp_path / "hand.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    hand = {name: float(value) * 1e12
+            for name, value in re.findall(r"^(rise_delay|fall_delay)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(hand) == {"rise_delay", "fall_delay"}, run.stdout + run.stderr
+    print(f"spice: hand rise {hand['rise_delay']:.3f} ps, fall {hand['fall_delay']:.3f} ps")
+
+    # Compare both edges, and check that a swap or a factor of 2 would not pass
+    result = first[0][0]["Y"]
+    assert agrees(result["rise_delay"], hand["rise_delay"])
+    assert agrees(result["fall_delay"], hand["fall_delay"])
+    assert not agrees(result["fall_delay"], hand["rise_delay"])
+    assert not agrees(result["rise_delay"], hand["fall_delay"])
+    assert not agrees(2 * result["rise_delay"], hand["rise_delay"])
+    assert not agrees(2 * result["fall_delay"], hand["fall_delay"])
+
+
+def test_short_window_rerun(tmp_path):
+    print("spice: a window far too short fails, then passes at twice its length")
+    window = plan_window(VDD, SLEW, LOAD, 1.0, 2.0)
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    first = simulator.run_once([buffer_session(window)])
+    assert "does not settle" in first[0][0]["failed"]
+
+    # Rerun through run, which stretches the window once
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([buffer_session(window)])[0][0]
+    assert 10.0 < result["Y"]["rise_delay"] < 40.0
+    assert simulator.failures == []
+    stretched = plan_window(VDD, SLEW, LOAD, 1.0, 2.0, stretch=2.0)
+    deck = (tmp_path / "runs" / "w0" / "deck.sp").read_text()
+    assert f"alterparam t_fall={stretched.t_fall:g}p" in deck
+    assert f"tran {stretched.step:g}p {stretched.stop:g}p" in deck
+
+
+def test_rerun_still_failing(tmp_path):
+    print("spice: a 92 fF point that fails twice is listed once with its window")
+    window = plan_window(VDD, SLEW, 92.0, 1.0, 2.0)
+    session = buffer_session(window)
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([session])[0][0]
+    stretched = plan_window(VDD, SLEW, 92.0, 1.0, 2.0, stretch=2.0)
+    assert "failed" in result
+    assert len(simulator.failures) == 1
+    failed_session, failed_window, reason = simulator.failures[0]
+    assert (failed_session, failed_window) == (session, window)
+    assert reason == result["failed"]
+    assert f"by {stretched.t_fall:.1f} ps" in reason
+    assert simulator.simulated == 2

@@ -1,0 +1,299 @@
+# Surface fit tests
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+
+from cornerwatch.config import Domain
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.sampling import first_design, playback_points
+from cornerwatch.surface import (
+    Surface, bound_units, fit_surface, from_target, load_surfaces, matern, save_surfaces,
+    scale_points, single_thread, to_target,
+)
+
+CASES = Path(__file__).parent / "cases"
+LADDER = (-40.0, -15.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
+DOMAIN = Domain(0.40, 0.90, -40.0, 125.0, 5.0, 320.0, 0.72, 46.08, LADDER)
+NAME = "A->Y/cell_rise"
+
+
+def smooth_delay(points):
+    v, t, slew, load = np.asarray(points, dtype=float).T
+    return 30.0 * (0.55 / (v - 0.15)) ** 1.5 * (1 + 0.002 * (t - 25)) * (1 + slew / 200) * (1 + load / 10)
+
+
+def fixed_kernel(surface):
+    return (ConstantKernel(surface.amplitude, "fixed") * Matern(surface.length_scales, "fixed", nu=2.5)
+            + WhiteKernel(surface.noise, "fixed"))
+
+
+def normal_target(surface, values):
+    return (to_target(values) - surface.offset) / surface.spread
+
+
+@pytest.fixture(scope="module", autouse=True)
+def one_thread():
+    # Keep BLAS on one thread; the host may be busy with simulations
+    with single_thread():
+        yield
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    points = first_design(DOMAIN, 150, 11)
+    started = time.perf_counter()
+    surface = fit_surface(points, smooth_delay(points), DOMAIN, NAME)
+    print(f"fit of 150 points in {time.perf_counter() - started:.2f} s")
+    return surface, points
+
+
+@pytest.fixture(scope="module")
+def fresh():
+    # Sobol points of another seed, without the 16 corners
+    return playback_points(DOMAIN, 50, 23)[:50]
+
+
+# Bound units
+
+def test_bound_units_just_past_each_limit():
+    print("bound units just past the 5 percent side and the 2 ps floor")
+    assert bound_units(42.01, 40.0) > 1.0
+    assert bound_units(41.99, 40.0) < 1.0
+    assert bound_units(105.01, 100.0) > 1.0
+    assert bound_units(104.99, 100.0) < 1.0
+    assert bound_units(41.01, 39.0) > 1.0
+    assert bound_units(40.99, 39.0) < 1.0
+    assert bound_units(42.0, 40.0) == pytest.approx(1.0)
+    assert bound_units(105.0, 100.0) == pytest.approx(1.0)
+    assert bound_units(41.0, 39.0) == pytest.approx(1.0)
+
+
+def test_bound_units_negative_reference():
+    print("bound units with a negative reference")
+    assert bound_units(-32.01, -30.0) > 1.0
+    assert bound_units(-31.99, -30.0) < 1.0
+    assert bound_units(-94.99, -100.0) > 1.0
+    assert bound_units(-95.01, -100.0) < 1.0
+    assert np.allclose(bound_units(np.array([1.0, 210.0, -210.0]), np.array([0.0, 200.0, -200.0])), [0.5, 1.0, 1.0])
+
+
+# Scaling
+
+def test_scaling_maps_box_onto_unit_cube():
+    print("input scaling at the corners")
+    scaled = scale_points(np.array(DOMAIN.corners()), DOMAIN)
+    assert np.allclose(np.abs(scaled), 1.0)
+    assert scaled[0, 0] == pytest.approx(1.0)
+    assert scaled[-1, 0] == pytest.approx(-1.0)
+
+
+# Fit quality
+
+def test_smooth_function_recovered(fitted, fresh):
+    surface, _ = fitted
+    error = bound_units(surface.evaluate(fresh), smooth_delay(fresh))
+    print(f"smooth function: cv worst {surface.cv_worst:.3f}, fresh worst {error.max():.3f} bound units")
+    assert surface.samples == 150
+    assert surface.name == NAME
+    assert error.max() <= 0.3
+
+
+def test_agrees_with_sklearn(fitted, fresh):
+    surface, points = fitted
+    print("prediction against scikit-learn with the stored kernel")
+
+    # Refit with the kernel fixed; the white kernel carries all the noise
+    model = GaussianProcessRegressor(fixed_kernel(surface), optimizer=None, alpha=0.0, normalize_y=False)
+    model.fit(scale_points(points, DOMAIN), normal_target(surface, smooth_delay(points)))
+    reference = surface.offset + surface.spread * model.predict(scale_points(fresh, DOMAIN))
+    target = surface.target(fresh)
+    worst = np.max(np.abs(target - reference) / np.abs(reference))
+    print(f"worst relative difference in the target {worst:.2e}")
+    assert worst <= 1e-6
+    assert np.allclose(surface.evaluate(fresh), from_target(reference), rtol=1e-6, atol=0.0)
+
+
+def test_uncertainty_small_at_data_large_far_away(fitted):
+    surface, points = fitted
+    at_data = surface.uncertainty(points[:20])
+
+    # Take the box corner farthest from every training point
+    corners = np.array(DOMAIN.corners())
+    scaled = scale_points(points, DOMAIN)
+    gaps = np.linalg.norm(scale_points(corners, DOMAIN)[:, None, :] - scaled[None, :, :], axis=2).min(axis=1)
+    far = corners[np.argmax(gaps)]
+    far_spread = surface.uncertainty(far)[0]
+    print(f"uncertainty: {at_data.max():.2e} at data, {far_spread:.3f} at corner {tuple(float(x) for x in far)}")
+    assert at_data.shape == (20,)
+    assert np.all(at_data >= 0)
+    assert at_data.max() < 0.01
+    assert far_spread > 0.1
+    assert far_spread > 100 * at_data.max()
+
+    # Check the far value against the scikit-learn deviation
+    model = GaussianProcessRegressor(fixed_kernel(surface), optimizer=None, alpha=0.0, normalize_y=False)
+    model.fit(scaled, normal_target(surface, smooth_delay(points)))
+    mean, deviation = model.predict(scale_points(far[None, :], DOMAIN), return_std=True)
+    target = surface.offset + surface.spread * mean[0]
+    expected = surface.spread * deviation[0] * 40.0 * np.cosh(target) / max(0.05 * abs(from_target(target)), 2.0)
+    assert far_spread == pytest.approx(expected, rel=1e-3)
+
+
+def test_cv_worst_is_leave_one_out(fitted):
+    surface, points = fitted
+    values = smooth_delay(points)
+    scaled = scale_points(points, DOMAIN)
+    normal = normal_target(surface, values)
+    covariance = surface.amplitude * matern(scaled, scaled, surface.length_scales)
+    covariance[np.diag_indices_from(covariance)] += surface.noise
+
+    # Refit without each point in turn, the kernel fixed
+    held_out = np.empty(len(points))
+    for i in range(len(points)):
+        keep = np.arange(len(points)) != i
+        weights = np.linalg.solve(covariance[np.ix_(keep, keep)], normal[keep])
+        held_out[i] = covariance[i, keep] @ weights
+    errors = bound_units(from_target(surface.offset + surface.spread * held_out), values)
+    print(f"leave-one-out: brute force worst {errors.max():.6f}, cv_worst {surface.cv_worst:.6f}")
+    assert surface.cv_worst == pytest.approx(errors.max(), abs=1e-6)
+
+    # Repeat the three worst points with scikit-learn
+    for i in np.argsort(-errors)[:3]:
+        keep = np.arange(len(points)) != i
+        model = GaussianProcessRegressor(fixed_kernel(surface), optimizer=None, alpha=0.0, normalize_y=False)
+        model.fit(scaled[keep], normal[keep])
+        prediction = surface.offset + surface.spread * model.predict(scaled[i:i + 1])[0]
+        error = bound_units(from_target(prediction), values[i])
+        print(f"  point {i}: scikit-learn {error:.6f}, brute force {errors[i]:.6f}")
+        assert error == pytest.approx(errors[i], abs=1e-6)
+
+
+# Storage
+
+def test_dict_round_trip(fitted, fresh):
+    surface, _ = fitted
+    copy = Surface.from_dict(json.loads(json.dumps(surface.to_dict())))
+    worst = np.max(np.abs(copy.evaluate(fresh) / surface.evaluate(fresh) - 1))
+    print(f"dict round trip: worst relative change {worst:.2e}")
+    assert copy.samples == surface.samples and copy.name == surface.name
+    assert copy.cv_worst == surface.cv_worst
+    assert worst <= 1e-9
+
+
+def test_surface_file_round_trip(fitted, fresh, tmp_path):
+    surface, _ = fitted
+    path = tmp_path / "surfaces.json"
+    save_surfaces(path, {NAME: surface}, {"cell": "BUFx2_ASAP7_75t_R"})
+    surfaces, metadata = load_surfaces(path)
+    worst = np.max(np.abs(surfaces[NAME].evaluate(fresh) / surface.evaluate(fresh) - 1))
+    print(f"surface file round trip: worst relative change {worst:.2e}")
+    assert metadata == {"cell": "BUFx2_ASAP7_75t_R"}
+    assert list(surfaces) == [NAME]
+    assert worst <= 1e-9
+
+
+def test_from_dict_missing_field(fitted):
+    print("missing fields")
+    data = fitted[0].to_dict()
+    del data["weights"]
+    with pytest.raises(CornerwatchError, match="'weights'"):
+        Surface.from_dict(data)
+    data = fitted[0].to_dict()
+    del data["domain"]["load_max"]
+    with pytest.raises(CornerwatchError, match="domain.load_max"):
+        Surface.from_dict(data)
+
+
+def test_from_dict_wrong_shape_inputs(fitted):
+    print("inputs of the wrong shape")
+    data = fitted[0].to_dict()
+    data["inputs"] = data["inputs"][:-1]
+    with pytest.raises(CornerwatchError, match="'inputs'"):
+        Surface.from_dict(data)
+    data = fitted[0].to_dict()
+    data["inputs"] = [row[:3] for row in data["inputs"]]
+    with pytest.raises(CornerwatchError, match="'inputs'"):
+        Surface.from_dict(data)
+
+
+def test_from_dict_amplitude_must_be_positive(fitted):
+    print("amplitude zero, negative and just above zero")
+    for amplitude in (0.0, -1.0):
+        data = fitted[0].to_dict()
+        data["amplitude"] = amplitude
+        with pytest.raises(CornerwatchError, match="'amplitude'"):
+            Surface.from_dict(data)
+    data = fitted[0].to_dict()
+    data["amplitude"] = 1e-300
+    assert Surface.from_dict(data).amplitude == 1e-300
+
+
+def test_garbled_file_names_the_file():
+    path = CASES / "surface_garbled.json"
+    with pytest.raises(CornerwatchError, match="surface_garbled.json") as caught:
+        load_surfaces(path)
+    print(f"garbled file stops: {caught.value}")
+
+
+def test_broken_entry_names_file_and_field(fitted, tmp_path):
+    print("broken entry inside a well-formed file")
+    path = tmp_path / "short.json"
+    document = {"version": 2, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
+    document["surfaces"][NAME]["weights"].append(0.0)
+    path.write_text(json.dumps(document))
+    with pytest.raises(CornerwatchError, match="short.json.*weights"):
+        load_surfaces(path)
+
+    # Refuse an older file version
+    document = {"version": 1, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
+    path.write_text(json.dumps(document))
+    with pytest.raises(CornerwatchError, match="short.json.*version"):
+        load_surfaces(path)
+
+
+# Fit inputs
+
+def test_fit_rejects_nan():
+    print("NaN in values and in points")
+    points = first_design(DOMAIN, 32, 2)
+    values = smooth_delay(points)
+    values[4] = np.nan
+    with pytest.raises(CornerwatchError, match="non-finite.*row 4"):
+        fit_surface(points, values, DOMAIN, NAME)
+    bad_points = points.copy()
+    bad_points[7, 2] = np.nan
+    with pytest.raises(CornerwatchError, match="non-finite.*row 7"):
+        fit_surface(bad_points, smooth_delay(points), DOMAIN, NAME)
+
+
+def test_fit_needs_ten_points():
+    print("9 points refused, 10 fitted")
+    points = first_design(DOMAIN, 32, 2)
+    with pytest.raises(CornerwatchError, match="at least 10"):
+        fit_surface(points[:9], smooth_delay(points[:9]), DOMAIN, NAME)
+    surface = fit_surface(points[:10], smooth_delay(points[:10]), DOMAIN, NAME)
+    assert surface.samples == 10
+    assert np.all(np.isfinite(surface.evaluate(points[10:])))
+
+
+# Speed
+
+def test_table_evaluation_speed(fitted):
+    surface, _ = fitted
+    table = np.array([[0.7, 25.0, s, c] for s in np.geomspace(5, 320, 7) for c in np.geomspace(0.72, 46.08, 7)])
+    surface.evaluate(table)
+
+    # Time the best of several batches
+    timings = []
+    for _ in range(5):
+        start = time.perf_counter()
+        for _ in range(50):
+            surface.evaluate(table)
+        timings.append((time.perf_counter() - start) / 50 * 1e3)
+    print(f"evaluate a 7x7 table on 150 samples: {min(timings):.3f} ms")
+    assert min(timings) < 1.0

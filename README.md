@@ -1,0 +1,124 @@
+# OmniCornerWatch
+
+OmniCornerWatch characterises ASAP7 standard cells in ngspice over supply, temperature, input slew
+and load. It fits each timing arc as a smooth surface and writes NLDM Liberty at any (V, T) corner
+that you name. Every number comes from the project's own ngspice runs on the kit's netlists and
+BSIM-CMG cards. The kit's shipped Liberty is read only for its header (units, thresholds, derate,
+index grids), for a first guess of each simulation window, and, through the sign-off, as the
+reference that the written tables are compared with.
+
+## Design
+
+Each stage writes a file that the next one reads, so a stage can be run again on its own.
+
+| stage | module | writes |
+|---|---|---|
+| netlists | `kit.py`, `guard.py` | prepared subcircuits under `build/netlists/` |
+| arcs | `arcs.py`, `logic.py` | truth table from a DC run, function strings, arcs with sense and side states |
+| simulation | `spice.py`, `measure.py`, `decks/` | delay and slew per point, cached under `build/cache/` |
+| sampling and fit | `sampling.py`, `surface.py`, `characterise.py` | `build/surfaces/<process>/<flavour>/<cell>.json` |
+| Liberty | `liberty.py` | `build/lib/<set>/cornerwatch_<flavour>_<corner>.lib` |
+| report | `report.py`, `histogram.py` | `build/reports/<set>/` |
+
+A kit cell is taken from its flavour's `.sp` file with the parasitic subcircuits that it calls,
+and three edits make it run in ngspice with OSDI: device names gain a leading `N`, the `W=` value
+is dropped, and resistors below 0.05 ohm are raised to 0.05 ohm. The device cards come from one
+table in `kit.py`. A separate flavour guard checks every card against the cell's name suffix
+before anything is simulated.
+
+One ngspice session runs a batch of points of one cell, related pin, side state, model file and
+temperature (`.temp`, in Celsius). Supply, slew and load change inside the session with
+`alterparam` and `reset`. The related pin rises and then falls in one transient, and every output
+is loaded and measured. Delay runs from 50 % of the supply on the input to 50 % on the output, and
+slew is the 10 to 90 % time divided by the derate, with the thresholds read from the shipped
+Liberty header.
+
+The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
+ladder. Each later round adds the candidates where the surfaces are least certain, until the
+leave-one-out worst error is below 0.6 of the bound or the point cap is reached. Every side state
+is simulated at every point, and an arc without a `when` carries the slowest side state of each
+quantity. Each surface is a Gaussian process on asinh(q / 40 ps) over the scaled inputs
+1 / (V - 0.15 V), T, ln(slew) and ln(load).
+
+Every arc is then played back in ngspice at points that no fit saw: a second Sobol set, the 16
+corners of the domain and any fixed case of `config/playback.toml`. The error is counted in bound
+units, |fit - ngspice| / max(5 % of ngspice, 2 ps), so that 1.0 is the specification's bound. An
+arc whose worst playback error is above 0.6 is left out of every library and stands in
+`signoff/pending` with its measured error.
+
+The Liberty grids start from the kit cell's own `index_1` and `index_2`. A midpoint is inserted
+wherever bilinear interpolation misses the surface by more than 0.2 bound units at an interval
+midpoint or a grid-cell centre, up to 12 points an axis. Input pin capacitance is the charge drawn
+from the input source over a full swing, divided by the swing, at the corner's supply and
+temperature.
+
+## Installing
+
+You need the machine's tools on `PATH`: `ngspice` 45 with `bsimcmg.osdi`, OpenSTA (`sta`), Yosys,
+Python 3.11, and `signoff`. The ASAP7 kit is read from `$PDK_ROOT/asap7` (default `/opt/pdk`) and
+its Liberty and LEF from `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`). The Python
+packages (numpy, scipy, scikit-learn, spicelib, pytest) are installed into `.venv` by the first
+`make` command.
+
+## Running
+
+| command | what it does |
+|---|---|
+| `make run` | the main job, `config/default.toml`: BUFx2_ASAP7_75t_R and AOI22xp5_ASAP7_75t_L at tt 0.70 V 25 C, tt 0.45 V -40 C and tt 0.45 V 125 C, at the full budget |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh, its Liberty, the playback report, and `signoff run` |
+
+`make run` writes the libraries to `build/lib/default/` and the playback report to
+`build/reports/default/`. You can choose other cells or corners of a job with
+`make run CELLS=... CORNERS=...`, or name another job with `JOB=config/ci.toml`. Corners are listed
+in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.90 V, -40 to
+125 C) is refused.
+
+Other targets are `make check-netlists` (the flavour guard over every cell of
+`config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
+`make bench` and `make pending`.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed and tested on the machine. It reads
+every written library with OpenSTA and Yosys, re-simulates delays and slews on and between grid
+points, compares the tables with the kit's own at the corner that the kit ships, checks the
+committed libraries against the rebuilt ones, and plants the project's faults. The configuration
+is `signoff/cornerwatch.toml`, which includes the locked limits in
+`signoff/cornerwatch.limits.toml`.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending` with its reason.
+
+The project's own checks cover what the sign-off does not judge: the surface playback, the
+fine-step check of the measurement, the flavour guard, and the agreement of `signoff/pending` with
+the arcs that were left out.
+
+## Configuration
+
+| file | holds |
+|---|---|
+| `config/cells.toml` | families, cells and their expected functions |
+| `config/domain.toml` | supply, temperature ladder and slew range |
+| `config/corners.toml` | named corners: process, supply, temperature |
+| `config/default.toml` | the job of `make run` and its budget |
+| `config/ci.toml` | the CI sample and its budget |
+| `config/playback.toml` | fixed playback cases |
+
+A budget gives the first design, the round size, the point cap and the playback count of each
+related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| L-flavour cell bound to SL device cards | `tests/faults/l_cell_on_sl_cards.patch` | `make check-netlists`, whose message names AOI22xp5_ASAP7_75t_L and its arcs |
+| temperature passed in kelvin | `tests/faults/temperature_in_kelvin.patch` | the sign-off's arcs check on BUFx2_ASAP7_75t_R at tt 0.45 V -40 C |
+
+## Results
+
+The CI run writes its playback report to `build/reports/ci/playback_tt.md`, and
+`doc/results/` keeps the report and the kit error histograms of the run named in each file.
+The committed libraries of the CI sample are in `lib/ci/`; `make check` rebuilds them and the
+sign-off holds the two copies to 1 % or 0.5 ps.
+
+The design review, with the failing case of every finding, is in `doc/design_review.rst`.
