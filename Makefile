@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 # Import the package from this tree, also in a copy of it
-CW := PYTHONPATH=src $(VENV)/bin/python -m cornerwatch
+CW := env PYTHONPATH=src $(VENV)/bin/python -m cornerwatch
 JOB ?= config/default.toml
 CI_JOB := config/ci.toml
 STAGE := scripts/stage.sh

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any code was written. Each finding below was shown by a failing
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
-DR-1 to DR-11 come from that review. DR-12 to DR-15 were found while the first cells were built
+DR-1 to DR-11 come from that review. DR-12 to DR-19 were found while the first cells were built
 and changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of the
 second reading of the plan; each ends with what became of it.
 
@@ -118,7 +118,8 @@ Findings while building the first cells
      - Each surface is a Gaussian process (Matern 5/2, one length scale an input) on the same
        asinh target and scaled inputs. Its exact leave-one-out worst error is the stop test and
        its posterior spread the sampling score. Half of the 4096 candidates are pressed toward
-       the faces of the box so that rounds reach the corners.
+       the faces of the box, and the first design holds 16 points at 3 % and 97 % of V, slew
+       and load on the end rungs, so that no corner is reached by extrapolation alone.
      - Playback of every arc against ngspice (``make check``, report stage);
        ``tests/test_surface.py``.
    * - DR-13
@@ -158,6 +159,20 @@ Findings while building the first cells
      - medium
      - The temperature coordinate picks a rung by equal shares.
      - ``tests/test_sampling.py``.
+   * - DR-18
+     - New rungs midway between rungs that were themselves midpoints: temperatures multiplied and
+       sessions shrank to one point each (AOI22xp5 L, a session at -32.97 C), so the model load
+       was paid for every point.
+     - medium
+     - New rungs lie only midway between rungs of the ladder, 15 temperatures in all.
+     - The session count of every run.
+   * - DR-19
+     - Under the kelvin fault the hot rungs return NaN, the spread is largest where no point
+       succeeded, and every round spent its points there.
+     - low
+     - Candidates beyond the last good supply or temperature are dropped where failed points
+       lie further out.
+     - ``tests/test_characterise.py``.
 
 Second reading of the plan
 --------------------------

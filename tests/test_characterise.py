@@ -132,3 +132,38 @@ def test_first_estimates_scale_kit_tables():
     slews = [kitlib.kit_slew_estimate(AOI22, "Y", "A1", edge, 40.0, 5.0) for edge in ("rise", "fall")]
     assert delay == pytest.approx(max(delays) * 1.96, rel=1e-12)
     assert slew == pytest.approx(max(slews) * 1.96, rel=1e-12)
+
+
+def test_candidates_kept_inside_covered_range():
+    print("characterise: candidates beyond the temperatures where every run failed are dropped")
+    from cornerwatch.characterise import CANDIDATES, within_coverage
+    design = aoi22_design()
+    states = design.states
+    design.points = [(0.5, -40.0, 20.0, 1.0), (0.8, 50.0, 40.0, 2.0), (0.6, 100.0, 40.0, 2.0)]
+    design.measured = [{state: result(30.0, 25.0) for state in states},
+                       {state: result(30.0, 25.0) for state in states},
+                       {states[0]: {"failed": "ngspice: op failed"}, states[1]: result(30.0, 25.0)}]
+    temperatures = np.linspace(-40.0, 125.0, CANDIDATES)
+    candidates = np.column_stack([np.full(CANDIDATES, 0.6), temperatures, np.full(CANDIDATES, 30.0),
+                                  np.full(CANDIDATES, 1.5)])
+    kept = within_coverage(design, candidates)
+    assert kept[:, 1].min() == -40.0 and kept[:, 1].max() <= 50.0
+    assert len(kept) < CANDIDATES
+
+    # Keep every candidate when too few would be left
+    design.points[1] = (0.8, -39.0, 40.0, 2.0)
+    assert len(within_coverage(design, candidates)) == CANDIDATES
+
+
+def test_candidates_untouched_without_failures_beyond():
+    print("characterise: no candidate is dropped when no failed point lies beyond the good ones")
+    from cornerwatch.characterise import CANDIDATES, within_coverage
+    design = aoi22_design()
+    states = design.states
+    design.points = [(0.5, -40.0, 20.0, 1.0), (0.8, 125.0, 40.0, 2.0), (0.6, 50.0, 40.0, 2.0)]
+    design.measured = [{state: result(30.0, 25.0) for state in states},
+                       {state: result(30.0, 25.0) for state in states},
+                       {states[0]: {"failed": "ngspice: op failed"}}]
+    candidates = np.column_stack([np.linspace(0.40, 0.90, CANDIDATES), np.linspace(-40.0, 125.0, CANDIDATES),
+                                  np.full(CANDIDATES, 30.0), np.full(CANDIDATES, 1.5)])
+    assert len(within_coverage(design, candidates)) == CANDIDATES

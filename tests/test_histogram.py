@@ -65,5 +65,5 @@ def test_histogram_written(tmp_path):
     folder = reference(tmp_path, "C,A-Y,combinational,cell_rise,0 0,21.0,20.0\n")
     write_histograms(signoff=folder, out=tmp_path / "out", run="test run")
     text = (tmp_path / "out" / "kit_error_tt_0p70v_25c.md").read_text()
-    assert "sign-off run of test run" in text and "is 4.00 %" in text
+    assert "sign-off report of test run" in text and "is 4.00 %" in text
     assert "| 5 to 7.5 % | 1 |" in text

@@ -240,3 +240,45 @@ def test_rerun_still_failing(tmp_path):
     assert reason == result["failed"]
     assert f"by {stretched.t_fall:.1f} ps" in reason
     assert simulator.simulated == 2
+
+
+def test_charge_against_plain_deck(tmp_path):
+    print("spice: input charge over swing agrees with a plain .meas INTEG deck within 1%")
+    window = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    session = replace(buffer_session(window), save_current=True)
+    charge = simulator.run([session])[0][0]["charge"]
+
+    # Integrate the source current in ngspice over the same two edges
+    ramp = window.ramp
+    deck = f"""* BUFx2 input charge check
+.include "{kit.model_file('tt')}"
+.include "{kit.prepare(BUFFER)}"
+.temp 25
+VDD VDD 0 {VDD}
+VSS VSS 0 0
+VA A 0 PWL(0 0 {window.t_rise}p 0 {window.t_rise + ramp}p {VDD} {window.t_fall}p {VDD} {window.t_fall + ramp}p 0)
+X1 VSS VDD A Y {BUFFER}
+CL Y 0 {LOAD}f
+.tran {window.step}p {window.stop}p 0 {window.step}p
+.meas tran rise_charge INTEG i(VA) FROM=0 TO={window.t_fall}p
+.meas tran fall_charge INTEG i(VA) FROM={window.t_fall}p TO={window.stop}p
+.end
+"""
+    (tmp_path / "charge.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    hand = {name: abs(float(value))
+            for name, value in re.findall(r"^(rise_charge|fall_charge)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(hand) == {"rise_charge", "fall_charge"}, run.stdout + run.stderr
+
+    # Compare capacitance in fF; the written value is charge over swing
+    own = {edge: charge[edge] / VDD * 1e15 for edge in ("rise", "fall")}
+    plain = {edge: hand[f"{edge}_charge"] / VDD * 1e15 for edge in ("rise", "fall")}
+    print(f"spice: capacitance rise {own['rise']:.4f} fF against {plain['rise']:.4f} fF, "
+          f"fall {own['fall']:.4f} fF against {plain['fall']:.4f} fF")
+    for edge in ("rise", "fall"):
+        assert agrees(own[edge], plain[edge], share=0.01)
+        assert not agrees(2 * own[edge], plain[edge], share=0.01)
+    assert 0.3 < own["rise"] < 1.0

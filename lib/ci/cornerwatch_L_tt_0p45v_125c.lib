@@ -182,7 +182,7 @@ library (cornerwatch_L_tt_0p45v_125c) {
             "33.8069, 41.1345, 53.4821, 64.6062, 75.1094, 95.0523, 114.354, 152.607, 191.055, 346.696", \
             "36.7983, 44.9503, 58.7088, 70.8285, 82.0292, 102.833, 122.584, 161.17, 199.61, 354.378", \
             "41.5743, 51.1092, 67.349, 81.4193, 94.1587, 117.176, 138.334, 178.331, 217.184, 370.733", \
-            "45.4136, 56.2118, 74.6593, 90.5387, 104.765, 130.034, 152.733, 194.473, 234.063, 387.388"\
+            "45.4136, 56.2118, 74.6594, 90.5387, 104.765, 130.034, 152.733, 194.473, 234.063, 387.388"\
           );
         }
         cell_fall (delay_template_10x10) {
@@ -282,7 +282,7 @@ library (cornerwatch_L_tt_0p45v_125c) {
             "27.4146, 32.1666, 37.1321, 47.3059, 57.6079, 78.4595, 99.5377, 141.987, 184.542, 354.823, 696.054", \
             "29.784, 34.3658, 39.1092, 48.8629, 58.8475, 79.2853, 100.113, 142.279, 184.688, 354.862, 696.295", \
             "35.3143, 39.7995, 44.2111, 53.1927, 62.525, 82.0151, 102.17, 143.385, 185.159, 354.398, 696.181", \
-            "40.8928, 45.5627, 49.8555, 58.3154, 67.1157, 85.7233, 105.168, 145.276, 186.233, 353.966, 695.677", \
+            "40.8929, 45.5627, 49.8555, 58.3154, 67.1157, 85.7233, 105.168, 145.276, 186.233, 353.966, 695.677", \
             "50.5638, 55.9118, 60.4422, 68.7613, 77.151, 94.7815, 113.239, 151.528, 190.935, 354.942, 694.338", \
             "58.3367, 64.4134, 69.5306, 78.5959, 87.2958, 104.908, 122.989, 160.201, 198.458, 358.795, 693.793", \
             "71.3812, 78.958, 85.5632, 96.9322, 107.05, 125.919, 144.224, 180.718, 217.739, 372.544, 697.637", \
@@ -341,8 +341,8 @@ library (cornerwatch_L_tt_0p45v_125c) {
             "22.0062, 26.7623, 30.9576, 34.783, 41.9488, 48.8637, 62.5112, 76.1172, 130.425, 239.022", \
             "24.7579, 30.0653, 34.6699, 38.7962, 46.3284, 53.4235, 67.2085, 80.8551, 135.202, 243.656", \
             "29.3316, 35.5684, 40.9471, 45.74, 54.2511, 61.9573, 76.3733, 90.3036, 144.891, 252.896", \
-            "33.0527, 40.1011, 46.1742, 51.6111, 61.1813, 69.6464, 84.9894, 99.4324, 154.668, 262.403", \
-            "36.1831, 43.9893, 50.6994, 56.7314, 67.3284, 76.5859, 92.9944, 108.093, 164.329, 272.119", \
+            "33.0527, 40.1011, 46.1742, 51.6111, 61.1813, 69.6464, 84.9894, 99.4323, 154.668, 262.403", \
+            "36.1831, 43.9893, 50.6994, 56.7314, 67.3284, 76.5859, 92.9943, 108.093, 164.329, 272.119", \
             "38.8787, 47.41, 54.7194, 61.303, 72.8685, 82.9057, 100.428, 116.253, 173.731, 281.898", \
             "43.346, 53.2462, 61.6778, 69.269, 82.6008, 94.103, 113.823, 131.161, 191.512, 301.198"\
           );

@@ -174,11 +174,11 @@ library (cornerwatch_L_tt_0p45v_m40c) {
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
             "19.3899, 22.2118, 24.9733, 35.81, 46.6179, 57.4164, 78.9734, 100.513, 186.663, 358.943", \
-            "21.2064, 24.0165, 26.7835, 37.6885, 48.5469, 59.3685, 80.9308, 102.454, 188.573, 360.802", \
+            "21.2064, 24.0165, 26.7836, 37.6885, 48.5469, 59.3685, 80.9308, 102.454, 188.573, 360.802", \
             "24.695, 27.4823, 30.2509, 41.2201, 52.1359, 62.9962, 84.6162, 106.189, 192.388, 364.188", \
             "31.5729, 34.3697, 37.1166, 47.9714, 58.8368, 69.7023, 91.4121, 113.096, 199.598, 371.455", \
             "38.2358, 41.164, 43.9563, 54.8341, 65.6807, 76.5345, 98.2432, 119.929, 206.437, 378.39", \
-            "44.5734, 47.719, 50.6148, 61.6799, 72.593, 83.4727, 105.198, 126.877, 213.3, 385.223", \
+            "44.5734, 47.7191, 50.6148, 61.6799, 72.5929, 83.4727, 105.198, 126.877, 213.3, 385.223", \
             "56.2512, 59.9982, 63.2321, 75.0395, 86.3039, 97.3618, 119.25, 140.973, 227.252, 398.894", \
             "66.8232, 71.2993, 74.9783, 87.8332, 99.6543, 111.022, 133.214, 155.061, 241.364, 412.7", \
             "85.4011, 91.4976, 96.2307, 111.635, 124.888, 137.118, 160.25, 182.581, 269.516, 440.495", \
@@ -338,7 +338,7 @@ library (cornerwatch_L_tt_0p45v_m40c) {
             "23.0212, 24.8548, 26.6858, 33.7655, 40.7018, 47.5942, 75.0504, 129.908, 239.523", \
             "28.6884, 30.761, 32.771, 40.239, 47.291, 54.2082, 81.6534, 136.647, 246.375", \
             "33.8207, 36.1974, 38.4303, 46.4492, 53.7566, 60.7848, 88.2988, 143.35, 253.116", \
-            "42.9183, 45.9943, 48.7211, 58.0274, 66.0942, 73.5585, 101.6, 156.687, 266.301", \
+            "42.9183, 45.9944, 48.7211, 58.0274, 66.0942, 73.5585, 101.6, 156.687, 266.301", \
             "50.8986, 54.7358, 57.9895, 68.6786, 77.6683, 85.7538, 114.785, 169.986, 279.358", \
             "58.0459, 62.6619, 66.4587, 78.5803, 88.5707, 97.3757, 127.7, 183.187, 292.428", \
             "64.5212, 69.9066, 74.2549, 87.8457, 98.8704, 108.438, 140.228, 196.203, 305.535", \

@@ -147,7 +147,7 @@ library (cornerwatch_L_tt_0p70v_25c) {
             "16.9297, 20.4109, 26.9039, 33.6271, 40.5591, 54.816, 69.3791, 98.9451, 128.809, 249.907", \
             "23.7345, 27.5011, 33.9743, 40.5124, 47.151, 60.6667, 74.479, 102.784, 131.716, 251.026", \
             "30.0097, 34.1072, 40.9755, 47.6852, 54.3354, 67.5435, 80.8771, 108.207, 136.306, 253.298", \
-            "35.8994, 40.327, 47.6487, 54.5828, 61.345, 74.537, 87.6773, 114.414, 141.848, 256.479", \
+            "35.8995, 40.327, 47.6487, 54.5828, 61.345, 74.537, 87.6773, 114.414, 141.848, 256.479", \
             "47.0232, 52.1049, 60.4595, 67.9016, 74.9988, 88.5585, 101.75, 127.996, 154.568, 265.39", \
             "57.9174, 63.6163, 73.087, 81.1013, 88.5793, 102.629, 116.044, 142.214, 168.363, 276.791"\
           );
@@ -161,8 +161,8 @@ library (cornerwatch_L_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "9.1948, 11.633, 16.3269, 20.9479, 25.5608, 34.7366, 43.8473, 61.9828, 80.1145, 116.536, 153.218", \
-            "9.99121, 12.442, 17.1724, 21.797, 26.4099, 35.597, 44.7187, 62.8524, 80.969, 117.388, 154.13", \
+            "9.1948, 11.633, 16.3269, 20.9479, 25.5609, 34.7366, 43.8473, 61.9828, 80.1145, 116.536, 153.218", \
+            "9.99121, 12.442, 17.1724, 21.797, 26.4099, 35.5971, 44.7187, 62.8524, 80.969, 117.388, 154.13", \
             "11.4896, 14.0093, 18.8129, 23.4473, 28.0681, 37.3001, 46.4747, 64.6859, 82.8514, 119.317, 156.042", \
             "13.9427, 16.8478, 22.0865, 26.9134, 31.6086, 40.846, 49.9813, 68.1389, 86.2912, 122.726, 159.293", \
             "15.9653, 19.2285, 24.9858, 30.1398, 35.0252, 44.4209, 53.591, 71.7202, 89.8056, 126.053, 162.36", \
@@ -316,7 +316,7 @@ library (cornerwatch_L_tt_0p70v_25c) {
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
             "6.47627, 7.43316, 8.37359, 11.9912, 15.5204, 19.0167, 25.9725, 32.9091, 46.7403, 60.5225, 115.676", \
-            "7.07935, 8.07526, 9.03517, 12.6806, 16.2303, 19.7423, 26.7207, 33.6762, 47.5432, 61.3613, 116.769", \
+            "7.07935, 8.07526, 9.03518, 12.6806, 16.2303, 19.7423, 26.7207, 33.6762, 47.5432, 61.3613, 116.769", \
             "8.20304, 9.30716, 10.3533, 14.1748, 17.7635, 21.2784, 28.2445, 35.1868, 49.0257, 62.8172, 118.285", \
             "9.7599, 11.0665, 12.2956, 16.6965, 20.5834, 24.2384, 31.3095, 38.2764, 52.1063, 65.8902, 121.336", \
             "10.7163, 12.2206, 13.6161, 18.5914, 22.8878, 26.8125, 34.1975, 41.3283, 55.2874, 69.0818, 124.205", \

@@ -155,6 +155,30 @@ def fit_designs(designs, workers):
     return [worst[id(design)] for design in designs]
 
 
+def within_coverage(design, candidates):
+    """Drop candidates beyond the last good point where failed points lie further out.
+
+    A region where every run fails (BSIM-CMG returns NaN above about 348 C) can't be
+    fitted, so rounds stop spending points there. An axis without such failures keeps
+    its whole range.
+    """
+    good, bad = [], []
+    for point, measured in zip(design.points, design.measured):
+        if measured:
+            (bad if any("failed" in result for result in measured.values()) else good).append(point)
+    if not good or not bad:
+        return candidates
+    good, bad = np.array(good, dtype=float), np.array(bad, dtype=float)
+    keep = np.ones(len(candidates), dtype=bool)
+    for column in (0, 1):
+        low, high = good[:, column].min(), good[:, column].max()
+        if (bad[:, column] < low).any():
+            keep &= candidates[:, column] >= low
+        if (bad[:, column] > high).any():
+            keep &= candidates[:, column] <= high
+    return candidates[keep] if keep.sum() >= CANDIDATES // 8 else candidates
+
+
 def spread_function(design):
     """Largest posterior spread over the pin's surfaces, in bound units."""
     surfaces = list(design.surfaces.values())
@@ -268,7 +292,8 @@ class Characteriser:
                     design.done = True
                     continue
                 batch = min(self.budget["round"], self.budget["cap"] - count)
-                candidates = sampling.candidates(design.domain, CANDIDATES, (design.seed + 7919 * (design.rounds + 1)) & 0xFFFFFFFF)
+                candidates = within_coverage(design, sampling.candidates(
+                    design.domain, CANDIDATES, (design.seed + 7919 * (design.rounds + 1)) & 0xFFFFFFFF))
                 spread = spread_function(design)
                 # Place new rungs only midway between ladder rungs, so that sessions stay full
                 new_points, _ = sampling.next_batch(
@@ -289,8 +314,11 @@ class Characteriser:
         self.fine_step(designs)
         for cell in self.cells:
             self.save(cell, [design for design in designs if design.cell == cell])
+        for session, window, reason in self.simulator.failures:
+            log(f"failed {session.cell} {session.pin} {session.state_name} at {window.vdd:.4g} V, "
+                f"{session.temp:.4g} C, {window.slew:.4g} ps, {window.load:.4g} fF: {reason}")
         log(f"done in {time.time() - started:.0f} s: {self.simulator.simulated} points simulated, "
-            f"{self.simulator.cached} from cache")
+            f"{self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun")
         return designs
 
     def playback(self, designs):
@@ -393,8 +421,12 @@ class Characteriser:
                     "playback": playback, "fine_step": fine,
                     "status": "missed" if reasons else "passed", "reasons": reasons,
                 })
+        failures = [{"pin": session.pin, "state": session.state_name,
+                     "at": [window.vdd, session.temp, window.slew, window.load], "reason": reason}
+                    for session, window, reason in self.simulator.failures if session.cell == cell]
         metadata = {
             "cell": cell, "process": self.process, "flavour": info["spec"].flavour, "family": info["spec"].family,
+            "failures": failures,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
         }

@@ -36,7 +36,7 @@ def command_liberty(options):
 def command_report(options):
     from .report import write_report
     job = load_job(options.job)
-    return write_report(job, job_cells(job, options.cells))
+    return write_report(job, job_cells(job, options.cells), run=options.run)
 
 
 def command_check_netlists(options):
@@ -68,6 +68,7 @@ def main(argv=None):
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
         sub.add_argument("--corners", help="comma-separated corners, default the job's")
         sub.add_argument("--workers", type=int, help="ngspice processes at once, default one a core")
+        sub.add_argument("--run", default="the last characterisation", help="name of the run, written into reports")
         sub.set_defaults(function=function)
 
     sub = commands.add_parser("check-netlists", help="prepare kit netlists and run the flavour guard")
@@ -76,7 +77,7 @@ def main(argv=None):
 
     sub = commands.add_parser("histogram", help="kit error histograms from the last sign-off run")
     sub.add_argument("--out", default="build/reports/ci", help="folder for the histogram files")
-    sub.add_argument("--run", default="this run", help="name of the run, written into each file")
+    sub.add_argument("--run", default="the last make check", help="name of the run, written into each file")
     sub.set_defaults(function=command_histogram)
 
     sub = commands.add_parser("bench", help="points per core-second against a bare ngspice loop")

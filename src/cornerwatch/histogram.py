@@ -54,7 +54,7 @@ def labels(edges=EDGES):
 
 def render(corner, entries, median, run):
     lines = [f"# Error against the kit's tables at {corner}", "",
-             f"Made by `cornerwatch histogram` from the sign-off run of {run}. Each entry is one delay or slew "
+             f"Made by `cornerwatch histogram` from the sign-off report of {run}. Each entry is one delay or slew "
              f"table value at the kit's own grid point, as the sign-off interpolated it from the written library. "
              f"The sign-off's median over all {len(entries)} entries is {median:.2f} %.", ""]
     groups = {"all": [error for _, _, error in entries]}
@@ -70,7 +70,7 @@ def render(corner, entries, median, run):
     return "\n".join(lines)
 
 
-def write_histograms(signoff=SIGNOFF, out=ROOT / "build" / "reports", run="this run"):
+def write_histograms(signoff=SIGNOFF, out=ROOT / "build" / "reports", run="the last make check"):
     report_path = Path(signoff) / "report.json"
     if not report_path.is_file():
         raise CornerwatchError(f"{report_path}: sign-off report not found; run signoff first")

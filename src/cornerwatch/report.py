@@ -81,7 +81,7 @@ def check_pending(set_name, missed, rows):
     return problems
 
 
-def write_report(job, cells, build=kit.BUILD, pending=PENDING):
+def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):
     header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "DR-4 case",
               "fine step", "status"]
     out = Path(build) / "reports" / job["set"]
@@ -91,8 +91,9 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING):
         rows, missed = table_rows(job["set"], cells, process, build)
         all_missed.update(missed)
         text = (f"# Playback of the {job['set']} set, {process}\n\n"
-                f"Worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, "
-                f"whichever is larger); an arc past {FIT_SHARE} is not written.\n\n" + markdown(header, rows))
+                f"Made by `cornerwatch report` from the surfaces of {run}. Each figure is the worst error "
+                f"over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); "
+                f"an arc past {FIT_SHARE} is not written.\n\n" + markdown(header, rows))
         path = out / f"playback_{process}.md"
         path.write_text(text)
         print(text, flush=True)

@@ -196,7 +196,7 @@ class Simulator:
 
     def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True):
         self.thresholds = thresholds
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.cache = Cache(cache)
         self.runs = Path(runs)
         self.use_cache = use_cache
