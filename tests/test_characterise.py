@@ -167,3 +167,59 @@ def test_candidates_untouched_without_failures_beyond():
     candidates = np.column_stack([np.linspace(0.40, 0.90, CANDIDATES), np.linspace(-40.0, 125.0, CANDIDATES),
                                   np.full(CANDIDATES, 30.0), np.full(CANDIDATES, 1.5)])
     assert len(within_coverage(design, candidates)) == CANDIDATES
+
+
+class Fixed:
+    """A surface that returns given values at the playback points."""
+
+    def __init__(self, values):
+        self.values = np.asarray(values, dtype=float)
+
+    def evaluate(self, points):
+        return self.values[:len(points)]
+
+
+def playback_arc():
+    design = aoi22_design()
+    return design.arcs[0], design.states
+
+
+def test_worst_playback_point_in_both_orders():
+    from cornerwatch.characterise import QUANTITIES, playback_entry
+    arc, states = playback_arc()
+    points = [(0.5, 25.0, 20.0, 1.0), (0.6, 50.0, 40.0, 2.0)]
+    names = ["sobol 0", "corner 0"]
+    measured = [{state: result(100.0, 100.0, 100.0, 100.0) for state in states} for _ in points]
+    for order in ((104.0, 102.0), (102.0, 104.0)):
+        surfaces = {(arc.name, q): Fixed(order if q == "cell_rise" else (100.0, 100.0)) for q in QUANTITIES}
+        entry = playback_entry(arc, surfaces, points, measured, names)
+        where = names[order.index(104.0)]
+        print(f"characterise: worst playback point found at {where} with the fits {order}")
+        assert entry["worst"] == pytest.approx(0.8) and entry["quantity"] == "cell_rise"
+        assert entry["point"]["name"] == where and entry["point"]["fit_ps"] == 104.0
+        assert entry["cell_fall"] == 0.0
+
+
+def test_worst_quantity_in_both_orders():
+    from cornerwatch.characterise import QUANTITIES, playback_entry
+    arc, states = playback_arc()
+    points = [(0.5, 25.0, 20.0, 1.0)]
+    measured = [{state: result(100.0, 100.0, 100.0, 100.0) for state in states}]
+    for worse, better in (("rise_transition", "fall_transition"), ("fall_transition", "rise_transition")):
+        fits = {worse: (106.0,), better: (103.0,)}
+        surfaces = {(arc.name, q): Fixed(fits.get(q, (100.0,))) for q in QUANTITIES}
+        entry = playback_entry(arc, surfaces, points, measured, ["sobol 0"])
+        print(f"characterise: {worse} at 1.2 bound units beats {better} at 0.6")
+        assert entry["quantity"] == worse and entry["worst"] == pytest.approx(1.2)
+
+
+def test_playback_without_a_simulated_point_has_no_figure():
+    from cornerwatch.characterise import QUANTITIES, playback_entry
+    arc, states = playback_arc()
+    points = [(0.5, 25.0, 20.0, 1.0)]
+    measured = [{states[0]: {"failed": "ngspice: op failed"}}]
+    surfaces = {(arc.name, q): Fixed((100.0,)) for q in QUANTITIES}
+    print("characterise: an arc whose playback points all failed has no figure and a failed case")
+    entry = playback_entry(arc, surfaces, points, measured, ["DR-4"], cases=["DR-4"])
+    assert all(entry[q] is None for q in QUANTITIES) and entry["failed"] == 1
+    assert entry["DR-4"] == {q: None for q in QUANTITIES}

@@ -211,6 +211,33 @@ def new_design(cell, process, pin, pin_arcs, inputs, outputs, table, domain):
     return PinDesign(cell, process, pin, pin_arcs, states, outputs_of, domain)
 
 
+def playback_entry(arc, surfaces, points, measured, names, cases=()):
+    """Worst playback error of an arc over its quantities, and where it lies.
+
+    A quantity with no simulated point has no figure, and the arc then misses.
+    """
+    points = np.array(points, dtype=float)
+    entry = {"worst": 0.0, "quantity": None, "point": None, "failed": 0, "points": len(points)}
+    errors = {}
+    for quantity in QUANTITIES:
+        values = np.array([arc_value(arc, m, quantity) for m in measured])
+        fits = surfaces[(arc.name, quantity)].evaluate(points)
+        errors[quantity] = bound_units(fits, values)
+        entry["failed"] = max(entry["failed"], int(np.sum(~np.isfinite(values))))
+        finite = np.isfinite(errors[quantity])
+        entry[quantity] = float(np.max(errors[quantity][finite])) if finite.any() else None
+        if entry[quantity] is not None and entry[quantity] > entry["worst"]:
+            k = int(np.nanargmax(errors[quantity]))
+            entry.update(worst=entry[quantity], quantity=quantity,
+                         point={"name": names[k], "at": [float(value) for value in points[k]],
+                                "ngspice_ps": float(values[k]), "fit_ps": float(fits[k])})
+    for name in cases:
+        k = names.index(name)
+        entry[name] = {quantity: float(errors[quantity][k]) if np.isfinite(errors[quantity][k]) else None
+                       for quantity in QUANTITIES}
+    return entry
+
+
 def playback_cases(cell, path=None):
     data = read_toml(path or CONFIG / "playback.toml")
     rows = []
@@ -339,26 +366,10 @@ class Characteriser:
         self.simulate(jobs)
 
         for design, holder, names in layout:
-            design.playback = {}
-            for arc in design.arcs:
-                entry = {"worst": 0.0, "quantity": None, "point": None, "failed": 0, "points": len(holder.points)}
-                for quantity in QUANTITIES:
-                    values = np.array([arc_value(arc, m, quantity) for m in holder.measured])
-                    fits = design.surfaces[(arc.name, quantity)].evaluate(np.array(holder.points))
-                    errors = bound_units(fits, values)
-                    entry["failed"] = max(entry["failed"], int(np.sum(~np.isfinite(values))))
-                    entry[quantity] = float(np.nanmax(errors)) if np.any(np.isfinite(errors)) else None
-                    if entry[quantity] is not None and entry[quantity] > entry["worst"]:
-                        k = int(np.nanargmax(errors))
-                        entry.update(worst=entry[quantity], quantity=quantity,
-                                     point={"name": names[k], "at": list(holder.points[k]),
-                                            "ngspice_ps": float(values[k]), "fit_ps": float(fits[k])})
-                for name, point in playback_cases(design.cell):
-                    k = names.index(name)
-                    entry[name] = {q: float(bound_units(design.surfaces[(arc.name, q)].evaluate(np.array([point]))[0],
-                                                        arc_value(arc, holder.measured[k], q)))
-                                   for q in QUANTITIES}
-                design.playback[arc.name] = entry
+            cases = [name for name, _ in playback_cases(design.cell)]
+            design.playback = {arc.name: playback_entry(arc, design.surfaces, holder.points, holder.measured,
+                                                        names, cases)
+                               for arc in design.arcs}
 
     def fine_step(self, designs):
         """Rerun one point an arc at a 0.1 ps maximum step and compare."""
@@ -406,6 +417,8 @@ class Characteriser:
                 playback = design.playback[arc.name]
                 fine = design.fine.get(arc.name, {"passed": False, "reason": "not run"})
                 reasons = []
+                if any(playback[quantity] is None for quantity in QUANTITIES):
+                    reasons.append("no playback point simulated for some quantity")
                 if playback["worst"] > FIT_SHARE:
                     reasons.append(f"playback worst {playback['worst']:.2f} bound units")
                 if not fine["passed"]:

@@ -54,13 +54,22 @@ def table_rows(set_name, cells, process, build):
                 cell, arc["name"], arc["sense"].replace("_unate", ""), str(arc["points"]),
                 f"{playback['worst']:.2f}", playback["quantity"] or "-", describe_point(playback["point"]),
                 *[f"{playback[q]:.2f}" if playback[q] is not None else "-" for q in QUANTITIES],
-                f"{max(case.values()):.2f}" if case else "-",
+                case_text(case),
+                str(playback["failed"]),
                 "pass" if fine.get("passed") else "fail",
                 arc["status"],
             ])
             if arc["status"] != "passed":
                 missed[arc_key(set_name, cell, arc["name"])] = "; ".join(arc["reasons"])
     return rows, missed
+
+
+def case_text(case):
+    if case is None:
+        return "-"
+    if any(value is None for value in case.values()):
+        return "failed"
+    return f"{max(case.values()):.2f}"
 
 
 def markdown(header, rows):
@@ -83,7 +92,7 @@ def check_pending(set_name, missed, rows):
 
 def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):
     header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "DR-4 case",
-              "fine step", "status"]
+              "failed playback points", "fine step", "status"]
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
     all_missed = {}
