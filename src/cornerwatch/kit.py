@@ -149,15 +149,6 @@ def prepare(cell, build=BUILD):
     return path
 
 
-def device_cards(netlist_text):
-    cards = set()
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0][:2].upper() == "NM":
-            cards.add(fields[5])
-    return sorted(cards)
-
-
 LEF_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lef"
 
 

@@ -42,11 +42,6 @@ def map_to_box(unit, domain):
     return points
 
 
-def snap(temperatures, rungs):
-    rungs = np.asarray(rungs, dtype=float)
-    return rungs[np.argmin(np.abs(np.asarray(temperatures, dtype=float)[:, None] - rungs[None, :]), axis=1)]
-
-
 def first_design(domain, count, seed):
     """Sobol points with T on the ladder, each rung taking an equal share.
 
