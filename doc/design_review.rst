@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any code was written. Each finding below was shown by a failing
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
-DR-1 to DR-11 come from that review. DR-12 to DR-19 were found while the first cells were built
+DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built
 and changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of the
 second reading of the plan; each ends with what became of it.
 
@@ -173,6 +173,14 @@ Findings while building the first cells
      - Candidates beyond the last good supply or temperature are dropped where failed points
        lie further out.
      - ``tests/test_characterise.py``.
+   * - DR-20
+     - AOI22xp5 L at 0.885 V, -40 C, 5.66 ps, 20.3 fF: ngspice stops at 8 ps with "timestep too
+       small" at a 2 ps maximum step, and a rerun at the same step stops the same way. 11 of
+       7679 points of the main job failed so.
+     - medium
+     - A failed point is rerun with twice the window and half the maximum step. The point runs
+       at 1.77, 1.0, 0.71 and 0.5 ps.
+     - ``tests/test_spice.py``; the failure list that every characterisation prints.
 
 Second reading of the plan
 --------------------------

@@ -223,7 +223,7 @@ def test_short_window_rerun(tmp_path):
     stretched = plan_window(VDD, SLEW, LOAD, 1.0, 2.0, stretch=2.0)
     deck = (tmp_path / "runs" / "w0" / "deck.sp").read_text()
     assert f"alterparam t_fall={stretched.t_fall:g}p" in deck
-    assert f"tran {stretched.step:g}p {stretched.stop:g}p" in deck
+    assert f"tran {stretched.step / 2:g}p {stretched.stop:g}p" in deck
 
 
 def test_rerun_still_failing(tmp_path):
@@ -282,3 +282,13 @@ CL Y 0 {LOAD}f
         assert agrees(own[edge], plain[edge], share=0.01)
         assert not agrees(2 * own[edge], plain[edge], share=0.01)
     assert 0.3 < own["rise"] < 1.0
+
+
+def test_retry_doubles_window_and_halves_step():
+    print("spice: a rerun has twice the window and half the maximum step")
+    window = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    retry = window.retried()
+    assert retry.t_rise == window.t_rise
+    assert retry.t_fall - retry.t_rise == pytest.approx(2 * (window.t_fall - window.t_rise))
+    assert retry.stop - retry.t_fall == pytest.approx(2 * (window.stop - window.t_fall))
+    assert retry.step == pytest.approx(window.step / 2)

@@ -28,11 +28,11 @@ library (cornerwatch_L_tt_0p45v_125c) {
   default_operating_conditions : tt_0p45v_125c;
   voltage_map (VDD, 0.45);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_9x9) {
+  lu_table_template (delay_template_9x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
   }
   lu_table_template (delay_template_10x10) {
     variable_1 : input_net_transition;
@@ -40,17 +40,17 @@ library (cornerwatch_L_tt_0p45v_125c) {
     index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
     index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
+  lu_table_template (delay_template_11x10) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+  }
   lu_table_template (delay_template_11x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
     index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_12x10) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
   }
   cell (AOI22xp5_ASAP7_75t_L) {
     area : 0.08748;
@@ -104,64 +104,64 @@ library (cornerwatch_L_tt_0p45v_125c) {
         related_pin : "A1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x9) {
+        cell_rise (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "18.3877, 23.2719, 33.0212, 42.7255, 52.411, 71.7562, 91.1037, 168.616, 323.62", \
-            "19.6082, 24.5481, 34.308, 44.0406, 53.7618, 73.1686, 92.5541, 170.132, 325.226", \
-            "21.7253, 26.6375, 36.362, 46.1463, 55.9315, 75.4323, 94.857, 172.346, 327.093", \
-            "25.7118, 30.767, 40.4797, 50.2226, 59.9761, 79.4568, 98.8983, 176.487, 331.055", \
-            "31.8171, 37.8158, 48.4216, 58.4303, 68.2131, 87.5475, 106.828, 184.138, 338.225", \
-            "36.0561, 43.1092, 55.1317, 65.9133, 76.1002, 95.7063, 114.986, 191.933, 345.36", \
-            "39.3979, 47.3753, 60.8563, 72.6039, 83.4096, 103.647, 123.163, 200.09, 353.128", \
-            "44.8497, 54.3388, 70.4745, 84.2061, 96.4561, 118.502, 138.975, 216.896, 370.164", \
-            "49.5372, 60.2742, 78.6905, 94.2382, 107.907, 131.927, 153.62, 233.479, 388.012"\
+            "18.3822, 23.2598, 28.1601, 33.0468, 42.7833, 52.4791, 71.8077, 91.1199, 168.505, 323.537", \
+            "19.6159, 24.5307, 29.4158, 34.2989, 44.058, 53.7897, 73.1905, 92.5637, 170.121, 325.341", \
+            "21.7288, 26.6912, 31.5679, 36.4374, 46.1925, 55.948, 75.4277, 94.8683, 172.448, 327.584", \
+            "25.7032, 30.8605, 35.7955, 40.6508, 50.2943, 59.9422, 79.3209, 98.7384, 176.37, 331.932", \
+            "31.788, 37.8149, 43.3223, 48.542, 58.5304, 68.2569, 87.5077, 106.726, 183.932, 339.147", \
+            "36.0501, 43.095, 49.3876, 55.2021, 65.9844, 76.1538, 95.7784, 115.106, 192.122, 346.093", \
+            "39.4089, 47.3716, 54.4396, 60.8856, 72.6088, 83.4043, 103.747, 123.437, 200.697, 353.603", \
+            "44.8584, 54.3243, 62.7696, 70.4066, 84.0399, 96.2529, 118.458, 139.234, 217.884, 369.84", \
+            "49.5381, 60.215, 69.8203, 78.5011, 93.8805, 107.466, 131.609, 153.618, 234.321, 386.536"\
           );
         }
-        cell_fall (delay_template_9x9) {
+        cell_fall (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "13.2546, 16.7025, 23.5411, 30.3463, 37.1371, 50.6716, 64.1835, 118.378, 227.179", \
-            "14.4764, 17.9497, 24.8264, 31.6613, 38.4827, 52.0892, 65.6685, 119.976, 228.732", \
-            "16.8282, 20.268, 27.1008, 33.9481, 40.8079, 54.506, 68.147, 122.401, 230.861", \
-            "21.1282, 24.8587, 31.7774, 38.5878, 45.4227, 59.1294, 72.8042, 127.155, 235.447", \
-            "27.8937, 32.6681, 40.5994, 47.8492, 54.8916, 68.7035, 82.3276, 136.348, 243.711", \
-            "33.0802, 38.7975, 48.0278, 56.1451, 63.7396, 78.0835, 91.8585, 145.595, 252.09", \
-            "37.3479, 43.8918, 54.4063, 63.5102, 71.8094, 86.9787, 101.144, 155.149, 261.302", \
-            "44.3164, 52.2944, 65.1607, 76.1966, 85.9943, 103.171, 118.53, 174.373, 281.291", \
-            "50.0784, 59.3115, 74.2538, 87.0195, 98.223, 117.451, 134.188, 192.749, 301.718"\
+            "13.2619, 16.6944, 20.1304, 23.5592, 30.4007, 37.2133, 50.7744, 64.3068, 118.524, 227.114", \
+            "14.4737, 17.929, 21.3714, 24.8047, 31.6528, 38.4799, 52.0897, 65.6719, 120.008, 228.708", \
+            "16.8184, 20.2649, 23.6869, 27.1074, 33.9623, 40.8267, 54.5285, 68.1728, 122.488, 231.181", \
+            "21.134, 24.8957, 28.4405, 31.8829, 38.6777, 45.4698, 59.0999, 72.719, 127.031, 236.011", \
+            "27.8865, 32.5732, 36.7684, 40.6528, 47.931, 54.9251, 68.6355, 82.2137, 136.373, 244.837", \
+            "33.0556, 38.6854, 43.5992, 48.0737, 56.229, 63.7867, 78.0984, 91.9587, 146.265, 253.643", \
+            "37.299, 43.8263, 49.4124, 54.4669, 63.582, 71.8452, 87.0456, 101.406, 156.253, 262.862", \
+            "44.2005, 52.2795, 59.0715, 65.1989, 76.1796, 85.9301, 103.196, 118.832, 175.55, 281.936", \
+            "49.91, 59.2806, 67.1292, 74.2122, 86.8718, 98.0104, 117.319, 134.309, 193.45, 300.857"\
           );
         }
-        rise_transition (delay_template_9x9) {
+        rise_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "27.537, 38.2109, 59.4983, 80.7537, 101.993, 144.459, 186.962, 357.324, 696.666", \
-            "27.5603, 38.1705, 59.4708, 80.7466, 101.995, 144.471, 186.988, 357.453, 696.95", \
-            "28.0533, 38.4338, 59.5813, 80.7372, 101.897, 144.288, 186.785, 357.23, 696.57", \
-            "30.7661, 40.581, 61.0006, 81.6748, 102.492, 144.442, 186.683, 356.672, 696.251", \
-            "39.386, 48.6152, 67.6797, 87.2178, 107.079, 147.529, 188.689, 356.713, 697.07", \
-            "48.1857, 57.5728, 76.1382, 94.9249, 114.019, 153.094, 193.145, 358.596, 697.564", \
-            "56.1648, 66.2077, 85.024, 103.468, 122.05, 160.038, 199.098, 361.715, 697.87", \
-            "70.6616, 82.5301, 102.893, 121.365, 139.441, 175.984, 213.537, 371.081, 700.705", \
-            "84.4098, 98.156, 120.398, 139.297, 157.247, 193.028, 229.653, 383.624, 707.494"\
+            "27.5471, 38.164, 48.8859, 59.5687, 80.852, 102.091, 144.561, 187.078, 357.375, 696.53", \
+            "27.5416, 38.1469, 48.8762, 59.567, 80.8594, 102.087, 144.499, 186.959, 357.216, 696.719", \
+            "27.9944, 38.3472, 48.9335, 59.5255, 80.6819, 101.824, 144.155, 186.592, 356.884, 696.725", \
+            "30.7557, 40.4397, 50.5735, 60.8364, 81.5409, 102.394, 144.394, 186.673, 356.868, 697.405", \
+            "39.4123, 48.3417, 57.7317, 67.3598, 86.988, 106.932, 147.46, 188.595, 356.18, 696.297", \
+            "48.2201, 57.3151, 66.5082, 75.8111, 94.6567, 113.785, 152.768, 192.541, 356.534, 694.927", \
+            "56.2472, 66.0745, 75.5145, 84.7911, 103.243, 121.812, 159.591, 198.222, 358.927, 694.987", \
+            "70.8695, 82.6748, 93.1838, 102.9, 121.329, 139.374, 175.705, 212.841, 368.838, 700.24", \
+            "84.6419, 98.4618, 110.207, 120.597, 139.486, 157.468, 193.206, 229.614, 383.039, 710.896"\
           );
         }
-        fall_transition (delay_template_9x9) {
+        fall_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "20.0678, 27.1298, 41.2859, 55.4327, 69.5254, 97.6142, 125.709, 238.725, 464.483", \
-            "20.1202, 27.1038, 41.2135, 55.3507, 69.4547, 97.6314, 125.859, 239.232, 465.081", \
-            "20.8723, 27.6177, 41.5057, 55.4986, 69.519, 97.6424, 125.875, 239.124, 464.516", \
-            "24.0648, 30.3218, 43.4235, 56.8511, 70.4514, 97.9962, 125.874, 238.593, 463.849", \
-            "32.7374, 38.5478, 50.5132, 62.8468, 75.4712, 101.437, 128.188, 238.887, 463.678", \
-            "41.363, 47.2692, 58.9013, 70.6434, 82.6053, 107.291, 132.966, 240.985, 463.722", \
-            "49.3602, 55.6723, 67.5226, 79.0708, 90.6652, 114.461, 139.257, 244.516, 464.42", \
-            "64.2088, 71.6267, 84.7152, 96.5114, 107.883, 130.703, 154.297, 254.871, 469.156", \
-            "78.4246, 87.0234, 101.694, 114.054, 125.49, 147.867, 170.737, 268.093, 478"\
+            "20.0536, 27.122, 34.2138, 41.3028, 55.4636, 69.5805, 97.7374, 125.91, 239.075, 464.369", \
+            "20.1377, 27.2177, 34.2565, 41.2869, 55.3811, 69.4707, 97.6223, 125.821, 239.098, 464.828", \
+            "20.894, 27.6973, 34.5718, 41.473, 55.3784, 69.3615, 97.4487, 125.654, 238.954, 465.185", \
+            "24.069, 30.3011, 36.8149, 43.4224, 56.8237, 70.4018, 97.9213, 125.774, 238.606, 465.331", \
+            "32.7505, 38.5111, 44.4748, 50.5468, 62.9523, 75.6258, 101.594, 128.218, 238.308, 463.826", \
+            "41.3779, 47.2819, 53.111, 58.942, 70.7553, 82.7749, 107.44, 132.888, 239.757, 462.846", \
+            "49.3529, 55.6964, 61.6993, 67.5375, 79.1308, 90.7683, 114.52, 139.055, 243.115, 463.42", \
+            "64.1477, 71.638, 78.3889, 84.6262, 96.3997, 107.778, 130.532, 153.907, 253.93, 469.02", \
+            "78.2742, 86.999, 94.6607, 101.484, 113.77, 125.2, 147.552, 170.322, 267.929, 478.874"\
           );
         }
       }
@@ -182,7 +182,7 @@ library (cornerwatch_L_tt_0p45v_125c) {
             "33.8069, 41.1345, 53.4821, 64.6062, 75.1094, 95.0523, 114.354, 152.607, 191.055, 346.696", \
             "36.7983, 44.9503, 58.7088, 70.8285, 82.0292, 102.833, 122.584, 161.17, 199.61, 354.378", \
             "41.5743, 51.1092, 67.349, 81.4193, 94.1587, 117.176, 138.334, 178.331, 217.184, 370.733", \
-            "45.4136, 56.2118, 74.6594, 90.5387, 104.765, 130.034, 152.733, 194.473, 234.063, 387.388"\
+            "45.4136, 56.2118, 74.6593, 90.5387, 104.765, 130.034, 152.733, 194.473, 234.063, 387.388"\
           );
         }
         cell_fall (delay_template_10x10) {
@@ -282,7 +282,7 @@ library (cornerwatch_L_tt_0p45v_125c) {
             "27.4146, 32.1666, 37.1321, 47.3059, 57.6079, 78.4595, 99.5377, 141.987, 184.542, 354.823, 696.054", \
             "29.784, 34.3658, 39.1092, 48.8629, 58.8475, 79.2853, 100.113, 142.279, 184.688, 354.862, 696.295", \
             "35.3143, 39.7995, 44.2111, 53.1927, 62.525, 82.0151, 102.17, 143.385, 185.159, 354.398, 696.181", \
-            "40.8929, 45.5627, 49.8555, 58.3154, 67.1157, 85.7233, 105.168, 145.276, 186.233, 353.966, 695.677", \
+            "40.8928, 45.5627, 49.8555, 58.3154, 67.1157, 85.7233, 105.168, 145.276, 186.233, 353.966, 695.677", \
             "50.5638, 55.9118, 60.4422, 68.7613, 77.151, 94.7815, 113.239, 151.528, 190.935, 354.942, 694.338", \
             "58.3367, 64.4134, 69.5306, 78.5959, 87.2958, 104.908, 122.989, 160.201, 198.458, 358.795, 693.793", \
             "71.3812, 78.958, 85.5632, 96.9322, 107.05, 125.919, 144.224, 180.718, 217.739, 372.544, 697.637", \
@@ -311,76 +311,72 @@ library (cornerwatch_L_tt_0p45v_125c) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x10) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
+        cell_rise (delay_template_11x10) {
+          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "17.7673, 22.695, 27.6026, 32.4793, 42.1892, 51.8674, 71.1904, 90.5208, 168.12, 323.666", \
-            "18.8146, 23.7677, 28.7144, 33.6325, 43.4113, 53.1414, 72.5361, 91.9057, 169.378, 324.47", \
-            "21.1667, 26.1004, 31.0627, 35.9875, 45.7603, 55.4865, 74.8964, 94.2773, 171.524, 326.256", \
-            "23.6564, 28.6061, 33.5513, 38.4398, 48.1259, 57.784, 77.1382, 96.5304, 173.956, 329.078", \
-            "26.1023, 31.1503, 36.1055, 40.9722, 50.5822, 60.1657, 79.4333, 98.812, 176.461, 332.086", \
-            "30.5498, 36.0062, 41.1249, 46.0603, 55.6787, 65.2055, 84.3572, 103.675, 181.438, 337.497", \
-            "34.3163, 40.3401, 45.7821, 50.9331, 60.8119, 70.4644, 89.6812, 108.961, 186.454, 342.265", \
-            "40.2285, 47.4735, 53.7742, 59.6105, 70.541, 80.8915, 100.756, 120.144, 196.874, 351.523", \
-            "44.7323, 53.0899, 60.2817, 66.9068, 79.1871, 90.5324, 111.481, 131.239, 207.62, 361.266", \
-            "48.4037, 57.731, 65.7501, 73.1455, 86.8067, 99.2228, 121.454, 141.772, 218.334, 371.449", \
-            "51.562, 61.7496, 70.529, 78.6464, 93.619, 107.08, 130.648, 151.639, 228.815, 381.835", \
-            "56.9875, 68.6947, 78.8617, 88.2833, 105.579, 120.915, 147.042, 169.513, 248.794, 402.571"\
+            "17.7475, 22.6858, 27.6061, 32.4938, 42.2096, 51.888, 71.2307, 90.597, 168.183, 323.423", \
+            "18.8086, 23.789, 28.7036, 33.5831, 43.3072, 53.0164, 72.4309, 91.8508, 169.516, 325.091", \
+            "21.1734, 26.0969, 31.0176, 35.9208, 45.6911, 55.4293, 74.8475, 94.2249, 171.679, 327.34", \
+            "23.6974, 28.6177, 33.5516, 38.4785, 48.2733, 58.001, 77.3528, 96.6594, 174.039, 330.058", \
+            "26.1251, 31.1727, 36.1744, 41.147, 50.9762, 60.6891, 79.9588, 99.1834, 176.483, 332.791", \
+            "30.3829, 35.9856, 41.3041, 46.4606, 56.4507, 66.1862, 85.349, 104.424, 181.421, 337.791", \
+            "33.889, 40.2183, 46.0096, 51.4548, 61.7518, 71.6175, 90.817, 109.813, 186.403, 342.303", \
+            "39.3969, 47.1246, 53.9928, 60.1922, 71.4486, 81.8679, 101.574, 120.689, 196.719, 351.218", \
+            "43.743, 52.603, 60.5107, 67.5439, 80.0014, 91.2118, 111.818, 131.35, 207.467, 360.811", \
+            "50.7691, 61.3845, 71.1063, 79.7353, 94.6823, 107.668, 130.53, 151.351, 229.096, 381.459", \
+            "56.7528, 68.8399, 80.0902, 90.1065, 107.309, 121.99, 147.163, 169.453, 249.731, 402.361"\
           );
         }
-        cell_fall (delay_template_12x10) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
+        cell_fall (delay_template_11x10) {
+          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "11.6725, 15.2219, 18.7443, 22.2287, 29.132, 35.9753, 49.5612, 63.0952, 117.279, 226.005", \
-            "12.8079, 16.3989, 19.9629, 23.4872, 30.4449, 37.3185, 50.939, 64.4972, 118.679, 227.368", \
-            "14.9397, 18.5819, 22.1803, 25.7253, 32.7082, 39.6038, 53.2694, 66.856, 120.898, 229.325", \
-            "16.9547, 20.8024, 24.4808, 28.0391, 34.9987, 41.8731, 55.5365, 69.1463, 123.25, 231.676", \
-            "18.7942, 22.9339, 26.7521, 30.3622, 37.3352, 44.1945, 57.8362, 71.4482, 125.649, 234.176", \
-            "22.0062, 26.7623, 30.9576, 34.783, 41.9488, 48.8637, 62.5112, 76.1172, 130.425, 239.022", \
-            "24.7579, 30.0653, 34.6699, 38.7962, 46.3284, 53.4235, 67.2085, 80.8551, 135.202, 243.656", \
-            "29.3316, 35.5684, 40.9471, 45.74, 54.2511, 61.9573, 76.3733, 90.3036, 144.891, 252.896", \
-            "33.0527, 40.1011, 46.1742, 51.6111, 61.1813, 69.6464, 84.9894, 99.4323, 154.668, 262.403", \
-            "36.1831, 43.9893, 50.6994, 56.7314, 67.3284, 76.5859, 92.9943, 108.093, 164.329, 272.119", \
-            "38.8787, 47.41, 54.7194, 61.303, 72.8685, 82.9057, 100.428, 116.253, 173.731, 281.898", \
-            "43.346, 53.2462, 61.6778, 69.269, 82.6008, 94.103, 113.823, 131.161, 191.512, 301.198"\
+            "11.665, 15.2338, 18.784, 22.2781, 29.1769, 36.0123, 49.5995, 63.1548, 117.416, 225.99", \
+            "12.7735, 16.3862, 19.9646, 23.4845, 30.4266, 37.2976, 50.9356, 64.5175, 118.806, 227.624", \
+            "14.9322, 18.5965, 22.2033, 25.7379, 32.7007, 39.5922, 53.2548, 66.829, 120.925, 229.666", \
+            "16.9717, 20.8319, 24.5251, 28.0887, 35.0544, 41.9312, 55.5652, 69.123, 123.248, 232.221", \
+            "18.8233, 22.953, 26.7825, 30.4106, 37.4229, 44.3054, 57.9225, 71.4656, 125.633, 234.775", \
+            "22.0227, 26.7378, 30.9235, 34.7743, 42.0316, 49.0245, 62.7081, 76.2536, 130.399, 239.468", \
+            "24.7187, 29.9958, 34.5854, 38.7343, 46.3813, 53.5939, 67.4761, 81.0841, 135.15, 243.805", \
+            "29.1255, 35.4161, 40.8395, 45.6646, 54.2873, 62.1237, 76.6847, 90.6003, 144.728, 252.47", \
+            "32.7032, 39.8912, 46.1207, 51.6323, 61.3039, 69.8682, 85.3214, 99.7276, 154.384, 261.653", \
+            "38.4819, 47.2501, 54.9453, 61.7338, 73.4261, 83.4796, 100.934, 116.59, 173.321, 280.987", \
+            "43.1981, 53.3811, 62.3634, 70.2767, 83.7893, 95.2416, 114.696, 131.704, 191.136, 300.272"\
           );
         }
-        rise_transition (delay_template_12x10) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
+        rise_transition (delay_template_11x10) {
+          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "27.5925, 38.2076, 48.8929, 59.5544, 80.8136, 102.029, 144.433, 186.863, 357.07, 697.452", \
-            "27.6151, 38.2045, 48.8737, 59.5365, 80.8379, 102.114, 144.616, 187.079, 356.912, 696.674", \
-            "28.2672, 38.4927, 48.9592, 59.4651, 80.5364, 101.671, 144.08, 186.584, 356.593, 695.858", \
-            "29.8921, 39.6836, 49.8481, 60.1049, 80.7817, 101.64, 143.763, 186.206, 356.541, 696.283", \
-            "32.1309, 41.5771, 51.431, 61.4161, 81.6502, 102.181, 143.909, 186.177, 356.554, 696.932", \
-            "37.298, 46.3856, 55.7475, 65.2579, 84.6744, 104.56, 145.386, 187.086, 356.595, 697.561", \
-            "42.5204, 51.6235, 60.7268, 69.9209, 88.7245, 108.08, 148.047, 189.062, 356.845, 697.322", \
-            "52.0331, 61.8552, 71.0223, 80.0181, 98.2016, 116.892, 155.533, 195.24, 358.811, 696.424", \
-            "60.2783, 71.2262, 80.9234, 90.1102, 108.246, 126.661, 164.455, 203.123, 362.796, 696.68", \
-            "67.6089, 79.7706, 90.1997, 99.7892, 118.22, 136.601, 173.885, 211.772, 368.229, 698.378", \
-            "74.324, 87.6749, 98.8952, 108.984, 127.892, 146.379, 183.377, 220.692, 374.595, 701.264", \
-            "86.6178, 102.203, 114.955, 126.083, 146.113, 164.999, 201.827, 238.446, 388.836, 709.561"\
+            "27.5387, 38.1358, 48.8788, 59.5899, 80.8965, 102.118, 144.502, 186.933, 357.416, 697.974", \
+            "27.4928, 38.0795, 48.8113, 59.5134, 80.8262, 102.07, 144.498, 186.935, 357.095, 697.584", \
+            "28.2535, 38.443, 48.9486, 59.5169, 80.7172, 101.951, 144.458, 186.976, 356.971, 696.779", \
+            "29.9716, 39.6323, 49.7643, 60.0754, 80.9646, 102.037, 144.41, 186.885, 356.823, 696.979", \
+            "32.2561, 41.4952, 51.2494, 61.2687, 81.7537, 102.565, 144.625, 186.928, 356.687, 697.463", \
+            "37.4199, 46.2619, 55.4389, 64.9417, 84.6216, 104.838, 146.064, 187.808, 356.617, 698.099", \
+            "42.582, 51.5043, 60.3938, 69.55, 88.5971, 108.286, 148.672, 189.754, 356.969, 698.022", \
+            "51.9158, 61.7409, 70.7315, 79.672, 98.0515, 117.039, 156.083, 195.906, 359.221, 697.212", \
+            "59.9977, 71.0207, 80.6064, 89.7617, 108.079, 126.752, 164.909, 203.714, 363.276, 697.098", \
+            "74.0019, 87.3038, 98.4813, 108.579, 127.622, 146.268, 183.493, 220.91, 374.662, 700.415", \
+            "86.5766, 101.904, 114.607, 125.716, 145.744, 164.637, 201.479, 238.087, 388.118, 707.46"\
           );
         }
-        fall_transition (delay_template_12x10) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
+        fall_transition (delay_template_11x10) {
+          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
-            "17.1462, 24.1167, 31.2016, 38.2624, 52.3109, 66.3148, 94.3103, 122.341, 234.962, 461.058", \
-            "17.2199, 24.091, 31.1496, 38.2196, 52.3272, 66.4042, 94.5332, 122.656, 235.171, 460.84", \
-            "18.1049, 24.7244, 31.5878, 38.5141, 52.436, 66.4081, 94.4631, 122.606, 235.231, 460.681", \
-            "19.7083, 25.997, 32.5855, 39.2901, 52.8817, 66.626, 94.4169, 122.456, 235.195, 460.992", \
-            "21.6937, 27.6843, 33.9954, 40.4684, 53.6999, 67.1811, 94.6329, 122.49, 235.145, 461.39", \
-            "26.0634, 31.6866, 37.5592, 43.6358, 56.2215, 69.2086, 95.956, 123.335, 235.162, 461.694", \
-            "30.4634, 35.9901, 41.6211, 47.4359, 59.5592, 72.1676, 98.296, 125.151, 235.557, 461.482", \
-            "38.8146, 44.5934, 50.1627, 55.7859, 67.475, 79.6561, 104.872, 130.743, 237.781, 461.033", \
-            "46.5751, 52.8396, 58.6319, 64.3221, 75.9822, 88.013, 112.64, 137.696, 241.572, 461.581", \
-            "53.9009, 60.7025, 66.8217, 72.7006, 84.534, 96.5553, 120.793, 145.2, 246.403, 463.297", \
-            "60.9213, 68.2575, 74.7324, 80.8517, 92.9476, 105.024, 128.994, 152.888, 251.92, 466.023", \
-            "74.36, 82.7361, 89.9149, 96.5392, 109.204, 121.437, 145.063, 168.234, 264.175, 473.728"\
+            "17.1372, 24.1004, 31.1748, 38.2518, 52.3461, 66.3795, 94.4098, 122.511, 235.675, 461.406", \
+            "17.2879, 24.1858, 31.1779, 38.1956, 52.2393, 66.2714, 94.3473, 122.501, 235.723, 461.535", \
+            "18.0785, 24.7341, 31.5602, 38.4664, 52.3814, 66.3468, 94.3566, 122.452, 235.187, 460.588", \
+            "19.5791, 25.9092, 32.533, 39.2975, 53.0126, 66.8309, 94.621, 122.552, 234.94, 460.729", \
+            "21.4935, 27.5625, 33.9918, 40.6013, 54.0686, 67.688, 95.1675, 122.869, 234.85, 461.037", \
+            "25.7963, 31.5942, 37.7236, 44.0431, 56.9966, 70.186, 96.9763, 124.145, 235.005, 461.329", \
+            "30.1597, 35.9211, 41.8898, 47.9963, 60.5237, 73.3386, 99.4986, 126.137, 235.613, 461.27", \
+            "38.4353, 44.424, 50.3668, 56.2912, 68.3308, 80.652, 105.867, 131.597, 238.156, 461.184", \
+            "46.1754, 52.5092, 58.6307, 64.5913, 76.505, 88.5908, 113.194, 138.219, 242.121, 461.957", \
+            "60.7873, 67.8593, 74.533, 80.83, 92.971, 104.945, 128.846, 152.882, 252.654, 466.546", \
+            "74.726, 82.5921, 89.8573, 96.5582, 109.079, 121.086, 144.585, 167.982, 264.989, 474.253"\
           );
         }
       }

@@ -40,12 +40,6 @@ library (cornerwatch_L_tt_0p45v_m40c) {
     index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
     index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_11x9) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-    index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 5.76, 11.52, 23.04");
-  }
   lu_table_template (delay_template_11x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -108,60 +102,60 @@ library (cornerwatch_L_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.9401, 22.6402, 25.357, 36.1966, 57.7346, 100.636, 186.823, 359.717", \
-            "21.8429, 24.5915, 27.3199, 38.1581, 59.8368, 102.966, 189.077, 361.259", \
-            "25.4551, 28.2002, 30.953, 41.8785, 63.5975, 106.689, 192.563, 364.556", \
-            "32.5486, 35.2109, 37.9338, 48.8476, 70.5045, 113.488, 199.435, 372.234", \
-            "46.0581, 48.9822, 51.8118, 62.8764, 84.7832, 127.789, 213.306, 385.875", \
-            "58.0593, 61.5772, 64.7619, 76.5643, 99.2933, 142.578, 227.482, 399.24", \
-            "68.8624, 73.0854, 76.7329, 89.6261, 113.459, 157.208, 241.791, 413.185", \
-            "87.8992, 93.6013, 98.281, 113.831, 140.11, 185.181, 270.135, 442.263", \
-            "104.455, 111.597, 117.328, 135.624, 164.395, 211.193, 297.519, 471.648"\
+            "19.9365, 22.6248, 25.3472, 36.2198, 57.7765, 100.611, 186.466, 359.617", \
+            "21.8916, 24.6071, 27.3366, 38.2323, 59.9254, 103.007, 188.965, 361.539", \
+            "25.5379, 28.2236, 30.9523, 41.8794, 63.6119, 106.739, 192.597, 364.933", \
+            "32.6152, 35.2307, 37.9223, 48.7918, 70.5161, 113.608, 199.467, 372.454", \
+            "45.9905, 48.8965, 51.7279, 62.8399, 84.8204, 127.771, 213.291, 386.663", \
+            "58.0076, 61.5111, 64.6997, 76.5403, 99.1847, 142.227, 227.46, 400.521", \
+            "68.9378, 73.1523, 76.7883, 89.6274, 113.166, 156.531, 241.752, 414.489", \
+            "88.3526, 94.0675, 98.6893, 113.909, 139.496, 183.985, 269.856, 442.458", \
+            "105.297, 112.461, 118.092, 135.801, 163.56, 209.611, 296.725, 469.848"\
           );
         }
         cell_fall (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.2209, 14.9647, 16.7141, 23.6494, 37.4426, 64.6992, 119.266, 229.406", \
-            "14.954, 16.7467, 18.5266, 25.478, 39.2653, 66.6784, 121.338, 231.201", \
-            "18.2999, 20.0815, 21.8617, 28.789, 42.5568, 70.0856, 124.717, 234.178", \
-            "24.8351, 26.669, 28.4785, 35.3762, 48.9906, 76.4715, 131.299, 240.993", \
-            "36.4712, 38.7242, 40.7956, 48.2876, 62.423, 90.0228, 144.684, 254.144", \
-            "46.308, 49.1295, 51.5914, 60.1714, 75.6425, 103.793, 158.037, 266.863", \
-            "54.9991, 58.4504, 61.3484, 71.2066, 88.2729, 117.216, 171.287, 279.879", \
-            "70.0836, 74.8598, 78.6842, 91.2813, 111.552, 142.484, 197.211, 306.714", \
-            "82.941, 89.0238, 93.7928, 109.058, 132.32, 165.589, 221.994, 333.634"\
+            "13.2131, 14.9499, 16.7018, 23.6606, 37.4456, 64.7231, 119.328, 229.432", \
+            "14.9921, 16.7608, 18.5239, 25.4939, 39.3128, 66.6933, 121.372, 231.282", \
+            "18.3466, 20.0869, 21.8274, 28.7617, 42.6646, 70.1488, 124.744, 234.325", \
+            "24.8329, 26.6442, 28.4255, 35.3258, 49.1538, 76.5941, 131.231, 241.08", \
+            "36.3712, 38.638, 40.7319, 48.2705, 62.4296, 89.9027, 144.523, 254.502", \
+            "46.2411, 49.0975, 51.596, 60.1986, 75.5019, 103.517, 158.153, 267.754", \
+            "55.0606, 58.5737, 61.4965, 71.2674, 88.0219, 116.907, 171.761, 281.045", \
+            "70.5252, 75.421, 79.2151, 91.4053, 111.191, 142.296, 198.18, 307.511", \
+            "83.7743, 90.0103, 94.6987, 109.292, 131.99, 165.606, 223.078, 333.283"\
           );
         }
         rise_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "25.2878, 30.4929, 35.7371, 56.6537, 98.1509, 181.017, 347.963, 682.075", \
-            "25.2288, 30.4676, 35.71, 56.5735, 98.0688, 181.114, 347.971, 680.875", \
-            "25.197, 30.4852, 35.7399, 56.5561, 98.1442, 181.713, 348.74, 680.135", \
-            "25.962, 31.1229, 36.2472, 56.6262, 98.2115, 182.543, 349.827, 680.088", \
-            "29.8211, 34.5876, 39.3631, 58.5782, 98.7225, 181.683, 348.316, 680.032", \
-            "35.0008, 39.5585, 44.1074, 62.4468, 101.015, 181.634, 346.871, 679.704", \
-            "40.5459, 45.117, 49.6241, 67.5978, 105.029, 183.43, 346.81, 679.17", \
-            "51.7679, 56.7664, 61.551, 79.8365, 115.98, 190.935, 350.449, 679.208", \
-            "62.8179, 68.4624, 73.7167, 92.8573, 128.521, 201.387, 357.735, 681.991"\
+            "25.3026, 30.4474, 35.6705, 56.5884, 98.111, 180.968, 347.429, 681.292", \
+            "25.2446, 30.4817, 35.7338, 56.6062, 98.1982, 181.307, 347.714, 681.264", \
+            "25.077, 30.418, 35.6986, 56.4824, 98.0818, 181.376, 347.531, 681.237", \
+            "25.8609, 31.1022, 36.2603, 56.6357, 98.0972, 181.448, 346.947, 680.94", \
+            "29.8976, 34.7271, 39.5138, 58.7381, 98.8071, 180.471, 344.301, 678.551", \
+            "35.077, 39.7048, 44.2745, 62.6725, 101.22, 180.516, 342.185, 676.057", \
+            "40.4909, 45.1443, 49.699, 67.813, 105.327, 182.519, 341.817, 674.601", \
+            "51.2682, 56.3628, 61.2515, 79.8665, 116.455, 190.746, 346.095, 675.89", \
+            "61.7802, 67.5392, 72.9457, 92.6256, 129.175, 202.044, 355.052, 681.972"\
           );
         }
         fall_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.4563, 20.735, 24.0378, 37.2623, 63.5369, 115.677, 220.722, 431.257", \
-            "17.4139, 20.7164, 24.0167, 37.182, 63.3661, 115.625, 220.82, 431.077", \
-            "17.7034, 20.9355, 24.1766, 37.2127, 63.3586, 115.85, 221.152, 430.732", \
-            "19.4035, 22.4386, 25.4874, 37.8938, 63.5891, 116.035, 221.366, 430.609", \
-            "24.4091, 27.1916, 30.0248, 41.657, 66.1342, 116.988, 220.979, 430.201", \
-            "29.8429, 32.6179, 35.4471, 46.8775, 70.4977, 119.525, 221.522, 429.875", \
-            "35.2474, 38.1628, 41.1069, 52.6804, 75.7922, 123.248, 223.205, 429.99", \
-            "45.7615, 49.1461, 52.4693, 64.8458, 87.5258, 132.675, 229.174, 432.347", \
-            "55.8676, 59.8056, 63.5706, 76.9401, 99.6016, 143.371, 237.443, 437.53"\
+            "17.47, 20.7251, 24.0177, 37.2242, 63.541, 115.687, 220.583, 431.296", \
+            "17.3839, 20.7094, 24.0318, 37.1881, 63.5935, 115.948, 220.782, 431.132", \
+            "17.6958, 20.9546, 24.2008, 37.1304, 63.3717, 115.844, 220.677, 431.139", \
+            "19.4481, 22.4954, 25.5353, 37.9011, 63.6031, 115.656, 220.147, 431.314", \
+            "24.4302, 27.2291, 30.0563, 41.7382, 66.293, 116.445, 219.032, 430.324", \
+            "29.8566, 32.6689, 35.5005, 46.9863, 70.6393, 118.839, 219.2, 429.439", \
+            "35.247, 38.2181, 41.1734, 52.7939, 75.8932, 122.489, 220.735, 429.23", \
+            "45.6968, 49.1641, 52.5091, 64.9108, 87.5871, 132.005, 226.904, 431.372", \
+            "55.6984, 59.7475, 63.5444, 76.9446, 99.6967, 142.968, 235.725, 436.475"\
           );
         }
       }
@@ -174,11 +168,11 @@ library (cornerwatch_L_tt_0p45v_m40c) {
           index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04");
           values ( \
             "19.3899, 22.2118, 24.9733, 35.81, 46.6179, 57.4164, 78.9734, 100.513, 186.663, 358.943", \
-            "21.2064, 24.0165, 26.7836, 37.6885, 48.5469, 59.3685, 80.9308, 102.454, 188.573, 360.802", \
+            "21.2064, 24.0165, 26.7835, 37.6885, 48.5469, 59.3685, 80.9308, 102.454, 188.573, 360.802", \
             "24.695, 27.4823, 30.2509, 41.2201, 52.1359, 62.9962, 84.6162, 106.189, 192.388, 364.188", \
             "31.5729, 34.3697, 37.1166, 47.9714, 58.8368, 69.7023, 91.4121, 113.096, 199.598, 371.455", \
             "38.2358, 41.164, 43.9563, 54.8341, 65.6807, 76.5345, 98.2432, 119.929, 206.437, 378.39", \
-            "44.5734, 47.7191, 50.6148, 61.6799, 72.5929, 83.4727, 105.198, 126.877, 213.3, 385.223", \
+            "44.5734, 47.719, 50.6148, 61.6799, 72.593, 83.4727, 105.198, 126.877, 213.3, 385.223", \
             "56.2512, 59.9982, 63.2321, 75.0395, 86.3039, 97.3618, 119.25, 140.973, 227.252, 398.894", \
             "66.8232, 71.2993, 74.9783, 87.8332, 99.6543, 111.022, 133.214, 155.061, 241.364, 412.7", \
             "85.4011, 91.4976, 96.2307, 111.635, 124.888, 137.118, 160.25, 182.581, 269.516, 440.495", \
@@ -311,72 +305,68 @@ library (cornerwatch_L_tt_0p45v_m40c) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x9) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_10x10) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "19.977, 22.6759, 25.3972, 36.2673, 47.0869, 57.8556, 100.849, 187.007, 358.576", \
-            "21.5676, 24.2957, 27.0695, 38.0817, 48.9518, 59.7473, 102.767, 188.864, 360.729", \
-            "25.1515, 27.7845, 30.5273, 41.5713, 52.4894, 63.3221, 106.39, 192.204, 363.956", \
-            "32.6124, 35.0923, 37.73, 48.6087, 59.4632, 70.2562, 113.457, 199.681, 371.51", \
-            "40.0033, 42.5443, 45.1885, 56.0162, 66.7627, 77.4441, 120.622, 207.378, 379.67", \
-            "47.043, 49.8221, 52.5893, 63.5533, 74.2483, 84.8459, 127.93, 214.861, 387.332", \
-            "59.8334, 63.3652, 66.5913, 78.3282, 89.2693, 99.9719, 143.118, 229.788, 401.998", \
-            "71.0474, 75.4603, 79.2702, 92.2622, 103.901, 115.062, 158.764, 245.055, 416.824", \
-            "80.9818, 86.2953, 90.7389, 105.292, 117.919, 129.758, 174.41, 260.553, 432.068", \
-            "89.9045, 96.1053, 101.205, 117.496, 131.267, 143.894, 189.767, 276.072, 447.635", \
-            "105.509, 113.403, 119.828, 139.807, 156.016, 170.328, 219.11, 306.589, 479.106"\
+            "19.9585, 25.373, 30.8256, 36.2137, 46.9256, 57.6459, 100.648, 143.707, 186.696, 358.241", \
+            "21.5378, 27.0321, 32.5456, 37.9849, 48.7707, 59.5321, 102.595, 145.626, 188.577, 360.238", \
+            "25.0479, 30.5244, 36.1234, 41.6538, 52.5663, 63.3854, 106.384, 149.217, 192.041, 364.252", \
+            "32.5027, 37.7921, 43.3312, 48.856, 59.7831, 70.6023, 113.541, 156.397, 199.358, 372.808", \
+            "39.921, 45.3384, 50.8884, 56.3986, 67.2872, 78.0601, 120.827, 163.683, 206.792, 380.865", \
+            "46.9547, 52.7382, 58.4268, 64.0031, 74.9542, 85.7392, 128.351, 171.06, 214.117, 388.132", \
+            "59.6794, 66.5414, 72.8056, 78.7561, 90.1825, 101.22, 143.821, 186.117, 228.8, 401.828", \
+            "70.8089, 78.9484, 86.0524, 92.62, 104.883, 116.408, 159.42, 201.44, 243.8, 415.953", \
+            "89.5565, 100.541, 109.743, 117.908, 132.36, 145.198, 189.871, 231.974, 274.209, 445.89", \
+            "105.237, 119.215, 130.717, 140.611, 157.393, 171.661, 218.631, 261.481, 304.129, 476.456"\
           );
         }
-        cell_fall (delay_template_11x9) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_10x10) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "11.827, 13.5827, 15.3176, 22.1684, 29.0488, 35.9435, 63.4222, 118.215, 227.613", \
-            "13.4747, 15.2532, 17.0144, 23.9455, 30.8656, 37.7718, 65.2452, 120.105, 229.819", \
-            "16.7364, 18.4913, 20.2598, 27.2438, 34.1977, 41.1183, 68.5715, 123.322, 233.014", \
-            "23.0212, 24.8548, 26.6858, 33.7655, 40.7018, 47.5942, 75.0504, 129.908, 239.523", \
-            "28.6884, 30.761, 32.771, 40.239, 47.291, 54.2082, 81.6534, 136.647, 246.375", \
-            "33.8207, 36.1974, 38.4303, 46.4492, 53.7566, 60.7848, 88.2988, 143.35, 253.116", \
-            "42.9183, 45.9944, 48.7211, 58.0274, 66.0942, 73.5585, 101.6, 156.687, 266.301", \
-            "50.8986, 54.7358, 57.9895, 68.6786, 77.6683, 85.7538, 114.785, 169.986, 279.358", \
-            "58.0459, 62.6619, 66.4587, 78.5803, 88.5707, 97.3757, 127.7, 183.187, 292.428", \
-            "64.5212, 69.9066, 74.2549, 87.8457, 98.8704, 108.438, 140.228, 196.203, 305.535", \
-            "75.8822, 82.7308, 88.1846, 104.768, 117.863, 128.971, 163.912, 221.409, 331.65"\
+            "11.7966, 15.3072, 18.7474, 22.1671, 29.0359, 35.9371, 63.518, 90.9648, 118.282, 227.332", \
+            "13.4679, 17.0285, 20.514, 23.9701, 30.891, 37.8203, 65.4013, 92.8024, 120.099, 229.378", \
+            "16.7354, 20.2504, 23.7554, 27.2304, 34.1677, 41.0881, 68.5503, 95.8503, 123.12, 232.793", \
+            "22.9833, 26.6186, 30.1856, 33.6672, 40.5482, 47.3966, 74.7514, 102.149, 129.594, 240.028", \
+            "28.6803, 32.7024, 36.4739, 40.0649, 47.0357, 53.9046, 81.2666, 108.725, 136.257, 246.816", \
+            "33.8839, 38.3953, 42.4568, 46.2416, 53.4447, 60.4357, 87.9493, 115.43, 142.949, 253.218", \
+            "43.0999, 48.6944, 53.467, 57.785, 65.7192, 73.1624, 101.377, 128.974, 156.41, 265.773", \
+            "51.0716, 57.8251, 63.418, 68.3758, 77.2316, 85.283, 114.563, 142.444, 169.892, 278.578", \
+            "64.4106, 73.6457, 81.069, 87.4379, 98.3333, 107.763, 139.669, 168.501, 196.315, 304.797", \
+            "75.5097, 87.2653, 96.586, 104.392, 117.333, 128.158, 162.901, 192.956, 221.432, 330.837"\
           );
         }
-        rise_transition (delay_template_11x9) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_10x10) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "25.3225, 30.4915, 35.7095, 56.5754, 77.3736, 98.1435, 181.345, 348.108, 680.233", \
-            "25.2759, 30.4469, 35.6665, 56.6221, 77.5208, 98.3486, 181.472, 347.954, 680.693", \
-            "25.3309, 30.4508, 35.631, 56.5111, 77.3966, 98.2235, 181.334, 347.555, 679.408", \
-            "26.841, 31.5609, 36.4196, 56.4819, 76.928, 97.522, 180.705, 347.27, 678.033", \
-            "29.7936, 34.1501, 38.6481, 57.6434, 77.4103, 97.5429, 180.094, 346.869, 679.18", \
-            "33.2979, 37.471, 41.733, 59.8315, 78.8755, 98.4314, 179.641, 345.838, 680.068", \
-            "40.6469, 44.8768, 49.0186, 66.0407, 83.8695, 102.334, 180.371, 344.076, 680.441", \
-            "47.8877, 52.4834, 56.7724, 73.4022, 90.4024, 108.033, 183.289, 344.109, 680.3", \
-            "54.8674, 59.9648, 64.5249, 81.1651, 97.6313, 114.652, 187.708, 345.884, 680.52", \
-            "61.5583, 67.213, 72.1, 88.9856, 105.125, 121.708, 193.083, 348.986, 681.371", \
-            "74.1053, 80.9013, 86.4886, 104.218, 120.114, 136.2, 205.394, 357.782, 685.045"\
+            "25.3444, 35.6732, 46.1695, 56.5902, 77.2905, 97.9671, 181.048, 264.446, 347.782, 678.941", \
+            "25.2964, 35.6781, 46.1808, 56.6047, 77.2931, 97.9255, 180.766, 263.959, 347.159, 678.605", \
+            "25.3132, 35.5929, 46.1152, 56.6171, 77.4755, 98.2339, 181.194, 264.204, 347.26, 679.901", \
+            "26.7617, 36.2335, 46.3377, 56.6276, 77.3178, 98.0454, 181.125, 264.251, 347.515, 682.814", \
+            "29.7484, 38.4919, 47.983, 57.7897, 77.7924, 98.0678, 180.329, 263.279, 346.658, 683.601", \
+            "33.3349, 41.6516, 50.6289, 59.9701, 79.2387, 98.9756, 179.945, 262.216, 345.248, 682.56", \
+            "40.9427, 49.21, 57.6252, 66.3074, 84.3914, 103.163, 181.281, 261.528, 343.18, 679.365", \
+            "48.4718, 57.2903, 65.5801, 73.9144, 91.1984, 109.219, 184.779, 262.992, 343.192, 677.673", \
+            "62.5594, 73.1087, 81.7901, 89.9543, 106.349, 123.337, 195.067, 270.172, 348.093, 678.854", \
+            "75.2595, 87.7254, 97.1373, 105.459, 121.496, 137.866, 207.151, 280.311, 356.707, 683.456"\
           );
         }
-        fall_transition (delay_template_11x9) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_10x10) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "15.7157, 18.9131, 22.194, 35.3776, 48.4865, 61.5639, 113.953, 218.962, 427.917", \
-            "15.7071, 18.8651, 22.1257, 35.3261, 48.4723, 61.5743, 113.997, 219.101, 428.886", \
-            "16.0078, 19.0799, 22.2751, 35.3604, 48.4567, 61.5208, 113.871, 218.807, 428.361", \
-            "17.773, 20.6285, 23.6045, 36.0763, 48.8134, 61.6345, 113.627, 218.509, 427.814", \
-            "20.2699, 23.0088, 25.8253, 37.6833, 49.9515, 62.4148, 113.7, 218.264, 428.108", \
-            "23.0315, 25.76, 28.5082, 39.9157, 51.74, 63.8368, 114.217, 218.036, 428.206", \
-            "28.6904, 31.5727, 34.3571, 45.335, 56.5348, 68.0638, 116.68, 218.422, 428.139", \
-            "34.2126, 37.3385, 40.262, 51.2268, 62.1295, 73.3231, 120.544, 220.172, 428.508", \
-            "39.5284, 42.9279, 46.0276, 57.1999, 68.0068, 79.015, 125.196, 222.993, 429.618", \
-            "44.6466, 48.3335, 51.6234, 63.1095, 73.9315, 84.8432, 130.261, 226.557, 431.445", \
-            "54.3613, 58.6401, 62.3181, 74.5462, 85.5532, 96.4169, 140.879, 235.025, 436.801"\
+            "15.6818, 22.2126, 28.7988, 35.3416, 48.3775, 61.4154, 113.668, 166.038, 218.408, 427.301", \
+            "15.6909, 22.1772, 28.752, 35.31, 48.3881, 61.454, 113.759, 166.131, 218.508, 427.826", \
+            "15.9798, 22.2964, 28.8334, 35.4125, 48.5394, 61.6207, 113.855, 166.075, 218.343, 428.27", \
+            "17.8163, 23.7081, 29.9211, 36.2757, 49.0938, 61.9583, 113.743, 165.854, 218.181, 429.417", \
+            "20.3282, 26.0446, 31.9675, 38.0313, 50.3794, 62.8951, 113.873, 165.703, 218.04, 430.086", \
+            "23.0126, 28.7133, 34.4554, 40.296, 52.2484, 64.448, 114.524, 165.805, 217.858, 429.937", \
+            "28.4585, 34.3603, 40.0016, 45.6151, 57.0839, 68.8373, 117.247, 167.095, 218.081, 428.647", \
+            "33.8934, 40.1234, 45.8502, 51.4257, 62.698, 74.1936, 121.264, 169.711, 219.53, 427.827", \
+            "44.5729, 51.6085, 57.7042, 63.4368, 74.6983, 85.9552, 131.178, 177.5, 225.452, 429.269", \
+            "54.7235, 62.7042, 69.2809, 75.2792, 86.7075, 97.8813, 142.012, 187.049, 233.818, 434.004"\
           );
         }
       }

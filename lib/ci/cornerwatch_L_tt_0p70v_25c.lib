@@ -34,6 +34,12 @@ library (cornerwatch_L_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
     index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
+  lu_table_template (delay_template_10x10) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+  }
   lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -96,60 +102,60 @@ library (cornerwatch_L_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.74693, 12.0914, 16.7373, 21.3127, 25.8481, 34.8862, 43.9232, 61.9981, 80.0756, 152.888", \
-            "10.6463, 13.0401, 17.6422, 22.2151, 26.7681, 35.8551, 44.9347, 63.0561, 81.1476, 154.012", \
-            "12.3574, 14.847, 19.4697, 24.0555, 28.629, 37.7559, 46.86, 65.0044, 83.1157, 156.086", \
-            "15.1, 17.8968, 22.9008, 27.6368, 32.2555, 41.3616, 50.4166, 68.5189, 86.6612, 159.793", \
-            "19.3696, 22.6817, 28.5715, 33.9436, 38.9739, 48.4971, 57.7196, 75.9217, 94.0528, 166.671", \
-            "22.925, 26.6454, 33.2428, 39.2671, 44.819, 55.0341, 64.6567, 83.2538, 101.533, 173.946", \
-            "26.0668, 30.1515, 37.3239, 43.9112, 49.9585, 60.9167, 71.0347, 90.2162, 108.805, 181.518", \
-            "31.5585, 36.3173, 44.4761, 52.0021, 58.9167, 71.2924, 82.457, 103.029, 122.484, 196.728", \
-            "36.3678, 41.7646, 50.8434, 59.1754, 66.8297, 80.465, 92.6199, 114.612, 135.039, 211.365"\
+            "9.75611, 12.0712, 16.6831, 21.2548, 25.8076, 34.8845, 43.9417, 62.0286, 80.1189, 153.217", \
+            "10.6538, 13.0254, 17.6095, 22.1726, 26.7373, 35.8654, 44.9791, 63.1369, 81.2345, 154.056", \
+            "12.3761, 14.8305, 19.4394, 23.9927, 28.559, 37.7146, 46.8626, 65.0864, 83.2481, 156.223", \
+            "15.1566, 17.9033, 22.9241, 27.6147, 32.2084, 41.3181, 50.3978, 68.5491, 86.7372, 160.036", \
+            "19.4735, 22.7692, 28.6843, 33.9783, 38.9556, 48.4566, 57.6902, 75.9014, 94.0291, 166.644", \
+            "23.0151, 26.7519, 33.3938, 39.3248, 44.8155, 55.0365, 64.727, 83.4123, 101.682, 173.707", \
+            "26.1328, 30.2288, 37.4891, 43.9953, 49.9921, 61.0147, 71.2881, 90.6878, 109.291, 181.26", \
+            "31.6276, 36.3059, 44.6139, 52.1091, 59.0157, 71.5875, 83.0783, 104.126, 123.669, 196.636", \
+            "36.4873, 41.6771, 50.9025, 59.2436, 66.9327, 80.8687, 93.4658, 116.105, 136.677, 211.35"\
           );
         }
         cell_fall (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.47083, 9.23952, 12.8119, 16.3041, 19.7575, 26.6569, 33.5736, 47.3899, 61.1586, 116.56", \
-            "8.17212, 10.0136, 13.5721, 17.0425, 20.487, 27.3912, 34.3181, 48.1414, 61.9059, 117.35", \
-            "9.47409, 11.4522, 15.0986, 18.5898, 22.0476, 28.9781, 35.9222, 49.7697, 63.568, 119.153", \
-            "11.3966, 13.6733, 17.7766, 21.5295, 25.1136, 32.1073, 39.0344, 52.8556, 66.6746, 122.269", \
-            "13.8506, 16.7155, 21.6941, 26.1698, 30.2729, 37.876, 45.1258, 59.2385, 73.1152, 128.112", \
-            "15.3715, 18.7997, 24.514, 29.6447, 34.3019, 42.7188, 50.511, 65.2519, 79.4262, 134.487", \
-            "16.3863, 20.2997, 26.6558, 32.3554, 37.522, 46.7511, 55.138, 70.6753, 85.3439, 141.184", \
-            "17.6878, 22.3409, 29.7925, 36.4377, 42.4648, 53.148, 62.6921, 79.9643, 95.8814, 154.415", \
-            "18.579, 23.7697, 32.1292, 39.5345, 46.2517, 58.151, 68.7236, 87.6465, 104.843, 166.511"\
+            "7.46116, 9.22904, 12.8004, 16.2878, 19.743, 26.6441, 33.5494, 47.3431, 61.1152, 116.652", \
+            "8.15768, 10.0095, 13.5747, 17.041, 20.4847, 27.394, 34.3264, 48.1651, 61.9454, 117.324", \
+            "9.47, 11.4377, 15.073, 18.5727, 22.0296, 28.946, 35.8857, 49.7631, 63.6023, 119.15", \
+            "11.405, 13.6824, 17.7677, 21.5345, 25.1272, 32.1197, 39.0419, 52.869, 66.7101, 122.368", \
+            "13.8625, 16.7525, 21.7094, 26.1473, 30.2524, 37.8935, 45.1592, 59.2473, 73.0959, 128.165", \
+            "15.4194, 18.8566, 24.5327, 29.5984, 34.2545, 42.7468, 50.6013, 65.3545, 79.469, 134.418", \
+            "16.4686, 20.3609, 26.6877, 32.3238, 37.4944, 46.8412, 55.3546, 70.9823, 85.5795, 141.095", \
+            "17.8142, 22.351, 29.8305, 36.4583, 42.521, 53.4122, 63.2063, 80.7344, 96.5864, 154.447", \
+            "18.7363, 23.7082, 32.1352, 39.5782, 46.3725, 58.558, 69.4608, 88.7462, 105.896, 166.67"\
           );
         }
         rise_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "14.0649, 19.1655, 29.3605, 39.5501, 49.7464, 70.1428, 90.5392, 131.336, 172.133, 335.245", \
-            "14.294, 19.3348, 29.4405, 39.5607, 49.7248, 70.1429, 90.6131, 131.543, 172.373, 335.105", \
-            "15.4687, 20.357, 30.1596, 40.0829, 50.1101, 70.3472, 90.7043, 131.523, 172.35, 335.701", \
-            "18.8464, 23.6358, 32.7609, 42.1885, 51.8349, 71.4955, 91.4326, 131.722, 172.31, 336.406", \
-            "25.2977, 30.5194, 39.5475, 48.62, 57.8521, 76.6716, 95.8633, 135.002, 174.779, 337.605", \
-            "30.9838, 36.7322, 46.3827, 55.6171, 64.8033, 83.2372, 101.903, 139.977, 178.843, 339.196", \
-            "36.3267, 42.5343, 52.9329, 62.4714, 71.7537, 90.0781, 108.441, 145.727, 183.803, 341.473", \
-            "46.8015, 53.8015, 65.6217, 75.8278, 85.429, 103.918, 122.095, 158.534, 195.547, 348.683", \
-            "57.4684, 65.1687, 78.214, 89.0595, 99.0169, 117.835, 136.07, 172.22, 208.688, 358.7"\
+            "14.0501, 19.1452, 29.3682, 39.5912, 49.817, 70.2585, 90.6789, 131.474, 172.259, 335.985", \
+            "14.2617, 19.3498, 29.4662, 39.6029, 49.7779, 70.202, 90.6611, 131.535, 172.305, 335.316", \
+            "15.4404, 20.3672, 30.1254, 40.0534, 50.0829, 70.3136, 90.6648, 131.477, 172.3, 335.915", \
+            "18.7731, 23.6386, 32.7569, 42.1965, 51.8413, 71.4782, 91.3958, 131.677, 172.289, 336.741", \
+            "25.0238, 30.2999, 39.4236, 48.5618, 57.832, 76.6941, 95.9018, 135.052, 174.855, 337.785", \
+            "30.7169, 36.4494, 46.1329, 55.4276, 64.6752, 83.2365, 101.999, 140.174, 179.065, 338.948", \
+            "36.1708, 42.343, 52.6573, 62.2414, 71.6097, 90.1387, 108.673, 146.148, 184.239, 340.876", \
+            "46.764, 53.8243, 65.3957, 75.6602, 85.4252, 104.277, 122.759, 159.547, 196.581, 347.988", \
+            "57.2617, 65.2168, 78, 88.964, 99.1814, 118.54, 137.216, 173.88, 210.423, 358.544"\
           );
         }
         fall_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "11.4836, 15.2175, 22.709, 30.2824, 37.8572, 52.963, 68.0536, 98.2717, 128.521, 249.553", \
-            "11.8844, 15.5283, 22.9041, 30.3731, 37.8769, 52.9253, 68.0163, 98.2627, 128.501, 249.275", \
-            "13.3566, 16.8541, 23.9009, 31.0991, 38.4088, 53.2151, 68.1639, 98.2667, 128.475, 249.662", \
-            "16.9297, 20.4109, 26.9039, 33.6271, 40.5591, 54.816, 69.3791, 98.9451, 128.809, 249.907", \
-            "23.7345, 27.5011, 33.9743, 40.5124, 47.151, 60.6667, 74.479, 102.784, 131.716, 251.026", \
-            "30.0097, 34.1072, 40.9755, 47.6852, 54.3354, 67.5435, 80.8771, 108.207, 136.306, 253.298", \
-            "35.8995, 40.327, 47.6487, 54.5828, 61.345, 74.537, 87.6773, 114.414, 141.848, 256.479", \
-            "47.0232, 52.1049, 60.4595, 67.9016, 74.9988, 88.5585, 101.75, 127.996, 154.568, 265.39", \
-            "57.9174, 63.6163, 73.087, 81.1013, 88.5793, 102.629, 116.044, 142.214, 168.363, 276.791"\
+            "11.4743, 15.2172, 22.7188, 30.2832, 37.86, 52.9872, 68.0865, 98.2661, 128.462, 249.813", \
+            "11.8502, 15.555, 22.9262, 30.3777, 37.8772, 52.937, 68.0344, 98.2529, 128.445, 249.324", \
+            "13.3561, 16.8167, 23.848, 31.0588, 38.3808, 53.2175, 68.1965, 98.3374, 128.565, 249.882", \
+            "16.9493, 20.3284, 26.9287, 33.6986, 40.6333, 54.8721, 69.4147, 98.9576, 128.84, 250.228", \
+            "23.6875, 27.3619, 34.002, 40.6102, 47.2589, 60.759, 74.5429, 102.809, 131.751, 251.029", \
+            "29.9468, 33.9302, 40.8447, 47.6225, 54.312, 67.5814, 80.9661, 108.386, 136.546, 252.944", \
+            "35.8717, 40.1754, 47.4095, 54.4139, 61.2451, 74.5634, 87.8343, 114.818, 142.394, 255.953", \
+            "47.097, 52.1355, 60.1618, 67.6746, 74.8885, 88.6694, 102.137, 128.954, 155.847, 264.963", \
+            "58.0128, 63.8425, 72.8095, 80.8732, 88.5031, 102.88, 116.711, 143.722, 170.334, 276.663"\
           );
         }
       }
@@ -161,8 +167,8 @@ library (cornerwatch_L_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "9.1948, 11.633, 16.3269, 20.9479, 25.5609, 34.7366, 43.8473, 61.9828, 80.1145, 116.536, 153.218", \
-            "9.99121, 12.442, 17.1724, 21.797, 26.4099, 35.5971, 44.7187, 62.8524, 80.969, 117.388, 154.13", \
+            "9.1948, 11.633, 16.3269, 20.9479, 25.5608, 34.7366, 43.8473, 61.9828, 80.1145, 116.536, 153.218", \
+            "9.99121, 12.442, 17.1724, 21.797, 26.4099, 35.597, 44.7187, 62.8524, 80.969, 117.388, 154.13", \
             "11.4896, 14.0093, 18.8129, 23.4473, 28.0681, 37.3001, 46.4747, 64.6859, 82.8514, 119.317, 156.042", \
             "13.9427, 16.8478, 22.0865, 26.9134, 31.6086, 40.846, 49.9813, 68.1389, 86.2912, 122.726, 159.293", \
             "15.9653, 19.2285, 24.9858, 30.1398, 35.0252, 44.4209, 53.591, 71.7202, 89.8056, 126.053, 162.36", \
@@ -295,68 +301,68 @@ library (cornerwatch_L_tt_0p70v_25c) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x11) {
+        cell_rise (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.43207, 10.6252, 11.8096, 16.4196, 20.9686, 25.513, 34.5966, 43.6713, 61.8073, 79.9282, 152.34", \
-            "10.5429, 11.7409, 12.9011, 17.4612, 22.0439, 26.6266, 35.7554, 44.853, 63.0229, 81.1893, 154.031", \
-            "12.9487, 14.1971, 15.3526, 19.8667, 24.4445, 29.0146, 38.0931, 47.1389, 65.2391, 83.3766, 156.409", \
-            "16.8065, 18.3156, 19.7012, 24.7726, 29.5462, 34.1455, 43.1203, 52.0415, 70.0073, 88.1192, 161.109", \
-            "19.8441, 21.5616, 23.1863, 29.0381, 34.2549, 39.1072, 48.317, 57.3108, 75.2539, 93.259, 165.558", \
-            "22.4836, 24.3455, 26.1508, 32.6954, 38.4168, 43.6321, 53.2979, 62.5277, 80.6059, 98.5416, 170.148", \
-            "27.1599, 29.2351, 31.2826, 38.8412, 45.4918, 51.5003, 62.3236, 72.2645, 90.9995, 109.101, 180.141", \
-            "31.3676, 33.6302, 35.8409, 44.0886, 51.5147, 58.2688, 70.2857, 81.0372, 100.705, 119.279, 190.718", \
-            "38.8521, 41.4957, 43.9864, 53.2982, 61.9898, 70.0108, 84.1599, 96.4697, 118.184, 138.055, 211.721", \
-            "45.4486, 48.4979, 51.2985, 61.6622, 71.4322, 80.4873, 96.4006, 110.079, 133.752, 154.987, 231.533"\
+            "9.41649, 11.7702, 16.4097, 20.9875, 25.5404, 34.6125, 43.669, 61.7817, 79.9139, 152.827", \
+            "10.5303, 12.8866, 17.4795, 22.0841, 26.6707, 35.7896, 44.8723, 63.0131, 81.1628, 154.195", \
+            "12.8583, 15.3733, 19.929, 24.4749, 29.0291, 38.1256, 47.2073, 65.3535, 83.4936, 156.419", \
+            "16.6837, 19.7306, 24.8218, 29.5194, 34.0793, 43.0725, 52.0544, 70.1108, 88.2544, 161.139", \
+            "19.6882, 23.1861, 29.0804, 34.2386, 39.0431, 48.2162, 57.221, 75.229, 93.3135, 165.781", \
+            "22.3157, 26.1315, 32.7598, 38.4556, 43.6185, 53.1838, 62.3585, 80.4617, 98.5248, 170.563", \
+            "27.0623, 31.2838, 38.9788, 45.6351, 51.577, 62.2212, 72.0245, 90.7224, 108.992, 180.723", \
+            "31.3546, 35.8844, 44.3212, 51.7233, 58.368, 70.1597, 80.7585, 100.393, 119.144, 191.261", \
+            "38.8959, 44.068, 53.7729, 62.3269, 70.0916, 83.8959, 96.0884, 117.882, 137.935, 211.922", \
+            "45.4996, 51.4025, 62.3864, 71.9541, 80.6257, 96.0524, 109.612, 133.43, 154.826, 231.219"\
           );
         }
-        cell_fall (delay_template_10x11) {
+        cell_fall (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "6.47627, 7.43316, 8.37359, 11.9912, 15.5204, 19.0167, 25.9725, 32.9091, 46.7403, 60.5225, 115.676", \
-            "7.07935, 8.07526, 9.03518, 12.6806, 16.2303, 19.7423, 26.7207, 33.6762, 47.5432, 61.3613, 116.769", \
-            "8.20304, 9.30716, 10.3533, 14.1748, 17.7635, 21.2784, 28.2445, 35.1868, 49.0257, 62.8172, 118.285", \
-            "9.7599, 11.0665, 12.2956, 16.6965, 20.5834, 24.2384, 31.3095, 38.2764, 52.1063, 65.8902, 121.336", \
-            "10.7163, 12.2206, 13.6161, 18.5914, 22.8878, 26.8125, 34.1975, 41.3283, 55.2874, 69.0818, 124.205", \
-            "11.3588, 13.0639, 14.6154, 20.0966, 24.799, 29.0289, 36.8212, 44.2011, 58.4114, 72.2794, 127.146", \
-            "12.0854, 14.1641, 15.9941, 22.3365, 27.7928, 32.6458, 41.3547, 49.3621, 64.3203, 78.5467, 133.521", \
-            "12.3468, 14.7372, 16.8041, 23.8916, 30.034, 35.4827, 45.1193, 53.808, 69.6779, 84.458, 140.25", \
-            "12.2038, 15.0436, 17.4925, 25.8497, 33.1608, 39.6512, 50.9811, 60.9763, 78.7564, 94.8683, 153.376", \
-            "11.7576, 14.8971, 17.6424, 27.0322, 35.251, 42.5673, 55.3083, 66.4532, 86.0247, 103.488, 165.185"\
+            "6.4593, 8.36852, 12.0131, 15.5259, 18.9982, 25.9323, 32.8705, 46.7125, 60.5056, 115.975", \
+            "7.13521, 9.04269, 12.6749, 16.2236, 19.7311, 26.7078, 33.6656, 47.5245, 61.3265, 116.907", \
+            "8.24245, 10.3542, 14.1524, 17.7443, 21.259, 28.2243, 35.1666, 48.9998, 62.777, 118.272", \
+            "9.73426, 12.2652, 16.6588, 20.5594, 24.2274, 31.3152, 38.2876, 52.1086, 65.8619, 121.155", \
+            "10.6997, 13.6003, 18.55, 22.853, 26.8015, 34.2251, 41.3649, 55.299, 69.0492, 124.01", \
+            "11.3586, 14.6199, 20.069, 24.7641, 29.0146, 36.8464, 44.2312, 58.4038, 72.231, 127.032", \
+            "12.1145, 16.0231, 22.3688, 27.7931, 32.6385, 41.3487, 49.3348, 64.2381, 78.4543, 133.622", \
+            "12.4004, 16.8406, 23.9975, 30.0921, 35.5067, 45.1054, 53.7455, 69.542, 84.3335, 140.491", \
+            "12.2629, 17.5086, 26.0768, 33.335, 39.7689, 51.0263, 60.9405, 78.6016, 94.7141, 153.622", \
+            "11.7689, 17.6055, 27.3042, 35.4957, 42.7624, 55.4317, 66.4831, 85.8914, 103.305, 165.201"\
           );
         }
-        rise_transition (delay_template_10x11) {
+        rise_transition (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "14.0599, 16.5961, 19.1589, 29.387, 39.585, 49.7551, 70.0625, 90.3958, 131.205, 172.109, 335.221", \
-            "14.3087, 16.7911, 19.2911, 29.3638, 39.5274, 49.7129, 70.0948, 90.5005, 131.383, 172.278, 335.453", \
-            "16.0624, 18.438, 20.7878, 30.2896, 40.0866, 50.046, 70.1773, 90.4491, 131.183, 171.988, 335.553", \
-            "20.2278, 22.7173, 25.0733, 34.0732, 43.2378, 52.6587, 71.9785, 91.6921, 131.8, 172.427, 337.543", \
-            "23.9933, 26.7032, 29.2347, 38.3934, 47.3325, 56.4502, 75.1512, 94.2846, 133.423, 173.382, 337.954", \
-            "27.353, 30.24, 32.9409, 42.4598, 51.4289, 60.4558, 78.83, 97.5463, 135.805, 174.995, 337.897", \
-            "33.2662, 36.4135, 39.3847, 49.7341, 59.1522, 68.4049, 86.8006, 105.172, 142.267, 180.162, 338.996", \
-            "38.5993, 41.98, 45.1784, 56.3419, 66.4224, 76.1624, 95.0654, 113.497, 150.038, 187.043, 342.209", \
-            "48.6471, 52.5391, 56.1879, 68.9174, 80.3819, 91.2104, 111.442, 130.39, 166.695, 202.733, 352.67", \
-            "58.4952, 62.9518, 67.0809, 81.3355, 94.0064, 105.744, 127.104, 146.593, 183.094, 218.766, 365.556"\
+            "14.04, 19.0713, 29.3815, 39.6014, 49.7655, 70.0603, 90.3949, 131.208, 172.109, 335.28", \
+            "14.3773, 19.2912, 29.3672, 39.5257, 49.7035, 70.0977, 90.5406, 131.489, 172.407, 335.436", \
+            "16.0124, 20.8843, 30.3959, 40.1389, 50.0715, 70.2202, 90.5522, 131.429, 172.37, 336.196", \
+            "20.0841, 25.1756, 34.1211, 43.1982, 52.5853, 71.931, 91.7222, 132.009, 172.81, 338.214", \
+            "23.8876, 29.3417, 38.3939, 47.2093, 56.2463, 74.886, 94.0588, 133.404, 173.593, 338.272", \
+            "27.2397, 33.0311, 42.529, 51.3796, 60.2755, 78.4717, 97.1637, 135.646, 175.137, 338.035", \
+            "33.1675, 39.4368, 50.0073, 59.4015, 68.4902, 86.5792, 104.856, 142.196, 180.476, 339.142", \
+            "38.6238, 45.1863, 56.6718, 66.8483, 76.4642, 95.0565, 113.383, 150.184, 187.606, 342.475", \
+            "48.9193, 55.9117, 68.8663, 80.6103, 91.4647, 111.55, 130.457, 167.052, 203.51, 352.861", \
+            "58.7965, 66.291, 80.5263, 93.5456, 105.439, 126.876, 146.447, 183.301, 219.362, 365.208"\
           );
         }
-        fall_transition (delay_template_10x11) {
+        fall_transition (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.69751, 11.58, 13.4747, 21.0239, 28.5834, 36.1412, 51.2262, 66.2994, 96.4875, 126.719, 247.638", \
-            "10.2934, 12.0805, 13.8758, 21.2041, 28.6632, 36.1652, 51.2196, 66.3126, 96.5524, 126.789, 247.645", \
-            "12.031, 13.6845, 15.3057, 22.1257, 29.3221, 36.6575, 51.497, 66.4513, 96.5108, 126.627, 247.56", \
-            "15.4161, 17.124, 18.7273, 25.2344, 32.0618, 39.0501, 53.2972, 67.7995, 97.3103, 127.23, 248.954", \
-            "18.729, 20.5771, 22.2699, 28.8547, 35.5295, 42.2887, 56.0527, 70.1137, 98.9212, 128.371, 249.54", \
-            "21.9368, 23.9161, 25.6886, 32.3979, 39.0442, 45.7024, 59.1834, 72.9247, 101.102, 130.013, 249.886", \
-            "27.9614, 30.1845, 32.083, 39.0197, 45.8153, 52.5396, 65.9138, 79.3388, 106.634, 134.619, 251.488", \
-            "33.5587, 36.0215, 38.0394, 45.2343, 52.3381, 59.3181, 72.9158, 86.2753, 113.054, 140.37, 254.597", \
-            "43.9785, 46.9063, 49.2127, 57.1603, 65.0594, 72.7041, 87.0307, 100.53, 126.827, 153.332, 263.803", \
-            "53.9232, 57.2808, 59.9293, 68.8508, 77.5486, 85.8081, 100.834, 114.566, 140.74, 166.843, 275.03"\
+            "9.74333, 13.4762, 21.0545, 28.6237, 36.1757, 51.2435, 66.3, 96.4451, 126.641, 247.89", \
+            "10.3204, 13.8715, 21.2081, 28.6667, 36.1707, 51.2332, 66.3313, 96.5549, 126.759, 247.736", \
+            "11.9674, 15.3049, 22.233, 29.4025, 36.7094, 51.5356, 66.5128, 96.6476, 126.848, 248.215", \
+            "15.3928, 18.7778, 25.342, 32.0868, 39.0209, 53.2555, 67.8031, 97.4277, 127.465, 249.746", \
+            "18.6808, 22.294, 28.8993, 35.4869, 42.1895, 55.9193, 70.0053, 98.9188, 128.505, 250.212", \
+            "21.8675, 25.685, 32.4477, 39.03, 45.6196, 59.0025, 72.7153, 100.977, 130.057, 250.473", \
+            "27.9883, 32.0928, 39.1798, 45.9585, 52.571, 65.7086, 79.0099, 106.345, 134.534, 251.927", \
+            "33.7479, 38.0634, 45.4882, 52.6028, 59.4306, 72.6984, 85.8868, 112.693, 140.226, 254.91", \
+            "44.3163, 49.0197, 57.3565, 65.3229, 72.7867, 86.7332, 100.069, 126.449, 153.192, 263.955", \
+            "54.1219, 59.2585, 68.7089, 77.5563, 85.6678, 100.373, 114.009, 140.364, 166.735, 275.077"\
           );
         }
       }

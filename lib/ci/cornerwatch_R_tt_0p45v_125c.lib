@@ -97,12 +97,12 @@ library (cornerwatch_R_tt_0p45v_125c) {
           index_2 ("1.44, 2.16, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "25.98, 33.3368, 40.7824, 70.7043, 131.36, 253.992, 499.904, 992.303", \
-            "25.9914, 33.3727, 40.8697, 70.9524, 131.694, 254.235, 499.874, 991.922", \
-            "25.9948, 33.2991, 40.8074, 71.0442, 131.82, 254.183, 499.764, 991.971", \
-            "26.165, 33.1548, 40.5435, 70.7556, 131.493, 253.759, 499.733, 993.012", \
+            "25.9914, 33.3727, 40.8697, 70.9524, 131.694, 254.235, 499.875, 991.922", \
+            "25.9949, 33.2991, 40.8074, 71.0442, 131.82, 254.183, 499.764, 991.971", \
+            "26.1649, 33.1548, 40.5435, 70.7556, 131.493, 253.759, 499.733, 993.012", \
             "27.1959, 33.6308, 40.7289, 70.5376, 130.924, 252.971, 499.432, 993.734", \
             "28.6364, 34.706, 41.5807, 70.9519, 130.885, 252.597, 499.119, 993.566", \
-            "30.1804, 36.0124, 42.727, 71.7109, 131.209, 252.564, 498.96, 993.212", \
+            "30.1804, 36.0124, 42.727, 71.7109, 131.209, 252.564, 498.96, 993.211", \
             "33.2053, 38.7674, 45.2784, 73.6544, 132.435, 253.153, 499.127, 992.645", \
             "35.9955, 41.4174, 47.8072, 75.7575, 134.017, 254.237, 499.773, 992.461"\
           );
@@ -118,7 +118,7 @@ library (cornerwatch_R_tt_0p45v_125c) {
             "26.1183, 31.0274, 36.4479, 58.6601, 102.96, 193.183, 376.566, 745.688", \
             "27.6447, 32.2084, 37.4411, 59.366, 103.344, 193.141, 376.38, 745.708", \
             "29.3575, 33.6975, 38.7929, 60.4353, 104.088, 193.463, 376.382, 745.529", \
-            "32.7935, 36.8934, 41.8179, 62.9829, 106.08, 194.755, 376.933, 745.24", \
+            "32.7935, 36.8935, 41.8179, 62.9829, 106.08, 194.755, 376.933, 745.24", \
             "35.9868, 39.9727, 44.7985, 65.6228, 108.325, 196.498, 378.019, 745.307"\
           );
         }

@@ -108,9 +108,9 @@ library (cornerwatch_R_tt_0p45v_m40c) {
             "27.7527, 33.8623, 39.9516, 64.2909, 113.399, 213.161, 414.134, 814.269", \
             "27.5511, 33.7359, 39.8886, 64.2738, 113.433, 213.399, 414.22, 814.207", \
             "27.515, 33.7743, 39.9865, 64.3185, 113.317, 213.273, 414.117, 815.181", \
-            "27.6297, 33.8809, 40.1036, 64.3279, 113.041, 212.842, 413.844, 816.293", \
+            "27.6297, 33.8808, 40.1036, 64.3279, 113.041, 212.842, 413.844, 816.293", \
             "27.8112, 33.8681, 40.0352, 64.2788, 112.86, 212.555, 413.794, 816.443", \
-            "28.27, 33.8674, 39.876, 64.2869, 113.097, 212.864, 414.462, 816.142", \
+            "28.27, 33.8674, 39.8761, 64.2869, 113.097, 212.864, 414.462, 816.142", \
             "29.9229, 34.9641, 40.7303, 65.234, 114.396, 214.173, 415.611, 815.259"\
           );
         }

@@ -115,7 +115,7 @@ library (cornerwatch_R_tt_0p70v_25c) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "10.0291, 14.876, 24.5031, 43.9755, 83.6097, 164.278, 325.547", \
-            "9.92917, 14.8426, 24.5234, 44.1059, 83.847, 164.22, 324.808", \
+            "9.92918, 14.8426, 24.5234, 44.1059, 83.847, 164.22, 324.808", \
             "9.83082, 14.6874, 24.4188, 44.1353, 83.9467, 164.039, 324.231", \
             "10.3722, 15.0641, 24.6475, 44.2993, 84.0705, 164.101, 324.483", \
             "11.1856, 15.7494, 25.1335, 44.5987, 84.2271, 164.261, 325.016", \

@@ -47,6 +47,15 @@ class Window:
         t_fall = self.t_rise + factor * (self.t_fall - self.t_rise)
         return replace(self, t_fall=t_fall, stop=t_fall + factor * (self.stop - self.t_fall))
 
+    def retried(self):
+        """The rerun of a failed point: twice the window at half the maximum step.
+
+        The step is halved too because ngspice can stop with "timestep too small" at a
+        fast input ramp for one particular step size (AOI22xp5 L at 0.885 V, -40 C,
+        5.66 ps, 20.3 fF failed at 2 ps and ran at 1.77, 1.0, 0.71 and 0.5 ps).
+        """
+        return replace(self.stretched(), step=self.step / 2)
+
 
 def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, step=None):
     """Window of one point: each edge gets its ramp, 4 delays and 3 output slews.
@@ -175,7 +184,8 @@ def run_session(session, netlist, folder, thresholds):
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
 
     bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
-    errors = [line.strip() for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line.strip() for line in (run.stdout + run.stderr).splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r"too small|aborted", line, re.I)]
     results = []
     for index, window in enumerate(session.windows):
         if index in bad:
@@ -210,13 +220,13 @@ class Simulator:
                         spiceinit_text(), kit.OSDI)
 
     def run(self, sessions):
-        """Results per session, in order; failed points are rerun once with twice the stop time."""
+        """Results per session, in order; failed points are rerun once with twice the window."""
         results = self.run_once(sessions)
         retries = []
         for position, (session, outcome) in enumerate(zip(sessions, results)):
             failed = [index for index, result in enumerate(outcome) if "failed" in result]
             if failed:
-                windows = tuple(session.windows[index].stretched() for index in failed)
+                windows = tuple(session.windows[index].retried() for index in failed)
                 retries.append((position, failed, replace(session, windows=windows)))
         if retries:
             second = self.run_once([retry for _, _, retry in retries])
