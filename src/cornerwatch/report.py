@@ -1,5 +1,4 @@
 # Playback report and pending rows
-import re
 from pathlib import Path
 
 from . import kit

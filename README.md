@@ -118,6 +118,12 @@ related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
 
 The CI run writes its playback report to `build/reports/ci/playback_tt.md`, and
 `doc/results/` keeps the report and the kit error histograms of the run named in each file.
+
+In the clean-clone `.ci/run` of commit 98e358f on 2 cores (2026-12-19), every arc of the CI
+sample was written. The worst playback errors were 0.42 bound units on BUFx2_ASAP7_75t_R A to Y
+(272 points) and 0.52 to 0.58 on the four arcs of AOI22xp5_ASAP7_75t_L (320 points each). The
+sign-off's median error against the kit's tables at tt_0p70v_25c was 2.03 %, and the whole CI
+run took 10 min 49 s.
 The committed libraries of the CI sample are in `lib/ci/`; `make check` rebuilds them and the
 sign-off holds the two copies to 1 % or 0.5 ps.
 
