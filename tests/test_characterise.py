@@ -4,7 +4,8 @@ import pytest
 
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
-    arc_value, first_estimates, new_design, sessions_for, state_key,
+    CANDIDATES, QUANTITIES, arc_value, first_estimates, new_design, playback_entry, sessions_for, state_key,
+    within_coverage,
 )
 from cornerwatch.config import Domain
 from cornerwatch.logic import find_arcs, truth_table
@@ -134,18 +135,21 @@ def test_first_estimates_scale_kit_tables():
     assert slew == pytest.approx(max(slews) * 1.96, rel=1e-12)
 
 
-def test_candidates_kept_inside_covered_range():
-    print("characterise: candidates beyond the temperatures where every run failed are dropped")
-    from cornerwatch.characterise import CANDIDATES, within_coverage
+def coverage_design(points):
+    """Two good points and a third whose first side state failed."""
     design = aoi22_design()
     states = design.states
-    design.points = [(0.5, -40.0, 20.0, 1.0), (0.8, 50.0, 40.0, 2.0), (0.6, 100.0, 40.0, 2.0)]
-    design.measured = [{state: result(30.0, 25.0) for state in states},
-                       {state: result(30.0, 25.0) for state in states},
-                       {states[0]: {"failed": "ngspice: op failed"}, states[1]: result(30.0, 25.0)}]
-    temperatures = np.linspace(-40.0, 125.0, CANDIDATES)
-    candidates = np.column_stack([np.full(CANDIDATES, 0.6), temperatures, np.full(CANDIDATES, 30.0),
-                                  np.full(CANDIDATES, 1.5)])
+    design.points = list(points)
+    good = {state: result(30.0, 25.0) for state in states}
+    design.measured = [dict(good), dict(good), {states[0]: {"failed": "ngspice: op failed"}}]
+    return design
+
+
+def test_candidates_kept_inside_covered_range():
+    print("characterise: candidates beyond the temperatures where every run failed are dropped")
+    design = coverage_design([(0.5, -40.0, 20.0, 1.0), (0.8, 50.0, 40.0, 2.0), (0.6, 100.0, 40.0, 2.0)])
+    candidates = np.column_stack([np.full(CANDIDATES, 0.6), np.linspace(-40.0, 125.0, CANDIDATES),
+                                  np.full(CANDIDATES, 30.0), np.full(CANDIDATES, 1.5)])
     kept = within_coverage(design, candidates)
     assert kept[:, 1].min() == -40.0 and kept[:, 1].max() <= 50.0
     assert len(kept) < CANDIDATES
@@ -157,13 +161,7 @@ def test_candidates_kept_inside_covered_range():
 
 def test_candidates_untouched_without_failures_beyond():
     print("characterise: no candidate is dropped when no failed point lies beyond the good ones")
-    from cornerwatch.characterise import CANDIDATES, within_coverage
-    design = aoi22_design()
-    states = design.states
-    design.points = [(0.5, -40.0, 20.0, 1.0), (0.8, 125.0, 40.0, 2.0), (0.6, 50.0, 40.0, 2.0)]
-    design.measured = [{state: result(30.0, 25.0) for state in states},
-                       {state: result(30.0, 25.0) for state in states},
-                       {states[0]: {"failed": "ngspice: op failed"}}]
+    design = coverage_design([(0.5, -40.0, 20.0, 1.0), (0.8, 125.0, 40.0, 2.0), (0.6, 50.0, 40.0, 2.0)])
     candidates = np.column_stack([np.linspace(0.40, 0.90, CANDIDATES), np.linspace(-40.0, 125.0, CANDIDATES),
                                   np.full(CANDIDATES, 30.0), np.full(CANDIDATES, 1.5)])
     assert len(within_coverage(design, candidates)) == CANDIDATES
@@ -185,7 +183,6 @@ def playback_arc():
 
 
 def test_worst_playback_point_in_both_orders():
-    from cornerwatch.characterise import QUANTITIES, playback_entry
     arc, states = playback_arc()
     points = [(0.5, 25.0, 20.0, 1.0), (0.6, 50.0, 40.0, 2.0)]
     names = ["sobol 0", "corner 0"]
@@ -201,7 +198,6 @@ def test_worst_playback_point_in_both_orders():
 
 
 def test_worst_quantity_in_both_orders():
-    from cornerwatch.characterise import QUANTITIES, playback_entry
     arc, states = playback_arc()
     points = [(0.5, 25.0, 20.0, 1.0)]
     measured = [{state: result(100.0, 100.0, 100.0, 100.0) for state in states}]
@@ -214,7 +210,6 @@ def test_worst_quantity_in_both_orders():
 
 
 def test_playback_without_a_simulated_point_has_no_figure():
-    from cornerwatch.characterise import QUANTITIES, playback_entry
     arc, states = playback_arc()
     points = [(0.5, 25.0, 20.0, 1.0)]
     measured = [{states[0]: {"failed": "ngspice: op failed"}}]

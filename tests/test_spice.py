@@ -167,15 +167,10 @@ def test_second_run_cached(buffer_run):
     assert (simulator.simulated, simulator.cached) == (1, 1)
 
 
-def test_delays_against_plain_deck(buffer_run, tmp_path):
-    print("spice: delays agree with a plain .meas deck within 0.5%")
-    session, _, first, _, _ = buffer_run
-    window = session.windows[0]
+def plain_deck(folder, window, measures):
+    """Run the BUFx2 point of a window in a plain deck with ngspice's own .meas lines."""
     ramp = window.ramp
-    half = VDD / 2
-
-    # Write a deck with the same edges, load and step
-    deck = f"""* BUFx2 hand check
+    deck = f"""* BUFx2 plain check
 .include "{kit.model_file('tt')}"
 .include "{kit.prepare(BUFFER)}"
 .temp 25
@@ -185,17 +180,25 @@ VA A 0 PWL(0 0 {window.t_rise}p 0 {window.t_rise + ramp}p {VDD} {window.t_fall}p
 X1 VSS VDD A Y {BUFFER}
 CL Y 0 {LOAD}f
 .tran {window.step}p {window.stop}p 0 {window.step}p
-.meas tran rise_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} RISE=1
-.meas tran fall_delay TRIG v(A) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=1
+{measures}
 .end
 """
-    (tmp_path / "hand.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
-    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+    (folder / "plain.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    hand = {name: float(value) * 1e12
-            for name, value in re.findall(r"^(rise_delay|fall_delay)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(hand) == {"rise_delay", "fall_delay"}, run.stdout + run.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+
+
+def test_delays_against_plain_deck(buffer_run, tmp_path):
+    print("spice: delays agree with a plain .meas deck within 0.5%")
+    session, _, first, _, _ = buffer_run
+    half = VDD / 2
+    values = plain_deck(tmp_path, session.windows[0], "\n".join([
+        f".meas tran rise_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} RISE=1",
+        f".meas tran fall_delay TRIG v(A) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=1"]))
+    hand = {name: values[name] * 1e12 for name in ("rise_delay", "fall_delay") if name in values}
+    assert set(hand) == {"rise_delay", "fall_delay"}, values
     print(f"spice: hand rise {hand['rise_delay']:.3f} ps, fall {hand['fall_delay']:.3f} ps")
 
     # Compare both edges, and check that a swap or a factor of 2 would not pass
@@ -246,36 +249,17 @@ def test_charge_against_plain_deck(tmp_path):
     print("spice: input charge over swing agrees with a plain .meas INTEG deck within 1%")
     window = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
     simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
-    session = replace(buffer_session(window), save_current=True)
-    charge = simulator.run([session])[0][0]["charge"]
+    charge = simulator.run([replace(buffer_session(window), save_current=True)])[0][0]["charge"]
 
     # Integrate the source current in ngspice over the same two edges
-    ramp = window.ramp
-    deck = f"""* BUFx2 input charge check
-.include "{kit.model_file('tt')}"
-.include "{kit.prepare(BUFFER)}"
-.temp 25
-VDD VDD 0 {VDD}
-VSS VSS 0 0
-VA A 0 PWL(0 0 {window.t_rise}p 0 {window.t_rise + ramp}p {VDD} {window.t_fall}p {VDD} {window.t_fall + ramp}p 0)
-X1 VSS VDD A Y {BUFFER}
-CL Y 0 {LOAD}f
-.tran {window.step}p {window.stop}p 0 {window.step}p
-.meas tran rise_charge INTEG i(VA) FROM=0 TO={window.t_fall}p
-.meas tran fall_charge INTEG i(VA) FROM={window.t_fall}p TO={window.stop}p
-.end
-"""
-    (tmp_path / "charge.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
-    run = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    hand = {name: abs(float(value))
-            for name, value in re.findall(r"^(rise_charge|fall_charge)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(hand) == {"rise_charge", "fall_charge"}, run.stdout + run.stderr
+    values = plain_deck(tmp_path, window, "\n".join([
+        f".meas tran rise_charge INTEG i(VA) FROM=0 TO={window.t_fall}p",
+        f".meas tran fall_charge INTEG i(VA) FROM={window.t_fall}p TO={window.stop}p"]))
+    assert {"rise_charge", "fall_charge"} <= set(values), values
 
     # Compare capacitance in fF; the written value is charge over swing
     own = {edge: charge[edge] / VDD * 1e15 for edge in ("rise", "fall")}
-    plain = {edge: hand[f"{edge}_charge"] / VDD * 1e15 for edge in ("rise", "fall")}
+    plain = {edge: abs(values[f"{edge}_charge"]) / VDD * 1e15 for edge in ("rise", "fall")}
     print(f"spice: capacitance rise {own['rise']:.4f} fF against {plain['rise']:.4f} fF, "
           f"fall {own['fall']:.4f} fF against {plain['fall']:.4f} fF")
     for edge in ("rise", "fall"):
