@@ -74,9 +74,9 @@ library (cornerwatch_L_tt_0p45v_125c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.523329;
-      rise_capacitance : 0.523329;
-      fall_capacitance : 0.522957;
+      capacitance : 0.523343;
+      rise_capacitance : 0.523343;
+      fall_capacitance : 0.522954;
     }
     pin (B2) {
       direction : input;

@@ -68,9 +68,9 @@ library (cornerwatch_L_tt_0p45v_m40c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.4906;
-      rise_capacitance : 0.4906;
-      fall_capacitance : 0.490232;
+      capacitance : 0.49063;
+      rise_capacitance : 0.49063;
+      fall_capacitance : 0.490242;
     }
     pin (B2) {
       direction : input;

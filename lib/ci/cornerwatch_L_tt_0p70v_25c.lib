@@ -68,9 +68,9 @@ library (cornerwatch_L_tt_0p70v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.562872;
-      rise_capacitance : 0.562834;
-      fall_capacitance : 0.562872;
+      capacitance : 0.563039;
+      rise_capacitance : 0.563039;
+      fall_capacitance : 0.562892;
     }
     pin (B2) {
       direction : input;

@@ -49,7 +49,7 @@ library (cornerwatch_R_tt_0p70v_25c) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.531481;
-      rise_capacitance : 0.531461;
+      rise_capacitance : 0.531462;
       fall_capacitance : 0.531481;
     }
     pin (Y) {

@@ -26,7 +26,6 @@ FINE_PERCENT = 0.5
 FINE_PS = 0.2
 
 CANDIDATES = 4096
-SURFACES = kit.BUILD / "surfaces"
 
 
 def log(message):
@@ -81,16 +80,21 @@ def arc_samples(design, arc, quantity, indices=None):
     return points[keep], values[keep]
 
 
-def first_estimates(cell, design, point):
-    """Kit-table delay and slew at the nearest slew and load, scaled by (0.7 / V)^2."""
-    vdd, _, slew, load = point
+def kit_estimates(cell, pin, outputs, vdd, slew, load):
+    """Kit-table delay and slew at the nearest slew and load, largest over outputs and edges,
+    scaled by (0.7 / V)^2."""
     scale = (0.7 / vdd) ** 2
     delays, slews = [], []
-    for arc in design.arcs:
+    for output in outputs:
         for edge in ("rise", "fall"):
-            delays.append(kitlib.kit_estimate(cell, arc.output, design.pin, edge, slew, load))
-            slews.append(kitlib.kit_slew_estimate(cell, arc.output, design.pin, edge, slew, load))
+            delays.append(kitlib.kit_estimate(cell, output, pin, edge, slew, load))
+            slews.append(kitlib.kit_slew_estimate(cell, output, pin, edge, slew, load))
     return max(delays) * scale, max(slews) * scale
+
+
+def first_estimates(cell, design, point):
+    vdd, _, slew, load = point
+    return kit_estimates(cell, design.pin, [arc.output for arc in design.arcs], vdd, slew, load)
 
 
 def surface_estimates(design, points):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, kitlib
-from .characterise import QUANTITIES, read_cell_surfaces
+from .characterise import QUANTITIES, kit_estimates, read_cell_surfaces
 from .config import load_domain
 from .errors import CornerwatchError
 from .measure import Thresholds
@@ -141,9 +141,8 @@ def measure_capacitance(cells, corner, build, thresholds, workers=None):
             if arc is None:
                 raise CornerwatchError(f"{cell}: input {pin} has no arc to take a side state from")
             state = parse_state(arc["side_states"][0], [name for name in inputs if name != pin])
-            window = plan_window(corner.vdd, CAPACITANCE_SLEW, load,
-                                 kitlib.kit_estimate(cell, arc["output"], pin, "rise", CAPACITANCE_SLEW, load) * (0.7 / corner.vdd) ** 2,
-                                 kitlib.kit_slew_estimate(cell, arc["output"], pin, "rise", CAPACITANCE_SLEW, load) * (0.7 / corner.vdd) ** 2)
+            delay, slew = kit_estimates(cell, pin, [arc["output"]], corner.vdd, CAPACITANCE_SLEW, load)
+            window = plan_window(corner.vdd, CAPACITANCE_SLEW, load, delay, slew)
             levels = output_levels(metadata, pin, dict(state))
             sessions.append(Session(cell, corner.process, corner.temp, pin, state, levels, (window,), save_current=True))
             owners.append((cell, pin))
