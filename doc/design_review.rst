@@ -100,6 +100,13 @@ Findings of the first review
 Findings while building the first cells
 ---------------------------------------
 
+The figures of these rows come from ngspice runs on this machine (ngspice 45, the kit's 7nm_TT
+cards) made while the first cells were built, each before its fix went in. DR-12 to DR-18 were
+measured on the tree before the first commit, bf78f5d. DR-19 comes from the sign-off fault run of
+bf78f5d, and DR-20 from ``make run`` on commit ee7bdcc (the 7679 points of the main job). The
+polynomial figures of DR-12 come from a prototype fit on 512 Sobol points of BUFx2 R that the
+project does not keep.
+
 .. list-table::
    :header-rows: 1
    :widths: 7 30 7 30 26
