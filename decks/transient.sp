@@ -1,9 +1,9 @@
 * ${cell} from ${pin}, side state ${state}, ${process} at ${temp} C
-.param vdd=0.7 slew=20p load=1f t_rise=5p t_fall=400p
+.param vdd=0.7 slew=20p load=1f t_rise=5p t_fall=400p hold=0
 .include "${model}"
 .include "${netlist}"
 .temp ${temp}
-.option noinit
+.option noinit itl1=1000
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

@@ -53,10 +53,11 @@ def output_wave(before, first_level=None, second_level=None):
     return np.where(TIME < SECOND_START * PS, first, second)
 
 
-def measure(wave, before, thresholds=Thresholds(), vin=None, time=TIME):
+def measure(wave, before, thresholds=Thresholds(), vin=None, time=TIME, held=None):
     vin = input_wave() if vin is None else vin
     outputs = {"Y": (wave, before, 1 - before)}
-    return measure_point(time, vin, outputs, VDD, T_FALL, STOP, thresholds)["Y"]
+    held = {"Y": VDD * (1 - before)} if held is None else held
+    return measure_point(time, vin, outputs, VDD, T_FALL, STOP, thresholds, held)["Y"]
 
 
 # Hand values
@@ -82,7 +83,7 @@ def test_inverting():
 def test_steady_output_skipped():
     print("measure: an output that does not toggle gets no entry")
     outputs = {"Y": (np.zeros_like(TIME), 0, 0)}
-    assert measure_point(TIME, input_wave(), outputs, VDD, T_FALL, STOP, Thresholds()) == {}
+    assert measure_point(TIME, input_wave(), outputs, VDD, T_FALL, STOP, Thresholds(), {}) == {}
 
 
 def test_thresholds_from_header():
@@ -115,8 +116,39 @@ def test_restart_limit_first_edge(share):
     if share < 0.001:
         assert measure(wave, before=0)["rise_delay"] > 0
     else:
-        with pytest.raises(MeasureFailure, match="still 0.10% of the supply from its rail"):
+        with pytest.raises(MeasureFailure, match="still 0.10% of the supply from its settled level"):
             measure(wave, before=0)
+
+
+@pytest.mark.parametrize("before", [0, 1])
+@pytest.mark.parametrize("share", [0.00099, 0.00101])
+def test_restart_limit_from_leaky_level(before, share):
+    print(f"measure: output {share:.3%} from a held level 0.3% off the rail, first edge {'falling' if before else 'rising'}")
+    settled = VDD * (0.997 if not before else 0.003)
+    toward = -1 if not before else 1
+    wave = output_wave(before=before, first_level=settled + toward * share * VDD)
+    if share < 0.001:
+        assert measure(wave, before=before, held={"Y": settled})["rise_delay"] > 0
+    else:
+        with pytest.raises(MeasureFailure, match="still 0.10% of the supply from its settled level"):
+            measure(wave, before=before, held={"Y": settled})
+
+    # Against the rail itself the leaky level is 0.3% off and fails
+    with pytest.raises(MeasureFailure, match="from its settled level"):
+        measure(output_wave(before=before, first_level=settled), before=before, held={"Y": VDD * (1 - before)})
+
+
+@pytest.mark.parametrize("level, ok", [(0.099 * VDD, True), (0.101 * VDD, False), (None, False),
+                                       (float("nan"), False)])
+def test_held_level_must_sit_near_its_rail(level, ok):
+    print(f"measure: held level {level} for a rising first edge")
+    wave = output_wave(before=1, first_level=level if level is not None and np.isfinite(level) else 0.0)
+    held = {} if level is None else {"Y": level}
+    if ok:
+        assert measure(wave, before=1, held=held)["fall_delay"] > 0
+    else:
+        with pytest.raises(MeasureFailure, match="held high"):
+            measure(wave, before=1, held=held)
 
 
 def test_transient_cut_short():
@@ -124,7 +156,7 @@ def test_transient_cut_short():
     keep = TIME <= 0.9 * TIME[-1]
     with pytest.raises(MeasureFailure, match="transient ended at"):
         measure_point(TIME[keep], input_wave()[keep], {"Y": (output_wave(before=0)[keep], 0, 1)},
-                      VDD, T_FALL, TIME[-1], Thresholds())
+                      VDD, T_FALL, TIME[-1], Thresholds(), {"Y": VDD})
 
 
 def test_never_switches():

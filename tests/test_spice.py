@@ -9,7 +9,9 @@ import pytest
 from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
-from cornerwatch.spice import Session, Simulator, deck_text, plan_window
+from cornerwatch.spice import (
+    DECKS, OP_FAILURE, Session, Simulator, deck_text, plan_window, read_levels, spiceinit_text,
+)
 
 BUFFER = "BUFx2_ASAP7_75t_R"
 VDD = 0.7
@@ -38,10 +40,10 @@ def test_step_from_output_slew(slew, slew_estimate, step):
 
 
 @pytest.mark.parametrize("slew_estimate, step", [
-    (79.9, 79.9 / 40),
-    (80.0, 2.0),
-    (80.1, 2.0),
-    (400.0, 2.0),
+    (159.9, 159.9 / 40),
+    (160.0, 4.0),
+    (160.1, 4.0),
+    (400.0, 4.0),
 ])
 def test_step_cap(slew_estimate, step):
     print(f"spice: step for slew estimate {slew_estimate:.1f} ps is {step} ps")
@@ -49,12 +51,13 @@ def test_step_cap(slew_estimate, step):
 
 
 def test_window_edges():
-    print("spice: t_fall and stop follow ramp + 4 delays + 3 slews")
+    print("spice: t_fall follows ramp + 4 delays + 3 slews, stop ramp + 2 delays + 2 slews after it")
     window = plan_window(VDD, SLEW, LOAD, 15.0, 12.0)
-    edge = SLEW / 0.8 + 4 * 15.0 + 3 * 12.0
+    first = SLEW / 0.8 + 4 * 15.0 + 3 * 12.0
+    second = SLEW / 0.8 + 2 * 15.0 + 2 * 12.0
     assert window.t_rise == 5.0
-    assert window.t_fall == pytest.approx(5.0 + edge)
-    assert window.stop == pytest.approx(5.0 + 2 * edge)
+    assert window.t_fall == pytest.approx(5.0 + first)
+    assert window.stop == pytest.approx(5.0 + first + second)
     assert window.ramp == pytest.approx(25.0)
 
 
@@ -62,7 +65,7 @@ def test_window_stretch():
     print("spice: a stretch of 2 doubles each edge")
     window = plan_window(VDD, SLEW, LOAD, 15.0, 12.0, stretch=2.0)
     assert window.t_fall == pytest.approx(5.0 + 2 * 121.0)
-    assert window.stop == pytest.approx(5.0 + 4 * 121.0)
+    assert window.stop == pytest.approx(5.0 + 2 * 121.0 + 2 * 79.0)
 
 
 def test_negative_delay_estimate():
@@ -92,7 +95,11 @@ def test_buffer_deck(tmp_path):
     deck = deck_text(buffer_session(first, second), netlist, folder)
     assert ".temp 25\n" in deck
     assert "298.15" not in deck
-    assert ".nodeset v(Y)=0\n" in deck
+    assert ".nodeset v(Y)={hold*vdd}\n" in deck
+    assert "PWL(0 {hold*vdd} {t_rise} {hold*vdd} {t_rise+slew/0.8} {vdd} {t_fall} {vdd} {t_fall+slew/0.8} {hold*vdd})" in deck
+    assert deck.count("alterparam hold=1\nreset\nlet outside = 1\nop\n") == 2
+    assert ("let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)\necho cw-level 0 $&v(Y)\nif outside\n"
+            "  echo cw-bad-op 0\nelse\n  alterparam hold=0\n  reset\n  let outside = 1\n  op\n") in deck
     assert f'.include "{os.path.relpath(netlist, folder)}"' in deck
     assert not os.path.isabs(os.path.relpath(netlist, folder))
     assert f'.include "{kit.model_file("tt")}"' in deck
@@ -103,7 +110,7 @@ def test_buffer_deck(tmp_path):
     assert "alterparam vdd=0.9\nalterparam slew=40p\nalterparam load=5.76f\n" in deck
     assert f"alterparam t_fall={first.t_fall:g}p" in deck
     assert f"tran {second.step:g}p {second.stop:g}p 0 {second.step:g}p" in deck
-    assert "let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\nif outside\n  echo cw-bad-op 0" in deck
+    assert "  let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\n  if outside\n    echo cw-bad-op 0" in deck
     assert "echo cw-bad-op 1" in deck
     assert "write p1.raw v(A) v(Y)\n" in deck
 
@@ -113,8 +120,9 @@ def test_inverter_deck(tmp_path):
     session = buffer_session(plan_window(VDD, SLEW, LOAD, 10.0, 10.0), cell="INVx1_ASAP7_75t_R",
                              outputs=(("Y", 1, 0),))
     deck = deck_text(session, kit.prepare("INVx1_ASAP7_75t_R"), tmp_path)
-    assert ".nodeset v(Y)={vdd}\n" in deck
-    assert "let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)" in deck
+    assert ".nodeset v(Y)={(1-hold)*vdd}\n" in deck
+    assert "let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\necho cw-level" in deck
+    assert "  let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)\n  if outside" in deck
 
 
 def test_side_pins_and_current(tmp_path):
@@ -266,6 +274,77 @@ def test_charge_against_plain_deck(tmp_path):
         assert agrees(own[edge], plain[edge], share=0.01)
         assert not agrees(2 * own[edge], plain[edge], share=0.01)
     assert 0.3 < own["rise"] < 1.0
+
+
+def test_leaky_settled_level(tmp_path):
+    print("spice: NAND2xp5 SL at 0.4 V, 125 C settles off its rail by leakage and is still measured")
+    window = plan_window(0.4, 320.0, 0.36, 300.0, 400.0)
+    session = Session("NAND2xp5_ASAP7_75t_SL", "tt", 125.0, "A", (("B", 1),), (("Y", 1, 0),), (window,))
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run_once([session])[0][0]
+    log = (tmp_path / "runs" / "w0" / "ngspice.log").read_text()
+    (level,) = re.findall(r"^cw-level 0 (\S+)$", log, re.M)
+    print(f"spice: held level {float(level) * 1e3:.3f} mV, result {result}")
+    assert 0.001 * 0.4 < float(level) < 0.01 * 0.4
+    assert "failed" not in result
+    assert result["Y"]["fall_delay"] > 0 and result["Y"]["rise_delay"] > 0
+
+
+def test_failed_operating_point_is_not_rerun(tmp_path):
+    print("spice: at 398 C BSIM-CMG gives no operating point; the point fails once, with no transient and no rerun")
+    window = plan_window(0.6, SLEW, LOAD, 20.0, 12.0)
+    session = replace(buffer_session(window), temp=398.0)
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([session])[0][0]
+    log = (tmp_path / "runs" / "w0" / "ngspice.log").read_text()
+    assert result == {"failed": OP_FAILURE}
+    assert simulator.simulated == 1
+    assert simulator.failures == [(session, window, OP_FAILURE)]
+    assert "cw-bad-op 0" in log
+    assert not list((tmp_path / "runs" / "w0").glob("p*.raw"))
+
+
+def cold_majority_op(folder, options):
+    """Operating point of MAJIxp5 R with every input low at 0.45 V and -40 C; the output level or None."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = kit.prepare("MAJIxp5_ASAP7_75t_R")
+    (folder / "deck.sp").write_text(f"""* MAJIxp5 R op, inputs low
+.include "{kit.model_file('tt')}"
+.include "{netlist}"
+.temp -40
+{options}
+VDD VDD 0 0.45
+VSS VSS 0 0
+VA A 0 0
+VB B 0 0
+VC C 0 0
+X1 {' '.join(kit.cell_ports('MAJIxp5_ASAP7_75t_R'))} MAJIxp5_ASAP7_75t_R
+.control
+op
+echo cw-level $&v(Y)
+quit
+.endc
+.end
+""")
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    match = re.search(r"^cw-level (\S+)$", run.stdout, re.M)
+    return float(match.group(1)) if match else None
+
+
+def test_deck_options_find_the_cold_operating_point(tmp_path):
+    print("spice: MAJIxp5 R at 0.45 V, -40 C, inputs low, finds its operating point only with the deck's itl1")
+    (options,) = re.findall(r"^\.option .*$", (DECKS / "transient.sp").read_text(), re.M)
+    assert "itl1=1000" in options
+    assert cold_majority_op(tmp_path / "plain", ".option noinit") is None
+    assert cold_majority_op(tmp_path / "deck", options) == pytest.approx(0.45, abs=0.001)
+
+
+def test_garbled_level_line_fails_the_point():
+    print("spice: a cw-level line that does not parse leaves the point without a held level")
+    session = buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0))
+    assert read_levels("cw-level 0 0.69\ncw-level 1 0.6x9\ncw-level 2 0.1 0.2\n", session) == {0: {"Y": 0.69}}
 
 
 def test_retry_doubles_window_and_halves_step():

@@ -8,8 +8,8 @@ from .errors import CornerwatchError
 # Settled means within this share of the supply of the final rail
 SETTLE_SHARE = 0.10
 
-# Before the second input edge the output must sit this close to its rail; a
-# residue of 1% of the supply moved the next delay by 1.7% on AOI22xp5
+# Before the second input edge the output must sit this close to its settled
+# level; a residue of 1% of the supply moved the next delay by 1.7% on AOI22xp5
 RESTART_SHARE = 0.001
 
 
@@ -92,10 +92,13 @@ def measure_edge(time, vin, vout, vdd, start, end, input_rising, output_rising, 
     return t_mid - t_in, slew
 
 
-def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds):
+def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds, held):
     """Measure every output of one transient: the input rises at the start and falls at t_fall.
 
     outputs maps a name to (wave, level before the rising input, level after it), levels 0 or 1.
+    held maps a toggling output to its operating-point voltage with the input held high, which
+    is where it settles after the rising input. Leakage keeps that level off the rail: 0.8 mV at
+    0.4 V and 125 C on NAND2xp5 SL.
     Returns name -> {"rise_delay", "fall_delay", "rise_slew", "fall_slew"} in ps, for toggling outputs.
     """
     time = np.abs(np.asarray(time, dtype=float))
@@ -111,10 +114,15 @@ def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds):
         if before == after:
             continue
         rising_first = after == 1
+        level = held.get(name)
+        if level is None or not np.isfinite(level):
+            raise MeasureFailure(f"{name} has no operating point with the input held high")
+        if abs(level - (vdd if rising_first else 0.0)) > round(SETTLE_SHARE * vdd, 9):
+            raise MeasureFailure(f"{name} sits at {level:.4g} V with the input held high, not at its rail")
         first = measure_edge(time, vin, wave, vdd, 0.0, t_fall, True, rising_first, thresholds, name)
-        residue = abs(value_at(time, wave, t_fall) - (vdd if rising_first else 0.0))
+        residue = abs(value_at(time, wave, t_fall) - level)
         if residue > round(RESTART_SHARE * vdd, 12):
-            raise MeasureFailure(f"{name} is still {100 * residue / vdd:.2f}% of the supply from its rail "
+            raise MeasureFailure(f"{name} is still {100 * residue / vdd:.2f}% of the supply from its settled level "
                                  f"when the input falls at {t_fall * 1e12:.1f} ps")
         second = measure_edge(time, vin, wave, vdd, t_fall, stop, False, not rising_first, thresholds, name)
         rise, fall = (first, second) if rising_first else (second, first)

@@ -25,7 +25,13 @@ HANG_SECONDS = 3600
 
 # Start of the rising input edge and the largest maximum step, in ps
 EDGE_START = 5.0
-MAX_STEP = 2.0
+MAX_STEP = 4.0
+
+# A point whose operating point fails is not rerun, because a longer window cannot change it
+OP_FAILURE = "operating point failed or lies outside the rails"
+
+# Nodeset of an output by its (before, after) levels, at hold=0 and at hold=1
+NODESETS = {(0, 0): "0", (1, 1): "{vdd}", (0, 1): "{hold*vdd}", (1, 0): "{(1-hold)*vdd}"}
 
 
 @dataclass(frozen=True)
@@ -58,20 +64,23 @@ class Window:
 
 
 def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, step=None):
-    """Window of one point: each edge gets its ramp, 4 delays and 3 output slews.
+    """Window of one point: the rising edge gets its ramp, 4 delays and 3 output slews,
+    and the falling edge its ramp, 2 delays and 2 output slews.
 
-    The maximum step is a fortieth of the expected output slew. The input ramp
-    needs no fine step of its own, because its crossings lie on a straight line
-    and ngspice breaks at its corners.
+    The output must settle to 0.1 % before the input falls, but only to 10 % by the
+    end of the run. The maximum step is a fortieth of the expected output slew. The
+    input ramp needs no fine step of its own, because its crossings lie on a straight
+    line and ngspice breaks at its corners.
     """
     ramp = slew / 0.8
     delay_estimate = max(abs(delay_estimate), 1.0)
     slew_estimate = max(slew_estimate, 1.0)
-    edge = (ramp + 4 * delay_estimate + 3 * slew_estimate) * stretch
+    first = (ramp + 4 * delay_estimate + 3 * slew_estimate) * stretch
+    second = (ramp + 2 * delay_estimate + 2 * slew_estimate) * stretch
     if step is None:
         step = min(MAX_STEP, slew_estimate / 40)
     return Window(vdd=vdd, slew=slew, load=load, t_rise=EDGE_START,
-                  t_fall=EDGE_START + edge, stop=EDGE_START + 2 * edge, step=step)
+                  t_fall=EDGE_START + first, stop=EDGE_START + first + second, step=step)
 
 
 @dataclass(frozen=True)
@@ -94,40 +103,52 @@ def number(value):
     return f"{value:.10g}"
 
 
+def outside_test(levels, vdd):
+    """ngspice test that is true when any output lies more than 10 % of the supply off its rail.
+
+    The deck sets the result to 1 before each op, so an op that fails, and leaves no
+    vector to test, also counts as outside and the transient is not run.
+    """
+    tests = []
+    for name, level in levels:
+        low, high = (-0.1, 0.1) if not level else (0.9, 1.1)
+        tests.append(f"(v({name}) lt {number(low * vdd)}) or (v({name}) gt {number(high * vdd)})")
+    return " or ".join(tests)
+
+
 def deck_text(session, netlist, folder):
     template = Template((DECKS / "transient.sp").read_text())
     point_template = Template((DECKS / "point.sp").read_text())
     ports = kit.cell_ports(session.cell)
     side = dict(session.state)
 
-    # Drive the related pin with two ramps, hold side pins at a rail
-    inputs = [f"VIN {session.pin} 0 PWL(0 0 {{t_rise}} 0 {{t_rise+slew/0.8}} {{vdd}} "
-              f"{{t_fall}} {{vdd}} {{t_fall+slew/0.8}} 0)"]
-    for pin, value in session.state:
-        inputs.append(f"V{pin} {pin} 0 {{vdd}}" if value else f"V{pin} {pin} 0 0")
+    # Drive the related pin with two ramps, or hold it high (hold=1) for the settled levels
+    inputs = [f"VIN {session.pin} 0 PWL(0 {{hold*vdd}} {{t_rise}} {{hold*vdd}} {{t_rise+slew/0.8}} {{vdd}} "
+              f"{{t_fall}} {{vdd}} {{t_fall+slew/0.8}} {{hold*vdd}})"]
     missing = [pin for pin in [session.pin, *side] if pin not in ports]
     if missing:
         raise CornerwatchError(f"{session.cell} has no port {', '.join(missing)}")
 
-    # Load every output and start it at its logic level
+    # Hold side pins at a rail
+    for pin, value in session.state:
+        inputs.append(f"V{pin} {pin} 0 {{vdd}}" if value else f"V{pin} {pin} 0 0")
+
+    # Load every output and start it at its logic level, or at the held level
     loads = [f"CL{name} {name} 0 {{load}}" for name, _, _ in session.outputs]
-    nodesets = [f".nodeset v({name})={{vdd}}" if before else f".nodeset v({name})=0"
-                for name, before, _ in session.outputs]
+    nodesets = [f".nodeset v({name})={NODESETS[before, after]}" for name, before, after in session.outputs]
 
     vectors = [f"v({session.pin})"] + [f"v({name})" for name, _, _ in session.outputs]
     if session.save_current:
         vectors.append("i(VIN)")
     points = []
     for index, window in enumerate(session.windows):
-        outside = []
-        for name, before, _ in session.outputs:
-            low, high = ((-0.1, 0.1) if not before else (0.9, 1.1))
-            outside.append(f"(v({name}) lt {number(low * window.vdd)}) or (v({name}) gt {number(high * window.vdd)})")
         points.append(point_template.substitute(
             index=index, vdd=number(window.vdd), slew=number(window.slew), load=number(window.load),
             t_rise=number(window.t_rise), t_fall=number(window.t_fall), stop=number(window.stop),
-            step=number(window.step), outside=" or ".join(outside), raw=f"p{index}.raw",
-            vectors=" ".join(vectors)).rstrip())
+            step=number(window.step), raw=f"p{index}.raw", vectors=" ".join(vectors),
+            outside=outside_test([(name, before) for name, before, _ in session.outputs], window.vdd),
+            held_outside=outside_test([(name, after) for name, _, after in session.outputs], window.vdd),
+            levels=" ".join(f"$&v({name})" for name, _, _ in session.outputs)).rstrip())
 
     return template.substitute(
         cell=session.cell, pin=session.pin, state=session.state_name, process=session.process,
@@ -141,7 +162,22 @@ def spiceinit_text():
     return Template((DECKS / "spiceinit").read_text()).substitute(osdi=kit.OSDI)
 
 
-def read_point(folder, index, session, window, thresholds):
+def read_levels(text, session):
+    """Output voltages with the input held high, by point index, from the cw-level lines."""
+    names = [name for name, _, _ in session.outputs]
+    levels = {}
+    for match in re.finditer(r"^cw-level (\d+) (.*)$", text, re.M):
+        values = match.group(2).split()
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            continue
+        if len(numbers) == len(names):
+            levels[int(match.group(1))] = dict(zip(names, numbers))
+    return levels
+
+
+def read_point(folder, index, session, window, thresholds, held):
     path = folder / f"p{index}.raw"
     try:
         raw = RawRead(str(path), verbose=False)
@@ -157,7 +193,7 @@ def read_point(folder, index, session, window, thresholds):
     vdd = window.vdd
     outputs = {name: (waves[name], before, after) for name, before, after in session.outputs}
     try:
-        result = measure_point(time, vin, outputs, vdd, window.t_fall * 1e-12, window.stop * 1e-12, thresholds)
+        result = measure_point(time, vin, outputs, vdd, window.t_fall * 1e-12, window.stop * 1e-12, thresholds, held)
     except MeasureFailure as failure:
         return {"failed": str(failure)}
     if current is not None:
@@ -184,17 +220,18 @@ def run_session(session, netlist, folder, thresholds):
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
 
     bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
+    levels = read_levels(run.stdout, session)
     errors = [line.strip() for line in (run.stdout + run.stderr).splitlines()
               if re.match(r"\s*error", line, re.I) or re.search(r"too small|aborted", line, re.I)]
     results = []
     for index, window in enumerate(session.windows):
         if index in bad:
-            results.append({"failed": "operating point outside the rails"})
+            results.append({"failed": OP_FAILURE})
         elif not (folder / f"p{index}.raw").is_file():
             reason = errors[-1] if errors else f"ngspice wrote no result (exit {run.returncode})"
             results.append({"failed": f"ngspice: {reason}"})
         else:
-            result = read_point(folder, index, session, window, thresholds)
+            result = read_point(folder, index, session, window, thresholds, levels.get(index, {}))
             if "failed" in result and errors:
                 result["failed"] += f" (ngspice: {errors[-1]})"
             results.append(result)
@@ -224,7 +261,10 @@ class Simulator:
         results = self.run_once(sessions)
         retries = []
         for position, (session, outcome) in enumerate(zip(sessions, results)):
-            failed = [index for index, result in enumerate(outcome) if "failed" in result]
+            for index, result in enumerate(outcome):
+                if result.get("failed") == OP_FAILURE:
+                    self.failures.append((session, session.windows[index], OP_FAILURE))
+            failed = [index for index, result in enumerate(outcome) if "failed" in result and result["failed"] != OP_FAILURE]
             if failed:
                 windows = tuple(session.windows[index].retried() for index in failed)
                 retries.append((position, failed, replace(session, windows=windows)))
