@@ -4,8 +4,8 @@ import pytest
 
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
-    CANDIDATES, QUANTITIES, arc_value, first_estimates, new_design, playback_entry, sessions_for, state_key,
-    within_coverage,
+    CANDIDATES, QUANTITIES, arc_value, first_estimates, needs_search, new_design, playback_entry, sessions_for,
+    stale, state_key, within_coverage,
 )
 from cornerwatch.config import Domain
 from cornerwatch.logic import find_arcs, truth_table
@@ -54,6 +54,17 @@ def test_arc_value_takes_the_slower_state_in_both_orders():
     assert arc_value(arc, slews, "fall_transition") == 8.0
 
 
+@pytest.mark.parametrize("slower", [0, 1])
+def test_majority_arc_takes_its_slower_state(slower):
+    design = pin_design("MAJIxp5_ASAP7_75t_R", "!((A * B) + (A * C) + (B * C))", ("A", "B", "C"), "B")
+    (arc,) = design.arcs
+    assert (arc.when, len(arc.side_states)) == (None, 2)
+    states = list(arc.side_states)
+    print(f"arc value: MAJIxp5 B takes {state_key(states[slower])}, the slower of its two states")
+    measured = {states[slower]: result(44.0, 40.0, 30.0, 21.0), states[1 - slower]: result(41.0, 43.0, 31.0, 20.0)}
+    assert [arc_value(arc, measured, quantity) for quantity in QUANTITIES] == [44.0, 43.0, 31.0, 21.0]
+
+
 def test_arc_value_failed_state_gives_nan():
     design = aoi22_design()
     arc = design.arcs[0]
@@ -71,6 +82,36 @@ def test_arc_value_skips_states_not_simulated():
     assert arc_value(arc, {arc.side_states[1]: result(27.0, 21.0), arc.side_states[2]: result(26.0, 22.0)},
                      "cell_fall") == 22.0
     assert np.isnan(arc_value(arc, {}, "cell_rise"))
+
+
+# Kernel searches
+
+@pytest.mark.parametrize("count, search", [(119, False), (120, True), (121, True)])
+def test_kernel_search_after_half_again(count, search):
+    print(f"kernel: {count} points after a search at 80 {'searches' if search else 'keeps the kernel'}")
+    design = aoi22_design()
+    key = ("A1->Y", "cell_rise")
+    assert needs_search(design, key, 80)
+    design.searched[key] = 80
+    assert needs_search(design, key, count) == search
+    assert needs_search(design, key, 81, final=True)
+
+
+class Fitted:
+    def __init__(self, samples):
+        self.samples = samples
+
+
+def test_stale_design():
+    print("kernel: a design is stale while any surface holds more points than its last search")
+    design = aoi22_design()
+    design.surfaces = {("A1->Y", "cell_rise"): Fitted(112), ("A1->Y", "cell_fall"): Fitted(112)}
+    design.searched = {("A1->Y", "cell_rise"): 112, ("A1->Y", "cell_fall"): 80}
+    assert stale(design)
+    design.searched[("A1->Y", "cell_fall")] = 112
+    assert not stale(design)
+    design.searched = {("A1->Y", "cell_rise"): 80, ("A1->Y", "cell_fall"): 112}
+    assert stale(design)
 
 
 # Sessions

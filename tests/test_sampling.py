@@ -192,13 +192,13 @@ def test_next_batch_adds_midpoint_rung():
 
 
 def test_corner_points_near_but_not_on_corners():
-    print("sampling: 16 points at 3 and 97 percent of V, slew and load, on the end rungs")
+    print("sampling: 16 points at 1 and 99 percent of V, slew and load, on the end rungs")
     points = corner_points(DOMAIN)
     assert points.shape == (16, 4)
     assert set(points[:, 1]) == {min(DOMAIN.ladder), max(DOMAIN.ladder)}
     corners = np.array(DOMAIN.corners())
     for column in (0, 2, 3):
         assert not np.isin(points[:, column], corners[:, column]).any()
-    assert np.allclose(sorted(set(np.round(points[:, 0], 6))), [0.415, 0.885])
+    assert np.allclose(sorted(set(np.round(points[:, 0], 6))), [0.405, 0.895])
     assert np.allclose(sorted(set(np.round(points[:, 2], 6))),
-                       np.round([5.0 * 64 ** 0.03, 5.0 * 64 ** 0.97], 6))
+                       np.round([5.0 * 64 ** 0.01, 5.0 * 64 ** 0.99], 6))

@@ -1,5 +1,6 @@
 # Surface fit tests
 import json
+import math
 import time
 from pathlib import Path
 
@@ -88,8 +89,13 @@ def test_scaling_maps_box_onto_unit_cube():
     print("input scaling at the corners")
     scaled = scale_points(np.array(DOMAIN.corners()), DOMAIN)
     assert np.allclose(np.abs(scaled), 1.0)
-    assert scaled[0, 0] == pytest.approx(1.0)
-    assert scaled[-1, 0] == pytest.approx(-1.0)
+    assert scaled[0, 0] == pytest.approx(-1.0)
+    assert scaled[-1, 0] == pytest.approx(1.0)
+
+    # Supply goes as ln(V - 0.15 V): 0.55 V sits where ln(0.4) falls between ln(0.25) and ln(0.75)
+    middle = scale_points(np.array([[0.55, 42.5, 40.0, 5.76]]), DOMAIN)[0]
+    assert middle[0] == pytest.approx(2 * math.log(0.4 / 0.25) / math.log(0.75 / 0.25) - 1)
+    assert middle[1] == pytest.approx(0.0)
 
 
 # Fit quality
@@ -243,14 +249,14 @@ def test_garbled_file_names_the_file():
 def test_broken_entry_names_file_and_field(fitted, tmp_path):
     print("broken entry inside a well-formed file")
     path = tmp_path / "short.json"
-    document = {"version": 2, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
+    document = {"version": 3, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
     document["surfaces"][NAME]["weights"].append(0.0)
     path.write_text(json.dumps(document))
     with pytest.raises(CornerwatchError, match="short.json.*weights"):
         load_surfaces(path)
 
-    # Refuse an older file version
-    document = {"version": 1, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
+    # Refuse an older file version, whose supply input was 1 / (V - 0.15 V)
+    document = {"version": 2, "metadata": {}, "surfaces": {NAME: fitted[0].to_dict()}}
     path.write_text(json.dumps(document))
     with pytest.raises(CornerwatchError, match="short.json.*version"):
         load_surfaces(path)
@@ -279,6 +285,19 @@ def test_fit_needs_ten_points():
     surface = fit_surface(points[:10], smooth_delay(points[:10]), DOMAIN, NAME)
     assert surface.samples == 10
     assert np.all(np.isfinite(surface.evaluate(points[10:])))
+
+
+def test_fit_without_search_keeps_the_kernel(fitted):
+    print("a fit without search keeps the last kernel and still interpolates its points")
+    surface, points = fitted
+    more = first_design(DOMAIN, 200, 11)
+    kept = fit_surface(more, smooth_delay(more), DOMAIN, NAME, start=surface, search=False)
+    assert kept.amplitude == surface.amplitude and kept.noise == surface.noise
+    assert np.array_equal(kept.length_scales, surface.length_scales)
+    assert kept.samples == 200
+    assert np.max(bound_units(kept.evaluate(more), smooth_delay(more))) < 0.01
+    searched = fit_surface(more, smooth_delay(more), DOMAIN, NAME, start=surface, search=True)
+    assert not np.array_equal(searched.length_scales, surface.length_scales)
 
 
 # Speed

@@ -27,6 +27,9 @@ FINE_PS = 0.2
 
 CANDIDATES = 4096
 
+# A kernel is searched again once its surface has this many times the points of its last search
+SEARCH_GROWTH = 1.5
+
 
 def log(message):
     print(f"[characterise] {message}", flush=True)
@@ -53,6 +56,7 @@ class PinDesign:
     done: bool = False
     playback: dict = field(default_factory=dict)
     fine: dict = field(default_factory=dict)
+    searched: dict = field(default_factory=dict)   # (arc name, quantity) -> points at the last kernel search
 
     @property
     def seed(self):
@@ -136,25 +140,43 @@ def sessions_for(design, indices, states_of, step=None):
 
 
 def fit_job(job):
-    points, values, domain, name, seed, start = job
-    return fit_surface(points, values, domain, name, seed=seed, start=start)
+    points, values, domain, name, seed, start, search = job
+    return fit_surface(points, values, domain, name, seed=seed, start=start, search=search)
 
 
-def fit_designs(designs, workers):
-    """Fit every surface of the designs in a process pool; returns the worst CV error of each design."""
+def needs_search(design, key, count, final=False):
+    """Search a kernel on the first fit, on the last, and once the points have grown by half."""
+    return final or key not in design.searched or count >= SEARCH_GROWTH * design.searched[key]
+
+
+def stale(design):
+    """True when a surface of the design keeps a kernel searched on fewer points than it holds."""
+    return any(design.searched.get(key) != surface.samples for key, surface in design.surfaces.items())
+
+
+def fit_designs(designs, workers, final=False):
+    """Fit every surface of the designs in a process pool; returns the worst CV error of each design.
+
+    Between searches a surface keeps its last kernel and only solves for its weights,
+    because the search costs about 5 s at 320 points and the solve a few milliseconds.
+    """
     jobs, owners = [], []
     for design in designs:
         for arc in design.arcs:
             for quantity in QUANTITIES:
+                key = (arc.name, quantity)
                 points, values = arc_samples(design, arc, quantity)
+                search = needs_search(design, key, len(values), final)
                 jobs.append((points, values, design.domain, f"{arc.name}/{quantity}", design.seed,
-                             design.surfaces.get((arc.name, quantity))))
-                owners.append((design, arc.name, quantity))
+                             design.surfaces.get(key), search))
+                owners.append((design, key, search))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         surfaces = list(pool.map(fit_job, jobs))
     worst = {id(design): 0.0 for design in designs}
-    for (design, arc_name, quantity), surface in zip(owners, surfaces):
-        design.surfaces[(arc_name, quantity)] = surface
+    for (design, key, search), surface in zip(owners, surfaces):
+        design.surfaces[key] = surface
+        if search:
+            design.searched[key] = surface.samples
         worst[id(design)] = max(worst[id(design)], surface.cv_worst)
     return [worst[id(design)] for design in designs]
 
@@ -268,7 +290,10 @@ class Characteriser:
     def simulate(self, jobs):
         """jobs: (design, sessions, owners); results are written back into each design."""
         sessions = [session for _, batch, _ in jobs for session in batch]
+        started = time.time()
         results = self.simulator.run(sessions)
+        log(f"simulated {sum(len(session.windows) for session in sessions)} runs in "
+            f"{len(sessions)} sessions in {time.time() - started:.0f} s")
         position = 0
         for design, batch, owners in jobs:
             record(design, owners, results[position:position + len(batch)])
@@ -316,10 +341,21 @@ class Characteriser:
             if not active:
                 break
             jobs = []
-            for design, worst in zip(active, fit_designs(active, self.simulator.workers)):
+            fitting = time.time()
+            worsts = fit_designs(active, self.simulator.workers)
+
+            # Search the kernels of every finished design once more, so that none is written stale
+            finished = [(k, design) for k, (design, worst) in enumerate(zip(active, worsts))
+                        if (worst < FIT_SHARE or len(design.points) >= self.budget["cap"]) and stale(design)]
+            if finished:
+                again = fit_designs([design for _, design in finished], self.simulator.workers, final=True)
+                for (k, _), worst in zip(finished, again):
+                    worsts[k] = worst
+            log(f"fitted {sum(len(d.arcs) for d in active) * len(QUANTITIES)} surfaces in {time.time() - fitting:.0f} s")
+            for design, worst in zip(active, worsts):
                 count = len(design.points)
                 log(f"{design.cell} {design.pin}: {count} points, cross-validated worst {worst:.2f} bound units")
-                if worst < FIT_SHARE or count >= self.budget["cap"]:
+                if (worst < FIT_SHARE or count >= self.budget["cap"]) and not stale(design):
                     design.done = True
                     continue
                 batch = min(self.budget["round"], self.budget["cap"] - count)

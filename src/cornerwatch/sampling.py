@@ -57,11 +57,12 @@ def first_design(domain, count, seed):
     return points
 
 
-def corner_points(domain, inset=0.03):
+def corner_points(domain, inset=0.01):
     """16 points near the corners of the box, on the end rungs of the ladder.
 
-    V, slew and load sit at 3 % and 97 % of their mapped ranges, so no point lies on a
-    domain corner, which playback keeps for itself.
+    V, slew and load sit at 1 % and 99 % of their mapped ranges, so no point lies on a
+    domain corner, which playback keeps for itself. At 3 % the slow-input, light-load
+    corners at 0.40 V were reached by extrapolation alone, and INVx1 L missed there.
     """
     unit = np.array([[v, t, s, c] for v in (inset, 1 - inset) for t in (0.0, 1.0)
                      for s in (inset, 1 - inset) for c in (inset, 1 - inset)])

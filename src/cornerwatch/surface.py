@@ -15,7 +15,7 @@ TARGET_SCALE = 40.0
 RELATIVE_BOUND = 0.05
 FLOOR_PS = 2.0
 SUPPLY_OFFSET = 0.15
-FILE_VERSION = 2
+FILE_VERSION = 3
 BOX_FIELDS = ("v_min", "v_max", "t_min", "t_max", "slew_min", "slew_max", "load_min", "load_max")
 SURFACE_FIELDS = ("name", "domain", "amplitude", "length_scales", "noise", "offset", "spread",
                   "inputs", "weights", "cv_worst", "samples")
@@ -55,17 +55,17 @@ def scale_points(points, domain):
 
     # Set the box ends of each transformed input
     low = np.array([
-        1.0 / (domain.v_max - SUPPLY_OFFSET), domain.t_min,
+        math.log(domain.v_min - SUPPLY_OFFSET), domain.t_min,
         math.log(domain.slew_min), math.log(domain.load_min),
     ])
     high = np.array([
-        1.0 / (domain.v_min - SUPPLY_OFFSET), domain.t_max,
+        math.log(domain.v_max - SUPPLY_OFFSET), domain.t_max,
         math.log(domain.slew_max), math.log(domain.load_max),
     ])
 
-    # Transform the columns
+    # Take supply as ln(V - 0.15 V), in which the log of an alpha-power delay is nearly straight
     inputs = np.empty_like(points)
-    inputs[:, 0] = 1.0 / (points[:, 0] - SUPPLY_OFFSET)
+    inputs[:, 0] = np.log(points[:, 0] - SUPPLY_OFFSET)
     inputs[:, 1] = points[:, 1]
     inputs[:, 2] = np.log(points[:, 2])
     inputs[:, 3] = np.log(points[:, 3])
@@ -241,12 +241,19 @@ def check_samples(points, values_ps):
     return points, values
 
 
-def fit_surface(points, values_ps, domain, name, seed=0, start=None):
+def fit_surface(points, values_ps, domain, name, seed=0, start=None, search=True):
     """Fit a quantity over the domain; the kernel comes from the marginal likelihood.
 
     cv_worst is the exact leave-one-out worst error in bound units. start is a
-    previous surface whose kernel seeds the search.
+    previous surface whose kernel seeds the search, or is taken as it is when
+    search is False.
     """
+    # Keep BLAS on one thread, because fits run one a core beside each other
+    with single_thread():
+        return _fit(points, values_ps, domain, name, seed, start, search)
+
+
+def _fit(points, values_ps, domain, name, seed, start, search):
     from sklearn.gaussian_process import GaussianProcessRegressor
     from scipy.linalg import cho_solve
     from sklearn.exceptions import ConvergenceWarning
@@ -260,18 +267,21 @@ def fit_surface(points, values_ps, domain, name, seed=0, start=None):
     normal = (target - offset) / spread
 
     # Search the kernel, starting from the last fit where there is one
-    amplitude, lengths, noise = (1.0, np.ones(4), 1e-6) if start is None else \
-        (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS), np.clip(start.noise, *NOISE_BOUNDS))
-    kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
-              + WhiteKernel(noise, NOISE_BOUNDS))
-    # The data are deterministic, so the noise often sits on its lower bound
-    with single_thread(), warnings.catch_warnings():
-        warnings.simplefilter("ignore", ConvergenceWarning)
-        model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=0 if start else RESTARTS,
-                                         random_state=seed % (2 ** 32)).fit(scaled, normal)
-    amplitude = float(model.kernel_.k1.k1.constant_value)
-    lengths = np.asarray(model.kernel_.k1.k2.length_scale, dtype=float)
-    noise = float(model.kernel_.k2.noise_level)
+    if start is not None and not search:
+        amplitude, lengths, noise = start.amplitude, np.asarray(start.length_scales, dtype=float), start.noise
+    else:
+        amplitude, lengths, noise = (1.0, np.ones(4), 1e-6) if start is None else \
+            (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS), np.clip(start.noise, *NOISE_BOUNDS))
+        kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
+                  + WhiteKernel(noise, NOISE_BOUNDS))
+        # The data are deterministic, so the noise often sits on its lower bound
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", ConvergenceWarning)
+            model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=0 if start else RESTARTS,
+                                             random_state=seed % (2 ** 32)).fit(scaled, normal)
+        amplitude = float(model.kernel_.k1.k1.constant_value)
+        lengths = np.asarray(model.kernel_.k1.k2.length_scale, dtype=float)
+        noise = float(model.kernel_.k2.noise_level)
 
     # Solve for the weights and the leave-one-out residuals
     covariance = amplitude * matern(scaled, scaled, lengths)
