@@ -8,7 +8,7 @@ CI_JOB := config/ci.toml
 STAGE := scripts/stage.sh
 SELECT := $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS))
 
-.PHONY: run check venv test check-netlists characterise lib report signoff pending bench clean
+.PHONY: run check venv test check-netlists characterise lib report signoff map pending bench clean
 
 # Main job on the embedded default
 run: venv
@@ -27,6 +27,7 @@ check:
 	$(STAGE) report $(CW) report $(CI_JOB)
 	@echo "== signoff/pending"; cat signoff/pending
 	$(STAGE) signoff signoff run signoff/cornerwatch.toml
+	$(STAGE) map $(CW) map $(CI_JOB)
 	$(STAGE) histogram $(CW) histogram --out build/reports/ci
 	@echo "== wall time by stage"; cat build/stage-times
 
@@ -57,6 +58,10 @@ report: venv
 
 signoff:
 	signoff run signoff/cornerwatch.toml
+
+# Map the small design with each library of a job and prove it
+map: venv
+	$(CW) map $(JOB) $(SELECT)
 
 pending:
 	@cat signoff/pending

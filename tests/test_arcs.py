@@ -118,9 +118,29 @@ def test_cell_arcs_aoi22(isolated):
     inputs, outputs, table, functions, found = arcs.cell_arcs(AOI22)
     assert (inputs, outputs) == (AOI22_INPUTS, ["Y"])
     assert table == {vector: (aoi22(*vector),) for vector in itertools.product((0, 1), repeat=4)}
-    assert functions == {"Y": "(!A1 * !B2) + (!A1 * !B1) + (!A2 * !B2) + (!A2 * !B1)"}
+    assert functions == {"Y": "!((A1 * A2) + (B1 * B2))"}
     expected = [(f"{pin}->Y", NEGATIVE, None) for pin in AOI22_INPUTS]
     assert [(arc.name, arc.sense, arc.when) for arc in found] == expected
+
+
+def test_cell_arcs_xor2(isolated):
+    print("arcs: XOR2xp5_ASAP7_75t_SL is (A ^ B) with a when arc per input and sense")
+    inputs, outputs, table, functions, found = arcs.cell_arcs("XOR2xp5_ASAP7_75t_SL")
+    assert functions == {"Y": "(A ^ B)"}
+    assert table == {(a, b): (a ^ b,) for a in (0, 1) for b in (0, 1)}
+    by_pin = {pin: sorted((arc.sense, arc.when) for arc in found if arc.related_pin == pin) for pin in inputs}
+    other = {"A": "B", "B": "A"}
+    for pin in inputs:
+        assert by_pin[pin] == [(NEGATIVE, other[pin]), (POSITIVE, f"!{other[pin]}")]
+
+
+def test_cell_arcs_majority(isolated):
+    print("arcs: MAJIxp5_ASAP7_75t_R has one negative arc per input over two side states")
+    inputs, outputs, table, functions, found = arcs.cell_arcs("MAJIxp5_ASAP7_75t_R")
+    assert sorted(inputs) == ["A", "B", "C"]
+    assert [(arc.sense, arc.when, len(arc.side_states)) for arc in found] == [(NEGATIVE, None, 2)] * 3
+    for arc in found:
+        assert sorted(tuple(value for _, value in state) for state in arc.side_states) == [(0, 1), (1, 0)]
 
 
 def test_truth_table_cached(tmp_path):

@@ -5,14 +5,15 @@ import subprocess
 import numpy as np
 import pytest
 
-from cornerwatch import kitlib
+from cornerwatch import kitlib, liberty
 from cornerwatch.characterise import QUANTITIES
-from cornerwatch.config import Corner, corner_by_name
+from cornerwatch.config import Corner, Domain, corner_by_name
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import (
-    CellModel, cell_model, format_library, grid_errors, parse_state, refine_grid,
+    CellModel, cell_model, format_library, grid_errors, parse_state, refine_grid, write_libraries,
 )
-from cornerwatch.surface import save_surfaces
+from cornerwatch.sampling import first_design
+from cornerwatch.surface import fit_surface, save_surfaces
 
 SLEWS = [5.0, 10.0, 20.0]
 LOADS = [1.0, 2.0, 4.0]
@@ -268,7 +269,7 @@ def test_cell_model_refuses_corner_outside_domain(tmp_path, vdd, temp):
     write_cell_surfaces(tmp_path, "BUFx2_ASAP7_75t_R")
     corner = Corner("tt_hot_corner", "tt", vdd, temp)
     with pytest.raises(CornerwatchError, match="corner tt_hot_corner .* outside") as caught:
-        cell_model("BUFx2_ASAP7_75t_R", corner, tmp_path, {"A": (0.5, 0.5)})
+        cell_model("BUFx2_ASAP7_75t_R", corner, tmp_path)
     print(f"corner outside the domain stops: {caught.value}")
 
 
@@ -276,7 +277,70 @@ def test_cell_model_refuses_corner_outside_domain(tmp_path, vdd, temp):
 def test_cell_model_accepts_domain_edge(tmp_path, vdd, temp):
     print(f"corner on the domain edge {vdd} V, {temp} C")
     write_cell_surfaces(tmp_path, "BUFx2_ASAP7_75t_R")
-    model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("edge", "tt", vdd, temp), tmp_path, {"A": (0.5, 0.5)})
+    model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("edge", "tt", vdd, temp), tmp_path)
     assert model.name == "BUFx2_ASAP7_75t_R"
     assert model.max_capacitance == 46.08
     assert model.timing == [] and left_out == []
+
+
+# Cells left out whole
+
+def passed_arc(name, related_pin, sense, when=None):
+    return dict(arc_entry(name, related_pin, sense, when), status="passed", reasons=[],
+                coverage={"v": [0.4, 0.9], "t": [-40.0, 125.0]})
+
+
+def write_fitted_cell(build, cell, inputs, arcs):
+    """Surfaces of a smooth made-up delay for every arc, so that tables can be written."""
+    domain = Domain(0.40, 0.90, -40.0, 125.0, 5.0, 320.0, 0.72, 46.08, (-40.0, 25.0, 125.0))
+    points = first_design(domain, 24, 5)
+    v, t, slew, load = points.T
+    values = 20.0 * (0.5 / (v - 0.15)) * (1 + 0.001 * t) + 0.1 * slew + 2.0 * load
+    surfaces = {}
+    for arc in arcs:
+        for quantity in QUANTITIES:
+            name = f"{arc['name']}/{quantity}"
+            surfaces[name] = fit_surface(points, values, domain, name)
+    metadata = {"cell": cell, "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
+                "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08], "arcs": arcs}
+    path = build / "surfaces" / "tt" / "R" / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    save_surfaces(path, surfaces, metadata)
+
+
+def test_cell_with_one_arc_left_out_is_absent(tmp_path, monkeypatch):
+    print("liberty: a cell with one missed arc is left out whole, its passing arcs too")
+    missed = dict(passed_arc("A->Y:neg", "A", "negative_unate", "B"), status="missed",
+                  reasons=["playback worst 0.71 bound units"])
+    write_fitted_cell(tmp_path, "BUFx2_ASAP7_75t_R", ["A"], [passed_arc("A->Y", "A", "positive_unate")])
+    write_fitted_cell(tmp_path, "XOR2xp5_ASAP7_75t_R", ["A", "B"],
+                      [passed_arc("A->Y:pos", "A", "positive_unate", "!B"), missed,
+                       passed_arc("B->Y:pos", "B", "positive_unate", "!A"),
+                       passed_arc("B->Y:neg", "B", "negative_unate", "A")])
+
+    # Stand in for the ngspice capacitance runs
+    measured = []
+
+    def capacitance(cells, corner, build, thresholds, workers=None):
+        measured.append(list(cells))
+        return {cell: {"A": (0.5, 0.5), "B": (0.6, 0.6)} for cell in cells}
+    monkeypatch.setattr(liberty, "measure_capacitance", capacitance)
+
+    written, left_out = write_libraries(["BUFx2_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"],
+                                        [corner_by_name("tt_0p70v_25c")], "unit", build=tmp_path)
+    text = written[0].read_text()
+    assert "cell (BUFx2_ASAP7_75t_R)" in text
+    assert "XOR2xp5" not in text
+    assert measured == [["BUFx2_ASAP7_75t_R"]]
+    assert left_out == [("XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", "A->Y:neg", "playback worst 0.71 bound units")]
+
+
+def test_cell_left_out_when_an_arc_misses_the_corner(tmp_path):
+    print("liberty: an arc whose points do not cover the corner leaves its cell out")
+    narrow = dict(passed_arc("A->Y", "A", "positive_unate"), coverage={"v": [0.4, 0.9], "t": [-40.0, 100.0]})
+    write_fitted_cell(tmp_path, "BUFx2_ASAP7_75t_R", ["A"], [narrow])
+    model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("hot", "tt", 0.7, 125.0), tmp_path)
+    assert model is None
+    assert left_out == [("A->Y", "fitted points do not cover hot")]
+    model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("warm", "tt", 0.7, 100.0), tmp_path)
+    assert model.name == "BUFx2_ASAP7_75t_R" and left_out == []

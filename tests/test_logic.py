@@ -281,6 +281,25 @@ def test_arcs_xor2():
     assert arcs[1].side_states == ((("B", 1),),)
 
 
+@pytest.mark.parametrize("function", ["(A ^ B)", "!(A ^ B)"])
+def test_xor2_when_against_truth_table(function):
+    print(f"arcs: each when of {function} holds exactly where the table switches in its sense")
+    table = cell_table(("A", "B"), [function])
+    arcs = find_arcs("XOR2xp5_ASAP7_75t_SL", ("A", "B"), ("Y",), table)
+    assert sorted(arc.sense for arc in arcs) == [NEGATIVE, NEGATIVE, POSITIVE, POSITIVE]
+    for arc in arcs:
+        (side,) = arc.side_pins
+        for value in (0, 1):
+            low = {arc.related_pin: 0, side: value}
+            high = {arc.related_pin: 1, side: value}
+            before, after = table[(low["A"], low["B"])][0], table[(high["A"], high["B"])][0]
+            rising = (before, after) == (0, 1)
+            falling = (before, after) == (1, 0)
+            holds = bool(run(arc.when, **{side: value}))
+            assert holds == (rising if arc.sense == POSITIVE else falling), (arc.name, side, value)
+            assert holds == (((side, value),) in arc.side_states)
+
+
 def test_arcs_full_adder():
     print("arcs: FAx1, CON unate and SN split by sense")
     table = cell_table(ADDER_INPUTS, [ADDER_CON, ADDER_SN])

@@ -116,11 +116,16 @@ def truth_table(cell, cache_folder=CACHE, runs=RUNS):
 
 
 def cell_arcs(cell):
-    """Truth table, checked functions and timing arcs of a kit cell."""
+    """Truth table, checked functions and timing arcs of a kit cell.
+
+    The function written for an output is the one in config/cells.toml, once the DC
+    truth table has matched it on every vector.
+    """
     inputs, outputs, table = truth_table(cell)
     spec = cell_spec(cell)
     functions = {}
     for position, name in enumerate(outputs):
         single = {vector: values[position] for vector, values in table.items()}
-        functions[name] = logic.check_function(cell, name, spec.functions[name], inputs, single)
+        logic.check_function(cell, name, spec.functions[name], inputs, single)
+        functions[name] = spec.functions[name]
     return inputs, outputs, table, functions, logic.find_arcs(cell, inputs, outputs, table)

@@ -489,6 +489,14 @@ def read_cell(path, cell):
     return _read_cell(Path(path), cell)
 
 
+def cell_names(path):
+    """Names of the cells of a Liberty file, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerwatchError(f"{path}: file not found")
+    return list(_cell_index(path))
+
+
 @lru_cache(maxsize=None)
 def _read_cell(path, cell):
     index = _cell_index(path)

@@ -101,21 +101,28 @@ def covered(arc, corner):
             and coverage["t"][0] <= corner.temp <= coverage["t"][1])
 
 
-def cell_model(cell, corner, build, capacitance):
+def cell_model(cell, corner, build):
+    """Tables of every arc of a cell at a corner, or None with the arcs that missed.
+
+    A cell with any arc left out is left out whole, because a mapped design would
+    use it with an untimed arc.
+    """
     surfaces, metadata = read_cell_surfaces(cell, corner.process, build)
     domain = load_domain(metadata["index_2"][0], metadata["index_2"][-1])
     if not domain.contains(corner.vdd, corner.temp):
         raise CornerwatchError(f"corner {corner.name} ({corner.vdd} V, {corner.temp} C) lies outside the fitted "
                                f"domain {domain.v_min}-{domain.v_max} V, {domain.t_min}-{domain.t_max} C")
-    timing, left_out = [], []
+    left_out = []
     for arc in metadata["arcs"]:
         if arc["status"] != "passed":
             left_out.append((arc["name"], "; ".join(arc["reasons"])))
-            continue
-        if not covered(arc, corner):
+        elif not covered(arc, corner):
             left_out.append((arc["name"], f"fitted points do not cover {corner.name}"))
-            continue
+    if left_out:
+        return None, left_out
 
+    timing = []
+    for arc in metadata["arcs"]:
         def evaluator(surface):
             return lambda slews, loads: surface.evaluate(np.column_stack([
                 np.full(len(slews), corner.vdd), np.full(len(slews), corner.temp), slews, loads]))
@@ -126,7 +133,7 @@ def cell_model(cell, corner, build, capacitance):
                   for quantity, evaluate in zip(QUANTITIES, evaluators)}
         timing.append((arc, index_1, index_2, tables, worst))
     return CellModel(cell, kit.lef_area(cell), metadata["inputs"], metadata["outputs"], metadata["functions"],
-                     float(metadata["index_2"][-1]), capacitance, timing), left_out
+                     float(metadata["index_2"][-1]), {}, timing), []
 
 
 def measure_capacitance(cells, corner, build, thresholds, workers=None):
@@ -312,15 +319,21 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
         for flavour, members in by_flavour.items():
             header = kitlib.read_header(kitlib.find_cell(members[0]))
             thresholds = Thresholds.from_header(header)
-            capacitance = measure_capacitance(members, corner, build, thresholds, workers)
             models = []
             for cell in members:
-                model, missed = cell_model(cell, corner, build, capacitance[cell])
+                model, missed = cell_model(cell, corner, build)
                 left_out += [(cell, corner.name, name, reason) for name, reason in missed]
-                if model.timing:
-                    models.append(model)
+                if model is None:
+                    log(f"left out {cell} whole at {corner.name}: {len(missed)} of its arcs missed")
+                elif not model.timing:
+                    left_out.append((cell, corner.name, "*", "no arc found"))
                 else:
-                    left_out.append((cell, corner.name, "*", "no arc passed"))
+                    models.append(model)
+
+            # Measure pin capacitance of the cells that are written
+            capacitance = measure_capacitance([model.name for model in models], corner, build, thresholds, workers)
+            for model in models:
+                model.capacitance = capacitance[model.name]
             name = f"cornerwatch_{flavour}_{corner.name}"
             path = Path(build) / "lib" / set_name / f"{name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
