@@ -4,7 +4,7 @@ import json
 import pytest
 
 from cornerwatch.errors import CornerwatchError
-from cornerwatch.histogram import EDGES, counts, read_entries, write_histograms
+from cornerwatch.histogram import EDGES, counts, flavour_medians, read_entries, write_histograms
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -61,9 +61,28 @@ def test_missing_report_or_figure_fails(tmp_path):
 
 
 def test_histogram_written(tmp_path):
-    print("histogram: a file per compared corner, naming the run and the median")
-    folder = reference(tmp_path, "C,A-Y,combinational,cell_rise,0 0,21.0,20.0\n")
+    print("histogram: a file per compared corner, naming the run, the median and each flavour's median")
+    folder = reference(tmp_path, "BUFx2_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,21.0,20.0\n"
+                                 "INVx1_ASAP7_75t_SL,A-Y,combinational,cell_fall,0 0,11.0,10.0\n")
     write_histograms(signoff=folder, out=tmp_path / "out", run="test run")
     text = (tmp_path / "out" / "kit_error_tt_0p70v_25c.md").read_text()
     assert "sign-off report of test run" in text and "is 4.00 %" in text
     assert "| 5 to 7.5 % | 1 |" in text
+    assert "| R | 1 | 5.00 % |\n| SL | 1 | 10.00 % |" in text
+
+
+@pytest.mark.parametrize("first, second", [("R", "L"), ("L", "R")])
+def test_flavour_medians_by_hand(first, second):
+    print(f"histogram: medians of {first} and {second}, unequal, in both orders")
+    entries = [(f"INVx1_ASAP7_75t_{first}", "cell_rise", error) for error in (1.0, 2.0, 9.0)]
+    entries += [(f"NAND2xp5_ASAP7_75t_{second}", "cell_fall", error) for error in (4.0, 6.0)]
+    medians = flavour_medians(entries)
+    assert medians[first] == (3, 2.0)
+    assert medians[second] == (2, 5.0)
+    assert list(medians) == [flavour for flavour in ("R", "L", "SL") if flavour in (first, second)]
+
+
+def test_flavour_of_garbled_cell_fails():
+    print("histogram: a cell name without a flavour suffix fails")
+    with pytest.raises(CornerwatchError, match="no ASAP7 flavour suffix"):
+        flavour_medians([("nokit_cell", "cell_rise", 1.0)])

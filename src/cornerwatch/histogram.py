@@ -3,7 +3,10 @@ import csv
 import json
 from pathlib import Path
 
-from .config import ROOT
+import numpy as np
+
+from . import kit
+from .config import FLAVOURS, ROOT
 from .errors import CornerwatchError
 
 SIGNOFF = ROOT / "build" / "signoff" / "cornerwatch"
@@ -52,11 +55,24 @@ def labels(edges=EDGES):
     return [f"{low:g} to {high:g} %" for low, high in zip(edges, edges[1:])] + [f"{edges[-1]:g} % and more"]
 
 
+def flavour_medians(entries):
+    """Median error in percent of each flavour's entries, flavours in the order R, L, SL."""
+    groups = {}
+    for cell, _, error in entries:
+        groups.setdefault(kit.flavour_of(cell), []).append(error)
+    return {flavour: (len(groups[flavour]), float(np.median(groups[flavour])))
+            for flavour in FLAVOURS if flavour in groups}
+
+
 def render(corner, entries, median, run):
     lines = [f"# Error against the kit's tables at {corner}", "",
              f"Made by `cornerwatch histogram` from the sign-off report of {run}. Each entry is one delay or slew "
              f"table value at the kit's own grid point, as the sign-off interpolated it from the written library. "
-             f"The sign-off's median over all {len(entries)} entries is {median:.2f} %.", ""]
+             f"The sign-off's median over all {len(entries)} entries is {median:.2f} %.", "",
+             "| flavour | entries | median |", "|---|---|---|"]
+    for flavour, (count, value) in flavour_medians(entries).items():
+        lines.append(f"| {flavour} | {count} | {value:.2f} % |")
+    lines.append("")
     groups = {"all": [error for _, _, error in entries]}
     for cell, table, error in entries:
         groups.setdefault(f"{cell} {table}", []).append(error)
