@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import solve_triangular
 
 from .config import Domain
 from .errors import CornerwatchError
@@ -131,7 +132,7 @@ class Surface:
         """Posterior standard deviation in bound units at (n, 4) points."""
         scaled = scale_points(np.asarray(points, dtype=float).reshape(-1, 4), self.domain)
         cross = self.amplitude * matern(scaled, self.inputs, self.length_scales)
-        solved = np.linalg.solve(self.factor(), cross.T)
+        solved = solve_triangular(self.factor(), cross.T, lower=True)
         variance = np.maximum(self.amplitude - (solved * solved).sum(0), 0.0)
         target = self.offset + self.spread * (cross @ self.weights)
         deviation = self.spread * np.sqrt(variance) * target_slope(target)
