@@ -15,6 +15,7 @@ run: venv
 	$(CW) characterise $(JOB) $(SELECT)
 	$(CW) liberty $(JOB) $(SELECT)
 	$(CW) report $(JOB) $(SELECT)
+	$(CW) map $(JOB) $(SELECT)
 
 # Everything CI does, each stage timed
 check:

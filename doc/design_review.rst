@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any code was written. Each finding below was shown by a failing
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
-DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built
-and changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of the
-second reading of the plan; each ends with what became of it.
+DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built,
+and DR-21 to DR-26 while the CI sample was completed. They changed the plan, so they are held to
+the same standard. R2-1 to R2-5 are the cases of the second reading of the plan, and R3-1 and
+R3-4 those of the review of the plan for the complete CI sample that this stage builds; each ends
+with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -235,3 +237,132 @@ Second reading of the plan
      - Not built yet. The mapping check must come with INVx1 and NAND2xp5 of every flavour written
        in CI, and FAx1 is characterised in CI only at the locked corners.
      - ``release1:check:mapping``, ``release1:ci:sample``.
+
+Findings while completing the CI sample
+---------------------------------------
+
+The figures of DR-21 to DR-26 come from characterisations of the twelve CI cells at the CI budget
+on this machine (ngspice 45, 7nm_TT) on 2026-12-20, each made on the working tree before its fix
+went in. DR-22 also rests on one core timing 16 unseen points of each of six cells
+(``taskset -c 6``), and DR-24 on the surfaces refitted to the points of one such run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-21
+     - Leakage holds an SL output off its rail: NAND2xp5 SL with B high at 0.40 V, 125 C settles at
+       0.794 mV with A held high, 0.20 % of the supply. The restart rule measured the residue from
+       the rail, so 609 of 8052 points failed twice, every one on NAND2xp5 SL or XOR2xp5 SL at
+       109 to 125 C, 0.10 to 0.29 % off the rail.
+     - high
+     - Before each transient an operating point with the related pin held high gives each
+       output's settled level, and the residue before the falling input is measured from it. The
+       held level must still lie within 10 % of the supply of its rail.
+     - ``tests/test_spice.py`` (the NAND2xp5 SL point, now measured); ``tests/test_measure.py``
+       (0.099 % and 0.101 % from a level 0.3 % off the rail, both edges). The same run without
+       the rule's change is the failing case.
+   * - DR-22
+     - The twelve CI cells do not fit their 35 minutes. On 2 cores (``taskset -c 0,1``) the first
+       design alone ran 0.57 core-seconds a point, which puts the whole characterisation near
+       60 minutes, and the surface fits took 605 s on 6 workers. A fit that only solves for its
+       weights ran 2.5 to 4.6 s in a worker against 0.025 s alone, because BLAS ran threaded in
+       every worker.
+     - high
+     - Fits keep BLAS on one thread throughout. A kernel is searched on the first fit, when the
+       points have grown by half since the last search, and before the surface is written;
+       between searches only the weights are solved. The falling edge's window is its ramp,
+       2 delays and 2 output slews (the output need only reach 10 % of its rail by then), and
+       the maximum step is capped at 4 ps instead of 2 ps. On 16 unseen points each of BUFx2 R,
+       INVx1 L, NAND2xp5 SL, MAJIxp5 R, AOI22xp5 L and XOR2xp5 SL the simulations ran 25 to 40 %
+       faster, and the worst departure from a 0.1 ps run rose from 0.33 to 0.35 of the
+       fine-step limit (0.5 % or 0.2 ps).
+     - The fine-step check of every arc; ``tests/test_spice.py`` (windows and step cap);
+       ``tests/test_surface.py`` and ``tests/test_characterise.py`` (kernel kept between
+       searches). The CI time by stage is in the README.
+   * - DR-23
+     - Two arcs missed their 0.6 at 320 points, both at a slow-input, light-load domain corner at
+       0.40 V: INVx1 L fall_transition at -40 C, 320 ps, 0.72 fF (fit 62.97 ps against 61.09 ps,
+       0.61 bound units) and MAJIxp5 R B to Y cell_rise at 125 C, 320 ps, 0.36 fF (120.35 ps
+       against 115.90 ps, 0.77). The nearest fitted points lay 3 % inside, at 0.415 V, 281 ps
+       and 0.41 fF.
+     - high
+     - The 16 near-corner points of the first design lie 1 % inside the corners (0.405 V, 307 ps,
+       0.38 fF for this case). The corners themselves stay unseen by the fit. The two arcs then
+       played back at 0.29 and 0.29.
+     - Playback of every arc at the 16 domain corners; ``tests/test_sampling.py``.
+   * - DR-24
+     - MAJIxp5 R C to Y rise_transition at 0.865 V, -9.4 C, 268 ps, 0.37 fF played back at 0.602
+       bound units after 320 points. The output slew there falls with supply and turns up again
+       near 0.86 V, where 1 / (V - 0.15 V) squeezes the top 0.1 V into 8 % of the supply axis.
+       Searching the kernel again, or from cold with 1, 3 or 6 restarts, left it at 0.602.
+     - high
+     - Supply enters the fit as ln(V - 0.15 V), in which the log of an alpha-power delay is nearly
+       straight. Refitted to the same points of all 23 CI arcs and played back against ngspice at
+       their 24 Sobol points and 16 corners, the worst arc fell from 0.602 to 0.521. 19 arcs
+       improved and 4 got worse, by at most 0.078 (INVx1 L, 0.295 to 0.373). V itself gave a
+       worst of 0.633. The surface file version went from 2 to 3, so that a file fitted in the old
+       input is refused.
+     - Playback of every arc; ``tests/test_surface.py`` (scaling at 0.55 V, the old version
+       refused).
+   * - DR-25
+     - Under the kelvin fault the sign-off's fault stage took 510 s of its 9 minutes on 2 cores.
+       At 348 C and above BSIM-CMG gives no operating point, so the op guard's test had no vector
+       to compare, the transient ran anyway and failed after seconds, and the rerun with twice the
+       window failed again: 58 points of BUFx2 R.
+     - medium
+     - The deck sets its guard before each op, so an op that fails counts as outside the rails
+       and the transient is not run, and a point whose operating point fails is not rerun.
+     - ``tests/test_spice.py`` (BUFx2 R at 398 C fails once, with no transient);
+       ``[[fault]] temperature_in_kelvin``.
+   * - DR-26
+     - MAJIxp5 R at tt 0.45 V -40 C: the sign-off's logic and arcs decks found no operating point,
+       because gmin and source stepping failed and the internal nodes went to NaN, so both checks
+       failed on the cell at that corner. With every input low at -40 C the op fails at 9 of 10
+       supplies from 0.40 to 0.90 V, and 2 of 12308 characterisation points failed the same way.
+     - high
+     - ``itl1=1000`` (a thousand Newton iterations for the operating point, against ngspice's
+       100) in the characterisation deck and in the sign-off's ``[spice]`` options. It changes
+       no converged solution. The inputs-low op then fails only at 0.70 V, and the sign-off
+       passed MAJIxp5 R at every CI corner. A point whose op still fails is recorded as failed.
+     - ``tests/test_spice.py`` (the op with inputs low converges with the deck's options and
+       fails without them); the sign-off's logic and arcs checks at tt_0p45v_m40c.
+
+Review of the plan for the complete CI sample
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R3-1
+     - A library of AOI22xp5, INVx1 and NAND2xp5 (L) maps the 4-bit adder with parity only to
+       "ABC failed with status B"; the same library with BUFx2 maps. A library whose INVx1 or
+       NAND2xp5 was left out for a playback miss would turn a listed miss into a crash.
+     - high
+     - Fixed. Every CI library holds INVx1, NAND2xp5 and BUFx2 of its flavour. The mapping check
+       confirms them before ABC is called, and a library that lacks one that was left out is not
+       mapped and stands in ``signoff/pending`` beside the cell's own row. A cell with any arc left
+       out is left out whole.
+     - ``tests/test_mapping.py`` (a library without BUFx2 gives the not-run row);
+       ``tests/test_liberty.py`` (a cell with one missed arc is absent); ``make map`` on the nine
+       CI libraries in every ``make check``.
+   * - R3-4
+     - Completing the CI sample while keeping every other pending row would leave eight cell rows
+       and two family rows saying that written cells are not characterised.
+     - low
+     - Fixed. The rows of the ten cells now written are removed, the sample row keeps only FAx1
+       with its measured cost, and the AOI22, XOR2, majority and buffer rows name the cells still
+       missing.
+     - ``signoff/pending``, read whole at this stage's close.
+

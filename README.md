@@ -19,6 +19,7 @@ Each stage writes a file that the next one reads, so a stage can be run again on
 | sampling and fit | `sampling.py`, `surface.py`, `characterise.py` | `build/surfaces/<process>/<flavour>/<cell>.json` |
 | Liberty | `liberty.py` | `build/lib/<set>/cornerwatch_<flavour>_<corner>.lib` |
 | report | `report.py`, `histogram.py` | `build/reports/<set>/` |
+| mapping | `mapping.py`, `synth/` | mapped netlists under `build/map/<set>/`, `build/reports/<set>/mapping.md` |
 
 A kit cell is taken from its flavour's `.sp` file with the parasitic subcircuits that it calls,
 and three edits make it run in ngspice with OSDI: device names gain a leading `N`, the `W=` value
@@ -26,25 +27,47 @@ is dropped, and resistors below 0.05 ohm are raised to 0.05 ohm. The device card
 table in `kit.py`. A separate flavour guard checks every card against the cell's name suffix
 before anything is simulated.
 
+Arcs come from the cell's truth table, which a DC run of every input vector gives, and the
+function written for an output is the one in `config/cells.toml` once the table matches it on
+every vector (`(A ^ B)` for XOR2). An input whose sensitising side states all switch the output
+the same way gives one arc without `when`, and at each point that arc carries the slowest of its
+side states (MAJIxp5 has two for each input, AOI22xp5 three). An input that switches the output
+both ways gives one arc per sense, each with the `when` of its own side states, as the kit writes
+XOR2xp5: `A` is positive unate under `!B` and negative unate under `B`.
+
 One ngspice session runs a batch of points of one cell, related pin, side state, model file and
 temperature (`.temp`, in Celsius). Supply, slew and load change inside the session with
 `alterparam` and `reset`. The related pin rises and then falls in one transient, and every output
 is loaded and measured. Delay runs from 50 % of the supply on the input to 50 % on the output, and
 slew is the 10 to 90 % time divided by the derate, with the thresholds read from the shipped
-Liberty header.
+Liberty header. Before the input falls, each output must lie within 0.1 % of the supply of the
+level at which it settles, which an operating point with the related pin held high gives before
+the transient. That level is not the rail itself: leakage holds NAND2xp5 SL 0.8 mV off ground at
+0.40 V and 125 C.
+
+The window of a point gives the rising input its ramp, 4 delays and 3 output slews, and the
+falling input its ramp, 2 delays and 2 output slews, from the kit's tables scaled by (0.7 / V)^2
+for the first design and from the surfaces after it. The maximum step is a fortieth of the
+expected output slew and at most 4 ps. An operating point may take 1000 Newton iterations
+(`itl1`), because MAJIxp5 R finds none within ngspice's default of 100 at 0.45 V and -40 C; the
+sign-off runs with the same option. A point that fails is rerun once with twice the window and
+half the step, unless its operating point failed, which a longer window cannot change.
 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
-ladder. Each later round adds the candidates where the surfaces are least certain, until the
-leave-one-out worst error is below 0.6 of the bound or the point cap is reached. Every side state
-is simulated at every point, and an arc without a `when` carries the slowest side state of each
-quantity. Each surface is a Gaussian process on asinh(q / 40 ps) over the scaled inputs
-1 / (V - 0.15 V), T, ln(slew) and ln(load).
+ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
+later round adds the candidates where the surfaces are least certain, until the leave-one-out
+worst error is below 0.6 of the bound or the point cap is reached. Every side state is simulated
+at every point. Each surface is a Gaussian process on asinh(q / 40 ps) over the scaled inputs
+ln(V - 0.15 V), T, ln(slew) and ln(load). Its kernel is searched on the first fit, whenever
+the points have grown by half since the last search, and once more before the surface is
+written. Between searches only the weights are solved again.
 
 Every arc is then played back in ngspice at points that no fit saw: a second Sobol set, the 16
 corners of the domain and any fixed case of `config/playback.toml`. The error is counted in bound
 units, |fit - ngspice| / max(5 % of ngspice, 2 ps), so that 1.0 is the specification's bound. An
 arc whose worst playback error is above 0.6 is left out of every library and stands in
-`signoff/pending` with its measured error.
+`signoff/pending` with its measured error. Its cell is then left out whole, because a mapped
+design would use the cell with an untimed arc.
 
 The Liberty grids start from the kit cell's own `index_1` and `index_2`. A midpoint is inserted
 wherever bilinear interpolation misses the surface by more than 0.2 bound units at an interval
@@ -64,10 +87,10 @@ packages (numpy, scipy, scikit-learn, spicelib, pytest) are installed into `.ven
 
 | command | what it does |
 |---|---|
-| `make run` | the main job, `config/default.toml`: BUFx2_ASAP7_75t_R and AOI22xp5_ASAP7_75t_L at tt 0.70 V 25 C, tt 0.45 V -40 C and tt 0.45 V 125 C, at the full budget |
-| `make check` | everything CI does: tests, netlist guard, the CI sample afresh, its Liberty, the playback report, and `signoff run` |
+| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample at tt 0.70 V 25 C, tt 0.45 V -40 C and tt 0.45 V 125 C, at the full budget |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh, its Liberty, the playback report, `signoff run`, and the mapping check |
 
-`make run` writes the libraries to `build/lib/default/` and the playback report to
+`make run` writes the libraries to `build/lib/default/`, and the playback and mapping reports to
 `build/reports/default/`. You can choose other cells or corners of a job with
 `make run CELLS=... CORNERS=...`, or name another job with `JOB=config/ci.toml`. Corners are listed
 in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.90 V, -40 to
@@ -75,7 +98,16 @@ in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.9
 
 Other targets are `make check-netlists` (the flavour guard over every cell of
 `config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
-`make bench` and `make pending`.
+`make map` (the mapping check alone, on the libraries a job has written), `make bench` and
+`make pending`.
+
+The twelve cells of both jobs are these, so that every library written can map logic:
+
+| flavour | cells |
+|---|---|
+| R | BUFx2, INVx1, NAND2xp5, MAJIxp5 |
+| L | BUFx2, INVx1, NAND2xp5, AOI22xp5 |
+| SL | BUFx2, INVx1, NAND2xp5, XOR2xp5 |
 
 ## Sign-off
 
@@ -90,8 +122,23 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 failed stands in `signoff/pending` with its reason.
 
 The project's own checks cover what the sign-off does not judge: the surface playback, the
-fine-step check of the measurement, the flavour guard, and the agreement of `signoff/pending` with
-the arcs that were left out.
+fine-step check of the measurement, the flavour guard, the mapping check, and the agreement of
+`signoff/pending` with the arcs and libraries that were left out.
+
+## Mapping
+
+Yosys maps a 4-bit adder with carry in, carry out and a parity output (`synth/adder4_parity.v`)
+with each library written, by `abc -liberty` and with no other cell source (`synth/map.ys`).
+Before ABC is called, the check confirms that the library holds INVx1, NAND2xp5 and BUFx2 of its
+flavour, because ABC cannot map logic without them. A library that lacks one of them because the
+cell was left out is not mapped, and its row `mapping:<set>/<library>` must stand in
+`signoff/pending` beside the cell's own row. Any other missing cell, a Yosys error or a line of
+Yosys's statistics that the check cannot read fails it.
+
+The check fails unless every mapped cell comes from the library. It then proves the mapped netlist
+equal to the RTL with a SAT miter over the cells' Liberty functions (`synth/prove.ys`); a proof
+that finds a counterexample or gives no verdict fails. The report,
+`build/reports/<set>/mapping.md`, gives the cell count and area of each mapped design.
 
 ## Configuration
 
