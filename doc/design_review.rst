@@ -284,7 +284,8 @@ went in. DR-22 also rests on one core timing 16 unseen points of each of six cel
        fine-step limit (0.5 % or 0.2 ps).
      - The fine-step check of every arc; ``tests/test_spice.py`` (windows and step cap);
        ``tests/test_surface.py`` and ``tests/test_characterise.py`` (kernel kept between
-       searches). The CI time by stage is in the README.
+       searches). The clean-clone ``.ci/run`` of bb29958 then took 34 min 43 s on 2 cores, 29 min
+       12 s of it characterising; the README gives every stage.
    * - DR-23
      - Two arcs missed their 0.6 at 320 points, both at a slow-input, light-load domain corner at
        0.40 V: INVx1 L fall_transition at -40 C, 320 ps, 0.72 fF (fit 62.97 ps against 61.09 ps,
@@ -356,7 +357,7 @@ Review of the plan for the complete CI sample
        out is left out whole.
      - ``tests/test_mapping.py`` (a library without BUFx2 gives the not-run row);
        ``tests/test_liberty.py`` (a cell with one missed arc is absent); ``make map`` on the nine
-       CI libraries in every ``make check``.
+       CI libraries in every ``make check``, all mapped and proved in the run of bb29958.
    * - R3-4
      - Completing the CI sample while keeping every other pending row would leave eight cell rows
        and two family rows saying that written cells are not characterised.

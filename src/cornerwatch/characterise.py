@@ -158,7 +158,7 @@ def fit_designs(designs, workers, final=False):
     """Fit every surface of the designs in a process pool; returns the worst CV error of each design.
 
     Between searches a surface keeps its last kernel and only solves for its weights,
-    because the search costs about 5 s at 320 points and the solve a few milliseconds.
+    because a search took 1.5 to 5 s at 320 points and the solve 25 ms.
     """
     jobs, owners = [], []
     for design in designs:

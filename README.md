@@ -163,14 +163,37 @@ related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
 
 ## Results
 
-The CI run writes its playback report to `build/reports/ci/playback_tt.md`, and
-`doc/results/` keeps the report and the kit error histograms of the run named in each file.
+The CI run writes its playback, kit error and mapping reports to `build/reports/ci/`, and
+`doc/results/` keeps those of the run named in each file.
 
-In the clean-clone `.ci/run` of commit 98e358f on 2 cores (2026-12-19), every arc of the CI
-sample was written. The worst playback errors were 0.42 bound units on BUFx2_ASAP7_75t_R A to Y
-(272 points) and 0.52 to 0.58 on the four arcs of AOI22xp5_ASAP7_75t_L (320 points each). The
-sign-off's median error against the kit's tables at tt_0p70v_25c was 2.03 %, and the whole CI
-run took 10 min 49 s.
+In the clean-clone `.ci/run` of commit bb29958 on 2 cores (`taskset -c 0,1`, 2026-12-20), every
+arc of the twelve CI cells was written and the sign-off's last line was SIGNOFF PASS. Each arc
+took 320 points, and the worst playback errors of the 23 arcs lay between 0.11 and 0.50 bound
+units. The largest was on XOR2xp5_ASAP7_75t_SL B to Y under `!A` (fall_transition at 0.40 V,
+-40 C, 320 ps, 0.36 fF). The sign-off's median error against the kit's tables at tt_0p70v_25c was
+2.25 % over 9520 entries: 2.82 % for R, 2.07 % for L and 1.96 % for SL. Yosys mapped the adder
+with every library, and each mapped netlist was proved equal to the RTL.
+
+| flavour | mapped cells | area (um2) |
+|---|---|---|
+| R | 21 INVx1, 43 NAND2xp5, 3 MAJIxp5 | 3.7325 |
+| L | 21 INVx1, 46 NAND2xp5 | 3.6013 |
+| SL | 3 INVx1, 16 NAND2xp5, 11 XOR2xp5 | 2.5078 |
+
+The run took 34 min 43 s, of which the characterisation of the twelve cells was 29 min 12 s.
+
+| stage | wall time |
+|---|---|
+| install | 52 s |
+| tests | 39 s |
+| check-netlists | 1 s |
+| characterise | 1752 s |
+| liberty | 17 s |
+| report | 3 s |
+| signoff (faults 172 s) | 212 s |
+| map | 7 s |
+| histogram | 0 s |
+
 The committed libraries of the CI sample are in `lib/ci/`; `make check` rebuilds them and the
 sign-off holds the two copies to 1 % or 0.5 ps.
 
