@@ -277,15 +277,18 @@ went in. DR-22 also rests on one core timing 16 unseen points of each of six cel
      - Fits keep BLAS on one thread throughout. A kernel is searched on the first fit, when the
        points have grown by half since the last search, and before the surface is written;
        between searches only the weights are solved. The falling edge's window is its ramp,
-       2 delays and 2 output slews (the output need only reach 10 % of its rail by then), and
-       the maximum step is capped at 4 ps instead of 2 ps. On 16 unseen points each of BUFx2 R,
-       INVx1 L, NAND2xp5 SL, MAJIxp5 R, AOI22xp5 L and XOR2xp5 SL the simulations ran 25 to 40 %
-       faster, and the worst departure from a 0.1 ps run rose from 0.33 to 0.35 of the
-       fine-step limit (0.5 % or 0.2 ps).
+       2 delays and 2 output slews, because the output need only reach 10 % of its rail by then.
+       On 16 unseen points each of BUFx2 R, INVx1 L, NAND2xp5 SL, MAJIxp5 R, AOI22xp5 L and
+       XOR2xp5 SL that window ran 8 to 32 % faster on five of the six cells, with the same worst
+       departure from a 0.1 ps run (0.33 of the fine-step limit of 0.5 % or 0.2 ps). A step cap
+       of 4 ps instead of 2 ps was tried too and withdrawn, because ``make run`` at the full
+       budget then failed the fine-step check twice. AOI22xp5 L A1 to Y at 0.446 V, 0 C, 5.2 ps,
+       3.74 fF read cell_fall 46.83 ps against 47.21 ps (limit 0.24 ps), and XOR2xp5 SL A to Y
+       under B read cell_rise 0.31 ps short (limit 0.28 ps). At a 2 ps step the two delays are
+       0.135 and 0.104 ps off.
      - The fine-step check of every arc; ``tests/test_spice.py`` (windows and step cap);
        ``tests/test_surface.py`` and ``tests/test_characterise.py`` (kernel kept between
-       searches). The clean-clone ``.ci/run`` of bb29958 then took 34 min 43 s on 2 cores, 29 min
-       12 s of it characterising; the README gives every stage.
+       searches). The README gives the CI time by stage.
    * - DR-23
      - Two arcs missed their 0.6 at 320 points, both at a slow-input, light-load domain corner at
        0.40 V: INVx1 L fall_transition at -40 C, 320 ps, 0.72 fF (fit 62.97 ps against 61.09 ps,

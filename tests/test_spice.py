@@ -40,10 +40,10 @@ def test_step_from_output_slew(slew, slew_estimate, step):
 
 
 @pytest.mark.parametrize("slew_estimate, step", [
-    (159.9, 159.9 / 40),
-    (160.0, 4.0),
-    (160.1, 4.0),
-    (400.0, 4.0),
+    (79.9, 79.9 / 40),
+    (80.0, 2.0),
+    (80.1, 2.0),
+    (400.0, 2.0),
 ])
 def test_step_cap(slew_estimate, step):
     print(f"spice: step for slew estimate {slew_estimate:.1f} ps is {step} ps")

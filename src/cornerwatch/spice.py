@@ -25,7 +25,7 @@ HANG_SECONDS = 3600
 
 # Start of the rising input edge and the largest maximum step, in ps
 EDGE_START = 5.0
-MAX_STEP = 4.0
+MAX_STEP = 2.0
 
 # A point whose operating point fails is not rerun, because a longer window cannot change it
 OP_FAILURE = "operating point failed or lies outside the rails"
