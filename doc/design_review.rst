@@ -281,11 +281,15 @@ went in. DR-22 also rests on one core timing 16 unseen points of each of six cel
        On 16 unseen points each of BUFx2 R, INVx1 L, NAND2xp5 SL, MAJIxp5 R, AOI22xp5 L and
        XOR2xp5 SL that window ran 8 to 32 % faster on five of the six cells, with the same worst
        departure from a 0.1 ps run (0.33 of the fine-step limit of 0.5 % or 0.2 ps). A step cap
-       of 4 ps instead of 2 ps was tried too and withdrawn, because ``make run`` at the full
-       budget then failed the fine-step check twice. AOI22xp5 L A1 to Y at 0.446 V, 0 C, 5.2 ps,
-       3.74 fF read cell_fall 46.83 ps against 47.21 ps (limit 0.24 ps), and XOR2xp5 SL A to Y
-       under B read cell_rise 0.31 ps short (limit 0.28 ps). At a 2 ps step the two delays are
-       0.135 and 0.104 ps off.
+       of 4 ps instead of 2 ps fitted the 35 minutes but was withdrawn, because ``make run`` at
+       the full budget then failed the fine-step check twice. AOI22xp5 L A1 to Y at 0.446 V,
+       0 C, 5.2 ps, 3.74 fF read cell_fall 46.83 ps against 47.21 ps (limit 0.24 ps), and
+       XOR2xp5 SL A to Y under B read cell_rise 0.31 ps short (limit 0.28 ps). At a 2 ps step
+       the two delays are 0.135 and 0.104 ps off, and neither ngspice's trtol nor extra
+       breakpoints after the input ramp changed them. The cap is now 2 ps after a fast input
+       ramp and a fortieth of the ramp after a slow one, at most 4 ps. On 28 points each of the
+       six cells, four of them at the corners, that rule's worst departure from a 0.1 ps run
+       was the 2 ps cap's (0.57 of the limit, at the fast input) with 16 % fewer steps.
      - The fine-step check of every arc; ``tests/test_spice.py`` (windows and step cap);
        ``tests/test_surface.py`` and ``tests/test_characterise.py`` (kernel kept between
        searches). The README gives the CI time by stage.

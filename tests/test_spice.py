@@ -50,6 +50,20 @@ def test_step_cap(slew_estimate, step):
     assert plan_window(VDD, 20.0, LOAD, 10.0, slew_estimate).step == pytest.approx(step, abs=1e-12)
 
 
+@pytest.mark.parametrize("slew, slew_estimate, step", [
+    (63.9, 400.0, 2.0),
+    (64.1, 400.0, 64.1 / 0.8 / 40),
+    (100.0, 400.0, 100.0 / 0.8 / 40),
+    (127.9, 400.0, 127.9 / 0.8 / 40),
+    (128.1, 400.0, 4.0),
+    (320.0, 400.0, 4.0),
+    (320.0, 120.0, 3.0),
+])
+def test_step_cap_after_a_slow_ramp(slew, slew_estimate, step):
+    print(f"spice: step for a {slew / 0.8:.1f} ps ramp into a {slew_estimate} ps output slew is {step:.3f} ps")
+    assert plan_window(VDD, slew, LOAD, 10.0, slew_estimate).step == pytest.approx(step, abs=1e-12)
+
+
 def test_window_edges():
     print("spice: t_fall follows ramp + 4 delays + 3 slews, stop ramp + 2 delays + 2 slews after it")
     window = plan_window(VDD, SLEW, LOAD, 15.0, 12.0)

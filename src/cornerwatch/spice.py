@@ -23,9 +23,10 @@ CACHE = kit.BUILD / "cache"
 # A session that runs this long is hung, not slow; the build stops rather than guess
 HANG_SECONDS = 3600
 
-# Start of the rising input edge and the largest maximum step, in ps
+# Start of the rising input edge, and the largest maximum step after a fast and a slow input ramp, in ps
 EDGE_START = 5.0
 MAX_STEP = 2.0
+SLOW_RAMP_STEP = 4.0
 
 # A point whose operating point fails is not rerun, because a longer window cannot change it
 OP_FAILURE = "operating point failed or lies outside the rails"
@@ -68,7 +69,9 @@ def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, ste
     and the falling edge its ramp, 2 delays and 2 output slews.
 
     The output must settle to 0.1 % before the input falls, but only to 10 % by the
-    end of the run. The maximum step is a fortieth of the expected output slew. The
+    end of the run. The maximum step is a fortieth of the expected output slew, at most
+    2 ps, or a fortieth of the input ramp where that is longer, at most 4 ps. A fast input
+    into a slow output needs the 2 ps: at 4 ps AOI22xp5 L read a delay 0.4 ps short. The
     input ramp needs no fine step of its own, because its crossings lie on a straight
     line and ngspice breaks at its corners.
     """
@@ -78,7 +81,7 @@ def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, ste
     first = (ramp + 4 * delay_estimate + 3 * slew_estimate) * stretch
     second = (ramp + 2 * delay_estimate + 2 * slew_estimate) * stretch
     if step is None:
-        step = min(MAX_STEP, slew_estimate / 40)
+        step = min(slew_estimate / 40, max(MAX_STEP, min(SLOW_RAMP_STEP, ramp / 40)))
     return Window(vdd=vdd, slew=slew, load=load, t_rise=EDGE_START,
                   t_fall=EDGE_START + first, stop=EDGE_START + first + second, step=step)
 

@@ -48,10 +48,12 @@ the transient. That level is not the rail itself: leakage holds NAND2xp5 SL 0.8 
 The window of a point gives the rising input its ramp, 4 delays and 3 output slews, and the
 falling input its ramp, 2 delays and 2 output slews, from the kit's tables scaled by (0.7 / V)^2
 for the first design and from the surfaces after it. The maximum step is a fortieth of the
-expected output slew and at most 2 ps. An operating point may take 1000 Newton iterations
-(`itl1`), because MAJIxp5 R finds none within ngspice's default of 100 at 0.45 V and -40 C; the
-sign-off runs with the same option. A point that fails is rerun once with twice the window and
-half the step, unless its operating point failed, which a longer window cannot change.
+expected output slew, and at most 2 ps, or a fortieth of the input ramp where that is longer,
+at most 4 ps. A fast input into a slow output needs the finer step. An operating point may take
+1000 Newton iterations (`itl1`), because MAJIxp5 R finds none within ngspice's default of 100 at
+0.45 V and -40 C; the sign-off runs with the same option. A point that fails is rerun once with
+twice the window and half the step, unless its operating point failed, which a longer window
+cannot change.
 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
 ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
