@@ -292,7 +292,8 @@ went in. DR-22 also rests on one core timing 16 unseen points of each of six cel
        was the 2 ps cap's (0.57 of the limit, at the fast input) with 16 % fewer steps.
      - The fine-step check of every arc; ``tests/test_spice.py`` (windows and step cap);
        ``tests/test_surface.py`` and ``tests/test_characterise.py`` (kernel kept between
-       searches). The README gives the CI time by stage.
+       searches). The clean-clone ``.ci/run`` of 2bc07b2 on 2 cores took 25 min 14 s, of
+       which characterisation was 1287 s; the README gives each stage.
    * - DR-23
      - Two arcs missed their 0.6 at 320 points, both at a slow-input, light-load domain corner at
        0.40 V: INVx1 L fall_transition at -40 C, 320 ps, 0.72 fF (fit 62.97 ps against 61.09 ps,
@@ -364,7 +365,8 @@ Review of the plan for the complete CI sample
        out is left out whole.
      - ``tests/test_mapping.py`` (a library without BUFx2 gives the not-run row);
        ``tests/test_liberty.py`` (a cell with one missed arc is absent); ``make map`` on the nine
-       CI libraries in every ``make check``, all mapped and proved in the run of bb29958.
+       CI libraries in every ``make check``, all mapped and proved in the
+       clean-clone ``.ci/run`` of 2bc07b2.
    * - R3-4
      - Completing the CI sample while keeping every other pending row would leave eight cell rows
        and two family rows saying that written cells are not characterised.

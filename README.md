@@ -168,13 +168,13 @@ related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
 The CI run writes its playback, kit error and mapping reports to `build/reports/ci/`, and
 `doc/results/` keeps those of the run named in each file.
 
-In the clean-clone `.ci/run` of commit bb29958 on 2 cores (`taskset -c 0,1`, 2026-12-20), every
+In the clean-clone `.ci/run` of commit 2bc07b2 on 2 cores (`taskset -c 0,1`, 2026-12-20), every
 arc of the twelve CI cells was written and the sign-off's last line was SIGNOFF PASS. Each arc
-took 320 points, and the worst playback errors of the 23 arcs lay between 0.11 and 0.50 bound
-units. The largest was on XOR2xp5_ASAP7_75t_SL B to Y under `!A` (fall_transition at 0.40 V,
--40 C, 320 ps, 0.36 fF). The sign-off's median error against the kit's tables at tt_0p70v_25c was
-2.25 % over 9520 entries: 2.82 % for R, 2.07 % for L and 1.96 % for SL. Yosys mapped the adder
-with every library, and each mapped netlist was proved equal to the RTL.
+took 320 points (BUFx2 SL 304), and the worst playback errors of the 23 arcs lay between 0.12 and
+0.50 bound units. The largest was on XOR2xp5_ASAP7_75t_SL B to Y under `!A` (fall_transition at
+0.40 V, -40 C, 320 ps, 0.36 fF). The sign-off's median error against the kit's tables at
+tt_0p70v_25c was 2.24 % over 9472 entries: 2.82 % for R, 2.06 % for L and 1.91 % for SL. Yosys
+mapped the adder with every library, and each mapped netlist was proved equal to the RTL.
 
 | flavour | mapped cells | area (um2) |
 |---|---|---|
@@ -182,18 +182,19 @@ with every library, and each mapped netlist was proved equal to the RTL.
 | L | 21 INVx1, 46 NAND2xp5 | 3.6013 |
 | SL | 3 INVx1, 16 NAND2xp5, 11 XOR2xp5 | 2.5078 |
 
-The run took 34 min 43 s, of which the characterisation of the twelve cells was 29 min 12 s.
+The run took 25 min 14 s, of which the characterisation of the twelve cells was 21 min 27 s, with
+nothing else running on the machine.
 
 | stage | wall time |
 |---|---|
-| install | 52 s |
-| tests | 39 s |
-| check-netlists | 1 s |
-| characterise | 1752 s |
-| liberty | 17 s |
-| report | 3 s |
-| signoff (faults 172 s) | 212 s |
-| map | 7 s |
+| install | 34 s |
+| tests | 25 s |
+| check-netlists | 0 s |
+| characterise | 1287 s |
+| liberty | 14 s |
+| report | 2 s |
+| signoff (faults 115 s) | 146 s |
+| map | 5 s |
 | histogram | 0 s |
 
 The committed libraries of the CI sample are in `lib/ci/`; `make check` rebuilds them and the
