@@ -5,6 +5,12 @@ VENV := .venv
 CW := env PYTHONPATH=src $(VENV)/bin/python -m cornerwatch
 JOB ?= config/default.toml
 CI_JOB := config/ci.toml
+CI_FFSS_JOB := config/ci_ffss.toml
+# Sign-off configuration of each job
+SIGNOFF_ci := cornerwatch
+SIGNOFF_ci_ffss := cornerwatch_ffss
+SIGNOFF_default := cornerwatch_default
+SIGNOFF_NAME = $(SIGNOFF_$(basename $(notdir $(JOB))))
 STAGE := scripts/stage.sh
 SELECT := $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS))
 
@@ -29,7 +35,13 @@ check:
 	@echo "== signoff/pending"; cat signoff/pending
 	$(STAGE) signoff signoff run signoff/cornerwatch.toml
 	$(STAGE) map $(CW) map $(CI_JOB)
-	$(STAGE) histogram $(CW) histogram --out build/reports/ci
+	$(STAGE) histogram $(CW) histogram --signoff build/signoff/cornerwatch --out build/reports/ci
+	$(STAGE) characterise-ffss $(CW) characterise $(CI_FFSS_JOB)
+	$(STAGE) liberty-ffss $(CW) liberty $(CI_FFSS_JOB)
+	$(STAGE) report-ffss $(CW) report $(CI_FFSS_JOB)
+	$(STAGE) signoff-ffss signoff run signoff/cornerwatch_ffss.toml
+	$(STAGE) map-ffss $(CW) map $(CI_FFSS_JOB)
+	$(STAGE) histogram-ffss $(CW) histogram --signoff build/signoff/cornerwatch_ffss --out build/reports/ci_ffss
 	@echo "== wall time by stage"; cat build/stage-times
 
 venv: $(VENV)/.installed
@@ -57,8 +69,11 @@ lib: venv
 report: venv
 	$(CW) report $(JOB) $(SELECT)
 
-signoff:
-	signoff run signoff/cornerwatch.toml
+# Sign off what a job wrote (default: make run's libraries), then draw its kit error histograms
+signoff: venv
+	@test -n "$(SIGNOFF_NAME)" || { echo "no sign-off configuration for $(JOB)"; exit 1; }
+	signoff run signoff/$(SIGNOFF_NAME).toml
+	$(CW) histogram --signoff build/signoff/$(SIGNOFF_NAME) --out build/reports/$(basename $(notdir $(JOB)))
 
 # Map the small design with each library of a job and prove it
 map: venv

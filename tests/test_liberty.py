@@ -259,7 +259,7 @@ def write_cell_surfaces(build, cell):
     path = build / "surfaces" / "tt" / "R" / f"{cell}.json"
     path.parent.mkdir(parents=True)
     loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
-    metadata = {"cell": cell, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
+    metadata = {"cell": cell, "process": "tt", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
                 "index_1": [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], "index_2": loads, "arcs": []}
     save_surfaces(path, {}, metadata)
 
@@ -301,7 +301,7 @@ def write_fitted_cell(build, cell, inputs, arcs):
         for quantity in QUANTITIES:
             name = f"{arc['name']}/{quantity}"
             surfaces[name] = fit_surface(points, values, domain, name)
-    metadata = {"cell": cell, "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
+    metadata = {"cell": cell, "process": "tt", "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08], "arcs": arcs}
     path = build / "surfaces" / "tt" / "R" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)

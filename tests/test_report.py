@@ -31,7 +31,7 @@ def test_missing_pending_list_fails(tmp_path):
 
 def test_left_out_arc_needs_its_row():
     print("report: an arc left out without a row is a problem, with a row it is not")
-    key = arc_key("ci", "AOI22xp5_ASAP7_75t_L", "B2->Y")
+    key = arc_key("ci", "tt", "AOI22xp5_ASAP7_75t_L", "B2->Y")
     missed = {key: "playback worst 1.10 bound units"}
     assert check_pending("ci", missed, {}) == [
         f"{key} is left out (playback worst 1.10 bound units) but signoff/pending has no row for it"]
@@ -40,7 +40,17 @@ def test_left_out_arc_needs_its_row():
 
 def test_row_of_a_passing_arc_is_a_problem():
     print("report: a row for an arc that passes must go, in this set only")
-    key = arc_key("ci", "BUFx2_ASAP7_75t_R", "A->Y")
-    other = arc_key("default", "BUFx2_ASAP7_75t_R", "A->Y")
+    key = arc_key("ci", "tt", "BUFx2_ASAP7_75t_R", "A->Y")
+    other = arc_key("default", "tt", "BUFx2_ASAP7_75t_R", "A->Y")
     problems = check_pending("ci", {}, {key: "worst 0.7", other: "worst 0.7", "release2:watch": "not built"})
     assert problems == [f"signoff/pending row {key} names an arc that passes or is not in this job"]
+
+
+def test_arc_key_names_the_process():
+    print("report: an arc's row names its set and process, so a miss on ss is not the tt arc's row")
+    assert arc_key("ci_ffss", "ss", "INVx1_ASAP7_75t_R", "A->Y") == "playback:ci_ffss/ss/INVx1_ASAP7_75t_R/A->Y"
+    missed = {arc_key("ci_ffss", "ss", "INVx1_ASAP7_75t_R", "A->Y"): "playback worst 0.77 bound units"}
+    tt_row = {arc_key("ci_ffss", "tt", "INVx1_ASAP7_75t_R", "A->Y"): "worst 0.77"}
+    assert len(check_pending("ci_ffss", missed, tt_row)) == 2
+    # A row of the set ci does not stand for the set ci_ffss, nor the other way round
+    assert check_pending("ci", {}, {"playback:ci_ffss/ss/X/A->Y": "worst 0.7"}) == []

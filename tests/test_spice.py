@@ -369,3 +369,36 @@ def test_retry_doubles_window_and_halves_step():
     assert retry.t_fall - retry.t_rise == pytest.approx(2 * (window.t_fall - window.t_rise))
     assert retry.stop - retry.t_fall == pytest.approx(2 * (window.stop - window.t_fall))
     assert retry.step == pytest.approx(window.step / 2)
+
+
+# Windows at the ends of the process range
+
+def test_slowest_ss_point_in_its_first_window(tmp_path):
+    print("spice: BUFx2 R on 7nm_SS at 0.40 V, -40 C, 320 ps, 92.16 fF settles in the window of the SS kit estimate")
+    from cornerwatch.characterise import kit_estimates
+    delay, slew = kit_estimates(BUFFER, "A", ["Y"], 0.40, 320.0, 92.16, "ss")
+    window = plan_window(0.40, 320.0, 92.16, delay, slew)
+    session = Session(BUFFER, "ss", -40.0, "A", (), (("Y", 0, 1),), (window,))
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs", use_cache=False)
+    result = simulator.run_once([session])[0][0]
+    print(f"spice: window {window.stop:.0f} ps at a {window.step:g} ps step: {result}")
+    assert "failed" not in result
+    # The figures of review case R3-2: a 1.83 ns rise with a 2.87 ns slew
+    assert result["Y"]["rise_delay"] == pytest.approx(1830.0, rel=0.01)
+    assert result["Y"]["rise_slew"] == pytest.approx(2870.0, rel=0.01)
+
+
+def test_fastest_ff_point_against_a_finer_step(tmp_path):
+    print("spice: BUFx2 R on 7nm_FF at 0.90 V, -40 C, 5 ps, 1.44 fF agrees with a run at a fifth of its step")
+    from cornerwatch.characterise import kit_estimates
+    delay, slew = kit_estimates(BUFFER, "A", ["Y"], 0.90, 5.0, 1.44, "ff")
+    window = plan_window(0.90, 5.0, 1.44, delay, slew)
+    fine = replace(window, step=window.step / 5)
+    sessions = [Session(BUFFER, "ff", -40.0, "A", (), (("Y", 0, 1),), (planned,)) for planned in (window, fine)]
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs", use_cache=False)
+    coarse, finer = (outcome[0] for outcome in simulator.run_once(sessions))
+    print(f"spice: step {window.step:.3f} ps: {coarse}; step {fine.step:.3f} ps: {finer}")
+    assert "failed" not in coarse and "failed" not in finer
+    for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
+        assert abs(coarse["Y"][name] - finer["Y"][name]) <= max(0.005 * finer["Y"][name], 0.2)
+    assert 5.0 < coarse["Y"]["rise_delay"] < 20.0

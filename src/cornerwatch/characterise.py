@@ -35,6 +35,28 @@ def log(message):
     print(f"[characterise] {message}", flush=True)
 
 
+def runs_left(designs, budget):
+    """Points still to come at most, one for each side state: each unfinished design up to its cap, then every design's
+    playback points and one fine-step point an arc, each over the design's side states."""
+    left = 0
+    for design in designs:
+        states = len(design.states)
+        if not design.done:
+            left += max(budget["cap"] - len(design.points), 0) * states
+        left += (budget["playback"] + 16 + len(playback_cases(design.cell))) * states + len(design.arcs)
+    return left
+
+
+def progress_line(process, stage, done, left, elapsed):
+    """Points done and left, each side state of a point counted once, with the time left at the
+    rate so far."""
+    if done <= 0:
+        estimate = "time left not known yet"
+    else:
+        estimate = f"about {elapsed / done * left / 60:.1f} min left"
+    return f"{process} {stage}: {done} points done, at most {left} left, {estimate}"
+
+
 def state_key(state):
     return "".join(f"{pin}{value}" for pin, value in state) or "none"
 
@@ -84,21 +106,21 @@ def arc_samples(design, arc, quantity, indices=None):
     return points[keep], values[keep]
 
 
-def kit_estimates(cell, pin, outputs, vdd, slew, load):
-    """Kit-table delay and slew at the nearest slew and load, largest over outputs and edges,
-    scaled by (0.7 / V)^2."""
-    scale = (0.7 / vdd) ** 2
+def kit_estimates(cell, pin, outputs, vdd, slew, load, process="tt"):
+    """The process's kit-table delay and slew at the nearest slew and load, largest over
+    outputs and edges, scaled by (V_nom / V)^2 from that table's nominal supply."""
+    scale = (kitlib.read_header(kitlib.find_cell(cell, None, process)).nom_voltage / vdd) ** 2
     delays, slews = [], []
     for output in outputs:
         for edge in ("rise", "fall"):
-            delays.append(kitlib.kit_estimate(cell, output, pin, edge, slew, load))
-            slews.append(kitlib.kit_slew_estimate(cell, output, pin, edge, slew, load))
+            delays.append(kitlib.kit_estimate(cell, output, pin, edge, slew, load, process=process))
+            slews.append(kitlib.kit_slew_estimate(cell, output, pin, edge, slew, load, process=process))
     return max(delays) * scale, max(slews) * scale
 
 
 def first_estimates(cell, design, point):
     vdd, _, slew, load = point
-    return kit_estimates(cell, design.pin, [arc.output for arc in design.arcs], vdd, slew, load)
+    return kit_estimates(cell, design.pin, [arc.output for arc in design.arcs], vdd, slew, load, design.process)
 
 
 def surface_estimates(design, points):
@@ -284,7 +306,10 @@ class Characteriser:
         self.build = Path(build)
         header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
         self.thresholds = Thresholds.from_header(header)
-        self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache)
+        self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache,
+                                   report=lambda done, total, elapsed: log(
+                                       f"{process}: {done} of {total} sessions of this batch, "
+                                       f"about {elapsed / done * (total - done) / 60:.1f} min left in it"))
         self.cell_info = {}
 
     def simulate(self, jobs):
@@ -336,10 +361,14 @@ class Characteriser:
         self.simulate(jobs)
 
         # Add rounds until the fit is inside its share or the cap is reached
+        round_number = 0
         while True:
             active = [design for design in designs if not design.done]
             if not active:
                 break
+            round_number += 1
+            log(progress_line(self.process, f"round {round_number}", self.simulator.simulated,
+                              runs_left(designs, self.budget), time.time() - started))
             jobs = []
             fitting = time.time()
             worsts = fit_designs(active, self.simulator.workers)
@@ -377,6 +406,8 @@ class Characteriser:
             if jobs:
                 self.simulate(jobs)
 
+        log(progress_line(self.process, "playback", self.simulator.simulated,
+                          runs_left(designs, self.budget), time.time() - started))
         self.playback(designs)
         self.fine_step(designs)
         for cell in self.cells:
@@ -495,4 +526,14 @@ def surface_path(cell, process, build=kit.BUILD):
 
 
 def read_cell_surfaces(cell, process, build=kit.BUILD):
-    return load_surfaces(surface_path(cell, process, build))
+    """A cell's surfaces on one process; a process not characterised, or a file fitted on
+    another process, is refused."""
+    path = surface_path(cell, process, build)
+    if not path.is_file():
+        raise CornerwatchError(f"{path}: {cell} has no surfaces on process {process}; "
+                               f"characterise a job whose processes hold {process}")
+    surfaces, metadata = load_surfaces(path)
+    if metadata.get("process") != process:
+        raise CornerwatchError(f"{path}: surfaces fitted on process {metadata.get('process')!r}, "
+                               f"read for process {process}")
+    return surfaces, metadata

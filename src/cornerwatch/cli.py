@@ -3,7 +3,8 @@ import argparse
 import sys
 import time
 
-from .config import CONFIG, all_cells, corner_by_name, load_job
+from .config import CONFIG, all_cells, load_job
+from .config import job_corners as config_job_corners
 from .errors import CornerwatchError
 
 
@@ -12,15 +13,14 @@ def job_cells(job, chosen):
 
 
 def job_corners(job, chosen):
-    names = chosen.split(",") if chosen else list(job["corners"])
-    return [corner_by_name(name) for name in names]
+    return config_job_corners(job, chosen.split(",") if chosen else None)
 
 
 def command_characterise(options):
     from .characterise import Characteriser
     job = load_job(options.job)
     cells = job_cells(job, options.cells)
-    for process in job.get("processes", ["tt"]):
+    for process in job["processes"]:
         Characteriser(cells, process, job["budget"], workers=options.workers).run()
 
 
@@ -53,7 +53,7 @@ def command_check_netlists(options):
 
 def command_histogram(options):
     from .histogram import write_histograms
-    return write_histograms(out=options.out, run=options.run)
+    return write_histograms(signoff=options.signoff, out=options.out, run=options.run)
 
 
 def command_bench(options):
@@ -83,6 +83,7 @@ def main(argv=None):
     sub.set_defaults(function=command_check_netlists)
 
     sub = commands.add_parser("histogram", help="kit error histograms from the last sign-off run")
+    sub.add_argument("--signoff", default="build/signoff/cornerwatch", help="folder of the sign-off run to read")
     sub.add_argument("--out", default="build/reports/ci", help="folder for the histogram files")
     sub.add_argument("--run", default="the last make check", help="name of the run, written into each file")
     sub.set_defaults(function=command_histogram)

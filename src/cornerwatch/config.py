@@ -128,4 +128,23 @@ def load_job(path):
     for key in ("set", "cells", "corners", "budget"):
         if key not in data:
             raise CornerwatchError(f"{path}: missing key {key}")
+    processes = data.setdefault("processes", ["tt"])
+    if not isinstance(processes, list) or not processes:
+        raise CornerwatchError(f"{path}: processes must be a list of one or more of {', '.join(PROCESSES)}")
+    for process in processes:
+        if process not in PROCESSES:
+            raise CornerwatchError(f"{path}: unknown process {process!r}; the kit has {', '.join(PROCESSES)}")
     return data
+
+
+def job_corners(job, names=None, path=None):
+    """The named corners of a job (all of its own by default); a corner on a process that the
+    job does not characterise is refused."""
+    corners = []
+    for name in names or job["corners"]:
+        corner = corner_by_name(name, path)
+        if corner.process not in job["processes"]:
+            raise CornerwatchError(f"corner {corner.name} is on process {corner.process}, which set {job['set']} "
+                                   f"does not characterise (processes {', '.join(job['processes'])})")
+        corners.append(corner)
+    return corners

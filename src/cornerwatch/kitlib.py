@@ -677,19 +677,19 @@ def _bracket(axis, value):
 
 # Kit estimates
 
-def kit_estimate(cell, output, related_pin, edge, slew_ps, load_ff, flavour=None):
-    return _kit_lookup("cell", cell, output, related_pin, edge, slew_ps, load_ff, flavour)
+def kit_estimate(cell, output, related_pin, edge, slew_ps, load_ff, flavour=None, process="tt"):
+    return _kit_lookup("cell", cell, output, related_pin, edge, slew_ps, load_ff, flavour, process)
 
 
-def kit_slew_estimate(cell, output, related_pin, edge, slew_ps, load_ff, flavour=None):
-    return _kit_lookup("transition", cell, output, related_pin, edge, slew_ps, load_ff, flavour)
+def kit_slew_estimate(cell, output, related_pin, edge, slew_ps, load_ff, flavour=None, process="tt"):
+    return _kit_lookup("transition", cell, output, related_pin, edge, slew_ps, load_ff, flavour, process)
 
 
-def _kit_lookup(kind, cell, output, related_pin, edge, slew_ps, load_ff, flavour):
+def _kit_lookup(kind, cell, output, related_pin, edge, slew_ps, load_ff, flavour, process):
     if edge not in ("rise", "fall"):
         raise CornerwatchError(f"edge {edge!r} must be rise or fall")
     key = f"cell_{edge}" if kind == "cell" else f"{edge}_transition"
-    path = find_cell(cell, flavour, "tt")
+    path = find_cell(cell, flavour, process)
     header = read_header(path)
     kit_cell = read_cell(path, cell)
 

@@ -148,7 +148,7 @@ def measure_capacitance(cells, corner, build, thresholds, workers=None):
             if arc is None:
                 raise CornerwatchError(f"{cell}: input {pin} has no arc to take a side state from")
             state = parse_state(arc["side_states"][0], [name for name in inputs if name != pin])
-            delay, slew = kit_estimates(cell, pin, [arc["output"]], corner.vdd, CAPACITANCE_SLEW, load)
+            delay, slew = kit_estimates(cell, pin, [arc["output"]], corner.vdd, CAPACITANCE_SLEW, load, corner.process)
             window = plan_window(corner.vdd, CAPACITANCE_SLEW, load, delay, slew)
             levels = output_levels(metadata, pin, dict(state))
             sessions.append(Session(cell, corner.process, corner.temp, pin, state, levels, (window,), save_current=True))

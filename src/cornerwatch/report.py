@@ -30,8 +30,8 @@ def pending_rows(path=PENDING):
     return rows
 
 
-def arc_key(set_name, cell, arc):
-    return f"{KEY}:{set_name}/{cell}/{arc}"
+def arc_key(set_name, process, cell, arc):
+    return f"{KEY}:{set_name}/{process}/{cell}/{arc}"
 
 
 def describe_point(point):
@@ -59,7 +59,7 @@ def table_rows(set_name, cells, process, build):
                 arc["status"],
             ])
             if arc["status"] != "passed":
-                missed[arc_key(set_name, cell, arc["name"])] = "; ".join(arc["reasons"])
+                missed[arc_key(set_name, process, cell, arc["name"])] = "; ".join(arc["reasons"])
     return rows, missed
 
 

@@ -3,6 +3,7 @@ import os
 import queue
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -244,8 +245,9 @@ def run_session(session, netlist, folder, thresholds):
 class Simulator:
     """Runs sessions through the cache and a pool of workers, one run folder each."""
 
-    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True):
+    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None):
         self.thresholds = thresholds
+        self.report = report          # called with (done, total, seconds) at each tenth of a large batch
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.cache = Cache(cache)
         self.runs = Path(runs)
@@ -305,10 +307,20 @@ class Simulator:
             finally:
                 folders.put(folder)
 
+        started, marks = time.time(), progress_marks(len(pending))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            for index, key, outcome in pool.map(work, pending):
+            for done, (index, key, outcome) in enumerate(pool.map(work, pending), start=1):
                 results[index] = outcome
                 self.simulated += len(outcome)
                 if self.use_cache:
                     self.cache.put(key, outcome)
+                if self.report and done in marks:
+                    self.report(done, len(pending), time.time() - started)
         return results
+
+
+def progress_marks(total, smallest=100):
+    """Session counts at which a batch of at least `smallest` sessions reports, each tenth but the last."""
+    if total < smallest:
+        return set()
+    return {total * tenth // 10 for tenth in range(1, 10)}

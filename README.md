@@ -46,14 +46,24 @@ the transient. That level is not the rail itself: leakage holds NAND2xp5 SL 0.8 
 0.40 V and 125 C.
 
 The window of a point gives the rising input its ramp, 4 delays and 3 output slews, and the
-falling input its ramp, 2 delays and 2 output slews, from the kit's tables scaled by (0.7 / V)^2
-for the first design and from the surfaces after it. The maximum step is a fortieth of the
+falling input its ramp, 2 delays and 2 output slews. For the first design these come from the
+kit's tables of the same process (TT, SS or FF), scaled by (V_nom / V)^2 from that table's
+nominal supply, and after it from the surfaces. The maximum step is a fortieth of the
 expected output slew, and at most 2 ps, or a fortieth of the input ramp where that is longer,
 at most 4 ps. A fast input into a slow output needs the finer step. An operating point may take
 1000 Newton iterations (`itl1`), because MAJIxp5 R finds none within ngspice's default of 100 at
 0.45 V and -40 C; the sign-off runs with the same option. A point that fails is rerun once with
 twice the window and half the step, unless its operating point failed, which a longer window
 cannot change.
+
+A job's `processes` list chooses the model files: `tt`, `ss` and `ff` are the kit's `7nm_TT.pm`,
+`7nm_SS.pm` and `7nm_FF.pm`. Each process is characterised on its own, over the same (V, T,
+slew, load) domain, with its own surfaces (`build/surfaces/<process>/`), cache keys (the model
+file is part of each key) and playback. A corner's process picks the surfaces that write it. A
+corner on a process that the job does not list, a process whose surfaces were never written, and
+a surface file read for a process other than its own are refused with a message that names the
+process. A characterisation prints, for each process and round, the points done and at most
+left with the time left at the rate so far, and every tenth of a large batch of sessions.
 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
 ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
@@ -82,18 +92,20 @@ temperature.
 You need the machine's tools on `PATH`: `ngspice` 45 with `bsimcmg.osdi`, OpenSTA (`sta`), Yosys,
 Python 3.11, and `signoff`. The ASAP7 kit is read from `$PDK_ROOT/asap7` (default `/opt/pdk`) and
 its Liberty and LEF from `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`). The Python
-packages (numpy, scipy, scikit-learn, spicelib, pytest) are installed into `.venv` by the first
+packages (numpy, scipy, scikit-learn, spicelib, matplotlib, pytest) are installed into `.venv` by the first
 `make` command.
 
 ## Running
 
 | command | what it does |
 |---|---|
-| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample at tt 0.70 V 25 C, tt 0.45 V -40 C and tt 0.45 V 125 C, at the full budget |
-| `make check` | everything CI does: tests, netlist guard, the CI sample afresh, its Liberty, the playback report, `signoff run`, and the mapping check |
+| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget |
+| `make signoff` | `signoff run` on what `make run` wrote (`signoff/cornerwatch_default.toml`, with the kit comparison at all three shipped corners), then the kit error histograms of that run in `build/reports/default/` |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the mapping check and the histograms; then the same for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
 
-`make run` writes the libraries to `build/lib/default/`, and the playback and mapping reports to
-`build/reports/default/`. You can choose other cells or corners of a job with
+`make run` writes the libraries to `build/lib/default/`, and the playback reports (one a process)
+and the mapping report to `build/reports/default/`. `make signoff` adds the kit error histograms
+there. `make signoff JOB=config/ci.toml` and `JOB=config/ci_ffss.toml` sign off the CI jobs. You can choose other cells or corners of a job with
 `make run CELLS=... CORNERS=...`, or name another job with `JOB=config/ci.toml`. Corners are listed
 in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.90 V, -40 to
 125 C) is refused.
@@ -103,7 +115,9 @@ Other targets are `make check-netlists` (the flavour guard over every cell of
 `make map` (the mapping check alone, on the libraries a job has written), `make bench` and
 `make pending`.
 
-The twelve cells of both jobs are these, so that every library written can map logic:
+The twelve cells of `make run` and of the CI sample on TT are these, so that every library
+written can map logic. On SS and FF, CI characterises only INVx1, NAND2xp5 and BUFx2 of each
+flavour.
 
 | flavour | cells |
 |---|---|
@@ -116,9 +130,16 @@ The twelve cells of both jobs are these, so that every library written can map l
 The project needs the command `signoff`, which is installed and tested on the machine. It reads
 every written library with OpenSTA and Yosys, re-simulates delays and slews on and between grid
 points, compares the tables with the kit's own at the corner that the kit ships, checks the
-committed libraries against the rebuilt ones, and plants the project's faults. The configuration
-is `signoff/cornerwatch.toml`, which includes the locked limits in
-`signoff/cornerwatch.limits.toml`.
+committed libraries against the rebuilt ones, and plants the project's faults. Each configuration
+is run whole:
+
+| configuration | signs off | kit comparison at |
+|---|---|---|
+| `signoff/cornerwatch.toml` | the CI sample on TT (`build/lib/ci/`, committed in `lib/ci/`), with the planted faults | tt_0p70v_25c |
+| `signoff/cornerwatch_ffss.toml` | the CI mapping cells on SS and FF (`build/lib/ci_ffss/`, committed in `lib/ci_ffss/`) | ss_0p63v_100c, ff_0p77v_0c |
+| `signoff/cornerwatch_default.toml` | what `make run` wrote (`build/lib/default/`) | all three |
+
+The first and the last include the locked limits in `signoff/cornerwatch.limits.toml`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason.
@@ -142,6 +163,16 @@ equal to the RTL with a SAT miter over the cells' Liberty functions (`synth/prov
 that finds a counterexample or gives no verdict fails. The report,
 `build/reports/<set>/mapping.md`, gives the cell count and area of each mapped design.
 
+## Kit comparison
+
+At each corner that the kit ships (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c) the sign-off compares
+every delay and slew entry of the written tables with the kit's table of the same arc, and writes
+each entry to `build/signoff/<configuration>/models/reference.<corner>.csv`. `cornerwatch
+histogram` reads that file and writes, per corner, `kit_error_<corner>.md` with the median and the
+histogram of each flavour and table kind (cell_rise, cell_fall, rise_transition,
+fall_transition) and the median of each cell, the same histograms as `kit_error_<corner>.png`
+(drawn with matplotlib), and `kit_error_summary.md`, the median per flavour and corner.
+
 ## Configuration
 
 | file | holds |
@@ -150,7 +181,8 @@ that finds a counterexample or gives no verdict fails. The report,
 | `config/domain.toml` | supply, temperature ladder and slew range |
 | `config/corners.toml` | named corners: process, supply, temperature |
 | `config/default.toml` | the job of `make run` and its budget |
-| `config/ci.toml` | the CI sample and its budget |
+| `config/ci.toml` | the CI sample on TT and its budget |
+| `config/ci_ffss.toml` | the CI mapping cells on SS and FF and their budget |
 | `config/playback.toml` | fixed playback cases |
 
 A budget gives the first design, the round size, the point cap and the playback count of each
