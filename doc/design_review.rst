@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any code was written. Each finding below was shown by a failing
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
 DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built,
-and DR-21 to DR-26 while the CI sample was completed. They changed the plan, so they are held to
-the same standard. R2-1 to R2-5 are the cases of the second reading of the plan, and R3-1 and
-R3-4 those of the review of the plan for the complete CI sample that this stage builds; each ends
-with what became of it.
+DR-21 to DR-26 while the CI sample was completed, and DR-27 when the SS and FF model files came
+in. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
+the second reading of the plan, and R3-1, R3-2 and R3-4 those of the review of the plan for the
+complete CI sample and its SS and FF part; each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -342,6 +342,28 @@ went in. DR-22 also rests on one core timing 16 unseen points of each of six cel
      - ``tests/test_spice.py`` (the op with inputs low converges with the deck's options and
        fails without them); the sign-off's logic and arcs checks at tt_0p45v_m40c.
 
+Findings while adding the SS and FF model files
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-27
+     - With three model files in one job, a playback row in ``signoff/pending`` was keyed by set,
+       cell and arc only. ``make run`` on TT, SS and FF left XOR2xp5 SL A to Y under ``!B`` out at
+       ff_0p77v_0c (0.64 bound units) while the same arc passed on TT (0.36) and SS (0.37), so one
+       row would have stood for a miss on FF and a pass on two other model files.
+     - medium
+     - A playback row names the process: ``playback:<set>/<process>/<cell>/<arc>``.
+     - ``tests/test_report.py`` (an SS miss is not the TT arc's row; the sets ci and ci_ffss keep
+       apart); the rows of ``make run`` and of CI on FF in ``signoff/pending``.
+
 Review of the plan for the complete CI sample
 ----------------------------------------------
 
@@ -366,7 +388,25 @@ Review of the plan for the complete CI sample
      - ``tests/test_mapping.py`` (a library without BUFx2 gives the not-run row);
        ``tests/test_liberty.py`` (a cell with one missed arc is absent); ``make map`` on the nine
        CI libraries in every ``make check``, all mapped and proved in the
-       clean-clone ``.ci/run`` of 2bc07b2.
+       clean-clone ``.ci/run`` of 2bc07b2. In the clean-clone ``.ci/run`` of 214fdc9,
+       INVx1_ASAP7_75t_R missed its playback on FF (0.93 bound units), was left out of
+       cornerwatch_R_ff_0p77v_0c, and that library was not mapped and stands in
+       ``signoff/pending`` beside the cell's row, with no crash.
+   * - R3-2
+     - The CI sample with INVx1, NAND2xp5 and BUFx2 in three flavours needs about 27 minutes on
+       2 cores at TT; the whole sample on three model files would take 80, and an SS point at
+       0.40 V, -40 C, 320 ps, 92.16 fF has a 33 ns window (1.83 ns delay, 2.87 ns slew), about
+       3 s.
+     - medium
+     - Fixed. CI runs SS and FF only for INVx1, NAND2xp5 and BUFx2 of each flavour
+       (``config/ci_ffss.toml``), signed off by their own configuration. In the clean-clone
+       ``.ci/run`` of 214fdc9 on 2 cores the TT sample took 22 min 43 s (characterise 1177 s) and
+       the SS and FF part 10 min 0 s (characterise-ffss 574 s), 32 min 44 s in all. The SS
+       point's window, planned from the SS kit table, is 14.5 ns at a 4 ps step; BUFx2 R rose
+       there in 1827.6 ps with a 2867 ps slew, settled in that first window, and the run took
+       0.85 s.
+     - The README's stage table of that run; ``tests/test_spice.py`` (the slowest SS point in
+       its first window, and the fastest FF point against a fifth of its step).
    * - R3-4
      - Completing the CI sample while keeping every other pending row would leave eight cell rows
        and two family rows saying that written cells are not characterised.

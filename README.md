@@ -197,39 +197,82 @@ related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
 
 ## Results
 
-The CI run writes its playback, kit error and mapping reports to `build/reports/ci/`, and
-`doc/results/` keeps those of the run named in each file.
+The CI run writes its playback, kit error and mapping reports to `build/reports/ci/` and
+`build/reports/ci_ffss/`, and `make run` with `make signoff` to `build/reports/default/`.
+`doc/results/` keeps those of the runs named in each file: `ci/` and `ci_ffss/` of a clean-clone
+CI run, `default/` of a `make run`.
 
-In the clean-clone `.ci/run` of commit 2bc07b2 on 2 cores (`taskset -c 0,1`, 2026-12-20), every
-arc of the twelve CI cells was written and the sign-off's last line was SIGNOFF PASS. Each arc
-took 320 points (BUFx2 SL 304), and the worst playback errors of the 23 arcs lay between 0.12 and
-0.50 bound units. The largest was on XOR2xp5_ASAP7_75t_SL B to Y under `!A` (fall_transition at
-0.40 V, -40 C, 320 ps, 0.36 fF). The sign-off's median error against the kit's tables at
-tt_0p70v_25c was 2.24 % over 9472 entries: 2.82 % for R, 2.06 % for L and 1.91 % for SL. Yosys
-mapped the adder with every library, and each mapped netlist was proved equal to the RTL.
+### make run
 
-| flavour | mapped cells | area (um2) |
+The `make run` of commit 8642ff0 on 6 cores (`taskset -c 2-7`, 2026-12-20) characterised the
+twelve cells on each model file at the full budget. Its report, mapping and `make signoff` were
+run again at 214fdc9, whose characterisation and Liberty code are those of 8642ff0.
+
+| model file | wall time | points simulated | failed after a rerun | arcs left out | worst playback of an arc written |
+|---|---|---|---|---|---|
+| 7nm_TT | 905 s | 21852 | 2 | none | 0.50 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_SS | 973 s | 21672 | 1 | none | 0.39 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_FF | 769 s | 22490 | 0 | XOR2xp5 SL A and B under the other input low (0.64, 0.62) | 0.27 (NAND2xp5 R B) |
+
+XOR2xp5 SL is therefore left out of `cornerwatch_SL_ff_0p77v_0c` and stands in `signoff/pending`
+by name with its errors; every other library holds all its cells. Yosys mapped the adder with all
+15 libraries and each mapped netlist was proved equal to the RTL. `make signoff` ended SIGNOFF
+OPEN, with only that cell's row open. The median error against the kit's tables, from the
+sign-off's reference files:
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.76 % | 3.53 % | 2.24 % |
+| L | 2.14 % | 2.71 % | 1.72 % |
+| SL | 1.93 % | 2.55 % | 1.66 % |
+| all | 2.25 % | 2.88 % | 1.92 % |
+
+The median of SL at ss_0p63v_100c, taken again from the 2912 rows of the reference file with
+`awk` and `sort`, is 2.5549 %, as the report gives (2.55 %).
+
+### CI
+
+In the clean-clone `.ci/run` of commit 214fdc9 on 2 cores (`taskset -c 0,1`, 2026-12-20, nothing
+else running), `signoff run signoff/cornerwatch.toml` ended SIGNOFF PASS and
+`signoff run signoff/cornerwatch_ffss.toml` SIGNOFF OPEN. On TT every arc of the twelve CI cells
+was written; the worst playback errors of the 23 arcs lay between 0.12 and 0.50 bound units, and
+the kit median error at tt_0p70v_25c was 2.24 % (R 2.82 %, L 2.06 %, SL 1.91 %). On SS and FF,
+INVx1_ASAP7_75t_R on FF played back at 0.93 after 320 points, so it is left out of
+`cornerwatch_R_ff_0p77v_0c`, that library is not mapped, and the three rows stand in
+`signoff/pending`; the other 23 arcs of the mapping cells on SS and FF lay between 0.11 and 0.43.
+The kit median error was 3.04 % at ss_0p63v_100c (R 3.67 %, L 2.80 %, SL 2.55 %) and 1.94 % at
+ff_0p77v_0c (R 2.37 %, L 1.75 %, SL 1.73 %).
+
+| flavour | mapped cells on TT | area (um2) |
 |---|---|---|
 | R | 21 INVx1, 43 NAND2xp5, 3 MAJIxp5 | 3.7325 |
 | L | 21 INVx1, 46 NAND2xp5 | 3.6013 |
 | SL | 3 INVx1, 16 NAND2xp5, 11 XOR2xp5 | 2.5078 |
 
-The run took 25 min 14 s, of which the characterisation of the twelve cells was 21 min 27 s, with
-nothing else running on the machine.
+With INVx1, NAND2xp5 and BUFx2 alone each SS and FF library that was mapped gave 67 cells and
+3.6013 um2.
+
+The run took 32 min 44 s: 22 min 43 s for the TT sample and 10 min 0 s for SS and FF.
 
 | stage | wall time |
 |---|---|
-| install | 34 s |
-| tests | 25 s |
-| check-netlists | 0 s |
-| characterise | 1287 s |
-| liberty | 14 s |
-| report | 2 s |
-| signoff (faults 115 s) | 146 s |
-| map | 5 s |
-| histogram | 0 s |
+| install | 26 s |
+| tests | 24 s |
+| check-netlists | 1 s |
+| characterise | 1177 s |
+| liberty | 11 s |
+| report | 1 s |
+| signoff (faults included) | 117 s |
+| map | 4 s |
+| histogram | 2 s |
+| characterise-ffss | 574 s |
+| liberty-ffss | 10 s |
+| report-ffss | 1 s |
+| signoff-ffss | 8 s |
+| map-ffss | 3 s |
+| histogram-ffss | 4 s |
 
-The committed libraries of the CI sample are in `lib/ci/`; `make check` rebuilds them and the
-sign-off holds the two copies to 1 % or 0.5 ps.
+The committed libraries of the CI sample are in `lib/ci/` and `lib/ci_ffss/`; `make check`
+rebuilds them and the sign-off holds the two copies to 1 % or 0.5 ps.
 
 The design review, with the failing case of every finding, is in `doc/design_review.rst`.
