@@ -14,7 +14,7 @@ SIGNOFF_NAME = $(SIGNOFF_$(basename $(notdir $(JOB))))
 STAGE := scripts/stage.sh
 SELECT := $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS))
 
-.PHONY: run check venv test check-netlists characterise lib report signoff map pending bench clean
+.PHONY: run check venv test check-netlists characterise lib report signoff map inversion pending bench clean
 
 # Main job on the embedded default
 run: venv
@@ -22,6 +22,7 @@ run: venv
 	$(CW) liberty $(JOB) $(SELECT)
 	$(CW) report $(JOB) $(SELECT)
 	$(CW) map $(JOB) $(SELECT)
+	$(CW) inversion $(JOB) $(if $(CELLS),--cells $(CELLS))
 
 # Everything CI does, each stage timed
 check:
@@ -36,6 +37,7 @@ check:
 	$(STAGE) signoff signoff run signoff/cornerwatch.toml
 	$(STAGE) map $(CW) map $(CI_JOB)
 	$(STAGE) histogram $(CW) histogram --signoff build/signoff/cornerwatch --out build/reports/ci
+	$(STAGE) inversion $(CW) inversion $(CI_JOB)
 	$(STAGE) characterise-ffss $(CW) characterise $(CI_FFSS_JOB)
 	$(STAGE) liberty-ffss $(CW) liberty $(CI_FFSS_JOB)
 	$(STAGE) report-ffss $(CW) report $(CI_FFSS_JOB)
@@ -78,6 +80,10 @@ signoff: venv
 # Map the small design with each library of a job and prove it
 map: venv
 	$(CW) map $(JOB) $(SELECT)
+
+# Temperature-inversion map of a job's cells on tt, with bisection in ngspice
+inversion: venv
+	$(CW) inversion $(JOB) $(if $(CELLS),--cells $(CELLS))
 
 pending:
 	@cat signoff/pending

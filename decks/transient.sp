@@ -3,7 +3,7 @@
 .include "${model}"
 .include "${netlist}"
 .temp ${temp}
-.option noinit itl1=1000
+.option noinit ${options}
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

@@ -349,10 +349,18 @@ quit
 
 def test_deck_options_find_the_cold_operating_point(tmp_path):
     print("spice: MAJIxp5 R at 0.45 V, -40 C, inputs low, finds its operating point only with the deck's itl1")
-    (options,) = re.findall(r"^\.option .*$", (DECKS / "transient.sp").read_text(), re.M)
-    assert "itl1=1000" in options
+    deck = deck_text(buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0)), kit.prepare(BUFFER), tmp_path)
+    (options,) = re.findall(r"^\.option .*$", deck, re.M)
+    assert options == ".option noinit itl1=1000"
     assert cold_majority_op(tmp_path / "plain", ".option noinit") is None
     assert cold_majority_op(tmp_path / "deck", options) == pytest.approx(0.45, abs=0.001)
+
+
+def test_session_options_join_the_deck_options(tmp_path):
+    print("spice: a session's own options follow itl1 on the deck's .option line")
+    session = replace(buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0)), options="reltol=1e-05")
+    (options,) = re.findall(r"^\.option .*$", deck_text(session, kit.prepare(BUFFER), tmp_path), re.M)
+    assert options == ".option noinit itl1=1000 reltol=1e-05"
 
 
 def test_garbled_level_line_fails_the_point():

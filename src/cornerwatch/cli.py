@@ -45,6 +45,12 @@ def command_map(options):
     check_mapping(job, job_cells(job, options.cells), job_corners(job, options.corners), run=options.run)
 
 
+def command_inversion(options):
+    from .inversion import write_inversion
+    job = load_job(options.job)
+    write_inversion(job, job_cells(job, options.cells), run=options.run, workers=options.workers)
+
+
 def command_check_netlists(options):
     from .netcheck import check_netlists
     cells = options.cells.split(",") if options.cells else all_cells()
@@ -69,7 +75,8 @@ def main(argv=None):
             ("characterise", command_characterise, "simulate and fit every arc of a job's cells"),
             ("liberty", command_liberty, "write NLDM libraries at the job's corners"),
             ("report", command_report, "playback report and the pending rows that it needs"),
-            ("map", command_map, "map the small design with each written library and prove it equal to the RTL")):
+            ("map", command_map, "map the small design with each written library and prove it equal to the RTL"),
+            ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")

@@ -97,6 +97,7 @@ class Session:
     outputs: tuple        # ((output, level before, level after the rising input), ...)
     windows: tuple
     save_current: bool = False
+    options: str = ""     # more .option settings, such as a tighter reltol
 
     @property
     def state_name(self):
@@ -157,6 +158,7 @@ def deck_text(session, netlist, folder):
     return template.substitute(
         cell=session.cell, pin=session.pin, state=session.state_name, process=session.process,
         temp=number(session.temp), model=kit.model_file(session.process),
+        options=" ".join(["itl1=1000", *session.options.split()]),
         netlist=os.path.relpath(netlist, folder), ports=" ".join(ports),
         inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets),
         points="\n".join(points))

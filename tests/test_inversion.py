@@ -1,0 +1,259 @@
+# Temperature-inversion map tests
+import json
+import os
+import re
+import subprocess
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from cornerwatch import kit
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.inversion import (
+    AGREE_MV, COLD, HOT, LINE_SLEW, RELTOL, STEP_CHECK_MV, STEP_PS, V_HIGH, V_LOW, Bisection, Root, build_map,
+    check_pending, flavour_largest, judge, line_spline, linear_derate, roots_of, sign_changes, sign_table,
+    supply_grid, surface_roots,
+)
+
+GRID = np.array(supply_grid())
+
+
+def grid_roots(g):
+    """Roots of g from its samples on the line grid, as the map finds its brackets."""
+    values = g(GRID)
+    return [a if a == b else brentq(g, a, b) for a, b in sign_changes(GRID, values)]
+
+
+# Roots of a line
+
+def test_grid_spans_the_range():
+    print(f"inversion: the line grid runs {V_LOW} to {V_HIGH} V")
+    assert GRID[0] == V_LOW and GRID[-1] == V_HIGH and len(GRID) == 13
+
+
+@pytest.mark.parametrize("root", [V_LOW + 0.001, V_HIGH - 0.001])
+def test_root_just_inside_the_range(root):
+    print(f"inversion: a root at {root:.3f} V is found")
+    assert grid_roots(lambda v: v - root) == [pytest.approx(root, abs=1e-9)]
+
+
+@pytest.mark.parametrize("root", [V_LOW - 0.001, V_HIGH + 0.001])
+def test_root_just_outside_the_range(root):
+    print(f"inversion: a root at {root:.3f} V is outside and gives none")
+    assert grid_roots(lambda v: v - root) == []
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_no_sign_change_of_either_sign(sign):
+    print(f"inversion: g of one sign ({sign:+g}) has no root")
+    assert grid_roots(lambda v: sign * (1.0 + v)) == []
+    assert roots_of(lambda v: sign * (1.0 + np.asarray(v)), 0.4, 0.9) == []
+
+
+def test_two_sign_changes():
+    print("inversion: g with roots at 0.42 and 0.71 V reports both")
+    g = lambda v: (np.asarray(v) - 0.42) * (np.asarray(v) - 0.71)
+    assert grid_roots(g) == [pytest.approx(0.42, abs=1e-9), pytest.approx(0.71, abs=1e-9)]
+    assert roots_of(g, 0.4, 0.9) == [pytest.approx(0.42, abs=1e-6), pytest.approx(0.71, abs=1e-6)]
+
+
+def test_sample_exactly_at_zero():
+    print("inversion: a sample exactly at zero is its own root")
+    assert sign_changes([0.4, 0.45, 0.5], [-1.0, 0.0, 1.0]) == [(0.45, 0.45)]
+
+
+def test_line_spline_off_grid_and_in_the_last_interval():
+    print("inversion: the ln-delay spline is exact for an exponential delay off the grid and in the last interval")
+    volts = [0.30, 0.40, 0.55, 0.70, 0.90]
+    delay = lambda v: 400.0 * np.exp(-6.0 * np.asarray(v))
+    line = line_spline(volts, delay(volts))
+    for v in (0.337, 0.612, 0.85, 0.899):
+        assert line(v) == pytest.approx(delay(v), rel=1e-9)
+
+
+def test_line_spline_needs_four_supplies():
+    print("inversion: a line with three good supplies fails")
+    with pytest.raises(CornerwatchError, match="needs 4 supplies"):
+        line_spline([0.3, 0.4, 0.5, 0.6], [10.0, np.nan, 8.0, 7.0])
+
+
+# Bisection
+
+def run_bisection(g, low, high, limit=12):
+    search = Bisection(low, g(low), high, g(high), limit=limit)
+    while (trial := search.trial()) is not None:
+        search.update(trial, g(trial))
+    return search
+
+
+@pytest.mark.parametrize("root", [0.5333, 0.4007])
+def test_bisection_closes_on_the_root(root):
+    print(f"inversion: bisection from [0.40, 0.55] closes within 2 mV of {root}")
+    search = run_bisection(lambda v: 0.09 * (v - root), 0.40, 0.55)
+    assert search.high - search.low < 0.002
+    assert abs(search.root - root) < 0.001
+    assert search.trials == 7
+
+
+def test_bisection_that_does_not_close_fails():
+    print("inversion: a bracket of 0.6 V with 3 trials allowed fails and gives no root")
+    with pytest.raises(CornerwatchError, match="did not close within 3 trials"):
+        run_bisection(lambda v: v - 0.61, 0.30, 0.90, limit=3)
+
+
+def test_bisection_needs_a_sign_change():
+    print("inversion: a bracket without a sign change, or with a missing g, fails")
+    with pytest.raises(CornerwatchError, match="needs a sign change"):
+        Bisection(0.4, 1.0, 0.5, 2.0)
+    with pytest.raises(CornerwatchError, match="needs a sign change"):
+        Bisection(0.4, np.nan, 0.5, 2.0)
+
+
+def test_failed_trial_moves_off_the_middle():
+    print("inversion: a trial with no g is followed by one a tenth off the middle, then the search goes on")
+    search = Bisection(0.4, -1.0, 0.5, 1.0)
+    assert search.trial() == pytest.approx(0.45)
+    search.update(0.45, np.nan)
+    assert search.trial() == pytest.approx(0.46)
+    search.update(0.46, 0.5)
+    assert (search.low, search.high) == (0.4, 0.46)
+    assert search.trial() == pytest.approx(0.43)
+
+
+def test_bisection_whose_trials_all_fail():
+    print("inversion: five failed trials in one bracket fail the search")
+    search = Bisection(0.4, -1.0, 0.5, 1.0)
+    tried = []
+    with pytest.raises(CornerwatchError, match="all failed"):
+        while True:
+            trial = search.trial()
+            tried.append(round(trial, 4))
+            search.update(trial, np.nan)
+    assert tried == [0.45, 0.46, 0.44, 0.47, 0.43]
+
+
+# Limits and picks
+
+@pytest.mark.parametrize("agree, step, reasons", [
+    (AGREE_MV - 0.1, STEP_CHECK_MV - 0.1, 0),
+    (AGREE_MV + 0.1, STEP_CHECK_MV - 0.1, 1),
+    (AGREE_MV - 0.1, STEP_CHECK_MV + 0.1, 1),
+    (AGREE_MV + 0.1, STEP_CHECK_MV + 0.1, 2),
+])
+def test_limits_just_either_side(agree, step, reasons):
+    print(f"inversion: {agree:.1f} mV apart and a {step:.1f} mV step check give {reasons} reasons")
+    root = Root(0.5, 0.55, line=0.5, bisection=0.5 + agree / 1000, slope=80.0, step_mv=step)
+    assert len(judge(root)) == reasons
+    assert root.passed == (reasons == 0)
+
+
+def test_step_check_not_run_fails():
+    print("inversion: a root without its step check is not in the map")
+    root = Root(0.5, 0.55, line=0.5, bisection=0.501, slope=80.0)
+    assert judge(root) == ["step check not run"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_agreement_error_in_both_orders(order):
+    print("inversion: the largest agreement error of each flavour, whatever the order")
+    rows = [("R", 1.5), ("R", 7.25), ("SL", 0.4), ("R", None), ("SL", 3.0)][::order]
+    assert flavour_largest(rows) == {"R": 7.25, "SL": 3.0}
+
+
+def test_pending_rows_of_misses():
+    print("inversion: a miss needs its row, and a row of this set needs a miss")
+    key = "inversion:ci/INVx1_ASAP7_75t_SL/A->Y/fall"
+    assert check_pending("ci", {key: "step check moves the root 6.0 mV"}, {}) != []
+    assert check_pending("ci", {key: "x"}, {key: "x"}) == []
+    assert check_pending("ci", {}, {key: "x", "inversion:default/X/A->Y/rise": "y"}) == [
+        f"signoff/pending row {key} names an arc edge that is in the map or not in this job"]
+
+
+def fake_item(cell, g):
+    return SimpleNamespace(cell=cell, arc=SimpleNamespace(name="A->Y"), edge="fall", error=None,
+                           g_function=lambda: g)
+
+
+def test_sign_table_marks_flavours_that_disagree():
+    print("inversion: at 0.45 V R is inverted and SL is not, so that supply is marked")
+    items = [fake_item("INVx1_ASAP7_75t_R", lambda v: v - 0.53), fake_item("INVx1_ASAP7_75t_SL", lambda v: v - 0.43)]
+    lines = sign_table(items, [0.45, 0.70])
+    assert lines[2] == "| INVx1 | A->Y | fall | R - SL + (flavours disagree) | R + SL + |"
+
+
+def test_linear_derate_by_hand():
+    print("inversion: d = 10 + 100 (0.7 - V) + 0.1 (T - 25) derated to 0.45 V, -40 C gives 12.25 ps")
+    delay = lambda v, t: 10.0 + 100.0 * (0.7 - v) + 0.1 * (t - 25.0)
+    # k_V = -10 per V, k_T = 0.01 per C: 10 * (1 + 2.5) * (1 - 0.65)
+    assert linear_derate(delay, [(0.45, -40.0)])[0] == pytest.approx(12.25)
+
+
+# Surface files
+
+def test_missing_surface_file_fails(tmp_path):
+    print("inversion: the 4-D root of a cell without a surface file fails")
+    with pytest.raises(CornerwatchError, match="no surfaces on process tt"):
+        surface_roots("INVx1_ASAP7_75t_R", "A->Y", "cell_fall", 5.76, "tt", tmp_path)
+
+
+def test_garbled_surface_file_fails(tmp_path):
+    print("inversion: a garbled surface file fails")
+    path = tmp_path / "surfaces" / "tt" / "R" / "INVx1_ASAP7_75t_R.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"version": 3, "surfaces": [], "metadata": {}})[:-3])
+    with pytest.raises(CornerwatchError, match="not a surface file"):
+        surface_roots("INVx1_ASAP7_75t_R", "A->Y", "cell_fall", 5.76, "tt", tmp_path)
+
+
+# Against a second simulation (review case R3-3)
+
+CELL = "INVx1_ASAP7_75t_R"
+
+
+def plain_fall_delay(folder, vdd, temp, load):
+    """INVx1 R output fall delay at one supply and temperature from a plain .meas deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = kit.cell_ports(CELL)
+    nodes = {"VSS": "VSS", "VDD": "VDD", "A": "A", "Y": "Y"}
+    ramp = LINE_SLEW / 0.8
+    half = vdd / 2
+    deck = f"""* INVx1 R plain check
+.include "{kit.model_file('tt')}"
+.include "{kit.prepare(CELL)}"
+.temp {temp}
+.option noinit itl1=1000 reltol={RELTOL:g}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VA A 0 PWL(0 0 5p 0 {5 + ramp}p {vdd})
+X1 {' '.join(nodes[port] for port in ports)} {CELL}
+CL Y 0 {load}f
+.tran {STEP_PS}p 3000p 0 {STEP_PS}p
+.meas tran fall_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} FALL=1
+.end
+"""
+    (folder / "plain.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M))
+    assert "fall_delay" in values, run.stdout + run.stderr
+    return float(values["fall_delay"]) * 1e12
+
+
+def test_line_against_a_plain_deck(tmp_path):
+    print("inversion: g of INVx1 R fall 5 mV from its root, line against a plain .meas deck at both temperatures")
+    items = build_map([CELL], "tt", workers=2, build=tmp_path / "build")
+    fall = next(item for item in items if item.edge == "fall")
+    assert len(fall.roots) == 1 and fall.roots[0].passed, fall.roots
+    v = fall.roots[0].bisection + 0.005
+    g_line = fall.g_function()(v)
+    hot = plain_fall_delay(tmp_path / "hot", v, HOT, fall.load)
+    cold = plain_fall_delay(tmp_path / "cold", v, COLD, fall.load)
+    print(f"inversion: at {v:.4f} V the line gives g = {g_line:.4f} ps, the plain decks {hot:.3f} - {cold:.3f} "
+          f"= {hot - cold:.4f} ps")
+    assert abs(g_line - (hot - cold)) <= 0.02
+    # A swapped temperature or a factor of 2 would not pass
+    assert abs(g_line - (cold - hot)) > 0.02
+    assert abs(2 * g_line - (hot - cold)) > 0.02

@@ -99,9 +99,9 @@ packages (numpy, scipy, scikit-learn, spicelib, matplotlib, pytest) are installe
 
 | command | what it does |
 |---|---|
-| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget |
+| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget, then their inversion map on TT |
 | `make signoff` | `signoff run` on what `make run` wrote (`signoff/cornerwatch_default.toml`, with the kit comparison at all three shipped corners), then the kit error histograms of that run in `build/reports/default/` |
-| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the mapping check and the histograms; then the same for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the mapping check, the histograms and the inversion map; then the same, without the map, for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
 
 `make run` writes the libraries to `build/lib/default/`, and the playback reports (one a process)
 and the mapping report to `build/reports/default/`. `make signoff` adds the kit error histograms
@@ -112,8 +112,8 @@ in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.9
 
 Other targets are `make check-netlists` (the flavour guard over every cell of
 `config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
-`make map` (the mapping check alone, on the libraries a job has written), `make bench` and
-`make pending`.
+`make map` (the mapping check alone, on the libraries a job has written), `make inversion` (the
+inversion map alone, on a job's characterised cells), `make bench` and `make pending`.
 
 The twelve cells of `make run` and of the CI sample on TT are these, so that every library
 written can map logic. On SS and FF, CI characterises only INVx1, NAND2xp5 and BUFx2 of each
@@ -172,6 +172,32 @@ histogram` reads that file and writes, per corner, `kit_error_<corner>.md` with 
 histogram of each flavour and table kind (cell_rise, cell_fall, rise_transition,
 fall_transition) and the median of each cell, the same histograms as `kit_error_<corner>.png`
 (drawn with matplotlib), and `kit_error_summary.md`, the median per flavour and corner.
+
+## Temperature-inversion map
+
+`cornerwatch inversion JOB` (`make inversion`, and the last step of `make run`) finds, for each
+arc and output edge of the job's cells on TT, the supply at which g(V) = delay(V, 125 C) -
+delay(V, -40 C) changes sign. Each arc is simulated at 20 ps and the kit cell's fourth load index
+on a 50 mV grid from 0.30 to 0.90 V, at -40 C and at 125 C, with a 1 ps maximum step and reltol
+1e-4 (the supplies below 0.40 V get their windows from the line's own delays above them). Each
+temperature's delay is a cubic spline of ln(delay) over supply, and g is their difference. Near
+each sign change the line is refined: brentq gives the spline's root, ngspice is run there, and
+the root counts as known once |g| there over the slope is under 5 mV. Every root is then found
+again by bisection in ngspice from the bracket of its first line (50 mV, wider where a grid supply failed), simulating both temperatures at each
+trial supply until the bracket is narrower than 2 mV (at most 16 trials; a trial whose run fails is moved off the middle). At the bisection root
+both temperatures are run again at half the step and a tenth of the reltol, and the change of g
+over the slope must stay under 5 mV. The two roots must agree within 20 mV. An arc edge that
+misses either is left out of the map and must stand in `signoff/pending` as
+`inversion:<set>/<cell>/<arc>/<edge>`; any other miss fails the command. Beside each root the
+report gives the root of the 4-D surfaces (0.40 to 0.90 V only) at the fourth, the smallest and
+the largest load index.
+
+The report, `build/reports/<set>/inversion.md`, also gives the largest agreement error per
+flavour, the sign of the temperature coefficient at each supply of `config/corners.toml` per
+flavour and arc with the supplies where the flavours disagree marked, and the error that a linear
+derate from tt_0p70v_25c (one supply and one temperature factor, each the 4-D surface's relative
+slope there) makes against ngspice at 0.45 V, -40 C and 125 C. `inversion_<flavour>.png` plots
+g(V) of every arc of a flavour.
 
 ## Configuration
 
