@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any code was written. Each finding below was shown by a failing
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
 DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built,
-DR-21 to DR-26 while the CI sample was completed, and DR-27 when the SS and FF model files came
-in. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
-the second reading of the plan, and R3-1, R3-2 and R3-4 those of the review of the plan for the
-complete CI sample and its SS and FF part; each ends with what became of it.
+DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model files came
+in, and DR-28 and DR-29 while the inversion map was built. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
+the second reading of the plan, and R3-1 to R3-4 those of the review of the plan for the
+complete CI sample, its SS and FF part and the inversion map; each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -58,9 +58,12 @@ Findings of the first review
      - BUFx2 R fall at 20 ps, 11.52 fF: surface errors of 3.4 % of opposite sign at -40 C and
        125 C move the inversion root by 33 mV.
      - high
-     - A line surface in (V, T) for the inversion, refined until g is known to 0.5 ps, and
-       bisection in ngspice to 2 mV.
-     - Not built yet: ``release1:inversion:map``.
+     - A line surface in (V, T) for the inversion, refined until |g| at its root over the slope
+       is under 5 mV, and bisection in ngspice to 2 mV; the 4-D root is only reported.
+     - ``cornerwatch inversion`` in every ``make check``. In the clean-clone ``.ci/run`` of
+       2f8703e, BUFx2 R fall at 20 ps and 11.52 fF: line root 0.5327 V, bisection root
+       0.5320 V (0.6 mV apart), slope 0.0967 ps/mV, step check 0.04 mV; the 4-D surface root
+       0.533 V. ``tests/test_inversion.py``.
    * - DR-6
      - An L cell on SL cards: the guard stops the patched build, which the sign-off counts as a
        crash, and a guard sharing the binding table sees nothing.
@@ -363,6 +366,29 @@ Findings while adding the SS and FF model files
      - A playback row names the process: ``playback:<set>/<process>/<cell>/<arc>``.
      - ``tests/test_report.py`` (an SS miss is not the TT arc's row; the sets ci and ci_ffss keep
        apart); the rows of ``make run`` and of CI on FF in ``signoff/pending``.
+   * - DR-28
+     - MAJIxp5 R at -40 C with side state C0A1 (pin B) or B0A1 (pin C): the operating point fails
+       at 0.50 and 0.60 V, two supplies of the line's grid, with ``itl1=1000``. The bisection of
+       B to Y rise started from the grid bracket [0.55, 0.60] V, had no g at 0.60 V and stopped
+       with no root, and a bracket widened to [0.55, 0.65] V put its first trial on 0.60 V again.
+     - high
+     - Bisection starts from the sign change of the first line between supplies that both have
+       a g. A trial whose run fails gives no g, and the next trial lies a tenth of the bracket off
+       its middle, then a tenth on the other side, then a fifth on either side; five failed trials
+       in one bracket fail the arc. Each failed point is logged with its reason.
+     - ``tests/test_inversion.py`` (the trial after a failed one; five failures fail); the
+       bisection roots of MAJIxp5 R B and C in the CI run, 0.3 to 0.6 mV from the line roots.
+   * - DR-29
+     - AOI22xp5 L A1 to Y fall: at reltol 1e-5, the step check's setting, the -40 C operating
+       point of side state A21B20B10 fails at the bisection root 0.4883 V, so the check had no
+       g and the arc left the map.
+     - medium
+     - The step check runs both settings at the root, or where a run there failed at 0.5 mV to
+       either side, always at one supply for both; the report names a supply off the root.
+       MAJIxp5 R B and C fail at all three supplies and stand in ``signoff/pending`` with their
+       roots.
+     - The AOI22xp5 L A1 fall row of the CI run's report (step check 0.02 mV at 0.4888 V); the
+       ``inversion:`` rows of ``signoff/pending``.
 
 Review of the plan for the complete CI sample
 ----------------------------------------------
@@ -405,8 +431,25 @@ Review of the plan for the complete CI sample
        point's window, planned from the SS kit table, is 14.5 ns at a 4 ps step; BUFx2 R rose
        there in 1827.6 ps with a 2867 ps slew, settled in that first window, and the run took
        0.85 s.
-     - The README's stage table of that run; ``tests/test_spice.py`` (the slowest SS point in
-       its first window, and the fastest FF point against a fifth of its step).
+     - The README's stage table; ``tests/test_spice.py`` (the slowest SS point in its first
+       window, and the fastest FF point against a fifth of its step). With the inversion map,
+       the clean-clone ``.ci/run`` of 2f8703e took 38 min 34 s: the map 327 s of its 10
+       minutes, SS and FF 601 s.
+   * - R3-3
+     - INVx1 SL fall g moves 0.005 ps per mV near its root, so the 0.5 % or 0.2 ps measurement
+       bound moves the root by up to 80 mV, and a step error shared by line runs and bisection
+       passes their 20 mV comparison with both roots wrong.
+     - medium
+     - Fixed. Line runs and bisection use one stated maximum step, 1 ps, and reltol 1e-4. Each
+       bisection root is run again at 0.5 ps and reltol 1e-5, and the change of g over the
+       slope must stay under 5 mV. On the 42 roots of the CI run that were checked, the largest
+       was 0.09 mV (NAND2xp5 SL B to Y fall). On BUFx2 R, INVx1 R and INVx1 SL a 0.25 ps step
+       gave the same line roots within 0.1 mV and bisection roots within 2 mV, the bisection's
+       final bracket, in 53 s against 17 s on 6 cores.
+     - The step check printed per root in ``build/reports/ci/inversion.md``;
+       ``tests/test_inversion.py`` (INVx1 R fall 5 mV above its root: g from the line
+       0.2147 ps against 0.2152 ps from a plain ``.meas`` deck at both temperatures, with a
+       swapped temperature and a factor of 2 shown to miss).
    * - R3-4
      - Completing the CI sample while keeping every other pending row would leave eight cell rows
        and two family rows saying that written cells are not characterised.

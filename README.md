@@ -258,7 +258,7 @@ The median of SL at ss_0p63v_100c, taken again from the 2912 rows of the referen
 
 ### CI
 
-In the clean-clone `.ci/run` of commit 214fdc9 on 2 cores (`taskset -c 0,1`, 2026-12-20, nothing
+In the clean-clone `.ci/run` of commit 2f8703e on 2 cores (`taskset -c 0,1`, 2026-12-20, nothing
 else running), `signoff run signoff/cornerwatch.toml` ended SIGNOFF PASS and
 `signoff run signoff/cornerwatch_ffss.toml` SIGNOFF OPEN. On TT every arc of the twelve CI cells
 was written; the worst playback errors of the 23 arcs lay between 0.12 and 0.50 bound units, and
@@ -278,25 +278,42 @@ ff_0p77v_0c (R 2.37 %, L 1.75 %, SL 1.73 %).
 With INVx1, NAND2xp5 and BUFx2 alone each SS and FF library that was mapped gave 67 cells and
 3.6013 um2.
 
-The run took 32 min 44 s: 22 min 43 s for the TT sample and 10 min 0 s for SS and FF.
+The run took 38 min 34 s: 23 min 7 s for the TT sample, 5 min 27 s for its inversion map and
+10 min 1 s for SS and FF. The figures of the TT sample and of SS and FF are those of the
+clean-clone run of 214fdc9 too, which took 32 min 44 s without the map.
 
 | stage | wall time |
 |---|---|
-| install | 26 s |
-| tests | 24 s |
+| install | 24 s |
+| tests | 25 s |
 | check-netlists | 1 s |
-| characterise | 1177 s |
+| characterise | 1190 s |
 | liberty | 11 s |
-| report | 1 s |
-| signoff (faults included) | 117 s |
+| report | 2 s |
+| signoff (faults included) | 127 s |
 | map | 4 s |
-| histogram | 2 s |
-| characterise-ffss | 574 s |
-| liberty-ffss | 10 s |
-| report-ffss | 1 s |
+| histogram | 3 s |
+| inversion | 327 s |
+| characterise-ffss | 575 s |
+| liberty-ffss | 9 s |
+| report-ffss | 2 s |
 | signoff-ffss | 8 s |
 | map-ffss | 3 s |
 | histogram-ffss | 4 s |
+
+### Inversion map
+
+The map of the twelve CI cells on TT in the clean-clone `.ci/run` of 2f8703e
+(`doc/results/ci/inversion.md`) found one root for each of the 46 arc edges, between 0.424 and 0.570 V: R 0.525 to 0.570 V,
+L 0.474 to 0.519 V and SL 0.424 to 0.470 V. Line and bisection roots agreed within 0.7 mV (R),
+0.8 mV (L) and 0.7 mV (SL), and the largest step check was 0.09 mV. The four edges of MAJIxp5 R
+B and C have no step check, because their -40 C operating point fails at reltol 1e-5, and stand
+in `signoff/pending`. The 4-D surface roots lay within 6.3 mV of the line roots. At 0.45 V, BUFx2,
+INVx1 and NAND2xp5 B fall are inverted in R and L but not in SL; from 0.63 V up every arc has a
+positive temperature coefficient. A linear derate from tt_0p70v_25c misses ngspice at 0.45 V by
+-18 to -55 % at -40 C and by -13 to -35 % at 125 C. The same map on the surfaces of the
+`make run` (`doc/results/default/inversion.md`) has the same line and bisection roots, since
+these do not depend on the surfaces; only its 4-D roots and derate factors differ.
 
 The committed libraries of the CI sample are in `lib/ci/` and `lib/ci_ffss/`; `make check`
 rebuilds them and the sign-off holds the two copies to 1 % or 0.5 ps.

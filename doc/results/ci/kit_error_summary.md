@@ -1,6 +1,6 @@
 # Kit error medians by flavour and corner
 
-Made by `cornerwatch histogram` from the sign-off report of the clean-clone `.ci/run` of commit 214fdc9 on 2 cores (taskset -c 0,1), 2026-12-20: the median of the relative error of every delay and slew table entry against the kit's table of the same corner.
+Made by `cornerwatch histogram` from the sign-off report of the clean-clone `.ci/run` of commit 2f8703e on 2 cores (taskset -c 0,1), 2026-12-20: the median of the relative error of every delay and slew table entry against the kit's table of the same corner.
 
 | flavour | tt_0p70v_25c |
 |---|---|

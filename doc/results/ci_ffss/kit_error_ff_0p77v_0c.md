@@ -1,6 +1,6 @@
 # Error against the kit's tables at ff_0p77v_0c
 
-Made by `cornerwatch histogram` from the sign-off report of the clean-clone `.ci/run` of commit 214fdc9 on 2 cores (taskset -c 0,1), 2026-12-20. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 4532 entries is 1.94 %. The picture is kit_error_ff_0p77v_0c.png.
+Made by `cornerwatch histogram` from the sign-off report of the clean-clone `.ci/run` of commit 2f8703e on 2 cores (taskset -c 0,1), 2026-12-20. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 4532 entries is 1.94 %. The picture is kit_error_ff_0p77v_0c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Playback of the ci_ffss set, ss
 
-Made by `cornerwatch report` from the surfaces of the clean-clone `.ci/run` of commit 214fdc9 on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the clean-clone `.ci/run` of commit 2f8703e on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | DR-4 case | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
