@@ -14,6 +14,7 @@ from .config import cell_spec, load_corners, load_domain
 from .errors import CornerwatchError
 from .measure import Thresholds
 from .report import PENDING, pending_rows
+from .report import check_pending as report_pending
 from .spice import Session, Simulator, plan_window
 
 KEY = "inversion"
@@ -261,11 +262,12 @@ class Runner:
             sessions.append(Session(cell, self.process, temp, pin, state, group["design"].outputs[state], windows,
                                     options=f"reltol={reltol:g}"))
             owners.append(((cell, pin, state, temp), volts))
-        by_simulator = {}
+        by_flavour = {}
         for session, owner in zip(sessions, owners):
-            by_simulator.setdefault(id(self.simulator(session.cell)), (self.simulator(session.cell), []))[1].append((session, owner))
+            by_flavour.setdefault(kit.flavour_of(session.cell), []).append((session, owner))
         results = {}
-        for simulator, pairs in by_simulator.values():
+        for pairs in by_flavour.values():
+            simulator = self.simulator(pairs[0][0].cell)
             before = simulator.simulated
             outcomes = simulator.run([session for session, _ in pairs])
             self.simulated += simulator.simulated - before
@@ -662,11 +664,5 @@ def write_inversion(job, cells, build=kit.BUILD, pending=PENDING, run="the last 
 
 
 def check_pending(set_name, misses, rows):
-    problems = []
-    for key, reason in misses.items():
-        if key not in rows:
-            problems.append(f"{key} misses ({reason}) but signoff/pending has no row for it")
-    for key in rows:
-        if key.startswith(f"{KEY}:{set_name}/") and key not in misses:
-            problems.append(f"signoff/pending row {key} names an arc edge that is in the map or not in this job")
-    return problems
+    return report_pending(set_name, misses, rows, KEY, "misses",
+                          "an arc edge that is in the map or not in this job")

@@ -77,15 +77,16 @@ def markdown(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def check_pending(set_name, missed, rows):
-    """Every arc left out needs its row, and every playback row of the set an arc that is left out."""
+def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
+                  stale="an arc that passes or is not in this job"):
+    """Every part left out needs its row, and every row of the set under key_word a part that is left out."""
     problems = []
     for key, reason in missed.items():
         if key not in rows:
-            problems.append(f"{key} is left out ({reason}) but signoff/pending has no row for it")
+            problems.append(f"{key} {left} ({reason}) but signoff/pending has no row for it")
     for key in rows:
-        if key.startswith(f"{KEY}:{set_name}/") and key not in missed:
-            problems.append(f"signoff/pending row {key} names an arc that passes or is not in this job")
+        if key.startswith(f"{key_word}:{set_name}/") and key not in missed:
+            problems.append(f"signoff/pending row {key} names {stale}")
     return problems
 
 
