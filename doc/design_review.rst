@@ -377,7 +377,7 @@ Findings while adding the SS and FF model files
        its middle, then a tenth on the other side, then a fifth on either side; five failed trials
        in one bracket fail the arc. Each failed point is logged with its reason.
      - ``tests/test_inversion.py`` (the trial after a failed one; five failures fail); the
-       bisection roots of MAJIxp5 R B and C in the CI run, 0.3 to 0.6 mV from the line roots.
+       bisection roots of MAJIxp5 R B and C in the clean-clone ``.ci/run`` of 2f8703e, 0.3 to 0.6 mV from the line roots.
    * - DR-29
      - AOI22xp5 L A1 to Y fall: at reltol 1e-5, the step check's setting, the -40 C operating
        point of side state A21B20B10 fails at the bisection root 0.4883 V, so the check had no
@@ -387,7 +387,7 @@ Findings while adding the SS and FF model files
        either side, always at one supply for both; the report names a supply off the root.
        MAJIxp5 R B and C fail at all three supplies and stand in ``signoff/pending`` with their
        roots.
-     - The AOI22xp5 L A1 fall row of the CI run's report (step check 0.02 mV at 0.4888 V); the
+     - The AOI22xp5 L A1 fall row of the report of the clean-clone ``.ci/run`` of 2f8703e (step check 0.02 mV at 0.4888 V); the
        ``inversion:`` rows of ``signoff/pending``.
 
 Review of the plan for the complete CI sample
@@ -442,7 +442,7 @@ Review of the plan for the complete CI sample
      - medium
      - Fixed. Line runs and bisection use one stated maximum step, 1 ps, and reltol 1e-4. Each
        bisection root is run again at 0.5 ps and reltol 1e-5, and the change of g over the
-       slope must stay under 5 mV. On the 42 roots of the CI run that were checked, the largest
+       slope must stay under 5 mV. On the 42 roots checked in the clean-clone ``.ci/run`` of 2f8703e, the largest
        was 0.09 mV (NAND2xp5 SL B to Y fall). On BUFx2 R, INVx1 R and INVx1 SL a 0.25 ps step
        gave the same line roots within 0.1 mV and bisection roots within 2 mV, the bisection's
        final bracket, in 53 s against 17 s on 6 cores.
