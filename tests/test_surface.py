@@ -2,10 +2,12 @@
 import json
 import math
 import time
+import warnings
 from pathlib import Path
 
 import numpy as np
 import pytest
+from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
@@ -316,3 +318,75 @@ def test_table_evaluation_speed(fitted):
         timings.append((time.perf_counter() - start) / 50 * 1e3)
     print(f"evaluate a 7x7 table on 150 samples: {min(timings):.3f} ms")
     assert min(timings) < 1.0
+
+
+# Kernel search from a long starting kernel
+
+def ripple(points, k=5.0):
+    """A delay with a ripple in slew whose length scale is short in the scaled box."""
+    z = scale_points(points, DOMAIN)
+    return 60.0 * (1 + 0.4 * z[:, 0]) * (1 + 0.25 * np.sin(k * z[:, 2]))
+
+
+def test_search_from_a_long_kernel_finds_the_short_one(fresh):
+    print("surface: a search seeded with length scales of 20 half-widths still finds the short slew scale")
+    points = first_design(DOMAIN, 96, 3)
+    values = ripple(points)
+    seed = fit_surface(points, values, DOMAIN, NAME)
+    long = Surface(NAME, DOMAIN, 50.0, np.full(4, 20.0), 1e-6, seed.offset, seed.spread, seed.inputs, seed.weights,
+                   seed.cv_worst, seed.samples)
+
+    # Search from the long kernel alone, as the fit did before it searched from the default too
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        alone = GaussianProcessRegressor(
+            ConstantKernel(50.0, (1e-3, 1e4)) * Matern(np.full(4, 20.0), (1e-2, 1e2), nu=2.5)
+            + WhiteKernel(1e-6, (1e-10, 1e-3)), n_restarts_optimizer=0).fit(scale_points(points, DOMAIN),
+                                                                           normal_target(seed, values))
+    alone_worst = bound_units(from_target(seed.offset + seed.spread * alone.predict(scale_points(fresh, DOMAIN))),
+                              ripple(fresh)).max()
+
+    surface = fit_surface(points, values, DOMAIN, NAME, start=long, search=True)
+    worst = bound_units(surface.evaluate(fresh), ripple(fresh)).max()
+    print(f"surface: from the long kernel alone: length scales {np.round(alone.kernel_.k1.k2.length_scale, 2)}, "
+          f"log likelihood {alone.log_marginal_likelihood_value_:.1f}, worst {alone_worst:.3f} bound units; "
+          f"now: length scales {np.round(surface.length_scales, 2)}, worst {worst:.3f}")
+    assert surface.length_scales[2] < 3.0
+    assert worst < 0.2
+    assert worst < alone_worst
+
+
+# Understated spread
+
+def test_leave_one_out_ratio_against_a_refit(fitted):
+    print("surface: the leave-one-out residual over its spread at a fitted point, against a fit without that point")
+    surface, points = fitted
+    values = smooth_delay(points)
+    for i in (0, 77):
+        keep = np.arange(len(points)) != i
+        without = GaussianProcessRegressor(fixed_kernel(surface), optimizer=None, alpha=1e-15).fit(
+            surface.inputs[keep], normal_target(surface, values[keep]))
+        mean, deviation = without.predict(surface.inputs[i:i + 1], return_std=True)
+        by_refit = abs(normal_target(surface, values[i:i + 1])[0] - mean[0]) / deviation[0]
+        ratio = surface.understatement(points[i:i + 1], 1)[0]
+        print(f"surface: point {i}: ratio by refit {by_refit:.4f}, understatement {ratio:.4f}")
+        assert ratio == pytest.approx(max(1.0, by_refit), rel=1e-4)
+        assert surface._ratios[i] == pytest.approx(by_refit, rel=1e-4)
+
+
+def test_understatement_is_the_mean_square_of_the_nearest_ratios(fitted):
+    print("surface: the understatement near a point is the root mean square of its neighbours' ratios, at least 1")
+    surface, points = fitted
+    surface.understatement(points[:1], 1)
+    ratios = surface._ratios
+    for big in (3, 90):
+        saved = ratios.copy()
+        ratios[:] = 0.5
+        ratios[big] = 4.0
+        near = surface.understatement(points[big:big + 1], 2)[0]
+        alone = surface.understatement(points[big:big + 1], 1)[0]
+        others = surface.understatement(points[[i for i in range(len(points)) if i != big][:5]], 1)
+        ratios[:] = saved
+        assert alone == pytest.approx(4.0)
+        assert near == pytest.approx(math.sqrt((16.0 + 0.25) / 2))
+        assert np.all(others == 1.0)

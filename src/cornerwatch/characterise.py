@@ -27,6 +27,9 @@ FINE_PS = 0.2
 
 CANDIDATES = 4096
 
+# Fitted points that judge the spread near a candidate: two a side of each of the four axes
+NEIGHBOURS = 8
+
 # A kernel is searched again once its surface has this many times the points of its last search
 SEARCH_GROWTH = 1.5
 
@@ -228,11 +231,13 @@ def within_coverage(design, candidates):
 
 
 def spread_function(design):
-    """Largest posterior spread over the pin's surfaces, in bound units."""
+    """Largest posterior spread over the pin's surfaces in bound units, each raised where its
+    leave-one-out residuals nearby say that it is too small."""
     surfaces = list(design.surfaces.values())
 
     def spread(candidates):
-        return np.max([surface.uncertainty(candidates) for surface in surfaces], axis=0)
+        return np.max([surface.uncertainty(candidates) * surface.understatement(candidates, NEIGHBOURS)
+                       for surface in surfaces], axis=0)
     return spread
 
 

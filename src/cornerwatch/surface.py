@@ -138,6 +138,25 @@ class Surface:
         deviation = self.spread * np.sqrt(variance) * target_slope(target)
         return deviation / np.maximum(RELATIVE_BOUND * np.abs(from_target(target)), FLOOR_PS)
 
+    def understatement(self, points, neighbours):
+        """How far the posterior spread understates the errors near each of (n, 4) points.
+
+        It is the root mean square of the leave-one-out residual over its own posterior
+        spread at the nearest fitted points, and at least 1. A stationary kernel fitted to a
+        surface with a sharp bend in one corner spreads its long length scales over that
+        corner too, so its spread there is too small, and the leave-one-out residuals show it.
+        """
+        from scipy.spatial import cKDTree
+
+        if getattr(self, "_ratios", None) is None:
+            inverse = np.linalg.inv(self.factor())
+            self._ratios = np.abs(self.weights) / np.sqrt((inverse * inverse).sum(axis=0))
+            self._tree = cKDTree(self.inputs)
+        scaled = scale_points(np.asarray(points, dtype=float).reshape(-1, 4), self.domain)
+        _, nearest = self._tree.query(scaled, k=min(neighbours, self.samples))
+        ratios = self._ratios[nearest.reshape(len(scaled), -1)]
+        return np.maximum(1.0, np.sqrt((ratios * ratios).mean(axis=1)))
+
     def to_dict(self):
         return {
             "name": self.name,
@@ -246,7 +265,8 @@ def fit_surface(points, values_ps, domain, name, seed=0, start=None, search=True
     """Fit a quantity over the domain; the kernel comes from the marginal likelihood.
 
     cv_worst is the exact leave-one-out worst error in bound units. start is a
-    previous surface whose kernel seeds the search, or is taken as it is when
+    previous surface whose kernel seeds a second search beside the one from the
+    default kernel, the likelier of the two being kept, or is taken as it is when
     search is False.
     """
     # Keep BLAS on one thread, because fits run one a core beside each other
@@ -267,22 +287,28 @@ def _fit(points, values_ps, domain, name, seed, start, search):
     offset, spread = float(target.mean()), float(target.std()) or 1.0
     normal = (target - offset) / spread
 
-    # Search the kernel, starting from the last fit where there is one
+    # Search the kernel from the last kernel where there is one, and from the default start
     if start is not None and not search:
         amplitude, lengths, noise = start.amplitude, np.asarray(start.length_scales, dtype=float), start.noise
     else:
-        amplitude, lengths, noise = (1.0, np.ones(4), 1e-6) if start is None else \
-            (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS), np.clip(start.noise, *NOISE_BOUNDS))
-        kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
-                  + WhiteKernel(noise, NOISE_BOUNDS))
-        # The data are deterministic, so the noise often sits on its lower bound
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", ConvergenceWarning)
-            model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=0 if start else RESTARTS,
-                                             random_state=seed % (2 ** 32)).fit(scaled, normal)
-        amplitude = float(model.kernel_.k1.k1.constant_value)
-        lengths = np.asarray(model.kernel_.k1.k2.length_scale, dtype=float)
-        noise = float(model.kernel_.k2.noise_level)
+        starts = [(1.0, np.ones(4), 1e-6, RESTARTS)]
+        if start is not None:
+            starts.insert(0, (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS),
+                              np.clip(start.noise, *NOISE_BOUNDS), 0))
+        best = None
+        for amplitude, lengths, noise, restarts in starts:
+            kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
+                      + WhiteKernel(noise, NOISE_BOUNDS))
+            # The data are deterministic, so the noise often sits on its lower bound
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", ConvergenceWarning)
+                model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=restarts,
+                                                 random_state=seed % (2 ** 32)).fit(scaled, normal)
+            if best is None or model.log_marginal_likelihood_value_ > best.log_marginal_likelihood_value_:
+                best = model
+        amplitude = float(best.kernel_.k1.k1.constant_value)
+        lengths = np.asarray(best.kernel_.k1.k2.length_scale, dtype=float)
+        noise = float(best.kernel_.k2.noise_level)
 
     # Solve for the weights and the leave-one-out residuals
     covariance = amplitude * matern(scaled, scaled, lengths)
