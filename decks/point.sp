@@ -15,12 +15,12 @@ else
   alterparam hold=0
   reset
   let outside = 1
-  op
+  ${low_op}
   let outside = ${outside}
   if outside
     echo cw-bad-op ${index}
   else
-    tran ${step}p ${stop}p 0 ${step}p
+${keep_op}    tran ${step}p ${stop}p 0 ${step}p
     write ${raw} ${vectors}
   end
 end

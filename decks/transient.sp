@@ -10,7 +10,7 @@ VSS VSS 0 0
 ${inputs}
 X1 ${ports} ${cell}
 ${loads}
-${nodesets}
+${nodesets}${initial}
 
 .control
 set filetype=binary

@@ -12,9 +12,9 @@ from scipy.optimize import brentq
 from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.inversion import (
-    AGREE_MV, COLD, HOT, LINE_SLEW, RELTOL, STEP_CHECK_MV, STEP_PS, V_HIGH, V_LOW, Bisection, Root, build_map,
-    check_pending, flavour_largest, judge, line_spline, linear_derate, roots_of, sign_changes, sign_table,
-    supply_grid, surface_roots,
+    AGREE_MV, CHECK_RELTOL, CHECK_STEP_PS, COLD, HOT, LINE_SLEW, RELTOL, STEP_CHECK_MV, STEP_PS, V_HIGH, V_LOW,
+    Bisection, Root, Runner, arc_edges, build_map, check_pending, flavour_largest, judge, line_spline,
+    linear_derate, roots_of, sign_changes, sign_table, supply_grid, surface_roots,
 )
 
 GRID = np.array(supply_grid())
@@ -257,3 +257,53 @@ def test_line_against_a_plain_deck(tmp_path):
     # A swapped temperature or a factor of 2 would not pass
     assert abs(g_line - (cold - hot)) > 0.02
     assert abs(2 * g_line - (hot - cold)) > 0.02
+
+
+# Operating point of the step check (MAJIxp5 R, review of the inversion map)
+
+MAJORITY = "MAJIxp5_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def majority(tmp_path_factory):
+    runner = Runner("tt", workers=2, build=tmp_path_factory.mktemp("majority"))
+    items = {(item.design.pin, item.edge): item for item in arc_edges([MAJORITY])}
+    return runner, items
+
+
+def step_check_runs(runner, item, v):
+    """g at one supply from the standard run, the finer run, and the finer run held at the standard op."""
+    key = (item.name, round(v, 6))
+    standard = runner.run([(item, v)], keep_op=True)[key][0]
+    fine = runner.run([(item, v)], step=CHECK_STEP_PS, reltol=CHECK_RELTOL)[key][0]
+    held = runner.run([(item, v)], step=CHECK_STEP_PS, reltol=CHECK_RELTOL, held=True)[key][0]
+    return standard, fine, held
+
+
+def test_step_check_held_at_the_standard_operating_point(majority):
+    print("inversion: MAJIxp5 R B rise at 0.5635 V has no -40 C op at reltol 1e-5; held at the standard op it runs")
+    runner, items = majority
+    standard, fine, held = step_check_runs(runner, items["B", "rise"], 0.5635)
+    print(f"inversion: g standard {standard:.4f} ps, finer {fine}, finer held {held:.4f} ps")
+    assert np.isfinite(standard) and np.isnan(fine) and np.isfinite(held)
+    assert 0 < abs(held - standard) < 0.05
+
+
+def test_held_and_direct_operating_points_agree(majority):
+    print("inversion: where the finer op converges (MAJIxp5 R A rise at 0.55 V), holding it at the standard op "
+          "gives the same g")
+    runner, items = majority
+    standard, fine, held = step_check_runs(runner, items["A", "rise"], 0.55)
+    print(f"inversion: g standard {standard:.4f} ps, finer {fine:.5f} ps, finer held {held:.5f} ps")
+    assert abs(held - fine) < 0.001
+    assert abs(fine - standard) > 0.001
+
+
+def test_step_check_that_fails_both_ways_stays_a_miss(majority):
+    print("inversion: at 0.50 V the -40 C op of MAJIxp5 R B fails at the standard reltol too, so nothing is held "
+          "and the root stays out of the map")
+    runner, items = majority
+    standard, fine, held = step_check_runs(runner, items["B", "rise"], 0.50)
+    assert np.isnan(standard) and np.isnan(fine) and np.isnan(held)
+    root = Root(0.45, 0.55, line=0.5, bisection=0.5, slope=60.0)
+    assert judge(root) == ["step check not run"] and not root.passed

@@ -10,7 +10,8 @@ from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
 from cornerwatch.spice import (
-    DECKS, OP_FAILURE, Session, Simulator, deck_text, plan_window, read_levels, spiceinit_text,
+    DECKS, OP_FAILURE, Session, Simulator, deck_text, plan_window, read_levels, read_operating_points,
+    spiceinit_text,
 )
 
 BUFFER = "BUFx2_ASAP7_75t_R"
@@ -410,3 +411,48 @@ def test_fastest_ff_point_against_a_finer_step(tmp_path):
     for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
         assert abs(coarse["Y"][name] - finer["Y"][name]) <= max(0.005 * finer["Y"][name], 0.2)
     assert 5.0 < coarse["Y"]["rise_delay"] < 20.0
+
+
+# Operating points kept and held
+
+def test_kept_and_held_operating_point_decks(tmp_path):
+    print("spice: a kept op is printed after the low op; a held op replaces it by .ic lines")
+    window = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    kept = deck_text(replace(buffer_session(window), keep_op=True), kit.prepare(BUFFER), tmp_path)
+    assert "  op\n  let outside = (v(Y) lt -0.07)" in kept
+    assert "  else\n    set numdgt=10\n    echo cw-op 0\n    print all\n    echo cw-op-end 0\n    tran" in kept
+    held = deck_text(replace(buffer_session(window), initial=(("x1.n1", 0.35), ("y", 1e-9))), kit.prepare(BUFFER),
+                     tmp_path)
+    assert ".nodeset v(Y)={hold*vdd}\n.ic v(x1.n1)=0.35 v(y)=1e-09\n" in held
+    assert "  let outside = 1\n  echo cw-op-held 0\n  let outside = 0\n" in held
+    assert held.count("\nop\n") == 1
+    plain = deck_text(buffer_session(window), kit.prepare(BUFFER), tmp_path)
+    assert ".ic" not in plain and "print all" not in plain
+
+
+def test_held_operating_point_needs_one_window(tmp_path):
+    print("spice: node voltages to hold belong to one point; a session of two fails")
+    window = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    session = replace(buffer_session(window, window), initial=(("y", 0.0),))
+    with pytest.raises(CornerwatchError, match="belong to one point, not 2"):
+        deck_text(session, kit.prepare(BUFFER), tmp_path)
+
+
+def test_operating_point_lines():
+    print("spice: op lines keep circuit nodes; driven nodes, branches and device nodes are left out, and a "
+          "garbled value drops the point")
+    session = buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0), pin="A1", state=(("B1", 0),))
+    text = ("cw-op 0\na1 = 0.000000e+00\nb1 = 0\nvdd = 7.0e-01\nvin#branch = 1e-12\nn.x1.nm0#di = 0.1\n"
+            "x1.n_5 = 3.5e-01\ny = 1.0e-09\ncw-op-end 0\n"
+            "cw-op 1\nx1.n_5 = 3.5e-0x1\ny = 1.0e-09\ncw-op-end 1\n")
+    assert read_operating_points(text, session) == {0: {"x1.n_5": 0.35, "y": 1e-9}}
+
+
+def test_kept_operating_point_missing_fails_the_point(tmp_path, monkeypatch):
+    print("spice: a kept op whose lines cannot be read fails its point")
+    import cornerwatch.spice as spice
+    monkeypatch.setattr(spice, "read_operating_points", lambda text, session: {})
+    session = replace(buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0)), keep_op=True)
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs", use_cache=False)
+    result = simulator.run([session])[0][0]
+    assert result["failed"].startswith("operating point's node voltages missing")

@@ -41,6 +41,10 @@ REFINE_LIMIT = 8
 BISECT_LIMIT = 16
 CHECK_OFFSETS = (0.0, 0.0005, -0.0005)
 
+# How the step check's finer run found its operating point
+DIRECT_OP = "direct"
+HELD_OP = "held at the standard run's node voltages"
+
 # Window estimates below the lowest measured supply are extrapolated in ln(delay) with this margin
 MARGIN = 1.5
 EDGES = ("rise", "fall")
@@ -218,6 +222,7 @@ class Runner:
         self.simulators = {}
         self.workers = workers
         self.simulated = 0
+        self.operating_points = {}
 
     def simulator(self, cell):
         """One simulator a flavour, with the thresholds of that flavour's kit header."""
@@ -244,8 +249,13 @@ class Runner:
                                     v, LINE_SLEW, item.load, self.process)
         return delay, slew
 
-    def run(self, requests, step=STEP_PS, reltol=RELTOL):
-        """requests: (arc edge, supply) pairs; returns {(name, V): (g, delay hot, delay cold)}."""
+    def run(self, requests, step=STEP_PS, reltol=RELTOL, keep_op=False, held=False):
+        """requests: (arc edge, supply) pairs; returns {(name, V): (g, delay hot, delay cold)}.
+
+        keep_op keeps each run's operating point with the input low in operating_points. With held,
+        each run holds every node at the operating point kept there for its cell, pin, side state,
+        temperature and supply, and a run with none kept is not simulated and gives no delay.
+        """
         groups = {}
         for item, v in requests:
             for temp in (COLD, HOT):
@@ -253,19 +263,28 @@ class Runner:
                 window = plan_window(v, LINE_SLEW, item.load, delay, slew, step=step)
                 for state in item.design.states:
                     key = (item.cell, item.design.pin, state, temp)
+                    if held:
+                        key += (round(v, 6),)
                     groups.setdefault(key, {"design": item.design, "windows": {}})
                     groups[key]["windows"].setdefault(round(v, 6), window)
-        sessions, owners = [], []
-        for (cell, pin, state, temp), group in groups.items():
+        sessions, owners, results = [], [], {}
+        for key, group in groups.items():
+            cell, pin, state, temp = key[:4]
             volts = sorted(group["windows"])
             windows = tuple(group["windows"][v] for v in volts)
+            initial = ()
+            if held:
+                nodes = self.operating_points.get((cell, pin, state, temp, volts[0]))
+                if not nodes:
+                    results[cell, pin, state, temp, volts[0]] = {"failed": "no operating point of a standard run to hold"}
+                    continue
+                initial = tuple(sorted(nodes.items()))
             sessions.append(Session(cell, self.process, temp, pin, state, group["design"].outputs[state], windows,
-                                    options=f"reltol={reltol:g}"))
+                                    options=f"reltol={reltol:g}", keep_op=keep_op, initial=initial))
             owners.append(((cell, pin, state, temp), volts))
         by_flavour = {}
         for session, owner in zip(sessions, owners):
             by_flavour.setdefault(kit.flavour_of(session.cell), []).append((session, owner))
-        results = {}
         for pairs in by_flavour.values():
             simulator = self.simulator(pairs[0][0].cell)
             before = simulator.simulated
@@ -274,6 +293,8 @@ class Runner:
             for (_, ((cell, pin, state, temp), volts)), outcome in zip(pairs, outcomes):
                 for v, result in zip(volts, outcome):
                     results[cell, pin, state, temp, v] = result
+                    if "op" in result:
+                        self.operating_points[cell, pin, state, temp, v] = result["op"]
         values = {}
         for item, v in requests:
             delays = {}
@@ -308,6 +329,7 @@ class Root:
     search: object = None
     first: tuple = None         # the bracket of the first line, where bisection starts
     check_at: float = None      # supply of the step check
+    check_op: str = None        # how the finer run of the step check found its operating point
 
     @property
     def agree_mv(self):
@@ -425,12 +447,21 @@ def build_map(cells, process="tt", workers=None, build=kit.BUILD):
                     if root.bisection is not None and root.step_mv is None]
         if not requests:
             break
-        standard = runner.run([(item, v) for item, _, v in requests])
+        standard = runner.run([(item, v) for item, _, v in requests], keep_op=True)
         fine = runner.run([(item, v) for item, _, v in requests], step=CHECK_STEP_PS, reltol=CHECK_RELTOL)
+
+        # Where the finer run finds no operating point, hold it at the standard run's node voltages
+        lost = [(item, root, v) for item, root, v in requests
+                if np.isfinite(standard[item.name, round(v, 6)][0]) and not np.isfinite(fine[item.name, round(v, 6)][0])]
+        held = {id(root) for _, root, _ in lost}
+        if lost:
+            fine.update(runner.run([(item, v) for item, _, v in lost], step=CHECK_STEP_PS, reltol=CHECK_RELTOL,
+                                   held=True))
         for item, root, v in requests:
             g_standard, g_fine = standard[item.name, round(v, 6)][0], fine[item.name, round(v, 6)][0]
             if np.isfinite(g_standard) and np.isfinite(g_fine):
                 root.g_standard, root.g_fine, root.check_at = g_standard, g_fine, v
+                root.check_op = HELD_OP if id(root) in held else DIRECT_OP
                 root.step_mv = 1000 * abs(g_fine - g_standard) / abs(root.slope) if root.slope else float("inf")
     for item in items:
         for root in item.roots:
@@ -558,6 +589,9 @@ def inversion_rows(items, set_name, process, build):
             status = "in the map" if root.passed else "; ".join(root.reasons)
             if root.check_at is not None and root.bisection is not None and abs(root.check_at - root.bisection) > 1e-9:
                 status += f" (step check at {root.check_at:.4f} V, where the root's own run failed)"
+            if root.check_op == HELD_OP:
+                status += (f" (the step check's operating point at reltol {CHECK_RELTOL:g} failed, so its transient "
+                           f"started from the standard run's node voltages)")
             rows.append((spec, item, root, status, four_d))
     return rows, misses
 
@@ -604,7 +638,9 @@ def write_inversion(job, cells, build=kit.BUILD, pending=PENDING, run="the last 
              f"root comes from brentq on the line's spline, refined until |g| at the root over its slope is under "
              f"{ROOT_MV:g} mV; the bisection root from ngspice, halving to {BRACKET_MV:g} mV. The step check reruns "
              f"the bisection root at {CHECK_STEP_PS:g} ps and reltol {CHECK_RELTOL:g}, and gives the change of g over "
-             f"the slope (limit {STEP_CHECK_MV:g} mV). The 4-D roots come from the characterised surfaces, which "
+             f"the slope (limit {STEP_CHECK_MV:g} mV). Where the finer run finds no operating point, every node of "
+             f"its transient's operating point is held at the standard run's converged voltages (.ic), and the "
+             f"status says so. The 4-D roots come from the characterised surfaces, which "
              f"cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.", "",
              "| flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) "
              "| slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |",

@@ -98,6 +98,8 @@ class Session:
     windows: tuple
     save_current: bool = False
     options: str = ""     # more .option settings, such as a tighter reltol
+    keep_op: bool = False  # return every node voltage of the operating point with the input low
+    initial: tuple = ()   # ((node, volts), ...) that the transient's operating point holds, one window only
 
     @property
     def state_name(self):
@@ -142,6 +144,14 @@ def deck_text(session, netlist, folder):
     loads = [f"CL{name} {name} 0 {{load}}" for name, _, _ in session.outputs]
     nodesets = [f".nodeset v({name})={NODESETS[before, after]}" for name, before, after in session.outputs]
 
+    # Hold every node at a converged operating point of another run, where this run's own op fails
+    initial = ""
+    if session.initial:
+        if len(session.windows) != 1:
+            raise CornerwatchError(f"{session.cell} {session.pin}: node voltages to hold belong to one point, "
+                                   f"not {len(session.windows)}")
+        initial = "\n.ic " + " ".join(f"v({node})={number(volts)}" for node, volts in session.initial)
+
     vectors = [f"v({session.pin})"] + [f"v({name})" for name, _, _ in session.outputs]
     if session.save_current:
         vectors.append("i(VIN)")
@@ -151,7 +161,10 @@ def deck_text(session, netlist, folder):
             index=index, vdd=number(window.vdd), slew=number(window.slew), load=number(window.load),
             t_rise=number(window.t_rise), t_fall=number(window.t_fall), stop=number(window.stop),
             step=number(window.step), raw=f"p{index}.raw", vectors=" ".join(vectors),
-            outside=outside_test([(name, before) for name, before, _ in session.outputs], window.vdd),
+            low_op=f"echo cw-op-held {index}" if session.initial else "op",
+            keep_op=f"    set numdgt=10\n    echo cw-op {index}\n    print all\n    echo cw-op-end {index}\n" if session.keep_op else "",
+            outside="0" if session.initial else
+            outside_test([(name, before) for name, before, _ in session.outputs], window.vdd),
             held_outside=outside_test([(name, after) for name, _, after in session.outputs], window.vdd),
             levels=" ".join(f"$&v({name})" for name, _, _ in session.outputs)).rstrip())
 
@@ -160,7 +173,7 @@ def deck_text(session, netlist, folder):
         temp=number(session.temp), model=kit.model_file(session.process),
         options=" ".join(["itl1=1000", *session.options.split()]),
         netlist=os.path.relpath(netlist, folder), ports=" ".join(ports),
-        inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets),
+        inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets), initial=initial,
         points="\n".join(points))
 
 
@@ -181,6 +194,30 @@ def read_levels(text, session):
         if len(numbers) == len(names):
             levels[int(match.group(1))] = dict(zip(names, numbers))
     return levels
+
+
+def read_operating_points(text, session):
+    """Node voltages of each point's operating point with the input low, from its cw-op block.
+
+    Supplies, driven inputs, branch currents and the devices' own internal nodes (named with a
+    '#') are left out, because a .ic line can hold none of them.
+    """
+    driven = {"vdd", "vss", session.pin.lower(), *(pin.lower() for pin, _ in session.state)}
+    points = {}
+    for match in re.finditer(r"^cw-op (\d+)$(.*?)^cw-op-end \1$", text, re.M | re.S):
+        nodes = {}
+        for line in match.group(2).splitlines():
+            parts = line.split()
+            if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0] in driven:
+                continue
+            try:
+                nodes[parts[0]] = float(parts[2])
+            except ValueError:
+                nodes = None
+                break
+        if nodes:
+            points[int(match.group(1))] = nodes
+    return points
 
 
 def read_point(folder, index, session, window, thresholds, held):
@@ -227,6 +264,7 @@ def run_session(session, netlist, folder, thresholds):
 
     bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
     levels = read_levels(run.stdout, session)
+    operating_points = read_operating_points(run.stdout, session) if session.keep_op else {}
     errors = [line.strip() for line in (run.stdout + run.stderr).splitlines()
               if re.match(r"\s*error", line, re.I) or re.search(r"too small|aborted", line, re.I)]
     results = []
@@ -240,6 +278,11 @@ def run_session(session, netlist, folder, thresholds):
             result = read_point(folder, index, session, window, thresholds, levels.get(index, {}))
             if "failed" in result and errors:
                 result["failed"] += f" (ngspice: {errors[-1]})"
+            elif "failed" not in result and session.keep_op:
+                if index not in operating_points:
+                    result = {"failed": "operating point's node voltages missing or unreadable in the log"}
+                else:
+                    result["op"] = operating_points[index]
             results.append(result)
     return results
 
