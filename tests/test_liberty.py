@@ -10,8 +10,10 @@ from cornerwatch.characterise import QUANTITIES
 from cornerwatch.config import Corner, Domain, corner_by_name
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import (
-    CellModel, cell_model, format_library, grid_errors, parse_state, refine_grid, write_libraries,
+    INTERPOLATION_FILE, MAX_AXIS_POINTS, CellModel, cell_model, format_library, grid_errors, interpolation_key, parse_state,
+    read_interpolation, refine_grid, write_libraries,
 )
+from cornerwatch.report import check_pending
 from cornerwatch.sampling import first_design
 from cornerwatch.surface import fit_surface, save_surfaces
 
@@ -117,25 +119,26 @@ def kink(at, k, rising):
 
 
 def test_refine_axis_cap_takes_worst_first():
-    print("refine: 11 points take one midpoint, the worst interval, in both orders")
+    print(f"refine: {MAX_AXIS_POINTS - 1} points take one point, in the worst interval, in both orders")
 
     # Miss by 4 ps on the wide interval and 1 ps at the kink, both over
-    index = [float(s) for s in range(10)] + [11.0]
-    index_1, _, _ = refine_grid([kink(8.0, 4.0, True)], index, LOADS)
-    assert len(index_1) == 12
-    assert index_1 == index[:10] + [10.0, 11.0]
+    top = MAX_AXIS_POINTS - 1
+    index = [float(s) for s in range(top - 1)] + [float(top)]
+    index_1, _, _ = refine_grid([kink(top - 3.0, 4.0, True)], index, LOADS)
+    assert len(index_1) == MAX_AXIS_POINTS
+    assert index_1 == index[:-1] + [top - 1.0, float(top)]
 
     # Mirror the grid so the worst interval comes first
-    index = [0.0] + [float(s) for s in range(2, 12)]
+    index = [0.0] + [float(s) for s in range(2, top + 1)]
     index_1, _, _ = refine_grid([kink(3.0, 4.0, False)], index, LOADS)
-    assert len(index_1) == 12
+    assert len(index_1) == MAX_AXIS_POINTS
     assert index_1 == [0.0, 1.0] + index[1:]
 
 
-def test_refine_axis_cap_at_twelve():
-    print("refine: an axis of 12 points takes no midpoint")
-    index = [float(s) for s in range(11)] + [12.0]
-    index_1, _, worst = refine_grid([kink(9.0, 4.0, True)], index, LOADS)
+def test_refine_axis_cap():
+    print(f"refine: an axis of {MAX_AXIS_POINTS} points takes no point")
+    index = [float(s) for s in range(MAX_AXIS_POINTS - 1)] + [float(MAX_AXIS_POINTS)]
+    index_1, _, worst = refine_grid([kink(MAX_AXIS_POINTS - 3.0, 4.0, True)], index, LOADS)
     assert index_1 == index
     assert worst > 0.2
 
@@ -199,6 +202,10 @@ def constant_tables(index_1, index_2, base):
     return {quantity: np.full(shape, base + step) for step, quantity in enumerate(QUANTITIES)}
 
 
+def figures(worst):
+    return {quantity: worst for quantity in QUANTITIES}
+
+
 def arc_entry(name, related_pin, sense, when=None):
     return {"name": name, "output": "Y", "related_pin": related_pin, "sense": sense, "when": when}
 
@@ -209,17 +216,17 @@ def small_models():
     refined = slews[:2] + [15.0] + slews[2:]
     buffer = CellModel("BUFx2_ASAP7_75t_R", 0.08748, ["A"], ["Y"], {"Y": "A"}, 46.08, {"A": (0.52, 0.49)},
                        [(arc_entry("A->Y", "A", "positive_unate"), slews, loads,
-                         constant_tables(slews, loads, 12.0), 0.1)])
+                         constant_tables(slews, loads, 12.0), figures(0.1))])
     xor = CellModel("XOR2xp5_ASAP7_75t_R", 0.1458, ["A", "B"], ["Y"], {"Y": "(A ^ B)"}, 46.08,
                     {"A": (0.61, 0.58), "B": (0.63, 0.60)},
                     [(arc_entry("A->Y:pos", "A", "positive_unate", "!B"), refined, loads,
-                      constant_tables(refined, loads, 15.0), 0.15),
+                      constant_tables(refined, loads, 15.0), figures(0.15)),
                      (arc_entry("A->Y:neg", "A", "negative_unate", "B"), slews, loads,
-                      constant_tables(slews, loads, 16.0), 0.12),
+                      constant_tables(slews, loads, 16.0), figures(0.12)),
                      (arc_entry("B->Y:pos", "B", "positive_unate", "!A"), slews, loads,
-                      constant_tables(slews, loads, 17.0), 0.1),
+                      constant_tables(slews, loads, 17.0), figures(0.1)),
                      (arc_entry("B->Y:neg", "B", "negative_unate", "A"), slews, loads,
-                      constant_tables(slews, loads, 18.0), 0.1)])
+                      constant_tables(slews, loads, 18.0), figures(0.1))])
     return [buffer, xor]
 
 
@@ -344,3 +351,81 @@ def test_cell_left_out_when_an_arc_misses_the_corner(tmp_path):
     assert left_out == [("A->Y", "fitted points do not cover hot")]
     model, left_out = cell_model("BUFx2_ASAP7_75t_R", Corner("warm", "tt", 0.7, 100.0), tmp_path)
     assert model.name == "BUFx2_ASAP7_75t_R" and left_out == []
+
+
+# Tables past the interpolation share
+
+class Made:
+    """A surface made up of a function of slew and load at any corner."""
+
+    def __init__(self, function):
+        self.function = function
+
+    def evaluate(self, points):
+        points = np.asarray(points, dtype=float)
+        return self.function(points[:, 2], points[:, 3])
+
+
+def step(slews, loads):
+    # A 40 ps step at 12.34 ps: no grid interpolates across it within the share
+    return np.where(np.asarray(slews) < 12.34, 20.0, 60.0) + np.asarray(loads)
+
+
+def write_made_up(tmp_path, monkeypatch, function):
+    arcs = [passed_arc("A->Y", "A", "positive_unate")]
+    metadata = {"cell": "BUFx2_ASAP7_75t_R", "process": "tt", "inputs": ["A"], "outputs": ["Y"],
+                "functions": {"Y": "A"}, "index_1": SLEWS, "index_2": LOADS, "arcs": arcs}
+    surfaces = {f"A->Y/{quantity}": Made(function) for quantity in QUANTITIES}
+    monkeypatch.setattr(liberty, "read_cell_surfaces", lambda cell, process, build: (surfaces, metadata))
+    monkeypatch.setattr(liberty, "load_domain", lambda low, high: Domain(0.4, 0.9, -40.0, 125.0, 5.0, 20.0, 1.0, 4.0))
+    monkeypatch.setattr(liberty, "measure_capacitance",
+                        lambda cells, corner, build, thresholds, workers=None: {cell: {"A": (0.5, 0.5)} for cell in cells})
+    write_libraries(["BUFx2_ASAP7_75t_R"], [corner_by_name("tt_0p70v_25c")], "unit", build=tmp_path)
+    return read_interpolation(tmp_path / "lib" / "unit" / INTERPOLATION_FILE)
+
+
+def test_table_past_the_share_is_printed_and_needs_its_row(tmp_path, monkeypatch, capsys):
+    print("liberty: a step in slew that no grid can follow is printed by table and needs a pending row")
+    recorded = write_made_up(tmp_path, monkeypatch, step)
+    output = capsys.readouterr().out
+    past = recorded["cornerwatch_R_tt_0p70v_25c"]["past"]
+    assert [miss["table"] for miss in past] == list(QUANTITIES)
+    assert all(miss["grid"][0] <= MAX_AXIS_POINTS and miss["grid"][1] == 3 and miss["figure"] > 0.2 for miss in past)
+    for miss in past:
+        assert (f"interpolation past its share of 0.2 in cornerwatch_R_tt_0p70v_25c: BUFx2_ASAP7_75t_R A->Y "
+                f"{miss['table']} {miss['figure']:.3f} bound units on a {miss['grid'][0]} x 3 grid") in output
+    keys = {interpolation_key("unit", miss): "past" for miss in past}
+    assert "interpolation:unit/cornerwatch_R_tt_0p70v_25c/BUFx2_ASAP7_75t_R/A->Y/cell_rise" in keys
+    assert len(check_pending("unit", keys, {}, "interpolation")) == 4
+    assert check_pending("unit", keys, dict(keys), "interpolation") == []
+
+
+def test_table_just_inside_the_share_gives_no_row(tmp_path, monkeypatch, capsys):
+    print("liberty: a table just inside the share on the kit grid is neither printed nor listed")
+    recorded = write_made_up(tmp_path, monkeypatch, slew_curve(FLOOR_K * 0.999))
+    entry = recorded["cornerwatch_R_tt_0p70v_25c"]
+    assert entry["past"] == [] and 0.199 < entry["worst"] < 0.2
+    assert "past its share" not in capsys.readouterr().out
+    row = {"interpolation:unit/cornerwatch_R_tt_0p70v_25c/BUFx2_ASAP7_75t_R/A->Y/cell_rise": "past"}
+    assert len(check_pending("unit", {}, row, "interpolation")) == 1
+
+
+def test_missing_or_garbled_interpolation_figures_fail(tmp_path):
+    print("liberty: the report cannot read interpolation figures that are missing or garbled")
+    with pytest.raises(CornerwatchError, match="no interpolation figures"):
+        read_interpolation(tmp_path / INTERPOLATION_FILE)
+    (tmp_path / INTERPOLATION_FILE).write_text('{"cornerwatch_R_tt_0p70v_25c": {"worst": 0.1}}')
+    with pytest.raises(CornerwatchError, match="garbled interpolation figures of cornerwatch_R_tt_0p70v_25c"):
+        read_interpolation(tmp_path / INTERPOLATION_FILE)
+    (tmp_path / INTERPOLATION_FILE).write_text('{"cornerwatch_R_tt_0p70v_25c": ')
+    with pytest.raises(CornerwatchError, match="garbled interpolation figures"):
+        read_interpolation(tmp_path / INTERPOLATION_FILE)
+
+
+def test_inserted_point_goes_to_the_bend():
+    print("refine: a bend at 13 ps inside the 10-20 ps interval takes its point at the bend, not at 15 ps")
+    bend = lambda slews, loads: 30.0 * np.maximum(np.asarray(slews) - 13.0, 0.0) + np.asarray(loads)
+    index_1, _, worst = refine_grid([bend], SLEWS, LOADS)
+    print(f"  index_1 {index_1}, worst {worst:.3f}")
+    assert 12.5 <= index_1[2] <= 13.5
+    assert index_1[:2] == SLEWS[:2] and index_1[-1] == SLEWS[-1]

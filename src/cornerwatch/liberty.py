@@ -1,4 +1,5 @@
 # NLDM Liberty writer
+import json
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +16,11 @@ from .surface import bound_units
 
 # Interpolation share of the bound, and the most points an axis may hold
 INTERPOLATION_SHARE = 0.2
-MAX_AXIS_POINTS = 12
+MAX_AXIS_POINTS = 16
+
+# Pending rows and the set's record of tables past the share
+INTERPOLATION_KEY = "interpolation"
+INTERPOLATION_FILE = "interpolation.json"
 
 # Pin capacitance run: input slew in ps
 CAPACITANCE_SLEW = 20.0
@@ -61,26 +66,65 @@ def grid_errors(evaluate, index_1, index_2):
 
 
 def refine_grid(evaluators, index_1, index_2, share=INTERPOLATION_SHARE, limit=MAX_AXIS_POINTS):
-    """Insert midpoints where bilinear interpolation misses any surface by more than the share."""
+    """Insert points until bilinear interpolation meets the share on every surface, or the axes are full.
+
+    Each pass takes the interval that misses most, on an axis with room, and inserts one point
+    where the interpolation misses most along it, because a bend such as the output slew's turn
+    from load-bound to input-bound needs its point at the bend and not at the interval's middle.
+    """
     index_1, index_2 = list(map(float, index_1)), list(map(float, index_2))
+    narrow = set()
     while True:
         worst_1 = np.zeros(len(index_1) - 1)
         worst_2 = np.zeros(len(index_2) - 1)
         for evaluate in evaluators:
             errors_1, errors_2 = grid_errors(evaluate, index_1, index_2)
             worst_1, worst_2 = np.maximum(worst_1, errors_1), np.maximum(worst_2, errors_2)
+        worst = float(max(worst_1.max(), worst_2.max()))
 
-        # Insert the worst intervals first while the axis has room
-        added = False
-        for index, worst in ((index_1, worst_1), (index_2, worst_2)):
-            for interval in np.argsort(-worst, kind="stable"):
-                if worst[interval] <= share or len(index) >= limit:
-                    break
-                index.append(round(0.5 * (index[interval] + index[interval + 1]), 4))
-                added = True
-            index.sort()
-        if not added:
-            return index_1, index_2, float(max(worst_1.max(), worst_2.max()))
+        # Pick the worst interval of an axis with room, the first on a tie
+        options = [(errors[interval], axis, interval)
+                   for axis, (index, errors) in enumerate(((index_1, worst_1), (index_2, worst_2)))
+                   if len(index) < limit for interval in range(len(errors))
+                   if errors[interval] > share and (axis, index[interval]) not in narrow]
+        if not options:
+            return index_1, index_2, worst
+        _, axis, interval = max(options, key=lambda option: (option[0], -option[1], -option[2]))
+        index = (index_1, index_2)[axis]
+
+        # Leave an interval too narrow for a point written to four decimals
+        point = round(peak_along(evaluators, index_1, index_2, axis, interval), 4)
+        if not index[interval] < point < index[interval + 1]:
+            narrow.add((axis, index[interval]))
+            continue
+        index.append(point)
+        index.sort()
+
+
+def peak_along(evaluators, index_1, index_2, axis, interval, steps=16):
+    """Where inside an interval of one axis the interpolation misses most, over the other axis's points
+    and midpoints and over every surface."""
+    index = (index_1, index_2)[axis]
+    low, high = index[interval], index[interval + 1]
+    inside = low + (high - low) * np.arange(1, steps) / steps
+    other = np.asarray((index_2, index_1)[axis], dtype=float)
+    across = np.concatenate([other, 0.5 * (other[:-1] + other[1:])])
+    along, beside = np.meshgrid(inside, across, indexing="ij")
+    points = (along, beside) if axis == 0 else (beside, along)
+    grid_1, grid_2 = np.meshgrid(index_1, index_2, indexing="ij")
+    misses = np.zeros(len(inside))
+    for evaluate in evaluators:
+        values = evaluate(grid_1.ravel(), grid_2.ravel()).reshape(grid_1.shape)
+        exact = evaluate(points[0].ravel(), points[1].ravel()).reshape(along.shape)
+        error = bound_units(kitlib.lookup_grid(index_1, index_2, values, *points), exact)
+        misses = np.maximum(misses, error.max(axis=1))
+    return float(inside[int(np.argmax(misses))])
+
+
+def table_worst(evaluate, index_1, index_2):
+    """Interpolation worst of one table on its grid, in bound units."""
+    worst_1, worst_2 = grid_errors(evaluate, index_1, index_2)
+    return float(max(worst_1.max(), worst_2.max()))
 
 
 @dataclass
@@ -92,7 +136,7 @@ class CellModel:
     functions: dict
     max_capacitance: float
     capacitance: dict            # pin -> (rise, fall) in fF
-    timing: list                 # (arc entry, index_1, index_2, tables, interpolation worst)
+    timing: list                 # (arc entry, index_1, index_2, tables, interpolation worst of each table)
 
 
 def covered(arc, corner):
@@ -127,11 +171,12 @@ def cell_model(cell, corner, build):
             return lambda slews, loads: surface.evaluate(np.column_stack([
                 np.full(len(slews), corner.vdd), np.full(len(slews), corner.temp), slews, loads]))
         evaluators = [evaluator(surfaces[f"{arc['name']}/{quantity}"]) for quantity in QUANTITIES]
-        index_1, index_2, worst = refine_grid(evaluators, metadata["index_1"], metadata["index_2"])
+        index_1, index_2, _ = refine_grid(evaluators, metadata["index_1"], metadata["index_2"])
         grid_1, grid_2 = np.meshgrid(index_1, index_2, indexing="ij")
         tables = {quantity: evaluate(grid_1.ravel(), grid_2.ravel()).reshape(grid_1.shape)
                   for quantity, evaluate in zip(QUANTITIES, evaluators)}
-        timing.append((arc, index_1, index_2, tables, worst))
+        figures = {quantity: table_worst(evaluate, index_1, index_2) for quantity, evaluate in zip(QUANTITIES, evaluators)}
+        timing.append((arc, index_1, index_2, tables, figures))
     return CellModel(cell, kit.lef_area(cell), metadata["inputs"], metadata["outputs"], metadata["functions"],
                      float(metadata["index_2"][-1]), {}, timing), []
 
@@ -309,6 +354,52 @@ def format_cell(model):
     return lines
 
 
+def interpolation_misses(library, models, share=INTERPOLATION_SHARE):
+    """Tables of a library whose interpolation worst is past the share, with their figures."""
+    misses = []
+    for model in models:
+        for arc, index_1, index_2, _, figures in model.timing:
+            for quantity, figure in figures.items():
+                if figure > share:
+                    misses.append({"library": library, "cell": model.name, "arc": arc["name"], "table": quantity,
+                                   "figure": figure, "grid": [len(index_1), len(index_2)]})
+    return misses
+
+
+def interpolation_key(set_name, miss):
+    return f"{INTERPOLATION_KEY}:{set_name}/{miss['library']}/{miss['cell']}/{miss['arc']}/{miss['table']}"
+
+
+def record_interpolation(path, library, models, misses):
+    """Keep each library's interpolation worst and its tables past the share in one file a set."""
+    path = Path(path)
+    figures = read_interpolation(path) if path.is_file() else {}
+    worst = max((figure for model in models for entry in model.timing for figure in entry[4].values()), default=0.0)
+    figures[library] = {"worst": worst, "past": misses}
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+
+
+def read_interpolation(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CornerwatchError(f"{path}: no interpolation figures; write the set's libraries first")
+    try:
+        figures = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CornerwatchError(f"{path}: garbled interpolation figures: {error}") from None
+    if not isinstance(figures, dict):
+        raise CornerwatchError(f"{path}: garbled interpolation figures: not a mapping of libraries")
+    for library, entry in figures.items():
+        if (not isinstance(entry, dict) or not isinstance(entry.get("worst"), (int, float))
+                or not isinstance(entry.get("past"), list)
+                or not all(isinstance(miss, dict) and {"cell", "arc", "table", "figure", "grid"} <= set(miss)
+                           for miss in entry["past"])):
+            raise CornerwatchError(f"{path}: garbled interpolation figures of {library}")
+    return figures
+
+
 def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
     """One library per flavour and corner; returns the written paths and the arcs left out."""
     written, left_out = [], []
@@ -341,7 +432,15 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
             temporary.write_text(format_library(name, corner, header, models))
             temporary.replace(path)
             written.append(path)
-            worst = max((entry[4] for model in models for entry in model.timing), default=0.0)
+            worst = max((figure for model in models for entry in model.timing for figure in entry[4].values()),
+                        default=0.0)
             log(f"wrote {path.relative_to(Path(build).parent)}: {len(models)} cells, "
                 f"interpolation worst {worst:.2f} bound units")
+
+            # Name every table whose interpolation is past its share of the bound
+            misses = interpolation_misses(name, models)
+            for miss in misses:
+                log(f"interpolation past its share of {INTERPOLATION_SHARE} in {name}: {miss['cell']} {miss['arc']} "
+                    f"{miss['table']} {miss['figure']:.3f} bound units on a {miss['grid'][0]} x {miss['grid'][1]} grid")
+            record_interpolation(path.parent / INTERPOLATION_FILE, name, models, misses)
     return written, left_out

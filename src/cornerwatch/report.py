@@ -5,6 +5,7 @@ from . import kit
 from .characterise import FIT_SHARE, QUANTITIES, read_cell_surfaces
 from .config import ROOT
 from .errors import CornerwatchError
+from .liberty import INTERPOLATION_FILE, INTERPOLATION_KEY, INTERPOLATION_SHARE, interpolation_key, read_interpolation
 
 PENDING = ROOT / "signoff" / "pending"
 KEY = "playback"
@@ -48,12 +49,12 @@ def table_rows(set_name, cells, process, build):
         for arc in metadata["arcs"]:
             playback = arc["playback"]
             fine = arc["fine_step"]
-            case = next((value for key, value in playback.items() if key.startswith("DR-")), None)
+            cases = {key: value for key, value in playback.items() if key.startswith("DR-")}
             rows.append([
                 cell, arc["name"], arc["sense"].replace("_unate", ""), str(arc["points"]),
                 f"{playback['worst']:.2f}", playback["quantity"] or "-", describe_point(playback["point"]),
                 *[f"{playback[q]:.2f}" if playback[q] is not None else "-" for q in QUANTITIES],
-                case_text(case),
+                ", ".join(f"{name} {case_text(case)}" for name, case in cases.items()) or "-",
                 str(playback["failed"]),
                 "pass" if fine.get("passed") else "fail",
                 arc["status"],
@@ -91,7 +92,7 @@ def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
 
 
 def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):
-    header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "DR-4 case",
+    header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "fixed cases",
               "failed playback points", "fine step", "status"]
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
@@ -108,10 +109,34 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
         print(text, flush=True)
         log(f"wrote {path.relative_to(Path(build).parent)}")
 
-    problems = check_pending(job["set"], all_missed, pending_rows(pending))
+    rows = pending_rows(pending)
+    problems = check_pending(job["set"], all_missed, rows)
     for problem in problems:
         log(problem)
     if problems:
         raise CornerwatchError(f"{len(problems)} playback rows disagree with signoff/pending")
     log(f"{len(all_missed)} arcs left out, each with its pending row")
+
+    # Interpolation of every library written for the set
+    figures = read_interpolation(Path(build) / "lib" / job["set"] / INTERPOLATION_FILE)
+    past = {interpolation_key(job["set"], miss): f"{miss['figure']:.3f} bound units on a "
+            f"{miss['grid'][0]} x {miss['grid'][1]} grid" for entry in figures.values() for miss in entry["past"]}
+    lines = [f"# Interpolation of the {job['set']} libraries", "",
+             f"Made by `cornerwatch report` from the figures that the liberty stage recorded for {run}. Each "
+             f"figure is the worst miss of bilinear interpolation against the surface at the midpoints of the "
+             f"grid's intervals and the centres of its cells, in bound units; the share is {INTERPOLATION_SHARE}.",
+             "", "| library | worst | tables past the share |", "|---|---|---|"]
+    for library, entry in sorted(figures.items()):
+        named = ", ".join(f"{miss['cell']} {miss['arc']} {miss['table']} {miss['figure']:.3f}" for miss in entry["past"])
+        lines.append(f"| {library} | {entry['worst']:.3f} | {named or 'none'} |")
+    path = out / "interpolation.md"
+    path.write_text("\n".join(lines) + "\n")
+    print(path.read_text(), flush=True)
+    problems = check_pending(job["set"], past, rows, INTERPOLATION_KEY, "is past its interpolation share",
+                             "a table that meets its share or is not in this set")
+    for problem in problems:
+        log(problem)
+    if problems:
+        raise CornerwatchError(f"{len(problems)} interpolation rows disagree with signoff/pending")
+    log(f"{len(past)} tables past their interpolation share, each with its pending row")
     return 0
