@@ -587,11 +587,14 @@ def inversion_rows(items, set_name, process, build):
             if not root.passed:
                 misses[key] = "; ".join(root.reasons)
             status = "in the map" if root.passed else "; ".join(root.reasons)
+            notes = []
             if root.check_at is not None and root.bisection is not None and abs(root.check_at - root.bisection) > 1e-9:
-                status += f" (step check at {root.check_at:.4f} V, where the root's own run failed)"
+                notes.append(f"step check at {root.check_at:.4f} V, where the root's own run failed")
             if root.check_op == HELD_OP:
-                status += (f" (the step check's operating point at reltol {CHECK_RELTOL:g} failed, so its transient "
-                           f"started from the standard run's node voltages)")
+                notes.append(f"the step check's operating point at reltol {CHECK_RELTOL:g} failed, so its transient "
+                             f"started from the standard run's node voltages")
+            if notes:
+                status += f" ({'; '.join(notes)})"
             rows.append((spec, item, root, status, four_d))
     return rows, misses
 
