@@ -5,7 +5,8 @@ The plan was reviewed before any code was written. Each finding below was shown 
 case, and each row gives its severity, the fix taken, and the test or run that covers it. Rows
 DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built,
 DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model files came
-in, and DR-28 and DR-29 while the inversion map was built. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
+in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
+the review of the complete CI sample, the SS and FF part and the inversion map asked for. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
 the second reading of the plan, and R3-1 to R3-4 those of the review of the plan for the
 complete CI sample, its SS and FF part and the inversion map; each ends with what became of it.
 
@@ -459,3 +460,102 @@ Review of the plan for the complete CI sample
        missing.
      - ``signoff/pending``, read whole at this stage's close.
 
+
+Repairs from the review of the complete CI sample, the SS and FF part and the inversion map
+-------------------------------------------------------------------------------------------
+
+The experiments behind these rows reran the CI budget on the code of d20816c, which gives the
+figures of the review to the last digit, and refitted or reran the same pins with one change at
+a time. Fresh points were drawn from a Sobol set of another seed over the whole domain and a
+quarter as many again in the cold low-supply corner (0.40 to 0.45 V, -40 to -20 C); they are a
+probe, not a gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-30
+     - INVx1 R on FF played back at 0.93 bound units after 320 points (rise_transition at
+       0.453 V, 108.9 C, 112.5 ps, 0.90 fF), and XOR2xp5 SL A and B under the other input low
+       on FF at 0.64 and 0.62 after 640 (fall_transition at 0.40 V, -40 C, 320 ps, 0.36 fF).
+       Two causes. For XOR2xp5 SL, the search warm-started from the last kernel stopped at a log
+       likelihood of 2174.5 and 2124.3, where a search from the default kernel on the same 640
+       points reached 2208.2 and 2208.6 and played back at 0.55 and 0.36. For INVx1 R the search
+       was not at fault: 20 restarts found the same kernel (log likelihood 724.9, length scales
+       4.8 to 12.9, playback 0.928). Its error lies at the bend where the output slew turns from
+       load-bound to input-bound (at 0.421 V, -26 C, 1.55 fF the slew stays at 48.7 ps up to a
+       45 ps input and rises to 81 ps at 320 ps, and the fit ran up to 1.24 bound units high
+       between), and 320 fresh points put 6 past 0.6, the worst at 1.15. The long length scales
+       make the posterior spread nearly even, so 95 % of the rounds' points lay within a tenth
+       of the box of a face and 16 of 320 in the bend (V under 0.45, slew over 60 ps, load under
+       5 fF). The spread there was 0.18 where the error was 1.15, and the nearest fitted point
+       (0.401 V, -40 C, 116 ps, 1.84 fF) had a leave-one-out residual 4.2 times its own spread,
+       against a median of 0.35.
+     - high
+     - Each kernel search runs from the default kernel and from the last one, and keeps the
+       likelier. Each round scores a candidate by each surface's spread times the root mean
+       square, over the 8 nearest fitted points, of the leave-one-out residual over its spread,
+       where that exceeds 1. On FF at the CI budget INVx1 R then played back at 0.41 with 28
+       points in the bend and none of the 320 fresh points past 0.6 (worst 0.57). XOR2xp5 SL at
+       640 points played back at 0.41 and 0.42 in a run of this code on FF alone. Every other arc
+       of the CI sample stayed within 0.6 on the three model files.
+     - The playback reports of the CI sample on TT, SS and FF and of ``make run``;
+       ``tests/test_surface.py`` (a ripple whose length scale is 1.6 half-widths: the search
+       from a kernel of 20 half-widths alone ends at 0.01 with a worst of 15.7 bound units on
+       fresh points, and the fit now finds 1.56 and 0.06; the leave-one-out ratio against a
+       refit without the point).
+   * - DR-31
+     - MAJIxp5 R B and C to Y, four edges, had no step check in the inversion map: at reltol
+       1e-5 the -40 C operating point of side state C0A1 (B) or B0A1 (C) fails at the bisection
+       root and 0.5 mV to either side. The node that joins N_M0_d, N_M1_s and N_M4_d of the
+       pull-down stack sits at 0.4826 V, held only by leakage (it moved 5 uV in 20 ns of a
+       transient from that operating point). ``.nodeset`` of every node at the standard run's
+       voltages still failed, and a pseudo-transient operating point of 1 ns from 0 V left that
+       node at 0.355 V and moved the falling delay by 0.7 ps, 11 mV of root at its slope.
+     - medium
+     - Where the finer run finds no operating point, the standard run prints its node voltages
+       after its operating point, and the finer run holds every node there (``.ic``) while its
+       transient's operating point is solved; the transient keeps its 0.5 ps step and reltol
+       1e-5. The report says so on each such root. Held or not, MAJIxp5 R A to Y rise at
+       0.55 V gives the same g within 0.001 ps, and at 125 C, where both converge, the held run
+       gave B to Y's delays within 2 fs of the direct one.
+     - ``tests/test_inversion.py`` (held at 0.5635 V, the same g held and direct where both
+       converge, and 0.50 V, where the standard run fails too and the root stays a listed
+       miss); ``tests/test_spice.py`` (deck lines, unreadable op lines fail the point); the
+       inversion report of the CI run.
+   * - DR-32
+     - ``cornerwatch_SL_tt_0p45v_m40c`` was written with an interpolation worst of 0.28 bound
+       units (INVx1 SL, 12 by 12 tables), past the 0.2 share, and nothing named it. On the same
+       surfaces INVx1 SL at tt_0p45v_125c (0.214) and NAND2xp5 SL A at tt_0p45v_m40c (0.236)
+       missed too, because each pass split every interval over the share at its middle until
+       the axis held 12 points.
+     - medium
+     - One point a pass goes to the interval that misses most, placed where the bilinear miss
+       along it is largest, up to 16 points an axis. On the surfaces of the review's rerun all
+       69 tables of the CI sample met 0.2 with 91.4 entries on average against 98.5, the largest
+       11 by 11. With 12 points an axis the load axis of NAND2xp5 L B at tt_0p70v_25c of the new
+       surfaces still missed by 0.216; at 16 it meets the share with 13. A table that still
+       misses is printed by the liberty stage, reported in ``interpolation.md`` and must stand
+       in ``signoff/pending``.
+     - ``tests/test_liberty.py`` (a 40 ps step in slew gives four printed tables and their
+       rows, a table just inside the share gives neither, a bend at 13 ps takes its point at
+       the bend); the liberty log and ``interpolation.md`` of every CI run.
+   * - DR-33
+     - 60 fresh points a pin on the CI surfaces of d20816c left three arcs past 0.6 in the cold
+       low-supply corner: INVx1 R fall_transition at 0.41596 V, -34.128 C, 108.791 ps,
+       2.98524 fF (0.707), NAND2xp5 L B rise_transition at 0.41131 V, -26.372 C, 201.639 ps,
+       1.33252 fF (0.651) and MAJIxp5 R B rise_transition at 0.40966 V, -23.487 C, 132.772 ps,
+       0.57949 fF (0.619), all at the output slew's bend of DR-30.
+     - medium
+     - The three points are fixed playback cases of their cells (DR-33a, b and c in
+       ``config/playback.toml``), and DR-30's sampling brought them to 0.21, 0.35 and 0.12 on
+       TT at the CI budget. On 160 fresh points a pin of TT, 128 over the domain and 32 in the
+       cold corner, the surfaces of d20816c had 9 points past 0.6 on 5 arcs and the new ones 1:
+       NAND2xp5 R A rise_transition at 0.404 V, -37.8 C, 273 ps, 5.15 fF, 0.68 (364.3 ps against
+       351.8 ps). That point is a probe's find and is not a playback case.
+     - The fixed cases in every CI playback report.

@@ -28,29 +28,29 @@ library (cornerwatch_L_ss_0p63v_100c) {
   default_operating_conditions : ss_0p63v_100c;
   voltage_map (VDD, 0.63);
   voltage_map (VSS, 0);
+  lu_table_template (delay_template_9x11) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+  }
   lu_table_template (delay_template_10x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+  }
+  lu_table_template (delay_template_10x11) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
   }
   lu_table_template (delay_template_10x12) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_11x11) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_11x12) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-    index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08");
+    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+    index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
   }
   cell (BUFx2_ASAP7_75t_L) {
     area : 0.0729;
@@ -81,67 +81,67 @@ library (cornerwatch_L_ss_0p63v_100c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.944, 24.2559, 32.2121, 47.5962, 77.8692, 138.27, 259.507", \
-            "21.1886, 25.4904, 33.4118, 48.7565, 79.1058, 139.656, 260.97", \
-            "23.8868, 28.1409, 36.0559, 51.4075, 81.8174, 142.379, 263.527", \
-            "28.6882, 32.9808, 40.9305, 56.2732, 86.667, 147.257, 268.391", \
-            "32.5379, 36.9186, 44.9231, 60.2569, 90.5909, 151.201, 272.407", \
-            "35.7304, 40.1966, 48.2494, 63.5949, 93.8817, 154.488, 275.723", \
-            "40.9032, 45.5254, 53.6653, 69.0756, 99.3171, 159.872, 281.056", \
-            "45.0802, 49.8541, 58.0821, 73.574, 103.811, 164.303, 285.39", \
-            "51.7279, 56.7923, 65.198, 80.84, 111.124, 171.557, 292.485", \
-            "56.9998, 62.3136, 70.8874, 86.6574, 117.036, 177.507, 298.353"\
+            "19.9242, 24.2713, 32.2645, 47.7046, 78.0689, 138.172, 259.649", \
+            "21.1859, 25.4698, 33.4259, 48.8491, 79.2415, 139.51, 261.285", \
+            "23.9045, 28.1073, 36.0472, 51.5093, 81.935, 142.305, 264.24", \
+            "28.7006, 32.9138, 40.8381, 56.2865, 86.6908, 147.168, 269.261", \
+            "32.5544, 36.8374, 44.7783, 60.205, 90.5632, 151.066, 273.124", \
+            "35.7446, 40.1151, 48.0932, 63.5194, 93.8548, 154.362, 276.297", \
+            "40.3115, 44.8526, 52.9195, 68.3785, 98.725, 159.233, 280.888", \
+            "45.0291, 49.796, 57.9895, 73.5109, 103.916, 164.428, 285.727", \
+            "50.9041, 55.9859, 64.3645, 79.9847, 110.503, 171.042, 291.914", \
+            "56.9485, 62.3355, 70.9154, 86.6642, 117.339, 177.957, 298.5"\
           );
         }
         cell_fall (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.0428, 25.9801, 32.6421, 44.9363, 68.726, 115.818, 210.716", \
-            "23.2197, 27.1803, 33.8499, 46.1409, 70.0151, 117.321, 212.502", \
-            "25.8494, 29.7723, 36.4517, 48.7597, 72.6432, 119.916, 214.949", \
-            "31.0263, 35.0139, 41.738, 54.0176, 77.8433, 125.109, 220.087", \
-            "35.3722, 39.4832, 46.3144, 58.6234, 82.432, 129.739, 224.758", \
-            "39.0184, 43.239, 50.1859, 62.5706, 86.3935, 133.716, 228.712", \
-            "44.9746, 49.362, 56.5258, 69.1178, 92.9974, 140.284, 235.113", \
-            "49.8606, 54.3854, 61.7487, 74.555, 98.4894, 145.713, 240.369", \
-            "57.9134, 62.6879, 70.397, 83.5614, 107.603, 154.782, 249.246", \
-            "64.6562, 69.6466, 77.6276, 91.0607, 115.257, 162.536, 256.98"\
+            "22.016, 25.9879, 32.687, 45.0916, 69.0175, 115.931, 211.332", \
+            "23.1911, 27.1187, 33.7871, 46.1594, 70.0825, 117.164, 213.082", \
+            "25.8449, 29.7057, 36.395, 48.8158, 72.727, 119.756, 215.571", \
+            "31.0126, 34.9119, 41.6555, 54.0709, 77.9204, 124.908, 220.423", \
+            "35.3615, 39.353, 46.1694, 58.5913, 82.4338, 129.485, 224.826", \
+            "39.008, 43.1027, 50.0062, 62.4713, 86.3526, 133.491, 228.682", \
+            "44.2759, 48.5582, 55.6399, 68.2394, 92.236, 139.498, 234.415", \
+            "49.8146, 54.337, 61.6607, 74.4633, 98.6224, 145.975, 240.547", \
+            "56.9432, 61.7943, 69.4429, 82.5237, 106.91, 154.363, 248.52", \
+            "64.6209, 69.7728, 77.7217, 91.0885, 115.749, 163.377, 257.285"\
           );
         }
         rise_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.2419, 22.3243, 38.8375, 72.5596, 140.866, 277.967, 551.749", \
-            "14.198, 22.3356, 38.8586, 72.5913, 140.897, 277.821, 551.475", \
-            "14.2426, 22.3662, 38.8971, 72.5798, 140.809, 277.723, 551.237", \
-            "14.8863, 22.8085, 39.1725, 72.7163, 140.831, 277.759, 551.383", \
-            "15.7255, 23.4536, 39.5967, 72.9477, 140.914, 277.768, 551.616", \
-            "16.5767, 24.1491, 40.081, 73.2181, 141.015, 277.781, 551.797", \
-            "18.216, 25.555, 41.1244, 73.8337, 141.276, 277.856, 552.006", \
-            "19.7643, 26.9278, 42.2047, 74.5243, 141.619, 277.999, 552.114", \
-            "22.6345, 29.5242, 44.3602, 76.0483, 142.523, 278.477, 552.306", \
-            "25.2597, 31.9235, 46.4401, 77.666, 143.641, 279.186, 552.638"\
+            "14.251, 22.2697, 38.8457, 72.5998, 140.921, 277.784, 551.619", \
+            "14.1863, 22.233, 38.8477, 72.6502, 141.099, 278.04, 551.749", \
+            "14.2447, 22.3328, 38.9814, 72.7079, 141.098, 278.153, 552.146", \
+            "14.8779, 22.8652, 39.3414, 72.8902, 141.058, 278.067, 552.496", \
+            "15.7283, 23.5533, 39.7603, 73.1071, 141.057, 277.894, 552.385", \
+            "16.6001, 24.2763, 40.2143, 73.3492, 141.105, 277.783, 552.183", \
+            "18.0628, 25.5355, 41.0667, 73.8392, 141.297, 277.766, 551.89", \
+            "19.7955, 27.0884, 42.224, 74.5784, 141.693, 277.961, 551.711", \
+            "22.2175, 29.3286, 44.054, 75.8863, 142.534, 278.525, 551.786", \
+            "24.9839, 31.9274, 46.3354, 77.6915, 143.857, 279.508, 552.294"\
           );
         }
         fall_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.8436, 18.7528, 30.4985, 54.4653, 103.17, 201.708, 399.621", \
-            "12.8109, 18.8071, 30.5222, 54.4428, 103.158, 201.744, 399.657", \
-            "12.7458, 18.7695, 30.5159, 54.4365, 103.132, 201.824, 399.577", \
-            "13.3872, 19.2088, 30.7886, 54.6057, 103.211, 201.856, 399.466", \
-            "14.3981, 20.0484, 31.4146, 55.0086, 103.404, 201.87, 399.571", \
-            "15.4427, 20.9763, 32.1736, 55.5166, 103.664, 201.934, 399.718", \
-            "17.3719, 22.7469, 33.7111, 56.5934, 104.268, 202.167, 399.945", \
-            "19.0662, 24.3188, 35.1298, 57.6432, 104.916, 202.476, 400.091", \
-            "21.9884, 27.0372, 37.6509, 59.6513, 106.303, 203.248, 400.364", \
-            "24.5653, 29.4418, 39.9131, 61.5964, 107.801, 204.219, 400.793"\
+            "12.8661, 18.7455, 30.5029, 54.4224, 103.245, 201.963, 399.968", \
+            "12.7909, 18.742, 30.5479, 54.498, 103.399, 202.055, 399.602", \
+            "12.7422, 18.7584, 30.6911, 54.6503, 103.445, 202.087, 399.745", \
+            "13.3911, 19.2974, 31.1269, 54.9078, 103.403, 201.929, 399.894", \
+            "14.4037, 20.16, 31.7421, 55.2743, 103.497, 201.871, 399.915", \
+            "15.4446, 21.0853, 32.4262, 55.719, 103.718, 201.968, 399.995", \
+            "17.1375, 22.6442, 33.6501, 56.5829, 104.271, 202.334, 400.198", \
+            "19.0411, 24.4468, 35.1672, 57.7384, 105.095, 202.897, 400.407", \
+            "21.5473, 26.8623, 37.3365, 59.5112, 106.429, 203.749, 400.568", \
+            "24.2657, 29.4963, 39.8185, 61.6753, 108.141, 204.816, 400.717"\
           );
         }
       }
@@ -175,72 +175,68 @@ library (cornerwatch_L_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08");
+        cell_rise (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "7.88449, 11.767, 15.6091, 19.4223, 27.0116, 34.5733, 49.6547, 64.7305, 94.9341, 125.161, 185.511, 245.682", \
-            "9.17969, 13.021, 16.7831, 20.5546, 28.1375, 35.7416, 50.9467, 66.1332, 96.4693, 126.742, 187.095, 247.222", \
-            "11.663, 15.7452, 19.5285, 23.2653, 30.7762, 38.3699, 53.6527, 68.8994, 99.2206, 129.429, 189.731, 249.894", \
-            "15.2804, 20.5228, 24.9503, 28.9745, 36.5769, 44.0489, 58.9995, 73.9728, 104.004, 134.166, 194.702, 255.166", \
-            "17.8992, 24.2299, 29.4502, 33.9954, 42.1334, 49.7613, 64.5658, 79.2973, 109.067, 139.209, 199.957, 260.6", \
-            "20.071, 27.2474, 33.1759, 38.28, 47.1704, 55.1942, 70.2198, 84.9069, 114.525, 144.602, 205.359, 265.989", \
-            "23.6983, 32.1293, 39.2014, 45.3156, 55.8055, 64.9223, 81.0848, 96.1778, 125.903, 155.869, 216.333, 276.627", \
-            "26.71, 36.1348, 44.1188, 51.067, 63.0046, 73.2823, 90.9924, 106.891, 137.189, 167.216, 227.414, 287.337", \
-            "29.3066, 39.6039, 48.3713, 56.0327, 69.2528, 80.6419, 100.005, 116.888, 148.056, 178.333, 238.482, 298.176", \
-            "31.6089, 42.7023, 52.1756, 60.4776, 74.8616, 87.2912, 108.284, 126.21, 158.421, 189.099, 249.423, 309.047", \
-            "35.614, 48.1553, 58.8982, 68.3575, 84.8374, 99.1406, 123.145, 143.138, 177.661, 209.436, 270.623, 330.488"\
+            "7.87205, 9.55605, 11.7382, 15.5908, 19.4242, 26.1097, 34.6566, 45.9863, 64.8002, 87.3602, 124.988, 245.95", \
+            "9.19046, 10.8738, 13.0287, 16.8307, 20.6298, 27.2853, 35.8325, 47.2042, 66.1316, 88.8343, 126.623, 247.345", \
+            "11.6274, 13.4526, 15.6785, 19.4988, 23.2747, 29.8706, 38.3535, 49.6809, 68.6075, 91.366, 129.273, 249.96", \
+            "15.3128, 17.6966, 20.4533, 24.8315, 28.8554, 35.5467, 43.9216, 55.0121, 73.5987, 96.1388, 134.029, 255.498", \
+            "17.9666, 20.8678, 24.2151, 29.3959, 33.9399, 41.1113, 49.6896, 60.75, 79.0922, 101.371, 139.055, 260.696", \
+            "20.1074, 23.4203, 27.2663, 33.2129, 38.3411, 46.186, 55.2153, 66.4918, 84.8203, 106.945, 144.417, 265.843", \
+            "23.6338, 27.5601, 32.1454, 39.3209, 45.5192, 54.8236, 65.0876, 77.2579, 96.1277, 118.326, 155.608, 276.422", \
+            "26.5965, 30.9935, 36.1191, 44.2218, 51.3046, 61.9657, 73.5591, 86.8974, 106.763, 129.416, 166.848, 287.336", \
+            "30.9581, 36.0412, 41.9265, 51.3184, 59.669, 72.3933, 86.1907, 101.684, 123.694, 147.609, 185.863, 306.674", \
+            "35.5772, 41.4425, 48.1962, 59.0176, 68.7457, 83.7269, 100.022, 118.103, 142.952, 168.803, 208.67, 331.049"\
           );
         }
-        cell_fall (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08");
+        cell_fall (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "6.64882, 9.67764, 12.6748, 15.6408, 21.5349, 27.4363, 39.2712, 51.1057, 74.7528, 98.3762, 145.578, 192.756", \
-            "7.97827, 10.9968, 13.9251, 16.8567, 22.7637, 28.7055, 40.6004, 52.4693, 76.1563, 99.8109, 147.103, 194.322", \
-            "10.3151, 13.6929, 16.7143, 19.6387, 25.4872, 31.4143, 43.3576, 55.273, 78.9815, 102.634, 149.922, 197.094", \
-            "13.4861, 18.0747, 21.865, 25.1915, 31.2663, 37.1384, 48.8292, 60.5312, 84.0374, 107.68, 155.09, 202.272", \
-            "15.6456, 21.2665, 25.8783, 29.8075, 36.5866, 42.7361, 54.439, 65.9915, 89.335, 113.003, 160.6, 207.806", \
-            "17.3751, 23.805, 29.1089, 33.6263, 41.268, 47.9188, 60.0056, 71.6244, 94.9475, 118.614, 166.224, 213.311", \
-            "20.1592, 27.8636, 34.2588, 39.7676, 49.078, 56.9459, 70.4472, 82.7139, 106.464, 130.156, 177.433, 223.994", \
-            "22.3395, 31.0973, 38.3662, 44.6684, 55.4181, 64.4969, 79.7194, 93.0044, 117.676, 141.605, 188.661, 234.788", \
-            "24.0985, 33.7608, 41.7802, 48.7568, 60.7558, 70.9523, 87.9197, 102.362, 128.257, 152.67, 199.886, 245.882", \
-            "25.5607, 36.0033, 44.686, 52.262, 65.3745, 76.5912, 95.2334, 110.865, 138.15, 163.238, 210.968, 257.111", \
-            "27.9073, 39.6324, 49.4495, 58.0733, 73.1315, 86.1414, 107.832, 125.77, 156.026, 182.809, 232.284, 279.295"\
+            "6.63853, 7.93969, 9.63653, 12.6434, 15.6348, 20.8452, 27.5134, 36.3729, 51.0923, 68.7185, 98.0917, 192.848", \
+            "8.00645, 9.33216, 11.0055, 13.9522, 16.9029, 22.0894, 28.7719, 37.6703, 52.4651, 70.1947, 99.7096, 194.362", \
+            "10.3467, 11.8743, 13.6675, 16.6727, 19.6197, 24.7883, 31.4632, 40.3639, 55.1806, 72.9546, 102.549, 197.013", \
+            "13.5402, 15.6757, 18.0768, 21.7952, 25.1261, 30.5309, 37.1599, 45.8446, 60.3517, 77.9591, 107.602, 202.65", \
+            "15.7193, 18.3531, 21.3292, 25.8838, 29.8056, 35.8091, 42.748, 51.4992, 65.883, 83.3339, 112.839, 207.698", \
+            "17.4424, 20.4604, 23.8864, 29.1648, 33.6812, 40.4353, 47.9487, 57.0655, 71.6245, 89.0591, 118.417, 212.67", \
+            "20.2095, 23.8329, 27.9211, 34.3042, 39.8358, 48.0902, 57.0168, 67.3187, 82.8454, 100.679, 130.025, 223.131", \
+            "22.4092, 26.547, 31.1539, 38.3702, 44.7028, 54.2507, 64.5592, 76.2226, 93.1256, 111.76, 141.521, 234.212", \
+            "25.3405, 30.2584, 35.6441, 44.0485, 51.5017, 62.9043, 75.3285, 89.2823, 108.815, 129.276, 160.456, 254.052", \
+            "28.0157, 33.7601, 40.0174, 49.736, 58.3884, 71.7501, 86.4512, 102.985, 125.732, 148.723, 182.326, 278.844"\
           );
         }
-        rise_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08");
+        rise_transition (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "11.6855, 20.1734, 28.7511, 37.2651, 54.225, 71.1983, 105.233, 139.32, 207.515, 275.655, 411.576, 546.772", \
-            "12.2411, 20.3029, 28.7232, 37.1891, 54.1652, 71.1913, 105.344, 139.543, 207.905, 276.157, 412.293, 547.786", \
-            "14.5509, 21.7868, 29.6949, 37.8473, 54.4629, 71.2779, 105.22, 139.359, 207.696, 275.89, 411.922, 547.622", \
-            "19.9144, 26.5837, 33.6833, 41.1246, 56.705, 72.8452, 105.988, 139.643, 207.284, 274.961, 410.569, 546.725", \
-            "24.6208, 31.8167, 38.757, 45.7944, 60.5106, 75.9304, 108.029, 140.938, 207.615, 274.831, 410.404, 547.165", \
-            "28.7, 36.8389, 44.0669, 51.0035, 65.1557, 79.9645, 111.045, 143.168, 208.772, 275.419, 410.739, 547.777", \
-            "35.7475, 45.7346, 54.0439, 61.365, 75.2997, 89.4624, 119.11, 149.913, 213.393, 278.551, 412.181, 548.439", \
-            "41.9967, 53.3613, 62.8613, 70.9627, 85.5369, 99.7072, 128.692, 158.572, 220.19, 283.72, 414.842, 549.32", \
-            "47.8044, 60.2245, 70.8524, 79.8578, 95.4756, 110.022, 138.849, 168.119, 228.233, 290.287, 418.881, 551.358", \
-            "53.309, 66.6446, 78.3224, 88.2374, 105.038, 120.134, 149.107, 178.001, 236.96, 297.789, 424.151, 554.737", \
-            "63.6536, 78.7506, 92.337, 103.942, 123.1, 139.458, 169.177, 197.789, 255.287, 314.388, 437.358, 564.828"\
+            "11.679, 15.3557, 20.1861, 28.7603, 37.2898, 52.1929, 71.3857, 97.0221, 139.721, 190.808, 275.742, 547.574", \
+            "12.3066, 15.788, 20.4399, 28.8315, 37.2685, 52.0939, 71.2441, 96.8612, 139.575, 190.728, 275.784, 547.499", \
+            "14.4689, 17.5997, 21.8586, 29.753, 37.8596, 52.2989, 71.1384, 96.5388, 139.174, 190.427, 275.727, 547.598", \
+            "19.6283, 22.6552, 26.5916, 33.7888, 41.2348, 54.7256, 72.6971, 97.3616, 139.351, 190.241, 275.226, 546.679", \
+            "24.4669, 27.7783, 31.7913, 38.7456, 45.805, 58.6161, 75.8497, 99.7539, 140.857, 191.087, 275.528, 546.744", \
+            "28.7086, 32.4294, 36.7369, 43.8077, 50.7522, 63.1925, 79.8853, 103.107, 143.253, 192.637, 276.244, 546.878", \
+            "35.8575, 40.3866, 45.512, 53.4261, 60.701, 73.1032, 89.2586, 111.5, 149.94, 197.542, 279.011, 546.877", \
+            "42.0037, 47.1671, 53.0955, 62.1426, 70.1353, 83.1076, 99.3102, 121.088, 158.323, 204.406, 283.717, 547.632", \
+            "51.7441, 57.7104, 64.7964, 75.7999, 85.2904, 99.8628, 116.906, 138.715, 174.911, 219.231, 295.605, 552.717", \
+            "63.4683, 70.3004, 78.6092, 91.7788, 103.084, 119.874, 138.47, 161.07, 197.145, 240.468, 314.692, 565.394"\
           );
         }
-        fall_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08");
+        fall_transition (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "8.4348, 14.5376, 20.6797, 26.8016, 39.0217, 51.2532, 75.7664, 100.303, 149.352, 198.335, 296.108, 393.544", \
-            "9.00967, 14.6993, 20.6839, 26.7526, 38.9597, 51.1951, 75.735, 100.332, 149.521, 198.61, 296.546, 394.128", \
-            "11.3312, 16.3806, 21.8947, 27.6522, 39.4684, 51.4455, 75.7028, 100.22, 149.452, 198.6, 296.575, 394.296", \
-            "16.2997, 21.2404, 26.1937, 31.3467, 42.21, 53.5122, 76.8391, 100.696, 149.014, 197.622, 295.265, 393.383", \
-            "20.5481, 26.0949, 31.1222, 36.0659, 46.3428, 57.0887, 79.4429, 102.453, 149.519, 197.451, 294.812, 393.307", \
-            "24.4024, 30.6628, 36.0458, 41.0361, 51.0507, 61.4188, 82.9877, 105.251, 151.126, 198.33, 295.186, 393.721", \
-            "31.5424, 39.0248, 45.2992, 50.7117, 60.8365, 70.9546, 91.6777, 112.93, 156.852, 202.508, 297.421, 394.85", \
-            "38.1409, 46.5834, 53.7334, 59.7297, 70.433, 80.758, 101.366, 122.106, 164.587, 208.765, 301.182, 396.721", \
-            "44.3121, 53.584, 61.5629, 68.189, 79.6855, 90.4605, 111.364, 131.89, 173.316, 216.223, 306.251, 399.824", \
-            "50.1463, 60.198, 68.9712, 76.2395, 88.6236, 99.9612, 121.36, 141.837, 182.496, 224.371, 312.347, 404.144", \
-            "61.0668, 72.6822, 82.975, 91.5194, 105.752, 118.291, 140.838, 161.456, 201.177, 241.603, 326.528, 415.514"\
+            "8.39785, 11.0468, 14.508, 20.6565, 26.7955, 37.5354, 51.3347, 69.7193, 100.322, 136.976, 198.01, 393.877", \
+            "9.00287, 11.4872, 14.7871, 20.7613, 26.8103, 37.4732, 51.2327, 69.6193, 100.305, 137.102, 198.298, 393.86", \
+            "11.2858, 13.477, 16.4199, 21.9137, 27.6384, 37.9294, 51.4004, 69.5927, 100.205, 137.079, 198.452, 393.931", \
+            "16.1659, 18.3722, 21.1739, 26.1766, 31.3341, 40.7519, 53.3862, 70.7918, 100.557, 136.844, 197.767, 393.387", \
+            "20.5514, 23.0461, 26.0623, 31.1091, 36.0867, 45.0245, 57.0166, 73.654, 102.384, 137.791, 197.902, 393.225", \
+            "24.4954, 27.3124, 30.6417, 35.9826, 41.0262, 49.8086, 61.4114, 77.4553, 105.245, 139.743, 198.888, 393.399", \
+            "31.5457, 34.9216, 38.8812, 45.0411, 50.5482, 59.5852, 70.9903, 86.3854, 112.79, 145.68, 202.767, 394.236", \
+            "37.9558, 41.7615, 46.2569, 53.2625, 59.3974, 69.089, 80.8083, 96.1009, 121.722, 153.382, 208.55, 396.12", \
+            "48.3916, 52.8029, 58.0793, 66.4556, 73.76, 84.9555, 97.7959, 113.608, 138.775, 169.065, 221.64, 402.819", \
+            "60.9949, 66.1729, 72.3894, 82.3969, 91.1591, 104.378, 118.917, 135.838, 161.238, 190.718, 241.285, 416.523"\
           );
         }
       }
@@ -282,68 +278,64 @@ library (cornerwatch_L_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_rise (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "9.0058, 10.4557, 11.9137, 14.7985, 17.6541, 23.329, 28.9902, 40.3242, 51.6571, 74.2972, 96.9299, 187.451", \
-            "10.2437, 11.7188, 13.1812, 16.0672, 18.9326, 24.6344, 30.3095, 41.6239, 52.9151, 75.4834, 98.0651, 188.461", \
-            "12.8515, 14.3773, 15.8403, 18.6904, 21.5169, 27.1673, 32.822, 44.1531, 55.5006, 78.1893, 100.834, 191.113", \
-            "17.1612, 19.0289, 20.7743, 24.0375, 27.0897, 32.828, 38.3766, 49.4895, 60.7576, 83.519, 106.322, 196.954", \
-            "20.4277, 22.6486, 24.7316, 28.5764, 32.059, 38.2831, 44.0168, 55.1561, 66.333, 88.9378, 111.682, 202.304", \
-            "23.1569, 25.677, 28.0481, 32.4089, 36.3171, 43.1571, 49.2714, 60.7473, 71.9901, 94.5064, 117.133, 207.369", \
-            "27.8269, 30.8274, 33.6445, 38.8005, 43.4061, 51.4312, 58.4743, 71.131, 82.9505, 105.816, 128.408, 217.686", \
-            "31.915, 35.294, 38.4482, 44.1978, 49.3424, 58.3843, 66.3551, 80.4549, 93.2041, 116.991, 139.885, 228.616", \
-            "39.1012, 43.067, 46.7298, 53.3945, 59.399, 70.1474, 79.8062, 96.8429, 111.77, 138.156, 162.254, 251.284", \
-            "45.4494, 49.899, 53.9813, 61.4263, 68.1905, 80.4521, 91.5951, 111.277, 128.287, 157.414, 183.009, 273.555"\
+            "9.01242, 11.9462, 14.8197, 17.6597, 22.6165, 28.9977, 37.5, 51.61, 68.4866, 96.6582, 188.159", \
+            "10.2653, 13.1591, 16.0359, 18.8997, 23.905, 30.3302, 38.8597, 52.9771, 69.8346, 97.9461, 189.261", \
+            "12.9048, 15.8269, 18.6653, 21.4866, 26.4423, 32.8454, 41.3745, 55.5024, 72.3671, 100.476, 191.751", \
+            "17.2076, 20.8393, 24.0635, 27.0982, 32.2089, 38.6413, 47.1322, 61.1949, 78.0326, 106.154, 197.21", \
+            "23.165, 28.1289, 32.4533, 36.3439, 42.477, 49.6695, 58.6942, 73.1299, 90.0549, 117.948, 207.077", \
+            "27.2786, 33.0785, 38.1306, 42.6586, 49.7085, 57.7864, 67.6421, 82.9048, 100.275, 128.236, 215.921", \
+            "31.8886, 38.515, 44.2635, 49.4361, 57.5041, 66.6901, 77.7224, 94.3392, 112.622, 141.138, 228.109", \
+            "38.1362, 45.7468, 52.3185, 58.2828, 67.6724, 78.395, 91.1815, 110.022, 130.038, 160.055, 247.825", \
+            "45.1509, 53.7986, 61.2633, 68.0867, 78.9205, 91.3472, 106.114, 127.569, 149.806, 182.116, 272.564"\
           );
         }
-        cell_fall (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_fall (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.86274, 9.17034, 10.4806, 13.0808, 15.6566, 20.7674, 25.8755, 36.1396, 46.4118, 66.9056, 87.3727, 169.521", \
-            "8.74038, 10.0802, 11.3859, 13.9653, 16.5449, 21.6992, 26.8409, 37.1093, 47.357, 67.8114, 88.2575, 170.357", \
-            "10.2334, 11.7034, 13.0655, 15.6735, 18.2553, 23.4182, 28.5733, 38.8518, 49.0984, 69.5522, 89.994, 172.032", \
-            "12.157, 13.9502, 15.6042, 18.6697, 21.5208, 26.8769, 32.0405, 42.2507, 52.4693, 72.9697, 93.4862, 175.566", \
-            "13.3985, 15.4918, 17.4124, 20.9433, 24.1542, 29.9626, 35.3573, 45.749, 56.021, 76.5421, 97.059, 179.015", \
-            "14.2881, 16.6629, 18.8149, 22.7501, 26.3062, 32.6427, 38.391, 49.164, 59.5908, 80.1779, 100.669, 182.354", \
-            "15.4008, 18.3035, 20.8771, 25.5152, 29.6796, 37.0398, 43.5777, 55.3693, 66.3354, 87.351, 107.932, 189.161", \
-            "15.9512, 19.3158, 22.2696, 27.5261, 32.2138, 40.4864, 47.7898, 60.706, 72.3933, 94.1843, 115.104, 196.373", \
-            "16.2369, 20.3096, 23.8817, 30.1724, 35.7333, 45.5476, 54.2123, 69.3235, 82.6165, 106.459, 128.525, 211.202", \
-            "16.0951, 20.6687, 24.6972, 31.7891, 38.0523, 49.1248, 58.9226, 75.9634, 90.7852, 116.79, 140.24, 225.32"\
+            "7.86793, 10.4984, 13.0869, 15.6558, 20.1412, 25.9161, 33.6154, 46.397, 61.6796, 87.1681, 169.849", \
+            "8.72345, 11.4053, 13.965, 16.5293, 21.0413, 26.849, 34.5669, 47.3585, 62.654, 88.1793, 171.003", \
+            "10.1645, 13.0749, 15.6741, 18.2389, 22.7459, 28.5534, 36.2633, 49.0186, 64.2587, 89.7012, 172.391", \
+            "12.1219, 15.6127, 18.6285, 21.4677, 26.2382, 32.1871, 39.9592, 52.7343, 67.9787, 93.4233, 175.851", \
+            "14.3976, 18.9391, 22.7696, 26.2781, 31.9042, 38.5498, 46.8737, 60.1314, 75.6223, 101.098, 182.384", \
+            "15.4184, 20.8203, 25.2641, 29.2801, 35.6268, 42.9649, 51.9374, 65.8637, 81.7675, 107.431, 187.929", \
+            "16.0551, 22.4473, 27.6074, 32.2128, 39.4167, 47.6304, 57.4928, 72.4446, 89.1035, 115.366, 195.805", \
+            "16.2943, 23.9145, 30.0448, 35.4645, 43.8657, 53.3424, 64.567, 81.2341, 99.3303, 127.068, 209.037", \
+            "16.0292, 24.8035, 31.9284, 38.2076, 47.9005, 58.7849, 71.591, 90.3599, 110.353, 140.285, 225.506"\
           );
         }
-        rise_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        rise_transition (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "13.1213, 16.2984, 19.5106, 25.9208, 32.3118, 45.0798, 57.8358, 83.3233, 108.806, 159.813, 210.871, 414.477", \
-            "13.575, 16.6191, 19.723, 25.9976, 32.3208, 45.0214, 57.7382, 83.179, 108.639, 159.641, 210.708, 414.359", \
-            "15.5629, 18.3444, 21.1873, 27.0562, 33.1052, 45.4747, 58.0056, 83.2615, 108.651, 159.613, 210.616, 413.67", \
-            "20.5438, 23.2714, 25.9184, 31.2757, 36.8115, 48.3466, 60.2803, 84.7458, 109.655, 160.182, 211.094, 414.647", \
-            "25.197, 28.2277, 31.0025, 36.2969, 41.5769, 52.4916, 63.8524, 87.3847, 111.581, 161.154, 211.559, 415.07", \
-            "29.3815, 32.7994, 35.8242, 41.3188, 46.5798, 57.2112, 68.1912, 90.9542, 114.455, 162.908, 212.539, 414.992", \
-            "36.7439, 40.8606, 44.4184, 50.5961, 56.2213, 67.054, 77.8486, 99.7692, 122.23, 168.67, 216.665, 415.528", \
-            "43.278, 47.9336, 51.9401, 58.8443, 65.0529, 76.6563, 87.7694, 109.549, 131.414, 176.373, 222.991, 417.901", \
-            "55.0453, 60.4948, 65.1862, 73.3846, 80.874, 94.556, 106.885, 129.372, 150.85, 194.102, 238.844, 426.97", \
-            "65.8476, 71.9404, 77.2073, 86.5925, 95.2975, 111.007, 124.64, 148.256, 169.888, 212.475, 256.167, 439.319"\
+            "13.1844, 19.5308, 25.9139, 32.3148, 43.5225, 57.8936, 76.9834, 108.731, 146.856, 210.589, 415.346", \
+            "13.4812, 19.6959, 25.9789, 32.317, 43.4714, 57.8325, 76.9558, 108.778, 146.951, 210.604, 414.218", \
+            "15.5007, 21.2078, 27.0873, 33.1361, 43.9583, 58.0808, 77.0678, 108.881, 147.131, 210.767, 413.362", \
+            "20.4168, 25.7707, 31.166, 36.7205, 46.7695, 60.102, 78.3368, 109.444, 147.389, 211.101, 415.134", \
+            "29.3875, 35.7878, 41.3449, 46.6162, 55.7763, 67.8216, 84.4772, 113.484, 149.665, 211.769, 415.802", \
+            "35.954, 43.4557, 49.693, 55.3182, 64.6123, 76.3728, 92.3434, 120.031, 154.719, 214.835, 415.621", \
+            "43.3808, 51.8554, 58.9978, 65.3713, 75.5293, 87.7546, 103.67, 130.512, 163.849, 221.82, 417.758", \
+            "53.7404, 63.0481, 71.316, 78.8917, 90.8574, 104.615, 121.415, 148.107, 180.333, 236.096, 425.655", \
+            "65.9558, 75.9887, 85.3831, 94.2606, 108.362, 124.172, 142.511, 169.913, 201.748, 256.058, 439.827"\
           );
         }
-        fall_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        fall_transition (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.1673, 12.9477, 15.7138, 21.2029, 26.6764, 37.6505, 48.651, 70.6636, 92.6598, 136.624, 180.608, 356.521", \
-            "10.4789, 13.185, 15.893, 21.3018, 26.7229, 37.6267, 48.5786, 70.5297, 92.5034, 136.488, 180.497, 356.306", \
-            "11.8711, 14.384, 16.9255, 22.1059, 27.3764, 38.0687, 48.8737, 70.6631, 92.5935, 136.617, 180.629, 356", \
-            "15.5906, 17.9798, 20.3483, 25.1732, 30.1153, 40.2684, 50.6647, 71.8753, 93.4299, 137.067, 180.926, 356.282", \
-            "19.3529, 21.844, 24.2314, 28.9607, 33.7289, 43.4891, 53.5105, 74.0524, 95.0411, 137.867, 181.284, 356.476", \
-            "22.9706, 25.6432, 28.1246, 32.8932, 37.61, 47.1657, 56.9281, 76.912, 97.3627, 139.307, 182.144, 356.62", \
-            "29.7885, 32.8657, 35.5878, 40.5774, 45.3814, 54.9156, 64.4776, 83.7932, 103.454, 143.905, 185.575, 357.529", \
-            "36.1701, 39.6162, 42.5766, 47.8472, 52.8585, 62.6599, 72.2935, 91.3851, 110.594, 149.993, 190.688, 359.692", \
-            "48.1089, 52.137, 55.5274, 61.4254, 67.0031, 77.68, 87.7917, 107.065, 125.93, 164.127, 203.456, 367.206", \
-            "59.4747, 63.9476, 67.7229, 74.2999, 80.5059, 92.1479, 102.84, 122.566, 141.408, 179.033, 217.523, 377.377"\
+            "10.2059, 15.7029, 21.1898, 26.6771, 36.3044, 48.687, 65.1573, 92.5465, 125.418, 180.322, 356.963", \
+            "10.4332, 15.8018, 21.2529, 26.7072, 36.2829, 48.6318, 65.1022, 92.5368, 125.471, 180.413, 356.523", \
+            "11.9393, 16.9306, 22.1208, 27.3865, 36.7222, 48.8765, 65.2307, 92.6664, 125.679, 180.619, 356.065", \
+            "15.7301, 20.5149, 25.3211, 30.2219, 39.0061, 50.5894, 66.3867, 93.2796, 126.009, 180.823, 356.617", \
+            "23.0343, 28.1724, 33.0018, 37.7195, 45.9493, 56.6955, 71.4467, 96.9472, 128.472, 182.052, 357.083", \
+            "29.0894, 34.5954, 39.6715, 44.5215, 52.7637, 63.2962, 77.6174, 102.323, 132.896, 185.065, 357.396", \
+            "36.4358, 42.3106, 47.7345, 52.8867, 61.4697, 72.1498, 86.3778, 110.563, 140.245, 190.847, 359.365", \
+            "47.112, 53.4188, 59.3747, 65.0672, 74.4074, 85.66, 100.165, 124.099, 152.94, 201.848, 365.565", \
+            "60.1078, 66.8685, 73.4659, 79.8071, 90.0853, 102.11, 117.089, 141.032, 169.333, 217.009, 376.583"\
           );
         }
       }
@@ -351,72 +343,68 @@ library (cornerwatch_L_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "8.22511, 11.273, 14.2179, 17.108, 22.8202, 28.497, 39.8374, 51.1823, 73.861, 96.4995, 187.012", \
-            "9.48888, 12.4282, 15.301, 18.1814, 23.9471, 29.6934, 41.1462, 52.5651, 75.3072, 97.9458, 188.438", \
-            "11.9365, 15.0532, 17.9221, 20.7657, 26.4811, 32.2276, 43.716, 55.1371, 77.8134, 100.414, 191.497", \
-            "15.5729, 19.705, 23.1105, 26.1528, 31.8931, 37.5676, 48.9164, 60.2121, 82.7074, 105.282, 197.255", \
-            "18.2182, 23.2494, 27.3354, 30.8267, 37.0485, 42.9352, 54.4011, 65.6534, 87.9576, 110.392, 202.286", \
-            "20.4284, 26.1258, 30.7992, 34.7853, 41.7277, 48.0657, 59.9766, 71.3562, 93.5781, 115.844, 207.123", \
-            "24.2158, 30.8974, 36.4866, 41.3501, 49.8056, 57.2891, 70.6116, 82.6513, 105.218, 127.372, 217.163", \
-            "27.5184, 34.9798, 41.2562, 46.802, 56.5441, 65.1269, 80.0476, 93.0677, 116.601, 139.055, 227.923", \
-            "30.5029, 38.6376, 45.4722, 51.5604, 62.346, 71.8727, 88.3197, 102.448, 127.328, 150.398, 239.091", \
-            "33.2486, 41.9887, 49.3087, 55.855, 67.5153, 77.854, 95.7041, 110.958, 137.351, 161.224, 250.364", \
-            "38.208, 48.0369, 56.2162, 63.5506, 76.6904, 88.4142, 108.76, 126.132, 155.59, 181.299, 272.54"\
+            "8.21975, 11.2705, 14.2018, 17.0845, 22.1108, 28.5611, 37.118, 51.2916, 68.2534, 96.5367, 187.238", \
+            "9.471, 12.5574, 15.4284, 18.2667, 23.2669, 29.7282, 38.3229, 52.5727, 69.6081, 97.925, 188.367", \
+            "11.9087, 15.2431, 18.0989, 20.8734, 25.7919, 32.2266, 40.8423, 55.1376, 72.1995, 100.548, 191.401", \
+            "15.6081, 19.8204, 23.1883, 26.2035, 31.2429, 37.6714, 46.2254, 60.3961, 77.3293, 105.597, 196.978", \
+            "18.3007, 23.2813, 27.3164, 30.822, 36.3836, 43.1282, 51.8312, 66.0004, 82.8165, 110.894, 202.053", \
+            "20.5467, 26.1167, 30.7259, 34.7346, 40.9586, 48.2334, 57.3175, 71.7251, 88.5569, 116.479, 207.085", \
+            "23.9587, 30.3408, 35.7331, 40.4911, 47.851, 56.2238, 66.2782, 81.5246, 98.704, 126.597, 216.228", \
+            "27.7588, 35.0057, 41.1543, 46.6571, 55.2706, 65.0428, 76.5245, 93.2387, 111.259, 139.558, 228.575", \
+            "32.7737, 41.1562, 48.2459, 54.6585, 64.8651, 76.5592, 90.1796, 109.365, 129.08, 158.656, 248.118", \
+            "38.1604, 47.7859, 55.9371, 63.3498, 75.263, 89.0263, 105.032, 127.197, 149.238, 180.982, 272.482"\
           );
         }
-        cell_fall (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.61549, 10.3172, 12.9373, 15.5223, 20.6583, 25.777, 36.0188, 46.2761, 66.791, 87.2628, 169.108", \
-            "8.84298, 11.4545, 13.9998, 16.5651, 21.7343, 26.9025, 37.222, 47.531, 68.0899, 88.5491, 170.284", \
-            "10.851, 13.779, 16.3977, 18.9545, 24.0828, 29.2402, 39.5581, 49.8439, 70.3329, 90.7749, 173.145", \
-            "13.5229, 17.5062, 20.7618, 23.6538, 29.0437, 34.2697, 44.531, 54.6727, 74.9162, 95.2978, 178.459", \
-            "15.2902, 20.1245, 24.0728, 27.4922, 33.5507, 39.1237, 49.6344, 59.778, 79.8509, 100.092, 183.05", \
-            "16.6523, 22.1218, 26.6365, 30.5664, 37.4168, 43.5105, 54.5722, 64.9206, 85.0139, 105.139, 187.437", \
-            "18.7143, 25.1786, 30.5681, 35.3418, 43.6759, 50.9294, 63.5253, 74.71, 95.4497, 115.631, 196.529", \
-            "20.2224, 27.5239, 33.6042, 39.0273, 48.5599, 56.8645, 71.1104, 83.4314, 105.446, 126.122, 206.353", \
-            "21.3841, 29.4102, 36.0806, 42.0334, 52.5295, 61.7226, 77.5197, 91.0707, 114.703, 136.191, 216.628", \
-            "22.3247, 30.9737, 38.1633, 44.5712, 55.8779, 65.8343, 83.0478, 97.8161, 123.192, 145.681, 227.036", \
-            "23.8207, 33.4785, 41.5386, 48.7126, 61.3899, 72.6515, 92.3616, 109.374, 138.191, 162.894, 247.454"\
+            "7.60715, 10.3256, 12.9402, 15.5105, 20.0061, 25.8059, 33.5312, 46.3475, 61.6733, 87.2002, 169.359", \
+            "8.73253, 11.4955, 14.0823, 16.6316, 21.114, 26.9131, 34.6487, 47.504, 62.8796, 88.4253, 170.298", \
+            "10.7707, 13.8271, 16.4646, 19.0068, 23.4618, 29.2455, 36.981, 49.849, 65.2433, 90.8372, 173.092", \
+            "13.5595, 17.565, 20.8088, 23.7053, 28.4483, 34.3372, 42.046, 54.7628, 69.9931, 95.4803, 178.136", \
+            "15.3681, 20.1612, 24.0908, 27.525, 32.8943, 39.2084, 47.155, 59.9402, 75.0879, 100.403, 182.687", \
+            "16.7509, 22.1388, 26.6252, 30.5641, 36.6335, 43.5475, 51.9654, 65.1074, 80.3637, 105.597, 187.224", \
+            "18.6327, 24.8602, 30.1, 34.7617, 41.9569, 50.012, 59.5093, 73.7029, 89.5163, 114.914, 195.534", \
+            "20.3975, 27.5588, 33.5657, 38.947, 47.3385, 56.7619, 67.7322, 83.5901, 100.501, 126.603, 206.868", \
+            "22.2416, 30.6287, 37.6366, 43.9108, 53.7864, 65.0041, 78.0594, 96.5191, 115.421, 143.28, 224.855", \
+            "23.8026, 33.4044, 41.4845, 48.7078, 60.1227, 73.1988, 88.4782, 109.915, 131.385, 161.985, 247.087"\
           );
         }
-        rise_transition (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "11.172, 17.4807, 23.9012, 30.2983, 43.0334, 55.7463, 81.2315, 106.808, 158.048, 209.229, 412.564", \
-            "11.4948, 17.4964, 23.8146, 30.187, 42.9476, 55.7153, 81.3311, 107.039, 158.491, 209.797, 413.309", \
-            "13.6232, 19.0123, 24.9579, 31.0886, 43.5228, 56.0501, 81.3246, 106.821, 158.073, 209.323, 413.234", \
-            "18.92, 23.9563, 29.2939, 34.8643, 46.3702, 58.1717, 82.4586, 107.372, 158.038, 209.03, 413.297", \
-            "23.5353, 29.1432, 34.5082, 39.8554, 50.7067, 61.8739, 85.1579, 109.344, 159.044, 209.475, 413.55", \
-            "27.4743, 33.9163, 39.6536, 45.0441, 55.589, 66.3302, 88.7887, 112.251, 160.806, 210.461, 413.653", \
-            "34.3098, 42.16, 48.7878, 54.6188, 65.3543, 75.8789, 97.4505, 119.828, 166.289, 214.286, 414.282", \
-            "40.4933, 49.258, 56.6469, 63.0807, 74.64, 85.5672, 107.134, 128.968, 173.903, 220.44, 416.395", \
-            "46.3429, 55.7412, 63.7779, 70.8526, 83.5249, 95.1977, 117.319, 138.991, 182.882, 228.218, 420.061", \
-            "51.995, 61.9084, 70.5352, 78.249, 92.1288, 104.689, 127.643, 149.383, 192.578, 236.95, 424.96", \
-            "62.9865, 73.8792, 83.6394, 92.5796, 108.779, 123.097, 147.9, 170.1, 212.604, 255.62, 437.184"\
+            "11.1624, 17.5426, 23.9832, 30.3787, 41.4999, 55.7533, 74.7876, 106.688, 145.193, 209.491, 412.747", \
+            "11.4775, 17.5257, 23.8515, 30.2137, 41.3457, 55.6533, 74.7741, 106.805, 145.409, 209.717, 412.713", \
+            "13.6842, 19.0456, 24.9206, 30.9999, 41.84, 55.941, 74.901, 106.762, 145.214, 209.382, 413.262", \
+            "18.7794, 23.8554, 29.1641, 34.6842, 44.7019, 58.005, 76.2075, 107.239, 145.068, 208.718, 414.073", \
+            "23.259, 28.9127, 34.2533, 39.5568, 49.0401, 61.6653, 79.0964, 109.122, 146.07, 208.812, 414.305", \
+            "27.2159, 33.6841, 39.3644, 44.7006, 53.95, 66.1288, 82.9484, 112.049, 148.074, 209.719, 414.244", \
+            "33.4472, 41.2002, 47.6648, 53.366, 62.7182, 74.5983, 90.7632, 118.635, 153.26, 213.002, 414.429", \
+            "40.7309, 49.6326, 57.0505, 63.4537, 73.5129, 85.6676, 101.64, 128.654, 162.016, 219.74, 416.43", \
+            "50.9575, 61.0301, 69.7046, 77.3127, 89.022, 102.412, 119.003, 145.789, 178.107, 233.669, 423.568", \
+            "62.8209, 74.1136, 84.2285, 93.3232, 107.292, 122.691, 140.723, 168.184, 200.112, 254.104, 437.294"\
           );
         }
-        fall_transition (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.1924, 15.6414, 21.1644, 26.6768, 37.6752, 48.6576, 70.6422, 92.6742, 136.783, 180.835, 356.326", \
-            "10.6373, 15.7791, 21.1669, 26.6276, 37.6015, 48.593, 70.6434, 92.7694, 137.033, 181.14, 356.522", \
-            "12.8347, 17.5142, 22.5186, 27.7006, 38.2734, 48.9778, 70.6648, 92.5909, 136.677, 180.762, 356.988", \
-            "17.6462, 22.3945, 27.0552, 31.7733, 41.428, 51.3771, 72.035, 93.3286, 136.707, 180.475, 357.364", \
-            "21.7915, 27.1135, 31.9693, 36.6109, 45.8102, 55.2577, 75.0643, 95.6769, 138.023, 181.106, 357.27", \
-            "25.5291, 31.4482, 36.6783, 41.4589, 50.5874, 59.8094, 79.0478, 99.0551, 140.282, 182.505, 357.092", \
-            "32.449, 39.2851, 45.1928, 50.419, 60.0079, 69.3332, 88.1639, 107.361, 146.728, 187.331, 357.772", \
-            "38.9535, 46.4486, 52.8552, 58.531, 68.8909, 78.7113, 97.7988, 116.687, 154.908, 194.301, 360.526", \
-            "45.1757, 53.219, 60.0505, 66.1539, 77.3582, 87.8275, 107.523, 126.427, 164.025, 202.558, 365.037", \
-            "51.1952, 59.7446, 66.9838, 73.5021, 85.5456, 96.7004, 117.153, 136.25, 173.551, 211.477, 370.783", \
-            "62.8434, 72.3826, 80.4484, 87.7757, 101.381, 113.818, 135.821, 155.521, 192.774, 229.982, 384.466"\
+            "10.1912, 15.724, 21.2474, 26.7392, 36.3224, 48.6383, 65.0835, 92.5867, 125.707, 180.955, 356.539", \
+            "10.6202, 15.8658, 21.227, 26.6393, 36.1833, 48.5176, 65.0169, 92.6153, 125.816, 181.064, 356.15", \
+            "12.8418, 17.6348, 22.5718, 27.66, 36.8243, 48.8759, 65.1724, 92.6161, 125.747, 181.003, 356.888", \
+            "17.5661, 22.4013, 27.0397, 31.7084, 40.1232, 51.3577, 66.8276, 93.3339, 125.772, 180.516, 357.652", \
+            "21.6958, 27.0106, 31.8264, 36.4619, 44.5888, 55.316, 70.1036, 95.6282, 127.163, 180.951, 357.646", \
+            "25.4785, 31.3057, 36.4404, 41.217, 49.3446, 59.853, 74.2167, 98.9866, 129.698, 182.411, 357.503", \
+            "31.7121, 38.2839, 43.9889, 49.1425, 57.5937, 68.1343, 82.2116, 106.187, 135.81, 186.793, 357.991", \
+            "39.2595, 46.5551, 52.8895, 58.5733, 67.6987, 78.7025, 92.9369, 116.573, 145.352, 194.636, 360.83", \
+            "50.0871, 58.3103, 65.5149, 72.0278, 82.3988, 94.5221, 109.555, 133.441, 161.658, 209.277, 369.333", \
+            "62.8421, 72.1716, 80.476, 88.0392, 100.033, 113.729, 130.057, 154.788, 182.949, 229.524, 384.399"\
           );
         }
       }

@@ -31,20 +31,20 @@ library (cornerwatch_R_ff_0p77v_0c) {
   lu_table_template (delay_template_10x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+  }
+  lu_table_template (delay_template_10x11) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+    index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
   }
   lu_table_template (delay_template_10x12) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
-  }
-  lu_table_template (delay_template_11x12) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+    index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
   }
   cell (BUFx2_ASAP7_75t_R) {
     area : 0.0729;
@@ -75,67 +75,162 @@ library (cornerwatch_R_ff_0p77v_0c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0469, 15.4904, 19.5996, 27.4438, 43.0647, 73.8265, 135.828", \
-            "14.3871, 16.8334, 20.9449, 28.7583, 44.3316, 75.1573, 137.354", \
-            "17.054, 19.4827, 23.6315, 31.4908, 47.0463, 77.9048, 140.219", \
-            "21.3488, 23.7843, 27.9807, 35.9077, 51.4783, 82.3809, 144.747", \
-            "24.6358, 27.0985, 31.3209, 39.2648, 54.838, 85.7643, 148.111", \
-            "27.3111, 29.8153, 34.0634, 42.0033, 57.5602, 88.4917, 150.8", \
-            "31.5595, 34.1744, 38.501, 46.4321, 61.9418, 92.861, 155.086", \
-            "34.9154, 37.653, 42.0878, 50.0334, 65.5109, 96.4221, 158.584", \
-            "40.1834, 43.1409, 47.806, 55.8395, 71.3256, 102.274, 164.384", \
-            "44.3873, 47.5091, 52.3673, 60.5237, 76.0888, 107.135, 169.276"\
+            "13.0503, 15.4017, 19.5428, 27.5011, 43.1039, 73.7424, 135.766", \
+            "14.4502, 16.8144, 20.9052, 28.7659, 44.3248, 75.0596, 137.294", \
+            "17.1366, 19.5314, 23.6462, 31.5104, 47.0831, 77.9231, 140.232", \
+            "21.3856, 23.8611, 28.0346, 35.9053, 51.4826, 82.3927, 144.622", \
+            "24.636, 27.1742, 31.3869, 39.2511, 54.8251, 85.7724, 147.923", \
+            "27.2953, 29.8842, 34.1327, 41.9916, 57.5527, 88.5107, 150.601", \
+            "31.0883, 33.7537, 38.069, 45.9331, 61.4678, 92.4076, 154.399", \
+            "34.9985, 37.75, 42.1578, 50.0523, 65.5665, 96.4657, 158.331", \
+            "39.8706, 42.7313, 47.278, 55.2502, 70.7704, 101.628, 163.333", \
+            "44.9227, 47.8829, 52.5787, 60.6717, 76.2487, 107.116, 168.72"\
           );
         }
         cell_fall (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.5857, 15.9795, 19.7985, 26.9037, 40.906, 68.3388, 123.821", \
-            "14.9886, 17.3841, 21.2132, 28.2924, 42.2499, 69.76, 125.527", \
-            "17.8955, 20.2555, 24.1174, 31.2324, 45.1564, 72.7047, 128.672", \
-            "22.9211, 25.3165, 29.2552, 36.4416, 50.3661, 77.9598, 134.017", \
-            "26.9004, 29.3583, 33.3763, 40.6088, 54.5415, 82.1622, 138.175", \
-            "30.2043, 32.7255, 36.8214, 44.0914, 58.0211, 85.6443, 141.564", \
-            "35.6237, 38.2721, 42.5351, 49.8912, 63.8073, 91.3982, 147.111", \
-            "40.1138, 42.886, 47.3256, 54.7871, 68.708, 96.2691, 151.815", \
-            "47.6405, 50.6218, 55.3765, 63.0679, 77.0765, 104.668, 160.055", \
-            "54.1066, 57.2358, 62.2143, 70.1162, 84.2829, 112.019, 167.448"\
+            "13.5839, 15.8715, 19.7355, 26.9632, 40.9352, 68.2502, 123.924", \
+            "15.0509, 17.3367, 21.1601, 28.3065, 42.2352, 69.6469, 125.6", \
+            "18.0024, 20.3204, 24.1762, 31.3228, 45.2615, 72.7869, 128.844", \
+            "22.9533, 25.3952, 29.3222, 36.4583, 50.3913, 77.9895, 133.923", \
+            "26.8614, 29.4067, 33.4063, 40.5625, 54.5125, 82.1665, 137.99", \
+            "30.1325, 32.7579, 36.8344, 44.0296, 57.9946, 85.6757, 141.412", \
+            "34.9586, 37.6896, 41.8986, 49.1814, 63.164, 90.8379, 146.422", \
+            "40.1917, 43.0224, 47.384, 54.7863, 68.7879, 96.4135, 151.796", \
+            "47.1249, 50.0707, 54.6237, 62.1926, 76.2355, 103.802, 158.937", \
+            "54.7842, 57.8362, 62.5656, 70.305, 84.4333, 112.019, 167.025"\
           );
         }
         rise_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.70705, 11.8532, 20.2609, 37.2913, 71.8809, 141.709, 281.255", \
-            "7.68006, 11.8334, 20.237, 37.2697, 71.9205, 141.777, 281.023", \
-            "7.83558, 11.9178, 20.3008, 37.3552, 71.9479, 141.655, 280.774", \
-            "8.40675, 12.3538, 20.5763, 37.5381, 72.0423, 141.662, 280.957", \
-            "9.01727, 12.8708, 20.9172, 37.7207, 72.1425, 141.751, 281.205", \
-            "9.60943, 13.3948, 21.2843, 37.9167, 72.241, 141.834, 281.383", \
-            "10.7222, 14.4097, 22.0439, 38.3524, 72.4547, 141.963, 281.579", \
-            "11.7466, 15.3604, 22.7976, 38.8287, 72.7045, 142.073, 281.67", \
-            "13.5752, 17.071, 24.2229, 39.8318, 73.3029, 142.335, 281.794", \
-            "15.1751, 18.5717, 25.5255, 40.8424, 73.9901, 142.696, 281.974"\
+            "7.72731, 11.8152, 20.2824, 37.3994, 71.9188, 141.606, 281.296", \
+            "7.77693, 11.8071, 20.203, 37.2918, 71.882, 141.622, 281.021", \
+            "7.9844, 11.9571, 20.3123, 37.39, 71.9827, 141.687, 280.879", \
+            "8.54648, 12.4412, 20.6552, 37.5799, 72.0603, 141.736, 281.009", \
+            "9.14169, 12.9726, 21.0305, 37.7636, 72.1051, 141.756, 281.182", \
+            "9.72205, 13.4985, 21.4145, 37.9632, 72.1641, 141.773, 281.305", \
+            "10.678, 14.3744, 22.0831, 38.348, 72.3151, 141.812, 281.421", \
+            "11.7985, 15.41, 22.9121, 38.8827, 72.5822, 141.895, 281.475", \
+            "13.3439, 16.8462, 24.1137, 39.7458, 73.1019, 142.109, 281.511", \
+            "15.0684, 18.4538, 25.5108, 40.8466, 73.8664, 142.509, 281.615"\
           );
         }
         fall_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.13686, 10.6955, 17.6705, 31.8203, 60.65, 118.934, 235.934", \
-            "7.08807, 10.6417, 17.6604, 31.8193, 60.6839, 118.991, 235.707", \
-            "7.19989, 10.6508, 17.6805, 31.8544, 60.6487, 118.863, 235.538", \
-            "7.8733, 11.1901, 18.0557, 32.0847, 60.7534, 118.894, 235.787", \
-            "8.60725, 11.8681, 18.5678, 32.4148, 60.9606, 119.024, 236.019", \
-            "9.28588, 12.5244, 19.0935, 32.7687, 61.1836, 119.153, 236.164", \
-            "10.4869, 13.7149, 20.1018, 33.4802, 61.6282, 119.377, 236.303", \
-            "11.5441, 14.7697, 21.0351, 34.1755, 62.0734, 119.588, 236.366", \
-            "13.3962, 16.6005, 22.7051, 35.5044, 62.988, 120.061, 236.508", \
-            "15.0208, 18.1803, 24.1738, 36.7534, 63.9312, 120.635, 236.771"\
+            "7.15797, 10.6236, 17.638, 31.9183, 60.7432, 118.831, 236.206", \
+            "7.16791, 10.5974, 17.555, 31.7827, 60.6443, 118.82, 236.01", \
+            "7.33748, 10.7311, 17.6807, 31.8851, 60.7216, 118.906, 235.929", \
+            "7.97071, 11.3149, 18.1352, 32.1546, 60.8258, 118.969, 236.035", \
+            "8.66379, 11.9756, 18.6513, 32.4738, 60.9725, 119.027, 236.161", \
+            "9.32474, 12.6154, 19.1703, 32.818, 61.1562, 119.099, 236.247", \
+            "10.3794, 13.6472, 20.0432, 33.4344, 61.5194, 119.246, 236.32", \
+            "11.5769, 14.8257, 21.0811, 34.2149, 62.0209, 119.465, 236.341", \
+            "13.1911, 16.4128, 22.5245, 35.3721, 62.8311, 119.869, 236.356", \
+            "14.9693, 18.1502, 24.1425, 36.7538, 63.8857, 120.483, 236.465"\
+          );
+        }
+      }
+    }
+  }
+  cell (INVx1_ASAP7_75t_R) {
+    area : 0.04374;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.678057;
+      rise_capacitance : 0.677984;
+      fall_capacitance : 0.678057;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          values ( \
+            "4.93963, 6.92547, 8.88708, 10.8339, 14.2282, 18.5771, 24.3455, 33.8938, 45.3, 64.2925, 125.731", \
+            "6.35659, 8.46366, 10.4463, 12.3892, 15.7532, 20.0544, 25.7779, 35.306, 46.7418, 65.8573, 127.897", \
+            "8.59003, 11.1807, 13.3866, 15.4306, 18.8476, 23.139, 28.8288, 38.3345, 49.8013, 69.0355, 131.392", \
+            "11.7061, 15.4404, 18.3786, 20.8806, 24.7247, 29.2241, 34.9689, 44.443, 55.8818, 75.1165, 137.107", \
+            "14.044, 18.7069, 22.3483, 25.3827, 29.8613, 34.8259, 40.875, 50.5267, 62.0031, 81.1962, 142.651", \
+            "15.9951, 21.3731, 25.6009, 29.1313, 34.2866, 39.8407, 46.3622, 56.3928, 68.0404, 87.2913, 148.411", \
+            "18.8645, 25.1889, 30.2309, 34.5098, 40.8015, 47.4819, 55.0375, 66.0588, 78.2846, 97.9117, 158.998", \
+            "21.9592, 29.2217, 35.0925, 40.17, 47.7643, 55.864, 64.867, 77.4616, 90.7518, 111.238, 173.071", \
+            "26.0743, 34.5358, 41.4855, 47.5978, 56.9114, 66.9841, 78.1481, 93.3139, 108.536, 130.807, 194.903", \
+            "30.7067, 40.4934, 48.6599, 55.9047, 67.0674, 79.2905, 92.8992, 111.161, 128.914, 153.794, 221.836"\
+          );
+        }
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          values ( \
+            "4.61174, 6.34701, 8.10045, 9.83792, 12.8558, 16.7214, 21.8686, 30.4345, 40.6981, 57.7657, 112.714", \
+            "5.87133, 7.78798, 9.57333, 11.3177, 14.3285, 18.1688, 23.281, 31.8121, 42.0673, 59.1907, 114.61", \
+            "7.74042, 10.199, 12.224, 14.087, 17.1871, 21.0532, 26.1462, 34.6247, 44.8435, 61.9821, 117.617", \
+            "10.1151, 13.6797, 16.4573, 18.8244, 22.4533, 26.6461, 31.8997, 40.422, 50.6216, 67.7198, 122.924", \
+            "11.7923, 16.2151, 19.6802, 22.5861, 26.8952, 31.6421, 37.3176, 46.1571, 56.4788, 73.5716, 128.172", \
+            "13.1206, 18.2228, 22.2513, 25.6356, 30.6136, 35.9823, 42.2085, 51.5571, 62.1561, 79.3858, 133.644", \
+            "14.9001, 20.9557, 25.7746, 29.8641, 35.9069, 42.3678, 49.6705, 60.1656, 71.526, 89.3314, 143.729", \
+            "16.5753, 23.6139, 29.2502, 34.0847, 41.3074, 49.0668, 57.7615, 69.9116, 82.5329, 101.505, 157.13", \
+            "18.5492, 26.7983, 33.4726, 39.2529, 47.9959, 57.4966, 68.1699, 82.8751, 97.6518, 118.897, 177.802", \
+            "20.6644, 30.1116, 37.8695, 44.6364, 54.9665, 66.3214, 79.1788, 96.8698, 114.365, 138.767, 203.017"\
+          );
+        }
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          values ( \
+            "6.13595, 10.2584, 14.5466, 18.8743, 26.4636, 36.1973, 49.1256, 70.6073, 96.3665, 139.333, 276.778", \
+            "7.25449, 11.0184, 15.0103, 19.1481, 26.5628, 36.2103, 49.1111, 70.6083, 96.3952, 139.386, 277.126", \
+            "9.54017, 13.1199, 16.7381, 20.5394, 27.5066, 36.7735, 49.366, 70.6134, 96.3354, 139.516, 278.661", \
+            "13.3481, 17.474, 21.1003, 24.6827, 31.0851, 39.6039, 51.3416, 71.5289, 96.446, 139.062, 278.806", \
+            "16.3762, 21.2645, 25.3186, 29.0809, 35.4562, 43.6539, 54.8218, 74.0739, 98.0605, 139.569, 277.508", \
+            "18.9706, 24.5811, 29.154, 33.247, 39.8887, 48.096, 59.0212, 77.6827, 100.946, 141.389, 276.785", \
+            "22.9317, 29.6353, 35.0861, 39.839, 47.2238, 55.8643, 66.8684, 85.1375, 107.639, 146.644, 277.648", \
+            "27.4318, 35.2984, 41.7312, 47.2961, 55.7495, 65.2442, 76.8008, 95.2247, 117.341, 155.164, 281.6", \
+            "33.7725, 43.1318, 50.8352, 57.4969, 67.503, 78.4044, 91.0917, 110.287, 132.397, 169.264, 290.828", \
+            "41.3467, 52.3087, 61.3665, 69.1991, 80.8896, 93.3842, 107.455, 127.799, 150.28, 186.722, 304.593"\
+          );
+        }
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          values ( \
+            "5.13783, 8.55302, 12.085, 15.6581, 21.9535, 30.0618, 40.8485, 58.7606, 80.2165, 115.984, 230.462", \
+            "6.20463, 9.34995, 12.6161, 16.0044, 22.1058, 30.0846, 40.7865, 58.6439, 80.0814, 115.859, 230.818", \
+            "8.32931, 11.4051, 14.3967, 17.5047, 23.1986, 30.8042, 41.184, 58.7553, 80.068, 115.891, 231.672", \
+            "11.7528, 15.4799, 18.6781, 21.7249, 27.0269, 34.0055, 43.6288, 60.2427, 80.8071, 116.028, 231.74", \
+            "14.5601, 18.9949, 22.6679, 25.9648, 31.3467, 38.1002, 47.2466, 63.0423, 82.7796, 117, 230.909", \
+            "17.0519, 22.0734, 26.2037, 29.825, 35.513, 42.3457, 51.3344, 66.6505, 85.7644, 119.048, 230.662", \
+            "20.9487, 26.7939, 31.5948, 35.7751, 42.1864, 49.5408, 58.7578, 73.883, 92.4038, 124.46, 232.26", \
+            "25.4381, 32.1621, 37.6689, 42.4915, 49.8785, 58.156, 68.104, 83.6491, 101.998, 133.119, 237.08", \
+            "31.8374, 39.7572, 46.2153, 51.9082, 60.6812, 70.4088, 81.704, 98.386, 117.034, 147.532, 247.592", \
+            "39.5828, 48.8587, 56.4317, 63.106, 73.3982, 84.7327, 97.594, 115.768, 135.096, 165.515, 262.866"\
           );
         }
       }
@@ -178,67 +273,67 @@ library (cornerwatch_R_ff_0p77v_0c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.75721, 7.41518, 8.91394, 10.3474, 13.1871, 16.0507, 21.826, 27.6015, 39.0772, 50.4953, 73.4335, 96.7527", \
-            "7.23262, 8.93681, 10.4393, 11.8731, 14.7146, 17.5795, 23.3555, 29.1363, 40.6479, 52.1243, 75.1865, 98.5914", \
-            "9.75841, 11.6624, 13.2825, 14.7919, 17.6987, 20.5663, 26.3001, 32.0465, 43.5461, 55.0575, 78.2081, 101.618", \
-            "13.5968, 16.1148, 18.2201, 20.1032, 23.4861, 26.5927, 32.4672, 38.1789, 49.5041, 60.8569, 83.7536, 106.855", \
-            "16.5167, 19.5912, 22.1927, 24.5028, 28.5402, 32.0894, 38.4502, 44.364, 55.7552, 67.0148, 89.6147, 112.36", \
-            "18.9358, 22.4614, 25.4902, 28.1854, 32.8623, 36.8998, 43.9136, 50.2103, 61.9561, 73.3092, 95.8198, 118.344", \
-            "22.9754, 27.191, 30.8996, 34.2158, 39.9787, 44.93, 53.3666, 60.6762, 73.6576, 85.6343, 108.574, 131.078", \
-            "26.4772, 31.2226, 35.4606, 39.2582, 45.8894, 51.626, 61.4191, 69.8114, 84.3025, 97.2036, 121.082, 143.962", \
-            "32.7862, 38.3698, 43.4296, 47.9748, 55.9783, 63.001, 75.1354, 85.5186, 103.021, 117.978, 144.32, 168.524", \
-            "38.6128, 44.9104, 50.6327, 55.7875, 64.9213, 73.0051, 87.0831, 99.1571, 119.34, 136.255, 165.182, 190.971"\
+            "5.80227, 7.28949, 8.59972, 10.2632, 13.1648, 16.0378, 21.0651, 27.54, 36.1556, 50.4533, 67.6208, 96.5611", \
+            "7.26739, 8.86205, 10.1771, 11.8161, 14.6713, 17.5142, 22.5182, 29.0003, 37.6726, 52.1345, 69.5418, 98.8681", \
+            "9.79745, 11.6893, 13.1266, 14.836, 17.7144, 20.533, 25.4749, 31.8952, 40.5207, 54.9426, 72.2941, 101.404", \
+            "13.5685, 16.1172, 18.0177, 20.1704, 23.53, 26.5986, 31.7209, 38.1666, 46.6831, 60.7972, 77.7066, 105.956", \
+            "16.4404, 19.5341, 21.8796, 24.5147, 28.5125, 32.0162, 37.6037, 44.3407, 52.9833, 67.0406, 83.7374, 111.504", \
+            "18.8596, 22.3894, 25.1056, 28.1637, 32.7742, 36.7446, 42.9012, 50.0824, 59.0458, 73.3212, 90.0681, 117.711", \
+            "22.9644, 27.1794, 30.4795, 34.2176, 39.8755, 44.7181, 52.0654, 60.3328, 70.2637, 85.4895, 102.832, 130.866", \
+            "26.5213, 31.2897, 35.0534, 39.3279, 45.8433, 51.4506, 59.9399, 69.3687, 80.4499, 96.9482, 115.213, 144.067", \
+            "32.0618, 37.6301, 42.0578, 47.0947, 54.8486, 61.6071, 71.9138, 83.31, 96.4504, 115.357, 135.482, 166.164", \
+            "38.4926, 44.9117, 50.0493, 55.9133, 65.0181, 73.0466, 85.3961, 99.0578, 114.64, 136.515, 159.049, 192.258"\
           );
         }
         cell_fall (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.33501, 6.98209, 8.51728, 9.99617, 12.932, 15.8945, 21.8735, 27.8553, 39.7366, 51.5464, 75.233, 99.2618", \
-            "6.2109, 7.92854, 9.49436, 10.9908, 13.9389, 16.8991, 22.8691, 28.8534, 40.771, 52.6316, 76.4091, 100.495", \
-            "7.55468, 9.42688, 11.1277, 12.7334, 15.8119, 18.8213, 24.7927, 30.7533, 42.6509, 54.522, 78.3207, 102.355", \
-            "9.31383, 11.6652, 13.7607, 15.6772, 19.1729, 22.4183, 28.5878, 34.5907, 46.4472, 58.2507, 81.9041, 105.71", \
-            "10.4568, 13.3392, 15.8357, 18.0651, 22.0219, 25.5882, 32.1525, 38.3583, 50.3472, 62.1338, 85.6262, 109.194", \
-            "11.2491, 14.6211, 17.4858, 20.0087, 24.4229, 28.3346, 35.3762, 41.8763, 54.1565, 66.0403, 89.5151, 112.953", \
-            "12.1992, 16.3846, 19.885, 22.9362, 28.213, 32.8146, 40.8889, 48.1056, 61.2642, 73.6179, 97.481, 120.981", \
-            "12.678, 17.5, 21.5322, 25.0429, 31.0972, 36.3468, 45.4492, 53.4385, 67.6577, 80.681, 105.285, 129.137", \
-            "13.0802, 18.8623, 23.7448, 28.0104, 35.3765, 41.7532, 52.7221, 62.1947, 78.5984, 93.1255, 119.621, 144.585", \
-            "13.3045, 19.8029, 25.3335, 30.1876, 38.6021, 45.9016, 58.4447, 69.2177, 87.633, 103.631, 132.128, 158.394"\
+            "5.35358, 6.88611, 8.24113, 9.95446, 12.9355, 15.8896, 21.0729, 27.7676, 36.6906, 51.5026, 69.2638, 99.1312", \
+            "6.25665, 7.90302, 9.28454, 10.9996, 13.9655, 16.905, 22.0711, 28.7587, 37.7008, 52.6041, 70.5307, 100.707", \
+            "7.57966, 9.45666, 10.9475, 12.7529, 15.8109, 18.7951, 23.9852, 30.6652, 39.5808, 54.4354, 72.2944, 102.291", \
+            "9.29057, 11.6945, 13.5261, 15.678, 19.1582, 22.3926, 27.7944, 34.5493, 43.4286, 58.1004, 75.6601, 105.035", \
+            "10.4281, 13.3667, 15.5459, 18.0559, 22.0104, 25.5731, 31.3327, 38.3223, 47.3232, 61.996, 79.4294, 108.463", \
+            "11.2439, 14.67, 17.1672, 20.0069, 24.4181, 28.3257, 34.5096, 41.8365, 51.0883, 65.9418, 83.4243, 112.37", \
+            "12.2503, 16.4939, 19.5488, 22.9759, 28.2307, 32.8182, 39.9172, 48.0677, 58.0398, 73.5858, 91.4964, 120.728", \
+            "12.7529, 17.6416, 21.1733, 25.1141, 31.1279, 36.3536, 44.3644, 53.4019, 64.2185, 80.6714, 99.2397, 129.086", \
+            "13.0882, 18.8224, 23.0369, 27.7357, 34.8971, 41.1142, 50.5935, 61.132, 73.4561, 91.6333, 111.552, 142.803", \
+            "13.2038, 19.7041, 24.5817, 30.0477, 38.404, 45.6745, 56.7524, 68.9847, 83.0872, 103.415, 125.121, 158.356"\
           );
         }
         rise_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "7.00498, 10.2494, 13.4192, 16.6169, 23.0863, 29.5687, 42.4428, 55.2235, 80.7443, 106.375, 158.073, 210.232", \
-            "7.76997, 10.8179, 13.7829, 16.8239, 23.1139, 29.534, 42.4464, 55.3464, 81.1263, 106.943, 158.762, 210.839", \
-            "9.88461, 12.7562, 15.4434, 18.2184, 24.084, 30.2103, 42.7832, 55.5194, 81.1794, 106.981, 158.867, 211.062", \
-            "13.7654, 16.9871, 19.6901, 22.3099, 27.6919, 33.3151, 45.0439, 57.1445, 81.9452, 107.244, 158.738, 210.917", \
-            "16.9214, 20.6883, 23.7263, 26.4905, 31.8439, 37.2595, 48.4618, 60.0583, 84.0057, 108.621, 159.086, 210.47", \
-            "19.6431, 23.905, 27.3446, 30.3676, 35.9435, 41.3714, 52.3684, 63.6682, 86.9802, 110.972, 160.269, 210.573", \
-            "24.347, 29.3838, 33.5988, 37.2405, 43.6152, 49.4506, 60.6816, 71.864, 94.5397, 117.666, 164.982, 213.207", \
-            "28.4654, 34.1033, 39.0137, 43.288, 50.6354, 57.116, 69.0424, 80.4928, 103.108, 125.782, 171.7, 218.279", \
-            "35.821, 42.5048, 48.6325, 54.0667, 63.3471, 71.2595, 85.0088, 97.4433, 120.714, 143.131, 187.421, 231.812", \
-            "42.6656, 50.361, 57.5466, 63.9748, 74.951, 84.1829, 99.7312, 113.234, 137.451, 159.993, 203.549, 246.698"\
+            "7.02008, 10.1814, 12.9892, 16.6096, 23.0682, 29.525, 40.7883, 55.2342, 74.5026, 106.687, 145.399, 210.083", \
+            "7.83347, 10.7954, 13.441, 16.9148, 23.2401, 29.6535, 40.9263, 55.4267, 74.7671, 107.059, 145.954, 211.204", \
+            "9.96795, 12.7292, 15.107, 18.2835, 24.2322, 30.3942, 41.3748, 55.6282, 74.7602, 106.939, 146.016, 212.109", \
+            "13.7529, 16.877, 19.2663, 22.2688, 27.7366, 33.3967, 43.6037, 57.074, 75.4457, 106.843, 145.475, 211.436", \
+            "16.8997, 20.5964, 23.289, 26.4532, 31.8692, 37.3044, 47.0334, 59.9258, 77.6431, 108.15, 145.881, 210.497", \
+            "19.6639, 23.8769, 26.9293, 30.3844, 36.0046, 41.4429, 51.0044, 63.5911, 80.8709, 110.627, 147.424, 210.427", \
+            "24.3976, 29.4307, 33.1965, 37.3593, 43.7512, 49.5828, 59.3977, 71.9433, 88.8679, 117.638, 152.92, 213.041", \
+            "28.4575, 34.1231, 38.5449, 43.4366, 50.7689, 57.2174, 67.6719, 80.594, 97.5903, 125.899, 160.167, 218.144", \
+            "34.7982, 41.3471, 46.7617, 52.816, 61.7728, 69.4034, 81.2583, 95.2207, 112.803, 140.995, 174.295, 229.865", \
+            "42.4212, 49.9269, 56.3674, 63.6505, 74.4106, 83.4401, 97.0646, 112.455, 131.029, 159.648, 192.539, 246.515"\
           );
         }
         fall_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.24885, 9.46261, 12.6042, 15.7655, 22.1517, 28.5587, 41.3168, 54.0066, 79.353, 104.778, 155.941, 207.465", \
-            "6.89359, 9.99331, 12.9647, 15.9949, 22.2321, 28.5855, 41.3687, 54.1492, 79.6887, 105.236, 156.418, 207.779", \
-            "8.22597, 11.2947, 14.1262, 17.001, 22.9663, 29.119, 41.6679, 54.3415, 79.8019, 105.324, 156.503, 207.896", \
-            "10.776, 14.0493, 16.9668, 19.8034, 25.5145, 31.3454, 43.31, 55.5329, 80.3971, 105.603, 156.638, 208.165", \
-            "13.2612, 16.7006, 19.7894, 22.7142, 28.4108, 34.0984, 45.6859, 57.5494, 81.8351, 106.623, 157.121, 208.281", \
-            "15.6617, 19.2331, 22.4799, 25.5127, 31.2877, 36.9481, 48.3625, 60.0107, 83.8683, 108.263, 158.071, 208.608", \
-            "20.1729, 24.0065, 27.5383, 30.7984, 36.856, 42.6487, 54.0918, 65.6119, 89.0136, 112.829, 161.335, 210.51", \
-            "24.3184, 28.4567, 32.2798, 35.7862, 42.211, 48.253, 59.9752, 71.5926, 94.8839, 118.356, 165.849, 213.842", \
-            "31.8, 36.6663, 41.1261, 45.1638, 52.4124, 59.06, 71.5786, 83.6348, 107.156, 130.338, 176.532, 222.839", \
-            "38.6346, 44.2983, 49.4145, 53.9879, 62.0639, 69.3217, 82.662, 95.2087, 119.136, 142.282, 187.797, 233.08"\
+            "6.28161, 9.41352, 12.1911, 15.7847, 22.1969, 28.6026, 39.7774, 54.1231, 73.2684, 105.217, 143.558, 207.509", \
+            "6.8667, 9.93308, 12.5861, 16.049, 22.3289, 28.6829, 39.8461, 54.2103, 73.3672, 105.301, 143.652, 207.812", \
+            "8.21538, 11.2291, 13.7323, 17.0139, 23.0521, 29.2408, 40.2126, 54.4154, 73.4318, 105.284, 143.768, 208.538", \
+            "10.787, 13.924, 16.4348, 19.6308, 25.3989, 31.283, 41.7657, 55.4651, 73.9975, 105.389, 143.69, 208.616", \
+            "13.2725, 16.5831, 19.2236, 22.4916, 28.2122, 33.9492, 44.121, 57.4392, 75.5365, 106.354, 144.124, 208.35", \
+            "15.6762, 19.1503, 21.9388, 25.329, 31.1188, 36.8265, 46.8622, 59.9605, 77.7503, 108.059, 145.235, 208.512", \
+            "20.1767, 23.9562, 27.0423, 30.7252, 36.8141, 42.6552, 52.7367, 65.7226, 83.2032, 112.782, 148.928, 210.383", \
+            "24.3081, 28.3881, 31.767, 35.7615, 42.2343, 48.3225, 58.6549, 71.7606, 89.1786, 118.336, 153.739, 213.754", \
+            "30.9179, 35.5396, 39.415, 43.9479, 51.1308, 57.7235, 68.6476, 82.1665, 99.7395, 128.593, 163.207, 221.521", \
+            "38.7131, 44.0561, 48.5231, 53.6939, 61.7421, 68.9706, 80.6688, 94.7827, 112.717, 141.58, 175.754, 232.86"\
           );
         }
       }
@@ -246,72 +341,68 @@ library (cornerwatch_R_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        cell_rise (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.14619, 6.65113, 8.15851, 9.64642, 12.5919, 15.5215, 21.3521, 27.1362, 38.5836, 49.958, 72.8014, 95.9983", \
-            "6.46045, 8.14368, 9.67815, 11.1606, 14.0874, 17.0041, 22.823, 28.6094, 40.1012, 51.5628, 74.6412, 98.08", \
-            "8.61693, 10.7433, 12.4716, 14.0393, 17.0212, 19.9474, 25.7711, 31.5757, 43.1401, 54.6944, 77.9118, 101.338", \
-            "10.3326, 12.8954, 14.9199, 16.6852, 19.8879, 22.9161, 28.8129, 34.6327, 46.1811, 57.6947, 80.7623, 103.926", \
-            "11.7869, 14.7312, 17.0639, 19.0672, 22.5833, 25.7885, 31.8496, 37.7237, 49.2605, 60.7003, 83.5452, 106.419", \
-            "14.212, 17.7828, 20.6738, 23.149, 27.3596, 31.0179, 37.5879, 43.7001, 55.3703, 66.7558, 89.2997, 111.758", \
-            "16.2325, 20.3084, 23.6678, 26.5576, 31.4286, 35.5678, 42.7642, 49.243, 61.2726, 72.7858, 95.3188, 117.613", \
-            "19.6116, 24.4987, 28.6075, 32.1704, 38.1745, 43.2202, 51.7557, 59.1606, 72.3454, 84.5043, 107.638, 130.116", \
-            "22.5178, 28.0843, 32.8005, 36.9061, 43.8575, 49.7131, 59.5574, 67.9658, 82.5573, 95.6207, 119.795, 142.826", \
-            "27.6555, 34.4151, 40.1416, 45.1395, 53.6786, 60.9411, 73.174, 83.5175, 100.994, 116.054, 142.765, 167.361", \
-            "32.2855, 40.1187, 46.7206, 52.4871, 62.3988, 70.8877, 85.2335, 97.3225, 117.484, 134.492, 163.852, 190.223"\
+            "5.20561, 6.70663, 8.01249, 9.6912, 12.6568, 15.6015, 20.7213, 27.2508, 35.8827, 50.17, 67.3116, 96.1541", \
+            "6.43671, 8.20155, 9.59149, 11.2861, 14.2092, 17.1056, 22.1711, 28.6757, 37.3201, 51.6928, 68.9836, 98.0824", \
+            "8.69477, 10.8308, 12.377, 14.169, 17.1355, 20.0151, 25.0348, 31.516, 40.183, 54.6476, 72.0389, 101.146", \
+            "11.9009, 14.7439, 16.7993, 19.1264, 22.7222, 25.9306, 31.1705, 37.6979, 46.3257, 60.6713, 77.8671, 106.476", \
+            "14.281, 17.7397, 20.2799, 23.1575, 27.5075, 31.2176, 36.9469, 43.7386, 52.4553, 66.7132, 83.6852, 111.843", \
+            "16.2822, 20.2635, 23.2049, 26.5394, 31.5612, 35.7851, 42.1234, 49.354, 58.3423, 72.7158, 89.6383, 117.6", \
+            "19.2752, 24.011, 27.5169, 31.4864, 37.488, 42.5467, 50.0301, 58.2569, 68.0354, 83.0385, 100.26, 128.378", \
+            "22.5626, 28.0831, 32.1768, 36.8021, 43.8418, 49.845, 58.7571, 68.4009, 79.4844, 95.7685, 113.831, 142.73", \
+            "26.9885, 33.5052, 38.3618, 43.8457, 52.2472, 59.5044, 70.3956, 82.1638, 95.3988, 114.052, 133.886, 164.647", \
+            "31.9881, 39.5783, 45.2677, 51.7064, 61.6176, 70.2443, 83.2959, 97.4501, 113.248, 134.986, 157.353, 190.96"\
           );
         }
-        cell_fall (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        cell_fall (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.19864, 6.72282, 8.24256, 9.74623, 12.7434, 15.7426, 21.7382, 27.7056, 39.5429, 51.3172, 74.9489, 98.8905", \
-            "6.35133, 8.05419, 9.59974, 11.1019, 14.0955, 17.0973, 23.0977, 29.0636, 40.9099, 52.7292, 76.524, 100.657", \
-            "8.07211, 10.2832, 12.0799, 13.7051, 16.7903, 19.8088, 25.7942, 31.7493, 43.6267, 55.5229, 79.4671, 103.612", \
-            "9.30327, 11.9785, 14.1148, 15.9788, 19.3442, 22.4952, 28.5676, 34.5317, 46.3802, 58.2334, 82.0421, 105.944", \
-            "10.2825, 13.3342, 15.7911, 17.9183, 21.6515, 25.0214, 31.303, 37.3387, 49.1796, 60.9504, 84.5175, 108.122", \
-            "11.7923, 15.4432, 18.4396, 21.0492, 25.5393, 29.4349, 36.3425, 42.685, 54.7047, 66.4098, 89.6189, 112.77", \
-            "12.9072, 17.051, 20.4902, 23.5056, 28.678, 33.102, 40.7387, 47.5252, 59.9788, 71.8263, 95.0038, 117.975", \
-            "14.4378, 19.3996, 23.5723, 27.2481, 33.5612, 38.9356, 48.0412, 55.8804, 69.667, 82.256, 106.12, 129.327", \
-            "15.4645, 21.1092, 25.9047, 30.1239, 37.3784, 43.5701, 54.0407, 62.9676, 78.3339, 91.9665, 117.058, 140.947", \
-            "16.9423, 23.7172, 29.54, 34.6416, 43.4316, 50.987, 63.8393, 74.7808, 93.3038, 109.22, 137.317, 163.124", \
-            "18.1977, 25.8843, 32.518, 38.3274, 48.3712, 57.0583, 71.9283, 84.6207, 105.998, 124.105, 155.317, 183.279"\
+            "5.23609, 6.75938, 8.07669, 9.78299, 12.8145, 15.8302, 21.079, 27.7861, 36.6728, 51.4141, 69.1304, 98.9751", \
+            "6.33071, 8.13484, 9.53186, 11.2399, 14.2141, 17.183, 22.3951, 29.0967, 38.0037, 52.8114, 70.6259, 100.621", \
+            "8.14018, 10.3818, 11.9854, 13.8225, 16.8562, 19.8085, 24.9681, 31.6372, 40.5586, 55.4562, 73.3799, 103.389", \
+            "10.376, 13.3356, 15.5109, 17.965, 21.7367, 25.0818, 30.5149, 37.2561, 46.1495, 60.9339, 78.6694, 108.187", \
+            "11.8625, 15.4048, 18.0603, 21.0837, 25.6734, 29.5867, 35.5986, 42.6714, 51.6906, 66.3842, 83.8574, 112.857", \
+            "12.9826, 17.0365, 20.0774, 23.5456, 28.8215, 33.2898, 39.9923, 47.5833, 56.9316, 71.7667, 89.1759, 117.936", \
+            "14.3826, 19.2193, 22.8185, 26.8968, 33.1355, 38.4661, 46.4082, 55.1195, 65.3809, 80.9572, 98.7176, 127.652", \
+            "15.5574, 21.2284, 25.4408, 30.1675, 37.4138, 43.6821, 53.0962, 63.3289, 75.0473, 92.111, 110.872, 140.732", \
+            "16.7741, 23.4384, 28.45, 34.0389, 42.5954, 50.0619, 61.4152, 73.8261, 87.8661, 107.624, 128.476, 160.544", \
+            "18.0205, 25.6076, 31.4149, 37.912, 47.8623, 56.5777, 69.9434, 84.6882, 101.387, 124.545, 148.311, 183.7"\
           );
         }
-        rise_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        rise_transition (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.83356, 8.97902, 12.1984, 15.3894, 21.79, 28.2368, 41.1729, 54.0924, 79.8599, 105.589, 157.071, 208.631", \
-            "6.61908, 9.50589, 12.561, 15.6358, 21.9045, 28.3044, 41.2518, 54.2166, 80.0505, 105.808, 157.341, 209.049", \
-            "8.84319, 11.4775, 14.2307, 17.0456, 22.8991, 28.9925, 41.5429, 54.2806, 79.9194, 105.67, 157.46, 209.569", \
-            "10.9006, 13.7157, 16.4212, 19.1022, 24.6063, 30.3551, 42.3588, 54.7162, 79.9105, 105.462, 157.176, 209.356", \
-            "12.6916, 15.8669, 18.6937, 21.3705, 26.6966, 32.1947, 43.7267, 55.7141, 80.4093, 105.658, 157.034, 209.002", \
-            "15.7354, 19.6938, 22.9587, 25.8468, 31.2097, 36.497, 47.4283, 58.8512, 82.6671, 107.262, 157.645, 208.778", \
-            "18.322, 22.9534, 26.7086, 29.9231, 35.5988, 40.9331, 51.6512, 62.758, 85.9485, 109.97, 159.302, 209.436", \
-            "22.7264, 28.3545, 33.008, 36.9242, 43.5103, 49.3152, 60.3072, 71.295, 93.8522, 117.058, 164.595, 212.846", \
-            "26.6076, 32.9523, 38.3751, 42.953, 50.5361, 57.005, 68.7034, 79.9303, 102.346, 125.064, 171.26, 217.974", \
-            "33.8296, 41.2842, 47.9865, 53.7185, 63.1736, 71.0196, 84.4214, 96.4637, 119.205, 141.476, 185.929, 230.45", \
-            "40.8798, 49.3082, 57.0756, 63.7796, 74.8471, 83.9167, 98.9113, 111.809, 135.137, 157.299, 200.749, 243.846"\
+            "5.92799, 9.0408, 11.821, 15.417, 21.8635, 28.3347, 39.6346, 54.1051, 73.3739, 105.541, 144.217, 208.655", \
+            "6.62308, 9.43939, 12.0673, 15.5384, 21.8729, 28.3051, 39.6103, 54.1299, 73.461, 105.677, 144.373, 208.945", \
+            "8.88101, 11.46, 13.8326, 17.0229, 22.9699, 29.1098, 40.0425, 54.2405, 73.314, 105.395, 144.249, 209.483", \
+            "12.8406, 15.9751, 18.3834, 21.377, 26.7701, 32.3437, 42.4352, 55.8238, 74.1591, 105.544, 144.032, 209.085", \
+            "15.8467, 19.8088, 22.5806, 25.7484, 31.0813, 36.4288, 46.0644, 58.9225, 76.6673, 107.233, 144.845, 208.493", \
+            "18.3359, 23.0438, 26.2571, 29.7638, 35.3445, 40.7224, 50.2219, 62.8055, 80.1466, 109.997, 146.692, 208.725", \
+            "22.0672, 27.7792, 31.7369, 35.9473, 42.2897, 48.0554, 57.797, 70.3312, 87.3356, 116.303, 151.672, 211.199", \
+            "26.3331, 32.9107, 37.6703, 42.7607, 50.2531, 56.7748, 67.2731, 80.2018, 97.2229, 125.611, 159.828, 216.964", \
+            "32.5471, 39.982, 45.7078, 51.9779, 61.1899, 68.9822, 80.9391, 94.8598, 112.367, 140.555, 173.794, 228.55", \
+            "40.3028, 48.551, 55.233, 62.7318, 73.8293, 83.0899, 96.8326, 112.092, 130.452, 158.919, 191.647, 244.671"\
           );
         }
-        fall_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        fall_transition (delay_template_10x12) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.31114, 9.40004, 12.5687, 15.7144, 22.048, 28.4483, 41.3041, 54.1314, 79.6719, 105.146, 156.122, 207.259", \
-            "7.19206, 10.0265, 13.0023, 16.0019, 22.1586, 28.4842, 41.3207, 54.1729, 79.7502, 105.243, 156.313, 207.683", \
-            "9.349, 12.107, 14.8573, 17.6199, 23.3495, 29.3369, 41.7173, 54.3014, 79.6391, 105.113, 156.465, 208.266", \
-            "11.1542, 14.2011, 16.998, 19.6955, 25.1622, 30.8531, 42.7327, 54.9509, 79.8264, 105.054, 156.212, 207.958", \
-            "12.6915, 16.1171, 19.096, 21.8576, 27.2617, 32.7806, 44.2757, 56.1575, 80.5215, 105.386, 156.046, 207.426", \
-            "15.3909, 19.5152, 22.9544, 26.0052, 31.6272, 37.0793, 48.1442, 59.5342, 83.0223, 107.155, 156.61, 206.95", \
-            "17.8173, 22.4943, 26.3645, 29.7369, 35.7323, 41.3095, 52.2844, 63.4337, 86.3633, 109.937, 158.315, 207.607", \
-            "22.1649, 27.6394, 32.1994, 36.1266, 42.9044, 48.9547, 60.3373, 71.5292, 94.1011, 117.063, 163.912, 211.471", \
-            "26.1025, 32.1652, 37.2826, 41.6776, 49.2039, 55.825, 67.9563, 79.5364, 102.298, 125.054, 170.959, 217.233", \
-            "33.4659, 40.4996, 46.5851, 51.8102, 60.7303, 68.49, 82.2813, 94.8837, 118.532, 141.347, 186.257, 230.841", \
-            "40.6603, 48.5763, 55.5256, 61.5013, 71.6792, 80.458, 95.7435, 109.308, 133.92, 156.999, 201.493, 245.081"\
+            "6.32394, 9.4235, 12.1757, 15.7338, 22.1246, 28.5505, 39.7758, 54.1384, 73.2378, 105.085, 143.369, 207.24", \
+            "7.19867, 10.0272, 12.609, 16.0039, 22.2182, 28.5598, 39.7467, 54.1371, 73.2969, 105.217, 143.554, 207.575", \
+            "9.39, 12.0869, 14.4937, 17.6708, 23.5245, 29.5478, 40.2878, 54.2761, 73.1171, 104.879, 143.397, 208.085", \
+            "12.83, 16.1542, 18.7809, 21.9994, 27.5952, 33.2002, 43.1751, 56.329, 74.3461, 105.253, 143.231, 207.464", \
+            "15.5005, 19.5373, 22.5453, 26.0303, 31.7593, 37.2868, 46.9531, 59.6508, 77.0916, 107.12, 144.109, 206.758", \
+            "17.8467, 22.4688, 25.8388, 29.632, 35.6545, 41.2936, 50.9505, 63.4835, 80.6047, 109.978, 146.065, 207.092", \
+            "21.5688, 26.9634, 30.8762, 35.193, 41.8489, 47.8869, 57.9171, 70.5935, 87.5877, 116.316, 151.258, 209.989", \
+            "25.9867, 32.0836, 36.5679, 41.4955, 48.9988, 55.6773, 66.4916, 79.745, 97.0247, 125.534, 159.643, 216.398", \
+            "32.4805, 39.3487, 44.5619, 50.3364, 59.0956, 66.7812, 78.925, 93.3041, 111.389, 140.2, 173.819, 228.857", \
+            "40.5163, 48.1646, 54.1542, 60.8743, 71.0673, 79.9116, 93.598, 109.332, 128.509, 158.082, 191.717, 245.763"\
           );
         }
       }

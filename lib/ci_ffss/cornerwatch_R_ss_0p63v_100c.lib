@@ -28,23 +28,17 @@ library (cornerwatch_R_ss_0p63v_100c) {
   default_operating_conditions : ss_0p63v_100c;
   voltage_map (VDD, 0.63);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_9x7) {
+  lu_table_template (delay_template_10x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
-  lu_table_template (delay_template_10x12) {
+  lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_11x12) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+    index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
   }
   cell (BUFx2_ASAP7_75t_R) {
     area : 0.0729;
@@ -74,64 +68,68 @@ library (cornerwatch_R_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+        cell_rise (delay_template_10x7) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.8171, 31.2971, 41.4048, 60.9442, 99.3328, 175.753, 330.474", \
-            "27.2936, 32.7872, 42.8951, 62.451, 100.959, 177.626, 332.741", \
-            "30.5026, 35.9672, 46.1174, 65.6976, 104.177, 180.728, 335.612", \
-            "37.0321, 42.4995, 52.6293, 72.2209, 110.745, 187.319, 341.97", \
-            "48.2663, 53.9473, 64.0415, 83.5891, 122.183, 198.841, 353.125", \
-            "57.362, 63.2838, 73.4338, 92.9669, 131.569, 208.219, 362.163", \
-            "65.0907, 71.2105, 81.4607, 101.022, 139.632, 216.273, 369.984", \
-            "78.1151, 84.5125, 94.9749, 114.651, 153.323, 230.029, 383.526", \
-            "89.2035, 95.7683, 106.394, 126.192, 164.983, 241.86, 395.361"\
+            "25.8186, 31.358, 41.5688, 61.2409, 99.8192, 176.303, 329.928", \
+            "27.2312, 32.7467, 42.8374, 62.3806, 101, 177.861, 332.269", \
+            "30.4394, 35.957, 46.0515, 65.5497, 104.063, 180.767, 335.139", \
+            "36.9848, 42.5257, 52.6024, 72.0882, 110.514, 186.846, 340.513", \
+            "42.9462, 48.5448, 58.5862, 78.0675, 116.508, 192.72, 345.913", \
+            "48.2671, 53.943, 63.9704, 83.4594, 121.948, 198.144, 351.021", \
+            "56.3628, 62.1911, 72.2504, 91.7826, 130.383, 206.641, 359.154", \
+            "65.1794, 71.2048, 81.3711, 100.994, 139.752, 216.151, 368.379", \
+            "75.1618, 81.4275, 91.774, 111.542, 150.514, 227.134, 379.173", \
+            "89.1268, 95.7171, 106.343, 126.352, 165.664, 242.697, 394.722"\
           );
         }
-        cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+        cell_fall (delay_template_10x7) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "29.2817, 34.2133, 42.6765, 58.3583, 88.613, 148.493, 270.33", \
-            "30.6699, 35.6399, 44.149, 59.8675, 90.2115, 150.295, 272.404", \
-            "33.6672, 38.593, 47.1452, 62.9053, 93.2655, 153.345, 275.288", \
-            "39.9127, 44.8645, 53.4167, 69.2064, 99.6163, 159.703, 281.409", \
-            "51.0121, 56.3573, 64.9642, 80.7594, 111.248, 171.37, 292.72", \
-            "59.8046, 65.5395, 74.312, 90.1643, 120.69, 180.83, 301.934", \
-            "66.9797, 72.9983, 81.9848, 97.951, 128.515, 188.674, 309.623", \
-            "78.5446, 84.8948, 94.2834, 110.536, 141.226, 201.468, 322.261", \
-            "88.0776, 94.5843, 104.265, 120.79, 151.668, 212.082, 332.854"\
+            "29.2863, 34.3516, 42.9502, 58.8394, 89.3786, 149.288, 270.046", \
+            "30.5252, 35.535, 43.9951, 59.7438, 90.3337, 150.721, 272.527", \
+            "33.5287, 38.4317, 46.8164, 62.515, 93.0666, 153.454, 275.431", \
+            "40.0421, 44.904, 53.2252, 68.8974, 99.3667, 159.431, 280.743", \
+            "46.0709, 51.0226, 59.3354, 75.0085, 105.471, 165.407, 286.241", \
+            "51.391, 56.4739, 64.8296, 80.537, 111.035, 170.946, 291.463", \
+            "59.252, 64.5742, 73.0922, 88.9222, 119.53, 179.494, 299.64", \
+            "67.4288, 73.024, 81.8326, 97.8877, 128.682, 188.774, 308.61", \
+            "76.2458, 82.1368, 91.3572, 107.749, 138.822, 199.125, 318.713", \
+            "88.0517, 94.3044, 104.104, 121.026, 152.573, 213.284, 332.757"\
           );
         }
-        rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+        rise_transition (delay_template_10x7) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.3525, 27.4611, 48.0836, 89.7933, 173.981, 342.788, 681.318", \
-            "17.459, 27.4407, 47.9667, 89.7408, 173.941, 342.524, 681.311", \
-            "17.4261, 27.3985, 47.9551, 89.7818, 173.938, 342.279, 680.924", \
-            "17.5088, 27.4847, 48.0273, 89.8506, 174.187, 342.704, 680.996", \
-            "18.6954, 28.4157, 48.5446, 90.0714, 174.583, 343.303, 681.003", \
-            "20.318, 29.6982, 49.3365, 90.4502, 174.812, 343.407, 680.728", \
-            "21.9728, 31.0367, 50.2439, 90.95, 175.026, 343.392, 680.501", \
-            "25.0799, 33.6218, 52.163, 92.175, 175.603, 343.482, 680.407", \
-            "27.8676, 36.0063, 54.0719, 93.5547, 176.4, 343.859, 680.727"\
+            "17.363, 27.3748, 48.0069, 89.6905, 173.853, 342.777, 680.809", \
+            "17.4585, 27.3804, 47.9801, 89.7675, 174.003, 342.649, 680.247", \
+            "17.5148, 27.393, 48.0163, 89.8338, 174.03, 342.425, 679.383", \
+            "17.7759, 27.5736, 48.1385, 89.8307, 173.993, 342.467, 678.855", \
+            "18.2962, 27.9694, 48.3616, 89.8393, 173.932, 342.542, 678.76", \
+            "18.9643, 28.4947, 48.6709, 89.9066, 173.878, 342.559, 678.763", \
+            "20.2879, 29.5671, 49.3535, 90.166, 173.855, 342.54, 678.859", \
+            "22.0623, 31.0491, 50.3825, 90.7027, 173.992, 342.566, 679.103", \
+            "24.3686, 33.0284, 51.8651, 91.6408, 174.432, 342.797, 679.621", \
+            "27.908, 36.1484, 54.3746, 93.4802, 175.607, 343.635, 680.873"\
           );
         }
-        fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+        fall_transition (delay_template_10x7) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "15.7516, 23.0985, 37.8489, 67.5425, 127.683, 249.216, 493.487", \
-            "15.8672, 23.1119, 37.7818, 67.4976, 127.641, 249.071, 493.239", \
-            "15.8517, 23.0797, 37.7746, 67.5445, 127.668, 248.993, 493.023", \
-            "15.8777, 23.124, 37.7402, 67.4681, 127.736, 249.318, 493.365", \
-            "17.0959, 24.2719, 38.4934, 67.8281, 128.031, 249.67, 493.525", \
-            "18.84, 25.8992, 39.7608, 68.6386, 128.482, 249.77, 493.328", \
-            "20.6292, 27.569, 41.1471, 69.6137, 129.033, 249.885, 493.187", \
-            "23.9997, 30.7086, 43.8678, 71.6937, 130.338, 250.385, 493.261", \
-            "27.0311, 33.5251, 46.386, 73.7692, 131.814, 251.223, 493.735"\
+            "15.7542, 23.0029, 37.9132, 67.7552, 127.898, 249.447, 493.362", \
+            "15.8285, 22.9003, 37.6186, 67.4648, 127.776, 249.315, 492.616", \
+            "15.934, 22.8531, 37.4228, 67.2341, 127.585, 249.037, 491.767", \
+            "16.2704, 23.0929, 37.5226, 67.1733, 127.442, 248.939, 491.384", \
+            "16.8641, 23.6433, 37.9364, 67.3608, 127.449, 248.947, 491.408", \
+            "17.6058, 24.3466, 38.4991, 67.6784, 127.537, 248.957, 491.497", \
+            "19.048, 25.7189, 39.6373, 68.4038, 127.833, 249.012, 491.693", \
+            "20.9505, 27.53, 41.1848, 69.4933, 128.406, 249.217, 492.02", \
+            "23.393, 29.8581, 43.2235, 71.05, 129.394, 249.738, 492.622", \
+            "27.1045, 33.4078, 46.4079, 73.6774, 131.342, 251.075, 494.011"\
           );
         }
       }
@@ -165,72 +163,68 @@ library (cornerwatch_R_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "9.91438, 12.315, 14.7707, 19.6658, 24.514, 34.136, 43.7218, 62.8706, 82.0315, 120.417, 158.841, 312.576", \
-            "11.4612, 13.7903, 16.1933, 21.0501, 25.9142, 35.6221, 45.3035, 64.6163, 83.8914, 122.355, 160.699, 313.614", \
-            "14.6153, 17.0666, 19.4829, 24.308, 29.1462, 38.8279, 48.4858, 67.7418, 86.9553, 125.314, 163.61, 316.813", \
-            "17.4869, 20.2491, 22.8019, 27.695, 32.5052, 42.0745, 51.6223, 70.7001, 89.7852, 128.025, 166.357, 320.376", \
-            "19.9703, 23.1214, 25.8911, 30.9684, 35.8177, 45.3388, 54.8031, 73.7214, 92.6817, 130.792, 169.128, 323.699", \
-            "24.0002, 27.9731, 31.2811, 36.949, 42.0682, 51.7767, 61.2608, 80.077, 98.8956, 136.789, 175.044, 329.907", \
-            "27.1793, 31.9247, 35.7983, 42.1976, 47.7577, 57.967, 67.711, 86.7296, 105.566, 143.343, 181.467, 336.026", \
-            "32.0955, 38.1538, 43.0763, 51.0282, 57.7038, 69.4478, 80.1739, 100.224, 119.436, 157.245, 195.138, 348.622", \
-            "35.9555, 43.079, 48.9109, 58.3584, 66.2345, 79.7951, 91.7855, 113.289, 133.133, 171.239, 209.027, 361.573", \
-            "42.1546, 50.9849, 58.3414, 70.4666, 80.6255, 97.8086, 112.428, 137.131, 158.54, 197.776, 235.776, 387.528", \
-            "47.3191, 57.557, 66.2013, 80.6458, 92.8204, 113.245, 130.254, 158.004, 181.097, 221.916, 260.563, 412.744"\
+            "9.99381, 12.1247, 14.8896, 19.1406, 24.5533, 31.7386, 43.6966, 58.0443, 81.9765, 158.658, 312.019", \
+            "11.3594, 13.4902, 16.2633, 20.5526, 26.026, 33.286, 45.3509, 59.8079, 83.8733, 160.64, 314.131", \
+            "14.3898, 16.6261, 19.4312, 23.7166, 29.1698, 36.395, 48.3893, 62.7649, 86.7246, 163.336, 317.34", \
+            "19.8235, 22.634, 25.8335, 30.3468, 35.7972, 42.8578, 54.5267, 68.5765, 92.1856, 168.805, 324.602", \
+            "23.9825, 27.4684, 31.28, 36.3644, 42.1641, 49.3865, 61.0574, 74.9948, 98.412, 174.919, 331.387", \
+            "27.26, 31.3722, 35.8271, 41.6258, 48.0001, 55.6556, 67.6565, 81.7208, 105.133, 181.425, 337.66", \
+            "31.7359, 36.7728, 42.2615, 49.3574, 56.9614, 65.7371, 78.8348, 93.5449, 117.318, 193.285, 348.182", \
+            "36.1812, 42.1625, 48.77, 57.4087, 66.6653, 77.1427, 92.1355, 108.139, 132.855, 208.822, 361.777", \
+            "40.9129, 47.909, 55.7573, 66.2019, 77.5315, 90.2992, 108.044, 126.095, 152.512, 229.3, 380.422", \
+            "47.2806, 55.6744, 65.2612, 78.2805, 92.6342, 108.851, 130.945, 152.455, 182.098, 261.705, 411.848"\
           );
         }
-        cell_fall (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "8.37582, 10.2585, 12.1839, 16.0122, 19.8006, 27.3392, 34.8757, 49.9536, 65.0383, 95.2268, 125.411, 246.37", \
-            "9.97944, 11.8437, 13.7414, 17.5463, 21.3488, 28.9597, 36.5727, 51.766, 66.9154, 97.12, 127.225, 247.525", \
-            "13.2214, 15.2525, 17.1883, 20.9824, 24.7712, 32.3728, 39.9674, 55.0931, 70.1645, 100.262, 130.363, 251.121", \
-            "16.1301, 18.4752, 20.5717, 24.492, 28.3017, 35.8448, 43.3456, 58.2945, 73.2381, 103.228, 133.37, 254.745", \
-            "18.6575, 21.3652, 23.6942, 27.8658, 31.7759, 39.3365, 46.7739, 61.571, 76.3986, 106.279, 136.427, 258.105", \
-            "22.8691, 26.2925, 29.1498, 34.0029, 38.2867, 46.1507, 53.6482, 68.3708, 83.0833, 112.801, 142.88, 264.501", \
-            "26.3676, 30.4302, 33.799, 39.3923, 44.1652, 52.5941, 60.3784, 75.3325, 90.0932, 119.754, 149.736, 270.913", \
-            "32.2145, 37.3466, 41.6009, 48.5938, 54.434, 64.3768, 73.1422, 89.1574, 104.354, 134.183, 164.034, 284.198", \
-            "37.185, 43.2146, 48.2164, 56.4685, 63.3671, 74.9889, 84.9641, 102.425, 118.305, 148.563, 178.414, 297.859", \
-            "45.6199, 53.2124, 59.5167, 70.023, 78.8948, 93.789, 106.237, 126.834, 144.347, 175.921, 206.135, 325.189", \
-            "52.7856, 61.7931, 69.2866, 81.8474, 92.506, 110.359, 125.069, 148.657, 167.883, 201.116, 232.036, 351.752"\
+            "8.40506, 10.0955, 12.288, 15.6229, 19.8546, 25.4951, 34.9288, 46.2533, 65.0885, 125.276, 246.04", \
+            "9.93953, 11.6486, 13.8467, 17.1957, 21.4475, 27.1096, 36.5754, 47.9387, 66.8258, 127.049, 247.777", \
+            "13.1571, 14.9995, 17.2508, 20.6137, 24.8598, 30.4992, 39.9039, 51.1932, 69.9978, 130.215, 251.469", \
+            "18.6645, 21.069, 23.7594, 27.455, 31.8284, 37.438, 46.652, 57.6918, 76.1976, 136.443, 259.12", \
+            "22.9494, 25.9496, 29.2302, 33.5406, 38.3547, 44.232, 53.5505, 64.5236, 82.8455, 142.91, 265.98", \
+            "26.4902, 30.02, 33.88, 38.8805, 44.2936, 50.6532, 60.3567, 71.4814, 89.8047, 149.656, 272.446", \
+            "31.6783, 35.9814, 40.7293, 46.8867, 53.4528, 60.9113, 71.7229, 83.5097, 102.225, 161.902, 283.63", \
+            "37.294, 42.4076, 48.0922, 55.5463, 63.5555, 72.5717, 85.1933, 98.2622, 117.972, 177.949, 298.308", \
+            "43.7193, 49.7525, 56.4883, 65.433, 75.1961, 86.2398, 101.421, 116.486, 137.956, 199.114, 318.33", \
+            "52.7871, 60.1744, 68.4602, 79.6011, 91.9483, 106.03, 125.216, 143.62, 168.355, 232.684, 351.611"\
           );
         }
-        rise_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "14.4551, 19.7345, 25.0571, 35.6169, 46.0744, 66.9267, 87.8632, 129.974, 172.168, 256.454, 340.623, 676.252", \
-            "14.6948, 19.6819, 24.8796, 35.4042, 45.9261, 66.9565, 88.0474, 130.348, 172.609, 256.809, 340.759, 676.042", \
-            "16.0907, 20.6642, 25.5737, 35.7519, 46.0847, 66.9288, 87.9366, 130.161, 172.338, 256.209, 339.699, 673.796", \
-            "18.3368, 22.6217, 27.2203, 36.8654, 46.7975, 67.1165, 87.8273, 129.807, 171.943, 255.842, 339.327, 673.752", \
-            "20.9451, 25.0851, 29.4397, 38.5853, 48.103, 67.8282, 88.1494, 129.694, 171.658, 255.574, 339.26, 674.928", \
-            "26.2934, 30.4778, 34.5965, 43.0709, 51.9446, 70.6263, 90.1407, 130.533, 171.817, 255.334, 339.317, 677.609", \
-            "31.2498, 35.7449, 39.895, 48.1296, 56.6528, 74.6057, 93.424, 132.612, 173.012, 255.63, 339.457, 679.059", \
-            "39.672, 45.0953, 49.7604, 58.3744, 66.843, 84.1179, 101.953, 139.074, 177.705, 257.935, 340.508, 678.966", \
-            "46.6561, 53.089, 58.5279, 68.0981, 76.9852, 94.2249, 111.497, 147.1, 184.264, 262.143, 343.029, 677.688", \
-            "58.5395, 66.8457, 73.9259, 85.826, 96.0061, 114.001, 130.873, 164.684, 199.869, 274.156, 351.977, 677.504", \
-            "69.337, 79.2638, 87.8037, 101.878, 113.377, 132.46, 149.425, 182.474, 216.578, 288.626, 364.293, 682.182"\
+            "14.5019, 19.0742, 25.0429, 34.2691, 46.0352, 61.6844, 87.8691, 119.479, 172.328, 340.918, 675.322", \
+            "14.5004, 18.8976, 24.8281, 34.1309, 46.0383, 61.8582, 88.2462, 119.981, 172.839, 341.016, 676.658", \
+            "15.8869, 19.8339, 25.405, 34.3952, 46.0804, 61.7155, 87.8894, 119.433, 172.047, 339.627, 675.684", \
+            "20.8763, 24.2744, 29.1474, 37.247, 48.0926, 62.9348, 88.2447, 119.192, 171.39, 339.061, 676.872", \
+            "26.2896, 29.6555, 34.2379, 41.7697, 51.9416, 66.0383, 90.4007, 120.567, 172.039, 339.473, 678.815", \
+            "31.2763, 34.9074, 39.5257, 46.8443, 56.6057, 70.1275, 93.626, 122.963, 173.482, 339.824, 679.412", \
+            "38.7626, 43.1655, 48.3114, 55.8654, 65.426, 78.3416, 100.649, 128.645, 177.356, 340.585, 678.208", \
+            "46.7391, 52.2621, 58.4511, 66.9094, 76.8281, 89.5364, 110.894, 137.553, 184.205, 343.02, 676.132", \
+            "55.8775, 62.819, 70.5032, 80.5155, 91.411, 104.426, 125.255, 150.776, 195.441, 349.294, 676", \
+            "69.4763, 78.5304, 88.5171, 101.117, 113.938, 128.048, 149.011, 173.738, 216.594, 365.031, 683.124"\
           );
         }
-        fall_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "10.3512, 14.0908, 17.925, 25.5771, 33.1565, 48.2252, 63.3071, 93.5845, 123.915, 184.549, 245.151, 487.094", \
-            "10.6315, 14.1292, 17.8404, 25.4196, 33.0173, 48.1915, 63.389, 93.8598, 124.317, 185.003, 245.447, 486.349", \
-            "12.0686, 15.2239, 18.6632, 25.8899, 33.2825, 48.2297, 63.2953, 93.6014, 123.938, 184.394, 244.627, 485.55", \
-            "14.0973, 17.0752, 20.2808, 27.0739, 34.1255, 48.5998, 63.357, 93.2855, 123.405, 183.647, 243.829, 485.696", \
-            "16.31, 19.2498, 22.3048, 28.7315, 35.4545, 49.4328, 63.8349, 93.2752, 123.089, 183.068, 243.268, 486.31", \
-            "20.6999, 23.8224, 26.7929, 32.7785, 39.0163, 52.174, 65.9168, 94.3268, 123.415, 182.67, 242.786, 487.527", \
-            "24.7722, 28.2446, 31.3179, 37.1861, 43.1764, 55.806, 69.0439, 96.545, 124.905, 183.254, 243, 488.039", \
-            "31.9553, 36.2475, 39.7796, 45.994, 51.989, 64.2399, 76.8871, 103.051, 130.153, 186.556, 245.029, 487.707", \
-            "38.262, 43.3511, 47.4589, 54.3897, 60.7475, 73.1501, 85.5669, 110.871, 136.995, 191.615, 248.629, 487.243", \
-            "49.595, 56.1336, 61.429, 70.0808, 77.5013, 90.7934, 103.225, 127.585, 152.378, 204.284, 258.789, 489.048", \
-            "60.2271, 68.0867, 74.5006, 84.8313, 93.3306, 107.645, 120.301, 144.228, 168.235, 218.405, 271.178, 494.942"\
+            "10.4071, 13.7053, 18.0378, 24.7257, 33.2298, 44.502, 63.3036, 85.9693, 123.894, 245.28, 486.736", \
+            "10.4709, 13.5839, 17.8351, 24.5319, 33.1128, 44.5016, 63.4664, 86.2642, 124.284, 245.414, 486.689", \
+            "11.7895, 14.5398, 18.4727, 24.8718, 33.2303, 44.4268, 63.1567, 85.7401, 123.524, 244.371, 486.551", \
+            "16.1513, 18.6289, 22.1213, 27.8652, 35.5176, 45.9609, 63.7485, 85.5473, 122.568, 243.16, 488.429", \
+            "20.6852, 23.2906, 26.7001, 32.1119, 39.2631, 49.078, 66.0021, 87.027, 123.196, 242.945, 489.564", \
+            "24.8373, 27.739, 31.2763, 36.6146, 43.4934, 52.8816, 69.1529, 89.5402, 124.906, 243.287, 489.479", \
+            "31.2125, 34.7467, 38.7426, 44.3292, 51.1339, 60.1778, 75.7559, 95.3398, 129.496, 244.966, 488.055", \
+            "38.3612, 42.6951, 47.418, 53.6583, 60.8133, 69.9108, 85.1685, 104.136, 137.107, 248.941, 486.653", \
+            "46.9964, 52.3112, 58.0235, 65.3321, 73.2964, 82.8884, 98.2356, 116.806, 148.7, 256.671, 487.69", \
+            "60.3261, 67.1779, 74.5006, 83.6677, 93.1812, 103.898, 119.861, 138.275, 169.19, 273.074, 496.027"\
           );
         }
       }
@@ -272,68 +266,68 @@ library (cornerwatch_R_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "11.3358, 13.1668, 15.002, 18.626, 22.2259, 29.4222, 36.6177, 50.9913, 65.3627, 94.1618, 123.022, 238.649", \
-            "12.653, 14.4915, 16.3392, 20.0145, 23.673, 30.9575, 38.2069, 52.6438, 67.048, 95.8336, 124.583, 239.322", \
-            "15.7856, 17.615, 19.4233, 23.0545, 26.7098, 34.0172, 41.2932, 55.7969, 70.286, 99.25, 128.153, 243.218", \
-            "21.6222, 23.827, 25.8177, 29.546, 33.1681, 40.3618, 47.5597, 61.9946, 76.4693, 105.476, 134.486, 250.184", \
-            "26.2702, 29.0489, 31.4532, 35.6508, 39.4792, 46.8235, 54.0689, 68.4853, 82.8671, 111.641, 140.465, 255.813", \
-            "30.0479, 33.3678, 36.2072, 41.011, 45.2204, 53.0032, 60.4787, 75.0668, 89.4382, 118.019, 146.62, 261.288", \
-            "36.0392, 40.2333, 43.8322, 49.8748, 55.043, 64.1675, 72.4798, 87.9194, 102.596, 131.184, 159.539, 273.031", \
-            "40.8345, 45.7045, 49.9266, 57.0977, 63.2528, 73.9334, 83.3302, 100.039, 115.339, 144.384, 172.797, 285.786", \
-            "48.654, 54.5852, 59.8257, 68.9439, 76.9099, 90.6545, 102.354, 122.029, 139.019, 169.729, 198.858, 312.436", \
-            "55.287, 62.1119, 68.2267, 79.0368, 88.5862, 105.061, 118.905, 141.547, 160.399, 193.214, 223.48, 338.879"\
+            "11.2558, 12.8671, 14.9513, 18.1485, 22.2176, 28.5295, 36.6419, 47.4421, 65.4065, 122.946, 238.578", \
+            "12.7143, 14.3188, 16.3953, 19.5962, 23.6908, 30.0567, 38.2338, 49.1019, 67.1321, 124.524, 239.171", \
+            "15.7583, 17.4123, 19.522, 22.7521, 26.876, 33.2855, 41.5209, 52.4746, 70.6627, 128.534, 243.649", \
+            "21.4148, 23.3814, 25.733, 29.1459, 33.3415, 39.7321, 47.8948, 58.7792, 76.96, 135.174, 250.534", \
+            "26.034, 28.408, 31.1457, 34.9458, 39.4143, 45.9881, 54.2116, 65.0774, 83.177, 141.152, 255.684", \
+            "29.8516, 32.6279, 35.7941, 40.0894, 44.9814, 51.9437, 60.425, 71.4417, 89.598, 147.33, 260.79", \
+            "35.2808, 38.6799, 42.5781, 47.8189, 53.6312, 61.5781, 70.8526, 82.4803, 101.103, 158.823, 270.698", \
+            "40.8687, 44.9207, 49.6515, 56.0722, 63.1523, 72.5995, 83.213, 95.9909, 115.658, 174.136, 284.935", \
+            "47.9197, 52.7761, 58.5793, 66.6123, 75.5442, 87.3354, 100.184, 115.016, 136.744, 197.51, 308.282", \
+            "55.4681, 61.1659, 68.0923, 77.8465, 88.819, 103.302, 118.844, 136.289, 160.848, 225.481, 337.847"\
           );
         }
-        cell_fall (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.3959, 12.1188, 13.8519, 17.2939, 20.7212, 27.5634, 34.3948, 48.044, 61.7003, 89.0676, 116.483, 226.445", \
-            "11.754, 13.5234, 15.259, 18.6962, 22.1332, 29.0107, 35.8767, 49.5854, 63.2841, 90.6673, 118.011, 227.302", \
-            "14.2488, 16.0991, 17.8486, 21.2842, 24.7243, 31.6141, 38.4884, 52.2087, 65.9293, 93.3883, 120.824, 230.386", \
-            "18.4047, 20.5744, 22.5273, 26.1972, 29.7524, 36.7085, 43.5561, 57.1693, 70.8089, 98.2285, 125.74, 235.785", \
-            "21.7222, 24.2754, 26.5243, 30.5946, 34.3917, 41.5984, 48.5474, 62.1968, 75.7974, 103.103, 130.522, 240.261", \
-            "24.5053, 27.4248, 29.9702, 34.4789, 38.5793, 46.1691, 53.338, 67.1956, 80.8598, 108.135, 135.457, 244.649", \
-            "29.0706, 32.6427, 35.7345, 41.1199, 45.8967, 54.4529, 62.2637, 76.8701, 90.9051, 118.427, 145.711, 253.995", \
-            "32.7958, 36.9415, 40.5301, 46.7582, 52.2283, 61.8471, 70.4179, 85.9992, 100.597, 128.655, 156.106, 264.019", \
-            "38.8108, 43.96, 48.4393, 56.2247, 63.0173, 74.7454, 84.8967, 102.63, 118.574, 148.12, 176.28, 284.715", \
-            "43.6922, 49.7224, 54.9923, 64.1733, 72.1657, 85.8463, 97.5042, 117.371, 134.724, 165.961, 195.074, 305.014"\
+            "10.3555, 11.8667, 13.8273, 16.8478, 20.7067, 26.707, 34.4248, 44.6942, 61.7515, 116.301, 226.361", \
+            "11.7177, 13.2675, 15.251, 18.2919, 22.1711, 28.1901, 35.9153, 46.1904, 63.2656, 117.794, 227.308", \
+            "14.1678, 15.7928, 17.8257, 20.9152, 24.8372, 30.8907, 38.6298, 48.9179, 66.0583, 121.002, 231.014", \
+            "18.2907, 20.1932, 22.4625, 25.7847, 29.868, 36.0027, 43.7143, 53.9242, 71.0116, 126.215, 236.373", \
+            "21.6112, 23.8476, 26.4317, 30.0889, 34.442, 40.7971, 48.6139, 58.8486, 75.9109, 130.981, 240.433", \
+            "24.4053, 26.9728, 29.8824, 33.9059, 38.5843, 45.2647, 53.3257, 63.7326, 80.9071, 135.874, 244.482", \
+            "28.4684, 31.5746, 35.0378, 39.722, 45.0366, 52.4309, 61.1193, 72.0604, 89.7007, 144.83, 252.292", \
+            "32.7066, 36.4279, 40.5548, 46.08, 52.2554, 60.6786, 70.3342, 82.165, 100.684, 156.603, 263.435", \
+            "37.9854, 42.5309, 47.5826, 54.3345, 61.8151, 71.8521, 83.0769, 96.4127, 116.533, 174.446, 281.662", \
+            "43.3846, 48.825, 54.905, 63.0583, 72.0667, 84.0333, 97.1769, 112.409, 134.656, 195.717, 304.715"\
           );
         }
-        rise_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "15.9263, 19.776, 23.759, 31.7134, 39.6021, 55.3067, 71.0146, 102.513, 134.105, 197.468, 260.876, 512.878", \
-            "15.9725, 19.729, 23.6542, 31.543, 39.3995, 55.0934, 70.8337, 102.454, 134.165, 197.593, 260.829, 511.169", \
-            "17.0731, 20.5305, 24.2397, 31.8452, 39.5234, 54.9976, 70.614, 102.158, 133.914, 197.51, 260.876, 511.676", \
-            "21.5036, 24.5674, 27.864, 34.7321, 41.8153, 56.4365, 71.4943, 102.371, 133.757, 197.045, 260.506, 514.364", \
-            "26.563, 29.6336, 32.7947, 39.2615, 45.9126, 59.7426, 74.1291, 103.885, 134.363, 196.397, 259.233, 514.195", \
-            "31.3674, 34.6834, 37.9254, 44.3341, 50.796, 64.1146, 77.938, 106.583, 136.066, 196.564, 258.408, 512.585", \
-            "39.7794, 43.8729, 47.599, 54.4853, 61.0592, 74.061, 87.2133, 114.189, 142.005, 199.681, 259.414, 509.548", \
-            "46.9246, 51.8895, 56.2601, 63.9885, 71.0309, 84.3253, 97.2839, 123.297, 149.967, 205.522, 263.493, 508.973", \
-            "59.0831, 65.7223, 71.4513, 81.1721, 89.5441, 104.237, 117.554, 142.927, 168.394, 221.393, 276.998, 514.54", \
-            "69.8434, 78.0025, 85.0171, 96.7159, 106.478, 122.811, 136.848, 162.441, 187.537, 239.362, 293.645, 525.424"\
+            "15.782, 19.1653, 23.6711, 30.6761, 39.572, 53.2672, 70.8328, 94.3492, 133.817, 260.854, 512.283", \
+            "15.8035, 19.0275, 23.4236, 30.368, 39.2815, 53.0936, 70.8595, 94.638, 134.419, 261.315, 510.608", \
+            "17.1267, 20.0627, 24.1706, 30.7952, 39.4447, 53.0333, 70.6886, 94.4686, 134.395, 261.796, 512.051", \
+            "21.813, 24.4499, 28.0838, 34.0043, 41.9018, 54.6148, 71.4862, 94.5569, 133.76, 260.749, 514.339", \
+            "26.8211, 29.4873, 32.9725, 38.5353, 45.9484, 57.9815, 74.1091, 96.3265, 134.349, 259.357, 514.043", \
+            "31.5244, 34.4057, 37.9762, 43.4879, 50.7086, 62.3501, 77.9256, 99.4003, 136.278, 258.896, 512.88", \
+            "38.8428, 42.304, 46.3373, 52.2153, 59.5634, 71.0161, 86.031, 106.566, 141.833, 260.506, 511.181", \
+            "46.8703, 51.1917, 56.0765, 62.8493, 70.8227, 82.5629, 97.3484, 117.179, 151.031, 265.657, 511.083", \
+            "57.4726, 63.0883, 69.3954, 77.8209, 87.121, 99.7948, 114.758, 134.125, 166.704, 277.038, 515.093", \
+            "69.4169, 76.4959, 84.4519, 94.8606, 105.843, 119.882, 135.447, 154.79, 186.667, 293.829, 524.825"\
           );
         }
-        fall_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "12.8683, 16.22, 19.7286, 26.7553, 33.7285, 47.6077, 61.4823, 89.3025, 117.213, 173.183, 229.17, 452.125", \
-            "12.9053, 16.1855, 19.6535, 26.6447, 33.6094, 47.5033, 61.4127, 89.3222, 117.308, 173.301, 229.154, 450.987", \
-            "13.528, 16.6321, 19.9871, 26.8432, 33.7224, 47.503, 61.3425, 89.1932, 117.174, 173.195, 229.085, 451.397", \
-            "16.1374, 19.0433, 22.1946, 28.6582, 35.1873, 48.4323, 61.917, 89.3497, 117.091, 172.874, 228.772, 452.982", \
-            "19.2315, 22.1368, 25.2169, 31.4553, 37.7266, 50.4918, 63.578, 90.361, 117.578, 172.619, 228.119, 452.833", \
-            "22.3195, 25.3365, 28.4546, 34.6532, 40.8108, 53.275, 66.0338, 92.1704, 118.802, 172.923, 227.809, 451.923", \
-            "28.2654, 31.6331, 34.9724, 41.3712, 47.5523, 59.8031, 72.1633, 97.3029, 122.917, 175.279, 228.832, 450.336", \
-            "33.9615, 37.7156, 41.3267, 48.0559, 54.4101, 66.7414, 78.9549, 103.484, 128.366, 179.343, 231.743, 450.259", \
-            "44.828, 49.3264, 53.4823, 60.95, 67.7887, 80.6276, 92.9121, 116.923, 140.976, 190.205, 241.002, 454.336", \
-            "55.2077, 60.398, 65.0729, 73.279, 80.6235, 94.0547, 106.57, 130.519, 154.24, 202.601, 252.475, 461.989"\
+            "12.7553, 15.7402, 19.7173, 25.9026, 33.765, 45.8804, 61.4242, 82.2255, 117.105, 229.242, 451.932", \
+            "12.7749, 15.6863, 19.5985, 25.7361, 33.5977, 45.7754, 61.435, 82.3879, 117.438, 229.361, 450.254", \
+            "13.4437, 16.2236, 19.9974, 25.9773, 33.7117, 45.7891, 61.4055, 82.3649, 117.474, 229.525, 450.705", \
+            "16.0289, 18.6473, 22.1815, 27.8049, 35.1523, 46.7794, 62.0013, 82.6059, 117.329, 229.049, 452.076", \
+            "19.0613, 21.6661, 25.1191, 30.5595, 37.6477, 48.8933, 63.6857, 83.7875, 117.807, 228.406, 452.32", \
+            "22.1617, 24.8382, 28.3211, 33.7292, 40.7039, 51.7058, 66.1434, 85.7644, 119.058, 228.285, 452.064", \
+            "27.4872, 30.3819, 34.0542, 39.611, 46.6064, 57.4284, 71.4544, 90.425, 122.654, 229.497, 451.549", \
+            "34.0318, 37.2612, 41.2753, 47.1912, 54.4153, 65.2707, 79.0487, 97.4964, 128.759, 232.983, 451.731", \
+            "43.6519, 47.4032, 51.9842, 58.5493, 66.2743, 77.4261, 91.1367, 109.18, 139.537, 240.781, 454.358", \
+            "55.397, 59.7737, 65.0296, 72.3776, 80.7406, 92.367, 106.213, 124.094, 153.886, 252.771, 461.116"\
           );
         }
       }
@@ -341,72 +335,68 @@ library (cornerwatch_R_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 17.28, 23.04");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.4368, 12.2489, 14.1186, 17.8349, 21.5049, 28.7706, 35.993, 50.3949, 64.788, 122.46, 180.146, 237.903", \
-            "11.7749, 13.6024, 15.4889, 19.2567, 22.9754, 30.2955, 37.5365, 51.955, 66.3677, 124.035, 181.612, 239.288", \
-            "14.855, 16.6786, 18.5236, 22.2366, 25.9391, 33.2626, 40.5162, 54.9622, 69.3873, 127.07, 184.866, 242.977", \
-            "20.0758, 22.3245, 24.4087, 28.3459, 32.1484, 39.5866, 46.9052, 61.3515, 75.6794, 133.105, 191.25, 250", \
-            "24.042, 26.9239, 29.5003, 34.0926, 38.2864, 46.1284, 53.6062, 68.0705, 82.2687, 139.168, 197.163, 255.922", \
-            "27.237, 30.7239, 33.8232, 39.1966, 43.9067, 52.3316, 60.0887, 74.7407, 88.929, 145.454, 203.142, 261.642", \
-            "29.9429, 33.956, 37.5364, 43.684, 48.9506, 58.0706, 66.2161, 81.2359, 95.5484, 151.943, 209.331, 267.507", \
-            "32.317, 36.7805, 40.7868, 47.6612, 53.4885, 63.3704, 71.9872, 87.5203, 102.068, 158.558, 215.713, 273.582", \
-            "36.4098, 41.6055, 46.3243, 54.4958, 61.4056, 72.8941, 82.6004, 99.4451, 114.69, 171.89, 228.818, 286.216", \
-            "43.0684, 49.3755, 55.1997, 65.5179, 74.3691, 89.0118, 101.059, 120.984, 138.055, 197.889, 255.127, 312.158", \
-            "48.6047, 55.8412, 62.5866, 74.7084, 85.2366, 102.731, 117.007, 140.04, 159.084, 222.273, 280.425, 337.613"\
+            "10.3913, 12.0689, 14.1966, 17.4359, 21.5626, 27.9496, 36.1011, 46.8949, 64.8284, 122.444, 237.631", \
+            "11.7887, 13.4927, 15.6525, 18.9256, 23.0605, 29.4338, 37.5906, 48.4399, 66.5035, 124.267, 239.107", \
+            "14.6675, 16.3991, 18.5736, 21.8541, 25.9823, 32.3442, 40.5175, 51.4293, 69.6091, 127.43, 242.227", \
+            "19.8717, 21.945, 24.3986, 27.9243, 32.199, 38.6242, 46.7636, 57.5733, 75.5875, 133.325, 249.046", \
+            "23.9963, 26.5572, 29.5005, 33.5559, 38.2419, 44.9797, 53.2498, 64.0523, 81.9323, 139.416, 255.391", \
+            "27.3193, 30.3552, 33.8209, 38.5, 43.7347, 50.9797, 59.5783, 70.5612, 88.4918, 145.796, 261.592", \
+            "31.9291, 35.6761, 39.983, 45.7625, 52.0766, 60.4663, 69.9577, 81.5913, 99.9702, 157.298, 272.513", \
+            "36.5734, 41.0445, 46.2631, 53.3425, 61.0618, 71.1067, 82.0423, 94.862, 114.234, 172.178, 286.855", \
+            "41.6159, 46.8639, 53.0929, 61.692, 71.1639, 83.4202, 96.4212, 111.057, 132.109, 191.613, 306.253", \
+            "48.645, 54.9814, 62.6208, 73.3688, 85.3958, 101.014, 117.311, 135.008, 159.139, 222.296, 338.242"\
           );
         }
-        cell_fall (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 17.28, 23.04");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.0736, 11.7765, 13.5352, 17.0364, 20.5019, 27.3819, 34.2349, 47.9123, 61.5844, 116.373, 171.256, 226.354", \
-            "11.3681, 13.0946, 14.8709, 18.4136, 21.9147, 28.8275, 35.6849, 49.3639, 63.0455, 117.807, 172.566, 227.539", \
-            "14.2544, 16.0287, 17.8021, 21.331, 24.8301, 31.7447, 38.6019, 52.2833, 65.9622, 120.749, 175.734, 231.063", \
-            "19.1195, 21.3366, 23.3788, 27.1876, 30.8249, 37.8839, 44.8058, 58.4743, 72.0584, 126.675, 181.994, 237.774", \
-            "22.8363, 25.6145, 28.1067, 32.545, 36.5811, 44.0734, 51.1786, 64.9049, 78.3983, 132.61, 187.781, 243.458", \
-            "25.8776, 29.1675, 32.1127, 37.2594, 41.7923, 49.8786, 57.286, 71.243, 84.7646, 138.711, 193.597, 248.971", \
-            "28.5029, 32.2344, 35.5874, 41.416, 46.4665, 55.2343, 63.0391, 77.3891, 91.0604, 144.96, 199.577, 254.617", \
-            "30.8454, 34.96, 38.6733, 45.1331, 50.6936, 60.1871, 68.4555, 83.3219, 97.2397, 151.295, 205.709, 260.45", \
-            "34.9488, 39.712, 44.0402, 51.6256, 58.1546, 69.1354, 78.4364, 94.564, 109.167, 163.992, 218.236, 272.551", \
-            "41.6769, 47.5064, 52.8493, 62.3532, 70.6111, 84.4391, 95.8851, 114.873, 131.202, 188.638, 243.286, 297.377", \
-            "47.1937, 53.9608, 60.1947, 71.374, 81.1486, 97.5437, 111.012, 132.856, 151.032, 211.733, 267.393, 321.821"\
+            "10.0727, 11.6206, 13.6039, 16.6449, 20.543, 26.6023, 34.3507, 44.6084, 61.6299, 116.291, 225.977", \
+            "11.4208, 13.0055, 15.022, 18.0898, 21.9851, 28.0185, 35.7629, 46.0693, 63.2154, 118.018, 227.292", \
+            "14.1836, 15.8313, 17.8913, 20.993, 24.8955, 30.9156, 38.6575, 48.9974, 66.228, 121.117, 230.422", \
+            "18.9973, 21.007, 23.3834, 26.7864, 30.8908, 37.0213, 44.744, 54.9684, 72.0028, 126.822, 237.035", \
+            "22.8138, 25.2686, 28.1055, 32.0288, 36.5628, 43.0463, 50.9375, 61.1803, 78.0983, 132.708, 243.133", \
+            "25.9562, 28.8249, 32.1229, 36.616, 41.6781, 48.6788, 56.9248, 67.3777, 84.379, 138.867, 249.053", \
+            "30.4535, 33.9385, 37.9563, 43.4114, 49.4599, 57.5593, 66.7024, 77.839, 95.3475, 149.956, 259.429", \
+            "35.113, 39.2502, 44.0538, 50.6275, 57.9195, 67.5422, 78.0696, 90.391, 108.946, 164.266, 273.034", \
+            "40.1945, 45.0783, 50.7922, 58.6964, 67.5267, 79.1362, 91.585, 105.663, 125.917, 182.86, 291.426", \
+            "47.0816, 53.068, 60.1202, 69.9743, 81.0744, 95.6861, 111.152, 128.126, 151.396, 211.976, 321.684"\
           );
         }
-        rise_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 17.28, 23.04");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "13.9528, 17.7301, 21.6389, 29.5321, 37.4156, 53.1055, 68.7689, 100.204, 131.797, 258.645, 384.935, 510.119", \
-            "13.7829, 17.62, 21.5796, 29.5432, 37.481, 53.2649, 68.9966, 100.497, 132.104, 258.666, 384.262, 508.638", \
-            "14.9903, 18.5604, 22.2909, 29.8941, 37.5811, 53.0748, 68.664, 100.045, 131.616, 258.35, 384.404, 509.407", \
-            "19.8389, 22.9566, 26.1924, 32.9248, 39.9507, 54.5632, 69.5927, 100.281, 131.424, 257.533, 384.096, 510.508", \
-            "25.0473, 28.117, 31.1808, 37.4597, 44.0273, 57.8421, 72.2245, 101.925, 132.352, 257.099, 383.681, 510.933", \
-            "29.8156, 33.083, 36.2186, 42.4244, 48.7784, 62.0471, 75.8832, 104.628, 134.282, 257.2, 383.223, 510.645", \
-            "34.0895, 37.6838, 41.0424, 47.4431, 53.7825, 66.7581, 80.1913, 108.113, 137.026, 257.885, 382.932, 510.014", \
-            "37.94, 41.9258, 45.5994, 52.3782, 58.8519, 71.7404, 84.9001, 112.144, 140.378, 259.142, 382.991, 509.412", \
-            "44.7112, 49.538, 53.9706, 61.8147, 68.8416, 81.9882, 94.8966, 121.159, 148.268, 263.171, 384.455, 509.093", \
-            "56.1962, 62.5922, 68.5758, 78.8711, 87.4579, 101.988, 115.09, 140.445, 166.132, 275.412, 392.211, 513.074", \
-            "66.5226, 74.2349, 81.5538, 94.0801, 104.233, 120.446, 134.144, 159.409, 184.437, 290.432, 404.041, 521.785"\
+            "13.8041, 17.2012, 21.6544, 28.5643, 37.4066, 51.1201, 68.7451, 92.3144, 131.807, 258.875, 510.915", \
+            "13.8814, 17.1807, 21.614, 28.5691, 37.4672, 51.2131, 68.8458, 92.4252, 131.939, 258.648, 508.074", \
+            "15.067, 18.0356, 22.1805, 28.8456, 37.5007, 51.0223, 68.5457, 92.1673, 131.958, 259.478, 508.665", \
+            "19.8278, 22.4341, 26.039, 31.9261, 39.7891, 52.4685, 69.3438, 92.4917, 131.908, 259.273, 510.401", \
+            "25.0532, 27.7304, 31.1935, 36.6768, 43.9821, 55.906, 72.0003, 94.3071, 132.616, 258.199, 510.638", \
+            "29.897, 32.8577, 36.4365, 41.8335, 48.864, 60.293, 75.7565, 97.2635, 134.389, 257.713, 510.314", \
+            "37.2254, 40.8734, 44.9825, 50.7306, 57.7964, 68.9064, 83.7032, 104.167, 139.537, 258.831, 509.472", \
+            "44.9894, 49.5814, 54.6246, 61.3252, 69.0164, 80.3887, 94.9321, 114.635, 148.425, 263.262, 509.424", \
+            "53.6374, 59.3996, 65.7519, 73.9875, 82.9212, 95.2123, 110.003, 129.324, 161.872, 272.41, 512.278", \
+            "66.1226, 73.5478, 81.8419, 92.4915, 103.573, 117.745, 133.503, 152.964, 184.713, 291.242, 522.93"\
           );
         }
-        fall_transition (delay_template_11x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 320");
-          index_2 ("0.36, 0.54, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 17.28, 23.04");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+          index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "12.9012, 16.2524, 19.7018, 26.6733, 33.6516, 47.5546, 61.4286, 89.2335, 117.136, 229.062, 340.747, 451.934", \
-            "12.742, 16.1174, 19.6, 26.6256, 33.6483, 47.6254, 61.5503, 89.408, 117.333, 229.034, 340.051, 450.455", \
-            "14.0556, 17.1321, 20.362, 27.0104, 33.7817, 47.467, 61.2432, 88.9849, 116.901, 228.924, 340.506, 451.646", \
-            "18.4968, 21.2007, 24.0153, 29.9429, 36.1716, 49.128, 62.4239, 89.5171, 116.987, 228.335, 340.482, 453.075", \
-            "22.827, 25.5915, 28.3844, 34.1352, 40.116, 52.536, 65.3145, 91.4942, 118.219, 227.894, 339.788, 452.993", \
-            "26.6909, 29.6902, 32.656, 38.5461, 44.4863, 56.5848, 68.9394, 94.2722, 120.251, 227.961, 339.074, 452.219", \
-            "30.2035, 33.4856, 36.6964, 42.8782, 48.9091, 60.8808, 72.9445, 97.5945, 122.913, 228.629, 338.66, 451.301", \
-            "33.4689, 37.0385, 40.518, 47.0679, 53.2746, 65.2743, 77.169, 101.301, 126.058, 229.873, 338.688, 450.571", \
-            "39.5175, 43.6316, 47.6546, 55.0383, 61.7453, 74.1139, 85.9391, 109.428, 133.324, 233.825, 340.192, 450.26", \
-            "50.569, 55.6364, 60.6716, 69.7768, 77.6988, 91.3739, 103.617, 126.756, 149.698, 245.647, 348.025, 454.643", \
-            "60.958, 66.8537, 72.7804, 83.4606, 92.5697, 107.692, 120.606, 143.994, 166.597, 260.094, 359.868, 463.918"\
+            "12.7715, 15.7807, 19.7154, 25.8188, 33.643, 45.7956, 61.4075, 82.254, 117.132, 229.253, 452.084", \
+            "12.8202, 15.7376, 19.647, 25.7829, 33.6504, 45.8263, 61.45, 82.3326, 117.303, 229.273, 449.603", \
+            "14.0217, 16.651, 20.2965, 26.1583, 33.7869, 45.721, 61.1934, 82.0641, 117.26, 230.08, 450.65", \
+            "18.2792, 20.6402, 23.8668, 29.1143, 36.0871, 47.2523, 62.0347, 82.2867, 116.858, 229.342, 452.616", \
+            "22.6363, 25.1085, 28.3167, 33.3728, 40.0057, 50.6211, 64.7471, 84.2174, 117.688, 228.298, 452.626", \
+            "26.6511, 29.3755, 32.7473, 37.853, 44.3882, 54.7182, 68.3906, 87.2162, 119.658, 228.057, 451.92", \
+            "32.9023, 36.1299, 39.9297, 45.3943, 52.1014, 62.3744, 75.6773, 93.7768, 124.838, 229.515, 450.5", \
+            "39.9048, 43.7529, 48.1743, 54.3319, 61.5975, 72.2734, 85.6086, 103.315, 133.267, 234.067, 450.135", \
+            "48.1544, 52.7855, 58.0724, 65.2986, 73.5345, 85.0948, 98.8864, 116.57, 145.787, 243.084, 453.113", \
+            "60.5294, 66.3969, 73.0905, 82.0863, 91.9753, 105.152, 119.997, 138.148, 167.117, 261.504, 464.526"\
           );
         }
       }

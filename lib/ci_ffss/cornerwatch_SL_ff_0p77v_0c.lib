@@ -34,23 +34,23 @@ library (cornerwatch_SL_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
-  lu_table_template (delay_template_9x12) {
+  lu_table_template (delay_template_9x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.2, 8.64, 11.52, 17.28, 23.04");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
   }
-  lu_table_template (delay_template_10x12) {
+  lu_table_template (delay_template_9x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-    index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 14.4, 17.28, 23.04, 34.56, 46.08");
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
   }
-  lu_table_template (delay_template_11x11) {
+  lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+    index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
+    index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
   }
   cell (BUFx2_ASAP7_75t_SL) {
     area : 0.0729;
@@ -84,56 +84,56 @@ library (cornerwatch_SL_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.91438, 11.6704, 14.9286, 21.1328, 33.4411, 57.9102, 107.207", \
-            "10.7838, 12.5592, 15.801, 21.9667, 34.2746, 58.779, 108.097", \
-            "12.1395, 13.9216, 17.1926, 23.3598, 35.6499, 60.1101, 109.393", \
-            "14.0717, 15.8312, 19.0945, 25.2469, 37.5133, 61.9272, 111.126", \
-            "16.575, 18.3328, 21.549, 27.6893, 39.9562, 64.3819, 113.441", \
-            "18.9181, 20.8395, 24.1588, 30.3533, 42.628, 67.1339, 116.166", \
-            "19.7476, 21.8473, 25.3575, 31.652, 43.9954, 68.6146, 117.744", \
-            "20.0174, 22.2508, 25.9469, 32.3729, 44.8186, 69.5453, 118.764"\
+            "9.93717, 11.7478, 14.9656, 21.1246, 33.4479, 57.8135, 106.916", \
+            "10.6705, 12.537, 15.7973, 21.9591, 34.2729, 58.7046, 108.03", \
+            "12.1332, 13.9863, 17.1922, 23.3381, 35.6486, 60.0517, 109.353", \
+            "14.19, 16.0569, 19.1568, 25.247, 37.5564, 61.9362, 111.174", \
+            "16.4272, 18.435, 21.5649, 27.6872, 39.9809, 64.3292, 113.584", \
+            "18.4726, 20.7093, 24.0608, 30.3538, 42.6416, 66.9638, 116.269", \
+            "19.5249, 21.8674, 25.3723, 31.7919, 44.143, 68.4942, 117.752", \
+            "20.2242, 22.6094, 26.2128, 32.7309, 45.169, 69.5701, 118.751"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.1218, 11.8352, 14.937, 20.6644, 31.9004, 54.1517, 99.2047", \
-            "11.1197, 12.8673, 15.9541, 21.6491, 32.9013, 55.216, 100.28", \
-            "12.9953, 14.7797, 17.8796, 23.5758, 34.8126, 57.1065, 102.166", \
-            "16.1168, 17.9433, 21.0654, 26.7803, 37.9738, 60.2426, 105.278", \
-            "20.9543, 22.8304, 26.0447, 31.8531, 43.0618, 65.3922, 110.375", \
-            "28.3942, 30.43, 33.9155, 39.9732, 51.2811, 73.6652, 118.533", \
-            "34.5032, 36.6898, 40.3973, 46.7007, 58.1686, 80.6577, 125.592", \
-            "39.8187, 42.1464, 46.0255, 52.5316, 64.1884, 86.8665, 132.022"\
+            "10.1955, 11.9491, 14.9597, 20.6328, 31.901, 54.1059, 98.9905", \
+            "11.086, 12.9185, 15.9908, 21.6619, 32.8759, 55.1016, 100.282", \
+            "12.9282, 14.7969, 17.8912, 23.5735, 34.7637, 56.9607, 102.128", \
+            "16.101, 17.9864, 21.076, 26.7692, 37.9843, 60.1966, 105.203", \
+            "20.9598, 22.8732, 26.0576, 31.8708, 43.1438, 65.4088, 110.345", \
+            "28.3925, 30.4388, 33.8686, 39.924, 51.2836, 73.618, 118.548", \
+            "34.4198, 36.6146, 40.2367, 46.4735, 57.9909, 80.4798, 125.472", \
+            "39.6251, 41.9552, 45.7367, 52.1394, 63.8547, 86.5749, 131.759"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.5943, 9.85113, 16.6264, 30.6087, 59.1178, 116.486, 231.366", \
-            "6.64865, 9.89534, 16.6465, 30.6177, 59.1006, 116.412, 231.274", \
-            "6.95014, 10.2065, 16.8761, 30.7626, 59.158, 116.366, 231.275", \
-            "7.73418, 10.9744, 17.4333, 31.094, 59.33, 116.422, 231.433", \
-            "9.333, 12.4117, 18.5512, 31.8701, 59.7745, 116.698, 231.738", \
-            "12.243, 15.07, 20.9401, 33.8145, 61.1127, 117.535, 232.171", \
-            "14.8717, 17.5584, 23.334, 35.9152, 62.7771, 118.717, 232.889", \
-            "17.3255, 19.9006, 25.6156, 37.9925, 64.5501, 120.125, 233.939"\
+            "6.5736, 9.88336, 16.6711, 30.6069, 59.0635, 116.433, 231.462", \
+            "6.75475, 10.0391, 16.7786, 30.6571, 59.1198, 116.37, 231.191", \
+            "7.07987, 10.2353, 16.9339, 30.7996, 59.217, 116.271, 231.148", \
+            "7.83346, 10.7968, 17.3611, 31.1114, 59.3633, 116.258, 231.438", \
+            "9.39664, 12.1907, 18.4781, 31.8879, 59.7412, 116.444, 231.797", \
+            "12.3396, 15.0453, 20.9674, 33.7993, 61.0486, 117.286, 232.089", \
+            "14.978, 17.6548, 23.3742, 35.8153, 62.6954, 118.527, 232.584", \
+            "17.3547, 20.004, 25.5972, 37.7836, 64.4323, 119.971, 233.405"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.27651, 9.09685, 14.8749, 26.7934, 51.2361, 100.572, 199.792", \
-            "6.33451, 9.14699, 14.8982, 26.7773, 51.1734, 100.5, 199.732", \
-            "6.71582, 9.51135, 15.1632, 26.9371, 51.2437, 100.449, 199.849", \
-            "7.69041, 10.4276, 15.8701, 27.4151, 51.5126, 100.457, 199.862", \
-            "9.54225, 12.0543, 17.1922, 28.4015, 52.1385, 100.889, 200.208", \
-            "12.5869, 14.9534, 19.9173, 30.6577, 53.7075, 101.856, 200.488", \
-            "15.2414, 17.5952, 22.5457, 33.0106, 55.6005, 103.14, 201.081", \
-            "17.7709, 20.0673, 24.9943, 35.2919, 57.5925, 104.697, 202.122"\
+            "6.29372, 9.10841, 14.917, 26.8098, 51.1332, 100.444, 199.817", \
+            "6.40313, 9.21201, 14.9928, 26.8122, 51.1252, 100.411, 199.992", \
+            "6.78916, 9.50081, 15.1953, 26.9636, 51.2422, 100.328, 199.904", \
+            "7.74587, 10.2914, 15.7785, 27.4188, 51.5587, 100.436, 200.038", \
+            "9.49958, 11.8963, 17.1062, 28.4119, 52.1309, 100.735, 200.357", \
+            "12.5709, 14.9251, 19.8926, 30.6041, 53.6318, 101.659, 200.598", \
+            "15.3291, 17.6903, 22.5676, 32.8963, 55.4946, 103.031, 201.058", \
+            "17.8439, 20.2005, 25.0326, 35.1395, 57.4747, 104.659, 201.941"\
           );
         }
       }
@@ -167,68 +167,68 @@ library (cornerwatch_SL_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 14.4, 17.28, 23.04, 34.56, 46.08");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "3.77378, 5.32274, 8.38317, 11.4349, 14.4782, 20.5467, 26.6035, 32.6501, 38.6837, 50.7226, 74.8739, 99.3923", \
-            "4.61086, 6.28472, 9.34717, 12.3792, 15.4134, 21.4859, 27.5726, 33.6629, 39.7434, 51.8625, 76.073, 100.528", \
-            "5.91644, 7.96416, 11.3542, 14.4646, 17.4931, 23.481, 29.4867, 35.5316, 41.5989, 53.7487, 78.0726, 102.56", \
-            "7.97233, 10.536, 14.6748, 18.2369, 21.5181, 27.7029, 33.722, 39.7164, 45.7195, 57.7633, 81.9757, 106.318", \
-            "9.65137, 12.5929, 17.3321, 21.3532, 24.9894, 31.6701, 37.9613, 44.073, 50.0989, 62.0609, 85.9923, 109.998", \
-            "11.1303, 14.394, 19.648, 24.0764, 28.0567, 35.2821, 41.936, 48.2617, 54.3966, 66.4032, 90.1651, 113.876", \
-            "13.7449, 17.5652, 23.7024, 28.8309, 33.4048, 41.5884, 48.9628, 55.8094, 62.3067, 74.7265, 98.6802, 122.191", \
-            "16.077, 20.3778, 27.2496, 32.9651, 38.0281, 47.0031, 55.0201, 62.4003, 69.3397, 82.4171, 107.072, 130.819", \
-            "20.221, 25.3381, 33.3942, 40.0766, 45.9495, 56.2712, 65.4534, 73.8794, 81.753, 96.3735, 123.07, 147.95", \
-            "23.8846, 29.6958, 38.7423, 46.2406, 52.8249, 64.3868, 74.6729, 84.1061, 92.8957, 109.084, 138.033, 164.351"\
+            "3.7526, 5.27417, 8.3717, 11.0488, 14.4705, 20.5674, 26.6678, 35.775, 50.8487, 68.9467, 99.546", \
+            "4.65216, 6.27765, 9.39923, 12.0596, 15.4529, 21.5118, 27.5997, 36.7173, 51.8321, 69.9747, 100.596", \
+            "5.95456, 7.96786, 11.393, 14.0995, 17.4668, 23.4449, 29.4828, 38.5818, 53.746, 71.9643, 102.586", \
+            "7.9835, 10.5614, 14.7922, 17.9301, 21.6028, 27.748, 33.7511, 42.7379, 57.8014, 75.9653, 106.34", \
+            "9.64485, 12.6141, 17.4993, 21.0948, 25.206, 31.8062, 37.9996, 47.0532, 62.0367, 80.0296, 110.01", \
+            "11.1036, 14.4067, 19.8032, 23.7649, 28.2668, 35.3764, 41.8957, 51.198, 66.2633, 84.1489, 113.801", \
+            "13.9828, 17.9333, 24.244, 28.8549, 34.0984, 42.2998, 49.64, 59.7527, 75.4602, 93.5535, 123.064", \
+            "15.9999, 20.3724, 27.2894, 32.3327, 38.0661, 47.0052, 54.9445, 65.7468, 82.2069, 100.809, 130.703", \
+            "19.6839, 24.7565, 32.7229, 38.5225, 45.0803, 55.2588, 64.2614, 76.4184, 94.6216, 114.676, 146.023", \
+            "23.8923, 29.7263, 38.8328, 45.4526, 52.8932, 64.4138, 74.6163, 88.3961, 108.871, 131.006, 164.673"\
           );
         }
-        cell_fall (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 14.4, 17.28, 23.04, 34.56, 46.08");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "3.4921, 4.92423, 7.68246, 10.449, 13.2127, 18.7233, 24.2277, 29.7291, 35.2231, 46.1935, 68.236, 90.6696", \
-            "4.00084, 5.66559, 8.50077, 11.2742, 14.0377, 19.5519, 25.0852, 30.631, 36.1708, 47.208, 69.2543, 91.5822", \
-            "4.60567, 6.70433, 10.0474, 13.0034, 15.8048, 21.2728, 26.744, 32.2514, 37.7778, 48.8359, 70.9801, 93.3552", \
-            "5.21918, 7.88035, 12.1383, 15.7116, 18.8973, 24.7343, 30.3054, 35.7995, 41.2733, 52.2249, 74.2902, 96.6241", \
-            "5.42106, 8.50963, 13.4126, 17.5245, 21.1612, 27.6606, 33.6227, 39.3127, 44.8612, 55.7992, 77.6971, 99.8092", \
-            "5.4404, 8.89449, 14.3091, 18.8617, 22.9059, 30.0945, 36.552, 42.5631, 48.3041, 59.4072, 81.2868, 103.198", \
-            "5.18793, 9.2418, 15.499, 20.7378, 25.4239, 33.7729, 41.1849, 47.9353, 54.231, 66.0532, 88.502, 110.407", \
-            "4.64884, 9.15181, 16.1451, 21.9378, 27.1122, 36.3558, 44.5626, 52.0095, 58.9082, 71.6787, 95.2406, 117.622", \
-            "3.0749, 8.1759, 16.4492, 23.197, 29.1621, 39.8106, 49.3067, 57.9608, 65.9808, 80.6989, 107.038, 131.096", \
-            "1.35832, 6.88066, 16.1701, 23.7328, 30.3745, 42.1921, 52.7593, 62.4357, 71.4291, 87.914, 117.025, 143.01"\
+            "3.47322, 4.87981, 7.67279, 10.081, 13.1803, 18.7319, 24.2993, 32.6111, 46.3516, 62.8538, 90.8965", \
+            "4.03439, 5.65776, 8.55768, 10.9725, 14.0509, 19.5589, 25.0991, 33.3933, 47.1316, 63.6427, 91.674", \
+            "4.61313, 6.718, 10.0741, 12.6423, 15.7798, 21.2672, 26.766, 35.0293, 48.798, 65.3795, 93.4128", \
+            "5.17338, 7.9228, 12.2056, 15.3515, 18.9715, 24.8333, 30.3976, 38.6088, 52.3002, 68.8204, 96.5687", \
+            "5.3722, 8.55493, 13.508, 17.1603, 21.3194, 27.826, 33.727, 42.1488, 55.8853, 72.2964, 99.675", \
+            "5.39031, 8.91522, 14.3943, 18.4344, 23.0328, 30.1748, 36.5335, 45.3656, 59.3609, 75.7845, 102.936", \
+            "5.07203, 9.2011, 15.6434, 20.3717, 25.7597, 34.1439, 41.5305, 51.4936, 66.5669, 83.555, 110.93", \
+            "4.58821, 9.09676, 16.1601, 21.3398, 27.2338, 36.4169, 44.5139, 55.3693, 71.5069, 89.2876, 117.366", \
+            "3.24321, 8.37376, 16.4526, 22.3948, 29.1279, 39.6225, 48.9251, 61.413, 79.7601, 99.4636, 129.572", \
+            "1.25562, 7.00329, 16.1255, 22.8393, 30.4252, 42.2503, 52.7891, 67.0184, 87.9165, 110.063, 143.022"\
           );
         }
-        rise_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 14.4, 17.28, 23.04, 34.56, 46.08");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "5.40971, 8.73817, 15.6231, 22.609, 29.6484, 43.7709, 57.9029, 72.0316, 86.15, 114.348, 170.71, 227.269", \
-            "6.64724, 9.70085, 16.17, 22.9483, 29.8509, 43.8097, 57.8774, 72.0033, 86.1503, 114.429, 170.879, 227.408", \
-            "9.04963, 12.216, 18.2051, 24.5281, 31.0891, 44.5911, 58.373, 72.3055, 86.3212, 114.475, 170.971, 227.627", \
-            "13.2244, 16.8263, 22.8942, 28.9062, 35.0705, 47.7927, 60.9114, 74.309, 87.9056, 115.496, 171.507, 227.991", \
-            "17.1857, 21.0988, 27.608, 33.745, 39.8105, 52.0515, 64.6207, 77.5222, 90.6994, 117.646, 172.811, 228.679", \
-            "21.0107, 25.1866, 32.1658, 38.5492, 44.672, 56.7207, 68.9336, 81.4472, 94.2543, 120.551, 174.699, 229.754", \
-            "28.5492, 33.0951, 40.8576, 47.7189, 54.1052, 66.2622, 78.2204, 90.3007, 102.604, 127.854, 180.093, 233.493", \
-            "36.1343, 40.7973, 49.1191, 56.3888, 63.076, 75.5983, 87.662, 99.6525, 111.735, 136.352, 187.149, 239.141", \
-            "51.5422, 55.7788, 64.7775, 72.8003, 80.1256, 93.6422, 106.341, 118.62, 130.711, 154.841, 203.885, 253.837", \
-            "67.2484, 70.556, 79.8536, 88.5747, 96.5684, 111.194, 124.662, 137.399, 149.705, 173.802, 221.941, 270.58"\
+            "5.41621, 8.72916, 15.6314, 21.7648, 29.6705, 43.7657, 57.8828, 79.0481, 114.26, 156.471, 226.958", \
+            "6.62605, 9.7347, 16.1575, 22.0666, 29.8426, 43.8729, 57.9934, 79.1996, 114.487, 156.768, 227.413", \
+            "9.09264, 12.2571, 18.1887, 23.6953, 31.0929, 44.6731, 58.4961, 79.4237, 114.55, 156.96, 228.179", \
+            "13.3288, 16.8747, 22.8404, 28.0468, 34.9633, 47.7452, 60.9183, 81.0924, 115.394, 157.338, 228.495", \
+            "17.2013, 21.1195, 27.5376, 32.8234, 39.6112, 51.9347, 64.5997, 84.0869, 117.516, 158.729, 229.053", \
+            "21.0047, 25.2284, 32.1371, 37.6353, 44.4833, 56.613, 68.9336, 87.8683, 120.492, 160.911, 230.129", \
+            "29.5168, 34.1979, 41.967, 48.0007, 55.2308, 67.4648, 79.5037, 97.748, 129.034, 167.829, 234.485", \
+            "36.0741, 40.9483, 49.1623, 55.5592, 63.1313, 75.6842, 87.8158, 105.944, 136.648, 174.493, 239.462", \
+            "49.0333, 54.0441, 62.8539, 69.857, 78.0847, 91.4846, 104.159, 122.608, 152.904, 189.557, 252.083", \
+            "65.7058, 70.6482, 79.961, 87.607, 96.6179, 111.184, 124.718, 143.891, 174.306, 210.252, 270.922"\
           );
         }
-        fall_transition (delay_template_10x12) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
-          index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 14.4, 17.28, 23.04, 34.56, 46.08");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
+          index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.70592, 7.50458, 13.3287, 19.255, 25.2656, 37.3553, 49.4477, 61.5261, 73.5887, 97.6757, 145.88, 194.412", \
-            "6.09801, 8.58886, 14.0557, 19.7561, 25.5937, 37.4721, 49.4814, 61.5528, 73.6459, 97.817, 146.077, 194.543", \
-            "8.5276, 11.2241, 16.3784, 21.6497, 27.1197, 38.4534, 50.0997, 61.9224, 73.8455, 97.847, 146.139, 194.766", \
-            "12.8276, 16.0325, 21.2935, 26.3898, 31.5735, 42.2254, 53.2296, 64.5022, 75.9673, 99.2852, 146.82, 195.081", \
-            "16.8932, 20.4001, 25.9999, 31.2832, 36.4861, 46.8862, 57.4864, 68.3359, 79.4067, 102.051, 148.576, 196.068", \
-            "20.7811, 24.565, 30.5847, 36.1288, 41.4559, 51.8397, 62.2164, 72.7624, 83.5133, 105.547, 151.039, 197.669", \
-            "28.3757, 32.6349, 39.4958, 45.5528, 51.1954, 61.8122, 72.0673, 82.3057, 92.6632, 113.829, 157.627, 202.703", \
-            "35.9478, 40.4768, 48.0205, 54.5351, 60.486, 71.4538, 81.8564, 92.0983, 102.353, 123.125, 165.832, 209.682", \
-            "51.1516, 55.6006, 64.0747, 71.4262, 78, 89.8849, 100.987, 111.702, 122.207, 142.983, 184.617, 226.739", \
-            "66.5645, 70.4008, 79.3999, 87.498, 94.729, 107.714, 119.686, 131.036, 141.955, 163.068, 204.259, 245.265"\
+            "4.72323, 7.50791, 13.344, 18.5374, 25.271, 37.3496, 49.463, 67.5954, 97.7057, 133.831, 194.46", \
+            "6.03122, 8.59861, 14.0604, 19.0256, 25.5767, 37.5068, 49.576, 67.7124, 97.8604, 134.003, 194.656", \
+            "8.46537, 11.2078, 16.3854, 20.9758, 27.1128, 38.5116, 50.2362, 68.0687, 98.0412, 134.266, 195.307", \
+            "12.8334, 16.0193, 21.3914, 25.8314, 31.5593, 42.1311, 53.1525, 70.1704, 99.2323, 134.861, 195.486", \
+            "16.8595, 20.3919, 26.1778, 30.8105, 36.5356, 46.7735, 57.3493, 73.7184, 101.899, 136.719, 196.267", \
+            "20.7538, 24.5904, 30.7909, 35.6652, 41.5431, 51.7635, 62.1149, 78.0249, 105.45, 139.469, 197.807", \
+            "29.3337, 33.7318, 40.7441, 46.113, 52.4522, 63.057, 73.3501, 88.7628, 115.032, 147.583, 203.497", \
+            "35.8883, 40.5956, 48.1166, 53.8343, 60.5255, 71.5266, 81.9852, 97.366, 123.209, 155.02, 209.527", \
+            "48.7927, 53.8511, 62.1704, 68.5365, 75.873, 87.693, 98.6959, 114.48, 140.248, 171.35, 224.062", \
+            "65.4141, 70.5829, 79.6499, 86.73, 94.8169, 107.679, 119.492, 136.105, 162.424, 193.376, 244.945"\
           );
         }
       }
@@ -270,72 +270,64 @@ library (cornerwatch_SL_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        cell_rise (delay_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "4.48211, 5.65187, 7.98136, 10.2682, 12.5438, 17.0998, 21.6661, 30.7886, 39.8734, 58.0101, 76.2977", \
-            "5.51413, 6.70674, 9.00806, 11.2478, 13.4963, 18.029, 22.5778, 31.6592, 40.7094, 58.824, 77.146", \
-            "7.16659, 8.5496, 11.0656, 13.3459, 15.5815, 20.0699, 24.5914, 33.6631, 42.7371, 60.9437, 79.3389", \
-            "9.90358, 11.5704, 14.5791, 17.2285, 19.6914, 24.3626, 28.9092, 37.9262, 46.9362, 65.0011, 83.1474", \
-            "12.3644, 14.2304, 17.5815, 20.5833, 23.338, 28.3873, 33.1326, 42.302, 51.3125, 69.1641, 86.9456", \
-            "14.6438, 16.6844, 20.31, 23.5833, 26.5835, 32.0239, 37.0471, 46.547, 55.6928, 73.4939, 91.0334", \
-            "18.8486, 21.219, 25.3382, 29.0235, 32.3962, 38.5153, 44.1253, 54.5022, 64.1749, 82.3464, 99.8241", \
-            "22.7733, 25.4539, 30.0137, 34.0311, 37.6946, 44.3705, 50.513, 61.781, 72.0853, 90.9658, 108.759", \
-            "26.5201, 29.4898, 34.4399, 38.7483, 42.6643, 49.8197, 56.426, 68.494, 79.4069, 99.1139, 117.425", \
-            "30.125, 33.3658, 38.6667, 43.2398, 47.3882, 54.9775, 61.9934, 74.7714, 86.2502, 106.811, 125.733", \
-            "36.9752, 40.7175, 46.6435, 51.6971, 56.2769, 64.6601, 72.3977, 86.4234, 98.9424, 121.183, 141.393"\
+            "4.53549, 5.63517, 7.92341, 12.5014, 17.0766, 21.6539, 30.7811, 39.8468, 53.3789, 76.054", \
+            "5.46665, 6.69087, 8.99945, 13.4933, 18.0275, 22.5818, 31.6907, 40.771, 54.3584, 77.1414", \
+            "7.12889, 8.57612, 11.0567, 15.5547, 20.0528, 24.5825, 33.6518, 42.6964, 56.2473, 79.0022", \
+            "9.9191, 11.6209, 14.5808, 19.6524, 24.3326, 28.8722, 37.8172, 46.7335, 60.1674, 82.7713", \
+            "14.6397, 16.6996, 20.35, 26.5968, 32.0401, 37.0555, 46.4952, 55.5917, 69.0012, 91.1877", \
+            "18.826, 21.2267, 25.3954, 32.4488, 38.5803, 44.1812, 54.5071, 64.1658, 77.9762, 100.22", \
+            "22.7477, 25.4452, 30.0639, 37.7413, 44.4307, 50.5557, 61.7626, 72.0672, 86.4901, 109.189", \
+            "30.1819, 33.3285, 38.6889, 47.3989, 54.9843, 61.9585, 74.6433, 86.1307, 101.901, 126.038", \
+            "37.203, 40.7018, 46.6627, 56.2922, 64.6508, 72.3274, 86.2388, 98.7631, 115.825, 141.546"\
           );
         }
-        cell_fall (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        cell_fall (delay_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "3.72298, 4.8978, 7.19794, 9.4422, 11.6702, 16.1431, 20.6419, 29.6317, 38.5643, 56.3549, 74.2804", \
-            "3.80643, 5.07764, 7.45048, 9.71563, 11.9481, 16.4029, 20.8667, 29.7871, 38.6772, 56.4657, 74.4684", \
-            "3.85905, 5.31862, 7.92033, 10.2961, 12.5759, 17.0482, 21.5036, 30.4146, 39.3158, 57.1642, 75.225", \
-            "3.53057, 5.30339, 8.40025, 11.1074, 13.6018, 18.2961, 22.844, 31.8138, 40.7171, 58.4754, 76.316", \
-            "2.86441, 4.85007, 8.4278, 11.4958, 14.249, 19.2899, 24.0434, 33.2036, 42.1471, 59.7748, 77.3416", \
-            "2.05913, 4.2236, 8.18795, 11.5676, 14.5711, 19.9919, 25.0041, 34.4608, 43.5333, 61.1708, 78.6008", \
-            "0.181741, 2.7209, 7.25226, 11.0998, 14.5382, 20.7038, 26.2841, 36.5072, 46.039, 64.1042, 81.6601", \
-            "-1.99793, 0.902482, 5.86304, 10.0592, 13.8583, 20.7062, 26.8574, 37.9221, 48.0269, 66.8133, 84.8136", \
-            "-4.39535, -1.20631, 4.12595, 8.63535, 12.7537, 20.2096, 26.8861, 38.7603, 49.452, 69.0654, 87.6557", \
-            "-6.91889, -3.51017, 2.1767, 6.99872, 11.4126, 19.4046, 26.541, 39.1447, 50.394, 70.8484, 90.0804", \
-            "-12.0734, -8.31273, -1.90304, 3.55805, 8.5136, 17.3943, 25.2593, 39.0429, 51.2508, 73.259, 93.7442"\
+            "3.74056, 4.90582, 7.15834, 11.6356, 16.125, 20.6296, 29.621, 38.5458, 51.8533, 74.1174", \
+            "3.8227, 5.10767, 7.45561, 11.9541, 16.4003, 20.8548, 29.7875, 38.7105, 52.0695, 74.4599", \
+            "3.86688, 5.32889, 7.94056, 12.6068, 17.0819, 21.5325, 30.4369, 39.3322, 52.6653, 75.0392", \
+            "3.55541, 5.2901, 8.39902, 13.6209, 18.3328, 22.8727, 31.7798, 40.6195, 53.8857, 76.1611", \
+            "2.0893, 4.25086, 8.20233, 14.6311, 20.0601, 25.0455, 34.4255, 43.4593, 56.779, 78.8661", \
+            "0.170066, 2.70519, 7.27211, 14.6667, 20.7974, 26.3313, 36.5001, 46.0285, 59.7409, 82.0421", \
+            "-2.0113, 0.845469, 5.84913, 13.9886, 20.7512, 26.8348, 37.8695, 48.0035, 62.3012, 85.1413", \
+            "-6.8742, -3.51661, 2.13028, 11.4705, 19.3169, 26.363, 38.9631, 50.276, 65.8749, 90.2003", \
+            "-11.9949, -8.23724, -1.95656, 8.47906, 17.2144, 24.9982, 38.7917, 51.0679, 67.8505, 93.7036"\
           );
         }
-        rise_transition (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        rise_transition (delay_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "6.50675, 9.04694, 14.1955, 19.3947, 24.64, 35.1925, 45.7748, 66.9464, 88.0932, 130.378, 172.848", \
-            "7.60293, 9.91807, 14.7921, 19.8061, 24.9182, 35.2994, 45.7732, 66.7944, 87.8338, 130.032, 172.603", \
-            "10.2213, 12.4379, 16.9231, 21.5754, 26.3942, 36.3373, 46.4938, 67.0943, 87.9251, 130.156, 173.102", \
-            "15.0968, 17.5895, 22.0149, 26.3667, 30.8261, 40.0485, 49.5775, 69.2346, 89.4451, 130.998, 173.61", \
-            "19.7616, 22.4543, 27.1758, 31.547, 35.8633, 44.6406, 53.7019, 72.5364, 92.0717, 132.529, 174.185", \
-            "24.4361, 27.2095, 32.2129, 36.7098, 41.0227, 49.6322, 58.4457, 76.7188, 95.6843, 135.052, 175.651", \
-            "33.7651, 36.5831, 41.9794, 46.7894, 51.275, 59.9769, 68.6822, 86.3957, 104.58, 142.202, 180.964", \
-            "42.9293, 45.8054, 51.4789, 56.5853, 61.3025, 70.2867, 79.0884, 96.6431, 114.412, 150.884, 188.304", \
-            "51.9069, 54.8827, 60.803, 66.1846, 71.1356, 80.444, 89.4128, 107.006, 124.584, 160.324, 196.781", \
-            "60.7442, 63.8412, 70.006, 75.6495, 80.827, 90.4634, 99.6262, 117.354, 134.863, 170.133, 205.894", \
-            "78.2, 81.5436, 88.1919, 94.3199, 99.9155, 110.168, 119.719, 137.804, 155.335, 190.096, 224.966"\
+            "6.54133, 9.02081, 14.1497, 24.6075, 35.1584, 45.7259, 66.8687, 88.017, 119.747, 172.695", \
+            "7.63643, 9.95497, 14.8163, 24.9386, 35.2893, 45.7431, 66.8152, 87.992, 119.816, 172.95", \
+            "10.2299, 12.4056, 16.9419, 26.4118, 36.2981, 46.4199, 67.0402, 87.9237, 119.506, 172.67", \
+            "15.2195, 17.4972, 21.9756, 30.7845, 39.9592, 49.4825, 69.1817, 89.4225, 120.465, 173.481", \
+            "24.6363, 27.2318, 32.2441, 41.077, 49.724, 58.5928, 76.9715, 96.0177, 125.553, 176.514", \
+            "33.7632, 36.6021, 42.11, 51.4193, 60.0742, 68.7456, 86.4862, 104.763, 133.04, 181.727", \
+            "42.7964, 45.829, 51.6441, 61.4354, 70.2894, 78.9929, 96.5468, 114.433, 141.873, 188.776", \
+            "60.8965, 64.1476, 70.1688, 80.7201, 90.1289, 99.1874, 117.026, 134.738, 161.309, 205.901", \
+            "79.0721, 82.3295, 88.3371, 99.5083, 109.51, 119.028, 137.398, 155.214, 181.42, 224.707"\
           );
         }
-        fall_transition (delay_template_11x11) {
-          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 200, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
+        fall_transition (delay_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "5.59663, 8.12276, 13.2365, 18.388, 23.5681, 33.975, 44.4136, 65.3181, 86.2138, 128, 169.933", \
-            "6.57844, 8.9251, 13.7924, 18.7996, 23.8788, 34.1487, 44.4947, 65.2694, 86.0748, 127.781, 169.762", \
-            "8.84689, 11.1201, 15.6107, 20.3028, 25.1432, 35.0745, 45.1776, 65.6174, 86.2413, 127.919, 170.128", \
-            "13.0119, 15.4303, 19.8676, 24.3035, 28.8261, 38.1363, 47.7126, 67.3827, 87.5283, 128.756, 170.821", \
-            "17.38, 19.7624, 24.2607, 28.6369, 33.0121, 41.9275, 51.0996, 70.0818, 89.6977, 130.148, 171.589", \
-            "21.9815, 24.2368, 28.7116, 33.0626, 37.3746, 46.0955, 55.0344, 73.5332, 92.6917, 132.32, 172.984", \
-            "31.3781, 33.3823, 37.6698, 41.9874, 46.2861, 54.919, 63.6753, 81.6158, 100.095, 138.279, 177.433", \
-            "40.6256, 42.4784, 46.5726, 50.8905, 55.2424, 63.9299, 72.6388, 90.2849, 108.326, 145.434, 183.36", \
-            "49.6309, 51.4076, 55.3719, 59.7324, 64.1663, 72.948, 81.6542, 99.1357, 116.894, 153.225, 190.2", \
-            "58.4547, 60.1946, 64.0895, 68.5204, 73.045, 81.9302, 90.6545, 108.044, 125.614, 161.373, 197.61", \
-            "75.8578, 77.5509, 81.4267, 86.0088, 90.6894, 99.754, 108.53, 125.835, 143.172, 178.156, 213.348"\
+            "5.60241, 8.11607, 13.2327, 23.5412, 33.9303, 44.345, 65.2075, 86.0986, 117.467, 169.835", \
+            "6.61744, 8.94329, 13.8409, 23.907, 34.1425, 44.4656, 65.2604, 86.1536, 117.554, 169.983", \
+            "8.82588, 11.0281, 15.6437, 25.1917, 35.0713, 45.1424, 65.5873, 86.2395, 117.416, 169.812", \
+            "13.168, 15.3471, 19.8528, 28.8481, 38.1418, 47.728, 67.4534, 87.622, 118.407, 170.73", \
+            "22.1813, 24.2144, 28.7274, 37.37, 46.1333, 55.1875, 73.9008, 93.1499, 122.756, 173.438", \
+            "31.3269, 33.208, 37.6115, 46.198, 54.8383, 63.6822, 81.8011, 100.359, 128.888, 177.688", \
+            "40.4704, 42.2366, 46.4292, 55.0605, 63.7438, 72.5157, 90.2899, 108.389, 136.125, 183.389", \
+            "58.6354, 60.2179, 63.8895, 72.6591, 81.5696, 90.3871, 107.924, 125.564, 152.336, 197.484", \
+            "76.6219, 78.0798, 81.3447, 90.1977, 99.3039, 108.233, 125.781, 143.233, 169.466, 213.282"\
           );
         }
       }
@@ -343,64 +335,64 @@ library (cornerwatch_SL_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x12) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.2, 8.64, 11.52, 17.28, 23.04");
+        cell_rise (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "3.97797, 5.21473, 7.56848, 9.89276, 12.1851, 16.7254, 21.2707, 25.8251, 30.3771, 39.4652, 57.6329, 75.912", \
-            "4.77351, 6.16691, 8.55745, 10.8478, 13.1264, 17.6788, 22.2262, 26.7692, 31.3077, 40.3762, 58.556, 76.9203", \
-            "6.05198, 7.68941, 10.439, 12.8854, 15.2035, 19.7081, 24.1923, 28.6973, 33.2194, 42.2938, 60.5437, 78.9786", \
-            "8.08323, 10.1003, 13.4556, 16.3806, 19.0279, 23.8427, 28.3991, 32.8957, 37.3849, 46.3804, 64.4681, 82.6841", \
-            "11.2168, 13.8298, 18.086, 21.7474, 25.0292, 30.8513, 36.0975, 41.0199, 45.7455, 54.8783, 72.7067, 90.46", \
-            "13.8224, 16.8828, 21.8849, 26.1108, 29.8876, 36.5856, 42.5424, 48.01, 53.1424, 62.7958, 81.0569, 98.9144", \
-            "16.171, 19.5971, 25.2206, 29.9278, 34.1236, 41.5545, 48.128, 54.1138, 59.6806, 70.007, 89.1246, 107.487", \
-            "20.3441, 24.3947, 31.0227, 36.5427, 41.4495, 50.1124, 57.7489, 64.6732, 71.0783, 82.8435, 104.138, 124.013", \
-            "23.9917, 28.5893, 36.0549, 42.2692, 47.79, 57.5289, 66.1112, 73.8909, 81.0811, 94.2484, 117.795, 139.333"\
+            "3.98421, 5.1871, 7.55516, 9.85181, 12.1326, 16.693, 21.2579, 28.1047, 39.4879, 53.1013, 75.8824", \
+            "4.81644, 6.15433, 8.55791, 10.8356, 13.1047, 17.6547, 22.208, 29.0342, 40.3905, 54.009, 76.8734", \
+            "6.05237, 7.69142, 10.4228, 12.8452, 15.1667, 19.7024, 24.2067, 30.9806, 42.3055, 55.9261, 78.7752", \
+            "8.07209, 10.1066, 13.4556, 16.3513, 18.9999, 23.8715, 28.485, 35.2737, 46.5161, 59.9822, 82.4474", \
+            "11.2395, 13.8516, 18.1053, 21.7362, 25.0013, 30.8362, 36.108, 43.4546, 54.9989, 68.3908, 90.3654", \
+            "13.8663, 16.9403, 21.9139, 26.1209, 29.8858, 36.568, 42.5132, 50.5994, 62.8727, 76.6774, 98.8687", \
+            "16.2185, 19.6691, 25.2523, 29.9633, 34.1551, 41.5562, 48.1095, 56.952, 70.1321, 84.6222, 107.461", \
+            "19.899, 23.9119, 30.3911, 35.8479, 40.6681, 49.1334, 56.6303, 66.7291, 81.5881, 97.5362, 121.988", \
+            "24.0295, 28.6949, 36.1247, 42.3535, 47.84, 57.4749, 66.0378, 77.5985, 94.5337, 112.444, 139.264"\
           );
         }
-        cell_fall (delay_template_9x12) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.2, 8.64, 11.52, 17.28, 23.04");
+        cell_fall (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "3.83898, 5.04094, 7.31249, 9.56232, 11.798, 16.2465, 20.7009, 25.1664, 29.6343, 38.5581, 56.3965, 74.3808", \
-            "4.30955, 5.76538, 8.16943, 10.4106, 12.6305, 17.0661, 21.512, 25.9668, 30.4237, 39.3321, 57.1755, 75.1978", \
-            "4.85047, 6.59641, 9.51371, 12.0411, 14.3794, 18.8279, 23.2235, 27.64, 32.0761, 40.978, 58.8588, 76.8986", \
-            "5.44373, 7.59459, 11.2037, 14.3291, 17.1255, 22.1192, 26.7502, 31.2591, 35.7221, 44.5965, 62.3098, 80.09", \
-            "5.70942, 8.49266, 12.9982, 16.8903, 20.3879, 26.6079, 32.179, 37.348, 42.2513, 51.5776, 69.3859, 86.8807", \
-            "5.44299, 8.71389, 13.9343, 18.3976, 22.4096, 29.5823, 35.9813, 41.833, 47.2862, 57.4066, 76.09, 94.0138", \
-            "4.87699, 8.51044, 14.3516, 19.3255, 23.7735, 31.7172, 38.7965, 45.2497, 51.2329, 62.2312, 82.159, 100.909", \
-            "3.32574, 7.43783, 14.2939, 20.1438, 25.3263, 34.5254, 42.7158, 50.188, 57.1149, 69.8054, 92.4563, 113.228", \
-            "1.70537, 6.14259, 13.7793, 20.3191, 26.0923, 36.3, 45.3862, 53.6952, 61.4163, 75.5827, 100.748, 123.505"\
+            "3.83803, 5.00719, 7.28638, 9.5019, 11.7158, 16.1731, 20.6517, 27.3681, 38.5192, 51.8736, 74.3167", \
+            "4.35073, 5.74409, 8.15629, 10.3879, 12.6005, 17.0419, 21.4979, 28.1846, 39.3109, 52.6696, 75.1627", \
+            "4.85803, 6.62735, 9.50807, 11.9908, 14.3342, 18.8573, 23.3065, 29.9546, 41.031, 54.3596, 76.7915", \
+            "5.44201, 7.63041, 11.2139, 14.2928, 17.0846, 22.1388, 26.8247, 33.5883, 44.6369, 57.8216, 79.8845", \
+            "5.79062, 8.49162, 13.0024, 16.9244, 20.4485, 26.6712, 32.1983, 39.7715, 51.469, 64.8839, 86.7891", \
+            "5.56623, 8.70556, 13.9611, 18.4745, 22.5233, 29.6766, 35.992, 44.5043, 57.2662, 71.4414, 93.9888", \
+            "5.02162, 8.53438, 14.4168, 19.4121, 23.8893, 31.8188, 38.8277, 48.2399, 62.1633, 77.3154, 100.901", \
+            "3.68931, 7.7014, 14.4695, 20.1744, 25.2834, 34.3521, 42.3979, 53.2115, 69.0865, 86.0494, 111.78", \
+            "1.79396, 6.28408, 13.9335, 20.3812, 26.145, 36.384, 45.5012, 57.7976, 75.8509, 94.9863, 123.493"\
           );
         }
-        rise_transition (delay_template_9x12) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.2, 8.64, 11.52, 17.28, 23.04");
+        rise_transition (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.03524, 7.54875, 12.7309, 17.9729, 23.2413, 33.7891, 44.3494, 54.9172, 65.4846, 86.6043, 128.831, 171.176", \
-            "6.35583, 8.48386, 13.2932, 18.3547, 23.5002, 33.9123, 44.4164, 54.96, 65.5154, 86.6256, 128.881, 171.35", \
-            "8.76588, 10.939, 15.3397, 20.0178, 24.8789, 34.8833, 45.0858, 55.3945, 65.7728, 86.6819, 128.969, 171.762", \
-            "13.2254, 15.7976, 20.3228, 24.7044, 29.1886, 38.4688, 48.0393, 57.8146, 67.7561, 88.0432, 129.741, 172.316", \
-            "21.6466, 24.7329, 30.0018, 34.7061, 39.2504, 48.1534, 57.0596, 66.1233, 75.3874, 94.4777, 134.243, 175.139", \
-            "29.8787, 33.1573, 38.998, 44.1843, 49.0651, 58.2337, 67.071, 75.8993, 84.8449, 103.189, 141.334, 180.576", \
-            "38.1155, 41.3503, 47.5369, 53.176, 58.4368, 68.109, 77.1782, 86.0474, 94.9066, 112.86, 149.867, 187.833", \
-            "54.7239, 57.5354, 63.945, 70.3332, 76.3122, 87.1241, 96.9284, 106.199, 115.209, 132.966, 168.674, 204.985", \
-            "71.5619, 73.796, 80.1703, 87.1123, 93.6866, 105.519, 116.057, 125.809, 135.098, 152.993, 188.138, 223.482"\
+            "5.07403, 7.56083, 12.7134, 17.9121, 23.1624, 33.7407, 44.3487, 60.2521, 86.6984, 118.403, 171.47", \
+            "6.19682, 8.50544, 13.3189, 18.3469, 23.488, 33.9321, 44.4593, 60.2783, 86.6375, 118.345, 171.695", \
+            "8.68428, 10.9718, 15.3258, 19.9762, 24.8299, 34.8498, 45.0664, 60.5631, 86.6784, 118.419, 172.22", \
+            "13.0666, 15.7784, 20.305, 24.7232, 29.2276, 38.5077, 48.0713, 62.7986, 88.0776, 119.263, 172.561", \
+            "21.5342, 24.7529, 30.0533, 34.8142, 39.3766, 48.2598, 57.1517, 70.8321, 94.5629, 124.131, 174.884", \
+            "29.7463, 33.2052, 39.0496, 44.2321, 49.1114, 58.2658, 67.1075, 80.4389, 103.332, 131.741, 180.312", \
+            "37.8139, 41.4043, 47.6708, 53.2191, 58.4259, 68.0298, 77.0717, 90.3998, 112.896, 140.547, 187.504", \
+            "51.9789, 55.5828, 62.3878, 68.4986, 74.2158, 84.6222, 94.169, 107.826, 130.188, 157.108, 202.196", \
+            "70.5509, 73.9119, 81.1122, 87.8271, 94.1073, 105.455, 115.685, 129.949, 152.562, 179.097, 222.788"\
           );
         }
-        fall_transition (delay_template_9x12) {
-          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.2, 8.64, 11.52, 17.28, 23.04");
+        fall_transition (delay_template_9x11) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.67646, 8.06491, 13.1575, 18.3032, 23.4986, 33.9416, 44.3986, 54.8533, 65.3036, 86.1927, 127.984, 169.909", \
-            "7.45858, 9.27056, 13.9401, 18.889, 23.9139, 34.1146, 44.4526, 54.8592, 65.2939, 86.1826, 127.987, 169.955", \
-            "9.84693, 11.9824, 16.3948, 21.0076, 25.743, 35.4549, 45.4019, 55.5044, 65.7114, 86.328, 128.034, 170.156", \
-            "13.9556, 16.6143, 21.3289, 25.8814, 30.4491, 39.6892, 49.0924, 58.6649, 68.3961, 88.2577, 129.062, 170.68", \
-            "22.2154, 25.257, 30.5547, 35.4955, 40.3352, 49.6861, 58.7856, 67.8631, 77.0328, 95.7796, 134.687, 174.68", \
-            "30.3633, 33.5893, 39.385, 44.6609, 49.7605, 59.4182, 68.5947, 77.6009, 86.6093, 104.893, 142.666, 181.408", \
-            "38.5307, 41.7506, 47.9108, 53.5356, 58.8933, 68.9039, 78.2876, 87.3956, 96.4284, 114.598, 151.766, 189.641", \
-            "55.1983, 58.0287, 64.376, 70.6837, 76.6169, 87.4729, 97.4421, 106.942, 116.217, 134.548, 171.268, 208.126", \
-            "72.3173, 74.4963, 80.6289, 87.4329, 93.8852, 105.59, 116.197, 126.165, 135.771, 154.469, 191.204, 227.55"\
+            "5.74166, 8.13869, 13.1628, 18.2774, 23.4581, 33.9099, 44.3924, 60.1031, 86.2282, 117.564, 170.073", \
+            "7.08452, 9.30532, 13.9446, 18.8579, 23.8924, 34.1396, 44.4966, 60.1026, 86.1701, 117.556, 170.341", \
+            "9.59282, 12.0258, 16.3541, 20.9213, 25.6614, 35.4288, 45.4105, 60.6069, 86.3043, 117.581, 170.564", \
+            "13.7245, 16.6161, 21.2914, 25.8221, 30.3881, 39.6659, 49.1268, 63.611, 88.3644, 118.825, 170.855", \
+            "22.0875, 25.2658, 30.5871, 35.5013, 40.2623, 49.5298, 58.6802, 72.484, 95.9894, 124.987, 174.616", \
+            "30.2595, 33.6355, 39.4438, 44.7073, 49.7509, 59.3207, 68.514, 82.1451, 105.113, 133.287, 181.248", \
+            "38.2778, 41.7558, 47.9913, 53.5866, 58.9057, 68.833, 78.1997, 91.9072, 114.741, 142.499, 189.38", \
+            "52.433, 55.7752, 62.5414, 68.6892, 74.4512, 85.0069, 94.7975, 108.898, 131.942, 159.477, 205.294", \
+            "71.2649, 74.0569, 81.0658, 87.7388, 93.9588, 105.248, 115.621, 130.363, 153.968, 181.62, 226.854"\
           );
         }
       }

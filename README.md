@@ -68,11 +68,18 @@ left with the time left at the rate so far, and every tenth of a large batch of 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
 ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
 later round adds the candidates where the surfaces are least certain, until the leave-one-out
-worst error is below 0.6 of the bound or the point cap is reached. Every side state is simulated
-at every point. Each surface is a Gaussian process on asinh(q / 40 ps) over the scaled inputs
-ln(V - 0.15 V), T, ln(slew) and ln(load). Its kernel is searched on the first fit, whenever
-the points have grown by half since the last search, and once more before the surface is
-written. Between searches only the weights are solved again.
+worst error is below 0.6 of the bound or the point cap is reached. A candidate's score is the
+posterior spread of each surface in bound units, raised where that spread is too small: it is
+multiplied by the root mean square, over the 8 nearest fitted points, of each point's
+leave-one-out residual over its own leave-one-out spread, where that exceeds 1. The kernel's
+long length scales make the spread alone nearly even over the box, so without this the rounds
+missed the bend where the output slew turns from load-bound to input-bound at a slow input,
+low supply and light load. Every side state is simulated at every point. Each surface is a
+Gaussian process on asinh(q / 40 ps) over the scaled inputs ln(V - 0.15 V), T, ln(slew) and
+ln(load). Its kernel is searched on the first fit, whenever the points have grown by half since
+the last search, and once more before the surface is written, each time from the default kernel
+and from the last one, and the likelier of the two is kept. Between searches only the weights
+are solved again.
 
 Every arc is then played back in ngspice at points that no fit saw: a second Sobol set, the 16
 corners of the domain and any fixed case of `config/playback.toml`. The error is counted in bound
@@ -81,9 +88,13 @@ arc whose worst playback error is above 0.6 is left out of every library and sta
 `signoff/pending` with its measured error. Its cell is then left out whole, because a mapped
 design would use the cell with an untimed arc.
 
-The Liberty grids start from the kit cell's own `index_1` and `index_2`. A midpoint is inserted
-wherever bilinear interpolation misses the surface by more than 0.2 bound units at an interval
-midpoint or a grid-cell centre, up to 12 points an axis. Input pin capacitance is the charge drawn
+The Liberty grids start from the kit cell's own `index_1` and `index_2`. Bilinear interpolation
+is judged against the surface at every interval midpoint and grid-cell centre, and while a table
+misses by more than 0.2 bound units, the interval that misses most takes one point, placed where
+the interpolation misses most along it, up to 16 points an axis. A table that still misses is
+written, and the liberty stage prints its library, cell, arc, table and figure. The report lists
+it in `interpolation.md`, and it must stand in `signoff/pending` as
+`interpolation:<set>/<library>/<cell>/<arc>/<table>`. Input pin capacitance is the charge drawn
 from the input source over a full swing, divided by the swing, at the corner's supply and
 temperature.
 
@@ -186,7 +197,11 @@ the root counts as known once |g| there over the slope is under 5 mV. Every root
 again by bisection in ngspice from the bracket of its first line (50 mV, wider where a grid supply failed), simulating both temperatures at each
 trial supply until the bracket is narrower than 2 mV (at most 16 trials; a trial whose run fails is moved off the middle). At the bisection root
 both temperatures are run again at half the step and a tenth of the reltol, and the change of g
-over the slope must stay under 5 mV. The two roots must agree within 20 mV. An arc edge that
+over the slope must stay under 5 mV. Where the finer run finds no operating point, its
+transient starts from the standard run's: every node is held at the standard run's converged
+voltage (`.ic`) while the operating point is solved, and the report says so. At -40 C MAJIxp5 R
+finds no operating point at reltol 1e-5 with B or C as the related pin, because a node of its
+pull-down stack is held only by leakage. The two roots must agree within 20 mV. An arc edge that
 misses either is left out of the map and must stand in `signoff/pending` as
 `inversion:<set>/<cell>/<arc>/<edge>`; any other miss fails the command. Beside each root the
 report gives the root of the 4-D surfaces (0.40 to 0.90 V only) at the fourth, the smallest and
@@ -230,31 +245,34 @@ CI run, `default/` of a `make run`.
 
 ### make run
 
-The `make run` of commit 8642ff0 on 6 cores (`taskset -c 2-7`, 2026-12-20) characterised the
-twelve cells on each model file at the full budget. Its report, mapping and `make signoff` were
-run again at 214fdc9, whose characterisation and Liberty code are those of 8642ff0.
+The stages of `make run` at commit 10e6c2e on 8 cores (2026-12-20) characterised the twelve
+cells on each model file at the full budget. The SS and FF parts shared the machine with a sign-off
+and an inversion map for their first minutes, and 1892 FF points came from the cache of earlier
+runs of the same code, so the wall times are not a clean measure.
 
 | model file | wall time | points simulated | failed after a rerun | arcs left out | worst playback of an arc written |
 |---|---|---|---|---|---|
-| 7nm_TT | 905 s | 21852 | 2 | none | 0.50 (XOR2xp5 SL B to Y under `!A`) |
-| 7nm_SS | 973 s | 21672 | 1 | none | 0.39 (XOR2xp5 SL B to Y under `!A`) |
-| 7nm_FF | 769 s | 22490 | 0 | XOR2xp5 SL A and B under the other input low (0.64, 0.62) | 0.27 (NAND2xp5 R B) |
+| 7nm_TT | 982 s | 17069 | 2 | none | 0.44 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_SS | 504 s | 18498 | 1 | none | 0.37 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_FF | 337 s | 16238 | 0 | none | 0.42 (XOR2xp5 SL B to Y under `!A`) |
 
-XOR2xp5 SL is therefore left out of `cornerwatch_SL_ff_0p77v_0c` and stands in `signoff/pending`
-by name with its errors; every other library holds all its cells. Yosys mapped the adder with all
-15 libraries and each mapped netlist was proved equal to the RTL. `make signoff` ended SIGNOFF
-OPEN, with only that cell's row open. The median error against the kit's tables, from the
-sign-off's reference files:
+The whole run took 30 min 48 s and 2.7 core-hours of user time. Fewer points were simulated than
+at 8642ff0 (21852, 21672 and 22490), because more pins reached a leave-one-out worst under 0.6
+before their cap. Every library holds all its cells, XOR2xp5 SL on FF too (A and B under the
+other input low at 0.41 and 0.42). Yosys mapped the adder with all 15 libraries and each mapped
+netlist was proved equal to the RTL, and `make signoff` ended SIGNOFF PASS. Every table met its
+interpolation share (`doc/results/default/interpolation.md`). The median error against the kit's
+tables, from the sign-off's reference files:
 
 | flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
 |---|---|---|---|
-| R | 2.76 % | 3.53 % | 2.24 % |
-| L | 2.14 % | 2.71 % | 1.72 % |
-| SL | 1.93 % | 2.55 % | 1.66 % |
-| all | 2.25 % | 2.88 % | 1.92 % |
+| R | 2.78 % | 3.54 % | 2.23 % |
+| L | 2.09 % | 2.72 % | 1.71 % |
+| SL | 1.92 % | 2.53 % | 1.52 % |
+| all | 2.25 % | 2.89 % | 1.82 % |
 
-The median of SL at ss_0p63v_100c, taken again from the 2912 rows of the reference file with
-`awk` and `sort`, is 2.5549 %, as the report gives (2.55 %).
+The median of SL at ss_0p63v_100c, taken again from the 2820 rows of the reference file with
+`awk` and `sort`, is 2.5289 %, as the report gives (2.53 %).
 
 ### CI
 

@@ -1,6 +1,6 @@
 # Mapping of the default set
 
-Made by `cornerwatch map` from the libraries of the `make run` of commit 8642ff0 on 6 cores (taskset -c 2-7), 2026-12-20, with its report, mapping and sign-off run again at 214fdc9. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the make run of commit 10e6c2e on 8 cores (2026-12-20). Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|
@@ -18,4 +18,4 @@ Made by `cornerwatch map` from the libraries of the `make run` of commit 8642ff0
 | cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
 | cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
+| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
