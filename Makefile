@@ -1,5 +1,9 @@
 # OmniCornerWatch
 PYTHON ?= python3
+
+# Pin OpenBLAS to one kernel, so that the sampling rounds pick the same points on every x86-64
+# host and a rebuilt library matches the committed one
+export OPENBLAS_CORETYPE := Haswell
 VENV := .venv
 # Import the package from this tree, also in a copy of it
 CW := env PYTHONPATH=src $(VENV)/bin/python -m cornerwatch

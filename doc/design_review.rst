@@ -6,7 +6,8 @@ case, and each row gives its severity, the fix taken, and the test or run that c
 DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first cells were built,
 DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model files came
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
-the review of the complete CI sample, the SS and FF part and the inversion map asked for. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
+the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
+DR-34 was found while they were run in CI. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
 the second reading of the plan, and R3-1 to R3-4 those of the review of the plan for the
 complete CI sample, its SS and FF part and the inversion map; each ends with what became of it.
 
@@ -559,3 +560,16 @@ probe, not a gate.
        NAND2xp5 R A rise_transition at 0.404 V, -37.8 C, 273 ps, 5.15 fF, 0.68 (364.3 ps against
        351.8 ps). That point is a probe's find and is not a playback case.
      - The fixed cases in every CI playback report.
+   * - DR-34
+     - A clean-clone ``.ci/run`` of 4b537d8 in an environment emptied with ``env -i`` failed the
+       rebuilt check on ``cornerwatch_SL_ss_0p63v_100c``: its NAND2xp5 SL grids differed from
+       the committed library (slew 57.5 against 60 ps, and one more load point), which a run of
+       the same commit with ``OPENBLAS_CORETYPE=Haswell`` in the environment had written. The
+       two OpenBLAS kernels round the spread differently, the rounds ranked their candidates
+       differently, and NAND2xp5 SL B on SS played back at 0.148 against 0.156 on other points.
+       With ``OPENBLAS_CORETYPE=Haswell`` added to the emptied environment the run chose the
+       committed points again.
+     - medium
+     - The Makefile exports ``OPENBLAS_CORETYPE=Haswell`` to every stage, the sign-off's fault
+       builds included.
+     - The rebuilt check of both CI sign-offs in every ``make check``.

@@ -104,7 +104,9 @@ You need the machine's tools on `PATH`: `ngspice` 45 with `bsimcmg.osdi`, OpenST
 Python 3.11, and `signoff`. The ASAP7 kit is read from `$PDK_ROOT/asap7` (default `/opt/pdk`) and
 its Liberty and LEF from `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`). The Python
 packages (numpy, scipy, scikit-learn, spicelib, matplotlib, pytest) are installed into `.venv` by the first
-`make` command.
+`make` command. The Makefile sets `OPENBLAS_CORETYPE=Haswell`, because the rounds of a
+characterisation choose their points by floating-point ranking, and another OpenBLAS kernel
+chooses other points and so writes other tables than the committed CI libraries.
 
 ## Running
 
