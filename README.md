@@ -278,16 +278,15 @@ The median of SL at ss_0p63v_100c, taken again from the 2820 rows of the referen
 
 ### CI
 
-In the clean-clone `.ci/run` of commit 2f8703e on 2 cores (`taskset -c 0,1`, 2026-12-20, nothing
-else running), `signoff run signoff/cornerwatch.toml` ended SIGNOFF PASS and
-`signoff run signoff/cornerwatch_ffss.toml` SIGNOFF OPEN. On TT every arc of the twelve CI cells
-was written; the worst playback errors of the 23 arcs lay between 0.12 and 0.50 bound units, and
-the kit median error at tt_0p70v_25c was 2.24 % (R 2.82 %, L 2.06 %, SL 1.91 %). On SS and FF,
-INVx1_ASAP7_75t_R on FF played back at 0.93 after 320 points, so it is left out of
-`cornerwatch_R_ff_0p77v_0c`, that library is not mapped, and the three rows stand in
-`signoff/pending`; the other 23 arcs of the mapping cells on SS and FF lay between 0.11 and 0.43.
-The kit median error was 3.04 % at ss_0p63v_100c (R 3.67 %, L 2.80 %, SL 2.55 %) and 1.94 % at
-ff_0p77v_0c (R 2.37 %, L 1.75 %, SL 1.73 %).
+In the clean-clone `.ci/run` of commit 75698a0 on 2 cores (`taskset -c 0,1`, `env -i` with an
+empty HOME, 2026-12-20, nothing else running), `signoff run signoff/cornerwatch.toml` and
+`signoff run signoff/cornerwatch_ffss.toml` both ended SIGNOFF PASS. Every arc of the twelve CI
+cells on TT and of the nine mapping cells on SS and FF was written. The worst playback errors of
+the 23 TT arcs lay between 0.07 and 0.56 bound units (INVx1 R fall_transition), and those of the
+24 SS and FF arcs between 0.11 and 0.41 (INVx1 R on FF). The fixed cases DR-33a, b and c played
+back at 0.21, 0.35 and 0.12 on TT on the arcs where a random draw had found them past 0.6. The kit median error was 2.24 % at tt_0p70v_25c (R 2.81 %,
+L 2.08 %, SL 1.94 %), 3.13 % at ss_0p63v_100c (R 3.69 %, L 2.85 %, SL 2.61 %) and 1.96 % at
+ff_0p77v_0c (R 2.36 %, L 1.76 %, SL 1.64 %). Every table met its interpolation share.
 
 | flavour | mapped cells on TT | area (um2) |
 |---|---|---|
@@ -295,45 +294,47 @@ ff_0p77v_0c (R 2.37 %, L 1.75 %, SL 1.73 %).
 | L | 21 INVx1, 46 NAND2xp5 | 3.6013 |
 | SL | 3 INVx1, 16 NAND2xp5, 11 XOR2xp5 | 2.5078 |
 
-With INVx1, NAND2xp5 and BUFx2 alone each SS and FF library that was mapped gave 67 cells and
+With INVx1, NAND2xp5 and BUFx2 alone each of the six SS and FF libraries gave 67 cells and
 3.6013 um2.
 
-The run took 38 min 34 s: 23 min 7 s for the TT sample, 5 min 27 s for its inversion map and
-10 min 1 s for SS and FF. The figures of the TT sample and of SS and FF are those of the
-clean-clone run of 214fdc9 too, which took 32 min 44 s without the map.
+The run took 23 min 28 s: 14 min 3 s for the TT sample, 2 min 55 s for its inversion map and
+6 min 30 s for SS and FF. The run of 4b537d8 in the same emptied environment, without
+`OPENBLAS_CORETYPE`, characterised the TT sample in 555 s on points of its own.
 
 | stage | wall time |
 |---|---|
-| install | 24 s |
-| tests | 25 s |
+| install | 25 s |
+| tests | 22 s |
 | check-netlists | 1 s |
-| characterise | 1190 s |
-| liberty | 11 s |
-| report | 2 s |
-| signoff (faults included) | 127 s |
-| map | 4 s |
-| histogram | 3 s |
-| inversion | 327 s |
-| characterise-ffss | 575 s |
-| liberty-ffss | 9 s |
-| report-ffss | 2 s |
-| signoff-ffss | 8 s |
-| map-ffss | 3 s |
-| histogram-ffss | 4 s |
+| characterise | 697 s |
+| liberty | 8 s |
+| report | 1 s |
+| signoff (faults included) | 85 s |
+| map | 3 s |
+| histogram | 1 s |
+| inversion | 175 s |
+| characterise-ffss | 376 s |
+| liberty-ffss | 6 s |
+| report-ffss | 1 s |
+| signoff-ffss | 3 s |
+| map-ffss | 2 s |
+| histogram-ffss | 2 s |
 
 ### Inversion map
 
-The map of the twelve CI cells on TT in the clean-clone `.ci/run` of 2f8703e
-(`doc/results/ci/inversion.md`) found one root for each of the 46 arc edges, between 0.424 and 0.570 V: R 0.525 to 0.570 V,
-L 0.474 to 0.519 V and SL 0.424 to 0.470 V. Line and bisection roots agreed within 0.7 mV (R),
-0.8 mV (L) and 0.7 mV (SL), and the largest step check was 0.09 mV. The four edges of MAJIxp5 R
-B and C have no step check, because their -40 C operating point fails at reltol 1e-5, and stand
-in `signoff/pending`. The 4-D surface roots lay within 6.3 mV of the line roots. At 0.45 V, BUFx2,
-INVx1 and NAND2xp5 B fall are inverted in R and L but not in SL; from 0.63 V up every arc has a
-positive temperature coefficient. A linear derate from tt_0p70v_25c misses ngspice at 0.45 V by
--18 to -55 % at -40 C and by -13 to -35 % at 125 C. The same map on the surfaces of the
-`make run` (`doc/results/default/inversion.md`) has the same line and bisection roots, since
-these do not depend on the surfaces; only its 4-D roots and derate factors differ.
+The map of the twelve CI cells on TT in the clean-clone `.ci/run` of 75698a0
+(`doc/results/ci/inversion.md`) found one root for each of the 46 arc edges, between 0.424 and
+0.570 V: R 0.525 to 0.570 V, L 0.474 to 0.519 V and SL 0.424 to 0.470 V, and every edge is in
+the map. Line and bisection roots agreed within 0.7 mV (R), 0.8 mV (L) and 0.7 mV (SL), and the
+largest step check was 0.09 mV. The step checks of MAJIxp5 R B and C (0.02, 0.03, 0.01 and
+0.05 mV for B rise, B fall, C rise and C fall) and of AOI22xp5 L A1 fall (0.02 mV) held their
+finer run at the standard run's node voltages. The 4-D surface roots lay within 10.8 mV of the
+line roots (NAND2xp5 SL B fall, whose g moves 0.023 ps per mV). At 0.45 V, BUFx2, INVx1 and
+NAND2xp5 B fall are inverted in R and L but not in SL; from 0.63 V up every arc has a positive
+temperature coefficient. A linear derate from tt_0p70v_25c misses ngspice at 0.45 V by -18 to
+-55 % at -40 C and by -13 to -35 % at 125 C. The same map on the surfaces of the `make run`
+(`doc/results/default/inversion.md`) has the same line and bisection roots, since these do not
+depend on the surfaces; only its 4-D roots and derate factors differ.
 
 The committed libraries of the CI sample are in `lib/ci/` and `lib/ci_ffss/`; `make check`
 rebuilds them and the sign-off holds the two copies to 1 % or 0.5 ps.

@@ -1,29 +1,29 @@
 # Playback of the ci set, tt
 
-Made by `cornerwatch report` from the surfaces of the clean-clone `.ci/run` of commit 2f8703e on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the clean-clone .ci/run of commit 75698a0 on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
-| cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | DR-4 case | failed playback points | fine step | status |
+| cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | A->Y | positive | 320 | 0.16 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.10 | 0.10 | 0.12 | 0.16 | - | 0 | pass | passed |
-| INVx1_ASAP7_75t_R | A->Y | negative | 320 | 0.24 | cell_rise | sobol 14 (0.84 V, 67.03 C, 83.61 ps, 12.64 fF) | 0.24 | 0.14 | 0.21 | 0.22 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_R | A->Y | negative | 320 | 0.31 | rise_transition | sobol 16 (0.439 V, 85.42 C, 251.9 ps, 0.6294 fF) | 0.30 | 0.14 | 0.31 | 0.21 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_R | B->Y | negative | 320 | 0.34 | rise_transition | sobol 17 (0.476 V, -18.29 C, 218 ps, 0.392 fF) | 0.27 | 0.17 | 0.34 | 0.27 | - | 0 | pass | passed |
-| MAJIxp5_ASAP7_75t_R | B->Y | negative | 320 | 0.22 | fall_transition | sobol 20 (0.401 V, 11.49 C, 159.8 ps, 1.065 fF) | 0.14 | 0.17 | 0.21 | 0.22 | - | 0 | pass | passed |
-| MAJIxp5_ASAP7_75t_R | C->Y | negative | 320 | 0.22 | rise_transition | sobol 9 (0.693 V, 20.72 C, 113.7 ps, 0.8083 fF) | 0.17 | 0.18 | 0.22 | 0.20 | - | 0 | pass | passed |
-| MAJIxp5_ASAP7_75t_R | A->Y | negative | 320 | 0.30 | rise_transition | sobol 6 (0.556 V, -18.4 C, 172.5 ps, 1.92 fF) | 0.22 | 0.20 | 0.30 | 0.23 | - | 0 | pass | passed |
-| BUFx2_ASAP7_75t_L | A->Y | positive | 320 | 0.12 | fall_transition | sobol 1 (0.43 V, 39.89 C, 146.8 ps, 5.88 fF) | 0.08 | 0.11 | 0.05 | 0.12 | - | 0 | pass | passed |
-| INVx1_ASAP7_75t_L | A->Y | negative | 320 | 0.30 | fall_transition | sobol 23 (0.523 V, 60.96 C, 247.1 ps, 2.576 fF) | 0.27 | 0.28 | 0.19 | 0.30 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_L | A->Y | negative | 320 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.10 | 0.14 | 0.15 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_L | B->Y | negative | 320 | 0.20 | fall_transition | sobol 20 (0.525 V, 11.91 C, 37.45 ps, 0.8171 fF) | 0.14 | 0.20 | 0.16 | 0.20 | - | 0 | pass | passed |
-| AOI22xp5_ASAP7_75t_L | A1->Y | negative | 320 | 0.24 | cell_rise | sobol 23 (0.707 V, 16.96 C, 298.5 ps, 3.466 fF) | 0.24 | 0.20 | 0.19 | 0.20 | 0.16 | 0 | pass | passed |
-| AOI22xp5_ASAP7_75t_L | A2->Y | negative | 320 | 0.17 | cell_rise | sobol 6 (0.405 V, 52.11 C, 16.37 ps, 6.861 fF) | 0.17 | 0.13 | 0.16 | 0.13 | 0.16 | 0 | pass | passed |
-| AOI22xp5_ASAP7_75t_L | B2->Y | negative | 320 | 0.20 | fall_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.17 | 0.19 | 0.19 | 0.20 | 0.20 | 0 | pass | passed |
-| AOI22xp5_ASAP7_75t_L | B1->Y | negative | 320 | 0.38 | rise_transition | sobol 14 (0.448 V, -32.81 C, 71.24 ps, 0.8704 fF) | 0.14 | 0.11 | 0.38 | 0.15 | 0.14 | 0 | pass | passed |
-| BUFx2_ASAP7_75t_SL | A->Y | positive | 304 | 0.13 | fall_transition | sobol 21 (0.448 V, 80.97 C, 293.9 ps, 4.893 fF) | 0.05 | 0.04 | 0.08 | 0.13 | - | 0 | pass | passed |
-| INVx1_ASAP7_75t_SL | A->Y | negative | 320 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.16 | 0.13 | 0.14 | 0.16 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_SL | A->Y | negative | 320 | 0.27 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.09 | 0.27 | 0.21 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_SL | B->Y | negative | 320 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.09 | 0.14 | 0.16 | - | 0 | pass | passed |
-| XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 320 | 0.36 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.07 | 0.22 | 0.36 | - | 0 | pass | passed |
-| XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 320 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.13 | 0.13 | 0.14 | 0.21 | - | 0 | pass | passed |
-| XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 320 | 0.50 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.04 | 0.30 | 0.50 | - | 0 | pass | passed |
-| XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 320 | 0.24 | rise_transition | sobol 11 (0.505 V, 13.29 C, 146.9 ps, 0.4074 fF) | 0.09 | 0.09 | 0.24 | 0.17 | - | 0 | pass | passed |
+| BUFx2_ASAP7_75t_R | A->Y | positive | 320 | 0.15 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.12 | 0.14 | 0.13 | 0.15 | - | 0 | pass | passed |
+| INVx1_ASAP7_75t_R | A->Y | negative | 320 | 0.56 | rise_transition | sobol 21 (0.759 V, -38.07 C, 159.2 ps, 9.873 fF) | 0.24 | 0.15 | 0.56 | 0.26 | DR-33a 0.21 | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_R | A->Y | negative | 320 | 0.27 | rise_transition | sobol 18 (0.748 V, 61.44 C, 95.22 ps, 2.416 fF) | 0.22 | 0.15 | 0.27 | 0.17 | - | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_R | B->Y | negative | 320 | 0.25 | rise_transition | sobol 22 (0.403 V, 96.75 C, 43.42 ps, 0.7686 fF) | 0.21 | 0.20 | 0.25 | 0.22 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | B->Y | negative | 320 | 0.27 | cell_fall | sobol 15 (0.569 V, 105.5 C, 88.78 ps, 1.56 fF) | 0.15 | 0.27 | 0.20 | 0.21 | DR-33c 0.12 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | C->Y | negative | 320 | 0.38 | cell_rise | sobol 7 (0.4 V, -36.25 C, 152.3 ps, 8.573 fF) | 0.38 | 0.23 | 0.37 | 0.15 | DR-33c 0.09 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | A->Y | negative | 320 | 0.30 | cell_fall | sobol 20 (0.878 V, -36.89 C, 227 ps, 13.77 fF) | 0.19 | 0.30 | 0.28 | 0.21 | DR-33c 0.14 | 0 | pass | passed |
+| BUFx2_ASAP7_75t_L | A->Y | positive | 320 | 0.07 | fall_transition | corner 1 (0.4 V, -40 C, 5 ps, 92.16 fF) | 0.05 | 0.06 | 0.06 | 0.07 | - | 0 | pass | passed |
+| INVx1_ASAP7_75t_L | A->Y | negative | 320 | 0.17 | rise_transition | sobol 11 (0.621 V, 83.8 C, 113.8 ps, 5.322 fF) | 0.12 | 0.14 | 0.17 | 0.10 | - | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_L | A->Y | negative | 320 | 0.14 | cell_fall | sobol 21 (0.812 V, 116.3 C, 319.8 ps, 1.483 fF) | 0.10 | 0.14 | 0.12 | 0.13 | DR-33b 0.09 | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_L | B->Y | negative | 320 | 0.35 | rise_transition | DR-33b (0.411 V, -26.37 C, 201.6 ps, 1.333 fF) | 0.18 | 0.14 | 0.35 | 0.22 | DR-33b 0.35 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A1->Y | negative | 320 | 0.16 | cell_rise | sobol 23 (0.707 V, 16.96 C, 298.5 ps, 3.466 fF) | 0.16 | 0.07 | 0.11 | 0.11 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A2->Y | negative | 320 | 0.19 | cell_rise | sobol 6 (0.405 V, 52.11 C, 16.37 ps, 6.861 fF) | 0.19 | 0.16 | 0.16 | 0.15 | DR-4 0.14 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B2->Y | negative | 320 | 0.23 | cell_fall | sobol 20 (0.434 V, -31.43 C, 142.7 ps, 6.003 fF) | 0.22 | 0.23 | 0.16 | 0.14 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B1->Y | negative | 320 | 0.16 | cell_fall | sobol 22 (0.491 V, -7.915 C, 39.97 ps, 13.14 fF) | 0.14 | 0.16 | 0.10 | 0.12 | DR-4 0.15 | 0 | pass | passed |
+| BUFx2_ASAP7_75t_SL | A->Y | positive | 208 | 0.16 | fall_transition | sobol 21 (0.448 V, 80.97 C, 293.9 ps, 4.893 fF) | 0.11 | 0.11 | 0.12 | 0.16 | - | 0 | pass | passed |
+| INVx1_ASAP7_75t_SL | A->Y | negative | 320 | 0.13 | rise_transition | sobol 0 (0.766 V, 36.03 C, 127.4 ps, 0.8515 fF) | 0.07 | 0.10 | 0.13 | 0.12 | - | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_SL | A->Y | negative | 320 | 0.21 | cell_fall | sobol 15 (0.839 V, 113.7 C, 266.5 ps, 1.751 fF) | 0.10 | 0.21 | 0.17 | 0.12 | - | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_SL | B->Y | negative | 272 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.10 | 0.15 | 0.18 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 320 | 0.32 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.08 | 0.23 | 0.32 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 320 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.12 | 0.11 | 0.18 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 320 | 0.46 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.05 | 0.31 | 0.46 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 320 | 0.17 | fall_transition | sobol 6 (0.694 V, 100.1 C, 34.93 ps, 0.5651 fF) | 0.07 | 0.16 | 0.10 | 0.17 | - | 0 | pass | passed |
