@@ -502,9 +502,11 @@ probe, not a gate.
        likelier. Each round scores a candidate by each surface's spread times the root mean
        square, over the 8 nearest fitted points, of the leave-one-out residual over its spread,
        where that exceeds 1. On FF at the CI budget INVx1 R then played back at 0.41 with 28
-       points in the bend and none of the 320 fresh points past 0.6 (worst 0.57). XOR2xp5 SL at
-       640 points played back at 0.41 and 0.42 in a run of this code on FF alone. Every other arc
-       of the CI sample stayed within 0.6 on the three model files.
+       points in the bend and none of the 320 fresh points past 0.6 (worst 0.57). In the
+       ``make run`` of 10e6c2e XOR2xp5 SL on FF played back at 0.41 and 0.42 (480 and 336
+       points) and every arc at most 0.44; in the clean-clone ``.ci/run`` of 75698a0 every arc of
+       the CI sample stayed within 0.6 on the three model files (TT at most 0.56, SS and FF at
+       most 0.41).
      - The playback reports of the CI sample on TT, SS and FF and of ``make run``;
        ``tests/test_surface.py`` (a ripple whose length scale is 1.6 half-widths: the search
        from a kernel of 20 half-widths alone ends at 0.01 with a worst of 15.7 bound units on
@@ -528,7 +530,9 @@ probe, not a gate.
      - ``tests/test_inversion.py`` (held at 0.5635 V, the same g held and direct where both
        converge, and 0.50 V, where the standard run fails too and the root stays a listed
        miss); ``tests/test_spice.py`` (deck lines, unreadable op lines fail the point); the
-       inversion report of the CI run.
+       inversion report of the clean-clone ``.ci/run`` of 75698a0, where the four edges entered
+       the map with step checks of 0.02, 0.03, 0.01 and 0.05 mV (B rise, B fall, C rise at
+       0.5622 V, C fall), and AOI22xp5 L A1 fall held too (0.02 mV).
    * - DR-32
      - ``cornerwatch_SL_tt_0p45v_m40c`` was written with an interpolation worst of 0.28 bound
        units (INVx1 SL, 12 by 12 tables), past the 0.2 share, and nothing named it. On the same
@@ -539,8 +543,9 @@ probe, not a gate.
      - One point a pass goes to the interval that misses most, placed where the bilinear miss
        along it is largest, up to 16 points an axis. On the surfaces of the review's rerun all
        69 tables of the CI sample met 0.2 with 91.4 entries on average against 98.5, the largest
-       11 by 11. With 12 points an axis the load axis of NAND2xp5 L B at tt_0p70v_25c of the new
-       surfaces still missed by 0.216; at 16 it meets the share with 13. A table that still
+       11 by 11. With 12 points an axis the load axis of NAND2xp5 L B at tt_0p70v_25c still
+       missed by 0.216 on the surfaces that the clean-clone ``.ci/run`` of 75698a0 fits again; at
+       16 it meets the share with 13. A table that still
        misses is printed by the liberty stage, reported in ``interpolation.md`` and must stand
        in ``signoff/pending``.
      - ``tests/test_liberty.py`` (a 40 ps step in slew gives four printed tables and their
@@ -555,7 +560,7 @@ probe, not a gate.
      - medium
      - The three points are fixed playback cases of their cells (DR-33a, b and c in
        ``config/playback.toml``), and DR-30's sampling brought them to 0.21, 0.35 and 0.12 on
-       TT at the CI budget. On 160 fresh points a pin of TT, 128 over the domain and 32 in the
+       TT in the clean-clone ``.ci/run`` of 75698a0. On 160 fresh points a pin of TT, 128 over the domain and 32 in the
        cold corner, the surfaces of d20816c had 9 points past 0.6 on 5 arcs and the new ones 1:
        NAND2xp5 R A rise_transition at 0.404 V, -37.8 C, 273 ps, 5.15 fF, 0.68 (364.3 ps against
        351.8 ps). That point is a probe's find and is not a playback case.
