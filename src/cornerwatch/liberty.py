@@ -370,11 +370,10 @@ def interpolation_key(set_name, miss):
     return f"{INTERPOLATION_KEY}:{set_name}/{miss['library']}/{miss['cell']}/{miss['arc']}/{miss['table']}"
 
 
-def record_interpolation(path, library, models, misses):
+def record_interpolation(path, library, worst, misses):
     """Keep each library's interpolation worst and its tables past the share in one file a set."""
     path = Path(path)
     figures = read_interpolation(path) if path.is_file() else {}
-    worst = max((figure for model in models for entry in model.timing for figure in entry[4].values()), default=0.0)
     figures[library] = {"worst": worst, "past": misses}
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
@@ -394,7 +393,7 @@ def read_interpolation(path):
     for library, entry in figures.items():
         if (not isinstance(entry, dict) or not isinstance(entry.get("worst"), (int, float))
                 or not isinstance(entry.get("past"), list)
-                or not all(isinstance(miss, dict) and {"cell", "arc", "table", "figure", "grid"} <= set(miss)
+                or not all(isinstance(miss, dict) and {"library", "cell", "arc", "table", "figure", "grid"} <= set(miss)
                            for miss in entry["past"])):
             raise CornerwatchError(f"{path}: garbled interpolation figures of {library}")
     return figures
@@ -442,5 +441,5 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
             for miss in misses:
                 log(f"interpolation past its share of {INTERPOLATION_SHARE} in {name}: {miss['cell']} {miss['arc']} "
                     f"{miss['table']} {miss['figure']:.3f} bound units on a {miss['grid'][0]} x {miss['grid'][1]} grid")
-            record_interpolation(path.parent / INTERPOLATION_FILE, name, models, misses)
+            record_interpolation(path.parent / INTERPOLATION_FILE, name, worst, misses)
     return written, left_out
