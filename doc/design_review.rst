@@ -387,8 +387,8 @@ Findings while adding the SS and FF model files
      - medium
      - The step check runs both settings at the root, or where a run there failed at 0.5 mV to
        either side, always at one supply for both; the report names a supply off the root.
-       MAJIxp5 R B and C fail at all three supplies and stand in ``signoff/pending`` with their
-       roots.
+       MAJIxp5 R B and C failed at all three supplies and stood in ``signoff/pending`` with their
+       roots until DR-31 held their finer runs at the standard run's operating point.
      - The AOI22xp5 L A1 fall row of the report of the clean-clone ``.ci/run`` of 2f8703e (step check 0.02 mV at 0.4888 V); the
        ``inversion:`` rows of ``signoff/pending``.
 
@@ -418,8 +418,9 @@ Review of the plan for the complete CI sample
        CI libraries in every ``make check``, all mapped and proved in the
        clean-clone ``.ci/run`` of 2bc07b2. In the clean-clone ``.ci/run`` of 214fdc9,
        INVx1_ASAP7_75t_R missed its playback on FF (0.93 bound units), was left out of
-       cornerwatch_R_ff_0p77v_0c, and that library was not mapped and stands in
-       ``signoff/pending`` beside the cell's row, with no crash.
+       cornerwatch_R_ff_0p77v_0c, and that library was not mapped and stood in
+       ``signoff/pending`` beside the cell's row, with no crash, until DR-30 brought the cell
+       back.
    * - R3-2
      - The CI sample with INVx1, NAND2xp5 and BUFx2 in three flavours needs about 27 minutes on
        2 cores at TT; the whole sample on three model files would take 80, and an SS point at
