@@ -41,10 +41,6 @@ REFINE_LIMIT = 8
 BISECT_LIMIT = 16
 CHECK_OFFSETS = (0.0, 0.0005, -0.0005)
 
-# How the step check's finer run found its operating point
-DIRECT_OP = "direct"
-HELD_OP = "held at the standard run's node voltages"
-
 # Window estimates below the lowest measured supply are extrapolated in ln(delay) with this margin
 MARGIN = 1.5
 EDGES = ("rise", "fall")
@@ -329,7 +325,7 @@ class Root:
     search: object = None
     first: tuple = None         # the bracket of the first line, where bisection starts
     check_at: float = None      # supply of the step check
-    check_op: str = None        # how the finer run of the step check found its operating point
+    check_held: bool = False    # the step check's finer run was held at the standard run's operating point
 
     @property
     def agree_mv(self):
@@ -461,7 +457,7 @@ def build_map(cells, process="tt", workers=None, build=kit.BUILD):
             g_standard, g_fine = standard[item.name, round(v, 6)][0], fine[item.name, round(v, 6)][0]
             if np.isfinite(g_standard) and np.isfinite(g_fine):
                 root.g_standard, root.g_fine, root.check_at = g_standard, g_fine, v
-                root.check_op = HELD_OP if id(root) in held else DIRECT_OP
+                root.check_held = id(root) in held
                 root.step_mv = 1000 * abs(g_fine - g_standard) / abs(root.slope) if root.slope else float("inf")
     for item in items:
         for root in item.roots:
@@ -590,7 +586,7 @@ def inversion_rows(items, set_name, process, build):
             notes = []
             if root.check_at is not None and root.bisection is not None and abs(root.check_at - root.bisection) > 1e-9:
                 notes.append(f"step check at {root.check_at:.4f} V, where the root's own run failed")
-            if root.check_op == HELD_OP:
+            if root.check_held:
                 notes.append(f"the step check's operating point at reltol {CHECK_RELTOL:g} failed, so its transient "
                              f"started from the standard run's node voltages")
             if notes:
