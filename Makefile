@@ -14,19 +14,24 @@ CI_FFSS_JOB := config/ci_ffss.toml
 SIGNOFF_ci := cornerwatch
 SIGNOFF_ci_ffss := cornerwatch_ffss
 SIGNOFF_default := cornerwatch_default
+SIGNOFF_full := cornerwatch_full
 SIGNOFF_NAME = $(SIGNOFF_$(basename $(notdir $(JOB))))
 STAGE := scripts/stage.sh
 SELECT := $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS))
+# CELLS= narrows only the characterisation of make run; the later stages take every job cell with surfaces
+CORNER_SELECT := $(if $(CORNERS),--corners $(CORNERS))
+# Dask scheduler address for make run's sessions, such as tcp://host:8786, or empty for the local pool
+SCHEDULER ?=
 
 .PHONY: run check venv test check-netlists characterise lib report signoff map inversion pending bench clean
 
-# Main job on the embedded default
+# Main job on the embedded default, or JOB=config/full.toml family by family with CELLS=
 run: venv
-	$(CW) characterise $(JOB) $(SELECT)
-	$(CW) liberty $(JOB) $(SELECT)
-	$(CW) report $(JOB) $(SELECT)
-	$(CW) map $(JOB) $(SELECT)
-	$(CW) inversion $(JOB) $(if $(CELLS),--cells $(CELLS))
+	$(CW) characterise $(JOB) $(SELECT) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
+	$(CW) liberty $(JOB) $(CORNER_SELECT)
+	$(CW) report $(JOB)
+	$(CW) map $(JOB) $(CORNER_SELECT)
+	$(CW) inversion $(JOB)
 
 # Everything CI does, each stage timed
 check:

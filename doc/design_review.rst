@@ -7,9 +7,12 @@ DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first c
 DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model files came
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
-DR-34 was found while they were run in CI. They changed the plan, so they are held to the same standard. R2-1 to R2-5 are the cases of
-the second reading of the plan, and R3-1 to R3-4 those of the review of the plan for the
-complete CI sample, its SS and FF part and the inversion map; each ends with what became of it.
+DR-34 was found while they were run in CI. DR-35 to DR-37 were found while the cost of an arc
+was cut, the Dask path was built and the buffer family was run. They changed the plan, so they
+are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
+R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
+the inversion map, and R4-1 to R4-5 those of the review of the plan for the cost of an arc,
+distributed runs, the whole set and timed paths; each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -579,3 +582,115 @@ probe, not a gate.
      - The Makefile exports ``OPENBLAS_CORETYPE=Haswell`` to every stage, the sign-off's fault
        builds included.
      - The rebuilt check of both CI sign-offs in every ``make check``.
+
+
+Review of the plan for the cost of an arc, distributed runs, the whole set and timed paths
+-----------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R4-1
+     - The CI chain at tt 0.70 V 25 C with XOR2xp5 SL B held high: OpenSTA with the SPEF gave
+       91.480 and 95.064 ps, the session that reads back its SDF 98.186 and 101.019 ps, with no
+       warning, because the libraries write ``when`` but no ``sdf_cond``.
+     - high
+     - Not built yet. Timed paths, SDF and SPEF stand in ``signoff/pending``
+       (``release1:check:timed-paths``, ``release1:check:sdf``, ``release1:check:spef``).
+     - Not run yet.
+   * - R4-2
+     - ``make run JOB=config/full.toml CELLS=<AOI22 cells>``, then the same with the XOR2
+       cells, wrote the libraries from the second family only, and mapping stopped for want of
+       the mapping cells.
+     - high
+     - Fixed. ``CELLS=`` narrows only the characterisation of ``make run`` and ``cornerwatch
+       run``. The Liberty, report, mapping and inversion stages take every cell of the job with
+       surfaces on each of its processes at the job's budget (DR-35), and the report fails
+       unless each job cell without them stands in ``signoff/pending`` as
+       ``release1:cell:<cell>``.
+     - ``tests/test_full_job.py`` (a second family adds to the libraries of the first; a cell
+       with surfaces on one process of two, or of another budget, is not written; cell rows
+       follow the surfaces); the buffer family and the mapping cells of the full job written
+       at five corners, and ``cornerwatch run config/full.toml --cells`` of the mapping cells
+       alone, which rewrote all 27 cells.
+   * - R4-3
+     - AOI22xp5 L A1 falling to Y rising with B1 and B2 low is 16.15 ps at 0.70 V 25 C against
+       18.81 ps with B2 high, the slowest, which the table holds, so a chain simulated at one
+       side state is 5.6 to 7.3 percent faster than OpenSTA.
+     - medium
+     - Not built yet, with the timed paths (``release1:check:timed-paths``).
+     - Not run yet.
+   * - R4-4
+     - First design and playback on every side state cost about 19 of the 70 core-hours
+       estimated for the whole set, and a pin stops after two rounds at the earliest, so 24
+       core-hours cannot be met.
+     - medium
+     - Targets restated (whole set at most 35 core-hours, ``make run`` at most 2.6). Each
+       characterisation adds a row to ``build/reports/<set>/cost.md`` with its points simulated,
+       points from the cache, wall time and core-hours.
+     - ``doc/results/full/cost.md``; the rows ``release1:dr2:full-run`` and
+       ``release1:perf:*`` of ``signoff/pending``.
+   * - R4-5
+     - A lost worker replaced on a node with another ``7nm_TT.pm`` after a start-up check would
+       have its numbers cached under the client's key, and a failure caused by a lost worker
+       would be cached.
+     - medium
+     - Fixed. Each session's result comes back with the seven digests of its cache key computed
+       by the worker from its own files, and is used and cached only where all seven equal the
+       client's. A refused session goes to a worker not refused yet, and no cluster failure is
+       cached.
+     - ``tests/test_cluster.py`` (a ``nokit`` worker with a changed model file joining after a
+       first batch is refused by address with ``model`` named, and the cache holds only the
+       local run's numbers; a session lost on every try fails and is not cached; a worker
+       stopped during a batch leaves only measured numbers; a dead address fails after three
+       attempts).
+
+
+Findings while cutting the cost of an arc and running the buffer family
+-------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-35
+     - Every job writes its surfaces to ``build/surfaces/<process>/<flavour>/<cell>.json``.
+       After ``make check``, BUFx2, INVx1 and NAND2xp5 of each flavour hold CI-budget surfaces
+       (320 points) on TT, SS and FF, so a full job that took any cell with a surface file on
+       each process would have written those nine cells from the CI budget into its libraries.
+     - medium
+     - Each surface file records the budget that fitted it, and a job takes only surfaces of
+       its own budget.
+     - ``tests/test_full_job.py`` (a cell fitted at a 320-point cap is not written by a job at
+       640).
+   * - DR-36
+     - A session refused for a differing digest gave failed points, and ``Simulator.run`` then
+       reran them as it reruns any failed point, with twice the window and half the step, on
+       whatever worker took them. With a refusing worker on the cluster the job's numbers
+       were not the local run's.
+     - medium
+     - A refused session goes again, unchanged, to the workers not yet refused, at most twice,
+       and a point that the cluster could not run is recorded as failed and not rerun with a
+       longer window, because its window was not the cause.
+     - ``tests/test_cluster.py`` (a refused session is sent on to another worker and its answer
+       used; with no other worker its points fail uncached; a cluster with a refusing worker
+       gives the local run's numbers).
+   * - DR-37
+     - A scheduler started with Dask's defaults reruns a lost worker's task up to three times
+       (``allowed-failures`` 3), not the two retries of the plan.
+     - low
+     - The client reads the scheduler's setting when it connects and refuses one other than 2;
+       the README starts the scheduler with
+       ``DASK_DISTRIBUTED__SCHEDULER__ALLOWED_FAILURES=2``.
+     - ``tests/test_cluster.py`` (a scheduler with another setting is refused).

@@ -4,7 +4,7 @@ import pytest
 
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
-    CANDIDATES, QUANTITIES, arc_value, first_estimates, needs_search, new_design, playback_entry, sessions_for,
+    CANDIDATES, QUANTITIES, arc_value, batch_error, kept_states, record_cost, stops, first_estimates, needs_search, new_design, playback_entry, sessions_for,
     stale, state_key, within_coverage,
 )
 from cornerwatch.config import Domain
@@ -259,3 +259,108 @@ def test_playback_without_a_simulated_point_has_no_figure():
     entry = playback_entry(arc, surfaces, points, measured, ["DR-4"], cases=["DR-4"])
     assert all(entry[q] is None for q in QUANTITIES) and entry["failed"] == 1
     assert entry["DR-4"] == {q: None for q in QUANTITIES}
+
+
+# Stop test
+
+@pytest.mark.parametrize("errors, stop", [((0.39, 0.39), True), ((0.39, 0.41), False), ((0.41, 0.39), False),
+                                          ((0.39,), False), ((0.2, None), False), ((0.9, 0.1, 0.2), True)])
+def test_stop_on_two_batch_errors_under_the_share(errors, stop):
+    print(f"stop test: batch errors {errors} {'stop' if stop else 'go on'} below the cap")
+    assert stops(list(errors), 200, 320) == stop
+
+
+@pytest.mark.parametrize("errors", [(), (5.0, 3.0), (None,)])
+def test_stop_at_the_cap_whatever_the_errors(errors):
+    print(f"stop test: a pin at its cap stops with batch errors {errors}")
+    assert stops(list(errors), 320, 320)
+    assert stops(list(errors), 321, 320)
+    assert not stops(list(errors), 319, 320)
+
+
+def batch_design(fits, measured_rise):
+    design = pin_design("INVx1_ASAP7_75t_R", "!A", ("A",), "A")
+    (arc,) = design.arcs
+    (state,) = arc.side_states
+    design.points = [(0.5, 25.0, 20.0, 1.0), (0.6, 50.0, 40.0, 2.0)]
+    design.measured = [{state: result(rise, 100.0, 100.0, 100.0)} for rise in measured_rise]
+    design.surfaces = {(arc.name, q): Fixed(fits if q == "cell_rise" else (100.0, 100.0)) for q in QUANTITIES}
+    return design
+
+
+def test_batch_error_is_the_worst_point_in_both_orders():
+    for fits in ((104.0, 100.0), (100.0, 104.0)):
+        print(f"stop test: batch error with cell_rise fits {fits} against 100 ps is 0.8")
+        assert batch_error(batch_design(fits, (100.0, 100.0)), [0, 1]) == pytest.approx(0.8)
+    print("stop test: the error of one point is against its own measurement (2 ps floor below 40 ps)")
+    assert batch_error(batch_design((21.0, 100.0), (20.0, 100.0)), [0]) == pytest.approx(0.5)
+
+
+def test_batch_error_without_a_measured_point_is_none():
+    design = batch_design((100.0, 100.0), (100.0, 100.0))
+    (state,) = design.states
+    design.measured[1] = {state: {"failed": "no crossing"}}
+    print("stop test: a batch whose only point failed has no error and cannot stop a pin")
+    assert batch_error(design, [1]) is None
+    assert batch_error(design, [0, 1]) == 0.0
+
+
+# Side-state pruning
+
+def majority_design(values_by_point):
+    """MAJIxp5 R pin B with its two states; values_by_point holds (first state, second state) in ps, the
+    same for every quantity."""
+    design = pin_design("MAJIxp5_ASAP7_75t_R", "!((A * B) + (A * C) + (B * C))", ("A", "B", "C"), "B")
+    first, second = design.states
+    design.points = [(0.5, 25.0, 20.0, 1.0)] * len(values_by_point)
+    design.measured = [{first: result(a, a, a, a), second: result(b, b, b, b)}
+                       for a, b in values_by_point]
+    return design, first, second
+
+
+def test_pruning_keeps_a_state_slowest_at_one_point():
+    design, first, second = majority_design([(100.0, 50.0), (100.0, 50.0), (40.0, 60.0)])
+    print("pruning: a state slowest at one of three points is kept")
+    assert kept_states(design, range(3)) == [first, second]
+
+
+@pytest.mark.parametrize("gap, kept", [(0.59, True), (0.61, False)])
+def test_pruning_margin(gap, kept):
+    # 100 ps slowest: one bound unit is 5 ps
+    design, first, second = majority_design([(100.0, 100.0 - 5.0 * gap)])
+    print(f"pruning: a state {gap} bound units under the slowest is {'kept' if kept else 'dropped'}")
+    assert kept_states(design, range(1)) == ([first, second] if kept else [first])
+
+
+def test_pruning_picks_the_slowest_in_both_orders():
+    for values, slowest in (((100.0, 80.0), 0), ((80.0, 100.0), 1)):
+        design, first, second = majority_design([values])
+        print(f"pruning: values {values} keep only state {slowest}")
+        assert kept_states(design, range(1)) == [(first, second)[slowest]]
+
+
+def test_pruning_keeps_a_state_slowest_in_one_quantity():
+    design, first, second = majority_design([(100.0, 80.0)])
+    design.measured[0][second]["Y"]["fall_slew"] = 101.0
+    print("pruning: a state slowest only in fall_transition is kept")
+    assert kept_states(design, range(1)) == [first, second]
+
+
+def test_pruning_keeps_a_state_with_a_failed_point():
+    design, first, second = majority_design([(100.0, 50.0), (100.0, 50.0)])
+    design.measured[1][second] = {"failed": "no crossing"}
+    print("pruning: a state far under the slowest but failed at one point is kept")
+    assert kept_states(design, range(2)) == [first, second]
+
+
+# Cost table
+
+def test_cost_rows_by_hand(tmp_path):
+    path = tmp_path / "reports" / "full" / "cost.md"
+    print("cost: 5400 core-seconds is 1.50 core-hours, one row a run under one header")
+    record_cost(path, "tt", ["BUFx2_ASAP7_75t_R"], 612.4, 5400.0, 2048, 16)
+    record_cost(path, "ss", ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], 100.0, 360.0, 10, 0, "tcp://10.0.0.2:8786")
+    lines = path.read_text().splitlines()
+    assert sum(line.startswith("| process |") for line in lines) == 1
+    assert lines[-2] == "| tt | buffer 1 | 2048 | 16 | 612 | 1.50 | local pool |"
+    assert lines[-1] == "| ss | buffer 1, mapping 1 | 10 | 0 | 100 | 0.10 | tcp://10.0.0.2:8786 |"

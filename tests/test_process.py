@@ -153,11 +153,16 @@ def test_progress_line_before_any_point():
 def test_points_left_by_hand():
     print("progress: an open design counts to its cap, and every design its playback and fine step")
     budget = {"cap": 100, "playback": 4}
-    open_design = SimpleNamespace(cell="nokit_open", states=[0, 1], points=[0] * 60, done=False, arcs=[0, 1])
-    closed = SimpleNamespace(cell="nokit_closed", states=[0], points=[0] * 100, done=True, arcs=[0])
+    open_design = SimpleNamespace(cell="nokit_open", states=[0, 1], kept=None, points=[0] * 60, done=False, arcs=[0, 1])
+    closed = SimpleNamespace(cell="nokit_closed", states=[0], kept=[0], points=[0] * 100, done=True, arcs=[0])
     # open: (100 - 60) * 2 + (4 + 16) * 2 + 2 = 122; closed: (4 + 16) * 1 + 1 = 21
     assert runs_left([open_design, closed], budget) == 143
     assert runs_left([closed, open_design], budget) == 143
+
+    # A dropped state leaves the rounds but not the playback: (100 - 60) * 1 + (4 + 16) * 2 + 2 = 82
+    print("progress: an open design with one of its two states dropped counts one state to its cap")
+    open_design.kept = [1]
+    assert runs_left([open_design, closed], budget) == 103
 
 
 @pytest.mark.parametrize("total, marks", [(99, set()), (100, {10, 20, 30, 40, 50, 60, 70, 80, 90}),

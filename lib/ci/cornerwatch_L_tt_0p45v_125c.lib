@@ -102,60 +102,60 @@ library (cornerwatch_L_tt_0p45v_125c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.6946, 31.248, 41.3664, 60.8424, 99.2955, 175.816, 328.543", \
-            "27.2776, 32.8095, 42.8842, 62.3297, 100.823, 177.378, 330.086", \
-            "30.3955, 35.9127, 46.0911, 65.5815, 103.965, 180.388, 333.107", \
-            "36.6888, 42.251, 52.462, 71.998, 110.348, 186.732, 339.457", \
-            "47.6623, 53.4242, 63.5531, 83.0248, 121.377, 197.974, 350.899", \
-            "55.3508, 61.2452, 71.4226, 90.8989, 129.21, 205.854, 358.762", \
-            "63.4782, 69.5636, 79.9256, 99.4708, 137.725, 214.286, 366.97", \
-            "72.4349, 78.8198, 89.5085, 109.2, 147.431, 223.871, 376.234", \
-            "84.6732, 91.5591, 102.798, 122.799, 161.153, 237.596, 389.687"\
+            "25.6891, 31.2413, 41.3591, 60.8548, 99.3655, 175.88, 328.47", \
+            "27.2966, 32.8253, 42.8884, 62.3354, 100.857, 177.405, 330.067", \
+            "30.4794, 35.959, 46.0991, 65.5779, 103.956, 180.365, 333.078", \
+            "36.7631, 42.2828, 52.4631, 71.9917, 110.326, 186.696, 339.417", \
+            "47.6686, 53.4302, 63.5526, 83.0222, 121.368, 197.968, 350.882", \
+            "55.3368, 61.2457, 71.4224, 90.8955, 129.205, 205.855, 358.747", \
+            "63.4559, 69.5588, 79.9232, 99.4649, 137.721, 214.285, 366.945", \
+            "72.4117, 78.8086, 89.5007, 109.191, 147.426, 223.863, 376.2", \
+            "84.6562, 91.5407, 102.782, 122.788, 161.149, 237.589, 389.664"\
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "29.6421, 34.6292, 42.9765, 58.1733, 87.4986, 145.421, 261.303", \
-            "31.078, 36.0475, 44.362, 59.5295, 88.8339, 146.745, 262.864", \
-            "33.8962, 38.8389, 47.2387, 62.4715, 91.6908, 149.379, 265.504", \
-            "39.9426, 44.8889, 53.3184, 68.6248, 97.8309, 155.399, 271.535", \
-            "50.9872, 56.2078, 64.6335, 79.916, 109.134, 166.952, 283.479", \
-            "58.6696, 64.0967, 72.6603, 87.9805, 117.187, 175.138, 291.755", \
-            "66.4553, 72.103, 80.9801, 96.4805, 125.729, 183.711, 300.139", \
-            "74.6106, 80.5592, 89.9238, 105.78, 135.19, 193.192, 309.245", \
-            "85.3681, 91.8076, 101.904, 118.405, 148.264, 206.465, 322.046"\
+            "29.6261, 34.6101, 42.9562, 58.1957, 87.6218, 145.524, 261.147", \
+            "31.0855, 36.0545, 44.3656, 59.5469, 88.8953, 146.796, 262.871", \
+            "33.9375, 38.8717, 47.254, 62.4741, 91.6723, 149.317, 265.462", \
+            "39.9746, 44.9123, 53.3198, 68.6138, 97.7967, 155.329, 271.479", \
+            "50.9713, 56.2069, 64.628, 79.9123, 109.132, 166.945, 283.468", \
+            "58.6334, 64.0899, 72.6595, 87.9822, 117.194, 175.143, 291.739", \
+            "66.4108, 72.0931, 80.9802, 96.4806, 125.733, 183.708, 300.102", \
+            "74.5713, 80.5469, 89.918, 105.772, 135.185, 193.176, 309.2", \
+            "85.3561, 91.8011, 101.893, 118.392, 148.258, 206.464, 322.061"\
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.2834, 28.5169, 49.422, 91.7649, 177.39, 349.186, 692.807", \
-            "18.2604, 28.4385, 49.331, 91.7459, 177.495, 349.323, 692.807", \
-            "18.1803, 28.3688, 49.2817, 91.7211, 177.505, 349.605, 692.81", \
-            "18.4472, 28.5666, 49.3828, 91.7272, 177.532, 349.89, 692.637", \
-            "20.0668, 29.8325, 50.1876, 92.0821, 177.581, 349.761, 692.106", \
-            "21.8924, 31.3224, 51.2189, 92.6189, 177.65, 349.431, 691.572", \
-            "24.2597, 33.3084, 52.6704, 93.4648, 177.877, 349.142, 691.096", \
-            "27.2041, 35.846, 54.6256, 94.7473, 178.455, 349.194, 691.071", \
-            "31.5422, 39.6869, 57.7596, 97.0802, 179.959, 350.201, 692.269"\
+            "18.2814, 28.5412, 49.4366, 91.7525, 177.41, 349.322, 692.834", \
+            "18.2276, 28.4385, 49.3372, 91.7378, 177.54, 349.57, 692.852", \
+            "18.0901, 28.3455, 49.2882, 91.7136, 177.52, 349.819, 692.859", \
+            "18.3599, 28.5484, 49.3853, 91.7127, 177.512, 349.982, 692.625", \
+            "20.0176, 29.8213, 50.1845, 92.0693, 177.546, 349.757, 692.071", \
+            "21.8502, 31.3108, 51.218, 92.6148, 177.622, 349.42, 691.57", \
+            "24.2236, 33.2996, 52.6743, 93.4717, 177.864, 349.147, 691.128", \
+            "27.1809, 35.8439, 54.6342, 94.7641, 178.458, 349.213, 691.098", \
+            "31.5442, 39.6962, 57.7706, 97.1011, 179.969, 350.204, 692.187"\
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.642, 23.8857, 38.3133, 67.3647, 126.188, 245.334, 484.781", \
-            "16.6851, 23.8942, 38.2542, 67.3297, 126.248, 245.187, 484.197", \
-            "16.6328, 23.9134, 38.2124, 67.2777, 126.336, 245.494, 484.07", \
-            "16.889, 24.0831, 38.1838, 67.0954, 126.191, 245.527, 483.965", \
-            "18.4547, 25.3136, 39.2129, 67.6952, 126.417, 245.601, 484.64", \
-            "20.4469, 27.1789, 40.8181, 68.7605, 126.897, 245.579, 484.703", \
-            "23.0361, 29.6491, 42.9376, 70.2753, 127.693, 245.657, 484.413", \
-            "26.1237, 32.6153, 45.5174, 72.2836, 128.976, 246.214, 484.357", \
-            "30.5063, 36.8792, 49.321, 75.5115, 131.482, 248.04, 485.413"\
+            "16.6354, 23.8872, 38.315, 67.3579, 126.136, 245.282, 484.827", \
+            "16.6571, 23.892, 38.2522, 67.3301, 126.24, 245.197, 484.182", \
+            "16.553, 23.8863, 38.2059, 67.2826, 126.356, 245.54, 484.062", \
+            "16.8077, 24.0588, 38.1777, 67.0855, 126.188, 245.553, 483.966", \
+            "18.4275, 25.3072, 39.2094, 67.6846, 126.394, 245.591, 484.632", \
+            "20.4301, 27.1729, 40.8171, 68.758, 126.874, 245.557, 484.689", \
+            "23.0274, 29.6473, 42.9408, 70.2801, 127.674, 245.637, 484.41", \
+            "26.1264, 32.622, 45.5275, 72.2955, 128.964, 246.204, 484.378", \
+            "30.5156, 36.892, 49.3394, 75.5302, 131.48, 248.05, 485.475"\
           );
         }
       }

@@ -90,56 +90,56 @@ library (cornerwatch_L_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "28.0762, 33.7624, 44.3291, 64.8006, 105.825, 187.857, 351.479", \
-            "29.9797, 35.6359, 46.1503, 66.5806, 107.482, 188.989, 351.392", \
-            "33.8376, 39.4771, 50.1329, 70.6673, 111.478, 192.674, 355.099", \
-            "41.7782, 47.2843, 57.929, 78.5988, 119.34, 200.235, 362.656", \
-            "56.784, 62.3254, 72.9176, 93.5828, 134.185, 214.721, 376.453", \
-            "82.1813, 88.0243, 98.6951, 119.241, 159.787, 240.38, 401.727", \
-            "100.927, 107.025, 117.758, 138.192, 178.741, 259.575, 421.122", \
-            "121.841, 128.286, 139.055, 159.339, 199.907, 281.165, 443.366"\
+            "28.0944, 33.7703, 44.354, 64.809, 105.808, 187.787, 351.425", \
+            "29.9736, 35.5696, 46.1044, 66.5852, 107.485, 188.938, 351.355", \
+            "33.9688, 39.4561, 50.069, 70.6738, 111.511, 192.688, 355.141", \
+            "41.9439, 47.2968, 57.9057, 78.6079, 119.353, 200.258, 362.679", \
+            "56.8438, 62.3003, 72.9201, 93.5932, 134.187, 214.723, 376.366", \
+            "82.1793, 87.975, 98.6908, 119.242, 159.784, 240.356, 401.57", \
+            "100.921, 106.97, 117.744, 138.185, 178.736, 259.557, 421.012", \
+            "121.85, 128.231, 139.033, 159.328, 199.91, 281.184, 443.372"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "31.9955, 36.5617, 44.5884, 59.4082, 88.6628, 146.587, 262.028", \
-            "33.9527, 38.5404, 46.5105, 61.3289, 90.5261, 148.325, 263.706", \
-            "37.8015, 42.4435, 50.553, 65.4409, 94.4878, 152, 267.565", \
-            "46.0772, 50.5849, 58.6613, 73.5825, 102.56, 159.939, 275.63", \
-            "62.5516, 67.0221, 75.051, 90.0145, 118.991, 176.542, 292.417", \
-            "92.2457, 97.0031, 105.158, 120.208, 149.205, 207.095, 323.048", \
-            "114.595, 119.79, 128.164, 143.201, 172.201, 230.146, 345.92", \
-            "139.565, 145.428, 154.108, 169.099, 198.033, 256.012, 371.74"\
+            "32.003, 36.5738, 44.6109, 59.4153, 88.6423, 146.495, 261.989", \
+            "34.0197, 38.4967, 46.4728, 61.336, 90.5145, 148.217, 263.639", \
+            "38.1314, 42.5181, 50.529, 65.4614, 94.5213, 151.984, 267.582", \
+            "46.3881, 50.6715, 58.6665, 73.5949, 102.576, 159.951, 275.606", \
+            "62.6377, 66.9964, 75.0493, 90.0222, 118.997, 176.5, 292.103", \
+            "92.2532, 96.9654, 105.163, 120.211, 149.19, 206.972, 322.508", \
+            "114.598, 119.757, 128.16, 143.192, 172.183, 230.069, 345.543", \
+            "139.585, 145.4, 154.099, 169.094, 198.06, 256.098, 371.757"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.9316, 27.0888, 47.3397, 88.3323, 171.445, 338.961, 672.575", \
-            "16.9287, 27.0401, 47.2339, 88.1885, 170.98, 337.371, 668.993", \
-            "16.8633, 27.045, 47.3109, 88.3568, 170.773, 336.456, 667.654", \
-            "16.8752, 27.0789, 47.238, 88.3882, 170.525, 335.702, 666.589", \
-            "17.2546, 27.3866, 47.3727, 88.3734, 170.283, 334.82, 664.401", \
-            "19.0921, 28.8368, 48.4849, 88.9314, 170.449, 334.504, 663.133", \
-            "21.0826, 30.4336, 49.7018, 89.7192, 170.945, 334.956, 663.815", \
-            "23.5811, 32.5142, 51.3376, 90.9161, 171.861, 336.009, 665.715"\
+            "16.9151, 27.0869, 47.3608, 88.3488, 171.414, 338.89, 672.477", \
+            "17.0354, 26.9825, 47.1671, 88.222, 170.994, 337.378, 669.068", \
+            "17.0979, 27.0017, 47.2252, 88.4099, 170.804, 336.471, 667.809", \
+            "17.0656, 27.0655, 47.2151, 88.4462, 170.539, 335.703, 666.837", \
+            "17.3267, 27.377, 47.3823, 88.4039, 170.284, 334.869, 664.908", \
+            "19.1181, 28.8598, 48.495, 88.9304, 170.453, 334.592, 663.711", \
+            "21.1011, 30.481, 49.7229, 89.7184, 170.955, 335.006, 664.181", \
+            "23.5956, 32.5807, 51.3734, 90.9224, 171.867, 335.969, 665.722"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.9839, 21.7759, 35.3666, 62.5901, 118.334, 231.28, 456.261", \
-            "14.9767, 21.7582, 35.2676, 62.5402, 118.137, 230.451, 454.844", \
-            "14.8202, 21.7675, 35.2783, 62.7062, 118.088, 229.849, 453.703", \
-            "14.8573, 21.7979, 35.2025, 62.7331, 117.929, 229.363, 452.964", \
-            "15.1397, 21.8681, 35.233, 62.6383, 117.761, 229.219, 453.338", \
-            "17.1824, 23.589, 36.6654, 63.3959, 118.058, 229.149, 453.177", \
-            "19.6516, 25.786, 38.4311, 64.671, 118.903, 229.5, 452.962", \
-            "22.7177, 28.6051, 40.7798, 66.5615, 120.37, 230.508, 453.434"\
+            "14.988, 21.7829, 35.3948, 62.5855, 118.287, 231.264, 456.198", \
+            "14.9959, 21.6633, 35.1923, 62.5584, 118.142, 230.492, 454.851", \
+            "15.0222, 21.7375, 35.1794, 62.7388, 118.14, 229.911, 453.727", \
+            "15.0305, 21.822, 35.1815, 62.7677, 117.955, 229.399, 452.933", \
+            "15.1753, 21.8673, 35.236, 62.6559, 117.767, 229.221, 453.197", \
+            "17.1987, 23.6292, 36.6749, 63.3931, 118.053, 229.117, 452.97", \
+            "19.6644, 25.856, 38.4539, 64.6638, 118.895, 229.48, 452.831", \
+            "22.7134, 28.6916, 40.8173, 66.5579, 120.37, 230.528, 453.438"\
           );
         }
       }

@@ -28,6 +28,12 @@ library (cornerwatch_L_tt_0p70v_25c) {
   default_operating_conditions : tt_0p70v_25c;
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
+  lu_table_template (delay_template_9x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+    index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+  }
   lu_table_template (delay_template_9x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -39,12 +45,6 @@ library (cornerwatch_L_tt_0p70v_25c) {
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
     index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_10x7) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
-    index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
   lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
@@ -92,68 +92,64 @@ library (cornerwatch_L_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
+        cell_rise (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.404, 17.2778, 22.4409, 32.2425, 51.6936, 90.3273, 167.958", \
-            "15.558, 18.4135, 23.6211, 33.4997, 52.9627, 91.6262, 169.197", \
-            "17.9388, 20.7954, 25.9966, 35.9174, 55.3756, 94.0107, 171.546", \
-            "21.6997, 24.6175, 29.8193, 39.7513, 59.2127, 97.9049, 175.571", \
-            "24.1997, 27.168, 32.3759, 42.3119, 61.7684, 100.505, 178.238", \
-            "26.7559, 29.7852, 35.0007, 44.9303, 64.3699, 103.134, 180.891", \
-            "29.8154, 32.9429, 38.1897, 48.1102, 67.5238, 106.294, 184.009", \
-            "32.7733, 36.0323, 41.3607, 51.301, 70.7057, 109.471, 187.08", \
-            "36.2004, 39.6565, 45.1627, 55.1949, 74.6436, 113.429, 190.881", \
-            "39.5423, 43.2155, 48.9628, 59.1665, 78.7449, 117.619, 194.959"\
+            "14.408, 17.3101, 22.5343, 32.4208, 51.8399, 90.3286, 167.983", \
+            "15.5585, 18.4164, 23.6436, 33.5483, 52.9779, 91.5507, 169.181", \
+            "17.9423, 20.8018, 26.0209, 35.9372, 55.3735, 93.977, 171.545", \
+            "21.6914, 24.6085, 29.8348, 39.7629, 59.2157, 97.902, 175.557", \
+            "26.7495, 29.7719, 35.0073, 44.9286, 64.367, 103.14, 180.884", \
+            "29.8077, 32.9344, 38.2055, 48.1054, 67.5171, 106.301, 184.011", \
+            "32.7465, 36.0153, 41.3843, 51.2919, 70.6938, 109.476, 187.084", \
+            "36.1289, 39.6026, 45.1803, 55.1753, 74.623, 113.429, 190.887", \
+            "39.423, 43.1086, 48.9566, 59.1328, 78.7153, 117.616, 194.973"\
           );
         }
-        cell_fall (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
+        cell_fall (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "15.1942, 17.8964, 22.5153, 30.9761, 47.5064, 80.208, 146.329", \
-            "16.3857, 19.1146, 23.7591, 32.2604, 48.8195, 81.5495, 147.562", \
-            "19.0623, 21.8163, 26.4213, 34.9154, 51.4793, 84.1445, 149.904", \
-            "23.673, 26.5242, 31.176, 39.703, 56.2751, 88.9835, 154.864", \
-            "26.9217, 29.8436, 34.5684, 43.1597, 59.75, 92.5191, 158.535", \
-            "30.4279, 33.4256, 38.2312, 46.8882, 63.4981, 96.3163, 162.398", \
-            "34.9799, 38.0817, 43.0025, 51.7452, 68.3808, 101.219, 167.243", \
-            "39.891, 43.1159, 48.1973, 57.0769, 73.7566, 106.573, 172.416", \
-            "46.3532, 49.7707, 55.1347, 64.2803, 81.0683, 113.866, 179.451", \
-            "53.4659, 57.1476, 62.8829, 72.3826, 89.3729, 122.253, 187.701"\
+            "15.1892, 17.9243, 22.589, 31.1141, 47.6195, 80.1889, 146.301", \
+            "16.3872, 19.1211, 23.7585, 32.2578, 48.7754, 81.418, 147.508", \
+            "19.0614, 21.8331, 26.437, 34.9115, 51.4493, 84.0805, 149.903", \
+            "23.6537, 26.5274, 31.1973, 39.7182, 56.2828, 88.9856, 154.874", \
+            "30.4177, 33.4208, 38.2347, 46.8895, 63.5052, 96.3454, 162.433", \
+            "34.9738, 38.0796, 43.0076, 51.7404, 68.3826, 101.248, 167.276", \
+            "39.8652, 43.1037, 48.2081, 57.069, 73.7539, 106.597, 172.433", \
+            "46.2719, 49.7169, 55.141, 64.2647, 81.0598, 113.884, 179.46", \
+            "53.318, 57.0313, 62.8649, 72.3538, 89.3611, 122.282, 187.744"\
           );
         }
-        rise_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
+        rise_transition (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.41648, 14.5683, 25.1375, 46.5943, 90.0572, 177.59, 352.252", \
-            "9.34691, 14.5208, 25.0572, 46.5634, 90.0709, 177.707, 352.556", \
-            "9.5196, 14.674, 25.1358, 46.6121, 90.045, 177.642, 352.812", \
-            "10.2534, 15.2801, 25.5221, 46.8322, 90.2127, 177.755, 353.103", \
-            "10.8979, 15.8212, 25.8858, 47.0439, 90.3716, 177.862, 353.273", \
-            "11.6496, 16.4725, 26.3481, 47.309, 90.5199, 177.915, 353.363", \
-            "12.7003, 17.4214, 27.075, 47.7372, 90.7032, 177.905, 353.337", \
-            "13.9383, 18.5808, 28.0317, 48.3508, 90.979, 177.902, 353.231", \
-            "15.7342, 20.2926, 29.5261, 49.4236, 91.5831, 178.091, 353.19", \
-            "17.8879, 22.3427, 31.3837, 50.9049, 92.6023, 178.672, 353.48"\
+            "9.40611, 14.5756, 25.1737, 46.7166, 90.1589, 177.605, 352.378", \
+            "9.34515, 14.5234, 25.0707, 46.6361, 90.1561, 177.755, 352.608", \
+            "9.51516, 14.6812, 25.1492, 46.6471, 90.0909, 177.67, 352.801", \
+            "10.2536, 15.2853, 25.5246, 46.8364, 90.2173, 177.723, 353.054", \
+            "11.6547, 16.4713, 26.3359, 47.3008, 90.5164, 177.861, 353.311", \
+            "12.7072, 17.4221, 27.0633, 47.7372, 90.7123, 177.863, 353.303", \
+            "13.9493, 18.588, 28.0248, 48.3641, 91.0039, 177.879, 353.216", \
+            "15.7511, 20.3097, 29.5255, 49.4499, 91.6203, 178.08, 353.175", \
+            "17.9064, 22.3669, 31.3849, 50.933, 92.6362, 178.651, 353.423"\
           );
         }
-        fall_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
+        fall_transition (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "8.62939, 12.754, 21.0081, 37.8259, 72.0372, 141.2, 280.012", \
-            "8.56257, 12.7469, 20.9787, 37.8274, 72.1315, 141.431, 280.12", \
-            "8.71636, 12.8929, 21.0364, 37.811, 72.036, 141.327, 280.144", \
-            "9.56215, 13.6272, 21.5341, 38.0745, 72.1686, 141.401, 280.376", \
-            "10.3343, 14.317, 22.0695, 38.4452, 72.4267, 141.549, 280.526", \
-            "11.2122, 15.1175, 22.7318, 38.9231, 72.7263, 141.672, 280.619", \
-            "12.363, 16.1968, 23.6814, 39.6184, 73.1059, 141.764, 280.643", \
-            "13.6322, 17.423, 24.8169, 40.4769, 73.5729, 141.879, 280.617", \
-            "15.4253, 19.1763, 26.4841, 41.8194, 74.425, 142.243, 280.65", \
-            "17.6064, 21.2878, 28.5078, 43.5739, 75.7501, 143.066, 280.977"\
+            "8.62729, 12.7724, 21.0636, 37.9603, 72.1273, 141.188, 280.147", \
+            "8.5658, 12.7522, 20.9879, 37.8766, 72.1927, 141.475, 280.172", \
+            "8.7076, 12.9099, 21.0644, 37.8421, 72.0721, 141.373, 280.146", \
+            "9.55996, 13.6449, 21.5507, 38.0826, 72.1643, 141.402, 280.378", \
+            "11.2148, 15.1211, 22.711, 38.914, 72.7192, 141.671, 280.622", \
+            "12.3643, 16.1991, 23.6492, 39.6172, 73.1129, 141.774, 280.641", \
+            "13.642, 17.4398, 24.7846, 40.4917, 73.5949, 141.897, 280.609", \
+            "15.4555, 19.2316, 26.4662, 41.8548, 74.4609, 142.269, 280.651", \
+            "17.6501, 21.3879, 28.514, 43.6226, 75.7931, 143.102, 281.01"\
           );
         }
       }

@@ -102,64 +102,64 @@ library (cornerwatch_SL_tt_0p45v_125c) {
           index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.7519, 22.8143, 30.3384, 44.821, 72.9799, 128.848, 242.549", \
-            "20.0901, 24.1362, 31.5856, 46.0151, 74.1817, 130.001, 243.32", \
-            "22.8255, 26.8671, 34.3081, 48.7871, 77.0863, 133.007, 246.149", \
-            "27.2155, 31.3132, 38.8144, 53.3703, 81.7927, 137.792, 250.708", \
-            "30.2166, 34.3983, 41.9979, 56.6129, 85.0771, 141.077, 253.813", \
-            "33.3617, 37.6593, 45.405, 60.0967, 88.5865, 144.571, 257.137", \
-            "37.2787, 41.7432, 49.7049, 64.508, 93.0217, 149.002, 261.424", \
-            "41.2889, 45.9343, 54.1255, 69.0456, 97.5902, 153.613, 265.99", \
-            "46.2339, 51.0974, 59.5539, 74.6109, 103.223, 159.387, 271.847", \
-            "51.2676, 56.3301, 65.021, 80.2203, 108.958, 165.369, 278.039"\
+            "18.8921, 23.0159, 30.4749, 44.8163, 73.1173, 129.428, 242.439", \
+            "20.111, 24.2014, 31.7017, 46.047, 74.3363, 130.64, 243.531", \
+            "22.7122, 26.7419, 34.3055, 48.7145, 76.9865, 133.197, 246.026", \
+            "27.264, 31.3315, 38.8487, 53.1922, 81.4463, 137.607, 250.386", \
+            "30.4243, 34.5827, 42.0907, 56.4122, 84.6932, 140.844, 253.561", \
+            "33.7108, 37.9842, 45.537, 59.9086, 88.2419, 144.373, 257.02", \
+            "37.7498, 42.1923, 49.8671, 64.3753, 92.7836, 148.887, 261.482", \
+            "41.8052, 46.4565, 54.3131, 68.9876, 97.469, 153.577, 266.19", \
+            "46.6682, 51.6077, 59.7503, 74.6237, 103.202, 159.409, 272.146", \
+            "51.4642, 56.6946, 65.1637, 80.2427, 108.966, 165.395, 278.345"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.9397, 24.6634, 30.9882, 42.3511, 63.9277, 106.486, 192.896", \
-            "22.1652, 25.8618, 32.1452, 43.5021, 65.0735, 107.524, 193.868", \
-            "24.8935, 28.5422, 34.7903, 46.203, 67.8568, 110.249, 196.439", \
-            "29.6172, 33.3489, 39.7045, 51.2131, 72.9207, 115.284, 201.208", \
-            "33.0326, 36.8925, 43.4273, 55.049, 76.7983, 119.185, 204.962", \
-            "36.7507, 40.7672, 47.5505, 59.3357, 81.1442, 123.584, 209.238", \
-            "41.5847, 45.7934, 52.9185, 64.9502, 86.8556, 129.398, 214.945", \
-            "46.8065, 51.1853, 58.6464, 70.9422, 92.9729, 135.672, 221.185", \
-            "53.7078, 58.2512, 66.0705, 78.674, 100.91, 143.902, 229.514", \
-            "61.3686, 66.037, 74.1472, 87.0479, 109.584, 153.004, 238.907"\
+            "21.0749, 24.8248, 31.0789, 42.3483, 63.9996, 106.812, 192.724", \
+            "22.1786, 25.9204, 32.1992, 43.472, 65.1197, 107.889, 193.944", \
+            "24.7202, 28.4082, 34.729, 46.0832, 67.7403, 110.353, 196.395", \
+            "29.643, 33.3902, 39.7157, 51.0424, 72.6508, 115.157, 201.094", \
+            "33.3002, 37.1466, 43.5258, 54.8825, 76.5193, 119.038, 204.89", \
+            "37.2313, 41.1942, 47.7015, 59.1942, 80.9195, 123.476, 209.228", \
+            "42.2307, 46.3598, 53.0961, 64.8595, 86.7376, 129.357, 215", \
+            "47.4929, 51.8258, 58.8365, 70.9065, 92.9521, 135.678, 221.287", \
+            "54.2373, 58.8494, 66.2465, 78.6727, 100.946, 143.92, 229.652", \
+            "61.516, 66.4082, 74.2252, 87.0034, 109.592, 152.993, 239.047"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.3511, 22.1274, 38.1713, 70.8729, 137.175, 269.847, 535.55", \
-            "14.1272, 21.9793, 38.1357, 70.6792, 136.869, 269.712, 534.459", \
-            "14.2984, 22.1115, 38.2388, 70.5719, 136.587, 269.715, 533.913", \
-            "15.3345, 22.9443, 38.7494, 70.7827, 136.616, 269.864, 533.862", \
-            "16.415, 23.8842, 39.3985, 71.1619, 136.802, 269.935, 533.929", \
-            "17.792, 25.1387, 40.33, 71.7579, 137.107, 269.987, 534.054", \
-            "19.804, 27.034, 41.8301, 72.7935, 137.666, 270.086, 534.314", \
-            "22.1748, 29.3139, 43.7377, 74.2081, 138.508, 270.349, 534.733", \
-            "25.5031, 32.5468, 46.5787, 76.4668, 140.03, 271.113, 535.567", \
-            "29.3214, 36.2624, 49.98, 79.3557, 142.235, 272.602, 536.969"\
+            "14.3509, 22.1868, 38.1899, 70.8909, 137.001, 269.482, 535.832", \
+            "14.2851, 22.1083, 38.1477, 70.7627, 136.828, 269.288, 534.374", \
+            "14.3719, 22.1587, 38.2476, 70.7202, 136.75, 269.58, 533.76", \
+            "15.3412, 22.8681, 38.7193, 70.9283, 136.86, 269.997, 533.974", \
+            "16.4494, 23.7586, 39.3116, 71.2845, 137.036, 270.12, 534.208", \
+            "17.8504, 24.9707, 40.1778, 71.8559, 137.31, 270.148, 534.419", \
+            "19.8553, 26.8207, 41.6186, 72.8713, 137.816, 270.145, 534.647", \
+            "22.1947, 29.0774, 43.5136, 74.2872, 138.606, 270.283, 534.926", \
+            "25.4951, 32.3366, 46.415, 76.5909, 140.11, 270.952, 535.553", \
+            "29.3257, 36.1462, 49.9538, 79.5879, 142.386, 272.488, 536.827"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 57.5, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.2501, 18.6911, 29.7698, 52.3165, 98.0648, 190.601, 377.326", \
-            "13.0197, 18.5432, 29.749, 52.1976, 97.9361, 190.712, 376.916", \
-            "13.1428, 18.6622, 29.813, 52.0928, 97.7326, 190.716, 376.556", \
-            "14.0749, 19.5141, 30.3318, 52.2978, 97.7017, 190.614, 376.283", \
-            "15.167, 20.5523, 31.1188, 52.8191, 97.9841, 190.723, 376.406", \
-            "16.6465, 21.9819, 32.2869, 53.6769, 98.5174, 190.977, 376.724", \
-            "18.8651, 24.1348, 34.1362, 55.1329, 99.478, 191.433, 377.226", \
-            "21.4668, 26.6526, 36.3915, 57.0178, 100.797, 192.077, 377.741", \
-            "25.0477, 30.1086, 39.6096, 59.854, 102.951, 193.293, 378.445", \
-            "29.0872, 34.0029, 43.3506, 63.3036, 105.825, 195.264, 379.562"\
+            "13.2231, 18.771, 29.8042, 52.3218, 97.9804, 190.58, 377.305", \
+            "13.2099, 18.7413, 29.7793, 52.178, 97.8301, 190.447, 376.397", \
+            "13.1923, 18.7217, 29.8235, 52.1744, 97.8267, 190.636, 376.148", \
+            "14.0914, 19.3997, 30.2766, 52.4657, 97.9583, 190.659, 376.164", \
+            "15.3797, 20.4763, 31.0558, 52.9938, 98.2689, 190.797, 376.427", \
+            "17.0331, 21.9694, 32.2449, 53.8242, 98.7599, 191.034, 376.818", \
+            "19.2911, 24.1228, 34.1124, 55.2168, 99.6024, 191.411, 377.295", \
+            "21.7745, 26.5528, 36.3461, 57.0316, 100.788, 191.949, 377.695", \
+            "25.1629, 29.8981, 39.543, 59.8244, 102.837, 193.076, 378.238", \
+            "29.0737, 33.771, 43.3419, 63.32, 105.725, 195.079, 379.298"\
           );
         }
       }
@@ -365,64 +365,64 @@ library (cornerwatch_SL_tt_0p45v_125c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.77625, 10.5625, 13.2661, 15.9353, 20.5899, 26.565, 35.8216, 47.658, 63.3671, 89.4605, 173.151", \
-            "8.89231, 11.9073, 14.5918, 17.1984, 21.7501, 27.644, 36.8714, 48.7596, 64.5902, 90.8812, 174.876", \
-            "11.28, 14.5086, 17.1856, 19.7428, 24.193, 29.9815, 39.1037, 50.9208, 66.7186, 93.0287, 177.174", \
-            "14.6552, 18.7009, 21.9686, 24.8643, 29.5129, 35.2695, 44.2006, 55.762, 71.2731, 97.2813, 181.248", \
-            "17.1705, 21.9513, 25.8427, 29.2305, 34.4197, 40.4872, 49.5538, 61.0883, 76.4585, 102.206, 185.55", \
-            "19.2365, 24.646, 29.0724, 32.9212, 38.7312, 45.3005, 54.7781, 66.5375, 81.9779, 107.631, 190.31", \
-            "22.6885, 29.0925, 34.3642, 38.9608, 45.9143, 53.6431, 64.3631, 77.0621, 93.1169, 119.03, 200.718", \
-            "25.7185, 32.8456, 38.7497, 43.9202, 51.8296, 60.6771, 72.7948, 86.7277, 103.751, 130.33, 211.618", \
-            "30.5372, 38.5804, 45.3401, 51.3099, 60.593, 71.1492, 85.5821, 101.757, 120.739, 148.968, 230.811", \
-            "36.1396, 45.1118, 52.7869, 59.6314, 70.4003, 82.7938, 99.7787, 118.566, 140.028, 170.705, 254.845"\
+            "7.78195, 10.5627, 13.2669, 15.9409, 20.5998, 26.5687, 35.7981, 47.5935, 63.266, 89.3529, 173.16", \
+            "8.89482, 11.8798, 14.5663, 17.1989, 21.809, 27.7532, 36.9941, 48.8481, 64.6241, 90.8633, 174.913", \
+            "11.297, 14.4992, 17.1861, 19.769, 24.2807, 30.1385, 39.3044, 51.1061, 66.8499, 93.0862, 177.265", \
+            "14.6622, 18.6836, 21.9847, 24.9175, 29.6413, 35.4815, 44.4658, 56.0103, 71.4724, 97.4632, 181.795", \
+            "17.2015, 21.9309, 25.8504, 29.2743, 34.5469, 40.7123, 49.8292, 61.3165, 76.6048, 102.339, 186.25", \
+            "19.3088, 24.6319, 29.067, 32.9391, 38.8183, 45.4786, 54.9927, 66.6709, 81.9848, 107.592, 190.891", \
+            "22.816, 29.0977, 34.3567, 38.9598, 45.9439, 53.7139, 64.4196, 76.9897, 92.8578, 118.654, 200.932", \
+            "25.8537, 32.8648, 38.7594, 43.9341, 51.8479, 60.6871, 72.7512, 86.5632, 103.409, 129.835, 211.686", \
+            "30.6346, 38.6037, 45.3708, 51.3477, 60.6149, 71.1121, 85.4749, 101.634, 120.557, 148.641, 231.099", \
+            "36.1716, 45.1148, 52.8107, 59.6662, 70.4177, 82.7431, 99.698, 118.623, 140.202, 170.816, 255.749"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.22927, 9.72806, 12.1895, 14.6122, 18.8326, 24.2642, 32.7174, 43.5755, 58.0282, 82.0656, 159.168", \
-            "8.24537, 10.932, 13.3829, 15.749, 19.8606, 25.1935, 33.5883, 44.4633, 58.9972, 83.1671, 160.287", \
-            "10.0863, 12.9971, 15.516, 17.909, 22.0106, 27.2934, 35.6118, 46.42, 60.9134, 85.0905, 162.275", \
-            "12.2943, 16.024, 19.2429, 22.1181, 26.6236, 32.0182, 40.2408, 50.8305, 65.0331, 88.8585, 165.611", \
-            "13.6702, 18.1535, 22.038, 25.4602, 30.6081, 36.427, 44.9067, 55.5513, 69.6535, 93.2133, 169.22", \
-            "14.5818, 19.7213, 24.1331, 28.0118, 33.8116, 40.2203, 49.2466, 60.2343, 74.4944, 98.0219, 173.451", \
-            "15.6613, 21.8582, 27.091, 31.6904, 38.6438, 46.3113, 56.7828, 68.9406, 84.0337, 108.041, 182.975", \
-            "16.291, 23.2601, 29.1398, 34.3206, 42.2413, 51.0516, 63.0022, 76.548, 92.8098, 117.738, 192.9", \
-            "16.9543, 24.8624, 31.6412, 37.6519, 46.9484, 57.4189, 71.662, 87.5738, 106.064, 133.083, 209.94", \
-            "17.4077, 26.1591, 33.8258, 40.677, 51.3612, 63.5172, 80.1607, 98.6975, 119.892, 149.875, 230.498"\
+            "7.2333, 9.69493, 12.1397, 14.5677, 18.8084, 24.2506, 32.6848, 43.4972, 57.897, 81.8927, 159.15", \
+            "8.247, 10.8958, 13.3473, 15.7444, 19.9267, 25.3216, 33.7406, 44.5908, 59.0728, 83.1737, 160.382", \
+            "10.0893, 13.0106, 15.5426, 17.9501, 22.0946, 27.4406, 35.8176, 46.6335, 61.0766, 85.1284, 162.263", \
+            "12.2992, 16.0502, 19.2848, 22.1706, 26.7318, 32.2226, 40.5303, 51.113, 65.2228, 88.8808, 165.76", \
+            "13.7049, 18.1579, 22.0219, 25.4413, 30.6705, 36.6439, 45.2431, 55.8549, 69.8165, 93.1834, 169.492", \
+            "14.6504, 19.7176, 24.0729, 27.9201, 33.7761, 40.3468, 49.507, 60.4499, 74.5426, 97.8657, 173.691", \
+            "15.776, 21.8845, 27.0484, 31.592, 38.5336, 46.2842, 56.8325, 68.9215, 83.8379, 107.659, 183.033", \
+            "16.4191, 23.3238, 29.1597, 34.2935, 42.1685, 50.9814, 62.9305, 76.4001, 92.5264, 117.319, 192.853", \
+            "17.0592, 24.9429, 31.7126, 37.7003, 46.9476, 57.3531, 71.5131, 87.3858, 105.875, 132.878, 209.926", \
+            "17.4492, 26.1986, 33.8733, 40.7246, 51.3872, 63.4679, 80.0032, 98.5578, 119.897, 150.02, 230.728"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.9241, 17.16, 23.3007, 29.4287, 40.143, 53.9274, 75.4397, 103.223, 140.381, 202.3, 398.271", \
-            "11.4653, 17.2779, 23.3058, 29.4263, 40.1971, 54.0635, 75.6617, 103.499, 140.695, 202.696, 399.742", \
-            "13.9764, 19.0987, 24.6577, 30.4487, 40.8214, 54.3259, 75.5031, 102.955, 139.823, 201.546, 398.829", \
-            "20.1417, 24.9112, 29.9014, 35.118, 44.6064, 57.2014, 77.333, 103.869, 139.954, 200.955, 398.126", \
-            "25.893, 31.0157, 36.0386, 41.0838, 50.0752, 61.9703, 81.1483, 106.749, 141.942, 201.982, 398.018", \
-            "31.0584, 36.7691, 42.1192, 47.2527, 56.0969, 67.6005, 86.1113, 110.936, 145.264, 204.222, 398.398", \
-            "40.3142, 47.2054, 53.4373, 59.0973, 68.3004, 79.7299, 97.6354, 121.363, 154.159, 210.915, 400.446", \
-            "48.8702, 56.6662, 63.6851, 69.9778, 79.9332, 91.8171, 109.708, 132.778, 164.38, 219.263, 404.349", \
-            "63.1975, 72.0103, 80.0025, 87.2574, 98.6489, 111.712, 130.179, 152.751, 183.033, 235.688, 414.78", \
-            "81.1818, 90.7685, 99.598, 107.777, 120.667, 135.099, 154.523, 177.144, 206.782, 258.023, 432.006"\
+            "10.9234, 17.1709, 23.3304, 29.4731, 40.1961, 53.966, 75.4173, 103.092, 140.12, 201.953, 398.465", \
+            "11.4671, 17.2785, 23.304, 29.4319, 40.2243, 54.1106, 75.6971, 103.47, 140.564, 202.463, 399.77", \
+            "13.9541, 19.1257, 24.6808, 30.4606, 40.8288, 54.3498, 75.5683, 103.066, 139.96, 201.655, 398.864", \
+            "20.1563, 24.9842, 29.9018, 35.0288, 44.4205, 57.0258, 77.314, 104.077, 140.386, 201.603, 399.241", \
+            "25.8571, 30.9738, 35.8457, 40.7547, 49.6392, 61.6057, 81.0415, 106.918, 142.323, 202.552, 399.26", \
+            "30.9165, 36.5957, 41.7772, 46.7639, 55.5047, 67.1058, 85.8769, 110.907, 145.314, 204.273, 398.97", \
+            "40.0388, 46.9517, 53.092, 58.645, 67.7357, 79.1769, 97.1635, 120.857, 153.446, 209.856, 399.584", \
+            "48.5842, 56.4879, 63.5062, 69.7336, 79.5505, 91.3489, 109.185, 132.081, 163.317, 217.661, 402.83", \
+            "62.9878, 71.9842, 80.0364, 87.2524, 98.5014, 111.485, 129.966, 152.413, 182.284, 234.259, 413.375", \
+            "81.0465, 90.7987, 99.6744, 107.836, 120.701, 135.292, 155.103, 177.88, 207.218, 257.734, 431.686"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.086, 15.5079, 20.8538, 26.1848, 35.4966, 47.4557, 66.097, 90.1907, 122.473, 176.32, 346.923", \
-            "10.8287, 15.7704, 20.9257, 26.1918, 35.5015, 47.4889, 66.1424, 90.2183, 122.49, 176.374, 347.41", \
-            "13.6476, 18.024, 22.6142, 27.4776, 36.3551, 47.9891, 66.2192, 89.8777, 121.786, 175.391, 346.777", \
-            "19.5178, 23.9822, 28.0665, 32.3599, 40.4076, 51.1973, 68.4295, 91.1701, 122.191, 174.793, 345.458", \
-            "24.6016, 29.728, 34.0543, 38.2819, 45.9302, 56.1011, 72.4827, 94.367, 124.481, 175.929, 344.822", \
-            "29.4222, 35.1338, 39.8534, 44.2444, 51.8345, 61.7012, 77.5409, 98.7695, 128.094, 178.452, 345.276", \
-            "38.6212, 45.2521, 50.6809, 55.5341, 63.4917, 73.4134, 88.9297, 109.392, 137.507, 185.966, 348.388", \
-            "47.3911, 54.7109, 60.6987, 66.0122, 74.58, 84.9842, 100.718, 120.868, 148.171, 195.15, 353.447", \
-            "62.0979, 70.2567, 77.0472, 83.1284, 92.8783, 104.39, 120.932, 141.042, 167.556, 212.839, 365.428", \
-            "80.4538, 89.3504, 97.0297, 104.007, 115.134, 127.959, 145.608, 166.075, 192.307, 236.543, 384.328"\
+            "10.0743, 15.4785, 20.8073, 26.1374, 35.4728, 47.4533, 66.0636, 90.044, 122.162, 175.878, 346.989", \
+            "10.8363, 15.7277, 20.8945, 26.1708, 35.4932, 47.487, 66.1264, 90.1539, 122.351, 176.171, 347.479", \
+            "13.6673, 17.978, 22.5998, 27.4786, 36.3457, 47.9497, 66.169, 89.8691, 121.845, 175.489, 346.79", \
+            "19.5513, 23.9469, 28.0614, 32.3739, 40.4104, 51.1621, 68.4006, 91.2461, 122.445, 175.271, 346.331", \
+            "24.6225, 29.6984, 34.0837, 38.3616, 46.0273, 56.1568, 72.52, 94.4674, 124.708, 176.34, 345.739", \
+            "29.421, 35.0895, 39.9014, 44.3811, 52.0291, 61.8511, 77.6105, 98.7842, 128.079, 178.435, 345.555", \
+            "38.5443, 45.1361, 50.6985, 55.6723, 63.7128, 73.5783, 88.9068, 109.098, 136.897, 185.033, 347.424", \
+            "47.2613, 54.5547, 60.6849, 66.1074, 74.7261, 85.0563, 100.587, 120.414, 147.297, 193.824, 352.111", \
+            "61.9692, 70.1319, 77.0362, 83.1805, 92.9059, 104.346, 120.837, 140.814, 166.994, 211.781, 364.603", \
+            "80.4063, 89.3396, 97.0845, 104.081, 115.164, 128.029, 145.954, 166.641, 192.738, 236.467, 384.61"\
           );
         }
       }
@@ -469,60 +469,60 @@ library (cornerwatch_SL_tt_0p45v_125c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.4599, 24.2737, 31.5746, 45.8334, 73.8855, 129.529, 240.71", \
-            "21.644, 25.4328, 32.7298, 46.973, 75.0402, 130.85, 242.185", \
-            "24.1755, 27.8937, 35.1359, 49.3658, 77.4353, 133.288, 244.676", \
-            "28.326, 31.9441, 39.0679, 53.2462, 81.3221, 137.21, 248.707", \
-            "34.3244, 37.9176, 44.9567, 59.0135, 87.0063, 142.77, 254.221", \
-            "38.3978, 42.0424, 49.0553, 62.9934, 90.8608, 146.46, 257.757", \
-            "42.8222, 46.551, 53.538, 67.3295, 95.0318, 150.445, 261.543", \
-            "48.6231, 52.4681, 59.4201, 73.0235, 100.514, 155.729, 266.593", \
-            "54.8904, 58.8401, 65.7587, 79.1943, 106.507, 161.598, 272.299"\
+            "20.4453, 24.2746, 31.5732, 45.8198, 73.8671, 129.52, 240.684", \
+            "21.6318, 25.4396, 32.7382, 46.9751, 75.038, 130.849, 242.177", \
+            "24.1332, 27.8774, 35.1302, 49.3666, 77.436, 133.283, 244.665", \
+            "28.254, 31.9031, 39.0366, 53.2286, 81.3081, 137.195, 248.676", \
+            "34.2606, 37.882, 44.9157, 58.9844, 86.9894, 142.773, 254.194", \
+            "38.3503, 42.0149, 49.0141, 62.9641, 90.8495, 146.481, 257.747", \
+            "42.7915, 46.5239, 53.4918, 67.2991, 95.0218, 150.472, 261.541", \
+            "48.6089, 52.426, 59.3531, 72.9813, 100.492, 155.743, 266.582", \
+            "54.8864, 58.767, 65.6516, 79.1223, 106.457, 161.58, 272.256"\
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.1154, 22.1465, 25.6005, 31.603, 42.7619, 64.2742, 106.826", \
-            "20.7286, 22.746, 26.2238, 32.257, 43.4128, 64.9971, 107.704", \
-            "22.0809, 24.0604, 27.5156, 33.5915, 44.7709, 66.3724, 109.133", \
-            "24.5886, 26.6705, 30.1991, 36.3423, 47.5657, 69.1522, 111.908", \
-            "28.2018, 30.5341, 34.3602, 40.7741, 52.2219, 73.9238, 116.734", \
-            "30.4727, 32.9564, 37.0324, 43.7249, 55.4257, 77.3278, 120.294", \
-            "32.762, 35.3748, 39.721, 46.7537, 58.7797, 80.982, 124.211", \
-            "35.5256, 38.2714, 42.9452, 50.4255, 62.9134, 85.5881, 129.26", \
-            "38.2745, 41.1478, 46.1325, 54.0613, 67.0658, 90.3057, 134.543"\
+            "20.1237, 22.1457, 25.5989, 31.6029, 42.7604, 64.2769, 106.835", \
+            "20.7346, 22.7465, 26.2269, 32.2628, 43.4155, 64.9977, 107.709", \
+            "22.1087, 24.0773, 27.5254, 33.5975, 44.7717, 66.3703, 109.129", \
+            "24.6446, 26.7171, 30.229, 36.351, 47.5552, 69.1438, 111.892", \
+            "28.2252, 30.5617, 34.3824, 40.7792, 52.2154, 73.9265, 116.693", \
+            "30.4686, 32.958, 37.0342, 43.7237, 55.4348, 77.3565, 120.261", \
+            "32.7488, 35.3601, 39.7037, 46.7433, 58.7969, 81.027, 124.188", \
+            "35.5324, 38.2589, 42.9156, 50.4016, 62.9226, 85.6269, 129.235", \
+            "38.3263, 41.156, 46.1014, 54.0223, 67.0516, 90.3148, 134.49"\
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.5086, 28.3638, 44.2695, 76.3271, 140.989, 270.854, 530.664", \
-            "20.5012, 28.3277, 44.2259, 76.3893, 141.173, 271.008, 530.854", \
-            "20.6369, 28.4561, 44.2817, 76.4278, 141.219, 271, 530.873", \
-            "21.3163, 29.0796, 44.7024, 76.6312, 141.32, 271.091, 530.841", \
-            "22.8807, 30.4169, 45.6209, 77.0968, 141.524, 271.356, 530.505", \
-            "24.1413, 31.4676, 46.3943, 77.5245, 141.642, 271.456, 530.42", \
-            "25.6645, 32.7671, 47.4379, 78.1657, 141.786, 271.394, 530.358", \
-            "27.9376, 34.7731, 49.1494, 79.3344, 142.146, 271.199, 530.266", \
-            "30.7345, 37.3, 51.3803, 81.013, 142.937, 271.199, 530.276"\
+            "20.4931, 28.3375, 44.2675, 76.3443, 141.065, 270.961, 530.761", \
+            "20.492, 28.3198, 44.2179, 76.3277, 141.161, 271.088, 530.869", \
+            "20.5817, 28.4315, 44.2618, 76.3579, 141.201, 271.065, 530.896", \
+            "21.2043, 28.9948, 44.5961, 76.5736, 141.391, 271.197, 530.992", \
+            "22.8048, 30.3758, 45.5028, 77.0297, 141.566, 271.275, 530.611", \
+            "24.1012, 31.4916, 46.3532, 77.4824, 141.624, 271.198, 530.394", \
+            "25.6382, 32.8216, 47.4644, 78.1515, 141.729, 271.056, 530.273", \
+            "27.8871, 34.7786, 49.1723, 79.3146, 142.067, 270.901, 530.252", \
+            "30.6146, 37.1676, 51.2848, 80.9102, 142.814, 270.982, 530.408"\
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2781, 14.0839, 19.6822, 30.7818, 53.0137, 98.1651, 189.7", \
-            "11.2483, 14.0822, 19.6444, 30.7141, 52.9685, 98.2402, 189.804", \
-            "11.491, 14.2826, 19.7553, 30.7341, 52.9224, 98.2055, 189.686", \
-            "12.5096, 15.2149, 20.5342, 31.3038, 53.2646, 98.3227, 189.605", \
-            "14.728, 17.3881, 22.5068, 33.0107, 54.65, 99.1167, 189.831", \
-            "16.4754, 19.1382, 24.1893, 34.5718, 56.0043, 100.061, 190.331", \
-            "18.5173, 21.1938, 26.2338, 36.5267, 57.7421, 101.429, 191.256", \
-            "21.4057, 24.1003, 29.1739, 39.3959, 60.3685, 103.723, 193.088", \
-            "24.7683, 27.4744, 32.5986, 42.7879, 63.5949, 106.779, 195.82"\
+            "11.2652, 14.083, 19.684, 30.7723, 53.005, 98.1661, 189.712", \
+            "11.2425, 14.0943, 19.6529, 30.7101, 52.9618, 98.2244, 189.805", \
+            "11.4555, 14.2741, 19.7527, 30.731, 52.9182, 98.1954, 189.715", \
+            "12.4339, 15.174, 20.5011, 31.2871, 53.2553, 98.3155, 189.632", \
+            "14.6505, 17.3749, 22.4739, 32.986, 54.6505, 99.126, 189.839", \
+            "16.4006, 19.1538, 24.1746, 34.5523, 56.0152, 100.085, 190.344", \
+            "18.4374, 21.2197, 26.2312, 36.5125, 57.7561, 101.456, 191.274", \
+            "21.3108, 24.1008, 29.1586, 39.3756, 60.3677, 103.73, 193.092", \
+            "24.6545, 27.4148, 32.534, 42.7362, 63.5542, 106.736, 195.772"\
           );
         }
       }
@@ -535,60 +535,60 @@ library (cornerwatch_SL_tt_0p45v_125c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "12.7275, 16.3017, 23.3728, 29.525, 37.4078, 47.8607, 65.193, 85.9413, 120.495, 231.327", \
-            "13.3397, 16.8499, 23.901, 30.0737, 37.9844, 48.4836, 65.9094, 86.7629, 121.431, 232.372", \
-            "14.7278, 18.2381, 25.1942, 31.3023, 39.1524, 49.6118, 67.04, 87.9365, 122.663, 233.634", \
-            "17.2701, 21.1398, 28.247, 34.2934, 42.017, 52.3248, 69.591, 90.4008, 125.105, 236.069", \
-            "21.1978, 25.8547, 33.8853, 40.326, 48.2995, 58.7041, 75.8414, 96.3172, 130.465, 240.546", \
-            "24.3807, 29.5752, 38.4913, 45.5106, 54.0248, 64.8795, 82.3174, 102.773, 136.599, 245.517", \
-            "27.1966, 32.7724, 42.4227, 50.0057, 59.1102, 70.5385, 88.5306, 109.256, 143.112, 251.242", \
-            "31.575, 37.6744, 48.3987, 56.8618, 66.9452, 79.4146, 98.5984, 120.146, 154.585, 262.339", \
-            "36.5374, 43.2465, 55.1827, 64.6259, 75.8207, 89.5292, 110.271, 133.078, 168.717, 277.266"\
+            "12.7328, 16.3057, 23.3734, 29.525, 37.4062, 47.8547, 65.178, 85.9194, 120.476, 231.307", \
+            "13.3413, 16.8511, 23.9045, 30.0815, 37.9954, 48.4932, 65.9076, 86.7444, 121.401, 232.373", \
+            "14.7443, 18.2489, 25.2042, 31.3176, 39.173, 49.6331, 67.0498, 87.9266, 122.637, 233.611", \
+            "17.3038, 21.1609, 28.2492, 34.2876, 41.9976, 52.281, 69.5062, 90.2916, 125.018, 235.935", \
+            "21.2142, 25.8663, 33.8746, 40.3083, 48.2714, 58.6608, 75.7928, 96.3118, 130.58, 240.468", \
+            "24.3794, 29.5733, 38.4704, 45.4943, 54.02, 64.8963, 82.3996, 102.976, 136.989, 245.64", \
+            "27.1918, 32.7616, 42.3881, 49.9813, 59.11, 70.5809, 88.6717, 109.543, 143.598, 251.42", \
+            "31.5871, 37.6556, 48.3331, 56.8038, 66.9135, 79.4305, 98.7129, 120.388, 154.984, 262.375", \
+            "36.5839, 43.2206, 55.0692, 64.5048, 75.7126, 89.4518, 110.258, 133.144, 168.867, 276.975"\
           );
         }
         cell_fall (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "8.93828, 11.3968, 16.3445, 20.6436, 26.1328, 33.4072, 45.4652, 59.8809, 83.8423, 160.537", \
-            "9.70007, 12.1687, 17.0471, 21.3026, 26.7653, 34.0351, 46.1228, 60.5905, 84.6243, 161.447", \
-            "11.1634, 13.726, 18.586, 22.8117, 28.2433, 35.4888, 47.5713, 62.0584, 86.1218, 162.96", \
-            "13.3383, 16.3609, 21.6261, 25.9643, 31.4131, 38.6073, 50.5859, 64.9886, 88.9991, 165.875", \
-            "15.94, 19.8106, 26.287, 31.2671, 37.2405, 44.8284, 57.0306, 71.3756, 95.1293, 171.503", \
-            "17.5624, 22.025, 29.571, 35.287, 41.994, 50.2823, 63.1776, 77.9038, 101.821, 177.659", \
-            "18.7163, 23.6166, 32.053, 38.4517, 45.8834, 54.9284, 68.7194, 84.1251, 108.612, 184.448", \
-            "20.0243, 25.5235, 35.2286, 42.6433, 51.1952, 61.4828, 76.9043, 93.7361, 119.684, 196.69", \
-            "20.8534, 27.013, 38.0042, 46.4381, 56.1488, 67.7831, 85.0804, 103.683, 131.689, 211.457"\
+            "8.94071, 11.4153, 16.3451, 20.6279, 26.1079, 33.3774, 45.4329, 59.8542, 83.8387, 160.5", \
+            "9.70215, 12.1879, 17.062, 21.315, 26.7783, 34.0465, 46.1247, 60.5805, 84.6113, 161.445", \
+            "11.1685, 13.7311, 18.5918, 22.8284, 28.271, 35.5217, 47.5964, 62.0661, 86.1126, 162.918", \
+            "13.353, 16.38, 21.6372, 25.9661, 31.3931, 38.5517, 50.4788, 64.8565, 88.8981, 165.717", \
+            "15.942, 19.8306, 26.3004, 31.2705, 37.2263, 44.7921, 56.9878, 71.3861, 95.2838, 171.457", \
+            "17.5422, 22.0107, 29.5415, 35.2642, 41.9874, 50.3071, 63.2905, 78.1671, 102.313, 177.894", \
+            "18.6919, 23.5783, 31.9876, 38.4017, 45.8638, 54.9592, 68.8669, 84.4453, 109.169, 184.733", \
+            "20.0421, 25.4941, 35.1533, 42.5834, 51.1603, 61.483, 76.9871, 93.9442, 120.066, 196.803", \
+            "20.9876, 27.063, 37.9884, 46.428, 56.1448, 67.7812, 85.0981, 103.753, 131.848, 211.344"\
           );
         }
         rise_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "21.9589, 30.0933, 46.297, 60.4094, 78.5711, 102.844, 143.4, 192.127, 273.342, 532.944", \
-            "22.1817, 30.1696, 46.3074, 60.4206, 78.5907, 102.883, 143.484, 192.26, 273.519, 533.306", \
-            "23.5868, 31.2124, 47.0263, 60.9586, 78.9325, 103.027, 143.447, 192.164, 273.454, 533.422", \
-            "28.3847, 35.3492, 50.2021, 63.5296, 80.9081, 104.427, 144.258, 192.622, 273.69, 533.735", \
-            "39.4623, 46.1101, 59.8591, 72.2382, 88.5166, 110.766, 148.918, 195.821, 275.335, 533.682", \
-            "50.1704, 57.1099, 70.7074, 82.7067, 98.3685, 119.714, 156.389, 201.749, 279.292, 533.992", \
-            "60.3973, 67.7215, 81.5806, 93.5745, 109.018, 129.852, 165.478, 209.587, 285.343, 535.953", \
-            "77.6109, 85.5285, 100.147, 112.518, 128.064, 148.566, 183.106, 225.709, 299.086, 543.275", \
-            "99.0695, 107.613, 123.267, 136.25, 152.182, 172.707, 206.672, 248.246, 319.753, 557.811"\
+            "21.9422, 30.0666, 46.2934, 60.4325, 78.6137, 102.897, 143.45, 192.161, 273.347, 533.023", \
+            "22.1688, 30.1314, 46.2634, 60.3877, 78.568, 102.868, 143.474, 192.245, 273.488, 533.291", \
+            "23.5311, 31.1808, 47.0053, 60.9384, 78.9061, 102.993, 143.409, 192.131, 273.431, 533.444", \
+            "28.2571, 35.3454, 50.2715, 63.6053, 80.9719, 104.475, 144.298, 192.662, 273.72, 533.769", \
+            "39.31, 46.1023, 59.8912, 72.2684, 88.5375, 110.779, 148.924, 195.814, 275.292, 533.698", \
+            "50.0107, 57.0381, 70.6, 82.6083, 98.2895, 119.649, 156.318, 201.642, 279.127, 533.928", \
+            "60.2451, 67.5919, 81.3562, 93.3827, 108.882, 129.753, 165.374, 209.437, 285.127, 535.858", \
+            "77.4929, 85.3332, 99.7885, 112.234, 127.887, 148.46, 183.001, 225.553, 298.877, 543.208", \
+            "98.9649, 107.351, 122.786, 135.873, 151.952, 172.576, 206.56, 248.097, 319.58, 557.809"\
           );
         }
         fall_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "14.6647, 19.9703, 30.7986, 40.2475, 52.3596, 68.4895, 95.3916, 127.709, 181.566, 353.54", \
-            "15.099, 20.2736, 30.8639, 40.178, 52.1989, 68.3031, 95.2579, 127.642, 181.521, 353.56", \
-            "16.9858, 21.8082, 31.9247, 40.9627, 52.7273, 68.6033, 95.3536, 127.643, 181.499, 353.708", \
-            "22.2043, 26.5547, 35.7979, 44.2146, 55.3315, 70.5318, 96.5014, 128.246, 181.7, 353.573", \
-            "33.073, 37.4771, 46.1762, 53.8873, 64.0749, 78.1014, 102.374, 132.524, 184.151, 353.775", \
-            "43.5096, 48.2167, 57.0452, 64.6069, 74.416, 87.7539, 110.725, 139.389, 189.028, 355.092", \
-            "53.6661, 58.6147, 67.7077, 75.3547, 85.0877, 98.0854, 120.203, 147.752, 195.747, 358.172", \
-            "71.0333, 76.2789, 85.9004, 93.8935, 103.803, 116.659, 138.038, 164.416, 210.45, 367.414", \
-            "92.8853, 98.4823, 108.864, 117.367, 127.651, 140.649, 161.776, 187.499, 232.138, 383.908"\
+            "14.6621, 19.9635, 30.7964, 40.2486, 52.3614, 68.4899, 95.3886, 127.701, 181.551, 353.501", \
+            "15.1077, 20.2785, 30.8635, 40.1782, 52.1986, 68.3002, 95.2482, 127.624, 181.492, 353.519", \
+            "16.9811, 21.8148, 31.9241, 40.9627, 52.7273, 68.6007, 95.3427, 127.623, 181.474, 353.705", \
+            "22.1951, 26.5951, 35.8278, 44.2373, 55.3503, 70.5509, 96.5226, 128.266, 181.713, 353.585", \
+            "33.0292, 37.5146, 46.1677, 53.8666, 64.0532, 78.0849, 102.362, 132.504, 184.109, 353.81", \
+            "43.3624, 48.1119, 56.8887, 64.4861, 74.3369, 87.6993, 110.663, 139.29, 188.877, 355.075", \
+            "53.4424, 58.3657, 67.4163, 75.1586, 84.9815, 98.0255, 120.132, 147.63, 195.564, 358.135", \
+            "70.8004, 75.8771, 85.4391, 93.6055, 103.671, 116.61, 137.999, 164.344, 210.34, 367.429", \
+            "92.7195, 97.9882, 108.215, 116.929, 127.42, 140.554, 161.755, 187.504, 232.166, 384.016"\
           );
         }
       }

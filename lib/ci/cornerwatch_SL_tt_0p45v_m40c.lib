@@ -38,7 +38,7 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-    index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
   }
   lu_table_template (delay_template_10x7) {
     variable_1 : input_net_transition;
@@ -90,64 +90,64 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.8452, 22.7089, 29.7086, 43.1305, 69.2541, 120.949, 226.451", \
-            "20.3148, 24.1199, 30.9998, 44.3274, 70.3942, 122.008, 227.036", \
-            "23.5794, 27.3497, 34.2172, 47.5817, 73.8192, 125.742, 230.763", \
-            "29.3673, 33.1984, 40.0547, 53.3821, 79.8332, 132.147, 237.118", \
-            "34.1591, 38.0979, 44.9433, 58.1943, 84.7134, 137.115, 241.856", \
-            "38.1945, 42.2355, 49.1069, 62.3237, 88.845, 141.194, 245.682", \
-            "44.0278, 48.2114, 55.1964, 68.447, 94.9058, 147.056, 251.188", \
-            "50.085, 54.3989, 61.5765, 74.9406, 101.288, 153.183, 257.055", \
-            "57.6391, 62.0887, 69.5361, 83.0718, 109.285, 160.945, 264.73", \
-            "65.3996, 69.9586, 77.6392, 91.326, 117.478, 169.103, 273.096"\
+            "18.8729, 22.7132, 29.6126, 43.0471, 69.4261, 121.299, 225.623", \
+            "20.3976, 24.1904, 31.0472, 44.4599, 70.7066, 122.252, 225.917", \
+            "23.5292, 27.2707, 34.227, 47.7443, 74.0339, 125.68, 229.362", \
+            "29.3639, 33.0917, 40.0199, 53.4297, 79.8268, 131.874, 235.909", \
+            "34.2022, 38.0379, 44.9243, 58.173, 84.5921, 136.817, 240.981", \
+            "38.245, 42.2023, 49.109, 62.2743, 88.6707, 140.919, 245.08", \
+            "44.0684, 48.1994, 55.2346, 68.3984, 94.7102, 146.851, 250.932", \
+            "50.1193, 54.4109, 61.6661, 74.9299, 101.118, 153.08, 257.097", \
+            "57.6767, 62.1425, 69.7008, 83.1271, 109.177, 160.979, 265.058", \
+            "65.4241, 70.0412, 77.8568, 91.4314, 117.43, 169.251, 273.609"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.5355, 23.8881, 29.6047, 40.1014, 60.2804, 99.9058, 180.217", \
-            "22.0855, 25.3687, 31.0119, 41.4659, 61.5985, 101.195, 181.562", \
-            "25.5938, 28.8424, 34.4619, 44.918, 65.1283, 104.868, 185.342", \
-            "32.2431, 35.6887, 41.3535, 51.7021, 71.9763, 111.845, 192.074", \
-            "38.3075, 41.9402, 47.5941, 57.8229, 78.1142, 118.026, 198.007", \
-            "43.6973, 47.4667, 53.1425, 63.3309, 83.6188, 123.52, 203.346", \
-            "51.7484, 55.6754, 61.5624, 71.8712, 92.1095, 131.886, 211.534", \
-            "60.4009, 64.4711, 70.779, 81.3953, 101.53, 141.079, 220.6", \
-            "71.798, 76.04, 82.9608, 94.0294, 114.033, 153.322, 232.873", \
-            "84.5284, 88.9112, 96.352, 107.79, 127.728, 166.964, 246.869"\
+            "20.5453, 23.8688, 29.5563, 40.0294, 60.2498, 100.022, 179.807", \
+            "22.1441, 25.4394, 31.1208, 41.5829, 61.6904, 101.25, 180.928", \
+            "25.54, 28.7884, 34.5374, 45.0664, 65.1855, 104.708, 184.435", \
+            "32.2336, 35.5778, 41.3127, 51.6967, 71.8951, 111.646, 191.476", \
+            "38.3687, 41.8857, 47.5611, 57.7807, 78.0419, 117.983, 197.832", \
+            "43.7749, 47.4493, 53.1422, 63.3111, 83.6263, 123.66, 203.458", \
+            "51.81, 55.6824, 61.6055, 71.9058, 92.2717, 132.294, 211.911", \
+            "60.4482, 64.4985, 70.8483, 81.4563, 101.805, 141.683, 221.089", \
+            "71.849, 76.1075, 83.0322, 94.0447, 114.303, 153.994, 233.31", \
+            "84.5716, 89.0057, 96.3781, 107.679, 127.857, 167.519, 247.078"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.8321, 18.6353, 32.6791, 61.0892, 117.363, 230.085, 458.825", \
-            "11.8752, 18.6601, 32.5698, 60.741, 117.054, 230.047, 458.126", \
-            "11.8781, 18.7396, 32.5616, 60.514, 116.998, 230.621, 458.465", \
-            "12.2065, 19.0299, 32.7388, 60.6128, 117.251, 231.27, 459.107", \
-            "12.889, 19.5218, 33.0751, 60.8961, 117.479, 231.426, 459.213", \
-            "13.6417, 20.1013, 33.4759, 61.2089, 117.642, 231.396, 459.153", \
-            "14.9221, 21.1578, 34.2182, 61.7483, 117.838, 231.227, 459.043", \
-            "16.4522, 22.4751, 35.1723, 62.4098, 118.045, 231.026, 459.019", \
-            "18.5769, 24.3642, 36.6145, 63.4056, 118.433, 230.918, 459.16", \
-            "20.9451, 26.5335, 38.3889, 64.6922, 119.135, 231.143, 459.561"\
+            "11.8623, 18.6876, 32.6094, 60.9203, 117.733, 230.906, 458.439", \
+            "11.8878, 18.6629, 32.5359, 60.8001, 117.482, 230.301, 456.882", \
+            "11.8705, 18.684, 32.5649, 60.7126, 117.361, 230.542, 457.089", \
+            "12.1907, 18.9645, 32.7421, 60.7103, 117.304, 230.907, 457.726", \
+            "12.9039, 19.4886, 33.0756, 60.9157, 117.335, 230.949, 457.853", \
+            "13.6717, 20.0873, 33.4762, 61.1927, 117.394, 230.908, 457.843", \
+            "14.9501, 21.1483, 34.2128, 61.7077, 117.532, 230.847, 457.841", \
+            "16.4653, 22.4571, 35.1492, 62.356, 117.769, 230.881, 457.955", \
+            "18.573, 24.3395, 36.5627, 63.3427, 118.285, 231.165, 458.313", \
+            "20.934, 26.5166, 38.3243, 64.6419, 119.178, 231.827, 459.004"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.6127, 15.5376, 25.4756, 45.6437, 86.1056, 167.297, 332.263", \
-            "10.6573, 15.5443, 25.4572, 45.4047, 85.7624, 167.223, 332.053", \
-            "10.6782, 15.6394, 25.5059, 45.2847, 85.6962, 167.765, 332.724", \
-            "10.8704, 15.8643, 25.6211, 45.366, 85.8937, 168.285, 333.127", \
-            "11.5422, 16.3677, 25.9936, 45.697, 86.1527, 168.46, 333.115", \
-            "12.3897, 17.0811, 26.5489, 46.1212, 86.3945, 168.516, 333.101", \
-            "13.9169, 18.4746, 27.6635, 46.9151, 86.7729, 168.511, 333.136", \
-            "15.7572, 20.1845, 29.0675, 47.9219, 87.2528, 168.502, 333.19", \
-            "18.2419, 22.4966, 31.035, 49.426, 88.1101, 168.686, 333.258", \
-            "20.9249, 25.0162, 33.2859, 51.3026, 89.4334, 169.318, 333.482"\
+            "10.6375, 15.629, 25.514, 45.6164, 86.2609, 167.765, 331.924", \
+            "10.6344, 15.5263, 25.3864, 45.4822, 86.0247, 167.249, 330.883", \
+            "10.6585, 15.5883, 25.4599, 45.5065, 85.9925, 167.448, 331.231", \
+            "10.8448, 15.8065, 25.6126, 45.5528, 86.005, 167.707, 331.581", \
+            "11.5735, 16.3359, 25.9689, 45.7945, 86.1354, 167.835, 331.651", \
+            "12.4455, 17.0745, 26.5192, 46.162, 86.3004, 167.915, 331.724", \
+            "13.9716, 18.5088, 27.6725, 46.9293, 86.6151, 168.012, 331.873", \
+            "15.795, 20.2616, 29.1692, 47.9598, 87.0785, 168.17, 332.024", \
+            "18.2638, 22.625, 31.2852, 49.5205, 87.9746, 168.613, 332.245", \
+            "20.949, 25.1998, 33.6779, 51.4757, 89.4091, 169.543, 332.747"\
           );
         }
       }
@@ -355,66 +355,66 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         timing_type : combinational;
         cell_rise (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 8.28, 11.52, 23.04");
           values ( \
-            "7.74173, 10.3277, 12.8489, 15.335, 19.6654, 25.2206, 33.8222, 44.7941, 59.3152, 83.4318, 161.497", \
-            "9.17611, 11.915, 14.4888, 16.9802, 21.272, 26.7749, 35.3579, 46.3707, 60.9703, 85.1825, 163.049", \
-            "12.3139, 15.2658, 17.9455, 20.5064, 24.8464, 30.3428, 38.9046, 49.9397, 64.6165, 88.9361, 166.759", \
-            "17.8172, 21.6131, 24.6283, 27.3481, 31.7297, 37.149, 45.6831, 56.8121, 71.6503, 96.2411, 174.663", \
-            "22.166, 26.8995, 30.531, 33.6795, 38.4331, 43.9951, 52.6303, 63.8314, 78.6567, 103.221, 181.821", \
-            "25.7643, 31.3208, 35.6364, 39.3439, 44.7652, 50.7795, 59.7429, 71.0747, 85.8543, 110.247, 188.614", \
-            "31.125, 37.8799, 43.2676, 47.89, 54.5975, 61.7638, 71.7562, 83.6552, 98.6149, 122.795, 200.335", \
-            "37.1295, 45.0634, 51.58, 57.1585, 65.3258, 74.0321, 85.6827, 98.8208, 114.553, 138.956, 215.693", \
-            "45.3354, 54.6132, 62.5624, 69.3965, 79.5268, 90.3989, 104.649, 120.093, 137.673, 163.381, 240.419", \
-            "54.6022, 65.2636, 74.7509, 82.9921, 95.3387, 108.677, 126.017, 144.417, 164.689, 192.95, 272.579"\
+            "7.73764, 10.3377, 12.5611, 15.3654, 19.6912, 25.2359, 32.5977, 44.7783, 61.7144, 83.4353, 161.499", \
+            "9.17469, 11.9111, 14.1909, 17.0226, 21.3428, 26.8596, 34.1987, 46.3885, 63.3904, 85.2099, 163.28", \
+            "12.319, 15.2651, 17.6278, 20.508, 24.8456, 30.3573, 37.6895, 49.8837, 66.8983, 88.7042, 166.56", \
+            "17.8026, 21.609, 24.2743, 27.3289, 31.6973, 37.1319, 44.4288, 56.6931, 73.831, 95.7762, 173.917", \
+            "22.136, 26.8814, 30.1019, 33.6722, 38.4471, 44.0336, 51.393, 63.7137, 80.8756, 102.876, 181.244", \
+            "25.732, 31.2978, 35.1283, 39.3466, 44.7979, 50.8138, 58.4142, 70.8454, 87.9974, 109.972, 188.323", \
+            "31.1002, 37.8577, 42.6367, 47.8958, 54.6219, 61.7217, 70.1087, 83.0658, 100.465, 122.492, 200.498", \
+            "37.1137, 45.049, 50.8205, 57.1563, 65.3266, 73.9079, 83.616, 97.855, 116.239, 138.702, 216.308", \
+            "45.3241, 54.616, 61.6382, 69.3702, 79.4741, 90.1802, 102.073, 118.984, 139.793, 163.478, 241.373", \
+            "54.5893, 65.2769, 73.6364, 82.9366, 95.2317, 108.388, 122.991, 143.496, 167.683, 193.441, 273.587"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 8.28, 11.52, 23.04");
           values ( \
-            "7.15831, 9.43452, 11.6968, 13.9462, 17.8936, 22.991, 30.9151, 41.0394, 54.4494, 76.7376, 148.794", \
-            "8.4183, 10.8319, 13.1129, 15.3452, 19.2326, 24.2708, 32.1725, 42.3205, 55.7793, 78.118, 149.875", \
-            "10.8656, 13.6547, 16.0747, 18.3699, 22.2747, 27.2923, 35.1751, 45.3418, 58.8651, 81.2965, 152.996", \
-            "14.3638, 18.1585, 21.2311, 23.9029, 28.0714, 33.1881, 41.152, 51.3636, 64.9066, 87.4394, 159.569", \
-            "16.8179, 21.4282, 25.2088, 28.4601, 33.2844, 38.8286, 47.0914, 57.3854, 70.8454, 93.2576, 165.371", \
-            "18.6795, 24.0147, 28.4111, 32.2243, 37.8441, 44.0473, 52.8406, 63.3807, 76.8599, 99.1317, 170.951", \
-            "21.0933, 27.5702, 32.9108, 37.5591, 44.4619, 51.9381, 62.0127, 73.4304, 87.3654, 109.626, 180.76", \
-            "23.3385, 31.0055, 37.4144, 42.957, 51.218, 60.1694, 72.022, 85.0085, 100.108, 122.952, 193.697", \
-            "25.7867, 34.7819, 42.5865, 49.3084, 59.3164, 70.1947, 84.6092, 100.215, 117.694, 142.492, 214.479", \
-            "27.8997, 38.0695, 47.2419, 55.1934, 67.081, 80.0793, 97.3925, 116.134, 136.814, 165.003, 241.178"\
+            "7.14876, 9.44745, 11.4345, 13.973, 17.9352, 23.0462, 29.8395, 41.0713, 56.6865, 76.7304, 148.769", \
+            "8.41492, 10.8189, 12.8237, 15.3609, 19.2944, 24.3644, 31.1264, 42.3557, 58.0213, 78.1345, 150.074", \
+            "10.8755, 13.651, 15.7747, 18.3621, 22.2865, 27.3315, 34.0814, 45.3134, 60.9895, 81.0951, 152.883", \
+            "14.3501, 18.1537, 20.8703, 23.8786, 28.0354, 33.1641, 39.9765, 51.2353, 66.8849, 87.0159, 159.095", \
+            "16.7874, 21.4141, 24.77, 28.461, 33.2953, 38.8542, 45.9186, 57.2611, 72.8367, 92.9189, 165.032", \
+            "18.6441, 23.991, 27.8929, 32.2301, 37.8652, 44.0709, 51.5916, 63.2192, 78.8387, 98.8603, 170.74", \
+            "21.0639, 27.5405, 32.2615, 37.5259, 44.4169, 51.8616, 60.4825, 73.1017, 89.2578, 109.38, 180.625", \
+            "23.3282, 30.99, 36.628, 42.8683, 51.0823, 59.968, 70.0772, 84.4127, 101.967, 122.816, 193.615", \
+            "25.788, 34.793, 41.6398, 49.1821, 59.1165, 69.8794, 82.0794, 99.2977, 119.851, 142.837, 214.64", \
+            "27.88, 38.0816, 46.1337, 55.0667, 66.8721, 79.7012, 94.3071, 115.075, 139.65, 166.033, 241.784"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 8.28, 11.52, 23.04");
           values ( \
-            "9.3222, 14.7131, 20.0368, 25.3463, 34.6049, 46.457, 64.8353, 88.4541, 120.004, 172.697, 341.87", \
-            "9.59428, 14.6581, 19.8662, 25.1388, 34.4074, 46.3224, 64.7977, 88.4571, 119.955, 172.562, 341.974", \
-            "11.1269, 15.6669, 20.5214, 25.5347, 34.5419, 46.3375, 64.7918, 88.4974, 120.064, 172.661, 341.54", \
-            "15.7684, 19.806, 23.9991, 28.4594, 36.7493, 47.9105, 65.7569, 89.1545, 120.738, 173.63, 343.207", \
-            "20.3416, 24.4856, 28.5219, 32.6883, 40.3608, 50.7196, 67.6124, 90.3264, 121.499, 174.182, 343.952", \
-            "24.2575, 29.0137, 33.3375, 37.4708, 44.7383, 54.4303, 70.4723, 92.4536, 122.983, 175.003, 343.906", \
-            "29.8811, 36.0122, 41.242, 45.7489, 52.9639, 62.1418, 77.2797, 98.1664, 127.413, 177.792, 343.556", \
-            "35.9381, 43.5974, 50.0258, 55.3634, 63.3401, 72.7855, 87.612, 107.551, 135.341, 183.602, 344.681", \
-            "44.4526, 53.7346, 61.7026, 68.4022, 78.204, 88.9255, 104.132, 123.317, 149.559, 195.382, 350.579", \
-            "55.0161, 65.5398, 74.9499, 83.0825, 95.0237, 107.497, 123.737, 142.847, 168.255, 212.448, 362.782"\
+            "9.32841, 14.6914, 19.3447, 25.3098, 34.545, 46.359, 62.0715, 88.3004, 125.182, 172.711, 341.847", \
+            "9.62088, 14.6723, 19.2304, 25.1615, 34.424, 46.324, 62.145, 88.4213, 125.185, 172.609, 342.298", \
+            "11.1991, 15.6827, 19.9067, 25.5218, 34.5055, 46.2789, 62.0719, 88.3615, 125.092, 172.329, 341.259", \
+            "15.8152, 19.8045, 23.4603, 28.463, 36.7527, 47.9006, 63.1165, 88.9248, 125.499, 172.725, 341.671", \
+            "20.3312, 24.4873, 28.0138, 32.6905, 40.3737, 50.7341, 65.1215, 90.1707, 126.346, 173.407, 342.414", \
+            "24.23, 29.0199, 32.8058, 37.457, 44.7413, 54.4437, 68.0886, 92.3085, 127.773, 174.281, 342.535", \
+            "29.8777, 36.0191, 40.6092, 45.7101, 52.9433, 62.123, 74.9563, 97.8591, 131.745, 176.824, 342.473", \
+            "35.9688, 43.6013, 49.2571, 55.3195, 63.3044, 72.7534, 85.3531, 107.125, 139.124, 182.301, 343.972", \
+            "44.4776, 53.7255, 60.7666, 68.3788, 78.1902, 89.0276, 102.247, 123.316, 153.215, 194.016, 350.107", \
+            "54.9746, 65.494, 73.8504, 83.1222, 95.1795, 108.036, 122.619, 143.947, 172.648, 211.65, 362.321"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 8.28, 11.52, 23.04");
           values ( \
-            "8.68409, 13.376, 18.0198, 22.6471, 30.7386, 41.1321, 57.2832, 78.0492, 105.772, 152.022, 300.409", \
-            "9.05764, 13.4647, 17.9424, 22.4864, 30.5508, 40.9821, 57.2038, 77.9923, 105.66, 151.832, 300.145", \
-            "10.8075, 14.8513, 18.9949, 23.3017, 31.1446, 41.4042, 57.3916, 77.9771, 105.562, 151.758, 300.194", \
-            "15.3652, 19.6233, 23.1479, 26.878, 34.0055, 43.5491, 58.7458, 78.8297, 106.177, 152.313, 301.094", \
-            "19.2181, 24.0235, 27.7091, 31.4065, 38.1919, 47.0684, 61.4117, 80.8254, 107.576, 153.07, 301.195", \
-            "22.4344, 27.7157, 31.9771, 36.0392, 42.8925, 51.3985, 65.1205, 83.8925, 109.937, 154.535, 301.283", \
-            "27.3932, 33.4861, 38.7141, 43.4521, 50.798, 59.3433, 72.7224, 90.7776, 115.783, 158.795, 302.166", \
-            "33.1421, 40.1755, 46.3047, 51.6855, 59.8243, 69.0509, 82.8126, 100.622, 124.811, 166.199, 305.022", \
-            "41.4373, 49.5101, 56.7204, 62.9875, 72.516, 83.1404, 98.0073, 116.059, 139.719, 179.591, 312.953", \
-            "51.7205, 60.611, 68.943, 76.2615, 87.4672, 99.7708, 116.141, 134.922, 158.639, 197.803, 327.102"\
+            "8.67855, 13.3624, 17.4125, 22.6085, 30.7063, 41.1132, 54.9569, 78.0127, 110.364, 152.019, 300.386", \
+            "9.06706, 13.4655, 17.3826, 22.4853, 30.5481, 40.9837, 54.8941, 77.9873, 110.251, 151.842, 300.453", \
+            "10.8275, 14.8561, 18.4728, 23.2864, 31.1014, 41.3379, 55.032, 77.8961, 110.043, 151.538, 300.017", \
+            "15.3569, 19.6243, 22.7037, 26.8718, 34.0117, 43.5605, 56.5385, 78.7592, 110.571, 151.881, 300.35", \
+            "19.1638, 23.9943, 27.2456, 31.4005, 38.2116, 47.0972, 59.3177, 80.7941, 112.008, 152.817, 300.565", \
+            "22.3623, 27.6632, 31.4404, 36.0332, 42.9169, 51.4197, 63.0633, 83.76, 114.149, 154.209, 300.67", \
+            "27.3394, 33.4313, 38.0654, 43.446, 50.822, 59.329, 70.5794, 90.2435, 119.24, 157.964, 301.582", \
+            "33.1263, 40.1495, 45.5741, 51.6839, 59.8368, 69.005, 80.5422, 99.7436, 127.588, 164.959, 304.795", \
+            "41.4291, 49.5076, 55.8836, 62.9716, 72.4784, 83.1063, 95.8126, 115.477, 142.615, 178.488, 313.102", \
+            "51.6672, 60.5893, 67.9557, 76.222, 87.4373, 99.935, 114.372, 135.374, 162.572, 197.369, 327.183"\
           );
         }
       }
@@ -461,60 +461,60 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.2522, 23.9024, 30.8404, 44.4822, 71.3827, 124.473, 230.899", \
-            "21.7831, 25.3056, 32.2987, 45.9636, 72.7931, 125.899, 232.394", \
-            "24.8481, 28.2736, 35.2913, 48.9633, 75.7612, 128.853, 235.318", \
-            "30.1198, 33.5332, 40.4884, 54.1049, 80.9426, 134.143, 240.556", \
-            "37.9237, 41.3928, 48.305, 61.8945, 88.7571, 142.049, 248.361", \
-            "43.1144, 46.626, 53.5116, 67.0721, 93.9299, 147.185, 253.449", \
-            "48.5505, 52.1215, 59.0035, 72.4995, 99.3471, 152.554, 258.802", \
-            "55.4152, 59.0591, 65.9718, 79.3684, 106.202, 159.418, 265.725", \
-            "62.6579, 66.3321, 73.2775, 86.5975, 113.436, 166.779, 273.286"\
+            "20.2419, 23.8925, 30.8461, 44.5106, 71.3914, 124.445, 230.896", \
+            "21.7772, 25.3062, 32.2937, 45.9544, 72.7676, 125.87, 232.435", \
+            "24.8444, 28.2904, 35.2929, 48.9477, 75.736, 128.848, 235.375", \
+            "30.1178, 33.5606, 40.494, 54.101, 80.9321, 134.15, 240.585", \
+            "37.9082, 41.4047, 48.3087, 61.8975, 88.7541, 142.05, 248.354", \
+            "43.1013, 46.6075, 53.5065, 67.073, 93.9245, 147.18, 253.436", \
+            "48.5882, 52.0742, 58.9867, 72.4999, 99.3403, 152.547, 258.795", \
+            "55.5897, 59.0015, 65.9417, 79.3762, 106.204, 159.424, 265.742", \
+            "63.0239, 66.3031, 73.2392, 86.6212, 113.463, 166.822, 273.349"\
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.9338, 21.6825, 24.7473, 30.2427, 40.5401, 60.5207, 100.43", \
-            "21.2539, 22.9886, 26.1381, 31.6757, 41.9164, 61.9156, 101.953", \
-            "23.8315, 25.5051, 28.6527, 34.231, 44.477, 64.5258, 104.556", \
-            "28.6759, 30.3587, 33.4812, 39.03, 49.3287, 69.5281, 109.496", \
-            "36.238, 38.1531, 41.4698, 47.1343, 57.5804, 77.861, 117.723", \
-            "41.4854, 43.5552, 47.0165, 52.8584, 63.4222, 83.6204, 123.51", \
-            "47.1934, 49.4109, 53.051, 59.0781, 69.7803, 89.917, 129.876", \
-            "54.7022, 57.0855, 60.9855, 67.2352, 78.1233, 98.2894, 138.344", \
-            "62.8671, 65.3831, 69.5491, 76.0447, 87.1324, 107.448, 147.724"\
+            "19.9494, 21.6941, 24.7449, 30.2271, 40.5381, 60.5405, 100.437", \
+            "21.2586, 22.9966, 26.1486, 31.6843, 41.9356, 61.9459, 101.963", \
+            "23.8295, 25.509, 28.6629, 34.2431, 44.4926, 64.5407, 104.551", \
+            "28.6739, 30.3657, 33.4852, 39.0296, 49.3258, 69.5231, 109.476", \
+            "36.2262, 38.1606, 41.4714, 47.127, 57.569, 77.8558, 117.714", \
+            "41.4727, 43.5375, 47.0068, 52.8497, 63.4102, 83.6099, 123.505", \
+            "47.2382, 49.3702, 53.0347, 59.0771, 69.7752, 89.9038, 129.874", \
+            "54.9063, 57.0385, 60.9623, 67.2563, 78.1362, 98.2777, 138.34", \
+            "63.2605, 65.3427, 69.496, 76.0684, 87.1458, 107.419, 147.691"\
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.8976, 23.7417, 37.485, 65.291, 121.034, 232.142, 455.005", \
-            "16.9192, 23.7339, 37.4742, 65.2742, 120.988, 232.097, 455.361", \
-            "16.9353, 23.7407, 37.5282, 65.294, 120.773, 231.683, 455.139", \
-            "17.1495, 23.8784, 37.6328, 65.3227, 120.698, 231.535, 454.289", \
-            "17.7462, 24.3802, 37.9641, 65.4492, 120.822, 231.876, 453.734", \
-            "18.3735, 24.9124, 38.2939, 65.5836, 120.842, 231.917, 453.702", \
-            "19.2413, 25.6243, 38.7189, 65.7871, 120.867, 231.893, 453.908", \
-            "20.5504, 26.6968, 39.4, 66.1829, 121.02, 231.954, 454.507", \
-            "22.0714, 27.9775, 40.3348, 66.8213, 121.398, 232.218, 455.394"\
+            "16.9021, 23.7669, 37.4722, 65.1375, 120.935, 232.354, 455.156", \
+            "16.9156, 23.7489, 37.5082, 65.2924, 121.071, 232.368, 455.542", \
+            "16.9166, 23.7367, 37.5269, 65.3237, 120.84, 231.769, 455.254", \
+            "17.1384, 23.8823, 37.6337, 65.3312, 120.727, 231.54, 454.405", \
+            "17.7654, 24.3815, 37.9657, 65.4392, 120.826, 231.895, 453.843", \
+            "18.3842, 24.897, 38.2906, 65.5725, 120.841, 231.939, 453.79", \
+            "19.2491, 25.5981, 38.7189, 65.7861, 120.87, 231.911, 453.968", \
+            "20.5988, 26.6767, 39.4049, 66.1939, 121.023, 231.951, 454.512", \
+            "22.1978, 27.9749, 40.3232, 66.8174, 121.372, 232.148, 455.29"\
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.9888, 11.5129, 16.4589, 26.348, 46.1959, 86.0199, 166.799", \
-            "9.02632, 11.6036, 16.4931, 26.3241, 46.0985, 86.0135, 167.098", \
-            "9.03639, 11.6042, 16.4661, 26.2857, 45.9251, 85.7915, 166.874", \
-            "9.3976, 11.8714, 16.7608, 26.5453, 46.0309, 85.7774, 166.613", \
-            "10.4516, 12.9068, 17.7179, 27.3305, 46.6987, 86.2406, 166.59", \
-            "11.3814, 13.8491, 18.5496, 28.004, 47.2413, 86.662, 166.713", \
-            "12.542, 14.994, 19.5778, 28.8512, 47.8647, 87.1514, 166.945", \
-            "14.2198, 16.6339, 21.1071, 30.1535, 48.8253, 87.8935, 167.392", \
-            "16.1576, 18.5354, 22.9343, 31.7805, 50.1401, 88.9462, 168.132"\
+            "8.97716, 11.5074, 16.461, 26.3644, 46.1984, 86.0034, 166.796", \
+            "9.0169, 11.6085, 16.4875, 26.321, 46.0886, 85.9994, 167.107", \
+            "9.03254, 11.6186, 16.4612, 26.2757, 45.9097, 85.7966, 166.898", \
+            "9.40223, 11.8772, 16.7554, 26.541, 46.0118, 85.7774, 166.618", \
+            "10.4589, 12.9051, 17.7118, 27.3273, 46.6874, 86.2305, 166.564", \
+            "11.3828, 13.8396, 18.5439, 27.9999, 47.2361, 86.661, 166.695", \
+            "12.5556, 14.9781, 19.5745, 28.8501, 47.8616, 87.1591, 166.947", \
+            "14.2918, 16.6204, 21.1059, 30.1582, 48.8157, 87.8945, 167.405", \
+            "16.3207, 18.5351, 22.9259, 31.7819, 50.1097, 88.9133, 168.118"\
           );
         }
       }
@@ -525,62 +525,62 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         when : "B";
         cell_rise (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "12.7899, 16.1975, 19.1288, 22.8789, 28.7634, 36.3754, 48.1644, 63.1876, 83.079, 116.124, 222.587", \
-            "14.1683, 17.519, 20.4758, 24.2854, 30.2387, 37.8869, 49.69, 64.7105, 84.5855, 117.594, 223.956", \
-            "16.7505, 20.035, 22.9984, 26.8599, 32.8763, 40.5414, 52.2988, 67.2241, 86.9786, 119.867, 226.194", \
-            "21.4113, 25.0355, 28.1297, 32.0964, 38.1823, 45.8456, 57.5381, 72.392, 92.129, 125.113, 231.692", \
-            "28.6653, 33.4144, 37.1593, 41.6589, 48.2273, 56.179, 67.9893, 82.8503, 102.642, 135.783, 242.427", \
-            "33.812, 39.3531, 43.6493, 48.7233, 55.972, 64.5093, 76.8208, 91.9476, 111.837, 144.919, 251.237", \
-            "39.5166, 45.8908, 50.8435, 56.6485, 64.8316, 74.2974, 87.6066, 103.456, 123.752, 156.918, 262.797", \
-            "47.2035, 54.6682, 60.5203, 67.3426, 76.86, 87.7405, 102.771, 120.147, 141.586, 175.475, 281.498", \
-            "55.9058, 64.5762, 71.4123, 79.3519, 90.3505, 102.837, 119.923, 139.292, 162.486, 197.962, 305.637"\
+            "12.803, 16.2037, 19.5471, 22.8787, 28.7626, 36.3752, 48.1638, 63.1848, 83.0742, 116.121, 222.573", \
+            "14.173, 17.5238, 20.9036, 24.2904, 30.2422, 37.8875, 49.6856, 64.7018, 84.5757, 117.591, 223.962", \
+            "16.7489, 20.0384, 23.4325, 26.8667, 32.88, 40.5397, 52.2904, 67.2125, 86.9695, 119.87, 226.193", \
+            "21.4077, 25.0431, 28.5772, 32.099, 38.1834, 45.8458, 57.5341, 72.3811, 92.1139, 125.103, 231.637", \
+            "28.6584, 33.4294, 37.6836, 41.6629, 48.2282, 56.1813, 67.9904, 82.84, 102.62, 135.766, 242.371", \
+            "33.7986, 39.3307, 44.2229, 48.7164, 55.9625, 64.5003, 76.8149, 91.9343, 111.813, 144.903, 251.19", \
+            "39.5843, 45.8283, 51.4763, 56.632, 64.82, 74.2872, 87.6041, 103.448, 123.731, 156.896, 262.754", \
+            "47.5186, 54.5891, 61.2319, 67.309, 76.8605, 87.7549, 102.798, 120.165, 141.58, 175.456, 281.5", \
+            "56.5407, 64.52, 72.2038, 79.2741, 90.3476, 102.875, 119.986, 139.345, 162.51, 197.978, 305.745"\
           );
         }
         cell_fall (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "8.81081, 11.1434, 13.1466, 15.6972, 19.6763, 24.815, 32.8012, 43.0047, 56.5221, 78.9686, 151.042", \
-            "10.008, 12.314, 14.3386, 16.921, 20.9219, 26.0566, 34.0276, 44.2385, 57.7976, 80.3292, 152.652", \
-            "12.245, 14.5475, 16.5887, 19.1954, 23.2033, 28.3069, 36.2126, 46.3643, 59.8864, 82.4063, 154.782", \
-            "15.8307, 18.5805, 20.8475, 23.649, 27.813, 32.9672, 40.8215, 50.8669, 64.2963, 86.796, 159.275", \
-            "20.8502, 24.6478, 27.5757, 31.0209, 35.9216, 41.7005, 50.0456, 60.2789, 73.7113, 96.1957, 168.584", \
-            "24.0312, 28.5809, 32.0324, 36.0332, 41.6588, 48.1748, 57.2943, 68.0673, 81.8142, 104.402, 176.41", \
-            "27.1961, 32.5541, 36.6578, 41.3565, 47.8627, 55.3032, 65.5483, 77.3181, 91.8354, 114.898, 186.686", \
-            "30.8933, 37.3102, 42.3313, 48.0432, 55.7974, 64.5186, 76.4457, 89.961, 106.073, 130.491, 203.304", \
-            "34.3529, 41.9021, 47.891, 54.7089, 63.8659, 74.0296, 87.8642, 103.447, 121.667, 148.352, 224.24"\
+            "8.80214, 11.1252, 13.427, 15.7067, 19.7094, 24.8695, 32.8527, 43.026, 56.5089, 78.9436, 151.029", \
+            "10.0077, 12.3134, 14.6267, 16.917, 20.9134, 26.0451, 34.0035, 44.1922, 57.7349, 80.2829, 152.721", \
+            "12.2522, 14.5589, 16.8932, 19.2049, 23.2012, 28.2924, 36.186, 46.3325, 59.8636, 82.4247, 154.896", \
+            "15.8295, 18.5866, 21.167, 23.6516, 27.8149, 32.9616, 40.7997, 50.8326, 64.2675, 86.8072, 159.27", \
+            "20.8391, 24.6609, 27.9813, 31.0334, 35.9471, 41.736, 50.0774, 60.2937, 73.7167, 96.2236, 168.499", \
+            "24.0146, 28.5632, 32.4877, 36.0346, 41.6735, 48.2023, 57.3277, 68.0905, 81.8293, 104.438, 176.353", \
+            "27.2538, 32.5072, 37.1731, 41.3414, 47.8573, 55.3032, 65.5522, 77.313, 91.8222, 114.907, 186.667", \
+            "31.1408, 37.2459, 42.9259, 48.0008, 55.7847, 64.5164, 76.4472, 89.9509, 106.05, 130.492, 203.378", \
+            "34.8245, 41.8571, 48.5821, 54.6425, 63.8728, 74.0814, 87.944, 103.53, 121.745, 148.468, 224.531"\
           );
         }
         rise_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "18.273, 25.1831, 31.2716, 39.0615, 51.1944, 66.8513, 91.2291, 122.557, 164.303, 233.851, 456.638", \
-            "18.3136, 25.1101, 31.1818, 39.0048, 51.2036, 66.9236, 91.3933, 122.823, 164.641, 234.166, 456.637", \
-            "18.8589, 25.5538, 31.538, 39.2743, 51.37, 66.9809, 91.3267, 122.652, 164.366, 233.765, 456.345", \
-            "21.3458, 27.6833, 33.4074, 40.8449, 52.5418, 67.7727, 91.7207, 122.683, 164.023, 233.01, 455.744", \
-            "28.0033, 34.0446, 39.3201, 46.1844, 57.1336, 71.6203, 94.6927, 124.815, 165.323, 233.393, 455.058", \
-            "33.4533, 39.9124, 45.1208, 51.7969, 62.4261, 76.4331, 98.7493, 128.097, 167.885, 235.144, 454.84", \
-            "39.4912, 46.7305, 52.2857, 59.1995, 69.8901, 83.6044, 105.16, 133.581, 172.44, 238.622, 455.621", \
-            "47.7753, 56.2166, 62.6628, 70.4106, 81.748, 95.5222, 116.456, 143.807, 181.45, 246.184, 459.836", \
-            "57.7979, 67.5577, 75.1338, 84.0041, 96.3588, 110.583, 131.387, 158.108, 194.857, 258.372, 468.964"\
+            "18.2934, 25.2248, 32.1573, 39.0487, 51.123, 66.7249, 91.0936, 122.494, 164.369, 234.064, 456.79", \
+            "18.3145, 25.1255, 32.0721, 39.0324, 51.2364, 66.9646, 91.4712, 122.978, 164.897, 234.516, 456.839", \
+            "18.8554, 25.5636, 32.408, 39.2928, 51.4032, 67.0311, 91.3969, 122.74, 164.471, 233.889, 456.445", \
+            "21.3411, 27.6996, 34.2442, 40.8598, 52.5636, 67.8023, 91.7513, 122.7, 164.018, 232.998, 455.804", \
+            "27.9901, 34.0466, 40.0797, 46.1924, 57.1537, 71.6538, 94.7373, 124.856, 165.346, 233.405, 455.098", \
+            "33.4375, 39.876, 45.8283, 51.7791, 62.4272, 76.4503, 98.7803, 128.13, 167.908, 235.163, 454.851", \
+            "39.5579, 46.6654, 52.9943, 59.1592, 69.879, 83.6064, 105.164, 133.582, 172.442, 238.644, 455.63", \
+            "48.0611, 56.1461, 63.4399, 70.3494, 81.7478, 95.5394, 116.457, 143.79, 181.441, 246.237, 459.9", \
+            "58.348, 67.51, 76.0119, 83.9103, 96.3699, 110.637, 131.43, 158.134, 194.908, 258.527, 469.184"\
           );
         }
         fall_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "11.9515, 16.5628, 20.6316, 25.8658, 34.0425, 44.5741, 60.9235, 81.9067, 109.87, 156.468, 305.573", \
-            "12.1753, 16.7721, 20.7994, 25.9848, 34.106, 44.5993, 60.9409, 81.943, 109.931, 156.567, 306.183", \
-            "13.206, 17.5742, 21.4393, 26.4969, 34.5011, 44.881, 61.0589, 81.8575, 109.605, 155.984, 305.866", \
-            "16.3327, 20.3536, 23.9263, 28.6905, 36.3588, 46.4029, 62.1649, 82.5615, 109.923, 155.87, 305.402", \
-            "22.4396, 26.847, 30.5283, 35.0868, 42.2236, 51.5833, 66.4216, 85.9133, 112.441, 157.409, 305.222", \
-            "27.4903, 32.2652, 36.1022, 40.782, 47.9475, 57.1348, 71.5006, 90.323, 116.065, 160.019, 305.585", \
-            "33.477, 38.6932, 42.7772, 47.7798, 55.3048, 64.6491, 78.8653, 97.2159, 122.222, 165.04, 307.587", \
-            "41.8519, 47.8233, 52.4541, 58.0856, 66.3215, 76.1407, 90.5452, 108.689, 133.127, 174.82, 313.59", \
-            "51.8126, 58.7622, 64.1828, 70.6218, 79.7104, 90.1516, 105.009, 123.293, 147.565, 188.603, 324.12"\
+            "11.9622, 16.5709, 21.2198, 25.8686, 34.037, 44.5628, 60.9106, 81.8965, 109.863, 156.464, 305.55", \
+            "12.1847, 16.7768, 21.3821, 25.9924, 34.1106, 44.6013, 60.944, 81.9522, 109.951, 156.607, 306.235", \
+            "13.209, 17.5734, 22.0032, 26.5082, 34.5141, 44.8903, 61.0595, 81.8508, 109.6, 156.008, 305.989", \
+            "16.3303, 20.3438, 24.4453, 28.697, 36.3749, 46.4239, 62.1834, 82.5702, 109.92, 155.869, 305.442", \
+            "22.4545, 26.8536, 31.0506, 35.0957, 42.2312, 51.5969, 66.4455, 85.9369, 112.453, 157.414, 305.3", \
+            "27.4927, 32.2354, 36.6209, 40.779, 47.944, 57.1354, 71.5127, 90.3343, 116.063, 160.007, 305.646", \
+            "33.5304, 38.6106, 43.2968, 47.766, 55.3018, 64.6452, 78.8679, 97.2201, 122.22, 165.037, 307.613", \
+            "42.1491, 47.7085, 52.9906, 58.052, 66.3322, 76.1384, 90.523, 108.668, 133.125, 174.851, 313.599", \
+            "52.5141, 58.7, 64.7695, 70.5409, 79.703, 90.1274, 104.945, 123.236, 147.563, 188.685, 324.154"\
           );
         }
       }

@@ -37,7 +37,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
   lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
   lu_table_template (delay_template_9x9) {
@@ -93,63 +93,63 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.5533, 14.9176, 19.3279, 27.9033, 44.9936, 78.9741, 147.107", \
-            "13.4632, 15.9565, 20.3946, 28.9064, 45.9338, 79.9523, 148.242", \
-            "15.1529, 17.6608, 22.1008, 30.6485, 47.7398, 81.7961, 150.165", \
-            "17.727, 20.176, 24.5575, 33.102, 50.2482, 84.3187, 152.578", \
-            "21.0883, 23.6139, 27.9637, 36.4144, 53.5029, 87.5145, 155.582", \
-            "22.9384, 25.6047, 30.0277, 38.4431, 55.4741, 89.4498, 157.453", \
-            "24.5161, 27.3355, 31.9035, 40.3461, 57.3567, 91.3382, 159.33", \
-            "26.0413, 28.9893, 33.78, 42.3631, 59.4399, 93.5105, 161.567", \
-            "27.2323, 30.2183, 35.2245, 44.0496, 61.2979, 95.5426, 163.734"\
+            "12.4069, 14.86, 19.3337, 27.9403, 44.9845, 78.9621, 147.062", \
+            "13.3647, 15.8686, 20.3324, 28.9155, 45.969, 79.9863, 148.211", \
+            "15.1233, 17.6449, 22.0875, 30.6713, 47.7758, 81.8058, 150.149", \
+            "17.7026, 20.1794, 24.6083, 33.1799, 50.2966, 84.3108, 152.581", \
+            "20.9811, 23.4909, 27.9411, 36.4692, 53.5648, 87.522, 155.562", \
+            "23.0437, 25.6922, 30.2178, 38.7124, 55.7687, 89.7021, 157.655", \
+            "24.4457, 27.2266, 31.857, 40.3601, 57.4009, 91.3559, 159.305", \
+            "26.0242, 28.9456, 33.7648, 42.3761, 59.4675, 93.5284, 161.557", \
+            "27.2336, 30.2107, 35.2265, 44.0621, 61.3105, 95.5537, 163.725"\
           );
         }
         cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.028, 15.2913, 19.2837, 26.7726, 41.5704, 70.8555, 129.343", \
-            "14.0899, 16.4474, 20.4632, 27.8853, 42.5678, 71.823, 130.521", \
-            "16.2145, 18.5785, 22.5829, 30.0539, 44.8015, 74.0771, 132.958", \
-            "19.8201, 22.2043, 26.2359, 33.7566, 48.5407, 77.7987, 136.589", \
-            "25.3966, 27.8816, 32.0896, 39.72, 54.4557, 83.6229, 142.215", \
-            "29.3658, 31.9452, 36.2981, 44.0451, 58.7997, 87.9459, 146.455", \
-            "33.8123, 36.5183, 41.0254, 48.9131, 63.7582, 92.939, 151.4", \
-            "39.8448, 42.7559, 47.4647, 55.5296, 70.556, 99.8924, 158.418", \
-            "46.6002, 49.7635, 54.6975, 62.9436, 78.2017, 107.841, 166.652"\
+            "12.9232, 15.2402, 19.2999, 26.8242, 41.5516, 70.8058, 129.315", \
+            "13.9665, 16.3439, 20.4112, 27.9227, 42.6298, 71.8592, 130.487", \
+            "16.1116, 18.5357, 22.579, 30.0902, 44.8529, 74.0964, 132.933", \
+            "19.7775, 22.2366, 26.3299, 33.8511, 48.5853, 77.7952, 136.605", \
+            "25.3596, 27.8447, 32.0999, 39.7609, 54.497, 83.6308, 142.234", \
+            "29.8672, 32.4151, 36.8104, 44.6216, 59.4171, 88.5368, 147.036", \
+            "33.8196, 36.4639, 40.98, 48.9139, 63.792, 92.9488, 151.406", \
+            "39.9134, 42.7576, 47.4487, 55.5396, 70.5778, 99.8982, 158.426", \
+            "46.7238, 49.8212, 54.6969, 62.9406, 78.1909, 107.825, 166.642"\
           );
         }
         rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "8.71774, 13.0974, 22.43, 41.5173, 80.2349, 158.258, 314.957", \
-            "8.75502, 13.1831, 22.437, 41.4869, 80.2821, 158.391, 314.885", \
-            "9.01608, 13.4342, 22.5671, 41.5567, 80.3484, 158.472, 314.831", \
-            "9.71146, 14.076, 23.0186, 41.8214, 80.4571, 158.458, 314.819", \
-            "11.218, 15.4683, 24.1334, 42.5666, 80.85, 158.6, 314.953", \
-            "12.5038, 16.661, 25.1582, 43.3306, 81.3158, 158.82, 315.114", \
-            "14.0795, 18.1328, 26.4767, 44.385, 82.0222, 159.182, 315.325", \
-            "16.3852, 20.2956, 28.4737, 46.084, 83.2816, 159.938, 315.754", \
-            "19.1475, 22.8866, 30.9079, 48.2621, 85.0601, 161.208, 316.6"\
+            "8.5787, 13.1046, 22.4048, 41.5316, 80.3368, 158.378, 314.941", \
+            "8.52833, 13.1524, 22.4121, 41.527, 80.3446, 158.416, 314.939", \
+            "8.79762, 13.4221, 22.5576, 41.5879, 80.4056, 158.462, 314.97", \
+            "9.6907, 14.1272, 23.0391, 41.8419, 80.5086, 158.438, 315.009", \
+            "11.3249, 15.5156, 24.1602, 42.5757, 80.8811, 158.592, 315.129", \
+            "12.7667, 16.8468, 25.316, 43.429, 81.3977, 158.85, 315.266", \
+            "14.1128, 18.131, 26.4735, 44.348, 82.0145, 159.167, 315.402", \
+            "16.3376, 20.2754, 28.4652, 46.0341, 83.2661, 159.915, 315.768", \
+            "19.0357, 22.8705, 30.9255, 48.2354, 85.0698, 161.215, 316.609"\
           );
         }
         fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "8.14256, 11.6893, 19.102, 34.3575, 65.5619, 128.577, 255.256", \
-            "8.24281, 11.7862, 19.1378, 34.3388, 65.5085, 128.536, 255.186", \
-            "8.57708, 12.0201, 19.255, 34.4369, 65.5712, 128.651, 255.245", \
-            "9.45195, 12.8234, 19.8388, 34.8162, 65.7513, 128.66, 255.14", \
-            "11.1724, 14.536, 21.3089, 35.8348, 66.3083, 128.834, 255.267", \
-            "12.5341, 15.8788, 22.5449, 36.7753, 66.8815, 129.103, 255.5", \
-            "14.1561, 17.4612, 24.0436, 38.0071, 67.7163, 129.525, 255.728", \
-            "16.5158, 19.7366, 26.2331, 39.947, 69.21, 130.428, 256.108", \
-            "19.3666, 22.4553, 28.8674, 42.4187, 71.3399, 131.985, 256.934"\
+            "8.0407, 11.7031, 19.1047, 34.3631, 65.5384, 128.549, 255.245", \
+            "7.98695, 11.7446, 19.1326, 34.377, 65.541, 128.55, 255.184", \
+            "8.25035, 11.9926, 19.2662, 34.4353, 65.5589, 128.682, 255.371", \
+            "9.34583, 12.8926, 19.8895, 34.8069, 65.7168, 128.691, 255.369", \
+            "11.2131, 14.5818, 21.3421, 35.8382, 66.3209, 128.865, 255.359", \
+            "12.7487, 16.0542, 22.7167, 36.8943, 66.9914, 129.178, 255.539", \
+            "14.16, 17.4288, 24.0315, 37.971, 67.7264, 129.542, 255.697", \
+            "16.4892, 19.6934, 26.2246, 39.9007, 69.1992, 130.42, 256.064", \
+            "19.323, 22.4276, 28.8868, 42.4002, 71.3393, 131.992, 256.964"\
           );
         }
       }
@@ -348,63 +348,63 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.04764, 6.75489, 10.0773, 13.3084, 16.5187, 21.3243, 29.3077, 38.8426, 54.6529, 73.5793, 105.303", \
-            "6.07188, 7.88263, 11.1864, 14.3923, 17.5714, 22.3342, 30.2774, 39.8009, 55.6456, 74.6787, 106.672", \
-            "7.692, 9.74099, 13.3138, 16.6339, 19.8212, 24.5206, 32.353, 41.8223, 57.7088, 76.8852, 109.151", \
-            "10.138, 12.7092, 17.0413, 20.8193, 24.2598, 29.1202, 36.9697, 46.3506, 62.091, 81.1365, 113.133", \
-            "13.9571, 17.3093, 22.7674, 27.4548, 31.6569, 37.379, 46.0533, 55.8254, 71.5813, 90.2379, 121.23", \
-            "16.79, 20.6892, 26.9015, 32.2161, 36.9883, 43.4405, 53.0074, 63.44, 79.7018, 98.4715, 129.188", \
-            "20.0436, 24.5296, 31.5847, 37.564, 42.9287, 50.1703, 60.821, 72.2157, 89.4718, 108.832, 139.878", \
-            "24.5302, 29.7547, 37.9548, 44.813, 50.9385, 59.214, 71.3884, 84.2964, 103.387, 124.152, 156.515", \
-            "29.589, 35.5912, 45.0705, 52.9372, 59.9385, 69.4081, 83.367, 98.11, 119.6, 142.427, 177.03"\
+            "5.04808, 6.74901, 10.069, 13.3064, 16.5239, 21.3307, 29.3009, 38.8211, 54.6308, 73.5726, 105.3", \
+            "6.05802, 7.86919, 11.1394, 14.3423, 17.5439, 22.3415, 30.3123, 39.8403, 55.6734, 74.6807, 106.613", \
+            "7.68712, 9.74288, 13.2792, 16.563, 19.7597, 24.5113, 32.4288, 41.9514, 57.8373, 76.9477, 109.102", \
+            "10.1718, 12.7079, 17.0421, 20.7948, 24.2328, 29.1164, 37.0023, 46.3948, 62.1075, 81.1058, 113.097", \
+            "14.0122, 17.2831, 22.7678, 27.4535, 31.6681, 37.4233, 46.123, 55.8767, 71.5695, 90.1874, 121.285", \
+            "16.8514, 20.6584, 26.8793, 32.1893, 36.9837, 43.4891, 53.1103, 63.5431, 79.7504, 98.4835, 129.318", \
+            "20.1082, 24.5067, 31.5536, 37.5281, 42.9194, 50.2184, 60.9308, 72.3384, 89.5577, 108.89, 140.047", \
+            "25.1687, 30.4292, 38.7747, 45.7533, 51.9982, 60.4416, 72.8516, 85.9801, 105.329, 126.307, 159.007", \
+            "29.5838, 35.5604, 45.0452, 52.9166, 59.9199, 69.3869, 83.3421, 98.0916, 119.593, 142.434, 177.153"\
           );
         }
         cell_fall (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "4.73982, 6.29326, 9.32678, 12.3321, 15.3287, 19.8218, 27.3059, 36.2674, 51.1534, 68.988, 98.8568", \
-            "5.48205, 7.28249, 10.393, 13.3582, 16.2956, 20.7133, 28.1319, 37.0789, 52.012, 69.9592, 100.06", \
-            "6.29007, 8.4791, 12.1188, 15.3023, 18.2964, 22.6812, 29.9873, 38.8431, 53.7377, 71.7225, 101.878", \
-            "7.12532, 9.90012, 14.4631, 18.284, 21.6939, 26.4301, 33.9461, 42.818, 57.5873, 75.3469, 104.976", \
-            "7.77393, 11.4038, 17.0795, 21.926, 26.2767, 32.1626, 40.9257, 50.5624, 65.7194, 83.2999, 112.069", \
-            "7.80566, 12.0321, 18.4451, 23.9622, 28.9534, 35.6958, 45.5837, 56.1488, 72.1812, 90.1994, 119.07", \
-            "7.42626, 12.219, 19.4674, 25.7037, 31.3468, 38.9694, 50.1167, 61.8862, 79.3287, 98.3797, 128.155", \
-            "6.34031, 11.6762, 20.0602, 27.2457, 33.7051, 42.4266, 55.2256, 68.731, 88.495, 109.57, 141.581", \
-            "4.70295, 10.4487, 20.0209, 28.2033, 35.5167, 45.3976, 59.9774, 75.4349, 98.006, 121.781, 157.103"\
+            "4.7416, 6.29493, 9.32712, 12.3408, 15.3473, 19.8429, 27.3091, 36.2458, 51.1082, 68.9345, 98.8266", \
+            "5.47031, 7.2716, 10.3367, 13.2945, 16.2551, 20.7108, 28.1621, 37.1133, 52.0159, 69.9108, 99.9741", \
+            "6.3002, 8.47057, 12.0572, 15.2064, 18.2116, 22.6479, 30.0373, 38.9466, 53.8473, 71.7961, 101.977", \
+            "7.20893, 9.91227, 14.4551, 18.2615, 21.6716, 26.4163, 33.9339, 42.7913, 57.5365, 75.3149, 105.168", \
+            "7.89603, 11.3875, 17.064, 21.9155, 26.2822, 32.1973, 40.9736, 50.5733, 65.6391, 83.1824, 112.17", \
+            "7.92264, 11.998, 18.4058, 23.9231, 28.9347, 35.725, 45.668, 56.2293, 72.1795, 90.1395, 119.168", \
+            "7.52614, 12.1957, 19.4409, 25.6836, 31.3465, 39.0063, 50.1977, 61.9709, 79.3582, 98.3697, 128.269", \
+            "6.21873, 11.5429, 20.1044, 27.4555, 34.0391, 42.8952, 55.8737, 69.5796, 89.6479, 111.045, 143.526", \
+            "4.71283, 10.4159, 20.0594, 28.319, 35.6572, 45.5071, 59.9967, 75.3876, 97.9428, 121.762, 157.164"\
           );
         }
         rise_transition (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.58788, 10.0902, 17.2545, 24.4853, 31.7141, 42.5396, 60.586, 82.2994, 118.6, 162.226, 234.884", \
-            "7.54638, 10.7652, 17.566, 24.6226, 31.769, 42.5471, 60.574, 82.2665, 118.524, 162.153, 235.103", \
-            "10.0662, 13.0575, 19.3047, 25.9395, 32.7919, 43.2776, 61.0243, 82.5377, 118.643, 162.242, 235.559", \
-            "14.7301, 18.0443, 24.2171, 30.3511, 36.6332, 46.3435, 63.0869, 83.7615, 119.071, 162.363, 235.976", \
-            "22.8124, 27.0502, 34.2265, 40.4684, 46.4252, 55.3388, 70.6426, 89.7999, 123.181, 164.842, 236.425", \
-            "29.5249, 34.2519, 42.0703, 48.7625, 54.9634, 63.9271, 78.8708, 97.346, 129.482, 169.658, 238.826", \
-            "37.8847, 42.8992, 51.3066, 58.7171, 65.4965, 74.9723, 90.1183, 108.316, 139.496, 178.219, 244.74", \
-            "50.5374, 55.6165, 64.8479, 73.4504, 81.2506, 91.7876, 107.787, 126.183, 156.77, 194.13, 257.806", \
-            "66.6993, 71.6467, 81.8921, 91.8599, 100.83, 112.657, 129.883, 148.86, 179.387, 215.922, 277.469"\
+            "6.58712, 10.0886, 17.2461, 24.4639, 31.6917, 42.5356, 60.62, 82.3507, 118.635, 162.226, 234.843", \
+            "7.56029, 10.7788, 17.5788, 24.6269, 31.7695, 42.5579, 60.6118, 82.314, 118.545, 162.115, 234.932", \
+            "10.0538, 13.0625, 19.3058, 25.9315, 32.7746, 43.258, 61.0247, 82.5638, 118.655, 162.132, 235.109", \
+            "14.6158, 18.0375, 24.2524, 30.3692, 36.6229, 46.3047, 63.0511, 83.7649, 119.095, 162.267, 235.434", \
+            "22.7318, 27.0481, 34.2415, 40.4877, 46.4272, 55.323, 70.6444, 89.8586, 123.312, 164.952, 236.29", \
+            "29.4777, 34.272, 42.0844, 48.8053, 55.0046, 63.961, 78.9252, 97.4504, 129.651, 169.834, 238.877", \
+            "37.8014, 42.9355, 51.3194, 58.7562, 65.5408, 75.02, 90.1896, 108.419, 139.625, 178.339, 244.795", \
+            "52.1879, 57.4623, 66.7279, 75.4596, 83.4006, 94.1209, 110.303, 128.753, 159.244, 196.392, 259.705", \
+            "66.5737, 71.7214, 81.825, 91.7099, 100.684, 112.577, 129.877, 148.829, 179.217, 215.605, 277.073"\
           );
         }
         fall_transition (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.76845, 9.97738, 16.5855, 23.314, 30.0643, 40.2009, 57.1114, 77.4221, 111.298, 151.955, 219.725", \
-            "8.00276, 10.9503, 17.1591, 23.6519, 30.2469, 40.2416, 57.0432, 77.3053, 111.18, 151.929, 220.093", \
-            "10.6517, 13.6042, 19.3313, 25.4458, 31.7527, 41.4006, 57.7735, 77.6984, 111.249, 151.848, 220.226", \
-            "14.9526, 18.449, 24.4109, 30.2754, 36.1959, 45.2399, 60.7228, 79.7968, 112.34, 152.208, 220.033", \
-            "22.8391, 27.0842, 34.1101, 40.2886, 46.1538, 54.8237, 69.4389, 87.419, 118.286, 156.426, 221.768", \
-            "29.6634, 34.2898, 41.8345, 48.3977, 54.5378, 63.4017, 77.9619, 95.593, 125.625, 162.619, 225.964", \
-            "38.1836, 43.064, 51.105, 58.2298, 64.8488, 74.1911, 89.0814, 106.713, 136.281, 172.33, 233.764", \
-            "51.0594, 55.9839, 64.7852, 72.9058, 80.3297, 90.5146, 106.184, 124.226, 153.788, 189.172, 248.803", \
-            "67.5513, 72.3086, 82.0175, 91.317, 99.6903, 110.904, 127.621, 146.326, 176.285, 211.515, 270.068"\
+            "6.76977, 9.97524, 16.5902, 23.3087, 30.0625, 40.2214, 57.1625, 77.4694, 111.294, 151.894, 219.635", \
+            "8.09122, 10.9218, 17.1423, 23.6302, 30.2237, 40.2418, 57.0945, 77.3696, 111.182, 151.822, 219.843", \
+            "10.7949, 13.5846, 19.3184, 25.4023, 31.665, 41.2861, 57.6995, 77.6896, 111.259, 151.778, 219.979", \
+            "15.0863, 18.4671, 24.4623, 30.3215, 36.1939, 45.1738, 60.6368, 79.7422, 112.299, 152.113, 219.821", \
+            "23.1272, 27.1311, 34.11, 40.3246, 46.1819, 54.8275, 69.4527, 87.4759, 118.365, 156.457, 221.7", \
+            "29.9164, 34.3189, 41.8005, 48.3853, 54.5081, 63.3569, 77.9681, 95.6837, 125.774, 162.737, 226.005", \
+            "38.282, 43.0832, 51.0909, 58.2146, 64.803, 74.1299, 89.0848, 106.809, 136.433, 172.455, 233.838", \
+            "52.8035, 57.8435, 66.7356, 74.969, 82.4795, 92.7848, 108.614, 126.75, 156.313, 191.579, 251.001", \
+            "67.4265, 72.3551, 82.0284, 91.2982, 99.6732, 110.92, 127.651, 146.289, 176.088, 211.17, 269.671"\
           );
         }
       }
@@ -451,56 +451,56 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.8816, 14.9768, 19.0005, 26.8641, 42.3853, 72.9905, 134.052", \
-            "13.8441, 15.9083, 19.9101, 27.7467, 43.2152, 73.8698, 135.183", \
-            "15.4985, 17.5412, 21.5534, 29.3894, 44.8297, 75.4504, 136.828", \
-            "17.9286, 19.9389, 23.9274, 31.7322, 47.1428, 77.7023, 139.031", \
-            "21.3588, 23.3051, 27.1609, 34.8482, 50.1774, 80.6974, 141.997", \
-            "26.0359, 27.9677, 31.7468, 39.2516, 54.3392, 84.6955, 145.894", \
-            "29.4922, 31.4943, 35.3428, 42.7606, 57.6245, 87.7551, 148.781", \
-            "32.368, 34.4612, 38.4057, 45.7851, 60.4859, 90.4248, 151.271"\
+            "12.8752, 14.9704, 19.0109, 26.9007, 42.4157, 72.9984, 134.044", \
+            "13.8563, 15.922, 19.9293, 27.7699, 43.2252, 73.8681, 135.17", \
+            "15.515, 17.5523, 21.5553, 29.3874, 44.8258, 75.4535, 136.823", \
+            "17.9464, 19.9344, 23.9023, 31.7127, 47.1339, 77.7143, 139.026", \
+            "21.3632, 23.2913, 27.1339, 34.8269, 50.1492, 80.6913, 141.932", \
+            "25.9386, 27.9381, 31.7528, 39.233, 54.2794, 84.6766, 145.751", \
+            "29.2887, 31.4341, 35.3699, 42.7536, 57.5783, 87.7873, 148.669", \
+            "32.098, 34.3718, 38.4422, 45.7955, 60.4778, 90.5309, 151.239"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5407, 12.832, 15.0785, 19.0507, 26.5253, 41.1384, 70.2749", \
-            "12.0642, 13.3596, 15.628, 19.6199, 27.0745, 41.6858, 70.9466", \
-            "13.2197, 14.4925, 16.7676, 20.8068, 28.3141, 42.9333, 72.1752", \
-            "15.2631, 16.5434, 18.8491, 22.9487, 30.5247, 45.1618, 74.2573", \
-            "18.3159, 19.683, 22.1333, 26.3917, 34.1181, 48.8428, 77.8248", \
-            "22.5578, 24.0976, 26.8216, 31.4186, 39.5197, 54.6107, 83.856", \
-            "25.5077, 27.175, 30.1103, 35.0162, 43.5255, 59.1036, 88.8483", \
-            "27.6946, 29.467, 32.5803, 37.7645, 46.663, 62.7291, 93.0295"\
+            "11.5402, 12.8367, 15.0757, 19.0304, 26.5036, 41.1296, 70.2734", \
+            "12.0585, 13.36, 15.6285, 19.6118, 27.0655, 41.6827, 70.9488", \
+            "13.2133, 14.4849, 16.7661, 20.8074, 28.3156, 42.9341, 72.1785", \
+            "15.2638, 16.5402, 18.8558, 22.9535, 30.5195, 45.1508, 74.2596", \
+            "18.3227, 19.7053, 22.1664, 26.4049, 34.1105, 48.8295, 77.8509", \
+            "22.5427, 24.1381, 26.8831, 31.4559, 39.5475, 54.6237, 83.9244", \
+            "25.4541, 27.1937, 30.1622, 35.0498, 43.5504, 59.0858, 88.8695", \
+            "27.6143, 29.4501, 32.5981, 37.7654, 46.6436, 62.6369, 92.9421"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6544, 15.9133, 24.5714, 42.2211, 77.7864, 149.2, 291.743", \
-            "11.701, 15.916, 24.581, 42.2578, 77.838, 149.284, 291.858", \
-            "11.9434, 16.1139, 24.7461, 42.3267, 77.8251, 149.296, 292.038", \
-            "12.4187, 16.5245, 25.0506, 42.5153, 78.0021, 149.362, 291.776", \
-            "13.2924, 17.2096, 25.5288, 42.8826, 78.3726, 149.569, 291.467", \
-            "14.9892, 18.5867, 26.5642, 43.5168, 78.6242, 149.815, 291.916", \
-            "16.657, 20.1207, 27.849, 44.2885, 78.8009, 149.837, 292.277", \
-            "18.3658, 21.7514, 29.2641, 45.2203, 79.1397, 149.853, 292.478"\
+            "11.6568, 15.9219, 24.563, 42.1792, 77.7456, 149.185, 291.704", \
+            "11.7163, 15.9165, 24.5757, 42.2272, 77.8123, 149.297, 291.864", \
+            "11.9636, 16.1066, 24.7466, 42.3216, 77.8274, 149.321, 292.044", \
+            "12.4376, 16.522, 25.0435, 42.5325, 78.0376, 149.378, 291.734", \
+            "13.3247, 17.2171, 25.486, 42.8674, 78.4039, 149.611, 291.523", \
+            "15.1633, 18.653, 26.5243, 43.4684, 78.6431, 149.832, 292.133", \
+            "17.0027, 20.2316, 27.7997, 44.2283, 78.8043, 149.698, 292.364", \
+            "18.812, 21.8627, 29.1705, 45.1271, 79.1003, 149.541, 292.314"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.61678, 8.47549, 12.1908, 19.6182, 34.7065, 65.235, 127.134", \
-            "6.71508, 8.54135, 12.2492, 19.6812, 34.7291, 65.2941, 127.342", \
-            "7.06084, 8.84365, 12.5068, 19.8664, 34.8524, 65.3798, 127.375", \
-            "7.82183, 9.54727, 13.1526, 20.3493, 35.1766, 65.5489, 127.355", \
-            "9.33796, 11.0096, 14.49, 21.5136, 36.1041, 66.142, 127.533", \
-            "12.0438, 13.7011, 17.0456, 24.0302, 38.408, 67.9847, 128.615", \
-            "14.3864, 16.0925, 19.4154, 26.4649, 40.7965, 70.1455, 130.261", \
-            "16.516, 18.2857, 21.6362, 28.7469, 43.0963, 72.3582, 132.173"\
+            "6.6142, 8.46747, 12.1819, 19.6053, 34.7008, 65.2502, 127.113", \
+            "6.72145, 8.53781, 12.2422, 19.6761, 34.7285, 65.3009, 127.311", \
+            "7.07503, 8.84886, 12.5079, 19.8713, 34.8589, 65.3825, 127.33", \
+            "7.82072, 9.53699, 13.1392, 20.3528, 35.1872, 65.5532, 127.31", \
+            "9.3395, 11.01, 14.4609, 21.506, 36.111, 66.1488, 127.515", \
+            "12.1516, 13.7686, 17.0293, 24.0278, 38.4142, 67.981, 128.639", \
+            "14.5961, 16.1728, 19.3865, 26.4659, 40.8019, 70.1129, 130.281", \
+            "16.787, 18.3463, 21.5742, 28.7362, 43.0922, 72.291, 132.161"\
           );
         }
       }
@@ -513,60 +513,60 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.52475, 9.54158, 13.4638, 21.1783, 28.8848, 36.5683, 48.0391, 67.0607, 128.048", \
-            "8.09879, 10.1096, 14.0312, 21.7236, 29.3978, 37.0689, 48.5541, 67.6462, 129.026", \
-            "9.32967, 11.3954, 15.3429, 22.9624, 30.5549, 38.17, 49.6056, 68.674, 130.273", \
-            "11.5767, 13.825, 17.9938, 25.7559, 33.3175, 40.8528, 52.1572, 71.0463, 132.36", \
-            "15.3853, 18.0032, 22.7469, 31.2334, 39.1407, 46.8083, 58.125, 76.8547, 137.319", \
-            "18.6989, 21.6378, 26.9115, 36.1333, 44.5175, 52.4948, 64.08, 82.9746, 143.074", \
-            "21.7016, 24.9212, 30.6585, 40.5513, 49.4287, 57.7774, 69.7471, 88.9822, 149.123", \
-            "26.4421, 30.1011, 36.5396, 47.496, 57.2229, 66.2602, 79.0047, 99.0387, 159.89", \
-            "31.8639, 36.0403, 43.2753, 55.4979, 66.2721, 76.1789, 89.9453, 111.138, 173.547"\
+            "7.51479, 9.53943, 13.469, 21.1865, 28.8899, 36.5688, 48.0346, 67.0562, 128.06", \
+            "8.09401, 10.1245, 14.0664, 21.7409, 29.3982, 37.0607, 48.5413, 67.6342, 129.021", \
+            "9.32418, 11.3986, 15.3585, 22.9662, 30.5534, 38.1674, 49.6035, 68.6728, 130.267", \
+            "11.5764, 13.8236, 17.9787, 25.7331, 33.306, 40.849, 52.1588, 71.0511, 132.365", \
+            "15.3903, 18.0178, 22.7535, 31.2316, 39.1453, 46.8148, 58.1298, 76.8574, 137.315", \
+            "18.6997, 21.6628, 26.9391, 36.141, 44.523, 52.498, 64.0791, 82.9693, 143.044", \
+            "21.6844, 24.9459, 30.6996, 40.5591, 49.4272, 57.7742, 69.7446, 88.9795, 149.081", \
+            "26.3854, 30.1062, 36.5894, 47.5015, 57.215, 66.2586, 79.0213, 99.0713, 159.868", \
+            "31.7763, 36.0057, 43.3134, 55.5025, 66.2731, 76.2023, 90.011, 111.245, 173.608"\
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "5.78014, 7.36341, 10.4358, 16.4472, 22.4501, 28.4496, 37.4211, 52.2974, 99.9077", \
-            "6.2108, 7.81984, 10.9016, 16.8887, 22.851, 28.8273, 37.792, 52.6963, 100.566", \
-            "6.90295, 8.63283, 11.8501, 17.8609, 23.784, 29.7255, 38.654, 53.5374, 101.539", \
-            "7.72268, 9.7415, 13.3798, 19.7917, 25.8174, 31.7593, 40.6358, 55.4179, 103.088", \
-            "8.26411, 10.7416, 15.1631, 22.7207, 29.4353, 35.759, 44.8928, 59.7282, 106.651", \
-            "8.20477, 11.0232, 16.0426, 24.5925, 32.0507, 38.9123, 48.5796, 63.8776, 110.957", \
-            "7.80087, 10.8954, 16.3851, 25.758, 33.8946, 41.3055, 51.5942, 67.5527, 115.419", \
-            "6.49505, 10.0047, 16.1965, 26.7612, 35.9227, 44.2176, 55.5942, 72.868, 122.889", \
-            "4.29806, 8.27472, 15.2717, 27.0855, 37.305, 46.54, 59.1465, 78.0673, 131.328"\
+            "5.77812, 7.3547, 10.4312, 16.4599, 22.4681, 28.4645, 37.4299, 52.3024, 99.8931", \
+            "6.20873, 7.81968, 10.9039, 16.8965, 22.8559, 28.8262, 37.7848, 52.6878, 100.537", \
+            "6.90805, 8.64127, 11.8503, 17.8643, 23.7867, 29.7239, 38.646, 53.5231, 101.496", \
+            "7.72726, 9.74369, 13.3744, 19.7829, 25.804, 31.7415, 40.6135, 55.394, 103.056", \
+            "8.26473, 10.7569, 15.2005, 22.7335, 29.431, 35.7467, 44.8762, 59.7137, 106.623", \
+            "8.18259, 11.0418, 16.0964, 24.605, 32.0478, 38.908, 48.5799, 63.8833, 110.911", \
+            "7.69655, 10.8716, 16.4269, 25.755, 33.8803, 41.297, 51.5993, 67.565, 115.341", \
+            "6.24539, 9.90973, 16.2238, 26.7461, 35.8992, 44.2045, 55.6014, 72.8826, 122.77", \
+            "4.02542, 8.18272, 15.3298, 27.1058, 37.3176, 46.5626, 59.1896, 78.1183, 131.232"\
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "12.558, 16.9382, 25.8399, 43.6533, 61.4791, 79.3294, 106.141, 150.827, 293.516", \
-            "13.1392, 17.3452, 26.0388, 43.7152, 61.5147, 79.3731, 106.201, 150.885, 293.618", \
-            "14.9385, 18.8556, 27.1513, 44.36, 61.8813, 79.5603, 106.224, 150.812, 294.166", \
-            "19.4806, 23.2562, 30.9734, 47.1538, 63.9407, 81.0603, 107.108, 151.113, 294.904", \
-            "29.1408, 33.0301, 40.4323, 55.515, 71.1884, 87.2769, 111.987, 154.335, 295.995", \
-            "38.6888, 42.5822, 50.0015, 64.7941, 79.9053, 95.3361, 119.059, 159.966, 298.312", \
-            "48.0964, 51.9292, 59.4142, 74.2448, 89.1317, 104.182, 127.232, 167.018, 302.139", \
-            "64.3344, 68.0654, 75.6898, 90.8747, 105.757, 120.512, 142.874, 181.318, 311.836", \
-            "84.9932, 88.714, 96.5997, 112.334, 127.395, 142.041, 163.969, 201.4, 327.816"\
+            "12.5532, 16.9427, 25.8268, 43.5833, 61.3819, 79.2286, 106.052, 150.769, 293.486", \
+            "13.1675, 17.3654, 26.0409, 43.6873, 61.4737, 79.3315, 106.169, 150.874, 293.609", \
+            "14.9772, 18.8755, 27.153, 44.3551, 61.8714, 79.5512, 106.224, 150.835, 294.197", \
+            "19.497, 23.2544, 30.957, 47.1462, 63.9401, 81.0686, 107.133, 151.163, 294.915", \
+            "29.117, 33.0185, 40.4021, 55.4875, 71.1745, 87.2766, 112.007, 154.378, 295.915", \
+            "38.5667, 42.609, 50.0283, 64.7734, 79.8685, 95.296, 119.027, 159.95, 298.098", \
+            "47.7617, 51.9723, 59.5221, 74.2439, 89.0758, 104.106, 127.162, 166.969, 301.843", \
+            "63.403, 67.99, 75.889, 90.9116, 105.701, 120.437, 142.833, 181.343, 311.625", \
+            "83.1704, 88.2639, 96.7655, 112.406, 127.402, 142.07, 164.098, 201.679, 327.99"\
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "9.68364, 12.9466, 19.6361, 33.2066, 46.8279, 60.4428, 80.8506, 114.82, 223.336", \
-            "10.493, 13.606, 20.0293, 33.3577, 46.8797, 60.4511, 80.8393, 114.83, 223.698", \
-            "12.5419, 15.4932, 21.5403, 34.3206, 47.4937, 60.8311, 80.9928, 114.8, 223.927", \
-            "17.1151, 19.9441, 25.5955, 37.4861, 49.973, 62.7832, 82.3419, 115.476, 224.182", \
-            "26.7145, 29.5649, 35.0366, 46.0889, 57.6545, 69.6094, 88.0437, 119.707, 226.012", \
-            "36.2231, 39.0871, 44.604, 55.4811, 66.648, 78.1303, 95.8313, 126.337, 229.596", \
-            "45.5486, 48.3635, 53.981, 64.9809, 76.0473, 87.2928, 104.52, 134.137, 234.493", \
-            "61.5952, 64.2881, 70.1282, 81.6029, 92.8003, 103.901, 120.633, 149.137, 245.292", \
-            "82.0904, 84.699, 90.8603, 102.991, 114.47, 125.545, 141.918, 169.47, 261.645"\
+            "9.67927, 12.9513, 19.6361, 33.1563, 46.7519, 60.3624, 80.7791, 114.774, 223.317", \
+            "10.4869, 13.6065, 20.0305, 33.3411, 46.8517, 60.4194, 80.8097, 114.813, 223.674", \
+            "12.5393, 15.4976, 21.5399, 34.3147, 47.4835, 60.8214, 80.9921, 114.824, 223.938", \
+            "17.1262, 19.951, 25.5806, 37.4703, 49.9636, 62.7848, 82.364, 115.525, 224.146", \
+            "26.6971, 29.5321, 34.981, 46.0624, 57.6437, 69.6053, 88.0504, 119.733, 225.956", \
+            "36.1692, 39.0915, 44.5751, 55.4672, 66.634, 78.1085, 95.8074, 126.325, 229.484", \
+            "45.4055, 48.4437, 54.0363, 64.9936, 76.0262, 87.2533, 104.482, 134.119, 234.322", \
+            "61.091, 64.3901, 70.3216, 81.66, 92.7746, 103.865, 120.646, 149.225, 245.152", \
+            "80.8914, 84.519, 91.0373, 103.045, 114.455, 125.574, 142.086, 169.804, 261.73"\
           );
         }
       }

@@ -84,56 +84,56 @@ library (cornerwatch_L_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.0854, 13.1172, 16.741, 23.6295, 37.1497, 63.8896, 117.934", \
-            "12.2128, 14.2515, 17.8061, 24.6526, 38.2098, 65.0406, 119.11", \
-            "14.1031, 16.1703, 19.681, 26.5018, 40.1075, 67.0084, 120.981", \
-            "16.7852, 18.865, 22.4285, 29.2637, 42.8473, 69.7641, 123.731", \
-            "20.1761, 22.2689, 25.9698, 32.8746, 46.3589, 73.2031, 127.228", \
-            "23.9021, 26.1184, 30.056, 37.0737, 50.4784, 77.3234, 131.456", \
-            "25.8316, 28.1468, 32.2482, 39.3657, 52.81, 79.7588, 134.003", \
-            "27.5883, 29.9949, 34.2566, 41.5113, 55.0851, 82.2044, 136.581"\
+            "11.0904, 13.1761, 16.8001, 23.6275, 37.1577, 63.9242, 117.807", \
+            "12.1955, 14.2464, 17.8164, 24.6579, 38.2231, 65.0594, 119.007", \
+            "14.1018, 16.158, 19.704, 26.5829, 40.1934, 67.0563, 120.938", \
+            "16.8005, 18.8701, 22.4546, 29.3434, 42.9517, 69.8315, 123.706", \
+            "20.1765, 22.2653, 25.9569, 32.8949, 46.448, 73.284, 127.226", \
+            "23.8692, 26.0893, 30.0116, 37.044, 50.5041, 77.3521, 131.466", \
+            "25.7977, 28.1161, 32.2006, 39.3178, 52.7803, 79.7183, 133.98", \
+            "27.5747, 29.9775, 34.2152, 41.4487, 54.9983, 82.0828, 136.496"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.3852, 13.4094, 16.8194, 23.0867, 35.2608, 59.3052, 108.205", \
-            "12.6222, 14.6272, 17.9831, 24.2264, 36.4505, 60.5974, 109.514", \
-            "14.9469, 16.9863, 20.3163, 26.5329, 38.7966, 63.0069, 111.757", \
-            "18.6253, 20.7304, 24.1537, 30.3907, 42.6267, 66.8838, 115.639", \
-            "24.0325, 26.1954, 29.8237, 36.203, 48.4092, 72.6306, 121.33", \
-            "32.1403, 34.4874, 38.4057, 44.978, 57.17, 81.3258, 129.795", \
-            "37.934, 40.4331, 44.5342, 51.2259, 63.4853, 87.7634, 136.293", \
-            "44.3964, 47.0474, 51.3248, 58.1735, 70.6248, 95.2135, 144.047"\
+            "11.3897, 13.4618, 16.8703, 23.0853, 35.2627, 59.3303, 108.094", \
+            "12.6007, 14.6188, 17.9868, 24.2276, 36.4548, 60.6037, 109.422", \
+            "14.9443, 16.9764, 20.3406, 26.6142, 38.8796, 63.0527, 111.744", \
+            "18.6429, 20.7376, 24.1807, 30.4571, 42.701, 66.9336, 115.642", \
+            "24.0365, 26.1943, 29.8194, 36.2165, 48.4667, 72.6945, 121.336", \
+            "32.1211, 34.4832, 38.4, 44.9672, 57.1893, 81.3536, 129.782", \
+            "37.9179, 40.4293, 44.5257, 51.199, 63.4606, 87.7329, 136.242", \
+            "44.3954, 47.0354, 51.2879, 58.0998, 70.5271, 95.0948, 143.925"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.89056, 10.4422, 17.8485, 33.117, 63.9479, 125.85, 250.612", \
-            "6.93015, 10.5762, 17.9415, 33.1723, 64.0343, 126.008, 250.489", \
-            "7.18043, 10.8801, 18.1717, 33.3132, 64.0795, 126.046, 250.338", \
-            "7.76891, 11.4311, 18.5729, 33.5285, 64.1158, 126.033, 250.428", \
-            "8.88719, 12.4217, 19.3657, 34.022, 64.2956, 126.031, 250.677", \
-            "10.8802, 14.2673, 21.0458, 35.2809, 65.024, 126.3, 250.907", \
-            "12.4394, 15.761, 22.4711, 36.4638, 65.8722, 126.789, 251.141", \
-            "14.2607, 17.5222, 24.1692, 37.9559, 67.0684, 127.624, 251.62"\
+            "6.89935, 10.5698, 18.009, 33.1883, 64.0411, 126.021, 250.501", \
+            "6.9197, 10.6064, 17.9721, 33.1531, 64.0327, 126.082, 250.392", \
+            "7.17677, 10.857, 18.1244, 33.2538, 64.0386, 126.068, 250.275", \
+            "7.79127, 11.4155, 18.5415, 33.5132, 64.1675, 126.138, 250.417", \
+            "8.92614, 12.4246, 19.367, 34.052, 64.4552, 126.248, 250.676", \
+            "10.9092, 14.274, 21.0432, 35.2678, 65.1406, 126.511, 250.879", \
+            "12.4567, 15.7689, 22.4592, 36.4046, 65.9165, 126.949, 251.107", \
+            "14.2704, 17.5376, 24.1544, 37.8581, 67.0407, 127.725, 251.593"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.44, 9.52858, 15.7505, 28.5491, 54.5245, 106.92, 213.182", \
-            "6.48123, 9.60348, 15.7945, 28.5715, 54.5801, 107.033, 212.918", \
-            "6.75607, 9.88538, 16.0248, 28.7179, 54.6459, 107.118, 212.654", \
-            "7.46879, 10.5637, 16.5905, 29.0743, 54.7945, 107.177, 212.691", \
-            "8.76667, 11.7626, 17.6081, 29.8105, 55.1858, 107.256, 212.86", \
-            "10.8921, 13.7882, 19.4671, 31.2764, 56.1058, 107.629, 213.006", \
-            "12.5008, 15.3761, 21.0004, 32.5775, 57.0729, 108.197, 213.205", \
-            "14.3838, 17.2435, 22.8273, 34.2226, 58.4421, 109.172, 213.715"\
+            "6.44819, 9.63564, 15.8709, 28.5748, 54.5838, 107.017, 212.915", \
+            "6.45699, 9.63263, 15.8105, 28.537, 54.5813, 107.068, 212.689", \
+            "6.75389, 9.87795, 15.9737, 28.6533, 54.5854, 107.078, 212.527", \
+            "7.52403, 10.5682, 16.5596, 29.0669, 54.785, 107.148, 212.62", \
+            "8.85013, 11.7598, 17.5993, 29.8652, 55.2807, 107.308, 212.802", \
+            "10.9504, 13.7385, 19.4243, 31.2651, 56.149, 107.713, 213.007", \
+            "12.5297, 15.303, 20.9416, 32.5287, 57.0575, 108.258, 213.224", \
+            "14.3851, 17.1687, 22.7866, 34.1816, 58.4044, 109.211, 213.736"\
           );
         }
       }

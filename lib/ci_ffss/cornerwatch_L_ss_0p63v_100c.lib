@@ -84,64 +84,64 @@ library (cornerwatch_L_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.9242, 24.2713, 32.2645, 47.7046, 78.0689, 138.172, 259.649", \
-            "21.1859, 25.4698, 33.4259, 48.8491, 79.2415, 139.51, 261.285", \
-            "23.9045, 28.1073, 36.0472, 51.5093, 81.935, 142.305, 264.24", \
-            "28.7006, 32.9138, 40.8381, 56.2865, 86.6908, 147.168, 269.261", \
-            "32.5544, 36.8374, 44.7783, 60.205, 90.5632, 151.066, 273.124", \
-            "35.7446, 40.1151, 48.0932, 63.5194, 93.8548, 154.362, 276.297", \
-            "40.3115, 44.8526, 52.9195, 68.3785, 98.725, 159.233, 280.888", \
-            "45.0291, 49.796, 57.9895, 73.5109, 103.916, 164.428, 285.727", \
-            "50.9041, 55.9859, 64.3645, 79.9847, 110.503, 171.042, 291.914", \
-            "56.9485, 62.3355, 70.9154, 86.6642, 117.339, 177.957, 298.5"\
+            "19.9378, 24.2619, 32.2587, 47.6938, 78.0617, 138.354, 260", \
+            "21.1939, 25.4665, 33.42, 48.8245, 79.2321, 139.705, 261.604", \
+            "23.9121, 28.1168, 36.0275, 51.4454, 81.8791, 142.303, 263.962", \
+            "28.7135, 32.9532, 40.8757, 56.2929, 86.6974, 147.124, 268.782", \
+            "32.5591, 36.8725, 44.8347, 60.2436, 90.6049, 151.073, 272.855", \
+            "35.7435, 40.136, 48.1458, 63.555, 93.8835, 154.38, 276.228", \
+            "40.3105, 44.8538, 52.9602, 68.385, 98.6737, 159.18, 280.998", \
+            "45.0384, 49.7855, 58.0246, 73.4829, 103.743, 164.226, 285.871", \
+            "50.9285, 55.9672, 64.4009, 79.9285, 110.197, 170.651, 291.991", \
+            "56.9737, 62.3002, 70.9475, 86.5958, 116.96, 177.451, 298.505"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.016, 25.9879, 32.687, 45.0916, 69.0175, 115.931, 211.332", \
-            "23.1911, 27.1187, 33.7871, 46.1594, 70.0825, 117.164, 213.082", \
-            "25.8449, 29.7057, 36.395, 48.8158, 72.727, 119.756, 215.571", \
-            "31.0126, 34.9119, 41.6555, 54.0709, 77.9204, 124.908, 220.423", \
-            "35.3615, 39.353, 46.1694, 58.5913, 82.4338, 129.485, 224.826", \
-            "39.008, 43.1027, 50.0062, 62.4713, 86.3526, 133.491, 228.682", \
-            "44.2759, 48.5582, 55.6399, 68.2394, 92.236, 139.498, 234.415", \
-            "49.8146, 54.337, 61.6607, 74.4633, 98.6224, 145.975, 240.547", \
-            "56.9432, 61.7943, 69.4429, 82.5237, 106.91, 154.363, 248.52", \
-            "64.6209, 69.7728, 77.7217, 91.0885, 115.749, 163.377, 257.285"\
+            "22.0374, 25.9836, 32.6918, 45.088, 69.0025, 116.019, 211.398", \
+            "23.2135, 27.1238, 33.8045, 46.1741, 70.0976, 117.285, 213.192", \
+            "25.8599, 29.7118, 36.3762, 48.7771, 72.6887, 119.718, 215.318", \
+            "31.0271, 34.9322, 41.6417, 54.0373, 77.8913, 124.866, 220.334", \
+            "35.3609, 39.3638, 46.1726, 58.5983, 82.4547, 129.563, 225.209", \
+            "38.9971, 43.0996, 50.0235, 62.5077, 86.3904, 133.627, 229.391", \
+            "44.262, 48.5371, 55.6689, 68.2822, 92.2154, 139.575, 235.308", \
+            "49.807, 54.301, 61.6895, 74.4729, 98.4539, 145.837, 241.296", \
+            "56.9436, 61.7434, 69.4724, 82.4958, 106.556, 153.916, 248.884", \
+            "64.6289, 69.7243, 77.7807, 91.0857, 115.339, 162.767, 257.317"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.251, 22.2697, 38.8457, 72.5998, 140.921, 277.784, 551.619", \
-            "14.1863, 22.233, 38.8477, 72.6502, 141.099, 278.04, 551.749", \
-            "14.2447, 22.3328, 38.9814, 72.7079, 141.098, 278.153, 552.146", \
-            "14.8779, 22.8652, 39.3414, 72.8902, 141.058, 278.067, 552.496", \
-            "15.7283, 23.5533, 39.7603, 73.1071, 141.057, 277.894, 552.385", \
-            "16.6001, 24.2763, 40.2143, 73.3492, 141.105, 277.783, 552.183", \
-            "18.0628, 25.5355, 41.0667, 73.8392, 141.297, 277.766, 551.89", \
-            "19.7955, 27.0884, 42.224, 74.5784, 141.693, 277.961, 551.711", \
-            "22.2175, 29.3286, 44.054, 75.8863, 142.534, 278.525, 551.786", \
-            "24.9839, 31.9274, 46.3354, 77.6915, 143.857, 279.508, 552.294"\
+            "14.2376, 22.2441, 38.8369, 72.5699, 140.847, 278.138, 552.263", \
+            "14.1994, 22.2555, 38.8557, 72.6514, 141.09, 278.509, 552.64", \
+            "14.2741, 22.3421, 38.8843, 72.5854, 140.999, 278.336, 552.407", \
+            "14.892, 22.8149, 39.1432, 72.6694, 140.914, 277.981, 552.216", \
+            "15.7258, 23.4863, 39.5694, 72.9099, 140.95, 277.752, 552.072", \
+            "16.5882, 24.2148, 40.0602, 73.1986, 141.037, 277.626, 551.938", \
+            "18.0416, 25.4976, 40.9783, 73.7534, 141.258, 277.574, 551.762", \
+            "19.7675, 27.0811, 42.1963, 74.5343, 141.639, 277.696, 551.659", \
+            "22.1895, 29.3606, 44.0836, 75.8627, 142.42, 278.136, 551.743", \
+            "24.9723, 32.002, 46.4127, 77.6789, 143.678, 278.999, 552.199"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.8661, 18.7455, 30.5029, 54.4224, 103.245, 201.963, 399.968", \
-            "12.7909, 18.742, 30.5479, 54.498, 103.399, 202.055, 399.602", \
-            "12.7422, 18.7584, 30.6911, 54.6503, 103.445, 202.087, 399.745", \
-            "13.3911, 19.2974, 31.1269, 54.9078, 103.403, 201.929, 399.894", \
-            "14.4037, 20.16, 31.7421, 55.2743, 103.497, 201.871, 399.915", \
-            "15.4446, 21.0853, 32.4262, 55.719, 103.718, 201.968, 399.995", \
-            "17.1375, 22.6442, 33.6501, 56.5829, 104.271, 202.334, 400.198", \
-            "19.0411, 24.4468, 35.1672, 57.7384, 105.095, 202.897, 400.407", \
-            "21.5473, 26.8623, 37.3365, 59.5112, 106.429, 203.749, 400.568", \
-            "24.2657, 29.4963, 39.8185, 61.6753, 108.141, 204.816, 400.717"\
+            "12.8562, 18.6954, 30.4961, 54.4372, 103.234, 202.128, 400.206", \
+            "12.8226, 18.7594, 30.5492, 54.4723, 103.348, 202.297, 400.161", \
+            "12.7821, 18.7589, 30.5351, 54.4342, 103.322, 202.244, 399.938", \
+            "13.3926, 19.1803, 30.7442, 54.4936, 103.242, 202.013, 399.948", \
+            "14.4039, 20.0314, 31.3645, 54.8916, 103.366, 201.909, 400.118", \
+            "15.4493, 20.9858, 32.1313, 55.4319, 103.628, 201.961, 400.337", \
+            "17.1337, 22.598, 33.492, 56.4267, 104.196, 202.218, 400.641", \
+            "19.0117, 24.4427, 35.1108, 57.6506, 104.96, 202.608, 400.781", \
+            "21.4958, 26.8986, 37.3522, 59.4424, 106.178, 203.228, 400.697", \
+            "24.2273, 29.5813, 39.8927, 61.6292, 107.829, 204.15, 400.593"\
           );
         }
       }

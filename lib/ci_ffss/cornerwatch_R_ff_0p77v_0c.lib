@@ -78,64 +78,64 @@ library (cornerwatch_R_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0503, 15.4017, 19.5428, 27.5011, 43.1039, 73.7424, 135.766", \
-            "14.4502, 16.8144, 20.9052, 28.7659, 44.3248, 75.0596, 137.294", \
-            "17.1366, 19.5314, 23.6462, 31.5104, 47.0831, 77.9231, 140.232", \
-            "21.3856, 23.8611, 28.0346, 35.9053, 51.4826, 82.3927, 144.622", \
-            "24.636, 27.1742, 31.3869, 39.2511, 54.8251, 85.7724, 147.923", \
-            "27.2953, 29.8842, 34.1327, 41.9916, 57.5527, 88.5107, 150.601", \
-            "31.0883, 33.7537, 38.069, 45.9331, 61.4678, 92.4076, 154.399", \
-            "34.9985, 37.75, 42.1578, 50.0523, 65.5665, 96.4657, 158.331", \
-            "39.8706, 42.7313, 47.278, 55.2502, 70.7704, 101.628, 163.333", \
-            "44.9227, 47.8829, 52.5787, 60.6717, 76.2487, 107.116, 168.72"\
+            "13.0507, 15.4002, 19.5527, 27.484, 43.0992, 73.8571, 136.021", \
+            "14.4667, 16.8507, 20.9666, 28.7906, 44.3186, 75.129, 137.478", \
+            "17.1157, 19.5255, 23.6592, 31.5025, 47.0507, 77.9068, 140.237", \
+            "21.3558, 23.8342, 28.0166, 35.8929, 51.4805, 82.3891, 144.582", \
+            "24.6165, 27.1544, 31.3708, 39.2441, 54.8328, 85.7769, 147.892", \
+            "27.2843, 29.8727, 34.1222, 41.9877, 57.5603, 88.5143, 150.577", \
+            "31.0848, 33.751, 38.0656, 45.9312, 61.4706, 92.4058, 154.38", \
+            "34.9972, 37.7512, 42.1581, 50.0505, 65.5641, 96.4585, 158.316", \
+            "39.8664, 42.7312, 47.2782, 55.2471, 70.7636, 101.617, 163.322", \
+            "44.9114, 47.8769, 52.5752, 60.6656, 76.2386, 107.103, 168.71"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.5839, 15.8715, 19.7355, 26.9632, 40.9352, 68.2502, 123.924", \
-            "15.0509, 17.3367, 21.1601, 28.3065, 42.2352, 69.6469, 125.6", \
-            "18.0024, 20.3204, 24.1762, 31.3228, 45.2615, 72.7869, 128.844", \
-            "22.9533, 25.3952, 29.3222, 36.4583, 50.3913, 77.9895, 133.923", \
-            "26.8614, 29.4067, 33.4063, 40.5625, 54.5125, 82.1665, 137.99", \
-            "30.1325, 32.7579, 36.8344, 44.0296, 57.9946, 85.6757, 141.412", \
-            "34.9586, 37.6896, 41.8986, 49.1814, 63.164, 90.8379, 146.422", \
-            "40.1917, 43.0224, 47.384, 54.7863, 68.7879, 96.4135, 151.796", \
-            "47.1249, 50.0707, 54.6237, 62.1926, 76.2355, 103.802, 158.937", \
-            "54.7842, 57.8362, 62.5656, 70.305, 84.4333, 112.019, 167.025"\
+            "13.5853, 15.8669, 19.7368, 26.9415, 40.9317, 68.366, 124.249", \
+            "15.0592, 17.3681, 21.2146, 28.3272, 42.2279, 69.7145, 125.836", \
+            "17.9442, 20.283, 24.1563, 31.2918, 45.2191, 72.7649, 128.859", \
+            "22.8934, 25.3591, 29.2949, 36.4364, 50.3872, 77.9963, 133.904", \
+            "26.8223, 29.3985, 33.4038, 40.5524, 54.5073, 82.1705, 137.98", \
+            "30.1055, 32.7636, 36.8438, 44.0216, 57.9793, 85.6679, 141.405", \
+            "34.9396, 37.6993, 41.9091, 49.1702, 63.1378, 90.8173, 146.414", \
+            "40.1758, 43.0265, 47.3866, 54.772, 68.7616, 96.3921, 151.787", \
+            "47.114, 50.0671, 54.6165, 62.1802, 76.222, 103.793, 158.932", \
+            "54.7836, 57.8308, 62.555, 70.3008, 84.4386, 112.026, 167.019"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.72731, 11.8152, 20.2824, 37.3994, 71.9188, 141.606, 281.296", \
-            "7.77693, 11.8071, 20.203, 37.2918, 71.882, 141.622, 281.021", \
-            "7.9844, 11.9571, 20.3123, 37.39, 71.9827, 141.687, 280.879", \
-            "8.54648, 12.4412, 20.6552, 37.5799, 72.0603, 141.736, 281.009", \
-            "9.14169, 12.9726, 21.0305, 37.7636, 72.1051, 141.756, 281.182", \
-            "9.72205, 13.4985, 21.4145, 37.9632, 72.1641, 141.773, 281.305", \
-            "10.678, 14.3744, 22.0831, 38.348, 72.3151, 141.812, 281.421", \
-            "11.7985, 15.41, 22.9121, 38.8827, 72.5822, 141.895, 281.475", \
-            "13.3439, 16.8462, 24.1137, 39.7458, 73.1019, 142.109, 281.511", \
-            "15.0684, 18.4538, 25.5108, 40.8466, 73.8664, 142.509, 281.615"\
+            "7.72849, 11.8169, 20.2972, 37.3838, 71.8951, 141.751, 281.546", \
+            "7.77648, 11.8084, 20.2294, 37.31, 71.8852, 141.738, 281.167", \
+            "7.97365, 11.9412, 20.3133, 37.3978, 71.9773, 141.718, 280.86", \
+            "8.54191, 12.4252, 20.6385, 37.5734, 72.0535, 141.735, 280.939", \
+            "9.14377, 12.9642, 21.0143, 37.7545, 72.0993, 141.756, 281.127", \
+            "9.727, 13.4955, 21.4017, 37.9544, 72.1585, 141.775, 281.267", \
+            "10.683, 14.3762, 22.0754, 38.3405, 72.3087, 141.815, 281.402", \
+            "11.8006, 15.4133, 22.9084, 38.8772, 72.575, 141.898, 281.463", \
+            "13.3426, 16.8496, 24.1144, 39.7443, 73.0963, 142.11, 281.502", \
+            "15.0675, 18.4592, 25.5179, 40.8535, 73.8686, 142.514, 281.612"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.15797, 10.6236, 17.638, 31.9183, 60.7432, 118.831, 236.206", \
-            "7.16791, 10.5974, 17.555, 31.7827, 60.6443, 118.82, 236.01", \
-            "7.33748, 10.7311, 17.6807, 31.8851, 60.7216, 118.906, 235.929", \
-            "7.97071, 11.3149, 18.1352, 32.1546, 60.8258, 118.969, 236.035", \
-            "8.66379, 11.9756, 18.6513, 32.4738, 60.9725, 119.027, 236.161", \
-            "9.32474, 12.6154, 19.1703, 32.818, 61.1562, 119.099, 236.247", \
-            "10.3794, 13.6472, 20.0432, 33.4344, 61.5194, 119.246, 236.32", \
-            "11.5769, 14.8257, 21.0811, 34.2149, 62.0209, 119.465, 236.341", \
-            "13.1911, 16.4128, 22.5245, 35.3721, 62.8311, 119.869, 236.356", \
-            "14.9693, 18.1502, 24.1425, 36.7538, 63.8857, 120.483, 236.465"\
+            "7.15523, 10.6257, 17.6495, 31.8923, 60.7164, 118.968, 236.457", \
+            "7.16309, 10.5942, 17.5825, 31.8059, 60.6652, 118.948, 236.166", \
+            "7.30893, 10.6947, 17.67, 31.8903, 60.7248, 118.936, 235.897", \
+            "7.9503, 11.2863, 18.1119, 32.1406, 60.8142, 118.965, 235.964", \
+            "8.65645, 11.966, 18.6389, 32.4588, 60.9564, 119.024, 236.12", \
+            "9.32356, 12.6167, 19.166, 32.8045, 61.1391, 119.1, 236.23", \
+            "10.3792, 13.654, 20.0438, 33.4227, 61.5038, 119.25, 236.322", \
+            "11.5727, 14.8294, 21.0798, 34.2042, 62.0095, 119.473, 236.347", \
+            "13.1824, 16.4088, 22.5174, 35.3635, 62.8284, 119.881, 236.357", \
+            "14.9625, 18.1413, 24.1324, 36.7519, 63.8973, 120.506, 236.464"\
           );
         }
       }

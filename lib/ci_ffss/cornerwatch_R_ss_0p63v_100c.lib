@@ -28,10 +28,10 @@ library (cornerwatch_R_ss_0p63v_100c) {
   default_operating_conditions : ss_0p63v_100c;
   voltage_map (VDD, 0.63);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_10x7) {
+  lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+    index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
   lu_table_template (delay_template_10x11) {
@@ -68,68 +68,64 @@ library (cornerwatch_R_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+        cell_rise (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.8186, 31.358, 41.5688, 61.2409, 99.8192, 176.303, 329.928", \
-            "27.2312, 32.7467, 42.8374, 62.3806, 101, 177.861, 332.269", \
-            "30.4394, 35.957, 46.0515, 65.5497, 104.063, 180.767, 335.139", \
-            "36.9848, 42.5257, 52.6024, 72.0882, 110.514, 186.846, 340.513", \
-            "42.9462, 48.5448, 58.5862, 78.0675, 116.508, 192.72, 345.913", \
-            "48.2671, 53.943, 63.9704, 83.4594, 121.948, 198.144, 351.021", \
-            "56.3628, 62.1911, 72.2504, 91.7826, 130.383, 206.641, 359.154", \
-            "65.1794, 71.2048, 81.3711, 100.994, 139.752, 216.151, 368.379", \
-            "75.1618, 81.4275, 91.774, 111.542, 150.514, 227.134, 379.173", \
-            "89.1268, 95.7171, 106.343, 126.352, 165.664, 242.697, 394.722"\
+            "25.8044, 31.3349, 41.4676, 60.9691, 99.3198, 175.719, 329.941", \
+            "27.3029, 32.8568, 42.9311, 62.3843, 100.88, 177.668, 332.494", \
+            "30.4902, 36.0212, 46.1153, 65.5941, 104.098, 180.872, 335.871", \
+            "36.9512, 42.4844, 52.5764, 72.0948, 110.648, 187.417, 342.375", \
+            "48.222, 53.9657, 64.0656, 83.5693, 122.215, 199.071, 353.678", \
+            "56.3412, 62.2597, 72.4003, 91.9264, 130.634, 207.481, 361.628", \
+            "65.1843, 71.2888, 81.5161, 101.107, 139.894, 216.716, 370.324", \
+            "75.1862, 81.4899, 91.856, 111.555, 150.458, 227.295, 380.393", \
+            "89.1495, 95.6866, 106.265, 126.151, 165.273, 242.277, 394.979"\
           );
         }
-        cell_fall (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+        cell_fall (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "29.2863, 34.3516, 42.9502, 58.8394, 89.3786, 149.288, 270.046", \
-            "30.5252, 35.535, 43.9951, 59.7438, 90.3337, 150.721, 272.527", \
-            "33.5287, 38.4317, 46.8164, 62.515, 93.0666, 153.454, 275.431", \
-            "40.0421, 44.904, 53.2252, 68.8974, 99.3667, 159.431, 280.743", \
-            "46.0709, 51.0226, 59.3354, 75.0085, 105.471, 165.407, 286.241", \
-            "51.391, 56.4739, 64.8296, 80.537, 111.035, 170.946, 291.463", \
-            "59.252, 64.5742, 73.0922, 88.9222, 119.53, 179.494, 299.64", \
-            "67.4288, 73.024, 81.8326, 97.8877, 128.682, 188.774, 308.61", \
-            "76.2458, 82.1368, 91.3572, 107.749, 138.822, 199.125, 318.713", \
-            "88.0517, 94.3044, 104.104, 121.026, 152.573, 213.284, 332.757"\
+            "29.2624, 34.2597, 42.7369, 58.4265, 88.7108, 148.569, 270.03", \
+            "30.674, 35.7344, 44.1741, 59.7908, 90.1814, 150.5, 272.853", \
+            "33.623, 38.6299, 47.0701, 62.7234, 93.1578, 153.507, 275.989", \
+            "39.8043, 44.7879, 53.2681, 69.0177, 99.5034, 159.747, 281.884", \
+            "51.0612, 56.36, 64.9545, 80.7391, 111.273, 171.525, 293.181", \
+            "59.0573, 64.6287, 73.3636, 89.2114, 119.792, 180.055, 301.324", \
+            "67.382, 73.2151, 82.1803, 98.1895, 128.882, 189.176, 310.021", \
+            "76.2863, 82.3548, 91.6437, 107.939, 138.85, 199.247, 319.695", \
+            "88.0648, 94.3637, 104.113, 120.899, 152.246, 212.954, 333.121"\
           );
         }
-        rise_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+        rise_transition (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.363, 27.3748, 48.0069, 89.6905, 173.853, 342.777, 680.809", \
-            "17.4585, 27.3804, 47.9801, 89.7675, 174.003, 342.649, 680.247", \
-            "17.5148, 27.393, 48.0163, 89.8338, 174.03, 342.425, 679.383", \
-            "17.7759, 27.5736, 48.1385, 89.8307, 173.993, 342.467, 678.855", \
-            "18.2962, 27.9694, 48.3616, 89.8393, 173.932, 342.542, 678.76", \
-            "18.9643, 28.4947, 48.6709, 89.9066, 173.878, 342.559, 678.763", \
-            "20.2879, 29.5671, 49.3535, 90.166, 173.855, 342.54, 678.859", \
-            "22.0623, 31.0491, 50.3825, 90.7027, 173.992, 342.566, 679.103", \
-            "24.3686, 33.0284, 51.8651, 91.6408, 174.432, 342.797, 679.621", \
-            "27.908, 36.1484, 54.3746, 93.4802, 175.607, 343.635, 680.873"\
+            "17.3648, 27.4425, 48.0736, 89.7116, 173.931, 342.957, 680.868", \
+            "17.4848, 27.4497, 47.9817, 89.7087, 174.017, 342.796, 680.452", \
+            "17.4794, 27.4087, 47.9281, 89.6945, 173.974, 342.619, 680.235", \
+            "17.6302, 27.5213, 48.0031, 89.7152, 174.017, 342.951, 680.79", \
+            "18.8227, 28.451, 48.5661, 89.9126, 174.034, 343.139, 681.066", \
+            "20.1969, 29.5394, 49.2637, 90.2203, 174.026, 342.958, 680.788", \
+            "22.0171, 31.0164, 50.2815, 90.7678, 174.135, 342.747, 680.454", \
+            "24.357, 32.9705, 51.7328, 91.6934, 174.529, 342.734, 680.348", \
+            "27.9286, 36.0542, 54.2118, 93.5286, 175.682, 343.367, 680.972"\
           );
         }
-        fall_transition (delay_template_10x7) {
-          index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
+        fall_transition (delay_template_9x7) {
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "15.7542, 23.0029, 37.9132, 67.7552, 127.898, 249.447, 493.362", \
-            "15.8285, 22.9003, 37.6186, 67.4648, 127.776, 249.315, 492.616", \
-            "15.934, 22.8531, 37.4228, 67.2341, 127.585, 249.037, 491.767", \
-            "16.2704, 23.0929, 37.5226, 67.1733, 127.442, 248.939, 491.384", \
-            "16.8641, 23.6433, 37.9364, 67.3608, 127.449, 248.947, 491.408", \
-            "17.6058, 24.3466, 38.4991, 67.6784, 127.537, 248.957, 491.497", \
-            "19.048, 25.7189, 39.6373, 68.4038, 127.833, 249.012, 491.693", \
-            "20.9505, 27.53, 41.1848, 69.4933, 128.406, 249.217, 492.02", \
-            "23.393, 29.8581, 43.2235, 71.05, 129.394, 249.738, 492.622", \
-            "27.1045, 33.4078, 46.4079, 73.6774, 131.342, 251.075, 494.011"\
+            "15.7476, 23.076, 37.8835, 67.57, 127.696, 249.41, 493.39", \
+            "15.8968, 23.1324, 37.7769, 67.4527, 127.662, 249.284, 492.745", \
+            "15.8758, 23.1011, 37.7446, 67.4684, 127.657, 249.131, 492.263", \
+            "15.9311, 23.1027, 37.7208, 67.4443, 127.69, 249.449, 492.803", \
+            "17.2576, 24.2204, 38.4745, 67.7906, 127.754, 249.582, 493.213", \
+            "18.8378, 25.6556, 39.6034, 68.4684, 127.973, 249.453, 493.009", \
+            "20.866, 27.5398, 41.1884, 69.5601, 128.488, 249.424, 492.773", \
+            "23.3823, 29.9045, 43.2679, 71.1602, 129.473, 249.768, 492.842", \
+            "27.1167, 33.4466, 46.505, 73.9132, 131.559, 251.101, 493.847"\
           );
         }
       }

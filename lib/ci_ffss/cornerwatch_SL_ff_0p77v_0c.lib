@@ -84,56 +84,56 @@ library (cornerwatch_SL_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.93717, 11.7478, 14.9656, 21.1246, 33.4479, 57.8135, 106.916", \
-            "10.6705, 12.537, 15.7973, 21.9591, 34.2729, 58.7046, 108.03", \
-            "12.1332, 13.9863, 17.1922, 23.3381, 35.6486, 60.0517, 109.353", \
-            "14.19, 16.0569, 19.1568, 25.247, 37.5564, 61.9362, 111.174", \
-            "16.4272, 18.435, 21.5649, 27.6872, 39.9809, 64.3292, 113.584", \
-            "18.4726, 20.7093, 24.0608, 30.3538, 42.6416, 66.9638, 116.269", \
-            "19.5249, 21.8674, 25.3723, 31.7919, 44.143, 68.4942, 117.752", \
-            "20.2242, 22.6094, 26.2128, 32.7309, 45.169, 69.5701, 118.751"\
+            "9.91275, 11.7458, 14.9562, 21.1047, 33.4183, 57.7812, 106.731", \
+            "10.7454, 12.5986, 15.8561, 21.9827, 34.25, 58.6927, 107.937", \
+            "12.1025, 13.9165, 17.2091, 23.3486, 35.59, 60.0193, 109.246", \
+            "14.0754, 15.8416, 19.1067, 25.2261, 37.4686, 61.864, 110.968", \
+            "16.4779, 18.2849, 21.5569, 27.6924, 39.9136, 64.2776, 113.325", \
+            "18.6677, 20.6423, 24.0977, 30.3827, 42.5791, 67.0007, 116.114", \
+            "19.5519, 21.6546, 25.2815, 31.7024, 43.9855, 68.5444, 117.718", \
+            "19.9704, 22.1606, 25.9151, 32.4581, 44.8729, 69.5689, 118.783"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.1955, 11.9491, 14.9597, 20.6328, 31.901, 54.1059, 98.9905", \
-            "11.086, 12.9185, 15.9908, 21.6619, 32.8759, 55.1016, 100.282", \
-            "12.9282, 14.7969, 17.8912, 23.5735, 34.7637, 56.9607, 102.128", \
-            "16.101, 17.9864, 21.076, 26.7692, 37.9843, 60.1966, 105.203", \
-            "20.9598, 22.8732, 26.0576, 31.8708, 43.1438, 65.4088, 110.345", \
-            "28.3925, 30.4388, 33.8686, 39.924, 51.2836, 73.618, 118.548", \
-            "34.4198, 36.6146, 40.2367, 46.4735, 57.9909, 80.4798, 125.472", \
-            "39.6251, 41.9552, 45.7367, 52.1394, 63.8547, 86.5749, 131.759"\
+            "10.1195, 11.9271, 14.9666, 20.6306, 31.8576, 54.0151, 98.6372", \
+            "11.0823, 12.9318, 16.0157, 21.6765, 32.8615, 55.0912, 100.074", \
+            "12.9403, 14.7909, 17.8977, 23.5722, 34.7213, 56.946, 101.915", \
+            "16.1371, 17.9774, 21.0816, 26.7718, 37.9248, 60.1514, 104.953", \
+            "21.0357, 22.8905, 26.0634, 31.858, 43.0565, 65.3059, 110.077", \
+            "28.4525, 30.4661, 33.8955, 39.9569, 51.2775, 73.5821, 118.372", \
+            "34.4677, 36.6673, 40.3475, 46.6737, 58.2024, 80.6364, 125.436", \
+            "39.6906, 42.0652, 45.9665, 52.5376, 64.3118, 86.951, 131.875"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.5736, 9.88336, 16.6711, 30.6069, 59.0635, 116.433, 231.462", \
-            "6.75475, 10.0391, 16.7786, 30.6571, 59.1198, 116.37, 231.191", \
-            "7.07987, 10.2353, 16.9339, 30.7996, 59.217, 116.271, 231.148", \
-            "7.83346, 10.7968, 17.3611, 31.1114, 59.3633, 116.258, 231.438", \
-            "9.39664, 12.1907, 18.4781, 31.8879, 59.7412, 116.444, 231.797", \
-            "12.3396, 15.0453, 20.9674, 33.7993, 61.0486, 117.286, 232.089", \
-            "14.978, 17.6548, 23.3742, 35.8153, 62.6954, 118.527, 232.584", \
-            "17.3547, 20.004, 25.5972, 37.7836, 64.4323, 119.971, 233.405"\
+            "6.61918, 9.90736, 16.6607, 30.6277, 59.0722, 116.435, 231.583", \
+            "6.67956, 9.97308, 16.711, 30.6652, 59.113, 116.364, 231.521", \
+            "6.97495, 10.2241, 16.8998, 30.8114, 59.2149, 116.318, 231.367", \
+            "7.74197, 10.9133, 17.4002, 31.1122, 59.3486, 116.391, 231.509", \
+            "9.28832, 12.3475, 18.5268, 31.8755, 59.7131, 116.602, 231.84", \
+            "12.2132, 15.1061, 20.955, 33.8274, 61.0691, 117.406, 232.204", \
+            "14.9437, 17.6918, 23.3581, 35.926, 62.8169, 118.665, 232.77", \
+            "17.493, 20.1061, 25.6387, 38.0025, 64.6849, 120.199, 233.735"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.29372, 9.10841, 14.917, 26.8098, 51.1332, 100.444, 199.817", \
-            "6.40313, 9.21201, 14.9928, 26.8122, 51.1252, 100.411, 199.992", \
-            "6.78916, 9.50081, 15.1953, 26.9636, 51.2422, 100.328, 199.904", \
-            "7.74587, 10.2914, 15.7785, 27.4188, 51.5587, 100.436, 200.038", \
-            "9.49958, 11.8963, 17.1062, 28.4119, 52.1309, 100.735, 200.357", \
-            "12.5709, 14.9251, 19.8926, 30.6041, 53.6318, 101.659, 200.598", \
-            "15.3291, 17.6903, 22.5676, 32.8963, 55.4946, 103.031, 201.058", \
-            "17.8439, 20.2005, 25.0326, 35.1395, 57.4747, 104.659, 201.941"\
+            "6.2921, 9.12179, 14.8967, 26.8044, 51.1263, 100.414, 199.595", \
+            "6.3711, 9.1959, 14.9552, 26.8278, 51.1364, 100.421, 199.792", \
+            "6.7199, 9.49086, 15.1743, 26.9747, 51.2182, 100.397, 199.7", \
+            "7.65366, 10.3329, 15.8108, 27.4006, 51.4171, 100.471, 199.809", \
+            "9.43575, 11.985, 17.1665, 28.4029, 51.9986, 100.745, 200.16", \
+            "12.5231, 14.9395, 19.8989, 30.6596, 53.6476, 101.696, 200.518", \
+            "15.2986, 17.6297, 22.5107, 32.987, 55.5817, 103.05, 201.054", \
+            "17.8776, 20.1316, 24.9559, 35.2639, 57.6083, 104.67, 202.033"\
           );
         }
       }

@@ -78,60 +78,60 @@ library (cornerwatch_SL_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.5758, 20.2046, 26.8485, 39.7442, 65.2732, 116.228, 218.589", \
-            "17.6798, 21.2752, 27.8895, 40.7806, 66.352, 117.352, 219.556", \
-            "19.8701, 23.4096, 29.9638, 42.8679, 68.4703, 119.365, 221.316", \
-            "23.2986, 26.8755, 33.3906, 46.2638, 71.8553, 122.716, 224.752", \
-            "27.9, 31.6368, 38.1924, 50.9992, 76.5048, 127.347, 229.599", \
-            "30.7228, 34.5485, 41.16, 53.9653, 79.4341, 130.271, 232.595", \
-            "33.4771, 37.3608, 44.0532, 56.9154, 82.402, 133.267, 235.612", \
-            "36.6217, 40.543, 47.3719, 60.3875, 85.9861, 136.938, 239.233", \
-            "39.5235, 43.4688, 50.4717, 63.7166, 89.5146, 140.597, 242.769"\
+            "16.5774, 20.2055, 26.8468, 39.7449, 65.2838, 116.214, 218.629", \
+            "17.6639, 21.2706, 27.8865, 40.7769, 66.3621, 117.358, 219.659", \
+            "19.8446, 23.4044, 29.9712, 42.8526, 68.4393, 119.342, 221.401", \
+            "23.2882, 26.8758, 33.4082, 46.233, 71.7844, 122.682, 224.796", \
+            "27.8899, 31.6055, 38.1739, 50.9318, 76.4296, 127.37, 229.673", \
+            "30.6761, 34.4857, 41.1198, 53.8787, 79.3642, 130.332, 232.688", \
+            "33.3614, 37.2713, 44.0183, 56.8323, 82.3391, 133.347, 235.7", \
+            "36.3888, 40.4336, 47.3869, 60.349, 85.9394, 137.02, 239.303", \
+            "39.1584, 43.3554, 50.5697, 63.7598, 89.5015, 140.677, 242.834"\
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.9516, 21.2607, 26.9248, 37.3762, 57.6809, 97.9735, 179.653", \
-            "18.9923, 22.301, 27.9723, 38.4099, 58.7277, 99.0513, 180.485", \
-            "21.3177, 24.5942, 30.221, 40.6481, 60.9934, 101.277, 182.363", \
-            "25.5024, 28.8418, 34.4818, 44.9273, 65.3022, 105.619, 186.647", \
-            "31.8722, 35.3842, 41.2226, 51.8116, 72.1826, 112.482, 193.59", \
-            "36.3646, 40.0095, 46.0353, 56.7718, 77.1451, 117.411, 198.51", \
-            "41.3453, 45.1559, 51.3999, 62.3128, 82.7383, 123.033, 204.101", \
-            "47.9169, 51.9848, 58.5242, 69.6779, 90.2626, 130.728, 211.791", \
-            "54.9541, 59.3387, 66.1983, 77.624, 98.4786, 139.262, 220.403"\
+            "17.9554, 21.2578, 26.9288, 37.4025, 57.727, 98.0151, 179.762", \
+            "18.9772, 22.2829, 27.964, 38.4214, 58.7706, 99.0791, 180.467", \
+            "21.2959, 24.5633, 30.2146, 40.6396, 61.0064, 101.313, 182.402", \
+            "25.4877, 28.8072, 34.4978, 44.8957, 65.2294, 105.584, 186.714", \
+            "31.8146, 35.2739, 41.1948, 51.7402, 72.0848, 112.441, 193.631", \
+            "36.2416, 39.8056, 45.9303, 56.6677, 77.0891, 117.422, 198.514", \
+            "41.1864, 44.8838, 51.2328, 62.2097, 82.7673, 123.116, 204.064", \
+            "47.8341, 51.7435, 58.3727, 69.6578, 90.444, 130.916, 211.75", \
+            "55.1035, 59.2832, 66.1944, 77.7806, 98.8535, 139.592, 220.48"\
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.5077, 19.3703, 33.5128, 62.3754, 120.971, 238.982, 473.89", \
-            "12.5448, 19.3137, 33.4744, 62.4247, 121.116, 239.143, 474.263", \
-            "12.808, 19.4607, 33.536, 62.4199, 121.069, 238.901, 474.157", \
-            "13.7244, 20.2038, 33.993, 62.6092, 121.065, 238.663, 474.296", \
-            "15.7525, 22.0314, 35.3905, 63.5016, 121.452, 238.806, 474.86", \
-            "17.4242, 23.6191, 36.7459, 64.4812, 121.987, 239.101, 475.19", \
-            "19.4264, 25.5624, 38.4896, 65.8198, 122.819, 239.582, 475.471", \
-            "22.2972, 28.3684, 41.0851, 67.928, 124.297, 240.502, 475.832", \
-            "25.6635, 31.6477, 44.1705, 70.5704, 126.348, 241.907, 476.415"\
+            "12.5136, 19.3562, 33.503, 62.3832, 120.968, 238.889, 473.958", \
+            "12.5159, 19.3096, 33.4551, 62.4022, 121.117, 239.159, 474.527", \
+            "12.7516, 19.4608, 33.5353, 62.3751, 121.014, 238.881, 474.3", \
+            "13.665, 20.2062, 34.0486, 62.6119, 121.013, 238.632, 474.316", \
+            "15.7131, 21.9894, 35.3977, 63.5245, 121.44, 238.768, 474.847", \
+            "17.4197, 23.5504, 36.6675, 64.4736, 121.995, 239.042, 475.133", \
+            "19.4771, 25.4973, 38.3311, 65.7808, 122.869, 239.522, 475.359", \
+            "22.4347, 28.3649, 40.8903, 67.8964, 124.455, 240.519, 475.715", \
+            "25.9063, 31.7711, 44.042, 70.6345, 126.702, 242.125, 476.451"\
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.5531, 16.5776, 26.7695, 47.643, 90.3037, 176.764, 350.622", \
-            "11.5697, 16.5201, 26.7401, 47.6554, 90.3849, 176.785, 350.295", \
-            "11.8253, 16.6659, 26.829, 47.6682, 90.3771, 176.736, 350.132", \
-            "12.8941, 17.5853, 27.4495, 47.9752, 90.4236, 176.638, 350.332", \
-            "15.2356, 19.7629, 29.1911, 49.1838, 91.0505, 176.98, 350.947", \
-            "17.0476, 21.5197, 30.7753, 50.4137, 91.8094, 177.397, 351.217", \
-            "19.1357, 23.5878, 32.7445, 52.02, 92.8894, 177.985, 351.404", \
-            "22.0726, 26.5108, 35.5927, 54.4451, 94.6726, 179.049, 351.718", \
-            "25.5054, 29.8966, 38.8934, 57.3709, 97.0185, 180.65, 352.401"\
+            "11.56, 16.5655, 26.7585, 47.6412, 90.2825, 176.733, 350.603", \
+            "11.5216, 16.4959, 26.7061, 47.6216, 90.3787, 176.87, 350.346", \
+            "11.7496, 16.6282, 26.804, 47.6071, 90.3196, 176.831, 350.207", \
+            "12.8061, 17.5451, 27.5172, 47.9882, 90.3449, 176.628, 350.22", \
+            "15.1497, 19.6452, 29.224, 49.2713, 91.0307, 176.908, 350.765", \
+            "17.026, 21.3844, 30.7161, 50.482, 91.8303, 177.314, 351.028", \
+            "19.2227, 23.5038, 32.6044, 52.0435, 92.9551, 177.904, 351.187", \
+            "22.3121, 26.582, 35.432, 54.4445, 94.8323, 179.03, 351.501", \
+            "25.8797, 30.1837, 38.8351, 57.4495, 97.3634, 180.829, 352.353"\
           );
         }
       }

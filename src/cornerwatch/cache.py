@@ -40,6 +40,15 @@ def deck_key(deck, netlist, model, spiceinit, osdi, measure_source=MEASURE_SOURC
     return digest.hexdigest()
 
 
+def input_digests(deck, netlist, model, spiceinit, osdi, measure_source=MEASURE_SOURCE):
+    """SHA-256 of each of the seven inputs that deck_key hashes, by name."""
+    digests = {label: hashlib.sha256(text.encode()).hexdigest()
+               for label, text in (("deck", deck), ("spiceinit", spiceinit), ("ngspice", ngspice_version()))}
+    for label, path in (("netlist", netlist), ("model", model), ("osdi", osdi), ("measure", measure_source)):
+        digests[label] = file_digest(path)
+    return digests
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)

@@ -1,4 +1,5 @@
 # Adaptive characterisation of kit cells
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -27,6 +28,15 @@ FINE_PS = 0.2
 
 CANDIDATES = 4096
 
+# A pin stops once each new batch misses the surfaces fitted before it by less than this share of
+# the bound, so many rounds in a row
+STOP_SHARE = 0.4
+STOP_ROUNDS = 2
+
+# A side state further under the slowest than this share of the bound, at every first-design point,
+# is dropped from later rounds
+PRUNE_SHARE = 0.6
+
 # Fitted points that judge the spread near a candidate: two a side of each of the four axes
 NEIGHBOURS = 8
 
@@ -45,7 +55,7 @@ def runs_left(designs, budget):
     for design in designs:
         states = len(design.states)
         if not design.done:
-            left += max(budget["cap"] - len(design.points), 0) * states
+            left += max(budget["cap"] - len(design.points), 0) * len(design.kept or design.states)
         left += (budget["playback"] + 16 + len(playback_cases(design.cell))) * states + len(design.arcs)
     return left
 
@@ -58,6 +68,32 @@ def progress_line(process, stage, done, left, elapsed):
     else:
         estimate = f"about {elapsed / done * left / 60:.1f} min left"
     return f"{process} {stage}: {done} points done, at most {left} left, {estimate}"
+
+
+def cpu_seconds():
+    """CPU time of this process and of its ended children (ngspice runs and fit workers)."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def record_cost(path, process, cells, seconds, core_seconds, simulated, cached, scheduler=None):
+    """Add one row a characterisation to the set's cost table."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file():
+        path.write_text("# Cost of each characterisation\n\n"
+                        "Written by `cornerwatch characterise`, one row a run and process. Core-hours are the CPU "
+                        "time of the characterising process and of its ngspice runs and fit workers; a run on a "
+                        "Dask cluster counts only the client's.\n\n"
+                        "| process | cells by family | points simulated | points from cache | wall (s) | core-hours | where |\n"
+                        "|---|---|---|---|---|---|---|\n")
+    families = {}
+    for cell in cells:
+        family = cell_spec(cell).family
+        families[family] = families.get(family, 0) + 1
+    with open(path, "a") as handle:
+        handle.write(f"| {process} | {', '.join(f'{family} {count}' for family, count in families.items())} | "
+                     f"{simulated} | {cached} | {seconds:.0f} | {core_seconds / 3600:.2f} | {scheduler or 'local pool'} |\n")
 
 
 def state_key(state):
@@ -82,6 +118,9 @@ class PinDesign:
     playback: dict = field(default_factory=dict)
     fine: dict = field(default_factory=dict)
     searched: dict = field(default_factory=dict)   # (arc name, quantity) -> points at the last kernel search
+    kept: list = None                  # side states of the later rounds; every state until the first design is judged
+    batch: list = field(default_factory=list)      # indices of the last round's points
+    batch_errors: list = field(default_factory=list)
 
     @property
     def seed(self):
@@ -137,6 +176,51 @@ def surface_estimates(design, points):
         else:
             slews = np.maximum(slews, values)
     return delays, slews
+
+
+def batch_error(design, indices):
+    """Worst error, in bound units over every arc and quantity, of the current surfaces at points
+    that have not joined their fit; None when some arc and quantity has no measured point there."""
+    worst = 0.0
+    for arc in design.arcs:
+        for quantity in QUANTITIES:
+            points, values = arc_samples(design, arc, quantity, indices)
+            if not len(values):
+                return None
+            errors = bound_units(design.surfaces[(arc.name, quantity)].evaluate(points), values)
+            worst = max(worst, float(np.max(errors)))
+    return worst
+
+
+def stops(batch_errors, count, cap):
+    """A pin stops at its cap, or once its last STOP_ROUNDS batch errors all lie under STOP_SHARE."""
+    if count >= cap:
+        return True
+    last = batch_errors[-STOP_ROUNDS:]
+    return len(last) == STOP_ROUNDS and all(error is not None and error < STOP_SHARE for error in last)
+
+
+def kept_states(design, indices):
+    """Side states of the design that later rounds still need, in the design's order.
+
+    A state is kept when, for some arc and quantity, it is the slowest at one of the points or lies
+    within PRUNE_SHARE of the bound under the slowest there, and also when any of its points failed.
+    """
+    kept = set()
+    for arc in design.arcs:
+        for i in indices:
+            measured = design.measured[i]
+            failed = [state for state in arc.side_states if "failed" in measured.get(state, {"failed": "not run"})]
+            kept.update(failed)
+            if failed:
+                continue
+            for quantity in QUANTITIES:
+                values = {state: measured[state][arc.output][MEASURED[quantity]] for state in arc.side_states}
+                slowest = max(values.values())
+                for state, value in values.items():
+                    if value == slowest or bound_units(value, slowest) <= PRUNE_SHARE:
+                        kept.add(state)
+    return [state for state in design.states if state in kept]
 
 
 def sessions_for(design, indices, states_of, step=None):
@@ -304,14 +388,14 @@ def playback_cases(cell, path=None):
 
 
 class Characteriser:
-    def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True):
+    def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True, scheduler=None):
         self.cells = list(cells)
         self.process = process
         self.budget = budget
         self.build = Path(build)
         header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
         self.thresholds = Thresholds.from_header(header)
-        self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache,
+        self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache, scheduler=scheduler,
                                    report=lambda done, total, elapsed: log(
                                        f"{process}: {done} of {total} sessions of this batch, "
                                        f"about {elapsed / done * (total - done) / 60:.1f} min left in it"))
@@ -349,6 +433,7 @@ class Characteriser:
 
     def run(self):
         started = time.time()
+        used = cpu_seconds()
         designs = [design for cell in self.cells for design in self.prepare(cell)]
 
         # Simulate the first design on every side state
@@ -365,7 +450,14 @@ class Characteriser:
         log(f"first design: {sum(d.first for d in designs)} points on {len(designs)} pins")
         self.simulate(jobs)
 
-        # Add rounds until the fit is inside its share or the cap is reached
+        # Drop side states that are never the slowest, nor close to it, in the first design
+        for design in designs:
+            design.kept = kept_states(design, range(design.first))
+            dropped = [state_key(state) for state in design.states if state not in design.kept]
+            if dropped:
+                log(f"{design.cell} {design.pin}: later rounds drop side state {', '.join(dropped)}")
+
+        # Add rounds until each batch is met by the surfaces fitted before it, or the cap is reached
         round_number = 0
         while True:
             active = [design for design in designs if not design.done]
@@ -374,22 +466,29 @@ class Characteriser:
             round_number += 1
             log(progress_line(self.process, f"round {round_number}", self.simulator.simulated,
                               runs_left(designs, self.budget), time.time() - started))
+
+            # Judge each last batch before it joins the fit
+            for design in active:
+                if design.batch:
+                    design.batch_errors.append(batch_error(design, design.batch))
+
             jobs = []
             fitting = time.time()
             worsts = fit_designs(active, self.simulator.workers)
 
             # Search the kernels of every finished design once more, so that none is written stale
-            finished = [(k, design) for k, (design, worst) in enumerate(zip(active, worsts))
-                        if (worst < FIT_SHARE or len(design.points) >= self.budget["cap"]) and stale(design)]
+            finished = [design for design in active
+                        if stops(design.batch_errors, len(design.points), self.budget["cap"]) and stale(design)]
             if finished:
-                again = fit_designs([design for _, design in finished], self.simulator.workers, final=True)
-                for (k, _), worst in zip(finished, again):
-                    worsts[k] = worst
+                fit_designs(finished, self.simulator.workers, final=True)
             log(f"fitted {sum(len(d.arcs) for d in active) * len(QUANTITIES)} surfaces in {time.time() - fitting:.0f} s")
             for design, worst in zip(active, worsts):
                 count = len(design.points)
-                log(f"{design.cell} {design.pin}: {count} points, cross-validated worst {worst:.2f} bound units")
-                if (worst < FIT_SHARE or count >= self.budget["cap"]) and not stale(design):
+                errors = ", ".join("none" if error is None else f"{error:.2f}"
+                                   for error in design.batch_errors[-STOP_ROUNDS:])
+                log(f"{design.cell} {design.pin}: {count} points, batch errors {errors or 'none yet'}, "
+                    f"leave-one-out worst {worst:.2f} bound units")
+                if stops(design.batch_errors, count, self.budget["cap"]) and not stale(design):
                     design.done = True
                     continue
                 batch = min(self.budget["round"], self.budget["cap"] - count)
@@ -405,8 +504,8 @@ class Characteriser:
                 for point in new_points:
                     design.points.append(tuple(map(float, point)))
                     design.measured.append({})
-                indices = list(range(start, len(design.points)))
-                sessions, owners = sessions_for(design, indices, lambda i: design.states)
+                design.batch = list(range(start, len(design.points)))
+                sessions, owners = sessions_for(design, design.batch, lambda i: design.kept)
                 jobs.append((design, sessions, owners))
             if jobs:
                 self.simulate(jobs)
@@ -420,8 +519,9 @@ class Characteriser:
         for session, window, reason in self.simulator.failures:
             log(f"failed {session.cell} {session.pin} {session.state_name} at {window.vdd:.4g} V, "
                 f"{session.temp:.4g} C, {window.slew:.4g} ps, {window.load:.4g} fF: {reason}")
-        log(f"done in {time.time() - started:.0f} s: {self.simulator.simulated} points simulated, "
-            f"{self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun")
+        self.seconds, self.core_seconds = time.time() - started, cpu_seconds() - used
+        log(f"done in {self.seconds:.0f} s, {self.core_seconds / 3600:.2f} core-hours: {self.simulator.simulated} "
+            f"points simulated, {self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun")
         return designs
 
     def playback(self, designs):
@@ -503,7 +603,10 @@ class Characteriser:
                     "name": arc.name, "output": arc.output, "related_pin": arc.related_pin,
                     "sense": arc.sense, "when": arc.when,
                     "side_states": [state_key(state) for state in arc.side_states],
-                    "points": len(design.points), "rounds": design.rounds,
+                    "points": len(design.points), "first_points": design.first, "rounds": design.rounds,
+                    "batch_errors": design.batch_errors[-STOP_ROUNDS:],
+                    "states_kept": [state_key(state) for state in design.kept],
+                    "states_dropped": [state_key(state) for state in design.states if state not in design.kept],
                     "coverage": {"v": [float(fitted[:, 0].min()), float(fitted[:, 0].max())],
                                  "t": [float(fitted[:, 1].min()), float(fitted[:, 1].max())]},
                     "failed_points": sum(1 for m in design.measured if any("failed" in r for r in m.values())),
@@ -515,6 +618,7 @@ class Characteriser:
                     for session, window, reason in self.simulator.failures if session.cell == cell]
         metadata = {
             "cell": cell, "process": self.process, "flavour": info["spec"].flavour, "family": info["spec"].family,
+            "budget": dict(self.budget),
             "failures": failures,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
@@ -528,6 +632,18 @@ class Characteriser:
 
 def surface_path(cell, process, build=kit.BUILD):
     return Path(build) / "surfaces" / process / kit.flavour_of(cell) / f"{cell}.json"
+
+
+def characterised_cells(job, cells, build=kit.BUILD):
+    """The cells with surfaces on every process of the job, each fitted at the job's budget, in the given order.
+
+    Every job writes its surfaces to the same place, so the budget tells a CI sample's surfaces from a
+    full job's.
+    """
+    def fitted(cell, process):
+        path = surface_path(cell, process, build)
+        return path.is_file() and load_surfaces(path)[1].get("budget") == dict(job["budget"])
+    return [cell for cell in cells if all(fitted(cell, process) for process in job["processes"])]
 
 
 def read_cell_surfaces(cell, process, build=kit.BUILD):

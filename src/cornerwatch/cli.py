@@ -12,22 +12,45 @@ def job_cells(job, chosen):
     return chosen.split(",") if chosen else list(job["cells"])
 
 
+def written_cells(job, chosen, build=None):
+    """Cells that the writing stages take: every chosen cell of the job with surfaces on each of its
+    processes, so that a family characterised later adds to the libraries and replaces nothing."""
+    from . import kit
+    from .characterise import characterised_cells
+    cells = job_cells(job, chosen)
+    found = characterised_cells(job, cells, build or kit.BUILD)
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        print(f"[{job['set']}] {len(missing)} cells of the job have no surfaces on every process and are not "
+              f"written: {', '.join(missing)}", flush=True)
+    if not found:
+        raise CornerwatchError(f"no cell of set {job['set']} has surfaces on every process "
+                               f"({', '.join(job['processes'])}); characterise it first")
+    return found
+
+
 def job_corners(job, chosen):
     return config_job_corners(job, chosen.split(",") if chosen else None)
 
 
 def command_characterise(options):
-    from .characterise import Characteriser
+    from . import kit
+    from .characterise import Characteriser, record_cost
     job = load_job(options.job)
     cells = job_cells(job, options.cells)
     for process in job["processes"]:
-        Characteriser(cells, process, job["budget"], workers=options.workers).run()
+        characteriser = Characteriser(cells, process, job["budget"], workers=options.workers,
+                                      scheduler=getattr(options, "scheduler", None))
+        characteriser.run()
+        record_cost(kit.BUILD / "reports" / job["set"] / "cost.md", process, cells, characteriser.seconds,
+                    characteriser.core_seconds, characteriser.simulator.simulated, characteriser.simulator.cached,
+                    getattr(options, "scheduler", None))
 
 
 def command_liberty(options):
     from .liberty import write_libraries
     job = load_job(options.job)
-    cells = job_cells(job, options.cells)
+    cells = written_cells(job, options.cells)
     written, left_out = write_libraries(cells, job_corners(job, options.corners), job["set"], workers=options.workers)
     for cell, corner, arc, reason in left_out:
         print(f"[liberty] left out {cell} {arc} at {corner}: {reason}")
@@ -42,13 +65,26 @@ def command_report(options):
 def command_map(options):
     from .mapping import check_mapping
     job = load_job(options.job)
-    check_mapping(job, job_cells(job, options.cells), job_corners(job, options.corners), run=options.run)
+    check_mapping(job, written_cells(job, options.cells), job_corners(job, options.corners), run=options.run)
 
 
 def command_inversion(options):
     from .inversion import write_inversion
     job = load_job(options.job)
-    write_inversion(job, job_cells(job, options.cells), run=options.run, workers=options.workers)
+    write_inversion(job, written_cells(job, options.cells), run=options.run, workers=options.workers)
+
+
+def command_run(options):
+    """make run in one command; --cells narrows only the characterisation, as CELLS= does there."""
+    writing = argparse.Namespace(**dict(vars(options), cells=None))
+    for name, function, stage_options in (
+            ("characterise", command_characterise, options), ("liberty", command_liberty, writing),
+            ("report", command_report, writing), ("map", command_map, writing),
+            ("inversion", command_inversion, writing)):
+        print(f"[run] {name}", flush=True)
+        status = function(stage_options)
+        if status:
+            return status
 
 
 def command_check_netlists(options):
@@ -76,13 +112,17 @@ def main(argv=None):
             ("liberty", command_liberty, "write NLDM libraries at the job's corners"),
             ("report", command_report, "playback report and the pending rows that it needs"),
             ("map", command_map, "map the small design with each written library and prove it equal to the RTL"),
-            ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection")):
+            ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection"),
+            ("run", command_run, "characterise, liberty, report, map and inversion in turn, as make run does")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
         sub.add_argument("--corners", help="comma-separated corners, default the job's")
         sub.add_argument("--workers", type=int, help="ngspice processes at once, default one a core")
         sub.add_argument("--run", default="the last characterisation", help="name of the run, written into reports")
+        if name in ("characterise", "run"):
+            sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
+                             "such as tcp://host:8786, default the local pool")
         sub.set_defaults(function=function)
 
     sub = commands.add_parser("check-netlists", help="prepare kit netlists and run the flavour guard")

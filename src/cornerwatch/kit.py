@@ -144,8 +144,11 @@ def prepare(cell, build=BUILD):
     text = prepared_text(cell)
     path = Path(build) / "netlists" / flavour_of(cell) / f"{cell}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
+    # Write through a temporary file, because other processes may read the netlist meanwhile
     if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
     return path
 
 

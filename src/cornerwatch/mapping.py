@@ -195,7 +195,7 @@ def check_mapping(job, cells, corners, build=kit.BUILD, pending=PENDING, run="th
     for flavour, path in library_paths(job["set"], cells, corners, build):
         if not path.is_file():
             raise CornerwatchError(f"{path}: library not found; write it first")
-        mapping = map_library(path, flavour, cells, Path(build) / "map" / job["set"] / path.stem)
+        mapping = map_library(path, flavour, job["cells"], Path(build) / "map" / job["set"] / path.stem)
         if mapping.status == "proved":
             log(f"{mapping.library}: {sum(mapping.cells.values())} cells, {mapping.area:.4f} um2, proved equal to the RTL")
         else:

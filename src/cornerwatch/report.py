@@ -2,13 +2,16 @@
 from pathlib import Path
 
 from . import kit
-from .characterise import FIT_SHARE, QUANTITIES, read_cell_surfaces
+from .characterise import (
+    FIT_SHARE, PRUNE_SHARE, QUANTITIES, STOP_ROUNDS, STOP_SHARE, characterised_cells, read_cell_surfaces,
+)
 from .config import ROOT
 from .errors import CornerwatchError
 from .liberty import INTERPOLATION_FILE, INTERPOLATION_KEY, INTERPOLATION_SHARE, interpolation_key, read_interpolation
 
 PENDING = ROOT / "signoff" / "pending"
 KEY = "playback"
+CELL_KEY = "release1:cell"
 
 
 def log(message):
@@ -64,6 +67,29 @@ def table_rows(set_name, cells, process, build):
     return rows, missed
 
 
+def stop_rows(cells, process, build):
+    """One row a related pin: points at the stop, its last batch errors and its side states, and per family
+    the side-state runs that the dropped states did not take in the rounds."""
+    rows, families = [], {}
+    for cell in cells:
+        _, metadata = read_cell_surfaces(cell, process, build)
+        pins = {}
+        for arc in metadata["arcs"]:
+            pins.setdefault(arc["related_pin"], arc)
+        for pin, arc in pins.items():
+            errors = ", ".join("-" if error is None else f"{error:.2f}" for error in arc["batch_errors"]) or "-"
+            rows.append([cell, pin, str(arc["points"]), str(arc["rounds"]), errors,
+                         " ".join(arc["states_kept"]), " ".join(arc["states_dropped"]) or "none"])
+            family = families.setdefault(metadata["family"], [0, 0, 0, 0])
+            states = len(arc["states_kept"]) + len(arc["states_dropped"])
+            family[0] += 1
+            family[1] += states
+            family[2] += len(arc["states_dropped"])
+            family[3] += len(arc["states_dropped"]) * (arc["points"] - arc["first_points"])
+    saved = [[family, *map(str, figures)] for family, figures in families.items()]
+    return rows, saved
+
+
 def case_text(case):
     if case is None:
         return "-"
@@ -91,19 +117,49 @@ def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
     return problems
 
 
+def check_cells(job, cells, rows, build=kit.BUILD):
+    """A job cell without surfaces on every process needs its row, and a cell row of the job a cell without them."""
+    found = characterised_cells(job, cells, build)
+    problems = []
+    for cell in cells:
+        key = f"{CELL_KEY}:{cell}"
+        if cell not in found and key not in rows:
+            problems.append(f"{cell} has no surfaces on every process of set {job['set']} "
+                            f"({', '.join(job['processes'])}) but signoff/pending has no row {key}")
+        if cell in found and key in rows:
+            problems.append(f"signoff/pending row {key} names a cell characterised on every process of set {job['set']}")
+    return problems
+
+
 def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):
     header = ["cell", "arc", "sense", "points", "worst", "quantity", "at", *QUANTITIES, "fixed cases",
               "failed playback points", "fine step", "status"]
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
+    rows = pending_rows(pending)
+    problems = check_cells(job, cells, rows, build)
+    for problem in problems:
+        log(problem)
+    if problems:
+        raise CornerwatchError(f"{len(problems)} cell rows disagree with signoff/pending")
+    cells = characterised_cells(job, cells, build)
+
     all_missed = {}
     for process in job.get("processes", ["tt"]):
         rows, missed = table_rows(job["set"], cells, process, build)
         all_missed.update(missed)
+        stops, saved = stop_rows(cells, process, build)
         text = (f"# Playback of the {job['set']} set, {process}\n\n"
                 f"Made by `cornerwatch report` from the surfaces of {run}. Each figure is the worst error "
                 f"over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); "
-                f"an arc past {FIT_SHARE} is not written.\n\n" + markdown(header, rows))
+                f"an arc past {FIT_SHARE} is not written.\n\n" + markdown(header, rows)
+                + f"\n## Stops and side states\n\nA related pin stops at its cap or once the batches of "
+                f"{STOP_ROUNDS} rounds in a row each miss the surfaces fitted before them by less than "
+                f"{STOP_SHARE} bound units. The errors are those of its last {STOP_ROUNDS} batches. A side state "
+                f"is dropped from the rounds after the first design where it was never the slowest and always "
+                f"more than {PRUNE_SHARE} bound units under it; playback and the fine-step check run every state.\n\n"
+                + markdown(["cell", "pin", "points", "rounds", "batch errors", "states kept", "states dropped"], stops)
+                + "\n" + markdown(["family", "pins", "side states", "dropped", "round runs saved"], saved))
         path = out / f"playback_{process}.md"
         path.write_text(text)
         print(text, flush=True)

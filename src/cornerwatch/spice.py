@@ -32,6 +32,10 @@ SLOW_RAMP_STEP = 4.0
 # A point whose operating point fails is not rerun, because a longer window cannot change it
 OP_FAILURE = "operating point failed or lies outside the rails"
 
+# A point that the cluster could not run is not rerun with a longer window, because its window was
+# never the cause
+CLUSTER_FAILURE = "cluster:"
+
 # Nodeset of an output by its (before, after) levels, at hold=0 and at hold=1
 NODESETS = {(0, 0): "0", (1, 1): "{vdd}", (0, 1): "{hold*vdd}", (1, 0): "{(1-hold)*vdd}"}
 
@@ -290,8 +294,9 @@ def run_session(session, netlist, folder, thresholds):
 class Simulator:
     """Runs sessions through the cache and a pool of workers, one run folder each."""
 
-    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None):
+    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None, scheduler=None):
         self.thresholds = thresholds
+        self.scheduler = scheduler    # address of a Dask scheduler that runs the sessions instead of the pool
         self.report = report          # called with (done, total, seconds) at each tenth of a large batch
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.cache = Cache(cache)
@@ -314,7 +319,11 @@ class Simulator:
             for index, result in enumerate(outcome):
                 if result.get("failed") == OP_FAILURE:
                     self.failures.append((session, session.windows[index], OP_FAILURE))
-            failed = [index for index, result in enumerate(outcome) if "failed" in result and result["failed"] != OP_FAILURE]
+            for index, result in enumerate(outcome):
+                if result.get("failed", "").startswith(CLUSTER_FAILURE):
+                    self.failures.append((session, session.windows[index], result["failed"]))
+            failed = [index for index, result in enumerate(outcome) if "failed" in result
+                      and result["failed"] != OP_FAILURE and not result["failed"].startswith(CLUSTER_FAILURE)]
             if failed:
                 windows = tuple(session.windows[index].retried() for index in failed)
                 retries.append((position, failed, replace(session, windows=windows)))
@@ -354,10 +363,16 @@ class Simulator:
 
         started, marks = time.time(), progress_marks(len(pending))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            for done, (index, key, outcome) in enumerate(pool.map(work, pending), start=1):
+            if self.scheduler:
+                from .cluster import run_sessions
+                outcomes = run_sessions(self.scheduler, [sessions[index] for index, _ in pending], netlists,
+                                        self.thresholds, self.runs / "w0")
+            else:
+                outcomes = ((outcome, True) for _, _, outcome in pool.map(work, pending))
+            for done, ((index, key), (outcome, verified)) in enumerate(zip(pending, outcomes), start=1):
                 results[index] = outcome
                 self.simulated += len(outcome)
-                if self.use_cache:
+                if self.use_cache and verified:
                     self.cache.put(key, outcome)
                 if self.report and done in marks:
                     self.report(done, len(pending), time.time() - started)

@@ -1,0 +1,147 @@
+# Families characterised in turn, and the written whole set
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from cornerwatch import kit, kitlib, liberty
+from cornerwatch.characterise import characterised_cells
+from cornerwatch.cli import written_cells
+from cornerwatch.config import ROOT, corner_by_name
+from cornerwatch.errors import CornerwatchError
+from cornerwatch.liberty import write_libraries
+from cornerwatch.report import check_cells
+from test_liberty import passed_arc, write_fitted_cell
+
+BUFFER = "BUFx2_ASAP7_75t_R"
+INVERTER = "INVx1_ASAP7_75t_R"
+BUDGET = {"first": 128, "round": 48, "cap": 640, "playback": 48}
+JOB = {"set": "two", "cells": [BUFFER, INVERTER], "corners": ["tt_0p70v_25c"], "processes": ["tt"],
+       "budget": BUDGET}
+
+
+def write_cell(build, cell, sense, budget=BUDGET):
+    write_fitted_cell(build, cell, ["A"], [passed_arc("A->Y", "A", sense)], budget)
+
+
+@pytest.fixture
+def no_capacitance_runs(monkeypatch):
+    monkeypatch.setattr(liberty, "measure_capacitance",
+                        lambda cells, corner, build, thresholds, workers=None: {cell: {"A": (0.5, 0.5)} for cell in cells})
+
+
+def written_library(build):
+    cells = written_cells(JOB, None, build)
+    (path,) = write_libraries(cells, [corner_by_name("tt_0p70v_25c")], JOB["set"], build=build)[0]
+    return path.read_text()
+
+
+def test_second_family_adds_to_the_first(tmp_path, no_capacitance_runs):
+    print("full job: the buffer family is characterised first, the inverter later, with CELLS narrowing each")
+    write_cell(tmp_path, BUFFER, "positive_unate")
+    text = written_library(tmp_path)
+    assert f"cell ({BUFFER})" in text and INVERTER not in text
+
+    write_cell(tmp_path, INVERTER, "negative_unate")
+    print("full job: the library written after the second family holds both")
+    text = written_library(tmp_path)
+    assert f"cell ({BUFFER})" in text and f"cell ({INVERTER})" in text
+
+
+def test_job_without_surfaces_is_refused(tmp_path):
+    print("full job: a job none of whose cells has surfaces writes nothing")
+    with pytest.raises(CornerwatchError, match="no cell of set two has surfaces"):
+        written_cells(JOB, None, tmp_path)
+
+
+def test_cell_on_one_process_of_two_is_not_characterised(tmp_path):
+    print("full job: a cell with tt surfaces only is not written by a tt and ss job")
+    write_cell(tmp_path, BUFFER, "positive_unate")
+    assert characterised_cells(dict(JOB, processes=["tt", "ss"]), JOB["cells"], tmp_path) == []
+    assert characterised_cells(JOB, JOB["cells"], tmp_path) == [BUFFER]
+
+
+def test_cell_rows_follow_the_surfaces(tmp_path):
+    write_cell(tmp_path, BUFFER, "positive_unate")
+    row = {f"release1:cell:{INVERTER}": "not characterised yet"}
+    print("full job: a cell without surfaces needs its row")
+    assert len(check_cells(JOB, JOB["cells"], {}, tmp_path)) == 1
+    assert check_cells(JOB, JOB["cells"], row, tmp_path) == []
+    print("full job: the row of a characterised cell must go")
+    write_cell(tmp_path, INVERTER, "negative_unate")
+    (problem,) = check_cells(JOB, JOB["cells"], row, tmp_path)
+    assert f"release1:cell:{INVERTER}" in problem
+    assert check_cells(JOB, JOB["cells"], {}, tmp_path) == []
+
+
+def test_cell_fitted_at_another_budget_is_not_characterised(tmp_path):
+    print("full job: surfaces of a CI budget do not count for a job at the full budget")
+    write_cell(tmp_path, BUFFER, "positive_unate", dict(BUDGET, cap=320))
+    write_cell(tmp_path, INVERTER, "negative_unate")
+    assert characterised_cells(JOB, JOB["cells"], tmp_path) == [INVERTER]
+
+
+# A written table entry against a plain deck
+
+SAMPLE = ROOT / "lib" / "full" / "cornerwatch_R_tt_0p70v_25c.lib"
+BIG_BUFFER = "BUFx8_ASAP7_75t_R"
+
+
+def plain_delays(folder, vdd, temp, slew, load):
+    """Rise and fall delay of BUFx8 R in a deck of its own, with ngspice's .meas at 50 % of the supply."""
+    ramp = slew / 0.8
+    fall = 5.0 + ramp + 1500.0
+    stop = fall + ramp + 1500.0
+    half = vdd / 2
+    deck = f"""* BUFx8 R plain delay check
+.include "{kit.model_file('tt')}"
+.include "{kit.prepare(BIG_BUFFER)}"
+.option itl1=1000
+.temp {temp}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VA A 0 PWL(0 0 5p 0 {5.0 + ramp}p {vdd} {fall}p {vdd} {fall + ramp}p 0)
+X1 VSS VDD A Y {BIG_BUFFER}
+CL Y 0 {load}f
+.tran 0.25p {stop}p 0 0.25p
+.meas tran rise_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} RISE=1
+.meas tran fall_delay TRIG v(A) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=1
+.end
+"""
+    (folder / "plain.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = {name: float(value) * 1e12 for name, value in re.findall(r"^(\w+_delay)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(values) == {"rise_delay", "fall_delay"}, run.stdout[-2000:]
+    return values
+
+
+def within_bound(table, simulated):
+    return abs(table - simulated) <= max(0.05 * abs(simulated), 2.0)
+
+
+def test_written_bufx8_entry_against_a_plain_deck(tmp_path):
+    corner = corner_by_name("tt_0p70v_25c")
+    cell = kitlib.read_cell(SAMPLE, BIG_BUFFER)
+    (timing,) = [entry for entry in cell.timing if entry.related_pin == "A"]
+    rise, fall = timing.tables["cell_rise"], timing.tables["cell_fall"]
+
+    # Take the entry where the edges differ most, so that a swapped edge would show
+    apart = np.abs(rise.values - fall.values) / np.maximum(0.05 * np.minimum(rise.values, fall.values), 2.0)
+    i, j = np.unravel_index(np.argmax(apart), apart.shape)
+    slew, load = rise.index_1[i], rise.index_2[j]
+    print(f"full job: {BIG_BUFFER} at {corner.name}, {slew:g} ps and {load:g} fF: table rise "
+          f"{rise.values[i, j]:.3f} ps, fall {fall.values[i, j]:.3f} ps")
+    hand = plain_delays(tmp_path, corner.vdd, corner.temp, slew, load)
+    print(f"full job: plain deck rise {hand['rise_delay']:.3f} ps, fall {hand['fall_delay']:.3f} ps")
+
+    # Each edge within the bound, and a swapped edge or a factor of 2 outside it
+    assert within_bound(rise.values[i, j], hand["rise_delay"])
+    assert within_bound(fall.values[i, j], hand["fall_delay"])
+    assert not within_bound(rise.values[i, j], hand["fall_delay"])
+    assert not within_bound(fall.values[i, j], hand["rise_delay"])
+    assert not within_bound(2 * rise.values[i, j], hand["rise_delay"])
+    assert not within_bound(2 * fall.values[i, j], hand["fall_delay"])

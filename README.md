@@ -67,14 +67,20 @@ left with the time left at the rate so far, and every tenth of a large batch of 
 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
 ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
-later round adds the candidates where the surfaces are least certain, until the leave-one-out
-worst error is below 0.6 of the bound or the point cap is reached. A candidate's score is the
+later round adds the candidates where the surfaces are least certain. Before a round's batch joins
+the fit, the surfaces fitted without it are compared with its measurements, and the worst error
+over every arc and quantity of the pin is its batch error. A related pin stops once its batch
+errors of two rounds in a row are both under 0.4 of the bound, or at the point cap. After the first
+design, a side state that is the slowest at none of its points for any arc and quantity, and
+lies more than 0.6 of the bound under the slowest at every one, is dropped from the later rounds
+of its pin; a state with a failed point is kept. Playback and the fine-step check still run
+every side state. A candidate's score is the
 posterior spread of each surface in bound units, raised where that spread is too small: it is
 multiplied by the root mean square, over the 8 nearest fitted points, of each point's
 leave-one-out residual over its own leave-one-out spread, where that exceeds 1. The kernel's
 long length scales make the spread alone nearly even over the box, so without this the rounds
 missed the bend where the output slew turns from load-bound to input-bound at a slow input,
-low supply and light load. Every side state is simulated at every point. Each surface is a
+low supply and light load. Each surface is a
 Gaussian process on asinh(q / 40 ps) over the scaled inputs ln(V - 0.15 V), T, ln(slew) and
 ln(load). Its kernel is searched on the first fit, whenever the points have grown by half since
 the last search, and once more before the surface is written, each time from the default kernel
@@ -103,7 +109,7 @@ temperature.
 You need the machine's tools on `PATH`: `ngspice` 45 with `bsimcmg.osdi`, OpenSTA (`sta`), Yosys,
 Python 3.11, and `signoff`. The ASAP7 kit is read from `$PDK_ROOT/asap7` (default `/opt/pdk`) and
 its Liberty and LEF from `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`). The Python
-packages (numpy, scipy, scikit-learn, spicelib, matplotlib, pytest) are installed into `.venv` by the first
+packages (numpy, scipy, scikit-learn, spicelib, matplotlib, distributed, pytest) are installed into `.venv` by the first
 `make` command. The Makefile sets `OPENBLAS_CORETYPE=Haswell`, because the rounds of a
 characterisation choose their points by floating-point ranking, and another OpenBLAS kernel
 chooses other points and so writes other tables than the committed CI libraries.
@@ -118,10 +124,35 @@ chooses other points and so writes other tables than the committed CI libraries.
 
 `make run` writes the libraries to `build/lib/default/`, and the playback reports (one a process)
 and the mapping report to `build/reports/default/`. `make signoff` adds the kit error histograms
-there. `make signoff JOB=config/ci.toml` and `JOB=config/ci_ffss.toml` sign off the CI jobs. You can choose other cells or corners of a job with
-`make run CELLS=... CORNERS=...`, or name another job with `JOB=config/ci.toml`. Corners are listed
-in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.90 V, -40 to
-125 C) is refused.
+there. `make signoff JOB=config/ci.toml` and `JOB=config/ci_ffss.toml` sign off the CI jobs. You
+can name another job with `JOB=config/ci.toml` and other corners with `CORNERS=...`. Corners are
+listed in `config/corners.toml`; a corner outside the characterised domain (0.40 to 0.90 V, -40
+to 125 C) is refused.
+
+`CELLS=...` narrows only the characterisation. The Liberty, report, mapping and inversion stages
+of `make run` take every cell of the job that has surfaces on each of the job's processes, fitted
+at the job's budget, so a family characterised later is added to the libraries and replaces
+nothing. Each cell of the job without such surfaces must stand in `signoff/pending` as
+`release1:cell:<cell>`, or the report stage fails. Every job writes its surfaces to the same
+place, `build/surfaces/<process>/<flavour>/`, and each file records its budget, so a CI run's
+320-point surfaces are never written into a full job's libraries.
+
+### The whole set
+
+`config/full.toml` holds the 57 cells of the specification (the five families and INVx1 and
+NAND2xp5 in all three flavours) on the three model files at the five corners, at the full budget.
+It is more than one machine can run in a working day, so you characterise it family by family:
+
+```
+make run JOB=config/full.toml CELLS=BUFx2_ASAP7_75t_R,BUFx3_ASAP7_75t_R,...
+make signoff JOB=config/full.toml
+```
+
+The libraries go to `build/lib/full/`, the reports to `build/reports/full/`, and each
+characterisation adds a row to `build/reports/full/cost.md` with its points simulated, points
+from the cache, wall time and core-hours. `signoff/cornerwatch_full.toml` signs off the cells
+written so far; its `[library]` list gains a family once that family is written. `cornerwatch
+run JOB` runs the same stages as `make run` in one command.
 
 Other targets are `make check-netlists` (the flavour guard over every cell of
 `config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
@@ -138,6 +169,45 @@ flavour.
 | L | BUFx2, INVx1, NAND2xp5, AOI22xp5 |
 | SL | BUFx2, INVx1, NAND2xp5, XOR2xp5 |
 
+### Distributed runs
+
+You can send the ngspice sessions of `make run` to a Dask cluster instead of the local pool.
+Start the scheduler on one machine with this command.
+
+```
+DASK_DISTRIBUTED__SCHEDULER__ALLOWED_FAILURES=2 dask scheduler
+```
+
+Then start a worker on each machine that is to run sessions, with N the number of sessions that
+it runs at once, usually one a core.
+
+```
+dask worker tcp://HOST:8786 --nthreads N --nworkers 1
+```
+
+Each worker machine needs the kit at the same `$PDK_ROOT` as yours, `ngspice` 45 with
+`bsimcmg.osdi`, and this project installed at the same commit. Then run
+`make run SCHEDULER=tcp://HOST:8786`, or `cornerwatch run JOB --scheduler tcp://HOST:8786`.
+Your machine keeps the sampling, the fits, the cache and every file. A worker runs each session
+in a folder of its own under its local directory, removes the folder afterwards and sends back
+only the measured numbers.
+
+Each result carries the digests of the seven inputs of its cache key (the deck, the prepared
+netlist, the model file, `.spiceinit`, the output of `ngspice -v`, `bsimcmg.osdi` and the
+measurement module), and the worker computes them from its own files. A result is used and cached only when
+all seven equal yours. Otherwise the refusal is printed with the worker and each input that
+differs, and the session goes to a worker not refused yet, at most twice. Where none is left, its
+points fail with that reason. The deck and `.spiceinit` hold the paths of the
+model file and of `bsimcmg.osdi`, so a kit at another path is refused even when its files are
+the same.
+
+When a worker is lost, the scheduler runs its sessions again on other workers, at most twice.
+That is what the `ALLOWED_FAILURES=2` setting does, and a scheduler with another setting is
+refused when you connect. A session that is lost on all three tries gives failed points with the
+reason. No failure that comes from the cluster is cached, and such a point is not rerun with
+a longer window, because its window was not the cause. A scheduler that does not answer is an error after three connection
+attempts of 5 s each.
+
 ## Sign-off
 
 The project needs the command `signoff`, which is installed and tested on the machine. It reads
@@ -151,8 +221,9 @@ is run whole:
 | `signoff/cornerwatch.toml` | the CI sample on TT (`build/lib/ci/`, committed in `lib/ci/`), with the planted faults | tt_0p70v_25c |
 | `signoff/cornerwatch_ffss.toml` | the CI mapping cells on SS and FF (`build/lib/ci_ffss/`, committed in `lib/ci_ffss/`) | ss_0p63v_100c, ff_0p77v_0c |
 | `signoff/cornerwatch_default.toml` | what `make run` wrote (`build/lib/default/`) | all three |
+| `signoff/cornerwatch_full.toml` | what the full job has written so far (`build/lib/full/`) | all three |
 
-The first and the last include the locked limits in `signoff/cornerwatch.limits.toml`.
+The first and the last two include the locked limits in `signoff/cornerwatch.limits.toml`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason.
@@ -226,6 +297,7 @@ g(V) of every arc of a flavour.
 | `config/default.toml` | the job of `make run` and its budget |
 | `config/ci.toml` | the CI sample on TT and its budget |
 | `config/ci_ffss.toml` | the CI mapping cells on SS and FF and their budget |
+| `config/full.toml` | the whole set on TT, SS and FF at the five corners, full budget |
 | `config/playback.toml` | fixed playback cases |
 
 A budget gives the first design, the round size, the point cap and the playback count of each
