@@ -613,7 +613,7 @@ Review of the plan for the cost of an arc, distributed runs, the whole set and t
        run``. The Liberty, report, mapping and inversion stages take every cell of the job with
        surfaces on each of its processes at the job's budget (DR-35), and the report fails
        unless each job cell without them stands in ``signoff/pending`` as
-       ``release1:cell:<cell>``.
+       ``cell:<set>/<cell>``.
      - ``tests/test_full_job.py`` (a second family adds to the libraries of the first; a cell
        with surfaces on one process of two, or of another budget, is not written; cell rows
        follow the surfaces); the buffer family and the mapping cells of the full job written

@@ -65,14 +65,17 @@ def test_cell_on_one_process_of_two_is_not_characterised(tmp_path):
 
 def test_cell_rows_follow_the_surfaces(tmp_path):
     write_cell(tmp_path, BUFFER, "positive_unate")
-    row = {f"release1:cell:{INVERTER}": "not characterised yet"}
+    row = {f"cell:two/{INVERTER}": "not characterised yet"}
     print("full job: a cell without surfaces needs its row")
-    assert len(check_cells(JOB, JOB["cells"], {}, tmp_path)) == 1
+    (problem,) = check_cells(JOB, JOB["cells"], {}, tmp_path)
+    assert f"cell:two/{INVERTER} is not characterised" in problem
     assert check_cells(JOB, JOB["cells"], row, tmp_path) == []
+    print("full job: another set's row does not stand for this one")
+    assert len(check_cells(JOB, JOB["cells"], {f"cell:full/{INVERTER}": "not characterised yet"}, tmp_path)) == 1
     print("full job: the row of a characterised cell must go")
     write_cell(tmp_path, INVERTER, "negative_unate")
     (problem,) = check_cells(JOB, JOB["cells"], row, tmp_path)
-    assert f"release1:cell:{INVERTER}" in problem
+    assert f"cell:two/{INVERTER}" in problem
     assert check_cells(JOB, JOB["cells"], {}, tmp_path) == []
 
 

@@ -11,7 +11,7 @@ from .liberty import INTERPOLATION_FILE, INTERPOLATION_KEY, INTERPOLATION_SHARE,
 
 PENDING = ROOT / "signoff" / "pending"
 KEY = "playback"
-CELL_KEY = "release1:cell"
+CELL_KEY = "cell"
 
 
 def log(message):
@@ -118,17 +118,12 @@ def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
 
 
 def check_cells(job, cells, rows, build=kit.BUILD):
-    """A job cell without surfaces on every process needs its row, and a cell row of the job a cell without them."""
+    """A job cell without surfaces on every process needs its row, and a cell row of the set a cell without them."""
     found = characterised_cells(job, cells, build)
-    problems = []
-    for cell in cells:
-        key = f"{CELL_KEY}:{cell}"
-        if cell not in found and key not in rows:
-            problems.append(f"{cell} has no surfaces on every process of set {job['set']} "
-                            f"({', '.join(job['processes'])}) but signoff/pending has no row {key}")
-        if cell in found and key in rows:
-            problems.append(f"signoff/pending row {key} names a cell characterised on every process of set {job['set']}")
-    return problems
+    missing = {f"{CELL_KEY}:{job['set']}/{cell}": f"no surfaces of budget {job['budget']} on each of "
+               f"{', '.join(job['processes'])}" for cell in cells if cell not in found}
+    return check_pending(job["set"], missing, rows, CELL_KEY, "is not characterised",
+                         "a cell with surfaces or not in this job")
 
 
 def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):

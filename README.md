@@ -133,7 +133,7 @@ to 125 C) is refused.
 of `make run` take every cell of the job that has surfaces on each of the job's processes, fitted
 at the job's budget, so a family characterised later is added to the libraries and replaces
 nothing. Each cell of the job without such surfaces must stand in `signoff/pending` as
-`release1:cell:<cell>`, or the report stage fails. Every job writes its surfaces to the same
+`cell:<set>/<cell>`, or the report stage fails. Every job writes its surfaces to the same
 place, `build/surfaces/<process>/<flavour>/`, and each file records its budget, so a CI run's
 320-point surfaces are never written into a full job's libraries.
 
@@ -347,6 +347,33 @@ tables, from the sign-off's reference files:
 
 The median of SL at ss_0p63v_100c, taken again from the 2820 rows of the reference file with
 `awk` and `sort`, is 2.5289 %, as the report gives (2.53 %).
+
+### The whole set: buffer family
+
+`make run JOB=config/full.toml` with `CELLS=` the 21 buffers (BUFx2 to BUFx8 in R, L and SL) and
+INVx1 and NAND2xp5 of each flavour, at commit 0c50f12 on 8 cores from an empty cache
+(2026-12-20), characterised the 27 cells on the three model files and wrote all of them into the
+15 libraries of `build/lib/full/`. Its reports are in `doc/results/full/`, and
+`lib/full/cornerwatch_R_tt_0p70v_25c.lib` is kept as a sample of its libraries.
+
+| model file | wall time | points simulated | core-hours | median points a pin (30 pins) | worst playback (R, L, SL) |
+|---|---|---|---|---|---|
+| 7nm_TT | 571 s | 15377 | 1.08 | 456 | 0.23, 0.23, 0.18 |
+| 7nm_SS | 631 s | 15297 | 1.12 | 432 | 0.20, 0.25, 0.20 |
+| 7nm_FF | 598 s | 15266 | 1.03 | 432 | 0.32, 0.23, 0.24 |
+
+Every arc was written at the five corners and every table met its interpolation share. Among the
+buffers alone the worst playback was 0.32 (BUFx3 R fall_transition on FF). Pins stopped between 288
+and 640 points, the buffers between 288 and 624. No side state was dropped, because each of these
+pins has one. Yosys mapped the adder with all 15 libraries and each mapped netlist was proved
+equal to the RTL, the inversion map found and confirmed a root for every one of its 60 arc edges,
+and `signoff run signoff/cornerwatch_full.toml` ended SIGNOFF PASS. The kit median error over the
+27 cells was 2.25 % at tt_0p70v_25c (R 2.88 %, L 2.17 %, SL 1.87 %), 3.30 % at ss_0p63v_100c
+(R 3.87 %, L 3.04 %, SL 2.62 %) and 1.64 % at ff_0p77v_0c (R 2.08 %, L 1.51 %, SL 1.32 %).
+
+The delay of BUFx8 R at tt_0p70v_25c, 5 ps and 368.64 fF in the sample library is 215.393 ps
+rising and 186.992 ps falling. A plain deck with ngspice's own `.meas` at that point gives 215.686
+and 187.172 ps (`tests/test_full_job.py`).
 
 ### CI
 
