@@ -7,7 +7,7 @@ DR-1 to DR-11 come from that review. DR-12 to DR-20 were found while the first c
 DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model files came
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
-DR-34 was found while they were run in CI. DR-35 to DR-37 were found while the cost of an arc
+DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
 was cut, the Dask path was built and the buffer family was run. They changed the plan, so they
 are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
@@ -40,8 +40,11 @@ Findings of the first review
      - The whole default set at 37.5 core-seconds a point needs 64.6 core-hours against 64.
      - high
      - Restated from the first full run. DR-15 now simulates every side state, which raises the
-       count for multi-input cells.
-     - Not run yet: ``release1:dr2:full-run``.
+       count for multi-input cells. R4-4 restated it again as at most 35 core-hours for the
+       whole set.
+     - Partly run: the buffer family and the mapping cells of the full job (27 cells) took 3.23
+       core-hours at 0c50f12, and the rest is estimated at about 61
+       (``release1:dr2:full-run``, ``release1:perf:whole-set``).
    * - DR-3
      - FAx1 A to SN at 0.9 V, -40 C, 5 ps, 0.72 fF: a 17.4 ns window at a 14.6 ps step reads the
        slew 2.44 ps high.
@@ -133,8 +136,8 @@ project does not keep.
        inside the box and 1.2 to 3.4 at the corners.
      - high
      - Each surface is a Gaussian process (Matern 5/2, one length scale an input) on the same
-       asinh target and scaled inputs. Its exact leave-one-out worst error is the stop test and
-       its posterior spread the sampling score. Half of the 4096 candidates are pressed toward
+       asinh target and scaled inputs. Its exact leave-one-out worst error was the stop test
+       until DR-38's change, and its posterior spread is the sampling score. Half of the 4096 candidates are pressed toward
        the faces of the box, and the first design holds 16 points at 3 % and 97 % of V, slew
        and load on the end rungs, so that no corner is reached by extrapolation alone.
      - Playback of every arc against ngspice (``make check``, report stage);
@@ -694,3 +697,20 @@ Findings while cutting the cost of an arc and running the buffer family
        the README starts the scheduler with
        ``DASK_DISTRIBUTED__SCHEDULER__ALLOWED_FAILURES=2``.
      - ``tests/test_cluster.py`` (a scheduler with another setting is refused).
+   * - DR-38
+     - The stop test of the plan stops later than the leave-one-out test at 0.6 that it replaced.
+       On the CI sample on TT, 18 of 21 pins reach the cap of 320 (BUFx2 L stops at 304, BUFx2
+       SL at 272, XOR2xp5 SL A at 304), where the clean-clone ``.ci/run`` of 75698a0 stopped
+       BUFx2 SL at 208 and NAND2xp5 SL B at 272. ``make run`` simulated 59,607 points from an
+       empty cache at 0c50f12 against 53,697 at 10e6c2e. Each round's batch lies where the
+       spread, raised by the leave-one-out understatement, is largest, on the faces of the
+       domain and mostly at 0.40 V or at slews above 300 ps, so its error is near the fit's
+       worst: at 208 points the batch errors of the CI pins lay between 0.31 and 2.67 bound
+       units, while the playback of the same pins at 320 lay between 0.07 and 0.56.
+     - medium
+     - None in this change: the stop rule stays as planned, because a rule that stops earlier
+       would have to be judged on points of its own first. The targets it was meant to meet
+       (a median of 160 points a pin in CI, ``make run`` in 2.6 core-hours, the whole set in
+       35) stand in ``signoff/pending`` with their measured figures.
+     - The stop table of every playback report (points at the stop and the last two batch
+       errors of each pin); ``doc/results/default/cost.md`` and ``doc/results/full/cost.md``.

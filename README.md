@@ -315,38 +315,39 @@ related pin. The full run uses 128, 48, 640 and 48; CI uses 64, 32, 320 and 24.
 The CI run writes its playback, kit error and mapping reports to `build/reports/ci/` and
 `build/reports/ci_ffss/`, and `make run` with `make signoff` to `build/reports/default/`.
 `doc/results/` keeps those of the runs named in each file: `ci/` and `ci_ffss/` of a clean-clone
-CI run, `default/` of a `make run`.
+CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` of its characterisation.
 
 ### make run
 
-The stages of `make run` at commit 10e6c2e on 8 cores (2026-12-20) characterised the twelve
-cells on each model file at the full budget. The SS and FF parts shared the machine with a sign-off
-and an inversion map for their first minutes, and 1892 FF points came from the cache of earlier
-runs of the same code, so the wall times are not a clean measure.
+`make run` at commit 0c50f12 on 8 cores from an empty cache (2026-12-20) characterised the twelve
+cells on each model file at the full budget, and its later stages ran at 1058100. Nothing else ran
+on the machine during the characterisation. Core-hours are the CPU time of the characterisation,
+fits included, as `build/reports/default/cost.md` gives them.
 
-| model file | wall time | points simulated | failed after a rerun | arcs left out | worst playback of an arc written |
-|---|---|---|---|---|---|
-| 7nm_TT | 982 s | 17069 | 2 | none | 0.44 (XOR2xp5 SL B to Y under `!A`) |
-| 7nm_SS | 504 s | 18498 | 1 | none | 0.37 (XOR2xp5 SL B to Y under `!A`) |
-| 7nm_FF | 337 s | 16238 | 0 | none | 0.42 (XOR2xp5 SL B to Y under `!A`) |
+| model file | wall time | points simulated | core-hours | median points a pin (21 pins) | failed after a rerun | arcs left out | worst playback of an arc written |
+|---|---|---|---|---|---|---|---|
+| 7nm_TT | 596 s | 20163 | 1.00 | 528 | 2 | none | 0.44 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_SS | 548 s | 19426 | 0.91 | 528 | 1 | none | 0.37 (XOR2xp5 SL B to Y under `!A`) |
+| 7nm_FF | 538 s | 20018 | 0.89 | 528 | 0 | none | 0.43 (XOR2xp5 SL B to Y under `!A`) |
 
-The whole run took 30 min 48 s and 2.7 core-hours of user time. Fewer points were simulated than
-at 8642ff0 (21852, 21672 and 22490), because more pins reached a leave-one-out worst under 0.6
-before their cap. Every library holds all its cells, XOR2xp5 SL on FF too (A and B under the
-other input low at 0.41 and 0.42). Yosys mapped the adder with all 15 libraries and each mapped
-netlist was proved equal to the RTL, and `make signoff` ended SIGNOFF PASS. Every table met its
-interpolation share (`doc/results/default/interpolation.md`). The median error against the kit's
-tables, from the sign-off's reference files:
+The characterisation took 2.80 core-hours, 1682 s on 8 cores (3.74 core-hours as wall time times
+cores). At 8642ff0 it took 2,647 s on 6 cores (4.4 core-hours as wall time times cores), and the
+target of 2.6 is not met (`release1:perf:make-run` in `signoff/pending`). Pins stopped between 288
+and 640 points. No side state of AOI22xp5 L, MAJIxp5 R or XOR2xp5 SL was dropped, because each was
+the slowest somewhere in the first design. Every library holds all its cells. Yosys mapped the
+adder with all 15 libraries and each mapped netlist was proved equal to the RTL, every table met
+its interpolation share, and `make signoff` ended SIGNOFF PASS. The median error against the
+kit's tables, from the sign-off's reference files:
 
 | flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
 |---|---|---|---|
-| R | 2.78 % | 3.54 % | 2.23 % |
-| L | 2.09 % | 2.72 % | 1.71 % |
-| SL | 1.92 % | 2.53 % | 1.52 % |
-| all | 2.25 % | 2.89 % | 1.82 % |
+| R | 2.77 % | 3.55 % | 2.22 % |
+| L | 2.07 % | 2.73 % | 1.69 % |
+| SL | 1.93 % | 2.50 % | 1.51 % |
+| all | 2.23 % | 2.88 % | 1.81 % |
 
-The median of SL at ss_0p63v_100c, taken again from the 2820 rows of the reference file with
-`awk` and `sort`, is 2.5289 %, as the report gives (2.53 %).
+The median of SL at ss_0p63v_100c, taken again from the 2740 rows of the reference file with `awk`
+and `sort`, is 2.5013 %, as the report gives (2.50 %).
 
 ### The whole set: buffer family
 
@@ -377,15 +378,18 @@ and 187.172 ps (`tests/test_full_job.py`).
 
 ### CI
 
-In the clean-clone `.ci/run` of commit 75698a0 on 2 cores (`taskset -c 0,1`, `env -i` with an
+In the clean-clone `.ci/run` of commit 1058100 on 2 cores (`taskset -c 0,1`, `env -i` with an
 empty HOME, 2026-12-20, nothing else running), `signoff run signoff/cornerwatch.toml` and
 `signoff run signoff/cornerwatch_ffss.toml` both ended SIGNOFF PASS. Every arc of the twelve CI
 cells on TT and of the nine mapping cells on SS and FF was written. The worst playback errors of
-the 23 TT arcs lay between 0.07 and 0.56 bound units (INVx1 R fall_transition), and those of the
-24 SS and FF arcs between 0.11 and 0.41 (INVx1 R on FF). The fixed cases DR-33a, b and c played
-back at 0.21, 0.35 and 0.12 on TT on the arcs where a random draw had found them past 0.6. The kit median error was 2.24 % at tt_0p70v_25c (R 2.81 %,
-L 2.08 %, SL 1.94 %), 3.13 % at ss_0p63v_100c (R 3.69 %, L 2.85 %, SL 2.61 %) and 1.96 % at
-ff_0p77v_0c (R 2.36 %, L 1.76 %, SL 1.64 %). Every table met its interpolation share.
+the 23 TT arcs lay between 0.08 and 0.56 bound units (INVx1 R rise_transition), and those of the
+24 SS and FF arcs between 0.09 and 0.41 (INVx1 R on FF). The fixed cases DR-33a, b and c played
+back at 0.21, 0.35 and 0.12 on TT. Of the 21 pins on TT, 18 ran to the cap of 320 points, BUFx2 L
+and XOR2xp5 SL A stopped at 304 and BUFx2 SL at 272; on SS and FF BUFx2 SL stopped at 272 and 240
+and BUFx2 L on FF at 272. No side state was dropped. The kit median error was 2.23 % at
+tt_0p70v_25c (R 2.81 %, L 2.08 %, SL 1.93 %), 3.13 % at ss_0p63v_100c (R 3.74 %, L 2.85 %, SL
+2.60 %) and 1.95 % at ff_0p77v_0c (R 2.36 %, L 1.76 %, SL 1.61 %). Every table met its
+interpolation share.
 
 | flavour | mapped cells on TT | area (um2) |
 |---|---|---|
@@ -396,39 +400,39 @@ ff_0p77v_0c (R 2.36 %, L 1.76 %, SL 1.64 %). Every table met its interpolation s
 With INVx1, NAND2xp5 and BUFx2 alone each of the six SS and FF libraries gave 67 cells and
 3.6013 um2.
 
-The run took 23 min 28 s: 14 min 3 s for the TT sample, 2 min 55 s for its inversion map and
-6 min 30 s for SS and FF. The run of 4b537d8 in the same emptied environment, without
-`OPENBLAS_CORETYPE`, characterised the TT sample in 555 s on points of its own.
+The run took 23 min 35 s: 14 min 16 s up to the end of the TT sample's histograms, 2 min 36 s for
+its inversion map and 6 min 43 s for SS and FF. The tests took 74 s, against 22 s before the Dask
+tests came in; those start a cluster of two worker processes and took 48 s alone on 2 cores.
 
 | stage | wall time |
 |---|---|
-| install | 25 s |
-| tests | 22 s |
+| install | 34 s |
+| tests | 74 s |
 | check-netlists | 1 s |
-| characterise | 697 s |
-| liberty | 8 s |
+| characterise | 665 s |
+| liberty | 6 s |
 | report | 1 s |
-| signoff (faults included) | 85 s |
-| map | 3 s |
+| signoff (faults included) | 72 s |
+| map | 2 s |
 | histogram | 1 s |
-| inversion | 175 s |
-| characterise-ffss | 376 s |
+| inversion | 156 s |
+| characterise-ffss | 388 s |
 | liberty-ffss | 6 s |
 | report-ffss | 1 s |
-| signoff-ffss | 3 s |
+| signoff-ffss | 4 s |
 | map-ffss | 2 s |
 | histogram-ffss | 2 s |
 
 ### Inversion map
 
-The map of the twelve CI cells on TT in the clean-clone `.ci/run` of 75698a0
+The map of the twelve CI cells on TT in the clean-clone `.ci/run` of 1058100
 (`doc/results/ci/inversion.md`) found one root for each of the 46 arc edges, between 0.424 and
 0.570 V: R 0.525 to 0.570 V, L 0.474 to 0.519 V and SL 0.424 to 0.470 V, and every edge is in
 the map. Line and bisection roots agreed within 0.7 mV (R), 0.8 mV (L) and 0.7 mV (SL), and the
 largest step check was 0.09 mV. The step checks of MAJIxp5 R B and C (0.02, 0.03, 0.01 and
 0.05 mV for B rise, B fall, C rise and C fall) and of AOI22xp5 L A1 fall (0.02 mV) held their
-finer run at the standard run's node voltages. The 4-D surface roots lay within 10.8 mV of the
-line roots (NAND2xp5 SL B fall, whose g moves 0.023 ps per mV). At 0.45 V, BUFx2, INVx1 and
+finer run at the standard run's node voltages. The 4-D surface roots lay within 8.2 mV of the
+line roots (AOI22xp5 L B2 fall, whose g moves 0.040 ps per mV). At 0.45 V, BUFx2, INVx1 and
 NAND2xp5 B fall are inverted in R and L but not in SL; from 0.63 V up every arc has a positive
 temperature coefficient. A linear derate from tt_0p70v_25c misses ngspice at 0.45 V by -18 to
 -55 % at -40 C and by -13 to -35 % at 125 C. The same map on the surfaces of the `make run`

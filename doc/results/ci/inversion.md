@@ -1,6 +1,6 @@
 # Temperature-inversion map of the ci set, tt
 
-Made by `cornerwatch inversion` from the clean-clone .ci/run of commit 75698a0 on 2 cores (taskset -c 0,1), 2026-12-20. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the clean-clone .ci/run of commit 1058100 on 2 cores (taskset -c 0,1), 2026-12-20. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,18 +34,18 @@ Made by `cornerwatch inversion` from the clean-clone .ci/run of commit 75698a0 o
 | L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0257 | 0.01 | 0.00 | 0.501 | 0.692 | 0.464 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5037 | 0.5039 | 0.2 | 0.0448 | 0.01 | 0.07 | 0.499 | 0.669 | 0.474 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4923 | 0.4930 | 0.7 | 0.0288 | 0.06 | 0.06 | 0.489 | 0.659 | 0.459 | in the map |
-| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4299 | 0.4305 | 0.6 | 0.0745 | 0.04 | 0.04 | 0.428 | 0.493 | 0.410 | in the map |
-| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4237 | 0.4242 | 0.5 | 0.0590 | 0.08 | 0.08 | 0.419 | 0.480 | none | in the map |
+| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4299 | 0.4305 | 0.6 | 0.0745 | 0.04 | 0.04 | 0.434 | 0.490 | 0.409 | in the map |
+| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4237 | 0.4242 | 0.5 | 0.0590 | 0.08 | 0.08 | 0.428 | 0.482 | none | in the map |
 | SL | mapping | INVx1_ASAP7_75t_SL | A->Y | rise | 5.76 | 0.4406 | 0.4398 | 0.7 | 0.0500 | 0.04 | 0.06 | 0.444 | 0.583 | 0.410 | in the map |
 | SL | mapping | INVx1_ASAP7_75t_SL | A->Y | fall | 5.76 | 0.4267 | 0.4273 | 0.7 | 0.0243 | 0.14 | 0.08 | 0.425 | 0.570 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 2.88 | 0.4521 | 0.4523 | 0.3 | 0.0362 | 0.01 | 0.08 | 0.451 | 0.557 | 0.414 | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4546 | 0.4539 | 0.7 | 0.0195 | 0.05 | 0.04 | 0.449 | 0.629 | none | in the map |
-| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.460 | 0.558 | 0.414 | in the map |
-| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4392 | 0.4398 | 0.7 | 0.0232 | 0.02 | 0.09 | 0.450 | 0.564 | none | in the map |
-| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 2.88 | 0.4430 | 0.4430 | 0.1 | 0.0726 | 0.01 | 0.02 | 0.444 | 0.476 | 0.428 | in the map |
-| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 2.88 | 0.4668 | 0.4664 | 0.4 | 0.0309 | 0.17 | 0.05 | 0.468 | 0.516 | 0.408 | in the map |
-| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 2.88 | 0.4695 | 0.4695 | 0.0 | 0.0472 | 0.05 | 0.03 | 0.475 | 0.556 | 0.432 | in the map |
-| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | fall | 2.88 | 0.4488 | 0.4492 | 0.4 | 0.0221 | 0.00 | 0.06 | 0.453 | 0.564 | 0.400 | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.456 | 0.559 | 0.413 | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4392 | 0.4398 | 0.7 | 0.0232 | 0.02 | 0.09 | 0.444 | 0.564 | none | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 2.88 | 0.4430 | 0.4430 | 0.1 | 0.0726 | 0.01 | 0.02 | 0.444 | 0.478 | 0.428 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 2.88 | 0.4668 | 0.4664 | 0.4 | 0.0309 | 0.17 | 0.05 | 0.468 | 0.514 | 0.408 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 2.88 | 0.4695 | 0.4695 | 0.0 | 0.0472 | 0.05 | 0.03 | 0.475 | 0.554 | 0.432 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | fall | 2.88 | 0.4488 | 0.4492 | 0.4 | 0.0221 | 0.00 | 0.06 | 0.451 | 0.562 | 0.401 | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | rise | 2.88 | 0.4460 | 0.4461 | 0.1 | 0.0713 | 0.01 | 0.02 | 0.446 | 0.481 | 0.429 | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | fall | 2.88 | 0.4506 | 0.4508 | 0.2 | 0.0350 | 0.00 | 0.09 | 0.452 | 0.501 | 0.402 | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | rise | 2.88 | 0.4662 | 0.4664 | 0.2 | 0.0489 | 0.07 | 0.03 | 0.465 | 0.563 | 0.433 | in the map |
@@ -116,8 +116,8 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | MAJIxp5_ASAP7_75t_R | C->Y | fall | 82.78 | 42.53 | -48.6 % | 69.78 | 46.37 | -33.5 % |
 | MAJIxp5_ASAP7_75t_R | A->Y | rise | 116.50 | 53.20 | -54.3 % | 83.18 | 59.68 | -28.3 % |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall | 80.38 | 40.69 | -49.4 % | 67.55 | 44.40 | -34.3 % |
-| BUFx2_ASAP7_75t_L | A->Y | rise | 70.46 | 45.75 | -35.1 % | 65.50 | 52.55 | -19.8 % |
-| BUFx2_ASAP7_75t_L | A->Y | fall | 65.31 | 44.33 | -32.1 % | 62.46 | 49.31 | -21.1 % |
+| BUFx2_ASAP7_75t_L | A->Y | rise | 70.46 | 45.75 | -35.1 % | 65.50 | 52.53 | -19.8 % |
+| BUFx2_ASAP7_75t_L | A->Y | fall | 65.31 | 44.29 | -32.2 % | 62.46 | 49.22 | -21.2 % |
 | INVx1_ASAP7_75t_L | A->Y | rise | 52.64 | 33.70 | -36.0 % | 48.16 | 38.92 | -19.2 % |
 | INVx1_ASAP7_75t_L | A->Y | fall | 39.62 | 28.65 | -27.7 % | 38.49 | 31.11 | -19.2 % |
 | NAND2xp5_ASAP7_75t_L | A->Y | rise | 45.20 | 29.49 | -34.8 % | 41.13 | 33.58 | -18.4 % |
@@ -132,17 +132,17 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | AOI22xp5_ASAP7_75t_L | B2->Y | fall | 41.28 | 28.71 | -30.4 % | 40.07 | 31.32 | -21.8 % |
 | AOI22xp5_ASAP7_75t_L | B1->Y | rise | 63.17 | 39.18 | -38.0 % | 55.42 | 44.30 | -20.1 % |
 | AOI22xp5_ASAP7_75t_L | B1->Y | fall | 41.04 | 28.42 | -30.8 % | 39.58 | 31.01 | -21.6 % |
-| BUFx2_ASAP7_75t_SL | A->Y | rise | 47.32 | 35.83 | -24.3 % | 48.59 | 41.51 | -14.6 % |
-| BUFx2_ASAP7_75t_SL | A->Y | fall | 44.79 | 34.99 | -21.9 % | 46.03 | 39.41 | -14.4 % |
+| BUFx2_ASAP7_75t_SL | A->Y | rise | 47.32 | 35.92 | -24.1 % | 48.59 | 41.62 | -14.3 % |
+| BUFx2_ASAP7_75t_SL | A->Y | fall | 44.79 | 35.14 | -21.5 % | 46.03 | 39.48 | -14.2 % |
 | INVx1_ASAP7_75t_SL | A->Y | rise | 35.50 | 26.88 | -24.3 % | 35.94 | 30.96 | -13.9 % |
 | INVx1_ASAP7_75t_SL | A->Y | fall | 28.37 | 23.21 | -18.2 % | 28.84 | 25.14 | -12.8 % |
 | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 30.90 | 23.66 | -23.4 % | 30.82 | 26.84 | -12.9 % |
 | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 26.78 | 20.81 | -22.3 % | 26.69 | 22.96 | -14.0 % |
-| NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.38 | -22.6 % | 30.18 | 26.36 | -12.7 % |
-| NAND2xp5_ASAP7_75t_SL | B->Y | fall | 27.28 | 21.95 | -19.5 % | 27.51 | 23.91 | -13.1 % |
-| XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 48.86 | 36.21 | -25.9 % | 49.34 | 42.31 | -14.2 % |
+| NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.28 | -23.0 % | 30.18 | 26.12 | -13.4 % |
+| NAND2xp5_ASAP7_75t_SL | B->Y | fall | 27.28 | 21.85 | -19.9 % | 27.51 | 23.63 | -14.1 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 48.86 | 36.20 | -25.9 % | 49.34 | 42.23 | -14.4 % |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 34.23 | 25.72 | -24.9 % | 33.64 | 28.83 | -14.3 % |
-| XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 40.27 | 29.05 | -27.9 % | 39.21 | 33.59 | -14.3 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 40.27 | 29.03 | -27.9 % | 39.21 | 33.51 | -14.5 % |
 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | fall | 28.24 | 22.04 | -22.0 % | 28.27 | 24.17 | -14.5 % |
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | rise | 48.17 | 35.39 | -26.5 % | 48.45 | 41.65 | -14.0 % |
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | fall | 33.73 | 26.06 | -22.7 % | 33.71 | 29.10 | -13.7 % |

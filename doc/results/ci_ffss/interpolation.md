@@ -1,6 +1,6 @@
 # Interpolation of the ci_ffss libraries
 
-Made by `cornerwatch report` from the figures that the liberty stage recorded for the clean-clone .ci/run of commit 75698a0 on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
+Made by `cornerwatch report` from the figures that the liberty stage recorded for the clean-clone .ci/run of commit 1058100 on 2 cores (taskset -c 0,1), 2026-12-20. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
 
 | library | worst | tables past the share |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Mapping of the ci_ffss set
 
-Made by `cornerwatch map` from the libraries of the clean-clone .ci/run of commit 75698a0 on 2 cores (taskset -c 0,1), 2026-12-20. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the clean-clone .ci/run of commit 1058100 on 2 cores (taskset -c 0,1), 2026-12-20. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Mapping of the default set
 
-Made by `cornerwatch map` from the libraries of the make run of commit 10e6c2e on 8 cores (2026-12-20). Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of make run at 0c50f12 (characterisation, from an empty cache on 8 cores) and 1058100 (later stages). Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|

@@ -1,0 +1,168 @@
+# Temperature-inversion map of the full set, tt
+
+Made by `cornerwatch inversion` from the full job's buffer family and mapping cells at 0c50f12, characterised from an empty cache on 8 cores. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+
+| flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| R | buffer | BUFx2_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5437 | 0.5430 | 0.7 | 0.1086 | 0.01 | 0.03 | 0.543 | 0.591 | 0.530 | in the map |
+| R | buffer | BUFx2_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5327 | 0.5320 | 0.6 | 0.0967 | 0.06 | 0.04 | 0.531 | 0.572 | 0.514 | in the map |
+| R | buffer | BUFx3_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5490 | 0.5492 | 0.2 | 0.0751 | 0.00 | 0.04 | 0.550 | 0.601 | 0.532 | in the map |
+| R | buffer | BUFx3_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5380 | 0.5383 | 0.3 | 0.0728 | 0.04 | 0.05 | 0.538 | 0.580 | 0.516 | in the map |
+| R | buffer | BUFx4_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5448 | 0.5445 | 0.3 | 0.1224 | 0.01 | 0.02 | 0.545 | 0.593 | 0.530 | in the map |
+| R | buffer | BUFx4_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5295 | 0.5289 | 0.6 | 0.1414 | 0.05 | 0.03 | 0.530 | 0.563 | 0.515 | in the map |
+| R | buffer | BUFx4f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5432 | 0.5430 | 0.2 | 0.1075 | 0.02 | 0.03 | 0.543 | 0.584 | 0.532 | in the map |
+| R | buffer | BUFx4f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.2 | 0.0923 | 0.06 | 0.04 | 0.531 | 0.568 | 0.515 | in the map |
+| R | buffer | BUFx5_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5471 | 0.5477 | 0.5 | 0.0970 | 0.01 | 0.03 | 0.547 | 0.602 | 0.531 | in the map |
+| R | buffer | BUFx5_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.3 | 0.1105 | 0.05 | 0.03 | 0.532 | 0.568 | 0.515 | in the map |
+| R | buffer | BUFx6f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5486 | 0.5492 | 0.6 | 0.0737 | 0.01 | 0.05 | 0.548 | 0.610 | 0.532 | in the map |
+| R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
+| R | buffer | BUFx8_ASAP7_75t_R | A->Y | rise | 46.08 | 0.5439 | 0.5445 | 0.6 | 0.1213 | 0.02 | 0.02 | 0.545 | 0.597 | 0.529 | in the map |
+| R | buffer | BUFx8_ASAP7_75t_R | A->Y | fall | 46.08 | 0.5285 | 0.5289 | 0.4 | 0.1358 | 0.06 | 0.02 | 0.530 | 0.562 | 0.512 | in the map |
+| R | mapping | INVx1_ASAP7_75t_R | A->Y | rise | 5.76 | 0.5479 | 0.5477 | 0.2 | 0.0784 | 0.00 | 0.04 | 0.548 | 0.746 | 0.532 | in the map |
+| R | mapping | INVx1_ASAP7_75t_R | A->Y | fall | 5.76 | 0.5318 | 0.5320 | 0.3 | 0.0429 | 0.11 | 0.05 | 0.534 | 0.717 | 0.514 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5517 | 0.5523 | 0.7 | 0.0606 | 0.01 | 0.05 | 0.552 | 0.677 | 0.532 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5455 | 0.5461 | 0.6 | 0.0404 | 0.01 | 0.02 | 0.546 | 0.747 | 0.523 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5530 | 0.5523 | 0.7 | 0.0590 | 0.01 | 0.05 | 0.553 | 0.720 | 0.533 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5445 | 0.5445 | 0.0 | 0.0414 | 0.02 | 0.05 | 0.545 | 0.718 | 0.523 | in the map |
+| L | buffer | BUFx2_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4890 | 0.4883 | 0.7 | 0.0871 | 0.03 | 0.05 | 0.490 | 0.548 | 0.474 | in the map |
+| L | buffer | BUFx2_ASAP7_75t_L | A->Y | fall | 11.52 | 0.4794 | 0.4789 | 0.5 | 0.0718 | 0.08 | 0.06 | 0.480 | 0.532 | 0.455 | in the map |
+| L | buffer | BUFx3_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4959 | 0.4961 | 0.2 | 0.0591 | 0.03 | 0.07 | 0.494 | 0.574 | 0.476 | in the map |
+| L | buffer | BUFx3_ASAP7_75t_L | A->Y | fall | 11.52 | 0.4874 | 0.4867 | 0.7 | 0.0527 | 0.05 | 0.08 | 0.484 | 0.543 | 0.457 | in the map |
+| L | buffer | BUFx4_ASAP7_75t_L | A->Y | rise | 23.04 | 0.4905 | 0.4898 | 0.7 | 0.0967 | 0.03 | 0.03 | 0.491 | 0.544 | 0.473 | in the map |
+| L | buffer | BUFx4_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4757 | 0.4758 | 0.0 | 0.1061 | 0.07 | 0.04 | 0.476 | 0.510 | 0.453 | in the map |
+| L | buffer | BUFx4f_ASAP7_75t_L | A->Y | rise | 23.04 | 0.4883 | 0.4883 | 0.0 | 0.0865 | 0.04 | 0.05 | 0.491 | 0.552 | 0.476 | in the map |
+| L | buffer | BUFx4f_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4788 | 0.4789 | 0.1 | 0.0686 | 0.07 | 0.06 | 0.480 | 0.533 | 0.457 | in the map |
+| L | buffer | BUFx5_ASAP7_75t_L | A->Y | rise | 23.04 | 0.4935 | 0.4930 | 0.5 | 0.0763 | 0.03 | 0.04 | 0.492 | 0.556 | 0.473 | in the map |
+| L | buffer | BUFx5_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4797 | 0.4789 | 0.8 | 0.0817 | 0.08 | 0.04 | 0.479 | 0.521 | 0.455 | in the map |
+| L | buffer | BUFx6f_ASAP7_75t_L | A->Y | rise | 23.04 | 0.4953 | 0.4945 | 0.8 | 0.0580 | 0.03 | 0.07 | 0.494 | 0.564 | 0.476 | in the map |
+| L | buffer | BUFx6f_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4870 | 0.4867 | 0.3 | 0.0502 | 0.08 | 0.09 | 0.485 | 0.539 | 0.458 | in the map |
+| L | buffer | BUFx8_ASAP7_75t_L | A->Y | rise | 46.08 | 0.4892 | 0.4898 | 0.7 | 0.0963 | 0.03 | 0.03 | 0.489 | 0.548 | 0.472 | in the map |
+| L | buffer | BUFx8_ASAP7_75t_L | A->Y | fall | 46.08 | 0.4744 | 0.4742 | 0.2 | 0.1021 | 0.07 | 0.04 | 0.474 | 0.514 | 0.453 | in the map |
+| L | mapping | INVx1_ASAP7_75t_L | A->Y | rise | 5.76 | 0.4964 | 0.4961 | 0.3 | 0.0612 | 0.02 | 0.05 | 0.498 | 0.680 | 0.473 | in the map |
+| L | mapping | INVx1_ASAP7_75t_L | A->Y | fall | 5.76 | 0.4779 | 0.4773 | 0.6 | 0.0307 | 0.14 | 0.06 | 0.484 | 0.664 | 0.451 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | rise | 2.88 | 0.5036 | 0.5039 | 0.3 | 0.0452 | 0.00 | 0.06 | 0.504 | 0.646 | 0.474 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0257 | 0.01 | 0.00 | 0.500 | 0.711 | 0.459 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5037 | 0.5039 | 0.2 | 0.0448 | 0.01 | 0.07 | 0.504 | 0.638 | 0.474 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4923 | 0.4930 | 0.7 | 0.0288 | 0.06 | 0.06 | 0.493 | 0.642 | 0.458 | in the map |
+| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4299 | 0.4305 | 0.6 | 0.0745 | 0.04 | 0.04 | 0.430 | 0.490 | 0.411 | in the map |
+| SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4237 | 0.4242 | 0.5 | 0.0590 | 0.08 | 0.08 | 0.425 | 0.484 | none | in the map |
+| SL | buffer | BUFx3_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4385 | 0.4383 | 0.2 | 0.0500 | 0.00 | 0.04 | 0.441 | 0.497 | 0.411 | in the map |
+| SL | buffer | BUFx3_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4335 | 0.4336 | 0.1 | 0.0428 | 0.03 | 0.11 | 0.436 | 0.493 | none | in the map |
+| SL | buffer | BUFx4_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4322 | 0.4320 | 0.2 | 0.0826 | 0.03 | 0.03 | 0.435 | 0.482 | 0.412 | in the map |
+| SL | buffer | BUFx4_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4195 | 0.4195 | 0.0 | 0.0865 | 0.07 | 0.04 | 0.422 | 0.456 | none | in the map |
+| SL | buffer | BUFx4f_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4289 | 0.4289 | 0.0 | 0.0740 | 0.05 | 0.03 | 0.430 | 0.487 | 0.409 | in the map |
+| SL | buffer | BUFx4f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4228 | 0.4227 | 0.1 | 0.0565 | 0.08 | 0.08 | 0.423 | 0.475 | none | in the map |
+| SL | buffer | BUFx5_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4356 | 0.4352 | 0.5 | 0.0650 | 0.04 | 0.04 | 0.436 | 0.483 | 0.409 | in the map |
+| SL | buffer | BUFx5_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4244 | 0.4242 | 0.2 | 0.0663 | 0.06 | 0.06 | 0.426 | 0.463 | none | in the map |
+| SL | buffer | BUFx6f_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4378 | 0.4383 | 0.5 | 0.0488 | 0.04 | 0.02 | 0.438 | 0.493 | 0.410 | in the map |
+| SL | buffer | BUFx6f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4330 | 0.4336 | 0.6 | 0.0407 | 0.07 | 0.11 | 0.433 | 0.480 | none | in the map |
+| SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | rise | 46.08 | 0.4304 | 0.4305 | 0.1 | 0.0824 | 0.03 | 0.04 | 0.431 | 0.483 | 0.408 | in the map |
+| SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | fall | 46.08 | 0.4180 | 0.4180 | 0.0 | 0.0834 | 0.07 | 0.05 | 0.419 | 0.459 | none | in the map |
+| SL | mapping | INVx1_ASAP7_75t_SL | A->Y | rise | 5.76 | 0.4406 | 0.4398 | 0.7 | 0.0500 | 0.04 | 0.06 | 0.441 | 0.579 | 0.411 | in the map |
+| SL | mapping | INVx1_ASAP7_75t_SL | A->Y | fall | 5.76 | 0.4267 | 0.4273 | 0.7 | 0.0243 | 0.14 | 0.08 | 0.427 | 0.568 | none | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 2.88 | 0.4521 | 0.4523 | 0.3 | 0.0362 | 0.01 | 0.08 | 0.454 | 0.571 | 0.415 | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4546 | 0.4539 | 0.7 | 0.0195 | 0.05 | 0.04 | 0.458 | 0.619 | none | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.453 | 0.579 | 0.412 | in the map |
+| SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4392 | 0.4398 | 0.7 | 0.0232 | 0.02 | 0.09 | 0.444 | 0.576 | none | in the map |
+
+## Largest agreement error per flavour
+
+| flavour | largest (mV) |
+|---|---|
+| R | 0.7 |
+| L | 0.8 |
+| SL | 0.7 |
+
+## Sign of the temperature coefficient at each corner supply
+
++ : delay grows with temperature; - : inverted, delay falls as temperature rises. From the line.
+
+| cell | arc | edge | 0.45 V | 0.63 V | 0.70 V | 0.77 V |
+|---|---|---|---|---|---|---|
+| BUFx2 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx2 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx3 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx3 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx4 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx4 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx4f | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx4f | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx5 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx5 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx6f | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx6f | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx8 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| BUFx8 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| INVx1 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| INVx1 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| NAND2xp5 | A->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| NAND2xp5 | A->Y | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| NAND2xp5 | B->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| NAND2xp5 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+
+## Linear derate from tt_0p70v_25c
+
+One supply and one temperature factor, each the 4-D surface's relative slope at 0.70 V and 25 C, against the line's ngspice delays at 0.45 V.
+
+| cell | arc | edge | delay at 0.45 V, -40 C (ps) | derated | error | delay at 0.45 V, 125 C (ps) | derated | error |
+|---|---|---|---|---|---|---|---|---|
+| BUFx2_ASAP7_75t_R | A->Y | rise | 128.77 | 60.96 | -52.7 % | 98.79 | 69.69 | -29.4 % |
+| BUFx2_ASAP7_75t_R | A->Y | fall | 119.75 | 59.26 | -50.5 % | 97.50 | 66.22 | -32.1 % |
+| BUFx3_ASAP7_75t_R | A->Y | rise | 100.82 | 49.44 | -51.0 % | 77.81 | 55.57 | -28.6 % |
+| BUFx3_ASAP7_75t_R | A->Y | fall | 98.12 | 49.18 | -49.9 % | 79.27 | 54.51 | -31.2 % |
+| BUFx4_ASAP7_75t_R | A->Y | rise | 152.52 | 72.78 | -52.3 % | 117.83 | 82.72 | -29.8 % |
+| BUFx4_ASAP7_75t_R | A->Y | fall | 154.01 | 74.10 | -51.9 % | 124.03 | 84.33 | -32.0 % |
+| BUFx4f_ASAP7_75t_R | A->Y | rise | 125.77 | 59.55 | -52.7 % | 96.45 | 68.33 | -29.2 % |
+| BUFx4f_ASAP7_75t_R | A->Y | fall | 115.36 | 57.48 | -50.2 % | 94.30 | 64.16 | -32.0 % |
+| BUFx5_ASAP7_75t_R | A->Y | rise | 126.96 | 61.74 | -51.4 % | 98.22 | 69.45 | -29.3 % |
+| BUFx5_ASAP7_75t_R | A->Y | fall | 128.20 | 62.63 | -51.1 % | 103.21 | 70.50 | -31.7 % |
+| BUFx6f_ASAP7_75t_R | A->Y | rise | 98.03 | 48.31 | -50.7 % | 75.69 | 54.30 | -28.3 % |
+| BUFx6f_ASAP7_75t_R | A->Y | fall | 94.35 | 47.89 | -49.2 % | 76.55 | 52.95 | -30.8 % |
+| BUFx8_ASAP7_75t_R | A->Y | rise | 148.30 | 71.17 | -52.0 % | 114.67 | 80.77 | -29.6 % |
+| BUFx8_ASAP7_75t_R | A->Y | fall | 147.70 | 71.72 | -51.4 % | 119.57 | 81.47 | -31.9 % |
+| BUFx2_ASAP7_75t_L | A->Y | rise | 70.46 | 45.62 | -35.3 % | 65.50 | 52.38 | -20.0 % |
+| BUFx2_ASAP7_75t_L | A->Y | fall | 65.31 | 44.27 | -32.2 % | 62.46 | 49.23 | -21.2 % |
+| BUFx3_ASAP7_75t_L | A->Y | rise | 55.95 | 37.02 | -33.8 % | 51.76 | 41.94 | -19.0 % |
+| BUFx3_ASAP7_75t_L | A->Y | fall | 54.05 | 36.75 | -32.0 % | 51.19 | 40.84 | -20.2 % |
+| BUFx4_ASAP7_75t_L | A->Y | rise | 83.29 | 54.29 | -34.8 % | 77.50 | 61.74 | -20.3 % |
+| BUFx4_ASAP7_75t_L | A->Y | fall | 82.87 | 54.72 | -34.0 % | 79.31 | 61.95 | -21.9 % |
+| BUFx4f_ASAP7_75t_L | A->Y | rise | 69.01 | 44.70 | -35.2 % | 64.21 | 51.51 | -19.8 % |
+| BUFx4f_ASAP7_75t_L | A->Y | fall | 63.22 | 43.03 | -31.9 % | 60.58 | 48.01 | -20.8 % |
+| BUFx5_ASAP7_75t_L | A->Y | rise | 69.93 | 45.96 | -34.3 % | 64.91 | 52.02 | -19.9 % |
+| BUFx5_ASAP7_75t_L | A->Y | fall | 69.58 | 46.28 | -33.5 % | 66.30 | 52.17 | -21.3 % |
+| BUFx6f_ASAP7_75t_L | A->Y | rise | 54.66 | 36.46 | -33.3 % | 50.62 | 41.23 | -18.6 % |
+| BUFx6f_ASAP7_75t_L | A->Y | fall | 52.34 | 35.97 | -31.3 % | 49.66 | 39.74 | -20.0 % |
+| BUFx8_ASAP7_75t_L | A->Y | rise | 81.45 | 53.34 | -34.5 % | 75.94 | 60.79 | -19.9 % |
+| BUFx8_ASAP7_75t_L | A->Y | fall | 80.01 | 53.18 | -33.5 % | 76.81 | 60.30 | -21.5 % |
+| BUFx2_ASAP7_75t_SL | A->Y | rise | 47.32 | 36.00 | -23.9 % | 48.59 | 41.75 | -14.1 % |
+| BUFx2_ASAP7_75t_SL | A->Y | fall | 44.79 | 35.24 | -21.3 % | 46.03 | 39.57 | -14.0 % |
+| BUFx3_ASAP7_75t_SL | A->Y | rise | 37.98 | 29.21 | -23.1 % | 38.50 | 33.39 | -13.3 % |
+| BUFx3_ASAP7_75t_SL | A->Y | fall | 37.14 | 29.19 | -21.4 % | 37.76 | 32.63 | -13.6 % |
+| BUFx4_ASAP7_75t_SL | A->Y | rise | 56.22 | 43.12 | -23.3 % | 57.49 | 49.44 | -14.0 % |
+| BUFx4_ASAP7_75t_SL | A->Y | fall | 55.92 | 43.31 | -22.6 % | 57.95 | 49.30 | -14.9 % |
+| BUFx4f_ASAP7_75t_SL | A->Y | rise | 46.44 | 35.35 | -23.9 % | 47.75 | 41.00 | -14.1 % |
+| BUFx4f_ASAP7_75t_SL | A->Y | fall | 43.61 | 34.44 | -21.0 % | 44.83 | 38.63 | -13.8 % |
+| BUFx5_ASAP7_75t_SL | A->Y | rise | 47.45 | 36.77 | -22.5 % | 48.28 | 41.92 | -13.2 % |
+| BUFx5_ASAP7_75t_SL | A->Y | fall | 47.23 | 36.84 | -22.0 % | 48.60 | 41.65 | -14.3 % |
+| BUFx6f_ASAP7_75t_SL | A->Y | rise | 37.25 | 28.67 | -23.0 % | 37.79 | 32.77 | -13.3 % |
+| BUFx6f_ASAP7_75t_SL | A->Y | fall | 36.23 | 28.62 | -21.0 % | 36.83 | 31.94 | -13.3 % |
+| BUFx8_ASAP7_75t_SL | A->Y | rise | 55.29 | 42.71 | -22.7 % | 56.66 | 48.95 | -13.6 % |
+| BUFx8_ASAP7_75t_SL | A->Y | fall | 54.42 | 42.50 | -21.9 % | 56.44 | 48.18 | -14.6 % |
+| INVx1_ASAP7_75t_R | A->Y | rise | 94.52 | 44.49 | -52.9 % | 70.72 | 50.62 | -28.4 % |
+| INVx1_ASAP7_75t_R | A->Y | fall | 69.66 | 37.69 | -45.9 % | 59.71 | 40.69 | -31.9 % |
+| NAND2xp5_ASAP7_75t_R | A->Y | rise | 79.46 | 38.64 | -51.4 % | 59.79 | 43.69 | -26.9 % |
+| NAND2xp5_ASAP7_75t_R | A->Y | fall | 75.57 | 38.24 | -49.4 % | 62.90 | 41.50 | -34.0 % |
+| NAND2xp5_ASAP7_75t_R | B->Y | rise | 78.68 | 37.73 | -52.0 % | 58.94 | 42.74 | -27.5 % |
+| NAND2xp5_ASAP7_75t_R | B->Y | fall | 75.36 | 37.77 | -49.9 % | 62.49 | 41.10 | -34.2 % |
+| INVx1_ASAP7_75t_L | A->Y | rise | 52.64 | 33.80 | -35.8 % | 48.16 | 38.63 | -19.8 % |
+| INVx1_ASAP7_75t_L | A->Y | fall | 39.62 | 28.68 | -27.6 % | 38.49 | 30.92 | -19.7 % |
+| NAND2xp5_ASAP7_75t_L | A->Y | rise | 45.20 | 29.51 | -34.7 % | 41.13 | 33.19 | -19.3 % |
+| NAND2xp5_ASAP7_75t_L | A->Y | fall | 40.06 | 27.35 | -31.7 % | 37.96 | 29.63 | -21.9 % |
+| NAND2xp5_ASAP7_75t_L | B->Y | rise | 44.42 | 28.60 | -35.6 % | 40.36 | 32.43 | -19.6 % |
+| NAND2xp5_ASAP7_75t_L | B->Y | fall | 39.99 | 27.40 | -31.5 % | 38.15 | 29.90 | -21.6 % |
+| INVx1_ASAP7_75t_SL | A->Y | rise | 35.50 | 27.07 | -23.8 % | 35.94 | 30.87 | -14.1 % |
+| INVx1_ASAP7_75t_SL | A->Y | fall | 28.37 | 23.28 | -17.9 % | 28.84 | 25.14 | -12.8 % |
+| NAND2xp5_ASAP7_75t_SL | A->Y | rise | 30.90 | 23.75 | -23.1 % | 30.82 | 26.88 | -12.8 % |
+| NAND2xp5_ASAP7_75t_SL | A->Y | fall | 26.78 | 20.98 | -21.7 % | 26.69 | 22.86 | -14.4 % |
+| NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.21 | -23.2 % | 30.18 | 26.22 | -13.1 % |
+| NAND2xp5_ASAP7_75t_SL | B->Y | fall | 27.28 | 21.77 | -20.2 % | 27.51 | 23.63 | -14.1 % |
