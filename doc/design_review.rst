@@ -137,7 +137,8 @@ project does not keep.
      - high
      - Each surface is a Gaussian process (Matern 5/2, one length scale an input) on the same
        asinh target and scaled inputs. Its exact leave-one-out worst error was the stop test
-       until DR-38's change, and its posterior spread is the sampling score. Half of the 4096 candidates are pressed toward
+       until the batch errors of DR-38 replaced it, and its posterior spread is the sampling
+       score. Half of the 4096 candidates are pressed toward
        the faces of the box, and the first design holds 16 points at 3 % and 97 % of V, slew
        and load on the end rungs, so that no corner is reached by extrapolation alone.
      - Playback of every arc against ngspice (``make check``, report stage);

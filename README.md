@@ -208,6 +208,10 @@ reason. No failure that comes from the cluster is cached, and such a point is no
 a longer window, because its window was not the cause. A scheduler that does not answer is an error after three connection
 attempts of 5 s each.
 
+BUFx2 R and INVx1 L of the CI job, characterised at 8e9ff42 through a scheduler and one worker of
+4 threads on one machine, gave surfaces and playback figures identical to those of the local pool
+in the clean-clone CI run of 1058100 (722 points in 58 s).
+
 ## Sign-off
 
 The project needs the command `signoff`, which is installed and tested on the machine. It reads
