@@ -23,7 +23,7 @@ CORNER_SELECT := $(if $(CORNERS),--corners $(CORNERS))
 # Dask scheduler address for make run's sessions, such as tcp://host:8786, or empty for the local pool
 SCHEDULER ?=
 
-.PHONY: run check venv test check-netlists characterise lib report signoff map inversion pending bench clean
+.PHONY: run check venv test check-netlists characterise lib report signoff map inversion paths pending bench clean
 
 # Main job on the embedded default, or JOB=config/full.toml family by family with CELLS=
 run: venv
@@ -32,6 +32,7 @@ run: venv
 	$(CW) report $(JOB)
 	$(CW) map $(JOB) $(CORNER_SELECT)
 	$(CW) inversion $(JOB)
+	$(CW) paths $(JOB) $(CORNER_SELECT)
 
 # Everything CI does, each stage timed
 check:
@@ -44,6 +45,7 @@ check:
 	$(STAGE) report $(CW) report $(CI_JOB)
 	@echo "== signoff/pending"; cat signoff/pending
 	$(STAGE) signoff signoff run signoff/cornerwatch.toml
+	$(STAGE) paths $(CW) paths $(CI_JOB)
 	$(STAGE) map $(CW) map $(CI_JOB)
 	$(STAGE) histogram $(CW) histogram --signoff build/signoff/cornerwatch --out build/reports/ci
 	$(STAGE) inversion $(CW) inversion $(CI_JOB)
@@ -93,6 +95,10 @@ map: venv
 # Temperature-inversion map of a job's cells on tt, with bisection in ngspice
 inversion: venv
 	$(CW) inversion $(JOB) $(if $(CELLS),--cells $(CELLS))
+
+# Time the chain of written cells in OpenSTA against ngspice at a job's corners
+paths: venv
+	$(CW) paths $(JOB) $(CORNER_SELECT)
 
 pending:
 	@cat signoff/pending

@@ -8,7 +8,8 @@ DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
 DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
-was cut, the Dask path was built and the buffer family was run. They changed the plan, so they
+was cut, the Dask path was built and the buffer family was run, and DR-39 and DR-40 while the
+timed chain was built. They changed the plan, so they
 are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, and R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -605,9 +606,13 @@ Review of the plan for the cost of an arc, distributed runs, the whole set and t
        91.480 and 95.064 ps, the session that reads back its SDF 98.186 and 101.019 ps, with no
        warning, because the libraries write ``when`` but no ``sdf_cond``.
      - high
-     - Not built yet. Timed paths, SDF and SPEF stand in ``signoff/pending``
-       (``release1:check:timed-paths``, ``release1:check:sdf``, ``release1:check:spef``).
-     - Not run yet.
+     - Fixed. Every ``when`` of a written library has the kit's ``sdf_cond`` beside it (``~B``
+       beside ``!B``), and the chain is timed with XOR2 B low and with B high. With
+       ``sdf_cond`` the SDF session of the CI libraries agrees with the SPEF session within
+       0.0002 ps in both senses at all three CI corners.
+     - ``tests/test_sta.py`` (round trip of both senses; the same libraries with ``sdf_cond``
+       taken out miss with B high); ``tests/test_liberty.py`` (``sdf_cond`` beside every
+       ``when``); the paths stage of every ``make check``.
    * - R4-2
      - ``make run JOB=config/full.toml CELLS=<AOI22 cells>``, then the same with the XOR2
        cells, wrote the libraries from the second family only, and mapping stopped for want of
@@ -628,8 +633,12 @@ Review of the plan for the cost of an arc, distributed runs, the whole set and t
        18.81 ps with B2 high, the slowest, which the table holds, so a chain simulated at one
        side state is 5.6 to 7.3 percent faster than OpenSTA.
      - medium
-     - Not built yet, with the timed paths (``release1:check:timed-paths``).
-     - Not run yet.
+     - Fixed. ngspice runs the chain at all six combinations of the AOI22 A1 and MAJI A side
+       pins in each XOR2 sense, and OpenSTA is compared with the slowest of each input edge.
+       At tt_0p70v_25c the combinations spread over 1.28 to 4.05 ps, and the falling path is
+       slowest with AOI22 B2 high.
+     - ``tests/test_pathsim.py`` (the slowest picked in both orders); every combination in
+       ``paths.md`` of every ``make check``.
    * - R4-4
      - First design and playback on every side state cost about 19 of the 70 core-hours
        estimated for the whole set, and a pin stops after two rounds at the earliest, so 24
@@ -715,3 +724,34 @@ Findings while cutting the cost of an arc and running the buffer family
        35) stand in ``signoff/pending`` with their measured figures.
      - The stop table of every playback report (points at the stop and the last two batch
        errors of each pin); ``doc/results/default/cost.md`` and ``doc/results/full/cost.md``.
+
+
+Findings while building the timed chain
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-39
+     - OpenSTA refused the chain's first SPEF, whose header held no ``*DATE``, ``*VENDOR``,
+       ``*PROGRAM``, ``*VERSION`` and ``*DESIGN_FLOW``.
+     - low
+     - The SPEF writer gives every header field; ``*DATE`` is empty, so that the file depends
+       only on the chain and the library units.
+     - ``tests/test_sta.py`` (OpenSTA reads the chain's SPEF with no warning).
+   * - DR-40
+     - The chain's windows by the characterisation's rule (4 delays and 3 output slews after
+       the rising input) doubled the ngspice run of a corner, although at 0.45 V and -40 C the
+       chain settles to 0.1 % about 310 ps after its input rises and the input falls at 662 ps.
+     - low
+     - The chain's rising input gets its ramp, 2 path delays and 2 of its slowest edges, and the
+       falling input its ramp, 1.5 path delays and 2 slowest edges; the settling checks of the
+       measurement fail a window that is too short. The shorter window moved no delay by more
+       than 0.07 ps.
+     - ``tests/test_pathsim.py``; the paths stage of every ``make check``.

@@ -11,7 +11,7 @@ from cornerwatch.config import Corner, Domain, corner_by_name
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import (
     INTERPOLATION_FILE, MAX_AXIS_POINTS, CellModel, cell_model, format_library, grid_errors, interpolation_key, parse_state,
-    read_interpolation, refine_grid, write_libraries,
+    read_interpolation, refine_grid, sdf_condition, write_libraries,
 )
 from cornerwatch.report import check_pending
 from cornerwatch.sampling import first_design
@@ -238,7 +238,8 @@ def test_library_text():
     assert "lu_table_template (delay_template_7x7)" in text
     assert "lu_table_template (delay_template_8x7)" in text
     assert text.count("timing ()") == 5
-    assert 'when : "!B";' in text
+    assert 'when : "!B";\n        sdf_cond : "~B";' in text
+    assert text.count("sdf_cond") == text.count("when :")
     assert "nom_voltage : 0.7;" in text and "nom_temperature : 25;" in text
     assert text.count("{") == text.count("}")
 
@@ -430,3 +431,18 @@ def test_inserted_point_goes_to_the_bend():
     print(f"  index_1 {index_1}, worst {worst:.3f}")
     assert 12.5 <= index_1[2] <= 13.5
     assert index_1[:2] == SLEWS[:2] and index_1[-1] == SLEWS[-1]
+
+
+# SDF conditions
+
+@pytest.mark.parametrize("when, condition", [("!B", "~B"), ("A", "A"), ("(A1 * !B2) + B1", "(A1 & ~B2) | B1"),
+                                             ("!A * !B + A * B", "~A & ~B | A & B")])
+def test_sdf_condition_beside_when(when, condition):
+    print(f"liberty: when {when} has sdf_cond {condition}")
+    assert sdf_condition(when) == condition
+
+
+def test_sdf_condition_of_a_garbled_when_fails():
+    print("liberty: a when with a character that SDF cannot take fails")
+    with pytest.raises(CornerwatchError, match="no SDF form"):
+        sdf_condition("A ^ B")

@@ -465,6 +465,7 @@ library (cornerwatch_SL_tt_0p45v_125c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
+        sdf_cond : "~B";
         cell_rise (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -531,6 +532,7 @@ library (cornerwatch_SL_tt_0p45v_125c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "B";
+        sdf_cond : "B";
         cell_rise (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
@@ -597,6 +599,7 @@ library (cornerwatch_SL_tt_0p45v_125c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
+        sdf_cond : "~A";
         cell_rise (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -663,6 +666,7 @@ library (cornerwatch_SL_tt_0p45v_125c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A";
+        sdf_cond : "A";
         cell_rise (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");

@@ -457,6 +457,7 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
+        sdf_cond : "~B";
         cell_rise (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -523,6 +524,7 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "B";
+        sdf_cond : "B";
         cell_rise (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");
@@ -589,6 +591,7 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
+        sdf_cond : "~A";
         cell_rise (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -659,6 +662,7 @@ library (cornerwatch_SL_tt_0p45v_m40c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A";
+        sdf_cond : "A";
         cell_rise (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 23.04");

@@ -447,6 +447,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
+        sdf_cond : "~B";
         cell_rise (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -509,6 +510,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "B";
+        sdf_cond : "B";
         cell_rise (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
@@ -575,6 +577,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
+        sdf_cond : "~A";
         cell_rise (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
@@ -637,6 +640,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A";
+        sdf_cond : "A";
         cell_rise (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");

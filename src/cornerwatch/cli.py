@@ -74,13 +74,19 @@ def command_inversion(options):
     write_inversion(job, written_cells(job, options.cells), run=options.run, workers=options.workers)
 
 
+def command_paths(options):
+    from .paths import check_paths
+    job = load_job(options.job)
+    check_paths(job, job_corners(job, options.corners), run=options.run, workers=options.workers)
+
+
 def command_run(options):
     """make run in one command; --cells narrows only the characterisation, as CELLS= does there."""
     writing = argparse.Namespace(**dict(vars(options), cells=None))
     for name, function, stage_options in (
             ("characterise", command_characterise, options), ("liberty", command_liberty, writing),
             ("report", command_report, writing), ("map", command_map, writing),
-            ("inversion", command_inversion, writing)):
+            ("inversion", command_inversion, writing), ("paths", command_paths, writing)):
         print(f"[run] {name}", flush=True)
         status = function(stage_options)
         if status:
@@ -113,7 +119,8 @@ def main(argv=None):
             ("report", command_report, "playback report and the pending rows that it needs"),
             ("map", command_map, "map the small design with each written library and prove it equal to the RTL"),
             ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection"),
-            ("run", command_run, "characterise, liberty, report, map and inversion in turn, as make run does")):
+            ("paths", command_paths, "time the chain of written cells in OpenSTA against ngspice, with its SPEF and SDF"),
+            ("run", command_run, "characterise, liberty, report, map, inversion and paths in turn, as make run does")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")

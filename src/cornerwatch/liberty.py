@@ -1,6 +1,7 @@
 # NLDM Liberty writer
 import json
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -336,6 +337,7 @@ def format_cell(model):
             ]
             if arc["when"]:
                 lines.append(f"        when : \"{arc['when']}\";")
+                lines.append(f"        sdf_cond : \"{sdf_condition(arc['when'])}\";")
             template = f"delay_template_{len(index_1)}x{len(index_2)}"
             for quantity in QUANTITIES:
                 rows = [f"\"{numbers(row)}\"" for row in tables[quantity]]
@@ -397,6 +399,18 @@ def read_interpolation(path):
                            for miss in entry["past"])):
             raise CornerwatchError(f"{path}: garbled interpolation figures of {library}")
     return figures
+
+
+def sdf_condition(when):
+    """The SDF form of a Liberty when string, as the kit writes it beside each when: ~ for !, & for *
+    and | for +.
+
+    Without it OpenSTA writes both senses of an XOR2 input as IOPATH entries with no COND, and
+    read_sdf gives the last one to both.
+    """
+    if not re.fullmatch(r"[\w\s!*+()]+", when):
+        raise CornerwatchError(f"when {when!r} holds a character that has no SDF form here")
+    return when.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
 def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):

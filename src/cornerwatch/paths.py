@@ -1,0 +1,139 @@
+# Timed chain against ngspice
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kit, kitlib, pathsim, sta
+from .chain import INPUT_SLEW_PS, OUTPUT_LOAD_FF, SENSES, STAGES, WIRE_FF, WIRE_OHMS, WIRE_SEGMENTS
+from .errors import CornerwatchError
+from .measure import Thresholds
+from .report import markdown
+
+# Error of STA against ngspice over a whole path, in percent: the specification's bound and the goal
+PATH_LIMIT = 10.0
+PATH_GOAL = 5.0
+
+EDGES = ("rise", "fall")
+SPICE_STAGES = ("u1", "wire", "u2", "u3", "u4", "u5")
+
+
+def log(message):
+    print(f"[paths] {message}", flush=True)
+
+
+def path_error(sta_ps, spice_ps):
+    """Signed error of an STA path delay against ngspice, in percent of ngspice."""
+    if not spice_ps > 0:
+        raise CornerwatchError(f"ngspice path delay {spice_ps} ps cannot judge an STA delay")
+    return 100.0 * (sta_ps - spice_ps) / spice_ps
+
+
+def within_limit(error):
+    return abs(error) <= PATH_LIMIT
+
+
+def worst_error(rows):
+    """The row whose error is largest in size; rows hold an "error" in percent."""
+    if not rows:
+        raise CornerwatchError("no timed path to judge")
+    return max(rows, key=lambda row: abs(row["error"]))
+
+
+def sta_stages(timing, edge):
+    """Delay of each stage of an STA path as the ngspice stages split it: the wire apart from u2."""
+    delays = {}
+    for stage in timing.stages[edge]:
+        if stage.instance == STAGES[1].name:
+            delays["wire"] = stage.wire_delay
+        delays[stage.instance] = stage.delay + (0.0 if stage.instance == STAGES[1].name else stage.wire_delay)
+    return delays
+
+
+def time_corner(corner, libraries, folder, cache):
+    """Both senses of the chain at one corner, in OpenSTA and in ngspice; returns its rows."""
+    thresholds = Thresholds.from_header(sta.library_header(libraries))
+    simulated = pathsim.simulate_chain(corner, folder / "ngspice", thresholds, cache=cache)
+    rows = []
+    for sense in SENSES:
+        timed, read, differences = sta.round_trip(libraries, folder / "sta", sense)
+        for edge in EDGES:
+            slowest = simulated["slowest"][sense][edge]
+            case = next(entry for entry in simulated["cases"]
+                        if entry["sense"] == sense and entry["combination"] == slowest["combination"])
+            others = sorted(entry[edge]["path"] for entry in simulated["cases"] if entry["sense"] == sense)
+            rows.append({
+                "corner": corner.name, "sense": sense, "edge": edge,
+                "sta": getattr(timed, edge), "sdf": getattr(read, edge), "round_trip": differences[edge],
+                "spice": slowest["path"], "combination": slowest["combination"],
+                "fastest": slowest["fastest"], "spread": slowest["spread"], "paths": others,
+                "error": path_error(getattr(timed, edge), slowest["path"]),
+                "sta_stages": sta_stages(timed, edge), "spice_stages": dict(case[edge]["stages"]),
+            })
+    return rows, simulated
+
+
+def report_text(set_name, rows, cases, run):
+    lines = [f"# Timed chain of the {set_name} set", "",
+             f"Made by `cornerwatch paths` from the libraries of {run}. BUFx2 R drives a {WIRE_SEGMENTS}-segment "
+             f"RC ladder ({WIRE_OHMS / 1000:g} kohm and {WIRE_FF:g} fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, "
+             f"MAJIxp5 R A and BUFx2 SL into {OUTPUT_LOAD_FF:g} fF, from a {INPUT_SLEW_PS:g} ps straight ramp. "
+             f"OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 "
+             f"B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every "
+             f"sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. "
+             f"The error is STA against ngspice in percent of ngspice; the bound is {PATH_LIMIT:g} % and the "
+             f"goal {PATH_GOAL:g} %. The SDF column is a second OpenSTA session that reads the SDF written by the "
+             f"first instead of the SPEF.", "",
+             "## Path delays", ""]
+    table = [[row["corner"], row["sense"], row["edge"], f"{row['sta']:.3f}", f"{row['spice']:.3f}",
+              f"{row['error']:+.2f} %", row["combination"], f"{row['spread']:.2f}", f"{row['sdf']:.3f}",
+              f"{row['round_trip']:+.4f}"] for row in rows]
+    lines.append(markdown(["corner", "XOR2 B", "input edge", "STA (ps)", "ngspice slowest (ps)", "error",
+                           "slowest combination", "spread of the others (ps)", "SDF session (ps)",
+                           "SDF minus SPEF (ps)"], table))
+    worst = worst_error(rows)
+    lines += [f"Worst error {worst['error']:+.2f} % ({worst['corner']}, XOR2 B {worst['sense']}, input "
+              f"{worst['edge']}) against the bound of {PATH_LIMIT:g} % and the goal of {PATH_GOAL:g} %.", "",
+              "## Stage delays", "",
+              "Each stage from both, in ps: OpenSTA's arc delay (u1 with its own output net, u2 without the wire), "
+              "and ngspice's 50 % to 50 % delay between the stage's input and output nets in the slowest combination.",
+              ""]
+    table = [[row["corner"], row["sense"], row["edge"],
+              *[f"{row['sta_stages'].get(name, float('nan')):.2f} / {row['spice_stages'][name]:.2f}"
+                for name in SPICE_STAGES]] for row in rows]
+    lines.append(markdown(["corner", "XOR2 B", "input edge", *SPICE_STAGES], table))
+    lines += ["## Every combination in ngspice", "",
+              "Path delay in ps of each combination of the AOI22 (B1, B2) and MAJI (B, C) side pins.", ""]
+    table = [[corner, entry["sense"], entry["combination"], f"{entry['rise']['path']:.3f}",
+              f"{entry['fall']['path']:.3f}"] for corner, simulated in cases for entry in simulated["cases"]]
+    lines.append(markdown(["corner", "XOR2 B", "side pins", "input rise", "input fall"], table))
+    return "\n".join(lines)
+
+
+def check_paths(job, corners, build=kit.BUILD, run="the last make check", workers=None):
+    """Time the chain at each corner, write the report, and fail where a path misses its bound."""
+    build = Path(build)
+    folder = build / "paths" / job["set"]
+    libraries = {corner.name: sta.chain_libraries(build / "lib" / job["set"], corner.name) for corner in corners}
+
+    # Run the corners side by side, one ngspice session each
+    with ThreadPoolExecutor(max_workers=workers or len(corners)) as pool:
+        results = list(pool.map(lambda corner: time_corner(corner, libraries[corner.name], folder / corner.name,
+                                                           build / "cache"), corners))
+    rows = [row for corner_rows, _ in results for row in corner_rows]
+    cases = [(corner.name, simulated) for corner, (_, simulated) in zip(corners, results)]
+
+    out = build / "reports" / job["set"]
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "paths.md"
+    path.write_text(report_text(job["set"], rows, cases, run) + "\n")
+    print(path.read_text(), flush=True)
+    log(f"wrote {path}")
+
+    misses = [row for row in rows if not within_limit(row["error"])]
+    for row in misses:
+        log(f"{row['corner']} XOR2 B {row['sense']} input {row['edge']}: STA {row['sta']:.3f} ps against ngspice "
+            f"{row['spice']:.3f} ps, {row['error']:+.2f} %, past {PATH_LIMIT:g} %")
+    if misses:
+        raise CornerwatchError(f"{len(misses)} timed paths miss the bound of {PATH_LIMIT:g} %")
+    worst = worst_error(rows)
+    log(f"{len(rows)} timed paths within {PATH_LIMIT:g} %, worst {worst['error']:+.2f} %")
+    return rows

@@ -1,0 +1,250 @@
+# OpenSTA tests of the timed chain
+import dataclasses
+import re
+
+import pytest
+
+from cornerwatch import kitlib, liberty, sta
+from cornerwatch.chain import INPUT_SLEW_PS, STAGES, WIRE_FF
+from cornerwatch.config import ROOT
+from cornerwatch.errors import CornerwatchError
+
+CI = ROOT / "lib" / "ci"
+CORNER = "tt_0p70v_25c"
+
+# Hand interpolation against the SDF: well under the 0.42 ps between the edges of u1 and the SDF's 4 digits
+HAND_PS = 0.01
+
+
+def libraries():
+    return sta.chain_libraries(CI, CORNER)
+
+
+def without_sdf_cond(folder):
+    """Copies of the CI libraries with every sdf_cond line taken out, as they were written before R4-1."""
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for path in libraries():
+        (folder / path.name).write_text(re.sub(r"^\s*sdf_cond : .*\n", "", path.read_text(), flags=re.M))
+        paths.append(folder / path.name)
+    return paths
+
+
+# Chain with the SPEF
+
+@pytest.mark.parametrize("sense", ["low", "high"])
+def test_opensta_times_chain_with_spef(tmp_path, sense):
+    print(f"chain at {CORNER}, XOR2 B {sense}: netlist and SPEF through OpenSTA")
+    timed = sta.run_sta(libraries(), tmp_path, sense)
+    print(f"OpenSTA {timed.version}: path {timed.rise:.4f} ps rising, {timed.fall:.4f} ps falling")
+    assert timed.version
+    assert 20 < timed.rise < 500 and 20 < timed.fall < 500
+    assert timed.sdf.is_file()
+
+    # Check the stages add up to the path and the wire is seen
+    for edge in ("rise", "fall"):
+        stages = timed.stages[edge]
+        assert [stage.instance for stage in stages] == [stage.name for stage in STAGES]
+        for stage in stages:
+            print(f"  {edge} {stage.instance} {stage.input_edge:>4} -> {stage.output_edge:<4} "
+                  f"slew in {stage.input_slew:8.4f}  delay {stage.delay:8.4f}  "
+                  f"slew out {stage.output_slew:8.4f}  load {stage.load:7.4f} fF")
+        total = sum(stage.wire_delay + stage.delay for stage in stages)
+        assert total == pytest.approx(getattr(timed, edge), abs=1e-3)
+        assert stages[0].input_slew == pytest.approx(INPUT_SLEW_PS)
+        assert stages[0].load > WIRE_FF
+        assert stages[1].wire_delay > 0
+    assert set(timed.driver) == {"rise", "fall"}
+
+
+# Log check
+
+def good_log(tmp_path):
+    timed = sta.run_sta(libraries(), tmp_path, "low")
+    return timed.log.read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("== path fall\n",
+                               "== path fall\nWarning: chain.v line 12, module chain pin u9 not found.\n"),
+     r"chain.log:\d+: OpenSTA says: Warning: chain.v line 12"),
+    (lambda text: text.replace("== units\n", "== units\nError: 1670 chain.spef line 3, syntax error\n"),
+     r"chain.log:\d+: OpenSTA says: Error: 1670 chain.spef"),
+    (lambda text: text.replace("(Path is unconstrained)", "slack (MET)", 1),
+     r"chain.log:\d+: line not placed in the rise path report: slack \(MET\)"),
+    (lambda text: text.replace("Path Type: max", "Path Type: min", 1),
+     r"chain.log:\d+: line not placed in the rise path report: Path Type: min"),
+    (lambda text: text[:text.index("== path fall")],
+     r"no 'path fall', 'driver', 'sdf', 'end' report section"),
+    (lambda text: text[:text.index("== end")],
+     r"no 'end' report section"),
+], ids=["warning", "error", "unplaced", "min path", "cut at the fall path", "cut before the end"])
+def test_log_check_fails(tmp_path, change, message):
+    text = good_log(tmp_path)
+    header = sta.library_header(libraries())
+    sta.check_log(text, tmp_path / "chain.log", sta.CHAIN_SECTIONS, header)
+    with pytest.raises(CornerwatchError, match=message) as caught:
+        sta.check_log(change(text), tmp_path / "chain.log", sta.CHAIN_SECTIONS, header)
+    print(f"log check fails: {caught.value}")
+
+
+def test_log_check_fails_on_units(tmp_path):
+    text = good_log(tmp_path).replace(" time 1ps", " time 1ns")
+    with pytest.raises(CornerwatchError, match="time unit 1ns is not the library's") as caught:
+        sta.check_log(text, tmp_path / "chain.log", sta.CHAIN_SECTIONS, sta.library_header(libraries()))
+    print(f"log check fails: {caught.value}")
+
+
+# Missing and garbled files
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(CornerwatchError, match="missing.spef: SPEF not found") as caught:
+        sta.run_sta(libraries(), tmp_path, "low", spef=tmp_path / "missing.spef")
+    print(f"missing SPEF fails: {caught.value}")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("10 n1:9 u2:A1 0.1", "10 n1:9 u9:A 0.1", r"chain.spef:\d+: node u9:A of net n1 is neither a \*CONN pin"),
+    ("10 u2:A1 0.5", "10 n2:1 0.5", r"chain.spef:\d+: node n2:1 of net n1 is neither a \*CONN pin"),
+    ("*RES\n", "*RES\n1 n1:1\n", r"chain.spef:\d+: line not understood in \*RES: 1 n1:1"),
+    ("*R_UNIT 1 KOHM\n", "", r"chain.spef:\d+: header has no \*R_UNIT"),
+    ("*END\n", "", r"chain.spef: net n1 has no \*END"),
+], ids=["res node", "cap node", "short res", "no r unit", "no end"])
+def test_garbled_spef_fails(tmp_path, old, new, message):
+    path = sta.write_spef(tmp_path / "chain.spef", sta.library_header(libraries()))
+    sta.check_spef(path)
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(CornerwatchError, match=message) as caught:
+        sta.run_sta(libraries(), tmp_path / "run", "low", spef=path)
+    print(f"garbled SPEF fails: {caught.value}")
+
+
+def test_spef_units_follow_library(tmp_path):
+    header = dataclasses.replace(sta.library_header(libraries()), time_unit="1ns",
+                                 capacitive_load_unit=(1.0, "pf"), pulling_resistance_unit="1ohm")
+    summary = sta.check_spef(sta.write_spef(tmp_path / "chain.spef", header), header)
+    print(f"SPEF units of a ns, pF and ohm library: {summary['units']}")
+    assert summary["units"]["T_UNIT"] == "1 NS" and summary["units"]["C_UNIT"] == "1 PF"
+    net = summary["nets"]["n1"]
+    assert sum(net["caps"].values()) == pytest.approx(WIRE_FF / 1e3)
+    assert sum(value for _, _, value in net["res"]) == pytest.approx(1000.0)
+
+
+def test_missing_sdf_fails(tmp_path):
+    with pytest.raises(CornerwatchError, match="missing.sdf: SDF not found") as caught:
+        sta.read_back(libraries(), tmp_path, "low", tmp_path / "missing.sdf")
+    print(f"missing SDF fails: {caught.value}")
+    with pytest.raises(CornerwatchError, match="missing.sdf: SDF not found"):
+        sta.sdf_iopath(tmp_path / "missing.sdf", "u1", "A", "Y")
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CornerwatchError, match="sta \\(OpenSTA\\) not found on PATH") as caught:
+        sta.run_sta(libraries(), tmp_path, "low")
+    print(f"missing OpenSTA fails: {caught.value}")
+
+
+def test_missing_library_fails():
+    with pytest.raises(CornerwatchError, match="cornerwatch_R_nokit.lib: library not found") as caught:
+        sta.chain_libraries(CI, "nokit")
+    print(f"missing library fails: {caught.value}")
+
+
+# SDF round trip
+
+@pytest.mark.parametrize("sense", ["low", "high"])
+def test_sdf_round_trip(tmp_path, sense):
+    timed, read, differences = sta.round_trip(libraries(), tmp_path, sense)
+    print(f"XOR2 B {sense}: SPEF session {timed.rise:.4f} / {timed.fall:.4f} ps, SDF session {read.rise:.4f} / "
+          f"{read.fall:.4f} ps")
+    assert all(abs(value) <= sta.ROUND_TRIP_PS for value in differences.values())
+    assert read.annotation["total"][2] == 0
+
+    # Each sense of XOR2 A has its own conditional entry
+    positive = sta.sdf_iopath(timed.sdf, "u3", "A", "Y", cond=liberty.sdf_condition("!B"))
+    negative = sta.sdf_iopath(timed.sdf, "u3", "A", "Y", cond="B")
+    print(f"u3 A to Y: {positive} ps with B low, {negative} ps with B high")
+    assert positive != negative
+
+    # Confirm the comparison catches a miss
+    with pytest.raises(CornerwatchError, match="misses by more than 0.1 ps: rise"):
+        sta.compare_round_trip(timed, dataclasses.replace(read, rise=timed.rise + 0.15))
+
+
+def test_round_trip_without_sdf_cond_misses(tmp_path):
+    print("R4-1: without sdf_cond, the SDF session with XOR2 B high misses the SPEF session")
+    with pytest.raises(CornerwatchError, match="misses by more than 0.1 ps") as caught:
+        sta.round_trip(without_sdf_cond(tmp_path / "lib"), tmp_path, "high")
+    print(f"round trip fails: {caught.value}")
+
+
+# SDF entries
+
+def test_sdf_iopath_reads_conditions(tmp_path):
+    path = tmp_path / "made_up.sdf"
+    path.write_text('(DELAYFILE (SDFVERSION "3.0") (DESIGN "chain") (TIMESCALE 1ns)\n'
+                    ' (CELL (CELLTYPE "X") (INSTANCE u3) (DELAY (ABSOLUTE\n'
+                    '  (IOPATH A Y (0.010::0.011) (0.008::0.009))\n'
+                    '  (IOPATH A Y (0.017::0.018) (0.013::0.014))\n'
+                    '  (COND ~B (IOPATH A Y (0.020::0.021) (0.015::0.016)))\n'
+                    '  (IOPATH B Y (0.005))))))\n')
+    assert sta.sdf_iopath(path, "u3", "A", "Y", cond="~B") == pytest.approx((21.0, 16.0))
+    assert sta.sdf_iopath(path, "u3", "A", "Y", cond="~B", field="min") == pytest.approx((20.0, 15.0))
+    assert sta.sdf_iopath(path, "u3", "B", "Y") == pytest.approx((5.0, 5.0))
+    with pytest.raises(CornerwatchError, match="2 entries for u3 IOPATH A Y, one expected") as caught:
+        sta.sdf_iopath(path, "u3", "A", "Y")
+    print(f"two unconditioned entries of one arc fail: {caught.value}")
+    with pytest.raises(CornerwatchError, match="0 entries for u4 IOPATH A Y"):
+        sta.sdf_iopath(path, "u4", "A", "Y")
+
+
+def test_sdf_iopath_against_hand_interpolation(tmp_path):
+    timed = sta.run_sta(libraries(), tmp_path, "low")
+    rise, fall = sta.sdf_iopath(timed.sdf, "u1", "A", "Y")
+    library = libraries()[0]
+    header = kitlib.read_header(library)
+    cell = kitlib.read_cell(library, STAGES[0].cell)
+    arc = next(arc for arc in cell.timing if arc.related_pin == "A" and arc.output == "Y")
+
+    # u1 drives the SPEF ladder, so the load at which OpenSTA reads its table is the effective
+    # capacitance of the ladder's pi model (report_dcalc's Ceff), not the 5 fF wire plus the pin cap
+    # of u2.A1 that the path report's Cap column gives; the SDF holds the delay at the former
+    hand = {}
+    for edge, sdf_delay in (("rise", rise), ("fall", fall)):
+        driver = timed.driver[edge]
+        table = arc.tables[f"cell_{edge}"]
+        assert table.variables == (kitlib.SLEW_VARIABLE, kitlib.LOAD_VARIABLE)
+        hand[edge] = kitlib.bilinear(table, driver.input_slew / header.time_scale_ps,
+                                     driver.load / header.load_scale_ff) * header.time_scale_ps
+        total = kitlib.bilinear(table, driver.input_slew / header.time_scale_ps,
+                                timed.stages[edge][0].load / header.load_scale_ff) * header.time_scale_ps
+        print(f"u1 A to Y {edge}: SDF {sdf_delay:.4f} ps, hand {hand[edge]:.4f} ps at {driver.input_slew:.4f} ps "
+              f"and Ceff {driver.load:.4f} fF ({total:.4f} ps at the total {timed.stages[edge][0].load:.4f} fF)")
+        assert driver.load == pytest.approx(driver.pi_model["Ceff"])
+        assert driver.input_slew == pytest.approx(INPUT_SLEW_PS)
+        assert abs(sdf_delay - hand[edge]) < HAND_PS
+
+    # Confirm a swapped edge or a doubled delay would miss
+    assert abs(rise - hand["fall"]) > HAND_PS and abs(fall - hand["rise"]) > HAND_PS
+    assert abs(2 * rise - hand["rise"]) > HAND_PS and abs(2 * fall - hand["fall"]) > HAND_PS
+
+
+# OpenSTA sessions that stop
+
+def test_time_out_fails(tmp_path):
+    script = tmp_path / "slow.tcl"
+    script.write_text("after 5000\n")
+    with pytest.raises(CornerwatchError, match="slow.log: OpenSTA did not finish in 0.5 s") as caught:
+        sta.run_session(script, tmp_path, "slow", timeout=0.5)
+    print(f"time-out fails: {caught.value}")
+
+
+def test_non_zero_exit_fails(tmp_path):
+    script = tmp_path / "stop.tcl"
+    script.write_text("read_liberty missing.lib\n")
+    message = r"stop.log: OpenSTA stopped \(exit 1\): Error: .*missing.lib"
+    with pytest.raises(CornerwatchError, match=message) as caught:
+        sta.run_session(script, tmp_path, "stop")
+    print(f"non-zero exit fails: {caught.value}")

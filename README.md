@@ -118,9 +118,9 @@ chooses other points and so writes other tables than the committed CI libraries.
 
 | command | what it does |
 |---|---|
-| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget, then their inversion map on TT |
+| `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget, then their inversion map on TT and the timed chain at the five corners |
 | `make signoff` | `signoff run` on what `make run` wrote (`signoff/cornerwatch_default.toml`, with the kit comparison at all three shipped corners), then the kit error histograms of that run in `build/reports/default/` |
-| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the mapping check, the histograms and the inversion map; then the same, without the map, for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the timed chain, the mapping check, the histograms and the inversion map; then the same, without the map, for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
 
 `make run` writes the libraries to `build/lib/default/`, and the playback reports (one a process)
 and the mapping report to `build/reports/default/`. `make signoff` adds the kit error histograms
@@ -251,6 +251,42 @@ equal to the RTL with a SAT miter over the cells' Liberty functions (`synth/prov
 that finds a counterexample or gives no verdict fails. The report,
 `build/reports/<set>/mapping.md`, gives the cell count and area of each mapped design.
 
+## Timed paths
+
+`cornerwatch paths JOB` (a stage of `make check` after the TT sign-off, and the last step of
+`make run`) times a chain of written cells in OpenSTA and simulates the same chain in ngspice at
+each corner of the job. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into
+AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, so three flavours meet in one
+path. The path input has a 20 ps straight ramp and both its edges are timed. The chain is defined
+once in `chain.py`, and both sides are written from it.
+
+| part | file | what it does |
+|---|---|---|
+| netlist and SPEF | `sta.py` | Verilog of the chain with its side inputs as primary inputs, and the wire's SPEF (`*D_NET` with `*CONN`, `*CAP` and `*RES`) in the units of the written Liberty |
+| OpenSTA | `sta/chain.tcl` | reads the three libraries of the corner, the netlist and the SPEF, holds the side inputs by `set_case_analysis`, reports both path delays with each stage's slew and load, and writes the SDF |
+| SDF round trip | `sta/sdf.tcl` | a second session reads the netlist, the libraries and that SDF with no SPEF, and must report the same path delays within 0.1 ps |
+| ngspice | `pathsim.py`, `decks/chain.sp` | the chain from the prepared kit netlists with the same ladder, load and ramp, every case of a corner in one session, measured with the characterisation's crossing code |
+| gate and report | `paths.py` | STA against the slowest ngspice combination, and `build/reports/<set>/paths.md` |
+
+OpenSTA holds A2 high, B1 and B2 low and the MAJIxp5 side pins B low and C high. The XOR2xp5 SL
+arcs carry `when` and, beside it, the `sdf_cond` that the kit writes (`~B` beside `!B`), and the
+chain is timed once with XOR2 B low and once with B high, so each sense of XOR2 A is checked.
+Without `sdf_cond`, `write_sdf` gives both senses an `IOPATH A Y` entry with no `COND` and
+`read_sdf` gives the last one to both. The AOI22xp5 and MAJIxp5 arcs carry no `when`, and their
+tables hold the slowest side state, so ngspice runs every sensitising combination of their side
+pins (3 for AOI22 A1 and 2 for MAJI A, 6 in all) in each XOR2 sense, and OpenSTA is compared with
+the slowest combination of each input edge. The report gives every combination, the path delay
+from both, the error, the SDF session's delay and the delay of each stage from both, so that a
+miss can be placed on a cell or on the wire.
+
+The error of each path must be within 10 % of ngspice (the specification's bound over whole timed
+paths), and the report gives its worst beside the goal of 5 %. A miss fails the stage. So does any
+Warning or Error line in an OpenSTA log, a log line that the check cannot place, a missing report
+section, a SPEF whose `*CAP` or `*RES` names a node that is neither a `*CONN` pin nor an internal
+node of its net, a missing SDF, an SDF session that leaves an arc without annotation, and an
+ngspice case whose output does not cross 50 % exactly once. The chain through FAx1 A to SN waits
+for FAx1's characterisation.
+
 ## Kit comparison
 
 At each corner that the kit ships (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c) the sign-off compares
@@ -349,6 +385,12 @@ kit's tables, from the sign-off's reference files:
 | L | 2.07 % | 2.73 % | 1.69 % |
 | SL | 1.93 % | 2.50 % | 1.51 % |
 | all | 2.23 % | 2.88 % | 1.81 % |
+
+The timed chain on these libraries, written again with `sdf_cond` by the liberty stage of this
+tree, came within 10 % at all five corners in both XOR2 senses and both input edges: OpenSTA was
+2.59 % to 5.54 % slower than the slowest ngspice combination, the worst at ff_0p77v_0c with XOR2
+B low and a rising input (73.213 against 69.368 ps), and every SDF session agreed with its SPEF
+session within 0.0001 ps (`doc/results/default/paths.md`).
 
 The median of SL at ss_0p63v_100c, taken again from the 2740 rows of the reference file with `awk`
 and `sort`, is 2.5013 %, as the report gives (2.50 %).

@@ -1,0 +1,125 @@
+# Timed chain of the default set
+
+Made by `cornerwatch paths` from the libraries of make run at 0c50f12 (characterisation) with its libraries written again with sdf_cond. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, from a 20 ps straight ramp. OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. The error is STA against ngspice in percent of ngspice; the bound is 10 % and the goal 5 %. The SDF column is a second OpenSTA session that reads the SDF written by the first instead of the SPEF.
+
+## Path delays
+
+| corner | XOR2 B | input edge | STA (ps) | ngspice slowest (ps) | error | slowest combination | spread of the others (ps) | SDF session (ps) | SDF minus SPEF (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | low | rise | 97.075 | 92.094 | +5.41 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 1.45 | 97.075 | +0.0000 |
+| tt_0p70v_25c | low | fall | 102.206 | 98.645 | +3.61 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 4.05 | 102.206 | -0.0001 |
+| tt_0p70v_25c | high | rise | 91.504 | 88.106 | +3.86 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 1.28 | 91.504 | -0.0001 |
+| tt_0p70v_25c | high | fall | 95.121 | 91.846 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.99 | 95.121 | +0.0000 |
+| tt_0p45v_m40c | low | rise | 247.327 | 235.070 | +5.21 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.41 | 247.327 | -0.0001 |
+| tt_0p45v_m40c | low | fall | 246.523 | 240.310 | +2.59 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 8.46 | 246.523 | -0.0001 |
+| tt_0p45v_m40c | high | rise | 227.794 | 220.814 | +3.16 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 1.59 | 227.794 | +0.0000 |
+| tt_0p45v_m40c | high | fall | 244.700 | 236.271 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 9.76 | 244.700 | -0.0001 |
+| tt_0p45v_125c | low | rise | 200.679 | 190.471 | +5.36 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 2.06 | 200.679 | -0.0001 |
+| tt_0p45v_125c | low | fall | 211.344 | 204.775 | +3.21 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 8.21 | 211.344 | +0.0000 |
+| tt_0p45v_125c | high | rise | 190.708 | 184.675 | +3.27 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 2.72 | 190.708 | +0.0000 |
+| tt_0p45v_125c | high | fall | 198.753 | 191.593 | +3.74 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 7.08 | 198.753 | -0.0001 |
+| ss_0p63v_100c | low | rise | 139.776 | 132.929 | +5.15 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 1.60 | 139.776 | +0.0000 |
+| ss_0p63v_100c | low | fall | 147.101 | 142.100 | +3.52 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 5.75 | 147.101 | -0.0001 |
+| ss_0p63v_100c | high | rise | 131.508 | 126.872 | +3.65 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 1.68 | 131.508 | +0.0001 |
+| ss_0p63v_100c | high | fall | 136.964 | 132.231 | +3.58 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 5.26 | 136.964 | +0.0000 |
+| ff_0p77v_0c | low | rise | 73.213 | 69.368 | +5.54 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 1.38 | 73.213 | +0.0001 |
+| ff_0p77v_0c | low | fall | 77.696 | 74.731 | +3.97 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 3.24 | 77.696 | +0.0000 |
+| ff_0p77v_0c | high | rise | 69.444 | 66.721 | +4.08 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 1.23 | 69.444 | +0.0000 |
+| ff_0p77v_0c | high | fall | 71.811 | 69.319 | +3.59 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.22 | 71.811 | +0.0001 |
+
+Worst error +5.54 % (ff_0p77v_0c, XOR2 B low, input rise) against the bound of 10 % and the goal of 5 %.
+
+## Stage delays
+
+Each stage from both, in ps: OpenSTA's arc delay (u1 with its own output net, u2 without the wire), and ngspice's 50 % to 50 % delay between the stage's input and output nets in the slowest combination.
+
+| corner | XOR2 B | input edge | u1 | wire | u2 | u3 | u4 | u5 |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | low | rise | 30.07 / 29.55 | 3.20 / 3.43 | 14.63 / 13.94 | 14.27 / 13.33 | 15.53 / 12.46 | 19.39 / 19.38 |
+| tt_0p70v_25c | low | fall | 30.50 / 30.09 | 3.17 / 3.32 | 18.23 / 17.38 | 17.53 / 16.50 | 13.64 / 12.20 | 19.14 / 19.16 |
+| tt_0p70v_25c | high | rise | 30.07 / 29.55 | 3.20 / 3.43 | 14.63 / 13.87 | 10.84 / 9.38 | 13.64 / 12.69 | 19.14 / 19.17 |
+| tt_0p70v_25c | high | fall | 30.50 / 30.09 | 3.17 / 3.32 | 18.23 / 17.50 | 8.31 / 7.36 | 15.53 / 14.16 | 19.39 / 19.42 |
+| tt_0p45v_m40c | low | rise | 86.08 / 85.37 | 3.19 / 3.13 | 45.46 / 41.55 | 28.17 / 27.62 | 45.32 / 38.61 | 39.12 / 38.79 |
+| tt_0p45v_m40c | low | fall | 88.66 / 88.27 | 3.17 / 3.10 | 50.82 / 48.85 | 32.50 / 30.14 | 35.09 / 33.28 | 36.28 / 36.66 |
+| tt_0p45v_m40c | high | rise | 86.08 / 85.37 | 3.19 / 3.13 | 45.46 / 41.44 | 21.69 / 20.13 | 35.09 / 34.05 | 36.28 / 36.69 |
+| tt_0p45v_m40c | high | fall | 88.66 / 88.27 | 3.17 / 3.10 | 50.82 / 49.11 | 17.61 / 15.11 | 45.32 / 41.61 | 39.12 / 39.06 |
+| tt_0p45v_125c | low | rise | 66.75 / 66.17 | 3.21 / 3.32 | 34.23 / 32.63 | 25.77 / 23.91 | 35.18 / 28.80 | 35.53 / 35.64 |
+| tt_0p45v_125c | low | fall | 70.47 / 70.05 | 3.21 / 3.24 | 38.64 / 36.61 | 31.88 / 29.88 | 32.62 / 29.96 | 34.53 / 35.04 |
+| tt_0p45v_125c | high | rise | 66.75 / 66.17 | 3.21 / 3.32 | 34.23 / 32.47 | 19.37 / 16.49 | 32.62 / 31.15 | 34.53 / 35.07 |
+| tt_0p45v_125c | high | fall | 70.47 / 70.05 | 3.21 / 3.24 | 38.64 / 36.89 | 15.72 / 13.63 | 35.18 / 31.98 | 35.53 / 35.81 |
+| ss_0p63v_100c | low | rise | 43.90 / 43.37 | 3.20 / 3.34 | 21.45 / 20.55 | 20.27 / 18.87 | 23.04 / 18.64 | 27.93 / 28.15 |
+| ss_0p63v_100c | low | fall | 44.91 / 44.55 | 3.18 / 3.27 | 26.12 / 24.79 | 25.19 / 23.57 | 20.40 / 18.33 | 27.29 / 27.59 |
+| ss_0p63v_100c | high | rise | 43.90 / 43.37 | 3.20 / 3.34 | 21.45 / 20.43 | 15.27 / 13.05 | 20.40 / 19.06 | 27.29 / 27.61 |
+| ss_0p63v_100c | high | fall | 44.91 / 44.55 | 3.18 / 3.27 | 26.12 / 24.96 | 11.78 / 10.33 | 23.04 / 20.88 | 27.93 / 28.23 |
+| ff_0p77v_0c | low | rise | 22.05 / 21.57 | 3.20 / 3.52 | 10.97 / 10.47 | 10.94 / 10.19 | 11.50 / 9.09 | 14.55 / 14.53 |
+| ff_0p77v_0c | low | fall | 22.46 / 22.00 | 3.16 / 3.40 | 13.67 / 13.06 | 13.57 / 12.74 | 10.23 / 9.07 | 14.60 / 14.47 |
+| ff_0p77v_0c | high | rise | 22.05 / 21.57 | 3.20 / 3.52 | 10.97 / 10.41 | 8.39 / 7.29 | 10.23 / 9.45 | 14.60 / 14.47 |
+| ff_0p77v_0c | high | fall | 22.46 / 22.00 | 3.16 / 3.40 | 13.67 / 13.14 | 6.47 / 5.75 | 11.50 / 10.48 | 14.55 / 14.56 |
+
+## Every combination in ngspice
+
+Path delay in ps of each combination of the AOI22 (B1, B2) and MAJI (B, C) side pins.
+
+| corner | XOR2 B | side pins | input rise | input fall |
+|---|---|---|---|---|
+| tt_0p70v_25c | low | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 91.422 | 95.268 |
+| tt_0p70v_25c | low | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 92.094 | 94.591 |
+| tt_0p70v_25c | low | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 91.300 | 98.645 |
+| tt_0p70v_25c | low | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 91.972 | 97.968 |
+| tt_0p70v_25c | low | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 90.640 | 97.223 |
+| tt_0p70v_25c | low | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 91.312 | 96.545 |
+| tt_0p70v_25c | high | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 88.106 | 87.859 |
+| tt_0p70v_25c | high | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 87.611 | 88.758 |
+| tt_0p70v_25c | high | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 88.028 | 90.950 |
+| tt_0p70v_25c | high | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 87.533 | 91.846 |
+| tt_0p70v_25c | high | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 87.320 | 89.604 |
+| tt_0p70v_25c | high | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 86.825 | 90.501 |
+| tt_0p45v_m40c | low | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 232.677 | 233.014 |
+| tt_0p45v_m40c | low | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 235.008 | 231.854 |
+| tt_0p45v_m40c | low | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 232.736 | 240.310 |
+| tt_0p45v_m40c | low | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 235.070 | 239.150 |
+| tt_0p45v_m40c | low | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 231.661 | 237.978 |
+| tt_0p45v_m40c | low | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 233.992 | 236.818 |
+| tt_0p45v_m40c | high | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 220.719 | 226.510 |
+| tt_0p45v_m40c | high | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 220.238 | 229.359 |
+| tt_0p45v_m40c | high | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 220.814 | 233.415 |
+| tt_0p45v_m40c | high | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 220.329 | 236.271 |
+| tt_0p45v_m40c | high | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 219.702 | 231.108 |
+| tt_0p45v_m40c | high | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 219.222 | 233.962 |
+| tt_0p45v_125c | low | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 189.732 | 198.104 |
+| tt_0p45v_125c | low | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 190.471 | 196.568 |
+| tt_0p45v_125c | low | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 189.470 | 204.775 |
+| tt_0p45v_125c | low | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 190.210 | 203.240 |
+| tt_0p45v_125c | low | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 188.407 | 202.361 |
+| tt_0p45v_125c | low | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 189.146 | 200.825 |
+| tt_0p45v_125c | high | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 184.675 | 184.518 |
+| tt_0p45v_125c | high | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 183.295 | 185.377 |
+| tt_0p45v_125c | high | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 184.521 | 190.736 |
+| tt_0p45v_125c | high | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 183.139 | 191.593 |
+| tt_0p45v_125c | high | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 183.336 | 188.413 |
+| tt_0p45v_125c | high | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 181.955 | 189.271 |
+| ss_0p63v_100c | low | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 132.296 | 137.233 |
+| ss_0p63v_100c | low | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 132.929 | 136.352 |
+| ss_0p63v_100c | low | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 132.186 | 142.100 |
+| ss_0p63v_100c | low | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 132.819 | 141.220 |
+| ss_0p63v_100c | low | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 131.326 | 140.241 |
+| ss_0p63v_100c | low | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 131.959 | 139.362 |
+| ss_0p63v_100c | high | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 126.872 | 126.973 |
+| ss_0p63v_100c | high | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 126.174 | 127.776 |
+| ss_0p63v_100c | high | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 126.824 | 131.432 |
+| ss_0p63v_100c | high | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 126.126 | 132.231 |
+| ss_0p63v_100c | high | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 125.889 | 129.671 |
+| ss_0p63v_100c | high | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 125.191 | 130.472 |
+| ff_0p77v_0c | low | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 68.721 | 72.101 |
+| ff_0p77v_0c | low | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 69.368 | 71.493 |
+| ff_0p77v_0c | low | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 68.552 | 74.731 |
+| ff_0p77v_0c | low | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 69.198 | 74.124 |
+| ff_0p77v_0c | low | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 67.983 | 73.511 |
+| ff_0p77v_0c | low | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 68.629 | 72.903 |
+| ff_0p77v_0c | high | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 66.721 | 66.094 |
+| ff_0p77v_0c | high | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 66.238 | 66.920 |
+| ff_0p77v_0c | high | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 66.588 | 68.497 |
+| ff_0p77v_0c | high | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 66.105 | 69.319 |
+| ff_0p77v_0c | high | u2_B1=1 u2_B2=0 u4_B=0 u4_C=1 | 65.979 | 67.349 |
+| ff_0p77v_0c | high | u2_B1=1 u2_B2=0 u4_B=1 u4_C=0 | 65.496 | 68.173 |
+
