@@ -425,7 +425,8 @@ and 187.172 ps (`tests/test_full_job.py`).
 ### CI
 
 In the clean-clone `.ci/run` of commit 1058100 on 2 cores (`taskset -c 0,1`, `env -i` with an
-empty HOME, 2026-12-20, nothing else running), `signoff run signoff/cornerwatch.toml` and
+empty HOME, 2026-12-20, nothing else running), and again in that of 72f2ff2 (2026-12-21, with the
+timed chain), `signoff run signoff/cornerwatch.toml` and
 `signoff run signoff/cornerwatch_ffss.toml` both ended SIGNOFF PASS. Every arc of the twelve CI
 cells on TT and of the nine mapping cells on SS and FF was written. The worst playback errors of
 the 23 TT arcs lay between 0.08 and 0.56 bound units (INVx1 R rise_transition), and those of the
@@ -446,28 +447,45 @@ interpolation share.
 With INVx1, NAND2xp5 and BUFx2 alone each of the six SS and FF libraries gave 67 cells and
 3.6013 um2.
 
-The run took 23 min 35 s: 14 min 16 s up to the end of the TT sample's histograms, 2 min 36 s for
-its inversion map and 6 min 43 s for SS and FF. The tests took 74 s, against 22 s before the Dask
-tests came in; those start a cluster of two worker processes and took 48 s alone on 2 cores.
+The timed chain of the CI libraries came within 10 % at all three CI corners in both XOR2
+senses and both input edges: OpenSTA was 2.81 % to 5.58 % slower than the slowest ngspice
+combination, the worst at tt_0p70v_25c with XOR2 B low and a rising input (97.233 against
+92.094 ps), and every SDF session agreed with its SPEF session within 0.0002 ps
+(`doc/results/ci/paths.md`). At tt_0p70v_25c the wire between BUFx2 R and AOI22xp5 L took 3.43 ps
+for a rising and 3.32 ps for a falling path input in ngspice and 3.20 and 3.17 ps in OpenSTA,
+against an Elmore delay of 3.28 ps from the ladder (2.75 ps) and its whole R into the A1 pin
+capacitance of the written library (0.53 ps). Elmore is the first moment of the impulse
+response; with a driver edge of about 30 ps the 50 % to 50 % delay of this ladder comes close to
+it, and `tests/test_pathsim.py` holds it between 0.6 and 1.3 times Elmore. The SDF entry of
+BUFx2 R (u1) is 30.1600 ps rising and 30.5832 ps falling; a bilinear interpolation by hand of its
+cell_rise and cell_fall tables at the 20 ps input slew and the effective load that OpenSTA
+computes from the SPEF (4.9206 and 4.7892 fF) gives 30.1601 and 30.5832 ps (`tests/test_sta.py`).
 
-| stage | wall time |
-|---|---|
-| install | 34 s |
-| tests | 74 s |
-| check-netlists | 1 s |
-| characterise | 665 s |
-| liberty | 6 s |
-| report | 1 s |
-| signoff (faults included) | 72 s |
-| map | 2 s |
-| histogram | 1 s |
-| inversion | 156 s |
-| characterise-ffss | 388 s |
-| liberty-ffss | 6 s |
-| report-ffss | 1 s |
-| signoff-ffss | 4 s |
-| map-ffss | 2 s |
-| histogram-ffss | 2 s |
+The run of 72f2ff2 took 25 min 8 s: 15 min 58 s up to the end of the TT sample's histograms, the
+timed chain's 63 s included, 2 min 22 s for its inversion map and 6 min 48 s for SS and FF. The
+tests took 106 s, against 22 s before the Dask tests (48 s alone on 2 cores, a cluster of two
+worker processes) and the chain's ngspice tests (33 s) came in. The run of 1058100, before the
+chain, took 23 min 35 s.
+
+| stage | wall time at 72f2ff2 | at 1058100 |
+|---|---|---|
+| install | 33 s | 34 s |
+| tests | 106 s | 74 s |
+| check-netlists | 0 s | 1 s |
+| characterise | 667 s | 665 s |
+| liberty | 8 s | 6 s |
+| report | 1 s | 1 s |
+| signoff (faults included) | 77 s | 72 s |
+| paths | 63 s | - |
+| map | 2 s | 2 s |
+| histogram | 1 s | 1 s |
+| inversion | 142 s | 156 s |
+| characterise-ffss | 394 s | 388 s |
+| liberty-ffss | 6 s | 6 s |
+| report-ffss | 1 s | 1 s |
+| signoff-ffss | 4 s | 4 s |
+| map-ffss | 1 s | 2 s |
+| histogram-ffss | 2 s | 2 s |
 
 ### Inversion map
 
