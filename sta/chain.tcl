@@ -5,35 +5,13 @@
 # case_values (port value pairs), driver_arc (the wire driver's input and output pins) and digits.
 
 source setup.tcl
+source [file join [file dirname [info script]] chain_common.tcl]
 
 # Read the design and the wire
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
+read_chain $libraries $netlist $top
 read_spef $spef
-
-# Hold the side inputs
-foreach {port value} $case_values {
-  set_case_analysis $value [get_ports $port]
-}
-
-# Drive the input and load the output
-set_input_transition $input_transition [get_ports $input_port]
-set_load $output_load [get_ports $output_port]
-
-# Report the units
-puts "== units"
-report_units
-
-# Report the path for each input edge
-puts "== path rise"
-report_checks -unconstrained -rise_from [get_ports $input_port] -to [get_ports $output_port] \
-  -fields {slew cap input_pins} -digits $digits
-puts "== path fall"
-report_checks -unconstrained -fall_from [get_ports $input_port] -to [get_ports $output_port] \
-  -fields {slew cap input_pins} -digits $digits
+constrain_chain $case_values $input_port $input_transition $output_port $output_load
+report_chain $input_port $output_port $digits
 
 # The wire's driver sees the effective capacitance of the ladder, not the Cap of the path report,
 # so its delay calculation is reported whole

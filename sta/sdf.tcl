@@ -5,35 +5,13 @@
 # pairs) and digits. No SPEF is read: the wire's delay comes from the SDF.
 
 source setup.tcl
+source [file join [file dirname [info script]] chain_common.tcl]
 
 # Read the design and its delays
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
+read_chain $libraries $netlist $top
 read_sdf $sdf
-
-# Hold the side inputs
-foreach {port value} $case_values {
-  set_case_analysis $value [get_ports $port]
-}
-
-# Drive the input and load the output
-set_input_transition $input_transition [get_ports $input_port]
-set_load $output_load [get_ports $output_port]
-
-# Report the units
-puts "== units"
-report_units
-
-# Report the path for each input edge
-puts "== path rise"
-report_checks -unconstrained -rise_from [get_ports $input_port] -to [get_ports $output_port] \
-  -fields {slew cap input_pins} -digits $digits
-puts "== path fall"
-report_checks -unconstrained -fall_from [get_ports $input_port] -to [get_ports $output_port] \
-  -fields {slew cap input_pins} -digits $digits
+constrain_chain $case_values $input_port $input_transition $output_port $output_load
+report_chain $input_port $output_port $digits
 
 # Count the arcs the SDF annotated
 puts "== annotation"

@@ -2,7 +2,6 @@
 import hashlib
 import os
 import re
-import subprocess
 import time
 from pathlib import Path
 from string import Template
@@ -14,7 +13,7 @@ from .cache import Cache, deck_key, file_digest
 from .config import ROOT
 from .errors import CornerwatchError
 from .measure import MeasureFailure, measure_point
-from .spice import DECKS, EDGE_START, HANG_SECONDS, MAX_STEP, Window, number, spiceinit_text
+from .spice import DECKS, EDGE_START, MAX_STEP, Window, number, run_ngspice, spiceinit_text
 
 EDGES = ("rise", "fall")
 
@@ -274,22 +273,8 @@ def read_raw(path):
 
 def run_deck(corner, folder, deck):
     """Run one corner's deck in ngspice and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("case*.raw"):
-        stale.unlink()
-    (folder / "chain.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit_text())
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True,
-                             env=environment, timeout=HANG_SECONDS)
-    except FileNotFoundError:
-        raise CornerwatchError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CornerwatchError(f"{folder / 'chain.sp'}: ngspice hung past {HANG_SECONDS} s at {corner.name}") from None
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    return log
+    run = run_ngspice(folder, "chain.sp", deck, "case*.raw")
+    return run.stdout + run.stderr
 
 
 def ngspice_errors(log):

@@ -250,21 +250,27 @@ def read_point(folder, index, session, window, thresholds, held):
     return result
 
 
-def run_session(session, netlist, folder, thresholds):
+def run_ngspice(folder, name, deck, raw_pattern):
+    """Write a deck and its .spiceinit into a run folder, run ngspice on one thread, keep its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("p*.raw"):
+    for stale in folder.glob(raw_pattern):
         stale.unlink()
-    (folder / "deck.sp").write_text(deck_text(session, netlist, folder))
+    (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit_text())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                              env=environment, timeout=HANG_SECONDS)
     except FileNotFoundError:
         raise CornerwatchError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CornerwatchError(f"{folder / 'deck.sp'}: ngspice hung past {HANG_SECONDS} s") from None
+        raise CornerwatchError(f"{folder / name}: ngspice hung past {HANG_SECONDS} s") from None
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    return run
+
+
+def run_session(session, netlist, folder, thresholds):
+    run = run_ngspice(folder, "deck.sp", deck_text(session, netlist, folder), "p*.raw")
 
     bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
     levels = read_levels(run.stdout, session)
