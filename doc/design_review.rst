@@ -247,9 +247,12 @@ Second reading of the plan
      - The CI sample cannot run the path and mapping checks, and FAx1 does not fit the time
        limit.
      - high
-     - Not built yet. The mapping check must come with INVx1 and NAND2xp5 of every flavour written
-       in CI, and FAx1 is characterised in CI only at the locked corners.
-     - ``release1:check:mapping``, ``release1:ci:sample``.
+     - The mapping check came with INVx1, NAND2xp5 and BUFx2 of every flavour written in CI
+       (R3-1), and the timed chain with ``cornerwatch paths`` in every ``make check``. FAx1 is
+       not in the CI sample yet and is characterised in CI only at the locked corners once it
+       is.
+     - ``make map`` and ``cornerwatch paths`` in every ``make check``; ``release1:ci:sample``
+       and ``release1:paths:full-adder``.
 
 Findings while completing the CI sample
 ---------------------------------------
