@@ -2,16 +2,18 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, kitlib, pathsim, sta
+from . import kit, pathsim, sta
+from .characterise import characterised_cells
 from .chain import INPUT_SLEW_PS, OUTPUT_LOAD_FF, SENSES, STAGES, WIRE_FF, WIRE_OHMS, WIRE_SEGMENTS
 from .errors import CornerwatchError
 from .measure import Thresholds
-from .report import markdown
+from .report import PENDING, check_pending, markdown, pending_rows
 
 # Error of STA against ngspice over a whole path, in percent: the specification's bound and the goal
 PATH_LIMIT = 10.0
 PATH_GOAL = 5.0
 
+KEY = "paths"
 EDGES = ("rise", "fall")
 SPICE_STAGES = ("u1", "wire", "u2", "u3", "u4", "u5")
 
@@ -108,10 +110,36 @@ def report_text(set_name, rows, cases, run):
     return "\n".join(lines)
 
 
-def check_paths(job, corners, build=kit.BUILD, run="the last make check", workers=None):
-    """Time the chain at each corner, write the report, and fail where a path misses its bound."""
+def unwritten_stages(job, build=kit.BUILD):
+    """Cells of the chain that the job does not write, in stage order."""
+    written = characterised_cells(job, [cell for cell in job["cells"] if cell in {stage.cell for stage in STAGES}], build)
+    return [stage.cell for stage in STAGES if stage.cell not in written]
+
+
+def check_paths(job, corners, build=kit.BUILD, run="the last make check", workers=None, pending=PENDING):
+    """Time the chain at each corner, write the report, and fail where a path misses its bound.
+
+    A job that does not write every cell of the chain cannot time it, and then needs its row in
+    signoff/pending.
+    """
     build = Path(build)
     folder = build / "paths" / job["set"]
+    out = build / "reports" / job["set"]
+    key = f"{KEY}:{job['set']}/chain"
+    missing = unwritten_stages(job, build)
+    missed = {key: f"the job writes no {', '.join(missing)}"} if missing else {}
+    problems = check_pending(job["set"], missed, pending_rows(pending), KEY, "is not timed",
+                             "a chain that this job can time")
+    for problem in problems:
+        log(problem)
+    if problems:
+        raise CornerwatchError(f"{len(problems)} timed-path rows disagree with signoff/pending")
+    if missing:
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "paths.md").write_text(f"# Timed chain of the {job['set']} set\n\nNot run for {run}: "
+                                      f"{missed[key]}, and signoff/pending holds {key}.\n")
+        log(f"not run: {missed[key]}; signoff/pending holds {key}")
+        return []
     libraries = {corner.name: sta.chain_libraries(build / "lib" / job["set"], corner.name) for corner in corners}
 
     # Run the corners side by side, one ngspice session each
@@ -121,7 +149,6 @@ def check_paths(job, corners, build=kit.BUILD, run="the last make check", worker
     rows = [row for corner_rows, _ in results for row in corner_rows]
     cases = [(corner.name, simulated) for corner, (_, simulated) in zip(corners, results)]
 
-    out = build / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
     path = out / "paths.md"
     path.write_text(report_text(job["set"], rows, cases, run) + "\n")

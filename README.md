@@ -284,8 +284,10 @@ paths), and the report gives its worst beside the goal of 5 %. A miss fails the 
 Warning or Error line in an OpenSTA log, a log line that the check cannot place, a missing report
 section, a SPEF whose `*CAP` or `*RES` names a node that is neither a `*CONN` pin nor an internal
 node of its net, a missing SDF, an SDF session that leaves an arc without annotation, and an
-ngspice case whose output does not cross 50 % exactly once. The chain through FAx1 A to SN waits
-for FAx1's characterisation.
+ngspice case whose output does not cross 50 % exactly once. A job that does not write every cell
+of the chain cannot time it: its paths stage writes a report that says so and needs the row
+`paths:<set>/chain` in `signoff/pending` (the full job, until its AOI22, XOR2 and majority
+families are written). The chain through FAx1 A to SN waits for FAx1's characterisation.
 
 ## Kit comparison
 
