@@ -8,7 +8,7 @@ DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
 DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
-was cut, the Dask path was built and the buffer family was run, and DR-39 and DR-40 while the
+was cut, the Dask path was built and the buffer family was run, and DR-39 to DR-41 while the
 timed chain was built. They changed the plan, so they
 are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
@@ -758,3 +758,13 @@ Findings while building the timed chain
        measurement fail a window that is too short. The shorter window moved no delay by more
        than 0.07 ps.
      - ``tests/test_pathsim.py``; the paths stage of every ``make check``.
+   * - DR-41
+     - ``make run JOB=config/full.toml`` ends with the paths stage, but the full job writes no
+       AOI22xp5 L, XOR2xp5 SL or MAJIxp5 R yet, so OpenSTA could not link the chain and the last
+       stage of every family's run would fail.
+     - medium
+     - A job that does not write every cell of the chain gets a paths report that says it was
+       not run and why, and must hold the row ``paths:<set>/chain`` in ``signoff/pending``; the
+       row must go once the chain's cells are written.
+     - ``tests/test_paths.py`` (no row fails, the row gives the not-run report, a row for a
+       chain that can be timed fails); the paths stage of the full job.
