@@ -358,6 +358,9 @@ The CI run writes its playback, kit error and mapping reports to `build/reports/
 `build/reports/ci_ffss/`, and `make run` with `make signoff` to `build/reports/default/`.
 `doc/results/` keeps those of the runs named in each file: `ci/` and `ci_ffss/` of a clean-clone
 CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` of its characterisation.
+A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean-clone CI run of
+1058100, `default/` that of `make run` at 0c50f12 and `full/` that of the full job's buffer family
+at 0c50f12, each from an empty cache.
 
 ### make run
 
