@@ -91,3 +91,24 @@ def check_result(result, path):
         for number in numbers:
             if not isinstance(number, (int, float)) or isinstance(number, bool):
                 raise CornerwatchError(f"{path}: garbled cache entry ({name} holds {number!r})")
+
+
+def run_digests(netlist, model, spiceinit, osdi, decks, measure_source=MEASURE_SOURCE):
+    """The seven cache-key inputs of a cell's run, with the deck templates standing for its decks."""
+    digests = {"deck": hashlib.sha256(b"".join(Path(deck).read_bytes() for deck in decks)).hexdigest(),
+               "spiceinit": hashlib.sha256(spiceinit.encode()).hexdigest(),
+               "ngspice": hashlib.sha256(ngspice_version().encode()).hexdigest()}
+    for label, path in (("netlist", netlist), ("model", model), ("osdi", osdi), ("measure", measure_source)):
+        digests[label] = file_digest(path)
+    return digests
+
+
+def project_commit(root):
+    """HEAD of the project's checkout, marked when tracked files differ from it."""
+    def git(*arguments):
+        result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True, check=False)
+        return result.stdout.strip() if result.returncode == 0 else None
+    head = git("rev-parse", "HEAD")
+    if head is None:
+        return "unknown (not a git checkout)"
+    return head + ("-dirty" if git("status", "--porcelain", "--untracked-files=no") else "")

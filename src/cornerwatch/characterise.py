@@ -388,10 +388,12 @@ def playback_cases(cell, path=None):
 
 
 class Characteriser:
-    def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True, scheduler=None):
+    def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True, scheduler=None,
+                 run_name=None):
         self.cells = list(cells)
         self.process = process
         self.budget = budget
+        self.run_name = run_name or f"characterise on {process}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}"
         self.build = Path(build)
         header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
         self.thresholds = Thresholds.from_header(header)
@@ -421,7 +423,7 @@ class Characteriser:
         guard.check_cards(cell, netlist.read_text(), [arc.name for arc in cell_arcs])
         index_1, index_2 = kitlib.index_grid(cell)
         domain = load_domain(index_2[0], index_2[-1])
-        self.cell_info[cell] = dict(spec=spec, inputs=inputs, outputs=outputs, table=table,
+        self.cell_info[cell] = dict(spec=spec, netlist=netlist, inputs=inputs, outputs=outputs, table=table,
                                     functions=functions, arcs=cell_arcs, domain=domain,
                                     index_1=list(index_1), index_2=list(index_2))
         designs = []
@@ -622,12 +624,23 @@ class Characteriser:
             "failures": failures,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
+            "run": run_record(self.run_name, info["netlist"], self.process),
         }
         path = surface_path(cell, self.process, self.build)
         path.parent.mkdir(parents=True, exist_ok=True)
         save_surfaces(path, surfaces, metadata)
         log(f"wrote {path.relative_to(self.build.parent)}")
         return path
+
+
+def run_record(name, netlist, process):
+    """Name, project commit and the seven cache-key digests of the run that fits a cell."""
+    from .cache import project_commit, run_digests
+    from .config import ROOT
+    from .spice import DECKS, spiceinit_text
+    digests = run_digests(netlist, kit.model_file(process), spiceinit_text(), kit.OSDI,
+                          [DECKS / "transient.sp", DECKS / "point.sp"])
+    return {"name": name, "commit": project_commit(ROOT), "digests": digests}
 
 
 def surface_path(cell, process, build=kit.BUILD):

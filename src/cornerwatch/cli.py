@@ -3,9 +3,13 @@ import argparse
 import sys
 import time
 
-from .config import CONFIG, all_cells, load_job
+from .cache import project_commit
+from .config import CONFIG, ROOT, all_cells, load_job
 from .config import job_corners as config_job_corners
 from .errors import CornerwatchError
+
+
+RUN_DEFAULT = "the last characterisation"
 
 
 def job_cells(job, chosen):
@@ -38,9 +42,12 @@ def command_characterise(options):
     from .characterise import Characteriser, record_cost
     job = load_job(options.job)
     cells = job_cells(job, options.cells)
+    named = options.run if options.run != RUN_DEFAULT else None
     for process in job["processes"]:
+        run_name = named or (f"{job['set']} on {process} at {project_commit(ROOT)[:12]}, "
+                             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
         characteriser = Characteriser(cells, process, job["budget"], workers=options.workers,
-                                      scheduler=getattr(options, "scheduler", None))
+                                      scheduler=getattr(options, "scheduler", None), run_name=run_name)
         characteriser.run()
         record_cost(kit.BUILD / "reports" / job["set"] / "cost.md", process, cells, characteriser.seconds,
                     characteriser.core_seconds, characteriser.simulator.simulated, characteriser.simulator.cached,
@@ -126,7 +133,8 @@ def main(argv=None):
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
         sub.add_argument("--corners", help="comma-separated corners, default the job's")
         sub.add_argument("--workers", type=int, help="ngspice processes at once, default one a core")
-        sub.add_argument("--run", default="the last characterisation", help="name of the run, written into reports")
+        sub.add_argument("--run", default=RUN_DEFAULT, help="name of the run, written into reports and, "
+                         "by characterise, into each surface file")
         if name in ("characterise", "run"):
             sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
                              "such as tcp://host:8786, default the local pool")

@@ -99,6 +99,8 @@ class Surface:
 
     The target is normalised by offset and spread; weights are the dual
     coefficients, so a prediction is offset + spread * k(x, inputs) @ weights.
+    targets keeps the fitted target itself, from which a baseline solves the
+    weights again.
     """
     name: str
     domain: Domain
@@ -111,6 +113,7 @@ class Surface:
     weights: np.ndarray
     cv_worst: float
     samples: int
+    targets: np.ndarray = None         # asinh(q / 40 ps) at the inputs, as fitted
 
     def target(self, points):
         scaled = scale_points(points, self.domain)
@@ -158,7 +161,7 @@ class Surface:
         return np.maximum(1.0, np.sqrt((ratios * ratios).mean(axis=1)))
 
     def to_dict(self):
-        return {
+        document = {
             "name": self.name,
             "domain": {field: float(getattr(self.domain, field)) for field in BOX_FIELDS},
             "amplitude": float(self.amplitude),
@@ -171,6 +174,9 @@ class Surface:
             "cv_worst": float(self.cv_worst),
             "samples": int(self.samples),
         }
+        if self.targets is not None:
+            document["targets"] = [float(value) for value in self.targets]
+        return document
 
     @classmethod
     def from_dict(cls, data):
@@ -212,8 +218,9 @@ class Surface:
             raise CornerwatchError(f"surface {name}: bad field 'length_scales': not all positive")
         inputs = read_array(data, "inputs", name, (samples, 4))
         weights = read_array(data, "weights", name, (samples,))
+        targets = read_array(data, "targets", name, (samples,)) if "targets" in data else None
         return cls(name, domain, scalars["amplitude"], length_scales, scalars["noise"], scalars["offset"],
-                   scalars["spread"], inputs, weights, scalars["cv_worst"], samples)
+                   scalars["spread"], inputs, weights, scalars["cv_worst"], samples, targets)
 
 
 def read_array(data, field, name, shape):
@@ -321,7 +328,7 @@ def _fit(points, values_ps, domain, name, seed, start, search):
     held_out = normal - dual / (inverse * inverse).sum(axis=0)
     cv_worst = float(bound_units(from_target(offset + spread * held_out), values).max())
     return Surface(name, domain, amplitude, lengths, noise, offset, spread, scaled, dual,
-                   cv_worst, int(values.size))
+                   cv_worst, int(values.size), target)
 
 
 def save_surfaces(path, surfaces, metadata=None):
