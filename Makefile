@@ -23,7 +23,7 @@ CORNER_SELECT := $(if $(CORNERS),--corners $(CORNERS))
 # Dask scheduler address for make run's sessions, such as tcp://host:8786, or empty for the local pool
 SCHEDULER ?=
 
-.PHONY: run check venv test check-netlists characterise lib report signoff map inversion paths pending bench clean
+.PHONY: run check venv test check-netlists characterise lib report signoff map inversion paths baseline assemble pending bench clean
 
 # Main job on the embedded default, or JOB=config/full.toml family by family with CELLS=
 run: venv
@@ -42,6 +42,7 @@ check:
 	$(STAGE) check-netlists $(CW) check-netlists
 	$(STAGE) characterise $(CW) characterise $(CI_JOB)
 	$(STAGE) liberty $(CW) liberty $(CI_JOB)
+	$(STAGE) baseline $(CW) baseline $(CI_JOB) --out build/baselines
 	$(STAGE) report $(CW) report $(CI_JOB)
 	@echo "== signoff/pending"; cat signoff/pending
 	$(STAGE) signoff signoff run signoff/cornerwatch.toml
@@ -51,6 +52,7 @@ check:
 	$(STAGE) inversion $(CW) inversion $(CI_JOB)
 	$(STAGE) characterise-ffss $(CW) characterise $(CI_FFSS_JOB)
 	$(STAGE) liberty-ffss $(CW) liberty $(CI_FFSS_JOB)
+	$(STAGE) baseline-ffss $(CW) baseline $(CI_FFSS_JOB) --out build/baselines
 	$(STAGE) report-ffss $(CW) report $(CI_FFSS_JOB)
 	$(STAGE) signoff-ffss signoff run signoff/cornerwatch_ffss.toml
 	$(STAGE) map-ffss $(CW) map $(CI_FFSS_JOB)
@@ -98,6 +100,17 @@ inversion: venv
 
 # Time the chain of written cells in OpenSTA against ngspice at a job's corners
 paths: venv
+	$(CW) paths $(JOB) $(CORNER_SELECT)
+
+# Write the baseline files of the cells that the job's last characterisation fitted
+baseline: venv
+	$(CW) baseline $(JOB) $(CORNER_SELECT)
+
+# Write a job's libraries and reports from build/surfaces and the committed baselines, characterising nothing
+assemble: venv
+	$(CW) liberty $(JOB) $(CORNER_SELECT)
+	$(CW) report $(JOB)
+	$(CW) map $(JOB) $(CORNER_SELECT)
 	$(CW) paths $(JOB) $(CORNER_SELECT)
 
 pending:

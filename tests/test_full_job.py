@@ -29,7 +29,8 @@ def write_cell(build, cell, sense, budget=BUDGET):
 @pytest.fixture
 def no_capacitance_runs(monkeypatch):
     monkeypatch.setattr(liberty, "measure_capacitance",
-                        lambda cells, corner, build, thresholds, workers=None: {cell: {"A": (0.5, 0.5)} for cell in cells})
+                        lambda cells, corner, build, thresholds, workers=None, metadata_of=None:
+                        {cell: {"A": (0.5, 0.5)} for cell in cells})
 
 
 def written_library(build):
@@ -92,14 +93,14 @@ SAMPLE = ROOT / "lib" / "full" / "cornerwatch_R_tt_0p70v_25c.lib"
 BIG_BUFFER = "BUFx8_ASAP7_75t_R"
 
 
-def plain_delays(folder, vdd, temp, slew, load):
+def plain_delays(folder, vdd, temp, slew, load, process="tt"):
     """Rise and fall delay of BUFx8 R in a deck of its own, with ngspice's .meas at 50 % of the supply."""
     ramp = slew / 0.8
     fall = 5.0 + ramp + 1500.0
     stop = fall + ramp + 1500.0
     half = vdd / 2
     deck = f"""* BUFx8 R plain delay check
-.include "{kit.model_file('tt')}"
+.include "{kit.model_file(process)}"
 .include "{kit.prepare(BIG_BUFFER)}"
 .option itl1=1000
 .temp {temp}
@@ -148,3 +149,41 @@ def test_written_bufx8_entry_against_a_plain_deck(tmp_path):
     assert not within_bound(fall.values[i, j], hand["rise_delay"])
     assert not within_bound(2 * rise.values[i, j], hand["rise_delay"])
     assert not within_bound(2 * fall.values[i, j], hand["fall_delay"])
+
+
+# The same entry from the baseline, from the run's surfaces and from a plain deck
+
+SS_SAMPLE = ROOT / "lib" / "full" / "cornerwatch_R_ss_0p63v_100c.lib"
+
+
+def test_bufx8_entry_from_the_baseline(tmp_path):
+    from cornerwatch.liberty import cell_model
+    corner = corner_by_name("ss_0p63v_100c")
+    full = {"set": "full", "budget": BUDGET}
+    model, missed = cell_model(BIG_BUFFER, corner, tmp_path, full["set"], full["budget"])
+    assert not missed and model.source.kind == "baseline"
+    (arc, index_1, index_2, tables, _) = model.timing[0]
+    sample = kitlib.read_cell(SS_SAMPLE, BIG_BUFFER)
+    (timing,) = [entry for entry in sample.timing if entry.related_pin == "A"]
+    assert list(timing.tables["cell_rise"].index_1) == index_1 and list(timing.tables["cell_rise"].index_2) == index_2
+
+    # Take the entry where the edges differ most, so that a swapped edge would show
+    rise, fall = tables["cell_rise"], tables["cell_fall"]
+    apart = np.abs(rise - fall) / np.maximum(0.05 * np.minimum(rise, fall), 2.0)
+    i, j = np.unravel_index(np.argmax(apart), apart.shape)
+    slew, load = index_1[i], index_2[j]
+    written = {edge: timing.tables[f"cell_{edge}"].values[i, j] for edge in ("rise", "fall")}
+    print(f"full job: {BIG_BUFFER} at {corner.name}, {slew:g} ps and {load:g} fF: from the baseline rise "
+          f"{rise[i, j]:.4f} ps, fall {fall[i, j]:.4f} ps; from the run's surfaces {written['rise']:.4f} and "
+          f"{written['fall']:.4f} ps")
+    for edge, value in (("rise", rise[i, j]), ("fall", fall[i, j])):
+        assert abs(value - written[edge]) <= max(1e-3, 1e-4 * abs(written[edge])) + 5e-6 * abs(written[edge])
+
+    hand = plain_delays(tmp_path, corner.vdd, corner.temp, slew, load, corner.process)
+    print(f"full job: plain deck on 7nm_SS rise {hand['rise_delay']:.3f} ps, fall {hand['fall_delay']:.3f} ps")
+    assert within_bound(rise[i, j], hand["rise_delay"])
+    assert within_bound(fall[i, j], hand["fall_delay"])
+    assert not within_bound(rise[i, j], hand["fall_delay"])
+    assert not within_bound(fall[i, j], hand["rise_delay"])
+    assert not within_bound(2 * rise[i, j], hand["rise_delay"])
+    assert not within_bound(2 * fall[i, j], hand["fall_delay"])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from cornerwatch import kitlib, liberty
+from cornerwatch.baseline import Source
 from cornerwatch.characterise import QUANTITIES
 from cornerwatch.config import Corner, Domain, corner_by_name
 from cornerwatch.errors import CornerwatchError
@@ -330,7 +331,7 @@ def test_cell_with_one_arc_left_out_is_absent(tmp_path, monkeypatch):
     # Stand in for the ngspice capacitance runs
     measured = []
 
-    def capacitance(cells, corner, build, thresholds, workers=None):
+    def capacitance(cells, corner, build, thresholds, workers=None, metadata_of=None):
         measured.append(list(cells))
         return {cell: {"A": (0.5, 0.5), "B": (0.6, 0.6)} for cell in cells}
     monkeypatch.setattr(liberty, "measure_capacitance", capacitance)
@@ -378,10 +379,13 @@ def write_made_up(tmp_path, monkeypatch, function):
     metadata = {"cell": "BUFx2_ASAP7_75t_R", "process": "tt", "inputs": ["A"], "outputs": ["Y"],
                 "functions": {"Y": "A"}, "index_1": SLEWS, "index_2": LOADS, "arcs": arcs}
     surfaces = {f"A->Y/{quantity}": Made(function) for quantity in QUANTITIES}
-    monkeypatch.setattr(liberty, "read_cell_surfaces", lambda cell, process, build: (surfaces, metadata))
+    source = Source("surfaces", tmp_path / "made-up.json", "made-up run", "none")
+    monkeypatch.setattr(liberty, "require_cell_surfaces",
+                        lambda cell, process, set_name, build, budget=None: (surfaces, metadata, source))
     monkeypatch.setattr(liberty, "load_domain", lambda low, high: Domain(0.4, 0.9, -40.0, 125.0, 5.0, 20.0, 1.0, 4.0))
     monkeypatch.setattr(liberty, "measure_capacitance",
-                        lambda cells, corner, build, thresholds, workers=None: {cell: {"A": (0.5, 0.5)} for cell in cells})
+                        lambda cells, corner, build, thresholds, workers=None, metadata_of=None:
+                        {cell: {"A": (0.5, 0.5)} for cell in cells})
     write_libraries(["BUFx2_ASAP7_75t_R"], [corner_by_name("tt_0p70v_25c")], "unit", build=tmp_path)
     return read_interpolation(tmp_path / "lib" / "unit" / INTERPOLATION_FILE)
 

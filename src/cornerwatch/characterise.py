@@ -647,16 +647,17 @@ def surface_path(cell, process, build=kit.BUILD):
     return Path(build) / "surfaces" / process / kit.flavour_of(cell) / f"{cell}.json"
 
 
-def characterised_cells(job, cells, build=kit.BUILD):
+def characterised_cells(job, cells, build=kit.BUILD, root=None):
     """The cells with surfaces on every process of the job, each fitted at the job's budget, in the given order.
 
-    Every job writes its surfaces to the same place, so the budget tells a CI sample's surfaces from a
-    full job's.
+    A cell's surfaces on a process come from build/surfaces, or from the committed baseline where
+    build/ lacks them. Every job writes its surfaces to the same place, so the budget tells a CI
+    sample's surfaces from a full job's.
     """
-    def fitted(cell, process):
-        path = surface_path(cell, process, build)
-        return path.is_file() and load_surfaces(path)[1].get("budget") == dict(job["budget"])
-    return [cell for cell in cells if all(fitted(cell, process) for process in job["processes"])]
+    from .baseline import cell_surfaces
+    return [cell for cell in cells
+            if all(cell_surfaces(cell, process, job["set"], build, root, job["budget"]) is not None
+                   for process in job["processes"])]
 
 
 def read_cell_surfaces(cell, process, build=kit.BUILD):

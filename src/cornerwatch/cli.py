@@ -44,6 +44,7 @@ def command_characterise(options):
     cells = job_cells(job, options.cells)
     named = options.run if options.run != RUN_DEFAULT else None
     for process in job["processes"]:
+        cells = cells + mapping_cells_missing(job, cells, process)
         run_name = named or (f"{job['set']} on {process} at {project_commit(ROOT)[:12]}, "
                              f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
         characteriser = Characteriser(cells, process, job["budget"], workers=options.workers,
@@ -54,11 +55,47 @@ def command_characterise(options):
                     getattr(options, "scheduler", None))
 
 
+def mapping_cells_missing(job, cells, process):
+    """INVx1, NAND2xp5 and BUFx2 of each flavour of the cells that neither build/ nor the baseline holds on the
+    process, because a library cannot be mapped without them."""
+    from . import kit
+    from .baseline import cell_surfaces
+    from .mapping import REQUIRED
+    missing = []
+    for flavour in dict.fromkeys(kit.flavour_of(cell) for cell in cells):
+        for base in REQUIRED:
+            cell = f"{base}_ASAP7_75t_{flavour}"
+            if cell in cells or cell in missing:
+                continue
+            if cell not in job["cells"]:
+                raise CornerwatchError(f"set {job['set']} lacks {cell}, which every {flavour} library needs for mapping")
+            if cell_surfaces(cell, process, job["set"], budget=job["budget"]) is None:
+                print(f"[characterise] {process}: {cell} is in neither build/ nor the baseline, so it is "
+                      f"characterised too", flush=True)
+                missing.append(cell)
+    return missing
+
+
+def command_baseline(options):
+    from .baseline import BASELINES, write_baselines
+    job = load_job(options.job)
+    root = options.out or BASELINES
+    written = write_baselines(job, job_corners(job, options.corners), root=root)
+    for process in job["processes"]:
+        sizes = [entry.size for entry in written if entry.process == process]
+        if sizes:
+            print(f"[baseline] {process}: {len(sizes)} files, {sum(sizes)} bytes", flush=True)
+    print(f"[baseline] {len(written)} files, {sum(entry.size for entry in written)} bytes in all; largest table "
+          f"difference {max(entry.worst_ps for entry in written):.2e} ps, "
+          f"{max(entry.worst_relative for entry in written):.2e} relative", flush=True)
+
+
 def command_liberty(options):
     from .liberty import write_libraries
     job = load_job(options.job)
     cells = written_cells(job, options.cells)
-    written, left_out = write_libraries(cells, job_corners(job, options.corners), job["set"], workers=options.workers)
+    written, left_out = write_libraries(cells, job_corners(job, options.corners), job["set"], workers=options.workers,
+                                        budget=job["budget"])
     for cell, corner, arc, reason in left_out:
         print(f"[liberty] left out {cell} {arc} at {corner}: {reason}")
 
@@ -127,7 +164,9 @@ def main(argv=None):
             ("map", command_map, "map the small design with each written library and prove it equal to the RTL"),
             ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection"),
             ("paths", command_paths, "time the chain of written cells in OpenSTA against ngspice, with its SPEF and SDF"),
-            ("run", command_run, "characterise, liberty, report, map, inversion and paths in turn, as make run does")):
+            ("run", command_run, "characterise, liberty, report, map, inversion and paths in turn, as make run does"),
+            ("baseline", command_baseline, "write the baseline file of every cell that the job's last characterisation "
+                                           "fitted, and read each back")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
@@ -135,6 +174,8 @@ def main(argv=None):
         sub.add_argument("--workers", type=int, help="ngspice processes at once, default one a core")
         sub.add_argument("--run", default=RUN_DEFAULT, help="name of the run, written into reports and, "
                          "by characterise, into each surface file")
+        if name == "baseline":
+            sub.add_argument("--out", help="folder of the baseline files, default baselines/ of the project")
         if name in ("characterise", "run"):
             sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
                              "such as tcp://host:8786, default the local pool")

@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from . import arcs as arcs_module
 from . import kit, kitlib
-from .characterise import arc_value, kit_estimates, new_design, read_cell_surfaces
+from .characterise import arc_value, kit_estimates, new_design
 from .config import cell_spec, load_corners, load_domain
 from .errors import CornerwatchError
 from .measure import Thresholds
@@ -489,9 +489,13 @@ def sample_g(item, v):
 
 # 4-D surface roots and the linear derate
 
-def surface_g(cell, arc, quantity, load, process="tt", build=kit.BUILD):
-    """Delay of the 4-D surface at the line's slew and a load, for scalar or array supplies."""
-    surfaces, _ = read_cell_surfaces(cell, process, build)
+def surface_g(cell, arc, quantity, load, process="tt", build=kit.BUILD, job=None):
+    """Delay of the 4-D surface at the line's slew and a load, for scalar or array supplies.
+
+    The surfaces come from build/ or, where it lacks them, from the job's baseline."""
+    from .baseline import require_cell_surfaces
+    job = job or {"set": ""}
+    surfaces, _, _ = require_cell_surfaces(cell, process, job["set"], build, budget=job.get("budget"))
     key = f"{arc}/{quantity}"
     if key not in surfaces:
         raise CornerwatchError(f"{cell}: surface file has no {key}")
@@ -506,8 +510,8 @@ def surface_g(cell, arc, quantity, load, process="tt", build=kit.BUILD):
     return delay, surface.domain
 
 
-def surface_roots(cell, arc, quantity, load, process="tt", build=kit.BUILD):
-    delay, domain = surface_g(cell, arc, quantity, load, process, build)
+def surface_roots(cell, arc, quantity, load, process="tt", build=kit.BUILD, job=None):
+    delay, domain = surface_g(cell, arc, quantity, load, process, build, job)
     return roots_of(lambda v: delay(v, HOT) - delay(v, COLD), domain.v_min, domain.v_max)
 
 
@@ -561,12 +565,12 @@ def sign_table(items, supplies):
     return lines
 
 
-def inversion_rows(items, set_name, process, build):
+def inversion_rows(items, set_name, process, build, job=None):
     rows, misses = [], {}
     for item in items:
         spec = cell_spec(item.cell)
         index_2 = kitlib.index_grid(item.cell)[1]
-        four_d = {load: surface_roots(item.cell, item.arc.name, item.quantity, load, process, build)
+        four_d = {load: surface_roots(item.cell, item.arc.name, item.quantity, load, process, build, job)
                   for load in (item.load, float(index_2[0]), float(index_2[-1]))}
 
         key = f"{KEY}:{set_name}/{item.name}"
@@ -626,7 +630,7 @@ def write_inversion(job, cells, build=kit.BUILD, pending=PENDING, run="the last 
     if process not in job["processes"]:
         raise CornerwatchError(f"set {job['set']} does not characterise tt, on which the map is built")
     items = build_map(cells, process, workers, build)
-    rows, misses = inversion_rows(items, job["set"], process, build)
+    rows, misses = inversion_rows(items, job["set"], process, build, job)
 
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
@@ -676,7 +680,7 @@ def write_inversion(job, cells, build=kit.BUILD, pending=PENDING, run="the last 
               "| cell | arc | edge | delay at 0.45 V, -40 C (ps) | derated | error | delay at 0.45 V, 125 C (ps) | derated | error |",
               "|---|---|---|---|---|---|---|---|---|"]
     for item in items:
-        delay, _ = surface_g(item.cell, item.arc.name, item.quantity, item.load, process, build)
+        delay, _ = surface_g(item.cell, item.arc.name, item.quantity, item.load, process, build, job)
         predicted = linear_derate(delay, [(0.45, COLD), (0.45, HOT)])
         actual = [item.samples.get((0.45, COLD), np.nan), item.samples.get((0.45, HOT), np.nan)]
         entries = []

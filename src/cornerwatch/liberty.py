@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, kitlib
-from .characterise import QUANTITIES, kit_estimates, read_cell_surfaces
+from .baseline import RECORD_FILE, require_cell_surfaces
+from .characterise import QUANTITIES, kit_estimates
 from .config import load_domain
 from .errors import CornerwatchError
 from .measure import Thresholds
@@ -138,6 +139,8 @@ class CellModel:
     max_capacitance: float
     capacitance: dict            # pin -> (rise, fall) in fF
     timing: list                 # (arc entry, index_1, index_2, tables, interpolation worst of each table)
+    metadata: dict = None
+    source: object = None
 
 
 def covered(arc, corner):
@@ -146,13 +149,22 @@ def covered(arc, corner):
             and coverage["t"][0] <= corner.temp <= coverage["t"][1])
 
 
-def cell_model(cell, corner, build):
+def stored_at(metadata, key, corner):
+    """A baseline's stored entry for a corner of the same name, supply and temperature, else None."""
+    entry = metadata.get(f"stored_{key[0]}", {}).get(key[1])
+    if entry is None or entry[0]["vdd"] != corner.vdd or entry[0]["temp"] != corner.temp:
+        return None
+    return entry[1:]
+
+
+def cell_model(cell, corner, build, set_name="", budget=None):
     """Tables of every arc of a cell at a corner, or None with the arcs that missed.
 
-    A cell with any arc left out is left out whole, because a mapped design would
-    use it with an untimed arc.
+    A cell with any arc left out is left out whole, because a mapped design
+    would use it with an untimed arc. A cell read from a baseline keeps the grids
+    of the run's own Liberty where the baseline holds them for the corner.
     """
-    surfaces, metadata = read_cell_surfaces(cell, corner.process, build)
+    surfaces, metadata, source = require_cell_surfaces(cell, corner.process, set_name, build, budget=budget)
     domain = load_domain(metadata["index_2"][0], metadata["index_2"][-1])
     if not domain.contains(corner.vdd, corner.temp):
         raise CornerwatchError(f"corner {corner.name} ({corner.vdd} V, {corner.temp} C) lies outside the fitted "
@@ -172,21 +184,26 @@ def cell_model(cell, corner, build):
             return lambda slews, loads: surface.evaluate(np.column_stack([
                 np.full(len(slews), corner.vdd), np.full(len(slews), corner.temp), slews, loads]))
         evaluators = [evaluator(surfaces[f"{arc['name']}/{quantity}"]) for quantity in QUANTITIES]
-        index_1, index_2, _ = refine_grid(evaluators, metadata["index_1"], metadata["index_2"])
+        stored = stored_at(metadata, ("grids", (arc["name"], corner.name)), corner)
+        if stored:
+            index_1, index_2 = stored
+        else:
+            index_1, index_2, _ = refine_grid(evaluators, metadata["index_1"], metadata["index_2"])
         grid_1, grid_2 = np.meshgrid(index_1, index_2, indexing="ij")
         tables = {quantity: evaluate(grid_1.ravel(), grid_2.ravel()).reshape(grid_1.shape)
                   for quantity, evaluate in zip(QUANTITIES, evaluators)}
         figures = {quantity: table_worst(evaluate, index_1, index_2) for quantity, evaluate in zip(QUANTITIES, evaluators)}
         timing.append((arc, index_1, index_2, tables, figures))
     return CellModel(cell, kit.lef_area(cell), metadata["inputs"], metadata["outputs"], metadata["functions"],
-                     float(metadata["index_2"][-1]), {}, timing), []
+                     float(metadata["index_2"][-1]), {}, timing, metadata, source), []
 
 
-def measure_capacitance(cells, corner, build, thresholds, workers=None):
+def measure_capacitance(cells, corner, build, thresholds, workers=None, metadata_of=None):
     """Input pin capacitance at the corner: charge over swing, rise and fall, in fF."""
+    from .characterise import read_cell_surfaces
     sessions, owners = [], []
     for cell in cells:
-        _, metadata = read_cell_surfaces(cell, corner.process, build)
+        metadata = metadata_of[cell] if metadata_of else read_cell_surfaces(cell, corner.process, build)[1]
         inputs, outputs = metadata["inputs"], metadata["outputs"]
         load = float(metadata["index_2"][0])
         for pin in inputs:
@@ -413,8 +430,25 @@ def sdf_condition(when):
     return when.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
-def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
-    """One library per flavour and corner; returns the written paths and the arcs left out."""
+def record_cells(path, library, models):
+    """Keep the source, grids and pin capacitance of each written cell, one file a set."""
+    path = Path(path)
+    records = json.loads(path.read_text()) if path.is_file() else {}
+    records[library] = {model.name: {
+        "kind": model.source.kind, "run": model.source.run, "path": str(model.source.path),
+        "grids": {arc["name"]: [list(index_1), list(index_2)] for arc, index_1, index_2, _, _ in model.timing},
+        "capacitance": {pin: list(values) for pin, values in model.capacitance.items()},
+    } for model in models}
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(records, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+
+
+def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None, budget=None):
+    """One library per flavour and corner; returns the written paths and the arcs left out.
+
+    Pin capacitance comes from a baseline where it holds the corner, and from ngspice otherwise.
+    """
     written, left_out = [], []
     by_flavour = {}
     for cell in cells:
@@ -425,7 +459,7 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
             thresholds = Thresholds.from_header(header)
             models = []
             for cell in members:
-                model, missed = cell_model(cell, corner, build)
+                model, missed = cell_model(cell, corner, build, set_name, budget)
                 left_out += [(cell, corner.name, name, reason) for name, reason in missed]
                 if model is None:
                     log(f"left out {cell} whole at {corner.name}: {len(missed)} of its arcs missed")
@@ -434,8 +468,18 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
                 else:
                     models.append(model)
 
-            # Measure pin capacitance of the cells that are written
-            capacitance = measure_capacitance([model.name for model in models], corner, build, thresholds, workers)
+            # Take pin capacitance from the baselines, and measure that of the other cells written
+            capacitance = {}
+            for model in models:
+                stored = stored_at(model.metadata, ("capacitance", corner.name), corner)
+                if stored:
+                    capacitance[model.name] = stored[0]
+            measured = [model for model in models if model.name not in capacitance]
+            if measured:
+                capacitance.update(measure_capacitance([model.name for model in measured], corner, build, thresholds,
+                                                       workers, {model.name: model.metadata for model in measured}))
+            log(f"{flavour} {corner.name}: pin capacitance of {len(models) - len(measured)} cells from baselines, "
+                f"{len(measured)} measured in ngspice")
             for model in models:
                 model.capacitance = capacitance[model.name]
             name = f"cornerwatch_{flavour}_{corner.name}"
@@ -456,4 +500,5 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None):
                 log(f"interpolation past its share of {INTERPOLATION_SHARE} in {name}: {miss['cell']} {miss['arc']} "
                     f"{miss['table']} {miss['figure']:.3f} bound units on a {miss['grid'][0]} x {miss['grid'][1]} grid")
             record_interpolation(path.parent / INTERPOLATION_FILE, name, worst, misses)
+            record_cells(path.parent / RECORD_FILE, name, models)
     return written, left_out

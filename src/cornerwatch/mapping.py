@@ -9,7 +9,7 @@ from string import Template
 from . import kit, kitlib
 from .config import ROOT
 from .errors import CornerwatchError
-from .report import PENDING, markdown, pending_rows
+from .report import PENDING, markdown, pending_rows, sources_section
 
 SYNTH = ROOT / "synth"
 DESIGN = SYNTH / "adder4_parity.v"
@@ -210,7 +210,8 @@ def check_mapping(job, cells, corners, build=kit.BUILD, pending=PENDING, run="th
             f"Made by `cornerwatch map` from the libraries of {run}. Yosys maps {DESIGN.name} with "
             f"`abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the "
             f"RTL over the cells' Liberty functions.\n\n"
-            + markdown(["library", "status", "cells", "count", "area (um2)"], rows))
+            + markdown(["library", "status", "cells", "count", "area (um2)"], rows)
+            + sources_section(job, cells, sorted({corner.process for corner in corners}), build))
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
     (out / "mapping.md").write_text(text)

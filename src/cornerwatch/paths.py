@@ -7,7 +7,7 @@ from .characterise import characterised_cells
 from .chain import INPUT_SLEW_PS, OUTPUT_LOAD_FF, SENSES, STAGES, WIRE_FF, WIRE_OHMS, WIRE_SEGMENTS
 from .errors import CornerwatchError
 from .measure import Thresholds
-from .report import PENDING, check_pending, markdown, pending_rows
+from .report import PENDING, check_pending, markdown, pending_rows, sources_section
 
 # Error of STA against ngspice over a whole path, in percent: the specification's bound and the goal
 PATH_LIMIT = 10.0
@@ -151,7 +151,10 @@ def check_paths(job, corners, build=kit.BUILD, run="the last make check", worker
 
     out.mkdir(parents=True, exist_ok=True)
     path = out / "paths.md"
-    path.write_text(report_text(job["set"], rows, cases, run) + "\n")
+    chain = [stage.cell for stage in STAGES]
+    path.write_text(report_text(job["set"], rows, cases, run)
+                    + sources_section(job, list(dict.fromkeys(chain)), sorted({corner.process for corner in corners}),
+                                      build) + "\n")
     print(path.read_text(), flush=True)
     log(f"wrote {path}")
 

@@ -2,9 +2,7 @@
 from pathlib import Path
 
 from . import kit
-from .characterise import (
-    FIT_SHARE, PRUNE_SHARE, QUANTITIES, STOP_ROUNDS, STOP_SHARE, characterised_cells, read_cell_surfaces,
-)
+from .characterise import FIT_SHARE, PRUNE_SHARE, QUANTITIES, STOP_ROUNDS, STOP_SHARE, characterised_cells
 from .config import ROOT
 from .errors import CornerwatchError
 from .liberty import INTERPOLATION_FILE, INTERPOLATION_KEY, INTERPOLATION_SHARE, interpolation_key, read_interpolation
@@ -45,10 +43,25 @@ def describe_point(point):
     return f"{point['name']} ({vdd:.3g} V, {temp:.4g} C, {slew:.4g} ps, {load:.4g} fF)"
 
 
-def table_rows(set_name, cells, process, build):
+def cell_metadata(job, cell, process, build):
+    from .baseline import require_cell_surfaces
+    return require_cell_surfaces(cell, process, job["set"], build, budget=job.get("budget"))[1]
+
+
+def sources_section(job, cells, processes, build):
+    """Markdown table of the source and run of each cell on each process."""
+    from .baseline import SOURCE_HEADER, source_rows
+    return ("\n## Sources\n\nEach cell's surfaces come from `build/surfaces/` where it holds them, and from the "
+            "committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run "
+            "that made the surfaces, against this machine's.\n\n"
+            + markdown(SOURCE_HEADER, source_rows(job["set"], cells, processes, build, budget=job.get("budget"))))
+
+
+def table_rows(job, cells, process, build):
     rows, missed = [], {}
+    set_name = job["set"]
     for cell in cells:
-        _, metadata = read_cell_surfaces(cell, process, build)
+        metadata = cell_metadata(job, cell, process, build)
         for arc in metadata["arcs"]:
             playback = arc["playback"]
             fine = arc["fine_step"]
@@ -67,12 +80,12 @@ def table_rows(set_name, cells, process, build):
     return rows, missed
 
 
-def stop_rows(cells, process, build):
+def stop_rows(job, cells, process, build):
     """One row a related pin: points at the stop, its last batch errors and its side states, and per family
     the side-state runs that the dropped states did not take in the rounds."""
     rows, families = [], {}
     for cell in cells:
-        _, metadata = read_cell_surfaces(cell, process, build)
+        metadata = cell_metadata(job, cell, process, build)
         pins = {}
         for arc in metadata["arcs"]:
             pins.setdefault(arc["related_pin"], arc)
@@ -120,7 +133,7 @@ def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
 def check_cells(job, cells, rows, build=kit.BUILD):
     """A job cell without surfaces on every process needs its row, and a cell row of the set a cell without them."""
     found = characterised_cells(job, cells, build)
-    missing = {f"{CELL_KEY}:{job['set']}/{cell}": f"no surfaces of budget {job['budget']} on each of "
+    missing = {f"{CELL_KEY}:{job['set']}/{cell}": f"no surfaces nor baseline of budget {job['budget']} on each of "
                f"{', '.join(job['processes'])}" for cell in cells if cell not in found}
     return check_pending(job["set"], missing, rows, CELL_KEY, "is not characterised",
                          "a cell with surfaces or not in this job")
@@ -141,9 +154,9 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
 
     all_missed = {}
     for process in job.get("processes", ["tt"]):
-        rows, missed = table_rows(job["set"], cells, process, build)
+        rows, missed = table_rows(job, cells, process, build)
         all_missed.update(missed)
-        stops, saved = stop_rows(cells, process, build)
+        stops, saved = stop_rows(job, cells, process, build)
         text = (f"# Playback of the {job['set']} set, {process}\n\n"
                 f"Made by `cornerwatch report` from the surfaces of {run}. Each figure is the worst error "
                 f"over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); "
@@ -154,7 +167,8 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
                 f"is dropped from the rounds after the first design where it was never the slowest and always "
                 f"more than {PRUNE_SHARE} bound units under it; playback and the fine-step check run every state.\n\n"
                 + markdown(["cell", "pin", "points", "rounds", "batch errors", "states kept", "states dropped"], stops)
-                + "\n" + markdown(["family", "pins", "side states", "dropped", "round runs saved"], saved))
+                + "\n" + markdown(["family", "pins", "side states", "dropped", "round runs saved"], saved)
+                + sources_section(job, cells, [process], build))
         path = out / f"playback_{process}.md"
         path.write_text(text)
         print(text, flush=True)

@@ -157,7 +157,8 @@ run JOB` runs the same stages as `make run` in one command.
 Other targets are `make check-netlists` (the flavour guard over every cell of
 `config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
 `make map` (the mapping check alone, on the libraries a job has written), `make inversion` (the
-inversion map alone, on a job's characterised cells), `make bench` and `make pending`.
+inversion map alone, on a job's characterised cells), `make baseline` and `make assemble` (see
+Baselines), `make bench` and `make pending`.
 
 The twelve cells of `make run` and of the CI sample on TT are these, so that every library
 written can map logic. On SS and FF, CI characterises only INVx1, NAND2xp5 and BUFx2 of each
@@ -168,6 +169,57 @@ flavour.
 | R | BUFx2, INVx1, NAND2xp5, MAJIxp5 |
 | L | BUFx2, INVx1, NAND2xp5, AOI22xp5 |
 | SL | BUFx2, INVx1, NAND2xp5, XOR2xp5 |
+
+### Baselines
+
+A session's `build/` does not outlive its machine, so each characterised cell of the whole set is
+kept as a committed baseline file, and the whole set's libraries and reports are written from
+those files. A file holds one cell on one model file, `baselines/<set>/<process>/<flavour>/<cell>.npz`
+(numpy's compressed archive, read with `allow_pickle=False`), and contains these fields.
+
+| field | contents |
+|---|---|
+| `version` | format version, now 1 |
+| `meta` | JSON text: cell, process, flavour, family, set and budget; inputs, outputs and functions; kit index grids; every arc with its related pin, sense, `when`, `sdf_cond`, playback figures, points at the stop and status; failed points; the run's name, project commit and the seven cache-key digests (deck templates, prepared netlist, model file, `.spiceinit`, `ngspice -v`, `bsimcmg.osdi`, `measure.py`) |
+| `pin<k>_inputs` | scaled (V, T, slew, load) of the related pin's fitted points |
+| `surface<k>_points` | indices of a surface's points among its pin's |
+| `surface<k>_targets` | the fitted asinh(q / 40 ps) at those points |
+| `surface<k>_kernel`, `_scale`, `_box` | amplitude, four length scales and noise; offset and spread; domain box (float64) |
+| `grid<k>_index_1`, `_index_2` | the grids of an arc in the run's own library at a corner of the job |
+| `capacitance<k>` | rise and fall capacitance of each input pin at a corner of the job, in fF |
+
+Inputs and targets are stored in float32. The weights are not stored: the reader solves them
+again in float64. `make baseline JOB=config/full.toml` writes the files of every cell that the
+job's last characterisation fitted on each model file, after its liberty stage, and prints each
+file's size. It then reads each file back, rebuilds every table of the job's corners on the stored
+grids, and stores in float64 any surface with an entry that differs from the run's by more than
+both 0.001 ps and 0.01 %. A cell with an arc left out is written with that arc's status and
+measured error, so that its libraries leave it out as the run's did.
+
+Every stage that reads surfaces (liberty, report, map, paths and the inversion map's 4-D roots)
+takes a cell on a model file from `build/surfaces/<process>/` when it is there at the job's
+budget, and from the baseline otherwise. A session that characterises one model file therefore
+never hides the baselines of the other two. From a baseline, the liberty stage uses the stored
+grids and pin capacitance of a corner of the same name, supply and temperature, and runs no
+ngspice. Each report ends with a table of every cell's source, its run and commit, and any of the
+seven inputs whose digest differs from this machine's. A baseline with a differing input is still
+read, because it is the committed result of its run. A truncated or garbled file, a wrong version,
+a missing or misshapen array, a non-finite value, an object array, or a cell or pin that the kit
+lacks stops the stage with the file and the field, and nothing is written in its place.
+
+A session that characterises a family of the whole set commits its cells' files:
+
+```
+make run JOB=config/full.toml CELLS=...
+make baseline JOB=config/full.toml
+git add baselines/full
+```
+
+A family's run on a model file also characterises the INVx1, NAND2xp5 and BUFx2 of each of its
+flavours that neither `build/` nor the baseline holds there, because mapping needs them.
+On a fresh clone, `make assemble JOB=config/full.toml` writes the whole set's libraries and
+reports from the committed baselines with no characterisation (liberty, report, map and paths),
+and `make signoff JOB=config/full.toml` signs them off.
 
 ### Distributed runs
 
