@@ -8,12 +8,13 @@ DR-21 to DR-26 while the CI sample was completed, DR-27 when the SS and FF model
 in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are the repairs that
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
 DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
-was cut, the Dask path was built and the buffer family was run, and DR-39 to DR-41 while the
-timed chain was built. They changed the plan, so they
+was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 while the
+timed chain was built, and DR-42 while the baseline was built. They changed the plan, so they
 are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
-the inversion map, and R4-1 to R4-5 those of the review of the plan for the cost of an arc,
-distributed runs, the whole set and timed paths; each ends with what became of it.
+the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
+distributed runs, the whole set and timed paths, and R5-1 to R5-5 those of the review of the plan
+for the baseline, the whole set across sessions and the watch; each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -107,9 +108,11 @@ Findings of the first review
    * - DR-11
      - A baseline of 147 arcs with exponent tables is 4.6 MB a model file.
      - low
-     - Target under 2 MB a model file. DR-12 changes what a surface stores, so the figure must be
-       measured again.
-     - Not built yet: ``release2:watch:baseline``.
+     - Target under 2 MB a model file, restated as under 3 MB a model file for the whole set at
+       the caps by the review of the baseline plan. No exponent tables are stored: a file holds
+       each pin's fitted points and each surface's targets in float32, its kernel in float64,
+       and the reader solves the weights again.
+     - The sizes in ``doc/results/full/baseline.md``, written by ``cornerwatch baseline``.
 
 Findings while building the first cells
 ---------------------------------------
@@ -768,3 +771,104 @@ Findings while building the timed chain
        row must go once the chain's cells are written.
      - ``tests/test_paths.py`` (no row fails, the row gives the not-run report, a row for a
        chain that can be timed fails); the paths stage of the full job.
+
+
+Review of the plan for the baseline, the whole set across sessions and the watch
+--------------------------------------------------------------------------------
+
+The figures of R5-2, R5-4 and R5-5 come from the tests named beside them and from the buffer
+family and mapping cells of the full job, characterised again on TT, SS and FF for their
+baseline files (``doc/results/full/baseline.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R5-1
+     - A corner change from tt 0.45 V -40 C to tt 0.40 V -40 C keeps the process, so a drift run
+       that re-simulates the same 16 probes an arc on 7nm_TT reports every arc unchanged, and a
+       corner at 0.35 V, outside the domain, is reported unchanged too while the Liberty stage
+       refuses it.
+     - high
+     - Not built yet. The drift run must place the probes at the new corner's (V, T), compare
+       them with the baseline surface at the old (V, T) and the same slew and load, and refuse a
+       corner outside the domain. The baseline files hold the surfaces and the domain box
+       (float64) that it needs.
+     - ``release2:watch:corner-change``.
+   * - R5-2
+     - A 2-core session characterises AOI22 on SS only. Had the surfaces' path no process, the TT
+       library would take the SS tables, or the cell would drop out of TT and FF although their
+       baselines are committed.
+     - high
+     - Fixed. Surfaces stay under ``build/surfaces/<process>/``, and the liberty, report, map,
+       paths and inversion stages take each cell on each model file from ``build/`` when it
+       holds it at the job's budget and from ``baselines/<set>/<process>/`` otherwise. Each
+       report ends with the source, run and commit of every cell.
+     - ``tests/test_baseline.py`` (a cell in ``build/`` on SS only and in the baseline on TT and
+       FF gives each corner its own process's tables; a cell in both is taken from ``build/``
+       and the report says so; with only the baseline the report names its run).
+   * - R5-3
+     - AOI22xp5 L baselined again alone gives its class statistics from 4 arcs while the other
+       files hold them from 12, so whether an arc moving 0.4 units is flagged depends on the
+       file; a reltol drift run on a machine with another kit or ngspice flags every arc for the
+       machine's difference.
+     - medium
+     - Partly built. Each file holds the seven cache-key digests of its run, and every report
+       that reads a baseline names the cell and each input whose digest differs from this
+       machine's. The per-arc probe values and residuals, the class statistics pooled at drift
+       time and the drift at the baseline's own settings belong to the drift run.
+     - ``tests/test_baseline.py`` (a differing model digest is named and a matching one is not);
+       ``release2:watch:drift``.
+   * - R5-4
+     - Float32 box edges refuse a corner at 0.90 V that the run's surfaces accept; with the noise
+       at 1e-10 the kernel matrix has a condition number near 6e12, so float32 inputs bound
+       nothing; an inserted grid point can move.
+     - medium
+     - Fixed. Box and kernel are stored in float64, the index grids of each arc at each corner
+       of the job are stored from the run's own library, and the writer reads each file back,
+       rebuilds every table of the job's corners on those grids and keeps in float64 each
+       surface with an entry past both 0.001 ps and 0.01 percent.
+     - ``tests/test_baseline.py`` (round trip off the fitted points in every axis; tt 0.90 V
+       25 C written from the baseline as from the surfaces; 0.0011 ps on 1 ps and 0.011 ps on
+       100 ps miss, 0.0009 ps and 0.0011 ps on 100 ps do not; a surface past the agreement is
+       kept in float64); the baseline stage of every ``make check``.
+   * - R5-5
+     - The first family run on a model file has no INVx1, NAND2xp5 or BUFx2 in ``build/`` or
+       the baseline, so its mapping stops.
+     - medium
+     - Fixed. A characterisation on a model file adds the INVx1, NAND2xp5 and BUFx2 of each
+       flavour of its cells that neither ``build/`` nor the baseline holds there, and says so.
+     - ``tests/test_baseline.py`` (a family run with none of them adds all three; one held in
+       ``build/`` is not added; a job without one is refused).
+
+
+Findings while building the baseline
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-42
+     - The plan's baseline holds surfaces, arcs and grids, but the liberty stage measures each
+       written cell's input pin capacitance in ngspice at every corner, so a fresh clone could
+       not write the whole set's libraries without ngspice runs, and a baseline would not fix
+       the written capacitance.
+     - medium
+     - The liberty stage records each written cell's grids and pin capacitance by library
+       (``build/lib/<set>/cells.json``), the baseline stores them per corner of the job, and the
+       liberty stage takes them from a baseline at a corner of the same name, supply and
+       temperature, measuring only the other cells.
+     - ``tests/test_baseline.py`` (libraries written from the baseline with the capacitance runs
+       and the grid refinement replaced by a failure; a corner of a stored name at another
+       supply takes no stored figure).

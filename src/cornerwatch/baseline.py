@@ -495,7 +495,7 @@ def read_baseline_as(temporary, final):
     return surfaces, meta
 
 
-def write_baselines(job, corners, build=kit.BUILD, root=None):
+def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last characterisation"):
     """Files of every cell that the job's last characterisation fitted, on every process it fitted."""
     records = liberty_records(job["set"], build)
     written = []
@@ -513,4 +513,27 @@ def write_baselines(job, corners, build=kit.BUILD, root=None):
     if not written:
         raise CornerwatchError(f"no cell of set {job['set']} has surfaces in {Path(build) / 'surfaces'} "
                                f"at the job's budget; characterise it first")
+    write_size_report(job, written, build, run)
     return written
+
+
+def write_size_report(job, written, build, run):
+    """Bytes, points and read-back figure of every file written, and the totals per model file."""
+    rows = [[entry.cell, entry.process, str(entry.size), " ".join(f"{pin} {count}" for pin, count in entry.points.items()),
+             f"{entry.worst_ps:.2e}", f"{entry.worst_relative:.2e}", ", ".join(entry.wide) or "none"]
+            for entry in written]
+    totals = [[process, str(sum(1 for entry in written if entry.process == process)),
+               str(sum(entry.size for entry in written if entry.process == process))]
+              for process in job["processes"] if any(entry.process == process for entry in written)]
+    from .report import markdown
+    text = (f"# Baseline files of the {job['set']} set\n\nWritten by `cornerwatch baseline` from the surfaces of "
+            f"{run}. Each file was read back and every table of the job's corners rebuilt on its stored grids; the "
+            f"largest difference from the run's own surfaces is given in ps and relative, and a surface that "
+            f"missed both {AGREEMENT_PS} ps and {AGREEMENT_RELATIVE:.2%} in float32 is kept in float64.\n\n"
+            + markdown(["cell", "process", "bytes", "points a pin", "largest difference (ps)", "relative",
+                        "float64 surfaces"], rows)
+            + "\n" + markdown(["process", "files", "bytes"], totals))
+    out = Path(build) / "reports" / job["set"]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "baseline.md").write_text(text)
+    log(f"wrote {out / 'baseline.md'}")

@@ -45,7 +45,8 @@ def command_characterise(options):
     named = options.run if options.run != RUN_DEFAULT else None
     for process in job["processes"]:
         cells = cells + mapping_cells_missing(job, cells, process)
-        run_name = named or (f"{job['set']} on {process} at {project_commit(ROOT)[:12]}, "
+        commit = project_commit(ROOT)
+        run_name = named or (f"{job['set']} on {process} at {commit[:12]}{'-dirty' if commit.endswith('-dirty') else ''}, "
                              f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
         characteriser = Characteriser(cells, process, job["budget"], workers=options.workers,
                                       scheduler=getattr(options, "scheduler", None), run_name=run_name)
@@ -80,7 +81,7 @@ def command_baseline(options):
     from .baseline import BASELINES, write_baselines
     job = load_job(options.job)
     root = options.out or BASELINES
-    written = write_baselines(job, job_corners(job, options.corners), root=root)
+    written = write_baselines(job, job_corners(job, options.corners), root=root, run=options.run)
     for process in job["processes"]:
         sizes = [entry.size for entry in written if entry.process == process]
         if sizes:

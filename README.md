@@ -20,6 +20,7 @@ Each stage writes a file that the next one reads, so a stage can be run again on
 | Liberty | `liberty.py` | `build/lib/<set>/cornerwatch_<flavour>_<corner>.lib` |
 | report | `report.py`, `histogram.py` | `build/reports/<set>/` |
 | mapping | `mapping.py`, `synth/` | mapped netlists under `build/map/<set>/`, `build/reports/<set>/mapping.md` |
+| baseline | `baseline.py` | `baselines/<set>/<process>/<flavour>/<cell>.npz`, committed for the whole set |
 
 A kit cell is taken from its flavour's `.sp` file with the parasitic subcircuits that it calls,
 and three edits make it run in ngspice with OSDI: device names gain a leading `N`, the `W=` value
