@@ -239,7 +239,7 @@ def _cached_baseline(path, stamp):
 
 def current_digests(cell, process, build=kit.BUILD):
     """The seven cache-key digests that a run of the cell would have on this machine now."""
-    return run_record("", kit.prepare(cell, build), process)["digests"]
+    return run_record("", kit.prepare(cell, build), process, "")["digests"]
 
 
 def differing_inputs(stored, cell, process, build=kit.BUILD):

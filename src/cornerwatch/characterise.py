@@ -9,10 +9,11 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import guard, kit, kitlib, sampling
-from .config import CONFIG, cell_spec, load_domain, read_toml
+from .cache import project_commit, run_digests
+from .config import CONFIG, ROOT, cell_spec, load_domain, read_toml
 from .errors import CornerwatchError
 from .measure import Thresholds
-from .spice import Session, Simulator, plan_window
+from .spice import DECKS, Session, Simulator, plan_window, spiceinit_text
 from .surface import bound_units, fit_surface, load_surfaces, save_surfaces
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -394,6 +395,8 @@ class Characteriser:
         self.process = process
         self.budget = budget
         self.run_name = run_name or f"characterise on {process}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}"
+        # Take the commit now, because the checkout may move on while a long run goes
+        self.commit = project_commit(ROOT)
         self.build = Path(build)
         header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
         self.thresholds = Thresholds.from_header(header)
@@ -624,7 +627,7 @@ class Characteriser:
             "failures": failures,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
-            "run": run_record(self.run_name, info["netlist"], self.process),
+            "run": run_record(self.run_name, info["netlist"], self.process, self.commit),
         }
         path = surface_path(cell, self.process, self.build)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -633,14 +636,11 @@ class Characteriser:
         return path
 
 
-def run_record(name, netlist, process):
+def run_record(name, netlist, process, commit):
     """Name, project commit and the seven cache-key digests of the run that fits a cell."""
-    from .cache import project_commit, run_digests
-    from .config import ROOT
-    from .spice import DECKS, spiceinit_text
     digests = run_digests(netlist, kit.model_file(process), spiceinit_text(), kit.OSDI,
                           [DECKS / "transient.sp", DECKS / "point.sp"])
-    return {"name": name, "commit": project_commit(ROOT), "digests": digests}
+    return {"name": name, "commit": commit, "digests": digests}
 
 
 def surface_path(cell, process, build=kit.BUILD):
