@@ -121,7 +121,7 @@ chooses other points and so writes other tables than the committed CI libraries.
 |---|---|
 | `make run` | the main job, `config/default.toml`: the twelve cells of the CI sample on the TT, SS and FF model files, written at the five corners of `config/corners.toml` (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, tt_0p45v_m40c, tt_0p45v_125c), at the full budget, then their inversion map on TT and the timed chain at the five corners |
 | `make signoff` | `signoff run` on what `make run` wrote (`signoff/cornerwatch_default.toml`, with the kit comparison at all three shipped corners), then the kit error histograms of that run in `build/reports/default/` |
-| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, the playback report, `signoff run`, the timed chain, the mapping check, the histograms and the inversion map; then the same, without the map, for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
+| `make check` | everything CI does: tests, netlist guard, the CI sample afresh on TT, its Liberty, its baseline files (written to `build/baselines/` and read back), the playback report, `signoff run`, the timed chain, the mapping check, the histograms and the inversion map; then the same, without the map, for the mapping cells on SS and FF (`config/ci_ffss.toml`, `signoff/cornerwatch_ffss.toml`) |
 
 `make run` writes the libraries to `build/lib/default/`, and the playback reports (one a process)
 and the mapping report to `build/reports/default/`. `make signoff` adds the kit error histograms
@@ -412,8 +412,9 @@ The CI run writes its playback, kit error and mapping reports to `build/reports/
 `doc/results/` keeps those of the runs named in each file: `ci/` and `ci_ffss/` of a clean-clone
 CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` of its characterisation.
 A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean-clone CI run of
-1058100, `default/` that of `make run` at 0c50f12 and `full/` that of the full job's buffer family
-at 0c50f12, each from an empty cache.
+1058100 and `default/` that of `make run` at 0c50f12, each from an empty cache, and `full/` that
+of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
+that run's cache.
 
 ### make run
 
@@ -455,30 +456,61 @@ and `sort`, is 2.5013 %, as the report gives (2.50 %).
 
 ### The whole set: buffer family
 
-`make run JOB=config/full.toml` with `CELLS=` the 21 buffers (BUFx2 to BUFx8 in R, L and SL) and
-INVx1 and NAND2xp5 of each flavour, at commit 0c50f12 on 8 cores from an empty cache
-(2026-12-20), characterised the 27 cells on the three model files and wrote all of them into the
-15 libraries of `build/lib/full/`. Its reports are in `doc/results/full/`, and
-`lib/full/cornerwatch_R_tt_0p70v_25c.lib` is kept as a sample of its libraries.
+`cornerwatch characterise config/full.toml` with `--cells` the 21 buffers (BUFx2 to BUFx8 in R,
+L and SL) and INVx1 and NAND2xp5 of each flavour, at commit 8ca2706 on 8 cores from an empty cache
+(2026-12-21), characterised the 27 cells on the three model files. The surfaces of the earlier
+run at 0c50f12 had gone with its machine, so the family was characterised again for its baseline
+files. That run recorded the commit of the checkout when it wrote its surfaces rather than when it
+started, so the same job was run again at 2d8d10c from its cache, which gave the same points and
+targets on every TT surface. Its reports are in `doc/results/full/`, its baseline files in
+`baselines/full/`, and `lib/full/` keeps two of its libraries as samples (R at tt_0p70v_25c and at
+ss_0p63v_100c).
 
-| model file | wall time | points simulated | core-hours | median points a pin (30 pins) | worst playback (R, L, SL) |
-|---|---|---|---|---|---|
-| 7nm_TT | 571 s | 15377 | 1.08 | 456 | 0.23, 0.23, 0.18 |
-| 7nm_SS | 631 s | 15297 | 1.12 | 432 | 0.20, 0.25, 0.20 |
-| 7nm_FF | 598 s | 15266 | 1.03 | 432 | 0.32, 0.23, 0.24 |
+| model file | wall time | points simulated | core-hours | from the cache | median points a pin (30 pins) | worst playback (R, L, SL) |
+|---|---|---|---|---|---|---|
+| 7nm_TT | 1078 s | 15473 | 2.10 | 744 s, 1.24 core-hours | 456 | 0.23, 0.23, 0.18 |
+| 7nm_SS | 1221 s | 15292 | 2.25 | 701 s, 1.19 core-hours | 432 | 0.20, 0.25, 0.20 |
+| 7nm_FF | 1359 s | 15266 | 2.38 | 731 s, 1.23 core-hours | 432 | 0.32, 0.23, 0.24 |
 
-Every arc was written at the five corners and every table met its interpolation share. Among the
-buffers alone the worst playback was 0.32 (BUFx3 R fall_transition on FF). Pins stopped between 288
-and 640 points, the buffers between 288 and 624. No side state was dropped, because each of these
-pins has one. Yosys mapped the adder with all 15 libraries and each mapped netlist was proved
-equal to the RTL, the inversion map found and confirmed a root for every one of its 60 arc edges,
-and `signoff run signoff/cornerwatch_full.toml` ended SIGNOFF PASS. The kit median error over the
-27 cells was 2.25 % at tt_0p70v_25c (R 2.88 %, L 2.17 %, SL 1.87 %), 3.30 % at ss_0p63v_100c
-(R 3.87 %, L 3.04 %, SL 2.62 %) and 1.64 % at ff_0p77v_0c (R 2.08 %, L 1.51 %, SL 1.32 %).
+The first run shared the 8 cores with the project's tests and a second CI run for most of its
+time, and its core-hours are about twice those of the run at 0c50f12 (1.08, 1.12 and 1.03) for
+the same points. The run from the cache simulated nothing, so its core-hours are those of the
+fits alone.
+
+Every arc was written at the five corners and every table met its interpolation share. Pins
+stopped between 288 and 640 points. No side state was dropped, because each of these pins has
+one. Yosys mapped the adder with all 15 libraries and each mapped netlist was proved equal to the
+RTL, the inversion map found and confirmed a root for every one of its 60 arc edges, and
+`signoff run signoff/cornerwatch_full.toml` ended SIGNOFF PASS. The kit median error over the 27
+cells was 2.25 % at tt_0p70v_25c (R 2.88 %, L 2.17 %, SL 1.87 %), 3.30 % at ss_0p63v_100c (R
+3.87 %, L 3.05 %, SL 2.62 %) and 1.64 % at ff_0p77v_0c (R 2.08 %, L 1.52 %, SL 1.32 %).
 
 The delay of BUFx8 R at tt_0p70v_25c, 5 ps and 368.64 fF in the sample library is 215.393 ps
 rising and 186.992 ps falling. A plain deck with ngspice's own `.meas` at that point gives 215.686
-and 187.172 ps (`tests/test_full_job.py`).
+and 187.172 ps (`tests/test_full_job.py`). At ss_0p63v_100c, 5 ps and 368.64 fF, the same cell
+written from its baseline gives 344.9546 ps rising and 286.3169 ps falling, the sample library
+written from the run's surfaces 344.955 and 286.317 ps, and a plain deck on 7nm_SS 344.946 and
+284.131 ps.
+
+### The whole set from baselines
+
+`make baseline JOB=config/full.toml` after that run wrote 81 files (27 cells on three model
+files) in 11 s: 718,267 bytes on TT, 670,787 on SS and 669,900 on FF, 2,058,954 in all, between
+17,391 and 58,740 bytes a file (`doc/results/full/baseline.md`). Every surface stayed in float32:
+rebuilt from the files, the tables of the five corners differ from those of the run's surfaces by
+at most 5.75e-4 ps and 4.8e-6 relative. In the clean-clone CI run of this change the twelve TT
+cells of the CI sample gave at most 4.87e-4 ps. Fitted to the sizes of these files and of the CI
+sample's, a file takes about 4.1 kB and 11.2 bytes a fitted point of each surface (within 16 % on
+every file), so the whole set of 57 cells is estimated at 1.1 MB a model file at the 432 points
+a pin that the full job's pins took at the median so far, and 1.6 MB at the cap of 640.
+
+On a fresh clone of 9c3a216 with no `build/`, `make assemble JOB=config/full.toml` wrote the 15
+libraries, the playback, interpolation, mapping and paths reports from the committed files in
+34 s, with every pin capacitance taken from the files and no `build/runs` or `build/cache` made,
+and `make signoff JOB=config/full.toml` then ended SIGNOFF PASS in 29 s. Every number of those
+libraries equals the one in the libraries written from the run's surfaces to the six significant
+digits that Liberty is printed with, or differs by one unit in the last (at most 0.001 ps and
+1.0e-5 relative).
 
 ### CI
 

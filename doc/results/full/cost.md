@@ -4,6 +4,9 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 
 | process | cells by family | points simulated | points from cache | wall (s) | core-hours | where |
 |---|---|---|---|---|---|---|
-| tt | buffer 21, mapping 6 | 15377 | 0 | 571 | 1.08 | local pool |
-| ss | buffer 21, mapping 6 | 15297 | 0 | 631 | 1.12 | local pool |
-| ff | buffer 21, mapping 6 | 15266 | 0 | 598 | 1.03 | local pool |
+| tt | buffer 21, mapping 6 | 15473 | 0 | 1078 | 2.10 | local pool |
+| ss | buffer 21, mapping 6 | 15292 | 0 | 1221 | 2.25 | local pool |
+| ff | buffer 21, mapping 6 | 15266 | 0 | 1359 | 2.38 | local pool |
+| tt | buffer 21, mapping 6 | 0 | 15473 | 744 | 1.24 | local pool |
+| ss | buffer 21, mapping 6 | 0 | 15292 | 701 | 1.19 | local pool |
+| ff | buffer 21, mapping 6 | 0 | 15266 | 731 | 1.23 | local pool |

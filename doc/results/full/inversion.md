@@ -1,6 +1,6 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from the full job's buffer family and mapping cells at 0c50f12, characterised from an empty cache on 8 cores. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -12,8 +12,8 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | R | buffer | BUFx4_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5295 | 0.5289 | 0.6 | 0.1414 | 0.05 | 0.03 | 0.530 | 0.563 | 0.515 | in the map |
 | R | buffer | BUFx4f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5432 | 0.5430 | 0.2 | 0.1075 | 0.02 | 0.03 | 0.543 | 0.584 | 0.532 | in the map |
 | R | buffer | BUFx4f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.2 | 0.0923 | 0.06 | 0.04 | 0.531 | 0.568 | 0.515 | in the map |
-| R | buffer | BUFx5_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5471 | 0.5477 | 0.5 | 0.0970 | 0.01 | 0.03 | 0.547 | 0.602 | 0.531 | in the map |
-| R | buffer | BUFx5_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.3 | 0.1105 | 0.05 | 0.03 | 0.532 | 0.568 | 0.515 | in the map |
+| R | buffer | BUFx5_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5471 | 0.5477 | 0.5 | 0.0970 | 0.01 | 0.03 | 0.546 | 0.604 | 0.531 | in the map |
+| R | buffer | BUFx5_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.3 | 0.1105 | 0.05 | 0.03 | 0.532 | 0.568 | 0.514 | in the map |
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5486 | 0.5492 | 0.6 | 0.0737 | 0.01 | 0.05 | 0.548 | 0.610 | 0.532 | in the map |
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | rise | 46.08 | 0.5439 | 0.5445 | 0.6 | 0.1213 | 0.02 | 0.02 | 0.545 | 0.597 | 0.529 | in the map |
@@ -41,7 +41,7 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | rise | 5.76 | 0.4964 | 0.4961 | 0.3 | 0.0612 | 0.02 | 0.05 | 0.498 | 0.680 | 0.473 | in the map |
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | fall | 5.76 | 0.4779 | 0.4773 | 0.6 | 0.0307 | 0.14 | 0.06 | 0.484 | 0.664 | 0.451 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | rise | 2.88 | 0.5036 | 0.5039 | 0.3 | 0.0452 | 0.00 | 0.06 | 0.504 | 0.646 | 0.474 | in the map |
-| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0257 | 0.01 | 0.00 | 0.500 | 0.711 | 0.459 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0257 | 0.01 | 0.00 | 0.500 | 0.711 | 0.460 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5037 | 0.5039 | 0.2 | 0.0448 | 0.01 | 0.07 | 0.504 | 0.638 | 0.474 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4923 | 0.4930 | 0.7 | 0.0288 | 0.06 | 0.06 | 0.493 | 0.642 | 0.458 | in the map |
 | SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4299 | 0.4305 | 0.6 | 0.0745 | 0.04 | 0.04 | 0.430 | 0.490 | 0.411 | in the map |
@@ -51,7 +51,7 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | SL | buffer | BUFx4_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4322 | 0.4320 | 0.2 | 0.0826 | 0.03 | 0.03 | 0.435 | 0.482 | 0.412 | in the map |
 | SL | buffer | BUFx4_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4195 | 0.4195 | 0.0 | 0.0865 | 0.07 | 0.04 | 0.422 | 0.456 | none | in the map |
 | SL | buffer | BUFx4f_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4289 | 0.4289 | 0.0 | 0.0740 | 0.05 | 0.03 | 0.430 | 0.487 | 0.409 | in the map |
-| SL | buffer | BUFx4f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4228 | 0.4227 | 0.1 | 0.0565 | 0.08 | 0.08 | 0.423 | 0.475 | none | in the map |
+| SL | buffer | BUFx4f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4228 | 0.4227 | 0.1 | 0.0565 | 0.08 | 0.08 | 0.424 | 0.475 | none | in the map |
 | SL | buffer | BUFx5_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4356 | 0.4352 | 0.5 | 0.0650 | 0.04 | 0.04 | 0.436 | 0.483 | 0.409 | in the map |
 | SL | buffer | BUFx5_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4244 | 0.4242 | 0.2 | 0.0663 | 0.06 | 0.06 | 0.426 | 0.463 | none | in the map |
 | SL | buffer | BUFx6f_ASAP7_75t_SL | A->Y | rise | 23.04 | 0.4378 | 0.4383 | 0.5 | 0.0488 | 0.04 | 0.02 | 0.438 | 0.493 | 0.410 | in the map |
@@ -59,7 +59,7 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | rise | 46.08 | 0.4304 | 0.4305 | 0.1 | 0.0824 | 0.03 | 0.04 | 0.431 | 0.483 | 0.408 | in the map |
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | fall | 46.08 | 0.4180 | 0.4180 | 0.0 | 0.0834 | 0.07 | 0.05 | 0.419 | 0.459 | none | in the map |
 | SL | mapping | INVx1_ASAP7_75t_SL | A->Y | rise | 5.76 | 0.4406 | 0.4398 | 0.7 | 0.0500 | 0.04 | 0.06 | 0.441 | 0.579 | 0.411 | in the map |
-| SL | mapping | INVx1_ASAP7_75t_SL | A->Y | fall | 5.76 | 0.4267 | 0.4273 | 0.7 | 0.0243 | 0.14 | 0.08 | 0.427 | 0.568 | none | in the map |
+| SL | mapping | INVx1_ASAP7_75t_SL | A->Y | fall | 5.76 | 0.4267 | 0.4273 | 0.7 | 0.0243 | 0.14 | 0.08 | 0.427 | 0.569 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 2.88 | 0.4521 | 0.4523 | 0.3 | 0.0362 | 0.01 | 0.08 | 0.454 | 0.571 | 0.415 | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4546 | 0.4539 | 0.7 | 0.0195 | 0.05 | 0.04 | 0.458 | 0.619 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.453 | 0.579 | 0.412 | in the map |
@@ -114,8 +114,8 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | BUFx4_ASAP7_75t_R | A->Y | fall | 154.01 | 74.10 | -51.9 % | 124.03 | 84.33 | -32.0 % |
 | BUFx4f_ASAP7_75t_R | A->Y | rise | 125.77 | 59.55 | -52.7 % | 96.45 | 68.33 | -29.2 % |
 | BUFx4f_ASAP7_75t_R | A->Y | fall | 115.36 | 57.48 | -50.2 % | 94.30 | 64.16 | -32.0 % |
-| BUFx5_ASAP7_75t_R | A->Y | rise | 126.96 | 61.74 | -51.4 % | 98.22 | 69.45 | -29.3 % |
-| BUFx5_ASAP7_75t_R | A->Y | fall | 128.20 | 62.63 | -51.1 % | 103.21 | 70.50 | -31.7 % |
+| BUFx5_ASAP7_75t_R | A->Y | rise | 126.96 | 61.62 | -51.5 % | 98.22 | 69.48 | -29.3 % |
+| BUFx5_ASAP7_75t_R | A->Y | fall | 128.20 | 62.53 | -51.2 % | 103.21 | 70.56 | -31.6 % |
 | BUFx6f_ASAP7_75t_R | A->Y | rise | 98.03 | 48.31 | -50.7 % | 75.69 | 54.30 | -28.3 % |
 | BUFx6f_ASAP7_75t_R | A->Y | fall | 94.35 | 47.89 | -49.2 % | 76.55 | 52.95 | -30.8 % |
 | BUFx8_ASAP7_75t_R | A->Y | rise | 148.30 | 71.17 | -52.0 % | 114.67 | 80.77 | -29.6 % |
@@ -132,7 +132,7 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | BUFx5_ASAP7_75t_L | A->Y | fall | 69.58 | 46.28 | -33.5 % | 66.30 | 52.17 | -21.3 % |
 | BUFx6f_ASAP7_75t_L | A->Y | rise | 54.66 | 36.46 | -33.3 % | 50.62 | 41.23 | -18.6 % |
 | BUFx6f_ASAP7_75t_L | A->Y | fall | 52.34 | 35.97 | -31.3 % | 49.66 | 39.74 | -20.0 % |
-| BUFx8_ASAP7_75t_L | A->Y | rise | 81.45 | 53.34 | -34.5 % | 75.94 | 60.79 | -19.9 % |
+| BUFx8_ASAP7_75t_L | A->Y | rise | 81.45 | 53.35 | -34.5 % | 75.94 | 60.79 | -19.9 % |
 | BUFx8_ASAP7_75t_L | A->Y | fall | 80.01 | 53.18 | -33.5 % | 76.81 | 60.30 | -21.5 % |
 | BUFx2_ASAP7_75t_SL | A->Y | rise | 47.32 | 36.00 | -23.9 % | 48.59 | 41.75 | -14.1 % |
 | BUFx2_ASAP7_75t_SL | A->Y | fall | 44.79 | 35.24 | -21.3 % | 46.03 | 39.57 | -14.0 % |
@@ -156,12 +156,12 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | NAND2xp5_ASAP7_75t_R | B->Y | fall | 75.36 | 37.77 | -49.9 % | 62.49 | 41.10 | -34.2 % |
 | INVx1_ASAP7_75t_L | A->Y | rise | 52.64 | 33.80 | -35.8 % | 48.16 | 38.63 | -19.8 % |
 | INVx1_ASAP7_75t_L | A->Y | fall | 39.62 | 28.68 | -27.6 % | 38.49 | 30.92 | -19.7 % |
-| NAND2xp5_ASAP7_75t_L | A->Y | rise | 45.20 | 29.51 | -34.7 % | 41.13 | 33.19 | -19.3 % |
-| NAND2xp5_ASAP7_75t_L | A->Y | fall | 40.06 | 27.35 | -31.7 % | 37.96 | 29.63 | -21.9 % |
+| NAND2xp5_ASAP7_75t_L | A->Y | rise | 45.20 | 29.50 | -34.7 % | 41.13 | 33.18 | -19.3 % |
+| NAND2xp5_ASAP7_75t_L | A->Y | fall | 40.06 | 27.35 | -31.7 % | 37.96 | 29.62 | -22.0 % |
 | NAND2xp5_ASAP7_75t_L | B->Y | rise | 44.42 | 28.60 | -35.6 % | 40.36 | 32.43 | -19.6 % |
 | NAND2xp5_ASAP7_75t_L | B->Y | fall | 39.99 | 27.40 | -31.5 % | 38.15 | 29.90 | -21.6 % |
 | INVx1_ASAP7_75t_SL | A->Y | rise | 35.50 | 27.07 | -23.8 % | 35.94 | 30.87 | -14.1 % |
-| INVx1_ASAP7_75t_SL | A->Y | fall | 28.37 | 23.28 | -17.9 % | 28.84 | 25.14 | -12.8 % |
+| INVx1_ASAP7_75t_SL | A->Y | fall | 28.37 | 23.28 | -17.9 % | 28.84 | 25.14 | -12.9 % |
 | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 30.90 | 23.75 | -23.1 % | 30.82 | 26.88 | -12.8 % |
 | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 26.78 | 20.98 | -21.7 % | 26.69 | 22.86 | -14.4 % |
 | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.21 | -23.2 % | 30.18 | 26.22 | -13.1 % |

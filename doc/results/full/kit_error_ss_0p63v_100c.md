@@ -1,11 +1,11 @@
 # Error against the kit's tables at ss_0p63v_100c
 
-Made by `cornerwatch histogram` from the sign-off report of the full job's buffer family and mapping cells at 0c50f12, characterised from an empty cache on 8 cores. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 9460 entries is 3.30 %. The picture is kit_error_ss_0p63v_100c.png.
+Made by `cornerwatch histogram` from the sign-off report of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 9460 entries is 3.30 %. The picture is kit_error_ss_0p63v_100c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
 | R | 3112 | 3.87 % | 3.77 % | 5.36 % | 3.41 % | 5.50 % |
-| L | 3264 | 3.04 % | 3.28 % | 4.42 % | 2.56 % | 3.56 % |
+| L | 3264 | 3.05 % | 3.28 % | 4.41 % | 2.56 % | 3.55 % |
 | SL | 3084 | 2.62 % | 2.83 % | 3.37 % | 2.03 % | 2.90 % |
 
 ## Median of each cell
@@ -13,14 +13,14 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
 | BUFx2_ASAP7_75t_L | 4.61 % | 3.90 % | 2.45 % | 4.16 % |
-| BUFx3_ASAP7_75t_L | 5.04 % | 3.64 % | 2.41 % | 4.08 % |
-| BUFx4_ASAP7_75t_L | 4.20 % | 3.73 % | 2.64 % | 4.01 % |
+| BUFx3_ASAP7_75t_L | 5.00 % | 3.65 % | 2.41 % | 4.01 % |
+| BUFx4_ASAP7_75t_L | 4.20 % | 3.75 % | 2.63 % | 4.03 % |
 | BUFx4f_ASAP7_75t_L | 4.64 % | 3.78 % | 2.45 % | 3.97 % |
 | BUFx5_ASAP7_75t_L | 4.28 % | 3.42 % | 2.44 % | 3.99 % |
 | BUFx6f_ASAP7_75t_L | 4.97 % | 3.36 % | 2.32 % | 3.79 % |
 | BUFx8_ASAP7_75t_L | 3.94 % | 3.58 % | 2.50 % | 3.81 % |
-| INVx1_ASAP7_75t_L | 1.64 % | 4.82 % | 2.65 % | 3.36 % |
-| BUFx2_ASAP7_75t_R | 4.75 % | 5.08 % | 3.41 % | 5.92 % |
+| INVx1_ASAP7_75t_L | 1.61 % | 4.78 % | 2.67 % | 3.35 % |
+| BUFx2_ASAP7_75t_R | 4.74 % | 5.08 % | 3.41 % | 5.91 % |
 | BUFx3_ASAP7_75t_R | 4.89 % | 5.31 % | 3.37 % | 5.72 % |
 | BUFx4_ASAP7_75t_R | 4.34 % | 4.52 % | 3.47 % | 5.92 % |
 | BUFx4f_ASAP7_75t_R | 4.61 % | 5.20 % | 3.33 % | 6.06 % |
@@ -45,13 +45,13 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 1176 | #################### |
-| 1 to 2 % | 1319 | ####################### |
-| 2 to 3 % | 1807 | ############################### |
-| 3 to 5 % | 2870 | ################################################## |
-| 5 to 7.5 % | 1578 | ########################### |
-| 7.5 to 10 % | 309 | ##### |
-| 10 to 15 % | 240 | #### |
-| 15 to 20 % | 84 | # |
+| 1 to 2 % | 1323 | ####################### |
+| 2 to 3 % | 1803 | ############################### |
+| 3 to 5 % | 2872 | ################################################## |
+| 5 to 7.5 % | 1577 | ########################### |
+| 7.5 to 10 % | 308 | ##### |
+| 10 to 15 % | 241 | #### |
+| 15 to 20 % | 83 | # |
 | 20 to 25 % | 32 | # |
 | 25 to 35 % | 25 |  |
 | 35 to 50 % | 10 |  |
@@ -139,13 +139,13 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 103 | #################### |
-| 1 to 2 % | 118 | ####################### |
+| 0 to 1 % | 101 | ################### |
+| 1 to 2 % | 120 | ####################### |
 | 2 to 3 % | 133 | ########################## |
 | 3 to 5 % | 259 | ################################################## |
-| 5 to 7.5 % | 93 | ################## |
-| 7.5 to 10 % | 46 | ######### |
-| 10 to 15 % | 55 | ########### |
+| 5 to 7.5 % | 94 | ################## |
+| 7.5 to 10 % | 44 | ######## |
+| 10 to 15 % | 56 | ########### |
 | 15 to 20 % | 9 | ## |
 | 20 to 25 % | 0 |  |
 | 25 to 35 % | 0 |  |
@@ -154,18 +154,18 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 ## L cell_fall
 
-816 entries, median 4.42 %.
+816 entries, median 4.41 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 55 | ########### |
+| 0 to 1 % | 54 | ########## |
 | 1 to 2 % | 67 | ############# |
-| 2 to 3 % | 113 | ###################### |
-| 3 to 5 % | 255 | ################################################## |
-| 5 to 7.5 % | 210 | ######################################### |
-| 7.5 to 10 % | 27 | ##### |
+| 2 to 3 % | 112 | ###################### |
+| 3 to 5 % | 259 | ################################################## |
+| 5 to 7.5 % | 208 | ######################################## |
+| 7.5 to 10 % | 28 | ##### |
 | 10 to 15 % | 40 | ######## |
-| 15 to 20 % | 19 | #### |
+| 15 to 20 % | 18 | ### |
 | 20 to 25 % | 14 | ### |
 | 25 to 35 % | 12 | ## |
 | 35 to 50 % | 3 | # |
@@ -177,10 +177,10 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 136 | ################# |
-| 1 to 2 % | 138 | ################# |
-| 2 to 3 % | 408 | ################################################## |
-| 3 to 5 % | 76 | ######### |
+| 0 to 1 % | 141 | ################# |
+| 1 to 2 % | 132 | ################ |
+| 2 to 3 % | 411 | ################################################## |
+| 3 to 5 % | 74 | ######### |
 | 5 to 7.5 % | 56 | ####### |
 | 7.5 to 10 % | 2 |  |
 | 10 to 15 % | 0 |  |
@@ -192,13 +192,13 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 ## L fall_transition
 
-816 entries, median 3.56 %.
+816 entries, median 3.55 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 128 | ################# |
-| 1 to 2 % | 105 | ############## |
-| 2 to 3 % | 113 | ############### |
+| 0 to 1 % | 126 | ################# |
+| 1 to 2 % | 112 | ############### |
+| 2 to 3 % | 108 | ############## |
 | 3 to 5 % | 373 | ################################################## |
 | 5 to 7.5 % | 97 | ############# |
 | 7.5 to 10 % | 0 |  |
@@ -254,9 +254,9 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 142 | ################################ |
-| 1 to 2 % | 223 | ################################################## |
-| 2 to 3 % | 225 | ################################################## |
-| 3 to 5 % | 110 | ######################## |
+| 1 to 2 % | 224 | ################################################## |
+| 2 to 3 % | 224 | ################################################## |
+| 3 to 5 % | 110 | ######################### |
 | 5 to 7.5 % | 66 | ############### |
 | 7.5 to 10 % | 5 | # |
 | 10 to 15 % | 0 |  |

@@ -1,11 +1,11 @@
 # Error against the kit's tables at tt_0p70v_25c
 
-Made by `cornerwatch histogram` from the sign-off report of the full job's buffer family and mapping cells at 0c50f12, characterised from an empty cache on 8 cores. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 9472 entries is 2.25 %. The picture is kit_error_tt_0p70v_25c.png.
+Made by `cornerwatch histogram` from the sign-off report of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 9472 entries is 2.25 %. The picture is kit_error_tt_0p70v_25c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| R | 3264 | 2.88 % | 2.94 % | 3.68 % | 2.07 % | 3.44 % |
-| L | 3288 | 2.17 % | 2.32 % | 2.84 % | 1.50 % | 2.28 % |
+| R | 3264 | 2.88 % | 2.93 % | 3.68 % | 2.07 % | 3.44 % |
+| L | 3288 | 2.17 % | 2.31 % | 2.84 % | 1.51 % | 2.28 % |
 | SL | 2920 | 1.87 % | 2.24 % | 2.05 % | 1.20 % | 1.87 % |
 
 ## Median of each cell
@@ -18,13 +18,13 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | BUFx4f_ASAP7_75t_L | 4.08 % | 2.42 % | 1.12 % | 2.44 % |
 | BUFx5_ASAP7_75t_L | 3.87 % | 2.56 % | 1.38 % | 2.37 % |
 | BUFx6f_ASAP7_75t_L | 4.03 % | 2.26 % | 1.13 % | 2.20 % |
-| BUFx8_ASAP7_75t_L | 3.44 % | 2.38 % | 1.32 % | 2.36 % |
+| BUFx8_ASAP7_75t_L | 3.43 % | 2.38 % | 1.32 % | 2.36 % |
 | INVx1_ASAP7_75t_L | 1.44 % | 3.17 % | 1.93 % | 2.41 % |
 | BUFx2_ASAP7_75t_R | 3.73 % | 3.46 % | 1.94 % | 3.49 % |
 | BUFx3_ASAP7_75t_R | 4.23 % | 3.64 % | 2.00 % | 3.51 % |
 | BUFx4_ASAP7_75t_R | 3.41 % | 3.53 % | 2.06 % | 3.70 % |
 | BUFx4f_ASAP7_75t_R | 3.76 % | 3.61 % | 1.99 % | 3.55 % |
-| BUFx5_ASAP7_75t_R | 3.01 % | 3.19 % | 1.93 % | 3.53 % |
+| BUFx5_ASAP7_75t_R | 2.98 % | 3.14 % | 1.98 % | 3.52 % |
 | BUFx6f_ASAP7_75t_R | 4.20 % | 3.39 % | 1.91 % | 3.19 % |
 | BUFx8_ASAP7_75t_R | 3.05 % | 3.41 % | 1.86 % | 3.43 % |
 | INVx1_ASAP7_75t_R | 2.44 % | 3.06 % | 2.50 % | 3.93 % |
@@ -36,7 +36,7 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | BUFx6f_ASAP7_75t_SL | 3.76 % | 0.92 % | 1.07 % | 1.88 % |
 | BUFx8_ASAP7_75t_SL | 3.08 % | 1.22 % | 1.07 % | 1.84 % |
 | INVx1_ASAP7_75t_SL | 1.31 % | 2.90 % | 3.32 % | 1.92 % |
-| NAND2xp5_ASAP7_75t_L | 1.35 % | 4.40 % | 3.01 % | 1.90 % |
+| NAND2xp5_ASAP7_75t_L | 1.36 % | 4.39 % | 3.01 % | 1.90 % |
 | NAND2xp5_ASAP7_75t_R | 2.21 % | 4.77 % | 2.42 % | 2.86 % |
 | NAND2xp5_ASAP7_75t_SL | 1.94 % | 4.15 % | 4.35 % | 1.57 % |
 
@@ -44,10 +44,10 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 1783 | ####################################### |
-| 1 to 2 % | 2303 | ################################################## |
-| 2 to 3 % | 1997 | ########################################### |
-| 3 to 5 % | 1992 | ########################################### |
+| 0 to 1 % | 1782 | ####################################### |
+| 1 to 2 % | 2306 | ################################################## |
+| 2 to 3 % | 1991 | ########################################### |
+| 3 to 5 % | 1996 | ########################################### |
 | 5 to 7.5 % | 687 | ############### |
 | 7.5 to 10 % | 286 | ###### |
 | 10 to 15 % | 247 | ##### |
@@ -59,7 +59,7 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 ## R cell_rise
 
-816 entries, median 2.94 %.
+816 entries, median 2.93 %.
 
 | error | entries | |
 |---|---|---|
@@ -83,10 +83,10 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 96 | ############## |
-| 1 to 2 % | 118 | ################# |
-| 2 to 3 % | 84 | ############ |
-| 3 to 5 % | 354 | ################################################## |
-| 5 to 7.5 % | 73 | ########## |
+| 1 to 2 % | 119 | ################# |
+| 2 to 3 % | 83 | ############ |
+| 3 to 5 % | 355 | ################################################## |
+| 5 to 7.5 % | 72 | ########## |
 | 7.5 to 10 % | 24 | ### |
 | 10 to 15 % | 33 | ##### |
 | 15 to 20 % | 22 | ### |
@@ -102,9 +102,9 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 127 | ####################### |
-| 1 to 2 % | 227 | ######################################## |
+| 1 to 2 % | 226 | ######################################## |
 | 2 to 3 % | 282 | ################################################## |
-| 3 to 5 % | 64 | ########### |
+| 3 to 5 % | 65 | ############ |
 | 5 to 7.5 % | 67 | ############ |
 | 7.5 to 10 % | 48 | ######### |
 | 10 to 15 % | 1 |  |
@@ -121,9 +121,9 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 98 | ############ |
-| 1 to 2 % | 111 | ############# |
-| 2 to 3 % | 128 | ############### |
-| 3 to 5 % | 420 | ################################################## |
+| 1 to 2 % | 112 | ############# |
+| 2 to 3 % | 125 | ############### |
+| 3 to 5 % | 422 | ################################################## |
 | 5 to 7.5 % | 56 | ####### |
 | 7.5 to 10 % | 3 |  |
 | 10 to 15 % | 0 |  |
@@ -135,15 +135,15 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 ## L cell_rise
 
-822 entries, median 2.32 %.
+822 entries, median 2.31 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 138 | #################################### |
-| 1 to 2 % | 193 | ################################################## |
-| 2 to 3 % | 162 | ########################################## |
-| 3 to 5 % | 145 | ###################################### |
-| 5 to 7.5 % | 68 | ################## |
+| 0 to 1 % | 138 | ################################### |
+| 1 to 2 % | 195 | ################################################## |
+| 2 to 3 % | 159 | ######################################### |
+| 3 to 5 % | 146 | ##################################### |
+| 5 to 7.5 % | 68 | ################# |
 | 7.5 to 10 % | 46 | ############ |
 | 10 to 15 % | 54 | ############## |
 | 15 to 20 % | 16 | #### |
@@ -173,15 +173,15 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 ## L rise_transition
 
-822 entries, median 1.50 %.
+822 entries, median 1.51 %.
 
 | error | entries | |
 |---|---|---|
 | 0 to 1 % | 221 | ############################## |
 | 1 to 2 % | 369 | ################################################## |
 | 2 to 3 % | 69 | ######### |
-| 3 to 5 % | 82 | ########### |
-| 5 to 7.5 % | 79 | ########### |
+| 3 to 5 % | 81 | ########### |
+| 5 to 7.5 % | 80 | ########### |
 | 7.5 to 10 % | 2 |  |
 | 10 to 15 % | 0 |  |
 | 15 to 20 % | 0 |  |
@@ -215,9 +215,9 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 101 | ####################### |
-| 1 to 2 % | 215 | ################################################## |
-| 2 to 3 % | 133 | ############################### |
+| 0 to 1 % | 101 | ######################## |
+| 1 to 2 % | 214 | ################################################## |
+| 2 to 3 % | 134 | ############################### |
 | 3 to 5 % | 136 | ################################ |
 | 5 to 7.5 % | 56 | ############# |
 | 7.5 to 10 % | 29 | ####### |
@@ -234,8 +234,8 @@ Made by `cornerwatch histogram` from the sign-off report of the full job's buffe
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 243 | ################################################## |
-| 1 to 2 % | 118 | ######################## |
+| 0 to 1 % | 242 | ################################################## |
+| 1 to 2 % | 119 | ######################### |
 | 2 to 3 % | 160 | ################################# |
 | 3 to 5 % | 81 | ################# |
 | 5 to 7.5 % | 18 | #### |

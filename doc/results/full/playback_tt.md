@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the full job's buffer family and mapping cells at 0c50f12, characterised from an empty cache on 8 cores. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -8,7 +8,7 @@ Made by `cornerwatch report` from the surfaces of the full job's buffer family a
 | BUFx3_ASAP7_75t_R | A->Y | positive | 480 | 0.11 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.06 | 0.08 | 0.10 | 0.11 | - | 0 | pass | passed |
 | BUFx4_ASAP7_75t_R | A->Y | positive | 480 | 0.11 | fall_transition | corner 1 (0.4 V, -40 C, 5 ps, 184.3 fF) | 0.07 | 0.06 | 0.09 | 0.11 | - | 0 | pass | passed |
 | BUFx4f_ASAP7_75t_R | A->Y | positive | 528 | 0.09 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 2.88 fF) | 0.05 | 0.07 | 0.06 | 0.09 | - | 0 | pass | passed |
-| BUFx5_ASAP7_75t_R | A->Y | positive | 480 | 0.12 | fall_transition | corner 3 (0.4 V, -40 C, 320 ps, 184.3 fF) | 0.11 | 0.12 | 0.10 | 0.12 | - | 0 | pass | passed |
+| BUFx5_ASAP7_75t_R | A->Y | positive | 576 | 0.10 | cell_fall | corner 3 (0.4 V, -40 C, 320 ps, 184.3 fF) | 0.09 | 0.10 | 0.07 | 0.09 | - | 0 | pass | passed |
 | BUFx6f_ASAP7_75t_R | A->Y | positive | 528 | 0.14 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 2.88 fF) | 0.09 | 0.09 | 0.14 | 0.14 | - | 0 | pass | passed |
 | BUFx8_ASAP7_75t_R | A->Y | positive | 432 | 0.13 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 5.76 fF) | 0.09 | 0.09 | 0.10 | 0.13 | - | 0 | pass | passed |
 | BUFx2_ASAP7_75t_L | A->Y | positive | 384 | 0.09 | fall_transition | sobol 34 (0.539 V, 109.7 C, 42.51 ps, 1.563 fF) | 0.06 | 0.06 | 0.07 | 0.09 | - | 0 | pass | passed |
@@ -29,7 +29,7 @@ Made by `cornerwatch report` from the surfaces of the full job's buffer family a
 | NAND2xp5_ASAP7_75t_R | A->Y | negative | 640 | 0.18 | rise_transition | sobol 2 (0.733 V, 115 C, 136.7 ps, 4.357 fF) | 0.15 | 0.08 | 0.18 | 0.12 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_R | B->Y | negative | 640 | 0.17 | cell_rise | sobol 34 (0.618 V, 53.14 C, 190.8 ps, 4.414 fF) | 0.17 | 0.15 | 0.16 | 0.13 | - | 0 | pass | passed |
 | INVx1_ASAP7_75t_L | A->Y | negative | 528 | 0.13 | rise_transition | sobol 45 (0.678 V, 69.88 C, 92.09 ps, 3.182 fF) | 0.12 | 0.10 | 0.13 | 0.12 | - | 0 | pass | passed |
-| NAND2xp5_ASAP7_75t_L | A->Y | negative | 576 | 0.23 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.11 | 0.12 | 0.20 | 0.23 | DR-33b 0.06 | 0 | pass | passed |
+| NAND2xp5_ASAP7_75t_L | A->Y | negative | 576 | 0.23 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.13 | 0.16 | 0.23 | DR-33b 0.06 | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_L | B->Y | negative | 528 | 0.22 | rise_transition | sobol 35 (0.599 V, 112.4 C, 59.87 ps, 0.8681 fF) | 0.11 | 0.08 | 0.22 | 0.16 | DR-33b 0.08 | 0 | pass | passed |
 | INVx1_ASAP7_75t_SL | A->Y | negative | 432 | 0.14 | cell_fall | sobol 29 (0.554 V, 52.88 C, 24.11 ps, 11.81 fF) | 0.08 | 0.14 | 0.12 | 0.11 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | A->Y | negative | 528 | 0.18 | fall_transition | sobol 43 (0.75 V, 97.54 C, 210.3 ps, 0.5534 fF) | 0.07 | 0.11 | 0.12 | 0.18 | - | 0 | pass | passed |
@@ -45,7 +45,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | BUFx3_ASAP7_75t_R | A | 480 | 7 | 0.26, 0.33 | none | none |
 | BUFx4_ASAP7_75t_R | A | 480 | 7 | 0.31, 0.32 | none | none |
 | BUFx4f_ASAP7_75t_R | A | 528 | 8 | 0.25, 0.29 | none | none |
-| BUFx5_ASAP7_75t_R | A | 480 | 7 | 0.38, 0.27 | none | none |
+| BUFx5_ASAP7_75t_R | A | 576 | 9 | 0.33, 0.21 | none | none |
 | BUFx6f_ASAP7_75t_R | A | 528 | 8 | 0.27, 0.20 | none | none |
 | BUFx8_ASAP7_75t_R | A | 432 | 6 | 0.29, 0.28 | none | none |
 | BUFx2_ASAP7_75t_L | A | 384 | 5 | 0.38, 0.16 | none | none |
@@ -66,7 +66,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | NAND2xp5_ASAP7_75t_R | A | 640 | 11 | 0.36, 0.20 | B1 | none |
 | NAND2xp5_ASAP7_75t_R | B | 640 | 11 | 0.23, 0.22 | A1 | none |
 | INVx1_ASAP7_75t_L | A | 528 | 8 | 0.31, 0.24 | none | none |
-| NAND2xp5_ASAP7_75t_L | A | 576 | 9 | 0.28, 0.25 | B1 | none |
+| NAND2xp5_ASAP7_75t_L | A | 576 | 9 | 0.28, 0.23 | B1 | none |
 | NAND2xp5_ASAP7_75t_L | B | 528 | 8 | 0.30, 0.24 | A1 | none |
 | INVx1_ASAP7_75t_SL | A | 432 | 6 | 0.33, 0.39 | none | none |
 | NAND2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.26, 0.24 | B1 | none |
@@ -76,3 +76,37 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
+
+## Sources
+
+Each cell's surfaces come from `build/surfaces/` where it holds them, and from the committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run that made the surfaces, against this machine's.
+
+| cell | process | source | run | commit | inputs that differ from this machine |
+|---|---|---|---|---|---|
+| BUFx2_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx2_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx3_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx4_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx4f_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx5_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx6f_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx8_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx2_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx3_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx4_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx4f_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx5_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx6f_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx8_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx2_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx3_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx4_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx4f_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx5_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx6f_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx8_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/INVx1_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/NAND2xp5_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/INVx1_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/NAND2xp5_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/INVx1_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/NAND2xp5_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
