@@ -498,8 +498,8 @@ written from the run's surfaces 344.955 and 286.317 ps, and a plain deck on 7nm_
 files) in 11 s: 718,267 bytes on TT, 670,787 on SS and 669,900 on FF, 2,058,954 in all, between
 17,391 and 58,740 bytes a file (`doc/results/full/baseline.md`). Every surface stayed in float32:
 rebuilt from the files, the tables of the five corners differ from those of the run's surfaces by
-at most 5.75e-4 ps and 4.8e-6 relative. In the clean-clone CI run of this change the twelve TT
-cells of the CI sample gave at most 4.87e-4 ps. Fitted to the sizes of these files and of the CI
+at most 5.75e-4 ps and 4.8e-6 relative. In the clean-clone CI run of d6e97ea the twelve TT
+cells of the CI sample gave at most 4.87e-4 ps and the nine SS and FF cells 1.04e-4 ps. Fitted to the sizes of these files and of the CI
 sample's, a file takes about 4.1 kB and 11.2 bytes a fitted point of each surface (within 16 % on
 every file), so the whole set of 57 cells is estimated at 1.1 MB a model file at the 432 points
 a pin that the full job's pins took at the median so far, and 1.6 MB at the cap of 640.
@@ -557,25 +557,36 @@ tests took 106 s, against 22 s before the Dask tests (48 s alone on 2 cores, a c
 worker processes) and the chain's ngspice tests (33 s) came in. The run of 1058100, before the
 chain, took 23 min 35 s.
 
-| stage | wall time at 72f2ff2 | at 1058100 |
-|---|---|---|
-| install | 33 s | 34 s |
-| tests | 106 s | 74 s |
-| check-netlists | 0 s | 1 s |
-| characterise | 667 s | 665 s |
-| liberty | 8 s | 6 s |
-| report | 1 s | 1 s |
-| signoff (faults included) | 77 s | 72 s |
-| paths | 63 s | - |
-| map | 2 s | 2 s |
-| histogram | 1 s | 1 s |
-| inversion | 142 s | 156 s |
-| characterise-ffss | 394 s | 388 s |
-| liberty-ffss | 6 s | 6 s |
-| report-ffss | 1 s | 1 s |
-| signoff-ffss | 4 s | 4 s |
-| map-ffss | 1 s | 2 s |
-| histogram-ffss | 2 s | 2 s |
+The clean-clone `.ci/run` of d6e97ea (2026-12-21, with the baseline stages) gave the same
+playback, kit error and path figures as that of 72f2ff2, and both sign-offs ended SIGNOFF PASS,
+but it took 52 min 21 s on the host of that session. There the CI characterisation on TT took
+0.79 core-hours for the same 12,210 points that took 0.36 at 1058100, while `make bench` gave
+0.168 s a BUFx2 point of bare ngspice (0.15 s in the facts of the architecture) and one kernel
+search at 320 points took 5.8 s (1.5 to 5 s before), so the fits ran about twice as long. The two
+baseline stages took 7 s together and the baseline tests about 30 s. The goal of 40 minutes
+stands in `signoff/pending` as `release1:perf:ci-time`.
+
+| stage | wall time at d6e97ea | at 72f2ff2 | at 1058100 |
+|---|---|---|---|
+| install | 37 s | 33 s | 34 s |
+| tests | 240 s | 106 s | 74 s |
+| check-netlists | 1 s | 0 s | 1 s |
+| characterise | 1453 s | 667 s | 665 s |
+| liberty | 20 s | 8 s | 6 s |
+| baseline | 4 s | - | - |
+| report | 2 s | 1 s | 1 s |
+| signoff (faults included) | 148 s | 77 s | 72 s |
+| paths | 138 s | 63 s | - |
+| map | 6 s | 2 s | 2 s |
+| histogram | 3 s | 1 s | 1 s |
+| inversion | 317 s | 142 s | 156 s |
+| characterise-ffss | 740 s | 394 s | 388 s |
+| liberty-ffss | 11 s | 6 s | 6 s |
+| baseline-ffss | 3 s | - | - |
+| report-ffss | 2 s | 1 s | 1 s |
+| signoff-ffss | 8 s | 4 s | 4 s |
+| map-ffss | 4 s | 1 s | 2 s |
+| histogram-ffss | 3 s | 2 s | 2 s |
 
 ### Inversion map
 
