@@ -137,6 +137,13 @@ def test_agreement_limits(tmp_path):
     assert judge(100.0, 100.0011) == []
     assert judge(100.0, 100.011) == ["A->Y/cell_fall"]
 
+    print("baseline: the largest difference is reported whichever surface holds it")
+    for first, second in ((0.0005, 0.0008), (0.0008, 0.0005)):
+        original = {f"A->Y/{q}": Fixed(10.0) for q in QUANTITIES}
+        rebuilt = dict(original, **{"A->Y/cell_rise": Fixed(10.0 + first), "A->Y/cell_fall": Fixed(10.0 + second)})
+        worst_ps, worst_relative, past = misses(original, rebuilt, metadata, [], corners)
+        assert past == [] and worst_ps == pytest.approx(0.0008) and worst_relative == pytest.approx(0.00008)
+
 
 def test_surface_past_the_agreement_is_kept_in_float64(tmp_path, places, no_capacitance_runs, monkeypatch):
     print("baseline: with no difference allowed, every surface is widened and still read back")
@@ -163,6 +170,11 @@ def test_writer_needs_the_run_liberty(tmp_path):
     build = tmp_path / "build"
     write_surfaces(build, "tt")
     with pytest.raises(CornerwatchError, match="run the liberty stage of the job first"):
+        write_baselines(job(), CORNERS[:2], build, tmp_path / "baselines")
+    print("baseline: a garbled record of the written libraries is refused")
+    (build / "lib" / "probe").mkdir(parents=True)
+    (build / "lib" / "probe" / "cells.json").write_text('{"cornerwatch_R_tt_0p70v_25c": ')
+    with pytest.raises(CornerwatchError, match="garbled record of the written libraries"):
         write_baselines(job(), CORNERS[:2], build, tmp_path / "baselines")
 
 

@@ -305,7 +305,12 @@ SOURCE_HEADER = ["cell", "process", "source", "run", "commit", "inputs that diff
 # Writing
 
 def liberty_records(set_name, build=kit.BUILD):
-    path = Path(build) / "lib" / set_name / RECORD_FILE
+    return read_records(Path(build) / "lib" / set_name / RECORD_FILE)
+
+
+def read_records(path):
+    """The liberty stage's record of each written cell's source, grids and pin capacitance, by library."""
+    path = Path(path)
     if not path.is_file():
         raise CornerwatchError(f"{path}: no record of the written libraries; run the liberty stage of the job first")
     try:

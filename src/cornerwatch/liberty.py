@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, kitlib
-from .baseline import RECORD_FILE, require_cell_surfaces
+from .baseline import RECORD_FILE, read_records, require_cell_surfaces
 from .characterise import QUANTITIES, kit_estimates
 from .config import load_domain
 from .errors import CornerwatchError
@@ -433,7 +433,7 @@ def sdf_condition(when):
 def record_cells(path, library, models):
     """Keep the source, grids and pin capacitance of each written cell, one file a set."""
     path = Path(path)
-    records = json.loads(path.read_text()) if path.is_file() else {}
+    records = read_records(path) if path.is_file() else {}
     records[library] = {model.name: {
         "kind": model.source.kind, "run": model.source.run, "path": str(model.source.path),
         "grids": {arc["name"]: [list(index_1), list(index_2)] for arc, index_1, index_2, _, _ in model.timing},
