@@ -194,10 +194,13 @@ def rebuild_surface(path, arrays, meta, number):
     return surface
 
 
-def read_baseline(path):
-    """A baseline file as (surfaces by name, metadata); any fault stops with the file and the field."""
-    path = Path(path)
+def read_baseline(path, named=None):
+    """A baseline file as (surfaces by name, metadata); any fault stops with the file and the field.
+
+    named is the file's final path where it is read under a temporary name, for its checks and messages.
+    """
     arrays = load_arrays(path)
+    path = Path(named or path)
     meta = read_meta(path, arrays)
     check_names(path, meta)
     surfaces = {}
@@ -471,7 +474,7 @@ def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, r
     for _ in range(3):
         np.savez_compressed(temporary, **pack(set_name, metadata, surfaces, pins, owner, inputs, indices,
                                               grids, capacitance, wide))
-        rebuilt, _ = read_baseline_as(temporary, path)
+        rebuilt, _ = read_baseline(temporary, named=path)
         worst_ps, worst_relative, past = misses(surfaces, rebuilt, metadata, grids, corners)
         if not past:
             break
@@ -488,16 +491,6 @@ def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, r
     points = {pin: len(inputs[number]) for number, pin in enumerate(pins)}
     return Written(cell, process, path, path.stat().st_size, worst_ps, worst_relative,
                    sorted(name for kind, name in wide if kind == "surface"), points)
-
-
-def read_baseline_as(temporary, final):
-    """Read a file written under a temporary name with the checks of its final name."""
-    arrays = load_arrays(temporary)
-    meta = read_meta(final, arrays)
-    check_names(final, meta)
-    surfaces = {entry["name"]: rebuild_surface(final, arrays, meta, number)
-                for number, entry in enumerate(meta["surfaces"])}
-    return surfaces, meta
 
 
 def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last characterisation"):
