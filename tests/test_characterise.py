@@ -5,7 +5,7 @@ import pytest
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
     CANDIDATES, QUANTITIES, arc_value, batch_error, kept_states, record_cost, stops, first_estimates, needs_search, new_design, playback_entry, sessions_for,
-    stale, state_key, within_coverage,
+    slowest_where, stale, state_key, within_coverage,
 )
 from cornerwatch.config import Domain
 from cornerwatch.logic import find_arcs, truth_table
@@ -351,6 +351,50 @@ def test_pruning_keeps_a_state_with_a_failed_point():
     design.measured[1][second] = {"failed": "no crossing"}
     print("pruning: a state far under the slowest but failed at one point is kept")
     assert kept_states(design, range(2)) == [first, second]
+
+
+# Where each side state is the slowest
+
+def test_slowest_where_in_both_orders():
+    # Point 0 at 0.5 V: first state slower; point 1 at 0.8 V: second state slower; then swapped
+    for values, states in ((((100.0, 50.0), (40.0, 60.0)), (0, 1)), (((50.0, 100.0), (60.0, 40.0)), (1, 0))):
+        design, first, second = majority_design(list(values))
+        design.points = [(0.5, -40.0, 10.0, 1.0), (0.8, 125.0, 200.0, 8.0)]
+        summary = slowest_where(design.arcs[0], design.points, design.measured)
+        at_low = state_key((first, second)[states[0]])
+        at_high = state_key((first, second)[states[1]])
+        print(f"slowest state: values {values} give {at_low} at 0.5 V and {at_high} at 0.8 V")
+        assert summary["cell_rise"][at_low] == {"count": 1, "v": [0.5, 0.5, 0.5], "t": [-40.0, -40.0, -40.0],
+                                                "slew": [10.0, 10.0, 10.0], "load": [1.0, 1.0, 1.0]}
+        assert summary["cell_rise"][at_high]["v"] == [0.8, 0.8, 0.8]
+
+
+def test_slowest_where_gives_range_and_median():
+    design, first, second = majority_design([(100.0, 50.0), (90.0, 50.0), (80.0, 50.0)])
+    design.points = [(0.4, 0.0, 5.0, 1.0), (0.6, 25.0, 20.0, 2.0), (0.9, 125.0, 320.0, 4.0)]
+    entry = slowest_where(design.arcs[0], design.points, design.measured)["fall_transition"]
+    print(f"slowest state: one state slowest at three points gives {entry}")
+    assert list(entry) == [state_key(first)]
+    assert entry[state_key(first)]["t"] == [0.0, 25.0, 125.0]
+    assert entry[state_key(first)]["slew"] == [5.0, 20.0, 320.0]
+
+
+def test_slowest_where_skips_failed_and_missing_states():
+    design, first, second = majority_design([(100.0, 50.0), (40.0, 60.0), (40.0, 60.0)])
+    design.measured[1][first] = {"failed": "no crossing"}
+    del design.measured[2][first]
+    summary = slowest_where(design.arcs[0], design.points, design.measured)
+    print(f"slowest state: a failed and a missing state leave one point: {summary['cell_fall']}")
+    assert summary["cell_fall"] == {state_key(first): summary["cell_fall"][state_key(first)]}
+    assert summary["cell_fall"][state_key(first)]["count"] == 1
+
+
+def test_slowest_where_garbled_result_fails():
+    design, first, second = majority_design([(100.0, 50.0)])
+    del design.measured[0][second]["Y"]["rise_delay"]
+    print("slowest state: a result without its delay fails")
+    with pytest.raises(KeyError):
+        slowest_where(design.arcs[0], design.points, design.measured)
 
 
 # Cost table

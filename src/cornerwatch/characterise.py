@@ -122,6 +122,7 @@ class PinDesign:
     kept: list = None                  # side states of the later rounds; every state until the first design is judged
     batch: list = field(default_factory=list)      # indices of the last round's points
     batch_errors: list = field(default_factory=list)
+    slowest: dict = field(default_factory=dict)   # arc name -> slowest_where summary
 
     @property
     def seed(self):
@@ -376,6 +377,33 @@ def playback_entry(arc, surfaces, points, measured, names, cases=()):
     return entry
 
 
+AXES = ("v", "t", "slew", "load")
+
+
+def slowest_where(arc, points, measured):
+    """Per quantity, the side states of the arc that are the slowest somewhere, with where.
+
+    Only points at which every side state of the arc was simulated and none failed take part. Each
+    state slowest at some point gets its count of points and the least, median and greatest of
+    each axis over them; a state slowest nowhere is absent.
+    """
+    summary = {}
+    for quantity in QUANTITIES:
+        where = {}
+        for point, results in zip(points, measured):
+            states = [results.get(state) for state in arc.side_states]
+            if any(state is None or "failed" in state for state in states):
+                continue
+            values = [state[arc.output][MEASURED[quantity]] for state in states]
+            where.setdefault(state_key(arc.side_states[int(np.argmax(values))]), []).append(point)
+        summary[quantity] = {
+            state: {"count": len(found),
+                    **{axis: [float(np.min(column)), float(np.median(column)), float(np.max(column))]
+                       for axis, column in zip(AXES, np.array(found, dtype=float).T)}}
+            for state, found in where.items()}
+    return summary
+
+
 def playback_cases(cell, path=None):
     data = read_toml(path or CONFIG / "playback.toml")
     rows = []
@@ -551,6 +579,10 @@ class Characteriser:
             design.playback = {arc.name: playback_entry(arc, design.surfaces, holder.points, holder.measured,
                                                         names, cases)
                                for arc in design.arcs}
+            # The first design and playback simulate every side state
+            design.slowest = {arc.name: slowest_where(arc, design.points[:design.first] + list(holder.points),
+                                                      design.measured[:design.first] + list(holder.measured))
+                              for arc in design.arcs}
 
     def fine_step(self, designs):
         """Rerun one point an arc at a 0.1 ps maximum step and compare."""
@@ -616,6 +648,7 @@ class Characteriser:
                                  "t": [float(fitted[:, 1].min()), float(fitted[:, 1].max())]},
                     "failed_points": sum(1 for m in design.measured if any("failed" in r for r in m.values())),
                     "playback": playback, "fine_step": fine,
+                    "slowest": design.slowest.get(arc.name, {}),
                     "status": "missed" if reasons else "passed", "reasons": reasons,
                 })
         failures = [{"pin": session.pin, "state": session.state_name,
