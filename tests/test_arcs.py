@@ -143,6 +143,50 @@ def test_cell_arcs_majority(isolated):
         assert sorted(tuple(value for _, value in state) for state in arc.side_states) == [(0, 1), (1, 0)]
 
 
+@pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL"])
+def test_aoi22_a1_states_from_the_truth_table(isolated, cell):
+    """The when-free A1 arc holds exactly the side states with A2 high and B1, B2 not both high,
+    and the first design puts every one of them on every point."""
+    from cornerwatch.characterise import first_design, new_design
+    from cornerwatch.config import load_domain
+    from cornerwatch.kitlib import index_grid
+    inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
+    (arc,) = [arc for arc in found if arc.related_pin == "A1"]
+    states = sorted(tuple(sorted(state)) for state in arc.side_states)
+    expected = sorted(tuple(sorted((("A2", 1), ("B1", b1), ("B2", b2)))) for b1, b2 in ((0, 0), (0, 1), (1, 0)))
+    print(f"arcs: {cell} A1->Y is {arc.sense} without when over {states}")
+    assert (arc.sense, arc.when, states) == (NEGATIVE, None, expected)
+    index_1, index_2 = index_grid(cell)
+    design = new_design(cell, "tt", "A1", [arc], inputs, outputs, table, load_domain(index_2[0], index_2[-1]))
+    sessions, owners = first_design(design, {"first": 8})
+    for state in arc.side_states:
+        simulated = sorted(i for owner, members in owners if owner == state for i in members)
+        assert simulated == list(range(design.first)), f"{cell}: side state {state} not on every first-design point"
+    assert {session.state for session in sessions} == set(arc.side_states)
+
+
+@pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL"])
+def test_aoi22_netlist_missing_from_the_kit(tmp_path, monkeypatch, cell):
+    """A kit .sp file without the cell's subcircuit stops with the cell's name."""
+    source = kit.netlist_file(kit.flavour_of(cell))
+    folder = tmp_path / "nokit"
+    folder.mkdir()
+    kept, skipping = [], False
+    for line in source.read_text().splitlines(keepends=True):
+        fields = line.split()
+        if fields[:2] == [".SUBCKT", cell] or fields[:2] == [".subckt", cell]:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and fields[:1] and fields[0].lower() == ".ends":
+            skipping = False
+    (folder / source.name).write_text("".join(kept))
+    monkeypatch.setattr(kit, "NETLIST_DIR", folder)
+    print(f"arcs: a kit netlist file without {cell} stops the cell with its name")
+    with pytest.raises(CornerwatchError, match=f"unknown cell {cell}: not in {folder / source.name}"):
+        kit.prepare(cell, build=tmp_path / "build")
+
+
 def test_truth_table_cached(tmp_path):
     print("arcs: a second DC table comes from the cache")
     first = arcs.truth_table(BUFFER, cache_folder=tmp_path / "cache", runs=tmp_path / "runs")

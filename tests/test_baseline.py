@@ -440,13 +440,23 @@ def full_cells():
 
 @pytest.mark.parametrize("process", ["tt", "ss", "ff"])
 def test_committed_whole_set_files_load(process):
+    from cornerwatch.report import pending_rows
     full = load_job(ROOT / "config" / "full.toml")
     cells = full_cells()
+    pending = pending_rows()
     print(f"baseline: {len(cells)} cells signed off in the whole set, each with a committed file on {process}")
     for cell in cells:
         path = baseline_path(cell, process, "full", BASELINES)
         surfaces, meta = read_baseline(path)
         assert meta["process"] == process and meta["budget"] == full["budget"]
-        assert len(surfaces) == 4 * len(meta["arcs"]) and all(arc["status"] == "passed" for arc in meta["arcs"])
-        assert {entry["corner"] for entry in meta["capacitance"]} == {
-            name for name in full["corners"] if corner_by_name(name).process == process}
+        assert len(surfaces) == 4 * len(meta["arcs"])
+        corners = {name for name in full["corners"] if corner_by_name(name).process == process}
+        if not all(arc["status"] == "passed" for arc in meta["arcs"]):
+            # A signed-off cell with a missed arc on this process is left out at each of its corners, by name,
+            # and no library of those corners measured its pins
+            missing = [name for name in sorted(corners)
+                       if f"cornerwatch_full:liberty:{cell}/{name}/present" not in pending]
+            assert not missing, f"{cell} has a missed arc on {process} but no pending row at {missing}"
+            print(f"baseline: {cell} has a missed arc on {process} and stands in signoff/pending at its corners")
+            corners = set()
+        assert {entry["corner"] for entry in meta["capacitance"]} == corners

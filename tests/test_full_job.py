@@ -93,25 +93,37 @@ SAMPLE = ROOT / "lib" / "full" / "cornerwatch_R_tt_0p70v_25c.lib"
 BIG_BUFFER = "BUFx8_ASAP7_75t_R"
 
 
-def plain_delays(folder, vdd, temp, slew, load, process="tt"):
-    """Rise and fall delay of BUFx8 R in a deck of its own, with ngspice's .meas at 50 % of the supply."""
+def plain_delays(folder, vdd, temp, slew, load, process="tt", cell=BIG_BUFFER, related="A", held=None,
+                 positive=True):
+    """Output rise and fall delay of a kit cell in a deck of its own, with ngspice's .meas at 50 % of the
+    supply: the related pin rises then falls, the other inputs held at the given levels (1 high, 0 low).
+    positive says whether the output follows the related pin (a buffer) or inverts it (AOI22)."""
+    held = held or {}
+    ports = kit.cell_ports(cell)
+    inputs = [port for port in ports if port not in ("VSS", "VDD", "Y")]
+    assert set(inputs) == {related, *held}, f"{cell}: ports {ports}, related {related}, held {held}"
     ramp = slew / 0.8
     fall = 5.0 + ramp + 1500.0
     stop = fall + ramp + 1500.0
     half = vdd / 2
-    deck = f"""* BUFx8 R plain delay check
+    sources = "\n".join(f"V{pin} {pin} 0 {vdd if level else 0}" for pin, level in held.items())
+    # The output rises on the input's rising edge when the arc is positive, on its falling edge otherwise
+    edges = {"rise": "RISE" if positive else "FALL", "fall": "FALL" if positive else "RISE"}
+    measures = "\n".join(f".meas tran {edge}_delay TRIG v({related}) VAL={half} {edges[edge]}=1 "
+                         f"TARG v(Y) VAL={half} {edge.upper()}=1" for edge in ("rise", "fall"))
+    deck = f"""* {cell} plain delay check
 .include "{kit.model_file(process)}"
-.include "{kit.prepare(BIG_BUFFER)}"
+.include "{kit.prepare(cell)}"
 .option itl1=1000
 .temp {temp}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VA A 0 PWL(0 0 5p 0 {5.0 + ramp}p {vdd} {fall}p {vdd} {fall + ramp}p 0)
-X1 VSS VDD A Y {BIG_BUFFER}
+V{related} {related} 0 PWL(0 0 5p 0 {5.0 + ramp}p {vdd} {fall}p {vdd} {fall + ramp}p 0)
+{sources}
+X1 {" ".join(ports)} {cell}
 CL Y 0 {load}f
 .tran 0.25p {stop}p 0 0.25p
-.meas tran rise_delay TRIG v(A) VAL={half} RISE=1 TARG v(Y) VAL={half} RISE=1
-.meas tran fall_delay TRIG v(A) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=1
+{measures}
 .end
 """
     (folder / "plain.sp").write_text(deck)
@@ -121,6 +133,9 @@ CL Y 0 {load}f
     values = {name: float(value) * 1e12 for name, value in re.findall(r"^(\w+_delay)\s*=\s*(\S+)", run.stdout, re.M)}
     assert set(values) == {"rise_delay", "fall_delay"}, run.stdout[-2000:]
     return values
+
+
+
 
 
 def within_bound(table, simulated):
@@ -187,3 +202,59 @@ def test_bufx8_entry_from_the_baseline(tmp_path):
     assert not within_bound(fall[i, j], hand["rise_delay"])
     assert not within_bound(2 * rise[i, j], hand["rise_delay"])
     assert not within_bound(2 * fall[i, j], hand["fall_delay"])
+
+
+# AOI22x1 SL at ss_0p63v_100c: the table entry against a plain deck on each side state of A1
+
+AOI22 = "AOI22x1_ASAP7_75t_SL"
+# A1 toggles Y where A2 is high and B1, B2 are not both high
+A1_STATES = ({"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0})
+
+
+def a1_entry_and_plain_decks(tmp_path, cell, corner_name, i, j):
+    """The baseline's A1->Y delays at table entry (i, j) of a corner, and a plain deck on each side state of A1."""
+    from cornerwatch.liberty import cell_model
+    corner = corner_by_name(corner_name)
+    model, missed = cell_model(cell, corner, tmp_path, "full", BUDGET)
+    assert not missed and model.source.kind == "baseline"
+    (arc, index_1, index_2, tables, _) = [entry for entry in model.timing if entry[0]["related_pin"] == "A1"][0]
+    slew, load = index_1[i], index_2[j]
+    table = {edge: tables[f"cell_{edge}"][i, j] for edge in ("rise", "fall")}
+    states = []
+    for k, held in enumerate(A1_STATES):
+        folder = tmp_path / f"state{k}"
+        folder.mkdir()
+        states.append(plain_delays(folder, corner.vdd, corner.temp, slew, load, corner.process, cell, "A1", held,
+                                   positive=False))
+    print(f"full job: {cell} A1->Y at {corner.name}, {slew:g} ps and {load:g} fF: table rise {table['rise']:.3f} ps, "
+          f"fall {table['fall']:.3f} ps")
+    for held, delays in zip(A1_STATES, states):
+        print(f"full job: plain deck with {held}: rise {delays['rise_delay']:.3f} ps, fall {delays['fall_delay']:.3f} ps")
+    return table, states
+
+
+def check_holds_the_slowest(table, states):
+    for edge in ("rise", "fall"):
+        values = [delays[f"{edge}_delay"] for delays in states]
+        slowest = max(values)
+        # The table holds the slowest state, and lies above no state by less than the bound
+        assert within_bound(table[edge], slowest), edge
+        assert all(table[edge] >= value - max(0.05 * value, 2.0) for value in values), edge
+        other = "fall" if edge == "rise" else "rise"
+        assert not within_bound(table[edge], max(delays[f"{other}_delay"] for delays in states)), edge
+        assert not within_bound(2 * table[edge], slowest), edge
+    # On the rising output the state with both B pull-ups on is fast, past the bound: the table is not that state
+    rises = [delays["rise_delay"] for delays in states]
+    assert not within_bound(table["rise"], rises[0])
+    assert rises[0] == min(rises)
+
+
+def test_aoi22x1_sl_entry_holds_the_slowest_side_state(tmp_path):
+    # The middle entry of the stored 7 x 7 grid
+    check_holds_the_slowest(*a1_entry_and_plain_decks(tmp_path, AOI22, "ss_0p63v_100c", 3, 3))
+
+
+def test_aoi22x1_r_cold_entry_against_plain_decks(tmp_path):
+    """Stands in for the sign-off's logic and arcs checks of AOI22x1 R at tt_0p45v_m40c, whose deck finds no
+    operating point with every input low (signoff/pending); the A1 side states converge in a plain deck."""
+    check_holds_the_slowest(*a1_entry_and_plain_decks(tmp_path, "AOI22x1_ASAP7_75t_R", "tt_0p45v_m40c", 3, 3))

@@ -13,7 +13,7 @@ from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.inversion import (
     AGREE_MV, CHECK_RELTOL, CHECK_STEP_PS, COLD, HOT, LINE_SLEW, RELTOL, STEP_CHECK_MV, STEP_PS, V_HIGH, V_LOW,
-    Bisection, Root, Runner, arc_edges, build_map, check_pending, flavour_largest, judge, line_spline,
+    NUDGES, ArcEdge, Bisection, Root, Runner, arc_edges, build_map, refine_lines, check_pending, flavour_largest, judge, line_spline,
     linear_derate, roots_of, sign_changes, sign_table, supply_grid, surface_roots,
 )
 
@@ -135,6 +135,65 @@ def test_bisection_whose_trials_all_fail():
 
 
 # Limits and picks
+
+# Line refinement where a run fails
+
+def cold_delay(v):
+    return 100.0 * np.exp(-5.0 * (v - 0.5))
+
+
+def hot_delay(v):
+    # g = hot - cold crosses zero at 0.55 V, 20 ps a volt
+    return cold_delay(v) + 20.0 * (v - 0.55)
+
+
+class FailingRunner:
+    """Stands in for the ngspice runner: exact delays, except where fails(call number, V) says the run failed."""
+
+    def __init__(self, fails):
+        self.fails, self.calls = fails, []
+
+    def run(self, requests):
+        values = {}
+        for item, v in requests:
+            self.calls.append(v)
+            if self.fails(len(self.calls), v):
+                values[item.name, round(v, 6)] = (np.nan, np.nan, np.nan)
+            else:
+                values[item.name, round(v, 6)] = (hot_delay(v) - cold_delay(v), hot_delay(v), cold_delay(v))
+        return values
+
+
+def line_item():
+    item = ArcEdge("AOI22x1_ASAP7_75t_R", SimpleNamespace(name="A1->Y"), "rise", None, 5.76)
+    for v in (0.40, 0.45, 0.50, 0.60, 0.70, 0.80):
+        item.samples[v, HOT], item.samples[v, COLD] = hot_delay(v), cold_delay(v)
+    volts, g = item.g_samples()
+    item.roots = [Root(a, b, first=(a, b)) for a, b in sign_changes(volts, g)]
+    assert [(root.low, root.high) for root in item.roots] == [(0.50, 0.60)]
+    return item
+
+
+def test_refinement_run_that_fails_moves_off_the_root():
+    item = line_item()
+    runner = FailingRunner(lambda call, v: call == 1)
+    refine_lines([item], runner)
+    (root,) = item.roots
+    print(f"inversion: a failed refinement at {runner.calls[0]:.4f} V is tried again at {runner.calls[1]:.4f} V; "
+          f"root {root.line:.5f} V, {root.refine_mv:.3f} mV")
+    assert runner.calls[1] == pytest.approx(runner.calls[0] + NUDGES[1] * 0.10, abs=1e-3)
+    assert root.passed and root.line == pytest.approx(0.55, abs=1e-3)
+
+
+def test_refinement_whose_runs_all_fail_is_a_miss():
+    item = line_item()
+    runner = FailingRunner(lambda call, v: True)
+    refine_lines([item], runner)
+    (root,) = item.roots
+    print(f"inversion: {len(runner.calls)} failed refinement runs give {root.reasons}")
+    assert len(runner.calls) == len(NUDGES)
+    assert not root.passed and "line refinement runs near" in root.reasons[0]
+
 
 @pytest.mark.parametrize("agree, step, reasons", [
     (AGREE_MV - 0.1, STEP_CHECK_MV - 0.1, 0),

@@ -54,3 +54,54 @@ def test_arc_key_names_the_process():
     assert len(check_pending("ci_ffss", missed, tt_row)) == 2
     # A row of the set ci does not stand for the set ci_ffss, nor the other way round
     assert check_pending("ci", {}, {"playback:ci_ffss/ss/X/A->Y": "worst 0.7"}) == []
+
+
+# Slowest side state
+
+def slowest_metadata(counts, states=("A21B20B10", "A21B21B10", "A21B20B11")):
+    """An AOI22 A1 arc whose cell_rise has the given count per state (0: slowest nowhere)."""
+    def entry(count, v):
+        return {"count": count, "v": [v, v, v], "t": [25.0, 25.0, 25.0], "slew": [20.0, 20.0, 20.0],
+                "load": [1.0, 1.0, 1.0]}
+    summary = {quantity: {} for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    summary["cell_rise"] = {state: entry(count, 0.4 + 0.1 * k)
+                            for k, (state, count) in enumerate(zip(states, counts)) if count}
+    return {"arcs": [{"name": "A1->Y", "side_states": list(states), "slowest": summary}]}
+
+
+def rows_of(monkeypatch, metadata):
+    from cornerwatch import report
+    monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: metadata)
+    return report.slowest_rows({"set": "full"}, ["AOI22xp5_ASAP7_75t_R"], "tt", None)
+
+
+def test_slowest_states_ranked_in_both_orders(monkeypatch):
+    for counts, first in (((5, 40, 0), "A21B21B10"), ((40, 5, 0), "A21B20B10")):
+        row = rows_of(monkeypatch, slowest_metadata(counts))[0]
+        print(f"report: counts {counts} put {first} first: {row[3][:60]}")
+        assert row[:3] == ["AOI22xp5_ASAP7_75t_R", "A1->Y", "cell_rise"]
+        assert row[3].startswith(f"{first} at 40 points")
+        assert row[3].endswith("A21B20B11 nowhere")
+
+
+def test_slowest_state_where_by_hand(monkeypatch):
+    row = rows_of(monkeypatch, slowest_metadata((3, 0, 0)))[0]
+    print(f"report: one state slowest at 3 points at 0.4 V: {row[3]}")
+    assert row[3] == ("A21B20B10 at 3 points: 0.4 to 0.4 V, 25 to 25 C, 20 to 20 ps, 1 to 1 fF "
+                      "(median 0.4 V, 25 C, 20 ps, 1 fF); A21B21B10 A21B20B11 nowhere")
+
+
+def test_slowest_state_not_recorded_is_said(monkeypatch):
+    metadata = slowest_metadata((1, 1, 1))
+    del metadata["arcs"][0]["slowest"]
+    rows = rows_of(monkeypatch, metadata)
+    print(f"report: surfaces without the record give {rows}")
+    assert rows == [["AOI22xp5_ASAP7_75t_R", "A1->Y", "-", "not recorded by the run that made these surfaces"]]
+
+
+def test_slowest_state_foreign_to_the_arc_fails(monkeypatch):
+    metadata = slowest_metadata((1, 1, 1))
+    metadata["arcs"][0]["slowest"]["cell_rise"]["B11"] = metadata["arcs"][0]["slowest"]["cell_rise"]["A21B20B10"]
+    print("report: a slowest state that is not one of the arc's fails")
+    with pytest.raises(CornerwatchError, match="slowest side state B11 is not one of the arc's"):
+        rows_of(monkeypatch, metadata)

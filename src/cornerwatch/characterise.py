@@ -250,6 +250,17 @@ def sessions_for(design, indices, states_of, step=None):
     return sessions, owners
 
 
+def first_design(design, budget):
+    """Place the pin's first design and return its sessions and owners: every point on every side state."""
+    # Add points near the box corners, where a surface would otherwise extrapolate
+    points = np.vstack([sampling.first_design(design.domain, budget["first"], design.seed & 0xFFFFFFFF),
+                        sampling.corner_points(design.domain)])
+    design.points = [tuple(map(float, point)) for point in points]
+    design.measured = [{} for _ in design.points]
+    design.first = len(design.points)
+    return sessions_for(design, list(range(design.first)), lambda i: design.states)
+
+
 def fit_job(job):
     points, values, domain, name, seed, start, search = job
     return fit_surface(points, values, domain, name, seed=seed, start=start, search=search)
@@ -470,16 +481,7 @@ class Characteriser:
         designs = [design for cell in self.cells for design in self.prepare(cell)]
 
         # Simulate the first design on every side state
-        jobs = []
-        for design in designs:
-            # Add points near the box corners, where a surface would otherwise extrapolate
-            points = np.vstack([sampling.first_design(design.domain, self.budget["first"], design.seed & 0xFFFFFFFF),
-                                sampling.corner_points(design.domain)])
-            design.points = [tuple(map(float, point)) for point in points]
-            design.measured = [{} for _ in design.points]
-            design.first = len(design.points)
-            sessions, owners = sessions_for(design, list(range(design.first)), lambda i: design.states)
-            jobs.append((design, sessions, owners))
+        jobs = [(design, *first_design(design, self.budget)) for design in designs]
         log(f"first design: {sum(d.first for d in designs)} points on {len(designs)} pins")
         self.simulate(jobs)
 

@@ -317,7 +317,8 @@ class Root:
     line: float = None
     bisection: float = None
     slope: float = None         # ps per V at the root
-    refine_mv: float = None     # |g| at the last predicted root over the slope
+    refine_mv: float = None     # |g| at the last refinement trial over the slope
+    refine_misses: int = 0      # refinement trials in a row whose run failed
     step_mv: float = None       # change of g at half the step and a tenth of the reltol, over the slope
     g_fine: float = None
     g_standard: float = None
@@ -336,6 +337,57 @@ class Root:
     @property
     def passed(self):
         return not self.reasons
+
+
+def refine_lines(items, runner):
+    """Refine each line near its roots until |g| at the trial over the slope is under ROOT_MV.
+
+    A trial whose run failed gives no g: the next trial of that root lies off the predicted root by the
+    shares of NUDGES of its bracket, and a root none of whose trials in a row gives a g fails with
+    its reason, as does one still not known to ROOT_MV after REFINE_LIMIT refinements.
+    """
+    for round_number in range(REFINE_LIMIT + 1):
+        requests = []
+        for item in items:
+            if item.error:
+                continue
+            g = item.g_function()
+            for root in item.roots:
+                if root.reasons or (root.refine_mv is not None and root.refine_mv < ROOT_MV):
+                    continue
+                root.line = root.low if root.low == root.high else brentq(g, root.low, root.high, xtol=1e-6)
+                root.slope = slope_at(g, root.line)
+                if round_number == REFINE_LIMIT:
+                    last = "none" if root.refine_mv is None else f"{root.refine_mv:.1f} mV"
+                    root.reasons.append(f"line root not known to {ROOT_MV:g} mV after {REFINE_LIMIT} refinements "
+                                        f"(last {last})")
+                    continue
+                trial = root.line + NUDGES[root.refine_misses] * (root.high - root.low)
+                requests.append((item, root, float(min(max(trial, root.low), root.high))))
+        if not requests:
+            break
+        values = runner.run([(item, v) for item, _, v in requests])
+        record([item for item, _, _ in requests], values)
+        for item, root, v in requests:
+            g_sim = values[item.name, round(v, 6)][0]
+            if not np.isfinite(g_sim):
+                root.refine_misses += 1
+                if root.refine_misses >= len(NUDGES):
+                    root.reasons.append(f"line refinement runs near {root.line:.4f} V all failed in ngspice")
+                continue
+            root.refine_misses = 0
+            root.refine_mv = 1000 * abs(g_sim) / abs(root.slope) if root.slope else float("inf")
+            if g_sim * (item.samples[root.low, HOT] - item.samples[root.low, COLD]) < 0:
+                root.high = v
+            elif g_sim != 0:
+                root.low = v
+    for item in items:
+        if not item.error:
+            g = item.g_function()
+            for root in item.roots:
+                if root.passed:
+                    root.line = root.low if root.low == root.high else brentq(g, root.low, root.high, xtol=1e-6)
+                    root.slope = slope_at(g, root.line)
 
 
 def build_map(cells, process="tt", workers=None, build=kit.BUILD):
@@ -362,41 +414,7 @@ def build_map(cells, process="tt", workers=None, build=kit.BUILD):
         item.brackets = sign_changes(volts, g)
         item.roots = [Root(a, b, first=(a, b)) for a, b in item.brackets]
 
-    # Refine each line near its roots until |g| at the predicted root over the slope is under ROOT_MV
-    for round_number in range(REFINE_LIMIT + 1):
-        requests = []
-        for item in items:
-            if item.error:
-                continue
-            g = item.g_function()
-            for root in item.roots:
-                if root.refine_mv is not None and root.refine_mv < ROOT_MV:
-                    continue
-                root.line = root.low if root.low == root.high else brentq(g, root.low, root.high, xtol=1e-6)
-                root.slope = slope_at(g, root.line)
-                if round_number == REFINE_LIMIT:
-                    root.reasons.append(f"line root not known to {ROOT_MV:g} mV after {REFINE_LIMIT} refinements "
-                                        f"(last {root.refine_mv:.1f} mV)")
-                    continue
-                requests.append((item, root, root.line))
-        if not requests:
-            break
-        values = runner.run([(item, v) for item, _, v in requests])
-        record([item for item, _, _ in requests], values)
-        for item, root, v in requests:
-            g_sim = values[item.name, round(v, 6)][0]
-            root.refine_mv = 1000 * abs(g_sim) / abs(root.slope) if root.slope else float("inf")
-            if g_sim * (item.samples[root.low, HOT] - item.samples[root.low, COLD]) < 0:
-                root.high = v
-            elif g_sim != 0:
-                root.low = v
-    for item in items:
-        if not item.error:
-            g = item.g_function()
-            for root in item.roots:
-                if root.passed:
-                    root.line = root.low if root.low == root.high else brentq(g, root.low, root.high, xtol=1e-6)
-                    root.slope = slope_at(g, root.line)
+    refine_lines(items, runner)
     log(f"refined: {runner.simulated} points in {time.time() - started:.0f} s")
 
     # Bisection in ngspice from each grid bracket

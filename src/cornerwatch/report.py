@@ -103,6 +103,42 @@ def stop_rows(job, cells, process, build):
     return rows, saved
 
 
+def where_text(entry):
+    """One state's count and where it is the slowest: range and median of each axis."""
+    units = (("v", "V", ".3g"), ("t", "C", ".4g"), ("slew", "ps", ".4g"), ("load", "fF", ".4g"))
+    ranges = ", ".join(f"{entry[axis][0]:{form}} to {entry[axis][2]:{form}} {unit}" for axis, unit, form in units)
+    medians = ", ".join(f"{entry[axis][1]:{form}} {unit}" for axis, unit, form in units)
+    return f"{entry['count']} points: {ranges} (median {medians})"
+
+
+def slowest_rows(job, cells, process, build):
+    """One row an arc of more than one side state and quantity: each state, slowest first, with the points
+    of the first design and playback where it is the slowest; a state slowest nowhere is named as such."""
+    rows = []
+    for cell in cells:
+        metadata = cell_metadata(job, cell, process, build)
+        for arc in metadata["arcs"]:
+            if len(arc["side_states"]) < 2:
+                continue
+            summary = arc.get("slowest")
+            if not summary:
+                rows.append([cell, arc["name"], "-", "not recorded by the run that made these surfaces"])
+                continue
+            for quantity in QUANTITIES:
+                entries = summary.get(quantity, {})
+                unknown = sorted(set(entries) - set(arc["side_states"]))
+                if unknown:
+                    raise CornerwatchError(f"{cell} {arc['name']} {quantity}: slowest side state "
+                                           f"{', '.join(unknown)} is not one of the arc's")
+                ranked = sorted(entries, key=lambda state: -entries[state]["count"])
+                parts = [f"{state} at {where_text(entries[state])}" for state in ranked]
+                nowhere = [state for state in arc["side_states"] if state not in entries]
+                if nowhere:
+                    parts.append(f"{' '.join(nowhere)} nowhere")
+                rows.append([cell, arc["name"], quantity, "; ".join(parts)])
+    return rows
+
+
 def case_text(case):
     if case is None:
         return "-"
@@ -168,6 +204,12 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
                 f"more than {PRUNE_SHARE} bound units under it; playback and the fine-step check run every state.\n\n"
                 + markdown(["cell", "pin", "points", "rounds", "batch errors", "states kept", "states dropped"], stops)
                 + "\n" + markdown(["family", "pins", "side states", "dropped", "round runs saved"], saved)
+                + "\n## Slowest side state\n\nFor each arc of more than one side state and each quantity, the "
+                "states by the number of points where each is the slowest, over the first design and playback "
+                "(where every state is simulated), with the range and median of supply, temperature, input slew "
+                "and load over those points.\n\n"
+                + markdown(["cell", "arc", "quantity", "slowest side state and where"],
+                           slowest_rows(job, cells, process, build))
                 + sources_section(job, cells, [process], build))
         path = out / f"playback_{process}.md"
         path.write_text(text)

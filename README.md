@@ -339,8 +339,8 @@ section, a SPEF whose `*CAP` or `*RES` names a node that is neither a `*CONN` pi
 node of its net, a missing SDF, an SDF session that leaves an arc without annotation, and an
 ngspice case whose output does not cross 50 % exactly once. A job that does not write every cell
 of the chain cannot time it: its paths stage writes a report that says so and needs the row
-`paths:<set>/chain` in `signoff/pending` (the full job, until its AOI22, XOR2 and majority
-families are written). The chain through FAx1 A to SN waits for FAx1's characterisation.
+`paths:<set>/chain` in `signoff/pending` (the full job, until its XOR2 and majority families are
+written). The chain through FAx1 A to SN waits for FAx1's characterisation.
 
 ## Kit comparison
 
@@ -414,7 +414,9 @@ CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` o
 A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean-clone CI run of
 1058100 and `default/` that of `make run` at 0c50f12, each from an empty cache, and `full/` that
 of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
-that run's cache.
+that run's cache, and of its AOI22 family at 7209d7b from an empty cache. The other reports of
+`full/` now cover both families, written after the AOI22 run; `full/baseline.md` is that of the
+buffer family's files and `full/baseline_aoi22.md` that of the AOI22 family's.
 
 ### make run
 
@@ -491,6 +493,77 @@ and 187.172 ps (`tests/test_full_job.py`). At ss_0p63v_100c, 5 ps and 368.64 fF,
 written from its baseline gives 344.9546 ps rising and 286.3169 ps falling, the sample library
 written from the run's surfaces 344.955 and 286.317 ps, and a plain deck on 7nm_SS 344.946 and
 284.131 ps.
+
+### The whole set: AOI22 family
+
+`cornerwatch characterise` with `--cells` the nine AOI22 cells (AOI22xp33, AOI22xp5 and AOI22x1
+in R, L and SL) at commit 7209d7b from an empty cache (2026-12-21) characterised the family on
+each model file, the three model files at once in three checkouts of that commit, each a local
+pool of 8 workers on the same 8 cores, beside a test run at the lowest priority and a few short
+decks. The buffer family and
+the mapping cells came from their baseline files. Its reports are in `doc/results/full/` and its
+baseline files in `baselines/full/`.
+
+| model file | wall time | points simulated | core-hours | failed after a rerun | median points a pin (36 pins) | worst playback (R, L, SL) | DR-4 case, worst |
+|---|---|---|---|---|---|---|---|
+| 7nm_TT | 10050 s | 62316 | 7.49 | 73 | 528 | 0.26, 0.26, 0.19 | 0.26 |
+| 7nm_SS | 10112 s | 60468 | 7.58 | 293 | 528 | 0.42, 0.18, 0.23 | 0.15 |
+| 7nm_FF | 9496 s | 61784 | 6.95 | 32 | 528 | 0.22, 0.21, 0.23 | 0.22 |
+
+The family took 22.0 core-hours, against 5 to 9 a model file in the estimate of the
+architecture. Pins stopped between 336 and 640 points. Every pin kept its three side states,
+because each state was the slowest, or within 0.6 bound units of it, at some first-design point
+in some quantity; over the first design and playback, one state was the slowest everywhere in 103 of the
+144 arc and quantity pairs on TT, 117 on SS and 93 on FF (the side-state tables of
+`doc/results/full/playback_*.md`). In the rounds a session held 1.1 to 1.2 runs, against 18 in
+the first design, because every batch places new temperatures between rungs.
+
+Every arc of the family met the playback bound on each model file. AOI22x1 R failed the most
+points: 71 on TT, 264 on SS and 32 on FF, each an operating point that did not converge or lay
+outside the rails at low supply and cold, recorded as failed and never valued; its arcs still
+met the bound on points that no fit saw. On SS the fine-step check of AOI22xp33 R A1 missed by
+0.0003 ps: cell_rise 54.870 ps at the run's step against 55.146 ps at 0.1 ps, 0.276 ps apart
+against the limit of 0.2757 ps (0.5 %), at 0.445 V, 0 C and a 5.05 ps input. The cell is
+therefore left out of the ss_0p63v_100c R library whole, written at the other four corners, and
+stands in `signoff/pending` with that figure.
+
+`signoff run signoff/cornerwatch_full.toml` on the libraries written from these surfaces and the
+buffer family's baselines ended SIGNOFF OPEN: the missing AOI22xp33 R at ss_0p63v_100c, and the
+sign-off's own logic and arcs decks of AOI22x1 R at tt_0p45v_m40c, which find no operating point
+with every input low (gmin and source stepping fail, also with `rshunt`, `gmin` or more stepping
+tried by hand). Those two stand as `tool:` rows; a plain deck on each A1 side state converges at
+that corner, and `tests/test_full_job.py` compares the written entry with it. The sign-off took
+62 s alone and 95 s beside the inversion map. The kit median error over the 36 cells, from its
+reference files:
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.60 % | 3.57 % | 2.01 % |
+| L | 2.01 % | 2.77 % | 1.58 % |
+| SL | 1.93 % | 2.54 % | 1.60 % |
+| all | 2.20 % | 2.90 % | 1.74 % |
+
+Yosys mapped the adder with all 15 libraries and each mapped netlist was proved equal to the RTL.
+ABC chose no AOI22 cell in any of them: every library gave 21 INVx1 and 46 NAND2xp5, 67 cells and
+3.6013 um2, as without the family.
+
+AOI22x1 SL A1 to Y at ss_0p63v_100c, 40 ps and 4.32 fF (the middle entry of the stored grid), is
+32.880 ps rising and 22.413 ps falling in the table written from its baseline. Plain decks with
+ngspice's own `.meas` give 32.935 and 22.435 ps with A2 and B2 high and B1 low, the slowest
+state, 31.718 and 21.881 ps with B1 high and B2 low, and 26.637 and 21.891 ps with both B low:
+the table holds the slowest state, and the fastest lies 19 % under it on the rising output. For
+AOI22x1 R at tt_0p45v_m40c, 40 ps and 5.76 fF the table gives 126.315 and 87.392 ps, and the plain
+decks 125.876 and 87.039 ps (B2 high), 122.855 and 87.031 ps (B1 high) and 94.666 and 86.914 ps
+(both B low).
+
+`make baseline JOB=config/full.toml` then wrote the family's 27 files: 893,981 bytes on TT,
+834,430 on SS and 849,696 on FF, 2,578,107 in all, between 81,259 and 114,530 bytes a file
+(`doc/results/full/baseline_aoi22.md`). No surface was widened: rebuilt from the files, the tables
+of the five corners differ from those of the run's surfaces by at most 7.69e-4 ps and 3.56e-5
+relative. With the buffer family the 36 cells take about 1.6 MB a model file, against a target
+of 3 MB for all 57.
+
+INVERSION_FIGURES
 
 ### The whole set from baselines
 

@@ -10,3 +10,6 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 | tt | buffer 21, mapping 6 | 0 | 15473 | 744 | 1.24 | local pool |
 | ss | buffer 21, mapping 6 | 0 | 15292 | 701 | 1.19 | local pool |
 | ff | buffer 21, mapping 6 | 0 | 15266 | 731 | 1.23 | local pool |
+| tt | aoi22 9 | 62316 | 0 | 10050 | 7.49 | local pool |
+| ss | aoi22 9 | 60468 | 0 | 10112 | 7.58 | local pool |
+| ff | aoi22 9 | 61784 | 0 | 9496 | 6.95 | local pool |

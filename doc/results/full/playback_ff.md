@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,6 +34,42 @@ Made by `cornerwatch report` from the surfaces of the full job's buffer family a
 | INVx1_ASAP7_75t_SL | A->Y | negative | 528 | 0.12 | rise_transition | sobol 30 (0.487 V, 40.78 C, 94.18 ps, 4.27 fF) | 0.08 | 0.09 | 0.12 | 0.09 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | A->Y | negative | 528 | 0.20 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.06 | 0.16 | 0.20 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | B->Y | negative | 480 | 0.24 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.09 | 0.15 | 0.24 | - | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A1->Y | negative | 528 | 0.15 | fall_transition | sobol 16 (0.587 V, -33.89 C, 208.6 ps, 1.775 fF) | 0.13 | 0.12 | 0.10 | 0.15 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A2->Y | negative | 576 | 0.22 | rise_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.11 | 0.10 | 0.22 | 0.17 | DR-4 0.22 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B2->Y | negative | 576 | 0.16 | rise_transition | sobol 1 (0.854 V, -27.58 C, 60.67 ps, 0.7092 fF) | 0.11 | 0.08 | 0.16 | 0.12 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B1->Y | negative | 576 | 0.19 | rise_transition | sobol 26 (0.742 V, -9.402 C, 210.6 ps, 0.5427 fF) | 0.10 | 0.09 | 0.19 | 0.09 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A1->Y | negative | 528 | 0.20 | rise_transition | sobol 9 (0.775 V, -26.14 C, 119.5 ps, 1.763 fF) | 0.12 | 0.09 | 0.20 | 0.13 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A2->Y | negative | 576 | 0.18 | cell_fall | sobol 27 (0.671 V, 88.65 C, 198 ps, 9.485 fF) | 0.14 | 0.18 | 0.12 | 0.15 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B2->Y | negative | 576 | 0.19 | rise_transition | sobol 45 (0.556 V, 7.868 C, 109.6 ps, 0.6501 fF) | 0.11 | 0.14 | 0.19 | 0.14 | DR-4 0.17 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B1->Y | negative | 576 | 0.14 | rise_transition | sobol 7 (0.722 V, -39.79 C, 64.13 ps, 0.9584 fF) | 0.12 | 0.11 | 0.14 | 0.12 | DR-4 0.03 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.17 | rise_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.09 | 0.11 | 0.17 | 0.16 | DR-4 0.17 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 528 | 0.14 | rise_transition | sobol 9 (0.805 V, 11.47 C, 115.1 ps, 4.239 fF) | 0.09 | 0.07 | 0.14 | 0.11 | DR-4 0.05 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 624 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.12 | 0.11 | 0.15 | 0.16 | DR-4 0.08 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 640 | 0.16 | cell_rise | sobol 27 (0.673 V, 84.43 C, 98.93 ps, 7.502 fF) | 0.16 | 0.08 | 0.15 | 0.15 | DR-4 0.14 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A1->Y | negative | 576 | 0.14 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.11 | 0.07 | 0.14 | DR-4 0.06 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A2->Y | negative | 480 | 0.15 | fall_transition | sobol 4 (0.785 V, 2.823 C, 283.8 ps, 1.263 fF) | 0.10 | 0.12 | 0.10 | 0.15 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B2->Y | negative | 432 | 0.20 | rise_transition | sobol 1 (0.848 V, 119 C, 84.77 ps, 0.6919 fF) | 0.18 | 0.12 | 0.20 | 0.15 | DR-4 0.14 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B1->Y | negative | 480 | 0.16 | rise_transition | sobol 10 (0.815 V, 42.69 C, 98.01 ps, 1.846 fF) | 0.14 | 0.06 | 0.16 | 0.14 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A1->Y | negative | 384 | 0.20 | cell_fall | sobol 38 (0.412 V, 106.3 C, 61.01 ps, 2.434 fF) | 0.19 | 0.20 | 0.10 | 0.15 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A2->Y | negative | 624 | 0.12 | fall_transition | sobol 13 (0.615 V, -32.56 C, 36.85 ps, 0.5807 fF) | 0.06 | 0.07 | 0.10 | 0.12 | DR-4 0.02 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B2->Y | negative | 576 | 0.16 | rise_transition | sobol 32 (0.598 V, 35.51 C, 97.21 ps, 0.4599 fF) | 0.08 | 0.15 | 0.16 | 0.10 | DR-4 0.01 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B1->Y | negative | 576 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.08 | 0.10 | 0.12 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B2->Y | negative | 432 | 0.19 | rise_transition | sobol 30 (0.441 V, -27.84 C, 143.9 ps, 3.246 fF) | 0.09 | 0.12 | 0.19 | 0.15 | DR-4 0.04 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B1->Y | negative | 480 | 0.13 | rise_transition | sobol 6 (0.599 V, 52.17 C, 84.75 ps, 2.865 fF) | 0.10 | 0.11 | 0.13 | 0.12 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A2->Y | negative | 528 | 0.19 | rise_transition | sobol 47 (0.757 V, 37.21 C, 35.45 ps, 1.415 fF) | 0.10 | 0.12 | 0.19 | 0.14 | DR-4 0.10 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A1->Y | negative | 528 | 0.21 | rise_transition | sobol 4 (0.461 V, -1.2 C, 179.7 ps, 2.157 fF) | 0.10 | 0.07 | 0.21 | 0.09 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | negative | 336 | 0.17 | fall_transition | sobol 21 (0.647 V, 49.82 C, 183.1 ps, 0.6325 fF) | 0.12 | 0.10 | 0.17 | 0.17 | DR-4 0.06 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | negative | 432 | 0.17 | fall_transition | sobol 27 (0.514 V, 42.86 C, 85.59 ps, 0.9139 fF) | 0.07 | 0.11 | 0.10 | 0.17 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | negative | 480 | 0.13 | rise_transition | sobol 42 (0.509 V, 85.76 C, 167.3 ps, 1.128 fF) | 0.07 | 0.10 | 0.13 | 0.13 | DR-4 0.10 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | negative | 432 | 0.10 | fall_transition | sobol 10 (0.775 V, -5.69 C, 88.99 ps, 1.148 fF) | 0.09 | 0.05 | 0.09 | 0.10 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | negative | 384 | 0.22 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.11 | 0.07 | 0.12 | 0.22 | DR-4 0.01 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | negative | 384 | 0.14 | rise_transition | sobol 19 (0.472 V, 3.004 C, 158.9 ps, 1.642 fF) | 0.08 | 0.09 | 0.14 | 0.13 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | negative | 576 | 0.12 | cell_fall | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.12 | 0.08 | 0.12 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | negative | 432 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.08 | 0.13 | 0.17 | DR-4 0.11 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B2->Y | negative | 480 | 0.09 | cell_fall | sobol 41 (0.509 V, 111.4 C, 75.31 ps, 23.15 fF) | 0.05 | 0.09 | 0.09 | 0.09 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B1->Y | negative | 384 | 0.20 | fall_transition | sobol 31 (0.891 V, -16.97 C, 159.9 ps, 15.67 fF) | 0.09 | 0.10 | 0.17 | 0.20 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A2->Y | negative | 432 | 0.23 | rise_transition | sobol 25 (0.757 V, 96.09 C, 37.38 ps, 1.119 fF) | 0.12 | 0.12 | 0.23 | 0.17 | DR-4 0.10 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A1->Y | negative | 480 | 0.18 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.12 | 0.07 | 0.18 | 0.14 | DR-4 0.06 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -71,11 +107,199 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | INVx1_ASAP7_75t_SL | A | 528 | 8 | 0.31, 0.23 | none | none |
 | NAND2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.34, 0.20 | B1 | none |
 | NAND2xp5_ASAP7_75t_SL | B | 480 | 7 | 0.33, 0.23 | A1 | none |
+| AOI22xp33_ASAP7_75t_R | A1 | 528 | 8 | 0.35, 0.34 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | A2 | 576 | 9 | 0.31, 0.23 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | B2 | 576 | 9 | 0.35, 0.35 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_R | B1 | 576 | 9 | 0.39, 0.33 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_R | A1 | 528 | 8 | 0.30, 0.23 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | A2 | 576 | 9 | 0.31, 0.26 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | B2 | 576 | 9 | 0.35, 0.29 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_R | B1 | 576 | 9 | 0.38, 0.39 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.40, 0.26 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 528 | 8 | 0.36, 0.24 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 624 | 10 | 0.36, 0.33 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 640 | 11 | 0.24, 0.34 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_L | A1 | 576 | 9 | 0.24, 0.20 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | A2 | 480 | 7 | 0.36, 0.19 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | B2 | 432 | 6 | 0.35, 0.36 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_L | B1 | 480 | 7 | 0.38, 0.27 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_L | A1 | 384 | 5 | 0.35, 0.34 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | A2 | 624 | 10 | 0.17, 0.17 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | B2 | 576 | 9 | 0.27, 0.25 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_L | B1 | 576 | 9 | 0.20, 0.17 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_L | B2 | 432 | 6 | 0.34, 0.27 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_L | B1 | 480 | 7 | 0.36, 0.24 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_L | A2 | 528 | 8 | 0.28, 0.33 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_L | A1 | 528 | 8 | 0.25, 0.23 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_SL | A1 | 336 | 4 | 0.35, 0.28 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | A2 | 432 | 6 | 0.32, 0.37 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | B2 | 480 | 7 | 0.32, 0.20 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_SL | B1 | 432 | 6 | 0.33, 0.20 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_SL | A1 | 384 | 5 | 0.36, 0.27 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | A2 | 384 | 5 | 0.32, 0.27 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | B2 | 576 | 9 | 0.25, 0.16 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_SL | B1 | 432 | 6 | 0.34, 0.40 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_SL | B2 | 480 | 7 | 0.37, 0.18 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | B1 | 384 | 5 | 0.38, 0.34 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | A2 | 432 | 6 | 0.35, 0.34 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_SL | A1 | 480 | 7 | 0.25, 0.35 | B20B10A21 B20B11A21 B21B10A21 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
+| aoi22 | 36 | 108 | 0 | 0 |
+
+## Slowest side state
+
+For each arc of more than one side state and each quantity, the states by the number of points where each is the slowest, over the first design and playback (where every state is simulated), with the range and median of supply, temperature, input slew and load over those points.
+
+| cell | arc | quantity | slowest side state and where |
+|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.73 ps, 2.812 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.73 ps, 2.812 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.73 ps, 2.812 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.73 ps, 2.812 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.11 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.11 ps, 2.84 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.11 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.11 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.55 ps, 2.812 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 40.63 C, 37.7 ps, 2.971 fF); A10A20B11 at 6 points: 0.794 to 0.9 V, -40 to 125 C, 254.6 to 320 ps, 0.36 to 23.04 fF (median 0.897 V, 112.5 C, 313.5 ps, 0.3753 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.55 ps, 2.812 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.55 ps, 2.812 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.824 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.638 V, 36.56 C, 36.26 ps, 2.974 fF); A10A20B21 at 8 points: 0.825 to 0.9 V, -40 to 125 C, 217.4 to 320 ps, 0.36 to 23.04 fF (median 0.895 V, 113 C, 307 ps, 0.8672 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.824 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.824 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.43 ps, 2.855 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.43 ps, 2.855 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.43 ps, 2.855 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.43 ps, 2.855 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.57 ps, 2.855 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.57 ps, 2.855 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.07 C, 40.15 ps, 2.902 fF); A11B20B10 at 1 points: 0.651 to 0.651 V, -15 to -15 C, 187.9 to 187.9 ps, 0.3757 to 0.3757 fF (median 0.651 V, -15 C, 187.9 ps, 0.3757 fF); A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.57 ps, 2.855 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.52 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.64 V, 40.93 C, 37.49 ps, 2.94 fF); A10A20B11 at 7 points: 0.842 to 0.9 V, -40 to 125 C, 272.9 to 320 ps, 0.36 to 23.04 fF (median 0.895 V, 125 C, 307 ps, 0.3753 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.52 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.52 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.3 ps, 2.847 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.638 V, 38.52 C, 36.47 ps, 2.948 fF); A10A20B21 at 8 points: 0.841 to 0.9 V, -40 to 125 C, 254.4 to 320 ps, 0.36 to 23.04 fF (median 0.895 V, 125 C, 307 ps, 0.5096 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.3 ps, 2.847 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.3 ps, 2.847 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.58 C, 39.39 ps, 5.947 fF); B11A20A10 at 1 points: 0.653 to 0.653 V, -40 to -40 C, 237.8 to 237.8 ps, 0.9544 to 0.9544 fF (median 0.653 V, -40 C, 237.8 ps, 0.9544 fF); B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 44.89 C, 40.34 ps, 5.669 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.637 V, 40.73 C, 37.02 ps, 5.956 fF); B20B10A11 at 7 points: 0.828 to 0.9 V, -40 to 125 C, 235.5 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.89 C, 40.05 ps, 5.745 fF); B20B11A11 at 1 points: 0.465 to 0.465 V, 25 to 25 C, 154.6 to 154.6 ps, 0.962 to 0.962 fF (median 0.465 V, 25 C, 154.6 ps, 0.962 fF); B20B10A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 44.89 C, 40.34 ps, 5.669 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.634 V, 41.66 C, 34.04 ps, 6.074 fF); B20B10A21 at 10 points: 0.818 to 0.9 V, -40 to 125 C, 178.1 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 112.5 C, 307 ps, 2.119 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.52 C, 41.28 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.52 C, 41.28 ps, 2.819 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 39.03 C, 39.71 ps, 2.945 fF); A21B20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A21B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.52 C, 41.28 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.1 ps, 2.805 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.1 ps, 2.805 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.59 C, 39.27 ps, 2.898 fF); A11B20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.1 ps, 2.805 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.63 C, 41.22 ps, 2.827 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.624 V, 37.02 C, 32.9 ps, 2.98 fF); A10A20B11 at 17 points: 0.708 to 0.9 V, -40 to 125 C, 149.2 to 320 ps, 0.36 to 23.04 fF (median 0.893 V, 54.46 C, 307 ps, 1.947 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.654 V, 46.66 C, 39.92 ps, 2.92 fF); A11A20B11 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.403 V, -40 C, 313.5 ps, 0.3676 fF); A10A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.63 C, 41.22 ps, 2.827 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.69 C, 40.97 ps, 2.815 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 185 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.614 V, 38.78 C, 29.87 ps, 2.928 fF); A10A20B21 at 24 points: 0.7 to 0.9 V, -40 to 125 C, 107.5 to 320 ps, 0.36 to 23.04 fF (median 0.862 V, 50 C, 249 ps, 2.208 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.24 C, 40.35 ps, 2.871 fF); A11A20B21 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.4 V, -40 C, 320 ps, 0.36 fF); A10A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 38.78 C, 39.74 ps, 2.928 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.33 ps, 2.87 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.33 ps, 2.87 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.645 V, 40.88 C, 38.48 ps, 2.914 fF); A21B20B11 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A21B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.33 ps, 2.87 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.76 C, 40.88 ps, 2.789 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.76 C, 40.88 ps, 2.789 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 40.82 C, 39.21 ps, 2.891 fF); A11B20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.76 C, 40.88 ps, 2.789 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.68 C, 40.57 ps, 2.848 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.617 V, 37.7 C, 31.69 ps, 2.982 fF); A10A20B11 at 22 points: 0.656 to 0.9 V, -40 to 125 C, 132.9 to 320 ps, 0.36 to 23.04 fF (median 0.844 V, 56.9 C, 282.8 ps, 1.904 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.652 V, 45.86 C, 39.9 ps, 2.895 fF); A11A20B11 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.403 V, -40 C, 313.5 ps, 0.3676 fF); A10A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.68 C, 40.57 ps, 2.848 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 46.21 C, 40.88 ps, 2.85 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.616 V, 38.94 C, 30.93 ps, 2.85 fF); A10A20B21 at 22 points: 0.678 to 0.9 V, -40 to 125 C, 134.1 to 320 ps, 0.36 to 23.04 fF (median 0.86 V, 63.4 C, 265.6 ps, 2.447 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.653 V, 50 C, 39.97 ps, 2.949 fF); A11A20B21 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.403 V, -40 C, 313.5 ps, 0.3676 fF); A10A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 42.43 C, 39.97 ps, 2.949 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 44.22 C, 40.02 ps, 5.681 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 44.22 C, 40.02 ps, 5.681 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | rise_transition | B11A21A10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 42.39 C, 39.79 ps, 5.876 fF); B11A20A11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B11A20A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 44.22 C, 40.02 ps, 5.681 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 47.07 C, 40.63 ps, 5.581 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 47.07 C, 40.63 ps, 5.581 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | rise_transition | B21A21A10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 40.25 C, 39.88 ps, 5.905 fF); B21A20A11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B21A20A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 47.07 C, 40.63 ps, 5.581 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.35 ps, 5.737 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_fall | B21B10A11 at 185 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.614 V, 30.08 C, 30.48 ps, 6.08 fF); B20B10A11 at 24 points: 0.632 to 0.9 V, -40 to 125 C, 100.3 to 320 ps, 0.72 to 46.08 fF (median 0.855 V, 75 C, 270.1 ps, 3.785 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | rise_transition | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 48.76 C, 39.51 ps, 5.887 fF); B20B11A11 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.403 V, -40 C, 313.5 ps, 0.7353 fF); B20B10A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.35 ps, 5.737 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 43.2 C, 40.84 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_fall | B21B10A21 at 184 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.615 V, 32.69 C, 30.46 ps, 6.462 fF); B20B10A21 at 25 points: 0.64 to 0.9 V, -40 to 125 C, 109.6 to 320 ps, 0.72 to 46.08 fF (median 0.846 V, 75 C, 267.5 ps, 2.47 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | rise_transition | B21B10A21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 46.12 C, 40 ps, 5.735 fF); B20B11A21 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.4 V, -40 C, 320 ps, 0.72 fF); B20B10A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | fall_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.645 V, 42.39 C, 39.16 ps, 5.779 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.57 C, 40.38 ps, 2.855 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.57 C, 40.38 ps, 2.855 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 43.57 C, 36.7 ps, 3.044 fF); A21B20B11 at 6 points: 0.75 to 0.9 V, -40 to 125 C, 221.7 to 320 ps, 0.36 to 0.5254 fF (median 0.895 V, 17.5 C, 307 ps, 0.3753 fF); A21B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.57 C, 40.38 ps, 2.855 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.06 ps, 2.854 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.06 ps, 2.854 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 41.88 C, 38.68 ps, 3.027 fF); A11B20B11 at 5 points: 0.794 to 0.9 V, -40 to 125 C, 210.2 to 320 ps, 0.36 to 0.3798 fF (median 0.895 V, 100 C, 307 ps, 0.3753 fF); A11B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.06 ps, 2.854 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.05 C, 40.4 ps, 2.836 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 160 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.616 V, 25 C, 23.77 ps, 3.119 fF); A10A20B11 at 49 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.752 V, 75 C, 227.8 ps, 1.832 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 44.05 C, 37.92 ps, 2.996 fF); A11A20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A10A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.05 C, 40.4 ps, 2.836 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.32 C, 41.09 ps, 2.825 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.6 V, 25 C, 22.09 ps, 3.066 fF); A10A20B21 at 54 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.748 V, 72.59 C, 204.9 ps, 2.162 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 44.32 C, 37.56 ps, 2.903 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, -40 C, 313.5 ps, 0.3676 fF); A11A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF) |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 44.32 C, 37.51 ps, 3.066 fF); A10A20B21 at 6 points: 0.883 to 0.9 V, -40 to 125 C, 147.2 to 320 ps, 0.36 to 0.6544 fF (median 0.895 V, 50 C, 307 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.13 C, 41.12 ps, 2.867 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.13 C, 41.12 ps, 2.867 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.638 V, 46.22 C, 37.64 ps, 3.061 fF); A21B20B11 at 6 points: 0.829 to 0.9 V, -40 to 125 C, 174.4 to 320 ps, 0.36 to 0.6899 fF (median 0.895 V, -4.938 C, 307 ps, 0.3753 fF); A21B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.13 C, 41.12 ps, 2.867 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.63 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.63 ps, 2.853 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.644 V, 47.42 C, 37.5 ps, 3.096 fF); A11B20B11 at 5 points: 0.772 to 0.9 V, -40 to 125 C, 281.3 to 320 ps, 0.36 to 0.5756 fF (median 0.895 V, 116.3 C, 307 ps, 0.3753 fF); A11B20B10 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.403 V, -40 C, 313.5 ps, 0.3676 fF) |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.63 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 47.65 C, 40.85 ps, 2.847 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 157 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.608 V, 26.7 C, 22.23 ps, 3.087 fF); A10A20B11 at 52 points: 0.4 to 0.9 V, -40 to 125 C, 69.51 to 320 ps, 0.36 to 23.04 fF (median 0.761 V, 75 C, 226.3 ps, 2.532 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 47.65 C, 39.15 ps, 3.037 fF); A11A20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A10A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 47.65 C, 40.85 ps, 2.847 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.93 C, 40.28 ps, 2.79 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 156 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.607 V, 25 C, 21.46 ps, 3.31 fF); A10A20B21 at 53 points: 0.4 to 0.9 V, -40 to 125 C, 48.59 to 320 ps, 0.36 to 23.04 fF (median 0.743 V, 75 C, 219.5 ps, 1.622 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 43.93 C, 39.3 ps, 3.004 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, -40 C, 313.5 ps, 0.3676 fF); A11A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF) |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 42.87 C, 38.83 ps, 3.019 fF); A10A20B21 at 5 points: 0.799 to 0.9 V, -40 to 125 C, 193.3 to 320 ps, 0.36 to 0.3753 fF (median 0.895 V, 50 C, 307 ps, 0.3751 fF); A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 43.77 C, 41.23 ps, 5.605 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 43.77 C, 41.23 ps, 5.605 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | rise_transition | B11A21A10 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.642 V, 45.08 C, 37.4 ps, 6.344 fF); B11A20A11 at 5 points: 0.89 to 0.9 V, -40 to 125 C, 221.9 to 320 ps, 0.72 to 0.978 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B11A20A10 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.403 V, -40 C, 313.5 ps, 0.7353 fF) |
+| AOI22x1_ASAP7_75t_SL | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 43.77 C, 41.23 ps, 5.605 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.53 ps, 5.667 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.53 ps, 5.667 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | rise_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.642 V, 43.15 C, 37.45 ps, 5.914 fF); B21A20A11 at 5 points: 0.871 to 0.9 V, -40 to 125 C, 303 to 320 ps, 0.72 to 1.274 fF (median 0.895 V, 75 C, 307 ps, 0.7506 fF); B21A20A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.53 ps, 5.667 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 44.71 C, 40.63 ps, 5.627 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_fall | B21B10A11 at 160 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.609 V, 25 C, 22.69 ps, 6.04 fF); B20B10A11 at 49 points: 0.4 to 0.9 V, -40 to 125 C, 76.5 to 320 ps, 0.72 to 46.08 fF (median 0.766 V, 75 C, 217.4 ps, 4.988 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | rise_transition | B21B10A11 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 44.71 C, 38.07 ps, 6.1 fF); B20B11A11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF); B20B10A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 44.71 C, 40.63 ps, 5.627 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.01 C, 40.09 ps, 5.657 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 153 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.6 V, 28.35 C, 21.02 ps, 6.32 fF); B20B10A21 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 53.89 to 320 ps, 0.72 to 46.08 fF (median 0.759 V, 54.73 C, 208.5 ps, 4.694 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.643 V, 46.01 C, 38.26 ps, 6.037 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, -40 C, 313.5 ps, 0.7353 fF); B20B11A21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF) |
+| AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 43.01 C, 37.49 ps, 6.227 fF); B20B10A21 at 7 points: 0.8 to 0.9 V, -40 to 125 C, 240.1 to 320 ps, 0.72 to 2.733 fF (median 0.895 V, 88.74 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
 
 ## Sources
 
@@ -83,30 +307,39 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx2_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx3_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx4_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx4f_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx5_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx6f_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/BUFx8_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx2_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx3_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx4_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx4f_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx5_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx6f_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/BUFx8_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx2_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx3_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx4_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx4f_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx5_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx6f_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/BUFx8_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/INVx1_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/NAND2xp5_ASAP7_75t_R.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/INVx1_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/NAND2xp5_ASAP7_75t_L.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/INVx1_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/NAND2xp5_ASAP7_75t_SL.json` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx3_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx6f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx8_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx2_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx3_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx6f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx8_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx3_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx8_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/INVx1_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/NAND2xp5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/INVx1_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
+| AOI22xp33_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |

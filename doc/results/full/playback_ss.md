@@ -1,6 +1,6 @@
 # Playback of the full set, ss
 
-Made by `cornerwatch report` from the surfaces of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,6 +34,42 @@ Made by `cornerwatch report` from the surfaces of the full job's buffer family a
 | INVx1_ASAP7_75t_SL | A->Y | negative | 432 | 0.18 | cell_fall | sobol 14 (0.505 V, -11.37 C, 170.4 ps, 25.17 fF) | 0.10 | 0.18 | 0.12 | 0.12 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | A->Y | negative | 528 | 0.19 | fall_transition | sobol 43 (0.75 V, 97.54 C, 210.3 ps, 0.5534 fF) | 0.15 | 0.09 | 0.14 | 0.19 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | B->Y | negative | 432 | 0.16 | cell_rise | sobol 1 (0.577 V, 25.95 C, 238.6 ps, 16 fF) | 0.16 | 0.10 | 0.10 | 0.10 | - | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A1->Y | negative | 528 | 0.16 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.14 | 0.16 | 0.10 | 0.12 | DR-4 0.05 | 0 | fail | missed |
+| AOI22xp33_ASAP7_75t_R | A2->Y | negative | 480 | 0.17 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.16 | 0.17 | 0.13 | 0.15 | DR-4 0.13 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B2->Y | negative | 480 | 0.22 | fall_transition | sobol 1 (0.854 V, -27.58 C, 60.67 ps, 0.7092 fF) | 0.19 | 0.16 | 0.20 | 0.22 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B1->Y | negative | 528 | 0.17 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.16 | 0.17 | 0.11 | 0.10 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A1->Y | negative | 528 | 0.16 | rise_transition | sobol 42 (0.712 V, 116 C, 68.21 ps, 0.8439 fF) | 0.12 | 0.10 | 0.16 | 0.11 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A2->Y | negative | 576 | 0.14 | fall_transition | sobol 23 (0.81 V, 117.9 C, 60.85 ps, 0.8602 fF) | 0.13 | 0.14 | 0.10 | 0.14 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B2->Y | negative | 576 | 0.17 | cell_rise | sobol 0 (0.817 V, 72.95 C, 190.1 ps, 11.99 fF) | 0.17 | 0.17 | 0.13 | 0.17 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B1->Y | negative | 528 | 0.19 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.15 | 0.13 | 0.19 | 0.15 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.32 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.10 | 0.10 | 0.32 | 0.20 | DR-4 0.04 | 6 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 576 | 0.42 | rise_transition | corner 1 (0.4 V, -40 C, 5 ps, 46.08 fF) | 0.38 | 0.14 | 0.42 | 0.18 | DR-4 0.07 | 2 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 624 | 0.24 | rise_transition | sobol 33 (0.676 V, 123.6 C, 157.8 ps, 2.995 fF) | 0.14 | 0.15 | 0.24 | 0.14 | DR-4 0.06 | 6 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 640 | 0.25 | cell_rise | corner 3 (0.4 V, -40 C, 320 ps, 46.08 fF) | 0.25 | 0.11 | 0.24 | 0.09 | DR-4 0.03 | 7 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A1->Y | negative | 432 | 0.15 | rise_transition | sobol 0 (0.712 V, 51.35 C, 210.1 ps, 0.4227 fF) | 0.12 | 0.11 | 0.15 | 0.13 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A2->Y | negative | 432 | 0.16 | cell_fall | sobol 15 (0.672 V, 85.98 C, 155.4 ps, 7.248 fF) | 0.09 | 0.16 | 0.14 | 0.11 | DR-4 0.14 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B2->Y | negative | 432 | 0.18 | rise_transition | sobol 1 (0.848 V, 119 C, 84.77 ps, 0.6919 fF) | 0.13 | 0.11 | 0.18 | 0.15 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B1->Y | negative | 528 | 0.11 | rise_transition | sobol 46 (0.672 V, 81.21 C, 81.57 ps, 0.46 fF) | 0.09 | 0.05 | 0.11 | 0.09 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A1->Y | negative | 528 | 0.11 | cell_fall | sobol 14 (0.479 V, 115.3 C, 249.7 ps, 11.84 fF) | 0.10 | 0.11 | 0.06 | 0.09 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A2->Y | negative | 528 | 0.13 | cell_fall | sobol 42 (0.561 V, 119 C, 93.92 ps, 5.297 fF) | 0.06 | 0.13 | 0.06 | 0.08 | DR-4 0.06 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B2->Y | negative | 480 | 0.15 | fall_transition | sobol 41 (0.684 V, 117.3 C, 175.4 ps, 2.972 fF) | 0.13 | 0.09 | 0.14 | 0.15 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B1->Y | negative | 528 | 0.13 | fall_transition | sobol 27 (0.867 V, 114.4 C, 183.5 ps, 10.27 fF) | 0.12 | 0.10 | 0.11 | 0.13 | DR-4 0.11 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B2->Y | negative | 528 | 0.13 | rise_transition | sobol 16 (0.789 V, 6.424 C, 150.9 ps, 5.876 fF) | 0.09 | 0.10 | 0.13 | 0.09 | DR-4 0.09 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B1->Y | negative | 528 | 0.11 | rise_transition | sobol 37 (0.424 V, 32.87 C, 142.1 ps, 1.259 fF) | 0.08 | 0.07 | 0.11 | 0.10 | DR-4 0.04 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A2->Y | negative | 576 | 0.16 | fall_transition | sobol 1 (0.422 V, 11.69 C, 150.1 ps, 2.642 fF) | 0.06 | 0.11 | 0.07 | 0.16 | DR-4 0.03 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A1->Y | negative | 528 | 0.14 | fall_transition | sobol 20 (0.421 V, 35.32 C, 63.8 ps, 8.568 fF) | 0.09 | 0.10 | 0.10 | 0.14 | DR-4 0.08 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | negative | 384 | 0.09 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.06 | 0.09 | 0.09 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | negative | 384 | 0.18 | rise_transition | sobol 2 (0.654 V, -1.107 C, 67.81 ps, 1.058 fF) | 0.10 | 0.11 | 0.18 | 0.12 | DR-4 0.15 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | negative | 384 | 0.22 | rise_transition | sobol 40 (0.84 V, 70.46 C, 75.8 ps, 0.6624 fF) | 0.19 | 0.20 | 0.22 | 0.09 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | negative | 480 | 0.15 | fall_transition | corner 10 (0.9 V, -40 C, 320 ps, 0.36 fF) | 0.10 | 0.06 | 0.12 | 0.15 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | negative | 384 | 0.15 | fall_transition | sobol 34 (0.614 V, -8.294 C, 266.9 ps, 3.111 fF) | 0.10 | 0.07 | 0.06 | 0.15 | DR-4 0.01 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | negative | 384 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.11 | 0.12 | 0.15 | DR-4 0.05 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | negative | 480 | 0.19 | rise_transition | sobol 43 (0.608 V, 49.69 C, 70.14 ps, 0.8092 fF) | 0.10 | 0.11 | 0.19 | 0.15 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | negative | 528 | 0.16 | rise_transition | sobol 5 (0.899 V, 101.8 C, 68.39 ps, 1.059 fF) | 0.05 | 0.09 | 0.16 | 0.12 | DR-4 0.02 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B2->Y | negative | 384 | 0.23 | fall_transition | sobol 6 (0.48 V, -23.87 C, 48.86 ps, 0.724 fF) | 0.18 | 0.13 | 0.15 | 0.23 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.08 | rise_transition | sobol 37 (0.432 V, -35.33 C, 68.07 ps, 10.33 fF) | 0.07 | 0.07 | 0.08 | 0.08 | DR-4 0.04 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | fall_transition | sobol 10 (0.877 V, 27.42 C, 52.11 ps, 5.355 fF) | 0.10 | 0.10 | 0.13 | 0.13 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A1->Y | negative | 384 | 0.16 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.13 | 0.10 | 0.16 | 0.13 | DR-4 0.13 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -71,11 +107,199 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | INVx1_ASAP7_75t_SL | A | 432 | 6 | 0.29, 0.30 | none | none |
 | NAND2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.30, 0.18 | B1 | none |
 | NAND2xp5_ASAP7_75t_SL | B | 432 | 6 | 0.27, 0.32 | A1 | none |
+| AOI22xp33_ASAP7_75t_R | A1 | 528 | 8 | 0.30, 0.16 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | A2 | 480 | 7 | 0.32, 0.26 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | B2 | 480 | 7 | 0.38, 0.31 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_R | B1 | 528 | 8 | 0.39, 0.28 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_R | A1 | 528 | 8 | 0.33, 0.26 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | A2 | 576 | 9 | 0.37, 0.27 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | B2 | 576 | 9 | 0.38, 0.36 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_R | B1 | 528 | 8 | 0.33, 0.27 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.28, 0.33 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 576 | 9 | 0.25, 0.29 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 624 | 10 | 0.30, 0.28 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 640 | 11 | 0.27, 0.19 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_L | A1 | 432 | 6 | 0.32, 0.38 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | A2 | 432 | 6 | 0.25, 0.38 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | B2 | 432 | 6 | 0.33, 0.34 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_L | B1 | 528 | 8 | 0.28, 0.20 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_L | A1 | 528 | 8 | 0.37, 0.20 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | A2 | 528 | 8 | 0.24, 0.21 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | B2 | 480 | 7 | 0.39, 0.31 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_L | B1 | 528 | 8 | 0.30, 0.34 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_L | B2 | 528 | 8 | 0.22, 0.22 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_L | B1 | 528 | 8 | 0.27, 0.19 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_L | A2 | 576 | 9 | 0.27, 0.19 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_L | A1 | 528 | 8 | 0.33, 0.22 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_SL | A1 | 384 | 5 | 0.26, 0.25 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | A2 | 384 | 5 | 0.32, 0.29 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | B2 | 384 | 5 | 0.30, 0.34 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_SL | B1 | 480 | 7 | 0.26, 0.24 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_SL | A1 | 384 | 5 | 0.39, 0.27 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | A2 | 384 | 5 | 0.39, 0.31 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | B2 | 480 | 7 | 0.32, 0.39 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_SL | B1 | 528 | 8 | 0.19, 0.25 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_SL | B2 | 384 | 5 | 0.38, 0.24 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.37, 0.28 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.38, 0.32 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_SL | A1 | 384 | 5 | 0.37, 0.33 | B20B10A21 B20B11A21 B21B10A21 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
+| aoi22 | 36 | 108 | 0 | 0 |
+
+## Slowest side state
+
+For each arc of more than one side state and each quantity, the states by the number of points where each is the slowest, over the first design and playback (where every state is simulated), with the range and median of supply, temperature, input slew and load over those points.
+
+| cell | arc | quantity | slowest side state and where |
+|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.06 C, 40.39 ps, 2.872 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.06 C, 40.39 ps, 2.872 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.06 C, 40.39 ps, 2.872 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.06 C, 40.39 ps, 2.872 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.44 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.44 ps, 2.84 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.44 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 44.93 C, 40.44 ps, 2.84 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.65 ps, 2.867 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 40.63 C, 39.61 ps, 2.931 fF); A10A20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.65 ps, 2.867 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.65 ps, 2.867 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.869 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 47.81 C, 38.49 ps, 3.015 fF); A10A20B21 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A11A20B21 at 2 points: 0.4 to 0.4 V, -40 to -40 C, 5 to 320 ps, 0.36 to 0.36 fF (median 0.4 V, -40 C, 162.5 ps, 0.36 fF) |
+| AOI22xp33_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.869 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.869 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.97 C, 40.19 ps, 2.834 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.97 C, 40.19 ps, 2.834 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.97 C, 40.19 ps, 2.834 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.97 C, 40.19 ps, 2.834 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.65 ps, 2.849 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.65 ps, 2.849 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.65 ps, 2.849 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.65 ps, 2.849 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.17 C, 39.45 ps, 2.906 fF); A10A20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.71 ps, 2.878 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.31 C, 39.13 ps, 3.017 fF); A11A20B21 at 3 points: 0.4 to 0.405 V, -40 to -40 C, 5.212 to 320 ps, 0.36 to 0.3753 fF (median 0.405 V, -40 C, 307 ps, 0.3753 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF) |
+| AOI22xp5_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.71 ps, 2.878 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.71 ps, 2.878 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.95 ps, 5.675 fF); B20B10A11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 184 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.654 V, 50 C, 38.78 ps, 6.091 fF); B20B10A21 at 3 points: 0.88 to 0.9 V, 125 to 125 C, 241.3 to 320 ps, 0.72 to 0.9136 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.23 ps, 2.815 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.23 ps, 2.815 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.23 ps, 2.815 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.23 ps, 2.815 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.63 C, 40.06 ps, 2.82 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.633 V, 34.38 C, 34.47 ps, 3.036 fF); A10A20B11 at 12 points: 0.762 to 0.9 V, -40 to 125 C, 174.8 to 320 ps, 0.36 to 23.04 fF (median 0.894 V, 77.23 C, 307 ps, 0.5868 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.63 C, 40.06 ps, 2.82 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.63 C, 40.06 ps, 2.82 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.69 C, 40.55 ps, 2.845 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.629 V, 42.69 C, 33.88 ps, 2.897 fF); A10A20B21 at 16 points: 0.765 to 0.9 V, -40 to 125 C, 164.9 to 320 ps, 0.36 to 23.04 fF (median 0.89 V, 37.5 C, 307 ps, 1.382 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.69 C, 40.55 ps, 2.845 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.69 C, 40.55 ps, 2.845 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.73 ps, 2.825 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.73 ps, 2.825 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.73 ps, 2.825 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.74 C, 40.73 ps, 2.825 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 41.03 ps, 2.822 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 41.03 ps, 2.822 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 41.03 ps, 2.822 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 41.03 ps, 2.822 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.68 C, 41.01 ps, 2.808 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.626 V, 37.7 C, 33.93 ps, 3.024 fF); A10A20B11 at 16 points: 0.729 to 0.9 V, -40 to 125 C, 153.4 to 320 ps, 0.36 to 23.04 fF (median 0.893 V, 62.5 C, 301.7 ps, 1.324 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.68 C, 41.01 ps, 2.808 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.68 C, 41.01 ps, 2.808 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.21 C, 40.15 ps, 2.837 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.622 V, 42.43 C, 32.76 ps, 2.837 fF); A10A20B21 at 18 points: 0.686 to 0.9 V, -40 to 125 C, 130.2 to 320 ps, 0.36 to 23.04 fF (median 0.87 V, 50.9 C, 265.9 ps, 2.771 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.21 C, 40.15 ps, 2.837 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.21 C, 40.15 ps, 2.837 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.22 C, 40.77 ps, 5.661 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.22 C, 40.77 ps, 5.661 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | rise_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.22 C, 40.77 ps, 5.661 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.22 C, 40.77 ps, 5.661 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 47.07 C, 40.45 ps, 5.638 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 47.07 C, 40.45 ps, 5.638 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | rise_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 47.07 C, 40.45 ps, 5.638 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 47.07 C, 40.45 ps, 5.638 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.14 ps, 5.737 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_fall | B21B10A11 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.623 V, 32.52 C, 32.68 ps, 5.913 fF); B20B10A11 at 18 points: 0.713 to 0.9 V, -40 to 125 C, 143.2 to 320 ps, 0.72 to 46.08 fF (median 0.885 V, 82.62 C, 300.8 ps, 3.433 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | rise_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.14 ps, 5.737 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.14 ps, 5.737 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.2 C, 40.28 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_fall | B21B10A21 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.621 V, 35.32 C, 32.76 ps, 5.921 fF); B20B10A21 at 18 points: 0.642 to 0.9 V, -40 to 125 C, 126.7 to 320 ps, 0.72 to 46.08 fF (median 0.891 V, 80.77 C, 297 ps, 3.607 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | rise_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.2 C, 40.28 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | fall_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.2 C, 40.28 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.38 ps, 2.871 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.38 ps, 2.871 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 47.17 C, 39.44 ps, 2.882 fF); A21B20B11 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, -40 C, 313.5 ps, 0.3676 fF); A21B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.38 ps, 2.871 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.03 ps, 2.844 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.03 ps, 2.844 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.645 V, 42.86 C, 39.3 ps, 2.969 fF); A11B20B11 at 2 points: 0.9 to 0.9 V, -40 to 125 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.9 V, 42.5 C, 320 ps, 0.36 fF); A11B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.86 C, 40.03 ps, 2.844 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.05 C, 40.01 ps, 2.855 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 171 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.621 V, 26.54 C, 27.06 ps, 3.056 fF); A10A20B11 at 38 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.786 V, 86.99 C, 244.7 ps, 1.741 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.05 C, 40.01 ps, 2.855 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.05 C, 40.01 ps, 2.855 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.32 C, 41.05 ps, 2.811 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 168 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.619 V, 25 C, 26.09 ps, 3.038 fF); A10A20B21 at 41 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.779 V, 75 C, 249.1 ps, 1.889 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.32 C, 41.05 ps, 2.811 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.644 V, 44.32 C, 38.55 ps, 2.949 fF); A10A20B21 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 44.13 C, 40.75 ps, 2.798 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 44.13 C, 40.75 ps, 2.798 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 44.13 C, 38.61 ps, 3.036 fF); A21B20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A21B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 44.13 C, 40.75 ps, 2.798 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.49 C, 40.44 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.49 C, 40.44 ps, 2.853 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.645 V, 45.49 C, 38.92 ps, 3.037 fF); A11B20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 45.49 C, 40.44 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 47.65 C, 40.98 ps, 2.843 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 172 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.622 V, 25 C, 26.35 ps, 3.234 fF); A10A20B11 at 37 points: 0.4 to 0.9 V, -40 to 125 C, 106.9 to 320 ps, 0.36 to 23.04 fF (median 0.78 V, 79.89 C, 255.1 ps, 1.608 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 47.65 C, 40.98 ps, 2.843 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 47.65 C, 40.98 ps, 2.843 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.93 C, 40.28 ps, 2.872 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 168 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.613 V, 26.27 C, 24.95 ps, 3.002 fF); A10A20B21 at 41 points: 0.4 to 0.9 V, -40 to 125 C, 68.39 to 320 ps, 0.36 to 23.04 fF (median 0.784 V, 75 C, 253 ps, 1.769 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 43.93 C, 40.28 ps, 2.872 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 42.87 C, 38.57 ps, 3.002 fF); A10A20B21 at 5 points: 0.842 to 0.9 V, -40 to 125 C, 305.3 to 320 ps, 0.36 to 0.4843 fF (median 0.895 V, 50 C, 307 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.77 C, 40.93 ps, 5.65 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.77 C, 40.93 ps, 5.65 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | rise_transition | B11A21A10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.642 V, 43.77 C, 37.57 ps, 6.025 fF); B11A20A11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF); B11A20A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.77 C, 40.93 ps, 5.65 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.47 C, 40.53 ps, 5.739 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.47 C, 40.53 ps, 5.739 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | rise_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 45.08 C, 37.42 ps, 5.961 fF); B21A20A11 at 5 points: 0.887 to 0.9 V, -40 to 125 C, 290 to 320 ps, 0.72 to 0.8337 fF (median 0.895 V, 0 C, 307 ps, 0.7506 fF); B21A20A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.47 C, 40.53 ps, 5.739 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.71 C, 40.53 ps, 5.583 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_fall | B21B10A11 at 174 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.622 V, 25 C, 27.13 ps, 6.403 fF); B20B10A11 at 35 points: 0.4 to 0.9 V, -40 to 125 C, 109.8 to 320 ps, 0.72 to 46.08 fF (median 0.782 V, 86.2 C, 255.6 ps, 3.977 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | rise_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.71 C, 40.53 ps, 5.583 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.71 C, 40.53 ps, 5.583 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 46.01 C, 40.95 ps, 5.654 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 169 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.617 V, 25 C, 25.05 ps, 6.037 fF); B20B10A21 at 40 points: 0.4 to 0.9 V, -40 to 125 C, 97.64 to 320 ps, 0.72 to 46.08 fF (median 0.783 V, 75 C, 236.1 ps, 4.501 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 46.01 C, 40.95 ps, 5.654 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.643 V, 46.01 C, 38.07 ps, 6.037 fF); B20B10A21 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF); B20B11A21 nowhere |
 
 ## Sources
 
@@ -83,30 +307,39 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx2_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx3_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx4_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx4f_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx5_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx6f_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/BUFx8_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx2_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx3_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx4_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx4f_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx5_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx6f_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/BUFx8_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx2_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx3_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx4_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx4f_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx5_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx6f_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/BUFx8_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/INVx1_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/NAND2xp5_ASAP7_75t_R.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/INVx1_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/NAND2xp5_ASAP7_75t_L.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/INVx1_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/NAND2xp5_ASAP7_75t_SL.json` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx3_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx6f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx8_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx2_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx3_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx6f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx8_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx3_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx8_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/INVx1_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/NAND2xp5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/INVx1_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
+| AOI22xp33_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |

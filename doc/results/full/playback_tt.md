@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,6 +34,42 @@ Made by `cornerwatch report` from the surfaces of the full job's buffer family a
 | INVx1_ASAP7_75t_SL | A->Y | negative | 432 | 0.14 | cell_fall | sobol 29 (0.554 V, 52.88 C, 24.11 ps, 11.81 fF) | 0.08 | 0.14 | 0.12 | 0.11 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | A->Y | negative | 528 | 0.18 | fall_transition | sobol 43 (0.75 V, 97.54 C, 210.3 ps, 0.5534 fF) | 0.07 | 0.11 | 0.12 | 0.18 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | B->Y | negative | 528 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.15 | 0.07 | 0.12 | 0.15 | - | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A1->Y | negative | 528 | 0.12 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.12 | 0.11 | 0.10 | 0.11 | DR-4 0.06 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A2->Y | negative | 480 | 0.24 | cell_fall | sobol 28 (0.885 V, -5.568 C, 126.3 ps, 8.403 fF) | 0.19 | 0.24 | 0.17 | 0.17 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B2->Y | negative | 640 | 0.22 | rise_transition | sobol 34 (0.687 V, 123.2 C, 154 ps, 1.257 fF) | 0.18 | 0.11 | 0.22 | 0.17 | DR-4 0.12 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B1->Y | negative | 528 | 0.13 | rise_transition | sobol 34 (0.688 V, 13.63 C, 145 ps, 1.718 fF) | 0.11 | 0.08 | 0.13 | 0.08 | DR-4 0.08 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A1->Y | negative | 528 | 0.13 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.13 | 0.11 | 0.11 | 0.12 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | A2->Y | negative | 624 | 0.20 | rise_transition | sobol 23 (0.81 V, 117.9 C, 60.85 ps, 0.8602 fF) | 0.14 | 0.15 | 0.20 | 0.15 | DR-4 0.02 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B2->Y | negative | 640 | 0.17 | cell_rise | sobol 30 (0.408 V, 63.79 C, 97.17 ps, 3.967 fF) | 0.17 | 0.10 | 0.16 | 0.14 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_R | B1->Y | negative | 528 | 0.19 | rise_transition | sobol 27 (0.785 V, 6.094 C, 89.91 ps, 0.5501 fF) | 0.15 | 0.10 | 0.19 | 0.19 | DR-4 0.11 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.20 | rise_transition | sobol 4 (0.655 V, 120.5 C, 72.91 ps, 2.391 fF) | 0.10 | 0.08 | 0.20 | 0.10 | DR-4 0.05 | 1 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 624 | 0.11 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.11 | 0.08 | 0.08 | 0.09 | DR-4 0.05 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 640 | 0.26 | cell_fall | sobol 21 (0.808 V, 66.01 C, 96.65 ps, 22.34 fF) | 0.23 | 0.26 | 0.16 | 0.16 | DR-4 0.07 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 624 | 0.15 | rise_transition | sobol 33 (0.423 V, 114.5 C, 284.7 ps, 6.074 fF) | 0.14 | 0.09 | 0.15 | 0.14 | DR-4 0.06 | 1 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A1->Y | negative | 528 | 0.11 | rise_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.07 | 0.07 | 0.11 | 0.10 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | A2->Y | negative | 480 | 0.15 | fall_transition | sobol 24 (0.753 V, -22.69 C, 126.8 ps, 2.27 fF) | 0.09 | 0.07 | 0.12 | 0.15 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B2->Y | negative | 528 | 0.19 | rise_transition | sobol 37 (0.762 V, 103.9 C, 102.9 ps, 1.115 fF) | 0.11 | 0.12 | 0.19 | 0.11 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_L | B1->Y | negative | 480 | 0.13 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.36 fF) | 0.09 | 0.08 | 0.12 | 0.13 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A1->Y | negative | 576 | 0.13 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.12 | 0.07 | 0.08 | 0.13 | DR-4 0.02 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | A2->Y | negative | 384 | 0.26 | fall_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.11 | 0.13 | 0.22 | 0.26 | DR-4 0.26 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B2->Y | negative | 528 | 0.14 | cell_fall | sobol 20 (0.434 V, -31.43 C, 142.7 ps, 6.003 fF) | 0.12 | 0.14 | 0.14 | 0.08 | DR-4 0.14 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_L | B1->Y | negative | 528 | 0.18 | rise_transition | sobol 24 (0.773 V, 4.48 C, 30.26 ps, 0.9123 fF) | 0.13 | 0.07 | 0.18 | 0.12 | DR-4 0.07 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B2->Y | negative | 528 | 0.09 | rise_transition | sobol 16 (0.789 V, 6.424 C, 150.9 ps, 5.876 fF) | 0.08 | 0.07 | 0.09 | 0.08 | DR-4 0.05 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | B1->Y | negative | 480 | 0.13 | cell_rise | sobol 46 (0.561 V, 58.84 C, 242.2 ps, 9.77 fF) | 0.13 | 0.07 | 0.09 | 0.12 | DR-4 0.12 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A2->Y | negative | 480 | 0.17 | fall_transition | sobol 26 (0.614 V, 122.3 C, 50.66 ps, 2.053 fF) | 0.17 | 0.09 | 0.17 | 0.17 | DR-4 0.02 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_L | A1->Y | negative | 528 | 0.17 | rise_transition | sobol 4 (0.461 V, -1.2 C, 179.7 ps, 2.157 fF) | 0.08 | 0.06 | 0.17 | 0.09 | DR-4 0.06 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | negative | 336 | 0.10 | cell_fall | sobol 16 (0.695 V, -13.4 C, 245 ps, 1.539 fF) | 0.06 | 0.10 | 0.08 | 0.10 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | negative | 432 | 0.13 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.09 | 0.09 | 0.13 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | negative | 432 | 0.18 | fall_transition | sobol 31 (0.79 V, 33.5 C, 36.37 ps, 0.6305 fF) | 0.07 | 0.09 | 0.14 | 0.18 | DR-4 0.04 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | negative | 480 | 0.12 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.36 fF) | 0.07 | 0.09 | 0.10 | 0.12 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | negative | 432 | 0.15 | rise_transition | sobol 20 (0.708 V, -18.86 C, 161.7 ps, 0.4546 fF) | 0.08 | 0.05 | 0.15 | 0.13 | DR-4 0.01 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | negative | 528 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.06 | 0.06 | 0.12 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | negative | 432 | 0.19 | rise_transition | sobol 10 (0.73 V, 5.06 C, 52.43 ps, 1.005 fF) | 0.11 | 0.08 | 0.19 | 0.11 | DR-4 0.03 | 0 | pass | passed |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | negative | 432 | 0.12 | cell_rise | sobol 9 (0.685 V, 118 C, 157.6 ps, 14.8 fF) | 0.12 | 0.10 | 0.09 | 0.12 | DR-4 0.03 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B2->Y | negative | 384 | 0.14 | cell_fall | sobol 13 (0.538 V, 95.16 C, 111.9 ps, 13.24 fF) | 0.07 | 0.14 | 0.13 | 0.13 | DR-4 0.04 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.13 | fall_transition | sobol 6 (0.594 V, 96.73 C, 169.7 ps, 16.95 fF) | 0.08 | 0.11 | 0.12 | 0.13 | DR-4 0.02 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | cell_rise | sobol 1 (0.696 V, 113.3 C, 96.4 ps, 9.86 fF) | 0.13 | 0.12 | 0.09 | 0.12 | DR-4 0.03 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_SL | A1->Y | negative | 576 | 0.12 | fall_transition | sobol 31 (0.856 V, 88.74 C, 240.1 ps, 2.733 fF) | 0.10 | 0.06 | 0.12 | 0.12 | DR-4 0.06 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -71,11 +107,199 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | INVx1_ASAP7_75t_SL | A | 432 | 6 | 0.33, 0.39 | none | none |
 | NAND2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.26, 0.24 | B1 | none |
 | NAND2xp5_ASAP7_75t_SL | B | 528 | 8 | 0.27, 0.20 | A1 | none |
+| AOI22xp33_ASAP7_75t_R | A1 | 528 | 8 | 0.32, 0.21 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | A2 | 480 | 7 | 0.33, 0.30 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | B2 | 640 | 11 | 0.29, 0.24 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_R | B1 | 528 | 8 | 0.26, 0.36 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_R | A1 | 528 | 8 | 0.30, 0.23 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | A2 | 624 | 10 | 0.33, 0.30 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_R | B2 | 640 | 11 | 0.35, 0.23 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_R | B1 | 528 | 8 | 0.37, 0.33 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.30, 0.37 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 624 | 10 | 0.24, 0.28 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 640 | 11 | 0.38, 0.38 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 624 | 10 | 0.35, 0.29 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_L | A1 | 528 | 8 | 0.24, 0.20 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | A2 | 480 | 7 | 0.38, 0.22 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_L | B2 | 528 | 8 | 0.30, 0.29 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_L | B1 | 480 | 7 | 0.37, 0.33 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_L | A1 | 576 | 9 | 0.28, 0.21 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | A2 | 384 | 5 | 0.32, 0.29 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_L | B2 | 528 | 8 | 0.19, 0.20 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_L | B1 | 528 | 8 | 0.38, 0.25 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_L | B2 | 528 | 8 | 0.33, 0.36 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_L | B1 | 480 | 7 | 0.30, 0.34 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_L | A2 | 480 | 7 | 0.37, 0.24 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_L | A1 | 528 | 8 | 0.35, 0.30 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22xp33_ASAP7_75t_SL | A1 | 336 | 4 | 0.36, 0.38 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | A2 | 432 | 6 | 0.28, 0.35 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_SL | B2 | 432 | 6 | 0.35, 0.32 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp33_ASAP7_75t_SL | B1 | 480 | 7 | 0.32, 0.30 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp5_ASAP7_75t_SL | A1 | 432 | 6 | 0.35, 0.23 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | A2 | 528 | 8 | 0.21, 0.33 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp5_ASAP7_75t_SL | B2 | 432 | 6 | 0.32, 0.38 | A10A20B11 A10A21B11 A11A20B11 | none |
+| AOI22xp5_ASAP7_75t_SL | B1 | 432 | 6 | 0.30, 0.23 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22x1_ASAP7_75t_SL | B2 | 384 | 5 | 0.36, 0.40 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.38, 0.18 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.39, 0.26 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_SL | A1 | 576 | 9 | 0.25, 0.24 | B20B10A21 B20B11A21 B21B10A21 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
+| aoi22 | 36 | 108 | 0 | 0 |
+
+## Slowest side state
+
+For each arc of more than one side state and each quantity, the states by the number of points where each is the slowest, over the first design and playback (where every state is simulated), with the range and median of supply, temperature, input slew and load over those points.
+
+| cell | arc | quantity | slowest side state and where |
+|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.96 ps, 2.826 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.96 ps, 2.826 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.96 ps, 2.826 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 46.06 C, 40.96 ps, 2.826 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.93 C, 40.9 ps, 2.859 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.93 C, 40.9 ps, 2.859 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.93 C, 40.9 ps, 2.859 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.93 C, 40.9 ps, 2.859 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.85 ps, 2.86 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 45.07 C, 37.99 ps, 2.981 fF); A10A20B11 at 5 points: 0.863 to 0.9 V, -40 to 125 C, 295.3 to 320 ps, 0.36 to 1.13 fF (median 0.895 V, 25 C, 307 ps, 0.3753 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.85 ps, 2.86 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.03 C, 40.85 ps, 2.86 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.852 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 42.1 C, 38 ps, 2.966 fF); A10A20B21 at 5 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 12.43 fF (median 0.9 V, 100 C, 315.4 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.852 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.61 C, 40.61 ps, 2.852 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.44 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.44 ps, 2.819 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.44 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.97 C, 40.44 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.24 ps, 2.819 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.24 ps, 2.819 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.24 ps, 2.819 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.81 C, 40.24 ps, 2.819 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | cell_fall | A10A21B11 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 43.28 C, 38.73 ps, 2.983 fF); A10A20B11 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | rise_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.4 C, 40.59 ps, 2.878 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.49 ps, 2.804 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.639 V, 39.55 C, 37.46 ps, 2.847 fF); A10A20B21 at 7 points: 0.812 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 23.04 fF (median 0.895 V, 125 C, 316.7 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.49 ps, 2.804 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.49 ps, 2.804 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.645 V, 44.89 C, 39.77 ps, 6.091 fF); B20B10A11 at 4 points: 0.864 to 0.9 V, -40 to 125 C, 263.2 to 320 ps, 0.72 to 4.509 fF (median 0.897 V, 100 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.638 V, 45.24 C, 38.05 ps, 6.039 fF); B20B10A21 at 7 points: 0.879 to 0.9 V, -40 to 125 C, 259.4 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.4 V, -40 C, 320 ps, 0.72 fF) |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.3 ps, 2.844 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.3 ps, 2.844 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.3 ps, 2.844 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 47.42 C, 40.3 ps, 2.844 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.63 C, 40.99 ps, 2.85 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.621 V, 39.65 C, 32.83 ps, 2.93 fF); A10A20B11 at 18 points: 0.711 to 0.9 V, -40 to 125 C, 115.2 to 320 ps, 0.36 to 23.04 fF (median 0.886 V, 52.23 C, 307 ps, 2.025 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.65 C, 40.06 ps, 2.89 fF); A11A20B11 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.4 V, -40 C, 320 ps, 0.36 fF); A10A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.63 C, 40.99 ps, 2.85 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 42.69 C, 40.48 ps, 2.868 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 188 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.619 V, 35.2 C, 31.66 ps, 2.991 fF); A10A20B21 at 21 points: 0.64 to 0.9 V, -40 to 125 C, 105.9 to 320 ps, 0.36 to 23.04 fF (median 0.874 V, 75 C, 279.9 ps, 2.007 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 42.69 C, 40.48 ps, 2.868 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.645 V, 40.74 C, 40.16 ps, 2.905 fF); A10A20B21 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.74 C, 40.08 ps, 2.825 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.74 C, 40.08 ps, 2.825 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.88 C, 39.46 ps, 2.869 fF); A21B20B11 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A21B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.74 C, 40.08 ps, 2.825 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 40.8 ps, 2.8 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 40.8 ps, 2.8 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | rise_transition | A11B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.644 V, 40.82 C, 39.7 ps, 2.892 fF); A11B20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_L | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 45.76 C, 40.8 ps, 2.8 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.68 C, 40.35 ps, 2.856 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | cell_fall | A10A21B11 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.623 V, 37.7 C, 33.13 ps, 2.993 fF); A10A20B11 at 18 points: 0.693 to 0.9 V, -40 to 125 C, 93.51 to 320 ps, 0.36 to 23.04 fF (median 0.891 V, 56.9 C, 281.7 ps, 1.221 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | rise_transition | A10A21B11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.652 V, 45.86 C, 39.87 ps, 2.914 fF); A11A20B11 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.403 V, -40 C, 313.5 ps, 0.3676 fF); A10A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.68 C, 40.35 ps, 2.856 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 46.21 C, 40.62 ps, 2.807 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | cell_fall | A10A21B21 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.621 V, 36.16 C, 32.44 ps, 2.863 fF); A10A20B21 at 19 points: 0.717 to 0.9 V, -40 to 125 C, 105.8 to 320 ps, 0.36 to 23.04 fF (median 0.877 V, 75 C, 264.4 ps, 2.336 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 46.21 C, 40.62 ps, 2.807 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_L | B1->Y | fall_transition | A10A21B21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 42.43 C, 39.97 ps, 2.919 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 40.63 ps, 5.704 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 40.63 ps, 5.704 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | rise_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 43.31 C, 39.88 ps, 5.741 fF); B11A20A11 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.9 V, 125 C, 320 ps, 0.72 fF); B11A20A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 40.63 ps, 5.704 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 47.07 C, 41.11 ps, 5.653 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 47.07 C, 41.11 ps, 5.653 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | rise_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 47.07 C, 41.11 ps, 5.653 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 47.07 C, 41.11 ps, 5.653 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.35 ps, 5.736 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | cell_fall | B21B10A11 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.62 V, 34.86 C, 32.08 ps, 5.6 fF); B20B10A11 at 19 points: 0.661 to 0.9 V, -40 to 125 C, 155.8 to 320 ps, 0.72 to 46.08 fF (median 0.87 V, 75 C, 301.3 ps, 5.957 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | rise_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 46.81 C, 39.86 ps, 5.816 fF); B20B11A11 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.4 V, -40 C, 320 ps, 0.72 fF); B20B10A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.85 C, 40.35 ps, 5.736 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.2 C, 41.08 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | cell_fall | B21B10A21 at 188 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.62 V, 32.69 C, 31.83 ps, 5.78 fF); B20B10A21 at 21 points: 0.642 to 0.9 V, -40 to 125 C, 140.8 to 320 ps, 0.72 to 46.08 fF (median 0.874 V, 75 C, 267.5 ps, 3.155 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | rise_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.2 C, 41.08 ps, 5.691 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_L | A1->Y | fall_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 42.39 C, 38.89 ps, 5.779 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B20B11A21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.21 ps, 2.877 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.21 ps, 2.877 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 43.57 C, 37.71 ps, 2.915 fF); A21B20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A21B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.57 C, 40.21 ps, 2.877 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 42.86 C, 40.12 ps, 2.842 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 42.86 C, 40.12 ps, 2.842 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.645 V, 42.86 C, 39.3 ps, 3.032 fF); A11B20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 42.86 C, 40.12 ps, 2.842 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.05 C, 40.99 ps, 2.836 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.613 V, 25 C, 25.32 ps, 3.038 fF); A10A20B11 at 43 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.79 V, 75 C, 220.6 ps, 2.092 fF); A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 43.12 C, 39.91 ps, 2.873 fF); A11A20B11 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.36 to 0.36 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A10A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.05 C, 40.99 ps, 2.836 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.32 C, 40.55 ps, 2.851 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 165 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.613 V, 25 C, 25.35 ps, 3.071 fF); A10A20B21 at 44 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.795 V, 84.01 C, 235.8 ps, 2.031 fF); A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 44.32 C, 40.55 ps, 2.851 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 42.38 C, 37.77 ps, 2.992 fF); A10A20B21 at 5 points: 0.884 to 0.9 V, -40 to 125 C, 289 to 320 ps, 0.36 to 1.11 fF (median 0.895 V, 50 C, 307 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.13 C, 40.76 ps, 2.837 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.13 C, 40.76 ps, 2.837 fF); A21B20B11 A21B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | rise_transition | A21B21B10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.639 V, 45.17 C, 38.05 ps, 3.038 fF); A21B20B11 at 5 points: 0.878 to 0.9 V, -40 to 125 C, 287.5 to 320 ps, 0.36 to 0.752 fF (median 0.895 V, -40 C, 307 ps, 0.3753 fF); A21B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | fall_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.13 C, 40.76 ps, 2.837 fF); A21B20B10 A21B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_rise | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.55 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | cell_fall | A11B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.55 ps, 2.853 fF); A11B20B11 A11B21B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | rise_transition | A11B21B10 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 45.49 C, 39.54 ps, 3.052 fF); A11B20B11 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.3676 fF); A11B20B10 nowhere |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | fall_transition | A11B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 45.49 C, 40.55 ps, 2.853 fF); A11B20B10 A11B20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_rise | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 47.65 C, 40.63 ps, 2.816 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | cell_fall | A10A21B11 at 165 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.608 V, 29.39 C, 24.48 ps, 3.025 fF); A10A20B11 at 44 points: 0.4 to 0.9 V, -40 to 125 C, 79.06 to 320 ps, 0.36 to 23.04 fF (median 0.783 V, 62.5 C, 242.1 ps, 2.583 fF); A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | rise_transition | A10A21B11 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.644 V, 44.66 C, 39.51 ps, 2.982 fF); A11A20B11 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.9 V, 125 C, 320 ps, 0.36 fF); A10A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | fall_transition | A10A21B11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 47.65 C, 40.63 ps, 2.816 fF); A10A20B11 A11A20B11 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_rise | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 43.93 C, 40.28 ps, 2.844 fF); A10A20B21 A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | cell_fall | A10A21B21 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.608 V, 25 C, 22.73 ps, 3.054 fF); A10A20B21 at 50 points: 0.4 to 0.9 V, -40 to 125 C, 68.39 to 320 ps, 0.36 to 23.04 fF (median 0.741 V, 78.49 C, 209.8 ps, 1.975 fF); A11A20B21 nowhere |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | rise_transition | A10A21B21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 43.93 C, 39.3 ps, 3.004 fF); A10A20B21 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.9 V, -40 C, 320 ps, 0.36 fF); A11A20B21 at 1 points: 0.895 to 0.895 V, 125 to 125 C, 307 to 307 ps, 0.3753 to 0.3753 fF (median 0.895 V, 125 C, 307 ps, 0.3753 fF) |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | fall_transition | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 42.87 C, 38.4 ps, 3.029 fF); A10A20B21 at 5 points: 0.852 to 0.9 V, -40 to 125 C, 172 to 320 ps, 0.36 to 0.5396 fF (median 0.895 V, 100 C, 307 ps, 0.3753 fF); A11A20B21 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.77 C, 40.71 ps, 5.698 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.77 C, 40.71 ps, 5.698 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | rise_transition | B11A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.639 V, 45.08 C, 37.63 ps, 6.184 fF); B11A20A11 at 5 points: 0.877 to 0.9 V, -40 to 125 C, 276.7 to 320 ps, 0.72 to 0.7506 fF (median 0.895 V, 25 C, 307 ps, 0.7499 fF); B11A20A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.77 C, 40.71 ps, 5.698 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.52 ps, 5.642 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.52 ps, 5.642 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | rise_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.642 V, 43.15 C, 37.9 ps, 6.002 fF); B21A20A11 at 5 points: 0.885 to 0.9 V, -40 to 125 C, 226.6 to 320 ps, 0.72 to 0.8465 fF (median 0.895 V, 75 C, 307 ps, 0.7506 fF); B21A20A10 nowhere |
+| AOI22x1_ASAP7_75t_SL | B1->Y | fall_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.47 C, 40.52 ps, 5.642 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_rise | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.71 C, 40.32 ps, 5.614 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | cell_fall | B21B10A11 at 164 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.616 V, 25 C, 24.09 ps, 5.986 fF); B20B10A11 at 45 points: 0.4 to 0.9 V, -40 to 125 C, 90.65 to 320 ps, 0.72 to 46.08 fF (median 0.771 V, 75 C, 233 ps, 4.542 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | rise_transition | B21B10A11 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.643 V, 41.17 C, 38.6 ps, 5.986 fF); B20B11A11 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.9 V, 125 C, 320 ps, 0.72 fF); B20B10A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 44.71 C, 40.32 ps, 5.614 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 46.01 C, 40.54 ps, 5.675 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.604 V, 31.46 C, 22.65 ps, 6.247 fF); B20B10A21 at 50 points: 0.4 to 0.9 V, -40 to 125 C, 55.81 to 320 ps, 0.72 to 46.08 fF (median 0.777 V, 50.89 C, 212.1 ps, 4.402 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 47.7 C, 38.62 ps, 5.986 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, -40 C, 313.5 ps, 0.7353 fF); B20B11A21 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.9 V, 125 C, 320 ps, 0.72 fF) |
+| AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 40.02 C, 38.04 ps, 6.074 fF); B20B10A21 at 6 points: 0.763 to 0.9 V, -40 to 125 C, 240.1 to 320 ps, 0.72 to 2.733 fF (median 0.895 V, 94.37 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
 
 ## Sources
 
@@ -83,30 +307,39 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx2_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx3_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx4_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx4f_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx5_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx6f_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/BUFx8_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx2_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx3_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx4_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx4f_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx5_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx6f_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/BUFx8_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx2_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx3_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx4_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx4f_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx5_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx6f_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/BUFx8_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/INVx1_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/NAND2xp5_ASAP7_75t_R.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/INVx1_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/NAND2xp5_ASAP7_75t_L.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/INVx1_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/NAND2xp5_ASAP7_75t_SL.json` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx3_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx6f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx8_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx2_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx3_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx6f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx8_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx3_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx4f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx6f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx6f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx8_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx8_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/INVx1_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/NAND2xp5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/INVx1_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| AOI22xp33_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
