@@ -872,3 +872,36 @@ Findings while building the baseline
      - ``tests/test_baseline.py`` (libraries written from the baseline with the capacitance runs
        and the grid refinement replaced by a failure; a corner of a stored name at another
        supply takes no stored figure).
+
+Findings while characterising the AOI22 family
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-43
+     - ``cornerwatch inversion config/full.toml`` after the AOI22 family's runs at 7209d7b
+       (2026-12-21) stopped with ``ValueError: f(a) and f(b) must have different signs`` in
+       the line refinement. A refinement run of AOI22xp33 R A1 fall near 0.53 V gave no delay
+       (the -40 C run of its side state with both B low found no operating point at the map's
+       reltol of 1e-4), and the refinement took the failed trial as the new low end of the
+       bracket, on which the line's spline has no sign change. Once that was handled, the map stopped with
+       a ``KeyError``: a trial that became a bracket end was kept unrounded while its samples
+       are stored at the supply rounded to the microvolt.
+     - high
+     - A failed refinement run gives no g and moves no bracket end; the next trial of that root
+       lies off the predicted root by the shares that bisection uses (0.1 and 0.2 of the
+       bracket on either side), and a root whose five trials in a row fail leaves the map with
+       its reason. Each trial is rounded to the microvolt before it is run. The rerun left ten arc
+       edges out of the map, each in ``signoff/pending``: the eight of AOI22x1 R, whose -40 C
+       line runs with the other pair's inputs both low found no operating point at 12 or 13 of
+       the 13 supplies, and AOI22xp33 R A1 and B1 fall, whose refinement runs all failed.
+     - ``tests/test_inversion.py`` (a failed first trial tried again off the root; two failed
+       trials, then one under the root that becomes the bracket's low end, which fails without
+       the rounding; every trial failing is a miss with its reason).

@@ -185,6 +185,17 @@ def test_refinement_run_that_fails_moves_off_the_root():
     assert root.passed and root.line == pytest.approx(0.55, abs=1e-3)
 
 
+def test_refinement_below_the_root_after_two_failed_runs():
+    # The third trial lies a tenth of the bracket under the predicted root, past 5 mV, and becomes the bracket's low end
+    item = line_item()
+    runner = FailingRunner(lambda call, v: call <= 2)
+    refine_lines([item], runner)
+    (root,) = item.roots
+    print(f"inversion: trials at {', '.join(f'{v:.4f}' for v in runner.calls)} V give root {root.line:.5f} V")
+    assert runner.calls[2] == pytest.approx(runner.calls[0] + NUDGES[2] * 0.10, abs=1e-3)
+    assert root.passed and root.low >= runner.calls[2] and root.line == pytest.approx(0.55, abs=1e-3)
+
+
 def test_refinement_whose_runs_all_fail_is_a_miss():
     item = line_item()
     runner = FailingRunner(lambda call, v: True)

@@ -363,7 +363,8 @@ def refine_lines(items, runner):
                                         f"(last {last})")
                     continue
                 trial = root.line + NUDGES[root.refine_misses] * (root.high - root.low)
-                requests.append((item, root, float(min(max(trial, root.low), root.high))))
+                # Samples are kept at supplies rounded to the microvolt, as the runner returns them
+                requests.append((item, root, round(float(min(max(trial, root.low), root.high)), 6)))
         if not requests:
             break
         values = runner.run([(item, v) for item, _, v in requests])

@@ -519,8 +519,9 @@ in some quantity; over the first design and playback, one state was the slowest 
 the first design, because every batch places new temperatures between rungs.
 
 Every arc of the family met the playback bound on each model file. AOI22x1 R failed the most
-points: 71 on TT, 264 on SS and 32 on FF, each an operating point that did not converge or lay
-outside the rails at low supply and cold, recorded as failed and never valued; its arcs still
+points: 71 on TT, 264 on SS and 32 on FF, all between -40 and -7.5 C, each an operating point that
+did not converge or lay outside the rails or (six runs) a run that wrote no vector, recorded as
+failed and never valued; its arcs still
 met the bound on points that no fit saw. On SS the fine-step check of AOI22xp33 R A1 missed by
 0.0003 ps: cell_rise 54.870 ps at the run's step against 55.146 ps at 0.1 ps, 0.276 ps apart
 against the limit of 0.2757 ps (0.5 %), at 0.445 V, 0 C and a 5.05 ps input. The cell is
@@ -561,9 +562,24 @@ decks 125.876 and 87.039 ps (B2 high), 122.855 and 87.031 ps (B1 high) and 94.66
 (`doc/results/full/baseline_aoi22.md`). No surface was widened: rebuilt from the files, the tables
 of the five corners differ from those of the run's surfaces by at most 7.69e-4 ps and 3.56e-5
 relative. With the buffer family the 36 cells take about 1.6 MB a model file, against a target
-of 3 MB for all 57.
+of 3 MB for all 57. On a fresh clone of b085848 with no `build/`, `make assemble
+JOB=config/full.toml` wrote the 15 libraries from the committed files in 103 s, the venv's
+install included, with every pin capacitance taken from the files, and `signoff run
+signoff/cornerwatch_full.toml` ended SIGNOFF OPEN on the same three rows in 71 s. Its libraries
+differ from those written from the run's surfaces by at most one unit of the sixth printed digit
+(0.01 ps on an entry of 1085 ps, 9.2e-6 relative).
 
-INVERSION_FIGURES
+`cornerwatch inversion config/full.toml` then mapped the 132 arc edges of the 36 cells on TT
+(`doc/results/full/inversion.md`). Of the family's 72 edges, 62 have a root in the map, from the
+line and from bisection, with the step check: R 0.528 to 0.570 V, L 0.468 to 0.520 V and SL 0.415
+to 0.468 V by bisection. Line and bisection roots agreed within 1.2 mV (R), 0.8 mV (L) and 0.7 mV
+(SL) over the whole map, and the family's largest step check was 0.09 mV. Ten edges are left out
+and stand in `signoff/pending`: the eight of AOI22x1 R, whose -40 C line runs with the other
+pair's inputs both low find no operating point at the map's reltol of 1e-4 at 12 or 13 of the 13
+supplies, and AOI22xp33 R A1 and B1 fall, whose refinement runs near 0.53 V all failed (DR-43).
+In the sign table at 0.45 V every AOI22 edge of L, and of R where it has a line, is inverted
+(delay falls as temperature rises), and of SL every rise but AOI22xp33 B2 and no fall; from 0.63 V up every sign is positive.
+AOI22x1 R has no sign, having no line.
 
 ### The whole set from baselines
 

@@ -1,9 +1,33 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from the full job's buffer family and mapping cells, characterised at 8ca2706 and fitted again from its cache at 2d8d10c (2026-12-21). Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | rise | 5.76 | - | - | - | - | - | - | 0.565 | 0.618 | 0.551 | no line: only 1 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | fall | 5.76 | - | - | - | - | - | - | 0.534 | 0.597 | 0.521 | no line: only 1 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | rise | 5.76 | - | - | - | - | - | - | 0.565 | 0.617 | 0.551 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | fall | 5.76 | - | - | - | - | - | - | 0.537 | 0.619 | 0.522 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | rise | 5.76 | - | - | - | - | - | - | 0.570 | 0.648 | 0.551 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | fall | 5.76 | - | - | - | - | - | - | 0.535 | 0.617 | 0.520 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | rise | 5.76 | - | - | - | - | - | - | 0.569 | 0.646 | 0.552 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | fall | 5.76 | - | - | - | - | - | - | 0.537 | 0.646 | 0.521 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5594 | 0.5588 | 0.6 | 0.1231 | 0.24 | 0.00 | 0.560 | 0.602 | 0.551 | in the map (step check at 0.5593 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5306 | 0.5293 | 1.2 | 0.0782 | - | 0.01 | 0.530 | 0.587 | 0.521 | line refinement runs near 0.5306 V all failed in ngspice (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A2->Y | rise | 2.88 | 0.5596 | 0.5602 | 0.5 | 0.1220 | 0.20 | 0.00 | 0.559 | 0.612 | 0.551 | in the map |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5286 | 0.5289 | 0.3 | 0.0808 | 0.76 | 0.02 | 0.529 | 0.581 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B2->Y | rise | 2.88 | 0.5629 | 0.5633 | 0.4 | 0.1182 | 0.00 | 0.02 | 0.563 | 0.623 | 0.551 | in the map |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B2->Y | fall | 2.88 | 0.5273 | 0.5277 | 0.4 | 0.0840 | 0.09 | 0.02 | 0.527 | 0.594 | 0.520 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5627 | 0.5627 | 0.0 | 0.1183 | 0.17 | 0.02 | 0.563 | 0.608 | 0.552 | in the map (step check at 0.5632 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5295 | - | - | 0.0866 | - | - | 0.529 | 0.613 | 0.521 | line refinement runs near 0.5295 V all failed in ngspice; bisection did not close within 16 trials: [0.5263, 0.5290] V; no line or bisection root; step check not run |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5642 | 0.5642 | 0.0 | 0.0845 | 1.59 | 0.01 | 0.565 | 0.629 | 0.551 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5351 | 0.5347 | 0.4 | 0.0483 | 4.28 | 0.01 | 0.535 | 0.631 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | rise | 2.88 | 0.5646 | 0.5648 | 0.2 | 0.0805 | 0.01 | 0.00 | 0.564 | 0.631 | 0.552 | in the map |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5333 | 0.5336 | 0.3 | 0.0503 | 4.66 | 0.04 | 0.534 | 0.596 | 0.523 | in the map |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B2->Y | rise | 2.88 | 0.5696 | 0.5695 | 0.0 | 0.0756 | 0.00 | 0.03 | 0.571 | 0.649 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B2->Y | fall | 2.88 | 0.5339 | 0.5336 | 0.3 | 0.0529 | 0.10 | 0.04 | 0.537 | 0.635 | 0.520 | in the map |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5691 | 0.5693 | 0.1 | 0.0762 | 0.19 | 0.03 | 0.570 | 0.631 | 0.551 | in the map (step check at 0.5697 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5356 | 0.5354 | 0.2 | 0.0505 | 0.89 | 0.01 | 0.536 | 0.650 | 0.520 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | R | buffer | BUFx2_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5437 | 0.5430 | 0.7 | 0.1086 | 0.01 | 0.03 | 0.543 | 0.591 | 0.530 | in the map |
 | R | buffer | BUFx2_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5327 | 0.5320 | 0.6 | 0.0967 | 0.06 | 0.04 | 0.531 | 0.572 | 0.514 | in the map |
 | R | buffer | BUFx3_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5490 | 0.5492 | 0.2 | 0.0751 | 0.00 | 0.04 | 0.550 | 0.601 | 0.532 | in the map |
@@ -12,7 +36,7 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | R | buffer | BUFx4_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5295 | 0.5289 | 0.6 | 0.1414 | 0.05 | 0.03 | 0.530 | 0.563 | 0.515 | in the map |
 | R | buffer | BUFx4f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5432 | 0.5430 | 0.2 | 0.1075 | 0.02 | 0.03 | 0.543 | 0.584 | 0.532 | in the map |
 | R | buffer | BUFx4f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.2 | 0.0923 | 0.06 | 0.04 | 0.531 | 0.568 | 0.515 | in the map |
-| R | buffer | BUFx5_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5471 | 0.5477 | 0.5 | 0.0970 | 0.01 | 0.03 | 0.546 | 0.604 | 0.531 | in the map |
+| R | buffer | BUFx5_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5471 | 0.5477 | 0.5 | 0.0971 | 0.01 | 0.03 | 0.546 | 0.604 | 0.531 | in the map |
 | R | buffer | BUFx5_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5323 | 0.5320 | 0.3 | 0.1105 | 0.05 | 0.03 | 0.532 | 0.568 | 0.514 | in the map |
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | rise | 23.04 | 0.5486 | 0.5492 | 0.6 | 0.0737 | 0.01 | 0.05 | 0.548 | 0.610 | 0.532 | in the map |
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
@@ -20,10 +44,34 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | fall | 46.08 | 0.5285 | 0.5289 | 0.4 | 0.1358 | 0.06 | 0.02 | 0.530 | 0.562 | 0.512 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | rise | 5.76 | 0.5479 | 0.5477 | 0.2 | 0.0784 | 0.00 | 0.04 | 0.548 | 0.746 | 0.532 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | fall | 5.76 | 0.5318 | 0.5320 | 0.3 | 0.0429 | 0.11 | 0.05 | 0.534 | 0.717 | 0.514 | in the map |
-| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5517 | 0.5523 | 0.7 | 0.0606 | 0.01 | 0.05 | 0.552 | 0.677 | 0.532 | in the map |
-| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5455 | 0.5461 | 0.6 | 0.0404 | 0.01 | 0.02 | 0.546 | 0.747 | 0.523 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5517 | 0.5523 | 0.7 | 0.0607 | 0.01 | 0.05 | 0.552 | 0.677 | 0.532 | in the map |
+| R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5455 | 0.5461 | 0.6 | 0.0405 | 0.02 | 0.02 | 0.546 | 0.747 | 0.523 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5530 | 0.5523 | 0.7 | 0.0590 | 0.01 | 0.05 | 0.553 | 0.720 | 0.533 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5445 | 0.5445 | 0.0 | 0.0414 | 0.02 | 0.05 | 0.545 | 0.718 | 0.523 | in the map |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | B2->Y | rise | 5.76 | 0.5170 | 0.5164 | 0.6 | 0.0614 | 0.44 | 0.01 | 0.517 | 0.609 | 0.495 | in the map |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | B2->Y | fall | 5.76 | 0.4804 | 0.4805 | 0.0 | 0.0356 | 0.11 | 0.05 | 0.482 | 0.587 | 0.459 | in the map |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | B1->Y | rise | 5.76 | 0.5173 | 0.5180 | 0.7 | 0.0612 | 0.42 | 0.02 | 0.517 | 0.599 | 0.494 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | B1->Y | fall | 5.76 | 0.4874 | 0.4867 | 0.6 | 0.0316 | 0.07 | 0.01 | 0.491 | 0.622 | 0.459 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A2->Y | rise | 5.76 | 0.5178 | 0.5180 | 0.2 | 0.0617 | 0.01 | 0.05 | 0.519 | 0.586 | 0.496 | in the map |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A2->Y | fall | 5.76 | 0.4735 | 0.4742 | 0.7 | 0.0404 | 0.11 | 0.01 | 0.476 | 0.561 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | rise | 5.76 | 0.5183 | 0.5178 | 0.5 | 0.0609 | 0.06 | 0.04 | 0.518 | 0.594 | 0.495 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | fall | 5.76 | 0.4799 | 0.4805 | 0.6 | 0.0362 | 0.13 | 0.04 | 0.480 | 0.596 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | A1->Y | rise | 2.88 | 0.5092 | 0.5086 | 0.6 | 0.0935 | 0.27 | 0.01 | 0.510 | 0.582 | 0.492 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | A1->Y | fall | 2.88 | 0.4766 | 0.4773 | 0.8 | 0.0525 | 0.10 | 0.01 | 0.478 | 0.599 | 0.457 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | A2->Y | rise | 2.88 | 0.5089 | 0.5086 | 0.3 | 0.0937 | 0.28 | 0.00 | 0.509 | 0.589 | 0.495 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | A2->Y | fall | 2.88 | 0.4723 | 0.4727 | 0.4 | 0.0566 | 0.09 | 0.04 | 0.473 | 0.574 | 0.459 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | B2->Y | rise | 2.88 | 0.5094 | 0.5102 | 0.7 | 0.0956 | 0.01 | 0.03 | 0.510 | 0.580 | 0.493 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | B2->Y | fall | 2.88 | 0.4675 | 0.4680 | 0.5 | 0.0616 | 0.07 | 0.02 | 0.470 | 0.540 | 0.460 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | B1->Y | rise | 2.88 | 0.5099 | 0.5102 | 0.3 | 0.0953 | 0.01 | 0.02 | 0.509 | 0.572 | 0.494 | in the map |
+| L | aoi22 | AOI22xp33_ASAP7_75t_L | B1->Y | fall | 2.88 | 0.4716 | 0.4711 | 0.5 | 0.0575 | 0.10 | 0.01 | 0.473 | 0.580 | 0.459 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | A1->Y | rise | 2.88 | 0.5179 | 0.5180 | 0.1 | 0.0599 | 0.44 | 0.01 | 0.518 | 0.604 | 0.495 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | A1->Y | fall | 2.88 | 0.4884 | 0.4883 | 0.1 | 0.0307 | 0.09 | 0.02 | 0.488 | 0.624 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | A2->Y | rise | 2.88 | 0.5176 | 0.5180 | 0.4 | 0.0600 | 0.45 | 0.02 | 0.517 | 0.614 | 0.493 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | A2->Y | fall | 2.88 | 0.4812 | 0.4805 | 0.8 | 0.0345 | 0.11 | 0.07 | 0.480 | 0.579 | 0.461 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | B2->Y | rise | 2.88 | 0.5184 | 0.5180 | 0.4 | 0.0601 | 0.02 | 0.04 | 0.516 | 0.609 | 0.494 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | B2->Y | fall | 2.88 | 0.4738 | 0.4742 | 0.4 | 0.0395 | 0.08 | 0.02 | 0.473 | 0.552 | 0.460 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | B1->Y | rise | 2.88 | 0.5189 | 0.5195 | 0.6 | 0.0600 | 0.02 | 0.05 | 0.518 | 0.621 | 0.494 | in the map |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | B1->Y | fall | 2.88 | 0.4804 | 0.4805 | 0.1 | 0.0354 | 0.14 | 0.05 | 0.480 | 0.588 | 0.459 | in the map |
 | L | buffer | BUFx2_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4890 | 0.4883 | 0.7 | 0.0871 | 0.03 | 0.05 | 0.490 | 0.548 | 0.474 | in the map |
 | L | buffer | BUFx2_ASAP7_75t_L | A->Y | fall | 11.52 | 0.4794 | 0.4789 | 0.5 | 0.0718 | 0.08 | 0.06 | 0.480 | 0.532 | 0.455 | in the map |
 | L | buffer | BUFx3_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4959 | 0.4961 | 0.2 | 0.0591 | 0.03 | 0.07 | 0.494 | 0.574 | 0.476 | in the map |
@@ -41,9 +89,33 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | rise | 5.76 | 0.4964 | 0.4961 | 0.3 | 0.0612 | 0.02 | 0.05 | 0.498 | 0.680 | 0.473 | in the map |
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | fall | 5.76 | 0.4779 | 0.4773 | 0.6 | 0.0307 | 0.14 | 0.06 | 0.484 | 0.664 | 0.451 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | rise | 2.88 | 0.5036 | 0.5039 | 0.3 | 0.0452 | 0.00 | 0.06 | 0.504 | 0.646 | 0.474 | in the map |
-| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0257 | 0.01 | 0.00 | 0.500 | 0.711 | 0.460 | in the map |
+| L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0258 | 0.01 | 0.00 | 0.500 | 0.711 | 0.460 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5037 | 0.5039 | 0.2 | 0.0448 | 0.01 | 0.07 | 0.504 | 0.638 | 0.474 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4923 | 0.4930 | 0.7 | 0.0288 | 0.06 | 0.06 | 0.493 | 0.642 | 0.458 | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | B2->Y | rise | 5.76 | 0.4658 | 0.4664 | 0.6 | 0.0502 | 0.23 | 0.03 | 0.469 | 0.548 | 0.432 | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | B2->Y | fall | 5.76 | 0.4278 | 0.4273 | 0.5 | 0.0287 | 0.08 | 0.09 | 0.431 | 0.517 | none | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | B1->Y | rise | 5.76 | 0.4668 | 0.4664 | 0.4 | 0.0496 | 0.20 | 0.03 | 0.466 | 0.553 | 0.431 | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | B1->Y | fall | 5.76 | 0.4397 | 0.4398 | 0.2 | 0.0247 | 0.01 | 0.04 | 0.441 | 0.549 | none | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | A2->Y | rise | 5.76 | 0.4593 | 0.4586 | 0.7 | 0.0532 | 0.03 | 0.05 | 0.461 | 0.524 | 0.433 | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | A2->Y | fall | 5.76 | 0.4236 | 0.4242 | 0.6 | 0.0287 | 0.13 | 0.02 | 0.431 | 0.476 | none | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | A1->Y | rise | 5.76 | 0.4606 | 0.4602 | 0.4 | 0.0525 | 0.02 | 0.05 | 0.460 | 0.539 | 0.431 | in the map |
+| SL | aoi22 | AOI22x1_ASAP7_75t_SL | A1->Y | fall | 5.76 | 0.4358 | 0.4352 | 0.6 | 0.0242 | 0.00 | 0.05 | 0.438 | 0.514 | none | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | A1->Y | rise | 2.88 | 0.4548 | 0.4555 | 0.7 | 0.0775 | 0.10 | 0.01 | 0.458 | 0.532 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | A1->Y | fall | 2.88 | 0.4241 | 0.4242 | 0.1 | 0.0412 | 0.09 | 0.02 | 0.427 | 0.528 | none | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | A2->Y | rise | 2.88 | 0.4541 | 0.4539 | 0.2 | 0.0779 | 0.09 | 0.01 | 0.458 | 0.531 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | A2->Y | fall | 2.88 | 0.4167 | 0.4164 | 0.3 | 0.0458 | 0.11 | 0.04 | 0.423 | 0.489 | none | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | B2->Y | rise | 2.88 | 0.4499 | 0.4492 | 0.7 | 0.0825 | 0.00 | 0.03 | 0.453 | 0.523 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | B2->Y | fall | 2.88 | 0.4154 | 0.4148 | 0.5 | 0.0448 | 0.15 | 0.03 | 0.415 | 0.475 | none | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | B1->Y | rise | 2.88 | 0.4507 | 0.4508 | 0.1 | 0.0821 | 0.00 | 0.03 | 0.453 | 0.516 | 0.431 | in the map |
+| SL | aoi22 | AOI22xp33_ASAP7_75t_SL | B1->Y | fall | 2.88 | 0.4229 | 0.4227 | 0.3 | 0.0402 | 0.14 | 0.01 | 0.428 | 0.513 | none | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | A1->Y | rise | 2.88 | 0.4676 | 0.4680 | 0.4 | 0.0487 | 0.21 | 0.03 | 0.467 | 0.558 | 0.433 | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | A1->Y | fall | 2.88 | 0.4413 | 0.4414 | 0.1 | 0.0236 | 0.08 | 0.07 | 0.444 | 0.549 | none | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | A2->Y | rise | 2.88 | 0.4666 | 0.4664 | 0.2 | 0.0489 | 0.22 | 0.02 | 0.467 | 0.550 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | A2->Y | fall | 2.88 | 0.4291 | 0.4289 | 0.2 | 0.0276 | 0.12 | 0.09 | 0.430 | 0.519 | none | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | B2->Y | rise | 2.88 | 0.4600 | 0.4602 | 0.1 | 0.0518 | 0.03 | 0.05 | 0.459 | 0.524 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | B2->Y | fall | 2.88 | 0.4238 | 0.4242 | 0.4 | 0.0280 | 0.22 | 0.04 | 0.426 | 0.465 | none | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | B1->Y | rise | 2.88 | 0.4613 | 0.4617 | 0.4 | 0.0515 | 0.03 | 0.05 | 0.462 | 0.539 | 0.432 | in the map |
+| SL | aoi22 | AOI22xp5_ASAP7_75t_SL | B1->Y | fall | 2.88 | 0.4362 | 0.4367 | 0.5 | 0.0236 | 0.21 | 0.01 | 0.439 | 0.520 | none | in the map |
 | SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4299 | 0.4305 | 0.6 | 0.0745 | 0.04 | 0.04 | 0.430 | 0.490 | 0.411 | in the map |
 | SL | buffer | BUFx2_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4237 | 0.4242 | 0.5 | 0.0590 | 0.08 | 0.08 | 0.425 | 0.484 | none | in the map |
 | SL | buffer | BUFx3_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4385 | 0.4383 | 0.2 | 0.0500 | 0.00 | 0.04 | 0.441 | 0.497 | 0.411 | in the map |
@@ -69,7 +141,7 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 
 | flavour | largest (mV) |
 |---|---|
-| R | 0.7 |
+| R | 1.2 |
 | L | 0.8 |
 | SL | 0.7 |
 
@@ -99,6 +171,30 @@ Made by `cornerwatch inversion` from the full job's buffer family and mapping ce
 | NAND2xp5 | A->Y | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
 | NAND2xp5 | B->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
 | NAND2xp5 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | A1->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | A1->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | A2->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | A2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | B2->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | B2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | B1->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp33 | B1->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | A1->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | A1->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | A2->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | A2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | B2->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | B2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | B1->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22xp5 | B1->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22x1 | B2->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | B2->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | B1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | B1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | A2->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | A2->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | A1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | A1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 
 ## Linear derate from tt_0p70v_25c
 
@@ -166,3 +262,75 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 26.78 | 20.98 | -21.7 % | 26.69 | 22.86 | -14.4 % |
 | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.21 | -23.2 % | 30.18 | 26.22 | -13.1 % |
 | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 27.28 | 21.77 | -20.2 % | 27.51 | 23.63 | -14.1 % |
+| AOI22xp33_ASAP7_75t_R | A1->Y | rise | nan | 71.89 | +nan % | 115.28 | 83.11 | -27.9 % |
+| AOI22xp33_ASAP7_75t_R | A1->Y | fall | nan | 53.93 | +nan % | 91.40 | 59.61 | -34.8 % |
+| AOI22xp33_ASAP7_75t_R | A2->Y | rise | nan | 71.37 | +nan % | 115.11 | 82.58 | -28.3 % |
+| AOI22xp33_ASAP7_75t_R | A2->Y | fall | nan | 54.06 | +nan % | 91.79 | 59.61 | -35.0 % |
+| AOI22xp33_ASAP7_75t_R | B2->Y | rise | 159.99 | 71.23 | -55.5 % | 113.91 | 81.75 | -28.2 % |
+| AOI22xp33_ASAP7_75t_R | B2->Y | fall | 106.93 | 52.22 | -51.2 % | 89.50 | 58.15 | -35.0 % |
+| AOI22xp33_ASAP7_75t_R | B1->Y | rise | 160.61 | 71.44 | -55.5 % | 114.58 | 82.47 | -28.0 % |
+| AOI22xp33_ASAP7_75t_R | B1->Y | fall | 106.90 | 52.00 | -51.4 % | 89.51 | 57.99 | -35.2 % |
+| AOI22xp5_ASAP7_75t_R | A1->Y | rise | 116.06 | 53.78 | -53.7 % | 84.27 | 61.34 | -27.2 % |
+| AOI22xp5_ASAP7_75t_R | A1->Y | fall | 79.71 | 40.78 | -48.8 % | 67.41 | 44.38 | -34.2 % |
+| AOI22xp5_ASAP7_75t_R | A2->Y | rise | 115.91 | 53.20 | -54.1 % | 83.88 | 60.68 | -27.7 % |
+| AOI22xp5_ASAP7_75t_R | A2->Y | fall | 80.04 | 40.79 | -49.0 % | 67.63 | 44.55 | -34.1 % |
+| AOI22xp5_ASAP7_75t_R | B2->Y | rise | 115.66 | 52.83 | -54.3 % | 82.48 | 59.42 | -28.0 % |
+| AOI22xp5_ASAP7_75t_R | B2->Y | fall | 77.72 | 38.79 | -50.1 % | 65.02 | 42.76 | -34.2 % |
+| AOI22xp5_ASAP7_75t_R | B1->Y | rise | 116.29 | 53.63 | -53.9 % | 83.20 | 60.19 | -27.7 % |
+| AOI22xp5_ASAP7_75t_R | B1->Y | fall | 77.70 | 38.72 | -50.2 % | 65.07 | 42.69 | -34.4 % |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise | nan | 54.34 | +nan % | 85.14 | 61.71 | -27.5 % |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall | nan | 41.80 | +nan % | 68.65 | 45.45 | -33.8 % |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise | nan | 54.50 | +nan % | 85.31 | 62.18 | -27.1 % |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall | nan | 41.37 | +nan % | 68.25 | 45.12 | -33.9 % |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise | nan | 53.62 | +nan % | 83.87 | 60.67 | -27.7 % |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall | nan | 39.35 | +nan % | 66.11 | 43.17 | -34.7 % |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise | nan | 54.04 | +nan % | 84.01 | 60.80 | -27.6 % |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall | nan | 39.16 | +nan % | 65.69 | 43.06 | -34.5 % |
+| AOI22xp33_ASAP7_75t_L | A1->Y | rise | 85.75 | 51.87 | -39.5 % | 75.96 | 60.68 | -20.1 % |
+| AOI22xp33_ASAP7_75t_L | A1->Y | fall | 56.67 | 38.40 | -32.2 % | 54.84 | 42.44 | -22.6 % |
+| AOI22xp33_ASAP7_75t_L | A2->Y | rise | 85.39 | 51.43 | -39.8 % | 75.62 | 60.36 | -20.2 % |
+| AOI22xp33_ASAP7_75t_L | A2->Y | fall | 57.15 | 38.99 | -31.8 % | 55.57 | 43.26 | -22.2 % |
+| AOI22xp33_ASAP7_75t_L | B2->Y | rise | 84.94 | 51.45 | -39.4 % | 75.04 | 59.43 | -20.8 % |
+| AOI22xp33_ASAP7_75t_L | B2->Y | fall | 55.61 | 38.16 | -31.4 % | 54.32 | 42.20 | -22.3 % |
+| AOI22xp33_ASAP7_75t_L | B1->Y | rise | 85.66 | 51.98 | -39.3 % | 75.68 | 60.11 | -20.6 % |
+| AOI22xp33_ASAP7_75t_L | B1->Y | fall | 55.35 | 37.48 | -32.3 % | 53.80 | 41.53 | -22.8 % |
+| AOI22xp5_ASAP7_75t_L | A1->Y | rise | 63.53 | 39.37 | -38.0 % | 55.95 | 45.17 | -19.3 % |
+| AOI22xp5_ASAP7_75t_L | A1->Y | fall | 42.54 | 29.32 | -31.1 % | 40.82 | 31.83 | -22.0 % |
+| AOI22xp5_ASAP7_75t_L | A2->Y | rise | 63.00 | 38.68 | -38.6 % | 55.44 | 44.67 | -19.4 % |
+| AOI22xp5_ASAP7_75t_L | A2->Y | fall | 42.93 | 29.94 | -30.3 % | 41.45 | 32.75 | -21.0 % |
+| AOI22xp5_ASAP7_75t_L | B2->Y | rise | 62.40 | 38.29 | -38.6 % | 54.70 | 43.65 | -20.2 % |
+| AOI22xp5_ASAP7_75t_L | B2->Y | fall | 41.28 | 28.70 | -30.5 % | 40.07 | 31.40 | -21.6 % |
+| AOI22xp5_ASAP7_75t_L | B1->Y | rise | 63.17 | 38.97 | -38.3 % | 55.42 | 44.30 | -20.1 % |
+| AOI22xp5_ASAP7_75t_L | B1->Y | fall | 41.04 | 28.14 | -31.4 % | 39.58 | 30.86 | -22.0 % |
+| AOI22x1_ASAP7_75t_L | B2->Y | rise | 63.90 | 39.08 | -38.8 % | 56.26 | 45.00 | -20.0 % |
+| AOI22x1_ASAP7_75t_L | B2->Y | fall | 43.55 | 30.22 | -30.6 % | 42.08 | 32.88 | -21.9 % |
+| AOI22x1_ASAP7_75t_L | B1->Y | rise | 64.28 | 39.67 | -38.3 % | 56.64 | 45.44 | -19.8 % |
+| AOI22x1_ASAP7_75t_L | B1->Y | fall | 43.05 | 29.61 | -31.2 % | 41.34 | 32.20 | -22.1 % |
+| AOI22x1_ASAP7_75t_L | A2->Y | rise | 63.40 | 39.00 | -38.5 % | 55.61 | 44.39 | -20.2 % |
+| AOI22x1_ASAP7_75t_L | A2->Y | fall | 41.92 | 29.14 | -30.5 % | 40.71 | 31.84 | -21.8 % |
+| AOI22x1_ASAP7_75t_L | A1->Y | rise | 63.76 | 39.45 | -38.1 % | 55.97 | 44.81 | -19.9 % |
+| AOI22x1_ASAP7_75t_L | A1->Y | fall | 41.41 | 28.45 | -31.3 % | 39.96 | 31.11 | -22.1 % |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | rise | 54.76 | 39.62 | -27.7 % | 54.38 | 46.70 | -14.1 % |
+| AOI22xp33_ASAP7_75t_SL | A1->Y | fall | 37.98 | 29.77 | -21.6 % | 38.85 | 32.99 | -15.1 % |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | rise | 54.35 | 39.20 | -27.9 % | 54.03 | 46.12 | -14.6 % |
+| AOI22xp33_ASAP7_75t_SL | A2->Y | fall | 38.87 | 30.72 | -21.0 % | 40.02 | 33.89 | -15.3 % |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | rise | 54.20 | 39.48 | -27.2 % | 54.21 | 46.07 | -15.0 % |
+| AOI22xp33_ASAP7_75t_SL | B2->Y | fall | 37.94 | 30.04 | -20.8 % | 39.08 | 33.23 | -15.0 % |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | rise | 54.82 | 40.07 | -26.9 % | 54.76 | 46.81 | -14.5 % |
+| AOI22xp33_ASAP7_75t_SL | B1->Y | fall | 37.19 | 29.01 | -22.0 % | 38.06 | 32.37 | -15.0 % |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | rise | 41.07 | 29.99 | -27.0 % | 40.10 | 34.71 | -13.4 % |
+| AOI22xp5_ASAP7_75t_SL | A1->Y | fall | 28.73 | 22.47 | -21.8 % | 28.92 | 24.79 | -14.3 % |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | rise | 40.52 | 29.36 | -27.5 % | 39.60 | 34.18 | -13.7 % |
+| AOI22xp5_ASAP7_75t_SL | A2->Y | fall | 29.55 | 23.58 | -20.2 % | 30.03 | 25.86 | -13.9 % |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | rise | 40.27 | 29.78 | -26.0 % | 39.70 | 33.97 | -14.4 % |
+| AOI22xp5_ASAP7_75t_SL | B2->Y | fall | 28.46 | 22.77 | -20.0 % | 29.04 | 24.87 | -14.3 % |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | rise | 40.96 | 30.41 | -25.8 % | 40.32 | 34.83 | -13.6 % |
+| AOI22xp5_ASAP7_75t_SL | B1->Y | fall | 27.73 | 21.67 | -21.9 % | 28.02 | 23.96 | -14.5 % |
+| AOI22x1_ASAP7_75t_SL | B2->Y | rise | 41.08 | 29.91 | -27.2 % | 40.19 | 34.64 | -13.8 % |
+| AOI22x1_ASAP7_75t_SL | B2->Y | fall | 29.98 | 24.08 | -19.7 % | 30.51 | 26.18 | -14.2 % |
+| AOI22x1_ASAP7_75t_SL | B1->Y | rise | 41.55 | 30.25 | -27.2 % | 40.60 | 35.11 | -13.5 % |
+| AOI22x1_ASAP7_75t_SL | B1->Y | fall | 29.09 | 22.81 | -21.6 % | 29.33 | 25.16 | -14.2 % |
+| AOI22x1_ASAP7_75t_SL | A2->Y | rise | 40.89 | 30.16 | -26.2 % | 40.36 | 34.59 | -14.3 % |
+| AOI22x1_ASAP7_75t_SL | A2->Y | fall | 28.89 | 23.32 | -19.3 % | 29.49 | 25.41 | -13.8 % |
+| AOI22x1_ASAP7_75t_SL | A1->Y | rise | 41.34 | 30.50 | -26.2 % | 40.74 | 34.91 | -14.3 % |
+| AOI22x1_ASAP7_75t_SL | A1->Y | fall | 27.99 | 21.90 | -21.8 % | 28.30 | 24.19 | -14.5 % |
