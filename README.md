@@ -500,8 +500,7 @@ written from the run's surfaces 344.955 and 286.317 ps, and a plain deck on 7nm_
 in R, L and SL) at commit 7209d7b from an empty cache (2026-12-21) characterised the family on
 each model file, the three model files at once in three checkouts of that commit, each a local
 pool of 8 workers on the same 8 cores, beside a test run at the lowest priority and a few short
-decks. The buffer family and
-the mapping cells came from their baseline files. Its reports are in `doc/results/full/` and its
+decks. The buffer family and the mapping cells came from their baseline files. Its reports are in `doc/results/full/` and its
 baseline files in `baselines/full/`.
 
 | model file | wall time | points simulated | core-hours | failed after a rerun | median points a pin (36 pins) | worst playback (R, L, SL) | DR-4 case, worst |
@@ -515,8 +514,9 @@ architecture. Pins stopped between 336 and 640 points. Every pin kept its three 
 because each state was the slowest, or within 0.6 bound units of it, at some first-design point
 in some quantity; over the first design and playback, one state was the slowest everywhere in 103 of the
 144 arc and quantity pairs on TT, 117 on SS and 93 on FF (the side-state tables of
-`doc/results/full/playback_*.md`). In the rounds a session held 1.1 to 1.2 runs, against 18 in
-the first design, because every batch places new temperatures between rungs.
+`doc/results/full/playback_*.md`). In the rounds a session held 1.1 to 2.3 runs (1.1 to 1.4
+in all but the last two rounds), against 18 in the first design, because every batch places new
+temperatures between rungs.
 
 Every arc of the family met the playback bound on each model file. AOI22x1 R failed the most
 points: 71 on TT, 264 on SS and 32 on FF, all between -40 and -7.5 C, each an operating point that
