@@ -905,3 +905,40 @@ Findings while characterising the AOI22 family
      - ``tests/test_inversion.py`` (a failed first trial tried again off the root; two failed
        trials, then one under the root that becomes the bracket's low end, which fails without
        the rounding; every trial failing is a miss with its reason).
+
+Findings while characterising the XOR2 and majority families
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-44
+     - The CI chain at tt_0p70v_25c with XOR2 B low, in OpenSTA 3.1.0 from the committed
+       ``lib/ci`` libraries (2026-12-21): ``report_disabled_edges`` lists u3's ``when B`` arc as
+       disabled by the constant, yet the path report gives u3/Y a falling slew of 15.76 ps, the
+       ``when B`` arc's fall_transition read at A's rising slew (26.05 ps); the enabled ``!B``
+       arc gives 8.26 ps at A's falling slew and ngspice's slowest combination 7.28 ps. With
+       8.26 ps assigned at u3/Y, u4/Y rises at 19.81 ps, the slew of the arc from the held pin
+       B at zero input slew, where A's own arc gives 19.52 ps. ``sta_cond_default_arcs_enabled``
+       (0 or 1) and ``set_logic_zero`` in place of ``set_case_analysis`` leave both as they are.
+       For u1, which drives the SPEF ladder, report_dcalc's ``Slew`` is the table's at Ceff
+       (26.01 ps rising) while the pin carries the driver waveform slew (31.04 ps).
+     - medium
+     - The path report gains a slew study (``sta.slew_study``): per stage OpenSTA's own slew, the
+       enabled arc's (the report_dcalc arc whose edges are the path's, its driver waveform slew)
+       at the same input slew and load, and ngspice's 10 to 90 % time; then, stage by stage,
+       each output whose enabled slew differs is given it by ``set_assigned_transition`` and the
+       next stage read again, and the path delay of that session is reported beside OpenSTA's
+       own. The 10 % bound stays on OpenSTA's own path delay. A slew assigned at u1 would also
+       replace the ladder's far-end slew; u1 has one arc, whose driver waveform slew is the
+       pin's, so nothing is assigned there.
+     - ``tests/test_sta.py`` (u3's enabled and propagated slews against a hand bilinear
+       interpolation of the ``!B`` and ``B`` tables, the other arc's table and the other edge's
+       missing; the arc picked in both orders; no arc, two arcs, no driver slew; garbled
+       delay-calculation sections; the two variable values and ``set_logic_zero``).

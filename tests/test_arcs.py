@@ -165,8 +165,105 @@ def test_aoi22_a1_states_from_the_truth_table(isolated, cell):
     assert {session.state for session in sessions} == set(arc.side_states)
 
 
-@pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL"])
-def test_aoi22_netlist_missing_from_the_kit(tmp_path, monkeypatch, cell):
+def subckt_ports(cell):
+    """Ports of a cell's .subckt line, read straight from the kit netlist file."""
+    for line in kit.netlist_file(kit.flavour_of(cell)).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].lower() == ".subckt" and fields[1:2] == [cell]:
+            return fields[2:]
+    raise AssertionError(f"{cell} not in the kit netlist")
+
+
+def instance_ports(deck, cell):
+    """Nodes of the deck's X1 line, in the order the subcircuit takes them."""
+    (line,) = [line for line in deck.splitlines() if line.startswith("X1 ")]
+    fields = line.split()
+    assert fields[-1] == cell
+    return fields[1:-1]
+
+
+@pytest.mark.parametrize("cell", ["XOR2x2_ASAP7_75t_R", "XOR2x2_ASAP7_75t_L", "XOR2x2_ASAP7_75t_SL"])
+def test_xor2x2_arcs_from_the_truth_table_in_port_order(isolated, monkeypatch, cell):
+    """XOR2x2's subcircuit lists B before A. Each input gives one arc a sense, its when and side
+    state on the other input, read from the DC table in the subcircuit's order; each arc's deck
+    drives the named pin's node where the subcircuit has that port. XOR is symmetric in A and B,
+    so the truth table alone cannot tell a swap: the deck's port order does."""
+    from cornerwatch.characterise import new_design
+    from cornerwatch.config import load_domain
+    from cornerwatch.kitlib import index_grid
+    from cornerwatch.liberty import sdf_condition
+    from cornerwatch.spice import Session, deck_text
+    ports = subckt_ports(cell)
+    inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
+    print(f"arcs: {cell} subcircuit ports {ports}, inputs {inputs}")
+    assert ports[2:4] == ["B", "A"] and inputs == ["B", "A"] and outputs == ["Y"]
+    assert table == {(b, a): (a ^ b,) for b in (0, 1) for a in (0, 1)}
+    expected = []
+    for position, pin in enumerate(inputs):
+        other = inputs[1 - position]
+        for value in (0, 1):
+            def y(level):
+                vector = [0, 0]
+                vector[position], vector[1 - position] = level, value
+                return table[tuple(vector)][0]
+            sense = POSITIVE if (y(0), y(1)) == (0, 1) else NEGATIVE
+            expected.append((pin, sense, other if value else f"!{other}", (((other, value),),)))
+    got = [(arc.related_pin, arc.sense, arc.when, arc.side_states) for arc in found]
+    assert sorted(got) == sorted(expected)
+    conditions = {arc.name: sdf_condition(arc.when) for arc in found}
+    print(f"arcs: {cell} sdf_cond {conditions}")
+    assert conditions == {"A->Y:pos": "~B", "A->Y:neg": "B", "B->Y:pos": "~A", "B->Y:neg": "A"}
+
+    # Each arc's deck drives its own pin at the subcircuit's port of that name
+    index_1, index_2 = index_grid(cell)
+    for arc in found:
+        design = new_design(cell, "tt", arc.related_pin, [arc], inputs, outputs, table,
+                            load_domain(index_2[0], index_2[-1]))
+        session = Session(cell=cell, process="tt", temp=25.0, pin=arc.related_pin, state=arc.side_states[0],
+                          outputs=tuple((name, 0, 1) for name in outputs), windows=())
+        deck = deck_text(session, kit.prepare(cell, build=isolated / "build"), isolated)
+        assert instance_ports(deck, cell) == ports
+        assert f"VIN {arc.related_pin} 0 PWL" in deck
+        (other, value), = arc.side_states[0]
+        assert (f"V{other} {other} 0 {{vdd}}" if value else f"V{other} {other} 0 0") in deck
+        assert design.pin == arc.related_pin
+
+    # With A and B swapped in the port order the deck no longer matches the subcircuit
+    swapped = ports[:2] + ["A", "B"] + ports[4:]
+    monkeypatch.setattr(kit, "cell_ports", lambda name: swapped if name == cell else ports)
+    deck = deck_text(session, kit.prepare(cell, build=isolated / "build"), isolated)
+    print(f"arcs: a deck with A and B swapped connects {instance_ports(deck, cell)} to ports {ports}")
+    assert instance_ports(deck, cell) != ports
+
+
+@pytest.mark.parametrize("cell", ["MAJx2_ASAP7_75t_R", "MAJx2_ASAP7_75t_L", "MAJx2_ASAP7_75t_SL"])
+def test_majx2_a_positive_unate_over_two_side_states(isolated, cell):
+    """MAJx2 does not invert: A is positive unate without when over exactly the two states where B
+    and C differ, and the first design puts both on every point."""
+    from cornerwatch.characterise import first_design, new_design
+    from cornerwatch.config import load_domain
+    from cornerwatch.kitlib import index_grid
+    inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
+    assert table == {vector: (int(sum(vector) >= 2),) for vector in itertools.product((0, 1), repeat=3)}
+    (arc,) = [arc for arc in found if arc.related_pin == "A"]
+    states = sorted(tuple(sorted(state)) for state in arc.side_states)
+    print(f"arcs: {cell} A->Y is {arc.sense} without when over {states}")
+    assert (arc.sense, arc.when) == (POSITIVE, None)
+    assert states == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
+    assert [a.sense for a in found] == [POSITIVE] * 3
+    index_1, index_2 = index_grid(cell)
+    design = new_design(cell, "tt", "A", [arc], inputs, outputs, table, load_domain(index_2[0], index_2[-1]))
+    sessions, owners = first_design(design, {"first": 8})
+    for state in arc.side_states:
+        simulated = sorted(i for owner, members in owners if owner == state for i in members)
+        assert simulated == list(range(design.first)), f"{cell}: side state {state} not on every first-design point"
+    assert {session.state for session in sessions} == set(arc.side_states)
+
+
+@pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL",
+                                  "XOR2xp5_ASAP7_75t_R", "XOR2x2_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_SL",
+                                  "MAJx3_ASAP7_75t_R"])
+def test_family_netlist_missing_from_the_kit(tmp_path, monkeypatch, cell):
     """A kit .sp file without the cell's subcircuit stops with the cell's name."""
     source = kit.netlist_file(kit.flavour_of(cell))
     folder = tmp_path / "nokit"

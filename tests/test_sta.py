@@ -248,3 +248,156 @@ def test_non_zero_exit_fails(tmp_path):
     with pytest.raises(CornerwatchError, match=message) as caught:
         sta.run_session(script, tmp_path, "stop")
     print(f"non-zero exit fails: {caught.value}")
+
+
+# Slew study
+
+def hand_bilinear(table, slew, load):
+    """Bilinear interpolation of a slew by load table between its four neighbouring entries, by hand."""
+    i = max(k for k in range(len(table.index_1) - 1) if table.index_1[k] <= slew)
+    j = max(k for k in range(len(table.index_2) - 1) if table.index_2[k] <= load)
+    x0, x1 = table.index_1[i], table.index_1[i + 1]
+    y0, y1 = table.index_2[j], table.index_2[j + 1]
+    v = table.values
+    t, u = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
+    return ((1 - t) * (1 - u) * v[i][j] + (1 - t) * u * v[i][j + 1]
+            + t * (1 - u) * v[i + 1][j] + t * u * v[i + 1][j + 1])
+
+
+def low_study_own_path(study, edge):
+    """OpenSTA's own path delay of the study's first session."""
+    own = study.enabled.log.parent.parent / "own" / "slews.log"
+    return sta.chain_timing(sta.check_log(own.read_text(), own, sta.slew_sections(len(STAGES))), own, study.sense,
+                            sta.library_header(libraries())).__getattribute__(edge)
+
+
+@pytest.fixture(scope="module")
+def low_study(tmp_path_factory):
+    return sta.slew_study(libraries(), tmp_path_factory.mktemp("slews"), "low")
+
+
+def test_slew_study_against_hand_interpolation(low_study):
+    """With XOR2 B low the `when !B` arc of u3 is enabled and the `when B` arc disabled; OpenSTA still
+    gives u3/Y the disabled arc's slew, read at the other input edge's slew."""
+    study = low_study
+    header = sta.library_header(libraries())
+    u3 = STAGES[2]
+    library = next(path for path in libraries() if kitlib.flavour_of(u3.cell) in path.name.split("_"))
+    cell = kitlib.read_cell(library, u3.cell)
+    arcs = {arc.when: arc for arc in cell.timing if arc.related_pin == u3.input and arc.output == u3.output}
+    assert set(arcs) == {"B", "!B"}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        own = study.own[edge][2]
+        crossed = study.own[other][2]
+        key = f"{own.output_edge}_transition"
+        enabled = hand_bilinear(arcs["!B"].tables[key], own.input_slew / header.time_scale_ps,
+                                own.load / header.load_scale_ff) * header.time_scale_ps
+        disabled = hand_bilinear(arcs["B"].tables[key], crossed.input_slew / header.time_scale_ps,
+                                 own.load / header.load_scale_ff) * header.time_scale_ps
+        print(f"u3 {own.input_edge} -> {own.output_edge} (path input {edge}): enabled arc {own.enabled:.4f} ps, hand "
+              f"{enabled:.4f} ps at {own.input_slew:.4f} ps and {own.load:.4f} fF; OpenSTA's own {own.propagated:.4f} "
+              f"ps, the `when B` arc by hand {disabled:.4f} ps at {crossed.input_slew:.4f} ps")
+        assert abs(own.enabled - enabled) < HAND_PS
+        assert abs(own.propagated - disabled) < HAND_PS
+        assert own.propagated > own.enabled + 1.0
+
+        # The other arc's table, or the other edge's, misses
+        wrong = hand_bilinear(arcs["B"].tables[key], own.input_slew / header.time_scale_ps,
+                              own.load / header.load_scale_ff) * header.time_scale_ps
+        swapped = hand_bilinear(arcs["!B"].tables["rise_transition" if own.output_edge == "fall" else "fall_transition"],
+                                own.input_slew / header.time_scale_ps, own.load / header.load_scale_ff)
+        assert abs(own.enabled - wrong) > HAND_PS
+        assert abs(own.enabled - swapped * header.time_scale_ps) > HAND_PS
+
+        # The assigned session carries the enabled slew on u3/Y
+        assert (f"{u3.name}/{u3.output}", own.output_edge, pytest.approx(own.enabled)) in study.assigned
+        assert study.enabled.stages[edge][2].output_slew == pytest.approx(own.enabled, abs=1e-3)
+    assert study.enabled.rise < low_study_own_path(study, "rise")
+    print(f"path with the enabled slews: {study.enabled.rise:.4f} ps rising, {study.enabled.fall:.4f} ps falling "
+          f"in {study.sessions} sessions")
+
+
+def test_slew_study_leaves_the_high_sense_alone(tmp_path):
+    """With XOR2 B high the enabled `when B` arc gives the larger slew, so no slew is assigned at
+    0.70 V and the path is OpenSTA's own."""
+    study = sta.slew_study(libraries(), tmp_path, "high")
+    timed = sta.run_sta(libraries(), tmp_path / "own", "high")
+    print(f"XOR2 B high: {study.assigned} assigned, path {study.enabled.rise:.4f} / {study.enabled.fall:.4f} ps "
+          f"against {timed.rise:.4f} / {timed.fall:.4f} ps")
+    assert study.assigned == [] and study.sessions == 1
+    assert (study.enabled.rise, study.enabled.fall) == (pytest.approx(timed.rise), pytest.approx(timed.fall))
+
+
+def dcalc_arc(input_edge, output_edge, slew=None):
+    table = {"input_slew": 20.0, "load": 0.5, "delay": 10.0, "output_slew": slew or 5.0}
+    if slew is not None:
+        table = [{"input_slew": 20.0, "load": 0.5, "delay": 10.0},
+                 {"input_slew": 20.0, "load": 0.5, "output_slew": slew, "driver_slew": slew}]
+    return {"from": "A", "to": "Y", "input_edge": input_edge, "output_edge": output_edge,
+            "tables": table if isinstance(table, list) else [table], "pi_model": {}}
+
+
+def test_enabled_arc_takes_the_path_edges_in_both_orders():
+    u3 = STAGES[2]
+    timing = sta.StageTiming(instance="u3", cell=u3.cell, input_edge="fall", output_edge="fall", input_slew=20.0,
+                             wire_delay=0.0, delay=10.0, output_slew=15.0, load=0.5)
+    enabled, disabled = dcalc_arc("fall", "fall", 8.0), dcalc_arc("rise", "fall", 15.0)
+    for arcs in ([enabled, disabled], [disabled, enabled]):
+        print(f"slews: the arc from A fall to Y fall of {[arc['input_edge'] for arc in arcs]} is the enabled one")
+        assert sta.enabled_arc({"arcs": arcs}, u3, timing, "log") == (0.5, 8.0)
+
+
+@pytest.mark.parametrize("arcs, message", [
+    ([dcalc_arc("rise", "fall", 15.0)], "0 arcs of u3 from A fall to Y fall"),
+    ([dcalc_arc("fall", "fall", 8.0), dcalc_arc("fall", "fall", 9.0)], "2 arcs of u3 from A fall to Y fall"),
+    ([dcalc_arc("fall", "fall")], "0 slew tables with a driver waveform slew"),
+], ids=["no arc", "two arcs", "no driver slew"])
+def test_enabled_arc_that_is_not_one_fails(arcs, message):
+    u3 = STAGES[2]
+    timing = sta.StageTiming(instance="u3", cell=u3.cell, input_edge="fall", output_edge="fall", input_slew=20.0,
+                             wire_delay=0.0, delay=10.0, output_slew=15.0, load=0.5)
+    with pytest.raises(CornerwatchError, match=message) as caught:
+        sta.enabled_arc({"arcs": arcs}, u3, timing, "log")
+    print(f"slews: {caught.value}")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("== dcalc u3/A u3/Y", "== dcalc u3/A"),
+     r"delay calculation section names 1 pins"),
+    (lambda text: text.replace("Driver waveform slew", "Driver slew", 1),
+     r"line not placed in the delay calculation report: Driver slew"),
+    (lambda text: text[:text.index("== dcalc u3/A u3/Y")] + text[text.index("== dcalc u4/A u4/Y"):],
+     r"section 'end' where 'dcalc' is due"),
+    (lambda text: text[:text.index("== dcalc u2/A1 u2/Y") + len("== dcalc u2/A1 u2/Y\n")]
+     + text[text.index("== dcalc u3/A u3/Y"):],
+     r"the delay calculation of u2/A1 to u2/Y has no arc"),
+], ids=["one pin", "unplaced", "a stage missing", "no arc"])
+def test_slew_log_check_fails(low_study, change, message):
+    log = next((low_study.enabled.log.parent.parent / "own").glob("slews.log"))
+    text = log.read_text()
+    header = sta.library_header(libraries())
+    sections = sta.slew_sections(len(STAGES))
+    sta.check_log(text, log, sections, header)
+    with pytest.raises(CornerwatchError, match=message) as caught:
+        sta.check_log(change(text), log, sections, header)
+    print(f"slew log check fails: {caught.value}")
+
+
+@pytest.mark.parametrize("setting", ["set sta_cond_default_arcs_enabled 0", "set sta_cond_default_arcs_enabled 1",
+                                     "set_logic_zero [get_ports u3_B]"])
+def test_no_variable_keeps_the_disabled_arc_slew_out(low_study, tmp_path, setting):
+    """OpenSTA 3.1.0 gives u3/Y the disabled arc's slew with either value of the one variable on
+    conditional arcs, and with set_logic_zero on XOR2 B as well as set_case_analysis."""
+    own = low_study.own["rise"][2]
+    folder = low_study.enabled.log.parent.parent / "own"
+    script = tmp_path / "setting.tcl"
+    script.write_text(f"cd {folder}\nsource setup.tcl\nsource {sta.SCRIPTS / 'chain_common.tcl'}\n"
+                      "read_chain $libraries $netlist $top\nread_spef $spef\n"
+                      "constrain_chain $case_values $input_port $input_transition $output_port $output_load\n"
+                      f"{setting}\nreport_checks -unconstrained -rise_from [get_ports in] -to [get_ports out] "
+                      "-fields {slew} -digits 4\n")
+    _, text = sta.run_session(script, tmp_path, "setting")
+    (line,) = [line for line in text.splitlines() if line.rstrip().endswith(f"u3/Y ({STAGES[2].cell})")]
+    slew = float(line.split()[0])
+    print(f"{setting}: u3/Y {slew:.4f} ps, the disabled arc's {own.propagated:.4f}, the enabled {own.enabled:.4f}")
+    assert slew == pytest.approx(own.propagated, abs=1e-3)

@@ -50,6 +50,27 @@ def sta_stages(timing, edge):
     return delays
 
 
+def stage_slews(study, timed, edge, spice_slews):
+    """Each stage's output slew in ps: OpenSTA's own, the enabled arc's at the same input slew and load,
+    ngspice's 10 to 90 percent time in the slowest combination, and OpenSTA's with the enabled arcs'
+    slews assigned. The wire has no arc: its enabled and assigned slews are those at its far end."""
+    nets = {name: end for name, _, end in pathsim.spans()}
+    enabled_stages = {stage.instance: stage for stage in study.enabled.stages[edge]}
+    timed_stages = {stage.instance: stage for stage in timed.stages[edge]}
+    slews = {}
+    for own in study.own[edge]:
+        if abs(own.propagated - timed_stages[own.instance].output_slew) > 1e-3:
+            raise CornerwatchError(f"slew study of XOR2 B {study.sense}: {own.instance} output slew "
+                                   f"{own.propagated:.4f} ps, the timed chain has "
+                                   f"{timed_stages[own.instance].output_slew:.4f} ps")
+        slews[own.instance] = {"sta": own.propagated, "enabled": own.enabled, "spice": spice_slews[nets[own.instance]],
+                               "assigned": enabled_stages[own.instance].output_slew}
+    far = STAGES[1].name
+    slews["wire"] = {"sta": timed_stages[far].input_slew, "enabled": enabled_stages[far].input_slew,
+                     "spice": spice_slews[nets["wire"]], "assigned": enabled_stages[far].input_slew}
+    return {name: slews[name] for name in SPICE_STAGES}
+
+
 def time_corner(corner, libraries, folder, cache):
     """Both senses of the chain at one corner, in OpenSTA and in ngspice; returns its rows."""
     thresholds = Thresholds.from_header(sta.library_header(libraries))
@@ -57,6 +78,7 @@ def time_corner(corner, libraries, folder, cache):
     rows = []
     for sense in SENSES:
         timed, read, differences = sta.round_trip(libraries, folder / "sta", sense)
+        study = sta.slew_study(libraries, folder / "sta" / f"{sense}_slews", sense)
         for edge in EDGES:
             slowest = simulated["slowest"][sense][edge]
             case = next(entry for entry in simulated["cases"]
@@ -69,6 +91,10 @@ def time_corner(corner, libraries, folder, cache):
                 "fastest": slowest["fastest"], "spread": slowest["spread"], "paths": others,
                 "error": path_error(getattr(timed, edge), slowest["path"]),
                 "sta_stages": sta_stages(timed, edge), "spice_stages": dict(case[edge]["stages"]),
+                "enabled_path": getattr(study.enabled, edge),
+                "enabled_error": path_error(getattr(study.enabled, edge), slowest["path"]),
+                "assigned": list(study.assigned),
+                "slews": stage_slews(study, timed, edge, case[edge]["slews"]),
             })
     return rows, simulated
 
@@ -102,6 +128,31 @@ def report_text(set_name, rows, cases, run):
               *[f"{row['sta_stages'].get(name, float('nan')):.2f} / {row['spice_stages'][name]:.2f}"
                 for name in SPICE_STAGES]] for row in rows]
     lines.append(markdown(["corner", "XOR2 B", "input edge", *SPICE_STAGES], table))
+    lines += ["## Slews", "",
+              "Each stage's output slew, in ps: OpenSTA's own, that of the arc the case enables at the same input "
+              "slew and load (report_dcalc's driver waveform slew), and the 10 to 90 % time of the stage's output "
+              "net in ngspice's slowest combination. OpenSTA gives a pin the largest slew of any arc into it, also "
+              "of an arc the case disables (a `when` that the held side pin makes false, or an arc from a held side "
+              "pin at its zero slew). The wire column is the slew at its far end.", ""]
+    table = [[row["corner"], row["sense"], row["edge"],
+              *[f"{row['slews'][name]['sta']:.2f} / "
+                + ("-" if name == "wire" else f"{row['slews'][name]['enabled']:.2f}")
+                + f" / {row['slews'][name]['spice']:.2f}" for name in SPICE_STAGES]] for row in rows]
+    lines.append(markdown(["corner", "XOR2 B", "input edge", *SPICE_STAGES], table))
+    lines += ["## Path delay with the enabled arcs' slews", "",
+              "A second OpenSTA timing in which, stage by stage from the path input, each output whose enabled arc "
+              "gives another slew than OpenSTA's own is given that slew by `set_assigned_transition`, read from "
+              "`report_dcalc` at the slews given before it; the path delay is OpenSTA's own report of that "
+              "session, and the slew columns are the assigned session's (OpenSTA / ngspice). The bound stays "
+              "on OpenSTA's own path delay above.", ""]
+    table = [[row["corner"], row["sense"], row["edge"], f"{row['sta']:.3f}", f"{row['enabled_path']:.3f}",
+              f"{row['spice']:.3f}", f"{row['error']:+.2f} %", f"{row['enabled_error']:+.2f} %",
+              ", ".join(f"{pin} {edge} {slew:.2f}" for pin, edge, slew in row["assigned"]) or "none",
+              " ".join(f"{row['slews'][name]['assigned']:.2f}/{row['slews'][name]['spice']:.2f}"
+                       for name in SPICE_STAGES)] for row in rows]
+    lines.append(markdown(["corner", "XOR2 B", "input edge", "STA (ps)", "STA, enabled slews (ps)",
+                           "ngspice slowest (ps)", "error", "error, enabled slews", "slews assigned (ps)",
+                           "slews u1 wire u2 u3 u4 u5 (ps)"], table))
     lines += ["## Every combination in ngspice", "",
               "Path delay in ps of each combination of the AOI22 (B1, B2) and MAJI (B, C) side pins.", ""]
     table = [[corner, entry["sense"], entry["combination"], f"{entry['rise']['path']:.3f}",

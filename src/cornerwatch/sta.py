@@ -513,6 +513,133 @@ def round_trip(libraries, folder, sense="low"):
     return timed, read, differences
 
 
+# Slew study
+
+@dataclass(frozen=True)
+class StageSlew:
+    instance: str
+    input_edge: str
+    output_edge: str
+    input_slew: float      # ps, at the arc input, as the session propagates it
+    load: float            # fF at which OpenSTA read the arc's tables
+    propagated: float      # ps, the slew the path report gives the stage output
+    enabled: float         # ps, the slew of the arc the case enables at the same input slew and load
+
+
+@dataclass
+class SlewStudy:
+    sense: str
+    own: dict              # path input edge -> [StageSlew, ...]: OpenSTA's own session
+    assigned: list         # (pin, edge, ps) given by set_assigned_transition, in stage order
+    enabled: ChainTiming   # the chain with every assigned slew
+    sessions: int = 0
+
+
+def enabled_arc(stage_report, stage, timing, source):
+    """The arc of a stage that the timed path takes, from report_dcalc; returns (load fF, slew ps) in
+    library units.
+
+    The case enables one arc from the path pin to the output for each output edge; the path takes
+    it, so it is the reported arc whose input and output edges are the path's at that stage. Its
+    slew is the driver waveform slew, the one OpenSTA puts on the pin (at a lumped load it is the
+    table's).
+    """
+    found = [arc for arc in stage_report["arcs"]
+             if (arc["from"], arc["to"], arc["input_edge"], arc["output_edge"])
+             == (stage.input, stage.output, timing.input_edge, timing.output_edge)]
+    if len(found) != 1:
+        raise CornerwatchError(f"{source}: {len(found)} arcs of {stage.name} from {stage.input} {timing.input_edge} "
+                               f"to {stage.output} {timing.output_edge} in the delay calculation, one expected")
+    tables = [table for table in found[0]["tables"] if "driver_slew" in table]
+    if len(tables) != 1 or "load" not in tables[0]:
+        raise CornerwatchError(f"{source}: the {stage.name} arc from {stage.input} {timing.input_edge} has "
+                               f"{len(tables)} slew tables with a driver waveform slew, one expected")
+    return tables[0]["load"], tables[0]["driver_slew"]
+
+
+def slew_sections(count):
+    return ("units", "path rise", "path fall", *(["dcalc"] * count), "end")
+
+
+def slew_session(libraries, folder, sense, header, spef, assigned, stages, timeout=STA_SECONDS):
+    """One OpenSTA session of the chain with slews assigned at stage outputs, reporting the delay
+    calculation of the given stages; returns (ChainTiming, {stage name: its dcalc report})."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_netlist(folder / NETLIST)
+    write_setup(folder, libraries, header, sense, (folder / SDF).resolve(), Path(spef).resolve())
+    lines = ["# Slews given to stage outputs and stages whose delay calculation is reported", "set assigned {",
+             *(f"  {pin} {edge} {slew / header.time_scale_ps:.{DIGITS}f}" for pin, edge, slew in assigned), "}",
+             "set dcalc_stages {", *(f"  {stage.name}/{stage.input} {stage.name}/{stage.output}" for stage in stages),
+             "}"]
+    (folder / "slews_setup.tcl").write_text("\n".join(lines) + "\n")
+    log_path, text = run_session(SCRIPTS / "slews.tcl", folder, "slews", timeout)
+    report = check_log(text, log_path, slew_sections(len(stages)), header)
+    reported = {}
+    for stage, entry in zip(stages, report["dcalc"], strict=True):
+        if (entry["from"], entry["to"]) != (f"{stage.name}/{stage.input}", f"{stage.name}/{stage.output}"):
+            raise CornerwatchError(f"{log_path}: delay calculation of {entry['from']} to {entry['to']} where "
+                                   f"{stage.name} is due")
+        reported[stage.name] = entry
+    return chain_timing(report, log_path, sense, header), reported
+
+
+def slew_study(libraries, folder, sense="low", timeout=STA_SECONDS):
+    """The slews of the chain as OpenSTA propagates them and as the enabled arcs give them.
+
+    The first session gives each stage's own slew and, from report_dcalc at the same input slew
+    and load, the slew of the arc the case enables. Then stage by stage, where the enabled arc's
+    slew differs from the propagated one, it is assigned to the stage output by
+    set_assigned_transition, and the next stage's arc is read again at the slew so assigned. The
+    last session times the path with every such slew.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = library_header(libraries)
+    spef = write_spef(folder / SPEF, header)
+    check_spef(spef, header)
+    # Two printed slews are the same when they agree to the report's last digit
+    same = 0.5 * 10 ** -DIGITS * header.time_scale_ps
+
+    timing, reported = slew_session(libraries, folder / "own", sense, header, spef, [], STAGES, timeout)
+    sessions = 1
+    own = {edge: [] for edge in ("rise", "fall")}
+    for index, stage in enumerate(STAGES):
+        for edge in own:
+            into = timing.stages[edge][index]
+            load, slew = enabled_arc(reported[stage.name], stage, into, timing.log)
+            own[edge].append(StageSlew(instance=stage.name, input_edge=into.input_edge, output_edge=into.output_edge,
+                                       input_slew=into.input_slew, load=load * header.load_scale_ff,
+                                       propagated=into.output_slew, enabled=slew * header.time_scale_ps))
+
+    # Give each stage its enabled arc's slew, read at the slews given before it
+    assigned = []
+    current = timing
+    for index, stage in enumerate(STAGES):
+        if stage.name not in reported:
+            current, reported = slew_session(libraries, folder / f"{sessions}_{stage.name}", sense, header, spef,
+                                             assigned, STAGES[index:], timeout)
+            sessions += 1
+        given = len(assigned)
+        for edge in own:
+            into = current.stages[edge][index]
+            _, slew = enabled_arc(reported[stage.name], stage, into, current.log)
+            slew *= header.time_scale_ps
+            if abs(slew - into.output_slew) > same:
+                assigned.append((f"{stage.name}/{stage.output}", into.output_edge, slew))
+        if len(assigned) > given:
+            # The later stages are read again at the slew now given
+            reported = {}
+    enabled = timing
+    if assigned:
+        enabled, _ = slew_session(libraries, folder / f"{sessions}_enabled", sense, header, spef, assigned, [],
+                                  timeout)
+        sessions += 1
+    log(f"{case_name(header, sense)}: path {enabled.rise:.4f} ps rising, {enabled.fall:.4f} ps falling with the "
+        f"enabled arcs' slews at {len(assigned)} stage outputs ({timing.rise:.4f}, {timing.fall:.4f} ps on its own)")
+    return SlewStudy(sense=sense, own=own, assigned=assigned, enabled=enabled, sessions=sessions)
+
+
 # Log check
 
 BANNER = (
@@ -522,7 +649,7 @@ BANNER = (
     re.compile(r"under certain conditions; type `show_copying' for details\."),
     re.compile(r"This program comes with ABSOLUTELY NO WARRANTY; for details type `show_warranty'\."),
 )
-SECTION = re.compile(r"== (units|path rise|path fall|driver|annotation|sdf|end)(?: (.+))?")
+SECTION = re.compile(r"== (units|path rise|path fall|driver|dcalc|annotation|sdf|end)(?: (.+))?")
 TROUBLE = re.compile(r"\s*(Warning|Error)\b.*", re.I)
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 
@@ -552,14 +679,14 @@ DCALC_LINES = (
     re.compile(rf"{NUMBER} \|(\s+{NUMBER})+"),
     re.compile(rf"Table value = {NUMBER}"),
     re.compile(rf"PVT scale factor = {NUMBER}"),
-    re.compile(rf"Driver waveform slew = {NUMBER}"),
     re.compile(r"\.+"),
 )
 DCALC_ARC = re.compile(r"(\S+) ([v^]) -> (\S+) ([v^])")
 DCALC_PI = re.compile(rf"Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})")
 DCALC_SLEW = re.compile(rf"-+ input_net_transition = ({NUMBER})")
 DCALC_LOAD = re.compile(rf"\|\s+total_output_net_capacitance = ({NUMBER})")
-DCALC_RESULT = re.compile(rf"(Delay|Slew) = ({NUMBER})")
+DCALC_RESULT = re.compile(rf"(Delay|Slew|Driver waveform slew) = ({NUMBER})")
+DCALC_KEYS = {"Delay": "delay", "Slew": "output_slew", "Driver waveform slew": "driver_slew"}
 
 ANNOTATION_LINES = (
     re.compile(r"Not"),
@@ -575,7 +702,7 @@ def check_log(text, source, sections, header=None):
 
     A Warning or Error line, a line no pattern places, a section missing, repeated or out of
     order, and a path or arc the section lacks all fail."""
-    report = {"version": "", "units": {}, "paths": {}, "driver": [], "annotation": {}, "sdf": None}
+    report = {"version": "", "units": {}, "paths": {}, "driver": [], "dcalc": [], "annotation": {}, "sdf": None}
     seen = []
     path = arc = None
 
@@ -598,6 +725,12 @@ def check_log(text, source, sections, header=None):
             if match[1] != expected:
                 fail(number, f"section {match[1]!r} where {expected!r} is due")
             seen.append(match[1])
+            arc = None
+            if match[1] == "dcalc":
+                pins = (match[2] or "").split()
+                if len(pins) != 2:
+                    fail(number, f"delay calculation section names {len(pins)} pins, not a stage's input and output")
+                report["dcalc"].append({"from": pins[0], "to": pins[1], "arcs": []})
             if match[1].startswith("path"):
                 path = {"edge": match[1].split()[1], "rows": [], "arrival": None, "start": None, "end": None}
                 report["paths"][path["edge"]] = path
@@ -629,6 +762,10 @@ def check_log(text, source, sections, header=None):
             arc = place_dcalc_line(report["driver"], arc, stripped, lambda message: fail(number, message))
             continue
 
+        if section == "dcalc":
+            arc = place_dcalc_line(report["dcalc"][-1]["arcs"], arc, stripped, lambda message: fail(number, message))
+            continue
+
         if section == "annotation":
             match = ANNOTATION_ROW.fullmatch(stripped)
             if match:
@@ -654,6 +791,9 @@ def check_log(text, source, sections, header=None):
             raise CornerwatchError(f"{source}: the {edge} path report has no path")
     if "driver" in sections and not report["driver"]:
         raise CornerwatchError(f"{source}: the driver report has no arc")
+    for stage in report["dcalc"]:
+        if not stage["arcs"]:
+            raise CornerwatchError(f"{source}: the delay calculation of {stage['from']} to {stage['to']} has no arc")
     if "annotation" in sections and "total" not in report["annotation"]:
         raise CornerwatchError(f"{source}: the annotation report has no total")
     if header is not None:
@@ -715,11 +855,11 @@ def place_dcalc_line(arcs, arc, stripped, fail):
         return arc
     match = DCALC_RESULT.fullmatch(stripped)
     if match and arc is not None and arc["tables"]:
-        arc["tables"][-1]["delay" if match[1] == "Delay" else "output_slew"] = float(match[2])
+        arc["tables"][-1][DCALC_KEYS[match[1]]] = float(match[2])
         return arc
     if any(pattern.fullmatch(stripped) for pattern in DCALC_LINES):
         return arc
-    fail(f"line not placed in the driver report: {stripped}")
+    fail(f"line not placed in the delay calculation report: {stripped}")
 
 
 def check_units(units, header, source):
