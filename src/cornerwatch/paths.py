@@ -133,7 +133,9 @@ def report_text(set_name, rows, cases, run):
               "slew and load (report_dcalc's driver waveform slew), and the 10 to 90 % time of the stage's output "
               "net in ngspice's slowest combination. OpenSTA gives a pin the largest slew of any arc into it, also "
               "of an arc the case disables (a `when` that the held side pin makes false, or an arc from a held side "
-              "pin at its zero slew). The wire column is the slew at its far end.", ""]
+              "pin at its zero slew); no variable or command of OpenSTA 3.1.0 tried keeps it out "
+              "(`sta_cond_default_arcs_enabled` 0 or 1, `set_logic_zero` for `set_case_analysis`; DR-44). The wire "
+              "column is the slew at its far end.", ""]
     table = [[row["corner"], row["sense"], row["edge"],
               *[f"{row['slews'][name]['sta']:.2f} / "
                 + ("-" if name == "wire" else f"{row['slews'][name]['enabled']:.2f}")

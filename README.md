@@ -319,6 +319,7 @@ once in `chain.py`, and both sides are written from it.
 | OpenSTA | `sta/chain.tcl` | reads the three libraries of the corner, the netlist and the SPEF, holds the side inputs by `set_case_analysis`, reports both path delays with each stage's slew and load, and writes the SDF |
 | SDF round trip | `sta/sdf.tcl` | a second session reads the netlist, the libraries and that SDF with no SPEF, and must report the same path delays within 0.1 ps |
 | ngspice | `pathsim.py`, `decks/chain.sp` | the chain from the prepared kit netlists with the same ladder, load and ramp, every case of a corner in one session, measured with the characterisation's crossing code |
+| slew study | `sta/slews.tcl`, `sta.py` | sessions of the SPEF chain that report each stage's `report_dcalc` and give chosen stage outputs a slew by `set_assigned_transition` |
 | gate and report | `paths.py` | STA against the slowest ngspice combination, and `build/reports/<set>/paths.md` |
 
 OpenSTA holds A2 high, B1 and B2 low and the MAJIxp5 side pins B low and C high. The XOR2xp5 SL
@@ -332,8 +333,22 @@ the slowest combination of each input edge. The report gives every combination, 
 from both, the error, the SDF session's delay and the delay of each stage from both, so that a
 miss can be placed on a cell or on the wire.
 
+OpenSTA gives a pin the largest slew of every arc into it, also of an arc that the case disables:
+with XOR2 B low the path report gives u3/Y the slew of the `when B` arc read at A's other edge,
+and an arc from a held side pin (MAJIxp5 B or C, at zero input slew) can set u4/Y. No OpenSTA 3.1.0
+variable or command tried keeps such a slew out (`sta_cond_default_arcs_enabled` 0 or 1, and
+`set_logic_zero` in place of `set_case_analysis`, in `tests/test_sta.py`). The report's slew
+study gives, for every stage, the slew that OpenSTA propagates, the slew of the arc that the case
+enables at the same input slew and load (the `report_dcalc` arc whose edges are the path's, its
+driver waveform slew), and the 10 to 90 % time of the stage's output net in ngspice's slowest
+combination. A second timing then gives each stage output whose enabled arc differs its enabled
+slew by `set_assigned_transition`, stage by stage from the path input with each next stage read
+again at the slews so given, and reports OpenSTA's path delay of that session beside its own
+(DR-44).
+
 The error of each path must be within 10 % of ngspice (the specification's bound over whole timed
-paths), and the report gives its worst beside the goal of 5 %. A miss fails the stage. So does any
+paths), and the report gives its worst beside the goal of 5 %; the bound is on OpenSTA's own path
+delay, not on that of the slew study. A miss fails the stage. So does any
 Warning or Error line in an OpenSTA log, a log line that the check cannot place, a missing report
 section, a SPEF whose `*CAP` or `*RES` names a node that is neither a `*CONN` pin nor an internal
 node of its net, a missing SDF, an SDF session that leaves an arc without annotation, and an
