@@ -178,6 +178,27 @@ def test_writer_needs_the_run_liberty(tmp_path):
         write_baselines(job(), CORNERS[:2], build, tmp_path / "baselines")
 
 
+def test_cell_on_one_process_of_two_gets_its_file(tmp_path, places, no_capacitance_runs):
+    """A model file that ends before the others commits its files: a cell with tt surfaces only is in no
+    library of a tt and ss job, and its file holds no grids, read back on the kit grids. The same
+    cell on every process of its job, with no library record, is still refused."""
+    build, root = places
+    write_surfaces(build, "tt")
+    # The liberty stage has run, and written no library that holds the cell
+    (build / "lib" / "probe").mkdir(parents=True)
+    (build / "lib" / "probe" / baseline.RECORD_FILE).write_text("{}")
+    print("baseline: BUFx2 R on tt of a tt and ss job, in no library")
+    (entry,) = write_baselines(job(("tt", "ss")), CORNERS, build, root)
+    assert entry.process == "tt" and entry.path == baseline_path(BUFFER, "tt", "probe", root)
+    assert 0.0 < entry.worst_ps <= AGREEMENT_PS
+    surfaces, metadata = read_baseline(entry.path)
+    assert set(surfaces) == {f"A->Y/{quantity}" for quantity in QUANTITIES}
+    print(f"baseline: written with no stored grid, read back within {entry.worst_ps:.2e} ps on the kit grids")
+    print("baseline: the same cell on the only process of a tt job, in no library, is refused")
+    with pytest.raises(CornerwatchError, match="no library of the job holds it; run the liberty stage first"):
+        write_baselines(job(("tt",)), CORNERS, build, root)
+
+
 # Bad files
 
 @pytest.fixture

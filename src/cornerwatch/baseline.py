@@ -452,8 +452,13 @@ class Written:
     points: dict
 
 
-def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, root=None):
-    """Write one cell's file, read it back and widen to float64 each surface whose tables miss the agreement."""
+def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, root=None, written=True):
+    """Write one cell's file, read it back and widen to float64 each surface whose tables miss the agreement.
+
+    written says whether the cell has surfaces on every process of the job, so that the liberty
+    stage writes it. One that lacks a process is in no library yet: its file holds no grids or pin
+    capacitance, and its tables are read back on the kit cell's grids.
+    """
     surfaces, metadata = read_cell_surfaces(cell, process, build)
     source = surface_path(cell, process, build)
     if "run" not in metadata:
@@ -463,7 +468,7 @@ def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, r
             raise CornerwatchError(f"{source}: surface {name} holds no fitted targets; characterise the cell again")
     grids, capacitance = cell_records(records, cell, metadata, corners, metadata["run"]["name"])
     written_arcs = {entry["arc"] for entry, _, _ in grids}
-    if all(arc["status"] == "passed" for arc in metadata["arcs"]) and not written_arcs:
+    if written and all(arc["status"] == "passed" for arc in metadata["arcs"]) and not written_arcs:
         raise CornerwatchError(f"{cell} on {process}: no library of the job holds it; run the liberty stage first")
     pins, owner, inputs, indices = pin_designs(metadata, surfaces)
 
@@ -495,14 +500,17 @@ def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, r
 
 def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last characterisation"):
     """Files of every cell that the job's last characterisation fitted, on every process it fitted."""
+    from .characterise import characterised_cells
     records = liberty_records(job["set"], build)
+    # A cell characterised on some processes of the job only is in no library yet
+    complete = set(characterised_cells(job, job["cells"], build, root))
     written = []
     for process in job["processes"]:
         for cell in job["cells"]:
             path = surface_path(cell, process, build)
             if not path.is_file() or read_cell_surfaces(cell, process, build)[1].get("budget") != dict(job["budget"]):
                 continue
-            entry = write_baseline(cell, process, job["set"], corners, records, build, root)
+            entry = write_baseline(cell, process, job["set"], corners, records, build, root, cell in complete)
             log(f"wrote {entry.path} ({entry.size} bytes, {sum(entry.points.values())} points over "
                 f"{len(entry.points)} pins), largest table difference {entry.worst_ps:.2e} ps "
                 f"({entry.worst_relative:.2e} relative)"
