@@ -258,3 +258,42 @@ def test_aoi22x1_r_cold_entry_against_plain_decks(tmp_path):
     """Stands in for the sign-off's logic and arcs checks of AOI22x1 R at tt_0p45v_m40c, whose deck finds no
     operating point with every input low (signoff/pending); the A1 side states converge in a plain deck."""
     check_holds_the_slowest(*a1_entry_and_plain_decks(tmp_path, "AOI22x1_ASAP7_75t_R", "tt_0p45v_m40c", 3, 3))
+
+
+# XOR2x1 L at ff_0p77v_0c: both senses of A against a plain deck with B held low and with B high
+
+XOR2 = "XOR2x1_ASAP7_75t_L"
+
+
+def test_xor2x1_l_senses_of_a_against_plain_decks(tmp_path):
+    """A->Y:pos (when !B) follows A with B low and A->Y:neg (when B) inverts it with B high; each table
+    entry lies within the bound of its own deck, and not of the other sense's, nor at twice itself."""
+    from cornerwatch.liberty import cell_model
+    corner = corner_by_name("ff_0p77v_0c")
+    model, missed = cell_model(XOR2, corner, tmp_path, "full", BUDGET)
+    assert not missed and model.source.kind == "baseline"
+    arcs = {arc["name"]: (arc, index_1, index_2, tables) for arc, index_1, index_2, tables, _ in model.timing}
+    assert {"A->Y:pos", "A->Y:neg"} <= set(arcs)
+    assert (arcs["A->Y:pos"][0]["when"], arcs["A->Y:neg"][0]["when"]) == ("!B", "B")
+    # The middle slew and load that both senses' grids hold (each arc has its own refined grid)
+    slews = sorted(set(arcs["A->Y:pos"][1]) & set(arcs["A->Y:neg"][1]))
+    loads = sorted(set(arcs["A->Y:pos"][2]) & set(arcs["A->Y:neg"][2]))
+    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    table, plain = {}, {}
+    for name, level, positive in (("A->Y:pos", 0, True), ("A->Y:neg", 1, False)):
+        arc, index_1, index_2, tables = arcs[name]
+        i, j = list(index_1).index(slew), list(index_2).index(load)
+        table[name] = {edge: tables[f"cell_{edge}"][i, j] for edge in ("rise", "fall")}
+        folder = tmp_path / name.replace("->", "_").replace(":", "_")
+        folder.mkdir()
+        plain[name] = plain_delays(folder, corner.vdd, corner.temp, slew, load, corner.process, XOR2, "A", {"B": level},
+                                   positive=positive)
+        print(f"full job: {XOR2} {name} at {corner.name}, {slew:g} ps and {load:g} fF: table rise "
+              f"{table[name]['rise']:.3f} ps, fall {table[name]['fall']:.3f} ps; plain deck with B={level}: rise "
+              f"{plain[name]['rise_delay']:.3f} ps, fall {plain[name]['fall_delay']:.3f} ps")
+    for name, other in (("A->Y:pos", "A->Y:neg"), ("A->Y:neg", "A->Y:pos")):
+        for edge in ("rise", "fall"):
+            assert within_bound(table[name][edge], plain[name][f"{edge}_delay"]), (name, edge)
+            assert not within_bound(2 * table[name][edge], plain[name][f"{edge}_delay"]), (name, edge)
+        # The other sense's deck misses on at least one edge
+        assert not all(within_bound(table[name][edge], plain[other][f"{edge}_delay"]) for edge in ("rise", "fall"))

@@ -503,7 +503,9 @@ def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last char
     from .characterise import characterised_cells
     records = liberty_records(job["set"], build)
     # A cell characterised on some processes of the job only is in no library yet
-    complete = set(characterised_cells(job, job["cells"], build, root))
+    fitted = [cell for cell in job["cells"] if any(surface_path(cell, process, build).is_file()
+                                                   for process in job["processes"])]
+    complete = set(characterised_cells(job, fitted, build, root))
     written = []
     for process in job["processes"]:
         for cell in job["cells"]:
