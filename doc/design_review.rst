@@ -942,3 +942,18 @@ Findings while characterising the XOR2 and majority families
        interpolation of the ``!B`` and ``B`` tables, the other arc's table and the other edge's
        missing; the arc picked in both orders; no arc, two arcs, no driver slew; garbled
        delay-calculation sections; the two variable values and ``set_logic_zero``).
+   * - DR-45
+     - ``cornerwatch baseline config/full.toml`` after the runs of XOR2xp5 SL and MAJIxp5 R on
+       the three model files and of XOR2x1 L on 7nm_FF at 668baaa (2026-12-21) stopped with
+       ``XOR2x1_ASAP7_75t_L on ff: no library of the job holds it; run the liberty stage
+       first``. The liberty stage writes only cells with surfaces on every process of the job, so
+       a model file that ends before the others could not commit its files, as the whole set's
+       family-by-family plan asks, and its runs died with ``build/``.
+     - medium
+     - The baseline stage writes the file of a cell that some model file of its job has not
+       characterised yet, with no stored grids or pin capacitance; its tables are read back on the
+       kit cell's grids. The refusal stands for a cell on every process of the job that no
+       library holds. Only cells with surfaces in ``build/`` are looked at, so the committed
+       files are not read again.
+     - ``tests/test_baseline.py`` (BUFx2 R on tt of a tt and ss job gets its file; the same cell
+       on a tt job with no library record is refused).
