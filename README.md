@@ -354,8 +354,9 @@ section, a SPEF whose `*CAP` or `*RES` names a node that is neither a `*CONN` pi
 node of its net, a missing SDF, an SDF session that leaves an arc without annotation, and an
 ngspice case whose output does not cross 50 % exactly once. A job that does not write every cell
 of the chain cannot time it: its paths stage writes a report that says so and needs the row
-`paths:<set>/chain` in `signoff/pending` (the full job, until its XOR2 and majority families are
-written). The chain through FAx1 A to SN waits for FAx1's characterisation.
+`paths:<set>/chain` in `signoff/pending`; the full job writes the chain's cells since XOR2xp5 SL
+and MAJIxp5 R were characterised on the three model files. The chain through FAx1 A to SN waits
+for FAx1's characterisation.
 
 ## Kit comparison
 
@@ -429,9 +430,11 @@ CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` o
 A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean-clone CI run of
 1058100 and `default/` that of `make run` at 0c50f12, each from an empty cache, and `full/` that
 of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
-that run's cache, and of its AOI22 family at 7209d7b from an empty cache. The other reports of
-`full/` now cover both families, written after the AOI22 run; `full/baseline.md` is that of the
-buffer family's files and `full/baseline_aoi22.md` that of the AOI22 family's.
+that run's cache, of its AOI22 family at 7209d7b from an empty cache, and of the XOR2 and
+majority runs at 668baaa and 67bdaa2, each partly from the cache of a stopped first attempt. The
+other reports of `full/` cover every written cell, written after the XOR2xp5 SL and MAJIxp5 R
+runs; `full/baseline.md` is that of the buffer family's files, `full/baseline_aoi22.md` that of
+the AOI22 family's and `full/baseline_xor2_majority.md` that of the XOR2 and majority cells'.
 
 ### make run
 
@@ -595,6 +598,105 @@ supplies, and AOI22xp33 R A1 and B1 fall, whose refinement runs near 0.53 V all 
 In the sign table at 0.45 V every AOI22 edge of L, and of R where it has a line, is inverted
 (delay falls as temperature rises), and of SL every rise but AOI22xp33 B2 and no fall; from 0.63 V up every sign is positive.
 AOI22x1 R has no sign, having no line.
+
+### The whole set: the chain's XOR2 and majority cells
+
+The full job's run of all 18 XOR2 and majority cells (XOR2xp5, XOR2x1, XOR2x2, MAJIxp5, MAJx2
+and MAJx3 in R, L and SL) was started at 668baaa (2026-12-21) on the three model files at once,
+each a local pool of 8 workers on the same 8 cores, and stopped: its first design (6480 points
+on 45 pins a model file) took 33 to 35 min and each round of the 45 pins 15 to 28 min, against
+about ten rounds to the cap, so it could not end within the session, and a run writes its
+surfaces only at its end. The cells were then taken in smaller runs, each from the cache of that
+first attempt on its model file:
+
+| run | model file | cells | wall time | points simulated | from the cache | core-hours | failed after a rerun |
+|---|---|---|---|---|---|---|---|
+| full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 7nm_TT | XOR2xp5 SL, MAJIxp5 R | 1743 s | 3955 | 2404 | 1.12 | 1 |
+| full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 7nm_SS | XOR2xp5 SL, MAJIxp5 R | 1791 s | 3828 | 1925 | 0.94 | 0 |
+| full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 7nm_FF | XOR2xp5 SL, MAJIxp5 R, XOR2x1 L | 1892 s | 4283 | 4131 | 1.38 | 6 |
+| full XOR2 family, five cells, on tt at 67bdaa2, 2026-12-21 | 7nm_TT | XOR2xp5 R, XOR2x1 R, XOR2xp5 L, XOR2x1 L, XOR2x1 SL | 3569 s | 6850 | 4824 | 2.46 | 100 |
+| full XOR2 family, four cells, on ff at 668baaa, 2026-12-21 | 7nm_FF | XOR2xp5 R, XOR2x1 R, XOR2xp5 L, XOR2x1 SL | 3475 s | 6395 | 3078 | 2.21 | 80 |
+
+The last two ran at a lower priority beside the first three and the later stages; 67bdaa2
+differs from 668baaa in the slew study, tests and text, not in the seven cache-key inputs. The cost
+of the stopped first attempt is not in these figures (a run records its cost at its end); by wall
+time times cores it was at most about 10 core-hours. One TT point of XOR2xp5 SL A with B low at
+0.831 V, 0 C, 54.7 ps and 1.06 fF failed its operating point. Every other failed point is B->Y:pos
+with A low (XOR2x1 R 61 on TT and 51 on FF, XOR2xp5 R 17 and 28, XOR2x1 L 15 and 6, XOR2xp5 L 7
+and 1) at 0.40 to 0.55 V, inputs of 5 to 8.3 ps and 0.36 to 1.3 fF, where Y crossed its 50 % level
+three times. Each is recorded failed and never valued.
+
+Every arc met the playback bound (worst in bound units, points at the stop in brackets):
+
+| cell | arc | 7nm_TT | 7nm_SS | 7nm_FF |
+|---|---|---|---|---|
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | 0.32 (528) | 0.30 (480) | 0.37 (528) |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | 0.22 (528) | 0.11 (480) | 0.21 (528) |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | 0.44 (528) | 0.37 (432) | 0.43 (384) |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | 0.17 (528) | 0.18 (432) | 0.18 (384) |
+| MAJIxp5_ASAP7_75t_R | A->Y | 0.26 (640) | 0.20 (576) | 0.20 (624) |
+| MAJIxp5_ASAP7_75t_R | B->Y | 0.17 (624) | 0.16 (528) | 0.22 (576) |
+| MAJIxp5_ASAP7_75t_R | C->Y | 0.17 (528) | 0.13 (528) | 0.16 (528) |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | 0.19 (528) | - | 0.26 (576) |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | 0.11 (528) | - | 0.20 (576) |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | 0.24 (528) | - | 0.28 (528) |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | 0.13 (528) | - | 0.16 (528) |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | 0.12 (528) | - | 0.10 (528) |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | 0.13 (528) | - | 0.15 (528) |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | 0.22 (528) | - | 0.22 (576) |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | 0.14 (528) | - | 0.15 (576) |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | 0.19 (528) | - | 0.15 (528) |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | 0.16 (528) | - | 0.19 (528) |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | 0.09 (576) | - | 0.21 (576) |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | 0.20 (576) | - | 0.19 (576) |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | 0.27 (528) | - | 0.32 (528) |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | 0.17 (528) | - | 0.21 (528) |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | 0.27 (528) | - | 0.26 (528) |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | 0.18 (528) | - | 0.16 (528) |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | 0.21 (480) | - | 0.31 (528) |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | 0.10 (480) | - | 0.22 (528) |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | 0.21 (384) | - | 0.31 (384) |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | 0.17 (384) | - | 0.21 (384) |
+
+XOR2xp5 SL and MAJIxp5 R join the whole set's 15 libraries. The five XOR2 cells of the last two
+runs have their TT and FF baseline files but no library holds them until SS is characterised: the
+baseline stage now writes the file of a cell that another model file of the job has not
+characterised yet, with no stored grids or pin capacitance, its tables read back on the kit grids
+(DR-45). The 16 files take 1,266,034 bytes, 69 to 86 kB a file, none widened, within 7.22e-4 ps
+and 5.78e-7 relative of the runs' tables (`doc/results/full/baseline_xor2_majority.md`). `signoff run signoff/cornerwatch_full.toml`
+on the 38 written cells ended SIGNOFF OPEN on the three rows listed before (logic 69 s, arcs 98 s,
+reference 80 s). Kit median error by flavour (`doc/results/full/kit_error_summary.md`):
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.59 % | 3.55 % | 2.02 % |
+| L | 2.01 % | 2.77 % | 1.58 % |
+| SL | 1.89 % | 2.52 % | 1.55 % |
+| all | 2.19 % | 2.90 % | 1.74 % |
+
+With XOR2xp5 SL in the SL libraries ABC maps the adder to 3 INVx1, 16 NAND2xp5 and 11 XOR2xp5,
+30 cells and 2.5078 um2 (67 cells and 3.6013 um2 before); with MAJIxp5 R in the R libraries to 21
+INVx1, 43 NAND2xp5 and 3 MAJIxp5, 67 cells and 3.7325 um2, larger than the 3.6013 um2 without
+it; the L libraries are as before. Every mapped netlist was proved equal to the RTL
+(`doc/results/full/mapping.md`). The inversion map on TT (`doc/results/full/inversion.md`) puts
+every edge of the two cells in the map: bisection roots MAJIxp5 R 0.525 to 0.570 V and XOR2xp5
+SL 0.437 to 0.470 V, line and bisection within 0.6 and 0.7 mV. At 0.45 V every MAJIxp5 R
+edge is inverted, and of XOR2xp5 SL the four edges whose root lies above 0.45 V (A->Y:pos and
+B->Y:pos fall, A->Y:neg and B->Y:neg rise); from 0.63 V up every sign is positive.
+
+With the chain's cells written, `cornerwatch paths config/full.toml` timed the chain at the five
+corners (`doc/results/full/paths.md`): all 20 paths within 10 %, the worst +5.54 % at
+ff_0p77v_0c with XOR2 B low and a rising input, against the goal of 5 %. The five paths past the
+goal are those with XOR2 B low and a rising input (+5.15 to +5.54 %). There OpenSTA carries the
+disabled `when B` arc's slew on u3/Y (15.74 ps at tt_0p70v_25c against 8.22 ps from the enabled
+arc and 7.28 ps in ngspice, 13.14 against 6.66 and 5.85 ps at ff_0p77v_0c), which slows MAJIxp5
+after it. With the enabled arcs' slews assigned, those five paths come to +3.06 to +3.67 % and
+the worst of the 20 to +4.08 % (ff_0p77v_0c, B high, rising input, where nothing is assigned).
+
+XOR2x1 L at ff_0p77v_0c, 40 ps and 5.76 fF, from its baseline file: A->Y:pos (B low) 27.342 ps
+rising and 25.543 ps falling, a plain deck with B held low 27.327 and 25.535 ps; A->Y:neg (B
+high) 23.178 and 18.258 ps, a plain deck with B held high 23.188 and 18.241 ps
+(`tests/test_full_job.py`).
 
 ### The whole set from baselines
 

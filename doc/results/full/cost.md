@@ -13,3 +13,8 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 | tt | aoi22 9 | 62316 | 0 | 10050 | 7.49 | local pool |
 | ss | aoi22 9 | 60468 | 0 | 10112 | 7.58 | local pool |
 | ff | aoi22 9 | 61784 | 0 | 9496 | 6.95 | local pool |
+| tt | xor2 1, majority 1 | 3955 | 2404 | 1743 | 1.12 | local pool |
+| ss | xor2 1, majority 1 | 3828 | 1925 | 1791 | 0.94 | local pool |
+| ff | xor2 2, majority 1 | 4283 | 4131 | 1892 | 1.38 | local pool |
+| tt | xor2 5 | 6850 | 4824 | 3569 | 2.46 | local pool |
+| ff | xor2 4 | 6395 | 3078 | 3475 | 2.21 | local pool |

@@ -1,6 +1,6 @@
 # Interpolation of the full libraries
 
-Made by `cornerwatch report` from the figures that the liberty stage recorded for the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
+Made by `cornerwatch report` from the figures that the liberty stage recorded for the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
 
 | library | worst | tables past the share |
 |---|---|---|
@@ -10,8 +10,8 @@ Made by `cornerwatch report` from the figures that the liberty stage recorded fo
 | cornerwatch_L_tt_0p45v_m40c | 0.198 | none |
 | cornerwatch_L_tt_0p70v_25c | 0.199 | none |
 | cornerwatch_R_ff_0p77v_0c | 0.198 | none |
-| cornerwatch_R_ss_0p63v_100c | 0.196 | none |
-| cornerwatch_R_tt_0p45v_125c | 0.196 | none |
+| cornerwatch_R_ss_0p63v_100c | 0.200 | none |
+| cornerwatch_R_tt_0p45v_125c | 0.198 | none |
 | cornerwatch_R_tt_0p45v_m40c | 0.200 | none |
 | cornerwatch_R_tt_0p70v_25c | 0.198 | none |
 | cornerwatch_SL_ff_0p77v_0c | 0.199 | none |

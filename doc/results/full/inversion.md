@@ -1,6 +1,6 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -42,6 +42,12 @@ Made by `cornerwatch inversion` from the full job's AOI22 family characterised a
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | rise | 46.08 | 0.5439 | 0.5445 | 0.6 | 0.1213 | 0.02 | 0.02 | 0.545 | 0.597 | 0.529 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | fall | 46.08 | 0.5285 | 0.5289 | 0.4 | 0.1358 | 0.06 | 0.02 | 0.530 | 0.562 | 0.512 | in the map |
+| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5638 | 0.5635 | 0.3 | 0.0889 | 0.54 | 0.02 | 0.565 | 0.604 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5251 | 0.5247 | 0.4 | 0.0610 | 4.17 | 0.03 | 0.527 | 0.563 | 0.524 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | rise | 2.88 | 0.5623 | 0.5617 | 0.6 | 0.0904 | 1.27 | 0.01 | 0.564 | 0.612 | 0.551 | in the map (step check at 0.5622 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | fall | 2.88 | 0.5363 | 0.5359 | 0.4 | 0.0491 | 0.50 | 0.04 | 0.537 | 0.600 | 0.522 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5700 | 0.5695 | 0.5 | 0.0755 | 0.02 | 0.03 | 0.570 | 0.638 | 0.552 | in the map |
+| R | majority | MAJIxp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5365 | 0.5367 | 0.2 | 0.0490 | 0.07 | 0.04 | 0.537 | 0.618 | 0.521 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | rise | 5.76 | 0.5479 | 0.5477 | 0.2 | 0.0784 | 0.00 | 0.04 | 0.548 | 0.746 | 0.532 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | fall | 5.76 | 0.5318 | 0.5320 | 0.3 | 0.0429 | 0.11 | 0.05 | 0.534 | 0.717 | 0.514 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5517 | 0.5523 | 0.7 | 0.0607 | 0.01 | 0.05 | 0.552 | 0.677 | 0.532 | in the map |
@@ -136,6 +142,14 @@ Made by `cornerwatch inversion` from the full job's AOI22 family characterised a
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4546 | 0.4539 | 0.7 | 0.0195 | 0.05 | 0.04 | 0.458 | 0.619 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.453 | 0.579 | 0.412 | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4392 | 0.4398 | 0.7 | 0.0232 | 0.02 | 0.09 | 0.444 | 0.576 | none | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 2.88 | 0.4430 | 0.4430 | 0.1 | 0.0726 | 0.01 | 0.02 | 0.444 | 0.476 | 0.427 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 2.88 | 0.4668 | 0.4664 | 0.4 | 0.0309 | 0.17 | 0.05 | 0.468 | 0.523 | 0.406 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 2.88 | 0.4695 | 0.4695 | 0.0 | 0.0472 | 0.05 | 0.04 | 0.471 | 0.568 | 0.432 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | fall | 2.88 | 0.4488 | 0.4492 | 0.4 | 0.0221 | 0.00 | 0.06 | 0.453 | 0.574 | none | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | rise | 2.88 | 0.4460 | 0.4461 | 0.1 | 0.0713 | 0.01 | 0.02 | 0.446 | 0.477 | 0.428 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | fall | 2.88 | 0.4506 | 0.4508 | 0.2 | 0.0350 | 0.00 | 0.09 | 0.451 | 0.499 | 0.402 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | rise | 2.88 | 0.4662 | 0.4664 | 0.2 | 0.0489 | 0.07 | 0.03 | 0.467 | 0.561 | 0.432 | in the map |
+| SL | xor2 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | fall | 2.88 | 0.4361 | 0.4367 | 0.7 | 0.0257 | 0.03 | 0.09 | 0.435 | 0.542 | none | in the map |
 
 ## Largest agreement error per flavour
 
@@ -195,6 +209,20 @@ Made by `cornerwatch inversion` from the full job's AOI22 family characterised a
 | AOI22x1 | A2->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | A1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | A1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| XOR2xp5 | A->Y:pos | rise | SL + | SL + | SL + | SL + |
+| XOR2xp5 | A->Y:pos | fall | SL - | SL + | SL + | SL + |
+| XOR2xp5 | A->Y:neg | rise | SL - | SL + | SL + | SL + |
+| XOR2xp5 | A->Y:neg | fall | SL + | SL + | SL + | SL + |
+| XOR2xp5 | B->Y:pos | rise | SL + | SL + | SL + | SL + |
+| XOR2xp5 | B->Y:pos | fall | SL - | SL + | SL + | SL + |
+| XOR2xp5 | B->Y:neg | rise | SL - | SL + | SL + | SL + |
+| XOR2xp5 | B->Y:neg | fall | SL + | SL + | SL + | SL + |
+| MAJIxp5 | B->Y | rise | R - | R + | R + | R + |
+| MAJIxp5 | B->Y | fall | R - | R + | R + | R + |
+| MAJIxp5 | C->Y | rise | R - | R + | R + | R + |
+| MAJIxp5 | C->Y | fall | R - | R + | R + | R + |
+| MAJIxp5 | A->Y | rise | R - | R + | R + | R + |
+| MAJIxp5 | A->Y | fall | R - | R + | R + | R + |
 
 ## Linear derate from tt_0p70v_25c
 
@@ -334,3 +362,17 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | AOI22x1_ASAP7_75t_SL | A2->Y | fall | 28.89 | 23.32 | -19.3 % | 29.49 | 25.41 | -13.8 % |
 | AOI22x1_ASAP7_75t_SL | A1->Y | rise | 41.34 | 30.50 | -26.2 % | 40.74 | 34.91 | -14.3 % |
 | AOI22x1_ASAP7_75t_SL | A1->Y | fall | 27.99 | 21.90 | -21.8 % | 28.30 | 24.19 | -14.5 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 48.86 | 36.13 | -26.0 % | 49.34 | 42.18 | -14.5 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 34.23 | 25.65 | -25.1 % | 33.64 | 28.97 | -13.9 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 40.27 | 29.15 | -27.6 % | 39.21 | 33.58 | -14.4 % |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | fall | 28.24 | 21.95 | -22.3 % | 28.27 | 24.18 | -14.5 % |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | rise | 48.17 | 35.45 | -26.4 % | 48.45 | 41.60 | -14.1 % |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | fall | 33.73 | 26.13 | -22.5 % | 33.71 | 29.13 | -13.6 % |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | rise | 39.73 | 28.72 | -27.7 % | 38.83 | 33.18 | -14.6 % |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | fall | 29.14 | 23.23 | -20.3 % | 29.46 | 25.30 | -14.1 % |
+| MAJIxp5_ASAP7_75t_R | B->Y | rise | 124.78 | 56.82 | -54.5 % | 90.00 | 65.09 | -27.7 % |
+| MAJIxp5_ASAP7_75t_R | B->Y | fall | 85.88 | 43.45 | -49.4 % | 73.29 | 48.20 | -34.2 % |
+| MAJIxp5_ASAP7_75t_R | C->Y | rise | 118.98 | 54.64 | -54.1 % | 86.49 | 62.62 | -27.6 % |
+| MAJIxp5_ASAP7_75t_R | C->Y | fall | 82.78 | 42.76 | -48.3 % | 69.78 | 46.73 | -33.0 % |
+| MAJIxp5_ASAP7_75t_R | A->Y | rise | 116.50 | 53.36 | -54.2 % | 83.18 | 60.01 | -27.9 % |
+| MAJIxp5_ASAP7_75t_R | A->Y | fall | 80.38 | 40.91 | -49.1 % | 67.55 | 44.49 | -34.1 % |

@@ -1,24 +1,24 @@
 # Mapping of the full set
 
-Made by `cornerwatch map` from the libraries of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|
-| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 21, NAND2xp5_ASAP7_75t_R 46 | 67 | 3.6013 |
+| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
-| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 21, NAND2xp5_ASAP7_75t_R 46 | 67 | 3.6013 |
+| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
+| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
-| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 21, NAND2xp5_ASAP7_75t_R 46 | 67 | 3.6013 |
+| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
+| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
-| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 21, NAND2xp5_ASAP7_75t_R 46 | 67 | 3.6013 |
+| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
+| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
-| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 21, NAND2xp5_ASAP7_75t_R 46 | 67 | 3.6013 |
+| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
+| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
 | cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
-| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 21, NAND2xp5_ASAP7_75t_SL 46 | 67 | 3.6013 |
+| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
 
 ## Sources
 
@@ -107,30 +107,36 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
 | NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
 | NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| XOR2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| XOR2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| XOR2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |

@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,6 +70,13 @@ Made by `cornerwatch report` from the surfaces of the full job's AOI22 family ch
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 384 | 0.20 | fall_transition | sobol 31 (0.891 V, -16.97 C, 159.9 ps, 15.67 fF) | 0.09 | 0.10 | 0.17 | 0.20 | DR-4 0.06 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 432 | 0.23 | rise_transition | sobol 25 (0.757 V, 96.09 C, 37.38 ps, 1.119 fF) | 0.12 | 0.12 | 0.23 | 0.17 | DR-4 0.10 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 480 | 0.18 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.12 | 0.07 | 0.18 | 0.14 | DR-4 0.06 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.37 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.04 | 0.07 | 0.29 | 0.37 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.05 | 0.13 | 0.21 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 384 | 0.43 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.04 | 0.25 | 0.43 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 384 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.14 | 0.12 | 0.18 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | B->Y | negative | 576 | 0.22 | rise_transition | sobol 34 (0.867 V, 15.33 C, 300.8 ps, 3.069 fF) | 0.15 | 0.13 | 0.22 | 0.13 | DR-33c 0.10 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.16 | cell_rise | sobol 7 (0.4 V, -36.25 C, 152.3 ps, 8.573 fF) | 0.16 | 0.09 | 0.15 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | A->Y | negative | 624 | 0.20 | fall_transition | sobol 17 (0.647 V, 93.31 C, 145.1 ps, 7.062 fF) | 0.16 | 0.17 | 0.17 | 0.20 | DR-33c 0.08 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -143,12 +150,19 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 384 | 5 | 0.38, 0.34 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 432 | 6 | 0.35, 0.34 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 480 | 7 | 0.25, 0.35 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.30, 0.22 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_SL | B | 384 | 5 | 0.38, 0.27 | A0 A1 | none |
+| MAJIxp5_ASAP7_75t_R | B | 576 | 9 | 0.31, 0.33 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.19, 0.22 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_R | A | 624 | 10 | 0.30, 0.26 | B0C1 B1C0 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
+| xor2 | 2 | 4 | 0 | 0 |
+| majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
 
@@ -300,6 +314,18 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 153 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.6 V, 28.35 C, 21.02 ps, 6.32 fF); B20B10A21 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 53.89 to 320 ps, 0.72 to 46.08 fF (median 0.759 V, 54.73 C, 208.5 ps, 4.694 fF); B20B11A21 nowhere |
 | AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.643 V, 46.01 C, 38.26 ps, 6.037 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, -40 C, 313.5 ps, 0.7353 fF); B20B11A21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF) |
 | AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 43.01 C, 37.49 ps, 6.227 fF); B20B10A21 at 7 points: 0.8 to 0.9 V, -40 to 125 C, 240.1 to 320 ps, 0.72 to 2.733 fF (median 0.895 V, 88.74 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_rise | C0A1 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 41.94 C, 42.42 ps, 2.713 fF); C1A0 at 5 points: 0.744 to 0.9 V, -40 to 125 C, 5 to 5.359 ps, 22.1 to 23.04 fF (median 0.895 V, -40 C, 5.212 ps, 22.32 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_fall | C1A0 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.66 V, 50 C, 41.03 ps, 2.618 fF); C0A1 at 18 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.447 V, -40 C, 20.48 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | rise_transition | C0A1 at 125 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.639 V, 45.12 C, 77.38 ps, 1.092 fF); C1A0 at 84 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.677 V, 28.39 C, 20.75 ps, 10.22 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | fall_transition | C1A0 at 140 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 50 C, 73.6 ps, 1.247 fF); C0A1 at 69 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 2.066 to 23.04 fF (median 0.632 V, 25 C, 20.54 ps, 12.51 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_rise | B1A0 at 137 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.646 V, 48.42 C, 47.7 ps, 6.078 fF); B0A1 at 72 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 10.16 fF (median 0.667 V, 30.02 C, 15.89 ps, 1.07 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_fall | B0A1 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.634 V, 30.84 C, 36.02 ps, 3.569 fF); B1A0 at 18 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 3.121 fF (median 0.816 V, 100 C, 234.2 ps, 0.7367 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | rise_transition | B0A1 at 149 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.629 V, 50 C, 43.72 ps, 1.4 fF); B1A0 at 60 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.957 to 23.04 fF (median 0.704 V, 23.88 C, 33.72 ps, 15.49 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | fall_transition | B1A0 at 145 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 11.7 fF (median 0.642 V, 50 C, 47.7 ps, 1.392 fF); B0A1 at 64 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.67 V, 19.91 C, 27.69 ps, 15.49 fF) |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_rise | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_fall | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B0C1 nowhere |
 
 ## Sources
 
@@ -334,12 +360,14 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
 | INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
 | NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ff | surfaces `build/surfaces/ff/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| XOR2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |

@@ -1,6 +1,6 @@
 # Playback of the full set, ss
 
-Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,6 +70,13 @@ Made by `cornerwatch report` from the surfaces of the full job's AOI22 family ch
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.08 | rise_transition | sobol 37 (0.432 V, -35.33 C, 68.07 ps, 10.33 fF) | 0.07 | 0.07 | 0.08 | 0.08 | DR-4 0.04 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | fall_transition | sobol 10 (0.877 V, 27.42 C, 52.11 ps, 5.355 fF) | 0.10 | 0.10 | 0.13 | 0.13 | DR-4 0.06 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 384 | 0.16 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.13 | 0.10 | 0.16 | 0.13 | DR-4 0.13 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 480 | 0.30 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.03 | 0.04 | 0.24 | 0.30 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 480 | 0.11 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.04 | 0.10 | 0.11 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 432 | 0.37 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.04 | 0.20 | 0.37 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 432 | 0.18 | rise_transition | sobol 40 (0.601 V, 120.7 C, 73.66 ps, 1.936 fF) | 0.12 | 0.13 | 0.18 | 0.11 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | B->Y | negative | 528 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.13 | 0.13 | 0.15 | 0.16 | DR-33c 0.04 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.13 | fall_transition | sobol 40 (0.45 V, 52.56 C, 231.2 ps, 0.9838 fF) | 0.11 | 0.11 | 0.10 | 0.13 | DR-33c 0.05 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | A->Y | negative | 576 | 0.20 | fall_transition | sobol 6 (0.556 V, -18.4 C, 172.5 ps, 1.92 fF) | 0.18 | 0.16 | 0.18 | 0.20 | DR-33c 0.05 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -143,12 +150,19 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.37, 0.28 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.38, 0.32 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 384 | 5 | 0.37, 0.33 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_SL | A | 480 | 7 | 0.29, 0.25 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_SL | B | 432 | 6 | 0.37, 0.29 | A0 A1 | none |
+| MAJIxp5_ASAP7_75t_R | B | 528 | 8 | 0.24, 0.38 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.32, 0.21 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_R | A | 576 | 9 | 0.39, 0.24 | B0C1 B1C0 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
+| xor2 | 2 | 4 | 0 | 0 |
+| majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
 
@@ -300,6 +314,18 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 169 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.617 V, 25 C, 25.05 ps, 6.037 fF); B20B10A21 at 40 points: 0.4 to 0.9 V, -40 to 125 C, 97.64 to 320 ps, 0.72 to 46.08 fF (median 0.783 V, 75 C, 236.1 ps, 4.501 fF); B20B11A21 nowhere |
 | AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 46.01 C, 40.95 ps, 5.654 fF); B20B10A21 B20B11A21 nowhere |
 | AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.643 V, 46.01 C, 38.07 ps, 6.037 fF); B20B10A21 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF); B20B11A21 nowhere |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_rise | C0A1 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.644 V, 39.63 C, 41.29 ps, 2.762 fF); C1A0 at 3 points: 0.895 to 0.9 V, -40 to 125 C, 5 to 5.212 ps, 22.1 to 23.04 fF (median 0.9 V, 125 C, 5 ps, 23.04 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_fall | C1A0 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.655 V, 50 C, 39.8 ps, 2.766 fF); C0A1 at 12 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.421 V, -31.74 C, 143.7 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | rise_transition | C0A1 at 152 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.624 V, 50 C, 47 ps, 1.512 fF); C1A0 at 57 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.712 V, 25 C, 25.19 ps, 13.21 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | fall_transition | C1A0 at 162 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.637 V, 50 C, 55.1 ps, 1.602 fF); C0A1 at 47 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.59 to 23.04 fF (median 0.674 V, 0 C, 19.21 ps, 14.95 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_rise | B1A0 at 114 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.653 V, 50 C, 69.41 ps, 6.758 fF); B0A1 at 95 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.638 V, 25 C, 14.47 ps, 1.229 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_fall | B0A1 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 25 C, 41.32 ps, 3.002 fF); B1A0 at 18 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.535 V, 125 C, 24.64 ps, 1.269 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | rise_transition | B0A1 at 170 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.619 V, 50 C, 43.92 ps, 1.841 fF); B1A0 at 39 points: 0.492 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.07 to 23.04 fF (median 0.752 V, 22.76 C, 34.72 ps, 17.57 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | fall_transition | B1A0 at 158 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.639 V, 50 C, 45.15 ps, 1.566 fF); B0A1 at 51 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.07 to 23.04 fF (median 0.702 V, 9.823 C, 27.31 ps, 16.35 fF) |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_rise | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_fall | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B0C1 nowhere |
 
 ## Sources
 
@@ -334,12 +360,14 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
 | INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
 | NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ss | surfaces `build/surfaces/ss/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| XOR2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |

@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the full job's AOI22 family characterised at 7209d7b (2026-12-21) beside the buffer family and mapping cells from their baseline files. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,6 +70,13 @@ Made by `cornerwatch report` from the surfaces of the full job's AOI22 family ch
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.13 | fall_transition | sobol 6 (0.594 V, 96.73 C, 169.7 ps, 16.95 fF) | 0.08 | 0.11 | 0.12 | 0.13 | DR-4 0.02 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | cell_rise | sobol 1 (0.696 V, 113.3 C, 96.4 ps, 9.86 fF) | 0.13 | 0.12 | 0.09 | 0.12 | DR-4 0.03 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 576 | 0.12 | fall_transition | sobol 31 (0.856 V, 88.74 C, 240.1 ps, 2.733 fF) | 0.10 | 0.06 | 0.12 | 0.12 | DR-4 0.06 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.32 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.36 fF) | 0.04 | 0.06 | 0.23 | 0.32 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.22 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.04 | 0.11 | 0.22 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 528 | 0.44 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.04 | 0.32 | 0.44 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 528 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.14 | 0.12 | 0.17 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | B->Y | negative | 624 | 0.17 | rise_transition | sobol 41 (0.721 V, 68.53 C, 130.6 ps, 2.019 fF) | 0.09 | 0.12 | 0.17 | 0.14 | DR-33c 0.08 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.17 | rise_transition | sobol 40 (0.45 V, 52.56 C, 231.2 ps, 0.9838 fF) | 0.13 | 0.12 | 0.17 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_R | A->Y | negative | 640 | 0.26 | cell_fall | sobol 20 (0.878 V, -36.89 C, 227 ps, 13.77 fF) | 0.15 | 0.26 | 0.18 | 0.16 | DR-33c 0.04 | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -143,12 +150,19 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.38, 0.18 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.39, 0.26 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 576 | 9 | 0.25, 0.24 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.26, 0.21 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_SL | B | 528 | 8 | 0.31, 0.20 | A0 A1 | none |
+| MAJIxp5_ASAP7_75t_R | B | 624 | 10 | 0.22, 0.24 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.34, 0.21 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_R | A | 640 | 11 | 0.27, 0.31 | B0C1 B1C0 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
+| xor2 | 2 | 4 | 0 | 0 |
+| majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
 
@@ -300,6 +314,18 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22x1_ASAP7_75t_SL | A1->Y | cell_fall | B21B10A21 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.604 V, 31.46 C, 22.65 ps, 6.247 fF); B20B10A21 at 50 points: 0.4 to 0.9 V, -40 to 125 C, 55.81 to 320 ps, 0.72 to 46.08 fF (median 0.777 V, 50.89 C, 212.1 ps, 4.402 fF); B20B11A21 nowhere |
 | AOI22x1_ASAP7_75t_SL | A1->Y | rise_transition | B21B10A21 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 47.7 C, 38.62 ps, 5.986 fF); B20B10A21 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, -40 C, 313.5 ps, 0.7353 fF); B20B11A21 at 1 points: 0.9 to 0.9 V, 125 to 125 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.9 V, 125 C, 320 ps, 0.72 fF) |
 | AOI22x1_ASAP7_75t_SL | A1->Y | fall_transition | B21B10A21 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.641 V, 40.02 C, 38.04 ps, 6.074 fF); B20B10A21 at 6 points: 0.763 to 0.9 V, -40 to 125 C, 240.1 to 320 ps, 0.72 to 2.733 fF (median 0.895 V, 94.37 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_rise | C0A1 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 40.79 C, 42.09 ps, 2.766 fF); C1A0 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 5 to 5.212 ps, 22.1 to 23.04 fF (median 0.897 V, 42.5 C, 5.106 ps, 22.57 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | cell_fall | C1A0 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.654 V, 50 C, 40.06 ps, 2.694 fF); C0A1 at 13 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.411 V, -40 C, 132.8 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | rise_transition | C0A1 at 139 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.633 V, 50 C, 58.52 ps, 1.315 fF); C1A0 at 70 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.674 V, 25 C, 22.31 ps, 12.74 fF) |
+| MAJIxp5_ASAP7_75t_R | B->Y | fall_transition | C1A0 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 50 C, 58.52 ps, 1.47 fF); C0A1 at 54 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 2.551 to 23.04 fF (median 0.666 V, 0 C, 18.29 ps, 13.68 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_rise | B1A0 at 122 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.659 V, 50 C, 61.05 ps, 6.162 fF); B0A1 at 87 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.629 V, 25 C, 14.46 ps, 1.137 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | cell_fall | B0A1 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 35.14 C, 37.44 ps, 3.429 fF); B1A0 at 16 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 2.954 fF (median 0.829 V, 102.5 C, 249.7 ps, 0.5739 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | rise_transition | B0A1 at 157 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.629 V, 50 C, 43.82 ps, 1.523 fF); B1A0 at 52 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.506 to 23.04 fF (median 0.711 V, 23.88 C, 34.3 ps, 16.11 fF) |
+| MAJIxp5_ASAP7_75t_R | C->Y | fall_transition | B1A0 at 149 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 50 C, 42.08 ps, 1.408 fF); B0A1 at 60 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.958 to 23.04 fF (median 0.682 V, 19.91 C, 34.92 ps, 15.76 fF) |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_rise | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | cell_fall | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B0C1 nowhere |
 
 ## Sources
 
@@ -334,12 +360,14 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
 | INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
 | NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp33_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22xp5_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/AOI22x1_ASAP7_75t_R.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp33_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22xp5_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | tt | surfaces `build/surfaces/tt/L/AOI22x1_ASAP7_75t_L.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp33_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22xp5_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/AOI22x1_ASAP7_75t_SL.json` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
+| XOR2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| MAJIxp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
