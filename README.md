@@ -721,8 +721,9 @@ digits that Liberty is printed with, or differs by one unit in the last (at most
 ### CI
 
 In the clean-clone `.ci/run` of commit 1058100 on 2 cores (`taskset -c 0,1`, `env -i` with an
-empty HOME, 2026-12-20, nothing else running), and again in that of 72f2ff2 (2026-12-21, with the
-timed chain), `signoff run signoff/cornerwatch.toml` and
+empty HOME, 2026-12-20, nothing else running), again in that of 72f2ff2 (2026-12-21, with the
+timed chain), and in that of a541225 (2026-12-21, with the slew study; 39 min 59 s, tests 172 s
+with 581 passed, CI characterisation 910 s, paths 101 s), `signoff run signoff/cornerwatch.toml` and
 `signoff run signoff/cornerwatch_ffss.toml` both ended SIGNOFF PASS. Every arc of the twelve CI
 cells on TT and of the nine mapping cells on SS and FF was written. The worst playback errors of
 the 23 TT arcs lay between 0.08 and 0.56 bound units (INVx1 R rise_transition), and those of the
@@ -746,7 +747,10 @@ With INVx1, NAND2xp5 and BUFx2 alone each of the six SS and FF libraries gave 67
 The timed chain of the CI libraries came within 10 % at all three CI corners in both XOR2
 senses and both input edges: OpenSTA was 2.81 % to 5.58 % slower than the slowest ngspice
 combination, the worst at tt_0p70v_25c with XOR2 B low and a rising input (97.233 against
-92.094 ps), and every SDF session agreed with its SPEF session within 0.0002 ps
+92.094 ps), and every SDF session agreed with its SPEF session within 0.0002 ps. In the
+clean-clone run of a541225 the slew study gave that path 95.118 ps with the enabled arcs' slews
+(+3.28 %; u3/Y 8.26 ps against OpenSTA's own 15.76 ps and ngspice's 7.28 ps), and the worst of
+the twelve became +4.15 % (B high, rising input, where nothing is assigned)
 (`doc/results/ci/paths.md`). At tt_0p70v_25c the wire between BUFx2 R and AOI22xp5 L took 3.43 ps
 for a rising and 3.32 ps for a falling path input in ngspice and 3.20 and 3.17 ps in OpenSTA,
 against an Elmore delay of 3.28 ps from the ladder (2.75 ps) and its whole R into the A1 pin
