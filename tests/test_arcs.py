@@ -143,26 +143,32 @@ def test_cell_arcs_majority(isolated):
         assert sorted(tuple(value for _, value in state) for state in arc.side_states) == [(0, 1), (1, 0)]
 
 
+def check_states_on_every_first_point(cell, arc, inputs, outputs, table):
+    """The first design of the arc's pin puts each of its side states on every point."""
+    from cornerwatch.characterise import first_design, new_design
+    from cornerwatch.config import load_domain
+    from cornerwatch.kitlib import index_grid
+    index_1, index_2 = index_grid(cell)
+    design = new_design(cell, "tt", arc.related_pin, [arc], inputs, outputs, table,
+                        load_domain(index_2[0], index_2[-1]))
+    sessions, owners = first_design(design, {"first": 8})
+    for state in arc.side_states:
+        simulated = sorted(i for owner, members in owners if owner == state for i in members)
+        assert simulated == list(range(design.first)), f"{cell}: side state {state} not on every first-design point"
+    assert {session.state for session in sessions} == set(arc.side_states)
+
+
 @pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL"])
 def test_aoi22_a1_states_from_the_truth_table(isolated, cell):
     """The when-free A1 arc holds exactly the side states with A2 high and B1, B2 not both high,
     and the first design puts every one of them on every point."""
-    from cornerwatch.characterise import first_design, new_design
-    from cornerwatch.config import load_domain
-    from cornerwatch.kitlib import index_grid
     inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
     (arc,) = [arc for arc in found if arc.related_pin == "A1"]
     states = sorted(tuple(sorted(state)) for state in arc.side_states)
     expected = sorted(tuple(sorted((("A2", 1), ("B1", b1), ("B2", b2)))) for b1, b2 in ((0, 0), (0, 1), (1, 0)))
     print(f"arcs: {cell} A1->Y is {arc.sense} without when over {states}")
     assert (arc.sense, arc.when, states) == (NEGATIVE, None, expected)
-    index_1, index_2 = index_grid(cell)
-    design = new_design(cell, "tt", "A1", [arc], inputs, outputs, table, load_domain(index_2[0], index_2[-1]))
-    sessions, owners = first_design(design, {"first": 8})
-    for state in arc.side_states:
-        simulated = sorted(i for owner, members in owners if owner == state for i in members)
-        assert simulated == list(range(design.first)), f"{cell}: side state {state} not on every first-design point"
-    assert {session.state for session in sessions} == set(arc.side_states)
+    check_states_on_every_first_point(cell, arc, inputs, outputs, table)
 
 
 def subckt_ports(cell):
@@ -240,9 +246,6 @@ def test_xor2x2_arcs_from_the_truth_table_in_port_order(isolated, monkeypatch, c
 def test_majx2_a_positive_unate_over_two_side_states(isolated, cell):
     """MAJx2 does not invert: A is positive unate without when over exactly the two states where B
     and C differ, and the first design puts both on every point."""
-    from cornerwatch.characterise import first_design, new_design
-    from cornerwatch.config import load_domain
-    from cornerwatch.kitlib import index_grid
     inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
     assert table == {vector: (int(sum(vector) >= 2),) for vector in itertools.product((0, 1), repeat=3)}
     (arc,) = [arc for arc in found if arc.related_pin == "A"]
@@ -251,13 +254,7 @@ def test_majx2_a_positive_unate_over_two_side_states(isolated, cell):
     assert (arc.sense, arc.when) == (POSITIVE, None)
     assert states == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
     assert [a.sense for a in found] == [POSITIVE] * 3
-    index_1, index_2 = index_grid(cell)
-    design = new_design(cell, "tt", "A", [arc], inputs, outputs, table, load_domain(index_2[0], index_2[-1]))
-    sessions, owners = first_design(design, {"first": 8})
-    for state in arc.side_states:
-        simulated = sorted(i for owner, members in owners if owner == state for i in members)
-        assert simulated == list(range(design.first)), f"{cell}: side state {state} not on every first-design point"
-    assert {session.state for session in sessions} == set(arc.side_states)
+    check_states_on_every_first_point(cell, arc, inputs, outputs, table)
 
 
 @pytest.mark.parametrize("cell", ["AOI22xp33_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_R", "AOI22x1_ASAP7_75t_SL",
