@@ -194,11 +194,11 @@ def test_xor2x2_arcs_from_the_truth_table_in_port_order(isolated, monkeypatch, c
     state on the other input, read from the DC table in the subcircuit's order; each arc's deck
     drives the named pin's node where the subcircuit has that port. XOR is symmetric in A and B,
     so the truth table alone cannot tell a swap: the deck's port order does."""
+    from cornerwatch.arcs import sdf_condition
     from cornerwatch.characterise import new_design
     from cornerwatch.config import load_domain
     from cornerwatch.kitlib import index_grid
-    from cornerwatch.liberty import sdf_condition
-    from cornerwatch.spice import Session, deck_text
+    from cornerwatch.ngspice import Session, deck_text
     ports = subckt_ports(cell)
     inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
     print(f"arcs: {cell} subcircuit ports {ports}, inputs {inputs}")

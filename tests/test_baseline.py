@@ -7,12 +7,8 @@ import zipfile
 import numpy as np
 import pytest
 
-from cornerwatch import baseline, kit, liberty
-from cornerwatch.baseline import (
-    AGREEMENT_PS, AGREEMENT_RELATIVE, BASELINES, FORMAT_VERSION, baseline_path, cell_surfaces, load_arrays, misses,
-    read_baseline, source_rows, write_baselines,
-)
-from cornerwatch.characterise import QUANTITIES, run_record, surface_path
+from cornerwatch import baseline, kit, liberty, store
+from cornerwatch.baseline import AGREEMENT_PS, AGREEMENT_RELATIVE, misses, write_baselines
 from cornerwatch.cli import mapping_cells_missing
 from cornerwatch.config import ROOT, Corner, Domain, corner_by_name, load_job
 from cornerwatch.errors import CornerwatchError
@@ -20,6 +16,10 @@ from cornerwatch.kitlib import lookup_grid
 from cornerwatch.liberty import cell_model, write_libraries
 from cornerwatch.report import sources_section
 from cornerwatch.sampling import first_design
+from cornerwatch.store import (
+    BASELINES, FORMAT_VERSION, QUANTITIES, baseline_path, cell_surfaces, load_arrays, read_baseline, run_record,
+    source_rows, surface_path,
+)
 from cornerwatch.surface import fit_surface, load_surfaces, save_surfaces
 from test_liberty import passed_arc
 
@@ -64,7 +64,7 @@ def write_surfaces(build, process, run="made-up run", cell=BUFFER):
 @pytest.fixture
 def places(tmp_path, monkeypatch):
     """A build folder and a baseline folder, the latter standing for the committed baselines/."""
-    monkeypatch.setattr(baseline, "BASELINES", tmp_path / "baselines")
+    monkeypatch.setattr(store, "BASELINES", tmp_path / "baselines")
     return tmp_path / "build", tmp_path / "baselines"
 
 
@@ -186,7 +186,7 @@ def test_cell_on_one_process_of_two_gets_its_file(tmp_path, places, no_capacitan
     write_surfaces(build, "tt")
     # The liberty stage has run, and written no library that holds the cell
     (build / "lib" / "probe").mkdir(parents=True)
-    (build / "lib" / "probe" / baseline.RECORD_FILE).write_text("{}")
+    (build / "lib" / "probe" / store.RECORD_FILE).write_text("{}")
     print("baseline: BUFx2 R on tt of a tt and ss job, in no library")
     (entry,) = write_baselines(job(("tt", "ss")), CORNERS, build, root)
     assert entry.process == "tt" and entry.path == baseline_path(BUFFER, "tt", "probe", root)
@@ -417,8 +417,8 @@ def test_digest_that_differs_is_named(tmp_path, places, no_capacitance_runs, mon
     (row,) = source_rows("probe", [BUFFER], ["tt"], build, root, BUDGET)
     assert row[5] == "none"
     print("baseline: a changed model file is named, and the baseline is still read")
-    real = baseline.current_digests
-    monkeypatch.setattr(baseline, "current_digests",
+    real = store.current_digests
+    monkeypatch.setattr(store, "current_digests",
                         lambda cell, process, build=kit.BUILD: dict(real(cell, process, build), model="0" * 64))
     (row,) = source_rows("probe", [BUFFER], ["tt"], build, root, BUDGET)
     assert row[0] == BUFFER and row[5] == "model"

@@ -4,12 +4,13 @@ import pytest
 
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
-    CANDIDATES, QUANTITIES, arc_value, batch_error, kept_states, record_cost, stops, first_estimates, needs_search, new_design, playback_entry, sessions_for,
+    CANDIDATES, arc_value, batch_error, kept_states, record_cost, stops, first_estimates, needs_search, new_design, playback_entry, sessions_for,
     slowest_where, stale, state_key, within_coverage,
 )
 from cornerwatch.config import Domain
 from cornerwatch.logic import find_arcs, truth_table
-from cornerwatch.spice import plan_window
+from cornerwatch.ngspice import plan_window
+from cornerwatch.store import QUANTITIES
 
 LADDER = (-40.0, -15.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
 DOMAIN = Domain(0.40, 0.90, -40.0, 125.0, 5.0, 320.0, 0.72, 46.08, LADDER)

@@ -20,7 +20,8 @@ from cornerwatch.cache import MEASURE_SOURCE, deck_key, ngspice_version
 from cornerwatch.config import ROOT
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
-from cornerwatch.spice import RUNS, Session, Simulator, deck_text, plan_window, spiceinit_text
+from cornerwatch.ngspice import RUNS, Session, deck_text, plan_window, spiceinit_text
+from cornerwatch.spice import Simulator
 
 BUFFER = "BUFx2_ASAP7_75t_R"
 CHANGED_MODEL = Path("models") / "ngspice" / "7nm_TT.pm"

@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 
 from cornerwatch import kit, kitlib, liberty
-from cornerwatch.characterise import characterised_cells
 from cornerwatch.cli import written_cells
 from cornerwatch.config import ROOT, corner_by_name
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import write_libraries
 from cornerwatch.report import check_cells
+from cornerwatch.store import characterised_cells
 from test_liberty import passed_arc, write_fitted_cell
 
 BUFFER = "BUFx2_ASAP7_75t_R"

@@ -6,16 +6,16 @@ import numpy as np
 import pytest
 
 from cornerwatch import kitlib, liberty
-from cornerwatch.baseline import Source
-from cornerwatch.characterise import QUANTITIES
+from cornerwatch.arcs import sdf_condition
 from cornerwatch.config import Corner, Domain, corner_by_name
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import (
     INTERPOLATION_FILE, MAX_AXIS_POINTS, CellModel, cell_model, format_library, grid_errors, interpolation_key, parse_state,
-    read_interpolation, refine_grid, sdf_condition, write_libraries,
+    read_interpolation, refine_grid, write_libraries,
 )
 from cornerwatch.report import check_pending
 from cornerwatch.sampling import first_design
+from cornerwatch.store import QUANTITIES, Source
 from cornerwatch.surface import fit_surface, save_surfaces
 
 SLEWS = [5.0, 10.0, 20.0]

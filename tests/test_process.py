@@ -6,11 +6,12 @@ from types import SimpleNamespace
 import pytest
 
 from cornerwatch import kitlib
-from cornerwatch.characterise import kit_estimates, progress_line, read_cell_surfaces, runs_left, surface_path
+from cornerwatch.characterise import kit_estimates, progress_line, runs_left
 from cornerwatch.config import Corner, job_corners, load_job
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.liberty import write_libraries
 from cornerwatch.spice import progress_marks
+from cornerwatch.store import read_cell_surfaces, surface_path
 from cornerwatch.surface import save_surfaces
 
 BUFFER = "BUFx2_ASAP7_75t_R"

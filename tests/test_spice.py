@@ -9,10 +9,10 @@ import pytest
 from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
-from cornerwatch.spice import (
-    DECKS, OP_FAILURE, Session, Simulator, deck_text, plan_window, read_levels, read_operating_points,
-    spiceinit_text,
+from cornerwatch.ngspice import (
+    DECKS, OP_FAILURE, Session, deck_text, plan_window, read_levels, read_operating_points, spiceinit_text,
 )
+from cornerwatch.spice import Simulator
 
 BUFFER = "BUFx2_ASAP7_75t_R"
 VDD = 0.7
@@ -450,8 +450,8 @@ def test_operating_point_lines():
 
 def test_kept_operating_point_missing_fails_the_point(tmp_path, monkeypatch):
     print("spice: a kept op whose lines cannot be read fails its point")
-    import cornerwatch.spice as spice
-    monkeypatch.setattr(spice, "read_operating_points", lambda text, session: {})
+    import cornerwatch.ngspice as ngspice
+    monkeypatch.setattr(ngspice, "read_operating_points", lambda text, session: {})
     session = replace(buffer_session(plan_window(VDD, SLEW, LOAD, 20.0, 12.0)), keep_op=True)
     simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs", use_cache=False)
     result = simulator.run([session])[0][0]

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from cornerwatch import kitlib, liberty, sta
+from cornerwatch import arcs, kitlib, sta
 from cornerwatch.chain import INPUT_SLEW_PS, STAGES, WIRE_FF
 from cornerwatch.config import ROOT
 from cornerwatch.errors import CornerwatchError
@@ -163,7 +163,7 @@ def test_sdf_round_trip(tmp_path, sense):
     assert read.annotation["total"][2] == 0
 
     # Each sense of XOR2 A has its own conditional entry
-    positive = sta.sdf_iopath(timed.sdf, "u3", "A", "Y", cond=liberty.sdf_condition("!B"))
+    positive = sta.sdf_iopath(timed.sdf, "u3", "A", "Y", cond=arcs.sdf_condition("!B"))
     negative = sta.sdf_iopath(timed.sdf, "u3", "A", "Y", cond="B")
     print(f"u3 A to Y: {positive} ps with B low, {negative} ps with B high")
     assert positive != negative

@@ -10,7 +10,7 @@ from . import kit, logic
 from .cache import Cache, deck_key
 from .config import cell_spec
 from .errors import CornerwatchError
-from .spice import CACHE, DECKS, RUNS, spiceinit_text
+from .ngspice import CACHE, DECKS, RUNS, spiceinit_text
 
 # Truth tables are taken at the kit's nominal corner
 DC_PROCESS = "tt"
@@ -129,3 +129,15 @@ def cell_arcs(cell):
         logic.check_function(cell, name, spec.functions[name], inputs, single)
         functions[name] = spec.functions[name]
     return inputs, outputs, table, functions, logic.find_arcs(cell, inputs, outputs, table)
+
+
+def sdf_condition(when):
+    """The SDF form of a Liberty when string, as the kit writes it beside each when: ~ for !, & for *
+    and | for +.
+
+    Without it OpenSTA writes both senses of an XOR2 input as IOPATH entries with no COND, and
+    read_sdf gives the last one to both.
+    """
+    if not re.fullmatch(r"[\w\s!*+()]+", when):
+        raise CornerwatchError(f"when {when!r} holds a character that has no SDF form here")
+    return when.replace("!", "~").replace("*", "&").replace("+", "|")

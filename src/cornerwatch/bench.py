@@ -11,7 +11,8 @@ from .characterise import first_estimates, new_design
 from .arcs import cell_arcs
 from .config import load_domain
 from .measure import Thresholds
-from .spice import Session, Simulator, deck_text, plan_window, spiceinit_text
+from .ngspice import Session, deck_text, plan_window, spiceinit_text
+from .spice import Simulator
 
 CELL = "BUFx2_ASAP7_75t_R"
 

@@ -9,14 +9,15 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import guard, kit, kitlib, sampling
-from .cache import project_commit, run_digests
+from .cache import project_commit
 from .config import CONFIG, ROOT, cell_spec, load_domain, read_toml
 from .errors import CornerwatchError
 from .measure import Thresholds
-from .spice import DECKS, Session, Simulator, plan_window, spiceinit_text
-from .surface import bound_units, fit_surface, load_surfaces, save_surfaces
+from .ngspice import Session, plan_window
+from .spice import Simulator
+from .store import QUANTITIES, run_record, write_cell_surfaces
+from .surface import bound_units, fit_surface
 
-QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURED = {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
             "rise_transition": "rise_slew", "fall_transition": "fall_slew"}
 DELAYS = ("cell_rise", "cell_fall")
@@ -664,46 +665,6 @@ class Characteriser:
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
             "run": run_record(self.run_name, info["netlist"], self.process, self.commit),
         }
-        path = surface_path(cell, self.process, self.build)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        save_surfaces(path, surfaces, metadata)
+        path = write_cell_surfaces(cell, self.process, surfaces, metadata, self.build)
         log(f"wrote {path.relative_to(self.build.parent)}")
         return path
-
-
-def run_record(name, netlist, process, commit):
-    """Name, project commit and the seven cache-key digests of the run that fits a cell."""
-    digests = run_digests(netlist, kit.model_file(process), spiceinit_text(), kit.OSDI,
-                          [DECKS / "transient.sp", DECKS / "point.sp"])
-    return {"name": name, "commit": commit, "digests": digests}
-
-
-def surface_path(cell, process, build=kit.BUILD):
-    return Path(build) / "surfaces" / process / kit.flavour_of(cell) / f"{cell}.json"
-
-
-def characterised_cells(job, cells, build=kit.BUILD, root=None):
-    """The cells with surfaces on every process of the job, each fitted at the job's budget, in the given order.
-
-    A cell's surfaces on a process come from build/surfaces, or from the committed baseline where
-    build/ lacks them. Every job writes its surfaces to the same place, so the budget tells a CI
-    sample's surfaces from a full job's.
-    """
-    from .baseline import cell_surfaces
-    return [cell for cell in cells
-            if all(cell_surfaces(cell, process, job["set"], build, root, job["budget"]) is not None
-                   for process in job["processes"])]
-
-
-def read_cell_surfaces(cell, process, build=kit.BUILD):
-    """A cell's surfaces on one process; a process not characterised, or a file fitted on
-    another process, is refused."""
-    path = surface_path(cell, process, build)
-    if not path.is_file():
-        raise CornerwatchError(f"{path}: {cell} has no surfaces on process {process}; "
-                               f"characterise a job whose processes hold {process}")
-    surfaces, metadata = load_surfaces(path)
-    if metadata.get("process") != process:
-        raise CornerwatchError(f"{path}: surfaces fitted on process {metadata.get('process')!r}, "
-                               f"read for process {process}")
-    return surfaces, metadata

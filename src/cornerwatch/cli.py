@@ -20,7 +20,7 @@ def written_cells(job, chosen, build=None):
     """Cells that the writing stages take: every chosen cell of the job with surfaces on each of its
     processes, so that a family characterised later adds to the libraries and replaces nothing."""
     from . import kit
-    from .characterise import characterised_cells
+    from .store import characterised_cells
     cells = job_cells(job, chosen)
     found = characterised_cells(job, cells, build or kit.BUILD)
     missing = [cell for cell in cells if cell not in found]
@@ -60,8 +60,8 @@ def mapping_cells_missing(job, cells, process):
     """INVx1, NAND2xp5 and BUFx2 of each flavour of the cells that neither build/ nor the baseline holds on the
     process, because a library cannot be mapped without them."""
     from . import kit
-    from .baseline import cell_surfaces
     from .mapping import REQUIRED
+    from .store import cell_surfaces
     missing = []
     for flavour in dict.fromkeys(kit.flavour_of(cell) for cell in cells):
         for base in REQUIRED:
@@ -78,7 +78,8 @@ def mapping_cells_missing(job, cells, process):
 
 
 def command_baseline(options):
-    from .baseline import BASELINES, write_baselines
+    from .baseline import write_baselines
+    from .store import BASELINES
     job = load_job(options.job)
     root = options.out or BASELINES
     written = write_baselines(job, job_corners(job, options.corners), root=root, run=options.run)

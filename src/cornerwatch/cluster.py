@@ -12,7 +12,7 @@ from . import kit
 from .cache import file_digest, input_digests, ngspice_version
 from .config import ROOT
 from .errors import CornerwatchError
-from .spice import deck_text, run_session, spiceinit_text
+from .ngspice import deck_text, run_session, spiceinit_text
 
 INPUTS = ("deck", "netlist", "model", "spiceinit", "ngspice", "osdi", "measure")
 

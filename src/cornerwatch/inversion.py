@@ -13,9 +13,11 @@ from .characterise import arc_value, kit_estimates, new_design
 from .config import cell_spec, load_corners, load_domain
 from .errors import CornerwatchError
 from .measure import Thresholds
+from .ngspice import Session, plan_window
 from .report import PENDING, pending_rows
 from .report import check_pending as report_pending
-from .spice import Session, Simulator, plan_window
+from .spice import Simulator
+from .store import require_cell_surfaces
 
 KEY = "inversion"
 
@@ -512,7 +514,6 @@ def surface_g(cell, arc, quantity, load, process="tt", build=kit.BUILD, job=None
     """Delay of the 4-D surface at the line's slew and a load, for scalar or array supplies.
 
     The surfaces come from build/ or, where it lacks them, from the job's baseline."""
-    from .baseline import require_cell_surfaces
     job = job or {"set": ""}
     surfaces, _, _ = require_cell_surfaces(cell, process, job["set"], build, budget=job.get("budget"))
     key = f"{arc}/{quantity}"

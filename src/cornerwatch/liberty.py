@@ -1,19 +1,21 @@
 # NLDM Liberty writer
 import json
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import kit, kitlib
-from .baseline import RECORD_FILE, read_records, require_cell_surfaces
-from .characterise import QUANTITIES, kit_estimates
+from .arcs import sdf_condition
+from .characterise import kit_estimates
 from .config import load_domain
 from .errors import CornerwatchError
+from .logic import parse_function
 from .measure import Thresholds
-from .spice import Session, Simulator, plan_window
+from .ngspice import Session, plan_window
+from .spice import Simulator
+from .store import QUANTITIES, RECORD_FILE, read_cell_surfaces, read_records, require_cell_surfaces
 from .surface import bound_units
 
 # Interpolation share of the bound, and the most points an axis may hold
@@ -200,7 +202,6 @@ def cell_model(cell, corner, build, set_name="", budget=None):
 
 def measure_capacitance(cells, corner, build, thresholds, workers=None, metadata_of=None):
     """Input pin capacitance at the corner: charge over swing, rise and fall, in fF."""
-    from .characterise import read_cell_surfaces
     sessions, owners = [], []
     for cell in cells:
         metadata = metadata_of[cell] if metadata_of else read_cell_surfaces(cell, corner.process, build)[1]
@@ -243,7 +244,6 @@ def parse_state(name, side_pins):
 
 
 def output_levels(metadata, pin, side):
-    from .logic import parse_function
     levels = []
     for output in metadata["outputs"]:
         function = parse_function(metadata["functions"][output])
@@ -416,18 +416,6 @@ def read_interpolation(path):
                            for miss in entry["past"])):
             raise CornerwatchError(f"{path}: garbled interpolation figures of {library}")
     return figures
-
-
-def sdf_condition(when):
-    """The SDF form of a Liberty when string, as the kit writes it beside each when: ~ for !, & for *
-    and | for +.
-
-    Without it OpenSTA writes both senses of an XOR2 input as IOPATH entries with no COND, and
-    read_sdf gives the last one to both.
-    """
-    if not re.fullmatch(r"[\w\s!*+()]+", when):
-        raise CornerwatchError(f"when {when!r} holds a character that has no SDF form here")
-    return when.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
 def record_cells(path, library, models):

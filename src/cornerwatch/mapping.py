@@ -9,7 +9,8 @@ from string import Template
 from . import kit, kitlib
 from .config import ROOT
 from .errors import CornerwatchError
-from .report import PENDING, markdown, pending_rows, sources_section
+from .report import PENDING, pending_rows, sources_section
+from .tables import markdown
 
 SYNTH = ROOT / "synth"
 DESIGN = SYNTH / "adder4_parity.v"

@@ -3,11 +3,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, pathsim, sta
-from .characterise import characterised_cells
 from .chain import INPUT_SLEW_PS, OUTPUT_LOAD_FF, SENSES, STAGES, WIRE_FF, WIRE_OHMS, WIRE_SEGMENTS
 from .errors import CornerwatchError
 from .measure import Thresholds
-from .report import PENDING, check_pending, markdown, pending_rows, sources_section
+from .report import PENDING, check_pending, pending_rows, sources_section
+from .store import characterised_cells
+from .tables import markdown
 
 # Error of STA against ngspice over a whole path, in percent: the specification's bound and the goal
 PATH_LIMIT = 10.0

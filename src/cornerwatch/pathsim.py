@@ -13,7 +13,7 @@ from .cache import Cache, deck_key, file_digest
 from .config import ROOT
 from .errors import CornerwatchError
 from .measure import MeasureFailure, measure_point
-from .spice import DECKS, EDGE_START, MAX_STEP, Window, number, run_ngspice, spiceinit_text
+from .ngspice import DECKS, EDGE_START, MAX_STEP, Window, number, run_ngspice, spiceinit_text
 
 EDGES = ("rise", "fall")
 

@@ -2,10 +2,12 @@
 from pathlib import Path
 
 from . import kit
-from .characterise import FIT_SHARE, PRUNE_SHARE, QUANTITIES, STOP_ROUNDS, STOP_SHARE, characterised_cells
+from .characterise import FIT_SHARE, PRUNE_SHARE, STOP_ROUNDS, STOP_SHARE
 from .config import ROOT
 from .errors import CornerwatchError
 from .liberty import INTERPOLATION_FILE, INTERPOLATION_KEY, INTERPOLATION_SHARE, interpolation_key, read_interpolation
+from .store import QUANTITIES, SOURCE_HEADER, characterised_cells, require_cell_surfaces, source_rows
+from .tables import markdown
 
 PENDING = ROOT / "signoff" / "pending"
 KEY = "playback"
@@ -44,13 +46,11 @@ def describe_point(point):
 
 
 def cell_metadata(job, cell, process, build):
-    from .baseline import require_cell_surfaces
     return require_cell_surfaces(cell, process, job["set"], build, budget=job.get("budget"))[1]
 
 
 def sources_section(job, cells, processes, build):
     """Markdown table of the source and run of each cell on each process."""
-    from .baseline import SOURCE_HEADER, source_rows
     return ("\n## Sources\n\nEach cell's surfaces come from `build/surfaces/` where it holds them, and from the "
             "committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run "
             "that made the surfaces, against this machine's.\n\n"
@@ -145,12 +145,6 @@ def case_text(case):
     if any(value is None for value in case.values()):
         return "failed"
     return f"{max(case.values()):.2f}"
-
-
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines) + "\n"
 
 
 def check_pending(set_name, missed, rows, key_word=KEY, left="is left out",
