@@ -7,7 +7,7 @@ import pytest
 
 from cornerwatch import kitlib
 from cornerwatch.errors import CornerwatchError
-from cornerwatch.measure import MeasureFailure, Thresholds, input_charge, measure_point
+from cornerwatch.measure import MeasureFailure, Thresholds, input_charge, last_crossing, measure_point
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -167,11 +167,71 @@ def test_never_switches():
 
 # Broken waveforms
 
-def test_glitch_crosses_three_times():
-    print("measure: a glitch through 50% fails naming three crossings")
-    wave = output_wave(before=0) - 0.4 * np.exp(-(((TIME - 40 * PS) / (2 * PS)) ** 2))
-    with pytest.raises(MeasureFailure, match="Y crosses 0.35 V 3 times"):
-        measure(wave, before=0)
+def test_glitch_through_mid_level():
+    print("measure: a rising output that turns back through 50% is timed from its last crossing")
+    glitch = 0.4 * np.exp(-(((TIME - 40 * PS) / (2 * PS)) ** 2))
+    wave = output_wave(before=0) - glitch
+    result = measure(wave, before=0)
+    last = float(np.max(TIME[(TIME < 60 * PS) & (wave < VDD / 2)])) / PS
+    assert result["rise_delay"] == pytest.approx(last - IN_RISE_MID, abs=0.01)
+    assert result["rise_delay"] > FIRST_START + TAU_UP * math.log(2) - IN_RISE_MID + 10
+    assert result["rise_dip"] > 50
+
+
+# Dips before the edge
+
+def early_dip(depth, centre=10.0, width=2.0):
+    """A falling output that dips by depth volts at centre ps, before its own edge at 20 ps."""
+    return output_wave(before=1) - depth * np.exp(-(((TIME - centre * PS) / (width * PS)) ** 2))
+
+
+def test_dip_across_upper_level():
+    print("measure: a dip across 90% before the fall gives the slew from the last crossings")
+    result = measure(early_dip(0.15), before=1)
+    assert result["fall_slew"] == pytest.approx(TAU_DOWN * math.log(9), abs=0.01)
+    assert result["fall_delay"] == pytest.approx(FIRST_START + TAU_DOWN * math.log(2) - IN_RISE_MID, abs=0.01)
+    assert result["fall_dip"] == pytest.approx(100 * 0.15 / VDD, abs=0.05)
+    assert result["rise_dip"] == 0.0
+
+
+def test_dip_across_mid_level():
+    print("measure: a dip across 50% before the fall gives the delay from the last crossing")
+    result = measure(early_dip(0.4), before=1)
+    assert result["fall_delay"] == pytest.approx(FIRST_START + TAU_DOWN * math.log(2) - IN_RISE_MID, abs=0.01)
+    assert result["fall_slew"] == pytest.approx(TAU_DOWN * math.log(9), abs=0.01)
+    assert result["fall_dip"] == pytest.approx(100 * 0.4 / VDD, abs=0.05)
+
+
+def test_dip_short_of_a_level():
+    print("measure: a dip that crosses no level is no dip")
+    result = measure(early_dip(0.06), before=1)
+    assert result["fall_dip"] == 0.0
+    assert result["fall_slew"] == pytest.approx(TAU_DOWN * math.log(9), abs=0.01)
+
+
+def test_dip_never_settles():
+    print("measure: an output that dips and never falls stays failed")
+    wave = VDD - 0.4 * np.exp(-(((TIME - 10 * PS) / (2 * PS)) ** 2))
+    with pytest.raises(MeasureFailure, match="Y does not settle"):
+        measure(wave, before=1)
+
+
+def test_ends_on_wrong_side():
+    print("measure: a wave whose last crossing goes the wrong way fails")
+    time = np.linspace(0.0, 100 * PS, 1001)
+    wave = np.interp(time, np.array([0, 20, 40, 60, 100]) * PS, [VDD, 0.0, 0.0, 0.05, 0.05])
+    with pytest.raises(MeasureFailure, match="Y ends on the wrong side of 0.035 V"):
+        last_crossing(time, wave, 0.035, 0.0, 100 * PS, False, "Y")
+    at, back = last_crossing(time, wave, VDD / 2, 0.0, 100 * PS, False, "Y")
+    assert (at / PS, back) == (pytest.approx(10.0), None)
+
+
+def test_garbled_dip_wave():
+    print("measure: a dipping wave with a NaN fails")
+    wave = early_dip(0.15)
+    wave[500] = np.nan
+    with pytest.raises(MeasureFailure, match="Y is not finite"):
+        measure(wave, before=1)
 
 
 def test_nan_output():

@@ -65,12 +65,32 @@ def single_crossing(time, wave, level, start, end, rising, what):
     return float(at[0])
 
 
+def last_crossing(time, wave, level, start, end, rising, what):
+    """Last crossing of the level in the edge's direction, after which the wave stays on its new
+    side, and the last time it turned back across the level before that (None if it never did)."""
+    at, direction = crossings(time, wave, level)
+    keep = (at >= start) & (at <= end)
+    at, direction = at[keep], direction[keep]
+    if at.size == 0:
+        raise MeasureFailure(f"{what} never crosses {level:.4g} V")
+    if (direction[-1] > 0) != rising:
+        raise MeasureFailure(f"{what} ends on the wrong side of {level:.4g} V")
+    back = at[direction != direction[-1]]
+    return float(at[-1]), (float(back[-1]) if back.size else None)
+
+
 def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
 def measure_edge(time, vin, vout, vdd, start, end, input_rising, output_rising, thresholds, name):
-    """Delay and slew of one output edge caused by one input edge, in seconds."""
+    """Delay and slew of one output edge caused by one input edge, in seconds, and its dip.
+
+    Each output threshold is taken at its last crossing in the edge's direction. An output that
+    crossed a threshold and turned back first (a fast input edge couples into a light load) dipped:
+    the dip is how far it had moved from its starting level by then, in percent of the supply, and
+    0 where it never turned back.
+    """
     if input_rising:
         t_in = single_crossing(time, vin, vdd * thresholds.input_rise / 100, start, end, True, "input")
     else:
@@ -85,11 +105,19 @@ def measure_edge(time, vin, vout, vdd, start, end, input_rising, output_rising, 
         mid, lower, upper = thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise
     else:
         mid, lower, upper = thresholds.output_fall, thresholds.slew_lower_fall, thresholds.slew_upper_fall
-    t_mid = single_crossing(time, vout, vdd * mid / 100, start, end, output_rising, name)
-    t_lower = single_crossing(time, vout, vdd * lower / 100, start, end, output_rising, name)
-    t_upper = single_crossing(time, vout, vdd * upper / 100, start, end, output_rising, name)
+    t_mid, back_mid = last_crossing(time, vout, vdd * mid / 100, start, end, output_rising, name)
+    t_lower, back_lower = last_crossing(time, vout, vdd * lower / 100, start, end, output_rising, name)
+    t_upper, back_upper = last_crossing(time, vout, vdd * upper / 100, start, end, output_rising, name)
     slew = abs(t_upper - t_lower) / thresholds.derate
-    return t_mid - t_in, slew
+
+    # Measure the dip up to the last turn back
+    backs = [back for back in (back_mid, back_lower, back_upper) if back is not None]
+    dip = 0.0
+    if backs:
+        span = (time >= start) & (time <= max(backs))
+        moved = vout[span] - value_at(time, vout, start)
+        dip = 100 * float(moved.max() if output_rising else -moved.min()) / vdd
+    return t_mid - t_in, slew, dip
 
 
 def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds, held):
@@ -99,7 +127,8 @@ def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds, held):
     held maps a toggling output to its operating-point voltage with the input held high, which
     is where it settles after the rising input. Leakage keeps that level off the rail: 0.8 mV at
     0.4 V and 125 C on NAND2xp5 SL.
-    Returns name -> {"rise_delay", "fall_delay", "rise_slew", "fall_slew"} in ps, for toggling outputs.
+    Returns name -> {"rise_delay", "fall_delay", "rise_slew", "fall_slew"} in ps and {"rise_dip", "fall_dip"}
+    in percent of the supply, for toggling outputs.
     """
     time = np.abs(np.asarray(time, dtype=float))
     if time.size < 3 or not np.all(np.isfinite(vin)):
@@ -129,6 +158,7 @@ def measure_point(time, vin, outputs, vdd, t_fall, stop, thresholds, held):
         results[name] = {
             "rise_delay": rise[0] * 1e12, "fall_delay": fall[0] * 1e12,
             "rise_slew": rise[1] * 1e12, "fall_slew": fall[1] * 1e12,
+            "rise_dip": rise[2], "fall_dip": fall[2],
         }
     return results
 
