@@ -54,7 +54,7 @@ def write_surfaces(build, process, run="made-up run", cell=BUFFER):
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08],
                 "arcs": [dict(passed_arc("A->Y", "A", "positive_unate"), points=40,
                               playback={"worst": 0.1})],
-                "run": run_record(run, kit.prepare(cell, build), process, "0" * 40)}
+                "run": run_record(run, cell, kit.prepare(cell, build), process, "0" * 40)}
     path = surface_path(cell, process, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     save_surfaces(path, surfaces, metadata)

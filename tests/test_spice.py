@@ -10,7 +10,8 @@ from cornerwatch import kit
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
 from cornerwatch.ngspice import (
-    DECKS, OP_FAILURE, Session, deck_text, plan_window, read_levels, read_operating_points, spiceinit_text,
+    DECKS, OP_FAILURE, Session, deck_text, input_corners, plan_window, read_levels, read_operating_points,
+    seed_nodes, spiceinit_text,
 )
 from cornerwatch.spice import Simulator
 
@@ -456,3 +457,193 @@ def test_kept_operating_point_missing_fails_the_point(tmp_path, monkeypatch):
     simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs", use_cache=False)
     result = simulator.run([session])[0][0]
     assert result["failed"].startswith("operating point's node voltages missing")
+
+
+# Short input ramps
+
+def test_ramp_segments_at_the_limit():
+    print("spice: a ramp just inside 16 steps gets 16 segments, one just past it a straight ramp")
+    window = plan_window(VDD, SLEW, LOAD, 20.0, 40.0)
+    assert window.step == 1.0
+    inside = replace(window, slew=0.8 * 16 * window.step * 0.999)
+    past = replace(window, slew=0.8 * 16 * window.step * 1.001)
+    assert (inside.segments, past.segments) == (16, 1)
+    corners = input_corners([inside])
+    assert corners.count("{t_rise+") == 17 and corners.count("{t_fall+") == 17
+    assert "{t_rise+16*slew/12.8} {hold*vdd+(vdd-hold*vdd)*16/16}" in corners
+    assert "{t_fall+16*slew/12.8} {vdd+(hold*vdd-vdd)*16/16}" in corners
+    assert input_corners([past]) == ("0 {hold*vdd} {t_rise} {hold*vdd} {t_rise+slew/0.8} {vdd} {t_fall} {vdd} "
+                                     "{t_fall+slew/0.8} {hold*vdd}")
+
+
+def test_mixed_ramps_need_two_decks(tmp_path):
+    print("spice: one deck holds no ramps of two kinds, and the simulator splits such a session")
+    straight = plan_window(VDD, SLEW, LOAD, 20.0, 12.0)
+    short = plan_window(0.45, 5.0, LOAD, 60.0, 60.0)
+    assert (straight.segments, short.segments) == (1, 16)
+    with pytest.raises(CornerwatchError, match="split the session"):
+        deck_text(buffer_session(straight, short), kit.prepare(BUFFER), tmp_path)
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    mixed = simulator.run([buffer_session(short, straight, short)])[0]
+    alone = simulator.run([buffer_session(straight), buffer_session(short)])
+    assert mixed[1] == alone[0][0] and mixed[0] == alone[1][0] and mixed[2] == alone[1][0]
+
+
+def test_segmented_ramp_against_a_finer_step(tmp_path):
+    print("spice: AOI22xp33 R A1 at 0.445 V, 0 C, 5.05 ps on SS: the segmented ramp at 2 ps against 0.1 ps")
+    from cornerwatch.arcs import cell_arcs
+    from cornerwatch.characterise import arc_value, new_design
+    cell = "AOI22xp33_ASAP7_75t_R"
+    inputs, outputs, table, _, arcs = cell_arcs(cell)
+    arc = [arc for arc in arcs if arc.related_pin == "A1"][0]
+    design = new_design(cell, "ss", "A1", [arc], inputs, outputs, table, None)
+    simulator = Simulator(Thresholds(), workers=3, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    base = replace(plan_window(0.445, 5.05, 0.481, 55.0, 80.0), step=2.0)
+    values = {}
+    for step in (2.0, 0.1):
+        window = replace(base, step=step)
+        results = simulator.run([Session(cell, "ss", 0.0, "A1", state, design.outputs[state], (window,))
+                                 for state in design.states])
+        values[step] = arc_value(arc, {state: outcome[0] for state, outcome in zip(design.states, results)},
+                                 "cell_rise")
+    print(f"spice: cell_rise {values[2.0]:.3f} ps at 2 ps, {values[0.1]:.3f} ps at 0.1 ps")
+    assert abs(values[2.0] - values[0.1]) <= max(0.005 * values[0.1], 0.2)
+
+
+# Operating points started from a warmer one
+
+COLD_CELL = "AOI22xp5_ASAP7_75t_R"
+COLD_STATE = (("A2", 1), ("B2", 0), ("B1", 0))
+
+
+def cold_session(*volts, temp=-40.0):
+    windows = tuple(plan_window(v, 20.0, 1.0, 60.0, 60.0) for v in volts)
+    return Session(COLD_CELL, "tt", temp, "A1", COLD_STATE, (("Y", 1, 0),), windows, options="reltol=1e-4")
+
+
+def test_seeded_deck(tmp_path):
+    print("spice: a seeded point starts every node from the given voltages; two points cannot share them")
+    session = replace(cold_session(0.51), seed=(("x1.n_m0_g", 0.51), ("y", 0.5099)))
+    deck = deck_text(session, kit.prepare(COLD_CELL), tmp_path)
+    assert ".nodeset v(x1.n_m0_g)=0.51\n.nodeset v(y)=0.5099\n" in deck
+    assert ".nodeset v(Y)" not in deck
+    with pytest.raises(CornerwatchError, match="belong to one point, not 2"):
+        deck_text(replace(cold_session(0.51, 0.53), seed=session.seed), kit.prepare(COLD_CELL), tmp_path)
+
+
+def test_seed_leaves_out_parasitic_nodes():
+    print("spice: nodes inside the PM_ subcircuits start no search")
+    nodes = {"y": 0.5, "x1.noxref_9": 0.48, "x1.x_pm_aoi22xp5_asap7_75t_r%a1.1": 0.0}
+    assert seed_nodes(nodes) == (("x1.noxref_9", 0.48), ("y", 0.5))
+
+
+def test_cold_point_seeded_from_a_warmer_one(tmp_path):
+    print("spice: AOI22xp5 R A1 at 0.51 V and -40 C finds no operating point at reltol 1e-4; seeded from 25 C it runs")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    direct = simulator.run_once([cold_session(0.51)])[0][0]
+    assert direct == {"failed": OP_FAILURE}
+    result = simulator.run([cold_session(0.51)])[0][0]
+    print(f"spice: seeded result {result}")
+    assert "failed" not in result and 25.0 < result["Y"]["fall_delay"] < 40.0
+    assert [(window.vdd, warm, converged) for _, window, warm, converged in simulator.seeded] == [(0.51, 25.0, True)]
+    assert simulator.failures == []
+
+
+def test_seeded_and_direct_starts_agree(tmp_path):
+    print("spice: at 0.54 V both starts converge and give the same delays within 0.01 ps")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    direct = simulator.run([cold_session(0.54)])[0][0]
+    assert simulator.seeded == []
+    warm = simulator.run([replace(cold_session(0.54, temp=25.0), keep_op=True)])[0][0]
+    seeded = simulator.run([replace(cold_session(0.54), seed=seed_nodes(warm["op"]))])[0][0]
+    for quantity in ("rise_delay", "fall_delay"):
+        print(f"spice: {quantity} direct {direct['Y'][quantity]:.4f} ps, seeded {seeded['Y'][quantity]:.4f} ps")
+        assert abs(direct["Y"][quantity] - seeded["Y"][quantity]) <= 0.01
+
+
+def test_point_failing_both_ways_stays_failed(tmp_path, monkeypatch):
+    print("spice: a point whose warmer operating point fails too stays a failed point")
+    import cornerwatch.ngspice as ngspice
+    monkeypatch.setattr(ngspice, "SEED_TEMPERATURES", (398.0,))
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([cold_session(0.51)])[0][0]
+    assert result == {"failed": OP_FAILURE}
+    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(None, False)]
+    assert [reason for _, _, reason in simulator.failures] == [OP_FAILURE]
+
+
+# Deck digest
+
+def test_deck_digest_follows_the_writer(monkeypatch):
+    print("spice: a changed step rule changes the run's deck digest, an unchanged one does not")
+    import cornerwatch.ngspice as ngspice
+    from cornerwatch.store import run_record
+    netlist = kit.prepare(BUFFER)
+    first = run_record("a", BUFFER, netlist, "tt", "")["digests"]
+    again = run_record("b", BUFFER, netlist, "tt", "")["digests"]
+    assert first == again
+    monkeypatch.setattr(ngspice, "MAX_STEP", 1.0)
+    stepped = run_record("a", BUFFER, netlist, "tt", "")["digests"]
+    monkeypatch.setattr(ngspice, "MAX_STEP", 2.0)
+    monkeypatch.setattr(ngspice, "RAMP_SEGMENTS", 8)
+    segmented = run_record("a", BUFFER, netlist, "tt", "")["digests"]
+    assert stepped["deck"] != first["deck"] and segmented["deck"] != first["deck"]
+    assert {key for key in first if stepped[key] != first[key]} == {"deck"}
+
+
+# An output that dips before its edge
+
+def test_dipping_xor2_against_a_plain_deck(tmp_path):
+    print("spice: XOR2x1 R at 0.405 V, -40 C, A low, B falling in 6.5 ps into 0.75 fF: the last crossings "
+          "against a plain deck with FALL=LAST")
+    from cornerwatch import kitlib
+    cell, vdd = "XOR2x1_ASAP7_75t_R", 0.405
+    thresholds = Thresholds.from_header(kitlib.read_header(kitlib.find_cell(cell)))
+    window = plan_window(vdd, 6.5 * 0.8, 0.75, 150.0, 60.0)
+    session = Session(cell, "tt", -40.0, "B", (("A", 0),), (("Y", 0, 1),), (window,))
+    simulator = Simulator(thresholds, workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([session])[0][0]["Y"]
+
+    # Time the same point with ngspice's own .meas at its last crossings
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    ramp, half = window.ramp, vdd / 2
+    upper, lower = vdd * thresholds.slew_upper_fall / 100, vdd * thresholds.slew_lower_fall / 100
+    deck = f"""* XOR2x1 R plain check
+.include "{kit.model_file('tt')}"
+.include "{kit.prepare(cell)}"
+.option itl1=1000
+.temp -40
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VA A 0 0
+VB B 0 PWL(0 0 {window.t_rise}p 0 {window.t_rise + ramp}p {vdd} {window.t_fall}p {vdd} {window.t_fall + ramp}p 0)
+X1 {" ".join(kit.cell_ports(cell))} {cell}
+CL Y 0 0.75f
+.tran 0.05p {window.stop}p 0 0.05p
+.meas tran fall_delay TRIG v(B) VAL={half} FALL=1 TARG v(Y) VAL={half} FALL=LAST
+.meas tran first_upper WHEN v(Y)={upper} FALL=1
+.meas tran last_upper WHEN v(Y)={upper} FALL=LAST
+.meas tran last_lower WHEN v(Y)={lower} FALL=LAST
+.meas tran deepest MIN v(Y) FROM={window.t_fall}p TO={window.t_fall + 60}p
+.end
+"""
+    (folder / "plain.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.OSDI}\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert {"fall_delay", "first_upper", "last_upper", "last_lower", "deepest"} <= set(values), run.stdout[-2000:]
+    delay = values["fall_delay"] * 1e12
+    slew = (values["last_lower"] - values["last_upper"]) * 1e12 / thresholds.derate
+    dip = 100 * (vdd - values["deepest"]) / vdd
+    print(f"spice: project delay {result['fall_delay']:.2f} ps, slew {result['fall_slew']:.2f} ps, dip "
+          f"{result['fall_dip']:.1f} %; plain deck {delay:.2f} ps, {slew:.2f} ps, {dip:.1f} %, first 90 % crossing "
+          f"{values['first_upper'] * 1e12 - window.t_fall:.1f} ps after the input edge starts")
+
+    # The output crossed 90 % well before its edge, and the two measurements agree
+    assert values["last_upper"] - values["first_upper"] > 50e-12
+    assert agrees(result["fall_delay"], delay) and agrees(result["fall_slew"], slew)
+    assert not agrees(result["fall_slew"], (values["last_lower"] - values["first_upper"]) * 1e12)
+    assert not agrees(2 * result["fall_delay"], delay)
+    assert result["fall_dip"] == pytest.approx(dip, abs=0.5) and result["rise_dip"] == 0.0

@@ -94,8 +94,12 @@ def check_result(result, path):
 
 
 def run_digests(netlist, model, spiceinit, osdi, decks, measure_source=MEASURE_SOURCE):
-    """The seven cache-key inputs of a cell's run, with the deck templates standing for its decks."""
-    digests = {"deck": hashlib.sha256(b"".join(Path(deck).read_bytes() for deck in decks)).hexdigest(),
+    """The seven cache-key inputs of a cell's run; the deck digest covers the deck templates and the
+    decks that the writer renders from them at fixed points."""
+    digest = hashlib.sha256()
+    for deck in decks:
+        digest.update(f"{deck}\0".encode())
+    digests = {"deck": digest.hexdigest(),
                "spiceinit": hashlib.sha256(spiceinit.encode()).hexdigest(),
                "ngspice": hashlib.sha256(ngspice_version().encode()).hexdigest()}
     for label, path in (("netlist", netlist), ("model", model), ("osdi", osdi), ("measure", measure_source)):

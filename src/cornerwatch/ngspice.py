@@ -8,7 +8,7 @@ from string import Template
 from spicelib import RawRead
 
 from . import kit
-from .config import ROOT
+from .config import ROOT, cell_spec
 from .errors import CornerwatchError
 from .measure import MeasureFailure, input_charge, measure_point
 
@@ -27,6 +27,12 @@ SLOW_RAMP_STEP = 4.0
 # A point whose operating point fails is not rerun, because a longer window cannot change it
 OP_FAILURE = "operating point failed or lies outside the rails"
 
+# Temperatures whose operating point seeds a colder point's failed one, tried in turn
+SEED_TEMPERATURES = (25.0, 75.0, 125.0)
+
+# A ramp shorter than this many maximum steps is written as this many segments
+RAMP_SEGMENTS = 16
+
 # Nodeset of an output by its (before, after) levels, at hold=0 and at hold=1
 NODESETS = {(0, 0): "0", (1, 1): "{vdd}", (0, 1): "{hold*vdd}", (1, 0): "{(1-hold)*vdd}"}
 
@@ -44,6 +50,12 @@ class Window:
     @property
     def ramp(self):
         return self.slew / 0.8
+
+    @property
+    def segments(self):
+        """Segments of each input edge: a ramp that the step would cross in fewer than RAMP_SEGMENTS
+        time points gets a corner at each segment end, where ngspice must place a time point."""
+        return RAMP_SEGMENTS if self.ramp < RAMP_SEGMENTS * self.step else 1
 
     def stretched(self, factor=2.0):
         """The same point with each edge's settling time, and so the stop time, scaled."""
@@ -95,6 +107,7 @@ class Session:
     options: str = ""     # more .option settings, such as a tighter reltol
     keep_op: bool = False  # return every node voltage of the operating point with the input low
     initial: tuple = ()   # ((node, volts), ...) that the transient's operating point holds, one window only
+    seed: tuple = ()      # ((node, volts), ...) that start the operating points' search, one window only
 
     @property
     def state_name(self):
@@ -125,8 +138,7 @@ def deck_text(session, netlist, folder):
     side = dict(session.state)
 
     # Drive the related pin with two ramps, or hold it high (hold=1) for the settled levels
-    inputs = [f"VIN {session.pin} 0 PWL(0 {{hold*vdd}} {{t_rise}} {{hold*vdd}} {{t_rise+slew/0.8}} {{vdd}} "
-              f"{{t_fall}} {{vdd}} {{t_fall+slew/0.8}} {{hold*vdd}})"]
+    inputs = [f"VIN {session.pin} 0 PWL({input_corners(session.windows)})"]
     missing = [pin for pin in [session.pin, *side] if pin not in ports]
     if missing:
         raise CornerwatchError(f"{session.cell} has no port {', '.join(missing)}")
@@ -138,6 +150,14 @@ def deck_text(session, netlist, folder):
     # Load every output and start it at its logic level, or at the held level
     loads = [f"CL{name} {name} 0 {{load}}" for name, _, _ in session.outputs]
     nodesets = [f".nodeset v({name})={NODESETS[before, after]}" for name, before, after in session.outputs]
+
+    # Start from a warmer point's node voltages where this point's own search fails
+    if session.seed:
+        if len(session.windows) != 1:
+            raise CornerwatchError(f"{session.cell} {session.pin}: node voltages to start from belong to one point, "
+                                   f"not {len(session.windows)}")
+        nodesets = [f".nodeset v({node})={number(volts)}" for node, volts in session.seed]
+
 
     # Hold every node at a converged operating point of another run, where this run's own op fails
     initial = ""
@@ -170,6 +190,45 @@ def deck_text(session, netlist, folder):
         netlist=os.path.relpath(netlist, folder), ports=" ".join(ports),
         inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets), initial=initial,
         points="\n".join(points))
+
+
+def reference_decks(cell, netlist, process):
+    """Decks of the cell at fixed points, so that a digest of them changes with the deck writer's step rule,
+    stimulus or start while the templates stay the same: a straight ramp, a segmented one and a seeded start."""
+    outputs = list(cell_spec(cell).functions)
+    inputs = [port for port in kit.cell_ports(cell) if port not in ("VDD", "VSS") and port not in outputs]
+    levels = tuple((name, 0, 1) for name in outputs)
+    straight = plan_window(0.7, 20.0, 1.0, 20.0, 20.0)
+    segmented = plan_window(0.4, 5.0, 1.0, 100.0, 100.0)
+    sessions = [Session(cell, process, 25.0, inputs[0], tuple((pin, 0) for pin in inputs[1:]), levels, (window,))
+                for window in (straight, segmented)]
+    sessions.append(replace(sessions[0], seed=tuple((name, 0.0) for name in outputs)))
+    folder = RUNS / "w0"
+    return [deck_text(session, netlist, folder) for session in sessions]
+
+
+def input_corners(windows):
+    """PWL corners of the related pin: a rising and a falling edge of one or RAMP_SEGMENTS segments."""
+    counts = {window.segments for window in windows}
+    if len(counts) != 1:
+        raise CornerwatchError(f"windows of one session have ramps of {sorted(counts)} segments; split the session")
+    count = counts.pop()
+    if count == 1:
+        return "0 {hold*vdd} {t_rise} {hold*vdd} {t_rise+slew/0.8} {vdd} {t_fall} {vdd} {t_fall+slew/0.8} {hold*vdd}"
+    corners = ["0 {hold*vdd}"]
+    for start, low, high in (("t_rise", "hold*vdd", "vdd"), ("t_fall", "vdd", "hold*vdd")):
+        for k in range(count + 1):
+            corners.append(f"{{{start}+{k}*slew/{0.8 * count:g}}} {{{low}+({high}-{low})*{k}/{count}}}")
+    return " ".join(corners)
+
+
+def seed_nodes(nodes):
+    """Node voltages of a converged operating point that can start another one's search.
+
+    Nodes inside the kit's PM_ subcircuits (named with a '%') are left out: with them the
+    seeded search of AOI22xp5 R at 0.51 V and -40 C failed, and without them it converged.
+    """
+    return tuple(sorted((node, volts) for node, volts in nodes.items() if "%" not in node))
 
 
 def spiceinit_text():

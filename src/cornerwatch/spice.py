@@ -8,7 +8,8 @@ from pathlib import Path
 
 from . import kit
 from .cache import Cache, deck_key
-from .ngspice import CACHE, OP_FAILURE, RUNS, deck_text, run_session, spiceinit_text
+from . import ngspice
+from .ngspice import CACHE, OP_FAILURE, RUNS, deck_text, run_session, seed_nodes, spiceinit_text
 
 # A point that the cluster could not run is not rerun with a longer window, because its window was
 # never the cause
@@ -29,6 +30,7 @@ class Simulator:
         self.simulated = 0
         self.cached = 0
         self.failures = []
+        self.seeded = []      # (session, window, warmer temperature or None, whether the seeded start converged)
 
     def key(self, session, netlist):
         folder = self.runs / "w0"
@@ -36,23 +38,49 @@ class Simulator:
                         spiceinit_text(), kit.OSDI)
 
     def run(self, sessions):
-        """Results per session, in order; failed points are rerun once with twice the window."""
+        """Results per session, in order.
+
+        A point whose operating point fails is started again from a warmer point's, and a point that
+        fails otherwise is rerun once with twice the window.
+        """
+        return self.split(sessions, self.run_parts)
+
+    def split(self, sessions, runner):
+        """Run sessions split by their input ramps' segments, because one deck drives one source."""
+        parts, places = [], []
+        for position, session in enumerate(sessions):
+            groups = {}
+            for index, window in enumerate(session.windows):
+                groups.setdefault(window.segments, []).append(index)
+            for indices in groups.values():
+                parts.append(replace(session, windows=tuple(session.windows[index] for index in indices)))
+                places.append((position, indices))
+        results = [[None] * len(session.windows) for session in sessions]
+        for (position, indices), outcome in zip(places, runner(parts)):
+            for index, result in zip(indices, outcome):
+                results[position][index] = result
+        return results
+
+    def run_parts(self, sessions):
         results = self.run_once(sessions)
+        seeds = self.seed(sessions, results)
         retries = []
         for position, (session, outcome) in enumerate(zip(sessions, results)):
             for index, result in enumerate(outcome):
-                if result.get("failed") == OP_FAILURE:
-                    self.failures.append((session, session.windows[index], OP_FAILURE))
-            for index, result in enumerate(outcome):
-                if result.get("failed", "").startswith(CLUSTER_FAILURE):
+                if result.get("failed") == OP_FAILURE or result.get("failed", "").startswith(CLUSTER_FAILURE):
                     self.failures.append((session, session.windows[index], result["failed"]))
             failed = [index for index, result in enumerate(outcome) if "failed" in result
                       and result["failed"] != OP_FAILURE and not result["failed"].startswith(CLUSTER_FAILURE)]
-            if failed:
-                windows = tuple(session.windows[index].retried() for index in failed)
-                retries.append((position, failed, replace(session, windows=windows)))
+            plain = [index for index in failed if (position, index) not in seeds]
+            if plain:
+                windows = tuple(session.windows[index].retried() for index in plain)
+                retries.append((position, plain, replace(session, windows=windows)))
+            for index in failed:
+                if (position, index) in seeds:
+                    retries.append((position, [index], replace(session, windows=(session.windows[index].retried(),),
+                                                               seed=seeds[position, index])))
         if retries:
-            second = self.run_once([retry for _, _, retry in retries])
+            second = self.split([retry for _, _, retry in retries], self.run_once)
             for (position, failed, retry), outcome in zip(retries, second):
                 for index, result in zip(failed, outcome):
                     if "failed" in result:
@@ -60,6 +88,42 @@ class Simulator:
                         self.failures.append((sessions[position], window, result["failed"]))
                     results[position][index] = result
         return results
+
+    def seed(self, sessions, results):
+        """Start each point whose operating point failed from the node voltages of the same point at the first
+        warmer temperature of SEED_TEMPERATURES where it converges; returns the seeds taken by (session, point).
+
+        A supply ramp is not used instead, because it leaves a floating node where the ramp put it.
+        """
+        waiting = [(position, index) for position, outcome in enumerate(results) for index, result in enumerate(outcome)
+                   if result.get("failed") == OP_FAILURE and not sessions[position].initial
+                   and not sessions[position].seed]
+        seeds, warmth = {}, {}
+        for temp in ngspice.SEED_TEMPERATURES:
+            trying = [(position, index) for position, index in waiting if temp > sessions[position].temp]
+            if not trying:
+                continue
+            warm = [replace(sessions[position], temp=temp, windows=(sessions[position].windows[index],), keep_op=True)
+                    for position, index in trying]
+            for (position, index), outcome in zip(trying, self.run_once(warm)):
+                if "op" in outcome[0]:
+                    seeds[position, index] = seed_nodes(outcome[0]["op"])
+                    warmth[position, index] = temp
+            waiting = [item for item in waiting if item not in seeds]
+        if not seeds:
+            for position, index in waiting:
+                self.seeded.append((sessions[position], sessions[position].windows[index], None, False))
+            return seeds
+        order = list(seeds)
+        seeded = [replace(sessions[position], windows=(sessions[position].windows[index],), seed=seeds[position, index])
+                  for position, index in order]
+        for (position, index), outcome in zip(order, self.run_once(seeded)):
+            results[position][index] = outcome[0]
+            self.seeded.append((sessions[position], sessions[position].windows[index], warmth[position, index],
+                                outcome[0].get("failed") != OP_FAILURE))
+        for position, index in waiting:
+            self.seeded.append((sessions[position], sessions[position].windows[index], None, False))
+        return seeds
 
     def run_once(self, sessions):
         netlists = {cell: kit.prepare(cell) for cell in {session.cell for session in sessions}}

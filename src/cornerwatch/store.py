@@ -14,7 +14,7 @@ from . import kit
 from .cache import run_digests
 from .config import ROOT, Domain
 from .errors import CornerwatchError
-from .ngspice import DECKS, spiceinit_text
+from .ngspice import DECKS, reference_decks, spiceinit_text
 from .surface import Surface, check_domain, load_surfaces, matern, save_surfaces
 
 # Liberty tables of an arc, one surface each
@@ -35,10 +35,11 @@ ARC_FIELDS = ("name", "output", "related_pin", "sense", "when", "sdf_cond", "sta
 
 # Run record
 
-def run_record(name, netlist, process, commit):
+def run_record(name, cell, netlist, process, commit):
     """Name, project commit and the seven cache-key digests of the run that fits a cell."""
+    templates = [(DECKS / name).read_text() for name in ("transient.sp", "point.sp")]
     digests = run_digests(netlist, kit.model_file(process), spiceinit_text(), kit.OSDI,
-                          [DECKS / "transient.sp", DECKS / "point.sp"])
+                          templates + reference_decks(cell, netlist, process))
     return {"name": name, "commit": commit, "digests": digests}
 
 
@@ -275,7 +276,7 @@ class Source:
 
 def current_digests(cell, process, build=kit.BUILD):
     """The seven cache-key digests that a run of the cell would have on this machine now."""
-    return run_record("", kit.prepare(cell, build), process, "")["digests"]
+    return run_record("", cell, kit.prepare(cell, build), process, "")["digests"]
 
 
 def differing_inputs(stored, cell, process, build=kit.BUILD):
