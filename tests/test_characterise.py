@@ -5,7 +5,7 @@ import pytest
 from cornerwatch import kitlib
 from cornerwatch.characterise import (
     CANDIDATES, arc_value, batch_error, kept_states, record_cost, stops, first_estimates, needs_search, new_design, playback_entry, sessions_for,
-    slowest_where, stale, state_key, within_coverage,
+    dip_summary, slowest_where, stale, state_key, within_coverage,
 )
 from cornerwatch.config import Domain
 from cornerwatch.logic import find_arcs, truth_table
@@ -409,3 +409,70 @@ def test_cost_rows_by_hand(tmp_path):
     assert sum(line.startswith("| process |") for line in lines) == 1
     assert lines[-2] == "| tt | buffer 1 | 2048 | 16 | 612 | 1.50 | local pool |"
     assert lines[-1] == "| ss | buffer 1, mapping 1 | 10 | 0 | 100 | 0.10 | tcp://10.0.0.2:8786 |"
+
+
+# Dips before an edge
+
+def with_dips(design, dips_by_point):
+    """Give each point's first state the (rise, fall) dips in percent of the supply; the second state none."""
+    first, second = design.states
+    for measured, (rise, fall) in zip(design.measured, dips_by_point):
+        measured[first]["Y"].update(rise_dip=rise, fall_dip=fall)
+        measured[second]["Y"].update(rise_dip=0.0, fall_dip=0.0)
+    return design
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_dip_count_and_deepest_in_both_orders(order):
+    design, _, _ = majority_design([(100.0, 50.0), (100.0, 50.0), (100.0, 50.0)])
+    points = [(0.4, -40.0, 5.0, 0.5), (0.45, -40.0, 6.0, 0.8), (0.7, 25.0, 20.0, 1.0)]
+    dips = [(0.0, 3.0), (7.5, 1.0)]
+    picked = [order[0], order[1], 2]
+    design.points = [points[k] for k in picked]
+    with_dips(design, [dips[order[0]], dips[order[1]], (0.0, 0.0)])
+    summary = dip_summary(design.arcs[0], design.points, design.measured)
+    print(f"dips: points in order {order} give {summary}")
+    assert summary == {"points": 2, "deepest_pct": 7.5, "at": [0.45, -40.0, 6.0, 0.8]}
+
+
+def test_dips_skip_failed_states_and_count_none():
+    design, first, _ = majority_design([(100.0, 50.0), (100.0, 50.0)])
+    with_dips(design, [(0.0, 0.0), (0.0, 0.0)])
+    assert dip_summary(design.arcs[0], design.points, design.measured) == {"points": 0, "deepest_pct": 0.0, "at": None}
+    design.measured[1][first] = {"failed": "no crossing"}
+    print("dips: a failed state adds no dip")
+    assert dip_summary(design.arcs[0], design.points, design.measured)["points"] == 0
+
+
+def test_dips_of_a_garbled_result_fail():
+    design, _, _ = majority_design([(100.0, 50.0)])
+    print("dips: a result without its dips fails")
+    with pytest.raises(KeyError):
+        dip_summary(design.arcs[0], design.points, design.measured)
+
+
+# A pin's points do not depend on its job
+
+TINY = {"first": 8, "round": 8, "cap": 32, "playback": 2}
+
+
+def tiny_run(cells, tmp_path):
+    from cornerwatch.characterise import Characteriser
+    from cornerwatch.spice import Simulator
+    characteriser = Characteriser(cells, "tt", TINY, workers=2, build=tmp_path / "build")
+    characteriser.simulator = Simulator(characteriser.thresholds, workers=2, cache=tmp_path / "cache",
+                                        runs=tmp_path / "runs")
+    designs = characteriser.run()
+    return {(design.cell, design.pin): design for design in designs}
+
+
+def test_pin_points_alone_and_beside_other_cells(tmp_path):
+    print("characterise: INVx1 R A at a tiny budget alone and beside BUFx2 R")
+    alone = tiny_run(["INVx1_ASAP7_75t_R"], tmp_path)
+    beside = tiny_run(["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], tmp_path)
+    first, second = alone["INVx1_ASAP7_75t_R", "A"], beside["INVx1_ASAP7_75t_R", "A"]
+    print(f"characterise: {len(first.points)} points alone, {len(second.points)} beside, batch errors "
+          f"{first.batch_errors} and {second.batch_errors}")
+    assert len(first.points) > TINY["first"] + 16
+    assert first.points == second.points
+    assert first.batch_errors == second.batch_errors

@@ -124,6 +124,7 @@ class PinDesign:
     batch: list = field(default_factory=list)      # indices of the last round's points
     batch_errors: list = field(default_factory=list)
     slowest: dict = field(default_factory=dict)   # arc name -> slowest_where summary
+    dips: dict = field(default_factory=dict)      # arc name -> dip_summary
 
     @property
     def seed(self):
@@ -416,6 +417,22 @@ def slowest_where(arc, points, measured):
     return summary
 
 
+def dip_summary(arc, points, measured):
+    """Points at which a simulated side state of the arc had an output that dipped across a threshold
+    before its edge, and the deepest dip, in percent of the supply, with its point."""
+    count, deepest, where = 0, 0.0, None
+    for point, results in zip(points, measured):
+        dips = [result[arc.output][key] for state in arc.side_states
+                if (result := results.get(state)) is not None and "failed" not in result
+                for key in ("rise_dip", "fall_dip")]
+        dip = max(dips, default=0.0)
+        if dip > 0:
+            count += 1
+            if dip > deepest:
+                deepest, where = dip, [float(value) for value in point]
+    return {"points": count, "deepest_pct": deepest, "at": where}
+
+
 def playback_cases(cell, path=None):
     data = read_toml(path or CONFIG / "playback.toml")
     rows = []
@@ -556,8 +573,10 @@ class Characteriser:
             log(f"failed {session.cell} {session.pin} {session.state_name} at {window.vdd:.4g} V, "
                 f"{session.temp:.4g} C, {window.slew:.4g} ps, {window.load:.4g} fF: {reason}")
         self.seconds, self.core_seconds = time.time() - started, cpu_seconds() - used
+        started_warm = sum(1 for *_, converged in self.simulator.seeded if converged)
         log(f"done in {self.seconds:.0f} s, {self.core_seconds / 3600:.2f} core-hours: {self.simulator.simulated} "
-            f"points simulated, {self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun")
+            f"points simulated, {self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun, "
+            f"{started_warm} started from a warmer operating point")
         return designs
 
     def playback(self, designs):
@@ -586,6 +605,9 @@ class Characteriser:
             design.slowest = {arc.name: slowest_where(arc, design.points[:design.first] + list(holder.points),
                                                       design.measured[:design.first] + list(holder.measured))
                               for arc in design.arcs}
+            design.dips = {arc.name: dip_summary(arc, design.points + list(holder.points),
+                                                 design.measured + list(holder.measured))
+                           for arc in design.arcs}
 
     def fine_step(self, designs):
         """Rerun one point an arc at a 0.1 ps maximum step and compare."""
@@ -652,18 +674,22 @@ class Characteriser:
                     "failed_points": sum(1 for m in design.measured if any("failed" in r for r in m.values())),
                     "playback": playback, "fine_step": fine,
                     "slowest": design.slowest.get(arc.name, {}),
+                    "dips": design.dips.get(arc.name, {"points": 0, "deepest_pct": 0.0, "at": None}),
                     "status": "missed" if reasons else "passed", "reasons": reasons,
                 })
         failures = [{"pin": session.pin, "state": session.state_name,
                      "at": [window.vdd, session.temp, window.slew, window.load], "reason": reason}
                     for session, window, reason in self.simulator.failures if session.cell == cell]
+        seeded = [{"pin": session.pin, "state": session.state_name,
+                   "at": [window.vdd, session.temp, window.slew, window.load], "from": warm, "converged": converged}
+                  for session, window, warm, converged in self.simulator.seeded if session.cell == cell]
         metadata = {
             "cell": cell, "process": self.process, "flavour": info["spec"].flavour, "family": info["spec"].family,
             "budget": dict(self.budget),
-            "failures": failures,
+            "failures": failures, "seeded": seeded,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
-            "run": run_record(self.run_name, info["netlist"], self.process, self.commit),
+            "run": run_record(self.run_name, cell, info["netlist"], self.process, self.commit),
         }
         path = write_cell_surfaces(cell, self.process, surfaces, metadata, self.build)
         log(f"wrote {path.relative_to(self.build.parent)}")
