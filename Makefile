@@ -4,6 +4,9 @@ PYTHON ?= python3
 # Pin OpenBLAS to one kernel, so that the sampling rounds pick the same points on every x86-64
 # host and a rebuilt library matches the committed one
 export OPENBLAS_CORETYPE := Haswell
+# Keep numpy on its AVX2 kernels, whose exp and log round otherwise than the AVX-512 ones, so that a
+# host with AVX-512 takes the same points as one without
+export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 VENV := .venv
 # Import the package from this tree, also in a copy of it
 CW := env PYTHONPATH=src $(VENV)/bin/python -m cornerwatch
@@ -18,6 +21,7 @@ SIGNOFF_full := cornerwatch_full
 SIGNOFF_NAME = $(SIGNOFF_$(basename $(notdir $(JOB))))
 STAGE := scripts/stage.sh
 SELECT := $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS))
+# PROCESSES= narrows the characterisation of make run to some model files of the job, such as PROCESSES=ss
 # CELLS= narrows only the characterisation of make run; the later stages take every job cell with surfaces
 CORNER_SELECT := $(if $(CORNERS),--corners $(CORNERS))
 # Dask scheduler address for make run's sessions, such as tcp://host:8786, or empty for the local pool
@@ -27,7 +31,7 @@ SCHEDULER ?=
 
 # Main job on the embedded default, or JOB=config/full.toml family by family with CELLS=
 run: venv
-	$(CW) characterise $(JOB) $(SELECT) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
+	$(CW) characterise $(JOB) $(SELECT) $(if $(PROCESSES),--processes $(PROCESSES)) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 	$(CW) liberty $(JOB) $(CORNER_SELECT)
 	$(CW) report $(JOB)
 	$(CW) map $(JOB) $(CORNER_SELECT)

@@ -43,7 +43,7 @@ def command_characterise(options):
     job = load_job(options.job)
     cells = job_cells(job, options.cells)
     named = options.run if options.run != RUN_DEFAULT else None
-    for process in job["processes"]:
+    for process in job_processes(job, options.processes):
         cells = cells + mapping_cells_missing(job, cells, process)
         commit = project_commit(ROOT)
         run_name = named or (f"{job['set']} on {process} at {commit[:12]}{'-dirty' if commit.endswith('-dirty') else ''}, "
@@ -54,6 +54,17 @@ def command_characterise(options):
         record_cost(kit.BUILD / "reports" / job["set"] / "cost.md", process, cells, characteriser.seconds,
                     characteriser.core_seconds, characteriser.simulator.simulated, characteriser.simulator.cached,
                     getattr(options, "scheduler", None))
+
+
+def job_processes(job, chosen):
+    """The job's model files, or those chosen of them, in the job's order."""
+    if not chosen:
+        return list(job["processes"])
+    names = chosen.split(",")
+    unknown = [name for name in names if name not in job["processes"]]
+    if unknown:
+        raise CornerwatchError(f"process {', '.join(unknown)} is not one of the job's ({', '.join(job['processes'])})")
+    return [process for process in job["processes"] if process in names]
 
 
 def mapping_cells_missing(job, cells, process):
@@ -179,6 +190,8 @@ def main(argv=None):
         if name == "baseline":
             sub.add_argument("--out", help="folder of the baseline files, default baselines/ of the project")
         if name in ("characterise", "run"):
+            sub.add_argument("--processes", help="comma-separated model files of the job (tt, ss, ff) to "
+                             "characterise, default all")
             sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
                              "such as tcp://host:8786, default the local pool")
         sub.set_defaults(function=function)
