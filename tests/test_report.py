@@ -105,3 +105,49 @@ def test_slowest_state_foreign_to_the_arc_fails(monkeypatch):
     print("report: a slowest state that is not one of the arc's fails")
     with pytest.raises(CornerwatchError, match="slowest side state B11 is not one of the arc's"):
         rows_of(monkeypatch, metadata)
+
+
+# Operating points and dips
+
+def start_metadata(seeded=True):
+    metadata = {"arcs": [{"name": "A1->Y", "related_pin": "A1"}, {"name": "B1->Y", "related_pin": "B1"},
+                         {"name": "B2->Y", "related_pin": "B2"}],
+                "failures": [{"pin": "A1", "reason": "operating point failed"}, {"pin": "B1", "reason": "x"}]}
+    if seeded:
+        metadata["seeded"] = [{"pin": "A1", "converged": True}, {"pin": "A1", "converged": False},
+                              {"pin": "B2", "converged": True}]
+    return metadata
+
+
+def test_start_rows_per_pin(monkeypatch):
+    from cornerwatch import report
+    monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: start_metadata())
+    rows, unrecorded = report.start_rows({"set": "full"}, ["AOI22x1_ASAP7_75t_R"], "tt", None)
+    print(f"report: starts {rows}")
+    assert rows == [["AOI22x1_ASAP7_75t_R", "A1", "1", "1", "1"], ["AOI22x1_ASAP7_75t_R", "B1", "1", "0", "0"],
+                    ["AOI22x1_ASAP7_75t_R", "B2", "0", "1", "0"]]
+    assert unrecorded == []
+
+
+def test_start_rows_of_an_older_run(monkeypatch):
+    from cornerwatch import report
+    monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: start_metadata(seeded=False))
+    rows, unrecorded = report.start_rows({"set": "full"}, ["AOI22x1_ASAP7_75t_R"], "tt", None)
+    print(f"report: an older run gives {rows}")
+    assert rows == [["AOI22x1_ASAP7_75t_R", "A1", "1", "-", "-"], ["AOI22x1_ASAP7_75t_R", "B1", "1", "-", "-"]]
+    assert unrecorded == ["AOI22x1_ASAP7_75t_R"]
+
+
+def test_dip_rows(monkeypatch):
+    from cornerwatch import report
+    metadata = {"arcs": [{"name": "B->Y:pos", "dips": {"points": 12, "deepest_pct": 14.09,
+                                                      "at": [0.405, -40.0, 5.2, 0.75]}},
+                         {"name": "B->Y:neg", "dips": {"points": 0, "deepest_pct": 0.0, "at": None}},
+                         {"name": "A->Y:pos"}]}
+    monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: metadata)
+    rows = report.dip_rows({"set": "full"}, ["XOR2x1_ASAP7_75t_R"], "tt", None)
+    print(f"report: dips {rows}")
+    assert rows == [["XOR2x1_ASAP7_75t_R", "B->Y:pos", "12", "14.1", "0.405 V, -40 C, 5.2 ps, 0.75 fF"]]
+    metadata["arcs"][0]["dips"] = {"points": 3}
+    with pytest.raises(KeyError):
+        report.dip_rows({"set": "full"}, ["XOR2x1_ASAP7_75t_R"], "tt", None)

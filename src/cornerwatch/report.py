@@ -139,6 +139,38 @@ def slowest_rows(job, cells, process, build):
     return rows
 
 
+def start_rows(job, cells, process, build):
+    """One row a related pin with failed points or points started from a warmer operating point; and the
+    cells whose run recorded no such starts."""
+    rows, unrecorded = [], []
+    for cell in cells:
+        metadata = cell_metadata(job, cell, process, build)
+        failures, seeded = metadata.get("failures", []), metadata.get("seeded")
+        if seeded is None:
+            unrecorded.append(cell)
+        for pin in dict.fromkeys(arc["related_pin"] for arc in metadata["arcs"]):
+            failed = sum(1 for failure in failures if failure["pin"] == pin)
+            warm = None if seeded is None else [entry for entry in seeded if entry["pin"] == pin]
+            if failed or warm:
+                started = "-" if warm is None else str(sum(1 for entry in warm if entry["converged"]))
+                both = "-" if warm is None else str(sum(1 for entry in warm if not entry["converged"]))
+                rows.append([cell, pin, str(failed), started, both])
+    return rows, unrecorded
+
+
+def dip_rows(job, cells, process, build):
+    """One row an arc whose output dipped across a threshold before its edge at some point."""
+    rows = []
+    for cell in cells:
+        for arc in cell_metadata(job, cell, process, build)["arcs"]:
+            dips = arc.get("dips")
+            if dips and dips["points"]:
+                vdd, temp, slew, load = dips["at"]
+                rows.append([cell, arc["name"], str(dips["points"]), f"{dips['deepest_pct']:.1f}",
+                             f"{vdd:.3g} V, {temp:.4g} C, {slew:.4g} ps, {load:.4g} fF"])
+    return rows
+
+
 def case_text(case):
     if case is None:
         return "-"
@@ -167,6 +199,24 @@ def check_cells(job, cells, rows, build=kit.BUILD):
                f"{', '.join(job['processes'])}" for cell in cells if cell not in found}
     return check_pending(job["set"], missing, rows, CELL_KEY, "is not characterised",
                          "a cell with surfaces or not in this job")
+
+
+def starts_section(job, cells, process, build):
+    """Failed points and warm starts per pin, and dips per arc."""
+    starts, unrecorded = start_rows(job, cells, process, build)
+    text = ("\n## Operating points and dips\n\nA point whose operating point fails is started again from the node "
+            "voltages of the same point at a warmer temperature; one that fails both ways stays failed. Pins with "
+            "neither are not listed.\n\n"
+            + markdown(["cell", "pin", "failed points", "started from a warmer point", "failed both ways"], starts))
+    if unrecorded:
+        text += (f"\nThe runs of {len(unrecorded)} cells recorded no warm starts ({', '.join(unrecorded)}); "
+                 "their failed points are counted, and - stands for the starts.\n")
+    dips = dip_rows(job, cells, process, build)
+    text += ("\nAn output dipped where it crossed a threshold and turned back before its edge; its delay and slew "
+             "are taken at the last crossings. The deepest dip is in percent of the supply, from the output's "
+             "starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.\n\n"
+             + (markdown(["cell", "arc", "points", "deepest dip (%)", "at"], dips) if dips else "No arc dipped.\n"))
+    return text
 
 
 def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last characterisation"):
@@ -204,6 +254,7 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
                 "and load over those points.\n\n"
                 + markdown(["cell", "arc", "quantity", "slowest side state and where"],
                            slowest_rows(job, cells, process, build))
+                + starts_section(job, cells, process, build)
                 + sources_section(job, cells, [process], build))
         path = out / f"playback_{process}.md"
         path.write_text(text)
