@@ -137,6 +137,13 @@ def command_paths(options):
     check_paths(job, job_corners(job, options.corners), run=options.run, workers=options.workers)
 
 
+def command_replay(options):
+    from .replay import write_replay
+    job = load_job(options.job)
+    for process in job_processes(job, options.processes):
+        write_replay(job, process, job_cells(job, options.cells), workers=options.workers, run=options.run)
+
+
 def command_run(options):
     """make run in one command; --cells narrows only the characterisation, as CELLS= does there."""
     writing = argparse.Namespace(**dict(vars(options), cells=None))
@@ -179,7 +186,9 @@ def main(argv=None):
             ("paths", command_paths, "time the chain of written cells in OpenSTA against ngspice, with its SPEF and SDF"),
             ("run", command_run, "characterise, liberty, report, map, inversion and paths in turn, as make run does"),
             ("baseline", command_baseline, "write the baseline file of every cell that the job's last characterisation "
-                                           "fitted, and read each back")):
+                                           "fitted, and read each back"),
+            ("replay", command_replay, "run the points that the cells' surfaces record as failed again, and play "
+                                       "them back against those surfaces")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
@@ -189,9 +198,10 @@ def main(argv=None):
                          "by characterise, into each surface file")
         if name == "baseline":
             sub.add_argument("--out", help="folder of the baseline files, default baselines/ of the project")
-        if name in ("characterise", "run"):
+        if name in ("characterise", "run", "replay"):
             sub.add_argument("--processes", help="comma-separated model files of the job (tt, ss, ff) to "
-                             "characterise, default all")
+                             "characterise or replay, default all")
+        if name in ("characterise", "run"):
             sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
                              "such as tcp://host:8786, default the local pool")
         sub.set_defaults(function=function)
