@@ -9,6 +9,7 @@ import sys
 import threading
 import time
 from contextlib import contextmanager
+from dataclasses import replace
 from pathlib import Path
 
 import dask
@@ -76,8 +77,18 @@ def cache_entries(simulator):
     return {path.stem: simulator.cache.get(path.stem) for path in simulator.cache.folder.glob("*/*.json")}
 
 
-def keys_of(simulator, sessions):
-    return [simulator.key(session, kit.prepare(session.cell)) for session in sessions]
+def entries_of(simulator, sessions, results):
+    """Cache entries that sessions with these results leave: one a deck, and a session is one deck for each
+    number of input ramp segments among its windows, as the simulator splits it."""
+    entries = {}
+    for session, outcome in zip(sessions, results):
+        groups = {}
+        for index, window in enumerate(session.windows):
+            groups.setdefault(window.segments, []).append(index)
+        for indices in groups.values():
+            part = replace(session, windows=tuple(session.windows[index] for index in indices))
+            entries[simulator.key(part, kit.prepare(session.cell))] = [outcome[index] for index in indices]
+    return entries
 
 
 def cluster_simulator(folder, scheduler):
@@ -188,7 +199,7 @@ def test_cluster_matches_local_pool(scheduler, watcher, local_results, tmp_path)
 
     say("checking that every result is cached under its local key")
     entries = cache_entries(simulator)
-    assert entries == dict(zip(keys_of(simulator, SESSIONS), results))
+    assert entries == entries_of(simulator, SESSIONS, results)
 
     say("running the batch again from the cache")
     again = cluster_simulator(tmp_path, scheduler)
@@ -276,7 +287,7 @@ def test_changed_model_is_refused(scheduler, watcher, local_results, tmp_path, c
     # A cached number of the changed kit would differ from the local run's
     say("checking that the cache holds only the local run's numbers")
     entries = cache_entries(simulator)
-    assert entries == {key: local_results[session] for key, session in zip(keys_of(simulator, SESSIONS), SESSIONS)}
+    assert entries == entries_of(simulator, SESSIONS, [local_results[session] for session in SESSIONS])
 
 
 class Answer:
@@ -336,7 +347,9 @@ def test_refusing_worker_leaves_the_local_numbers(scheduler, watcher, local_resu
 
 def test_session_lost_on_every_try_is_failed_and_not_cached(scheduler, watcher, tmp_path):
     restore_workers(watcher)
-    session = LONG_SESSIONS[0]
+    # Keep the straight ramps, so that the session is one deck and so one task
+    session = replace(LONG_SESSIONS[0], windows=tuple(window for window in LONG_SESSIONS[0].windows
+                                                      if window.segments == 1))
     simulator = cluster_simulator(tmp_path, scheduler)
     say(f"running one session of {len(session.windows)} points and stopping its worker on each try")
     thread, box = run_in_thread(simulator, [session])
@@ -363,7 +376,7 @@ def test_stopped_worker_leaves_no_failure_in_cache(scheduler, watcher, local_res
     entries = cache_entries(simulator)
     for key, results in entries.items():
         assert not [point for point in results if "failed" in point]
-    local = {key: local_results[session] for key, session in zip(keys_of(simulator, LONG_SESSIONS), LONG_SESSIONS)}
+    local = entries_of(simulator, LONG_SESSIONS, [local_results[session] for session in LONG_SESSIONS])
     assert all(entries[key] == local[key] for key in entries)
 
     say("checking that every point is the local run's value or failed")

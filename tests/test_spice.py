@@ -561,6 +561,20 @@ def test_seeded_and_direct_starts_agree(tmp_path):
         assert abs(direct["Y"][quantity] - seeded["Y"][quantity]) <= 0.01
 
 
+def test_next_warmer_start_where_the_first_fails(tmp_path):
+    print("spice: AOI22x1 R A1 at 0.4 V and -40 C fails started from 25 C and runs started from 75 C")
+    cell = "AOI22x1_ASAP7_75t_R"
+    window = plan_window(0.40000078480743473, 100.34609115405729, 0.7211457690386582, 100.0, 100.0)
+    session = Session(cell, "tt", -40.0, "A1", (("B2", 0), ("B1", 0), ("A2", 1)), (("Y", 1, 0),), (window,))
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    warm = simulator.run_once([replace(session, temp=25.0, keep_op=True)])[0][0]
+    assert simulator.run_once([replace(session, seed=seed_nodes(warm["op"]))])[0][0] == {"failed": OP_FAILURE}
+    result = simulator.run([session])[0][0]
+    print(f"spice: seeded result {result}")
+    assert "failed" not in result
+    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(75.0, True)]
+
+
 def test_point_failing_both_ways_stays_failed(tmp_path, monkeypatch):
     print("spice: a point whose warmer operating point fails too stays a failed point")
     import cornerwatch.ngspice as ngspice

@@ -209,7 +209,7 @@ def reference_decks(cell, netlist, process):
 
 def input_corners(windows):
     """PWL corners of the related pin: a rising and a falling edge of one or RAMP_SEGMENTS segments."""
-    counts = {window.segments for window in windows}
+    counts = {window.segments for window in windows} or {1}
     if len(counts) != 1:
         raise CornerwatchError(f"windows of one session have ramps of {sorted(counts)} segments; split the session")
     count = counts.pop()

@@ -43,25 +43,6 @@ class Simulator:
         A point whose operating point fails is started again from a warmer point's, and a point that
         fails otherwise is rerun once with twice the window.
         """
-        return self.split(sessions, self.run_parts)
-
-    def split(self, sessions, runner):
-        """Run sessions split by their input ramps' segments, because one deck drives one source."""
-        parts, places = [], []
-        for position, session in enumerate(sessions):
-            groups = {}
-            for index, window in enumerate(session.windows):
-                groups.setdefault(window.segments, []).append(index)
-            for indices in groups.values():
-                parts.append(replace(session, windows=tuple(session.windows[index] for index in indices)))
-                places.append((position, indices))
-        results = [[None] * len(session.windows) for session in sessions]
-        for (position, indices), outcome in zip(places, runner(parts)):
-            for index, result in zip(indices, outcome):
-                results[position][index] = result
-        return results
-
-    def run_parts(self, sessions):
         results = self.run_once(sessions)
         seeds = self.seed(sessions, results)
         retries = []
@@ -71,8 +52,12 @@ class Simulator:
                     self.failures.append((session, session.windows[index], result["failed"]))
             failed = [index for index, result in enumerate(outcome) if "failed" in result
                       and result["failed"] != OP_FAILURE and not result["failed"].startswith(CLUSTER_FAILURE)]
-            plain = [index for index in failed if (position, index) not in seeds]
-            if plain:
+            # Rerun the plain failures of each deck of the session together
+            groups = {}
+            for index in failed:
+                if (position, index) not in seeds:
+                    groups.setdefault(session.windows[index].segments, []).append(index)
+            for plain in groups.values():
                 windows = tuple(session.windows[index].retried() for index in plain)
                 retries.append((position, plain, replace(session, windows=windows)))
             for index in failed:
@@ -80,7 +65,7 @@ class Simulator:
                     retries.append((position, [index], replace(session, windows=(session.windows[index].retried(),),
                                                                seed=seeds[position, index])))
         if retries:
-            second = self.split([retry for _, _, retry in retries], self.run_once)
+            second = self.run_once([retry for _, _, retry in retries])
             for (position, failed, retry), outcome in zip(retries, second):
                 for index, result in zip(failed, outcome):
                     if "failed" in result:
@@ -90,42 +75,58 @@ class Simulator:
         return results
 
     def seed(self, sessions, results):
-        """Start each point whose operating point failed from the node voltages of the same point at the first
-        warmer temperature of SEED_TEMPERATURES where it converges; returns the seeds taken by (session, point).
+        """Start each point whose operating point failed from the node voltages of the same point at a warmer
+        temperature, trying those of SEED_TEMPERATURES in turn until the started point's own operating point
+        converges; returns the seeds taken by (session, point).
 
         A supply ramp is not used instead, because it leaves a floating node where the ramp put it.
         """
         waiting = [(position, index) for position, outcome in enumerate(results) for index, result in enumerate(outcome)
                    if result.get("failed") == OP_FAILURE and not sessions[position].initial
                    and not sessions[position].seed]
-        seeds, warmth = {}, {}
+        seeds = {}
         for temp in ngspice.SEED_TEMPERATURES:
             trying = [(position, index) for position, index in waiting if temp > sessions[position].temp]
             if not trying:
                 continue
             warm = [replace(sessions[position], temp=temp, windows=(sessions[position].windows[index],), keep_op=True)
                     for position, index in trying]
-            for (position, index), outcome in zip(trying, self.run_once(warm)):
-                if "op" in outcome[0]:
-                    seeds[position, index] = seed_nodes(outcome[0]["op"])
-                    warmth[position, index] = temp
+            found = {item: seed_nodes(outcome[0]["op"]) for item, outcome in zip(trying, self.run_once(warm))
+                     if "op" in outcome[0]}
+
+            # Start each point from its warm operating point, and keep the starts that converge
+            order = list(found)
+            started = [replace(sessions[position], windows=(sessions[position].windows[index],), seed=found[position, index])
+                       for position, index in order]
+            for (position, index), outcome in zip(order, self.run_once(started)):
+                if outcome[0].get("failed") == OP_FAILURE:
+                    continue
+                results[position][index] = outcome[0]
+                seeds[position, index] = found[position, index]
+                self.seeded.append((sessions[position], sessions[position].windows[index], temp, True))
             waiting = [item for item in waiting if item not in seeds]
-        if not seeds:
-            for position, index in waiting:
-                self.seeded.append((sessions[position], sessions[position].windows[index], None, False))
-            return seeds
-        order = list(seeds)
-        seeded = [replace(sessions[position], windows=(sessions[position].windows[index],), seed=seeds[position, index])
-                  for position, index in order]
-        for (position, index), outcome in zip(order, self.run_once(seeded)):
-            results[position][index] = outcome[0]
-            self.seeded.append((sessions[position], sessions[position].windows[index], warmth[position, index],
-                                outcome[0].get("failed") != OP_FAILURE))
         for position, index in waiting:
             self.seeded.append((sessions[position], sessions[position].windows[index], None, False))
         return seeds
 
     def run_once(self, sessions):
+        """Results per session, in order, each split by its input ramps' segments, because one deck drives
+        one source."""
+        parts, places = [], []
+        for position, session in enumerate(sessions):
+            groups = {}
+            for index, window in enumerate(session.windows):
+                groups.setdefault(window.segments, []).append(index)
+            for indices in groups.values():
+                parts.append(replace(session, windows=tuple(session.windows[index] for index in indices)))
+                places.append((position, indices))
+        results = [[None] * len(session.windows) for session in sessions]
+        for (position, indices), outcome in zip(places, self.run_decks(parts)):
+            for index, result in zip(indices, outcome):
+                results[position][index] = result
+        return results
+
+    def run_decks(self, sessions):
         netlists = {cell: kit.prepare(cell) for cell in {session.cell for session in sessions}}
         results, pending = [None] * len(sessions), []
         for index, session in enumerate(sessions):
