@@ -34,12 +34,6 @@ library (cornerwatch_R_tt_0p45v_m40c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
-  lu_table_template (delay_template_8x7) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 220, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
   lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -62,7 +56,7 @@ library (cornerwatch_R_tt_0p45v_m40c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 210, 320");
-    index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+    index_2 ("0.36, 0.5175, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (BUFx2_ASAP7_75t_R) {
     area : 0.0729;
@@ -96,52 +90,52 @@ library (cornerwatch_R_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "52.9796, 63.2717, 83.2475, 122.001, 199.568, 355.587, 669.336", \
-            "54.5612, 65.0897, 85.2337, 124.182, 201.903, 357.562, 669.952", \
-            "58.9782, 69.5901, 89.7729, 128.903, 206.504, 361.295, 672.751", \
-            "68.3758, 78.7973, 98.9689, 138.443, 216.223, 370.59, 681.837", \
-            "87.2031, 97.684, 118.243, 158.483, 237.201, 392.294, 703.672", \
-            "124.341, 135.006, 155.789, 196.762, 276.538, 433.068, 745.936", \
-            "194.724, 205.004, 224.282, 264.274, 343.974, 501.916, 818.01"\
+            "53.0047, 63.3541, 83.4072, 122.246, 199.845, 355.807, 669.529", \
+            "54.5735, 65.1472, 85.3441, 124.339, 202.059, 357.663, 670.062", \
+            "58.9778, 69.6136, 89.8177, 128.96, 206.553, 361.317, 672.792", \
+            "68.3721, 78.798, 98.9664, 138.436, 216.214, 370.582, 681.838", \
+            "87.2011, 97.6822, 118.233, 158.464, 237.184, 392.291, 703.682", \
+            "124.34, 135.006, 155.785, 196.751, 276.53, 433.07, 745.942", \
+            "194.725, 205.004, 224.28, 264.269, 343.972, 501.917, 818.005"\
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "62.6795, 70.5364, 85.2202, 113.084, 168.04, 277.883, 500.399", \
-            "64.1561, 72.4426, 87.3389, 115.332, 170.471, 279.969, 500.439", \
-            "68.4871, 76.9343, 91.8843, 120.043, 175.357, 284.609, 503.889", \
-            "77.8111, 86.0451, 100.896, 129.244, 184.739, 293.967, 513.024", \
-            "96.3796, 104.694, 119.818, 148.743, 204.87, 314.672, 534.193", \
-            "133.464, 141.947, 157.418, 187.328, 244.588, 355.641, 576.173", \
-            "206.928, 215.13, 228.986, 257.893, 315.226, 427.761, 650.648"\
+            "62.709, 70.6278, 85.3979, 113.352, 168.338, 278.121, 500.571", \
+            "64.1678, 72.5018, 87.4589, 115.506, 170.647, 280.091, 500.534", \
+            "68.4869, 76.9573, 91.932, 120.109, 175.422, 284.651, 503.931", \
+            "77.8084, 86.0443, 100.893, 129.242, 184.74, 293.968, 513.027", \
+            "96.3792, 104.692, 119.809, 148.729, 204.859, 314.671, 534.199", \
+            "133.463, 141.946, 157.415, 187.32, 244.582, 355.64, 576.175", \
+            "206.929, 215.131, 228.987, 257.891, 315.224, 427.759, 650.645"\
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "30.9568, 49.2427, 85.9836, 159.027, 306.245, 602.915, 1197.45", \
-            "30.4373, 48.8021, 85.5748, 158.852, 306.623, 602.819, 1194.32", \
-            "30.3875, 48.8276, 85.3499, 158.611, 306.625, 602.484, 1194.51", \
-            "30.5372, 48.9341, 85.0421, 158.203, 306.255, 601.533, 1195.53", \
-            "30.3882, 48.7576, 84.7057, 158.125, 306.444, 601.597, 1197.32", \
-            "30.3635, 48.6014, 84.6452, 158.564, 307.018, 602.666, 1200.89", \
-            "32.2554, 50.2453, 86.2166, 159.829, 307.4, 603.021, 1203.77"\
+            "30.9529, 49.233, 85.9734, 159.035, 306.264, 602.912, 1197.45", \
+            "30.4365, 48.7948, 85.5672, 158.859, 306.635, 602.809, 1194.31", \
+            "30.3879, 48.8241, 85.3475, 158.618, 306.636, 602.481, 1194.51", \
+            "30.5373, 48.9333, 85.043, 158.209, 306.263, 601.537, 1195.52", \
+            "30.3877, 48.7565, 84.7054, 158.124, 306.445, 601.6, 1197.32", \
+            "30.3642, 48.6005, 84.6443, 158.56, 307.014, 602.662, 1200.88", \
+            "32.2551, 50.2432, 86.2153, 159.827, 307.401, 603.027, 1203.76"\
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "28.1177, 40.567, 65.3158, 114.189, 213.092, 413.872, 817.67", \
-            "27.5455, 39.9864, 64.7035, 113.695, 212.963, 413.347, 814.217", \
-            "27.5196, 39.9925, 64.5319, 113.538, 213.069, 413.51, 814.405", \
-            "27.7379, 40.1426, 64.3459, 113.223, 212.796, 413.184, 815.59", \
-            "27.6243, 40.0008, 64.0439, 112.909, 212.513, 412.918, 817.191", \
-            "27.3926, 39.698, 63.9283, 113.119, 212.76, 413.328, 819.537", \
-            "29.1769, 41.3541, 65.8395, 115.194, 214.448, 414.592, 821.468"\
+            "28.1137, 40.5663, 65.3177, 114.19, 213.093, 413.875, 817.677", \
+            "27.5379, 39.9815, 64.7019, 113.689, 212.958, 413.349, 814.216", \
+            "27.5178, 39.9947, 64.5345, 113.531, 213.06, 413.51, 814.406", \
+            "27.7382, 40.1448, 64.3458, 113.214, 212.783, 413.178, 815.59", \
+            "27.6237, 40.0005, 64.0399, 112.9, 212.501, 412.913, 817.191", \
+            "27.3916, 39.6987, 63.9242, 113.112, 212.757, 413.331, 819.54", \
+            "29.1785, 41.3608, 65.8424, 115.196, 214.453, 414.6, 821.468"\
           );
         }
       }
@@ -179,60 +173,60 @@ library (cornerwatch_R_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.0907, 29.7974, 38.3219, 49.3364, 88.556, 166.167, 320.413, 634.874", \
-            "21.7832, 31.5701, 40.1241, 51.197, 90.6248, 168.252, 321.633, 633.173", \
-            "26.0741, 36.0892, 44.7196, 55.7618, 94.9679, 172.662, 326.29, 636.449", \
-            "35.2796, 45.3247, 53.9393, 64.8894, 103.734, 181.437, 336.406, 647.438", \
-            "54.3084, 64.2835, 72.8354, 83.831, 122.723, 200.337, 356.618, 668.982", \
-            "70.3521, 80.7053, 89.3861, 100.503, 139.467, 217.102, 373.446, 686.062", \
-            "89.9682, 101.439, 110.565, 121.937, 160.974, 238.621, 394.407, 707.28", \
-            "114.394, 128.242, 138.375, 150.294, 189.623, 267.234, 422.113, 735.64", \
-            "151.465, 170.48, 182.841, 196.082, 236.536, 314.311, 468.708, 784.354"\
+            "20.0991, 29.8664, 38.4298, 49.484, 88.7884, 166.432, 320.62, 635.09", \
+            "21.7816, 31.6113, 40.1891, 51.2853, 90.764, 168.412, 321.755, 633.294", \
+            "26.0719, 36.1113, 44.7484, 55.7942, 95.0101, 172.716, 326.346, 636.518", \
+            "35.2813, 45.3355, 53.9483, 64.8941, 103.732, 181.441, 336.42, 647.466", \
+            "54.3099, 64.2857, 72.8368, 83.8316, 122.722, 200.34, 356.622, 668.984", \
+            "70.3527, 80.705, 89.3859, 100.503, 139.469, 217.108, 373.451, 686.063", \
+            "89.9681, 101.438, 110.565, 121.937, 160.976, 238.627, 394.414, 707.283", \
+            "114.393, 128.241, 138.375, 150.295, 189.625, 267.238, 422.119, 735.643", \
+            "151.465, 170.48, 182.842, 196.082, 236.536, 314.31, 468.709, 784.347"\
           );
         }
         cell_fall (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.8653, 21.7803, 27.8477, 35.735, 63.6904, 118.625, 227.616, 449.183", \
-            "16.8859, 23.8187, 29.8645, 37.743, 65.7595, 120.955, 230.12, 448.868", \
-            "21.2971, 28.4032, 34.4376, 42.2153, 70.0701, 125.636, 235.192, 451.827", \
-            "30.6127, 37.8397, 43.7701, 51.3707, 78.9001, 134.545, 244.736, 462.28", \
-            "49.2512, 56.9743, 62.9709, 70.5659, 97.7959, 153.192, 264.127, 483.61", \
-            "64.6343, 73.2523, 79.631, 87.4519, 114.524, 169.816, 280.816, 501.024", \
-            "83.1761, 93.2964, 100.501, 108.908, 136.146, 191.332, 301.877, 523.003", \
-            "106.229, 118.647, 127.241, 136.751, 164.89, 219.9, 329.506, 552.128", \
-            "141.637, 158.219, 169.264, 180.857, 211.421, 266.312, 374.828, 600.378"\
+            "14.8712, 21.8466, 27.9541, 35.8792, 63.8961, 118.831, 227.786, 449.406", \
+            "16.8833, 23.8575, 29.9273, 37.828, 65.8844, 121.088, 230.231, 449.002", \
+            "21.2942, 28.4211, 34.4616, 42.2434, 70.1097, 125.688, 235.251, 451.892", \
+            "30.6149, 37.8466, 43.7746, 51.3717, 78.8984, 134.552, 244.757, 462.303", \
+            "49.2528, 56.9753, 62.9712, 70.5658, 97.7954, 153.195, 264.134, 483.612", \
+            "64.6352, 73.252, 79.6311, 87.4526, 114.525, 169.819, 280.82, 501.019", \
+            "83.1765, 93.2957, 100.501, 108.908, 136.148, 191.334, 301.878, 522.995", \
+            "106.229, 118.646, 127.241, 136.751, 164.891, 219.899, 329.505, 552.116", \
+            "141.638, 158.219, 169.264, 180.856, 211.421, 266.309, 374.827, 600.368"\
           );
         }
         rise_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.0804, 44.3738, 60.4452, 81.2533, 155.903, 304.276, 597.473, 1195.78", \
-            "25.3607, 43.8351, 59.8309, 80.5739, 155.35, 303.653, 595.197, 1188.07", \
-            "25.2091, 43.7261, 59.5756, 80.1005, 154.466, 303.224, 595.81, 1183.61", \
-            "25.3722, 43.6163, 59.4075, 79.8659, 153.966, 302.592, 597.961, 1186.53", \
-            "28.0478, 44.8416, 60.223, 80.5918, 154.384, 300.538, 597.181, 1190.43", \
-            "32.2829, 47.7642, 62.2976, 81.9313, 154.377, 298.466, 594.904, 1191.19", \
-            "39.0337, 53.4551, 66.7536, 85.0835, 155.092, 297.151, 592.913, 1191.68", \
-            "48.8195, 62.6846, 74.5866, 91.3084, 158.042, 298.024, 592.595, 1192.18", \
-            "64.9226, 78.9398, 89.4381, 104.349, 166.928, 304.366, 596.865, 1194.5"\
+            "26.076, 44.3736, 60.4492, 81.2614, 155.913, 304.281, 597.464, 1195.81", \
+            "25.3611, 43.8453, 59.8427, 80.585, 155.359, 303.678, 595.235, 1188.12", \
+            "25.2144, 43.7499, 59.5995, 80.1177, 154.466, 303.236, 595.843, 1183.63", \
+            "25.374, 43.6348, 59.4266, 79.8793, 153.961, 302.589, 597.974, 1186.54", \
+            "28.0482, 44.8467, 60.2287, 80.5981, 154.388, 300.54, 597.19, 1190.44", \
+            "32.2824, 47.7648, 62.2987, 81.9346, 154.385, 298.472, 594.914, 1191.19", \
+            "39.0325, 53.4537, 66.7522, 85.0844, 155.1, 297.159, 592.922, 1191.68", \
+            "48.818, 62.6822, 74.5826, 91.3059, 158.047, 298.031, 592.602, 1192.18", \
+            "64.9203, 78.9356, 89.43, 104.341, 166.928, 304.369, 596.866, 1194.48"\
           );
         }
         fall_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "17.5607, 30.2846, 41.2539, 55.4081, 106.092, 206.577, 405.37, 810.105", \
-            "17.142, 29.8493, 40.6743, 54.6905, 105.289, 206.291, 405.42, 806.031", \
-            "16.8318, 29.6049, 40.3601, 54.2027, 104.354, 205.652, 405.247, 801.217", \
-            "17.2863, 29.7126, 40.3535, 54.0816, 103.971, 204.947, 405.308, 802.267", \
-            "21.0024, 32.1224, 42.2394, 55.6364, 104.714, 203.664, 404.502, 806.312", \
-            "25.5835, 35.7657, 45.2246, 57.9923, 105.541, 202.359, 402.414, 806.613", \
-            "32.0857, 41.7095, 50.3851, 62.2306, 107.624, 202.093, 400.307, 805.944", \
-            "40.9127, 50.6293, 58.5932, 69.3838, 112.203, 204.29, 399.804, 805.446", \
-            "55.1381, 65.8906, 73.353, 83.0348, 122.809, 212.271, 404.311, 807.838"\
+            "17.5604, 30.2884, 41.2601, 55.4166, 106.102, 206.584, 405.374, 810.114", \
+            "17.1417, 29.856, 40.6797, 54.693, 105.286, 206.296, 405.436, 806.047", \
+            "16.8344, 29.6238, 40.3776, 54.2125, 104.345, 205.649, 405.26, 801.223", \
+            "17.2872, 29.7294, 40.3708, 54.0936, 103.967, 204.945, 405.315, 802.265", \
+            "21.002, 32.1262, 42.2434, 55.6396, 104.715, 203.666, 404.509, 806.311", \
+            "25.5832, 35.7666, 45.2258, 57.9935, 105.543, 202.361, 402.42, 806.613", \
+            "32.086, 41.7113, 50.3877, 62.2331, 107.626, 202.095, 400.312, 805.944", \
+            "40.9138, 50.6346, 58.601, 69.3908, 112.205, 204.293, 399.807, 805.444", \
+            "55.14, 65.9015, 73.3691, 83.0497, 122.813, 212.275, 404.312, 807.833"\
           );
         }
       }
@@ -278,64 +272,64 @@ library (cornerwatch_R_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "21.5314, 29.1066, 44.3307, 73.6961, 132.254, 249.648, 485.697", \
-            "23.7428, 31.1305, 46.0766, 75.2629, 133.955, 251.988, 486.944", \
-            "28.5131, 35.782, 50.6827, 79.8702, 138.781, 257.59, 492.19", \
-            "37.7413, 44.6725, 59.6783, 89.039, 148.233, 267.123, 500.019", \
-            "47.1272, 53.8633, 68.7928, 98.2167, 157.484, 276.091, 507.972", \
-            "56.4976, 63.2583, 78.0806, 107.528, 166.836, 285.257, 516.883", \
-            "72.5164, 79.7324, 94.5679, 124.087, 183.481, 301.791, 533.737", \
-            "92.1984, 100.427, 115.766, 145.542, 205.084, 323.432, 556.201", \
-            "120.867, 130.994, 147.843, 178.43, 238.387, 357.057, 591.487", \
-            "154.879, 167.524, 186.827, 219.036, 279.907, 399.498, 636.643"\
+            "21.5463, 29.1758, 44.465, 73.8804, 132.45, 249.822, 485.969", \
+            "23.7444, 31.165, 46.1657, 75.4003, 134.101, 252.095, 487.108", \
+            "28.5146, 35.7808, 50.7028, 79.9253, 138.851, 257.637, 492.271", \
+            "37.7479, 44.6653, 59.6704, 89.0452, 148.245, 267.129, 500.05", \
+            "47.1341, 53.8602, 68.7868, 98.2152, 157.48, 276.08, 507.981", \
+            "56.5031, 63.2574, 78.0777, 107.526, 166.826, 285.239, 516.882", \
+            "72.5192, 79.7322, 94.5671, 124.084, 183.468, 301.771, 533.731", \
+            "92.1989, 100.426, 115.765, 145.539, 205.072, 323.413, 556.194", \
+            "120.867, 130.993, 147.841, 178.427, 238.377, 357.043, 591.479", \
+            "154.881, 167.525, 186.827, 219.034, 279.901, 399.489, 636.631"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.6826, 26.9488, 41.4673, 69.9217, 126.447, 238.905, 464.481", \
-            "22.0629, 29.1705, 43.4847, 71.5032, 127.647, 240.608, 466.954", \
-            "26.7616, 33.8091, 48.1147, 75.929, 131.806, 244.914, 471.392", \
-            "35.5047, 42.3886, 56.6636, 84.5923, 140.798, 253.771, 478.355", \
-            "44.071, 50.9627, 65.0954, 93.0687, 149.594, 262.605, 486.141", \
-            "52.4547, 59.523, 73.5497, 101.555, 158.32, 271.478, 494.749", \
-            "66.6073, 74.2022, 88.3035, 116.506, 173.583, 286.994, 510.481", \
-            "83.9316, 92.3701, 107.032, 135.765, 193.143, 306.739, 530.758", \
-            "109.302, 119.249, 135.338, 165.195, 223.03, 336.853, 561.906", \
-            "139.606, 151.717, 169.959, 201.433, 260.011, 374.428, 601.278"\
+            "19.6895, 26.9995, 41.5945, 70.0924, 126.61, 239.042, 464.703", \
+            "22.0646, 29.2036, 43.583, 71.6339, 127.753, 240.66, 467.021", \
+            "26.7641, 33.8132, 48.148, 75.9855, 131.853, 244.924, 471.392", \
+            "35.5096, 42.3835, 56.662, 84.6015, 140.81, 253.773, 478.352", \
+            "44.0764, 50.9601, 65.0916, 93.0685, 149.596, 262.605, 486.143", \
+            "52.4596, 59.5223, 73.5472, 101.552, 158.318, 271.475, 494.752", \
+            "66.6104, 74.202, 88.3023, 116.503, 173.578, 286.987, 510.48", \
+            "83.9327, 92.3686, 107.03, 135.763, 193.138, 306.729, 530.752", \
+            "109.302, 119.246, 135.336, 165.194, 223.026, 336.843, 561.897", \
+            "139.608, 151.713, 169.955, 201.431, 260.008, 374.42, 601.271"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.3834, 40.512, 68.65, 124.082, 235.801, 460.708, 910.716", \
-            "26.2583, 40.1097, 67.9034, 123.157, 234.771, 459.246, 906.345", \
-            "26.3211, 40.101, 67.7248, 122.887, 234.494, 459.646, 907.72", \
-            "26.2632, 39.8242, 67.4879, 122.953, 234.493, 458.15, 904.149", \
-            "27.0051, 40.1236, 67.6324, 123.272, 234.52, 456.447, 900.853", \
-            "28.48, 41.0533, 68.0565, 123.306, 233.882, 455.136, 900.691", \
-            "32.156, 43.8412, 69.5187, 123.074, 231.82, 453.029, 903.142", \
-            "38.0188, 49.052, 73.0508, 123.908, 229.967, 450.819, 905.483", \
-            "48.3616, 59.3181, 81.623, 129.051, 231.486, 450.224, 906.522", \
-            "62.3318, 73.9792, 95.4343, 140.396, 239.73, 454.932, 908.198"\
+            "26.3788, 40.5108, 68.6538, 124.095, 235.831, 460.749, 910.717", \
+            "26.2567, 40.1089, 67.9006, 123.16, 234.796, 459.289, 906.361", \
+            "26.321, 40.1031, 67.7223, 122.884, 234.508, 459.678, 907.738", \
+            "26.2613, 39.8258, 67.4882, 122.952, 234.497, 458.161, 904.158", \
+            "27.0024, 40.1237, 67.6324, 123.271, 234.519, 456.449, 900.855", \
+            "28.4777, 41.0528, 68.0561, 123.306, 233.88, 455.133, 900.689", \
+            "32.1547, 43.8408, 69.5181, 123.074, 231.819, 453.024, 903.138", \
+            "38.0184, 49.052, 73.0504, 123.908, 229.966, 450.814, 905.48", \
+            "48.3613, 59.3182, 81.6225, 129.051, 231.485, 450.221, 906.522", \
+            "62.3303, 73.9788, 95.4332, 140.396, 239.729, 454.93, 908.201"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "22.1751, 34.9558, 60.2641, 110.448, 211.437, 412.417, 813.353", \
-            "22.2028, 34.7276, 59.7301, 109.34, 209.548, 410.603, 812.695", \
-            "22.2151, 34.6632, 59.5848, 108.872, 208.23, 408.806, 811.795", \
-            "22.1629, 34.3933, 59.4157, 109.124, 208.648, 408.075, 807.991", \
-            "22.714, 34.6082, 59.4774, 109.352, 209.065, 408.192, 806.423", \
-            "23.7693, 35.3197, 59.7975, 109.369, 208.826, 408.171, 806.746", \
-            "26.2403, 37.3711, 61.0275, 109.438, 207.765, 407.522, 808.231", \
-            "29.9454, 40.9909, 63.8279, 110.518, 207.047, 406.489, 809.132", \
-            "36.2795, 47.7698, 70.0777, 114.718, 208.843, 406.538, 809.427", \
-            "44.8991, 57.21, 79.6286, 123.044, 215.233, 410.377, 811.498"\
+            "22.1659, 34.9469, 60.2385, 110.421, 211.447, 412.456, 813.331", \
+            "22.1995, 34.716, 59.6952, 109.301, 209.552, 410.644, 812.69", \
+            "22.2143, 34.6581, 59.5675, 108.855, 208.243, 408.843, 811.81", \
+            "22.1621, 34.3926, 59.4126, 109.123, 208.656, 408.084, 808.001", \
+            "22.7134, 34.6083, 59.4772, 109.353, 209.065, 408.185, 806.425", \
+            "23.7687, 35.3197, 59.7976, 109.369, 208.821, 408.157, 806.742", \
+            "26.2397, 37.371, 61.0272, 109.437, 207.758, 407.504, 808.224", \
+            "29.9449, 40.9908, 63.8275, 110.518, 207.041, 406.474, 809.124", \
+            "36.2791, 47.7696, 70.0771, 114.717, 208.84, 406.528, 809.421", \
+            "44.898, 57.2091, 79.6271, 123.043, 215.231, 410.371, 811.493"\
           );
         }
       }
@@ -347,60 +341,60 @@ library (cornerwatch_R_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.6206, 23.4362, 28.0914, 42.8761, 72.7866, 132.757, 251.892, 489.972", \
-            "22.8821, 25.7422, 30.5511, 45.5759, 75.2415, 134.405, 252.061, 488.425", \
-            "27.2923, 30.0926, 34.8935, 50.03, 79.5652, 137.86, 253.757, 488.134", \
-            "36.4507, 39.1284, 43.7216, 58.5935, 88.2124, 146.512, 262.933, 499.416", \
-            "55.062, 57.8291, 62.2696, 76.6454, 106.115, 164.427, 281.41, 519.566", \
-            "73.054, 76.1849, 80.8937, 95.6692, 125.28, 182.972, 298.693, 534.854", \
-            "90.0527, 93.7739, 99.1412, 114.873, 144.775, 201.839, 316.555, 551.267", \
-            "121.886, 127.223, 134.434, 152.472, 183.087, 239.724, 354.529, 589.969", \
-            "151.531, 158.693, 167.879, 188.293, 219.924, 277.307, 394.158, 633.299"\
+            "20.6359, 23.4744, 28.1552, 42.9788, 72.952, 132.963, 252.068, 490.058", \
+            "22.8803, 25.7523, 30.5729, 45.6227, 75.3432, 134.539, 252.168, 488.477", \
+            "27.2868, 30.0902, 34.8914, 50.0351, 79.6027, 137.925, 253.823, 488.155", \
+            "36.4502, 39.1284, 43.7179, 58.5817, 88.2074, 146.528, 262.962, 499.407", \
+            "55.0623, 57.8301, 62.2694, 76.6405, 106.11, 164.431, 281.42, 519.555", \
+            "73.0539, 76.1851, 80.8937, 95.6692, 125.282, 182.978, 298.7, 534.849", \
+            "90.0527, 93.774, 99.1412, 114.874, 144.779, 201.845, 316.56, 551.266", \
+            "121.886, 127.223, 134.434, 152.473, 183.089, 239.728, 354.53, 589.97", \
+            "151.532, 158.693, 167.88, 188.293, 219.924, 277.307, 394.156, 633.3"\
           );
         }
         cell_fall (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.9905, 22.6557, 27.0768, 41.1931, 69.7509, 126.914, 241.33, 471.365", \
-            "22.1075, 24.8318, 29.4221, 43.8177, 72.1912, 128.697, 241.622, 469.272", \
-            "26.3025, 28.9507, 33.4867, 47.9108, 76.2213, 132.176, 243.713, 469.564", \
-            "34.9392, 37.4686, 41.7818, 55.9668, 84.4348, 140.497, 252.492, 479.897", \
-            "52.1895, 54.9629, 59.2716, 73.0654, 101.234, 157.282, 269.853, 498.208", \
-            "68.5299, 71.8254, 76.5439, 90.8695, 119.176, 174.598, 286.098, 512.422", \
-            "83.781, 87.7615, 93.2119, 108.637, 137.441, 192.254, 302.827, 527.662", \
-            "112.168, 117.755, 125.017, 143.09, 173.315, 227.851, 338.541, 564.015", \
-            "138.492, 145.772, 154.887, 175.695, 207.712, 263.289, 376.053, 605.147"\
+            "20.0031, 22.6892, 27.1349, 41.2836, 69.888, 127.107, 241.534, 471.489", \
+            "22.1077, 24.8434, 29.4451, 43.8617, 72.273, 128.808, 241.724, 469.319", \
+            "26.2962, 28.9488, 33.4871, 47.9187, 76.25, 132.222, 243.762, 469.581", \
+            "34.9363, 37.4672, 41.7791, 55.9596, 84.4303, 140.504, 252.509, 479.894", \
+            "52.189, 54.963, 59.2714, 73.0631, 101.231, 157.283, 269.858, 498.206", \
+            "68.5299, 71.8251, 76.5435, 90.8702, 119.177, 174.6, 286.1, 512.423", \
+            "83.7814, 87.7611, 93.2114, 108.639, 137.443, 192.256, 302.829, 527.664", \
+            "112.168, 117.755, 125.016, 143.091, 173.316, 227.852, 338.54, 564.015", \
+            "138.492, 145.771, 154.887, 175.696, 207.711, 263.289, 376.051, 605.143"\
           );
         }
         rise_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.3327, 29.5864, 38.2912, 66.0223, 122.474, 237.225, 467.04, 925.119", \
-            "24.5009, 29.8151, 38.7036, 66.7507, 122.73, 235.201, 459.881, 912.745", \
-            "24.2428, 29.5275, 38.4076, 66.5024, 122.193, 232.995, 453.381, 900.976", \
-            "24.2784, 29.3817, 37.9984, 65.707, 121.472, 232.711, 453.541, 902.425", \
-            "26.5112, 31.1287, 39.225, 65.8546, 120.536, 231.118, 452.407, 904.495", \
-            "30.9405, 35.0006, 42.509, 68.1407, 121.161, 229.125, 447.982, 899.2", \
-            "36.7043, 40.3623, 47.3465, 71.9165, 123.045, 228.23, 444.515, 894.593", \
-            "49.1026, 52.4398, 58.7704, 81.4901, 129.543, 230.743, 443.609, 892.762", \
-            "60.8334, 64.2056, 70.3204, 91.9541, 138.342, 237.612, 449.051, 898.323"\
+            "24.3324, 29.5853, 38.2871, 66.0132, 122.465, 237.228, 467.059, 925.132", \
+            "24.5003, 29.8141, 38.7002, 66.7407, 122.715, 235.192, 459.88, 912.739", \
+            "24.2436, 29.5276, 38.4054, 66.4957, 122.185, 232.992, 453.384, 900.978", \
+            "24.277, 29.3801, 37.9957, 65.7014, 121.467, 232.714, 453.549, 902.426", \
+            "26.5101, 31.1275, 39.2233, 65.8497, 120.533, 231.122, 452.413, 904.486", \
+            "30.9403, 35.0003, 42.508, 68.1374, 121.16, 229.13, 447.987, 899.194", \
+            "36.7043, 40.3621, 47.3458, 71.9146, 123.045, 228.234, 444.518, 894.59", \
+            "49.1019, 52.4393, 58.7699, 81.4896, 129.544, 230.746, 443.61, 892.761", \
+            "60.832, 64.2045, 70.3199, 91.9538, 138.342, 237.612, 449.049, 898.319"\
           );
         }
         fall_transition (delay_template_9x8) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "22.3142, 27.0735, 34.9106, 59.747, 110.068, 212.057, 417.077, 827.564", \
-            "22.4706, 27.2854, 35.29, 60.4593, 110.476, 210.737, 411.645, 816.972", \
-            "22.2122, 27.0036, 34.9986, 60.2065, 110.073, 209.449, 407.753, 809.028", \
-            "22.37, 26.9826, 34.7303, 59.5665, 109.519, 209.61, 408.927, 811.097", \
-            "25.3551, 29.4466, 36.5397, 60.1895, 108.811, 207.731, 407.031, 811.942", \
-            "30.0023, 33.6416, 40.2122, 63.0048, 109.961, 205.863, 402.197, 806.993", \
-            "35.2585, 38.7047, 45.0581, 67.1945, 112.488, 205.449, 398.797, 803.017", \
-            "46.2203, 49.7631, 56.1196, 77.2791, 120.023, 209.063, 398.698, 802.688", \
-            "56.9203, 60.7863, 67.3409, 87.9736, 129.407, 216.797, 405.189, 809.938"\
+            "22.3119, 27.0733, 34.9141, 59.7583, 110.08, 212.067, 417.097, 827.604", \
+            "22.4709, 27.2845, 35.2889, 60.4609, 110.478, 210.737, 411.649, 816.99", \
+            "22.2137, 27.0045, 34.9992, 60.2078, 110.076, 209.455, 407.754, 809.029", \
+            "22.3699, 26.9825, 34.7305, 59.5675, 109.522, 209.616, 408.928, 811.098", \
+            "25.3551, 29.4467, 36.5399, 60.1897, 108.812, 207.732, 407.029, 811.945", \
+            "30.0022, 33.6416, 40.2121, 63.0045, 109.961, 205.862, 402.194, 806.994", \
+            "35.2583, 38.7046, 45.0578, 67.194, 112.487, 205.448, 398.794, 803.016", \
+            "46.2201, 49.763, 56.1194, 77.2787, 120.022, 209.062, 398.697, 802.688", \
+            "56.92, 60.7861, 67.3408, 87.9735, 129.407, 216.798, 405.191, 809.94"\
           );
         }
       }
@@ -454,60 +448,60 @@ library (cornerwatch_R_tt_0p45v_m40c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "43.0957, 54.1278, 76.1678, 119.614, 205.134, 375.12, 721.846", \
-            "44.9055, 55.9665, 77.8515, 120.828, 205.722, 374.734, 718.147", \
-            "48.6474, 59.9035, 81.9282, 124.896, 210.117, 380.163, 723.985", \
-            "56.2933, 67.7776, 89.9899, 133.312, 219.025, 388.54, 730.797", \
-            "72.3409, 83.7813, 105.893, 149.879, 236.585, 406.232, 746.804", \
-            "87.0844, 98.4009, 120.367, 164.493, 251.39, 421.908, 762.725", \
-            "106.139, 117.793, 139.793, 183.704, 270.149, 441.26, 782.366", \
-            "130.805, 143.593, 166.065, 209.688, 295.297, 466.602, 807.78", \
-            "168.925, 184.27, 208.359, 252.364, 337.466, 509.067, 850.407"\
+            "43.1346, 54.2321, 76.329, 119.801, 205.301, 375.261, 722.058", \
+            "44.9159, 56.02, 77.9375, 120.953, 205.879, 374.857, 718.155", \
+            "48.6422, 59.9185, 81.9493, 124.986, 210.33, 380.358, 723.9", \
+            "56.2839, 67.7838, 89.9925, 133.384, 219.214, 388.7, 730.732", \
+            "72.3294, 83.7848, 105.897, 149.907, 236.601, 406.184, 746.821", \
+            "87.0698, 98.3971, 120.368, 164.501, 251.344, 421.797, 762.779", \
+            "106.125, 117.784, 139.797, 183.71, 270.098, 441.153, 782.441", \
+            "130.797, 143.585, 166.074, 209.699, 295.266, 466.528, 807.856", \
+            "168.915, 184.248, 208.353, 252.359, 337.441, 509.019, 850.448"\
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "29.3814, 36.5885, 51.4521, 80.5303, 136.922, 248.631, 478.725", \
-            "31.3976, 38.6, 53.3711, 82.1043, 138.191, 249.672, 478.309", \
-            "35.495, 42.7389, 57.543, 86.2313, 142.729, 255.474, 485.324", \
-            "43.7897, 51.18, 66.0604, 95.0273, 151.85, 263.93, 492.717", \
-            "60.8815, 68.4337, 83.1412, 112.442, 169.504, 281.031, 508.461", \
-            "76.0313, 83.6453, 98.1515, 127.441, 184.442, 296.685, 524.33", \
-            "94.84, 102.965, 117.731, 146.973, 203.708, 316.705, 544.392", \
-            "118.504, 128.052, 143.95, 173.447, 229.811, 343.151, 570.294", \
-            "154.907, 167.555, 186.338, 217.295, 273.518, 386.639, 612.544"\
+            "29.4304, 36.7089, 51.6179, 80.7055, 137.084, 248.791, 478.886", \
+            "31.4175, 38.662, 53.4613, 82.2143, 138.313, 249.782, 478.349", \
+            "35.4944, 42.7514, 57.5655, 86.2932, 142.849, 255.578, 485.272", \
+            "43.7869, 51.1808, 66.0615, 95.0635, 151.937, 263.999, 492.671", \
+            "60.8765, 68.435, 83.145, 112.453, 169.494, 280.996, 508.473", \
+            "76.0254, 83.6441, 98.1532, 127.441, 184.402, 296.616, 524.357", \
+            "94.8336, 102.96, 117.731, 146.971, 203.67, 316.64, 544.422", \
+            "118.5, 128.047, 143.95, 173.445, 229.79, 343.112, 570.323", \
+            "154.909, 167.548, 186.333, 217.283, 273.509, 386.631, 612.563"\
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "43.7165, 63.147, 101.715, 179.057, 334.044, 644.725, 1273.69", \
-            "44.1901, 63.2951, 101.352, 177.448, 329.442, 633.818, 1249.46", \
-            "44.1292, 63.2887, 101.45, 177.76, 330.833, 638.251, 1256.59", \
-            "43.8248, 63.3033, 101.688, 178.55, 332.71, 640.409, 1258.27", \
-            "43.7887, 63.0008, 100.901, 177.853, 332.605, 638.442, 1251.73", \
-            "45.2495, 63.8129, 100.923, 177.205, 331.5, 638.26, 1255.58", \
-            "48.887, 66.6827, 102.884, 177.725, 330.092, 637.641, 1261.28", \
-            "55.3071, 72.6454, 108.029, 180.552, 329.418, 636.077, 1263.41", \
-            "67.1775, 84.8367, 119.586, 188.763, 332.332, 634.587, 1257.88"\
+            "43.7189, 63.153, 101.731, 179.063, 334.019, 644.704, 1273.76", \
+            "44.1864, 63.2819, 101.346, 177.409, 329.314, 633.757, 1249.95", \
+            "44.1317, 63.2869, 101.466, 177.675, 330.459, 637.885, 1257.25", \
+            "43.8339, 63.3062, 101.699, 178.424, 332.235, 639.879, 1258.64", \
+            "43.7937, 62.9944, 100.899, 177.83, 332.574, 638.489, 1251.95", \
+            "45.2558, 63.8118, 100.924, 177.218, 331.61, 638.497, 1255.77", \
+            "48.8936, 66.688, 102.884, 177.732, 330.186, 637.843, 1261.39", \
+            "55.3094, 72.6505, 108.026, 180.546, 329.455, 636.165, 1263.42", \
+            "67.1711, 84.8329, 119.58, 188.762, 332.346, 634.601, 1257.86"\
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "28.5862, 41.1408, 66.4742, 117.213, 218.189, 420.103, 831.154", \
-            "28.7793, 41.1631, 66.2215, 116.152, 215.447, 414.049, 817.344", \
-            "28.5605, 40.8897, 65.9373, 116.011, 216.416, 417.723, 822.603", \
-            "28.2418, 40.7368, 65.7066, 115.997, 217.419, 418.776, 821.822", \
-            "28.9649, 41.3315, 65.4878, 115.137, 216.467, 416.592, 817.2", \
-            "31.3138, 43.1847, 66.3872, 115.084, 215.067, 415.74, 820.496", \
-            "35.7474, 47.2968, 69.5903, 116.802, 214.222, 414.751, 824.114", \
-            "42.467, 54.2158, 75.9863, 121.325, 215.374, 414.064, 824.336", \
-            "53.6182, 66.2767, 88.0987, 131.407, 221.617, 415.671, 819.036"\
+            "28.5831, 41.1427, 66.4834, 117.234, 218.187, 420.031, 831.058", \
+            "28.7765, 41.1811, 66.2549, 116.219, 215.535, 414.107, 817.371", \
+            "28.5548, 40.917, 65.9649, 116.062, 216.502, 417.764, 822.491", \
+            "28.2291, 40.7605, 65.7008, 115.985, 217.446, 418.786, 821.719", \
+            "28.9541, 41.3409, 65.4718, 115.115, 216.449, 416.571, 817.203", \
+            "31.3012, 43.1837, 66.3788, 115.079, 215.047, 415.702, 820.461", \
+            "35.7312, 47.2879, 69.5881, 116.81, 214.21, 414.715, 824.031", \
+            "42.453, 54.2095, 75.9864, 121.332, 215.361, 414.04, 824.247", \
+            "53.6156, 66.285, 88.1032, 131.401, 221.593, 415.671, 819.03"\
           );
         }
       }
@@ -515,60 +509,56 @@ library (cornerwatch_R_tt_0p45v_m40c) {
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 220, 320");
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "37.1512, 47.7129, 69.4048, 112.176, 197.621, 369.768, 720.751", \
-            "39.5023, 50.0526, 71.6002, 114.303, 199.516, 370.111, 717.142", \
-            "44.015, 54.7163, 76.3835, 119.089, 204.113, 374.058, 719.364", \
-            "52.771, 63.5965, 85.4471, 128.023, 212.974, 383.022, 727.958", \
-            "70.0506, 80.8395, 102.635, 145.333, 230.62, 400.93, 746.021", \
-            "103.554, 114.755, 136.427, 179.534, 265.21, 435.903, 781.467", \
-            "127.423, 139.621, 161.716, 205.278, 291.371, 463.025, 810.07", \
-            "164.53, 179.225, 202.969, 247.772, 335.179, 509.526, 860.711"\
+            "37.2136, 47.8908, 69.6409, 112.382, 197.76, 369.884, 720.92", \
+            "39.517, 50.1455, 71.7216, 114.408, 199.62, 370.249, 717.285", \
+            "43.9997, 54.7401, 76.4055, 119.097, 204.152, 374.167, 719.426", \
+            "52.7638, 63.6041, 85.4484, 128.025, 212.997, 383.113, 727.991", \
+            "70.0542, 80.8013, 102.605, 145.341, 230.567, 400.846, 745.912", \
+            "103.568, 114.68, 136.537, 179.842, 265.258, 435.686, 781.219", \
+            "164.531, 179.053, 203.142, 248.343, 335.451, 509.501, 860.812"\
           );
         }
-        cell_fall (delay_template_8x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 220, 320");
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.3557, 33.2322, 47.6227, 75.8271, 132.3, 246.744, 479.738", \
-            "28.7096, 35.5697, 49.7768, 77.935, 134.342, 248.142, 479.874", \
-            "33.48, 40.4559, 54.7095, 82.9763, 139.37, 252.371, 481.811", \
-            "42.6357, 49.7397, 64.1327, 92.4164, 148.883, 261.584, 488.996", \
-            "60.367, 67.6198, 82.0468, 110.277, 166.826, 279.561, 506.227", \
-            "93.8582, 101.922, 116.629, 144.915, 201.489, 314.409, 541.418", \
-            "117.461, 126.513, 141.678, 170.297, 227.15, 340.696, 568.929", \
-            "154.272, 165.33, 181.64, 211.194, 268.953, 384.283, 615.67"\
+            "26.4505, 33.4115, 47.8524, 76.0513, 132.515, 246.915, 479.806", \
+            "28.7682, 35.6888, 49.9116, 78.0428, 134.452, 248.249, 479.815", \
+            "33.4962, 40.503, 54.7539, 82.9924, 139.401, 252.45, 481.79", \
+            "42.6386, 49.7534, 64.1463, 92.414, 148.881, 261.626, 488.995", \
+            "60.3652, 67.5943, 82.0234, 110.276, 166.805, 279.54, 506.177", \
+            "93.8244, 101.857, 116.668, 145.043, 201.513, 314.36, 541.339", \
+            "154.209, 165.261, 181.813, 211.496, 269.038, 384.248, 615.647"\
           );
         }
-        rise_transition (delay_template_8x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 220, 320");
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "43.8851, 62.9994, 101.648, 178.373, 332.236, 642.793, 1275.6", \
-            "43.9101, 62.861, 101.36, 178.035, 331.033, 638.451, 1265.93", \
-            "43.9314, 62.7281, 101, 177.724, 330.647, 637.176, 1262.63", \
-            "43.9054, 62.5492, 100.868, 177.905, 331.082, 636.674, 1259.23", \
-            "44.584, 62.8522, 100.792, 177.822, 331.767, 637.266, 1259.05", \
-            "48.8682, 66.3516, 102.618, 177.536, 330.442, 636.457, 1261.69", \
-            "53.408, 70.7338, 106.508, 180.067, 331.339, 636.909, 1263.78", \
-            "61.864, 79.6197, 115.716, 188.253, 337.475, 642.07, 1269.72"\
+            "43.8813, 63.0097, 101.664, 178.367, 332.157, 642.658, 1275.35", \
+            "43.8985, 62.8748, 101.368, 178.026, 331.026, 638.479, 1265.78", \
+            "43.9259, 62.7594, 101.015, 177.729, 330.73, 637.366, 1262.48", \
+            "43.8946, 62.5876, 100.892, 177.928, 331.185, 636.956, 1259.35", \
+            "44.5768, 62.8628, 100.79, 177.799, 331.565, 637.001, 1258.87", \
+            "48.9567, 66.3978, 102.747, 177.897, 330.446, 635.957, 1261.14", \
+            "61.9244, 79.4089, 115.403, 188.453, 337.749, 642.107, 1269.8"\
           );
         }
-        fall_transition (delay_template_8x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 220, 320");
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "28.6532, 41.091, 66.2572, 115.962, 215.896, 419.033, 833.095", \
-            "28.6705, 41.0714, 66.0014, 115.484, 214.899, 416.945, 830.895", \
-            "28.6272, 41.0175, 65.8237, 115.338, 214.548, 415.251, 826.511", \
-            "28.6012, 40.878, 65.7951, 115.633, 215.139, 414.551, 821.172", \
-            "29.7007, 41.7649, 66.4122, 116.034, 215.982, 415.917, 822.802", \
-            "34.4969, 46.1057, 69.3192, 116.871, 214.752, 414.358, 824.717", \
-            "39.177, 50.8964, 73.8437, 120.292, 216.225, 414.258, 824.585", \
-            "47.6675, 60.2051, 83.9263, 129.818, 223.679, 419.357, 827.568"\
+            "28.6543, 41.091, 66.2584, 115.954, 215.821, 418.867, 832.695", \
+            "28.6428, 41.0664, 65.9993, 115.498, 214.932, 416.923, 830.33", \
+            "28.5967, 41.0285, 65.8335, 115.4, 214.783, 415.597, 826.059", \
+            "28.5825, 40.9103, 65.8168, 115.69, 215.372, 415.093, 821.202", \
+            "29.6855, 41.6834, 66.2841, 115.89, 215.546, 415.396, 822.046", \
+            "34.5556, 46.0147, 69.53, 117.602, 214.797, 413.633, 823.463", \
+            "47.6478, 59.7889, 83.6701, 130.567, 224.21, 419.453, 827.161"\
           );
         }
       }
@@ -578,66 +568,66 @@ library (cornerwatch_R_tt_0p45v_m40c) {
         timing_type : combinational;
         cell_rise (delay_template_10x8) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 210, 320");
-          index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.5175, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "35.9636, 40.1057, 46.9512, 68.2263, 110.727, 197.223, 369.707, 709.921", \
-            "36.9247, 41.1873, 48.1972, 69.6971, 112.388, 198.887, 371.306, 712.588", \
-            "40.7991, 45.0578, 52.0911, 73.8201, 116.635, 202.053, 373.114, 715.11", \
-            "48.6993, 52.8479, 59.889, 81.8303, 124.955, 210.789, 382.673, 726.566", \
-            "56.9321, 61.0406, 68.1074, 90.0377, 133.035, 219.486, 392.766, 737.591", \
-            "65.3875, 69.5181, 76.6267, 98.4771, 141.171, 227.878, 401.948, 746.898", \
-            "80.2293, 84.4987, 91.7599, 113.578, 155.729, 242.366, 416.714, 761.111", \
-            "98.9953, 103.578, 111.175, 133.289, 174.998, 261.169, 434.964, 778.5", \
-            "119.147, 124.202, 132.309, 155.119, 196.791, 282.452, 455.49, 798.603", \
-            "160.252, 166.592, 176.106, 201.241, 244.24, 329.847, 502.602, 847.131"\
+            "36.0627, 40.9116, 47.0826, 68.367, 110.711, 196.975, 369.37, 709.895", \
+            "36.9539, 41.9807, 48.3436, 69.9801, 112.677, 199.065, 371.4, 712.671", \
+            "40.8734, 45.8493, 52.2037, 74.0367, 116.899, 202.468, 373.672, 715.509", \
+            "48.7741, 53.5267, 59.8341, 81.8499, 124.961, 210.932, 383.294, 727.156", \
+            "56.9173, 61.5435, 67.8573, 89.9524, 133.004, 219.521, 393.255, 737.8", \
+            "65.3194, 69.8943, 76.2283, 98.3299, 141.157, 227.866, 402.243, 746.45", \
+            "80.2417, 84.8662, 91.2776, 113.373, 155.73, 242.252, 416.654, 759.533", \
+            "99.2879, 104.197, 110.798, 133.035, 174.945, 260.906, 434.633, 776.079", \
+            "119.691, 125.139, 132.097, 154.812, 196.632, 282.088, 455.169, 796.015", \
+            "160.783, 167.864, 176.073, 200.87, 243.939, 329.67, 503.157, 845.768"\
           );
         }
         cell_fall (delay_template_10x8) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 210, 320");
-          index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.5175, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.5458, 27.3396, 31.928, 46.05, 74.1836, 131.508, 245.51, 471.49", \
-            "26.0895, 28.9627, 33.6447, 47.8524, 76.0973, 133.486, 247.425, 473.869", \
-            "30.3164, 33.1624, 37.8242, 52.1711, 80.6028, 137.209, 249.942, 476.736", \
-            "38.6925, 41.4323, 46.0836, 60.5071, 89.0867, 145.756, 258.563, 486.401", \
-            "47.3639, 50.0983, 54.7794, 69.1546, 97.6033, 154.599, 268.163, 496.495", \
-            "56.1453, 58.9539, 63.6907, 78.004, 106.249, 163.413, 277.421, 505.608", \
-            "71.1657, 74.2203, 79.176, 93.581, 121.54, 178.718, 292.836, 520.238", \
-            "89.5279, 93.019, 98.4613, 113.452, 141.332, 198.315, 312.108, 538.871", \
-            "108.758, 112.817, 118.973, 135.077, 163.305, 220.107, 333.61, 560.598", \
-            "147.537, 152.981, 160.933, 180.3, 210.557, 267.829, 381.956, 611.939"\
+            "24.6156, 27.9025, 32.0491, 46.2046, 74.1493, 131.172, 245.05, 471.458", \
+            "26.1196, 29.5326, 33.8167, 48.2596, 76.5903, 133.805, 247.56, 473.989", \
+            "30.3665, 33.6965, 37.9212, 52.425, 80.9352, 137.535, 250.228, 476.903", \
+            "38.7477, 41.8915, 46.061, 60.5615, 89.0865, 145.723, 258.755, 486.544", \
+            "47.3486, 50.4363, 54.6267, 69.1449, 97.5673, 154.501, 268.307, 496.342", \
+            "56.084, 59.2, 63.4283, 77.9535, 106.227, 163.31, 277.506, 505.027", \
+            "71.16, 74.4815, 78.8559, 93.4895, 121.53, 178.583, 292.806, 518.992", \
+            "89.7037, 93.5002, 98.2363, 113.339, 141.294, 198.108, 312.026, 537.201", \
+            "109.062, 113.545, 118.876, 134.953, 163.221, 219.862, 333.651, 558.931", \
+            "147.764, 153.985, 160.957, 180.185, 210.446, 267.796, 382.761, 611.156"\
           );
         }
         rise_transition (delay_template_10x8) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 210, 320");
-          index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.5175, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "43.6754, 50.9405, 63.0034, 101.312, 178.484, 334.805, 646.922, 1261.34", \
-            "42.9826, 50.2901, 62.3854, 100.638, 177.594, 333.307, 645.483, 1264.5", \
-            "43.1938, 50.5338, 62.6019, 100.771, 177.411, 331.161, 640.297, 1258.07", \
-            "43.0711, 50.1881, 62.1149, 100.267, 177.276, 332.494, 642.343, 1258.05", \
-            "43.3787, 50.1476, 61.8044, 99.579, 176.234, 332.94, 646.317, 1265.7", \
-            "44.4507, 50.8612, 62.1861, 99.4418, 175.415, 332.51, 648.749, 1273.33", \
-            "47.7196, 53.5622, 64.2817, 100.595, 175.215, 331.33, 649.688, 1281.35", \
-            "53.5709, 58.8612, 68.8563, 103.982, 176.893, 330.361, 647.311, 1282.33", \
-            "61.1786, 66.0961, 75.4528, 109.417, 180.646, 330.719, 643.42, 1277.02", \
-            "79.0043, 83.7778, 92.484, 124.667, 193.178, 336.986, 639.125, 1262.57"\
+            "43.7896, 52.2861, 63.1451, 101.365, 178.096, 333.798, 645.71, 1261.2", \
+            "43.009, 51.5988, 62.5316, 100.846, 177.694, 333.218, 645.307, 1264.54", \
+            "43.1892, 51.7896, 62.6693, 100.849, 177.526, 331.57, 640.869, 1258.24", \
+            "43.0666, 51.3854, 62.0957, 100.134, 177.166, 332.723, 642.891, 1258.27", \
+            "43.3814, 51.3382, 61.8317, 99.4996, 176.195, 333.073, 646.523, 1265.38", \
+            "44.4513, 52.0504, 62.2941, 99.4782, 175.484, 332.594, 648.598, 1272.21", \
+            "47.6985, 54.727, 64.5073, 100.779, 175.363, 331.315, 649.078, 1279.03", \
+            "53.5107, 59.9534, 69.1403, 104.202, 176.986, 330.237, 646.523, 1279.32", \
+            "61.0611, 67.0655, 75.6906, 109.543, 180.593, 330.54, 642.824, 1274.16", \
+            "78.6865, 84.402, 92.383, 124.411, 192.796, 336.899, 639.508, 1261.35"\
           );
         }
         fall_transition (delay_template_10x8) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 210, 320");
-          index_2 ("0.36, 0.495, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          index_2 ("0.36, 0.5175, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "30.3477, 35.119, 43.002, 67.793, 117.596, 219.288, 422.701, 824.239", \
-            "29.7722, 34.6348, 42.5801, 67.3259, 117.017, 218.256, 421.304, 826.088", \
-            "29.7189, 34.5954, 42.499, 67.2506, 117.203, 217.329, 417.536, 821.039", \
-            "29.6148, 34.2343, 41.9716, 66.4555, 116.282, 217.051, 417.017, 818.243", \
-            "30.5219, 34.8648, 42.3603, 66.2027, 114.959, 216.066, 418.498, 822.24", \
-            "32.2325, 36.3417, 43.5773, 66.7643, 114.389, 215.134, 419.475, 826.589", \
-            "36.2009, 39.9985, 46.8595, 69.1854, 115.147, 214.271, 419.46, 830.583", \
-            "42.2574, 45.8077, 52.3114, 73.9004, 118.233, 214.571, 417.744, 830.266", \
-            "49.5442, 52.9742, 59.2027, 80.2103, 123.234, 216.535, 415.932, 827.2", \
-            "65.8384, 69.3511, 75.3605, 95.5684, 136.928, 225.515, 417.261, 822.489"\
+            "30.4252, 35.9769, 43.0687, 67.8511, 117.332, 218.492, 421.746, 824.107", \
+            "29.7913, 35.4733, 42.6763, 67.6717, 117.466, 218.523, 421.461, 826.327", \
+            "29.782, 35.4403, 42.5812, 67.5258, 117.555, 217.689, 417.977, 821.252", \
+            "29.7101, 34.9886, 41.9246, 66.5461, 116.345, 216.989, 417.157, 818.237", \
+            "30.5258, 35.4173, 42.1166, 66.1726, 114.979, 215.893, 418.431, 822.017", \
+            "32.1826, 36.7569, 43.2148, 66.6822, 114.424, 214.967, 419.333, 826.213", \
+            "36.2071, 40.4006, 46.5109, 69.1089, 115.21, 214.167, 419.343, 830.078", \
+            "42.4286, 46.375, 52.1528, 73.8569, 118.265, 214.524, 417.761, 829.768", \
+            "49.8127, 53.6719, 59.2025, 80.1544, 123.177, 216.512, 416.103, 826.786", \
+            "65.9407, 69.9611, 75.3126, 95.3125, 136.612, 225.444, 417.63, 822.166"\
           );
         }
       }

@@ -84,56 +84,56 @@ library (cornerwatch_L_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.0904, 13.1761, 16.8001, 23.6275, 37.1577, 63.9242, 117.807", \
-            "12.1955, 14.2464, 17.8164, 24.6579, 38.2231, 65.0594, 119.007", \
-            "14.1018, 16.158, 19.704, 26.5829, 40.1934, 67.0563, 120.938", \
-            "16.8005, 18.8701, 22.4546, 29.3434, 42.9517, 69.8315, 123.706", \
-            "20.1765, 22.2653, 25.9569, 32.8949, 46.448, 73.284, 127.226", \
-            "23.8692, 26.0893, 30.0116, 37.044, 50.5041, 77.3521, 131.466", \
-            "25.7977, 28.1161, 32.2006, 39.3178, 52.7803, 79.7183, 133.98", \
-            "27.5747, 29.9775, 34.2152, 41.4487, 54.9983, 82.0828, 136.496"\
+            "11.0976, 13.1729, 16.7801, 23.6362, 37.1715, 64.004, 117.97", \
+            "12.146, 14.2392, 17.8201, 24.6716, 38.216, 65.0644, 119.083", \
+            "14.0475, 16.1522, 19.6962, 26.5403, 40.1343, 67.0335, 120.999", \
+            "16.7856, 18.8714, 22.4377, 29.2848, 42.8828, 69.8, 123.725", \
+            "20.1818, 22.2787, 25.96, 32.8673, 46.4072, 73.2572, 127.165", \
+            "23.8896, 26.1645, 30.053, 37.0388, 50.5117, 77.39, 131.35", \
+            "25.8237, 28.2289, 32.2596, 39.3032, 52.7937, 79.7721, 133.792", \
+            "27.594, 30.1021, 34.2677, 41.4003, 54.9793, 82.0984, 136.176"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.3897, 13.4618, 16.8703, 23.0853, 35.2627, 59.3303, 108.094", \
-            "12.6007, 14.6188, 17.9868, 24.2276, 36.4548, 60.6037, 109.422", \
-            "14.9443, 16.9764, 20.3406, 26.6142, 38.8796, 63.0527, 111.744", \
-            "18.6429, 20.7376, 24.1807, 30.4571, 42.701, 66.9336, 115.642", \
-            "24.0365, 26.1943, 29.8194, 36.2165, 48.4667, 72.6945, 121.336", \
-            "32.1211, 34.4832, 38.4, 44.9672, 57.1893, 81.3536, 129.782", \
-            "37.9179, 40.4293, 44.5257, 51.199, 63.4606, 87.7329, 136.242", \
-            "44.3954, 47.0354, 51.2879, 58.0998, 70.5271, 95.0948, 143.925"\
+            "11.4044, 13.4304, 16.8216, 23.0729, 35.2744, 59.4, 108.106", \
+            "12.5707, 14.6067, 17.9866, 24.2388, 36.4598, 60.6252, 109.424", \
+            "14.9224, 16.9694, 20.3175, 26.5577, 38.8153, 63.0166, 111.762", \
+            "18.6376, 20.7144, 24.1325, 30.4113, 42.6626, 66.8662, 115.595", \
+            "24.0332, 26.1804, 29.8048, 36.2141, 48.4466, 72.6044, 121.265", \
+            "32.1433, 34.4903, 38.3981, 44.938, 57.1542, 81.3115, 129.801", \
+            "37.9516, 40.4342, 44.5138, 51.1581, 63.4384, 87.7126, 136.212", \
+            "44.4087, 47.0233, 51.2766, 58.0815, 70.5363, 95.0653, 143.753"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.89935, 10.5698, 18.009, 33.1883, 64.0411, 126.021, 250.501", \
-            "6.9197, 10.6064, 17.9721, 33.1531, 64.0327, 126.082, 250.392", \
-            "7.17677, 10.857, 18.1244, 33.2538, 64.0386, 126.068, 250.275", \
-            "7.79127, 11.4155, 18.5415, 33.5132, 64.1675, 126.138, 250.417", \
-            "8.92614, 12.4246, 19.367, 34.052, 64.4552, 126.248, 250.676", \
-            "10.9092, 14.274, 21.0432, 35.2678, 65.1406, 126.511, 250.879", \
-            "12.4567, 15.7689, 22.4592, 36.4046, 65.9165, 126.949, 251.107", \
-            "14.2704, 17.5376, 24.1544, 37.8581, 67.0407, 127.725, 251.593"\
+            "6.91503, 10.5905, 17.9871, 33.1817, 64.0223, 126.081, 250.972", \
+            "6.91586, 10.6146, 17.9687, 33.1854, 64.01, 126.094, 250.838", \
+            "7.17591, 10.8523, 18.1239, 33.333, 64.0708, 126.12, 250.695", \
+            "7.77758, 11.4026, 18.5346, 33.6138, 64.2235, 126.199, 250.742", \
+            "8.87873, 12.4335, 19.3662, 34.1227, 64.4537, 126.239, 250.833", \
+            "10.8701, 14.3388, 21.0369, 35.2694, 65.079, 126.444, 250.905", \
+            "12.4579, 15.8638, 22.4408, 36.3809, 65.8603, 126.898, 251.121", \
+            "14.3342, 17.6562, 24.1252, 37.8273, 67.0161, 127.724, 251.642"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.44819, 9.63564, 15.8709, 28.5748, 54.5838, 107.017, 212.915", \
-            "6.45699, 9.63263, 15.8105, 28.537, 54.5813, 107.068, 212.689", \
-            "6.75389, 9.87795, 15.9737, 28.6533, 54.5854, 107.078, 212.527", \
-            "7.52403, 10.5682, 16.5596, 29.0669, 54.785, 107.148, 212.62", \
-            "8.85013, 11.7598, 17.5993, 29.8652, 55.2807, 107.308, 212.802", \
-            "10.9504, 13.7385, 19.4243, 31.2651, 56.149, 107.713, 213.007", \
-            "12.5297, 15.303, 20.9416, 32.5287, 57.0575, 108.258, 213.224", \
-            "14.3851, 17.1687, 22.7866, 34.1816, 58.4044, 109.211, 213.736"\
+            "6.46935, 9.61966, 15.819, 28.5499, 54.5591, 107.037, 213.125", \
+            "6.45516, 9.62246, 15.8125, 28.5708, 54.5744, 107.076, 213.002", \
+            "6.76552, 9.86769, 15.9813, 28.688, 54.5939, 107.111, 212.791", \
+            "7.5188, 10.5518, 16.5514, 29.0932, 54.8089, 107.205, 212.733", \
+            "8.78099, 11.7674, 17.6224, 29.8846, 55.2598, 107.32, 212.826", \
+            "10.8641, 13.7717, 19.4454, 31.2545, 56.0928, 107.671, 213.028", \
+            "12.4996, 15.3335, 20.9338, 32.5238, 57.0359, 108.217, 213.221", \
+            "14.4513, 17.2008, 22.749, 34.1978, 58.4418, 109.195, 213.687"\
           );
         }
       }
@@ -171,64 +171,64 @@ library (cornerwatch_L_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 4.32, 5.76, 8.28, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.24051, 5.98359, 7.50921, 9.43309, 12.7884, 16.1148, 21.9379, 29.4458, 39.4423, 56.0239, 75.9113, 109.4", \
-            "5.35221, 7.28385, 8.81971, 10.7131, 14.0286, 17.3426, 23.1606, 30.6635, 40.6674, 57.2955, 77.247, 110.811", \
-            "6.94942, 9.3205, 11.0515, 13.0733, 16.4731, 19.8015, 25.6002, 33.0653, 43.0368, 59.6767, 79.7015, 113.35", \
-            "9.29319, 12.3729, 14.6157, 17.1505, 21.1238, 24.7381, 30.7041, 38.1735, 48.1077, 64.7486, 84.8073, 118.333", \
-            "11.1792, 14.7726, 17.427, 20.4472, 25.1123, 29.202, 35.6318, 43.3403, 53.372, 70.0143, 89.9692, 123.15", \
-            "12.8207, 16.8292, 19.8032, 23.2151, 28.5036, 33.0876, 40.096, 48.2004, 58.4711, 75.2269, 95.1308, 128.04", \
-            "15.3544, 19.9674, 23.3719, 27.2979, 33.4501, 38.7904, 46.8164, 55.7788, 66.7193, 84.0008, 104.095, 136.901", \
-            "18.2371, 23.4831, 27.3158, 31.7296, 38.7035, 44.8116, 54.0027, 64.1348, 76.1776, 94.5573, 115.316, 148.553", \
-            "21.6656, 27.5976, 31.9036, 36.8497, 44.6854, 51.6094, 62.134, 73.759, 87.3757, 107.536, 129.574, 163.969", \
-            "26.66, 33.5627, 38.568, 44.3038, 53.3715, 61.4399, 73.8733, 87.7342, 103.851, 127.084, 151.596, 188.584"\
+            "4.24083, 5.98261, 7.50779, 9.43161, 12.7904, 16.1241, 21.9627, 29.4868, 39.4962, 56.0868, 75.9778, 109.471", \
+            "5.35255, 7.28538, 8.82104, 10.7129, 14.0269, 17.343, 23.1691, 30.6822, 40.6944, 57.3277, 77.2812, 110.849", \
+            "6.94919, 9.32111, 11.0518, 13.0723, 16.4702, 19.7987, 25.5996, 33.0678, 43.0418, 59.6835, 79.7099, 113.363", \
+            "9.29304, 12.3727, 14.6155, 17.1502, 21.1232, 24.7374, 30.7034, 38.1722, 48.1052, 64.7448, 84.8037, 118.333", \
+            "11.179, 14.7723, 17.427, 20.4475, 25.1129, 29.2026, 35.6322, 43.3398, 53.3701, 70.0108, 89.9654, 123.149", \
+            "12.8204, 16.8288, 19.8032, 23.2155, 28.5044, 33.0885, 40.0969, 48.2008, 58.4704, 75.2248, 95.1282, 128.039", \
+            "15.354, 19.9669, 23.3718, 27.2982, 33.4506, 38.791, 46.8173, 55.7799, 66.72, 84.0004, 104.094, 136.9", \
+            "18.2368, 23.4827, 27.3156, 31.7297, 38.7036, 44.8117, 54.0032, 64.1358, 76.1787, 94.5576, 115.316, 148.552", \
+            "21.6654, 27.5974, 31.9036, 36.8497, 44.6852, 51.6092, 62.1341, 73.7595, 87.3762, 107.536, 129.573, 163.968", \
+            "26.6597, 33.563, 38.5683, 44.3043, 53.3718, 61.44, 73.8735, 87.7342, 103.85, 127.082, 151.594, 188.582"\
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 4.32, 5.76, 8.28, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "3.9149, 5.48552, 6.85515, 8.58047, 11.5908, 14.5748, 19.8054, 26.5726, 35.6042, 50.5793, 68.501, 98.6265", \
-            "4.77949, 6.58061, 7.98442, 9.69851, 12.6924, 15.6795, 20.9123, 27.6591, 36.6657, 51.6431, 69.6015, 99.7957", \
-            "5.80588, 8.14556, 9.81019, 11.7151, 14.8659, 17.9061, 23.1409, 29.8388, 38.7858, 53.7528, 71.7918, 102.1", \
-            "6.93652, 10.0464, 12.2826, 14.7912, 18.6774, 22.137, 27.6986, 34.5102, 43.4756, 58.4581, 76.5164, 106.635", \
-            "7.62908, 11.2654, 13.9142, 16.9251, 21.5773, 25.611, 31.8066, 39.0201, 48.2021, 63.2555, 81.2058, 110.899", \
-            "8.10049, 12.163, 15.1191, 18.5109, 23.802, 28.3773, 35.2626, 43.0085, 52.5669, 67.8646, 85.8212, 115.241", \
-            "8.55582, 13.2529, 16.6407, 20.5323, 26.6757, 32.0287, 40.0259, 48.7966, 59.2514, 75.3688, 93.7324, 123.226", \
-            "8.67661, 14.0452, 17.913, 22.3185, 29.2834, 35.3999, 44.5945, 54.6483, 66.4187, 84.0006, 103.393, 133.733", \
-            "8.43759, 14.5105, 18.9458, 23.9565, 31.8104, 38.726, 49.231, 60.8186, 74.3214, 94.0592, 115.196, 147.323", \
-            "7.84286, 14.8116, 20.0213, 25.8855, 34.9659, 42.9566, 55.2456, 69.0024, 85.0869, 108.286, 132.496, 168.145"\
+            "3.91494, 5.48374, 6.85331, 8.57898, 11.5926, 14.5836, 19.8296, 26.6126, 35.6549, 50.6339, 68.5545, 98.6812", \
+            "4.7798, 6.5814, 7.98518, 9.69798, 12.6907, 15.6804, 20.9229, 27.6813, 36.6962, 51.6769, 69.6346, 99.8297", \
+            "5.8056, 8.14578, 9.81015, 11.7137, 14.8627, 17.9033, 23.1411, 29.8427, 38.7925, 53.7613, 71.8016, 102.115", \
+            "6.93679, 10.0463, 12.2825, 14.791, 18.677, 22.1366, 27.6981, 34.5089, 43.4731, 58.4548, 76.5136, 106.637", \
+            "7.62947, 11.2651, 13.9142, 16.9255, 21.578, 25.6118, 31.8071, 39.0196, 48.2002, 63.2522, 81.2025, 110.899", \
+            "8.10075, 12.1625, 15.119, 18.5113, 23.8029, 28.3784, 35.2636, 43.0089, 52.5663, 67.8625, 85.8188, 115.24", \
+            "8.55585, 13.2523, 16.6405, 20.5326, 26.6764, 32.0294, 40.0269, 48.7978, 59.2522, 75.3685, 93.7313, 123.226", \
+            "8.67644, 14.0447, 17.9127, 22.3187, 29.2836, 35.4, 44.595, 54.6494, 66.42, 84.0013, 103.393, 133.733", \
+            "8.4373, 14.5102, 18.9456, 23.9565, 31.8103, 38.7257, 49.231, 60.8193, 74.3223, 94.0595, 115.195, 147.322", \
+            "7.84284, 14.812, 20.0216, 25.8857, 34.966, 42.9565, 55.2457, 69.0026, 85.0867, 108.284, 132.493, 168.142"\
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 4.32, 5.76, 8.28, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "5.69213, 9.30132, 12.5964, 16.8739, 24.5214, 32.1853, 45.6077, 62.8758, 85.8989, 124.219, 170.096, 246.369", \
-            "6.72777, 10.1435, 13.241, 17.3088, 24.6987, 32.2093, 45.504, 62.7297, 85.7689, 124.136, 170.036, 246.396", \
-            "8.8733, 12.2847, 15.1893, 18.9884, 25.9725, 33.1759, 46.0936, 63.0121, 85.8099, 123.99, 169.881, 246.668", \
-            "12.4328, 16.4625, 19.5175, 23.2574, 29.8674, 36.6185, 48.8039, 64.9472, 86.9504, 124.286, 169.796, 246.98", \
-            "15.3925, 20.0844, 23.4715, 27.408, 34.0646, 40.6937, 52.5177, 68.1191, 89.4316, 125.866, 170.73, 247.535", \
-            "18.0718, 23.3088, 27.0298, 31.229, 38.1276, 44.8401, 56.5933, 71.9082, 92.7299, 128.376, 172.501, 248.481", \
-            "22.4219, 28.3747, 32.6225, 37.3101, 44.8062, 51.8842, 63.8839, 79.0848, 99.4212, 134.031, 176.948, 251.185", \
-            "27.7025, 34.276, 39.098, 44.393, 52.7306, 60.4095, 73.012, 88.4493, 108.62, 142.468, 184.224, 256.429", \
-            "34.5273, 41.6447, 47.1078, 53.1545, 62.5688, 71.0457, 84.5607, 100.582, 120.956, 154.458, 195.311, 265.53", \
-            "45.7909, 53.5734, 59.9205, 67.0686, 78.0588, 87.7001, 102.623, 119.725, 140.801, 174.507, 214.8, 283.103"\
+            "5.69184, 9.30084, 12.5953, 16.8722, 24.5197, 32.1846, 45.6091, 62.8782, 85.9, 124.216, 170.09, 246.366", \
+            "6.72767, 10.1429, 13.2395, 17.3065, 24.6964, 32.208, 45.5046, 62.7312, 85.7695, 124.134, 170.03, 246.393", \
+            "8.87295, 12.2849, 15.1893, 18.9879, 25.9718, 33.1754, 46.0938, 63.0126, 85.8101, 123.989, 169.879, 246.668", \
+            "12.4311, 16.4629, 19.5182, 23.258, 29.8674, 36.6182, 48.8037, 64.9472, 86.9505, 124.286, 169.795, 246.98", \
+            "15.3888, 20.0839, 23.4719, 27.4085, 34.0646, 40.6935, 52.5175, 68.1191, 89.4316, 125.866, 170.729, 247.534", \
+            "18.0668, 23.3077, 27.0299, 31.2292, 38.1276, 44.8399, 56.5932, 71.9083, 92.73, 128.376, 172.5, 248.479", \
+            "22.4164, 28.3734, 32.6225, 37.3103, 44.8062, 51.8842, 63.8839, 79.085, 99.4214, 134.031, 176.947, 251.184", \
+            "27.6978, 34.2753, 39.0983, 44.3933, 52.7307, 60.4095, 73.012, 88.4495, 108.62, 142.468, 184.223, 256.427", \
+            "34.5246, 41.6452, 47.1087, 53.1552, 62.5691, 71.0458, 84.5608, 100.582, 120.956, 154.458, 195.31, 265.529", \
+            "45.7919, 53.5759, 59.9226, 67.0701, 78.0595, 87.7005, 102.623, 119.725, 140.801, 174.506, 214.799, 283.102"\
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.44, 2.07, 2.88, 4.32, 5.76, 8.28, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.86694, 7.89266, 10.6375, 14.2006, 20.5934, 27.0239, 38.3144, 52.8547, 72.2347, 104.47, 143.07, 207.356", \
-            "5.98639, 8.89149, 11.467, 14.8174, 20.9196, 27.1692, 38.3016, 52.767, 72.1202, 104.358, 142.996, 207.519", \
-            "8.08695, 11.1217, 13.6091, 16.753, 22.4628, 28.3823, 39.0907, 53.1967, 72.2504, 104.233, 142.812, 207.685", \
-            "11.4849, 15.1171, 17.8742, 21.1288, 26.6717, 32.2368, 42.2583, 55.5756, 73.8081, 104.903, 142.987, 207.848", \
-            "14.5067, 18.6587, 21.7312, 25.2587, 31.0352, 36.618, 46.399, 59.2222, 76.7873, 106.985, 144.339, 208.468", \
-            "17.3378, 21.9209, 25.2685, 29.0611, 35.1791, 40.953, 50.7848, 63.3944, 80.5193, 109.974, 146.573, 209.684", \
-            "21.9938, 27.2088, 30.9789, 35.184, 41.9097, 48.1285, 58.3439, 70.9695, 87.7418, 116.327, 151.816, 213.131", \
-            "27.6216, 33.4738, 37.7257, 42.4091, 49.8507, 56.6439, 67.5169, 80.5182, 97.3338, 125.454, 160.013, 219.47", \
-            "34.782, 41.2536, 46.0797, 51.3769, 59.6917, 67.1776, 78.9483, 92.6806, 109.979, 138.168, 172.164, 230.003", \
-            "46.3774, 53.626, 59.2863, 65.5439, 75.1786, 83.6747, 96.8213, 111.841, 130.237, 159.22, 193.182, 249.787"\
+            "4.86739, 7.88937, 10.6321, 14.1944, 20.5893, 27.0231, 38.319, 52.863, 72.2431, 104.474, 143.068, 207.353", \
+            "5.98632, 8.89105, 11.4678, 14.8191, 20.9209, 27.1698, 38.303, 52.7709, 72.1256, 104.362, 142.995, 207.515", \
+            "8.08671, 11.1206, 13.6096, 16.7551, 22.4652, 28.3837, 39.0905, 53.1961, 72.2503, 104.234, 142.814, 207.687", \
+            "11.4857, 15.1163, 17.8734, 21.1285, 26.6722, 32.2374, 42.2587, 55.5759, 73.8087, 104.904, 142.99, 207.851", \
+            "14.5075, 18.6583, 21.7306, 25.2581, 31.035, 36.6181, 46.3991, 59.2223, 76.7875, 106.986, 144.34, 208.468", \
+            "17.3382, 21.9208, 25.2682, 29.0606, 35.1787, 40.9527, 50.7845, 63.394, 80.5189, 109.973, 146.572, 209.683", \
+            "21.9939, 27.2089, 30.9789, 35.1839, 41.9094, 48.128, 58.3433, 70.9687, 87.7408, 116.326, 151.815, 213.13", \
+            "27.6217, 33.4738, 37.7257, 42.4092, 49.8506, 56.6436, 67.5163, 80.5174, 97.3329, 125.454, 160.013, 219.469", \
+            "34.782, 41.2535, 46.0796, 51.3769, 59.6917, 67.1775, 78.948, 92.6801, 109.978, 138.167, 172.164, 230.003", \
+            "46.3772, 53.6255, 59.2858, 65.5437, 75.1787, 83.6748, 96.8214, 111.841, 130.237, 159.22, 193.182, 249.787"\
           );
         }
       }
@@ -274,64 +274,64 @@ library (cornerwatch_L_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.02003, 6.33759, 8.96231, 13.9635, 18.9437, 23.9463, 31.4582, 43.9366, 58.869, 83.8972", \
-            "6.22946, 7.57785, 10.1416, 15.1163, 20.1117, 25.1291, 32.6638, 45.202, 60.2522, 85.5665", \
-            "8.14544, 9.76211, 12.5456, 17.6777, 22.6886, 27.6643, 35.1113, 47.5356, 62.5348, 87.893", \
-            "11.0813, 13.1937, 16.718, 22.655, 27.9058, 32.8817, 40.2085, 52.4553, 67.3592, 92.6374", \
-            "13.5148, 15.9446, 20.0601, 26.894, 32.6304, 37.8382, 45.3083, 57.635, 72.5737, 97.7918", \
-            "15.7051, 18.3761, 22.9378, 30.5305, 36.8052, 42.3695, 50.1688, 62.7821, 77.8704, 103.1", \
-            "19.2026, 22.2278, 27.3907, 35.9979, 43.1461, 49.416, 57.9863, 71.377, 86.9387, 112.426", \
-            "23.3294, 26.7467, 32.5215, 42.1195, 50.2207, 57.3476, 66.9539, 81.5161, 97.9129, 124.114", \
-            "29.2775, 33.2097, 39.7836, 50.6806, 60.0285, 68.3023, 79.3672, 95.7314, 113.593, 141.351", \
-            "36.3824, 40.889, 48.4036, 60.8624, 71.6146, 81.1522, 93.8505, 112.351, 132.109, 162.098"\
+            "5.02098, 6.33748, 8.96039, 13.9652, 18.9611, 23.9779, 31.4983, 43.9693, 58.885, 83.9028", \
+            "6.22889, 7.5772, 10.1438, 15.1193, 20.1202, 25.1443, 32.6854, 45.2292, 60.29, 85.6455", \
+            "8.14619, 9.76199, 12.5491, 17.6804, 22.6886, 27.6604, 35.0992, 47.5099, 62.5017, 87.8788", \
+            "11.0843, 13.1944, 16.7203, 22.6585, 27.9098, 32.8844, 40.2052, 52.4385, 67.3307, 92.6103", \
+            "13.5178, 15.945, 20.0608, 26.8948, 32.6328, 37.8416, 45.3103, 57.6311, 72.5642, 97.7857", \
+            "15.7076, 18.3763, 22.9378, 30.5296, 36.8054, 42.3711, 50.1709, 62.7819, 77.8681, 103.103", \
+            "19.2043, 22.2281, 27.3908, 35.9965, 43.1451, 49.4159, 57.9867, 71.3765, 86.9377, 112.432", \
+            "23.3308, 26.7472, 32.522, 42.1191, 50.2204, 57.3475, 66.9537, 81.5146, 97.9107, 124.118", \
+            "29.2787, 33.2102, 39.7841, 50.6812, 60.0292, 68.3031, 79.3678, 95.7308, 113.592, 141.353", \
+            "36.383, 40.8888, 48.4032, 60.8625, 71.6152, 81.1534, 93.8523, 112.353, 132.11, 162.102"\
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "4.40306, 5.73678, 8.316, 13.3089, 18.3339, 23.3777, 30.9189, 43.3932, 58.3138, 83.4196", \
-            "4.77543, 6.28316, 8.91307, 13.8766, 18.8829, 23.9193, 31.4665, 43.9886, 59.0152, 84.38", \
-            "5.22635, 6.95692, 9.81829, 15.0235, 20.1171, 25.1694, 32.6931, 45.1649, 60.1672, 85.543", \
-            "5.5428, 7.69466, 11.1482, 17.0453, 22.4389, 27.6067, 35.1665, 47.597, 62.5162, 87.6665", \
-            "5.50493, 8.05428, 12.0509, 18.6312, 24.4193, 29.8207, 37.5735, 50.1302, 65.0516, 90.0062", \
-            "5.3, 8.19076, 12.6541, 19.8606, 26.0701, 31.7649, 39.8085, 52.6212, 67.6471, 92.5311", \
-            "4.64825, 8.01328, 13.1669, 21.354, 28.2942, 34.5522, 43.2158, 56.6711, 72.089, 97.1667", \
-            "3.38453, 7.20812, 13.1105, 22.4092, 30.228, 37.2071, 46.7223, 61.1626, 77.3175, 103.057", \
-            "0.925676, 5.29557, 12.1914, 22.9768, 31.9818, 39.9651, 50.7192, 66.7054, 84.1625, 111.324", \
-            "-2.33811, 2.59744, 10.5624, 22.903, 33.1149, 42.129, 54.1976, 71.9317, 90.9916, 120.092"\
+            "4.40163, 5.73718, 8.30849, 13.2918, 18.311, 23.3491, 30.8821, 43.3463, 58.2638, 83.3864", \
+            "4.77384, 6.28256, 8.9136, 13.8769, 18.8799, 23.9128, 31.4556, 43.9743, 59.004, 84.3905", \
+            "5.22541, 6.9545, 9.81862, 15.0252, 20.1165, 25.166, 32.6854, 45.1512, 60.1504, 85.5334", \
+            "5.54347, 7.69419, 11.1488, 17.0469, 22.4408, 27.6081, 35.166, 47.5917, 62.5065, 87.6564", \
+            "5.50582, 8.0546, 12.0513, 18.6318, 24.4206, 29.8225, 37.5751, 50.1298, 65.0489, 90.0037", \
+            "5.30073, 8.19122, 12.6542, 19.8603, 26.0703, 31.7658, 39.8097, 52.6217, 67.6467, 92.5317", \
+            "4.64861, 8.01355, 13.1667, 21.3531, 28.2936, 34.5521, 43.216, 56.6712, 72.089, 97.168", \
+            "3.38453, 7.20807, 13.1102, 22.4085, 30.2276, 37.2069, 46.7223, 61.1625, 77.3173, 103.058", \
+            "0.925506, 5.29526, 12.191, 22.9765, 31.9817, 39.9653, 50.7195, 66.7055, 84.1623, 111.325", \
+            "-2.33817, 2.59711, 10.562, 22.9029, 33.115, 42.1294, 54.1982, 71.9322, 90.9921, 120.094"\
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.65243, 9.45866, 15.0631, 26.431, 37.8906, 49.3534, 66.5276, 95.1259, 129.46, 186.775", \
-            "7.49783, 10.1706, 15.482, 26.5744, 37.9497, 49.3895, 66.5754, 95.2534, 129.751, 187.507", \
-            "9.71223, 12.2792, 17.2106, 27.6813, 38.6516, 49.8093, 66.7011, 95.0845, 129.422, 187.223", \
-            "13.4074, 16.3442, 21.4674, 31.4313, 41.765, 52.3823, 68.6468, 96.3223, 130.139, 187.464", \
-            "16.6329, 19.9721, 25.6123, 35.6701, 45.7107, 55.9747, 71.7363, 98.7016, 131.827, 188.185", \
-            "19.6284, 23.2866, 29.4372, 39.8504, 49.846, 59.9354, 75.3586, 101.717, 134.125, 189.339", \
-            "24.5148, 28.5966, 35.5043, 46.7897, 57.0813, 67.1862, 82.365, 107.988, 139.315, 192.624", \
-            "30.4159, 34.9143, 42.5981, 55.1246, 66.1524, 76.6273, 91.9207, 117.101, 147.457, 198.844", \
-            "39.196, 44.227, 52.9061, 67.2841, 79.6759, 91.0234, 106.937, 132.094, 161.663, 211.167", \
-            "50.1786, 55.8053, 65.6364, 82.1612, 96.2229, 108.726, 125.63, 151.288, 180.616, 229.004"\
+            "6.65218, 9.45789, 15.0622, 26.4227, 37.8786, 49.3423, 66.5223, 95.1335, 129.48, 186.802", \
+            "7.49928, 10.1708, 15.4858, 26.577, 37.9517, 49.3934, 66.5835, 95.2651, 129.754, 187.464", \
+            "9.71418, 12.2745, 17.2081, 27.6796, 38.6507, 49.8114, 66.7106, 95.1086, 129.458, 187.249", \
+            "13.4115, 16.341, 21.4665, 31.4314, 41.7633, 52.3799, 68.6458, 96.3287, 130.157, 187.489", \
+            "16.6378, 19.9714, 25.6129, 35.6718, 45.7102, 55.9718, 71.7312, 98.697, 131.827, 188.189", \
+            "19.6327, 23.2867, 29.4379, 39.8521, 49.8458, 59.9327, 75.353, 101.71, 134.119, 189.334", \
+            "24.5163, 28.5966, 35.5043, 46.7905, 57.0813, 67.1848, 82.3618, 107.984, 139.312, 192.621", \
+            "30.4141, 34.9138, 42.5973, 55.1244, 66.1526, 76.6275, 91.9209, 117.102, 147.46, 198.847", \
+            "39.1921, 44.2266, 52.9043, 67.2826, 79.6762, 91.025, 106.94, 132.098, 161.669, 211.175", \
+            "50.1754, 55.8056, 65.6337, 82.1586, 96.2228, 108.728, 125.633, 151.291, 180.619, 229.009"\
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.7715, 8.56645, 14.1234, 25.3003, 36.5896, 47.8976, 64.8342, 92.9983, 126.787, 183.318", \
-            "6.60322, 9.20104, 14.4938, 25.5095, 36.7408, 48.0161, 64.931, 93.1, 126.921, 183.555", \
-            "8.25974, 10.7804, 15.794, 26.3895, 37.3261, 48.3851, 65.0817, 93.0603, 126.798, 183.48", \
-            "11.3439, 14.057, 19.1, 29.2699, 39.71, 50.3275, 66.5172, 93.9791, 127.414, 183.958", \
-            "14.364, 17.2515, 22.4658, 32.595, 42.7967, 53.111, 68.8661, 95.7636, 128.751, 184.827", \
-            "17.2899, 20.3386, 25.7314, 35.9172, 46.0157, 56.1582, 71.6149, 98.0323, 130.539, 185.966", \
-            "22.137, 25.464, 31.1985, 41.5783, 51.6699, 61.7195, 76.9095, 102.716, 134.437, 188.616", \
-            "27.9768, 31.6195, 37.8259, 48.6693, 58.977, 69.1021, 84.2014, 109.521, 140.437, 193.184", \
-            "36.6166, 40.6215, 47.5647, 59.4717, 70.4, 80.8405, 96.0476, 121.006, 151.116, 202.302", \
-            "47.5284, 51.8512, 59.7135, 73.1585, 85.0371, 96.0016, 111.53, 136.427, 166.076, 216.206"\
+            "5.77176, 8.56594, 14.1216, 25.2971, 36.5866, 47.8964, 64.8384, 93.0145, 126.818, 183.365", \
+            "6.60434, 9.20125, 14.4963, 25.5128, 36.7422, 48.0164, 64.9313, 93.099, 126.907, 183.487", \
+            "8.26171, 10.7759, 15.7908, 26.3892, 37.3256, 48.3855, 65.0875, 93.0802, 126.83, 183.496", \
+            "11.3474, 14.0536, 19.0973, 29.2692, 39.7078, 50.3242, 66.515, 93.985, 127.432, 183.979", \
+            "14.3676, 17.2509, 22.4652, 32.5956, 42.7958, 53.1082, 68.8616, 95.7606, 128.752, 184.828", \
+            "17.2928, 20.339, 25.7316, 35.9181, 46.0155, 56.1561, 71.6107, 98.0274, 130.535, 185.96", \
+            "22.1387, 25.4645, 31.1986, 41.5788, 51.6698, 61.7182, 76.9069, 102.712, 134.435, 188.612", \
+            "27.9774, 31.6196, 37.8259, 48.6693, 58.9767, 69.1014, 84.2005, 109.521, 140.439, 193.186", \
+            "36.6161, 40.6212, 47.5647, 59.4716, 70.3997, 80.8402, 96.0477, 121.008, 151.12, 202.308", \
+            "47.5266, 51.8501, 59.7136, 73.1588, 85.0371, 96.0014, 111.53, 136.428, 166.078, 216.21"\
           );
         }
       }
@@ -343,64 +343,64 @@ library (cornerwatch_L_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "4.47295, 5.84527, 8.46645, 11.0295, 13.5669, 17.9683, 23.593, 31.0674, 43.5104, 58.4981, 83.7867", \
-            "5.49362, 6.95488, 9.65105, 12.2302, 14.7615, 19.1474, 24.771, 32.2705, 44.7783, 59.8414, 85.2023", \
-            "7.10879, 8.92697, 12.0135, 14.7168, 17.2704, 21.6486, 27.2748, 34.8042, 47.3797, 62.5023, 87.8358", \
-            "9.4695, 11.8415, 15.7452, 18.9896, 21.8905, 26.5957, 32.3689, 39.9016, 52.3568, 67.3108, 92.2913", \
-            "11.4176, 14.1627, 18.7024, 22.5079, 25.856, 31.0868, 37.2113, 44.9277, 57.4099, 72.2511, 96.9334", \
-            "13.1406, 16.1946, 21.2478, 25.5332, 29.2977, 35.0803, 41.6579, 49.7176, 62.4484, 77.3522, 101.932", \
-            "16.1752, 19.7627, 25.6402, 30.6801, 35.1311, 41.9177, 49.4712, 58.4448, 72.0892, 87.5383, 112.448", \
-            "18.87, 22.9215, 29.4772, 35.1071, 40.1025, 47.7406, 56.2239, 66.1877, 80.9919, 97.3076, 123.012", \
-            "23.6402, 28.4755, 36.1761, 42.7717, 48.654, 57.7184, 67.842, 79.6812, 96.9112, 115.271, 143.136", \
-            "27.8396, 33.3385, 42.0451, 49.4853, 56.1382, 66.4439, 78.007, 91.5266, 111.031, 131.438, 161.638"\
+            "4.4727, 5.84889, 8.47128, 11.0316, 13.5697, 17.9789, 23.6157, 31.1021, 43.557, 58.5528, 83.85", \
+            "5.49367, 6.95729, 9.65407, 12.2295, 14.7596, 19.1493, 24.7805, 32.2878, 44.8034, 59.8721, 85.2403", \
+            "7.10914, 8.92671, 12.0143, 14.717, 17.2704, 21.65, 27.2787, 34.8109, 47.3894, 62.5142, 87.8509", \
+            "9.46991, 11.841, 15.7461, 18.991, 21.8921, 26.5972, 32.3703, 39.9032, 52.3593, 67.3141, 92.2959", \
+            "11.418, 14.1625, 18.7033, 22.5091, 25.8571, 31.0875, 37.2115, 44.9277, 57.4101, 72.2516, 96.9345", \
+            "13.141, 16.1946, 21.2486, 25.5341, 29.2983, 35.0805, 41.6577, 49.7172, 62.448, 77.3518, 101.931", \
+            "16.1754, 19.7628, 25.6409, 30.6806, 35.1312, 41.9175, 49.471, 58.4446, 72.0889, 87.538, 112.448", \
+            "18.8701, 22.9216, 29.4779, 35.1074, 40.1023, 47.7402, 56.2235, 66.1874, 80.9914, 97.3071, 123.012", \
+            "23.6402, 28.4758, 36.1769, 42.772, 48.6536, 57.7176, 67.8409, 79.6795, 96.9087, 115.269, 143.136", \
+            "27.8397, 33.3389, 42.0462, 49.4859, 56.138, 66.4428, 78.0049, 91.523, 111.026, 131.433, 161.637"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "4.3941, 5.72814, 8.29335, 10.8284, 13.3519, 17.7431, 23.3657, 30.8436, 43.2925, 58.2766, 83.5251", \
-            "5.13126, 6.64371, 9.33577, 11.8839, 14.3901, 18.7561, 24.3838, 31.8993, 44.4178, 59.4729, 84.7979", \
-            "6.08447, 8.04083, 11.2769, 14.0319, 16.5943, 20.9641, 26.579, 34.093, 46.6357, 61.7246, 87.0253", \
-            "7.08928, 9.66148, 13.876, 17.3083, 20.3294, 25.1658, 31.0179, 38.5672, 50.9788, 65.8823, 90.8248", \
-            "7.67581, 10.6652, 15.5577, 19.5973, 23.1297, 28.6179, 34.9603, 42.8187, 55.3678, 70.2192, 94.9008", \
-            "8.05057, 11.3787, 16.7844, 21.3245, 25.3123, 31.4452, 38.3658, 46.7039, 59.6462, 74.6493, 99.298", \
-            "8.36445, 12.2679, 18.4705, 23.7978, 28.5283, 35.7917, 43.8703, 53.3507, 67.4954, 83.2631, 108.471", \
-            "8.27262, 12.6868, 19.5536, 25.4999, 30.8137, 39.0042, 48.1224, 58.7546, 74.3146, 91.1945, 117.501", \
-            "7.47386, 12.7857, 20.8265, 27.7554, 33.9723, 43.6197, 54.4481, 67.1187, 85.4712, 104.845, 133.953", \
-            "6.44898, 12.4965, 21.5688, 29.2884, 36.212, 47.0037, 59.2032, 73.5633, 94.3732, 116.121, 148.13"\
+            "4.39367, 5.73002, 8.29595, 10.8298, 13.355, 17.7544, 23.3894, 30.8807, 43.3434, 58.335, 83.5846", \
+            "5.13116, 6.64502, 9.33696, 11.8827, 14.389, 18.7603, 24.3975, 31.9239, 44.4533, 59.5133, 84.8368", \
+            "6.0847, 8.04078, 11.2771, 14.0316, 16.5943, 20.9666, 26.5858, 34.1049, 46.653, 61.7436, 87.0418", \
+            "7.08951, 9.66145, 13.8767, 17.3093, 20.3305, 25.1668, 31.0188, 38.569, 50.9822, 65.8865, 90.8281", \
+            "7.67587, 10.6651, 15.5582, 19.598, 23.1304, 28.6179, 34.9597, 42.8181, 55.368, 70.22, 94.9011", \
+            "8.0506, 11.3786, 16.7846, 21.3248, 25.3127, 31.4451, 38.365, 46.703, 59.6459, 74.6494, 99.2976", \
+            "8.36467, 12.2679, 18.4708, 23.7981, 28.5286, 35.7918, 43.8701, 53.3505, 67.4955, 83.2634, 108.471", \
+            "8.27307, 12.687, 19.5542, 25.5003, 30.814, 39.0044, 48.1225, 58.7546, 74.3145, 91.1946, 117.502", \
+            "7.47431, 12.7859, 20.8271, 27.7558, 33.9724, 43.6195, 54.4476, 67.1177, 85.4695, 104.843, 133.953", \
+            "6.44904, 12.4963, 21.5691, 29.2885, 36.2117, 47.0028, 59.2016, 73.5606, 94.3691, 116.117, 148.129"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.3102, 8.14331, 13.8176, 19.5166, 25.2407, 35.2682, 48.1319, 65.2435, 93.7783, 128.146, 185.691", \
-            "6.31719, 8.8829, 14.1788, 19.6891, 25.3025, 35.2349, 48.0803, 65.2558, 93.9351, 128.412, 186.065", \
-            "8.54001, 11.0118, 15.8697, 21.0631, 26.4338, 36.0469, 48.6151, 65.5773, 94.1369, 128.655, 186.511", \
-            "11.9064, 15.0739, 20.218, 25.1734, 30.2005, 39.2011, 51.0658, 67.2711, 94.9719, 128.928, 186.403", \
-            "14.7153, 18.5107, 24.3415, 29.499, 34.5167, 43.2829, 54.7017, 70.2869, 97.0899, 130.218, 186.688", \
-            "17.4117, 21.6426, 28.0887, 33.5827, 38.7583, 47.5482, 58.7684, 73.9577, 100.07, 132.449, 187.83", \
-            "22.6841, 27.4502, 34.7605, 40.9457, 46.597, 55.807, 67.1023, 82.0211, 107.371, 138.708, 192.274", \
-            "27.7607, 32.8713, 40.7618, 47.5777, 53.7588, 63.6004, 75.3051, 90.3658, 115.489, 146.243, 198.514", \
-            "37.2575, 42.9416, 51.8362, 59.8101, 67.0435, 78.3006, 91.1579, 106.987, 132.366, 162.649, 213.319", \
-            "46.1006, 52.372, 62.3918, 71.4629, 79.6713, 92.2793, 106.318, 123.062, 149.024, 179.249, 229.033"\
+            "5.30903, 8.1437, 13.8173, 19.516, 25.2398, 35.266, 48.1258, 65.2313, 93.7592, 128.125, 185.675", \
+            "6.31692, 8.88364, 14.1791, 19.6897, 25.3032, 35.2343, 48.0761, 65.2467, 93.922, 128.4, 186.059", \
+            "8.53962, 11.0118, 15.8694, 21.0635, 26.435, 36.0484, 48.6153, 65.5751, 94.1323, 128.65, 186.508", \
+            "11.9062, 15.0739, 20.2173, 25.173, 30.2007, 39.2019, 51.0667, 67.2715, 94.9716, 128.927, 186.403", \
+            "14.7152, 18.5108, 24.3409, 29.4983, 34.5163, 43.2827, 54.7017, 70.2866, 97.0895, 130.218, 186.688", \
+            "17.4117, 21.6427, 28.0882, 33.5822, 38.7579, 47.548, 58.7681, 73.9572, 100.07, 132.449, 187.83", \
+            "22.684, 27.4502, 34.7602, 40.9455, 46.597, 55.807, 67.1021, 82.0206, 107.37, 138.707, 192.274", \
+            "27.7605, 32.8712, 40.7617, 47.5777, 53.759, 63.6006, 75.3051, 90.3654, 115.488, 146.242, 198.514", \
+            "37.2573, 42.9416, 51.8362, 59.8103, 67.0438, 78.301, 91.1579, 106.987, 132.365, 162.648, 213.318", \
+            "46.1006, 52.3721, 62.3919, 71.4632, 79.6718, 92.2796, 106.318, 123.061, 149.022, 179.247, 229.031"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.81463, 8.59553, 14.12, 19.7033, 25.3361, 35.2301, 47.9337, 64.8171, 92.9184, 126.723, 183.388", \
-            "7.03397, 9.51589, 14.6706, 20.0292, 25.5055, 35.2429, 47.8895, 64.8239, 93.0867, 127.042, 183.871", \
-            "9.39213, 11.8014, 16.6808, 21.754, 26.9609, 36.3, 48.5685, 65.1813, 93.2124, 127.153, 184.164", \
-            "12.3965, 15.5494, 21.0283, 26.1242, 31.175, 40.0848, 51.7054, 67.4844, 94.4174, 127.511, 183.742", \
-            "15.0981, 18.7775, 24.9238, 30.3817, 35.6097, 44.537, 55.8846, 71.1274, 97.148, 129.299, 184.259", \
-            "17.863, 21.8792, 28.483, 34.3082, 39.7973, 48.9353, 60.2572, 75.2518, 100.713, 132.152, 185.948", \
-            "23.3911, 27.8603, 35.0299, 41.4296, 47.403, 57.0935, 68.7175, 83.7351, 108.809, 139.472, 191.637", \
-            "28.697, 33.5349, 41.1479, 48.0157, 54.4031, 64.648, 76.7417, 92.0914, 117.278, 147.682, 198.94", \
-            "38.527, 44.0842, 52.6859, 60.453, 67.6091, 78.9281, 92.0343, 108.272, 134.181, 164.726, 215.282", \
-            "47.6426, 53.9191, 63.6771, 72.3574, 80.2561, 92.599, 106.68, 123.819, 150.601, 181.584, 232.063"\
+            "5.81385, 8.59602, 14.1206, 19.7016, 25.3333, 35.2289, 47.9379, 64.8282, 92.9352, 126.738, 183.387", \
+            "7.03447, 9.5175, 14.6725, 20.0283, 25.5023, 35.24, 47.8918, 64.8338, 93.1023, 127.055, 183.867", \
+            "9.39219, 11.8013, 16.6807, 21.7526, 26.958, 36.2961, 48.5657, 65.1813, 93.215, 127.155, 184.156", \
+            "12.397, 15.5492, 21.0287, 26.1252, 31.176, 40.0855, 51.7059, 67.4849, 94.4182, 127.512, 183.74", \
+            "15.0988, 18.7773, 24.9241, 30.3824, 35.6106, 44.538, 55.8858, 71.1288, 97.1495, 129.3, 184.258", \
+            "17.8636, 21.8791, 28.483, 34.3083, 39.7974, 48.9357, 60.258, 75.253, 100.714, 132.153, 185.947", \
+            "23.3916, 27.8603, 35.0298, 41.4292, 47.4026, 57.0933, 68.7177, 83.7356, 108.81, 139.471, 191.635", \
+            "28.6973, 33.5349, 41.1481, 48.0156, 54.4028, 64.6479, 76.7418, 92.0916, 117.278, 147.681, 198.939", \
+            "38.5272, 44.0843, 52.6865, 60.4535, 67.6094, 78.9282, 92.0345, 108.272, 134.181, 164.726, 215.281", \
+            "47.6428, 53.9193, 63.6777, 72.3579, 80.2563, 92.599, 106.68, 123.819, 150.601, 181.584, 232.062"\
           );
         }
       }

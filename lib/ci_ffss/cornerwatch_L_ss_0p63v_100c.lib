@@ -28,12 +28,6 @@ library (cornerwatch_L_ss_0p63v_100c) {
   default_operating_conditions : ss_0p63v_100c;
   voltage_map (VDD, 0.63);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_9x11) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
-  }
   lu_table_template (delay_template_10x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -43,8 +37,8 @@ library (cornerwatch_L_ss_0p63v_100c) {
   lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-    index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+    index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
   }
   lu_table_template (delay_template_10x12) {
     variable_1 : input_net_transition;
@@ -84,64 +78,64 @@ library (cornerwatch_L_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.9378, 24.2619, 32.2587, 47.6938, 78.0617, 138.354, 260", \
-            "21.1939, 25.4665, 33.42, 48.8245, 79.2321, 139.705, 261.604", \
-            "23.9121, 28.1168, 36.0275, 51.4454, 81.8791, 142.303, 263.962", \
-            "28.7135, 32.9532, 40.8757, 56.2929, 86.6974, 147.124, 268.782", \
-            "32.5591, 36.8725, 44.8347, 60.2436, 90.6049, 151.073, 272.855", \
-            "35.7435, 40.136, 48.1458, 63.555, 93.8835, 154.38, 276.228", \
-            "40.3105, 44.8538, 52.9602, 68.385, 98.6737, 159.18, 280.998", \
-            "45.0384, 49.7855, 58.0246, 73.4829, 103.743, 164.226, 285.871", \
-            "50.9285, 55.9672, 64.4009, 79.9285, 110.197, 170.651, 291.991", \
-            "56.9737, 62.3002, 70.9475, 86.5958, 116.96, 177.451, 298.505"\
+            "19.9379, 24.2593, 32.2773, 47.7542, 78.142, 138.383, 259.884", \
+            "21.1889, 25.4648, 33.4248, 48.8503, 79.2491, 139.566, 260.981", \
+            "23.9103, 28.1222, 36.0237, 51.4379, 81.8526, 142.193, 263.573", \
+            "28.7119, 32.9645, 40.8792, 56.28, 86.6648, 147.087, 268.685", \
+            "32.5575, 36.8833, 44.8433, 60.2379, 90.5875, 151.058, 272.764", \
+            "35.7415, 40.1424, 48.1538, 63.553, 93.8784, 154.374, 276.099", \
+            "40.3086, 44.8507, 52.9621, 68.3823, 98.6784, 159.182, 280.83", \
+            "45.0383, 49.7745, 58.0197, 73.4739, 103.748, 164.235, 285.713", \
+            "50.9318, 55.9546, 64.3935, 79.9096, 110.189, 170.664, 291.892", \
+            "56.977, 62.2934, 70.9458, 86.5695, 116.934, 177.461, 298.486"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.0374, 25.9836, 32.6918, 45.088, 69.0025, 116.019, 211.398", \
-            "23.2135, 27.1238, 33.8045, 46.1741, 70.0976, 117.285, 213.192", \
-            "25.8599, 29.7118, 36.3762, 48.7771, 72.6887, 119.718, 215.318", \
-            "31.0271, 34.9322, 41.6417, 54.0373, 77.8913, 124.866, 220.334", \
-            "35.3609, 39.3638, 46.1726, 58.5983, 82.4547, 129.563, 225.209", \
-            "38.9971, 43.0996, 50.0235, 62.5077, 86.3904, 133.627, 229.391", \
-            "44.262, 48.5371, 55.6689, 68.2822, 92.2154, 139.575, 235.308", \
-            "49.807, 54.301, 61.6895, 74.4729, 98.4539, 145.837, 241.296", \
-            "56.9436, 61.7434, 69.4724, 82.4958, 106.556, 153.916, 248.884", \
-            "64.6289, 69.7243, 77.7807, 91.0857, 115.339, 162.767, 257.317"\
+            "22.0306, 25.9765, 32.7076, 45.1355, 69.0731, 116.077, 211.324", \
+            "23.1998, 27.1181, 33.8072, 46.1898, 70.1148, 117.159, 212.455", \
+            "25.8579, 29.7168, 36.3738, 48.7647, 72.6744, 119.654, 214.885", \
+            "31.0249, 34.9404, 41.6414, 54.005, 77.8425, 124.857, 220.276", \
+            "35.3534, 39.3708, 46.1786, 58.5703, 82.4086, 129.553, 225.147", \
+            "38.9855, 43.1034, 50.0341, 62.4883, 86.3576, 133.617, 229.275", \
+            "44.2499, 48.5363, 55.6833, 68.2738, 92.2036, 139.572, 235.138", \
+            "49.8035, 54.2988, 61.7023, 74.4669, 98.4562, 145.85, 241.134", \
+            "56.9551, 61.74, 69.4724, 82.4762, 106.558, 153.945, 248.792", \
+            "64.6404, 69.71, 77.756, 91.036, 115.317, 162.794, 257.305"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.2376, 22.2441, 38.8369, 72.5699, 140.847, 278.138, 552.263", \
-            "14.1994, 22.2555, 38.8557, 72.6514, 141.09, 278.509, 552.64", \
-            "14.2741, 22.3421, 38.8843, 72.5854, 140.999, 278.336, 552.407", \
-            "14.892, 22.8149, 39.1432, 72.6694, 140.914, 277.981, 552.216", \
-            "15.7258, 23.4863, 39.5694, 72.9099, 140.95, 277.752, 552.072", \
-            "16.5882, 24.2148, 40.0602, 73.1986, 141.037, 277.626, 551.938", \
-            "18.0416, 25.4976, 40.9783, 73.7534, 141.258, 277.574, 551.762", \
-            "19.7675, 27.0811, 42.1963, 74.5343, 141.639, 277.696, 551.659", \
-            "22.1895, 29.3606, 44.0836, 75.8627, 142.42, 278.136, 551.743", \
-            "24.9723, 32.002, 46.4127, 77.6789, 143.678, 278.999, 552.199"\
+            "14.246, 22.2391, 38.8385, 72.5772, 140.816, 277.976, 551.837", \
+            "14.2124, 22.2443, 38.8527, 72.6396, 141.015, 278.179, 551.547", \
+            "14.2829, 22.3347, 38.8884, 72.5687, 140.944, 278.154, 551.685", \
+            "14.8928, 22.8147, 39.1515, 72.6465, 140.88, 277.971, 551.977", \
+            "15.7223, 23.4895, 39.5785, 72.8819, 140.915, 277.767, 551.883", \
+            "16.5832, 24.2202, 40.0708, 73.1698, 141.004, 277.643, 551.72", \
+            "18.0378, 25.506, 40.9919, 73.7297, 141.241, 277.604, 551.514", \
+            "19.7681, 27.091, 42.2101, 74.5192, 141.649, 277.762, 551.43", \
+            "22.1955, 29.3658, 44.0884, 75.8541, 142.464, 278.256, 551.591", \
+            "24.9766, 31.9914, 46.3949, 77.6638, 143.739, 279.159, 552.138"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.8562, 18.6954, 30.4961, 54.4372, 103.234, 202.128, 400.206", \
-            "12.8226, 18.7594, 30.5492, 54.4723, 103.348, 202.297, 400.161", \
-            "12.7821, 18.7589, 30.5351, 54.4342, 103.322, 202.244, 399.938", \
-            "13.3926, 19.1803, 30.7442, 54.4936, 103.242, 202.013, 399.948", \
-            "14.4039, 20.0314, 31.3645, 54.8916, 103.366, 201.909, 400.118", \
-            "15.4493, 20.9858, 32.1313, 55.4319, 103.628, 201.961, 400.337", \
-            "17.1337, 22.598, 33.492, 56.4267, 104.196, 202.218, 400.641", \
-            "19.0117, 24.4427, 35.1108, 57.6506, 104.96, 202.608, 400.781", \
-            "21.4958, 26.8986, 37.3522, 59.4424, 106.178, 203.228, 400.697", \
-            "24.2273, 29.5813, 39.8927, 61.6292, 107.829, 204.15, 400.593"\
+            "12.8537, 18.6952, 30.4932, 54.435, 103.252, 202.112, 400.138", \
+            "12.8349, 18.7621, 30.5517, 54.4615, 103.322, 202.106, 399.376", \
+            "12.7891, 18.7523, 30.5431, 54.4309, 103.294, 202.17, 399.616", \
+            "13.3926, 19.1637, 30.7353, 54.4786, 103.211, 202.011, 399.849", \
+            "14.4063, 20.0204, 31.3537, 54.8785, 103.341, 201.897, 399.864", \
+            "15.4529, 20.9823, 32.1257, 55.4275, 103.614, 201.94, 399.947", \
+            "17.1341, 22.6037, 33.4947, 56.4358, 104.199, 202.198, 400.153", \
+            "19.004, 24.4529, 35.116, 57.6667, 104.973, 202.605, 400.33", \
+            "21.4802, 26.9081, 37.3488, 59.4536, 106.191, 203.256, 400.425", \
+            "24.2146, 29.5856, 39.8715, 61.6234, 107.836, 204.216, 400.562"\
           );
         }
       }
@@ -179,64 +173,64 @@ library (cornerwatch_L_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "7.87205, 9.55605, 11.7382, 15.5908, 19.4242, 26.1097, 34.6566, 45.9863, 64.8002, 87.3602, 124.988, 245.95", \
-            "9.19046, 10.8738, 13.0287, 16.8307, 20.6298, 27.2853, 35.8325, 47.2042, 66.1316, 88.8343, 126.623, 247.345", \
-            "11.6274, 13.4526, 15.6785, 19.4988, 23.2747, 29.8706, 38.3535, 49.6809, 68.6075, 91.366, 129.273, 249.96", \
-            "15.3128, 17.6966, 20.4533, 24.8315, 28.8554, 35.5467, 43.9216, 55.0121, 73.5987, 96.1388, 134.029, 255.498", \
-            "17.9666, 20.8678, 24.2151, 29.3959, 33.9399, 41.1113, 49.6896, 60.75, 79.0922, 101.371, 139.055, 260.696", \
-            "20.1074, 23.4203, 27.2663, 33.2129, 38.3411, 46.186, 55.2153, 66.4918, 84.8203, 106.945, 144.417, 265.843", \
-            "23.6338, 27.5601, 32.1454, 39.3209, 45.5192, 54.8236, 65.0876, 77.2579, 96.1277, 118.326, 155.608, 276.422", \
-            "26.5965, 30.9935, 36.1191, 44.2218, 51.3046, 61.9657, 73.5591, 86.8974, 106.763, 129.416, 166.848, 287.336", \
-            "30.9581, 36.0412, 41.9265, 51.3184, 59.669, 72.3933, 86.1907, 101.684, 123.694, 147.609, 185.863, 306.674", \
-            "35.5772, 41.4425, 48.1962, 59.0176, 68.7457, 83.7269, 100.022, 118.103, 142.952, 168.803, 208.67, 331.049"\
+            "7.87089, 9.5564, 11.7394, 15.5972, 19.4407, 26.1474, 34.7171, 46.065, 64.8894, 87.4488, 125.07, 246.029", \
+            "9.19104, 10.8738, 13.0267, 16.8296, 20.6341, 27.3021, 35.8623, 47.2434, 66.1752, 88.8761, 126.661, 247.391", \
+            "11.6262, 13.4503, 15.675, 19.4963, 23.2754, 29.8764, 38.3624, 49.6904, 68.6157, 91.3728, 129.28, 249.977", \
+            "15.3097, 17.6927, 20.4509, 24.8343, 28.8622, 35.5558, 43.929, 55.0156, 73.5975, 96.1355, 134.026, 255.504", \
+            "17.9641, 20.8647, 24.2138, 29.3993, 33.9462, 41.1186, 49.6949, 60.7519, 79.0903, 101.368, 139.052, 260.7", \
+            "20.1065, 23.4189, 27.2664, 33.2157, 38.3451, 46.1899, 55.2175, 66.4919, 84.8179, 106.942, 144.414, 265.846", \
+            "23.6352, 27.5609, 32.1467, 39.322, 45.5192, 54.8221, 65.0852, 77.2552, 96.1247, 118.323, 155.605, 276.424", \
+            "26.5987, 30.9945, 36.1197, 44.2208, 51.3018, 61.9612, 73.5543, 86.8933, 106.76, 129.413, 166.846, 287.338", \
+            "30.9605, 36.0413, 41.9252, 51.3147, 59.6636, 72.3869, 86.1849, 101.68, 123.691, 147.607, 185.862, 306.674", \
+            "35.5802, 41.4422, 48.1942, 59.0134, 68.7405, 83.7217, 100.017, 118.101, 142.951, 168.803, 208.67, 331.049"\
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "6.63853, 7.93969, 9.63653, 12.6434, 15.6348, 20.8452, 27.5134, 36.3729, 51.0923, 68.7185, 98.0917, 192.848", \
-            "8.00645, 9.33216, 11.0055, 13.9522, 16.9029, 22.0894, 28.7719, 37.6703, 52.4651, 70.1947, 99.7096, 194.362", \
-            "10.3467, 11.8743, 13.6675, 16.6727, 19.6197, 24.7883, 31.4632, 40.3639, 55.1806, 72.9546, 102.549, 197.013", \
-            "13.5402, 15.6757, 18.0768, 21.7952, 25.1261, 30.5309, 37.1599, 45.8446, 60.3517, 77.9591, 107.602, 202.65", \
-            "15.7193, 18.3531, 21.3292, 25.8838, 29.8056, 35.8091, 42.748, 51.4992, 65.883, 83.3339, 112.839, 207.698", \
-            "17.4424, 20.4604, 23.8864, 29.1648, 33.6812, 40.4353, 47.9487, 57.0655, 71.6245, 89.0591, 118.417, 212.67", \
-            "20.2095, 23.8329, 27.9211, 34.3042, 39.8358, 48.0902, 57.0168, 67.3187, 82.8454, 100.679, 130.025, 223.131", \
-            "22.4092, 26.547, 31.1539, 38.3702, 44.7028, 54.2507, 64.5592, 76.2226, 93.1256, 111.76, 141.521, 234.212", \
-            "25.3405, 30.2584, 35.6441, 44.0485, 51.5017, 62.9043, 75.3285, 89.2823, 108.815, 129.276, 160.456, 254.052", \
-            "28.0157, 33.7601, 40.0174, 49.736, 58.3884, 71.7501, 86.4512, 102.985, 125.732, 148.723, 182.326, 278.844"\
+            "6.63731, 7.9428, 9.6417, 12.6527, 15.6526, 20.8835, 27.5755, 36.4537, 51.1826, 68.8069, 98.1734, 192.923", \
+            "8.00635, 9.33459, 11.0072, 13.9545, 16.9107, 22.1111, 28.8084, 37.7166, 52.5129, 70.2372, 99.7459, 194.411", \
+            "10.345, 11.875, 13.6671, 16.6709, 19.6197, 24.7944, 31.4751, 40.3785, 55.1938, 72.9643, 102.556, 197.033", \
+            "13.5377, 15.6753, 18.0765, 21.7955, 25.1279, 30.5343, 37.1635, 45.8473, 60.3525, 77.9581, 107.6, 202.658", \
+            "15.7166, 18.3518, 21.3278, 25.8831, 29.8062, 35.8107, 42.7496, 51.5001, 65.8824, 83.3316, 112.835, 207.702", \
+            "17.4393, 20.4579, 23.8839, 29.1629, 33.6802, 40.4353, 47.949, 57.0655, 71.6233, 89.0562, 118.412, 212.672", \
+            "20.2053, 23.8283, 27.9172, 34.3016, 39.8341, 48.0893, 57.0162, 67.318, 82.8434, 100.675, 130.019, 223.132", \
+            "22.4046, 26.5416, 31.1501, 38.3687, 44.7024, 54.251, 64.5593, 76.2221, 93.1236, 111.757, 141.517, 234.213", \
+            "25.3369, 30.2541, 35.642, 44.0497, 51.5044, 62.9075, 75.331, 89.2834, 108.814, 129.274, 160.453, 254.052", \
+            "28.0126, 33.7568, 40.0164, 49.7387, 58.3929, 71.7552, 86.4553, 102.988, 125.731, 148.72, 182.323, 278.84"\
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "11.679, 15.3557, 20.1861, 28.7603, 37.2898, 52.1929, 71.3857, 97.0221, 139.721, 190.808, 275.742, 547.574", \
-            "12.3066, 15.788, 20.4399, 28.8315, 37.2685, 52.0939, 71.2441, 96.8612, 139.575, 190.728, 275.784, 547.499", \
-            "14.4689, 17.5997, 21.8586, 29.753, 37.8596, 52.2989, 71.1384, 96.5388, 139.174, 190.427, 275.727, 547.598", \
-            "19.6283, 22.6552, 26.5916, 33.7888, 41.2348, 54.7256, 72.6971, 97.3616, 139.351, 190.241, 275.226, 546.679", \
-            "24.4669, 27.7783, 31.7913, 38.7456, 45.805, 58.6161, 75.8497, 99.7539, 140.857, 191.087, 275.528, 546.744", \
-            "28.7086, 32.4294, 36.7369, 43.8077, 50.7522, 63.1925, 79.8853, 103.107, 143.253, 192.637, 276.244, 546.878", \
-            "35.8575, 40.3866, 45.512, 53.4261, 60.701, 73.1032, 89.2586, 111.5, 149.94, 197.542, 279.011, 546.877", \
-            "42.0037, 47.1671, 53.0955, 62.1426, 70.1353, 83.1076, 99.3102, 121.088, 158.323, 204.406, 283.717, 547.632", \
-            "51.7441, 57.7104, 64.7964, 75.7999, 85.2904, 99.8628, 116.906, 138.715, 174.911, 219.231, 295.605, 552.717", \
-            "63.4683, 70.3004, 78.6092, 91.7788, 103.084, 119.874, 138.47, 161.07, 197.145, 240.468, 314.692, 565.394"\
+            "11.6793, 15.3535, 20.1829, 28.7569, 37.2863, 52.1885, 71.3794, 97.0137, 139.712, 190.802, 275.74, 547.575", \
+            "12.3077, 15.7888, 20.4417, 28.835, 37.2727, 52.098, 71.2478, 96.8639, 139.576, 190.728, 275.784, 547.505", \
+            "14.4705, 17.6017, 21.8616, 29.7561, 37.8618, 52.3005, 71.141, 96.5431, 139.179, 190.43, 275.727, 547.599", \
+            "19.6305, 22.6584, 26.5953, 33.7901, 41.233, 54.7214, 72.6937, 97.361, 139.353, 190.244, 275.23, 546.683", \
+            "24.4701, 27.7833, 31.7973, 38.7495, 45.8059, 58.614, 75.8476, 99.7538, 140.86, 191.092, 275.535, 546.752", \
+            "28.7135, 32.4367, 36.7453, 43.8143, 50.7557, 63.1928, 79.8847, 103.108, 143.257, 192.645, 276.255, 546.887", \
+            "35.8653, 40.3974, 45.5233, 53.4343, 60.7056, 73.1039, 89.2582, 111.501, 149.946, 197.553, 279.026, 546.884", \
+            "42.0125, 47.1784, 53.1059, 62.1483, 70.1369, 83.1054, 99.3077, 121.088, 158.33, 204.419, 283.732, 547.63", \
+            "51.7522, 57.7192, 64.802, 75.7982, 85.2841, 99.8538, 116.899, 138.714, 174.918, 219.245, 295.62, 552.706", \
+            "63.4776, 70.3082, 78.6115, 91.7717, 103.071, 119.86, 138.461, 161.07, 197.158, 240.489, 314.716, 565.397"\
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
           values ( \
-            "8.39785, 11.0468, 14.508, 20.6565, 26.7955, 37.5354, 51.3347, 69.7193, 100.322, 136.976, 198.01, 393.877", \
-            "9.00287, 11.4872, 14.7871, 20.7613, 26.8103, 37.4732, 51.2327, 69.6193, 100.305, 137.102, 198.298, 393.86", \
-            "11.2858, 13.477, 16.4199, 21.9137, 27.6384, 37.9294, 51.4004, 69.5927, 100.205, 137.079, 198.452, 393.931", \
-            "16.1659, 18.3722, 21.1739, 26.1766, 31.3341, 40.7519, 53.3862, 70.7918, 100.557, 136.844, 197.767, 393.387", \
-            "20.5514, 23.0461, 26.0623, 31.1091, 36.0867, 45.0245, 57.0166, 73.654, 102.384, 137.791, 197.902, 393.225", \
-            "24.4954, 27.3124, 30.6417, 35.9826, 41.0262, 49.8086, 61.4114, 77.4553, 105.245, 139.743, 198.888, 393.399", \
-            "31.5457, 34.9216, 38.8812, 45.0411, 50.5482, 59.5852, 70.9903, 86.3854, 112.79, 145.68, 202.767, 394.236", \
-            "37.9558, 41.7615, 46.2569, 53.2625, 59.3974, 69.089, 80.8083, 96.1009, 121.722, 153.382, 208.55, 396.12", \
-            "48.3916, 52.8029, 58.0793, 66.4556, 73.76, 84.9555, 97.7959, 113.608, 138.775, 169.065, 221.64, 402.819", \
-            "60.9949, 66.1729, 72.3894, 82.3969, 91.1591, 104.378, 118.917, 135.838, 161.238, 190.718, 241.285, 416.523"\
+            "8.39758, 11.0489, 14.511, 20.6564, 26.7915, 37.5272, 51.3245, 69.71, 100.317, 136.978, 198.015, 393.876", \
+            "9.0025, 11.4883, 14.7898, 20.7642, 26.812, 37.4725, 51.2306, 69.6179, 100.307, 137.107, 198.304, 393.855", \
+            "11.2858, 13.4765, 16.4207, 21.9162, 27.6417, 37.9332, 51.405, 69.5986, 100.212, 137.085, 198.456, 393.934", \
+            "16.1671, 18.3713, 21.1734, 26.1782, 31.3372, 40.7563, 53.3914, 70.7975, 100.562, 136.846, 197.765, 393.39", \
+            "20.5538, 23.0462, 26.0629, 31.1116, 36.0905, 45.0286, 57.0202, 73.6566, 102.385, 137.79, 197.898, 393.226", \
+            "24.4984, 27.3134, 30.6431, 35.9853, 41.0294, 49.8114, 61.413, 77.4556, 105.244, 139.741, 198.886, 393.402", \
+            "31.549, 34.9233, 38.8829, 45.0427, 50.5494, 59.5852, 70.9892, 86.3838, 112.789, 145.679, 202.767, 394.24", \
+            "37.9588, 41.7626, 46.2573, 53.262, 59.3962, 69.0868, 80.8059, 96.0992, 121.721, 153.383, 208.553, 396.122", \
+            "48.3941, 52.8026, 58.0771, 66.4513, 73.755, 84.9507, 97.7924, 113.607, 138.777, 169.068, 221.644, 402.818", \
+            "60.9986, 66.1724, 72.3859, 82.3905, 91.1519, 104.371, 118.913, 135.839, 161.243, 190.725, 241.292, 416.525"\
           );
         }
       }
@@ -278,64 +272,68 @@ library (cornerwatch_L_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+        cell_rise (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "9.01242, 11.9462, 14.8197, 17.6597, 22.6165, 28.9977, 37.5, 51.61, 68.4866, 96.6582, 188.159", \
-            "10.2653, 13.1591, 16.0359, 18.8997, 23.905, 30.3302, 38.8597, 52.9771, 69.8346, 97.9461, 189.261", \
-            "12.9048, 15.8269, 18.6653, 21.4866, 26.4423, 32.8454, 41.3745, 55.5024, 72.3671, 100.476, 191.751", \
-            "17.2076, 20.8393, 24.0635, 27.0982, 32.2089, 38.6413, 47.1322, 61.1949, 78.0326, 106.154, 197.21", \
-            "23.165, 28.1289, 32.4533, 36.3439, 42.477, 49.6695, 58.6942, 73.1299, 90.0549, 117.948, 207.077", \
-            "27.2786, 33.0785, 38.1306, 42.6586, 49.7085, 57.7864, 67.6421, 82.9048, 100.275, 128.236, 215.921", \
-            "31.8886, 38.515, 44.2635, 49.4361, 57.5041, 66.6901, 77.7224, 94.3392, 112.622, 141.138, 228.109", \
-            "38.1362, 45.7468, 52.3185, 58.2828, 67.6724, 78.395, 91.1815, 110.022, 130.038, 160.055, 247.825", \
-            "45.1509, 53.7986, 61.2633, 68.0867, 78.9205, 91.3472, 106.114, 127.569, 149.806, 182.116, 272.564"\
+            "9.01175, 11.9534, 14.8365, 17.6779, 23.3338, 29.0008, 37.5196, 51.7141, 68.7255, 97.04, 187.647", \
+            "10.2196, 13.1913, 16.0467, 18.8781, 24.5521, 30.2451, 38.7837, 52.9685, 69.9343, 98.1551, 188.583", \
+            "12.7376, 15.8532, 18.6869, 21.4873, 27.142, 32.8392, 41.3802, 55.5443, 72.4734, 100.672, 191.483", \
+            "16.9569, 20.7774, 24.0275, 27.0617, 32.9088, 38.6406, 47.1389, 61.1883, 78.0084, 106.116, 196.914", \
+            "20.2543, 24.7495, 28.5485, 31.982, 38.3062, 44.2788, 52.9432, 67.0677, 83.8629, 111.838, 201.932", \
+            "23.0472, 28.0906, 32.3723, 36.2012, 43.0908, 49.4282, 58.4321, 72.8399, 89.7469, 117.656, 206.887", \
+            "27.816, 33.7312, 38.7828, 43.2889, 51.2901, 58.481, 68.4209, 83.7858, 101.242, 129.319, 217.228", \
+            "31.9242, 38.5407, 44.2001, 49.2621, 58.2697, 66.3312, 77.3278, 93.8987, 112.17, 140.769, 228.197", \
+            "38.1527, 45.7711, 52.3066, 58.1862, 68.7482, 78.238, 91.0646, 109.869, 129.817, 159.835, 247.947", \
+            "45.101, 53.8028, 61.313, 68.1118, 80.4255, 91.5335, 106.467, 127.948, 150.072, 182.243, 272.665"\
           );
         }
-        cell_fall (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+        cell_fall (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.86793, 10.4984, 13.0869, 15.6558, 20.1412, 25.9161, 33.6154, 46.397, 61.6796, 87.1681, 169.849", \
-            "8.72345, 11.4053, 13.965, 16.5293, 21.0413, 26.849, 34.5669, 47.3585, 62.654, 88.1793, 171.003", \
-            "10.1645, 13.0749, 15.6741, 18.2389, 22.7459, 28.5534, 36.2633, 49.0186, 64.2587, 89.7012, 172.391", \
-            "12.1219, 15.6127, 18.6285, 21.4677, 26.2382, 32.1871, 39.9592, 52.7343, 67.9787, 93.4233, 175.851", \
-            "14.3976, 18.9391, 22.7696, 26.2781, 31.9042, 38.5498, 46.8737, 60.1314, 75.6223, 101.098, 182.384", \
-            "15.4184, 20.8203, 25.2641, 29.2801, 35.6268, 42.9649, 51.9374, 65.8637, 81.7675, 107.431, 187.929", \
-            "16.0551, 22.4473, 27.6074, 32.2128, 39.4167, 47.6304, 57.4928, 72.4446, 89.1035, 115.366, 195.805", \
-            "16.2943, 23.9145, 30.0448, 35.4645, 43.8657, 53.3424, 64.567, 81.2341, 99.3303, 127.068, 209.037", \
-            "16.0292, 24.8035, 31.9284, 38.2076, 47.9005, 58.7849, 71.591, 90.3599, 110.353, 140.285, 225.506"\
+            "7.87135, 10.5107, 13.1038, 15.6654, 20.7768, 25.9092, 33.63, 46.4812, 61.8516, 87.3994, 169.327", \
+            "8.7315, 11.3766, 13.9417, 16.493, 21.6178, 26.7699, 34.5044, 47.3474, 62.6849, 88.1698, 170.03", \
+            "10.2437, 13.0758, 15.6939, 18.2557, 23.3619, 28.4938, 36.2102, 49.0258, 64.3286, 89.793, 171.991", \
+            "12.2064, 15.6428, 18.6658, 21.4998, 26.8931, 32.134, 39.888, 52.6784, 67.9419, 93.3912, 175.702", \
+            "13.449, 17.451, 20.9013, 24.0838, 29.97, 35.5062, 43.5009, 56.4593, 71.7789, 97.1915, 178.987", \
+            "14.3284, 18.8488, 22.6866, 26.1984, 32.5957, 38.4852, 46.8203, 60.0779, 75.5415, 100.953, 182.083", \
+            "15.4397, 20.8985, 25.4292, 29.5315, 36.8976, 43.5252, 52.6554, 66.7217, 82.6766, 108.314, 188.552", \
+            "16.0109, 22.2724, 27.4208, 32.0511, 40.3113, 47.6642, 57.6368, 72.6546, 89.2915, 115.463, 195.673", \
+            "16.32, 23.6885, 29.7638, 35.2005, 44.8532, 53.3799, 64.7877, 81.5576, 99.6072, 127.187, 208.835", \
+            "16.1644, 24.5681, 31.5792, 37.8504, 48.974, 58.7804, 71.8211, 90.7171, 110.633, 140.327, 225.107"\
           );
         }
-        rise_transition (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+        rise_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "13.1844, 19.5308, 25.9139, 32.3148, 43.5225, 57.8936, 76.9834, 108.731, 146.856, 210.589, 415.346", \
-            "13.4812, 19.6959, 25.9789, 32.317, 43.4714, 57.8325, 76.9558, 108.778, 146.951, 210.604, 414.218", \
-            "15.5007, 21.2078, 27.0873, 33.1361, 43.9583, 58.0808, 77.0678, 108.881, 147.131, 210.767, 413.362", \
-            "20.4168, 25.7707, 31.166, 36.7205, 46.7695, 60.102, 78.3368, 109.444, 147.389, 211.101, 415.134", \
-            "29.3875, 35.7878, 41.3449, 46.6162, 55.7763, 67.8216, 84.4772, 113.484, 149.665, 211.769, 415.802", \
-            "35.954, 43.4557, 49.693, 55.3182, 64.6123, 76.3728, 92.3434, 120.031, 154.719, 214.835, 415.621", \
-            "43.3808, 51.8554, 58.9978, 65.3713, 75.5293, 87.7546, 103.67, 130.512, 163.849, 221.82, 417.758", \
-            "53.7404, 63.0481, 71.316, 78.8917, 90.8574, 104.615, 121.415, 148.107, 180.333, 236.096, 425.655", \
-            "65.9558, 75.9887, 85.3831, 94.2606, 108.362, 124.172, 142.511, 169.913, 201.748, 256.058, 439.827"\
+            "13.1891, 19.5293, 25.9219, 32.3174, 45.089, 57.8206, 76.8753, 108.645, 146.882, 210.813, 414.911", \
+            "13.497, 19.6727, 25.9784, 32.3249, 45.053, 57.7788, 76.8611, 108.71, 147.031, 211.004, 414.504", \
+            "15.5898, 21.2047, 27.1006, 33.1628, 45.5395, 58.0721, 77.0185, 108.838, 147.226, 211.26, 414.44", \
+            "20.6469, 25.8604, 31.2296, 36.7736, 48.2754, 60.1376, 78.3521, 109.423, 147.367, 211.219, 415.593", \
+            "25.3425, 30.9854, 36.3213, 41.6212, 52.4854, 63.7283, 81.1429, 111.188, 148.281, 211.351, 415.908", \
+            "29.5156, 35.8438, 41.4401, 46.7428, 57.3174, 68.162, 84.9728, 114.108, 150.288, 212.247, 415.559", \
+            "36.8356, 44.4048, 50.8196, 56.561, 67.3554, 78.0055, 94.2308, 122.135, 156.786, 216.482, 415.552", \
+            "43.3854, 51.864, 59.15, 65.5756, 77.1653, 88.1083, 104.292, 131.564, 165.143, 223.008, 417.743", \
+            "53.8807, 63.5496, 72.2133, 79.8945, 93.2409, 105.115, 121.783, 148.721, 181.211, 236.942, 425.638", \
+            "66.3803, 77.3535, 87.4799, 96.5261, 111.922, 125.03, 142.584, 169.732, 201.675, 255.961, 439.25"\
           );
         }
-        fall_transition (delay_template_9x11) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
+        fall_transition (delay_template_10x11) {
+          index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
+          index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.2059, 15.7029, 21.1898, 26.6771, 36.3044, 48.687, 65.1573, 92.5465, 125.418, 180.322, 356.963", \
-            "10.4332, 15.8018, 21.2529, 26.7072, 36.2829, 48.6318, 65.1022, 92.5368, 125.471, 180.413, 356.523", \
-            "11.9393, 16.9306, 22.1208, 27.3865, 36.7222, 48.8765, 65.2307, 92.6664, 125.679, 180.619, 356.065", \
-            "15.7301, 20.5149, 25.3211, 30.2219, 39.0061, 50.5894, 66.3867, 93.2796, 126.009, 180.823, 356.617", \
-            "23.0343, 28.1724, 33.0018, 37.7195, 45.9493, 56.6955, 71.4467, 96.9472, 128.472, 182.052, 357.083", \
-            "29.0894, 34.5954, 39.6715, 44.5215, 52.7637, 63.2962, 77.6174, 102.323, 132.896, 185.065, 357.396", \
-            "36.4358, 42.3106, 47.7345, 52.8867, 61.4697, 72.1498, 86.3778, 110.563, 140.245, 190.847, 359.365", \
-            "47.112, 53.4188, 59.3747, 65.0672, 74.4074, 85.66, 100.165, 124.099, 152.94, 201.848, 365.565", \
-            "60.1078, 66.8685, 73.4659, 79.8071, 90.0853, 102.11, 117.089, 141.032, 169.333, 217.009, 376.583"\
+            "10.2052, 15.6952, 21.1801, 26.6718, 37.6618, 48.6355, 65.0744, 92.4893, 125.464, 180.543, 356.584", \
+            "10.4073, 15.8602, 21.2884, 26.7545, 37.7331, 48.704, 65.1368, 92.5531, 125.551, 180.652, 356.234", \
+            "11.7475, 16.94, 22.1086, 27.3847, 38.1448, 48.9964, 65.3196, 92.6587, 125.652, 180.775, 356.315", \
+            "15.4279, 20.3849, 25.2003, 30.1044, 40.2478, 50.6469, 66.4791, 93.2905, 125.93, 180.814, 356.809", \
+            "19.286, 24.3103, 29.0614, 33.8089, 43.5348, 53.5164, 68.803, 94.8974, 126.911, 181.153, 356.868", \
+            "23.0053, 28.2143, 33.0526, 37.7983, 47.3473, 57.0631, 71.934, 97.3891, 128.742, 182.143, 356.771", \
+            "29.9635, 35.6534, 40.8322, 45.7763, 55.3886, 64.9273, 79.3598, 103.932, 134.18, 185.927, 357.547", \
+            "36.4446, 42.6228, 48.1907, 53.4267, 63.3538, 72.9743, 87.2973, 111.377, 140.826, 191.216, 359.879", \
+            "47.089, 54.023, 60.2269, 65.9928, 76.6279, 86.6094, 101.068, 124.766, 153.317, 202.013, 366.385", \
+            "60.0504, 67.8252, 74.7296, 81.0893, 92.5766, 103.058, 117.83, 141.398, 169.329, 216.703, 376.91"\
           );
         }
       }
@@ -347,64 +345,64 @@ library (cornerwatch_L_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "8.21975, 11.2705, 14.2018, 17.0845, 22.1108, 28.5611, 37.118, 51.2916, 68.2534, 96.5367, 187.238", \
-            "9.471, 12.5574, 15.4284, 18.2667, 23.2669, 29.7282, 38.3229, 52.5727, 69.6081, 97.925, 188.367", \
-            "11.9087, 15.2431, 18.0989, 20.8734, 25.7919, 32.2266, 40.8423, 55.1376, 72.1995, 100.548, 191.401", \
-            "15.6081, 19.8204, 23.1883, 26.2035, 31.2429, 37.6714, 46.2254, 60.3961, 77.3293, 105.597, 196.978", \
-            "18.3007, 23.2813, 27.3164, 30.822, 36.3836, 43.1282, 51.8312, 66.0004, 82.8165, 110.894, 202.053", \
-            "20.5467, 26.1167, 30.7259, 34.7346, 40.9586, 48.2334, 57.3175, 71.7251, 88.5569, 116.479, 207.085", \
-            "23.9587, 30.3408, 35.7331, 40.4911, 47.851, 56.2238, 66.2782, 81.5246, 98.704, 126.597, 216.228", \
-            "27.7588, 35.0057, 41.1543, 46.6571, 55.2706, 65.0428, 76.5245, 93.2387, 111.259, 139.558, 228.575", \
-            "32.7737, 41.1562, 48.2459, 54.6585, 64.8651, 76.5592, 90.1796, 109.365, 129.08, 158.656, 248.118", \
-            "38.1604, 47.7859, 55.9371, 63.3498, 75.263, 89.0263, 105.032, 127.197, 149.238, 180.982, 272.482"\
+            "8.20004, 11.2557, 14.1915, 17.0799, 22.1203, 28.5891, 37.1637, 51.3514, 68.3161, 96.5916, 187.274", \
+            "9.48284, 12.5372, 15.4146, 18.2632, 23.2785, 29.7515, 38.3533, 52.6056, 69.6375, 97.9434, 188.379", \
+            "11.9218, 15.2187, 18.0839, 20.8617, 25.7785, 32.2122, 40.8299, 55.1248, 72.1804, 100.525, 191.482", \
+            "15.6023, 19.8075, 23.1858, 26.1959, 31.2252, 37.6575, 46.2209, 60.3821, 77.2838, 105.528, 197.073", \
+            "18.2929, 23.2752, 27.3178, 30.8165, 36.3665, 43.1117, 51.8144, 65.9536, 82.7268, 110.797, 202.132", \
+            "20.5412, 26.1122, 30.7258, 34.7278, 40.9392, 48.2066, 57.2737, 71.6292, 88.4192, 116.375, 207.193", \
+            "23.9562, 30.3396, 35.7344, 40.4876, 47.835, 56.1891, 66.201, 81.3627, 98.507, 126.506, 216.399", \
+            "27.757, 35.0124, 41.1632, 46.6621, 55.265, 65.0144, 76.4385, 93.0475, 111.043, 139.499, 228.748", \
+            "32.7719, 41.1713, 48.2579, 54.6628, 64.8599, 76.5356, 90.1024, 109.199, 128.917, 158.664, 248.166", \
+            "38.159, 47.8001, 55.9349, 63.3303, 75.2297, 88.9811, 104.956, 127.087, 149.17, 181.054, 272.305"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.60715, 10.3256, 12.9402, 15.5105, 20.0061, 25.8059, 33.5312, 46.3475, 61.6733, 87.2002, 169.359", \
-            "8.73253, 11.4955, 14.0823, 16.6316, 21.114, 26.9131, 34.6487, 47.504, 62.8796, 88.4253, 170.298", \
-            "10.7707, 13.8271, 16.4646, 19.0068, 23.4618, 29.2455, 36.981, 49.849, 65.2433, 90.8372, 173.092", \
-            "13.5595, 17.565, 20.8088, 23.7053, 28.4483, 34.3372, 42.046, 54.7628, 69.9931, 95.4803, 178.136", \
-            "15.3681, 20.1612, 24.0908, 27.525, 32.8943, 39.2084, 47.155, 59.9402, 75.0879, 100.403, 182.687", \
-            "16.7509, 22.1388, 26.6252, 30.5641, 36.6335, 43.5475, 51.9654, 65.1074, 80.3637, 105.597, 187.224", \
-            "18.6327, 24.8602, 30.1, 34.7617, 41.9569, 50.012, 59.5093, 73.7029, 89.5163, 114.914, 195.534", \
-            "20.3975, 27.5588, 33.5657, 38.947, 47.3385, 56.7619, 67.7322, 83.5901, 100.501, 126.603, 206.868", \
-            "22.2416, 30.6287, 37.6366, 43.9108, 53.7864, 65.0041, 78.0594, 96.5191, 115.421, 143.28, 224.855", \
-            "23.8026, 33.4044, 41.4845, 48.7078, 60.1227, 73.1988, 88.4782, 109.915, 131.385, 161.985, 247.087"\
+            "7.59593, 10.3151, 12.9333, 15.509, 20.018, 25.8344, 33.5744, 46.4023, 61.7333, 87.2627, 169.397", \
+            "8.74648, 11.4916, 14.0826, 16.6353, 21.1203, 26.921, 34.6609, 47.5286, 62.9192, 88.48, 170.344", \
+            "10.7758, 13.8126, 16.4541, 18.9909, 23.4328, 29.2099, 36.9488, 49.8286, 65.2351, 90.8497, 173.193", \
+            "13.548, 17.553, 20.8002, 23.6871, 28.4252, 34.335, 42.0696, 54.783, 69.9787, 95.4418, 178.256", \
+            "15.3588, 20.1595, 24.0943, 27.5226, 32.8951, 39.2343, 47.1979, 59.9483, 75.0345, 100.329, 182.826", \
+            "16.7473, 22.1404, 26.6307, 30.5661, 36.6408, 43.5717, 51.9842, 65.0586, 80.2488, 105.51, 187.459", \
+            "18.6345, 24.8563, 30.097, 34.7589, 41.9627, 50.0214, 59.4789, 73.5593, 89.3131, 114.837, 195.963", \
+            "20.4, 27.5439, 33.5515, 38.9395, 47.348, 56.7715, 67.6828, 83.4015, 100.267, 126.572, 207.391", \
+            "22.2456, 30.6061, 37.6153, 43.9014, 53.8022, 65.0265, 78.0321, 96.3813, 115.275, 143.346, 225.187", \
+            "23.8093, 33.3793, 41.4553, 48.6848, 60.1182, 73.2067, 88.4699, 109.873, 131.375, 162.089, 246.822"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "11.1624, 17.5426, 23.9832, 30.3787, 41.4999, 55.7533, 74.7876, 106.688, 145.193, 209.491, 412.747", \
-            "11.4775, 17.5257, 23.8515, 30.2137, 41.3457, 55.6533, 74.7741, 106.805, 145.409, 209.717, 412.713", \
-            "13.6842, 19.0456, 24.9206, 30.9999, 41.84, 55.941, 74.901, 106.762, 145.214, 209.382, 413.262", \
-            "18.7794, 23.8554, 29.1641, 34.6842, 44.7019, 58.005, 76.2075, 107.239, 145.068, 208.718, 414.073", \
-            "23.259, 28.9127, 34.2533, 39.5568, 49.0401, 61.6653, 79.0964, 109.122, 146.07, 208.812, 414.305", \
-            "27.2159, 33.6841, 39.3644, 44.7006, 53.95, 66.1288, 82.9484, 112.049, 148.074, 209.719, 414.244", \
-            "33.4472, 41.2002, 47.6648, 53.366, 62.7182, 74.5983, 90.7632, 118.635, 153.26, 213.002, 414.429", \
-            "40.7309, 49.6326, 57.0505, 63.4537, 73.5129, 85.6676, 101.64, 128.654, 162.016, 219.74, 416.43", \
-            "50.9575, 61.0301, 69.7046, 77.3127, 89.022, 102.412, 119.003, 145.789, 178.107, 233.669, 423.568", \
-            "62.8209, 74.1136, 84.2285, 93.3232, 107.292, 122.691, 140.723, 168.184, 200.112, 254.104, 437.294"\
+            "11.1555, 17.5447, 23.9884, 30.3824, 41.498, 55.7451, 74.7752, 106.677, 145.19, 209.498, 412.719", \
+            "11.4795, 17.5182, 23.8434, 30.2045, 41.333, 55.6365, 74.7567, 106.798, 145.418, 209.746, 412.74", \
+            "13.6842, 19.0557, 24.9503, 31.042, 41.8871, 55.9782, 74.9206, 106.76, 145.194, 209.331, 413.168", \
+            "18.7813, 23.8855, 29.2122, 34.7317, 44.7237, 57.9846, 76.1485, 107.16, 144.994, 208.662, 414.018", \
+            "23.2636, 28.9359, 34.2739, 39.553, 48.9769, 61.5397, 78.9328, 108.972, 145.981, 208.83, 414.342", \
+            "27.2213, 33.6957, 39.3663, 44.6747, 53.8627, 65.9798, 82.7653, 111.889, 147.991, 209.754, 414.193", \
+            "33.4467, 41.1901, 47.6539, 53.3475, 62.6742, 74.5221, 90.6654, 118.548, 153.216, 213.007, 414.13", \
+            "40.7218, 49.6032, 57.0301, 63.447, 73.5268, 85.6985, 101.679, 128.691, 162.042, 219.721, 416.016", \
+            "50.9553, 61.003, 69.6692, 77.2791, 89.0215, 102.476, 119.123, 145.917, 178.183, 233.637, 423.325", \
+            "62.8434, 74.1114, 84.1643, 93.2006, 107.142, 122.596, 140.709, 168.203, 200.083, 253.995, 437.416"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "10.1912, 15.724, 21.2474, 26.7392, 36.3224, 48.6383, 65.0835, 92.5867, 125.707, 180.955, 356.539", \
-            "10.6202, 15.8658, 21.227, 26.6393, 36.1833, 48.5176, 65.0169, 92.6153, 125.816, 181.064, 356.15", \
-            "12.8418, 17.6348, 22.5718, 27.66, 36.8243, 48.8759, 65.1724, 92.6161, 125.747, 181.003, 356.888", \
-            "17.5661, 22.4013, 27.0397, 31.7084, 40.1232, 51.3577, 66.8276, 93.3339, 125.772, 180.516, 357.652", \
-            "21.6958, 27.0106, 31.8264, 36.4619, 44.5888, 55.316, 70.1036, 95.6282, 127.163, 180.951, 357.646", \
-            "25.4785, 31.3057, 36.4404, 41.217, 49.3446, 59.853, 74.2167, 98.9866, 129.698, 182.411, 357.503", \
-            "31.7121, 38.2839, 43.9889, 49.1425, 57.5937, 68.1343, 82.2116, 106.187, 135.81, 186.793, 357.991", \
-            "39.2595, 46.5551, 52.8895, 58.5733, 67.6987, 78.7025, 92.9369, 116.573, 145.352, 194.636, 360.83", \
-            "50.0871, 58.3103, 65.5149, 72.0278, 82.3988, 94.5221, 109.555, 133.441, 161.658, 209.277, 369.333", \
-            "62.8421, 72.1716, 80.476, 88.0392, 100.033, 113.729, 130.057, 154.788, 182.949, 229.524, 384.399"\
+            "10.1979, 15.727, 21.2534, 26.747, 36.3301, 48.6418, 65.0822, 92.5876, 125.718, 180.978, 356.55", \
+            "10.6316, 15.8369, 21.1932, 26.6057, 36.1469, 48.473, 64.9694, 92.5917, 125.832, 181.115, 356.243", \
+            "12.8525, 17.6475, 22.6219, 27.7336, 36.9007, 48.9235, 65.1855, 92.6123, 125.744, 180.986, 356.995", \
+            "17.5739, 22.4475, 27.1285, 31.8005, 40.1658, 51.3229, 66.7331, 93.2126, 125.643, 180.381, 357.752", \
+            "21.7087, 27.0407, 31.859, 36.4516, 44.4671, 55.0879, 69.8226, 95.3576, 126.934, 180.791, 357.718", \
+            "25.4959, 31.3187, 36.4385, 41.1611, 49.1662, 59.5635, 73.8745, 98.6634, 129.441, 182.276, 357.545", \
+            "31.7275, 38.2805, 43.9799, 49.1053, 57.479, 67.9349, 81.956, 105.928, 135.615, 186.756, 358.035", \
+            "39.2681, 46.5484, 52.895, 58.5825, 67.6904, 78.6571, 92.8463, 116.452, 145.276, 194.718, 360.917", \
+            "50.1068, 58.3254, 65.5328, 72.0457, 82.4208, 94.5506, 109.569, 133.428, 161.674, 209.427, 369.412", \
+            "62.898, 72.2307, 80.4881, 87.9988, 99.9467, 113.643, 129.977, 154.704, 182.893, 229.561, 384.276"\
           );
         }
       }

@@ -34,17 +34,11 @@ library (cornerwatch_R_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
-  lu_table_template (delay_template_10x11) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-    index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
-  }
   lu_table_template (delay_template_10x12) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
-    index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
+    index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
+    index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
   }
   cell (BUFx2_ASAP7_75t_R) {
     area : 0.0729;
@@ -78,64 +72,64 @@ library (cornerwatch_R_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0507, 15.4002, 19.5527, 27.484, 43.0992, 73.8571, 136.021", \
-            "14.4667, 16.8507, 20.9666, 28.7906, 44.3186, 75.129, 137.478", \
-            "17.1157, 19.5255, 23.6592, 31.5025, 47.0507, 77.9068, 140.237", \
-            "21.3558, 23.8342, 28.0166, 35.8929, 51.4805, 82.3891, 144.582", \
-            "24.6165, 27.1544, 31.3708, 39.2441, 54.8328, 85.7769, 147.892", \
-            "27.2843, 29.8727, 34.1222, 41.9877, 57.5603, 88.5143, 150.577", \
-            "31.0848, 33.751, 38.0656, 45.9312, 61.4706, 92.4058, 154.38", \
-            "34.9972, 37.7512, 42.1581, 50.0505, 65.5641, 96.4585, 158.316", \
-            "39.8664, 42.7312, 47.2782, 55.2471, 70.7636, 101.617, 163.322", \
-            "44.9114, 47.8769, 52.5752, 60.6656, 76.2386, 107.103, 168.71"\
+            "13.0502, 15.4004, 19.5564, 27.5013, 43.1397, 73.9196, 136.079", \
+            "14.4655, 16.8488, 20.9642, 28.7943, 44.336, 75.1599, 137.498", \
+            "17.1162, 19.5257, 23.6574, 31.5012, 47.0564, 77.92, 140.239", \
+            "21.3564, 23.8357, 28.0171, 35.8916, 51.4814, 82.3926, 144.577", \
+            "24.6168, 27.1558, 31.3718, 39.2433, 54.8326, 85.7776, 147.887", \
+            "27.2844, 29.874, 34.1232, 41.9871, 57.5598, 88.5143, 150.573", \
+            "31.085, 33.7524, 38.0667, 45.9309, 61.4702, 92.4059, 154.379", \
+            "34.9974, 37.7524, 42.1592, 50.0505, 65.5642, 96.459, 158.316", \
+            "39.8666, 42.7322, 47.2794, 55.2475, 70.7644, 101.617, 163.323", \
+            "44.9113, 47.8774, 52.5761, 60.6663, 76.2399, 107.104, 168.711"\
           );
         }
         cell_fall (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.5853, 15.8669, 19.7368, 26.9415, 40.9317, 68.366, 124.249", \
-            "15.0592, 17.3681, 21.2146, 28.3272, 42.2279, 69.7145, 125.836", \
-            "17.9442, 20.283, 24.1563, 31.2918, 45.2191, 72.7649, 128.859", \
-            "22.8934, 25.3591, 29.2949, 36.4364, 50.3872, 77.9963, 133.904", \
-            "26.8223, 29.3985, 33.4038, 40.5524, 54.5073, 82.1705, 137.98", \
-            "30.1055, 32.7636, 36.8438, 44.0216, 57.9793, 85.6679, 141.405", \
-            "34.9396, 37.6993, 41.9091, 49.1702, 63.1378, 90.8173, 146.414", \
-            "40.1758, 43.0265, 47.3866, 54.772, 68.7616, 96.3921, 151.787", \
-            "47.114, 50.0671, 54.6165, 62.1802, 76.222, 103.793, 158.932", \
-            "54.7836, 57.8308, 62.555, 70.3008, 84.4386, 112.026, 167.019"\
+            "13.5856, 15.867, 19.7399, 26.9563, 40.9677, 68.4283, 124.322", \
+            "15.0581, 17.3666, 21.2127, 28.3306, 42.2434, 69.7441, 125.861", \
+            "17.9453, 20.2826, 24.1536, 31.2903, 45.2254, 72.7782, 128.858", \
+            "22.8966, 25.3618, 29.2954, 36.4353, 50.3892, 78, 133.892", \
+            "26.8258, 29.4019, 33.4051, 40.5516, 54.5077, 82.1715, 137.97", \
+            "30.1083, 32.7666, 36.8449, 44.0206, 57.979, 85.6685, 141.399", \
+            "34.9409, 37.7009, 41.9095, 49.1689, 63.1372, 90.8185, 146.413", \
+            "40.1759, 43.0268, 47.3865, 54.771, 68.7614, 96.3938, 151.79", \
+            "47.1139, 50.0669, 54.6167, 62.1805, 76.2229, 103.794, 158.935", \
+            "54.7849, 57.831, 62.556, 70.3026, 84.4412, 112.028, 167.021"\
           );
         }
         rise_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.72849, 11.8169, 20.2972, 37.3838, 71.8951, 141.751, 281.546", \
-            "7.77648, 11.8084, 20.2294, 37.31, 71.8852, 141.738, 281.167", \
-            "7.97365, 11.9412, 20.3133, 37.3978, 71.9773, 141.718, 280.86", \
-            "8.54191, 12.4252, 20.6385, 37.5734, 72.0535, 141.735, 280.939", \
-            "9.14377, 12.9642, 21.0143, 37.7545, 72.0993, 141.756, 281.127", \
-            "9.727, 13.4955, 21.4017, 37.9544, 72.1585, 141.775, 281.267", \
-            "10.683, 14.3762, 22.0754, 38.3405, 72.3087, 141.815, 281.402", \
-            "11.8006, 15.4133, 22.9084, 38.8772, 72.575, 141.898, 281.463", \
-            "13.3426, 16.8496, 24.1144, 39.7443, 73.0963, 142.11, 281.502", \
-            "15.0675, 18.4592, 25.5179, 40.8535, 73.8686, 142.514, 281.612"\
+            "7.72823, 11.8164, 20.2974, 37.3904, 71.9044, 141.745, 281.57", \
+            "7.77626, 11.8068, 20.2287, 37.3155, 71.8965, 141.741, 281.195", \
+            "7.97398, 11.9408, 20.3138, 37.4017, 71.9854, 141.726, 280.892", \
+            "8.54181, 12.4253, 20.6393, 37.5743, 72.0546, 141.737, 280.964", \
+            "9.14342, 12.9642, 21.0151, 37.754, 72.0976, 141.755, 281.146", \
+            "9.72678, 13.4956, 21.4026, 37.9535, 72.1561, 141.774, 281.284", \
+            "10.6834, 14.3765, 22.0765, 38.34, 72.3067, 141.815, 281.415", \
+            "11.8018, 15.4139, 22.9099, 38.8774, 72.5743, 141.898, 281.475", \
+            "13.3447, 16.8504, 24.1159, 39.7454, 73.0972, 142.112, 281.512", \
+            "15.0701, 18.4595, 25.5187, 40.8544, 73.87, 142.517, 281.617"\
           );
         }
         fall_transition (delay_template_10x7) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.15523, 10.6257, 17.6495, 31.8923, 60.7164, 118.968, 236.457", \
-            "7.16309, 10.5942, 17.5825, 31.8059, 60.6652, 118.948, 236.166", \
-            "7.30893, 10.6947, 17.67, 31.8903, 60.7248, 118.936, 235.897", \
-            "7.9503, 11.2863, 18.1119, 32.1406, 60.8142, 118.965, 235.964", \
-            "8.65645, 11.966, 18.6389, 32.4588, 60.9564, 119.024, 236.12", \
-            "9.32356, 12.6167, 19.166, 32.8045, 61.1391, 119.1, 236.23", \
-            "10.3792, 13.654, 20.0438, 33.4227, 61.5038, 119.25, 236.322", \
-            "11.5727, 14.8294, 21.0798, 34.2042, 62.0095, 119.473, 236.347", \
-            "13.1824, 16.4088, 22.5174, 35.3635, 62.8284, 119.881, 236.357", \
-            "14.9625, 18.1413, 24.1324, 36.7519, 63.8973, 120.506, 236.464"\
+            "7.15435, 10.6259, 17.6491, 31.8882, 60.7065, 118.953, 236.439", \
+            "7.16218, 10.5936, 17.5816, 31.8028, 60.6626, 118.948, 236.158", \
+            "7.30897, 10.6951, 17.6697, 31.8876, 60.7265, 118.945, 235.895", \
+            "7.95036, 11.2869, 18.113, 32.1404, 60.8178, 118.972, 235.964", \
+            "8.65616, 11.966, 18.64, 32.4591, 60.9585, 119.027, 236.119", \
+            "9.32318, 12.6163, 19.1669, 32.8044, 61.1389, 119.098, 236.229", \
+            "10.379, 13.653, 20.044, 33.4219, 61.5008, 119.245, 236.32", \
+            "11.5728, 14.8277, 21.0793, 34.203, 62.0048, 119.464, 236.345", \
+            "13.1827, 16.4061, 22.5163, 35.3628, 62.8237, 119.871, 236.355", \
+            "14.9627, 18.1377, 24.1309, 36.752, 63.8939, 120.497, 236.464"\
           );
         }
       }
@@ -169,68 +163,68 @@ library (cornerwatch_R_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x11) {
+        cell_rise (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.93963, 6.92547, 8.88708, 10.8339, 14.2282, 18.5771, 24.3455, 33.8938, 45.3, 64.2925, 125.731", \
-            "6.35659, 8.46366, 10.4463, 12.3892, 15.7532, 20.0544, 25.7779, 35.306, 46.7418, 65.8573, 127.897", \
-            "8.59003, 11.1807, 13.3866, 15.4306, 18.8476, 23.139, 28.8288, 38.3345, 49.8013, 69.0355, 131.392", \
-            "11.7061, 15.4404, 18.3786, 20.8806, 24.7247, 29.2241, 34.9689, 44.443, 55.8818, 75.1165, 137.107", \
-            "14.044, 18.7069, 22.3483, 25.3827, 29.8613, 34.8259, 40.875, 50.5267, 62.0031, 81.1962, 142.651", \
-            "15.9951, 21.3731, 25.6009, 29.1313, 34.2866, 39.8407, 46.3622, 56.3928, 68.0404, 87.2913, 148.411", \
-            "18.8645, 25.1889, 30.2309, 34.5098, 40.8015, 47.4819, 55.0375, 66.0588, 78.2846, 97.9117, 158.998", \
-            "21.9592, 29.2217, 35.0925, 40.17, 47.7643, 55.864, 64.867, 77.4616, 90.7518, 111.238, 173.071", \
-            "26.0743, 34.5358, 41.4855, 47.5978, 56.9114, 66.9841, 78.1481, 93.3139, 108.536, 130.807, 194.903", \
-            "30.7067, 40.4934, 48.6599, 55.9047, 67.0674, 79.2905, 92.8992, 111.161, 128.914, 153.794, 221.836"\
+            "4.93697, 6.92484, 8.88484, 10.8329, 14.2348, 18.5982, 24.3876, 33.9661, 45.3961, 64.4072, 87.2917, 125.859", \
+            "6.36373, 8.46923, 10.4444, 12.3833, 15.7497, 20.0632, 25.806, 35.3584, 46.8093, 65.9326, 89.0269, 127.983", \
+            "8.59828, 11.1817, 13.3701, 15.3995, 18.8062, 23.1052, 28.8156, 38.3472, 49.8267, 69.0666, 92.3255, 131.458", \
+            "11.7062, 15.432, 18.3499, 20.8308, 24.6527, 29.1514, 34.916, 44.4211, 55.8771, 75.1228, 98.3488, 137.167", \
+            "14.0442, 18.7036, 22.3318, 25.3493, 29.8066, 34.7666, 40.8295, 50.5049, 61.9924, 81.1902, 104.28, 142.69", \
+            "15.9969, 21.3752, 25.5975, 29.1173, 34.2565, 39.8056, 46.3366, 56.3837, 68.0362, 87.287, 110.307, 148.441", \
+            "18.8666, 25.1915, 30.2372, 34.5148, 40.8005, 47.4801, 55.0442, 66.079, 78.3118, 97.9519, 121.08, 159.066", \
+            "21.9586, 29.2155, 35.0956, 40.18, 47.7796, 55.8863, 64.9028, 77.5204, 90.8397, 111.385, 134.994, 173.267", \
+            "26.0709, 34.5175, 41.4802, 47.6077, 56.9409, 67.0329, 78.2215, 93.4359, 108.736, 131.157, 155.982, 195.362", \
+            "30.7099, 40.4795, 48.6637, 55.9324, 67.1303, 79.388, 93.0387, 111.387, 129.279, 154.41, 181.208, 222.627"\
           );
         }
-        cell_fall (delay_template_10x11) {
+        cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.61174, 6.34701, 8.10045, 9.83792, 12.8558, 16.7214, 21.8686, 30.4345, 40.6981, 57.7657, 112.714", \
-            "5.87133, 7.78798, 9.57333, 11.3177, 14.3285, 18.1688, 23.281, 31.8121, 42.0673, 59.1907, 114.61", \
-            "7.74042, 10.199, 12.224, 14.087, 17.1871, 21.0532, 26.1462, 34.6247, 44.8435, 61.9821, 117.617", \
-            "10.1151, 13.6797, 16.4573, 18.8244, 22.4533, 26.6461, 31.8997, 40.422, 50.6216, 67.7198, 122.924", \
-            "11.7923, 16.2151, 19.6802, 22.5861, 26.8952, 31.6421, 37.3176, 46.1571, 56.4788, 73.5716, 128.172", \
-            "13.1206, 18.2228, 22.2513, 25.6356, 30.6136, 35.9823, 42.2085, 51.5571, 62.1561, 79.3858, 133.644", \
-            "14.9001, 20.9557, 25.7746, 29.8641, 35.9069, 42.3678, 49.6705, 60.1656, 71.526, 89.3314, 143.729", \
-            "16.5753, 23.6139, 29.2502, 34.0847, 41.3074, 49.0668, 57.7615, 69.9116, 82.5329, 101.505, 157.13", \
-            "18.5492, 26.7983, 33.4726, 39.2529, 47.9959, 57.4966, 68.1699, 82.8751, 97.6518, 118.897, 177.802", \
-            "20.6644, 30.1116, 37.8695, 44.6364, 54.9665, 66.3214, 79.1788, 96.8698, 114.365, 138.767, 203.017"\
+            "4.61032, 6.34572, 8.09474, 9.83268, 12.8604, 16.7449, 21.9155, 30.5069, 40.7829, 57.8542, 78.3419, 112.804", \
+            "5.87397, 7.78674, 9.56977, 11.315, 14.331, 18.18, 23.3029, 31.8467, 42.1101, 59.2393, 79.8804, 114.662", \
+            "7.74443, 10.2016, 12.2323, 14.1, 17.2011, 21.061, 26.1461, 34.6211, 44.8459, 62.0037, 82.7525, 117.682", \
+            "10.1159, 13.6818, 16.4684, 18.8419, 22.4714, 26.6552, 31.896, 40.4061, 50.603, 67.714, 88.3769, 122.929", \
+            "11.7918, 16.214, 19.6849, 22.5949, 26.9032, 31.6426, 37.3081, 46.1354, 56.4472, 73.5339, 94.0194, 128.045", \
+            "13.1194, 18.2189, 22.2506, 25.6366, 30.612, 35.9742, 42.1938, 51.5357, 62.1272, 79.3456, 99.7618, 133.426", \
+            "14.8969, 20.9481, 25.7696, 29.8595, 35.8976, 42.3525, 49.6544, 60.1613, 71.5415, 89.3699, 109.994, 143.489", \
+            "16.5699, 23.6043, 29.2464, 34.083, 41.301, 49.0544, 57.7542, 69.9451, 82.6418, 101.727, 123.088, 157.032", \
+            "18.5445, 26.7919, 33.4776, 39.264, 48.0044, 57.4988, 68.1832, 82.9689, 97.9071, 119.419, 142.519, 178.055", \
+            "20.6659, 30.1179, 37.891, 44.6672, 54.9973, 66.3462, 79.2197, 97.0276, 114.766, 139.59, 165.343, 203.686"\
           );
         }
-        rise_transition (delay_template_10x11) {
+        rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "6.13595, 10.2584, 14.5466, 18.8743, 26.4636, 36.1973, 49.1256, 70.6073, 96.3665, 139.333, 276.778", \
-            "7.25449, 11.0184, 15.0103, 19.1481, 26.5628, 36.2103, 49.1111, 70.6083, 96.3952, 139.386, 277.126", \
-            "9.54017, 13.1199, 16.7381, 20.5394, 27.5066, 36.7735, 49.366, 70.6134, 96.3354, 139.516, 278.661", \
-            "13.3481, 17.474, 21.1003, 24.6827, 31.0851, 39.6039, 51.3416, 71.5289, 96.446, 139.062, 278.806", \
-            "16.3762, 21.2645, 25.3186, 29.0809, 35.4562, 43.6539, 54.8218, 74.0739, 98.0605, 139.569, 277.508", \
-            "18.9706, 24.5811, 29.154, 33.247, 39.8887, 48.096, 59.0212, 77.6827, 100.946, 141.389, 276.785", \
-            "22.9317, 29.6353, 35.0861, 39.839, 47.2238, 55.8643, 66.8684, 85.1375, 107.639, 146.644, 277.648", \
-            "27.4318, 35.2984, 41.7312, 47.2961, 55.7495, 65.2442, 76.8008, 95.2247, 117.341, 155.164, 281.6", \
-            "33.7725, 43.1318, 50.8352, 57.4969, 67.503, 78.4044, 91.0917, 110.287, 132.397, 169.264, 290.828", \
-            "41.3467, 52.3087, 61.3665, 69.1991, 80.8896, 93.3842, 107.455, 127.799, 150.28, 186.722, 304.593"\
+            "6.13475, 10.264, 14.5545, 18.8819, 26.4698, 36.2028, 49.1318, 70.6152, 96.3748, 139.338, 190.913, 276.766", \
+            "7.25787, 11.0247, 15.0093, 19.1416, 26.5555, 36.2126, 49.1314, 70.6504, 96.4442, 139.42, 191.023, 277.111", \
+            "9.53479, 13.1026, 16.6916, 20.4724, 27.4318, 36.7189, 49.3491, 70.6329, 96.3455, 139.442, 191.414, 278.348", \
+            "13.3452, 17.4514, 21.0282, 24.5697, 30.9398, 39.4677, 51.2471, 71.4886, 96.4159, 138.969, 190.983, 278.578", \
+            "16.3776, 21.2606, 25.275, 29.0008, 35.3432, 43.5431, 54.7433, 74.0443, 98.0514, 139.54, 190.758, 277.552", \
+            "18.9734, 24.5925, 29.1396, 33.2067, 39.8251, 48.0348, 58.9843, 77.6806, 100.958, 141.391, 191.57, 276.974", \
+            "22.9385, 29.6592, 35.0941, 39.8323, 47.2094, 55.8593, 66.8815, 85.162, 107.649, 146.612, 195.055, 277.83", \
+            "27.446, 35.3249, 41.7353, 47.2867, 55.7425, 65.2561, 76.8302, 95.244, 117.308, 155.027, 201.72, 281.582", \
+            "33.7869, 43.1556, 50.8241, 57.4675, 67.4808, 78.4105, 91.118, 110.287, 132.308, 169, 213.908, 290.514", \
+            "41.3408, 52.3314, 61.3606, 69.1783, 80.8834, 93.4167, 107.517, 127.834, 150.215, 186.444, 230.119, 304.143"\
           );
         }
-        fall_transition (delay_template_10x11) {
+        fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
-          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 46.08");
+          index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "5.13783, 8.55302, 12.085, 15.6581, 21.9535, 30.0618, 40.8485, 58.7606, 80.2165, 115.984, 230.462", \
-            "6.20463, 9.34995, 12.6161, 16.0044, 22.1058, 30.0846, 40.7865, 58.6439, 80.0814, 115.859, 230.818", \
-            "8.32931, 11.4051, 14.3967, 17.5047, 23.1986, 30.8042, 41.184, 58.7553, 80.068, 115.891, 231.672", \
-            "11.7528, 15.4799, 18.6781, 21.7249, 27.0269, 34.0055, 43.6288, 60.2427, 80.8071, 116.028, 231.74", \
-            "14.5601, 18.9949, 22.6679, 25.9648, 31.3467, 38.1002, 47.2466, 63.0423, 82.7796, 117, 230.909", \
-            "17.0519, 22.0734, 26.2037, 29.825, 35.513, 42.3457, 51.3344, 66.6505, 85.7644, 119.048, 230.662", \
-            "20.9487, 26.7939, 31.5948, 35.7751, 42.1864, 49.5408, 58.7578, 73.883, 92.4038, 124.46, 232.26", \
-            "25.4381, 32.1621, 37.6689, 42.4915, 49.8785, 58.156, 68.104, 83.6491, 101.998, 133.119, 237.08", \
-            "31.8374, 39.7572, 46.2153, 51.9082, 60.6812, 70.4088, 81.704, 98.386, 117.034, 147.532, 247.592", \
-            "39.5828, 48.8587, 56.4317, 63.106, 73.3982, 84.7327, 97.594, 115.768, 135.096, 165.515, 262.866"\
+            "5.13583, 8.55559, 12.0907, 15.6661, 21.9603, 30.0623, 40.8431, 58.756, 80.2164, 115.984, 158.916, 230.469", \
+            "6.21471, 9.35847, 12.6183, 16.0042, 22.1069, 30.0928, 40.8088, 58.6849, 80.1287, 115.894, 158.905, 230.841", \
+            "8.33564, 11.3998, 14.3614, 17.4453, 23.1245, 30.7482, 41.1704, 58.7877, 80.1029, 115.869, 159.062, 231.495", \
+            "11.75, 15.4606, 18.616, 21.619, 26.8743, 33.8513, 43.5183, 60.1997, 80.7916, 115.983, 159.021, 231.607", \
+            "14.5637, 18.9946, 22.6382, 25.9008, 31.2389, 37.9815, 47.1563, 63.007, 82.7772, 117.005, 159.29, 231.032", \
+            "17.0632, 22.0925, 26.2066, 29.8068, 35.4652, 42.2875, 51.2929, 66.6434, 85.7778, 119.076, 160.44, 230.947", \
+            "20.9619, 26.8261, 31.6173, 35.7879, 42.1884, 49.5414, 58.7673, 73.8993, 92.4082, 124.447, 164.311, 232.584", \
+            "25.44, 32.1908, 37.6796, 42.4907, 49.8757, 58.1628, 68.1219, 83.6557, 101.957, 132.998, 171.386, 237.247", \
+            "31.8256, 39.7936, 46.2222, 51.8934, 60.664, 70.4117, 81.7266, 98.39, 116.958, 147.298, 184.237, 247.475", \
+            "39.5908, 48.9672, 56.5218, 63.1749, 73.469, 84.8363, 97.732, 115.895, 135.125, 165.323, 201.346, 262.593"\
           );
         }
       }
@@ -276,64 +270,64 @@ library (cornerwatch_R_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.80227, 7.28949, 8.59972, 10.2632, 13.1648, 16.0378, 21.0651, 27.54, 36.1556, 50.4533, 67.6208, 96.5611", \
-            "7.26739, 8.86205, 10.1771, 11.8161, 14.6713, 17.5142, 22.5182, 29.0003, 37.6726, 52.1345, 69.5418, 98.8681", \
-            "9.79745, 11.6893, 13.1266, 14.836, 17.7144, 20.533, 25.4749, 31.8952, 40.5207, 54.9426, 72.2941, 101.404", \
-            "13.5685, 16.1172, 18.0177, 20.1704, 23.53, 26.5986, 31.7209, 38.1666, 46.6831, 60.7972, 77.7066, 105.956", \
-            "16.4404, 19.5341, 21.8796, 24.5147, 28.5125, 32.0162, 37.6037, 44.3407, 52.9833, 67.0406, 83.7374, 111.504", \
-            "18.8596, 22.3894, 25.1056, 28.1637, 32.7742, 36.7446, 42.9012, 50.0824, 59.0458, 73.3212, 90.0681, 117.711", \
-            "22.9644, 27.1794, 30.4795, 34.2176, 39.8755, 44.7181, 52.0654, 60.3328, 70.2637, 85.4895, 102.832, 130.866", \
-            "26.5213, 31.2897, 35.0534, 39.3279, 45.8433, 51.4506, 59.9399, 69.3687, 80.4499, 96.9482, 115.213, 144.067", \
-            "32.0618, 37.6301, 42.0578, 47.0947, 54.8486, 61.6071, 71.9138, 83.31, 96.4504, 115.357, 135.482, 166.164", \
-            "38.4926, 44.9117, 50.0493, 55.9133, 65.0181, 73.0466, 85.3961, 99.0578, 114.64, 136.515, 159.049, 192.258"\
+            "5.79754, 7.29997, 8.60518, 10.2628, 13.172, 16.0654, 21.1299, 27.6371, 36.2719, 50.5745, 67.74, 96.6802", \
+            "7.2848, 8.86573, 10.17, 11.7988, 14.6504, 17.5014, 22.5284, 29.0386, 37.7362, 52.2148, 69.6215, 98.9307", \
+            "9.82936, 11.6983, 13.1313, 14.8368, 17.7085, 20.524, 25.4715, 31.9091, 40.5578, 55.0013, 72.3559, 101.449", \
+            "13.5546, 16.0849, 17.9908, 20.1489, 23.5104, 26.5798, 31.7121, 38.1791, 46.719, 60.8486, 77.7584, 106.013", \
+            "16.4003, 19.4792, 21.8309, 24.4712, 28.4737, 31.9837, 37.591, 44.3569, 53.0233, 67.0874, 83.7802, 111.57", \
+            "18.8142, 22.334, 25.0549, 28.1133, 32.7232, 36.7002, 42.8807, 50.093, 59.0771, 73.3503, 90.0892, 117.771", \
+            "22.9257, 27.1439, 30.4497, 34.1803, 39.8223, 44.6646, 52.0322, 60.3226, 70.2578, 85.4596, 102.784, 130.876", \
+            "26.4896, 31.2752, 35.054, 39.3253, 45.821, 51.4236, 59.9251, 69.3591, 80.4193, 96.8643, 115.096, 144.015", \
+            "32.0381, 37.6433, 42.1162, 47.1834, 54.9494, 61.7116, 72.0173, 83.3793, 96.4458, 115.239, 135.298, 166.042", \
+            "38.4772, 44.9493, 50.1768, 56.1325, 65.3281, 73.3922, 85.7346, 99.3193, 114.768, 136.458, 158.878, 192.132"\
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.35358, 6.88611, 8.24113, 9.95446, 12.9355, 15.8896, 21.0729, 27.7676, 36.6906, 51.5026, 69.2638, 99.1312", \
-            "6.25665, 7.90302, 9.28454, 10.9996, 13.9655, 16.905, 22.0711, 28.7587, 37.7008, 52.6041, 70.5307, 100.707", \
-            "7.57966, 9.45666, 10.9475, 12.7529, 15.8109, 18.7951, 23.9852, 30.6652, 39.5808, 54.4354, 72.2944, 102.291", \
-            "9.29057, 11.6945, 13.5261, 15.678, 19.1582, 22.3926, 27.7944, 34.5493, 43.4286, 58.1004, 75.6601, 105.035", \
-            "10.4281, 13.3667, 15.5459, 18.0559, 22.0104, 25.5731, 31.3327, 38.3223, 47.3232, 61.996, 79.4294, 108.463", \
-            "11.2439, 14.67, 17.1672, 20.0069, 24.4181, 28.3257, 34.5096, 41.8365, 51.0883, 65.9418, 83.4243, 112.37", \
-            "12.2503, 16.4939, 19.5488, 22.9759, 28.2307, 32.8182, 39.9172, 48.0677, 58.0398, 73.5858, 91.4964, 120.728", \
-            "12.7529, 17.6416, 21.1733, 25.1141, 31.1279, 36.3536, 44.3644, 53.4019, 64.2185, 80.6714, 99.2397, 129.086", \
-            "13.0882, 18.8224, 23.0369, 27.7357, 34.8971, 41.1142, 50.5935, 61.132, 73.4561, 91.6333, 111.552, 142.803", \
-            "13.2038, 19.7041, 24.5817, 30.0477, 38.404, 45.6745, 56.7524, 68.9847, 83.0872, 103.415, 125.121, 158.356"\
+            "5.35535, 6.89366, 8.23897, 9.94528, 12.9326, 15.9048, 21.1209, 27.84, 36.7654, 51.5467, 69.2722, 99.1368", \
+            "6.25535, 7.91346, 9.28101, 10.9803, 13.9353, 16.8789, 22.0638, 28.7728, 37.7249, 52.6137, 70.5135, 100.685", \
+            "7.5747, 9.48511, 10.9704, 12.7635, 15.8062, 18.7857, 23.9812, 30.6745, 39.6017, 54.4588, 72.3144, 102.334", \
+            "9.28177, 11.7163, 13.5433, 15.6876, 19.1588, 22.3894, 27.7943, 34.5599, 43.45, 58.1285, 75.6945, 105.113", \
+            "10.4159, 13.3699, 15.5397, 18.043, 21.9951, 25.5595, 31.3267, 38.3283, 47.3392, 62.0156, 79.4534, 108.534", \
+            "11.2291, 14.6602, 17.1447, 19.9773, 24.3897, 28.303, 34.4983, 41.8373, 51.0963, 65.9482, 83.4319, 112.426", \
+            "12.2327, 16.4764, 19.5187, 22.9386, 28.1956, 32.7911, 39.9036, 48.0617, 58.0309, 73.5624, 91.468, 120.752", \
+            "12.7348, 17.6292, 21.1542, 25.0911, 31.1072, 36.3406, 44.3625, 53.3995, 64.2007, 80.6249, 99.1814, 129.082", \
+            "13.0733, 18.8248, 23.0469, 27.7539, 34.9271, 41.1538, 50.6388, 61.1615, 73.4487, 91.5729, 111.467, 142.772", \
+            "13.1965, 19.7204, 24.6209, 30.1137, 38.5043, 45.7938, 56.8763, 69.0807, 83.1277, 103.379, 125.045, 158.327"\
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "7.02008, 10.1814, 12.9892, 16.6096, 23.0682, 29.525, 40.7883, 55.2342, 74.5026, 106.687, 145.399, 210.083", \
-            "7.83347, 10.7954, 13.441, 16.9148, 23.2401, 29.6535, 40.9263, 55.4267, 74.7671, 107.059, 145.954, 211.204", \
-            "9.96795, 12.7292, 15.107, 18.2835, 24.2322, 30.3942, 41.3748, 55.6282, 74.7602, 106.939, 146.016, 212.109", \
-            "13.7529, 16.877, 19.2663, 22.2688, 27.7366, 33.3967, 43.6037, 57.074, 75.4457, 106.843, 145.475, 211.436", \
-            "16.8997, 20.5964, 23.289, 26.4532, 31.8692, 37.3044, 47.0334, 59.9258, 77.6431, 108.15, 145.881, 210.497", \
-            "19.6639, 23.8769, 26.9293, 30.3844, 36.0046, 41.4429, 51.0044, 63.5911, 80.8709, 110.627, 147.424, 210.427", \
-            "24.3976, 29.4307, 33.1965, 37.3593, 43.7512, 49.5828, 59.3977, 71.9433, 88.8679, 117.638, 152.92, 213.041", \
-            "28.4575, 34.1231, 38.5449, 43.4366, 50.7689, 57.2174, 67.6719, 80.594, 97.5903, 125.899, 160.167, 218.144", \
-            "34.7982, 41.3471, 46.7617, 52.816, 61.7728, 69.4034, 81.2583, 95.2207, 112.803, 140.995, 174.295, 229.865", \
-            "42.4212, 49.9269, 56.3674, 63.6505, 74.4106, 83.4401, 97.0646, 112.455, 131.029, 159.648, 192.539, 246.515"\
+            "7.03998, 10.1649, 12.9324, 16.5279, 23, 29.5014, 40.8438, 55.3481, 74.6261, 106.758, 145.419, 210.114", \
+            "7.82745, 10.7698, 13.3687, 16.7969, 23.0893, 29.5058, 40.8142, 55.3687, 74.7709, 107.147, 146.133, 211.506", \
+            "9.9521, 12.7449, 15.1107, 18.2618, 24.1739, 30.3173, 41.2965, 55.5808, 74.7776, 107.07, 146.243, 212.336", \
+            "13.752, 16.8717, 19.2615, 22.2628, 27.7225, 33.3732, 43.5714, 57.0474, 75.4467, 106.9, 145.554, 211.353", \
+            "16.8779, 20.5324, 23.2272, 26.4043, 31.8382, 37.2801, 47.0096, 59.9037, 77.6384, 108.189, 145.934, 210.374", \
+            "19.6198, 23.7778, 26.8343, 30.3105, 35.9639, 41.4198, 50.991, 63.5841, 80.886, 110.698, 147.526, 210.381", \
+            "24.3417, 29.3338, 33.1044, 37.2888, 43.7175, 49.5702, 59.4007, 71.9634, 88.9285, 117.788, 153.14, 213.176", \
+            "28.4158, 34.0707, 38.4931, 43.3941, 50.7458, 57.2043, 67.6661, 80.6078, 97.658, 126.083, 160.452, 218.389", \
+            "34.7786, 41.365, 46.7659, 52.798, 61.7272, 69.3376, 81.1737, 95.1494, 112.797, 141.135, 174.571, 230.152", \
+            "42.3823, 49.9638, 56.3735, 63.5983, 74.2751, 83.2506, 96.8299, 112.227, 130.874, 159.66, 192.707, 246.717"\
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.28161, 9.41352, 12.1911, 15.7847, 22.1969, 28.6026, 39.7774, 54.1231, 73.2684, 105.217, 143.558, 207.509", \
-            "6.8667, 9.93308, 12.5861, 16.049, 22.3289, 28.6829, 39.8461, 54.2103, 73.3672, 105.301, 143.652, 207.812", \
-            "8.21538, 11.2291, 13.7323, 17.0139, 23.0521, 29.2408, 40.2126, 54.4154, 73.4318, 105.284, 143.768, 208.538", \
-            "10.787, 13.924, 16.4348, 19.6308, 25.3989, 31.283, 41.7657, 55.4651, 73.9975, 105.389, 143.69, 208.616", \
-            "13.2725, 16.5831, 19.2236, 22.4916, 28.2122, 33.9492, 44.121, 57.4392, 75.5365, 106.354, 144.124, 208.35", \
-            "15.6762, 19.1503, 21.9388, 25.329, 31.1188, 36.8265, 46.8622, 59.9605, 77.7503, 108.059, 145.235, 208.512", \
-            "20.1767, 23.9562, 27.0423, 30.7252, 36.8141, 42.6552, 52.7367, 65.7226, 83.2032, 112.782, 148.928, 210.383", \
-            "24.3081, 28.3881, 31.767, 35.7615, 42.2343, 48.3225, 58.6549, 71.7606, 89.1786, 118.336, 153.739, 213.754", \
-            "30.9179, 35.5396, 39.415, 43.9479, 51.1308, 57.7235, 68.6476, 82.1665, 99.7395, 128.593, 163.207, 221.521", \
-            "38.7131, 44.0561, 48.5231, 53.6939, 61.7421, 68.9706, 80.6688, 94.7827, 112.717, 141.58, 175.754, 232.86"\
+            "6.28448, 9.42112, 12.1851, 15.7649, 22.1782, 28.604, 39.8192, 54.1948, 73.3397, 105.246, 143.551, 207.503", \
+            "6.86075, 9.91838, 12.5532, 15.9928, 22.25, 28.601, 39.7809, 54.1772, 73.3723, 105.35, 143.732, 207.88", \
+            "8.2138, 11.236, 13.7428, 17.0149, 23.0279, 29.1994, 40.1646, 54.3842, 73.4386, 105.345, 143.839, 208.477", \
+            "10.7874, 13.9414, 16.4682, 19.6626, 25.4104, 31.2789, 41.7523, 55.4578, 74.009, 105.425, 143.713, 208.476", \
+            "13.2654, 16.5855, 19.2398, 22.5076, 28.2157, 33.9445, 44.1123, 57.4341, 75.5436, 106.384, 144.159, 208.279", \
+            "15.6612, 19.1403, 21.9401, 25.3316, 31.1159, 36.8202, 46.8538, 59.9527, 77.7508, 108.085, 145.284, 208.506", \
+            "20.1543, 23.9408, 27.0348, 30.7197, 36.8084, 42.6482, 52.7236, 65.7023, 83.1845, 112.791, 148.979, 210.431", \
+            "24.2865, 28.3807, 31.7642, 35.7576, 42.2281, 48.3123, 58.6326, 71.7249, 89.1397, 118.324, 153.773, 213.804", \
+            "30.9051, 35.5497, 39.4222, 43.9442, 51.1149, 57.6984, 68.6058, 82.1093, 99.6787, 128.558, 163.221, 221.558", \
+            "38.7163, 44.0814, 48.5349, 53.6826, 61.7068, 68.9241, 80.6115, 94.7205, 112.662, 141.562, 175.787, 232.921"\
           );
         }
       }
@@ -345,64 +339,64 @@ library (cornerwatch_R_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.20561, 6.70663, 8.01249, 9.6912, 12.6568, 15.6015, 20.7213, 27.2508, 35.8827, 50.17, 67.3116, 96.1541", \
-            "6.43671, 8.20155, 9.59149, 11.2861, 14.2092, 17.1056, 22.1711, 28.6757, 37.3201, 51.6928, 68.9836, 98.0824", \
-            "8.69477, 10.8308, 12.377, 14.169, 17.1355, 20.0151, 25.0348, 31.516, 40.183, 54.6476, 72.0389, 101.146", \
-            "11.9009, 14.7439, 16.7993, 19.1264, 22.7222, 25.9306, 31.1705, 37.6979, 46.3257, 60.6713, 77.8671, 106.476", \
-            "14.281, 17.7397, 20.2799, 23.1575, 27.5075, 31.2176, 36.9469, 43.7386, 52.4553, 66.7132, 83.6852, 111.843", \
-            "16.2822, 20.2635, 23.2049, 26.5394, 31.5612, 35.7851, 42.1234, 49.354, 58.3423, 72.7158, 89.6383, 117.6", \
-            "19.2752, 24.011, 27.5169, 31.4864, 37.488, 42.5467, 50.0301, 58.2569, 68.0354, 83.0385, 100.26, 128.378", \
-            "22.5626, 28.0831, 32.1768, 36.8021, 43.8418, 49.845, 58.7571, 68.4009, 79.4844, 95.7685, 113.831, 142.73", \
-            "26.9885, 33.5052, 38.3618, 43.8457, 52.2472, 59.5044, 70.3956, 82.1638, 95.3988, 114.052, 133.886, 164.647", \
-            "31.9881, 39.5783, 45.2677, 51.7064, 61.6176, 70.2443, 83.2959, 97.4501, 113.248, 134.986, 157.353, 190.96"\
+            "5.20527, 6.707, 8.01235, 9.69058, 12.6582, 15.6085, 20.7424, 27.29, 35.94, 50.2444, 67.394, 96.2356", \
+            "6.43619, 8.20197, 9.59099, 11.2838, 14.2057, 17.104, 22.1769, 28.6921, 37.3473, 51.7298, 69.0246, 98.1217", \
+            "8.69389, 10.8319, 12.3785, 14.17, 17.1358, 20.0158, 25.0379, 31.5225, 40.1928, 54.6595, 72.0504, 101.154", \
+            "11.9002, 14.7444, 16.8003, 19.1273, 22.7228, 25.9313, 31.1718, 37.6998, 46.3277, 60.6723, 77.866, 106.471", \
+            "14.2807, 17.7398, 20.2802, 23.1577, 27.5074, 31.2175, 36.9471, 43.7391, 52.4559, 66.713, 83.6836, 111.839", \
+            "16.2822, 20.2635, 23.205, 26.5394, 31.561, 35.7848, 42.1232, 49.3541, 58.3426, 72.716, 89.6377, 117.597", \
+            "19.2755, 24.0111, 27.517, 31.4865, 37.488, 42.5466, 50.0298, 58.2566, 68.0354, 83.0392, 100.261, 128.378", \
+            "22.5629, 28.0831, 32.1768, 36.8022, 43.842, 49.8451, 58.7567, 68.4001, 79.4837, 95.7689, 113.832, 142.731", \
+            "26.9885, 33.505, 38.3616, 43.8456, 52.2475, 59.5046, 70.3951, 82.1622, 95.3967, 114.05, 133.887, 164.647", \
+            "31.9879, 39.5779, 45.2673, 51.7063, 61.618, 70.2447, 83.2955, 97.448, 113.244, 134.983, 157.352, 190.96"\
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.23609, 6.75938, 8.07669, 9.78299, 12.8145, 15.8302, 21.079, 27.7861, 36.6728, 51.4141, 69.1304, 98.9751", \
-            "6.33071, 8.13484, 9.53186, 11.2399, 14.2141, 17.183, 22.3951, 29.0967, 38.0037, 52.8114, 70.6259, 100.621", \
-            "8.14018, 10.3818, 11.9854, 13.8225, 16.8562, 19.8085, 24.9681, 31.6372, 40.5586, 55.4562, 73.3799, 103.389", \
-            "10.376, 13.3356, 15.5109, 17.965, 21.7367, 25.0818, 30.5149, 37.2561, 46.1495, 60.9339, 78.6694, 108.187", \
-            "11.8625, 15.4048, 18.0603, 21.0837, 25.6734, 29.5867, 35.5986, 42.6714, 51.6906, 66.3842, 83.8574, 112.857", \
-            "12.9826, 17.0365, 20.0774, 23.5456, 28.8215, 33.2898, 39.9923, 47.5833, 56.9316, 71.7667, 89.1759, 117.936", \
-            "14.3826, 19.2193, 22.8185, 26.8968, 33.1355, 38.4661, 46.4082, 55.1195, 65.3809, 80.9572, 98.7176, 127.652", \
-            "15.5574, 21.2284, 25.4408, 30.1675, 37.4138, 43.6821, 53.0962, 63.3289, 75.0473, 92.111, 110.872, 140.732", \
-            "16.7741, 23.4384, 28.45, 34.0389, 42.5954, 50.0619, 61.4152, 73.8261, 87.8661, 107.624, 128.476, 160.544", \
-            "18.0205, 25.6076, 31.4149, 37.912, 47.8623, 56.5777, 69.9434, 84.6882, 101.387, 124.545, 148.311, 183.7"\
+            "5.23645, 6.76052, 8.0778, 9.7845, 12.8191, 15.8408, 21.1044, 27.8307, 36.7364, 51.4939, 69.2146, 99.0484", \
+            "6.33027, 8.1346, 9.53054, 11.2369, 14.2098, 17.1805, 22.4003, 29.1136, 38.0327, 52.8508, 70.6685, 100.657", \
+            "8.13967, 10.3828, 11.9866, 13.8232, 16.8559, 19.8084, 24.97, 31.6429, 40.5681, 55.4684, 73.3918, 103.396", \
+            "10.3758, 13.3362, 15.5119, 17.966, 21.7373, 25.0821, 30.5152, 37.257, 46.1508, 60.9347, 78.6686, 108.182", \
+            "11.8626, 15.4049, 18.0605, 21.0839, 25.6734, 29.5865, 35.5983, 42.6713, 51.6906, 66.3839, 83.8561, 112.853", \
+            "12.9828, 17.0364, 20.0774, 23.5457, 28.8216, 33.2897, 39.9921, 47.5831, 56.9316, 71.7667, 89.1754, 117.933", \
+            "14.3829, 19.2192, 22.8185, 26.897, 33.1358, 38.4664, 46.4084, 55.1196, 65.3811, 80.9579, 98.7183, 127.651", \
+            "15.5576, 21.2283, 25.4408, 30.1677, 37.4142, 43.6826, 53.0964, 63.3291, 75.0476, 92.112, 110.873, 140.732", \
+            "16.7742, 23.4382, 28.4498, 34.0388, 42.5957, 50.0622, 61.4155, 73.8261, 87.8661, 107.625, 128.478, 160.544", \
+            "18.0203, 25.6074, 31.4145, 37.9117, 47.8623, 56.5779, 69.9436, 84.6882, 101.386, 124.546, 148.312, 183.701"\
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.92799, 9.0408, 11.821, 15.417, 21.8635, 28.3347, 39.6346, 54.1051, 73.3739, 105.541, 144.217, 208.655", \
-            "6.62308, 9.43939, 12.0673, 15.5384, 21.8729, 28.3051, 39.6103, 54.1299, 73.461, 105.677, 144.373, 208.945", \
-            "8.88101, 11.46, 13.8326, 17.0229, 22.9699, 29.1098, 40.0425, 54.2405, 73.314, 105.395, 144.249, 209.483", \
-            "12.8406, 15.9751, 18.3834, 21.377, 26.7701, 32.3437, 42.4352, 55.8238, 74.1591, 105.544, 144.032, 209.085", \
-            "15.8467, 19.8088, 22.5806, 25.7484, 31.0813, 36.4288, 46.0644, 58.9225, 76.6673, 107.233, 144.845, 208.493", \
-            "18.3359, 23.0438, 26.2571, 29.7638, 35.3445, 40.7224, 50.2219, 62.8055, 80.1466, 109.997, 146.692, 208.725", \
-            "22.0672, 27.7792, 31.7369, 35.9473, 42.2897, 48.0554, 57.797, 70.3312, 87.3356, 116.303, 151.672, 211.199", \
-            "26.3331, 32.9107, 37.6703, 42.7607, 50.2531, 56.7748, 67.2731, 80.2018, 97.2229, 125.611, 159.828, 216.964", \
-            "32.5471, 39.982, 45.7078, 51.9779, 61.1899, 68.9822, 80.9391, 94.8598, 112.367, 140.555, 173.794, 228.55", \
-            "40.3028, 48.551, 55.233, 62.7318, 73.8293, 83.0899, 96.8326, 112.092, 130.452, 158.919, 191.647, 244.671"\
+            "5.92806, 9.04146, 11.8203, 15.4143, 21.8589, 28.3292, 39.6285, 54.0987, 73.3673, 105.534, 144.211, 208.649", \
+            "6.62262, 9.44048, 12.0679, 15.5379, 21.871, 28.3023, 39.6066, 54.1255, 73.4558, 105.671, 144.366, 208.937", \
+            "8.88043, 11.4604, 13.8329, 17.0229, 22.9698, 29.1097, 40.0429, 54.2413, 73.315, 105.396, 144.248, 209.48", \
+            "12.8406, 15.9752, 18.3832, 21.3768, 26.7702, 32.3442, 42.4366, 55.8259, 74.1614, 105.546, 144.032, 209.082", \
+            "15.847, 19.8087, 22.5803, 25.7481, 31.0812, 36.4291, 46.0652, 58.9236, 76.6682, 107.233, 144.842, 208.486", \
+            "18.3362, 23.0437, 26.2568, 29.7635, 35.3443, 40.7226, 50.2225, 62.8065, 80.1475, 109.996, 146.688, 208.716", \
+            "22.0676, 27.779, 31.7366, 35.9469, 42.2895, 48.0556, 57.7983, 70.334, 87.3396, 116.306, 151.672, 211.19", \
+            "26.3337, 32.9106, 37.6699, 42.7603, 50.2527, 56.7749, 67.2755, 80.2077, 97.2324, 125.622, 159.834, 216.959", \
+            "32.5477, 39.9819, 45.7075, 51.9773, 61.1891, 68.982, 80.9424, 94.8697, 112.384, 140.576, 173.81, 228.552", \
+            "40.3033, 48.5507, 55.2323, 62.7306, 73.8275, 83.0887, 96.8357, 112.104, 130.473, 158.947, 191.67, 244.68"\
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.035, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.32394, 9.4235, 12.1757, 15.7338, 22.1246, 28.5505, 39.7758, 54.1384, 73.2378, 105.085, 143.369, 207.24", \
-            "7.19867, 10.0272, 12.609, 16.0039, 22.2182, 28.5598, 39.7467, 54.1371, 73.2969, 105.217, 143.554, 207.575", \
-            "9.39, 12.0869, 14.4937, 17.6708, 23.5245, 29.5478, 40.2878, 54.2761, 73.1171, 104.879, 143.397, 208.085", \
-            "12.83, 16.1542, 18.7809, 21.9994, 27.5952, 33.2002, 43.1751, 56.329, 74.3461, 105.253, 143.231, 207.464", \
-            "15.5005, 19.5373, 22.5453, 26.0303, 31.7593, 37.2868, 46.9531, 59.6508, 77.0916, 107.12, 144.109, 206.758", \
-            "17.8467, 22.4688, 25.8388, 29.632, 35.6545, 41.2936, 50.9505, 63.4835, 80.6047, 109.978, 146.065, 207.092", \
-            "21.5688, 26.9634, 30.8762, 35.193, 41.8489, 47.8869, 57.9171, 70.5935, 87.5877, 116.316, 151.258, 209.989", \
-            "25.9867, 32.0836, 36.5679, 41.4955, 48.9988, 55.6773, 66.4916, 79.745, 97.0247, 125.534, 159.643, 216.398", \
-            "32.4805, 39.3487, 44.5619, 50.3364, 59.0956, 66.7812, 78.925, 93.3041, 111.389, 140.2, 173.819, 228.857", \
-            "40.5163, 48.1646, 54.1542, 60.8743, 71.0673, 79.9116, 93.598, 109.332, 128.509, 158.082, 191.717, 245.763"\
+            "6.3253, 9.42428, 12.1782, 15.7389, 22.1326, 28.5595, 39.784, 54.1443, 73.2409, 105.085, 143.368, 207.239", \
+            "7.1989, 10.0254, 12.6074, 16.0033, 22.2188, 28.5608, 39.7473, 54.1371, 73.2961, 105.215, 143.553, 207.575", \
+            "9.39094, 12.0869, 14.4938, 17.6713, 23.5254, 29.549, 40.2895, 54.2788, 73.121, 104.883, 143.402, 208.088", \
+            "12.8308, 16.1547, 18.7817, 22.0003, 27.5961, 33.2009, 43.1758, 56.33, 74.3476, 105.254, 143.231, 207.46", \
+            "15.5009, 19.5376, 22.5457, 26.0308, 31.7597, 37.287, 46.9532, 59.651, 77.0919, 107.12, 144.108, 206.754", \
+            "17.847, 22.4689, 25.839, 29.6323, 35.6547, 41.2937, 50.9504, 63.4834, 80.6048, 109.978, 146.065, 207.089", \
+            "21.5691, 26.9634, 30.8763, 35.1931, 41.849, 47.8869, 57.9169, 70.5933, 87.5876, 116.316, 151.258, 209.988", \
+            "25.987, 32.0837, 36.568, 41.4957, 48.999, 55.6773, 66.4915, 79.7448, 97.0245, 125.534, 159.643, 216.399", \
+            "32.4809, 39.3491, 44.5623, 50.3368, 59.0959, 66.7814, 78.9251, 93.304, 111.389, 140.2, 173.819, 228.858", \
+            "40.5166, 48.1652, 54.1549, 60.875, 71.0679, 79.9121, 93.5983, 109.332, 128.509, 158.082, 191.718, 245.764"\
           );
         }
       }

@@ -31,7 +31,7 @@ library (cornerwatch_R_ss_0p63v_100c) {
   lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
+    index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
   lu_table_template (delay_template_10x11) {
@@ -69,63 +69,63 @@ library (cornerwatch_R_ss_0p63v_100c) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.8044, 31.3349, 41.4676, 60.9691, 99.3198, 175.719, 329.941", \
-            "27.3029, 32.8568, 42.9311, 62.3843, 100.88, 177.668, 332.494", \
-            "30.4902, 36.0212, 46.1153, 65.5941, 104.098, 180.872, 335.871", \
-            "36.9512, 42.4844, 52.5764, 72.0948, 110.648, 187.417, 342.375", \
-            "48.222, 53.9657, 64.0656, 83.5693, 122.215, 199.071, 353.678", \
-            "56.3412, 62.2597, 72.4003, 91.9264, 130.634, 207.481, 361.628", \
-            "65.1843, 71.2888, 81.5161, 101.107, 139.894, 216.716, 370.324", \
-            "75.1862, 81.4899, 91.856, 111.555, 150.458, 227.295, 380.393", \
-            "89.1495, 95.6866, 106.265, 126.151, 165.273, 242.277, 394.979"\
+            "25.8139, 31.3674, 41.5145, 61.0182, 99.4176, 175.965, 330.287", \
+            "27.2999, 32.8304, 42.9307, 62.4524, 101.022, 177.909, 332.86", \
+            "30.5201, 36.0028, 46.0984, 65.646, 104.216, 181, 335.871", \
+            "36.9947, 42.4967, 52.5793, 72.1261, 110.695, 187.397, 342.067", \
+            "48.2457, 53.9385, 63.9975, 83.4788, 122.083, 198.827, 353.208", \
+            "56.3439, 62.2101, 72.2908, 91.7407, 130.377, 207.153, 361.255", \
+            "65.1549, 71.2218, 81.3875, 100.852, 139.551, 216.384, 370.172", \
+            "76.6549, 82.9777, 93.3226, 112.889, 151.733, 228.706, 382.151", \
+            "89.1036, 95.6653, 106.237, 125.994, 165.076, 242.299, 395.515"\
           );
         }
         cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "29.2624, 34.2597, 42.7369, 58.4265, 88.7108, 148.569, 270.03", \
-            "30.674, 35.7344, 44.1741, 59.7908, 90.1814, 150.5, 272.853", \
-            "33.623, 38.6299, 47.0701, 62.7234, 93.1578, 153.507, 275.989", \
-            "39.8043, 44.7879, 53.2681, 69.0177, 99.5034, 159.747, 281.884", \
-            "51.0612, 56.36, 64.9545, 80.7391, 111.273, 171.525, 293.181", \
-            "59.0573, 64.6287, 73.3636, 89.2114, 119.792, 180.055, 301.324", \
-            "67.382, 73.2151, 82.1803, 98.1895, 128.882, 189.176, 310.021", \
-            "76.2863, 82.3548, 91.6437, 107.939, 138.85, 199.247, 319.695", \
-            "88.0648, 94.3637, 104.113, 120.899, 152.246, 212.954, 333.121"\
+            "29.277, 34.2968, 42.7791, 58.4532, 88.7892, 148.826, 270.473", \
+            "30.6067, 35.6936, 44.1907, 59.8473, 90.2563, 150.638, 273.2", \
+            "33.5275, 38.5724, 47.1009, 62.8148, 93.2525, 153.594, 276.107", \
+            "39.7735, 44.7789, 53.3195, 69.0861, 99.5365, 159.728, 281.727", \
+            "51.0953, 56.3301, 64.9171, 80.689, 111.184, 171.334, 292.705", \
+            "59.0843, 64.5793, 73.2893, 89.0815, 119.618, 179.798, 300.79", \
+            "67.3728, 73.1512, 82.0824, 97.9879, 128.636, 188.912, 309.555", \
+            "77.5497, 83.6338, 92.9296, 109.151, 140.096, 200.618, 320.937", \
+            "87.9859, 94.312, 104.029, 120.731, 152.154, 213.081, 333.246"\
           );
         }
         rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.3648, 27.4425, 48.0736, 89.7116, 173.931, 342.957, 680.868", \
-            "17.4848, 27.4497, 47.9817, 89.7087, 174.017, 342.796, 680.452", \
-            "17.4794, 27.4087, 47.9281, 89.6945, 173.974, 342.619, 680.235", \
-            "17.6302, 27.5213, 48.0031, 89.7152, 174.017, 342.951, 680.79", \
-            "18.8227, 28.451, 48.5661, 89.9126, 174.034, 343.139, 681.066", \
-            "20.1969, 29.5394, 49.2637, 90.2203, 174.026, 342.958, 680.788", \
-            "22.0171, 31.0164, 50.2815, 90.7678, 174.135, 342.747, 680.454", \
-            "24.357, 32.9705, 51.7328, 91.6934, 174.529, 342.734, 680.348", \
-            "27.9286, 36.0542, 54.2118, 93.5286, 175.682, 343.367, 680.972"\
+            "17.3675, 27.4578, 48.0719, 89.642, 173.959, 343.321, 680.561", \
+            "17.3321, 27.3971, 48.0068, 89.6849, 174.046, 343.136, 680.112", \
+            "17.1907, 27.258, 47.9528, 89.7221, 173.943, 342.646, 679.444", \
+            "17.4131, 27.3608, 47.978, 89.7593, 174.016, 342.862, 679.982", \
+            "18.8127, 28.4017, 48.5302, 89.9689, 174.191, 343.322, 680.89", \
+            "20.2634, 29.5626, 49.2831, 90.3024, 174.258, 343.336, 681.047", \
+            "22.0958, 31.0713, 50.3456, 90.8492, 174.362, 343.223, 681.011", \
+            "24.7533, 33.3107, 52.0342, 91.8736, 174.713, 343.157, 680.961", \
+            "27.8617, 35.9928, 54.1943, 93.3963, 175.521, 343.447, 681.16"\
           );
         }
         fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 20, 40, 80, 115, 160, 220, 320");
+          index_1 ("5, 10, 20, 40, 80, 115, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "15.7476, 23.076, 37.8835, 67.57, 127.696, 249.41, 493.39", \
-            "15.8968, 23.1324, 37.7769, 67.4527, 127.662, 249.284, 492.745", \
-            "15.8758, 23.1011, 37.7446, 67.4684, 127.657, 249.131, 492.263", \
-            "15.9311, 23.1027, 37.7208, 67.4443, 127.69, 249.449, 492.803", \
-            "17.2576, 24.2204, 38.4745, 67.7906, 127.754, 249.582, 493.213", \
-            "18.8378, 25.6556, 39.6034, 68.4684, 127.973, 249.453, 493.009", \
-            "20.866, 27.5398, 41.1884, 69.5601, 128.488, 249.424, 492.773", \
-            "23.3823, 29.9045, 43.2679, 71.1602, 129.473, 249.768, 492.842", \
-            "27.1167, 33.4466, 46.505, 73.9132, 131.559, 251.101, 493.847"\
+            "15.7495, 23.0709, 37.8411, 67.4423, 127.609, 249.578, 493.261", \
+            "15.7658, 23.1051, 37.8312, 67.4313, 127.625, 249.482, 492.62", \
+            "15.5942, 22.9696, 37.8451, 67.5769, 127.674, 249.166, 491.747", \
+            "15.7124, 22.9199, 37.741, 67.5399, 127.72, 249.388, 492.297", \
+            "17.2604, 24.1722, 38.474, 67.833, 127.818, 249.657, 493.331", \
+            "18.9489, 25.7464, 39.6977, 68.5507, 128.086, 249.664, 493.564", \
+            "21.0228, 27.7315, 41.3543, 69.6602, 128.603, 249.704, 493.623", \
+            "23.8726, 30.4585, 43.7272, 71.4459, 129.651, 250.044, 493.756", \
+            "27.0508, 33.4726, 46.4487, 73.711, 131.276, 250.943, 494.24"\
           );
         }
       }
@@ -163,64 +163,64 @@ library (cornerwatch_R_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "9.99381, 12.1247, 14.8896, 19.1406, 24.5533, 31.7386, 43.6966, 58.0443, 81.9765, 158.658, 312.019", \
-            "11.3594, 13.4902, 16.2633, 20.5526, 26.026, 33.286, 45.3509, 59.8079, 83.8733, 160.64, 314.131", \
-            "14.3898, 16.6261, 19.4312, 23.7166, 29.1698, 36.395, 48.3893, 62.7649, 86.7246, 163.336, 317.34", \
-            "19.8235, 22.634, 25.8335, 30.3468, 35.7972, 42.8578, 54.5267, 68.5765, 92.1856, 168.805, 324.602", \
-            "23.9825, 27.4684, 31.28, 36.3644, 42.1641, 49.3865, 61.0574, 74.9948, 98.412, 174.919, 331.387", \
-            "27.26, 31.3722, 35.8271, 41.6258, 48.0001, 55.6556, 67.6565, 81.7208, 105.133, 181.425, 337.66", \
-            "31.7359, 36.7728, 42.2615, 49.3574, 56.9614, 65.7371, 78.8348, 93.5449, 117.318, 193.285, 348.182", \
-            "36.1812, 42.1625, 48.77, 57.4087, 66.6653, 77.1427, 92.1355, 108.139, 132.855, 208.822, 361.777", \
-            "40.9129, 47.909, 55.7573, 66.2019, 77.5315, 90.2992, 108.044, 126.095, 152.512, 229.3, 380.422", \
-            "47.2806, 55.6744, 65.2612, 78.2805, 92.6342, 108.851, 130.945, 152.455, 182.098, 261.705, 411.848"\
+            "9.99401, 12.1301, 14.9041, 19.1719, 24.6069, 31.8167, 43.7999, 58.161, 82.0969, 158.759, 312.121", \
+            "11.3633, 13.4949, 16.2702, 20.5661, 26.051, 33.3261, 45.4085, 59.8753, 83.9428, 160.695, 314.193", \
+            "14.3945, 16.6293, 19.432, 23.715, 29.1681, 36.3968, 48.399, 62.7814, 86.7455, 163.352, 317.367", \
+            "19.8263, 22.6363, 25.8337, 30.3432, 35.7898, 42.8485, 54.5188, 68.5716, 92.1839, 168.803, 324.612", \
+            "23.9841, 27.4704, 31.2814, 36.3635, 42.1603, 49.3808, 61.0518, 74.9909, 98.4102, 174.918, 331.396", \
+            "27.2607, 31.3739, 35.829, 41.6266, 47.9992, 55.6535, 67.6544, 81.72, 105.133, 181.426, 337.667", \
+            "31.7358, 36.7738, 42.2633, 49.3592, 56.9628, 65.7383, 78.8363, 93.5475, 117.322, 193.288, 348.186", \
+            "36.1808, 42.163, 48.7711, 57.4103, 66.6672, 77.1449, 92.1383, 108.143, 132.86, 208.825, 361.776", \
+            "40.9127, 47.9092, 55.7578, 66.2028, 77.5328, 90.3008, 108.046, 126.097, 152.516, 229.303, 380.418", \
+            "47.2809, 55.6747, 65.2614, 78.2805, 92.634, 108.851, 130.943, 152.453, 182.099, 261.71, 411.848"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "8.40506, 10.0955, 12.288, 15.6229, 19.8546, 25.4951, 34.9288, 46.2533, 65.0885, 125.276, 246.04", \
-            "9.93953, 11.6486, 13.8467, 17.1957, 21.4475, 27.1096, 36.5754, 47.9387, 66.8258, 127.049, 247.777", \
-            "13.1571, 14.9995, 17.2508, 20.6137, 24.8598, 30.4992, 39.9039, 51.1932, 69.9978, 130.215, 251.469", \
-            "18.6645, 21.069, 23.7594, 27.455, 31.8284, 37.438, 46.652, 57.6918, 76.1976, 136.443, 259.12", \
-            "22.9494, 25.9496, 29.2302, 33.5406, 38.3547, 44.232, 53.5505, 64.5236, 82.8455, 142.91, 265.98", \
-            "26.4902, 30.02, 33.88, 38.8805, 44.2936, 50.6532, 60.3567, 71.4814, 89.8047, 149.656, 272.446", \
-            "31.6783, 35.9814, 40.7293, 46.8867, 53.4528, 60.9113, 71.7229, 83.5097, 102.225, 161.902, 283.63", \
-            "37.294, 42.4076, 48.0922, 55.5463, 63.5555, 72.5717, 85.1933, 98.2622, 117.972, 177.949, 298.308", \
-            "43.7193, 49.7525, 56.4883, 65.433, 75.1961, 86.2398, 101.421, 116.486, 137.956, 199.114, 318.33", \
-            "52.7871, 60.1744, 68.4602, 79.6011, 91.9483, 106.03, 125.216, 143.62, 168.355, 232.684, 351.611"\
+            "8.40557, 10.1006, 12.3007, 15.652, 19.9076, 25.5753, 35.0368, 46.3754, 65.2146, 125.386, 246.151", \
+            "9.94239, 11.6518, 13.8509, 17.2055, 21.47, 27.1499, 36.6359, 48.0096, 66.8985, 127.105, 247.84", \
+            "13.16, 15.0007, 17.2485, 20.6075, 24.8534, 30.4982, 39.9144, 51.2131, 70.0235, 130.234, 251.494", \
+            "18.6664, 21.0705, 23.758, 27.448, 31.8166, 37.4249, 46.6427, 57.6882, 76.1998, 136.445, 259.131", \
+            "22.9507, 25.952, 29.2315, 33.5384, 38.3486, 44.2238, 53.5434, 64.5196, 82.8455, 142.912, 265.991", \
+            "26.491, 30.0224, 33.8825, 38.8812, 44.2917, 50.6495, 60.353, 71.4794, 89.8055, 149.658, 272.455", \
+            "31.6783, 35.9831, 40.7317, 46.8888, 53.454, 60.9115, 71.7226, 83.5101, 102.227, 161.905, 283.634", \
+            "37.2935, 42.4083, 48.0934, 55.5477, 63.557, 72.5728, 85.194, 98.2635, 117.975, 177.952, 298.307", \
+            "43.719, 49.7525, 56.4884, 65.4334, 75.1968, 86.2403, 101.422, 116.487, 137.96, 199.119, 318.326", \
+            "52.7882, 60.1752, 68.4608, 79.6019, 91.9492, 106.03, 125.215, 143.619, 168.357, 232.694, 351.614"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "14.5019, 19.0742, 25.0429, 34.2691, 46.0352, 61.6844, 87.8691, 119.479, 172.328, 340.918, 675.322", \
-            "14.5004, 18.8976, 24.8281, 34.1309, 46.0383, 61.8582, 88.2462, 119.981, 172.839, 341.016, 676.658", \
-            "15.8869, 19.8339, 25.405, 34.3952, 46.0804, 61.7155, 87.8894, 119.433, 172.047, 339.627, 675.684", \
-            "20.8763, 24.2744, 29.1474, 37.247, 48.0926, 62.9348, 88.2447, 119.192, 171.39, 339.061, 676.872", \
-            "26.2896, 29.6555, 34.2379, 41.7697, 51.9416, 66.0383, 90.4007, 120.567, 172.039, 339.473, 678.815", \
-            "31.2763, 34.9074, 39.5257, 46.8443, 56.6057, 70.1275, 93.626, 122.963, 173.482, 339.824, 679.412", \
-            "38.7626, 43.1655, 48.3114, 55.8654, 65.426, 78.3416, 100.649, 128.645, 177.356, 340.585, 678.208", \
-            "46.7391, 52.2621, 58.4511, 66.9094, 76.8281, 89.5364, 110.894, 137.553, 184.205, 343.02, 676.132", \
-            "55.8775, 62.819, 70.5032, 80.5155, 91.411, 104.426, 125.255, 150.776, 195.441, 349.294, 676", \
-            "69.4763, 78.5304, 88.5171, 101.117, 113.938, 128.048, 149.011, 173.738, 216.594, 365.031, 683.124"\
+            "14.5016, 19.0739, 25.0434, 34.2713, 46.0397, 61.6913, 87.8774, 119.486, 172.329, 340.907, 675.32", \
+            "14.498, 18.895, 24.8261, 34.1307, 46.0414, 61.8659, 88.2592, 119.996, 172.85, 341.013, 676.658", \
+            "15.8849, 19.8317, 25.4027, 34.3928, 46.0786, 61.7153, 87.8922, 119.437, 172.05, 339.621, 675.683", \
+            "20.8759, 24.2742, 29.1468, 37.2453, 48.0897, 62.931, 88.2407, 119.188, 171.386, 339.056, 676.872", \
+            "26.2895, 29.6557, 34.238, 41.769, 51.94, 66.0358, 90.3979, 120.564, 172.037, 339.471, 678.817", \
+            "31.2761, 34.9076, 39.5261, 46.8443, 56.605, 70.1263, 93.6247, 122.962, 173.482, 339.824, 679.414", \
+            "38.7623, 43.1657, 48.312, 55.8659, 65.4263, 78.3417, 100.649, 128.646, 177.357, 340.587, 678.209", \
+            "46.7389, 52.2625, 58.4518, 66.9102, 76.8288, 89.5369, 110.895, 137.554, 184.206, 343.022, 676.132", \
+            "55.8776, 62.8195, 70.504, 80.5163, 91.4117, 104.427, 125.255, 150.777, 195.442, 349.295, 676", \
+            "69.4766, 78.5308, 88.5175, 101.118, 113.939, 128.048, 149.011, 173.739, 216.595, 365.032, 683.124"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 7.92, 11.52, 23.04, 46.08");
           values ( \
-            "10.4071, 13.7053, 18.0378, 24.7257, 33.2298, 44.502, 63.3036, 85.9693, 123.894, 245.28, 486.736", \
-            "10.4709, 13.5839, 17.8351, 24.5319, 33.1128, 44.5016, 63.4664, 86.2642, 124.284, 245.414, 486.689", \
-            "11.7895, 14.5398, 18.4727, 24.8718, 33.2303, 44.4268, 63.1567, 85.7401, 123.524, 244.371, 486.551", \
-            "16.1513, 18.6289, 22.1213, 27.8652, 35.5176, 45.9609, 63.7485, 85.5473, 122.568, 243.16, 488.429", \
-            "20.6852, 23.2906, 26.7001, 32.1119, 39.2631, 49.078, 66.0021, 87.027, 123.196, 242.945, 489.564", \
-            "24.8373, 27.739, 31.2763, 36.6146, 43.4934, 52.8816, 69.1529, 89.5402, 124.906, 243.287, 489.479", \
-            "31.2125, 34.7467, 38.7426, 44.3292, 51.1339, 60.1778, 75.7559, 95.3398, 129.496, 244.966, 488.055", \
-            "38.3612, 42.6951, 47.418, 53.6583, 60.8133, 69.9108, 85.1685, 104.136, 137.107, 248.941, 486.653", \
-            "46.9964, 52.3112, 58.0235, 65.3321, 73.2964, 82.8884, 98.2356, 116.806, 148.7, 256.671, 487.69", \
-            "60.3261, 67.1779, 74.5006, 83.6677, 93.1812, 103.898, 119.861, 138.275, 169.19, 273.074, 496.027"\
+            "10.4082, 13.7046, 18.0361, 24.7237, 33.2284, 44.5022, 63.3065, 85.9747, 123.9, 245.282, 486.739", \
+            "10.4727, 13.5851, 17.8355, 24.5317, 33.1127, 44.5025, 63.4697, 86.2693, 124.289, 245.414, 486.692", \
+            "11.79, 14.5404, 18.4728, 24.8711, 33.229, 44.4256, 63.156, 85.739, 123.521, 244.36, 486.544", \
+            "16.1517, 18.6293, 22.1212, 27.8642, 35.5156, 45.9582, 63.7451, 85.543, 122.562, 243.151, 488.425", \
+            "20.6862, 23.2914, 26.7004, 32.1116, 39.2621, 49.0764, 66.0001, 87.0247, 123.193, 242.942, 489.564", \
+            "24.8383, 27.7398, 31.2768, 36.6146, 43.493, 52.881, 69.1522, 89.5396, 124.905, 243.287, 489.48", \
+            "31.2131, 34.747, 38.7428, 44.3291, 51.1338, 60.1779, 75.7564, 95.3407, 129.497, 244.967, 488.056", \
+            "38.3613, 42.695, 47.4177, 53.658, 60.8132, 69.9111, 85.1693, 104.138, 137.108, 248.943, 486.654", \
+            "46.9964, 52.3109, 58.0232, 65.3318, 73.2963, 82.8886, 98.236, 116.806, 148.701, 256.672, 487.69", \
+            "60.3259, 67.1778, 74.5004, 83.6674, 93.1808, 103.897, 119.861, 138.274, 169.189, 273.073, 496.026"\
           );
         }
       }
@@ -266,64 +266,64 @@ library (cornerwatch_R_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "11.2558, 12.8671, 14.9513, 18.1485, 22.2176, 28.5295, 36.6419, 47.4421, 65.4065, 122.946, 238.578", \
-            "12.7143, 14.3188, 16.3953, 19.5962, 23.6908, 30.0567, 38.2338, 49.1019, 67.1321, 124.524, 239.171", \
-            "15.7583, 17.4123, 19.522, 22.7521, 26.876, 33.2855, 41.5209, 52.4746, 70.6627, 128.534, 243.649", \
-            "21.4148, 23.3814, 25.733, 29.1459, 33.3415, 39.7321, 47.8948, 58.7792, 76.96, 135.174, 250.534", \
-            "26.034, 28.408, 31.1457, 34.9458, 39.4143, 45.9881, 54.2116, 65.0774, 83.177, 141.152, 255.684", \
-            "29.8516, 32.6279, 35.7941, 40.0894, 44.9814, 51.9437, 60.425, 71.4417, 89.598, 147.33, 260.79", \
-            "35.2808, 38.6799, 42.5781, 47.8189, 53.6312, 61.5781, 70.8526, 82.4803, 101.103, 158.823, 270.698", \
-            "40.8687, 44.9207, 49.6515, 56.0722, 63.1523, 72.5995, 83.213, 95.9909, 115.658, 174.136, 284.935", \
-            "47.9197, 52.7761, 58.5793, 66.6123, 75.5442, 87.3354, 100.184, 115.016, 136.744, 197.51, 308.282", \
-            "55.4681, 61.1659, 68.0923, 77.8465, 88.819, 103.302, 118.844, 136.289, 160.848, 225.481, 337.847"\
+            "11.2586, 12.8723, 14.9611, 18.1702, 22.2568, 28.5926, 36.7275, 47.5475, 65.5292, 123.074, 238.754", \
+            "12.7163, 14.3195, 16.3961, 19.5985, 23.6964, 30.0674, 38.2483, 49.1168, 67.1406, 124.522, 239.375", \
+            "15.7545, 17.409, 19.5176, 22.7428, 26.8601, 33.2623, 41.4905, 52.4345, 70.6043, 128.465, 243.945", \
+            "21.402, 23.3774, 25.7327, 29.1432, 33.3336, 39.7211, 47.8858, 58.7733, 76.9496, 135.137, 250.783", \
+            "26.0207, 28.4132, 31.1601, 34.9595, 39.4222, 45.9929, 54.221, 65.0942, 83.1922, 141.101, 255.754", \
+            "29.8416, 32.6436, 35.8231, 40.1178, 45.0015, 51.9577, 60.4419, 71.4656, 89.6194, 147.264, 260.732", \
+            "35.2754, 38.7056, 42.6204, 47.8612, 53.6635, 61.6023, 70.8793, 82.5153, 101.139, 158.774, 270.564", \
+            "40.8603, 44.9376, 49.6836, 56.1063, 63.1813, 72.6274, 83.2507, 96.0457, 115.728, 174.154, 284.829", \
+            "47.895, 52.7505, 58.5564, 66.592, 75.5294, 87.3373, 100.214, 115.081, 136.85, 197.618, 308.249", \
+            "55.4298, 61.0835, 67.9855, 77.7301, 88.7104, 103.221, 118.805, 136.302, 160.925, 225.607, 337.824"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.3555, 11.8667, 13.8273, 16.8478, 20.7067, 26.707, 34.4248, 44.6942, 61.7515, 116.301, 226.361", \
-            "11.7177, 13.2675, 15.251, 18.2919, 22.1711, 28.1901, 35.9153, 46.1904, 63.2656, 117.794, 227.308", \
-            "14.1678, 15.7928, 17.8257, 20.9152, 24.8372, 30.8907, 38.6298, 48.9179, 66.0583, 121.002, 231.014", \
-            "18.2907, 20.1932, 22.4625, 25.7847, 29.868, 36.0027, 43.7143, 53.9242, 71.0116, 126.215, 236.373", \
-            "21.6112, 23.8476, 26.4317, 30.0889, 34.442, 40.7971, 48.6139, 58.8486, 75.9109, 130.981, 240.433", \
-            "24.4053, 26.9728, 29.8824, 33.9059, 38.5843, 45.2647, 53.3257, 63.7326, 80.9071, 135.874, 244.482", \
-            "28.4684, 31.5746, 35.0378, 39.722, 45.0366, 52.4309, 61.1193, 72.0604, 89.7007, 144.83, 252.292", \
-            "32.7066, 36.4279, 40.5548, 46.08, 52.2554, 60.6786, 70.3342, 82.165, 100.684, 156.603, 263.435", \
-            "37.9854, 42.5309, 47.5826, 54.3345, 61.8151, 71.8521, 83.0769, 96.4127, 116.533, 174.446, 281.662", \
-            "43.3846, 48.825, 54.905, 63.0583, 72.0667, 84.0333, 97.1769, 112.409, 134.656, 195.717, 304.715"\
+            "10.3558, 11.8712, 13.8355, 16.8652, 20.7404, 26.7667, 34.5104, 44.8012, 61.8728, 116.409, 226.479", \
+            "11.7191, 13.259, 15.2328, 18.2665, 22.1467, 28.1766, 35.9165, 46.2026, 63.2782, 117.783, 227.451", \
+            "14.1647, 15.7756, 17.795, 20.8717, 24.7876, 30.8425, 38.5869, 48.8769, 66.0061, 120.919, 231.216", \
+            "18.2879, 20.1866, 22.4519, 25.7674, 29.8447, 35.9774, 43.6919, 53.9039, 70.9813, 126.138, 236.537", \
+            "21.6127, 23.8543, 26.4417, 30.0966, 34.4436, 40.7941, 48.6116, 58.8471, 75.8983, 130.897, 240.474", \
+            "24.4093, 26.9862, 29.9032, 33.9267, 38.5988, 45.2727, 53.3322, 63.7382, 80.8999, 135.783, 244.436", \
+            "28.4709, 31.5866, 35.0596, 39.7466, 45.0564, 52.4444, 61.1308, 72.0708, 89.6999, 144.749, 252.191", \
+            "32.7013, 36.4249, 40.56, 46.0908, 52.2661, 60.6885, 70.3465, 82.1806, 100.696, 156.559, 263.341", \
+            "37.9677, 42.4975, 47.5494, 54.3084, 61.7969, 71.8447, 83.0827, 96.4327, 116.565, 174.46, 281.608", \
+            "43.3628, 48.7622, 54.8275, 62.983, 72.004, 83.9924, 97.1614, 112.42, 134.697, 195.773, 304.686"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "15.782, 19.1653, 23.6711, 30.6761, 39.572, 53.2672, 70.8328, 94.3492, 133.817, 260.854, 512.283", \
-            "15.8035, 19.0275, 23.4236, 30.368, 39.2815, 53.0936, 70.8595, 94.638, 134.419, 261.315, 510.608", \
-            "17.1267, 20.0627, 24.1706, 30.7952, 39.4447, 53.0333, 70.6886, 94.4686, 134.395, 261.796, 512.051", \
-            "21.813, 24.4499, 28.0838, 34.0043, 41.9018, 54.6148, 71.4862, 94.5569, 133.76, 260.749, 514.339", \
-            "26.8211, 29.4873, 32.9725, 38.5353, 45.9484, 57.9815, 74.1091, 96.3265, 134.349, 259.357, 514.043", \
-            "31.5244, 34.4057, 37.9762, 43.4879, 50.7086, 62.3501, 77.9256, 99.4003, 136.278, 258.896, 512.88", \
-            "38.8428, 42.304, 46.3373, 52.2153, 59.5634, 71.0161, 86.031, 106.566, 141.833, 260.506, 511.181", \
-            "46.8703, 51.1917, 56.0765, 62.8493, 70.8227, 82.5629, 97.3484, 117.179, 151.031, 265.657, 511.083", \
-            "57.4726, 63.0883, 69.3954, 77.8209, 87.121, 99.7948, 114.758, 134.125, 166.704, 277.038, 515.093", \
-            "69.4169, 76.4959, 84.4519, 94.8606, 105.843, 119.882, 135.447, 154.79, 186.667, 293.829, 524.825"\
+            "15.7848, 19.169, 23.6749, 30.681, 39.5789, 53.2766, 70.8446, 94.3631, 133.831, 260.861, 512.421", \
+            "15.8072, 19.0252, 23.4197, 30.3631, 39.2741, 53.0766, 70.8214, 94.5626, 134.274, 261.047, 510.773", \
+            "17.1135, 20.0525, 24.1669, 30.7933, 39.437, 53.0097, 70.6393, 94.3803, 134.24, 261.599, 512.79", \
+            "21.7828, 24.4348, 28.0838, 34.009, 41.8987, 54.5973, 71.4574, 94.5186, 133.701, 260.663, 515.015", \
+            "26.7905, 29.4757, 32.9799, 38.5494, 45.9541, 57.9728, 74.0939, 96.3094, 134.314, 259.168, 514.129", \
+            "31.5046, 34.4047, 37.9957, 43.5155, 50.7283, 62.3553, 77.9232, 99.3938, 136.246, 258.646, 512.626", \
+            "38.8488, 42.3244, 46.3761, 52.2622, 59.604, 71.0432, 86.0486, 106.575, 141.816, 260.284, 510.84", \
+            "46.899, 51.2264, 56.1228, 62.9007, 70.8697, 82.6002, 97.3786, 117.204, 151.04, 265.542, 510.91", \
+            "57.5005, 63.1127, 69.4234, 77.8515, 87.1515, 99.8243, 114.789, 134.157, 166.736, 277.029, 515.105", \
+            "69.4055, 76.4831, 84.4456, 94.863, 105.853, 119.9, 135.47, 154.817, 186.695, 293.831, 524.841"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "12.7553, 15.7402, 19.7173, 25.9026, 33.765, 45.8804, 61.4242, 82.2255, 117.105, 229.242, 451.932", \
-            "12.7749, 15.6863, 19.5985, 25.7361, 33.5977, 45.7754, 61.435, 82.3879, 117.438, 229.361, 450.254", \
-            "13.4437, 16.2236, 19.9974, 25.9773, 33.7117, 45.7891, 61.4055, 82.3649, 117.474, 229.525, 450.705", \
-            "16.0289, 18.6473, 22.1815, 27.8049, 35.1523, 46.7794, 62.0013, 82.6059, 117.329, 229.049, 452.076", \
-            "19.0613, 21.6661, 25.1191, 30.5595, 37.6477, 48.8933, 63.6857, 83.7875, 117.807, 228.406, 452.32", \
-            "22.1617, 24.8382, 28.3211, 33.7292, 40.7039, 51.7058, 66.1434, 85.7644, 119.058, 228.285, 452.064", \
-            "27.4872, 30.3819, 34.0542, 39.611, 46.6064, 57.4284, 71.4544, 90.425, 122.654, 229.497, 451.549", \
-            "34.0318, 37.2612, 41.2753, 47.1912, 54.4153, 65.2707, 79.0487, 97.4964, 128.759, 232.983, 451.731", \
-            "43.6519, 47.4032, 51.9842, 58.5493, 66.2743, 77.4261, 91.1367, 109.18, 139.537, 240.781, 454.358", \
-            "55.397, 59.7737, 65.0296, 72.3776, 80.7406, 92.367, 106.213, 124.094, 153.886, 252.771, 461.116"\
+            "12.7593, 15.7379, 19.7153, 25.9068, 33.7772, 45.8989, 61.442, 82.2352, 117.096, 229.197, 451.971", \
+            "12.7785, 15.6735, 19.579, 25.7161, 33.5817, 45.7633, 61.4199, 82.3586, 117.373, 229.219, 450.349", \
+            "13.4332, 16.2013, 19.9711, 25.9491, 33.6837, 45.7637, 61.3815, 82.3356, 117.422, 229.434, 451.105", \
+            "16.0059, 18.6279, 22.1673, 27.7903, 35.1338, 46.7593, 61.9857, 82.5966, 117.317, 229.003, 452.445", \
+            "19.033, 21.6513, 25.1163, 30.559, 37.6412, 48.8808, 63.6743, 83.7794, 117.79, 228.278, 452.341", \
+            "22.1322, 24.8267, 28.3259, 33.739, 40.708, 51.7024, 66.138, 85.7575, 119.033, 228.108, 451.875", \
+            "27.4616, 30.3733, 34.0629, 39.6279, 46.6214, 57.4393, 71.4638, 90.4306, 122.638, 229.334, 451.3", \
+            "34.0151, 37.2499, 41.2735, 47.1968, 54.4256, 65.2876, 79.0721, 97.5207, 128.768, 232.897, 451.59", \
+            "43.6443, 47.3763, 51.947, 58.511, 66.2485, 77.4248, 91.1574, 109.212, 139.567, 240.773, 454.345", \
+            "55.3838, 59.7137, 64.9363, 72.27, 80.6486, 92.3142, 106.197, 124.098, 153.895, 252.764, 461.1"\
           );
         }
       }
@@ -335,64 +335,64 @@ library (cornerwatch_R_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.3913, 12.0689, 14.1966, 17.4359, 21.5626, 27.9496, 36.1011, 46.8949, 64.8284, 122.444, 237.631", \
-            "11.7887, 13.4927, 15.6525, 18.9256, 23.0605, 29.4338, 37.5906, 48.4399, 66.5035, 124.267, 239.107", \
-            "14.6675, 16.3991, 18.5736, 21.8541, 25.9823, 32.3442, 40.5175, 51.4293, 69.6091, 127.43, 242.227", \
-            "19.8717, 21.945, 24.3986, 27.9243, 32.199, 38.6242, 46.7636, 57.5733, 75.5875, 133.325, 249.046", \
-            "23.9963, 26.5572, 29.5005, 33.5559, 38.2419, 44.9797, 53.2498, 64.0523, 81.9323, 139.416, 255.391", \
-            "27.3193, 30.3552, 33.8209, 38.5, 43.7347, 50.9797, 59.5783, 70.5612, 88.4918, 145.796, 261.592", \
-            "31.9291, 35.6761, 39.983, 45.7625, 52.0766, 60.4663, 69.9577, 81.5913, 99.9702, 157.298, 272.513", \
-            "36.5734, 41.0445, 46.2631, 53.3425, 61.0618, 71.1067, 82.0423, 94.862, 114.234, 172.178, 286.855", \
-            "41.6159, 46.8639, 53.0929, 61.692, 71.1639, 83.4202, 96.4212, 111.057, 132.109, 191.613, 306.253", \
-            "48.645, 54.9814, 62.6208, 73.3688, 85.3958, 101.014, 117.311, 135.008, 159.139, 222.296, 338.242"\
+            "10.3906, 12.0702, 14.2016, 17.4467, 21.5813, 27.9818, 36.1498, 46.9614, 64.9144, 122.545, 237.72", \
+            "11.7913, 13.4936, 15.6527, 18.9261, 23.0641, 29.4456, 37.6141, 48.4768, 66.5553, 124.33, 239.164", \
+            "14.6693, 16.3983, 18.5705, 21.849, 25.9768, 32.3413, 40.5196, 51.4375, 69.6244, 127.451, 242.251", \
+            "19.8724, 21.9446, 24.3974, 27.9222, 32.1963, 38.6215, 46.7616, 57.5726, 75.5883, 133.325, 249.051", \
+            "23.9965, 26.5572, 29.5004, 33.5555, 38.2413, 44.9788, 53.249, 64.0518, 81.932, 139.414, 255.393", \
+            "27.3195, 30.3554, 33.8211, 38.5001, 43.7346, 50.9794, 59.5779, 70.5611, 88.4918, 145.795, 261.594", \
+            "31.9295, 35.6766, 39.9834, 45.7625, 52.0763, 60.4658, 69.9573, 81.5912, 99.9704, 157.298, 272.515", \
+            "36.574, 41.0454, 46.2636, 53.3424, 61.0612, 71.1058, 82.0413, 94.8615, 114.234, 172.179, 286.857", \
+            "41.6163, 46.8649, 53.0937, 61.6921, 71.1633, 83.4191, 96.4199, 111.056, 132.109, 191.615, 306.255", \
+            "48.6442, 54.9819, 62.6219, 73.3697, 85.3961, 101.013, 117.31, 135.007, 159.139, 222.298, 338.242"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "10.0727, 11.6206, 13.6039, 16.6449, 20.543, 26.6023, 34.3507, 44.6084, 61.6299, 116.291, 225.977", \
-            "11.4208, 13.0055, 15.022, 18.0898, 21.9851, 28.0185, 35.7629, 46.0693, 63.2154, 118.018, 227.292", \
-            "14.1836, 15.8313, 17.8913, 20.993, 24.8955, 30.9156, 38.6575, 48.9974, 66.228, 121.117, 230.422", \
-            "18.9973, 21.007, 23.3834, 26.7864, 30.8908, 37.0213, 44.744, 54.9684, 72.0028, 126.822, 237.035", \
-            "22.8138, 25.2686, 28.1055, 32.0288, 36.5628, 43.0463, 50.9375, 61.1803, 78.0983, 132.708, 243.133", \
-            "25.9562, 28.8249, 32.1229, 36.616, 41.6781, 48.6788, 56.9248, 67.3777, 84.379, 138.867, 249.053", \
-            "30.4535, 33.9385, 37.9563, 43.4114, 49.4599, 57.5593, 66.7024, 77.839, 95.3475, 149.956, 259.429", \
-            "35.113, 39.2502, 44.0538, 50.6275, 57.9195, 67.5422, 78.0696, 90.391, 108.946, 164.266, 273.034", \
-            "40.1945, 45.0783, 50.7922, 58.6964, 67.5267, 79.1362, 91.585, 105.663, 125.917, 182.86, 291.426", \
-            "47.0816, 53.068, 60.1202, 69.9743, 81.0744, 95.6861, 111.152, 128.126, 151.396, 211.976, 321.684"\
+            "10.0715, 11.6227, 13.6099, 16.6564, 20.5629, 26.638, 34.4054, 44.6824, 61.7233, 116.397, 226.074", \
+            "11.4229, 13.0062, 15.0215, 18.0895, 21.9884, 28.0311, 35.7879, 46.1072, 63.2661, 118.075, 227.346", \
+            "14.1853, 15.8304, 17.8882, 20.9882, 24.8909, 30.9141, 38.6614, 49.0072, 66.2442, 121.136, 230.445", \
+            "18.9983, 21.0068, 23.3822, 26.7841, 30.8878, 37.0185, 44.7424, 54.9687, 72.0052, 126.823, 237.04", \
+            "22.8145, 25.2687, 28.1053, 32.028, 36.5615, 43.0448, 50.9363, 61.18, 78.0988, 132.707, 243.134", \
+            "25.9566, 28.825, 32.1228, 36.6157, 41.6775, 48.6781, 56.9243, 67.3776, 84.3792, 138.865, 249.053", \
+            "30.4537, 33.9384, 37.9561, 43.4113, 49.4598, 57.5592, 66.7024, 77.8392, 95.3479, 149.955, 259.428", \
+            "35.113, 39.2501, 44.0536, 50.6274, 57.9195, 67.5423, 78.0696, 90.3911, 108.946, 164.266, 273.034", \
+            "40.1945, 45.0784, 50.7923, 58.6967, 67.527, 79.1363, 91.5847, 105.663, 125.916, 182.86, 291.426", \
+            "47.0819, 53.0687, 60.1212, 69.9755, 81.0754, 95.6863, 111.151, 128.124, 151.394, 211.976, 321.684"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "13.8041, 17.2012, 21.6544, 28.5643, 37.4066, 51.1201, 68.7451, 92.3144, 131.807, 258.875, 510.915", \
-            "13.8814, 17.1807, 21.614, 28.5691, 37.4672, 51.2131, 68.8458, 92.4252, 131.939, 258.648, 508.074", \
-            "15.067, 18.0356, 22.1805, 28.8456, 37.5007, 51.0223, 68.5457, 92.1673, 131.958, 259.478, 508.665", \
-            "19.8278, 22.4341, 26.039, 31.9261, 39.7891, 52.4685, 69.3438, 92.4917, 131.908, 259.273, 510.401", \
-            "25.0532, 27.7304, 31.1935, 36.6768, 43.9821, 55.906, 72.0003, 94.3071, 132.616, 258.199, 510.638", \
-            "29.897, 32.8577, 36.4365, 41.8335, 48.864, 60.293, 75.7565, 97.2635, 134.389, 257.713, 510.314", \
-            "37.2254, 40.8734, 44.9825, 50.7306, 57.7964, 68.9064, 83.7032, 104.167, 139.537, 258.831, 509.472", \
-            "44.9894, 49.5814, 54.6246, 61.3252, 69.0164, 80.3887, 94.9321, 114.635, 148.425, 263.262, 509.424", \
-            "53.6374, 59.3996, 65.7519, 73.9875, 82.9212, 95.2123, 110.003, 129.324, 161.872, 272.41, 512.278", \
-            "66.1226, 73.5478, 81.8419, 92.4915, 103.573, 117.745, 133.503, 152.964, 184.713, 291.242, 522.93"\
+            "13.8034, 17.1995, 21.6516, 28.5625, 37.4081, 51.1261, 68.7535, 92.3222, 131.81, 258.87, 510.922", \
+            "13.881, 17.1794, 21.6118, 28.5674, 37.4676, 51.2167, 68.8511, 92.4299, 131.94, 258.641, 508.08", \
+            "15.0665, 18.0349, 22.1794, 28.8442, 37.4999, 51.0228, 68.5479, 92.1708, 131.962, 259.48, 508.67", \
+            "19.8275, 22.434, 26.0387, 31.9255, 39.7883, 52.4678, 69.3438, 92.4926, 131.911, 259.276, 510.405", \
+            "25.0531, 27.7305, 31.1935, 36.6764, 43.9815, 55.9054, 72, 94.3071, 132.617, 258.198, 510.639", \
+            "29.897, 32.8579, 36.4365, 41.8332, 48.8637, 60.2928, 75.7566, 97.2638, 134.389, 257.711, 510.312", \
+            "37.2254, 40.8736, 44.9824, 50.7303, 57.7963, 68.9069, 83.7042, 104.168, 139.538, 258.829, 509.469", \
+            "44.9891, 49.5815, 54.6246, 61.325, 69.0166, 80.3896, 94.9337, 114.637, 148.427, 263.262, 509.421", \
+            "53.6363, 59.3996, 65.7524, 73.9881, 82.922, 95.2137, 110.005, 129.326, 161.874, 272.41, 512.277", \
+            "66.1198, 73.5474, 81.8431, 92.4938, 103.576, 117.748, 133.506, 152.967, 184.716, 291.244, 522.934"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 220, 320");
           index_2 ("0.36, 0.5175, 0.72, 1.035, 1.44, 2.07, 2.88, 3.96, 5.76, 11.52, 23.04");
           values ( \
-            "12.7715, 15.7807, 19.7154, 25.8188, 33.643, 45.7956, 61.4075, 82.254, 117.132, 229.253, 452.084", \
-            "12.8202, 15.7376, 19.647, 25.7829, 33.6504, 45.8263, 61.45, 82.3326, 117.303, 229.273, 449.603", \
-            "14.0217, 16.651, 20.2965, 26.1583, 33.7869, 45.721, 61.1934, 82.0641, 117.26, 230.08, 450.65", \
-            "18.2792, 20.6402, 23.8668, 29.1143, 36.0871, 47.2523, 62.0347, 82.2867, 116.858, 229.342, 452.616", \
-            "22.6363, 25.1085, 28.3167, 33.3728, 40.0057, 50.6211, 64.7471, 84.2174, 117.688, 228.298, 452.626", \
-            "26.6511, 29.3755, 32.7473, 37.853, 44.3882, 54.7182, 68.3906, 87.2162, 119.658, 228.057, 451.92", \
-            "32.9023, 36.1299, 39.9297, 45.3943, 52.1014, 62.3744, 75.6773, 93.7768, 124.838, 229.515, 450.5", \
-            "39.9048, 43.7529, 48.1743, 54.3319, 61.5975, 72.2734, 85.6086, 103.315, 133.267, 234.067, 450.135", \
-            "48.1544, 52.7855, 58.0724, 65.2986, 73.5345, 85.0948, 98.8864, 116.57, 145.787, 243.084, 453.113", \
-            "60.5294, 66.3969, 73.0905, 82.0863, 91.9753, 105.152, 119.997, 138.148, 167.117, 261.504, 464.526"\
+            "12.7722, 15.7781, 19.7099, 25.8119, 33.6365, 45.7905, 61.4039, 82.2515, 117.13, 229.247, 452.074", \
+            "12.8215, 15.7374, 19.6457, 25.781, 33.649, 45.8268, 61.4536, 82.3401, 117.315, 229.286, 449.608", \
+            "14.0213, 16.6503, 20.2954, 26.1567, 33.7851, 45.7197, 61.1933, 82.0654, 117.262, 230.08, 450.645", \
+            "18.2785, 20.6395, 23.8661, 29.1134, 36.0859, 47.2508, 62.033, 82.2844, 116.854, 229.334, 452.609", \
+            "22.6357, 25.108, 28.3162, 33.3724, 40.0053, 50.6207, 64.7466, 84.2166, 117.686, 228.294, 452.623", \
+            "26.6505, 29.375, 32.7468, 37.8526, 44.3881, 54.7184, 68.391, 87.2166, 119.658, 228.055, 451.918", \
+            "32.9017, 36.1294, 39.9292, 45.3941, 52.1015, 62.3749, 75.6783, 93.7779, 124.839, 229.514, 450.498", \
+            "39.9042, 43.7525, 48.174, 54.3318, 61.5977, 72.274, 85.6095, 103.316, 133.268, 234.066, 450.132", \
+            "48.1541, 52.7856, 58.0727, 65.2992, 73.5352, 85.0957, 98.8874, 116.571, 145.788, 243.083, 453.109", \
+            "60.5297, 66.3981, 73.0923, 82.0884, 91.9774, 105.153, 119.998, 138.149, 167.118, 261.504, 464.525"\
           );
         }
       }

@@ -44,7 +44,7 @@ library (cornerwatch_SL_ff_0p77v_0c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
+    index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.56, 11.52, 15.84, 23.04");
   }
   lu_table_template (delay_template_10x11) {
     variable_1 : input_net_transition;
@@ -84,56 +84,56 @@ library (cornerwatch_SL_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.91275, 11.7458, 14.9562, 21.1047, 33.4183, 57.7812, 106.731", \
-            "10.7454, 12.5986, 15.8561, 21.9827, 34.25, 58.6927, 107.937", \
-            "12.1025, 13.9165, 17.2091, 23.3486, 35.59, 60.0193, 109.246", \
-            "14.0754, 15.8416, 19.1067, 25.2261, 37.4686, 61.864, 110.968", \
-            "16.4779, 18.2849, 21.5569, 27.6924, 39.9136, 64.2776, 113.325", \
-            "18.6677, 20.6423, 24.0977, 30.3827, 42.5791, 67.0007, 116.114", \
-            "19.5519, 21.6546, 25.2815, 31.7024, 43.9855, 68.5444, 117.718", \
-            "19.9704, 22.1606, 25.9151, 32.4581, 44.8729, 69.5689, 118.783"\
+            "9.91491, 11.7457, 14.9644, 21.1127, 33.4171, 57.7996, 106.864", \
+            "10.7382, 12.5833, 15.847, 21.9813, 34.2538, 58.7083, 107.982", \
+            "12.0955, 13.9001, 17.1993, 23.3521, 35.6046, 60.033, 109.212", \
+            "14.0665, 15.8296, 19.0976, 25.2255, 37.4594, 61.8632, 110.951", \
+            "16.4687, 18.298, 21.5556, 27.6935, 39.9001, 64.2718, 113.367", \
+            "18.6797, 20.7379, 24.1218, 30.3583, 42.5689, 66.9935, 116.164", \
+            "19.5853, 21.8181, 25.3353, 31.6528, 43.97, 68.5501, 117.777", \
+            "20.0206, 22.3685, 26.001, 32.4115, 44.8669, 69.6021, 118.869"\
           );
         }
         cell_fall (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.1195, 11.9271, 14.9666, 20.6306, 31.8576, 54.0151, 98.6372", \
-            "11.0823, 12.9318, 16.0157, 21.6765, 32.8615, 55.0912, 100.074", \
-            "12.9403, 14.7909, 17.8977, 23.5722, 34.7213, 56.946, 101.915", \
-            "16.1371, 17.9774, 21.0816, 26.7718, 37.9248, 60.1514, 104.953", \
-            "21.0357, 22.8905, 26.0634, 31.858, 43.0565, 65.3059, 110.077", \
-            "28.4525, 30.4661, 33.8955, 39.9569, 51.2775, 73.5821, 118.372", \
-            "34.4677, 36.6673, 40.3475, 46.6737, 58.2024, 80.6364, 125.436", \
-            "39.6906, 42.0652, 45.9665, 52.5376, 64.3118, 86.951, 131.875"\
+            "10.1234, 11.9293, 14.9792, 20.6495, 31.8588, 54.0187, 98.8349", \
+            "11.0798, 12.9204, 16.0064, 21.6749, 32.8594, 55.0931, 100.183", \
+            "12.939, 14.7833, 17.8913, 23.5748, 34.7418, 56.973, 101.935", \
+            "16.1337, 17.9769, 21.084, 26.7667, 37.9167, 60.166, 104.951", \
+            "21.0342, 22.898, 26.0734, 31.8561, 43.0393, 65.3147, 110.105", \
+            "28.4438, 30.4628, 33.8873, 39.9457, 51.2723, 73.5887, 118.406", \
+            "34.4592, 36.6586, 40.3303, 46.6503, 58.1931, 80.6477, 125.508", \
+            "39.6907, 42.0605, 45.9512, 52.511, 64.2999, 86.9775, 132.006"\
           );
         }
         rise_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.61918, 9.90736, 16.6607, 30.6277, 59.0722, 116.435, 231.583", \
-            "6.67956, 9.97308, 16.711, 30.6652, 59.113, 116.364, 231.521", \
-            "6.97495, 10.2241, 16.8998, 30.8114, 59.2149, 116.318, 231.367", \
-            "7.74197, 10.9133, 17.4002, 31.1122, 59.3486, 116.391, 231.509", \
-            "9.28832, 12.3475, 18.5268, 31.8755, 59.7131, 116.602, 231.84", \
-            "12.2132, 15.1061, 20.955, 33.8274, 61.0691, 117.406, 232.204", \
-            "14.9437, 17.6918, 23.3581, 35.926, 62.8169, 118.665, 232.77", \
-            "17.493, 20.1061, 25.6387, 38.0025, 64.6849, 120.199, 233.735"\
+            "6.61897, 9.90655, 16.6658, 30.6389, 59.0635, 116.468, 231.528", \
+            "6.68476, 9.96527, 16.7031, 30.6683, 59.107, 116.379, 231.496", \
+            "6.98381, 10.219, 16.8921, 30.8281, 59.2306, 116.317, 231.381", \
+            "7.75793, 10.9181, 17.3968, 31.1315, 59.3685, 116.367, 231.51", \
+            "9.30004, 12.3452, 18.5309, 31.8749, 59.7359, 116.591, 231.816", \
+            "12.1814, 15.0253, 20.958, 33.8049, 61.1023, 117.427, 232.211", \
+            "14.9007, 17.5486, 23.3498, 35.8851, 62.8243, 118.665, 232.804", \
+            "17.4676, 19.9338, 25.6178, 37.9413, 64.6457, 120.144, 233.758"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.2921, 9.12179, 14.8967, 26.8044, 51.1263, 100.414, 199.595", \
-            "6.3711, 9.1959, 14.9552, 26.8278, 51.1364, 100.421, 199.792", \
-            "6.7199, 9.49086, 15.1743, 26.9747, 51.2182, 100.397, 199.7", \
-            "7.65366, 10.3329, 15.8108, 27.4006, 51.4171, 100.471, 199.809", \
-            "9.43575, 11.985, 17.1665, 28.4029, 51.9986, 100.745, 200.16", \
-            "12.5231, 14.9395, 19.8989, 30.6596, 53.6476, 101.696, 200.518", \
-            "15.2986, 17.6297, 22.5107, 32.987, 55.5817, 103.05, 201.054", \
-            "17.8776, 20.1316, 24.9559, 35.2639, 57.6083, 104.67, 202.033"\
+            "6.29528, 9.13324, 14.9251, 26.8134, 51.1309, 100.409, 199.609", \
+            "6.37561, 9.1941, 14.9493, 26.8058, 51.1356, 100.416, 199.833", \
+            "6.7263, 9.49322, 15.1691, 26.9726, 51.2314, 100.39, 199.749", \
+            "7.66474, 10.3418, 15.8114, 27.4213, 51.4378, 100.453, 199.825", \
+            "9.45021, 11.9977, 17.1595, 28.3994, 52.0079, 100.729, 200.139", \
+            "12.5182, 14.9587, 19.9203, 30.6482, 53.6758, 101.718, 200.536", \
+            "15.2946, 17.6672, 22.5763, 32.9771, 55.591, 103.062, 201.121", \
+            "17.8986, 20.1939, 25.055, 35.2461, 57.5696, 104.631, 202.098"\
           );
         }
       }
@@ -171,64 +171,64 @@ library (cornerwatch_SL_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "3.7526, 5.27417, 8.3717, 11.0488, 14.4705, 20.5674, 26.6678, 35.775, 50.8487, 68.9467, 99.546", \
-            "4.65216, 6.27765, 9.39923, 12.0596, 15.4529, 21.5118, 27.5997, 36.7173, 51.8321, 69.9747, 100.596", \
-            "5.95456, 7.96786, 11.393, 14.0995, 17.4668, 23.4449, 29.4828, 38.5818, 53.746, 71.9643, 102.586", \
-            "7.9835, 10.5614, 14.7922, 17.9301, 21.6028, 27.748, 33.7511, 42.7379, 57.8014, 75.9653, 106.34", \
-            "9.64485, 12.6141, 17.4993, 21.0948, 25.206, 31.8062, 37.9996, 47.0532, 62.0367, 80.0296, 110.01", \
-            "11.1036, 14.4067, 19.8032, 23.7649, 28.2668, 35.3764, 41.8957, 51.198, 66.2633, 84.1489, 113.801", \
-            "13.9828, 17.9333, 24.244, 28.8549, 34.0984, 42.2998, 49.64, 59.7527, 75.4602, 93.5535, 123.064", \
-            "15.9999, 20.3724, 27.2894, 32.3327, 38.0661, 47.0052, 54.9445, 65.7468, 82.2069, 100.809, 130.703", \
-            "19.6839, 24.7565, 32.7229, 38.5225, 45.0803, 55.2588, 64.2614, 76.4184, 94.6216, 114.676, 146.023", \
-            "23.8923, 29.7263, 38.8328, 45.4526, 52.8932, 64.4138, 74.6163, 88.3961, 108.871, 131.006, 164.673"\
+            "3.753, 5.27315, 8.37008, 11.0474, 14.4717, 20.5768, 26.6844, 35.7961, 50.8666, 68.9684, 99.6459", \
+            "4.65238, 6.27589, 9.3997, 12.0595, 15.4532, 21.5178, 27.6131, 36.7374, 51.8507, 69.9893, 100.649", \
+            "5.95886, 7.96674, 11.393, 14.1, 17.4681, 23.4484, 29.4884, 38.5895, 53.7536, 71.9718, 102.618", \
+            "7.9921, 10.5617, 14.793, 17.932, 21.6045, 27.7482, 33.7504, 42.7361, 57.7966, 75.9593, 106.353", \
+            "9.64851, 12.6107, 17.501, 21.1004, 25.2112, 31.8068, 37.9976, 47.0495, 62.0322, 80.0268, 110.024", \
+            "11.1037, 14.4016, 19.8049, 23.7732, 28.2749, 35.3775, 41.8913, 51.1907, 66.2595, 84.1533, 113.826", \
+            "13.9836, 17.9304, 24.2472, 28.8649, 34.1059, 42.2953, 49.6253, 59.733, 75.4514, 93.5653, 123.103", \
+            "16.0035, 20.3701, 27.296, 32.3423, 38.0695, 46.9942, 54.9224, 65.7193, 82.1915, 100.816, 130.737", \
+            "19.692, 24.7446, 32.735, 38.5295, 45.0762, 55.2422, 64.2372, 76.3898, 94.6004, 114.67, 146.034", \
+            "23.9096, 29.6989, 38.8403, 45.4517, 52.8839, 64.4046, 74.6095, 88.3901, 108.865, 131.003, 164.678"\
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "3.47322, 4.87981, 7.67279, 10.081, 13.1803, 18.7319, 24.2993, 32.6111, 46.3516, 62.8538, 90.8965", \
-            "4.03439, 5.65776, 8.55768, 10.9725, 14.0509, 19.5589, 25.0991, 33.3933, 47.1316, 63.6427, 91.674", \
-            "4.61313, 6.718, 10.0741, 12.6423, 15.7798, 21.2672, 26.766, 35.0293, 48.798, 65.3795, 93.4128", \
-            "5.17338, 7.9228, 12.2056, 15.3515, 18.9715, 24.8333, 30.3976, 38.6088, 52.3002, 68.8204, 96.5687", \
-            "5.3722, 8.55493, 13.508, 17.1603, 21.3194, 27.826, 33.727, 42.1488, 55.8853, 72.2964, 99.675", \
-            "5.39031, 8.91522, 14.3943, 18.4344, 23.0328, 30.1748, 36.5335, 45.3656, 59.3609, 75.7845, 102.936", \
-            "5.07203, 9.2011, 15.6434, 20.3717, 25.7597, 34.1439, 41.5305, 51.4936, 66.5669, 83.555, 110.93", \
-            "4.58821, 9.09676, 16.1601, 21.3398, 27.2338, 36.4169, 44.5139, 55.3693, 71.5069, 89.2876, 117.366", \
-            "3.24321, 8.37376, 16.4526, 22.3948, 29.1279, 39.6225, 48.9251, 61.413, 79.7601, 99.4636, 129.572", \
-            "1.25562, 7.00329, 16.1255, 22.8393, 30.4252, 42.2503, 52.7891, 67.0184, 87.9165, 110.063, 143.022"\
+            "3.4745, 4.88055, 7.67204, 10.0805, 13.1827, 18.7426, 24.3159, 32.6303, 46.3683, 62.8739, 90.9597", \
+            "4.03101, 5.65437, 8.5578, 10.9731, 14.0528, 19.5665, 25.1129, 33.4127, 47.1523, 63.6633, 91.7171", \
+            "4.61507, 6.7114, 10.0703, 12.6409, 15.7807, 21.2717, 26.7734, 35.0389, 48.8066, 65.3856, 93.4296", \
+            "5.20299, 7.92344, 12.2045, 15.3519, 18.9717, 24.8335, 30.3991, 38.6101, 52.2942, 68.8054, 96.5586", \
+            "5.40935, 8.54814, 13.5049, 17.1634, 21.3229, 27.8266, 33.7276, 42.1489, 55.8791, 72.2833, 99.6683", \
+            "5.43088, 8.90493, 14.3867, 18.4369, 23.0379, 30.1773, 36.5351, 45.367, 59.3599, 75.7812, 102.941", \
+            "5.10794, 9.19386, 15.6317, 20.3681, 25.7582, 34.1416, 41.5283, 51.4939, 66.572, 83.5633, 110.941", \
+            "4.61309, 9.09041, 16.1522, 21.3343, 27.2264, 36.4084, 44.5064, 55.3658, 71.5092, 89.2902, 117.36", \
+            "3.25493, 8.36055, 16.4566, 22.3927, 29.1183, 39.6115, 48.9172, 61.4105, 79.7582, 99.4458, 129.519", \
+            "1.28254, 6.98617, 16.1367, 22.8437, 30.4243, 42.2542, 52.8021, 67.0421, 87.9373, 110.055, 142.967"\
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "5.41621, 8.72916, 15.6314, 21.7648, 29.6705, 43.7657, 57.8828, 79.0481, 114.26, 156.471, 226.958", \
-            "6.62605, 9.7347, 16.1575, 22.0666, 29.8426, 43.8729, 57.9934, 79.1996, 114.487, 156.768, 227.413", \
-            "9.09264, 12.2571, 18.1887, 23.6953, 31.0929, 44.6731, 58.4961, 79.4237, 114.55, 156.96, 228.179", \
-            "13.3288, 16.8747, 22.8404, 28.0468, 34.9633, 47.7452, 60.9183, 81.0924, 115.394, 157.338, 228.495", \
-            "17.2013, 21.1195, 27.5376, 32.8234, 39.6112, 51.9347, 64.5997, 84.0869, 117.516, 158.729, 229.053", \
-            "21.0047, 25.2284, 32.1371, 37.6353, 44.4833, 56.613, 68.9336, 87.8683, 120.492, 160.911, 230.129", \
-            "29.5168, 34.1979, 41.967, 48.0007, 55.2308, 67.4648, 79.5037, 97.748, 129.034, 167.829, 234.485", \
-            "36.0741, 40.9483, 49.1623, 55.5592, 63.1313, 75.6842, 87.8158, 105.944, 136.648, 174.493, 239.462", \
-            "49.0333, 54.0441, 62.8539, 69.857, 78.0847, 91.4846, 104.159, 122.608, 152.904, 189.557, 252.083", \
-            "65.7058, 70.6482, 79.961, 87.607, 96.6179, 111.184, 124.718, 143.891, 174.306, 210.252, 270.922"\
+            "5.41523, 8.7242, 15.6291, 21.7661, 29.6741, 43.7713, 57.8873, 79.0457, 114.243, 156.45, 226.959", \
+            "6.63279, 9.73649, 16.159, 22.069, 29.8437, 43.8716, 57.9901, 79.1927, 114.476, 156.759, 227.411", \
+            "9.09593, 12.2661, 18.196, 23.7028, 31.0967, 44.6689, 58.487, 79.412, 114.538, 156.944, 228.126", \
+            "13.3075, 16.882, 22.8365, 28.0465, 34.9655, 47.7469, 60.9186, 81.0892, 115.379, 157.299, 228.378", \
+            "17.1509, 21.1194, 27.5232, 32.8148, 39.6084, 51.9353, 64.5996, 84.0803, 117.491, 158.675, 228.917", \
+            "20.9289, 25.2222, 32.1204, 37.6256, 44.4792, 56.6127, 68.9339, 87.8633, 120.467, 160.853, 229.989", \
+            "29.4273, 34.1948, 41.9588, 47.9975, 55.2271, 67.466, 79.5154, 97.7696, 129.046, 167.805, 234.379", \
+            "36.003, 40.9502, 49.1629, 55.5634, 63.13, 75.6885, 87.8393, 105.991, 136.696, 174.505, 239.397", \
+            "49.0099, 54.0222, 62.8612, 69.8762, 78.0973, 91.4991, 104.2, 122.69, 152.999, 189.609, 252.067", \
+            "65.7247, 70.5594, 79.9517, 87.6353, 96.6495, 111.205, 124.756, 143.969, 174.394, 210.283, 270.884"\
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 125, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.88, 4.14, 5.76, 8.64, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.72323, 7.50791, 13.344, 18.5374, 25.271, 37.3496, 49.463, 67.5954, 97.7057, 133.831, 194.46", \
-            "6.03122, 8.59861, 14.0604, 19.0256, 25.5767, 37.5068, 49.576, 67.7124, 97.8604, 134.003, 194.656", \
-            "8.46537, 11.2078, 16.3854, 20.9758, 27.1128, 38.5116, 50.2362, 68.0687, 98.0412, 134.266, 195.307", \
-            "12.8334, 16.0193, 21.3914, 25.8314, 31.5593, 42.1311, 53.1525, 70.1704, 99.2323, 134.861, 195.486", \
-            "16.8595, 20.3919, 26.1778, 30.8105, 36.5356, 46.7735, 57.3493, 73.7184, 101.899, 136.719, 196.267", \
-            "20.7538, 24.5904, 30.7909, 35.6652, 41.5431, 51.7635, 62.1149, 78.0249, 105.45, 139.469, 197.807", \
-            "29.3337, 33.7318, 40.7441, 46.113, 52.4522, 63.057, 73.3501, 88.7628, 115.032, 147.583, 203.497", \
-            "35.8883, 40.5956, 48.1166, 53.8343, 60.5255, 71.5266, 81.9852, 97.366, 123.209, 155.02, 209.527", \
-            "48.7927, 53.8511, 62.1704, 68.5365, 75.873, 87.693, 98.6959, 114.48, 140.248, 171.35, 224.062", \
-            "65.4141, 70.5829, 79.6499, 86.73, 94.8169, 107.679, 119.492, 136.105, 162.424, 193.376, 244.945"\
+            "4.72268, 7.50199, 13.3382, 18.5303, 25.2632, 37.3424, 49.4544, 67.5805, 97.6822, 133.805, 194.425", \
+            "6.03864, 8.60248, 14.0606, 19.0237, 25.5734, 37.502, 49.5692, 67.702, 97.848, 133.996, 194.655", \
+            "8.46689, 11.2193, 16.3893, 20.977, 27.1144, 38.5159, 50.2431, 68.0783, 98.0558, 134.292, 195.353", \
+            "12.8198, 16.0314, 21.3821, 25.8219, 31.5564, 42.1366, 53.1567, 70.1638, 99.212, 134.846, 195.51", \
+            "16.8229, 20.3914, 26.1649, 30.8039, 36.5376, 46.7807, 57.348, 73.6961, 101.853, 136.676, 196.269", \
+            "20.6973, 24.5812, 30.782, 35.668, 41.5525, 51.7703, 62.1092, 77.9981, 105.403, 139.424, 197.8", \
+            "29.2667, 33.7238, 40.7425, 46.1261, 52.4626, 63.053, 73.3403, 88.7548, 115.028, 147.58, 203.513", \
+            "35.8349, 40.5889, 48.1183, 53.8487, 60.5328, 71.5195, 81.9829, 97.3855, 123.247, 155.054, 209.575", \
+            "48.7829, 53.8186, 62.1757, 68.5532, 75.8868, 87.7014, 98.7218, 114.549, 140.338, 171.413, 224.15", \
+            "65.4646, 70.4993, 79.6408, 86.7381, 94.8321, 107.69, 119.514, 136.161, 162.479, 193.384, 245.014"\
           );
         }
       }
@@ -274,60 +274,60 @@ library (cornerwatch_SL_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "4.53549, 5.63517, 7.92341, 12.5014, 17.0766, 21.6539, 30.7811, 39.8468, 53.3789, 76.054", \
-            "5.46665, 6.69087, 8.99945, 13.4933, 18.0275, 22.5818, 31.6907, 40.771, 54.3584, 77.1414", \
-            "7.12889, 8.57612, 11.0567, 15.5547, 20.0528, 24.5825, 33.6518, 42.6964, 56.2473, 79.0022", \
-            "9.9191, 11.6209, 14.5808, 19.6524, 24.3326, 28.8722, 37.8172, 46.7335, 60.1674, 82.7713", \
-            "14.6397, 16.6996, 20.35, 26.5968, 32.0401, 37.0555, 46.4952, 55.5917, 69.0012, 91.1877", \
-            "18.826, 21.2267, 25.3954, 32.4488, 38.5803, 44.1812, 54.5071, 64.1658, 77.9762, 100.22", \
-            "22.7477, 25.4452, 30.0639, 37.7413, 44.4307, 50.5557, 61.7626, 72.0672, 86.4901, 109.189", \
-            "30.1819, 33.3285, 38.6889, 47.3989, 54.9843, 61.9585, 74.6433, 86.1307, 101.901, 126.038", \
-            "37.203, 40.7018, 46.6627, 56.2922, 64.6508, 72.3274, 86.2388, 98.7631, 115.825, 141.546"\
+            "4.48621, 5.62277, 7.92971, 12.5203, 17.0748, 21.636, 30.7716, 39.8759, 53.4807, 76.25", \
+            "5.45766, 6.70246, 8.98856, 13.502, 18.041, 22.5891, 31.6908, 40.7756, 54.3812, 77.1936", \
+            "7.11844, 8.5905, 11.066, 15.5983, 20.0845, 24.5871, 33.6341, 42.6889, 56.265, 79.0424", \
+            "9.91899, 11.6337, 14.5823, 19.6887, 24.3138, 28.7947, 37.7133, 46.6785, 60.2147, 82.9499", \
+            "14.638, 16.7168, 20.3151, 26.5714, 31.9688, 36.9375, 46.3463, 55.4589, 68.9156, 91.1967", \
+            "18.8264, 21.2441, 25.3479, 32.4178, 38.5279, 44.1003, 54.3966, 64.048, 77.8682, 100.183", \
+            "22.753, 25.4604, 30.0276, 37.7442, 44.4352, 50.5407, 61.7053, 71.9827, 86.4029, 109.2", \
+            "30.1802, 33.314, 38.6656, 47.4593, 55.0792, 62.0261, 74.5919, 85.985, 101.734, 126.093", \
+            "37.1967, 40.6295, 46.5894, 56.3349, 64.7355, 72.3568, 86.0536, 98.4105, 115.432, 141.514"\
           );
         }
         cell_fall (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "3.74056, 4.90582, 7.15834, 11.6356, 16.125, 20.6296, 29.621, 38.5458, 51.8533, 74.1174", \
-            "3.8227, 5.10767, 7.45561, 11.9541, 16.4003, 20.8548, 29.7875, 38.7105, 52.0695, 74.4599", \
-            "3.86688, 5.32889, 7.94056, 12.6068, 17.0819, 21.5325, 30.4369, 39.3322, 52.6653, 75.0392", \
-            "3.55541, 5.2901, 8.39902, 13.6209, 18.3328, 22.8727, 31.7798, 40.6195, 53.8857, 76.1611", \
-            "2.0893, 4.25086, 8.20233, 14.6311, 20.0601, 25.0455, 34.4255, 43.4593, 56.779, 78.8661", \
-            "0.170066, 2.70519, 7.27211, 14.6667, 20.7974, 26.3313, 36.5001, 46.0285, 59.7409, 82.0421", \
-            "-2.0113, 0.845469, 5.84913, 13.9886, 20.7512, 26.8348, 37.8695, 48.0035, 62.3012, 85.1413", \
-            "-6.8742, -3.51661, 2.13028, 11.4705, 19.3169, 26.363, 38.9631, 50.276, 65.8749, 90.2003", \
-            "-11.9949, -8.23724, -1.95656, 8.47906, 17.2144, 24.9982, 38.7917, 51.0679, 67.8505, 93.7036"\
+            "3.75625, 4.90564, 7.17065, 11.6561, 16.1241, 20.605, 29.5764, 38.5126, 51.8567, 74.1491", \
+            "3.84931, 5.09658, 7.43451, 11.9487, 16.4015, 20.8545, 29.7792, 38.6946, 52.0438, 74.399", \
+            "3.87575, 5.35588, 7.92747, 12.5969, 17.0806, 21.534, 30.4457, 39.3481, 52.6797, 75.002", \
+            "3.54934, 5.36831, 8.41031, 13.6258, 18.3147, 22.8306, 31.7428, 40.625, 53.9442, 76.1948", \
+            "2.10727, 4.30619, 8.21234, 14.6594, 20.0763, 25.0552, 34.4663, 43.5487, 56.8999, 78.8666", \
+            "0.192923, 2.74774, 7.31883, 14.7138, 20.8214, 26.3461, 36.5372, 46.0993, 59.8175, 81.943", \
+            "-1.97652, 0.894015, 5.92133, 14.0339, 20.7638, 26.8239, 37.8521, 48.0041, 62.3002, 84.9657", \
+            "-6.8367, -3.47023, 2.20629, 11.5053, 19.3204, 26.3253, 38.8855, 50.2151, 65.8483, 90.0925", \
+            "-11.9484, -8.20936, -1.88211, 8.5481, 17.2614, 25.007, 38.7725, 51.0932, 67.9751, 93.8866"\
           );
         }
         rise_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "6.54133, 9.02081, 14.1497, 24.6075, 35.1584, 45.7259, 66.8687, 88.017, 119.747, 172.695", \
-            "7.63643, 9.95497, 14.8163, 24.9386, 35.2893, 45.7431, 66.8152, 87.992, 119.816, 172.95", \
-            "10.2299, 12.4056, 16.9419, 26.4118, 36.2981, 46.4199, 67.0402, 87.9237, 119.506, 172.67", \
-            "15.2195, 17.4972, 21.9756, 30.7845, 39.9592, 49.4825, 69.1817, 89.4225, 120.465, 173.481", \
-            "24.6363, 27.2318, 32.2441, 41.077, 49.724, 58.5928, 76.9715, 96.0177, 125.553, 176.514", \
-            "33.7632, 36.6021, 42.11, 51.4193, 60.0742, 68.7456, 86.4862, 104.763, 133.04, 181.727", \
-            "42.7964, 45.829, 51.6441, 61.4354, 70.2894, 78.9929, 96.5468, 114.433, 141.873, 188.776", \
-            "60.8965, 64.1476, 70.1688, 80.7201, 90.1289, 99.1874, 117.026, 134.738, 161.309, 205.901", \
-            "79.0721, 82.3295, 88.3371, 99.5083, 109.51, 119.028, 137.398, 155.214, 181.42, 224.707"\
+            "6.60789, 9.05552, 14.1518, 24.6223, 35.1738, 45.7352, 66.8825, 88.0617, 119.878, 173.027", \
+            "7.71594, 9.99374, 14.8041, 24.9223, 35.2875, 45.746, 66.7974, 87.9297, 119.685, 172.772", \
+            "10.2678, 12.4648, 16.892, 26.3251, 36.2671, 46.4313, 67.0665, 87.9175, 119.444, 172.587", \
+            "15.2144, 17.6354, 22.018, 30.7542, 39.9859, 49.5517, 69.2492, 89.4414, 120.418, 173.405", \
+            "24.6614, 27.4255, 32.2794, 40.9873, 49.663, 58.582, 76.9941, 96.0191, 125.504, 176.394", \
+            "33.834, 36.8086, 42.0657, 51.2466, 59.9711, 68.7248, 86.5125, 104.747, 132.939, 181.551", \
+            "42.8798, 45.9934, 51.5815, 61.2309, 70.1847, 78.9882, 96.5729, 114.384, 141.726, 188.633", \
+            "60.9765, 64.0712, 69.9985, 80.4866, 90.0957, 99.2857, 117.105, 134.702, 161.221, 206.044", \
+            "79.2669, 81.9957, 87.9219, 99.2187, 109.564, 119.255, 137.582, 155.279, 181.499, 225.188"\
           );
         }
         fall_transition (delay_template_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 15.84, 23.04");
           values ( \
-            "5.60241, 8.11607, 13.2327, 23.5412, 33.9303, 44.345, 65.2075, 86.0986, 117.467, 169.835", \
-            "6.61744, 8.94329, 13.8409, 23.907, 34.1425, 44.4656, 65.2604, 86.1536, 117.554, 169.983", \
-            "8.82588, 11.0281, 15.6437, 25.1917, 35.0713, 45.1424, 65.5873, 86.2395, 117.416, 169.812", \
-            "13.168, 15.3471, 19.8528, 28.8481, 38.1418, 47.728, 67.4534, 87.622, 118.407, 170.73", \
-            "22.1813, 24.2144, 28.7274, 37.37, 46.1333, 55.1875, 73.9008, 93.1499, 122.756, 173.438", \
-            "31.3269, 33.208, 37.6115, 46.198, 54.8383, 63.6822, 81.8011, 100.359, 128.888, 177.688", \
-            "40.4704, 42.2366, 46.4292, 55.0605, 63.7438, 72.5157, 90.2899, 108.389, 136.125, 183.389", \
-            "58.6354, 60.2179, 63.8895, 72.6591, 81.5696, 90.3871, 107.924, 125.564, 152.336, 197.484", \
-            "76.6219, 78.0798, 81.3447, 90.1977, 99.3039, 108.233, 125.781, 143.233, 169.466, 213.282"\
+            "5.68025, 8.11311, 13.1829, 23.526, 33.9448, 44.3769, 65.2654, 86.1885, 117.633, 170.196", \
+            "6.73239, 9.02038, 13.8341, 23.8924, 34.1429, 44.4664, 65.235, 86.0894, 117.441, 169.872", \
+            "8.89894, 11.0864, 15.579, 25.1264, 35.0563, 45.1496, 65.5841, 86.2023, 117.339, 169.753", \
+            "13.4105, 15.5257, 19.8629, 28.8387, 38.1876, 47.7896, 67.4652, 87.5635, 118.295, 170.716", \
+            "22.3722, 24.3524, 28.7232, 37.2949, 46.0414, 55.0618, 73.6796, 92.8609, 122.463, 173.391", \
+            "31.2949, 33.141, 37.6208, 46.2398, 54.8463, 63.6431, 81.6671, 100.166, 128.691, 177.757", \
+            "40.3403, 42.0057, 46.4746, 55.2332, 63.8829, 72.6153, 90.3129, 108.357, 136.083, 183.63", \
+            "58.375, 59.7542, 63.9544, 72.87, 81.7437, 90.53, 107.972, 125.513, 152.237, 197.685", \
+            "76.2234, 77.4121, 81.335, 90.1887, 99.1985, 108.043, 125.375, 142.63, 168.729, 212.795"\
           );
         }
       }
@@ -337,62 +337,62 @@ library (cornerwatch_SL_ff_0p77v_0c) {
         timing_type : combinational;
         cell_rise (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.56, 11.52, 15.84, 23.04");
           values ( \
-            "3.98421, 5.1871, 7.55516, 9.85181, 12.1326, 16.693, 21.2579, 28.1047, 39.4879, 53.1013, 75.8824", \
-            "4.81644, 6.15433, 8.55791, 10.8356, 13.1047, 17.6547, 22.208, 29.0342, 40.3905, 54.009, 76.8734", \
-            "6.05237, 7.69142, 10.4228, 12.8452, 15.1667, 19.7024, 24.2067, 30.9806, 42.3055, 55.9261, 78.7752", \
-            "8.07209, 10.1066, 13.4556, 16.3513, 18.9999, 23.8715, 28.485, 35.2737, 46.5161, 59.9822, 82.4474", \
-            "11.2395, 13.8516, 18.1053, 21.7362, 25.0013, 30.8362, 36.108, 43.4546, 54.9989, 68.3908, 90.3654", \
-            "13.8663, 16.9403, 21.9139, 26.1209, 29.8858, 36.568, 42.5132, 50.5994, 62.8727, 76.6774, 98.8687", \
-            "16.2185, 19.6691, 25.2523, 29.9633, 34.1551, 41.5562, 48.1095, 56.952, 70.1321, 84.6222, 107.461", \
-            "19.899, 23.9119, 30.3911, 35.8479, 40.6681, 49.1334, 56.6303, 66.7291, 81.5881, 97.5362, 121.988", \
-            "24.0295, 28.6949, 36.1247, 42.3535, 47.84, 57.4749, 66.0378, 77.5985, 94.5337, 112.444, 139.264"\
+            "3.96671, 5.18832, 7.53753, 9.83508, 12.131, 16.7278, 21.3134, 27.022, 39.5133, 53.1057, 75.9267", \
+            "4.80515, 6.166, 8.54236, 10.8095, 13.0799, 17.6471, 22.2187, 27.921, 40.4191, 54.0505, 76.9794", \
+            "6.04804, 7.68361, 10.4054, 12.838, 15.1673, 19.7046, 24.2024, 29.8361, 42.2836, 55.9191, 78.804", \
+            "8.07723, 10.0882, 13.4492, 16.3601, 19.0091, 23.8601, 28.4553, 34.1094, 46.4944, 59.9706, 82.3678", \
+            "11.2662, 13.8647, 18.1238, 21.7581, 25.0124, 30.8081, 36.0614, 42.2298, 55.0349, 68.4308, 90.2228", \
+            "13.8823, 16.9531, 21.9223, 26.1284, 29.8867, 36.5417, 42.4768, 49.2862, 62.9283, 76.7342, 98.7318", \
+            "16.2192, 19.6744, 25.2502, 29.9556, 34.1455, 41.538, 48.0889, 55.5345, 70.1823, 84.6847, 107.37", \
+            "19.8906, 23.9105, 30.3838, 35.8316, 40.6546, 49.1295, 56.6193, 65.0956, 81.574, 97.559, 121.955", \
+            "24.0435, 28.6991, 36.1295, 42.356, 47.8479, 57.4847, 66.0086, 75.6603, 94.3658, 112.309, 139.146"\
           );
         }
         cell_fall (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.56, 11.52, 15.84, 23.04");
           values ( \
-            "3.83803, 5.00719, 7.28638, 9.5019, 11.7158, 16.1731, 20.6517, 27.3681, 38.5192, 51.8736, 74.3167", \
-            "4.35073, 5.74409, 8.15629, 10.3879, 12.6005, 17.0419, 21.4979, 28.1846, 39.3109, 52.6696, 75.1627", \
-            "4.85803, 6.62735, 9.50807, 11.9908, 14.3342, 18.8573, 23.3065, 29.9546, 41.031, 54.3596, 76.7915", \
-            "5.44201, 7.63041, 11.2139, 14.2928, 17.0846, 22.1388, 26.8247, 33.5883, 44.6369, 57.8216, 79.8845", \
-            "5.79062, 8.49162, 13.0024, 16.9244, 20.4485, 26.6712, 32.1983, 39.7715, 51.469, 64.8839, 86.7891", \
-            "5.56623, 8.70556, 13.9611, 18.4745, 22.5233, 29.6766, 35.992, 44.5043, 57.2662, 71.4414, 93.9888", \
-            "5.02162, 8.53438, 14.4168, 19.4121, 23.8893, 31.8188, 38.8277, 48.2399, 62.1633, 77.3154, 100.901", \
-            "3.68931, 7.7014, 14.4695, 20.1744, 25.2834, 34.3521, 42.3979, 53.2115, 69.0865, 86.0494, 111.78", \
-            "1.79396, 6.28408, 13.9335, 20.3812, 26.145, 36.384, 45.5012, 57.7976, 75.8509, 94.9863, 123.493"\
+            "3.81609, 5.00937, 7.27827, 9.49452, 11.72, 16.2052, 20.6999, 26.3005, 38.5454, 51.8746, 74.3024", \
+            "4.34291, 5.7585, 8.15111, 10.3732, 12.5837, 17.0332, 21.5018, 27.0869, 39.3376, 52.6988, 75.1862", \
+            "4.85441, 6.62096, 9.49467, 11.9866, 14.3346, 18.858, 23.3064, 28.8502, 41.0488, 54.3823, 76.7613", \
+            "5.40262, 7.60398, 11.2014, 14.2918, 17.0827, 22.1238, 26.8039, 32.4595, 44.6551, 57.8366, 79.7539", \
+            "5.76538, 8.51081, 13.0181, 16.9336, 20.4439, 26.64, 32.1614, 38.533, 51.5151, 64.9348, 86.6519", \
+            "5.5598, 8.73224, 13.9636, 18.4714, 22.5094, 29.6471, 35.9651, 43.1398, 57.3185, 71.4961, 93.867", \
+            "5.01683, 8.54306, 14.3971, 19.3926, 23.8656, 31.7942, 38.8136, 46.7471, 62.2133, 77.3726, 100.816", \
+            "3.6766, 7.68927, 14.4442, 20.1534, 25.2626, 34.3366, 42.3866, 51.482, 69.0928, 86.0763, 111.732", \
+            "1.78225, 6.28197, 13.9427, 20.3934, 26.1527, 36.3784, 45.4709, 55.7744, 75.7486, 94.8976, 123.379"\
           );
         }
         rise_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.56, 11.52, 15.84, 23.04");
           values ( \
-            "5.07403, 7.56083, 12.7134, 17.9121, 23.1624, 33.7407, 44.3487, 60.2521, 86.6984, 118.403, 171.47", \
-            "6.19682, 8.50544, 13.3189, 18.3469, 23.488, 33.9321, 44.4593, 60.2783, 86.6375, 118.345, 171.695", \
-            "8.68428, 10.9718, 15.3258, 19.9762, 24.8299, 34.8498, 45.0664, 60.5631, 86.6784, 118.419, 172.22", \
-            "13.0666, 15.7784, 20.305, 24.7232, 29.2276, 38.5077, 48.0713, 62.7986, 88.0776, 119.263, 172.561", \
-            "21.5342, 24.7529, 30.0533, 34.8142, 39.3766, 48.2598, 57.1517, 70.8321, 94.5629, 124.131, 174.884", \
-            "29.7463, 33.2052, 39.0496, 44.2321, 49.1114, 58.2658, 67.1075, 80.4389, 103.332, 131.741, 180.312", \
-            "37.8139, 41.4043, 47.6708, 53.2191, 58.4259, 68.0298, 77.0717, 90.3998, 112.896, 140.547, 187.504", \
-            "51.9789, 55.5828, 62.3878, 68.4986, 74.2158, 84.6222, 94.169, 107.826, 130.188, 157.108, 202.196", \
-            "70.5509, 73.9119, 81.1122, 87.8271, 94.1073, 105.455, 115.685, 129.949, 152.562, 179.097, 222.788"\
+            "5.06818, 7.59574, 12.7355, 17.9225, 23.1732, 33.7571, 44.3629, 57.607, 86.6765, 118.353, 171.322", \
+            "6.18259, 8.49523, 13.3283, 18.3535, 23.4905, 33.9305, 44.4561, 57.6383, 86.6355, 118.326, 171.562", \
+            "8.68674, 10.9575, 15.3369, 19.9819, 24.8248, 34.8263, 45.0323, 57.9317, 86.6489, 118.391, 172.109", \
+            "13.0718, 15.7872, 20.2946, 24.7077, 29.2266, 38.5306, 48.0966, 60.3308, 88.0464, 119.163, 172.296", \
+            "21.4966, 24.7496, 29.9959, 34.719, 39.3027, 48.2535, 57.1919, 68.595, 94.6412, 124.124, 174.655", \
+            "29.7521, 33.1933, 38.9845, 44.0981, 48.968, 58.1862, 67.1186, 78.309, 103.53, 131.879, 180.252", \
+            "37.9144, 41.3872, 47.6031, 53.0789, 58.259, 67.9272, 77.0954, 88.3443, 113.185, 140.773, 187.55", \
+            "52.2592, 55.5878, 62.3484, 68.4089, 74.0937, 84.5603, 94.2493, 105.815, 130.537, 157.373, 202.315", \
+            "70.9136, 73.9552, 81.1424, 87.8384, 94.0934, 105.485, 115.833, 127.905, 152.906, 179.355, 222.983"\
           );
         }
         fall_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.84, 23.04");
+          index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.56, 11.52, 15.84, 23.04");
           values ( \
-            "5.74166, 8.13869, 13.1628, 18.2774, 23.4581, 33.9099, 44.3924, 60.1031, 86.2282, 117.564, 170.073", \
-            "7.08452, 9.30532, 13.9446, 18.8579, 23.8924, 34.1396, 44.4966, 60.1026, 86.1701, 117.556, 170.341", \
-            "9.59282, 12.0258, 16.3541, 20.9213, 25.6614, 35.4288, 45.4105, 60.6069, 86.3043, 117.581, 170.564", \
-            "13.7245, 16.6161, 21.2914, 25.8221, 30.3881, 39.6659, 49.1268, 63.611, 88.3644, 118.825, 170.855", \
-            "22.0875, 25.2658, 30.5871, 35.5013, 40.2623, 49.5298, 58.6802, 72.484, 95.9894, 124.987, 174.616", \
-            "30.2595, 33.6355, 39.4438, 44.7073, 49.7509, 59.3207, 68.514, 82.1451, 105.113, 133.287, 181.248", \
-            "38.2778, 41.7558, 47.9913, 53.5866, 58.9057, 68.833, 78.1997, 91.9072, 114.741, 142.499, 189.38", \
-            "52.433, 55.7752, 62.5414, 68.6892, 74.4512, 85.0069, 94.7975, 108.898, 131.942, 159.477, 205.294", \
-            "71.2649, 74.0569, 81.0658, 87.7388, 93.9588, 105.248, 115.621, 130.363, 153.968, 181.62, 226.854"\
+            "5.72687, 8.1598, 13.1606, 18.2702, 23.4576, 33.9229, 44.4097, 57.502, 86.2328, 117.548, 169.988", \
+            "7.04313, 9.28749, 13.9454, 18.8655, 23.906, 34.1609, 44.5181, 57.5149, 86.1666, 117.511, 170.168", \
+            "9.57201, 12.0247, 16.3632, 20.9225, 25.6581, 35.4224, 45.4037, 58.0556, 86.3091, 117.578, 170.476", \
+            "13.6747, 16.6195, 21.2901, 25.8146, 30.3907, 39.6925, 49.1679, 61.2222, 88.3866, 118.771, 170.618", \
+            "21.9909, 25.2804, 30.6058, 35.4901, 40.2481, 49.5521, 58.7544, 70.2972, 96.13, 125.021, 174.423", \
+            "30.2191, 33.6629, 39.4454, 44.643, 49.6457, 59.2409, 68.5305, 80.0014, 105.318, 133.406, 181.219", \
+            "38.2914, 41.7719, 47.9649, 53.4764, 58.7295, 68.677, 78.1728, 89.7549, 114.961, 142.643, 189.456", \
+            "52.4994, 55.7735, 62.5188, 68.5992, 74.2906, 84.8561, 94.7766, 106.701, 132.143, 159.609, 205.483", \
+            "71.3087, 74.0508, 81.1447, 87.8295, 94.0154, 105.301, 115.752, 128.165, 154.19, 181.785, 227.21"\
           );
         }
       }
