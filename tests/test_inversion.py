@@ -351,12 +351,18 @@ def step_check_runs(runner, item, v):
 
 
 def test_step_check_held_at_the_standard_operating_point(majority):
-    print("inversion: MAJIxp5 R B rise at 0.5635 V has no -40 C op at reltol 1e-5; held at the standard op it runs")
+    print("inversion: MAJIxp5 R B rise at 0.5635 V has no direct -40 C op at reltol 1e-5; started from a warmer "
+          "op it runs, and held at the standard op it gives the same g")
     runner, items = majority
     standard, fine, held = step_check_runs(runner, items["B", "rise"], 0.5635)
-    print(f"inversion: g standard {standard:.4f} ps, finer {fine}, finer held {held:.4f} ps")
-    assert np.isfinite(standard) and np.isnan(fine) and np.isfinite(held)
+    print(f"inversion: g standard {standard:.4f} ps, finer {fine:.5f} ps, finer held {held:.5f} ps")
+    assert np.isfinite(standard) and np.isfinite(fine) and np.isfinite(held)
     assert 0 < abs(held - standard) < 0.05
+    assert abs(held - fine) < 0.001
+    cold = [(window.vdd, warm) for session, window, warm, converged in
+            (entry for simulator in runner.simulators.values() for entry in simulator.seeded)
+            if converged and session.temp == -40.0]
+    assert (0.5635, 25.0) in cold
 
 
 def test_held_and_direct_operating_points_agree(majority):

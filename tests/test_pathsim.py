@@ -118,9 +118,22 @@ def test_made_up_case_measures():
         assert all(delay == pytest.approx(10.0, abs=0.01) for delay in result[edge]["stages"].values())
 
 
+def test_glitching_output_timed_from_its_last_crossing():
+    print("chain: an output that turns back through 50 % after its rise is timed from its last crossing")
+    corner, window, time, waves, held = made_up_case()
+    start = window.t_rise + 60.0 + window.ramp + 5.0
+    glitch = (time * 1e12 > start) & (time * 1e12 < start + 5.0)
+    waves["out"] = np.where(glitch, 0.0, waves["out"])
+    result = pathsim.measure_case(corner, "made up", time, waves, held, window, Thresholds(), "low")
+    print(f"chain: path {result['rise']['path']:.2f} ps rising, {result['fall']['path']:.2f} ps falling")
+    assert result["rise"]["path"] == pytest.approx(60.0 + window.ramp / 2 + 10.0, abs=0.05)
+    assert result["fall"]["path"] == pytest.approx(60.0, abs=0.01)
+
+
 @pytest.mark.parametrize("what, out_wave, message", [
     ("held high", lambda time, vdd: np.full_like(time, vdd), "never crosses"),
-    ("glitching", lambda time, vdd: np.where((time > 60) & (time < 70), 0.0, vdd) * (time > 40), "3 times"),
+    ("glitching and never falling", lambda time, vdd: np.where((time > 60) & (time < 70), 0.0, vdd) * (time > 40),
+     "does not settle"),
 ])
 def test_output_that_fails_to_cross_once(what, out_wave, message):
     print(f"chain: an output {what} fails with the corner and the case named")
