@@ -80,9 +80,9 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
         rows.extend(found)
     text = (f"# Failed points of the {job['set']} set run again, {process}\n\n"
             f"Made by `cornerwatch replay` in {run}. Each point that a cell's surfaces record as failed is run "
-            f"again on every side state of its pin, where a failed operating point starts from a warmer point's, "
+            f"again on every side state of its pin, where a run whose operating point fails starts from a warmer run's, "
             f"and played back against those surfaces, in bound units (1.0 is 5 % or 2 ps, whichever is larger).\n\n"
-            + markdown(["cell", "pin", "points", "started from a warmer point", "still failed", "worst",
+            + markdown(["cell", "pin", "points", "runs started from a warmer point", "points still failed", "worst",
                         "at", "surfaces of"], rows))
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)

@@ -204,10 +204,12 @@ def check_cells(job, cells, rows, build=kit.BUILD):
 def starts_section(job, cells, process, build):
     """Failed points and warm starts per pin, and dips per arc."""
     starts, unrecorded = start_rows(job, cells, process, build)
-    text = ("\n## Operating points and dips\n\nA point whose operating point fails is started again from the node "
-            "voltages of the same point at a warmer temperature; one that fails both ways stays failed. Pins with "
+    text = ("\n## Operating points and dips\n\nA run (one point on one side state) whose operating point fails is "
+            "started again from the node voltages of the same run at a warmer temperature; one that fails both ways "
+            "stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with "
             "neither are not listed.\n\n"
-            + markdown(["cell", "pin", "failed points", "started from a warmer point", "failed both ways"], starts))
+            + markdown(["cell", "pin", "failed runs", "runs started from a warmer point", "runs failed both ways"],
+                       starts))
     if unrecorded:
         text += (f"\nThe runs of {len(unrecorded)} cells recorded no warm starts ({', '.join(unrecorded)}); "
                  "their failed points are counted, and - stands for the starts.\n")
