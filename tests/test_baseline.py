@@ -42,7 +42,7 @@ def made_up_delay(points, process, quantity):
     return scale * (20.0 * (0.5 / (v - 0.15)) * (1 + 0.002 * t) + 0.1 * slew + 2.0 * load) + OFFSET[process]
 
 
-def write_surfaces(build, process, run="made-up run", cell=BUFFER):
+def write_surfaces(build, process, run="made-up run", cell=BUFFER, extra=None):
     """Surfaces of a smooth made-up delay, one offset a process, in a surface file like a run's."""
     points = first_design(DOMAIN, 40, 11)
     surfaces = {}
@@ -54,7 +54,7 @@ def write_surfaces(build, process, run="made-up run", cell=BUFFER):
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08],
                 "arcs": [dict(passed_arc("A->Y", "A", "positive_unate"), points=40,
                               playback={"worst": 0.1})],
-                "run": run_record(run, cell, kit.prepare(cell, build), process, "0" * 40)}
+                "run": run_record(run, cell, kit.prepare(cell, build), process, "0" * 40), **(extra or {})}
     path = surface_path(cell, process, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     save_surfaces(path, surfaces, metadata)
@@ -109,6 +109,26 @@ def test_round_trip_agrees_off_the_fitted_points(tmp_path, places, no_capacitanc
         difference = np.abs(got - expected)
         print(f"baseline: {name} off the fitted points differs by at most {difference.max():.2e} ps")
         assert np.all((difference <= AGREEMENT_PS) | (difference <= AGREEMENT_RELATIVE * np.abs(expected)))
+
+
+def test_warm_starts_and_dips_kept(tmp_path, places, no_capacitance_runs):
+    print("baseline: a run's warm starts and an arc's dips are kept; a run that recorded no warm starts keeps none")
+    build, root = places
+    (entry,) = written(build, root)
+    _, meta = read_baseline(entry.path)
+    assert "seeded" not in meta
+
+    # Record warm starts and dips in the run's surface file, and write the baseline again
+    seeded = [{"pin": "A", "state": "none", "at": [0.4, -40.0, 5.0, 1.0], "from": 25.0, "converged": True}]
+    dips = {"points": 2, "deepest_pct": 9.5, "at": [0.41, -40.0, 5.2, 0.75]}
+    path = surface_path(BUFFER, "tt", build)
+    document = json.loads(path.read_text())
+    document["metadata"]["seeded"] = seeded
+    document["metadata"]["arcs"][0]["dips"] = dips
+    path.write_text(json.dumps(document))
+    (entry,) = write_baselines(job(("tt",)), [corner for corner in CORNERS if corner.process == "tt"], build, root)
+    _, meta = read_baseline(entry.path)
+    assert meta["seeded"] == seeded and meta["arcs"][0]["dips"] == dips
 
 
 def test_agreement_limits(tmp_path):
