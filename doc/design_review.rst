@@ -9,12 +9,15 @@ in, and DR-28 and DR-29 while the inversion map was built. DR-30 to DR-33 are th
 the review of the complete CI sample, the SS and FF part and the inversion map asked for, and
 DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
 was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 while the
-timed chain was built, and DR-42 while the baseline was built. They changed the plan, so they
-are held to the same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
+timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
+and majority families were characterised, and DR-46 to DR-52 are the repairs that the review of
+the baseline store and those families asked for. They changed the plan, so they are held to the
+same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
 distributed runs, the whole set and timed paths, and R5-1 to R5-5 those of the review of the plan
-for the baseline, the whole set across sessions and the watch; each ends with what became of it.
+for the baseline, the whole set across sessions and the watch, and R6-1 to R6-5 those of the review
+of the plan for the repairs of the cold corner and for the watch; each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -957,3 +960,160 @@ Findings while characterising the XOR2 and majority families
        files are not read again.
      - ``tests/test_baseline.py`` (BUFx2 R on tt of a tt and ss job gets its file; the same cell
        on a tt job with no library record is refused).
+
+Repairs from the review of the baseline store, the AOI22 family and the first XOR2 and majority cells
+----------------------------------------------------------------------------------------------------
+
+The review of main at f6d6e4a ran the clean-clone CI on an AMD EPYC host, wrote the whole set from
+the committed baselines on a fresh clone, and played fresh random points of four whole-set cells
+back against their baselines. DR-46 to DR-52 are its seven repairs. The runs named here were made
+on an 8-core Intel host on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-46
+     - A clean clone of f6d6e4a on an AMD EPYC host (Zen 3, AVX2 only, ``taskset -c 0,1``) failed
+       ``.ci/run`` at ``signoff-ffss``: ``rebuilt`` found ``lib/ci_ffss/cornerwatch_SL_ss_0p63v_100c.lib``
+       unequal to the library built there, because NAND2xp5 SL B on SS took other points from its
+       272nd (batch errors 0.49, 0.49 at 320 points against the committed 0.52, 0.20). There the
+       whole ``config/ci_ffss.toml`` job gave 0.49, 0.49 and its three SL cells alone the committed
+       figures.
+     - high
+     - numpy is kept on its AVX2 kernels (``NPY_DISABLE_CPU_FEATURES`` beside
+       ``OPENBLAS_CORETYPE`` in the Makefile), and numpy, scipy, scikit-learn, threadpoolctl and
+       spicelib are pinned to exact versions. On the SS part of the CI sample here, numpy's AVX-512
+       kernels took other points than its AVX2 ones on 2 of 12 pins (NAND2xp5 L A from its 197th
+       point, INVx1 SL A from its 288th); the other ten differed only in the last bit of the scaled
+       inputs. The dependence on the other cells of the job was not reproduced here: the whole SS
+       job and its three SL cells alone gave equal surfaces with either kernel set, on 4 cores, and
+       a fit of NAND2xp5 SL B->Y cell_rise with its inputs shifted by 0 to 5 words and the heap
+       shifted gave bitwise equal kernels and weights. That part stands in ``signoff/pending``
+       until an AMD host runs the pinned CI.
+     - ``tests/test_characterise.py`` (INVx1 R A at a tiny budget alone and beside BUFx2 R takes
+       the same points and batch errors); the ``rebuilt`` check of every ``make check``;
+       ``release1:ci:other-host``.
+   * - DR-47
+     - The sign-off's logic and arcs decks of AOI22x1 R at 0.45 V and -40 C found no operating
+       point with every input low, and two ``tool:`` rows stood for them, although ``signoff help
+       models`` lists ``start`` for a ``[[cell]]``.
+     - medium
+     - ``signoff/cornerwatch_full.toml`` gives AOI22x1 R ``start = {Y = "vdd"}``; the two rows are
+       gone. The plain-deck comparison of ``tests/test_full_job.py`` stays as the second
+       simulation of that entry.
+     - ``signoff run signoff/cornerwatch_full.toml`` (SIGNOFF PASS at 7e92a3b, logic 190 of 190 with the start).
+   * - DR-48
+     - The committed baselines recorded AOI22x1 R with 73, 285 and 32 failed points on TT, SS and
+       FF, all cold failed operating points; the inversion map had no root for its eight arc edges
+       nor for AOI22xp33 R A1 and B1 fall. AOI22xp5 R A1 with B1 and B2 low at -40 C and reltol
+       1e-4 finds no operating point at 0.51 and 0.53 V.
+     - high
+     - A point whose operating point fails is run at the first of 25, 75 and 125 C above its own
+       temperature whose operating point converges, and started again from a ``.nodeset`` of every
+       node of it but those inside the kit's ``PM_`` subcircuits (with them the 0.51 V point failed
+       again). A point that fails both ways stays failed. AOI22x1 R was characterised again on the
+       three model files (failed runs 73 to 15 on TT, 285 to 104 on SS, 32 to 10 on FF; those left were
+       started from 25 C only, and the start now tries 75 and 125 C in turn where that fails), and the cells that had lost one to seven points had those
+       points run again and played back against their committed surfaces (each ran, worst 0.26 bound units). The inversion map gained
+       AOI22xp33 R A1 and B1 fall; AOI22x1 R's eight edges stay out and in ``signoff/pending``.
+     - ``tests/test_spice.py`` (the 0.51 V point fails directly and runs seeded from 25 C; at
+       0.54 V the two starts agree within 0.01 ps; a point whose warmer start fails too stays
+       failed); ``tests/test_replay.py``; ``doc/results/full/replay_*.md``.
+   * - DR-49
+     - XOR2 B->Y:pos with A low was recorded failed at 185 points on TT and FF as "Y crosses
+       0.3645 V 3 times": at 0.405 V and -40 C, B falling in 6.5 ps into 0.75 fF pulls Y of
+       XOR2x1 R to 0.348 V before it falls, across the 90 % level, while 50 % is crossed once.
+     - high
+     - Each output threshold is taken at its last crossing in the edge's direction; a point that
+       never settles or whose last crossing goes the wrong way stays failed. The depth of a dip
+       is recorded per point and reported per arc. XOR2x1 R, XOR2xp5 R, XOR2x1 L and XOR2xp5 L
+       were characterised again on TT and FF at 066a1c5 with no failed run left (61, 17, 15 and 7 on TT
+       and 51, 28, 6 and 1 on FF before), B->Y:pos dipping at 1 to 10 points an arc by up to 14.9 %.
+     - ``tests/test_measure.py`` (a dip across 90 % and across 50 %, one short of every level,
+       one that never settles, a wrong last crossing, a garbled wave);
+       ``tests/test_characterise.py`` (dip count and deepest in both orders);
+       ``tests/test_spice.py`` (the XOR2x1 R point against a plain deck with ``FALL=LAST``:
+       151.61 against 151.62 ps, slew 51.13 against 51.12 ps).
+   * - DR-50
+     - AOI22xp33 R A1->Y on SS missed the fine-step check by 0.0003 ps (54.870 against 55.146 ps
+       at 0.445 V, 0 C, 5.05 ps, 0.481 fF), because a step of up to 2 ps lays two or three time
+       points on a 6.3 ps ramp, so the cell was out of the ss_0p63v_100c libraries.
+     - medium
+     - An input ramp that the step would cross in fewer than 16 time points is written as 16
+       segments, and a session is split where its ramps differ. At that point the 2 ps run and the
+       0.1 ps run now agree within 0.020 ps, against 0.224 ps with the straight ramp. AOI22xp33 R
+       was characterised again on SS: its fine-step check reads 55.087 against 55.146 ps at the point
+       that missed, and the cell is in the ss_0p63v_100c libraries.
+     - ``tests/test_spice.py`` (ramps just inside and just past the limit, a mixed session, the
+       AOI22xp33 R point at 2 ps against 0.1 ps); the CI TT stage time, in the README's CI section.
+   * - DR-51
+     - A run record's deck digest hashed the deck templates only, so the repairs above would have
+       left every committed baseline's digests equal to this machine's.
+     - medium
+     - The deck digest covers the templates and three decks that the writer renders for the cell
+       at fixed points (a straight ramp, a segmented ramp and a seeded start). Every report taken
+       from an older baseline names ``deck`` among its differing inputs.
+     - ``tests/test_spice.py`` (a changed maximum step or segment count changes the deck digest
+       and only it; an unchanged rule does not).
+   * - DR-52
+     - ``baseline.py``, ``characterise.py``, ``liberty.py`` and ``report.py`` imported each other in
+       a circle, and ``cluster.py`` and ``spice.py`` in another.
+     - low
+     - ``store.py`` reads, writes, checks and chooses the surface and baseline files and imports no
+       stage; ``sdf_condition`` moved to ``arcs.py``, ``markdown`` to ``tables.py``, and the deck
+       writing and session running to ``ngspice.py``, which ``spice.py`` and ``cluster.py`` import.
+       It landed alone as fd277f5, and ``make assemble JOB=config/full.toml`` wrote the fifteen
+       libraries and every report byte for byte equal before and after it.
+     - ``tests/test_imports.py`` (no circle in the package, the store imports no stage, and made-up
+       circles found in both orders of discovery).
+
+
+Review of the plan for the repairs of the cold corner and for the watch
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R6-1
+     - Tying the step to the input ramp for AOI22xp33 R's 5.05 ps point also covers DR-13's 6 ps
+       case (43,000 steps a point), which put the TT sample near 37 minutes on 2 cores against its
+       35.
+     - high
+     - Fixed by DR-50: the output-slew step stays, and a short ramp is written in 16 segments.
+     - DR-50; the CI stage times.
+   * - R6-2
+     - The decks set no ``reltol``, so a drift run "from 1e-4 to 1e-3" re-simulates the baseline's
+       own setting and every probe drifts by 0.000.
+     - high
+     - Not built yet: it belongs to the drift run.
+     - ``release2:watch:drift``.
+   * - R6-3
+     - A changed step rule left every committed baseline's digests equal, so no report could name
+       the change.
+     - medium
+     - Fixed by DR-51.
+     - DR-51.
+   * - R6-4
+     - Probes added to a file fitted by older code carry the fit's digests.
+     - medium
+     - Not built yet: probes carry their own digests once the drift run is built.
+     - ``release2:watch:drift``.
+   * - R6-5
+     - The one-store refactor must write every report again equal, but the measurement change in
+       the same issue changes the differing-inputs column of every report taken from an older
+       baseline.
+     - low
+     - Fixed by DR-52: the refactor landed first, alone, with its reports equal.
+     - DR-52.

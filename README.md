@@ -15,8 +15,9 @@ Each stage writes a file that the next one reads, so a stage can be run again on
 |---|---|---|
 | netlists | `kit.py`, `guard.py` | prepared subcircuits under `build/netlists/` |
 | arcs | `arcs.py`, `logic.py` | truth table from a DC run, function strings, arcs with sense and side states |
-| simulation | `spice.py`, `measure.py`, `decks/` | delay and slew per point, cached under `build/cache/` |
+| simulation | `ngspice.py` (decks), `spice.py` (pool and cache), `measure.py`, `decks/` | delay and slew per point, cached under `build/cache/` |
 | sampling and fit | `sampling.py`, `surface.py`, `characterise.py` | `build/surfaces/<process>/<flavour>/<cell>.json` |
+| store | `store.py` | reads, checks and chooses surface and baseline files for every later stage |
 | Liberty | `liberty.py` | `build/lib/<set>/cornerwatch_<flavour>_<corner>.lib` |
 | report | `report.py`, `histogram.py` | `build/reports/<set>/` |
 | mapping | `mapping.py`, `synth/` | mapped netlists under `build/map/<set>/`, `build/reports/<set>/mapping.md` |
@@ -41,7 +42,15 @@ temperature (`.temp`, in Celsius). Supply, slew and load change inside the sessi
 `alterparam` and `reset`. The related pin rises and then falls in one transient, and every output
 is loaded and measured. Delay runs from 50 % of the supply on the input to 50 % on the output, and
 slew is the 10 to 90 % time divided by the derate, with the thresholds read from the shipped
-Liberty header. Before the input falls, each output must lie within 0.1 % of the supply of the
+Liberty header. Each output threshold is taken at its last crossing in the edge's direction, after
+which the output stays on its new side. At low supply a fast input edge can pull a light output
+across the 90 % level before the output moves: XOR2x1 R at 0.405 V and -40 C, with A low and B
+falling in 6.5 ps into 0.75 fF, dips to 0.348 V before it falls, so Y crosses 0.3645 V three
+times, while 50 % is crossed once (delay 151.6 ps, last 90 % to last 10 % 51.1 ps, as a plain
+`.meas` deck with `FALL=LAST` gives). Such a dip is recorded, as how far the output had moved from
+its starting level when it last turned back, in percent of the supply, and the report lists per
+arc the points that dipped and the deepest. A point whose output does not settle within 10 % of
+the rail, or whose last crossing goes the wrong way, fails. Before the input falls, each output must lie within 0.1 % of the supply of the
 level at which it settles, which an operating point with the related pin held high gives before
 the transient. That level is not the rail itself: leakage holds NAND2xp5 SL 0.8 mV off ground at
 0.40 V and 125 C.
@@ -57,6 +66,20 @@ at most 4 ps. A fast input into a slow output needs the finer step. An operating
 twice the window and half the step, unless its operating point failed, which a longer window
 cannot change.
 
+An input ramp that the step would cross in fewer than 16 time points is written as a
+piecewise-linear ramp of 16 segments, so that ngspice places a time point at each corner. Without
+it AOI22xp33 R A1 on SS at 0.445 V, 0 C, 5.05 ps and 0.481 fF read cell_rise 0.224 ps under its
+0.1 ps run (limit 0.277 ps) at a 2 ps step; with it the two are 0.020 ps apart. A finer step
+everywhere would cost 43,000 steps a point on AOI22xp5 L at 6 ps.
+
+Where a point's operating point fails, the same point is run at the first warmer temperature of
+25, 75 and 125 C whose operating point converges, and the point is started again from a
+`.nodeset` of every node of that operating point. The nodes inside the kit's `PM_` subcircuits
+(named with a `%`) are left out, because with them AOI22xp5 R at 0.51 V and -40 C failed again
+and without them it converged. A point that fails both ways is recorded failed. Where both starts
+converge they agree within 0.001 ps (AOI22xp5 R A1 at 0.54 V and -40 C, reltol 1e-4). A supply
+ramp with `uic` is not used, because it leaves a floating node where the ramp put it.
+
 A job's `processes` list chooses the model files: `tt`, `ss` and `ff` are the kit's `7nm_TT.pm`,
 `7nm_SS.pm` and `7nm_FF.pm`. Each process is characterised on its own, over the same (V, T,
 slew, load) domain, with its own surfaces (`build/surfaces/<process>/`), cache keys (the model
@@ -65,6 +88,13 @@ corner on a process that the job does not list, a process whose surfaces were ne
 a surface file read for a process other than its own are refused with a message that names the
 process. A characterisation prints, for each process and round, the points done and at most
 left with the time left at the rate so far, and every tenth of a large batch of sessions.
+
+A related pin's points depend only on its cell, pin, budget, model file and seeds, not on the
+other cells of its job or on the host. The Makefile pins OpenBLAS to its Haswell kernels
+(`OPENBLAS_CORETYPE`) and numpy to its AVX2 ones (`NPY_DISABLE_CPU_FEATURES`), and
+`pyproject.toml` pins numpy, scipy, scikit-learn and spicelib to exact versions. On the SS part
+of the CI sample, numpy's AVX-512 kernels round exp and log otherwise than its AVX2 ones and took
+other points on 2 of 12 pins (NAND2xp5 L A from its 197th point, INVx1 SL A from its 288th).
 
 The first design of each related pin is a scrambled Sobol set with temperature on an eight-rung
 ladder, and 16 points 1 % inside the corners of the (V, slew, load) box on the end rungs. Each
@@ -149,11 +179,17 @@ make run JOB=config/full.toml CELLS=BUFx2_ASAP7_75t_R,BUFx3_ASAP7_75t_R,...
 make signoff JOB=config/full.toml
 ```
 
-The libraries go to `build/lib/full/`, the reports to `build/reports/full/`, and each
+`PROCESSES=ss` (or `tt,ff`) narrows the characterisation to some model files of the job, so
+that a 2-core session can run one model file and commit its baseline files as it ends. The
+libraries go to `build/lib/full/`, the reports to `build/reports/full/`, and each
 characterisation adds a row to `build/reports/full/cost.md` with its points simulated, points
 from the cache, wall time and core-hours. `signoff/cornerwatch_full.toml` signs off the cells
 written so far; its `[library]` list gains a family once that family is written. `cornerwatch
 run JOB` runs the same stages as `make run` in one command.
+
+`cornerwatch replay JOB --cells ... --processes ...` runs every point that a cell's surfaces or
+baseline record as failed again, on every side state of its pin and with the start of the code in
+use, and plays it back against those surfaces (`build/reports/<set>/replay_<process>.md`).
 
 Other targets are `make check-netlists` (the flavour guard over every cell of
 `config/cells.toml`), `make lib` (characterise and write Liberty only), `make report`,
@@ -181,7 +217,7 @@ those files. A file holds one cell on one model file, `baselines/<set>/<process>
 | field | contents |
 |---|---|
 | `version` | format version, now 1 |
-| `meta` | JSON text: cell, process, flavour, family, set and budget; inputs, outputs and functions; kit index grids; every arc with its related pin, sense, `when`, `sdf_cond`, playback figures, points at the stop and status; failed points; the run's name, project commit and the seven cache-key digests (deck templates, prepared netlist, model file, `.spiceinit`, `ngspice -v`, `bsimcmg.osdi`, `measure.py`) |
+| `meta` | JSON text: cell, process, flavour, family, set and budget; inputs, outputs and functions; kit index grids; every arc with its related pin, sense, `when`, `sdf_cond`, playback figures, points at the stop, dips and status; failed points and points started from a warmer operating point; the run's name, project commit and the seven cache-key digests (the deck templates with the decks that the writer renders from them at fixed points, prepared netlist, model file, `.spiceinit`, `ngspice -v`, `bsimcmg.osdi`, `measure.py`) |
 | `pin<k>_inputs` | scaled (V, T, slew, load) of the related pin's fitted points |
 | `surface<k>_points` | indices of a surface's points among its pin's |
 | `surface<k>_targets` | the fitted asinh(q / 40 ps) at those points |
@@ -203,7 +239,9 @@ budget, and from the baseline otherwise. A session that characterises one model 
 never hides the baselines of the other two. From a baseline, the liberty stage uses the stored
 grids and pin capacitance of a corner of the same name, supply and temperature, and runs no
 ngspice. Each report ends with a table of every cell's source, its run and commit, and any of the
-seven inputs whose digest differs from this machine's. A baseline with a differing input is still
+seven inputs whose digest differs from this machine's. The deck digest covers three decks that the
+writer renders for the cell at fixed points (a straight ramp, a segmented ramp and a seeded start),
+so a cell built under an older step rule, stimulus or start shows `deck` there. A baseline with a differing input is still
 read, because it is the committed result of its run. A truncated or garbled file, a wrong version,
 a missing or misshapen array, a non-finite value, an object array, or a cell or pin that the kit
 lacks stops the stage with the file and the field, and nothing is written in its place.
@@ -623,8 +661,10 @@ of the stopped first attempt is not in these figures (a run records its cost at 
 time times cores it was at most about 10 core-hours. One TT point of XOR2xp5 SL A with B low at
 0.831 V, 0 C, 54.7 ps and 1.06 fF failed its operating point. Every other failed point is B->Y:pos
 with A low (XOR2x1 R 61 on TT and 51 on FF, XOR2xp5 R 17 and 28, XOR2x1 L 15 and 6, XOR2xp5 L 7
-and 1) at 0.40 to 0.55 V, inputs of 5 to 8.3 ps and 0.36 to 1.3 fF, where Y crossed its 50 % level
-three times. Each is recorded failed and never valued.
+and 1) at 0.40 to 0.55 V, inputs of 5 to 8.3 ps and 0.36 to 1.3 fF, recorded failed because Y
+crossed its 90 % level three times: the input edge pulls Y across it before Y falls, and the 50 %
+level is crossed once. These runs were sound; the measurement now takes each level at its last
+crossing, and the four cells were characterised again on TT and FF (see the repairs below).
 
 Every arc met the playback bound (worst in bound units, points at the stop in brackets):
 
@@ -697,6 +737,96 @@ XOR2x1 L at ff_0p77v_0c, 40 ps and 5.76 fF, from its baseline file: A->Y:pos (B 
 rising and 25.543 ps falling, a plain deck with B held low 27.327 and 25.535 ps; A->Y:neg (B
 high) 23.178 and 18.258 ps, a plain deck with B held high 23.188 and 18.241 ps
 (`tests/test_full_job.py`).
+
+### The whole set: repairs of the cold start, the dip and the short ramp
+
+The review of f6d6e4a found AOI22x1 R with 73, 285 and 32 failed runs on TT, SS and FF, all cold
+operating points; 185 XOR2 runs on TT and FF recorded failed because the output dipped across
+its 90 % level before its edge; and AOI22xp33 R out of the SS libraries for 0.0003 ps of its
+fine-step check. With the warm start, the last-crossing measurement and the segmented short ramp
+(see Design), the full job characterised these cells again at 066a1c5 (2026-12-21), one model
+file a run, three runs side by side on the 8 cores with the CI sample's rebuild:
+
+| run | model file | cells | wall time | points simulated | from the cache | core-hours | failed after a rerun | runs started warm |
+|---|---|---|---|---|---|---|---|---|
+| full repair on tt at 066a1c5 | 7nm_TT | AOI22x1 R, XOR2xp5 R, XOR2x1 R, XOR2xp5 L, XOR2x1 L | 5015 s | 17377 | 0 | 3.74 | 15 | 54 |
+| full repair on ss at 066a1c5 | 7nm_SS | AOI22x1 R, AOI22xp33 R | 5624 s | 14614 | 392 | 2.94 | 106 | 127 |
+| full repair on ff at 066a1c5 | 7nm_FF | AOI22x1 R, XOR2xp5 R, XOR2x1 R, XOR2xp5 L, XOR2x1 L | 7503 s | 17539 | 0 | 3.57 | 10 | 20 |
+
+The SS run was restarted once with more workers; its first attempt ran 12 minutes on 2 cores,
+and the 392 points from the cache are its. Failed runs per model file, before and after:
+
+| cell | 7nm_TT | 7nm_SS | 7nm_FF |
+|---|---|---|---|
+| AOI22x1 R | 73 to 15 | 285 to 104 | 32 to 10 |
+| AOI22xp33 R | - | 7 to 2 | - |
+| XOR2x1 R | 61 to 0 | - | 51 to 0 |
+| XOR2xp5 R | 17 to 0 | - | 28 to 0 |
+| XOR2x1 L | 15 to 0 | - | 6 to 0 |
+| XOR2xp5 L | 7 to 0 | - | 1 to 0 |
+
+Per pin (`doc/results/full/playback_*.md`, section "Operating points and dips"), AOI22x1 R's
+failed runs are B2 2, B1 2, A2 3 and A1 8 on TT, 10, 38, 20 and 36 on SS and 0, 3, 2 and 5 on FF.
+These runs were started from 25 C only. Tried by hand, three of them that failed from 25 C ran
+from 75 C, so the start now tries 75 C and 125 C in turn where the first start fails; the runs
+above were not repeated with it. The XOR2 B->Y:pos arcs dipped at 1 to 10 points each, by 10.3 to
+14.9 % of the supply at the deepest (XOR2x1 R on TT). AOI22xp33 R A1->Y on SS now reads cell_rise
+55.087 ps at the run's step against 55.146 ps at 0.1 ps, at the point that missed before, and the
+cell is in the ss_0p63v_100c libraries. Every arc of the runs met the playback bound:
+
+| cell | arc | 7nm_TT | 7nm_SS | 7nm_FF |
+|---|---|---|---|---|
+| AOI22x1_ASAP7_75t_R | A1->Y | 0.13 (624) | 0.24 (528) | 0.15 (576) |
+| AOI22x1_ASAP7_75t_R | A2->Y | 0.25 (640) | 0.25 (624) | 0.21 (640) |
+| AOI22x1_ASAP7_75t_R | B1->Y | 0.22 (480) | 0.16 (528) | 0.12 (576) |
+| AOI22x1_ASAP7_75t_R | B2->Y | 0.18 (640) | 0.17 (528) | 0.15 (576) |
+| AOI22xp33_ASAP7_75t_R | A1->Y | - | 0.12 (528) | - |
+| AOI22xp33_ASAP7_75t_R | A2->Y | - | 0.18 (576) | - |
+| AOI22xp33_ASAP7_75t_R | B1->Y | - | 0.15 (528) | - |
+| AOI22xp33_ASAP7_75t_R | B2->Y | - | 0.22 (480) | - |
+| XOR2x1_ASAP7_75t_R | A->Y:pos / A->Y:neg | 0.20 / 0.21 (528) | - | 0.16 / 0.23 (528) |
+| XOR2x1_ASAP7_75t_R | B->Y:pos / B->Y:neg | 0.11 / 0.20 (528) | - | 0.21 / 0.21 (528) |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos / A->Y:neg | 0.12 / 0.25 (528) | - | 0.10 / 0.15 (528) |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos / B->Y:neg | 0.13 / 0.17 (528) | - | 0.30 / 0.17 (528) |
+| XOR2x1_ASAP7_75t_L | A->Y:pos / A->Y:neg | 0.23 / 0.12 (576) | - | 0.26 / 0.20 (576) |
+| XOR2x1_ASAP7_75t_L | B->Y:pos / B->Y:neg | 0.24 / 0.13 (528) | - | 0.28 / 0.21 (528) |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos / A->Y:neg | 0.27 / 0.15 (528) | - | 0.34 / 0.20 (528) |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos / B->Y:neg | 0.27 / 0.20 (384) | - | 0.30 / 0.15 (528) |
+
+The 12 files take 1,065,335 bytes, none widened, within 6.53e-4 ps of the runs' tables
+(`doc/results/full/baseline_repair_*.md`). The cells that had lost one to seven runs had them run
+again with the warm start by `cornerwatch replay` and played back against their committed
+surfaces (`doc/results/full/replay_*.md`): NAND2xp5 R B on TT (0.01 bound units), XOR2xp5 SL A on
+TT (0.02), AOI22xp5 R A1 on SS (0.24) and BUFx2 L A on SS (0.06) each ran from a warmer start;
+against its old SS surfaces AOI22xp33 R's seven ran too (worst 0.26), and of the two that its
+new SS run lost, one runs from 75 C. The XOR2x1 R point of the review, taken at its last
+crossings, gives 151.61 ps and 51.13 ps against 151.62 ps and 51.12 ps from a plain `.meas` deck
+with `FALL=LAST`, and a dip of 14.2 % (`tests/test_spice.py`).
+
+The inversion map of the full job on TT was made again (`doc/results/full/inversion.md`, 1813 s
+with 5 workers, 9226 points): AOI22xp33 R A1 and B1 fall are now in the map (bisection roots
+0.5297 and 0.5283 V, within 0.1 mV of the line, step check 0.01 and 0.00 mV). AOI22x1 R's eight
+edges stay out: at -40 C and the map's reltol of 1e-4, the side state with the other pair's
+inputs both low finds no operating point at most supplies even started warm, and 18 of the
+cell's transients stop with no vector.
+
+The fifteen libraries written from the baseline files at 7e92a3b hold the 38 written cells, AOI22xp33 R now
+in the SS ones too, and `signoff run signoff/cornerwatch_full.toml` on them ended SIGNOFF PASS
+in 315 s (logic 190 of 190 in 237 s, with AOI22x1 R started at `Y = "vdd"`; arcs 3275 of 3275 in
+303 s; reference 82 s), with no row of its own left in `signoff/pending`. Kit median error by
+flavour (`doc/results/full/kit_error_summary.md`):
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.59 % | 3.54 % | 2.02 % |
+| L | 2.01 % | 2.77 % | 1.58 % |
+| SL | 1.89 % | 2.52 % | 1.55 % |
+| all | 2.19 % | 2.94 % | 1.73 % |
+
+Mapping, the chain's 20 paths and every interpolation figure are as before
+(`doc/results/full/mapping.md`, `paths.md`, `interpolation.md`); the chain's cells were not
+characterised again. Each report's source table names the cells built under the older rules by
+their differing `deck` and `measure` digests.
 
 ### The whole set from baselines
 

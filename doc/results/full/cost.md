@@ -18,3 +18,6 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 | ff | xor2 2, majority 1 | 4283 | 4131 | 1892 | 1.38 | local pool |
 | tt | xor2 5 | 6850 | 4824 | 3569 | 2.46 | local pool |
 | ff | xor2 4 | 6395 | 3078 | 3475 | 2.21 | local pool |
+| tt | aoi22 1, xor2 4 | 17377 | 0 | 5015 | 3.74 | local pool |
+| ss | aoi22 2 | 14614 | 392 | 5624 | 2.94 | local pool |
+| ff | aoi22 1, xor2 4 | 17539 | 0 | 7503 | 3.57 | local pool |

@@ -1,6 +1,6 @@
 # Interpolation of the full libraries
 
-Made by `cornerwatch report` from the figures that the liberty stage recorded for the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
+Made by `cornerwatch report` from the figures that the liberty stage recorded for the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
 
 | library | worst | tables past the share |
 |---|---|---|

@@ -1,33 +1,33 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4a8ac2a, 2026-12-21. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | rise | 5.76 | - | - | - | - | - | - | 0.565 | 0.618 | 0.551 | no line: only 1 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | fall | 5.76 | - | - | - | - | - | - | 0.534 | 0.597 | 0.521 | no line: only 1 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | rise | 5.76 | - | - | - | - | - | - | 0.565 | 0.617 | 0.551 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | fall | 5.76 | - | - | - | - | - | - | 0.537 | 0.619 | 0.522 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | rise | 5.76 | - | - | - | - | - | - | 0.570 | 0.648 | 0.551 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | fall | 5.76 | - | - | - | - | - | - | 0.535 | 0.617 | 0.520 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | rise | 5.76 | - | - | - | - | - | - | 0.569 | 0.646 | 0.552 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | fall | 5.76 | - | - | - | - | - | - | 0.537 | 0.646 | 0.521 | no line: only 0 supplies have both delays |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5594 | 0.5588 | 0.6 | 0.1231 | 0.24 | 0.00 | 0.560 | 0.602 | 0.551 | in the map (step check at 0.5593 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5306 | 0.5293 | 1.2 | 0.0782 | - | 0.01 | 0.530 | 0.587 | 0.521 | line refinement runs near 0.5306 V all failed in ngspice (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | rise | 5.76 | - | - | - | - | - | - | 0.564 | 0.624 | 0.550 | no line: only 3 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B2->Y | fall | 5.76 | - | - | - | - | - | - | 0.533 | 0.604 | 0.521 | no line: only 3 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | rise | 5.76 | - | - | - | - | - | - | 0.565 | 0.613 | 0.552 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | B1->Y | fall | 5.76 | - | - | - | - | - | - | 0.535 | 0.621 | 0.521 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | rise | 5.76 | 0.5694 | - | - | 0.0769 | - | - | 0.570 | 0.653 | 0.551 | line refinement runs near 0.5694 V all failed in ngspice; bisection trials in [0.5650, 0.6000] V all failed; no line or bisection root; step check not run |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A2->Y | fall | 5.76 | 0.5323 | - | - | 0.0518 | 14.74 | - | 0.534 | 0.631 | 0.520 | line root not known to 5 mV after 8 refinements (last 14.7 mV); bisection trials in [0.5100, 0.5500] V all failed; no line or bisection root; step check not run |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | rise | 5.76 | - | - | - | - | - | - | 0.570 | 0.647 | 0.551 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22x1_ASAP7_75t_R | A1->Y | fall | 5.76 | - | - | - | - | - | - | 0.536 | 0.635 | 0.521 | no line: only 0 supplies have both delays |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5594 | 0.5602 | 0.8 | 0.1219 | 0.16 | 0.00 | 0.560 | 0.602 | 0.551 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5298 | 0.5297 | 0.1 | 0.0777 | 0.38 | 0.01 | 0.530 | 0.587 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | R | aoi22 | AOI22xp33_ASAP7_75t_R | A2->Y | rise | 2.88 | 0.5596 | 0.5602 | 0.5 | 0.1220 | 0.20 | 0.00 | 0.559 | 0.612 | 0.551 | in the map |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5286 | 0.5289 | 0.3 | 0.0808 | 0.76 | 0.02 | 0.529 | 0.581 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5286 | 0.5289 | 0.3 | 0.0808 | 0.76 | 0.02 | 0.529 | 0.581 | 0.521 | in the map |
 | R | aoi22 | AOI22xp33_ASAP7_75t_R | B2->Y | rise | 2.88 | 0.5629 | 0.5633 | 0.4 | 0.1182 | 0.00 | 0.02 | 0.563 | 0.623 | 0.551 | in the map |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | B2->Y | fall | 2.88 | 0.5273 | 0.5277 | 0.4 | 0.0840 | 0.09 | 0.02 | 0.527 | 0.594 | 0.520 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5627 | 0.5627 | 0.0 | 0.1183 | 0.17 | 0.02 | 0.563 | 0.608 | 0.552 | in the map (step check at 0.5632 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5295 | - | - | 0.0866 | - | - | 0.529 | 0.613 | 0.521 | line refinement runs near 0.5295 V all failed in ngspice; bisection did not close within 16 trials: [0.5263, 0.5290] V; no line or bisection root; step check not run |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5642 | 0.5642 | 0.0 | 0.0845 | 1.59 | 0.01 | 0.565 | 0.629 | 0.551 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5351 | 0.5347 | 0.4 | 0.0483 | 4.28 | 0.01 | 0.535 | 0.631 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | rise | 2.88 | 0.5646 | 0.5648 | 0.2 | 0.0805 | 0.01 | 0.00 | 0.564 | 0.631 | 0.552 | in the map |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5333 | 0.5336 | 0.3 | 0.0503 | 4.66 | 0.04 | 0.534 | 0.596 | 0.523 | in the map |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | B2->Y | rise | 2.88 | 0.5696 | 0.5695 | 0.0 | 0.0756 | 0.00 | 0.03 | 0.571 | 0.649 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B2->Y | fall | 2.88 | 0.5273 | 0.5273 | 0.0 | 0.0840 | 0.09 | 0.02 | 0.527 | 0.594 | 0.520 | in the map |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5627 | 0.5622 | 0.5 | 0.1185 | 0.05 | 0.02 | 0.563 | 0.608 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp33_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5284 | 0.5283 | 0.1 | 0.0818 | 0.28 | 0.00 | 0.529 | 0.613 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | rise | 2.88 | 0.5641 | 0.5648 | 0.7 | 0.0808 | 0.01 | 0.01 | 0.565 | 0.629 | 0.551 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A1->Y | fall | 2.88 | 0.5351 | 0.5352 | 0.1 | 0.0484 | 0.12 | 0.03 | 0.535 | 0.631 | 0.521 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | rise | 2.88 | 0.5646 | 0.5648 | 0.2 | 0.0804 | 0.02 | 0.00 | 0.564 | 0.631 | 0.552 | in the map |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | A2->Y | fall | 2.88 | 0.5334 | 0.5336 | 0.2 | 0.0505 | 0.09 | 0.04 | 0.534 | 0.596 | 0.523 | in the map |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B2->Y | rise | 2.88 | 0.5696 | 0.5695 | 0.0 | 0.0756 | 0.00 | 0.03 | 0.571 | 0.649 | 0.552 | in the map |
 | R | aoi22 | AOI22xp5_ASAP7_75t_R | B2->Y | fall | 2.88 | 0.5339 | 0.5336 | 0.3 | 0.0529 | 0.10 | 0.04 | 0.537 | 0.635 | 0.520 | in the map |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5691 | 0.5693 | 0.1 | 0.0762 | 0.19 | 0.03 | 0.570 | 0.631 | 0.551 | in the map (step check at 0.5697 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5356 | 0.5354 | 0.2 | 0.0505 | 0.89 | 0.01 | 0.536 | 0.650 | 0.520 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | rise | 2.88 | 0.5691 | 0.5691 | 0.1 | 0.0760 | 0.01 | 0.04 | 0.570 | 0.631 | 0.551 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | aoi22 | AOI22xp5_ASAP7_75t_R | B1->Y | fall | 2.88 | 0.5356 | 0.5352 | 0.4 | 0.0509 | 0.07 | 0.01 | 0.536 | 0.650 | 0.520 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | R | buffer | BUFx2_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5437 | 0.5430 | 0.7 | 0.1086 | 0.01 | 0.03 | 0.543 | 0.591 | 0.530 | in the map |
 | R | buffer | BUFx2_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5327 | 0.5320 | 0.6 | 0.0967 | 0.06 | 0.04 | 0.531 | 0.572 | 0.514 | in the map |
 | R | buffer | BUFx3_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5490 | 0.5492 | 0.2 | 0.0751 | 0.00 | 0.04 | 0.550 | 0.601 | 0.532 | in the map |
@@ -42,10 +42,10 @@ Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R 
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | rise | 46.08 | 0.5439 | 0.5445 | 0.6 | 0.1213 | 0.02 | 0.02 | 0.545 | 0.597 | 0.529 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | fall | 46.08 | 0.5285 | 0.5289 | 0.4 | 0.1358 | 0.06 | 0.02 | 0.530 | 0.562 | 0.512 | in the map |
-| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5638 | 0.5635 | 0.3 | 0.0889 | 0.54 | 0.02 | 0.565 | 0.604 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5251 | 0.5247 | 0.4 | 0.0610 | 4.17 | 0.03 | 0.527 | 0.563 | 0.524 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | rise | 2.88 | 0.5623 | 0.5617 | 0.6 | 0.0904 | 1.27 | 0.01 | 0.564 | 0.612 | 0.551 | in the map (step check at 0.5622 V, where the root's own run failed; the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | fall | 2.88 | 0.5363 | 0.5359 | 0.4 | 0.0491 | 0.50 | 0.04 | 0.537 | 0.600 | 0.522 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5638 | 0.5633 | 0.5 | 0.0886 | 0.35 | 0.03 | 0.565 | 0.604 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | majority | MAJIxp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5251 | 0.5256 | 0.5 | 0.0612 | 3.74 | 0.03 | 0.527 | 0.563 | 0.524 | in the map |
+| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | rise | 2.88 | 0.5623 | 0.5617 | 0.6 | 0.0906 | 1.11 | 0.00 | 0.564 | 0.612 | 0.551 | in the map |
+| R | majority | MAJIxp5_ASAP7_75t_R | C->Y | fall | 2.88 | 0.5364 | 0.5369 | 0.5 | 0.0484 | 2.59 | 0.04 | 0.537 | 0.600 | 0.522 | in the map |
 | R | majority | MAJIxp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5700 | 0.5695 | 0.5 | 0.0755 | 0.02 | 0.03 | 0.570 | 0.638 | 0.552 | in the map |
 | R | majority | MAJIxp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5365 | 0.5367 | 0.2 | 0.0490 | 0.07 | 0.04 | 0.537 | 0.618 | 0.521 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | rise | 5.76 | 0.5479 | 0.5477 | 0.2 | 0.0784 | 0.00 | 0.04 | 0.548 | 0.746 | 0.532 | in the map |
@@ -59,9 +59,9 @@ Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R 
 | L | aoi22 | AOI22x1_ASAP7_75t_L | B1->Y | rise | 5.76 | 0.5173 | 0.5180 | 0.7 | 0.0612 | 0.42 | 0.02 | 0.517 | 0.599 | 0.494 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | L | aoi22 | AOI22x1_ASAP7_75t_L | B1->Y | fall | 5.76 | 0.4874 | 0.4867 | 0.6 | 0.0316 | 0.07 | 0.01 | 0.491 | 0.622 | 0.459 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | L | aoi22 | AOI22x1_ASAP7_75t_L | A2->Y | rise | 5.76 | 0.5178 | 0.5180 | 0.2 | 0.0617 | 0.01 | 0.05 | 0.519 | 0.586 | 0.496 | in the map |
-| L | aoi22 | AOI22x1_ASAP7_75t_L | A2->Y | fall | 5.76 | 0.4735 | 0.4742 | 0.7 | 0.0404 | 0.11 | 0.01 | 0.476 | 0.561 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | rise | 5.76 | 0.5183 | 0.5178 | 0.5 | 0.0609 | 0.06 | 0.04 | 0.518 | 0.594 | 0.495 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
-| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | fall | 5.76 | 0.4799 | 0.4805 | 0.6 | 0.0362 | 0.13 | 0.04 | 0.480 | 0.596 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A2->Y | fall | 5.76 | 0.4735 | 0.4742 | 0.7 | 0.0404 | 0.11 | 0.01 | 0.476 | 0.561 | 0.461 | in the map |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | rise | 5.76 | 0.5183 | 0.5180 | 0.4 | 0.0610 | 0.01 | 0.04 | 0.518 | 0.594 | 0.495 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22x1_ASAP7_75t_L | A1->Y | fall | 5.76 | 0.4799 | 0.4805 | 0.6 | 0.0360 | 0.09 | 0.04 | 0.480 | 0.596 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | L | aoi22 | AOI22xp33_ASAP7_75t_L | A1->Y | rise | 2.88 | 0.5092 | 0.5086 | 0.6 | 0.0935 | 0.27 | 0.01 | 0.510 | 0.582 | 0.492 | in the map |
 | L | aoi22 | AOI22xp33_ASAP7_75t_L | A1->Y | fall | 2.88 | 0.4766 | 0.4773 | 0.8 | 0.0525 | 0.10 | 0.01 | 0.478 | 0.599 | 0.457 | in the map |
 | L | aoi22 | AOI22xp33_ASAP7_75t_L | A2->Y | rise | 2.88 | 0.5089 | 0.5086 | 0.3 | 0.0937 | 0.28 | 0.00 | 0.509 | 0.589 | 0.495 | in the map |
@@ -71,7 +71,7 @@ Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R 
 | L | aoi22 | AOI22xp33_ASAP7_75t_L | B1->Y | rise | 2.88 | 0.5099 | 0.5102 | 0.3 | 0.0953 | 0.01 | 0.02 | 0.509 | 0.572 | 0.494 | in the map |
 | L | aoi22 | AOI22xp33_ASAP7_75t_L | B1->Y | fall | 2.88 | 0.4716 | 0.4711 | 0.5 | 0.0575 | 0.10 | 0.01 | 0.473 | 0.580 | 0.459 | in the map |
 | L | aoi22 | AOI22xp5_ASAP7_75t_L | A1->Y | rise | 2.88 | 0.5179 | 0.5180 | 0.1 | 0.0599 | 0.44 | 0.01 | 0.518 | 0.604 | 0.495 | in the map |
-| L | aoi22 | AOI22xp5_ASAP7_75t_L | A1->Y | fall | 2.88 | 0.4884 | 0.4883 | 0.1 | 0.0307 | 0.09 | 0.02 | 0.488 | 0.624 | 0.461 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | aoi22 | AOI22xp5_ASAP7_75t_L | A1->Y | fall | 2.88 | 0.4884 | 0.4883 | 0.1 | 0.0307 | 0.09 | 0.02 | 0.488 | 0.624 | 0.461 | in the map |
 | L | aoi22 | AOI22xp5_ASAP7_75t_L | A2->Y | rise | 2.88 | 0.5176 | 0.5180 | 0.4 | 0.0600 | 0.45 | 0.02 | 0.517 | 0.614 | 0.493 | in the map |
 | L | aoi22 | AOI22xp5_ASAP7_75t_L | A2->Y | fall | 2.88 | 0.4812 | 0.4805 | 0.8 | 0.0345 | 0.11 | 0.07 | 0.480 | 0.579 | 0.461 | in the map |
 | L | aoi22 | AOI22xp5_ASAP7_75t_L | B2->Y | rise | 2.88 | 0.5184 | 0.5180 | 0.4 | 0.0601 | 0.02 | 0.04 | 0.516 | 0.609 | 0.494 | in the map |
@@ -155,7 +155,7 @@ Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R 
 
 | flavour | largest (mV) |
 |---|---|
-| R | 1.2 |
+| R | 0.8 |
 | L | 0.8 |
 | SL | 0.7 |
 
@@ -205,8 +205,8 @@ Made by `cornerwatch inversion` from the full job with XOR2xp5 SL and MAJIxp5 R 
 | AOI22x1 | B2->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | B1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | B1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
-| AOI22x1 | A2->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
-| AOI22x1 | A2->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| AOI22x1 | A2->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| AOI22x1 | A2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | AOI22x1 | A1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | A1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | XOR2xp5 | A->Y:pos | rise | SL + | SL + | SL + | SL + |
@@ -290,8 +290,8 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 26.78 | 20.98 | -21.7 % | 26.69 | 22.86 | -14.4 % |
 | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 30.21 | 23.21 | -23.2 % | 30.18 | 26.22 | -13.1 % |
 | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 27.28 | 21.77 | -20.2 % | 27.51 | 23.63 | -14.1 % |
-| AOI22xp33_ASAP7_75t_R | A1->Y | rise | nan | 71.89 | +nan % | 115.28 | 83.11 | -27.9 % |
-| AOI22xp33_ASAP7_75t_R | A1->Y | fall | nan | 53.93 | +nan % | 91.40 | 59.61 | -34.8 % |
+| AOI22xp33_ASAP7_75t_R | A1->Y | rise | 159.87 | 71.89 | -55.0 % | 115.28 | 83.11 | -27.9 % |
+| AOI22xp33_ASAP7_75t_R | A1->Y | fall | 108.60 | 53.93 | -50.3 % | 91.40 | 59.61 | -34.8 % |
 | AOI22xp33_ASAP7_75t_R | A2->Y | rise | nan | 71.37 | +nan % | 115.11 | 82.58 | -28.3 % |
 | AOI22xp33_ASAP7_75t_R | A2->Y | fall | nan | 54.06 | +nan % | 91.79 | 59.61 | -35.0 % |
 | AOI22xp33_ASAP7_75t_R | B2->Y | rise | 159.99 | 71.23 | -55.5 % | 113.91 | 81.75 | -28.2 % |
@@ -306,14 +306,14 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | AOI22xp5_ASAP7_75t_R | B2->Y | fall | 77.72 | 38.79 | -50.1 % | 65.02 | 42.76 | -34.2 % |
 | AOI22xp5_ASAP7_75t_R | B1->Y | rise | 116.29 | 53.63 | -53.9 % | 83.20 | 60.19 | -27.7 % |
 | AOI22xp5_ASAP7_75t_R | B1->Y | fall | 77.70 | 38.72 | -50.2 % | 65.07 | 42.69 | -34.4 % |
-| AOI22x1_ASAP7_75t_R | B2->Y | rise | nan | 54.34 | +nan % | 85.14 | 61.71 | -27.5 % |
-| AOI22x1_ASAP7_75t_R | B2->Y | fall | nan | 41.80 | +nan % | 68.65 | 45.45 | -33.8 % |
-| AOI22x1_ASAP7_75t_R | B1->Y | rise | nan | 54.50 | +nan % | 85.31 | 62.18 | -27.1 % |
-| AOI22x1_ASAP7_75t_R | B1->Y | fall | nan | 41.37 | +nan % | 68.25 | 45.12 | -33.9 % |
-| AOI22x1_ASAP7_75t_R | A2->Y | rise | nan | 53.62 | +nan % | 83.87 | 60.67 | -27.7 % |
-| AOI22x1_ASAP7_75t_R | A2->Y | fall | nan | 39.35 | +nan % | 66.11 | 43.17 | -34.7 % |
-| AOI22x1_ASAP7_75t_R | A1->Y | rise | nan | 54.04 | +nan % | 84.01 | 60.80 | -27.6 % |
-| AOI22x1_ASAP7_75t_R | A1->Y | fall | nan | 39.16 | +nan % | 65.69 | 43.06 | -34.5 % |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise | nan | 54.21 | +nan % | 85.14 | 61.99 | -27.2 % |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall | nan | 41.74 | +nan % | 68.65 | 45.63 | -33.5 % |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise | nan | 54.31 | +nan % | 85.31 | 61.86 | -27.5 % |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall | nan | 41.34 | +nan % | 68.25 | 45.20 | -33.8 % |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise | 117.63 | 53.68 | -54.4 % | 83.87 | 60.78 | -27.5 % |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall | 79.02 | 39.35 | -50.2 % | 66.11 | 43.17 | -34.7 % |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise | nan | 54.05 | +nan % | 84.01 | 60.77 | -27.7 % |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall | nan | 39.22 | +nan % | 65.69 | 43.15 | -34.3 % |
 | AOI22xp33_ASAP7_75t_L | A1->Y | rise | 85.75 | 51.87 | -39.5 % | 75.96 | 60.68 | -20.1 % |
 | AOI22xp33_ASAP7_75t_L | A1->Y | fall | 56.67 | 38.40 | -32.2 % | 54.84 | 42.44 | -22.6 % |
 | AOI22xp33_ASAP7_75t_L | A2->Y | rise | 85.39 | 51.43 | -39.8 % | 75.62 | 60.36 | -20.2 % |

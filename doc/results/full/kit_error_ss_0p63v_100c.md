@@ -1,10 +1,10 @@
 # Error against the kit's tables at ss_0p63v_100c
 
-Made by `cornerwatch histogram` from the sign-off report of sign-off of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 24152 entries is 2.90 %. The picture is kit_error_ss_0p63v_100c.png.
+Made by `cornerwatch histogram` from the sign-off report of sign-off of the whole set from its baseline files at 7e92a3b, 2026-12-21. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 25640 entries is 2.94 %. The picture is kit_error_ss_0p63v_100c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| R | 7404 | 3.55 % | 2.63 % | 5.77 % | 3.26 % | 4.88 % |
+| R | 8892 | 3.54 % | 2.54 % | 5.90 % | 3.25 % | 4.87 % |
 | L | 7980 | 2.77 % | 2.06 % | 5.34 % | 2.44 % | 2.86 % |
 | SL | 8768 | 2.52 % | 2.45 % | 4.54 % | 2.11 % | 2.27 % |
 
@@ -15,7 +15,8 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 | AOI22x1_ASAP7_75t_L | 1.42 % | 5.96 % | 2.36 % | 2.32 % |
 | AOI22xp33_ASAP7_75t_L | 1.53 % | 6.20 % | 2.38 % | 2.59 % |
 | AOI22xp5_ASAP7_75t_L | 1.41 % | 6.05 % | 2.38 % | 2.42 % |
-| AOI22x1_ASAP7_75t_R | 1.98 % | 6.26 % | 2.98 % | 4.21 % |
+| AOI22x1_ASAP7_75t_R | 2.01 % | 6.31 % | 3.01 % | 4.28 % |
+| AOI22xp33_ASAP7_75t_R | 2.03 % | 6.47 % | 3.19 % | 4.91 % |
 | AOI22xp5_ASAP7_75t_R | 1.94 % | 6.36 % | 2.94 % | 4.29 % |
 | AOI22x1_ASAP7_75t_SL | 2.16 % | 5.36 % | 2.16 % | 1.88 % |
 | AOI22xp33_ASAP7_75t_SL | 2.11 % | 5.21 % | 2.17 % | 1.99 % |
@@ -54,14 +55,14 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 3786 | ############################### |
-| 1 to 2 % | 3921 | ################################ |
-| 2 to 3 % | 4747 | ###################################### |
-| 3 to 5 % | 6194 | ################################################## |
-| 5 to 7.5 % | 3638 | ############################# |
-| 7.5 to 10 % | 773 | ###### |
-| 10 to 15 % | 609 | ##### |
-| 15 to 20 % | 245 | ## |
+| 0 to 1 % | 3982 | ############################## |
+| 1 to 2 % | 4160 | ############################### |
+| 2 to 3 % | 4919 | ##################################### |
+| 3 to 5 % | 6645 | ################################################## |
+| 5 to 7.5 % | 3928 | ############################## |
+| 7.5 to 10 % | 873 | ####### |
+| 10 to 15 % | 642 | ##### |
+| 15 to 20 % | 252 | ## |
 | 20 to 25 % | 108 | # |
 | 25 to 35 % | 71 | # |
 | 35 to 50 % | 33 |  |
@@ -69,15 +70,15 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R cell_rise
 
-1851 entries, median 2.63 %.
+2223 entries, median 2.54 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 358 | ############################# |
-| 1 to 2 % | 348 | ############################# |
-| 2 to 3 % | 354 | ############################# |
-| 3 to 5 % | 609 | ################################################## |
-| 5 to 7.5 % | 123 | ########## |
+| 0 to 1 % | 442 | ############################## |
+| 1 to 2 % | 446 | ############################### |
+| 2 to 3 % | 426 | ############################# |
+| 3 to 5 % | 727 | ################################################## |
+| 5 to 7.5 % | 123 | ######## |
 | 7.5 to 10 % | 37 | ### |
 | 10 to 15 % | 22 | ## |
 | 15 to 20 % | 0 |  |
@@ -88,18 +89,18 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R cell_fall
 
-1851 entries, median 5.77 %.
+2223 entries, median 5.90 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 138 | ############ |
-| 1 to 2 % | 126 | ########### |
-| 2 to 3 % | 103 | ######### |
-| 3 to 5 % | 384 | ################################# |
-| 5 to 7.5 % | 586 | ################################################## |
-| 7.5 to 10 % | 336 | ############################# |
-| 10 to 15 % | 126 | ########### |
-| 15 to 20 % | 44 | #### |
+| 0 to 1 % | 167 | ############ |
+| 1 to 2 % | 143 | ########## |
+| 2 to 3 % | 122 | ######### |
+| 3 to 5 % | 451 | ################################# |
+| 5 to 7.5 % | 685 | ################################################## |
+| 7.5 to 10 % | 437 | ################################ |
+| 10 to 15 % | 159 | ############ |
+| 15 to 20 % | 51 | #### |
 | 20 to 25 % | 8 | # |
 | 25 to 35 % | 0 |  |
 | 35 to 50 % | 0 |  |
@@ -107,16 +108,16 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R rise_transition
 
-1851 entries, median 3.26 %.
+2223 entries, median 3.25 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 247 | ############## |
-| 1 to 2 % | 238 | ############# |
-| 2 to 3 % | 327 | ################## |
-| 3 to 5 % | 905 | ################################################## |
-| 5 to 7.5 % | 110 | ###### |
-| 7.5 to 10 % | 23 | # |
+| 0 to 1 % | 289 | ############# |
+| 1 to 2 % | 305 | ############## |
+| 2 to 3 % | 378 | ################# |
+| 3 to 5 % | 1105 | ################################################## |
+| 5 to 7.5 % | 121 | ##### |
+| 7.5 to 10 % | 24 | # |
 | 10 to 15 % | 1 |  |
 | 15 to 20 % | 0 |  |
 | 20 to 25 % | 0 |  |
@@ -126,16 +127,16 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R fall_transition
 
-1851 entries, median 4.88 %.
+2223 entries, median 4.87 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 204 | ############ |
-| 1 to 2 % | 194 | ########### |
-| 2 to 3 % | 204 | ############ |
-| 3 to 5 % | 342 | ################### |
-| 5 to 7.5 % | 885 | ################################################## |
-| 7.5 to 10 % | 22 | # |
+| 0 to 1 % | 245 | ############ |
+| 1 to 2 % | 251 | ############ |
+| 2 to 3 % | 234 | ########### |
+| 3 to 5 % | 408 | ################### |
+| 5 to 7.5 % | 1065 | ################################################## |
+| 7.5 to 10 % | 20 | # |
 | 10 to 15 % | 0 |  |
 | 15 to 20 % | 0 |  |
 | 20 to 25 % | 0 |  |

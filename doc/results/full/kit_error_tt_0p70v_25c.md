@@ -1,10 +1,10 @@
 # Error against the kit's tables at tt_0p70v_25c
 
-Made by `cornerwatch histogram` from the sign-off report of sign-off of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 26192 entries is 2.19 %. The picture is kit_error_tt_0p70v_25c.png.
+Made by `cornerwatch histogram` from the sign-off report of sign-off of the whole set from its baseline files at 7e92a3b, 2026-12-21. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 26196 entries is 2.19 %. The picture is kit_error_tt_0p70v_25c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| R | 9420 | 2.59 % | 2.10 % | 4.02 % | 2.12 % | 3.17 % |
+| R | 9424 | 2.59 % | 2.12 % | 4.02 % | 2.13 % | 3.14 % |
 | L | 8208 | 2.01 % | 1.57 % | 3.55 % | 1.64 % | 1.92 % |
 | SL | 8564 | 1.89 % | 1.78 % | 2.97 % | 1.36 % | 1.60 % |
 
@@ -15,7 +15,7 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 | AOI22x1_ASAP7_75t_L | 1.12 % | 4.19 % | 1.80 % | 1.47 % |
 | AOI22xp33_ASAP7_75t_L | 1.12 % | 4.26 % | 1.73 % | 1.68 % |
 | AOI22xp5_ASAP7_75t_L | 1.06 % | 4.20 % | 1.81 % | 1.64 % |
-| AOI22x1_ASAP7_75t_R | 1.75 % | 4.37 % | 2.12 % | 2.83 % |
+| AOI22x1_ASAP7_75t_R | 1.78 % | 4.37 % | 2.13 % | 2.76 % |
 | AOI22xp33_ASAP7_75t_R | 1.77 % | 4.50 % | 2.18 % | 3.05 % |
 | AOI22xp5_ASAP7_75t_R | 1.70 % | 4.43 % | 2.20 % | 2.84 % |
 | AOI22x1_ASAP7_75t_SL | 1.60 % | 3.55 % | 2.62 % | 1.32 % |
@@ -55,14 +55,14 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 5592 | ############################################# |
-| 1 to 2 % | 6266 | ################################################## |
-| 2 to 3 % | 5190 | ######################################### |
-| 3 to 5 % | 5530 | ############################################ |
-| 5 to 7.5 % | 1774 | ############## |
-| 7.5 to 10 % | 652 | ##### |
-| 10 to 15 % | 654 | ##### |
-| 15 to 20 % | 289 | ## |
+| 0 to 1 % | 5591 | ############################################# |
+| 1 to 2 % | 6269 | ################################################## |
+| 2 to 3 % | 5189 | ######################################### |
+| 3 to 5 % | 5539 | ############################################ |
+| 5 to 7.5 % | 1763 | ############## |
+| 7.5 to 10 % | 653 | ##### |
+| 10 to 15 % | 656 | ##### |
+| 15 to 20 % | 291 | ## |
 | 20 to 25 % | 95 | # |
 | 25 to 35 % | 73 | # |
 | 35 to 50 % | 31 |  |
@@ -70,14 +70,14 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R cell_rise
 
-2355 entries, median 2.10 %.
+2356 entries, median 2.12 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 519 | ######################################### |
-| 1 to 2 % | 585 | ############################################## |
-| 2 to 3 % | 633 | ################################################## |
-| 3 to 5 % | 444 | ################################### |
+| 0 to 1 % | 513 | ######################################### |
+| 1 to 2 % | 589 | ############################################### |
+| 2 to 3 % | 630 | ################################################## |
+| 3 to 5 % | 450 | #################################### |
 | 5 to 7.5 % | 81 | ###### |
 | 7.5 to 10 % | 53 | #### |
 | 10 to 15 % | 40 | ### |
@@ -89,18 +89,18 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R cell_fall
 
-2355 entries, median 4.02 %.
+2356 entries, median 4.02 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 291 | ################### |
-| 1 to 2 % | 230 | ############### |
-| 2 to 3 % | 250 | ################ |
-| 3 to 5 % | 779 | ################################################## |
-| 5 to 7.5 % | 388 | ######################### |
+| 0 to 1 % | 292 | ################### |
+| 1 to 2 % | 231 | ############### |
+| 2 to 3 % | 249 | ################ |
+| 3 to 5 % | 781 | ################################################## |
+| 5 to 7.5 % | 382 | ######################## |
 | 7.5 to 10 % | 133 | ######### |
-| 10 to 15 % | 176 | ########### |
-| 15 to 20 % | 87 | ###### |
+| 10 to 15 % | 178 | ########### |
+| 15 to 20 % | 89 | ###### |
 | 20 to 25 % | 19 | # |
 | 25 to 35 % | 2 |  |
 | 35 to 50 % | 0 |  |
@@ -108,16 +108,16 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R rise_transition
 
-2355 entries, median 2.12 %.
+2356 entries, median 2.13 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 380 | ########################## |
+| 0 to 1 % | 382 | ########################## |
 | 1 to 2 % | 591 | ######################################## |
-| 2 to 3 % | 745 | ################################################## |
-| 3 to 5 % | 342 | ####################### |
-| 5 to 7.5 % | 235 | ################ |
-| 7.5 to 10 % | 60 | #### |
+| 2 to 3 % | 744 | ################################################## |
+| 3 to 5 % | 343 | ####################### |
+| 5 to 7.5 % | 233 | ################ |
+| 7.5 to 10 % | 61 | #### |
 | 10 to 15 % | 2 |  |
 | 15 to 20 % | 0 |  |
 | 20 to 25 % | 0 |  |
@@ -127,15 +127,15 @@ Made by `cornerwatch histogram` from the sign-off report of sign-off of the full
 
 ## R fall_transition
 
-2355 entries, median 3.17 %.
+2356 entries, median 3.14 %.
 
 | error | entries | |
 |---|---|---|
-| 0 to 1 % | 338 | ############### |
-| 1 to 2 % | 368 | ################# |
-| 2 to 3 % | 409 | ################### |
+| 0 to 1 % | 340 | ################ |
+| 1 to 2 % | 366 | ################# |
+| 2 to 3 % | 413 | ################### |
 | 3 to 5 % | 1091 | ################################################## |
-| 5 to 7.5 % | 144 | ####### |
+| 5 to 7.5 % | 141 | ###### |
 | 7.5 to 10 % | 5 |  |
 | 10 to 15 % | 0 |  |
 | 15 to 20 % | 0 |  |

@@ -1,6 +1,6 @@
 # Mapping of the full set
 
-Made by `cornerwatch map` from the libraries of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the whole set from its baseline files at 7e92a3b, 2026-12-21. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|
@@ -26,117 +26,117 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx3_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx3_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx3_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx6f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx6f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx6f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx8_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx8_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx8_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx2_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx2_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx2_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx3_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx3_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx3_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx6f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx6f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx6f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx8_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx8_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx8_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx3_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx3_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx3_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx6f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx8_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx8_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx8_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/INVx1_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/INVx1_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/INVx1_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/NAND2xp5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/NAND2xp5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/NAND2xp5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/INVx1_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/INVx1_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/INVx1_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| XOR2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| XOR2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| XOR2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx3_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx3_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx3_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx6f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx6f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx6f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx8_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx8_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx8_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx2_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx2_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx2_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx3_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx3_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx3_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx6f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx6f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx6f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx8_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx8_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx8_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx3_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx3_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx3_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx6f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx8_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx8_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx8_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/INVx1_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/INVx1_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/INVx1_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/NAND2xp5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/NAND2xp5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/NAND2xp5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/INVx1_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/INVx1_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/INVx1_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full on ss at 066a1c5e8b84, 2026-12-21 21:19 UTC | 066a1c5e8b84 | none |
+| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full on ss at 066a1c5e8b84, 2026-12-21 21:19 UTC | 066a1c5e8b84 | none |
+| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

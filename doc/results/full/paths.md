@@ -1,6 +1,6 @@
 # Timed chain of the full set
 
-Made by `cornerwatch paths` from the libraries of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, from a 20 ps straight ramp. OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. The error is STA against ngspice in percent of ngspice; the bound is 10 % and the goal 5 %. The SDF column is a second OpenSTA session that reads the SDF written by the first instead of the SPEF.
+Made by `cornerwatch paths` from the libraries of the whole set from its baseline files at 7e92a3b, 2026-12-21. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, from a 20 ps straight ramp. OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. The error is STA against ngspice in percent of ngspice; the bound is 10 % and the goal 5 %. The SDF column is a second OpenSTA session that reads the SDF written by the first instead of the SPEF.
 
 ## Path delays
 
@@ -10,13 +10,13 @@ Made by `cornerwatch paths` from the libraries of the full job with XOR2xp5 SL a
 | tt_0p70v_25c | low | fall | 102.206 | 98.645 | +3.61 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 4.05 | 102.206 | +0.0000 |
 | tt_0p70v_25c | high | rise | 91.504 | 88.106 | +3.86 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 1.28 | 91.504 | -0.0001 |
 | tt_0p70v_25c | high | fall | 95.121 | 91.846 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.99 | 95.121 | +0.0000 |
-| tt_0p45v_m40c | low | rise | 247.327 | 235.070 | +5.21 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.41 | 247.327 | -0.0001 |
+| tt_0p45v_m40c | low | rise | 247.327 | 235.070 | +5.21 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.41 | 247.327 | +0.0000 |
 | tt_0p45v_m40c | low | fall | 246.523 | 240.310 | +2.59 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 8.46 | 246.523 | -0.0001 |
 | tt_0p45v_m40c | high | rise | 227.794 | 220.814 | +3.16 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 1.59 | 227.794 | +0.0000 |
 | tt_0p45v_m40c | high | fall | 244.700 | 236.271 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 9.76 | 244.700 | -0.0001 |
 | tt_0p45v_125c | low | rise | 200.679 | 190.471 | +5.36 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 2.06 | 200.679 | -0.0002 |
 | tt_0p45v_125c | low | fall | 211.344 | 204.775 | +3.21 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 8.21 | 211.344 | +0.0000 |
-| tt_0p45v_125c | high | rise | 190.708 | 184.675 | +3.27 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 2.72 | 190.708 | +0.0000 |
+| tt_0p45v_125c | high | rise | 190.708 | 184.675 | +3.27 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 2.72 | 190.708 | -0.0001 |
 | tt_0p45v_125c | high | fall | 198.753 | 191.593 | +3.74 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 7.08 | 198.753 | -0.0001 |
 | ss_0p63v_100c | low | rise | 139.775 | 132.929 | +5.15 % | u2_B1=0 u2_B2=0 u4_B=1 u4_C=0 | 1.60 | 139.775 | +0.0000 |
 | ss_0p63v_100c | low | fall | 147.101 | 142.100 | +3.52 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 5.75 | 147.101 | +0.0001 |
@@ -183,19 +183,19 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| XOR2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| XOR2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| XOR2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
+| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
 

@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -42,10 +42,10 @@ Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL a
 | AOI22xp5_ASAP7_75t_R | A2->Y | negative | 576 | 0.18 | cell_fall | sobol 27 (0.671 V, 88.65 C, 198 ps, 9.485 fF) | 0.14 | 0.18 | 0.12 | 0.15 | DR-4 0.05 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B2->Y | negative | 576 | 0.19 | rise_transition | sobol 45 (0.556 V, 7.868 C, 109.6 ps, 0.6501 fF) | 0.11 | 0.14 | 0.19 | 0.14 | DR-4 0.17 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B1->Y | negative | 576 | 0.14 | rise_transition | sobol 7 (0.722 V, -39.79 C, 64.13 ps, 0.9584 fF) | 0.12 | 0.11 | 0.14 | 0.12 | DR-4 0.03 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.17 | rise_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.09 | 0.11 | 0.17 | 0.16 | DR-4 0.17 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B1->Y | negative | 528 | 0.14 | rise_transition | sobol 9 (0.805 V, 11.47 C, 115.1 ps, 4.239 fF) | 0.09 | 0.07 | 0.14 | 0.11 | DR-4 0.05 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A2->Y | negative | 624 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.12 | 0.11 | 0.15 | 0.16 | DR-4 0.08 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A1->Y | negative | 640 | 0.16 | cell_rise | sobol 27 (0.673 V, 84.43 C, 98.93 ps, 7.502 fF) | 0.16 | 0.08 | 0.15 | 0.15 | DR-4 0.14 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.15 | rise_transition | sobol 6 (0.509 V, 58.31 C, 318.4 ps, 1.516 fF) | 0.12 | 0.10 | 0.15 | 0.10 | DR-4 0.12 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 576 | 0.12 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.12 | 0.07 | 0.10 | 0.10 | DR-4 0.06 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 640 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.16 | 0.12 | 0.15 | 0.21 | DR-4 0.09 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 576 | 0.15 | rise_transition | sobol 33 (0.423 V, 114.5 C, 284.7 ps, 6.074 fF) | 0.13 | 0.11 | 0.15 | 0.13 | DR-4 0.13 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A1->Y | negative | 576 | 0.14 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.11 | 0.07 | 0.14 | DR-4 0.06 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A2->Y | negative | 480 | 0.15 | fall_transition | sobol 4 (0.785 V, 2.823 C, 283.8 ps, 1.263 fF) | 0.10 | 0.12 | 0.10 | 0.15 | DR-4 0.11 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | B2->Y | negative | 432 | 0.20 | rise_transition | sobol 1 (0.848 V, 119 C, 84.77 ps, 0.6919 fF) | 0.18 | 0.12 | 0.20 | 0.15 | DR-4 0.14 | 0 | pass | passed |
@@ -122,10 +122,10 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22xp5_ASAP7_75t_R | A2 | 576 | 9 | 0.31, 0.26 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp5_ASAP7_75t_R | B2 | 576 | 9 | 0.35, 0.29 | A10A20B11 A10A21B11 A11A20B11 | none |
 | AOI22xp5_ASAP7_75t_R | B1 | 576 | 9 | 0.38, 0.39 | A10A20B21 A10A21B21 A11A20B21 | none |
-| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.40, 0.26 | B11A20A10 B11A20A11 B11A21A10 | none |
-| AOI22x1_ASAP7_75t_R | B1 | 528 | 8 | 0.36, 0.24 | B21A20A10 B21A20A11 B21A21A10 | none |
-| AOI22x1_ASAP7_75t_R | A2 | 624 | 10 | 0.36, 0.33 | B20B10A11 B20B11A11 B21B10A11 | none |
-| AOI22x1_ASAP7_75t_R | A1 | 640 | 11 | 0.24, 0.34 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.33, 0.29 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 576 | 9 | 0.25, 0.20 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 640 | 11 | 0.55, 0.23 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 576 | 9 | 0.34, 0.31 | B20B10A21 B20B11A21 B21B10A21 | none |
 | AOI22xp33_ASAP7_75t_L | A1 | 576 | 9 | 0.24, 0.20 | A21B20B10 A21B20B11 A21B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | A2 | 480 | 7 | 0.36, 0.19 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | B2 | 432 | 6 | 0.35, 0.36 | A10A20B11 A10A21B11 A11A20B11 | none |
@@ -202,10 +202,10 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22xp5_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.638 V, 38.52 C, 36.47 ps, 2.948 fF); A10A20B21 at 8 points: 0.841 to 0.9 V, -40 to 125 C, 254.4 to 320 ps, 0.36 to 23.04 fF (median 0.895 V, 125 C, 307 ps, 0.5096 fF); A11A20B21 nowhere |
 | AOI22xp5_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.3 ps, 2.847 fF); A10A20B21 A11A20B21 nowhere |
 | AOI22xp5_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.3 ps, 2.847 fF); A10A20B21 A11A20B21 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A10 B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A11 B11A21A10 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.58 C, 39.39 ps, 5.947 fF); B11A20A10 at 1 points: 0.653 to 0.653 V, -40 to -40 C, 237.8 to 237.8 ps, 0.9544 to 0.9544 fF (median 0.653 V, -40 C, 237.8 ps, 0.9544 fF); B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.64 C, 40.67 ps, 5.587 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.64 C, 40.67 ps, 5.587 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.11 C, 40.03 ps, 5.767 fF); B11A20A10 at 1 points: 0.653 to 0.653 V, -40 to -40 C, 237.8 to 237.8 ps, 0.9544 to 0.9544 fF (median 0.653 V, -40 C, 237.8 ps, 0.9544 fF); B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.64 C, 40.67 ps, 5.587 fF); B11A20A10 B11A20A11 nowhere |
 | AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A10 B21A20A11 nowhere |
 | AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A11 B21A21A10 nowhere |
 | AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.95 C, 40.6 ps, 5.753 fF); B21A20A10 B21A20A11 nowhere |
@@ -214,10 +214,10 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.637 V, 40.73 C, 37.02 ps, 5.956 fF); B20B10A11 at 7 points: 0.828 to 0.9 V, -40 to 125 C, 235.5 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A11 nowhere |
 | AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.89 C, 40.05 ps, 5.745 fF); B20B11A11 at 1 points: 0.465 to 0.465 V, 25 to 25 C, 154.6 to 154.6 ps, 0.962 to 0.962 fF (median 0.465 V, 25 C, 154.6 ps, 0.962 fF); B20B10A11 nowhere |
 | AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 44.89 C, 40.34 ps, 5.669 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.634 V, 41.66 C, 34.04 ps, 6.074 fF); B20B10A21 at 10 points: 0.818 to 0.9 V, -40 to 125 C, 178.1 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 112.5 C, 307 ps, 2.119 fF); B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.24 C, 39.08 ps, 5.813 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.2 C, 40.71 ps, 5.638 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.634 V, 39.68 C, 35.82 ps, 6.073 fF); B20B10A21 at 10 points: 0.818 to 0.9 V, -40 to 125 C, 178.1 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 112.5 C, 307 ps, 2.119 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.2 C, 40.71 ps, 5.638 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 43.2 C, 40.71 ps, 5.638 fF); B20B10A21 B20B11A21 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.52 C, 41.28 ps, 2.819 fF); A21B20B10 A21B20B11 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.52 C, 41.28 ps, 2.819 fF); A21B20B11 A21B21B10 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 39.03 C, 39.71 ps, 2.945 fF); A21B20B11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF); A21B20B10 nowhere |
@@ -327,47 +327,64 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B0C1 nowhere |
 
+## Operating points and dips
+
+A run (one point on one side state) whose operating point fails is started again from the node voltages of the same run at a warmer temperature; one that fails both ways stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are not listed.
+
+| cell | pin | failed runs | runs started from a warmer point | runs failed both ways |
+|---|---|---|---|---|
+| AOI22x1_ASAP7_75t_R | B2 | 0 | 3 | 0 |
+| AOI22x1_ASAP7_75t_R | B1 | 3 | 6 | 2 |
+| AOI22x1_ASAP7_75t_R | A2 | 2 | 5 | 2 |
+| AOI22x1_ASAP7_75t_R | A1 | 5 | 6 | 5 |
+
+The runs of 37 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+
+An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
+
+No arc dipped.
+
 ## Sources
 
 Each cell's surfaces come from `build/surfaces/` where it holds them, and from the committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run that made the surfaces, against this machine's.
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx3_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx6f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx8_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx2_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx3_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx6f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx8_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx3_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx8_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/INVx1_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/NAND2xp5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/INVx1_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| XOR2xp5_ASAP7_75t_SL | ff | surfaces `build/surfaces/ff/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ff | surfaces `build/surfaces/ff/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| BUFx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx2_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx3_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx4f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx6f_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/BUFx8_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx2_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx3_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx4f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx6f_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/BUFx8_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx2_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx3_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/BUFx8_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/INVx1_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/NAND2xp5_ASAP7_75t_R.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/INVx1_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/NAND2xp5_ASAP7_75t_L.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/INVx1_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
+| AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

@@ -1,6 +1,6 @@
 # Playback of the full set, ss
 
-Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,18 +34,18 @@ Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL a
 | INVx1_ASAP7_75t_SL | A->Y | negative | 432 | 0.18 | cell_fall | sobol 14 (0.505 V, -11.37 C, 170.4 ps, 25.17 fF) | 0.10 | 0.18 | 0.12 | 0.12 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | A->Y | negative | 528 | 0.19 | fall_transition | sobol 43 (0.75 V, 97.54 C, 210.3 ps, 0.5534 fF) | 0.15 | 0.09 | 0.14 | 0.19 | - | 0 | pass | passed |
 | NAND2xp5_ASAP7_75t_SL | B->Y | negative | 432 | 0.16 | cell_rise | sobol 1 (0.577 V, 25.95 C, 238.6 ps, 16 fF) | 0.16 | 0.10 | 0.10 | 0.10 | - | 0 | pass | passed |
-| AOI22xp33_ASAP7_75t_R | A1->Y | negative | 528 | 0.16 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.14 | 0.16 | 0.10 | 0.12 | DR-4 0.05 | 0 | fail | missed |
-| AOI22xp33_ASAP7_75t_R | A2->Y | negative | 480 | 0.17 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.16 | 0.17 | 0.13 | 0.15 | DR-4 0.13 | 0 | pass | passed |
-| AOI22xp33_ASAP7_75t_R | B2->Y | negative | 480 | 0.22 | fall_transition | sobol 1 (0.854 V, -27.58 C, 60.67 ps, 0.7092 fF) | 0.19 | 0.16 | 0.20 | 0.22 | DR-4 0.11 | 0 | pass | passed |
-| AOI22xp33_ASAP7_75t_R | B1->Y | negative | 528 | 0.17 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.16 | 0.17 | 0.11 | 0.10 | DR-4 0.07 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A1->Y | negative | 528 | 0.12 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.12 | 0.11 | 0.09 | 0.10 | DR-4 0.10 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | A2->Y | negative | 576 | 0.18 | fall_transition | sobol 16 (0.719 V, -30.02 C, 98.8 ps, 2.84 fF) | 0.15 | 0.16 | 0.14 | 0.18 | DR-4 0.09 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B2->Y | negative | 480 | 0.22 | fall_transition | sobol 1 (0.854 V, -27.58 C, 60.67 ps, 0.7092 fF) | 0.20 | 0.16 | 0.19 | 0.22 | DR-4 0.11 | 0 | pass | passed |
+| AOI22xp33_ASAP7_75t_R | B1->Y | negative | 528 | 0.15 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.14 | 0.15 | 0.13 | 0.13 | DR-4 0.13 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | A1->Y | negative | 528 | 0.16 | rise_transition | sobol 42 (0.712 V, 116 C, 68.21 ps, 0.8439 fF) | 0.12 | 0.10 | 0.16 | 0.11 | DR-4 0.11 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | A2->Y | negative | 576 | 0.14 | fall_transition | sobol 23 (0.81 V, 117.9 C, 60.85 ps, 0.8602 fF) | 0.13 | 0.14 | 0.10 | 0.14 | DR-4 0.09 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B2->Y | negative | 576 | 0.17 | cell_rise | sobol 0 (0.817 V, 72.95 C, 190.1 ps, 11.99 fF) | 0.17 | 0.17 | 0.13 | 0.17 | DR-4 0.04 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B1->Y | negative | 528 | 0.19 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.15 | 0.13 | 0.19 | 0.15 | DR-4 0.06 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.32 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.10 | 0.10 | 0.32 | 0.20 | DR-4 0.04 | 6 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B1->Y | negative | 576 | 0.42 | rise_transition | corner 1 (0.4 V, -40 C, 5 ps, 46.08 fF) | 0.38 | 0.14 | 0.42 | 0.18 | DR-4 0.07 | 2 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A2->Y | negative | 624 | 0.24 | rise_transition | sobol 33 (0.676 V, 123.6 C, 157.8 ps, 2.995 fF) | 0.14 | 0.15 | 0.24 | 0.14 | DR-4 0.06 | 6 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A1->Y | negative | 640 | 0.25 | cell_rise | corner 3 (0.4 V, -40 C, 320 ps, 46.08 fF) | 0.25 | 0.11 | 0.24 | 0.09 | DR-4 0.03 | 7 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 528 | 0.17 | rise_transition | sobol 31 (0.86 V, -8.701 C, 275.4 ps, 2.687 fF) | 0.12 | 0.10 | 0.17 | 0.16 | DR-4 0.07 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 528 | 0.16 | fall_transition | sobol 40 (0.457 V, 119.7 C, 218.5 ps, 3.477 fF) | 0.12 | 0.11 | 0.12 | 0.16 | DR-4 0.06 | 2 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 624 | 0.25 | fall_transition | sobol 33 (0.676 V, 123.6 C, 157.8 ps, 2.995 fF) | 0.15 | 0.14 | 0.24 | 0.25 | DR-4 0.05 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 528 | 0.24 | cell_rise | sobol 36 (0.674 V, -36.73 C, 175.3 ps, 26.33 fF) | 0.24 | 0.15 | 0.16 | 0.11 | DR-4 0.06 | 2 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A1->Y | negative | 432 | 0.15 | rise_transition | sobol 0 (0.712 V, 51.35 C, 210.1 ps, 0.4227 fF) | 0.12 | 0.11 | 0.15 | 0.13 | DR-4 0.03 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A2->Y | negative | 432 | 0.16 | cell_fall | sobol 15 (0.672 V, 85.98 C, 155.4 ps, 7.248 fF) | 0.09 | 0.16 | 0.14 | 0.11 | DR-4 0.14 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | B2->Y | negative | 432 | 0.18 | rise_transition | sobol 1 (0.848 V, 119 C, 84.77 ps, 0.6919 fF) | 0.13 | 0.11 | 0.18 | 0.15 | DR-4 0.05 | 0 | pass | passed |
@@ -114,18 +114,18 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | INVx1_ASAP7_75t_SL | A | 432 | 6 | 0.29, 0.30 | none | none |
 | NAND2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.30, 0.18 | B1 | none |
 | NAND2xp5_ASAP7_75t_SL | B | 432 | 6 | 0.27, 0.32 | A1 | none |
-| AOI22xp33_ASAP7_75t_R | A1 | 528 | 8 | 0.30, 0.16 | A21B20B10 A21B20B11 A21B21B10 | none |
-| AOI22xp33_ASAP7_75t_R | A2 | 480 | 7 | 0.32, 0.26 | A11B20B10 A11B20B11 A11B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | A1 | 528 | 8 | 0.30, 0.40 | A21B20B10 A21B20B11 A21B21B10 | none |
+| AOI22xp33_ASAP7_75t_R | A2 | 576 | 9 | 0.28, 0.36 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp33_ASAP7_75t_R | B2 | 480 | 7 | 0.38, 0.31 | A10A20B11 A10A21B11 A11A20B11 | none |
-| AOI22xp33_ASAP7_75t_R | B1 | 528 | 8 | 0.39, 0.28 | A10A20B21 A10A21B21 A11A20B21 | none |
+| AOI22xp33_ASAP7_75t_R | B1 | 528 | 8 | 0.24, 0.19 | A10A20B21 A10A21B21 A11A20B21 | none |
 | AOI22xp5_ASAP7_75t_R | A1 | 528 | 8 | 0.33, 0.26 | A21B20B10 A21B20B11 A21B21B10 | none |
 | AOI22xp5_ASAP7_75t_R | A2 | 576 | 9 | 0.37, 0.27 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp5_ASAP7_75t_R | B2 | 576 | 9 | 0.38, 0.36 | A10A20B11 A10A21B11 A11A20B11 | none |
 | AOI22xp5_ASAP7_75t_R | B1 | 528 | 8 | 0.33, 0.27 | A10A20B21 A10A21B21 A11A20B21 | none |
-| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.28, 0.33 | B11A20A10 B11A20A11 B11A21A10 | none |
-| AOI22x1_ASAP7_75t_R | B1 | 576 | 9 | 0.25, 0.29 | B21A20A10 B21A20A11 B21A21A10 | none |
-| AOI22x1_ASAP7_75t_R | A2 | 624 | 10 | 0.30, 0.28 | B20B10A11 B20B11A11 B21B10A11 | none |
-| AOI22x1_ASAP7_75t_R | A1 | 640 | 11 | 0.27, 0.19 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 528 | 8 | 0.23, 0.30 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 528 | 8 | 0.20, 0.30 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 624 | 10 | 0.29, 0.25 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 528 | 8 | 0.37, 0.34 | B20B10A21 B20B11A21 B21B10A21 | none |
 | AOI22xp33_ASAP7_75t_L | A1 | 432 | 6 | 0.32, 0.38 | A21B20B10 A21B20B11 A21B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | A2 | 432 | 6 | 0.25, 0.38 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | B2 | 432 | 6 | 0.33, 0.34 | A10A20B11 A10A21B11 A11A20B11 | none |
@@ -202,22 +202,22 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22xp5_ASAP7_75t_R | B1->Y | cell_fall | A10A21B21 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 46.31 C, 39.13 ps, 3.017 fF); A11A20B21 at 3 points: 0.4 to 0.405 V, -40 to -40 C, 5.212 to 320 ps, 0.36 to 0.3753 fF (median 0.405 V, -40 C, 307 ps, 0.3753 fF); A10A20B21 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.36 to 0.3753 fF (median 0.897 V, 125 C, 313.5 ps, 0.3676 fF) |
 | AOI22xp5_ASAP7_75t_R | B1->Y | rise_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.71 ps, 2.878 fF); A10A20B21 A11A20B21 nowhere |
 | AOI22xp5_ASAP7_75t_R | B1->Y | fall_transition | A10A21B21 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.648 V, 42.87 C, 40.71 ps, 2.878 fF); A10A20B21 A11A20B21 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A11 B11A21A10 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.85 ps, 5.603 fF); B11A20A10 B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A11 B21A21A10 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.655 V, 50 C, 40.6 ps, 5.887 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.95 ps, 5.675 fF); B20B10A11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 40.02 ps, 5.516 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 184 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.654 V, 50 C, 38.78 ps, 6.091 fF); B20B10A21 at 3 points: 0.88 to 0.9 V, 125 to 125 C, 241.3 to 320 ps, 0.72 to 0.9136 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 41.55 ps, 5.849 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_rise | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.11 C, 40.55 ps, 5.537 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.11 C, 40.55 ps, 5.537 fF); B11A20A11 B11A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.11 C, 40.55 ps, 5.537 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.11 C, 40.55 ps, 5.537 fF); B11A20A10 B11A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 41.01 ps, 6.103 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 41.01 ps, 6.103 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 41.01 ps, 6.103 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 41.01 ps, 6.103 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.89 C, 40.73 ps, 5.725 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 43.26 C, 39.99 ps, 5.882 fF); B20B10A11 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.89 C, 40.73 ps, 5.725 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 45.89 C, 40.73 ps, 5.725 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.664 V, 50 C, 40.88 ps, 5.961 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 39.38 ps, 6.108 fF); B20B10A21 at 3 points: 0.88 to 0.9 V, 125 to 125 C, 241.3 to 320 ps, 0.72 to 0.9136 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.664 V, 50 C, 40.88 ps, 5.961 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.664 V, 50 C, 40.88 ps, 5.961 fF); B20B10A21 B20B11A21 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B10 A21B20B11 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B11 A21B21B10 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 41.12 ps, 2.845 fF); A21B20B10 A21B20B11 nowhere |
@@ -327,47 +327,69 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.31 ps, 2.878 fF); B0C1 nowhere |
 
+## Operating points and dips
+
+A run (one point on one side state) whose operating point fails is started again from the node voltages of the same run at a warmer temperature; one that fails both ways stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are not listed.
+
+| cell | pin | failed runs | runs started from a warmer point | runs failed both ways |
+|---|---|---|---|---|
+| BUFx2_ASAP7_75t_L | A | 1 | - | - |
+| AOI22xp33_ASAP7_75t_R | A1 | 0 | 2 | 0 |
+| AOI22xp33_ASAP7_75t_R | A2 | 2 | 1 | 2 |
+| AOI22xp33_ASAP7_75t_R | B1 | 0 | 1 | 0 |
+| AOI22xp5_ASAP7_75t_R | A1 | 1 | - | - |
+| AOI22x1_ASAP7_75t_R | B2 | 10 | 24 | 9 |
+| AOI22x1_ASAP7_75t_R | B1 | 38 | 31 | 38 |
+| AOI22x1_ASAP7_75t_R | A2 | 20 | 34 | 18 |
+| AOI22x1_ASAP7_75t_R | A1 | 36 | 34 | 35 |
+
+The runs of 36 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+
+An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
+
+No arc dipped.
+
 ## Sources
 
 Each cell's surfaces come from `build/surfaces/` where it holds them, and from the committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run that made the surfaces, against this machine's.
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx3_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx6f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx8_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx2_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx3_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx6f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx8_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx3_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx8_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/INVx1_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/NAND2xp5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/INVx1_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| XOR2xp5_ASAP7_75t_SL | ss | surfaces `build/surfaces/ss/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | ss | surfaces `build/surfaces/ss/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| BUFx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx2_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx3_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx4f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx6f_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/BUFx8_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx2_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx3_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx4f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx6f_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/BUFx8_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx2_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx3_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx4f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx6f_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/BUFx8_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/INVx1_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/NAND2xp5_ASAP7_75t_R.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/INVx1_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/NAND2xp5_ASAP7_75t_L.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/INVx1_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ss at 2d8d10c59edc, 2026-12-21 05:29 UTC | 2d8d10c59edc | deck, measure |
+| AOI22xp33_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp33_ASAP7_75t_R.npz` | full on ss at 066a1c5e8b84, 2026-12-21 21:19 UTC | 066a1c5e8b84 | none |
+| AOI22xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/AOI22x1_ASAP7_75t_R.npz` | full on ss at 066a1c5e8b84, 2026-12-21 21:19 UTC | 066a1c5e8b84 | none |
+| AOI22xp33_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL and MAJIxp5 R at 668baaa, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -42,10 +42,10 @@ Made by `cornerwatch report` from the surfaces of the full job with XOR2xp5 SL a
 | AOI22xp5_ASAP7_75t_R | A2->Y | negative | 624 | 0.20 | rise_transition | sobol 23 (0.81 V, 117.9 C, 60.85 ps, 0.8602 fF) | 0.14 | 0.15 | 0.20 | 0.15 | DR-4 0.02 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B2->Y | negative | 640 | 0.17 | cell_rise | sobol 30 (0.408 V, 63.79 C, 97.17 ps, 3.967 fF) | 0.17 | 0.10 | 0.16 | 0.14 | DR-4 0.07 | 0 | pass | passed |
 | AOI22xp5_ASAP7_75t_R | B1->Y | negative | 528 | 0.19 | rise_transition | sobol 27 (0.785 V, 6.094 C, 89.91 ps, 0.5501 fF) | 0.15 | 0.10 | 0.19 | 0.19 | DR-4 0.11 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B2->Y | negative | 576 | 0.20 | rise_transition | sobol 4 (0.655 V, 120.5 C, 72.91 ps, 2.391 fF) | 0.10 | 0.08 | 0.20 | 0.10 | DR-4 0.05 | 1 | pass | passed |
-| AOI22x1_ASAP7_75t_R | B1->Y | negative | 624 | 0.11 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.11 | 0.08 | 0.08 | 0.09 | DR-4 0.05 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A2->Y | negative | 640 | 0.26 | cell_fall | sobol 21 (0.808 V, 66.01 C, 96.65 ps, 22.34 fF) | 0.23 | 0.26 | 0.16 | 0.16 | DR-4 0.07 | 0 | pass | passed |
-| AOI22x1_ASAP7_75t_R | A1->Y | negative | 624 | 0.15 | rise_transition | sobol 33 (0.423 V, 114.5 C, 284.7 ps, 6.074 fF) | 0.14 | 0.09 | 0.15 | 0.14 | DR-4 0.06 | 1 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B2->Y | negative | 640 | 0.17 | rise_transition | sobol 4 (0.655 V, 120.5 C, 72.91 ps, 2.391 fF) | 0.12 | 0.09 | 0.17 | 0.11 | DR-4 0.07 | 1 | pass | passed |
+| AOI22x1_ASAP7_75t_R | B1->Y | negative | 480 | 0.21 | fall_transition | sobol 40 (0.457 V, 119.7 C, 218.5 ps, 3.477 fF) | 0.13 | 0.16 | 0.17 | 0.21 | DR-4 0.11 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A2->Y | negative | 640 | 0.25 | rise_transition | sobol 38 (0.751 V, 25.88 C, 111 ps, 5.453 fF) | 0.22 | 0.18 | 0.25 | 0.17 | DR-4 0.19 | 0 | pass | passed |
+| AOI22x1_ASAP7_75t_R | A1->Y | negative | 624 | 0.13 | fall_transition | sobol 21 (0.601 V, 51.22 C, 75.66 ps, 2.96 fF) | 0.12 | 0.12 | 0.11 | 0.13 | DR-4 0.05 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A1->Y | negative | 528 | 0.11 | rise_transition | DR-4 (0.459 V, 125 C, 253 ps, 1 fF) | 0.07 | 0.07 | 0.11 | 0.10 | DR-4 0.11 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | A2->Y | negative | 480 | 0.15 | fall_transition | sobol 24 (0.753 V, -22.69 C, 126.8 ps, 2.27 fF) | 0.09 | 0.07 | 0.12 | 0.15 | DR-4 0.04 | 0 | pass | passed |
 | AOI22xp33_ASAP7_75t_L | B2->Y | negative | 528 | 0.19 | rise_transition | sobol 37 (0.762 V, 103.9 C, 102.9 ps, 1.115 fF) | 0.11 | 0.12 | 0.19 | 0.11 | DR-4 0.03 | 0 | pass | passed |
@@ -122,10 +122,10 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22xp5_ASAP7_75t_R | A2 | 624 | 10 | 0.33, 0.30 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp5_ASAP7_75t_R | B2 | 640 | 11 | 0.35, 0.23 | A10A20B11 A10A21B11 A11A20B11 | none |
 | AOI22xp5_ASAP7_75t_R | B1 | 528 | 8 | 0.37, 0.33 | A10A20B21 A10A21B21 A11A20B21 | none |
-| AOI22x1_ASAP7_75t_R | B2 | 576 | 9 | 0.30, 0.37 | B11A20A10 B11A20A11 B11A21A10 | none |
-| AOI22x1_ASAP7_75t_R | B1 | 624 | 10 | 0.24, 0.28 | B21A20A10 B21A20A11 B21A21A10 | none |
-| AOI22x1_ASAP7_75t_R | A2 | 640 | 11 | 0.38, 0.38 | B20B10A11 B20B11A11 B21B10A11 | none |
-| AOI22x1_ASAP7_75t_R | A1 | 624 | 10 | 0.35, 0.29 | B20B10A21 B20B11A21 B21B10A21 | none |
+| AOI22x1_ASAP7_75t_R | B2 | 640 | 11 | 0.33, 0.22 | B11A20A10 B11A20A11 B11A21A10 | none |
+| AOI22x1_ASAP7_75t_R | B1 | 480 | 7 | 0.37, 0.19 | B21A20A10 B21A20A11 B21A21A10 | none |
+| AOI22x1_ASAP7_75t_R | A2 | 640 | 11 | 0.32, 0.24 | B20B10A11 B20B11A11 B21B10A11 | none |
+| AOI22x1_ASAP7_75t_R | A1 | 624 | 10 | 0.37, 0.30 | B20B10A21 B20B11A21 B21B10A21 | none |
 | AOI22xp33_ASAP7_75t_L | A1 | 528 | 8 | 0.24, 0.20 | A21B20B10 A21B20B11 A21B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | A2 | 480 | 7 | 0.38, 0.22 | A11B20B10 A11B20B11 A11B21B10 | none |
 | AOI22xp33_ASAP7_75t_L | B2 | 528 | 8 | 0.30, 0.29 | A10A20B11 A10A21B11 A11A20B11 | none |
@@ -206,18 +206,18 @@ For each arc of more than one side state and each quantity, the states by the nu
 | AOI22x1_ASAP7_75t_R | B2->Y | cell_fall | B11A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A11 B11A21A10 nowhere |
 | AOI22x1_ASAP7_75t_R | B2->Y | rise_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A10 B11A20A11 nowhere |
 | AOI22x1_ASAP7_75t_R | B2->Y | fall_transition | B11A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 45.11 C, 41 ps, 5.529 fF); B11A20A10 B11A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A11 B21A21A10 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 38.95 ps, 5.571 fF); B21A20A10 B21A20A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.645 V, 44.89 C, 39.77 ps, 6.091 fF); B20B10A11 at 4 points: 0.864 to 0.9 V, -40 to 125 C, 263.2 to 320 ps, 0.72 to 4.509 fF (median 0.897 V, 100 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 46.88 C, 41.44 ps, 5.635 fF); B20B10A11 B20B11A11 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.638 V, 45.24 C, 38.05 ps, 6.039 fF); B20B10A21 at 7 points: 0.879 to 0.9 V, -40 to 125 C, 259.4 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.4 V, -40 C, 320 ps, 0.72 fF) |
-| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
-| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 43.2 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_rise | B21A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 45.58 C, 40.41 ps, 5.678 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | cell_fall | B21A20A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 45.58 C, 40.41 ps, 5.678 fF); B21A20A11 B21A21A10 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | rise_transition | B21A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 45.58 C, 40.41 ps, 5.678 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | B1->Y | fall_transition | B21A21A10 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 45.58 C, 40.41 ps, 5.678 fF); B21A20A10 B21A20A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_rise | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 45.89 C, 41.05 ps, 5.79 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | cell_fall | B21B10A11 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 43.26 C, 39.36 ps, 6.093 fF); B20B10A11 at 4 points: 0.864 to 0.9 V, -40 to 125 C, 263.2 to 320 ps, 0.72 to 4.509 fF (median 0.897 V, 100 C, 313.5 ps, 0.7353 fF); B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | rise_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 45.89 C, 41.05 ps, 5.79 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A2->Y | fall_transition | B21B10A11 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 45.89 C, 41.05 ps, 5.79 fF); B20B10A11 B20B11A11 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_rise | B21B10A21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 41.42 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | cell_fall | B21B10A21 at 200 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.639 V, 42.43 C, 37.27 ps, 5.908 fF); B20B10A21 at 7 points: 0.879 to 0.9 V, -40 to 125 C, 259.4 to 320 ps, 0.72 to 46.08 fF (median 0.895 V, 125 C, 307 ps, 0.7506 fF); B20B11A21 at 1 points: 0.4 to 0.4 V, -40 to -40 C, 320 to 320 ps, 0.72 to 0.72 fF (median 0.4 V, -40 C, 320 ps, 0.72 fF) |
+| AOI22x1_ASAP7_75t_R | A1->Y | rise_transition | B21B10A21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 41.42 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
+| AOI22x1_ASAP7_75t_R | A1->Y | fall_transition | B21B10A21 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.22 C, 41.42 ps, 5.608 fF); B20B10A21 B20B11A21 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_rise | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B10 A21B20B11 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | cell_fall | A21B20B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B11 A21B21B10 nowhere |
 | AOI22xp33_ASAP7_75t_L | A1->Y | rise_transition | A21B21B10 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 44.52 C, 40.62 ps, 2.861 fF); A21B20B10 A21B20B11 nowhere |
@@ -327,47 +327,66 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B0C1 nowhere |
 
+## Operating points and dips
+
+A run (one point on one side state) whose operating point fails is started again from the node voltages of the same run at a warmer temperature; one that fails both ways stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are not listed.
+
+| cell | pin | failed runs | runs started from a warmer point | runs failed both ways |
+|---|---|---|---|---|
+| NAND2xp5_ASAP7_75t_R | B | 1 | - | - |
+| AOI22x1_ASAP7_75t_R | B2 | 2 | 9 | 2 |
+| AOI22x1_ASAP7_75t_R | B1 | 2 | 13 | 2 |
+| AOI22x1_ASAP7_75t_R | A2 | 3 | 12 | 2 |
+| AOI22x1_ASAP7_75t_R | A1 | 8 | 19 | 8 |
+| XOR2xp5_ASAP7_75t_SL | A | 1 | - | - |
+
+The runs of 37 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+
+An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
+
+No arc dipped.
+
 ## Sources
 
 Each cell's surfaces come from `build/surfaces/` where it holds them, and from the committed baseline otherwise. An input that differs is one of the seven cache-key inputs of the run that made the surfaces, against this machine's.
 
 | cell | process | source | run | commit | inputs that differ from this machine |
 |---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx3_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx6f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx8_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx2_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx3_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx6f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx8_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx3_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx4f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx6f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx6f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| BUFx8_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx8_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/INVx1_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/NAND2xp5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/INVx1_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | none |
-| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | none |
-| XOR2xp5_ASAP7_75t_SL | tt | surfaces `build/surfaces/tt/SL/XOR2xp5_ASAP7_75t_SL.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
-| MAJIxp5_ASAP7_75t_R | tt | surfaces `build/surfaces/tt/R/MAJIxp5_ASAP7_75t_R.json` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | none |
+| BUFx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx2_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx3_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx4f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx6f_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/BUFx8_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx2_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx3_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx4f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx6f_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/BUFx8_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx2_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx3_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx4f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx4f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx6f_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx6f_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| BUFx8_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/BUFx8_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/INVx1_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/NAND2xp5_ASAP7_75t_R.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/INVx1_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/NAND2xp5_ASAP7_75t_L.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| INVx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/INVx1_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| NAND2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on tt at 2d8d10c59edc, 2026-12-21 05:16 UTC | 2d8d10c59edc | deck, measure |
+| AOI22xp33_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/AOI22x1_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| AOI22xp33_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
