@@ -24,7 +24,8 @@ EDGE_START = 5.0
 MAX_STEP = 2.0
 SLOW_RAMP_STEP = 4.0
 
-# A point whose operating point fails is not rerun, because a longer window cannot change it
+# A point whose operating point fails is started from a warmer one's, not rerun with a longer window,
+# because a longer window cannot change it
 OP_FAILURE = "operating point failed or lies outside the rails"
 
 # Temperatures whose operating point seeds a colder point's failed one, tried in turn
@@ -81,7 +82,8 @@ def plan_window(vdd, slew, load, delay_estimate, slew_estimate, stretch=1.0, ste
     2 ps, or a fortieth of the input ramp where that is longer, at most 4 ps. A fast input
     into a slow output needs the 2 ps: at 4 ps AOI22xp5 L read a delay 0.4 ps short. The
     input ramp needs no fine step of its own, because its crossings lie on a straight
-    line and ngspice breaks at its corners.
+    line and ngspice breaks at its corners; a ramp that the step would cross in fewer than
+    RAMP_SEGMENTS time points is written in that many segments (Window.segments).
     """
     ramp = slew / 0.8
     delay_estimate = max(abs(delay_estimate), 1.0)
@@ -157,7 +159,6 @@ def deck_text(session, netlist, folder):
             raise CornerwatchError(f"{session.cell} {session.pin}: node voltages to start from belong to one point, "
                                    f"not {len(session.windows)}")
         nodesets = [f".nodeset v({node})={number(volts)}" for node, volts in session.seed]
-
 
     # Hold every node at a converged operating point of another run, where this run's own op fails
     initial = ""
