@@ -850,16 +850,17 @@ digits that Liberty is printed with, or differs by one unit in the last (at most
 
 ### CI
 
-The clean-clone `.ci/run` of c8c3494 (2026-12-21, with the repairs of DR-46 to DR-52) on 2 cores
+The clean-clone `.ci/run` of 5581db3 (2026-12-22, with the repairs of DR-46 to DR-52) on 2 cores
 (`taskset -c 0,1`, `env -i` with an empty HOME, shared/ beside the clone) ended with exit 0, and
 `signoff run signoff/cornerwatch.toml` and `signoff run signoff/cornerwatch_ffss.toml` both ended
 SIGNOFF PASS: the CI sample libraries rebuilt there equal the committed ones, which were
-characterised on another set of cores of this machine. It took 88 min 54 s, past the 60 minutes
-of the specification: tests 456 s (619 passed), TT characterisation 1916 s (1.05 core-hours, within
-its 35-minute allowance), sign-off 243 s, paths 204 s, inversion 480 s, SS and FF characterisation
-1861 s. Two disturbances overlapped that run (a 7-minute test run on two other cores, and a
-scratch run that filled the memory for under a minute), so it stands in `signoff/pending` as
-`release1:perf:ci-time` until it is timed again undisturbed.
+characterised on another set of cores of this machine. It took 89 min 56 s, past the 60 minutes
+of the specification: tests 496 s (619 passed), TT characterisation 2316 s (1.27 core-hours for
+12,208 points), sign-off 255 s, paths 221 s, inversion 566 s, SS and FF characterisation 1387 s.
+Nothing else ran through the inversion stage; the SS and FF characterisation shared the machine
+with runs on its six other cores. The same TT sample took 1.05 core-hours on this host a day
+before and 0.36 at 1058100, and the CI of the landing of 5581db3 took 2437 s, so the time stands
+in `signoff/pending` as `release1:perf:ci-time` with the figures of each run.
 
 In the clean-clone `.ci/run` of commit 1058100 on 2 cores (`taskset -c 0,1`, `env -i` with an
 empty HOME, 2026-12-20, nothing else running), again in that of 72f2ff2 (2026-12-21, with the
