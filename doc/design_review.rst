@@ -1091,8 +1091,11 @@ Review of the plan for the repairs of the cold corner and for the watch
        case (43,000 steps a point), which put the TT sample near 37 minutes on 2 cores against its
        35.
      - high
-     - Fixed by DR-50: the output-slew step stays, and a short ramp is written in 16 segments.
-     - DR-50; the CI stage times.
+     - Fixed by DR-50: the output-slew step stays, and a short ramp is written in 16 segments, at
+       about 13 % a point. The TT sample's stage of the clean-clone CI took 1916 s at c8c3494 and
+       2316 s at 5581db3 on this host, a day apart, for the same 12,208 points, so it met its 35
+       minutes on the first day and missed it on the second; ``release1:perf:ci-time`` holds both.
+     - DR-50; the CI stage times in the README's CI section.
    * - R6-2
      - The decks set no ``reltol``, so a drift run "from 1e-4 to 1e-3" re-simulates the baseline's
        own setting and every probe drifts by 0.000.
