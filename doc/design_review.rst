@@ -10,8 +10,9 @@ the review of the complete CI sample, the SS and FF part and the inversion map a
 DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the cost of an arc
 was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 while the
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
-and majority families were characterised, and DR-46 to DR-52 are the repairs that the review of
-the baseline store and those families asked for. They changed the plan, so they are held to the
+and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
+the baseline store and those families asked for, and DR-53 was found while the XOR2 family was
+completed. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -1073,6 +1074,41 @@ on an 8-core Intel host on 2026-12-21.
      - ``tests/test_imports.py`` (no circle in the package, the store imports no stage, and made-up
        circles found in both orders of discovery).
 
+
+Completing the XOR2 family
+--------------------------
+
+Found on 2026-12-22, when the XOR2 family's last runs (XOR2x2 on TT and FF, eight cells on SS, at
+5581db3) let the whole set's libraries write its nine cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-53
+     - ``tests/test_baseline.py::test_committed_whole_set_files_load`` failed on TT. DR-45 had
+       written 19 XOR2 files before their cell was in any library, with no grids or pin
+       capacitance: the TT and FF files of XOR2xp5 R and L, XOR2x1 R, L and SL and XOR2x2 in each
+       flavour, and the SS files of XOR2x2. Nothing ever gave them those once the cell was written,
+       so every later whole-set liberty stage measured their pin capacitance in ngspice (363 s
+       against 78 s). The committed files also broke the rule that a written cell's file holds
+       its libraries' grids and capacitance.
+     - medium
+     - The baseline stage gives such a file the grids and pin capacitance of the libraries written
+       from that very file (their record names the file and its run). It keeps the surfaces'
+       arrays as stored and checks that the tables are unchanged. A record from another run or
+       another file, or a garbled grid, stops the stage and leaves the file as it was. After the
+       19 files were completed, the fifteen libraries written from the baselines were byte for
+       byte those written before, with no ngspice run.
+     - ``tests/test_baseline.py`` (a tt file of a tt and ss job completed after ss, its arrays
+       kept bit for bit and its tt libraries equal with no capacitance run or grid refinement; a
+       record of another run, another file or a garbled grid stops the stage in each case);
+       ``doc/results/full/baseline_xor2_completed.md``.
 
 Review of the plan for the repairs of the cold corner and for the watch
 -----------------------------------------------------------------------

@@ -219,6 +219,80 @@ def test_cell_on_one_process_of_two_gets_its_file(tmp_path, places, no_capacitan
         write_baselines(job(("tt",)), CORNERS, build, root)
 
 
+TT_SS = [corner for corner in CORNERS if corner.process in ("tt", "ss")]
+
+
+def grid_less_tt_file_then_ss(build, root):
+    """BUFx2 R characterised on tt of a tt and ss job (its file written with no grids), then on ss in a later
+    session, and the libraries of both written: the tt part from its file, the ss part from its surfaces."""
+    write_surfaces(build, "tt")
+    (build / "lib" / "probe").mkdir(parents=True)
+    (build / "lib" / "probe" / store.RECORD_FILE).write_text("{}")
+    write_baselines(job(("tt", "ss")), TT_SS, build, root)
+    surface_path(BUFFER, "tt", build).unlink()
+    write_surfaces(build, "ss")
+    paths, _ = write_libraries([BUFFER], TT_SS, "probe", build=build, budget=BUDGET)
+    return baseline_path(BUFFER, "tt", "probe", root), paths
+
+
+def test_file_written_before_its_cell_gets_grids_and_capacitance(tmp_path, places, no_capacitance_runs, monkeypatch):
+    build, root = places
+    path, paths = grid_less_tt_file_then_ss(build, root)
+    with np.load(path, allow_pickle=False) as archive:
+        before = {name: archive[name] for name in archive.files if name != "meta"}
+    assert not read_baseline(path)[1]["grids"]
+    print("baseline: the ss run's baseline stage writes ss from its surfaces and completes the tt file")
+    entries = write_baselines(job(("tt", "ss")), TT_SS, build, root)
+    assert sorted((entry.process, entry.path == path) for entry in entries) == [("ss", False), ("tt", True)]
+    completed = next(entry for entry in entries if entry.process == "tt")
+    assert completed.worst_ps == 0.0 and completed.points == {"A": 40} and completed.completed
+    report = (build / "reports" / "probe" / "baseline.md").read_text()
+    assert "1 files had been written before their cell was in any library" in report
+    assert f"{BUFFER} on tt." in report
+    _, meta = read_baseline(path)
+    tt_corners = {corner.name for corner in TT_SS if corner.process == "tt"}
+    assert {corner for _, corner in meta["stored_grids"]} == tt_corners
+    assert {corner: values["A"] for corner, (_, values) in meta["stored_capacitance"].items()} == \
+        {corner: (0.61, 0.59) for corner in tt_corners}
+    with np.load(path, allow_pickle=False) as archive:
+        for name, values in before.items():
+            assert archive[name].dtype == values.dtype and np.array_equal(archive[name], values), name
+    print("baseline: the surfaces' arrays are kept bit for bit; the libraries written again run no ngspice "
+          "and refine no grid, and the tt ones equal those written before")
+    texts = [path.read_text() for path in paths]
+    surface_path(BUFFER, "ss", build).unlink()
+    monkeypatch.setattr(liberty, "measure_capacitance", lambda *args, **kwargs: pytest.fail("ngspice run"))
+    monkeypatch.setattr(liberty, "refine_grid", lambda *args, **kwargs: pytest.fail("grid refined again"))
+    again, _ = write_libraries([BUFFER], TT_SS, "probe", build=build, budget=BUDGET)
+    # The ss libraries now come from the ss file's float32 surfaces, not the run's, so only tt is compared
+    tt_paths = [number for number, corner in enumerate(TT_SS) if corner.process == "tt"]
+    assert [again[number].read_text() for number in tt_paths] == [texts[number] for number in tt_paths]
+    print("baseline: a file that holds its grids is left as it is")
+    assert baseline.complete_baseline(BUFFER, "tt", "probe", TT_SS, store.liberty_records("probe", build), root) is None
+
+
+@pytest.mark.parametrize("change", ["run", "path", "grid"])
+def test_file_is_not_completed_from_another_source(tmp_path, places, no_capacitance_runs, change):
+    build, root = places
+    path, _ = grid_less_tt_file_then_ss(build, root)
+    record_file = build / "lib" / "probe" / store.RECORD_FILE
+    records = json.loads(record_file.read_text())
+    entry = records["cornerwatch_R_tt_0p70v_25c"][BUFFER]
+    if change == "run":
+        entry["run"] = "another run"
+    elif change == "path":
+        entry["path"] = str(tmp_path / "elsewhere.npz")
+    else:
+        entry["grids"]["A->Y"][0] = entry["grids"]["A->Y"][0][::-1]
+    record_file.write_text(json.dumps(records))
+    original = path.read_bytes()
+    print(f"baseline: a library record with another {change} completes nothing and stops the stage")
+    message = "index grids must be rising" if change == "grid" else "not from the baseline of"
+    with pytest.raises(CornerwatchError, match=message):
+        write_baselines(job(("tt", "ss")), TT_SS, build, root)
+    assert path.read_bytes() == original
+
+
 # Bad files
 
 @pytest.fixture

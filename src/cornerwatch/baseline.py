@@ -50,9 +50,11 @@ def pin_designs(metadata, surfaces):
     return pins, owner, inputs, indices
 
 
-def cell_records(records, cell, metadata, corners, run_name):
-    """Grids of each arc and pin capacitance of the cell at the job's corners of its process."""
+def cell_records(records, cell, metadata, corners, run_name, baseline=None):
+    """Grids of each arc and pin capacitance of the cell at the job's corners of its process, from the
+    libraries that wrote it from the run's surfaces, or from the baseline file given."""
     grids, capacitance = [], []
+    kind = "surfaces" if baseline is None else "baseline"
     for corner in corners:
         if corner.process != metadata["process"]:
             continue
@@ -60,10 +62,11 @@ def cell_records(records, cell, metadata, corners, run_name):
         entry = records.get(library, {}).get(cell)
         if entry is None:
             continue
-        if entry.get("kind") != "surfaces" or entry.get("run") != run_name:
+        same_file = baseline is None or Path(entry.get("path", "")).resolve() == Path(baseline).resolve()
+        if entry.get("kind") != kind or entry.get("run") != run_name or not same_file:
             raise CornerwatchError(f"{library}: {cell} was written from {entry.get('kind')} of run "
-                                   f"{entry.get('run')!r}, not from the surfaces of {run_name!r}; "
-                                   f"run the liberty stage again")
+                                   f"{entry.get('run')!r}, not from the {kind} of {run_name!r}"
+                                   f"{'' if baseline is None else f' in {baseline}'}; run the liberty stage again")
         for arc, (index_1, index_2) in entry["grids"].items():
             grids.append(({"arc": arc, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp},
                           index_1, index_2))
@@ -150,6 +153,7 @@ class Written:
     worst_relative: float
     wide: list
     points: dict
+    completed: bool = False   # grids and pin capacitance added to a file written before its cell was in a library
 
 
 def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, root=None, written=True):
@@ -198,6 +202,50 @@ def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, r
                    sorted(name for kind, name in wide if kind == "surface"), points)
 
 
+def complete_baseline(cell, process, set_name, corners, records, root=None):
+    """Give a file that was written before its cell was in any library, and so holds no grids or pin
+    capacitance, those of the libraries that have since written the cell from that file.
+
+    The arrays of the surfaces are kept as stored; the file is read back and every table of the
+    corners rebuilt on the new grids against the file as it was. Returns None where the file is
+    missing, already holds grids or capacitance, or no library wrote the cell from it.
+    """
+    path = baseline_path(cell, process, set_name, root)
+    if not path.is_file():
+        return None
+    surfaces, metadata = read_baseline(path)
+    if metadata["grids"] or metadata["capacitance"]:
+        return None
+    grids, capacitance = cell_records(records, cell, metadata, corners, metadata["run"]["name"], baseline=path)
+    if not grids:
+        return None
+    with np.load(path, allow_pickle=False) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    meta = json.loads(str(arrays["meta"]))
+    meta["grids"] = [entry for entry, _, _ in grids]
+    meta["capacitance"] = [entry for entry, _ in capacitance]
+    arrays["meta"] = np.array(json.dumps(meta, sort_keys=True))
+    for number, (_, index_1, index_2) in enumerate(grids):
+        arrays[f"grid{number}_index_1"] = np.array(index_1, dtype=np.float64)
+        arrays[f"grid{number}_index_2"] = np.array(index_2, dtype=np.float64)
+    for number, (_, values) in enumerate(capacitance):
+        arrays[f"capacitance{number}"] = np.array(values, dtype=np.float64).reshape(-1, 2)
+    temporary = path.with_name(f".{path.stem}.{os.getpid()}.npz")
+    np.savez_compressed(temporary, **arrays)
+    try:
+        rebuilt, _ = read_baseline(temporary, named=path)
+        worst_ps, worst_relative, past = misses(surfaces, rebuilt, metadata, grids, corners)
+    except CornerwatchError:
+        temporary.unlink()
+        raise
+    if past:
+        temporary.unlink()
+        raise CornerwatchError(f"{path}: {', '.join(past)} changed when its grids and pin capacitance were added")
+    temporary.replace(path)
+    points = {pin: int(arrays[f"pin{number}_inputs"].shape[0]) for number, pin in enumerate(metadata["pins"])}
+    return Written(cell, process, path, path.stat().st_size, worst_ps, worst_relative, [], points, completed=True)
+
+
 def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last characterisation"):
     """Files of every cell that the job's last characterisation fitted, on every process it fitted."""
     records = liberty_records(job["set"], build)
@@ -217,6 +265,17 @@ def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last char
                 f"({entry.worst_relative:.2e} relative)"
                 + (f", float64 surfaces: {', '.join(entry.wide)}" if entry.wide else ""))
             written.append(entry)
+    # A file written before its cell was in any library gets the grids and capacitance of the libraries
+    # that have written the cell from it since
+    for process in job["processes"]:
+        for cell in job["cells"]:
+            if any(entry.cell == cell and entry.process == process for entry in written):
+                continue
+            entry = complete_baseline(cell, process, job["set"], corners, records, root)
+            if entry is not None:
+                log(f"gave {entry.path} the grids and pin capacitance of the libraries written from it "
+                    f"({entry.size} bytes), largest table difference {entry.worst_ps:.2e} ps")
+                written.append(entry)
     if not written:
         raise CornerwatchError(f"no cell of set {job['set']} has surfaces in {Path(build) / 'surfaces'} "
                                f"at the job's budget; characterise it first")
@@ -232,10 +291,16 @@ def write_size_report(job, written, build, run):
     totals = [[process, str(sum(1 for entry in written if entry.process == process)),
                str(sum(entry.size for entry in written if entry.process == process))]
               for process in job["processes"] if any(entry.process == process for entry in written)]
+    completed = [entry for entry in written if entry.completed]
     text = (f"# Baseline files of the {job['set']} set\n\nWritten by `cornerwatch baseline` from the surfaces of "
             f"{run}. Each file was read back and every table of the job's corners rebuilt on its stored grids; the "
             f"largest difference from the run's own surfaces is given in ps and relative, and a surface that "
-            f"missed both {AGREEMENT_PS} ps and {AGREEMENT_RELATIVE:.2%} in float32 is kept in float64.\n\n"
+            f"missed both {AGREEMENT_PS} ps and {AGREEMENT_RELATIVE:.2%} in float32 is kept in float64."
+            + (f" {len(completed)} files had been written before their cell was in any library and were given the "
+               f"grids and pin capacitance of the libraries written from them since, their surfaces kept as stored; "
+               f"their difference is that of the file before and after: "
+               f"{', '.join(f'{entry.cell} on {entry.process}' for entry in completed)}." if completed else "")
+            + "\n\n"
             + markdown(["cell", "process", "bytes", "points a pin", "largest difference (ps)", "relative",
                         "float64 surfaces"], rows)
             + "\n" + markdown(["process", "files", "bytes"], totals))
