@@ -233,6 +233,14 @@ grids, and stores in float64 any surface with an entry that differs from the run
 both 0.001 ps and 0.01 %. A cell with an arc left out is written with that arc's status and
 measured error, so that its libraries leave it out as the run's did.
 
+A cell that a model file's session characterises before the job's other model files have it is in
+no library yet, so its file is written with no grids or pin capacitance. Once the cell is written,
+the liberty stage reads that file, refines its grids and measures its pin capacitance in ngspice,
+and the next `make baseline` gives the file those grids and that capacitance from the libraries
+written from it. The surfaces' arrays stay as stored, and the tables are checked to be the same
+before and after. A library record from another run or another file stops the stage, and the
+file is left as it was.
+
 Every stage that reads surfaces (liberty, report, map, paths and the inversion map's 4-D roots)
 takes a cell on a model file from `build/surfaces/<process>/` when it is there at the job's
 budget, and from the baseline otherwise. A session that characterises one model file therefore
@@ -469,10 +477,13 @@ A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean
 1058100 and `default/` that of `make run` at 0c50f12, each from an empty cache, and `full/` that
 of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
 that run's cache, of its AOI22 family at 7209d7b from an empty cache, and of the XOR2 and
-majority runs at 668baaa and 67bdaa2, each partly from the cache of a stopped first attempt. The
-other reports of `full/` cover every written cell, written after the XOR2xp5 SL and MAJIxp5 R
-runs; `full/baseline.md` is that of the buffer family's files, `full/baseline_aoi22.md` that of
-the AOI22 family's and `full/baseline_xor2_majority.md` that of the XOR2 and majority cells'.
+majority runs at 668baaa and 67bdaa2, each partly from the cache of a stopped first attempt,
+of the repairs at 066a1c5 and of the XOR2 family's last runs at 5581db3. The other reports of
+`full/` cover every written cell, written from the baseline files at 02b49b7;
+`full/baseline.md` is that of the buffer family's files, `full/baseline_aoi22.md` that of the
+AOI22 family's, `full/baseline_xor2_majority.md` that of the first XOR2 and majority cells',
+`full/baseline_repair_*.md` those of the repairs and `full/baseline_xor2x2_tt.md`,
+`baseline_xor2_ss.md` and `baseline_xor2x2_ff.md` those of the XOR2 family's last runs.
 
 ### make run
 
@@ -827,6 +838,99 @@ Mapping, the chain's 20 paths and every interpolation figure are as before
 (`doc/results/full/mapping.md`, `paths.md`, `interpolation.md`); the chain's cells were not
 characterised again. Each report's source table names the cells built under the older rules by
 their differing `deck` and `measure` digests.
+
+### The whole set: the XOR2 family
+
+The full job characterised the XOR2 family's last cells at 5581db3 (2026-12-22): XOR2x2 R, L and
+SL on TT and FF, and the eight XOR2 cells other than XOR2xp5 SL on SS, one model file a run,
+the three runs side by side on the 8 cores from an empty cache (each began on fewer cores than
+its workers while the clean-clone CI ran beside it):
+
+| run | model file | cells | wall time | points simulated | core-hours | failed after a rerun | runs started warm |
+|---|---|---|---|---|---|---|---|
+| full XOR2x2 on tt at 5581db3 | 7nm_TT | XOR2x2 R, L, SL | 4101 s | 5102 | 1.56 | 0 | 1 |
+| full XOR2 family on ss at 5581db3 | 7nm_SS | XOR2xp5 R, L; XOR2x1 R, L, SL; XOR2x2 R, L, SL | 5136 s | 16773 | 4.83 | 1 | 2 |
+| full XOR2x2 on ff at 5581db3 | 7nm_FF | XOR2x2 R, L, SL | 4325 s | 5392 | 1.67 | 0 | 2 |
+
+Every run started warm was XOR2x2 R's (A on TT, A twice on FF, A and B on SS), and each
+converged. The failed run is XOR2x1 R A with B low on SS at 0.699 V, -38.4 C, 11.0 ps and 1.61
+fF, whose transient ngspice aborted at 17.9 ps both times. B->Y:pos dipped across a threshold
+before its edge on SS at 3 to 13 points an arc (XOR2x1 R 13, deepest 15.4 % of the supply); no
+XOR2x2 arc dipped. Every arc met the playback bound (worst in bound units, points at the stop in
+brackets; the TT and FF figures of the other cells are in the sections above):
+
+| cell | arc | 7nm_TT | 7nm_SS | 7nm_FF |
+|---|---|---|---|---|
+| XOR2x1_ASAP7_75t_R | A->Y:pos | - | 0.13 (528) | - |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | - | 0.14 (528) | - |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | - | 0.09 (624) | - |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | - | 0.21 (624) | - |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | 0.15 (384) | 0.12 (384) | 0.17 (384) |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | 0.12 (384) | 0.13 (384) | 0.09 (384) |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | 0.10 (384) | 0.14 (384) | 0.12 (480) |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | 0.09 (384) | 0.10 (384) | 0.10 (480) |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | - | 0.17 (528) | - |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | - | 0.19 (528) | - |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | - | 0.13 (528) | - |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | - | 0.20 (528) | - |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | - | 0.20 (528) | - |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | - | 0.13 (528) | - |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | - | 0.17 (528) | - |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | - | 0.14 (528) | - |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | 0.09 (432) | 0.07 (384) | 0.07 (384) |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | 0.09 (432) | 0.09 (384) | 0.12 (384) |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | 0.10 (336) | 0.10 (336) | 0.10 (432) |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | 0.08 (336) | 0.06 (336) | 0.09 (432) |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | - | 0.26 (432) | - |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | - | 0.14 (432) | - |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | - | 0.18 (480) | - |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | - | 0.15 (480) | - |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | - | 0.23 (528) | - |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | - | 0.15 (528) | - |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | - | 0.25 (528) | - |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | - | 0.11 (528) | - |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | 0.06 (336) | 0.17 (288) | 0.15 (288) |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | 0.11 (336) | 0.09 (288) | 0.10 (288) |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | 0.11 (288) | 0.07 (336) | 0.12 (336) |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | 0.11 (288) | 0.09 (336) | 0.18 (336) |
+
+The median of points per related pin is 360 on TT, 504 on SS and 384 on FF for these runs. The 14
+files take 967,538 bytes, none widened, within 2.71e-4 ps of the runs' tables
+(`doc/results/full/baseline_xor2x2_tt.md`, `baseline_xor2_ss.md`, `baseline_xor2x2_ff.md`).
+Nineteen XOR2 files had been written before their cell was in any library: the TT and FF files
+of the five cells from the runs above and of XOR2x2, and the SS files of XOR2x2. After the whole
+set's libraries were written from them, `make baseline` gave them those libraries' grids and pin
+capacitance (DR-53, `doc/results/full/baseline_xor2_completed.md`). The liberty stage then wrote
+the fifteen libraries from the baseline files in 78 s with no ngspice run, against 363 s before,
+and each library is byte for byte the same as before.
+
+The fifteen libraries written from the baseline files at 02b49b7 hold 46 cells, the nine XOR2
+cells among them, and `signoff run signoff/cornerwatch_full.toml` on them ended SIGNOFF PASS in
+228 s (liberty 710 of 710, logic 230 of 230, arcs 4635 of 4635, reference 3 of 3). Kit median
+error by flavour (`doc/results/full/kit_error_summary.md`):
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.63 % | 3.65 % | 1.95 % |
+| L | 1.98 % | 2.84 % | 1.51 % |
+| SL | 1.86 % | 2.53 % | 1.48 % |
+| all | 2.20 % | 3.07 % | 1.67 % |
+
+With the XOR2 family in every library, ABC maps the adder with XOR2xp5 in each flavour and with
+no XOR2x1 or XOR2x2: R to 5 INVx1, 4 MAJIxp5, 9 NAND2xp5 and 10 XOR2xp5, 28 cells and 2.4640 um2
+(67 cells and 3.7325 um2 before); L to 3 INVx1, 16 NAND2xp5 and 11 XOR2xp5, 30 cells and 2.5078
+um2 (67 cells and 3.6013 um2 before); SL as before. ABC chose MAJIxp5 only in R, the one
+flavour whose libraries hold it. Every mapped netlist was proved equal to the RTL
+(`doc/results/full/mapping.md`).
+
+The inversion map on TT (`doc/results/full/inversion.md`, 1307 s with 7 workers, 2540 points
+simulated, the other cells' points from the cache) puts all 72 edges of the nine XOR2 cells in the
+map. Their bisection roots span 0.5367 to 0.5695 V in R, 0.4852 to 0.5227 V in L and 0.4258 to
+0.4711 V in SL. Line and bisection roots agree within 0.8 mV, and every step check is within
+0.10 mV. At 0.45 V every R and L XOR2 edge is inverted. In SL, only the edges whose root lies
+above 0.45 V are inverted, and no XOR2x2 SL edge is. From 0.63 V up every sign is positive. The
+chain's 20 paths are as before (`doc/results/full/paths.md`), because its cells were not
+characterised again.
 
 ### The whole set from baselines
 

@@ -21,3 +21,6 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 | tt | aoi22 1, xor2 4 | 17377 | 0 | 5015 | 3.74 | local pool |
 | ss | aoi22 2 | 14614 | 392 | 5624 | 2.94 | local pool |
 | ff | aoi22 1, xor2 4 | 17539 | 0 | 7503 | 3.57 | local pool |
+| tt | xor2 3 | 5102 | 0 | 4101 | 1.56 | local pool |
+| ss | xor2 8 | 16773 | 0 | 5136 | 4.83 | local pool |
+| ff | xor2 3 | 5392 | 0 | 4325 | 1.67 | local pool |

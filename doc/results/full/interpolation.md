@@ -1,15 +1,15 @@
 # Interpolation of the full libraries
 
-Made by `cornerwatch report` from the figures that the liberty stage recorded for the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
+Made by `cornerwatch report` from the figures that the liberty stage recorded for the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst miss of bilinear interpolation against the surface at the midpoints of the grid's intervals and the centres of its cells, in bound units; the share is 0.2.
 
 | library | worst | tables past the share |
 |---|---|---|
 | cornerwatch_L_ff_0p77v_0c | 0.199 | none |
 | cornerwatch_L_ss_0p63v_100c | 0.199 | none |
-| cornerwatch_L_tt_0p45v_125c | 0.197 | none |
+| cornerwatch_L_tt_0p45v_125c | 0.199 | none |
 | cornerwatch_L_tt_0p45v_m40c | 0.198 | none |
 | cornerwatch_L_tt_0p70v_25c | 0.199 | none |
-| cornerwatch_R_ff_0p77v_0c | 0.198 | none |
+| cornerwatch_R_ff_0p77v_0c | 0.199 | none |
 | cornerwatch_R_ss_0p63v_100c | 0.200 | none |
 | cornerwatch_R_tt_0p45v_125c | 0.198 | none |
 | cornerwatch_R_tt_0p45v_m40c | 0.200 | none |

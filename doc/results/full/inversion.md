@@ -1,6 +1,6 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4a8ac2a, 2026-12-21. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the whole set from its baseline files at 02b49b7, 2026-12-22. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,6 +54,30 @@ Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4
 | R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5455 | 0.5461 | 0.6 | 0.0405 | 0.02 | 0.02 | 0.546 | 0.747 | 0.523 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5530 | 0.5523 | 0.7 | 0.0590 | 0.01 | 0.05 | 0.553 | 0.720 | 0.533 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5445 | 0.5445 | 0.0 | 0.0414 | 0.02 | 0.05 | 0.545 | 0.718 | 0.523 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | A->Y:pos | rise | 5.76 | 0.5596 | 0.5602 | 0.6 | 0.0982 | 0.00 | 0.05 | 0.560 | 0.587 | 0.551 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | A->Y:pos | fall | 5.76 | 0.5506 | 0.5508 | 0.2 | 0.0797 | 0.02 | 0.00 | 0.551 | 0.586 | 0.522 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | A->Y:neg | rise | 5.76 | 0.5691 | 0.5695 | 0.4 | 0.0740 | 0.11 | 0.00 | 0.570 | 0.666 | 0.552 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | A->Y:neg | fall | 5.76 | 0.5415 | 0.5414 | 0.1 | 0.0431 | 0.06 | 0.02 | 0.544 | 0.709 | 0.521 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | B->Y:pos | rise | 5.76 | 0.5632 | 0.5633 | 0.1 | 0.0943 | 0.00 | 0.06 | 0.562 | 0.590 | 0.552 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | B->Y:pos | fall | 5.76 | 0.5548 | 0.5555 | 0.6 | 0.0785 | 0.01 | 0.04 | 0.554 | 0.592 | 0.524 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | B->Y:neg | rise | 5.76 | 0.5700 | 0.5695 | 0.5 | 0.0734 | 0.09 | 0.00 | 0.570 | 0.682 | 0.553 | in the map |
+| R | xor2 | XOR2x1_ASAP7_75t_R | B->Y:neg | fall | 5.76 | 0.5394 | 0.5398 | 0.5 | 0.0452 | 0.07 | 0.04 | 0.540 | 0.676 | 0.522 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | B->Y:pos | rise | 11.52 | 0.5463 | 0.5461 | 0.2 | 0.1246 | 0.01 | 0.01 | 0.545 | 0.600 | 0.531 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | B->Y:pos | fall | 11.52 | 0.5371 | 0.5367 | 0.4 | 0.1301 | 0.18 | 0.00 | 0.535 | 0.581 | 0.515 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | B->Y:neg | rise | 11.52 | 0.5470 | 0.5477 | 0.6 | 0.1530 | 0.00 | 0.03 | 0.546 | 0.578 | 0.532 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | B->Y:neg | fall | 11.52 | 0.5405 | 0.5398 | 0.6 | 0.1073 | 0.04 | 0.00 | 0.539 | 0.572 | 0.515 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | A->Y:pos | rise | 11.52 | 0.5502 | 0.5508 | 0.5 | 0.1173 | 0.00 | 0.01 | 0.551 | 0.606 | 0.532 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| R | xor2 | XOR2x2_ASAP7_75t_R | A->Y:pos | fall | 11.52 | 0.5384 | 0.5383 | 0.1 | 0.1280 | 0.05 | 0.02 | 0.540 | 0.581 | 0.516 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | A->Y:neg | rise | 11.52 | 0.5465 | 0.5461 | 0.4 | 0.1430 | 0.24 | 0.04 | 0.546 | 0.577 | 0.531 | in the map |
+| R | xor2 | XOR2x2_ASAP7_75t_R | A->Y:neg | fall | 11.52 | 0.5403 | 0.5398 | 0.5 | 0.1080 | 0.03 | 0.04 | 0.538 | 0.569 | 0.516 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | A->Y:pos | rise | 2.88 | 0.5580 | 0.5586 | 0.6 | 0.1036 | 0.00 | 0.04 | 0.558 | 0.585 | 0.550 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | A->Y:pos | fall | 2.88 | 0.5520 | 0.5523 | 0.4 | 0.0584 | 0.01 | 0.01 | 0.553 | 0.595 | 0.522 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | A->Y:neg | rise | 2.88 | 0.5683 | 0.5680 | 0.3 | 0.0764 | 0.10 | 0.00 | 0.570 | 0.658 | 0.551 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | A->Y:neg | fall | 2.88 | 0.5406 | 0.5398 | 0.7 | 0.0451 | 0.09 | 0.02 | 0.541 | 0.682 | 0.521 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | B->Y:pos | rise | 2.88 | 0.5632 | 0.5633 | 0.1 | 0.0979 | 0.00 | 0.07 | 0.562 | 0.587 | 0.550 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | B->Y:pos | fall | 2.88 | 0.5580 | 0.5586 | 0.6 | 0.0545 | 0.01 | 0.06 | 0.558 | 0.600 | 0.523 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | B->Y:neg | rise | 2.88 | 0.5693 | 0.5695 | 0.2 | 0.0757 | 0.09 | 0.00 | 0.571 | 0.651 | 0.551 | in the map |
+| R | xor2 | XOR2xp5_ASAP7_75t_R | B->Y:neg | fall | 2.88 | 0.5386 | 0.5383 | 0.3 | 0.0471 | 0.07 | 0.04 | 0.541 | 0.621 | 0.522 | in the map |
 | L | aoi22 | AOI22x1_ASAP7_75t_L | B2->Y | rise | 5.76 | 0.5170 | 0.5164 | 0.6 | 0.0614 | 0.44 | 0.01 | 0.517 | 0.609 | 0.495 | in the map |
 | L | aoi22 | AOI22x1_ASAP7_75t_L | B2->Y | fall | 5.76 | 0.4804 | 0.4805 | 0.0 | 0.0356 | 0.11 | 0.05 | 0.482 | 0.587 | 0.459 | in the map |
 | L | aoi22 | AOI22x1_ASAP7_75t_L | B1->Y | rise | 5.76 | 0.5173 | 0.5180 | 0.7 | 0.0612 | 0.42 | 0.02 | 0.517 | 0.599 | 0.494 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
@@ -98,6 +122,30 @@ Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4
 | L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.5007 | 0.5008 | 0.1 | 0.0258 | 0.01 | 0.00 | 0.500 | 0.711 | 0.460 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5037 | 0.5039 | 0.2 | 0.0448 | 0.01 | 0.07 | 0.504 | 0.638 | 0.474 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4923 | 0.4930 | 0.7 | 0.0288 | 0.06 | 0.06 | 0.493 | 0.642 | 0.458 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | A->Y:pos | rise | 5.76 | 0.5055 | 0.5055 | 0.1 | 0.0783 | 0.02 | 0.02 | 0.505 | 0.546 | 0.492 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | A->Y:pos | fall | 5.76 | 0.5062 | 0.5070 | 0.8 | 0.0540 | 0.30 | 0.02 | 0.507 | 0.547 | 0.464 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | A->Y:neg | rise | 5.76 | 0.5226 | 0.5227 | 0.0 | 0.0555 | 0.30 | 0.02 | 0.522 | 0.644 | 0.495 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | A->Y:neg | fall | 5.76 | 0.4958 | 0.4961 | 0.3 | 0.0275 | 0.02 | 0.03 | 0.496 | 0.662 | 0.460 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | B->Y:pos | rise | 5.76 | 0.5091 | 0.5086 | 0.5 | 0.0755 | 0.00 | 0.01 | 0.510 | 0.555 | 0.491 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | B->Y:pos | fall | 5.76 | 0.5039 | 0.5039 | 0.0 | 0.0595 | 0.01 | 0.06 | 0.505 | 0.541 | 0.463 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | B->Y:neg | rise | 5.76 | 0.5220 | 0.5227 | 0.6 | 0.0558 | 0.07 | 0.01 | 0.524 | 0.653 | 0.492 | in the map |
+| L | xor2 | XOR2x1_ASAP7_75t_L | B->Y:neg | fall | 5.76 | 0.4878 | 0.4883 | 0.5 | 0.0311 | 0.06 | 0.06 | 0.491 | 0.625 | 0.457 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | B->Y:pos | rise | 11.52 | 0.4946 | 0.4945 | 0.1 | 0.0944 | 0.00 | 0.00 | 0.495 | 0.562 | 0.474 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | B->Y:pos | fall | 11.52 | 0.4875 | 0.4883 | 0.7 | 0.0940 | 0.24 | 0.01 | 0.488 | 0.537 | 0.457 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | B->Y:neg | rise | 11.52 | 0.4934 | 0.4930 | 0.5 | 0.1195 | 0.01 | 0.05 | 0.494 | 0.530 | 0.475 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | B->Y:neg | fall | 11.52 | 0.4893 | 0.4898 | 0.6 | 0.0773 | 0.06 | 0.04 | 0.489 | 0.532 | 0.456 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | A->Y:pos | rise | 11.52 | 0.4984 | 0.4977 | 0.7 | 0.0898 | 0.01 | 0.01 | 0.499 | 0.573 | 0.476 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | A->Y:pos | fall | 11.52 | 0.4857 | 0.4852 | 0.6 | 0.0965 | 0.05 | 0.03 | 0.486 | 0.538 | 0.457 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | A->Y:neg | rise | 11.52 | 0.4920 | 0.4914 | 0.6 | 0.1209 | 0.02 | 0.07 | 0.494 | 0.531 | 0.475 | in the map |
+| L | xor2 | XOR2x2_ASAP7_75t_L | A->Y:neg | fall | 11.52 | 0.4850 | 0.4852 | 0.2 | 0.0826 | 0.06 | 0.07 | 0.487 | 0.522 | 0.456 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | A->Y:pos | rise | 2.88 | 0.5033 | 0.5039 | 0.6 | 0.0833 | 0.01 | 0.02 | 0.503 | 0.535 | 0.492 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | A->Y:pos | fall | 2.88 | 0.5116 | 0.5117 | 0.1 | 0.0380 | 0.10 | 0.05 | 0.510 | 0.573 | 0.464 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | A->Y:neg | rise | 2.88 | 0.5214 | 0.5211 | 0.3 | 0.0575 | 0.27 | 0.02 | 0.520 | 0.627 | 0.494 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | A->Y:neg | fall | 2.88 | 0.4942 | 0.4945 | 0.3 | 0.0288 | 0.03 | 0.02 | 0.492 | 0.655 | 0.461 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | B->Y:pos | rise | 2.88 | 0.5081 | 0.5086 | 0.5 | 0.0797 | 0.01 | 0.01 | 0.508 | 0.544 | 0.492 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | B->Y:pos | fall | 2.88 | 0.5085 | 0.5086 | 0.1 | 0.0407 | 0.01 | 0.10 | 0.506 | 0.559 | 0.462 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | B->Y:neg | rise | 2.88 | 0.5206 | 0.5211 | 0.5 | 0.0580 | 0.02 | 0.01 | 0.520 | 0.624 | 0.494 | in the map |
+| L | xor2 | XOR2xp5_ASAP7_75t_L | B->Y:neg | fall | 2.88 | 0.4865 | 0.4867 | 0.2 | 0.0325 | 0.09 | 0.05 | 0.485 | 0.605 | 0.460 | in the map |
 | SL | aoi22 | AOI22x1_ASAP7_75t_SL | B2->Y | rise | 5.76 | 0.4658 | 0.4664 | 0.6 | 0.0502 | 0.23 | 0.03 | 0.469 | 0.548 | 0.432 | in the map |
 | SL | aoi22 | AOI22x1_ASAP7_75t_SL | B2->Y | fall | 5.76 | 0.4278 | 0.4273 | 0.5 | 0.0287 | 0.08 | 0.09 | 0.431 | 0.517 | none | in the map |
 | SL | aoi22 | AOI22x1_ASAP7_75t_SL | B1->Y | rise | 5.76 | 0.4668 | 0.4664 | 0.4 | 0.0496 | 0.20 | 0.03 | 0.466 | 0.553 | 0.431 | in the map |
@@ -142,6 +190,22 @@ Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4546 | 0.4539 | 0.7 | 0.0195 | 0.05 | 0.04 | 0.458 | 0.619 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4510 | 0.4508 | 0.2 | 0.0365 | 0.00 | 0.07 | 0.453 | 0.579 | 0.412 | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4392 | 0.4398 | 0.7 | 0.0232 | 0.02 | 0.09 | 0.444 | 0.576 | none | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | A->Y:pos | rise | 5.76 | 0.4468 | 0.4461 | 0.7 | 0.0660 | 0.02 | 0.01 | 0.449 | 0.488 | 0.430 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | A->Y:pos | fall | 5.76 | 0.4553 | 0.4555 | 0.2 | 0.0466 | 0.10 | 0.05 | 0.457 | 0.492 | 0.407 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | A->Y:neg | rise | 5.76 | 0.4712 | 0.4711 | 0.1 | 0.0454 | 0.06 | 0.03 | 0.474 | 0.576 | 0.433 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | A->Y:neg | fall | 5.76 | 0.4506 | 0.4508 | 0.1 | 0.0213 | 0.00 | 0.07 | 0.455 | 0.586 | 0.401 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | B->Y:pos | rise | 5.76 | 0.4493 | 0.4492 | 0.0 | 0.0653 | 0.00 | 0.02 | 0.450 | 0.493 | 0.430 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | B->Y:pos | fall | 5.76 | 0.4435 | 0.4430 | 0.5 | 0.0530 | 0.01 | 0.06 | 0.444 | 0.481 | 0.403 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | B->Y:neg | rise | 5.76 | 0.4686 | 0.4680 | 0.6 | 0.0467 | 0.07 | 0.03 | 0.469 | 0.572 | 0.434 | in the map |
+| SL | xor2 | XOR2x1_ASAP7_75t_SL | B->Y:neg | fall | 5.76 | 0.4375 | 0.4367 | 0.7 | 0.0246 | 0.09 | 0.10 | 0.438 | 0.542 | 0.402 | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | B->Y:pos | rise | 11.52 | 0.4369 | 0.4367 | 0.2 | 0.0804 | 0.02 | 0.02 | 0.439 | 0.502 | 0.411 | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | B->Y:pos | fall | 11.52 | 0.4360 | 0.4367 | 0.7 | 0.0749 | 0.06 | 0.03 | 0.438 | 0.488 | none | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | B->Y:neg | rise | 11.52 | 0.4339 | 0.4336 | 0.3 | 0.1036 | 0.03 | 0.05 | 0.436 | 0.470 | 0.411 | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | B->Y:neg | fall | 11.52 | 0.4346 | 0.4352 | 0.5 | 0.0636 | 0.05 | 0.04 | 0.439 | 0.481 | none | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | A->Y:pos | rise | 11.52 | 0.4394 | 0.4398 | 0.4 | 0.0784 | 0.01 | 0.03 | 0.442 | 0.499 | 0.411 | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | A->Y:pos | fall | 11.52 | 0.4298 | 0.4305 | 0.7 | 0.0802 | 0.05 | 0.04 | 0.431 | 0.475 | none | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | A->Y:neg | rise | 11.52 | 0.4324 | 0.4320 | 0.3 | 0.1043 | 0.04 | 0.04 | 0.435 | 0.469 | 0.410 | in the map |
+| SL | xor2 | XOR2x2_ASAP7_75t_SL | A->Y:neg | fall | 11.52 | 0.4264 | 0.4258 | 0.7 | 0.0697 | 0.06 | 0.05 | 0.429 | 0.465 | none | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 2.88 | 0.4430 | 0.4430 | 0.1 | 0.0726 | 0.01 | 0.02 | 0.444 | 0.476 | 0.427 | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 2.88 | 0.4668 | 0.4664 | 0.4 | 0.0309 | 0.17 | 0.05 | 0.468 | 0.523 | 0.406 | in the map |
 | SL | xor2 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 2.88 | 0.4695 | 0.4695 | 0.0 | 0.0472 | 0.05 | 0.04 | 0.471 | 0.568 | 0.432 | in the map |
@@ -209,14 +273,30 @@ Made by `cornerwatch inversion` from cornerwatch inversion config/full.toml at 4
 | AOI22x1 | A2->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | AOI22x1 | A1->Y | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
 | AOI22x1 | A1->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
-| XOR2xp5 | A->Y:pos | rise | SL + | SL + | SL + | SL + |
-| XOR2xp5 | A->Y:pos | fall | SL - | SL + | SL + | SL + |
-| XOR2xp5 | A->Y:neg | rise | SL - | SL + | SL + | SL + |
-| XOR2xp5 | A->Y:neg | fall | SL + | SL + | SL + | SL + |
-| XOR2xp5 | B->Y:pos | rise | SL + | SL + | SL + | SL + |
-| XOR2xp5 | B->Y:pos | fall | SL - | SL + | SL + | SL + |
-| XOR2xp5 | B->Y:neg | rise | SL - | SL + | SL + | SL + |
-| XOR2xp5 | B->Y:neg | fall | SL + | SL + | SL + | SL + |
+| XOR2xp5 | A->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | A->Y:pos | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | A->Y:neg | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | A->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | B->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | B->Y:pos | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | B->Y:neg | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2xp5 | B->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | A->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | A->Y:pos | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | A->Y:neg | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | A->Y:neg | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | B->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | B->Y:pos | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | B->Y:neg | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x1 | B->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | B->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | B->Y:pos | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | B->Y:neg | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | B->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | A->Y:pos | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | A->Y:pos | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | A->Y:neg | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| XOR2x2 | A->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | MAJIxp5 | B->Y | rise | R - | R + | R + | R + |
 | MAJIxp5 | B->Y | fall | R - | R + | R + | R + |
 | MAJIxp5 | C->Y | rise | R - | R + | R + | R + |
@@ -362,6 +442,54 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | AOI22x1_ASAP7_75t_SL | A2->Y | fall | 28.89 | 23.32 | -19.3 % | 29.49 | 25.41 | -13.8 % |
 | AOI22x1_ASAP7_75t_SL | A1->Y | rise | 41.34 | 30.50 | -26.2 % | 40.74 | 34.91 | -14.3 % |
 | AOI22x1_ASAP7_75t_SL | A1->Y | fall | 27.99 | 21.90 | -21.8 % | 28.30 | 24.19 | -14.5 % |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | rise | 140.64 | 64.96 | -53.8 % | 103.60 | 73.90 | -28.7 % |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | fall | 94.94 | 46.85 | -50.7 % | 75.17 | 51.68 | -31.2 % |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | rise | 116.01 | 53.20 | -54.1 % | 83.45 | 60.38 | -27.6 % |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | fall | 79.22 | 40.19 | -49.3 % | 66.37 | 43.69 | -34.2 % |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | rise | 140.38 | 64.48 | -54.1 % | 102.17 | 73.15 | -28.4 % |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | fall | 94.17 | 45.64 | -51.5 % | 73.26 | 49.92 | -31.9 % |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | rise | 115.88 | 52.52 | -54.7 % | 82.97 | 59.76 | -28.0 % |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | fall | 79.60 | 40.28 | -49.4 % | 66.65 | 43.97 | -34.0 % |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | rise | 136.94 | 63.61 | -53.6 % | 100.78 | 72.03 | -28.5 % |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | fall | 120.66 | 57.44 | -52.4 % | 93.75 | 64.45 | -31.3 % |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | rise | 113.88 | 52.35 | -54.0 % | 81.95 | 59.20 | -27.8 % |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | fall | 77.47 | 39.46 | -49.1 % | 64.92 | 42.81 | -34.1 % |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | rise | 136.87 | 63.59 | -53.5 % | 100.03 | 71.76 | -28.3 % |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | fall | 119.92 | 56.12 | -53.2 % | 91.92 | 62.60 | -31.9 % |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | rise | 113.68 | 51.54 | -54.7 % | 81.45 | 58.56 | -28.1 % |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | fall | 77.77 | 39.43 | -49.3 % | 65.12 | 42.94 | -34.1 % |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | rise | 157.45 | 73.01 | -53.6 % | 120.80 | 83.55 | -30.8 % |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | fall | 157.16 | 75.20 | -52.2 % | 125.14 | 85.13 | -32.0 % |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | rise | 190.25 | 87.57 | -54.0 % | 144.41 | 100.25 | -30.6 % |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | fall | 148.41 | 72.11 | -51.4 % | 119.58 | 80.46 | -32.7 % |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | rise | 156.49 | 72.01 | -54.0 % | 119.06 | 82.10 | -31.0 % |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | fall | 157.38 | 74.79 | -52.5 % | 124.62 | 84.64 | -32.1 % |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | rise | 189.52 | 86.90 | -54.1 % | 144.01 | 99.44 | -31.0 % |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | fall | 147.26 | 71.04 | -51.8 % | 118.22 | 79.10 | -33.1 % |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | rise | 75.24 | 47.11 | -37.4 % | 67.87 | 54.31 | -20.0 % |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | fall | 51.63 | 34.04 | -34.1 % | 47.44 | 37.55 | -20.8 % |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | rise | 62.79 | 38.44 | -38.8 % | 54.93 | 43.98 | -19.9 % |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | fall | 42.02 | 28.76 | -31.6 % | 40.06 | 31.22 | -22.1 % |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | rise | 74.79 | 46.48 | -37.9 % | 66.83 | 53.58 | -19.8 % |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | fall | 50.60 | 33.39 | -34.0 % | 46.45 | 36.75 | -20.9 % |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | rise | 62.26 | 37.91 | -39.1 % | 54.47 | 43.28 | -20.6 % |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | fall | 42.48 | 29.43 | -30.7 % | 40.77 | 31.77 | -22.1 % |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | rise | 73.43 | 46.41 | -36.8 % | 66.10 | 53.16 | -19.6 % |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | fall | 64.20 | 40.93 | -36.2 % | 58.80 | 45.99 | -21.8 % |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | rise | 61.75 | 38.04 | -38.4 % | 53.96 | 43.47 | -19.4 % |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | fall | 41.19 | 28.16 | -31.6 % | 39.23 | 30.63 | -21.9 % |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | rise | 73.38 | 46.08 | -37.2 % | 65.63 | 52.88 | -19.4 % |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | fall | 63.22 | 40.30 | -36.3 % | 57.85 | 45.11 | -22.0 % |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | rise | 61.15 | 37.08 | -39.4 % | 53.42 | 42.58 | -20.3 % |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | fall | 41.56 | 28.68 | -31.0 % | 39.86 | 31.25 | -21.6 % |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | rise | 83.46 | 52.64 | -36.9 % | 76.98 | 60.54 | -21.4 % |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | fall | 84.04 | 54.31 | -35.4 % | 79.00 | 61.75 | -21.8 % |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | rise | 101.17 | 64.28 | -36.5 % | 93.25 | 74.04 | -20.6 % |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | fall | 78.70 | 51.90 | -34.1 % | 74.25 | 58.11 | -21.7 % |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | rise | 82.67 | 51.91 | -37.2 % | 75.75 | 59.58 | -21.4 % |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | fall | 83.91 | 54.48 | -35.1 % | 78.99 | 61.68 | -21.9 % |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | rise | 100.31 | 63.67 | -36.5 % | 92.65 | 73.55 | -20.6 % |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | fall | 78.01 | 51.93 | -33.4 % | 73.93 | 58.32 | -21.1 % |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | rise | 48.86 | 36.13 | -26.0 % | 49.34 | 42.18 | -14.5 % |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | fall | 34.23 | 25.65 | -25.1 % | 33.64 | 28.97 | -13.9 % |
 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | rise | 40.27 | 29.15 | -27.6 % | 39.21 | 33.58 | -14.4 % |
@@ -370,6 +498,22 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | fall | 33.73 | 26.13 | -22.5 % | 33.71 | 29.13 | -13.6 % |
 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | rise | 39.73 | 28.72 | -27.7 % | 38.83 | 33.18 | -14.6 % |
 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | fall | 29.14 | 23.23 | -20.3 % | 29.46 | 25.30 | -14.1 % |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | rise | 47.78 | 35.56 | -25.6 % | 47.99 | 41.22 | -14.1 % |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | fall | 41.71 | 30.78 | -26.2 % | 41.45 | 35.20 | -15.1 % |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | rise | 39.65 | 28.74 | -27.5 % | 38.52 | 32.98 | -14.4 % |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | fall | 27.70 | 21.68 | -21.7 % | 27.69 | 23.80 | -14.1 % |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | rise | 47.53 | 35.29 | -25.8 % | 47.58 | 41.11 | -13.6 % |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | fall | 41.25 | 31.23 | -24.3 % | 41.58 | 35.37 | -14.9 % |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | rise | 39.04 | 28.24 | -27.7 % | 38.04 | 32.70 | -14.0 % |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | fall | 28.52 | 22.74 | -20.3 % | 28.80 | 24.78 | -14.0 % |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | rise | 54.48 | 40.43 | -25.8 % | 55.42 | 47.07 | -15.1 % |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | fall | 55.52 | 41.86 | -24.6 % | 56.46 | 47.95 | -15.1 % |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | rise | 66.77 | 50.06 | -25.0 % | 68.23 | 58.43 | -14.4 % |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | fall | 52.23 | 39.58 | -24.2 % | 53.09 | 45.06 | -15.1 % |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | rise | 53.74 | 39.80 | -25.9 % | 54.50 | 46.28 | -15.1 % |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | fall | 55.74 | 42.64 | -23.5 % | 57.11 | 48.53 | -15.0 % |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | rise | 66.05 | 49.45 | -25.1 % | 67.64 | 57.90 | -14.4 % |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | fall | 52.29 | 40.22 | -23.1 % | 53.64 | 45.67 | -14.9 % |
 | MAJIxp5_ASAP7_75t_R | B->Y | rise | 124.78 | 56.82 | -54.5 % | 90.00 | 65.09 | -27.7 % |
 | MAJIxp5_ASAP7_75t_R | B->Y | fall | 85.88 | 43.45 | -49.4 % | 73.29 | 48.20 | -34.2 % |
 | MAJIxp5_ASAP7_75t_R | C->Y | rise | 118.98 | 54.64 | -54.1 % | 86.49 | 62.62 | -27.6 % |

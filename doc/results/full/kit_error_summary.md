@@ -1,12 +1,12 @@
 # Kit error medians by flavour and corner
 
-Made by `cornerwatch histogram` from the sign-off report of sign-off of the whole set from its baseline files at 7e92a3b, 2026-12-21: the median of the relative error of every delay and slew table entry against the kit's table of the same corner.
+Made by `cornerwatch histogram` from the sign-off report of sign-off of the whole set from its baseline files at 02b49b7, 2026-12-22: the median of the relative error of every delay and slew table entry against the kit's table of the same corner.
 
 | flavour | ff_0p77v_0c | ss_0p63v_100c | tt_0p70v_25c |
 |---|---|---|---|
-| R | 2.02 % (9660) | 3.54 % (8892) | 2.59 % (9424) |
-| L | 1.58 % (7692) | 2.77 % (7980) | 2.01 % (8208) |
-| SL | 1.55 % (8088) | 2.52 % (8768) | 1.89 % (8564) |
-| all | 1.73 % (25440) | 2.94 % (25640) | 2.19 % (26196) |
+| R | 1.95 % (13288) | 3.65 % (12472) | 2.63 % (13168) |
+| L | 1.51 % (10920) | 2.84 % (11512) | 1.98 % (11724) |
+| SL | 1.48 % (10068) | 2.53 % (10924) | 1.86 % (10572) |
+| all | 1.67 % (34276) | 3.07 % (34908) | 2.20 % (35464) |
 
 Each cell gives the median and, in brackets, the number of entries.

@@ -1,23 +1,23 @@
 # Mapping of the full set
 
-Made by `cornerwatch map` from the libraries of the whole set from its baseline files at 7e92a3b, 2026-12-21. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the whole set from its baseline files at 02b49b7, 2026-12-22. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|
-| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
-| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
+| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
+| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
 | cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
-| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
+| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
+| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
 | cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
-| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
+| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
+| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
 | cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
-| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
+| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
+| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
 | cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 21, MAJIxp5_ASAP7_75t_R 3, NAND2xp5_ASAP7_75t_R 43 | 67 | 3.7325 |
-| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 21, NAND2xp5_ASAP7_75t_L 46 | 67 | 3.6013 |
+| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
+| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
 | cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
 
 ## Sources
@@ -134,9 +134,33 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2xp5_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2xp5_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2xp5_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2x1_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2x1_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x2_ASAP7_75t_R.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2x2_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2x2_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2xp5_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2xp5_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2xp5_ASAP7_75t_L.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x1_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2x1_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2x1_ASAP7_75t_L.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x2_ASAP7_75t_L.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2x2_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2x2_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | XOR2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | XOR2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, four cells, on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2x1_ASAP7_75t_SL.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, five cells, on tt at 67bdaa2, 2026-12-21 | 67bdaa270f69 | deck, measure |
+| XOR2x2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,10 +70,42 @@ Made by `cornerwatch report` from the surfaces of the whole set from its baselin
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 384 | 0.20 | fall_transition | sobol 31 (0.891 V, -16.97 C, 159.9 ps, 15.67 fF) | 0.09 | 0.10 | 0.17 | 0.20 | DR-4 0.06 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 432 | 0.23 | rise_transition | sobol 25 (0.757 V, 96.09 C, 37.38 ps, 1.119 fF) | 0.12 | 0.12 | 0.23 | 0.17 | DR-4 0.10 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 480 | 0.18 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.12 | 0.07 | 0.18 | 0.14 | DR-4 0.06 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.10 | rise_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.36 fF) | 0.06 | 0.06 | 0.10 | 0.08 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.15 | fall_transition | sobol 34 (0.567 V, 39.09 C, 153.3 ps, 2.08 fF) | 0.12 | 0.10 | 0.13 | 0.15 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | positive | 528 | 0.30 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.36 fF) | 0.06 | 0.05 | 0.12 | 0.30 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | negative | 528 | 0.17 | rise_transition | sobol 2 (0.409 V, 37.28 C, 172.1 ps, 7.27 fF) | 0.15 | 0.12 | 0.17 | 0.16 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.16 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.72 fF) | 0.10 | 0.08 | 0.09 | 0.16 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.23 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.23 | 0.12 | 0.12 | 0.14 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | positive | 528 | 0.21 | fall_transition | sobol 29 (0.429 V, 26.65 C, 227.6 ps, 1.71 fF) | 0.06 | 0.05 | 0.09 | 0.21 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | negative | 528 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.19 | 0.13 | 0.16 | 0.21 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | positive | 384 | 0.17 | rise_transition | sobol 41 (0.402 V, -23.48 C, 105.3 ps, 8.257 fF) | 0.10 | 0.10 | 0.17 | 0.13 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | negative | 384 | 0.09 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.08 | 0.09 | 0.05 | 0.05 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | positive | 480 | 0.12 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.09 | 0.07 | 0.07 | 0.12 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | negative | 480 | 0.10 | cell_rise | sobol 41 (0.481 V, -3.799 C, 66.98 ps, 61.67 fF) | 0.10 | 0.08 | 0.05 | 0.06 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | positive | 528 | 0.34 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.36 fF) | 0.05 | 0.05 | 0.17 | 0.34 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | negative | 528 | 0.20 | rise_transition | sobol 36 (0.458 V, 49.49 C, 164.2 ps, 1.378 fF) | 0.07 | 0.06 | 0.20 | 0.20 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | positive | 528 | 0.30 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.04 | 0.03 | 0.13 | 0.30 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | negative | 528 | 0.15 | fall_transition | sobol 29 (0.895 V, 58.52 C, 71.46 ps, 3.042 fF) | 0.12 | 0.14 | 0.12 | 0.15 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | positive | 576 | 0.26 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.72 fF) | 0.03 | 0.04 | 0.20 | 0.26 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | negative | 576 | 0.20 | rise_transition | sobol 40 (0.648 V, -27.63 C, 92.15 ps, 5.959 fF) | 0.07 | 0.04 | 0.20 | 0.14 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | positive | 528 | 0.28 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.08 | 0.07 | 0.28 | 0.26 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | negative | 528 | 0.21 | cell_fall | sobol 9 (0.894 V, 109.6 C, 44.25 ps, 18.88 fF) | 0.11 | 0.21 | 0.11 | 0.12 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | positive | 384 | 0.07 | cell_fall | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.07 | 0.07 | 0.05 | 0.04 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | negative | 384 | 0.12 | cell_fall | sobol 4 (0.852 V, 116.2 C, 230 ps, 18.12 fF) | 0.06 | 0.12 | 0.03 | 0.04 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | positive | 432 | 0.10 | cell_rise | sobol 26 (0.481 V, -13.8 C, 6.225 ps, 15.34 fF) | 0.10 | 0.07 | 0.08 | 0.08 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | negative | 432 | 0.09 | cell_rise | sobol 26 (0.481 V, -13.8 C, 6.225 ps, 15.34 fF) | 0.09 | 0.08 | 0.06 | 0.05 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.37 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.04 | 0.07 | 0.29 | 0.37 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.05 | 0.13 | 0.21 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 384 | 0.43 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.04 | 0.25 | 0.43 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 384 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.14 | 0.12 | 0.18 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.31 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.02 | 0.03 | 0.31 | 0.29 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.22 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.04 | 0.05 | 0.15 | 0.22 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | positive | 384 | 0.31 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.05 | 0.03 | 0.31 | 0.30 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | negative | 384 | 0.21 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.07 | 0.10 | 0.17 | 0.21 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | positive | 288 | 0.15 | rise_transition | sobol 4 (0.601 V, -20.32 C, 312.4 ps, 9.517 fF) | 0.09 | 0.11 | 0.15 | 0.11 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | negative | 288 | 0.10 | cell_rise | sobol 4 (0.601 V, -20.32 C, 312.4 ps, 9.517 fF) | 0.10 | 0.08 | 0.10 | 0.10 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | positive | 336 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.11 | 0.05 | 0.11 | 0.12 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | negative | 336 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.04 | 0.04 | 0.13 | 0.18 | - | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | B->Y | negative | 576 | 0.22 | rise_transition | sobol 34 (0.867 V, 15.33 C, 300.8 ps, 3.069 fF) | 0.15 | 0.13 | 0.22 | 0.13 | DR-33c 0.10 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.16 | cell_rise | sobol 7 (0.4 V, -36.25 C, 152.3 ps, 8.573 fF) | 0.16 | 0.09 | 0.15 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | A->Y | negative | 624 | 0.20 | fall_transition | sobol 17 (0.647 V, 93.31 C, 145.1 ps, 7.062 fF) | 0.16 | 0.17 | 0.17 | 0.20 | DR-33c 0.08 | 0 | pass | passed |
@@ -150,8 +182,24 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 384 | 5 | 0.38, 0.34 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 432 | 6 | 0.35, 0.34 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 480 | 7 | 0.25, 0.35 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_R | A | 528 | 8 | 0.34, 0.19 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_R | B | 528 | 8 | 0.40, 0.36 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_R | A | 528 | 8 | 0.36, 0.30 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_R | B | 528 | 8 | 0.33, 0.34 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | B | 384 | 5 | 0.21, 0.37 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | A | 480 | 7 | 0.31, 0.19 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | A | 528 | 8 | 0.22, 0.16 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | B | 528 | 8 | 0.34, 0.24 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_L | A | 576 | 9 | 0.31, 0.19 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_L | B | 528 | 8 | 0.28, 0.31 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | B | 384 | 5 | 0.26, 0.15 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | A | 432 | 6 | 0.28, 0.23 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.30, 0.22 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | B | 384 | 5 | 0.38, 0.27 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_SL | A | 528 | 8 | 0.28, 0.28 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_SL | B | 384 | 5 | 0.39, 0.38 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | B | 288 | 3 | 0.36, 0.34 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | A | 336 | 4 | 0.36, 0.25 | B0 B1 | none |
 | MAJIxp5_ASAP7_75t_R | B | 576 | 9 | 0.31, 0.33 | C0A1 C1A0 | none |
 | MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.19, 0.22 | B0A1 B1A0 | none |
 | MAJIxp5_ASAP7_75t_R | A | 624 | 10 | 0.30, 0.26 | B0C1 B1C0 | none |
@@ -161,7 +209,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
-| xor2 | 2 | 4 | 0 | 0 |
+| xor2 | 18 | 36 | 0 | 0 |
 | majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
@@ -337,12 +385,18 @@ A run (one point on one side state) whose operating point fails is started again
 | AOI22x1_ASAP7_75t_R | B1 | 3 | 6 | 2 |
 | AOI22x1_ASAP7_75t_R | A2 | 2 | 5 | 2 |
 | AOI22x1_ASAP7_75t_R | A1 | 5 | 6 | 5 |
+| XOR2x2_ASAP7_75t_R | A | 0 | 2 | 0 |
 
-The runs of 37 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
 An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
 
-No arc dipped.
+| cell | arc | points | deepest dip (%) | at |
+|---|---|---|---|---|
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | 7 | 13.9 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | 7 | 14.2 | 0.4 V, -40 C, 5 ps, 0.72 fF |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | 1 | 10.3 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | 3 | 10.7 | 0.4 V, -40 C, 5 ps, 0.72 fF |
 
 ## Sources
 
@@ -386,5 +440,13 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2xp5_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x2_ASAP7_75t_R.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2xp5_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x1_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x2_ASAP7_75t_L.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, four cells, on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

@@ -1,6 +1,6 @@
 # Playback of the full set, ss
 
-Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,10 +70,42 @@ Made by `cornerwatch report` from the surfaces of the whole set from its baselin
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.08 | rise_transition | sobol 37 (0.432 V, -35.33 C, 68.07 ps, 10.33 fF) | 0.07 | 0.07 | 0.08 | 0.08 | DR-4 0.04 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | fall_transition | sobol 10 (0.877 V, 27.42 C, 52.11 ps, 5.355 fF) | 0.10 | 0.10 | 0.13 | 0.13 | DR-4 0.06 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 384 | 0.16 | rise_transition | sobol 34 (0.463 V, 36.83 C, 308.5 ps, 4.442 fF) | 0.13 | 0.10 | 0.16 | 0.13 | DR-4 0.13 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.17 | fall_transition | sobol 37 (0.621 V, 123.6 C, 56.83 ps, 1.646 fF) | 0.06 | 0.08 | 0.06 | 0.17 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.19 | cell_rise | sobol 37 (0.621 V, 123.6 C, 56.83 ps, 1.646 fF) | 0.19 | 0.13 | 0.13 | 0.12 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | positive | 528 | 0.13 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.07 | 0.07 | 0.13 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | negative | 528 | 0.20 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.36 fF) | 0.20 | 0.17 | 0.14 | 0.14 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.13 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.72 fF) | 0.07 | 0.08 | 0.09 | 0.13 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.14 | rise_transition | sobol 14 (0.562 V, 77.89 C, 65.91 ps, 0.7857 fF) | 0.13 | 0.10 | 0.14 | 0.13 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | positive | 624 | 0.09 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.06 | 0.06 | 0.09 | 0.09 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | negative | 624 | 0.21 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.21 | 0.19 | 0.18 | 0.12 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | positive | 384 | 0.12 | fall_transition | sobol 22 (0.411 V, 88.31 C, 229.9 ps, 3.367 fF) | 0.11 | 0.10 | 0.12 | 0.12 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | negative | 384 | 0.13 | cell_rise | sobol 1 (0.467 V, -32.48 C, 305.7 ps, 12.73 fF) | 0.13 | 0.11 | 0.06 | 0.07 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | positive | 384 | 0.14 | fall_transition | sobol 34 (0.608 V, 113.3 C, 89.27 ps, 4.425 fF) | 0.12 | 0.13 | 0.08 | 0.14 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | negative | 384 | 0.10 | cell_rise | sobol 41 (0.481 V, -3.799 C, 66.98 ps, 61.67 fF) | 0.10 | 0.09 | 0.06 | 0.06 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | positive | 432 | 0.26 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.11 | 0.18 | 0.26 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | negative | 432 | 0.14 | rise_transition | sobol 25 (0.662 V, 0.7491 C, 138.4 ps, 1.851 fF) | 0.11 | 0.09 | 0.14 | 0.12 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | positive | 480 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.05 | 0.12 | 0.18 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | negative | 480 | 0.15 | rise_transition | sobol 20 (0.604 V, 25.27 C, 129.3 ps, 0.4484 fF) | 0.08 | 0.10 | 0.15 | 0.13 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | positive | 528 | 0.20 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.04 | 0.04 | 0.11 | 0.20 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | negative | 528 | 0.13 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.09 | 0.07 | 0.08 | 0.13 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | positive | 528 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.06 | 0.05 | 0.14 | 0.17 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | negative | 528 | 0.14 | rise_transition | sobol 2 (0.722 V, 30.31 C, 105.7 ps, 3.148 fF) | 0.08 | 0.09 | 0.14 | 0.09 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | positive | 384 | 0.07 | fall_transition | sobol 41 (0.634 V, -23.21 C, 65.48 ps, 8.637 fF) | 0.05 | 0.06 | 0.06 | 0.07 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | negative | 384 | 0.09 | cell_fall | sobol 19 (0.804 V, -1.763 C, 265.2 ps, 9.265 fF) | 0.04 | 0.09 | 0.04 | 0.04 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | positive | 336 | 0.10 | fall_transition | sobol 33 (0.547 V, 53.85 C, 72.53 ps, 2.866 fF) | 0.06 | 0.05 | 0.07 | 0.10 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | negative | 336 | 0.06 | rise_transition | sobol 30 (0.55 V, 24.72 C, 179.3 ps, 5.183 fF) | 0.04 | 0.06 | 0.06 | 0.05 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 480 | 0.30 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.03 | 0.04 | 0.24 | 0.30 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 480 | 0.11 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.04 | 0.10 | 0.11 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 432 | 0.37 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.04 | 0.20 | 0.37 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 432 | 0.18 | rise_transition | sobol 40 (0.601 V, 120.7 C, 73.66 ps, 1.936 fF) | 0.12 | 0.13 | 0.18 | 0.11 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.23 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.07 | 0.04 | 0.20 | 0.23 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.09 | 0.05 | 0.06 | 0.15 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | positive | 528 | 0.25 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.04 | 0.03 | 0.24 | 0.25 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | negative | 528 | 0.11 | rise_transition | sobol 13 (0.785 V, -6.345 C, 95.7 ps, 5.245 fF) | 0.07 | 0.08 | 0.11 | 0.10 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | positive | 288 | 0.17 | fall_transition | sobol 4 (0.601 V, -20.32 C, 312.4 ps, 9.517 fF) | 0.06 | 0.05 | 0.09 | 0.17 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | negative | 288 | 0.09 | cell_fall | sobol 8 (0.437 V, -9.568 C, 54.25 ps, 25.08 fF) | 0.05 | 0.09 | 0.04 | 0.08 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | positive | 336 | 0.07 | cell_rise | corner 14 (0.9 V, 125 C, 320 ps, 1.44 fF) | 0.07 | 0.05 | 0.05 | 0.06 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | negative | 336 | 0.09 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.03 | 0.03 | 0.06 | 0.09 | - | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | B->Y | negative | 528 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.13 | 0.13 | 0.15 | 0.16 | DR-33c 0.04 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.13 | fall_transition | sobol 40 (0.45 V, 52.56 C, 231.2 ps, 0.9838 fF) | 0.11 | 0.11 | 0.10 | 0.13 | DR-33c 0.05 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | A->Y | negative | 576 | 0.20 | fall_transition | sobol 6 (0.556 V, -18.4 C, 172.5 ps, 1.92 fF) | 0.18 | 0.16 | 0.18 | 0.20 | DR-33c 0.05 | 0 | pass | passed |
@@ -150,8 +182,24 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.37, 0.28 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.38, 0.32 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 384 | 5 | 0.37, 0.33 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_R | A | 528 | 8 | 0.36, 0.25 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_R | B | 528 | 8 | 0.32, 0.31 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_R | A | 528 | 8 | 0.29, 0.23 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_R | B | 624 | 10 | 0.20, 0.28 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | B | 384 | 5 | 0.37, 0.27 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | A | 384 | 5 | 0.35, 0.32 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | A | 432 | 6 | 0.25, 0.38 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | B | 480 | 7 | 0.34, 0.32 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_L | A | 528 | 8 | 0.25, 0.24 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_L | B | 528 | 8 | 0.32, 0.30 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | B | 384 | 5 | 0.40, 0.26 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | A | 336 | 4 | 0.32, 0.26 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | A | 480 | 7 | 0.29, 0.25 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | B | 432 | 6 | 0.37, 0.29 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_SL | A | 528 | 8 | 0.20, 0.17 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_SL | B | 528 | 8 | 0.17, 0.21 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | B | 288 | 3 | 0.35, 0.31 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | A | 336 | 4 | 0.33, 0.32 | B0 B1 | none |
 | MAJIxp5_ASAP7_75t_R | B | 528 | 8 | 0.24, 0.38 | C0A1 C1A0 | none |
 | MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.32, 0.21 | B0A1 B1A0 | none |
 | MAJIxp5_ASAP7_75t_R | A | 576 | 9 | 0.39, 0.24 | B0C1 B1C0 | none |
@@ -161,7 +209,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
-| xor2 | 2 | 4 | 0 | 0 |
+| xor2 | 18 | 36 | 0 | 0 |
 | majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
@@ -342,12 +390,21 @@ A run (one point on one side state) whose operating point fails is started again
 | AOI22x1_ASAP7_75t_R | B1 | 38 | 31 | 38 |
 | AOI22x1_ASAP7_75t_R | A2 | 20 | 34 | 18 |
 | AOI22x1_ASAP7_75t_R | A1 | 36 | 34 | 35 |
+| XOR2x1_ASAP7_75t_R | A | 1 | 0 | 0 |
+| XOR2x2_ASAP7_75t_R | B | 0 | 1 | 0 |
+| XOR2x2_ASAP7_75t_R | A | 0 | 1 | 0 |
 
 The runs of 36 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
 An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
 
-No arc dipped.
+| cell | arc | points | deepest dip (%) | at |
+|---|---|---|---|---|
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | 10 | 14.8 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | 13 | 15.4 | 0.4 V, -40 C, 5 ps, 0.72 fF |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | 7 | 12.2 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | 9 | 12.7 | 0.4 V, 125 C, 5 ps, 0.72 fF |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | 3 | 10.7 | 0.4 V, 125 C, 5 ps, 0.72 fF |
 
 ## Sources
 
@@ -391,5 +448,13 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | AOI22xp33_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ss at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2xp5_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x1_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2x1_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/XOR2x2_ASAP7_75t_R.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2xp5_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x1_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2x1_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/XOR2x2_ASAP7_75t_L.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | XOR2xp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x1_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2x1_ASAP7_75t_SL.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ss at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |

@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at d2c219c, 2026-12-21. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,10 +70,42 @@ Made by `cornerwatch report` from the surfaces of the whole set from its baselin
 | AOI22x1_ASAP7_75t_SL | B1->Y | negative | 432 | 0.13 | fall_transition | sobol 6 (0.594 V, 96.73 C, 169.7 ps, 16.95 fF) | 0.08 | 0.11 | 0.12 | 0.13 | DR-4 0.02 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A2->Y | negative | 480 | 0.13 | cell_rise | sobol 1 (0.696 V, 113.3 C, 96.4 ps, 9.86 fF) | 0.13 | 0.12 | 0.09 | 0.12 | DR-4 0.03 | 0 | pass | passed |
 | AOI22x1_ASAP7_75t_SL | A1->Y | negative | 576 | 0.12 | fall_transition | sobol 31 (0.856 V, 88.74 C, 240.1 ps, 2.733 fF) | 0.10 | 0.06 | 0.12 | 0.12 | DR-4 0.06 | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.07 | 0.08 | 0.12 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.25 | rise_transition | sobol 34 (0.567 V, 39.09 C, 153.3 ps, 2.08 fF) | 0.15 | 0.10 | 0.25 | 0.09 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | positive | 528 | 0.13 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.36 fF) | 0.05 | 0.07 | 0.09 | 0.13 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_R | B->Y:neg | negative | 528 | 0.17 | cell_fall | sobol 27 (0.737 V, 81.78 C, 166.2 ps, 15.81 fF) | 0.16 | 0.17 | 0.11 | 0.15 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:pos | positive | 528 | 0.20 | fall_transition | sobol 45 (0.489 V, -2.045 C, 170.4 ps, 2.48 fF) | 0.08 | 0.08 | 0.08 | 0.20 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | A->Y:neg | negative | 528 | 0.21 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.21 | 0.14 | 0.10 | 0.15 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | positive | 528 | 0.11 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.08 | 0.06 | 0.07 | 0.11 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_R | B->Y:neg | negative | 528 | 0.20 | cell_rise | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.20 | 0.15 | 0.16 | 0.16 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:pos | positive | 384 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.12 | 0.12 | 0.12 | 0.15 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | B->Y:neg | negative | 384 | 0.12 | cell_fall | corner 3 (0.4 V, -40 C, 320 ps, 92.16 fF) | 0.12 | 0.12 | 0.06 | 0.06 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:pos | positive | 384 | 0.10 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.07 | 0.09 | 0.10 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_R | A->Y:neg | negative | 384 | 0.09 | cell_fall | sobol 6 (0.514 V, 86.94 C, 80.43 ps, 2.33 fF) | 0.06 | 0.09 | 0.06 | 0.07 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:pos | positive | 528 | 0.27 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.04 | 0.04 | 0.16 | 0.27 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | A->Y:neg | negative | 528 | 0.15 | fall_transition | sobol 11 (0.426 V, -36.16 C, 247.4 ps, 4.637 fF) | 0.12 | 0.06 | 0.11 | 0.15 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | positive | 384 | 0.27 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.07 | 0.16 | 0.27 | - | 0 | pass | passed |
+| XOR2xp5_ASAP7_75t_L | B->Y:neg | negative | 384 | 0.20 | cell_fall | sobol 32 (0.511 V, -4.261 C, 98.88 ps, 6.147 fF) | 0.12 | 0.20 | 0.20 | 0.11 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:pos | positive | 576 | 0.23 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.72 fF) | 0.04 | 0.04 | 0.15 | 0.23 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | A->Y:neg | negative | 576 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.06 | 0.06 | 0.09 | 0.12 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | positive | 528 | 0.24 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.05 | 0.05 | 0.17 | 0.24 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_L | B->Y:neg | negative | 528 | 0.13 | cell_fall | sobol 18 (0.77 V, -32.93 C, 145.7 ps, 22.52 fF) | 0.08 | 0.13 | 0.13 | 0.13 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:pos | positive | 432 | 0.09 | cell_fall | sobol 11 (0.9 V, -20.14 C, 7.976 ps, 68.97 fF) | 0.06 | 0.09 | 0.05 | 0.06 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | B->Y:neg | negative | 432 | 0.09 | cell_fall | sobol 4 (0.852 V, 116.2 C, 230 ps, 18.12 fF) | 0.06 | 0.09 | 0.02 | 0.03 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:pos | positive | 336 | 0.10 | fall_transition | sobol 33 (0.547 V, 53.85 C, 72.53 ps, 2.866 fF) | 0.08 | 0.06 | 0.05 | 0.10 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_L | A->Y:neg | negative | 336 | 0.08 | cell_fall | sobol 22 (0.604 V, -35.67 C, 39.71 ps, 3.135 fF) | 0.04 | 0.08 | 0.04 | 0.05 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:pos | positive | 528 | 0.32 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.36 fF) | 0.04 | 0.06 | 0.23 | 0.32 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | A->Y:neg | negative | 528 | 0.22 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.06 | 0.04 | 0.11 | 0.22 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:pos | positive | 528 | 0.44 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.05 | 0.04 | 0.32 | 0.44 | - | 0 | pass | passed |
 | XOR2xp5_ASAP7_75t_SL | B->Y:neg | negative | 528 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.09 | 0.14 | 0.12 | 0.17 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:pos | positive | 480 | 0.21 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.04 | 0.04 | 0.21 | 0.16 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | A->Y:neg | negative | 480 | 0.10 | rise_transition | sobol 38 (0.803 V, 79.89 C, 63.63 ps, 3.299 fF) | 0.07 | 0.09 | 0.10 | 0.08 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:pos | positive | 384 | 0.21 | fall_transition | sobol 15 (0.471 V, 15.13 C, 282.8 ps, 0.7651 fF) | 0.06 | 0.06 | 0.19 | 0.21 | - | 0 | pass | passed |
+| XOR2x1_ASAP7_75t_SL | B->Y:neg | negative | 384 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.09 | 0.16 | 0.17 | 0.17 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:pos | positive | 336 | 0.06 | cell_rise | sobol 32 (0.521 V, -7.779 C, 200.7 ps, 3.505 fF) | 0.06 | 0.04 | 0.05 | 0.04 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | B->Y:neg | negative | 336 | 0.11 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.04 | 0.07 | 0.07 | 0.11 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:pos | positive | 288 | 0.11 | cell_rise | sobol 35 (0.785 V, 122.2 C, 255.9 ps, 7.216 fF) | 0.11 | 0.06 | 0.08 | 0.08 | - | 0 | pass | passed |
+| XOR2x2_ASAP7_75t_SL | A->Y:neg | negative | 288 | 0.11 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.04 | 0.09 | 0.06 | 0.11 | - | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | B->Y | negative | 624 | 0.17 | rise_transition | sobol 41 (0.721 V, 68.53 C, 130.6 ps, 2.019 fF) | 0.09 | 0.12 | 0.17 | 0.14 | DR-33c 0.08 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.17 | rise_transition | sobol 40 (0.45 V, 52.56 C, 231.2 ps, 0.9838 fF) | 0.13 | 0.12 | 0.17 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | A->Y | negative | 640 | 0.26 | cell_fall | sobol 20 (0.878 V, -36.89 C, 227 ps, 13.77 fF) | 0.15 | 0.26 | 0.18 | 0.16 | DR-33c 0.04 | 0 | pass | passed |
@@ -150,8 +182,24 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | AOI22x1_ASAP7_75t_SL | B1 | 432 | 6 | 0.38, 0.18 | B21A20A10 B21A20A11 B21A21A10 | none |
 | AOI22x1_ASAP7_75t_SL | A2 | 480 | 7 | 0.39, 0.26 | B20B10A11 B20B11A11 B21B10A11 | none |
 | AOI22x1_ASAP7_75t_SL | A1 | 576 | 9 | 0.25, 0.24 | B20B10A21 B20B11A21 B21B10A21 | none |
+| XOR2xp5_ASAP7_75t_R | A | 528 | 8 | 0.30, 0.17 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_R | B | 528 | 8 | 0.35, 0.25 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_R | A | 528 | 8 | 0.39, 0.27 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_R | B | 528 | 8 | 0.36, 0.28 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | B | 384 | 5 | 0.35, 0.24 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_R | A | 384 | 5 | 0.37, 0.26 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | A | 528 | 8 | 0.23, 0.22 | B0 B1 | none |
+| XOR2xp5_ASAP7_75t_L | B | 384 | 5 | 0.37, 0.37 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_L | A | 576 | 9 | 0.25, 0.16 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_L | B | 528 | 8 | 0.26, 0.32 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | B | 432 | 6 | 0.17, 0.16 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_L | A | 336 | 4 | 0.33, 0.32 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | A | 528 | 8 | 0.26, 0.21 | B0 B1 | none |
 | XOR2xp5_ASAP7_75t_SL | B | 528 | 8 | 0.31, 0.20 | A0 A1 | none |
+| XOR2x1_ASAP7_75t_SL | A | 480 | 7 | 0.27, 0.27 | B0 B1 | none |
+| XOR2x1_ASAP7_75t_SL | B | 384 | 5 | 0.35, 0.40 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | B | 336 | 4 | 0.23, 0.23 | A0 A1 | none |
+| XOR2x2_ASAP7_75t_SL | A | 288 | 3 | 0.30, 0.35 | B0 B1 | none |
 | MAJIxp5_ASAP7_75t_R | B | 624 | 10 | 0.22, 0.24 | C0A1 C1A0 | none |
 | MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.34, 0.21 | B0A1 B1A0 | none |
 | MAJIxp5_ASAP7_75t_R | A | 640 | 11 | 0.27, 0.31 | B0C1 B1C0 | none |
@@ -161,7 +209,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | buffer | 21 | 21 | 0 | 0 |
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
-| xor2 | 2 | 4 | 0 | 0 |
+| xor2 | 18 | 36 | 0 | 0 |
 | majority | 3 | 6 | 0 | 0 |
 
 ## Slowest side state
@@ -338,13 +386,20 @@ A run (one point on one side state) whose operating point fails is started again
 | AOI22x1_ASAP7_75t_R | B1 | 2 | 13 | 2 |
 | AOI22x1_ASAP7_75t_R | A2 | 3 | 12 | 2 |
 | AOI22x1_ASAP7_75t_R | A1 | 8 | 19 | 8 |
+| XOR2x1_ASAP7_75t_R | B | 0 | 1 | 0 |
+| XOR2x2_ASAP7_75t_R | A | 0 | 1 | 0 |
 | XOR2xp5_ASAP7_75t_SL | A | 1 | - | - |
 
-The runs of 37 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
 An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
 
-No arc dipped.
+| cell | arc | points | deepest dip (%) | at |
+|---|---|---|---|---|
+| XOR2xp5_ASAP7_75t_R | B->Y:pos | 10 | 14.4 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_R | B->Y:pos | 10 | 14.9 | 0.4 V, -40 C, 5 ps, 0.72 fF |
+| XOR2xp5_ASAP7_75t_L | B->Y:pos | 4 | 11.3 | 0.4 V, -40 C, 5 ps, 0.36 fF |
+| XOR2x1_ASAP7_75t_L | B->Y:pos | 5 | 11.7 | 0.4 V, -40 C, 5 ps, 0.72 fF |
 
 ## Sources
 
@@ -388,5 +443,13 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | AOI22xp33_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on tt at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
+| XOR2xp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2xp5_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2x1_ASAP7_75t_R.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/XOR2x2_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2xp5_ASAP7_75t_L.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2x1_ASAP7_75t_L.npz` | full on tt at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| XOR2x2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/XOR2x2_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | XOR2xp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| XOR2x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, five cells, on tt at 67bdaa2, 2026-12-21 | 67bdaa270f69 | deck, measure |
+| XOR2x2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
