@@ -478,12 +478,15 @@ A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean
 of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
 that run's cache, of its AOI22 family at 7209d7b from an empty cache, and of the XOR2 and
 majority runs at 668baaa and 67bdaa2, each partly from the cache of a stopped first attempt,
-of the repairs at 066a1c5 and of the XOR2 family's last runs at 5581db3. The other reports of
+of the repairs at 066a1c5, and of the XOR2 family's last runs and the majority family's TT run
+at 5581db3. The other reports of
 `full/` cover every written cell, written from the baseline files at 02b49b7;
 `full/baseline.md` is that of the buffer family's files, `full/baseline_aoi22.md` that of the
 AOI22 family's, `full/baseline_xor2_majority.md` that of the first XOR2 and majority cells',
 `full/baseline_repair_*.md` those of the repairs and `full/baseline_xor2x2_tt.md`,
-`baseline_xor2_ss.md` and `baseline_xor2x2_ff.md` those of the XOR2 family's last runs.
+`baseline_xor2_ss.md` and `baseline_xor2x2_ff.md` those of the XOR2 family's last runs,
+`full/baseline_xor2_completed.md` that of the 19 XOR2 files completed with their libraries' grids and
+`full/baseline_majority_tt.md` that of the majority family's TT run.
 
 ### make run
 
@@ -931,6 +934,32 @@ map. Their bisection roots span 0.5367 to 0.5695 V in R, 0.4852 to 0.5227 V in L
 above 0.45 V are inverted, and no XOR2x2 SL edge is. From 0.63 V up every sign is positive. The
 chain's 20 paths are as before (`doc/results/full/paths.md`), because its cells were not
 characterised again.
+
+### The whole set: the majority family on TT
+
+The full job characterised MAJIxp5 L and SL, and MAJx2 and MAJx3 in every flavour, on 7nm_TT at
+5581db3 (2026-12-22, run "full majority family, eight cells, on tt"): 5408 s on the 8 cores at
+the lowest priority beside the XOR2 family's runs, the whole set's stages and a CI run, 16996
+runs simulated and 5720 from the cache of a first attempt of the same run that was stopped during
+its first design, 4.87 core-hours (the first attempt's cost was not recorded; by wall time times
+cores it was at most about 1.2 core-hours). No run failed; three were started warm (MAJx2 R B
+once, MAJx3 R C twice) and converged. Every arc met the playback bound (worst in bound units,
+points at the stop in brackets):
+
+| cell | first arc | second arc | third arc |
+|---|---|---|---|
+| MAJx2_ASAP7_75t_R | A->Y 0.14 (384) | B->Y 0.28 (480) | C->Y 0.17 (384) |
+| MAJx3_ASAP7_75t_R | A->Y 0.14 (432) | B->Y 0.20 (480) | C->Y 0.11 (384) |
+| MAJIxp5_ASAP7_75t_L | B->Y 0.22 (480) | C->Y 0.16 (480) | A->Y 0.33 (480) |
+| MAJx2_ASAP7_75t_L | A->Y 0.07 (384) | B->Y 0.20 (432) | C->Y 0.09 (336) |
+| MAJx3_ASAP7_75t_L | A->Y 0.08 (432) | B->Y 0.18 (432) | C->Y 0.10 (336) |
+| MAJIxp5_ASAP7_75t_SL | B->Y 0.15 (528) | C->Y 0.18 (480) | A->Y 0.18 (480) |
+| MAJx2_ASAP7_75t_SL | A->Y 0.07 (336) | B->Y 0.18 (336) | C->Y 0.13 (288) |
+| MAJx3_ASAP7_75t_SL | A->Y 0.10 (336) | B->Y 0.15 (336) | C->Y 0.09 (336) |
+
+The eight files take 480,742 bytes, none widened, within 5.73e-4 ps of the run's tables
+(`doc/results/full/baseline_majority_tt.md`). No library holds these cells until SS and FF are
+characterised, so they stand in `signoff/pending` with their TT runs named.
 
 ### The whole set from baselines
 

@@ -24,3 +24,4 @@ Written by `cornerwatch characterise`, one row a run and process. Core-hours are
 | tt | xor2 3 | 5102 | 0 | 4101 | 1.56 | local pool |
 | ss | xor2 8 | 16773 | 0 | 5136 | 4.83 | local pool |
 | ff | xor2 3 | 5392 | 0 | 4325 | 1.67 | local pool |
+| tt | majority 8 | 16996 | 5720 | 5408 | 4.87 | local pool |
