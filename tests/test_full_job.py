@@ -255,8 +255,8 @@ def test_aoi22x1_sl_entry_holds_the_slowest_side_state(tmp_path):
 
 
 def test_aoi22x1_r_cold_entry_against_plain_decks(tmp_path):
-    """Stands in for the sign-off's logic and arcs checks of AOI22x1 R at tt_0p45v_m40c, whose deck finds no
-    operating point with every input low (signoff/pending); the A1 side states converge in a plain deck."""
+    """The second simulation of AOI22x1 R at tt_0p45v_m40c beside the sign-off's decks, which start Y at the
+    rail there (DR-47): the repaired baseline's A1 entry against a plain deck on each side state of A1."""
     check_holds_the_slowest(*a1_entry_and_plain_decks(tmp_path, "AOI22x1_ASAP7_75t_R", "tt_0p45v_m40c", 3, 3))
 
 
