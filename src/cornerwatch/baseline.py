@@ -76,6 +76,17 @@ def cell_records(records, cell, metadata, corners, run_name, baseline=None):
     return grids, capacitance
 
 
+def record_arrays(grids, capacitance):
+    """The grid and pin capacitance arrays of a file, from its libraries' records."""
+    arrays = {}
+    for number, (_, index_1, index_2) in enumerate(grids):
+        arrays[f"grid{number}_index_1"] = np.array(index_1, dtype=np.float64)
+        arrays[f"grid{number}_index_2"] = np.array(index_2, dtype=np.float64)
+    for number, (_, values) in enumerate(capacitance):
+        arrays[f"capacitance{number}"] = np.array(values, dtype=np.float64).reshape(-1, 2)
+    return arrays
+
+
 def pack(set_name, metadata, surfaces, pins, owner, inputs, indices, grids, capacitance, wide):
     """The arrays of one file; wide names the pin designs and surfaces kept in float64."""
     arcs = [dict(arc, sdf_cond=sdf_condition(arc["when"]) if arc["when"] else None) for arc in metadata["arcs"]]
@@ -101,11 +112,7 @@ def pack(set_name, metadata, surfaces, pins, owner, inputs, indices, grids, capa
         arrays[f"surface{number}_kernel"] = np.array([surface.amplitude, *surface.length_scales, surface.noise])
         arrays[f"surface{number}_scale"] = np.array([surface.offset, surface.spread])
         arrays[f"surface{number}_box"] = np.array([getattr(surface.domain, key) for key in BOX_FIELDS], dtype=np.float64)
-    for number, (_, index_1, index_2) in enumerate(grids):
-        arrays[f"grid{number}_index_1"] = np.array(index_1, dtype=np.float64)
-        arrays[f"grid{number}_index_2"] = np.array(index_2, dtype=np.float64)
-    for number, (_, values) in enumerate(capacitance):
-        arrays[f"capacitance{number}"] = np.array(values, dtype=np.float64).reshape(-1, 2)
+    arrays.update(record_arrays(grids, capacitance))
     return arrays
 
 
@@ -225,11 +232,7 @@ def complete_baseline(cell, process, set_name, corners, records, root=None):
     meta["grids"] = [entry for entry, _, _ in grids]
     meta["capacitance"] = [entry for entry, _ in capacitance]
     arrays["meta"] = np.array(json.dumps(meta, sort_keys=True))
-    for number, (_, index_1, index_2) in enumerate(grids):
-        arrays[f"grid{number}_index_1"] = np.array(index_1, dtype=np.float64)
-        arrays[f"grid{number}_index_2"] = np.array(index_2, dtype=np.float64)
-    for number, (_, values) in enumerate(capacitance):
-        arrays[f"capacitance{number}"] = np.array(values, dtype=np.float64).reshape(-1, 2)
+    arrays.update(record_arrays(grids, capacitance))
     temporary = path.with_name(f".{path.stem}.{os.getpid()}.npz")
     np.savez_compressed(temporary, **arrays)
     try:
