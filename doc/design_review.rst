@@ -11,8 +11,8 @@ DR-34 was found while they were run in CI. DR-35 to DR-38 were found while the c
 was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 while the
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
-the baseline store and those families asked for, and DR-53 was found while the XOR2 family was
-completed. They changed the plan, so they are held to the
+the baseline store and those families asked for, DR-53 was found while the XOR2 family was
+completed, and DR-54 while the majority family was. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -1109,6 +1109,20 @@ Found on 2026-12-22, when the XOR2 family's last runs (XOR2x2 on TT and FF, eigh
        kept bit for bit and its tt libraries equal with no capacitance run or grid refinement; a
        record of another run, another file or a garbled grid stops the stage in each case);
        ``doc/results/full/baseline_xor2_completed.md``.
+   * - DR-54
+     - The inversion map of the whole set with the majority family (7979a52, 2026-12-22) wrote
+       MAJx2 R C->Y rise and fall as "no inversion from 0.30 to 0.90 V (hotter is slower)", while
+       its 4-D root lies at 0.539 V. Its -40 C line runs had failed in ngspice at 0.30 to 0.55 V
+       and 0.70 V, so g was read only from 0.60 V up, where hotter is slower.
+     - high
+     - ``inversion.line_brackets``: a line with no sign change claims no inversion only when
+       every supply of the line grid has both delays; otherwise the edge is a miss that names
+       the supplies without them, and stands in ``signoff/pending``. A sign change across a
+       failed supply is still bracketed by its neighbours. Both MAJx2 R C->Y edges are now
+       misses; no edge of the other families changed.
+     - ``tests/test_inversion.py`` (the MAJx2 R C->Y line as read; a whole line of one sign; one
+       failed supply of a whole line; a sign change across a failed supply; three and four
+       supplies).
 
 Review of the plan for the repairs of the cold corner and for the watch
 -----------------------------------------------------------------------

@@ -299,3 +299,38 @@ def test_config_function_disagrees(isolated, monkeypatch):
     message = str(error.value)
     assert f"{BUFFER} output Y" in message
     assert "first difference at A=0" in message
+
+
+@pytest.mark.parametrize("cell", ["FAx1_ASAP7_75t_R", "FAx1_ASAP7_75t_L", "FAx1_ASAP7_75t_SL"])
+def test_fax1_arcs_from_the_truth_table(isolated, cell):
+    """FAx1's CON inverts the majority of A, B and CI, and SN inverts their sum. Each input to CON is
+    negative unate without when over the two states where the other inputs differ; each input to SN
+    gives one arc a sense, positive where the other two differ and negative where they agree, each
+    over exactly its two states, with its when and sdf_cond."""
+    from cornerwatch.arcs import sdf_condition
+    inputs, outputs, table, functions, found = arcs.cell_arcs(cell)
+    assert sorted(inputs) == ["A", "B", "CI"] and sorted(outputs) == ["CON", "SN"]
+    for vector, levels in table.items():
+        named = dict(zip(inputs, vector))
+        total = named["A"] + named["B"] + named["CI"]
+        assert dict(zip(outputs, levels)) == {"CON": int(total < 2), "SN": int(total % 2 == 0)}, vector
+    others = {"A": ("B", "CI"), "B": ("A", "CI"), "CI": ("A", "B")}
+    expected = []
+    for pin, (first, second) in others.items():
+        differ = ((("" if v else "!") + first, ("!" if v else "") + second) for v in (1, 0))
+        agree = ((("" if v else "!") + first, ("" if v else "!") + second) for v in (1, 0))
+        expected.append(("CON", pin, NEGATIVE, None, [((first, 0), (second, 1)), ((first, 1), (second, 0))]))
+        expected.append(("SN", pin, POSITIVE, " + ".join(f"({a} * {b})" for a, b in differ),
+                         [((first, 0), (second, 1)), ((first, 1), (second, 0))]))
+        expected.append(("SN", pin, NEGATIVE, " + ".join(f"({a} * {b})" for a, b in agree),
+                         [((first, 0), (second, 0)), ((first, 1), (second, 1))]))
+    got = [(arc.output, arc.related_pin, arc.sense, arc.when, sorted(tuple(sorted(s)) for s in arc.side_states))
+           for arc in found]
+    print(f"arcs: {cell} has {len(found)} arcs: " + "; ".join(f"{o} {p} {s} when {w}" for o, p, s, w, _ in got))
+    assert sorted(got, key=str) == sorted(expected, key=str)
+    conditions = {(arc.output, arc.related_pin, arc.sense): sdf_condition(arc.when) for arc in found if arc.when}
+    print(f"arcs: {cell} sdf_cond {conditions}")
+    assert conditions[("SN", "A", POSITIVE)] == "(B & ~CI) | (~B & CI)"
+    assert conditions[("SN", "A", NEGATIVE)] == "(B & CI) | (~B & ~CI)"
+    assert conditions[("SN", "CI", POSITIVE)] == "(A & ~B) | (~A & B)"
+    assert len(conditions) == 6

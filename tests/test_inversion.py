@@ -14,7 +14,7 @@ from cornerwatch.errors import CornerwatchError
 from cornerwatch.inversion import (
     AGREE_MV, CHECK_RELTOL, CHECK_STEP_PS, COLD, HOT, LINE_SLEW, RELTOL, STEP_CHECK_MV, STEP_PS, V_HIGH, V_LOW,
     NUDGES, ArcEdge, Bisection, Root, Runner, arc_edges, build_map, refine_lines, check_pending, flavour_largest, judge, line_spline,
-    linear_derate, roots_of, sign_changes, sign_table, supply_grid, surface_roots,
+    line_brackets, linear_derate, roots_of, sign_changes, sign_table, supply_grid, surface_roots,
 )
 
 GRID = np.array(supply_grid())
@@ -62,6 +62,50 @@ def test_two_sign_changes():
 def test_sample_exactly_at_zero():
     print("inversion: a sample exactly at zero is its own root")
     assert sign_changes([0.4, 0.45, 0.5], [-1.0, 0.0, 1.0]) == [(0.45, 0.45)]
+
+
+# Reading a line with failed supplies
+
+def majx2_c_line(volts):
+    """g of MAJx2 R C->Y rise as the map read it (ps), with the supplies below 0.60 V failed."""
+    measured = {0.60: 4.6, 0.65: 6.0, 0.75: 6.5, 0.80: 6.4, 0.85: 6.2, 0.90: 6.0}
+    return [v for v in volts if v in measured], [measured[v] for v in volts if v in measured]
+
+
+def test_no_inversion_needs_every_supply():
+    print("inversion: a line of one sign whose supplies below 0.60 V failed shows no inversion, it is a miss")
+    volts, g = majx2_c_line([round(v, 2) for v in GRID])
+    brackets, error = line_brackets(volts, g, list(GRID))
+    assert brackets == []
+    assert error.startswith("no sign change on the 6 supplies with both delays, but 0.30, 0.35, ")
+    assert "0.55, 0.70 V have not" in error
+
+
+def test_no_inversion_on_a_whole_line():
+    print("inversion: a line of one sign on all 13 supplies has no inversion and no miss")
+    assert line_brackets(list(GRID), list(1.0 + GRID), list(GRID)) == ([], None)
+
+
+def test_one_failed_supply_of_a_whole_line_is_a_miss():
+    print("inversion: a line of one sign with only 0.70 V failed is a miss naming 0.70 V")
+    volts = [v for v in GRID if abs(v - 0.70) > 1e-9]
+    brackets, error = line_brackets(volts, [1.0] * len(volts), list(GRID))
+    assert brackets == [] and error.endswith("but 0.70 V have not, so no inversion is not shown")
+
+
+def test_sign_change_across_a_failed_supply():
+    print("inversion: a sign change across a failed 0.55 V is bracketed by its neighbours")
+    volts = [v for v in GRID if abs(v - 0.55) > 1e-9]
+    g = [v - 0.54 for v in volts]
+    assert line_brackets(volts, g, list(GRID)) == ([(pytest.approx(0.50), pytest.approx(0.60))], None)
+
+
+@pytest.mark.parametrize("count, error", [(3, "only 3 supplies have both delays"), (4, None)])
+def test_line_needs_four_supplies_either_side(count, error):
+    print(f"inversion: a line of {count} supplies with a sign change gives {error or 'its bracket'}")
+    volts = list(GRID[-count:])
+    got = line_brackets(volts, [-1.0] + [1.0] * (count - 1), volts)
+    assert got[1] == error and (got[0] == [] if error else len(got[0]) == 1)
 
 
 def test_line_spline_off_grid_and_in_the_last_interval():

@@ -661,3 +661,37 @@ CL Y 0 0.75f
     assert not agrees(result["fall_slew"], (values["last_lower"] - values["first_upper"]) * 1e12)
     assert not agrees(2 * result["fall_delay"], delay)
     assert result["fall_dip"] == pytest.approx(dip, abs=0.5) and result["rise_dip"] == 0.0
+
+
+# FAx1 R: A rising with B high and CI low finds no operating point at -40 C near 0.40 to 0.45 V
+
+FULL_ADDER = "FAx1_ASAP7_75t_R"
+
+
+def full_adder_session(vdd):
+    window = plan_window(vdd, 20.0, 1.0, 80.0, 80.0)
+    return Session(FULL_ADDER, "tt", -40.0, "A", (("B", 1), ("CI", 0)), (("CON", 1, 0), ("SN", 0, 1)), (window,))
+
+
+def test_fax1_point_seeded_from_a_warmer_one(tmp_path):
+    print("spice: FAx1 R A at 0.42 V and -40 C with B high and CI low finds no operating point; seeded from 25 C it runs")
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    # A point enters the seeded list only when its own operating point failed
+    result = simulator.run([full_adder_session(0.42)])[0][0]
+    print(f"spice: seeded result {result}")
+    assert "failed" not in result
+    # CON falls and SN rises as A rises; the sum output is the slower of the two here
+    assert 50.0 < result["CON"]["fall_delay"] < result["SN"]["rise_delay"] < 400.0
+    assert [(window.vdd, warm, converged) for _, window, warm, converged in simulator.seeded] == [(0.42, 25.0, True)]
+    assert simulator.failures == []
+
+
+def test_fax1_point_failing_both_ways_stays_failed(tmp_path):
+    print("spice: FAx1 R A at 0.40 V and -40 C with B high and CI low fails cold and from 25, 75 and 125 C: "
+          "it stays a failed point")
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    result = simulator.run([full_adder_session(0.40)])[0][0]
+    assert result == {"failed": OP_FAILURE}
+    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(None, False)]
+    assert [reason for _, _, reason in simulator.failures] == [OP_FAILURE]
+

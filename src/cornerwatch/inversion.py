@@ -88,6 +88,23 @@ def sign_changes(volts, g):
     return brackets
 
 
+def line_brackets(volts, g, grid):
+    """Brackets of g's sign changes on the line's supplies, or the reason that the line can't be read.
+
+    A line needs four supplies with both delays. Where it has no sign change, "no inversion" is
+    claimed only when every supply of the grid has both delays: MAJx2 R C->Y had both only from
+    0.60 V up, because its -40 C runs failed below, and its 4-D root lies at 0.539 V.
+    """
+    if len(volts) < 4:
+        return [], f"only {len(volts)} supplies have both delays"
+    brackets = sign_changes(volts, g)
+    missing = [v for v in grid if not any(abs(v - w) < 1e-9 for w in volts)]
+    if not brackets and missing:
+        return [], (f"no sign change on the {len(volts)} supplies with both delays, but "
+                    f"{', '.join(f'{v:.2f}' for v in missing)} V have not, so no inversion is not shown")
+    return brackets, None
+
+
 def roots_of(function, low, high, step=0.001):
     """Every sign change of function over [low, high], each refined by brentq; the function
     takes an array of supplies as well as one."""
@@ -410,11 +427,7 @@ def build_map(cells, process="tt", workers=None, build=kit.BUILD):
 
     # Brackets of each sign change of g
     for item in items:
-        volts, g = item.g_samples()
-        if len(volts) < 4:
-            item.error = f"only {len(volts)} supplies have both delays"
-            continue
-        item.brackets = sign_changes(volts, g)
+        item.brackets, item.error = line_brackets(*item.g_samples(), grid)
         item.roots = [Root(a, b, first=(a, b)) for a, b in item.brackets]
 
     refine_lines(items, runner)

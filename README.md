@@ -961,6 +961,68 @@ The eight files take 480,742 bytes, none widened, within 5.73e-4 ps of the run's
 (`doc/results/full/baseline_majority_tt.md`). No library holds these cells until SS and FF are
 characterised, so they stand in `signoff/pending` with their TT runs named.
 
+### The whole set: the majority family on SS and FF, and FAx1 R on TT
+
+The full job characterised the same eight majority cells on 7nm_SS and 7nm_FF at 7979a52
+(2026-12-22, runs "full majority family, eight cells, on ss at 7979a52" and "... on ff at
+7979a52"), side by side on the 8 cores, SS with 4 workers on 4 cores and FF with 3 on 3:
+
+| model file | wall time | runs simulated | from the cache | core-hours | failed after a rerun | started warm |
+|---|---|---|---|---|---|---|
+| 7nm_SS | 5208 s | 23681 | 627 | 5.55 | 59 | 33 |
+| 7nm_FF | 6183 s | 23865 | 576 | 5.02 | 0 | 3 |
+
+The cached runs came from a first attempt of each run that was stopped after about a minute.
+Every failed SS run is a -40 C run of MAJx2 R or MAJx3 R, pin B or C, at 0.50 to 0.90 V, that
+failed cold and started warm. Every arc of the 16 cell and model-file pairs met the playback
+bound. The worst was 0.216 bound units on SS (MAJx3 R B->Y) and 0.288 on FF (MAJx3 L B->Y).
+The median of points a pin is 428 on SS and 432 on FF
+(`doc/results/full/baseline_majority_ss.md`, `baseline_majority_ff.md`). `make baseline` then
+gave the 24 majority files of the three model files their libraries' grids and pin capacitance
+(DR-53, `doc/results/full/baseline_majority_completed.md`).
+
+The fifteen libraries written from the baseline files hold 54 cells. `signoff run
+signoff/cornerwatch_full.toml` on them ended SIGNOFF PASS in 550 s on 2 cores beside a
+characterisation run (liberty 830 of 830, logic 270 of 270, arcs 5715 of 5715, reference 3 of 3).
+Kit median error (`doc/results/full/kit_error_summary.md`):
+
+| flavour | tt_0p70v_25c | ss_0p63v_100c | ff_0p77v_0c |
+|---|---|---|---|
+| R | 2.64 % | 3.68 % | 1.92 % |
+| L | 1.98 % | 2.85 % | 1.49 % |
+| SL | 1.87 % | 2.56 % | 1.49 % |
+| all | 2.18 % | 3.09 % | 1.63 % |
+
+With the whole majority family in every library, ABC maps the adder in each flavour to 5 INVx1,
+3 MAJIxp5, 2 MAJx2, 5 NAND2xp5 and 11 XOR2xp5: 26 cells and 2.5223 um2. R took 28 cells and
+2.4640 um2 before, so ABC's choice is smaller in count and larger in area. Every mapped netlist
+was proved equal to the RTL (`doc/results/full/mapping.md`). The chain's paths are as before
+(`doc/results/full/paths.md`), because its cells were not characterised again.
+
+The inversion map on TT (`doc/results/full/inversion.md`) puts 46 of the family's 54 edges in
+the map. Bisection roots span 0.5256 to 0.5695 V in R, 0.4711 to 0.5195 V in L and 0.4195 to
+0.4680 V in SL. MAJx2 R B and C and MAJx3 R B and C (8 edges) are misses. Their -40 C line runs
+fail in ngspice at six to eight of the thirteen supplies, at the map's reltol of 1e-4, and each
+stands in `signoff/pending`. The map first wrote MAJx2 R C->Y as "no inversion" from its lines
+above 0.60 V; DR-54 makes that a miss.
+
+FAx1 R was characterised on 7nm_TT at 7979a52 (run "full on tt at 7979a52", 2026-12-22): 8122 s
+on 6 cores, 12.65 core-hours, 8954 runs simulated and 1008 from the cache of a stopped first
+attempt. 408 runs failed both ways, all at -40 to 0 C and 0.40 to 0.90 V, and 188 started warm
+and converged. Every arc met the playback bound, worst 0.236 bound units on A->CON:
+
+| arc | points | worst (bound units) | arc | points | worst (bound units) |
+|---|---|---|---|---|---|
+| A->CON | 528 | 0.236 | B->SN:pos | 480 | 0.119 |
+| A->SN:pos | 528 | 0.202 | B->SN:neg | 480 | 0.180 |
+| A->SN:neg | 528 | 0.089 | CI->CON | 528 | 0.165 |
+| B->CON | 480 | 0.206 | CI->SN:pos | 528 | 0.093 |
+| CI->SN:neg | 528 | 0.121 | | | |
+
+Its baseline file is committed (`doc/results/full/baseline_fax1_r_tt.md`, 191,835 bytes). No
+library holds it yet, because the liberty stage writes a cell only with surfaces on every model
+file.
+
 ### The whole set from baselines
 
 `make baseline JOB=config/full.toml` after that run wrote 81 files (27 cells on three model

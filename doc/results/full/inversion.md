@@ -1,6 +1,6 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from the whole set from its baseline files at 02b49b7, 2026-12-22. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -48,6 +48,18 @@ Made by `cornerwatch inversion` from the whole set from its baseline files at 02
 | R | majority | MAJIxp5_ASAP7_75t_R | C->Y | fall | 2.88 | 0.5364 | 0.5369 | 0.5 | 0.0484 | 2.59 | 0.04 | 0.537 | 0.600 | 0.522 | in the map |
 | R | majority | MAJIxp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5700 | 0.5695 | 0.5 | 0.0755 | 0.02 | 0.03 | 0.570 | 0.638 | 0.552 | in the map |
 | R | majority | MAJIxp5_ASAP7_75t_R | A->Y | fall | 2.88 | 0.5365 | 0.5367 | 0.2 | 0.0490 | 0.07 | 0.04 | 0.537 | 0.618 | 0.521 | in the map |
+| R | majority | MAJx2_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5451 | 0.5445 | 0.6 | 0.1237 | 0.00 | 0.02 | 0.548 | 0.579 | 0.531 | in the map |
+| R | majority | MAJx2_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5324 | 0.5320 | 0.4 | 0.1356 | 0.18 | 0.02 | 0.535 | 0.578 | 0.516 | in the map |
+| R | majority | MAJx2_ASAP7_75t_R | B->Y | rise | 11.52 | 0.5366 | - | - | 0.1460 | 39.87 | - | 0.535 | 0.559 | 0.529 | line refinement runs near 0.5366 V all failed in ngspice; bisection trials in [0.4000, 0.6000] V all failed; no line or bisection root; step check not run |
+| R | majority | MAJx2_ASAP7_75t_R | B->Y | fall | 11.52 | 0.5313 | - | - | 0.1433 | 5.60 | - | 0.532 | 0.563 | 0.514 | line root not known to 5 mV after 8 refinements (last 5.6 mV); bisection trials in [0.4000, 0.6000] V all failed; no line or bisection root; step check not run |
+| R | majority | MAJx2_ASAP7_75t_R | C->Y | rise | 11.52 | - | - | - | - | - | - | 0.539 | 0.581 | 0.530 | no line: no sign change on the 6 supplies with both delays, but 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.70 V have not, so no inversion is not shown |
+| R | majority | MAJx2_ASAP7_75t_R | C->Y | fall | 11.52 | - | - | - | - | - | - | 0.530 | 0.563 | 0.514 | no line: no sign change on the 6 supplies with both delays, but 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.70 V have not, so no inversion is not shown |
+| R | majority | MAJx3_ASAP7_75t_R | A->Y | rise | 11.52 | 0.5518 | 0.5523 | 0.6 | 0.0994 | 0.00 | 0.02 | 0.552 | 0.592 | 0.534 | in the map |
+| R | majority | MAJx3_ASAP7_75t_R | A->Y | fall | 11.52 | 0.5405 | 0.5398 | 0.6 | 0.1196 | 0.54 | 0.02 | 0.542 | 0.580 | 0.520 | in the map |
+| R | majority | MAJx3_ASAP7_75t_R | B->Y | rise | 11.52 | 0.5400 | - | - | 0.1144 | 8.75 | - | 0.541 | 0.575 | 0.532 | line root not known to 5 mV after 8 refinements (last 8.7 mV); bisection trials in [0.5380, 0.5500] V all failed; no line or bisection root; step check not run |
+| R | majority | MAJx3_ASAP7_75t_R | B->Y | fall | 11.52 | 0.5372 | - | - | 0.1349 | 11.40 | - | 0.539 | 0.569 | 0.518 | line root not known to 5 mV after 8 refinements (last 11.4 mV); bisection trials in [0.5380, 0.5500] V all failed; no line or bisection root; step check not run |
+| R | majority | MAJx3_ASAP7_75t_R | C->Y | rise | 11.52 | 0.5443 | - | - | 0.0894 | 17.66 | - | 0.547 | 0.597 | 0.531 | line root not known to 5 mV after 8 refinements (last 17.7 mV); bisection did not close within 16 trials: [0.5442, 0.5479] V; no line or bisection root; step check not run |
+| R | majority | MAJx3_ASAP7_75t_R | C->Y | fall | 11.52 | 0.5269 | - | - | 0.1565 | - | - | 0.537 | 0.570 | 0.516 | line refinement runs near 0.5269 V all failed in ngspice; bisection trials in [0.5317, 0.5385] V all failed; no line or bisection root; step check not run |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | rise | 5.76 | 0.5479 | 0.5477 | 0.2 | 0.0784 | 0.00 | 0.04 | 0.548 | 0.746 | 0.532 | in the map |
 | R | mapping | INVx1_ASAP7_75t_R | A->Y | fall | 5.76 | 0.5318 | 0.5320 | 0.3 | 0.0429 | 0.11 | 0.05 | 0.534 | 0.717 | 0.514 | in the map |
 | R | mapping | NAND2xp5_ASAP7_75t_R | A->Y | rise | 2.88 | 0.5517 | 0.5523 | 0.7 | 0.0607 | 0.01 | 0.05 | 0.552 | 0.677 | 0.532 | in the map |
@@ -116,6 +128,24 @@ Made by `cornerwatch inversion` from the whole set from its baseline files at 02
 | L | buffer | BUFx6f_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4870 | 0.4867 | 0.3 | 0.0502 | 0.08 | 0.09 | 0.485 | 0.539 | 0.458 | in the map |
 | L | buffer | BUFx8_ASAP7_75t_L | A->Y | rise | 46.08 | 0.4892 | 0.4898 | 0.7 | 0.0963 | 0.03 | 0.03 | 0.489 | 0.548 | 0.472 | in the map |
 | L | buffer | BUFx8_ASAP7_75t_L | A->Y | fall | 46.08 | 0.4744 | 0.4742 | 0.2 | 0.1021 | 0.07 | 0.04 | 0.474 | 0.514 | 0.453 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5127 | 0.5133 | 0.6 | 0.0702 | 0.00 | 0.04 | 0.513 | 0.557 | 0.492 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4704 | 0.4711 | 0.7 | 0.0439 | 0.10 | 0.05 | 0.471 | 0.521 | 0.462 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | C->Y | rise | 2.88 | 0.5131 | 0.5133 | 0.2 | 0.0679 | 0.10 | 0.02 | 0.513 | 0.582 | 0.495 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | C->Y | fall | 2.88 | 0.4960 | 0.4961 | 0.1 | 0.0289 | 0.02 | 0.02 | 0.495 | 0.655 | 0.463 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | A->Y | rise | 2.88 | 0.5193 | 0.5195 | 0.3 | 0.0599 | 0.02 | 0.05 | 0.523 | 0.610 | 0.497 | in the map |
+| L | majority | MAJIxp5_ASAP7_75t_L | A->Y | fall | 2.88 | 0.4835 | 0.4836 | 0.1 | 0.0342 | 0.12 | 0.04 | 0.485 | 0.581 | 0.463 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4904 | 0.4898 | 0.6 | 0.0985 | 0.02 | 0.03 | 0.491 | 0.538 | 0.473 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | A->Y | fall | 11.52 | 0.4815 | 0.4820 | 0.5 | 0.0973 | 0.06 | 0.03 | 0.481 | 0.531 | 0.456 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | B->Y | rise | 11.52 | 0.4795 | 0.4789 | 0.5 | 0.1189 | 0.12 | 0.03 | 0.478 | 0.515 | 0.470 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | B->Y | fall | 11.52 | 0.4780 | 0.4773 | 0.7 | 0.1127 | 0.07 | 0.02 | 0.478 | 0.519 | 0.454 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | C->Y | rise | 11.52 | 0.4882 | 0.4883 | 0.0 | 0.0958 | 0.01 | 0.00 | 0.488 | 0.554 | 0.472 | in the map |
+| L | majority | MAJx2_ASAP7_75t_L | C->Y | fall | 11.52 | 0.4788 | 0.4789 | 0.1 | 0.1034 | 0.36 | 0.02 | 0.479 | 0.522 | 0.454 | in the map |
+| L | majority | MAJx3_ASAP7_75t_L | A->Y | rise | 11.52 | 0.4990 | 0.4992 | 0.2 | 0.0770 | 0.00 | 0.04 | 0.499 | 0.547 | 0.474 | in the map |
+| L | majority | MAJx3_ASAP7_75t_L | A->Y | fall | 11.52 | 0.4919 | 0.4914 | 0.5 | 0.0941 | 0.01 | 0.03 | 0.491 | 0.528 | 0.458 | in the map |
+| L | majority | MAJx3_ASAP7_75t_L | B->Y | rise | 11.52 | 0.4856 | 0.4852 | 0.5 | 0.0939 | 0.30 | 0.03 | 0.487 | 0.526 | 0.472 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | majority | MAJx3_ASAP7_75t_L | B->Y | fall | 11.52 | 0.4859 | 0.4852 | 0.7 | 0.1092 | 0.05 | 0.02 | 0.487 | 0.519 | 0.458 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | majority | MAJx3_ASAP7_75t_L | C->Y | rise | 11.52 | 0.4989 | 0.4992 | 0.3 | 0.0718 | 0.00 | 0.01 | 0.496 | 0.565 | 0.476 | in the map |
+| L | majority | MAJx3_ASAP7_75t_L | C->Y | fall | 11.52 | 0.4875 | 0.4867 | 0.8 | 0.1034 | 0.80 | 0.01 | 0.485 | 0.523 | 0.459 | in the map |
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | rise | 5.76 | 0.4964 | 0.4961 | 0.3 | 0.0612 | 0.02 | 0.05 | 0.498 | 0.680 | 0.473 | in the map |
 | L | mapping | INVx1_ASAP7_75t_L | A->Y | fall | 5.76 | 0.4779 | 0.4773 | 0.6 | 0.0307 | 0.14 | 0.06 | 0.484 | 0.664 | 0.451 | in the map |
 | L | mapping | NAND2xp5_ASAP7_75t_L | A->Y | rise | 2.88 | 0.5036 | 0.5039 | 0.3 | 0.0452 | 0.00 | 0.06 | 0.504 | 0.646 | 0.474 | in the map |
@@ -184,6 +214,24 @@ Made by `cornerwatch inversion` from the whole set from its baseline files at 02
 | SL | buffer | BUFx6f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4330 | 0.4336 | 0.6 | 0.0407 | 0.07 | 0.11 | 0.433 | 0.480 | none | in the map |
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | rise | 46.08 | 0.4304 | 0.4305 | 0.1 | 0.0824 | 0.03 | 0.04 | 0.431 | 0.483 | 0.408 | in the map |
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | fall | 46.08 | 0.4180 | 0.4180 | 0.0 | 0.0834 | 0.07 | 0.05 | 0.419 | 0.459 | none | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4558 | 0.4555 | 0.3 | 0.0599 | 0.02 | 0.05 | 0.457 | 0.504 | 0.431 | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4190 | 0.4195 | 0.6 | 0.0345 | 0.09 | 0.05 | 0.422 | 0.479 | none | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | C->Y | rise | 2.88 | 0.4678 | 0.4680 | 0.1 | 0.0473 | 0.68 | 0.02 | 0.465 | 0.551 | 0.437 | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | C->Y | fall | 2.88 | 0.4574 | 0.4570 | 0.4 | 0.0211 | 0.03 | 0.01 | 0.458 | 0.598 | 0.404 | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | A->Y | rise | 2.88 | 0.4632 | 0.4633 | 0.0 | 0.0508 | 0.02 | 0.05 | 0.465 | 0.538 | 0.436 | in the map |
+| SL | majority | MAJIxp5_ASAP7_75t_SL | A->Y | fall | 2.88 | 0.4320 | 0.4320 | 0.0 | 0.0273 | 0.12 | 0.08 | 0.433 | 0.520 | none | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4292 | 0.4289 | 0.3 | 0.0870 | 0.03 | 0.04 | 0.430 | 0.478 | 0.409 | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4272 | 0.4273 | 0.1 | 0.0805 | 0.02 | 0.04 | 0.427 | 0.474 | none | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | B->Y | rise | 11.52 | 0.4200 | 0.4195 | 0.5 | 0.0993 | 0.05 | 0.03 | 0.421 | 0.456 | 0.406 | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | B->Y | fall | 11.52 | 0.4212 | 0.4211 | 0.1 | 0.0945 | 0.06 | 0.03 | 0.424 | 0.463 | none | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | C->Y | rise | 11.52 | 0.4307 | 0.4305 | 0.2 | 0.0819 | 0.07 | 0.01 | 0.430 | 0.499 | 0.409 | in the map |
+| SL | majority | MAJx2_ASAP7_75t_SL | C->Y | fall | 11.52 | 0.4288 | 0.4289 | 0.1 | 0.0783 | 0.52 | 0.02 | 0.430 | 0.478 | none | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | A->Y | rise | 11.52 | 0.4395 | 0.4398 | 0.4 | 0.0675 | 0.06 | 0.04 | 0.440 | 0.482 | 0.409 | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | A->Y | fall | 11.52 | 0.4369 | 0.4367 | 0.2 | 0.0776 | 0.02 | 0.04 | 0.440 | 0.473 | none | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | B->Y | rise | 11.52 | 0.4288 | 0.4289 | 0.1 | 0.0770 | 0.05 | 0.03 | 0.430 | 0.464 | 0.410 | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | B->Y | fall | 11.52 | 0.4306 | 0.4305 | 0.1 | 0.0901 | 0.04 | 0.03 | 0.432 | 0.464 | none | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | C->Y | rise | 11.52 | 0.4439 | 0.4445 | 0.7 | 0.0609 | 0.03 | 0.00 | 0.443 | 0.503 | 0.411 | in the map |
+| SL | majority | MAJx3_ASAP7_75t_SL | C->Y | fall | 11.52 | 0.4387 | 0.4383 | 0.4 | 0.0787 | 0.90 | 0.02 | 0.437 | 0.479 | none | in the map |
 | SL | mapping | INVx1_ASAP7_75t_SL | A->Y | rise | 5.76 | 0.4406 | 0.4398 | 0.7 | 0.0500 | 0.04 | 0.06 | 0.441 | 0.579 | 0.411 | in the map |
 | SL | mapping | INVx1_ASAP7_75t_SL | A->Y | fall | 5.76 | 0.4267 | 0.4273 | 0.7 | 0.0243 | 0.14 | 0.08 | 0.427 | 0.569 | none | in the map |
 | SL | mapping | NAND2xp5_ASAP7_75t_SL | A->Y | rise | 2.88 | 0.4521 | 0.4523 | 0.3 | 0.0362 | 0.01 | 0.08 | 0.454 | 0.571 | 0.415 | in the map |
@@ -297,12 +345,24 @@ Made by `cornerwatch inversion` from the whole set from its baseline files at 02
 | XOR2x2 | A->Y:pos | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | XOR2x2 | A->Y:neg | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | XOR2x2 | A->Y:neg | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
-| MAJIxp5 | B->Y | rise | R - | R + | R + | R + |
-| MAJIxp5 | B->Y | fall | R - | R + | R + | R + |
-| MAJIxp5 | C->Y | rise | R - | R + | R + | R + |
-| MAJIxp5 | C->Y | fall | R - | R + | R + | R + |
-| MAJIxp5 | A->Y | rise | R - | R + | R + | R + |
-| MAJIxp5 | A->Y | fall | R - | R + | R + | R + |
+| MAJIxp5 | B->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJIxp5 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJIxp5 | C->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJIxp5 | C->Y | fall | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJIxp5 | A->Y | rise | R - L - SL - | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJIxp5 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx2 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx2 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx2 | B->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx2 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx2 | C->Y | rise | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| MAJx2 | C->Y | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| MAJx3 | A->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx3 | A->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx3 | B->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx3 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx3 | C->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| MAJx3 | C->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 
 ## Linear derate from tt_0p70v_25c
 
@@ -520,3 +580,51 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | MAJIxp5_ASAP7_75t_R | C->Y | fall | 82.78 | 42.76 | -48.3 % | 69.78 | 46.73 | -33.0 % |
 | MAJIxp5_ASAP7_75t_R | A->Y | rise | 116.50 | 53.36 | -54.2 % | 83.18 | 60.01 | -27.9 % |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall | 80.38 | 40.91 | -49.1 % | 67.55 | 44.49 | -34.1 % |
+| MAJx2_ASAP7_75t_R | A->Y | rise | 151.17 | 70.13 | -53.6 % | 116.00 | 80.80 | -30.3 % |
+| MAJx2_ASAP7_75t_R | A->Y | fall | 154.15 | 73.21 | -52.5 % | 123.70 | 83.09 | -32.8 % |
+| MAJx2_ASAP7_75t_R | B->Y | rise | nan | 73.24 | +nan % | 122.92 | 84.82 | -31.0 % |
+| MAJx2_ASAP7_75t_R | B->Y | fall | nan | 77.04 | +nan % | 129.58 | 88.13 | -32.0 % |
+| MAJx2_ASAP7_75t_R | C->Y | rise | nan | 72.18 | +nan % | 119.42 | 82.77 | -30.7 % |
+| MAJx2_ASAP7_75t_R | C->Y | fall | nan | 75.16 | +nan % | 126.04 | 85.94 | -31.8 % |
+| MAJx3_ASAP7_75t_R | A->Y | rise | 140.76 | 66.71 | -52.6 % | 108.58 | 75.22 | -30.7 % |
+| MAJx3_ASAP7_75t_R | A->Y | fall | 157.89 | 73.84 | -53.2 % | 123.58 | 83.88 | -32.1 % |
+| MAJx3_ASAP7_75t_R | B->Y | rise | 146.01 | 69.63 | -52.3 % | 115.41 | 78.90 | -31.6 % |
+| MAJx3_ASAP7_75t_R | B->Y | fall | 165.84 | 77.62 | -53.2 % | 129.73 | 88.85 | -31.5 % |
+| MAJx3_ASAP7_75t_R | C->Y | rise | 141.56 | 68.43 | -51.7 % | 111.75 | 77.15 | -31.0 % |
+| MAJx3_ASAP7_75t_R | C->Y | fall | 159.65 | 75.60 | -52.6 % | 126.12 | 86.60 | -31.3 % |
+| MAJIxp5_ASAP7_75t_L | B->Y | rise | 67.70 | 41.63 | -38.5 % | 59.85 | 47.72 | -20.3 % |
+| MAJIxp5_ASAP7_75t_L | B->Y | fall | 45.89 | 31.81 | -30.7 % | 44.79 | 35.12 | -21.6 % |
+| MAJIxp5_ASAP7_75t_L | C->Y | rise | 64.80 | 39.85 | -38.5 % | 57.20 | 46.16 | -19.3 % |
+| MAJIxp5_ASAP7_75t_L | C->Y | fall | 44.63 | 30.76 | -31.1 % | 42.56 | 33.45 | -21.4 % |
+| MAJIxp5_ASAP7_75t_L | A->Y | rise | 63.08 | 39.13 | -38.0 % | 55.26 | 44.58 | -19.3 % |
+| MAJIxp5_ASAP7_75t_L | A->Y | fall | 43.01 | 30.03 | -30.2 % | 41.41 | 32.85 | -20.7 % |
+| MAJx2_ASAP7_75t_L | A->Y | rise | 81.18 | 51.79 | -36.2 % | 75.32 | 59.73 | -20.7 % |
+| MAJx2_ASAP7_75t_L | A->Y | fall | 82.29 | 53.72 | -34.7 % | 78.08 | 60.87 | -22.0 % |
+| MAJx2_ASAP7_75t_L | B->Y | rise | 84.11 | 53.88 | -35.9 % | 79.41 | 62.57 | -21.2 % |
+| MAJx2_ASAP7_75t_L | B->Y | fall | 86.81 | 56.12 | -35.4 % | 82.63 | 64.23 | -22.3 % |
+| MAJx2_ASAP7_75t_L | C->Y | rise | 82.17 | 52.68 | -35.9 % | 76.87 | 60.33 | -21.5 % |
+| MAJx2_ASAP7_75t_L | C->Y | fall | 84.23 | 55.11 | -34.6 % | 80.29 | 62.89 | -21.7 % |
+| MAJx3_ASAP7_75t_L | A->Y | rise | 75.52 | 48.74 | -35.5 % | 69.59 | 55.48 | -20.3 % |
+| MAJx3_ASAP7_75t_L | A->Y | fall | 83.65 | 53.30 | -36.3 % | 77.75 | 60.67 | -22.0 % |
+| MAJx3_ASAP7_75t_L | B->Y | rise | 78.44 | 51.17 | -34.8 % | 73.63 | 58.35 | -20.7 % |
+| MAJx3_ASAP7_75t_L | B->Y | fall | 88.24 | 56.16 | -36.4 % | 82.64 | 64.39 | -22.1 % |
+| MAJx3_ASAP7_75t_L | C->Y | rise | 76.49 | 49.68 | -35.0 % | 70.96 | 56.05 | -21.0 % |
+| MAJx3_ASAP7_75t_L | C->Y | fall | 85.43 | 54.57 | -36.1 % | 80.11 | 62.60 | -21.9 % |
+| MAJIxp5_ASAP7_75t_SL | B->Y | rise | 43.74 | 32.01 | -26.8 % | 43.37 | 36.96 | -14.8 % |
+| MAJIxp5_ASAP7_75t_SL | B->Y | fall | 31.54 | 25.18 | -20.2 % | 32.37 | 27.57 | -14.8 % |
+| MAJIxp5_ASAP7_75t_SL | C->Y | rise | 41.77 | 30.49 | -27.0 % | 40.82 | 35.50 | -13.0 % |
+| MAJIxp5_ASAP7_75t_SL | C->Y | fall | 30.18 | 23.70 | -21.5 % | 30.02 | 25.86 | -13.9 % |
+| MAJIxp5_ASAP7_75t_SL | A->Y | rise | 40.81 | 30.27 | -25.8 % | 40.07 | 34.59 | -13.7 % |
+| MAJIxp5_ASAP7_75t_SL | A->Y | fall | 29.55 | 23.63 | -20.0 % | 29.97 | 25.78 | -14.0 % |
+| MAJx2_ASAP7_75t_SL | A->Y | rise | 53.88 | 40.81 | -24.3 % | 55.41 | 47.53 | -14.2 % |
+| MAJx2_ASAP7_75t_SL | A->Y | fall | 54.90 | 42.17 | -23.2 % | 56.42 | 48.06 | -14.8 % |
+| MAJx2_ASAP7_75t_SL | B->Y | rise | 56.00 | 42.57 | -24.0 % | 58.31 | 49.75 | -14.7 % |
+| MAJx2_ASAP7_75t_SL | B->Y | fall | 57.84 | 44.15 | -23.7 % | 59.96 | 50.76 | -15.3 % |
+| MAJx2_ASAP7_75t_SL | C->Y | rise | 54.40 | 40.82 | -25.0 % | 55.75 | 47.43 | -14.9 % |
+| MAJx2_ASAP7_75t_SL | C->Y | fall | 56.24 | 42.70 | -24.1 % | 57.66 | 49.00 | -15.0 % |
+| MAJx3_ASAP7_75t_SL | A->Y | rise | 50.26 | 38.32 | -23.8 % | 50.92 | 43.72 | -14.1 % |
+| MAJx3_ASAP7_75t_SL | A->Y | fall | 54.81 | 41.36 | -24.5 % | 55.72 | 47.39 | -14.9 % |
+| MAJx3_ASAP7_75t_SL | B->Y | rise | 52.41 | 40.09 | -23.5 % | 53.78 | 46.17 | -14.2 % |
+| MAJx3_ASAP7_75t_SL | B->Y | fall | 57.80 | 43.52 | -24.7 % | 59.29 | 50.31 | -15.1 % |
+| MAJx3_ASAP7_75t_SL | C->Y | rise | 50.79 | 38.28 | -24.6 % | 51.14 | 43.78 | -14.4 % |
+| MAJx3_ASAP7_75t_SL | C->Y | fall | 56.02 | 41.90 | -25.2 % | 56.85 | 48.33 | -15.0 % |

@@ -1,24 +1,24 @@
 # Mapping of the full set
 
-Made by `cornerwatch map` from the libraries of the whole set from its baseline files at 02b49b7, 2026-12-22. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
 
 | library | status | cells | count | area (um2) |
 |---|---|---|---|---|
-| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
-| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
-| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
-| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
-| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
-| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
-| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
-| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
-| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
-| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 4, NAND2xp5_ASAP7_75t_R 9, XOR2xp5_ASAP7_75t_R 10 | 28 | 2.4640 |
-| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 3, NAND2xp5_ASAP7_75t_L 16, XOR2xp5_ASAP7_75t_L 11 | 30 | 2.5078 |
-| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 3, NAND2xp5_ASAP7_75t_SL 16, XOR2xp5_ASAP7_75t_SL 11 | 30 | 2.5078 |
+| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
+| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
+| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
+| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
+| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
+| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
+| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
+| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
+| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
+| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
+| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
+| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
+| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
+| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
+| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
 
 ## Sources
 
@@ -164,3 +164,27 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | MAJIxp5_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on ss at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx2_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJx2_ASAP7_75t_R.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJx2_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx3_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_R | ss | baseline `baselines/full/ss/R/MAJx3_ASAP7_75t_R.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJx3_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJIxp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJIxp5_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/MAJIxp5_ASAP7_75t_L.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJIxp5_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx2_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/MAJx2_ASAP7_75t_L.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJx2_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx3_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_L | ss | baseline `baselines/full/ss/L/MAJx3_ASAP7_75t_L.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJx3_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJIxp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx2_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/MAJx2_ASAP7_75t_SL.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx3_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/MAJx3_ASAP7_75t_SL.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx3_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |

@@ -1,6 +1,6 @@
 # Timed chain of the full set
 
-Made by `cornerwatch paths` from the libraries of the whole set from its baseline files at 02b49b7, 2026-12-22. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, from a 20 ps straight ramp. OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. The error is STA against ngspice in percent of ngspice; the bound is 10 % and the goal 5 %. The SDF column is a second OpenSTA session that reads the SDF written by the first instead of the SPEF.
+Made by `cornerwatch paths` from the libraries of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. BUFx2 R drives a 10-segment RC ladder (1 kohm and 5 fF in all) into AOI22xp5 L A1, then XOR2xp5 SL A, MAJIxp5 R A and BUFx2 SL into 4 fF, from a 20 ps straight ramp. OpenSTA reads the libraries, the netlist and the wire's SPEF with A2 high, B1 and B2 low and MAJIxp5 B low and C high, and XOR2xp5 B low or high (the sense). ngspice runs the kit netlists at every sensitising combination of the AOI22 and MAJI side pins, and STA is compared with the slowest. The error is STA against ngspice in percent of ngspice; the bound is 10 % and the goal 5 %. The SDF column is a second OpenSTA session that reads the SDF written by the first instead of the SPEF.
 
 ## Path delays
 
@@ -10,7 +10,7 @@ Made by `cornerwatch paths` from the libraries of the whole set from its baselin
 | tt_0p70v_25c | low | fall | 102.206 | 98.645 | +3.61 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 4.05 | 102.206 | +0.0000 |
 | tt_0p70v_25c | high | rise | 91.504 | 88.106 | +3.86 % | u2_B1=0 u2_B2=0 u4_B=0 u4_C=1 | 1.28 | 91.504 | -0.0001 |
 | tt_0p70v_25c | high | fall | 95.121 | 91.846 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.99 | 95.121 | +0.0000 |
-| tt_0p45v_m40c | low | rise | 247.327 | 235.070 | +5.21 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.41 | 247.327 | +0.0000 |
+| tt_0p45v_m40c | low | rise | 247.327 | 235.070 | +5.21 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 3.41 | 247.327 | -0.0001 |
 | tt_0p45v_m40c | low | fall | 246.523 | 240.310 | +2.59 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 8.46 | 246.523 | -0.0001 |
 | tt_0p45v_m40c | high | rise | 227.794 | 220.814 | +3.16 % | u2_B1=0 u2_B2=1 u4_B=0 u4_C=1 | 1.59 | 227.794 | +0.0000 |
 | tt_0p45v_m40c | high | fall | 244.700 | 236.271 | +3.57 % | u2_B1=0 u2_B2=1 u4_B=1 u4_C=0 | 9.76 | 244.700 | -0.0001 |

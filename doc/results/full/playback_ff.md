@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -109,6 +109,30 @@ Made by `cornerwatch report` from the surfaces of the whole set from its baselin
 | MAJIxp5_ASAP7_75t_R | B->Y | negative | 576 | 0.22 | rise_transition | sobol 34 (0.867 V, 15.33 C, 300.8 ps, 3.069 fF) | 0.15 | 0.13 | 0.22 | 0.13 | DR-33c 0.10 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.16 | cell_rise | sobol 7 (0.4 V, -36.25 C, 152.3 ps, 8.573 fF) | 0.16 | 0.09 | 0.15 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | A->Y | negative | 624 | 0.20 | fall_transition | sobol 17 (0.647 V, 93.31 C, 145.1 ps, 7.062 fF) | 0.16 | 0.17 | 0.17 | 0.20 | DR-33c 0.08 | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | A->Y | positive | 480 | 0.13 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.10 | 0.10 | 0.10 | 0.13 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | B->Y | positive | 576 | 0.18 | fall_transition | sobol 28 (0.638 V, 36.99 C, 205.2 ps, 1.699 fF) | 0.08 | 0.07 | 0.13 | 0.18 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | C->Y | positive | 432 | 0.11 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.08 | 0.08 | 0.11 | 0.10 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | A->Y | positive | 576 | 0.15 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.06 | 0.06 | 0.09 | 0.15 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | B->Y | positive | 624 | 0.16 | rise_transition | sobol 29 (0.539 V, 85.03 C, 139.6 ps, 3.463 fF) | 0.06 | 0.04 | 0.16 | 0.13 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | C->Y | positive | 384 | 0.14 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.08 | 0.10 | 0.10 | 0.14 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | B->Y | negative | 528 | 0.17 | cell_rise | sobol 46 (0.721 V, -27.6 C, 194.5 ps, 7.469 fF) | 0.17 | 0.06 | 0.15 | 0.15 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | C->Y | negative | 576 | 0.13 | rise_transition | sobol 28 (0.519 V, -12.04 C, 212.5 ps, 2.32 fF) | 0.11 | 0.06 | 0.13 | 0.11 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | A->Y | negative | 480 | 0.14 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 0.36 fF) | 0.13 | 0.12 | 0.14 | 0.14 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | A->Y | positive | 384 | 0.09 | fall_transition | sobol 10 (0.516 V, 55.08 C, 103.8 ps, 1.661 fF) | 0.05 | 0.06 | 0.07 | 0.09 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | B->Y | positive | 432 | 0.13 | rise_transition | sobol 38 (0.478 V, 81.59 C, 43.04 ps, 3.256 fF) | 0.05 | 0.05 | 0.13 | 0.12 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | C->Y | positive | 336 | 0.10 | fall_transition | sobol 11 (0.439 V, -27.22 C, 147.5 ps, 9.314 fF) | 0.06 | 0.07 | 0.06 | 0.10 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | A->Y | positive | 480 | 0.09 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.04 | 0.08 | 0.09 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | B->Y | positive | 432 | 0.29 | fall_transition | sobol 19 (0.448 V, 104.8 C, 124.1 ps, 2.173 fF) | 0.06 | 0.05 | 0.10 | 0.29 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | C->Y | positive | 432 | 0.09 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.07 | 0.07 | 0.09 | 0.08 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | B->Y | negative | 480 | 0.17 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.08 | 0.13 | 0.16 | 0.17 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | C->Y | negative | 432 | 0.14 | cell_fall | sobol 27 (0.739 V, 36.97 C, 286.4 ps, 5.487 fF) | 0.10 | 0.14 | 0.13 | 0.08 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | A->Y | negative | 480 | 0.21 | cell_fall | sobol 7 (0.44 V, 62.27 C, 173.9 ps, 15.63 fF) | 0.10 | 0.21 | 0.14 | 0.14 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | A->Y | positive | 336 | 0.12 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.08 | 0.12 | 0.11 | 0.12 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | B->Y | positive | 432 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.03 | 0.10 | 0.15 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | C->Y | positive | 336 | 0.09 | rise_transition | corner 6 (0.4 V, 125 C, 320 ps, 1.44 fF) | 0.04 | 0.04 | 0.09 | 0.07 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | A->Y | positive | 288 | 0.14 | rise_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.05 | 0.14 | 0.10 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | B->Y | positive | 384 | 0.11 | rise_transition | sobol 12 (0.743 V, -1.115 C, 72.24 ps, 3.319 fF) | 0.05 | 0.07 | 0.11 | 0.09 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | C->Y | positive | 336 | 0.14 | fall_transition | sobol 13 (0.487 V, 52.42 C, 253 ps, 9.574 fF) | 0.04 | 0.04 | 0.05 | 0.14 | - | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -203,6 +227,30 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | MAJIxp5_ASAP7_75t_R | B | 576 | 9 | 0.31, 0.33 | C0A1 C1A0 | none |
 | MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.19, 0.22 | B0A1 B1A0 | none |
 | MAJIxp5_ASAP7_75t_R | A | 624 | 10 | 0.30, 0.26 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_R | A | 480 | 7 | 0.35, 0.25 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_R | B | 576 | 9 | 0.34, 0.24 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_R | C | 432 | 6 | 0.33, 0.27 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_R | A | 576 | 9 | 0.25, 0.20 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_R | B | 624 | 10 | 0.29, 0.31 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_R | C | 384 | 5 | 0.40, 0.33 | A0B1 A1B0 | none |
+| MAJIxp5_ASAP7_75t_L | B | 528 | 8 | 0.32, 0.26 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_L | C | 576 | 9 | 0.28, 0.31 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_L | A | 480 | 7 | 0.37, 0.27 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_L | A | 384 | 5 | 0.22, 0.18 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_L | B | 432 | 6 | 0.28, 0.20 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_L | C | 336 | 4 | 0.28, 0.22 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_L | A | 480 | 7 | 0.38, 0.16 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_L | B | 432 | 6 | 0.25, 0.37 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_L | C | 432 | 6 | 0.17, 0.15 | A0B1 A1B0 | none |
+| MAJIxp5_ASAP7_75t_SL | B | 480 | 7 | 0.40, 0.27 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_SL | C | 432 | 6 | 0.29, 0.32 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_SL | A | 480 | 7 | 0.38, 0.32 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_SL | A | 336 | 4 | 0.28, 0.21 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_SL | B | 432 | 6 | 0.19, 0.15 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_SL | C | 336 | 4 | 0.16, 0.24 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_SL | A | 288 | 3 | 0.40, 0.31 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_SL | B | 384 | 5 | 0.29, 0.22 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_SL | C | 336 | 4 | 0.30, 0.29 | A0B1 A1B0 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
@@ -210,7 +258,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
 | xor2 | 18 | 36 | 0 | 0 |
-| majority | 3 | 6 | 0 | 0 |
+| majority | 27 | 54 | 0 | 0 |
 
 ## Slowest side state
 
@@ -374,6 +422,102 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJIxp5_ASAP7_75t_R | A->Y | cell_fall | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 40.39 C, 40.57 ps, 2.864 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_R | A->Y | cell_rise | B0C1 at 156 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.725 V, 70.52 C, 48.37 ps, 10.72 fF); B1C0 at 52 points: 0.4 to 0.721 V, -40 to 75 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.476 V, -10.92 C, 26.11 ps, 14.42 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | cell_fall | B1C0 at 137 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.738 V, 25 C, 36.47 ps, 6.444 fF); B0C1 at 71 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.481 V, 75 C, 44.31 ps, 28.9 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | rise_transition | B1C0 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.692 V, 36.88 C, 44.09 ps, 6.976 fF); B0C1 at 42 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 25.83 to 92.16 fF (median 0.498 V, 48.94 C, 34.46 ps, 70.16 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | fall_transition | B0C1 at 189 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.675 V, 47.89 C, 41.1 ps, 9.247 fF); B1C0 at 19 points: 0.4 to 0.654 V, -40 to 125 C, 5 to 320 ps, 28.54 to 92.16 fF (median 0.409 V, 25 C, 36.09 ps, 88.13 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | cell_rise | A0C1 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.674 V, 50 C, 36.82 ps, 12.14 fF); A1C0 at 16 points: 0.4 to 0.523 V, -40 to 25 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.417 V, -39.15 C, 65.49 ps, 4.549 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | cell_fall | A1C0 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.673 V, 45.84 C, 36.31 ps, 11.21 fF); A0C1 at 15 points: 0.4 to 0.527 V, -40 to 125 C, 21.56 to 320 ps, 1.44 to 92.16 fF (median 0.412 V, 20 C, 72.88 ps, 19.24 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | rise_transition | A1C0 at 138 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.682 V, 28.98 C, 46.95 ps, 6.485 fF); A0C1 at 70 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.548 V, 50 C, 29.3 ps, 43.31 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | fall_transition | A0C1 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.677 V, 34.64 C, 41.3 ps, 8.796 fF); A1C0 at 42 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.495 V, 50 C, 29.3 ps, 62.68 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | cell_rise | A1B0 at 130 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.636 V, 25 C, 40.96 ps, 10.23 fF); A0B1 at 78 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.688 V, 75 C, 39.74 ps, 18.51 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | cell_fall | A0B1 at 114 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.62 V, 25.43 C, 47.73 ps, 12.66 fF); A1B0 at 94 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.709 V, 50 C, 15.6 ps, 9.765 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | rise_transition | A0B1 at 182 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.614 V, 48.65 C, 28.95 ps, 14.19 fF); A1B0 at 26 points: 0.528 to 0.9 V, -40 to 125 C, 54.96 to 320 ps, 1.44 to 25.21 fF (median 0.795 V, 7.125 C, 214.9 ps, 4.01 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | fall_transition | A1B0 at 126 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.596 V, 75 C, 24.15 ps, 18.15 fF); A0B1 at 82 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.706 V, -1.787 C, 90.68 ps, 7.752 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | cell_rise | B0C1 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.721 V, 69.33 C, 42.5 ps, 9.454 fF); B1C0 at 53 points: 0.4 to 0.72 V, -40 to 75 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.479 V, -14.05 C, 31.79 ps, 22.93 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | cell_fall | B1C0 at 156 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.699 V, 25 C, 40.02 ps, 6.599 fF); B0C1 at 52 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.458 to 92.16 fF (median 0.481 V, 75 C, 42.76 ps, 46.54 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | rise_transition | B1C0 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.676 V, 46.84 C, 40.02 ps, 9.444 fF); B0C1 at 18 points: 0.4 to 0.57 V, -40 to 125 C, 5 to 320 ps, 32.08 to 92.16 fF (median 0.409 V, 31.89 C, 38.99 ps, 81.99 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | fall_transition | B0C1 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 43.71 C, 38.99 ps, 10.23 fF); B1C0 at 9 points: 0.4 to 0.433 V, -40 to 125 C, 5 to 320 ps, 66.58 to 92.16 fF (median 0.405 V, -15 C, 228.6 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | cell_rise | A0C1 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.671 V, 50 C, 37.94 ps, 11.84 fF); A1C0 at 15 points: 0.4 to 0.553 V, -40 to 25 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.416 V, -40 C, 59.44 ps, 4.209 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | cell_fall | A1C0 at 194 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.669 V, 47.47 C, 34.6 ps, 10.88 fF); A0C1 at 14 points: 0.4 to 0.501 V, -40 to 100 C, 16.26 to 320 ps, 1.44 to 92.16 fF (median 0.413 V, 0 C, 134.3 ps, 32.49 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | rise_transition | A1C0 at 152 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.663 V, 26.89 C, 38.55 ps, 9.72 fF); A0C1 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.537 V, 50 C, 52.92 ps, 35.13 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | fall_transition | A0C1 at 171 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 35.82 C, 33.74 ps, 11.84 fF); A1C0 at 37 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.687 V, 50 C, 129.6 ps, 6.348 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | cell_rise | A1B0 at 145 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.644 V, 25 C, 38.76 ps, 10.99 fF); A0B1 at 63 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.673 V, 75 C, 55.67 ps, 14.69 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | cell_fall | A0B1 at 127 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.64 V, 38.35 C, 44.64 ps, 16.5 fF); A1B0 at 81 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.676 V, 50 C, 21.18 ps, 7.221 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | rise_transition | A0B1 at 154 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.597 V, 59.3 C, 29.93 ps, 12.8 fF); A1B0 at 54 points: 0.449 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.737 V, -15 C, 114.8 ps, 8.798 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | fall_transition | A1B0 at 106 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.558 V, 75 C, 24.49 ps, 7.475 fF); A0B1 at 102 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.708 V, 0 C, 72.11 ps, 14.53 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | cell_rise | C0A1 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 38.34 C, 42.84 ps, 2.62 fF); C1A0 at 7 points: 0.582 to 0.9 V, -40 to 125 C, 5 to 15.59 ps, 19.45 to 23.04 fF (median 0.895 V, 57.38 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | cell_fall | C1A0 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.653 V, 44.32 C, 43.39 ps, 2.555 fF); C0A1 at 9 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 8.07 ps, 16.28 to 23.04 fF (median 0.649 V, -15 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | rise_transition | C0A1 at 129 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.637 V, 46.28 C, 62.78 ps, 1.269 fF); C1A0 at 79 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.683 V, 29.8 C, 20.1 ps, 11.12 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | fall_transition | C1A0 at 143 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.657 V, 50 C, 72.07 ps, 1.332 fF); C0A1 at 65 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.739 to 23.04 fF (median 0.649 V, 25 C, 15.59 ps, 12.26 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | cell_rise | B1A0 at 136 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 48.08 C, 34.85 ps, 6.479 fF); B0A1 at 72 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 9.921 fF (median 0.66 V, 27.94 C, 69.65 ps, 0.8989 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | cell_fall | B0A1 at 184 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.641 V, 34.11 C, 31.86 ps, 3.846 fF); B1A0 at 24 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 3.58 fF (median 0.694 V, 61.4 C, 201.7 ps, 0.6465 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | rise_transition | B0A1 at 147 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 9.921 fF (median 0.642 V, 46.17 C, 44.5 ps, 1.424 fF); B1A0 at 61 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.914 to 23.04 fF (median 0.681 V, 25 C, 30.49 ps, 16.63 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | fall_transition | B1A0 at 139 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 9.828 fF (median 0.647 V, 50 C, 50.76 ps, 1.349 fF); B0A1 at 69 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.679 V, 25 C, 25.25 ps, 14.81 fF) |
+| MAJIxp5_ASAP7_75t_L | A->Y | cell_rise | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.07 ps, 2.892 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | cell_fall | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.07 ps, 2.892 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | rise_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.07 ps, 2.892 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | fall_transition | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.07 ps, 2.892 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_L | A->Y | cell_rise | B0C1 at 176 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.693 V, 50 C, 45.17 ps, 10.67 fF); B1C0 at 32 points: 0.4 to 0.653 V, -40 to 50 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.453 V, -16.82 C, 16.33 ps, 17.87 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | cell_fall | B1C0 at 167 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.691 V, 25 C, 38.52 ps, 7.41 fF); B0C1 at 41 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 5.993 to 92.16 fF (median 0.478 V, 82.68 C, 48.49 ps, 41.13 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | rise_transition | B1C0 at 180 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.684 V, 27.97 C, 42.54 ps, 8.231 fF); B0C1 at 28 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 33.03 to 92.16 fF (median 0.466 V, 57.86 C, 28.09 ps, 76.85 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | fall_transition | B0C1 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.666 V, 46.61 C, 40.8 ps, 9.979 fF); B1C0 at 12 points: 0.4 to 0.513 V, -40 to 125 C, 5 to 320 ps, 71.07 to 92.16 fF (median 0.405 V, 5.302 C, 12.57 ps, 88.41 fF) |
+| MAJx2_ASAP7_75t_L | B->Y | cell_rise | A0C1 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 46.46 C, 40.41 ps, 11.51 fF); A1C0 at 2 points: 0.427 to 0.466 V, -40 to -40 C, 7.365 to 17.76 ps, 2.771 to 12.25 fF (median 0.447 V, -40 C, 12.56 ps, 7.512 fF) |
+| MAJx2_ASAP7_75t_L | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 42.78 C, 39.85 ps, 11.51 fF); A0C1 nowhere |
+| MAJx2_ASAP7_75t_L | B->Y | rise_transition | A1C0 at 145 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.668 V, 25 C, 57.46 ps, 8.383 fF); A0C1 at 63 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.526 V, 75 C, 17.68 ps, 46.34 fF) |
+| MAJx2_ASAP7_75t_L | B->Y | fall_transition | A0C1 at 171 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 43.75 C, 44.56 ps, 10.81 fF); A1C0 at 37 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 35.6 C, 14.04 ps, 43.4 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | cell_rise | A1B0 at 111 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.63 V, 0 C, 27.42 ps, 8.245 fF); A0B1 at 97 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 75 C, 82.22 ps, 16.27 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | cell_fall | A1B0 at 110 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.669 V, 50 C, 78.15 ps, 11.37 fF); A0B1 at 98 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.62 V, 25 C, 28.87 ps, 11.71 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | rise_transition | A0B1 at 174 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.632 V, 50 C, 27.07 ps, 14.19 fF); A1B0 at 34 points: 0.422 to 0.9 V, -40 to 125 C, 79.39 to 320 ps, 1.44 to 92.16 fF (median 0.728 V, 0 C, 200.7 ps, 5.828 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | fall_transition | A1B0 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.648 V, 50 C, 24.69 ps, 11.33 fF); A0B1 at 53 points: 0.4 to 0.9 V, -40 to 125 C, 5.664 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, -15 C, 166.9 ps, 12.18 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | cell_rise | B0C1 at 182 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.69 V, 50 C, 42.28 ps, 9.652 fF); B1C0 at 26 points: 0.4 to 0.573 V, -40 to 48.26 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.429 V, -32.67 C, 18.44 ps, 32.11 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | cell_fall | B1C0 at 183 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.676 V, 25 C, 40.86 ps, 8.426 fF); B0C1 at 25 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 25.37 to 92.16 fF (median 0.455 V, 91.61 C, 29.64 ps, 73.01 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | rise_transition | B1C0 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 46.85 C, 40.74 ps, 10.04 fF); B0C1 at 10 points: 0.4 to 0.509 V, -40 to 125 C, 5 to 320 ps, 69.26 to 92.16 fF (median 0.405 V, -7.5 C, 12.74 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | fall_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 43.64 C, 39.94 ps, 11.53 fF); B1C0 nowhere |
+| MAJx3_ASAP7_75t_L | B->Y | cell_rise | A0C1 at 207 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 42.55 C, 40.51 ps, 11.67 fF); A1C0 at 1 points: 0.438 to 0.438 V, -40 to -40 C, 23.17 to 23.17 ps, 2.057 to 2.057 fF (median 0.438 V, -40 C, 23.17 ps, 2.057 fF) |
+| MAJx3_ASAP7_75t_L | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 40.97 C, 39.74 ps, 11.43 fF); A0C1 nowhere |
+| MAJx3_ASAP7_75t_L | B->Y | rise_transition | A1C0 at 148 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 25 C, 45.36 ps, 12.74 fF); A0C1 at 60 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.627 V, 77.61 C, 18.74 ps, 3.883 fF) |
+| MAJx3_ASAP7_75t_L | B->Y | fall_transition | A0C1 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.635 V, 40.97 C, 37.45 ps, 15.35 fF); A1C0 at 42 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.721 V, 42.52 C, 83.73 ps, 3.149 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | cell_rise | A1B0 at 125 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.63 V, 20.65 C, 26.26 ps, 10.55 fF); A0B1 at 83 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.682 V, 75.95 C, 103.1 ps, 16.05 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | cell_fall | A0B1 at 113 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.666 V, 25 C, 26.96 ps, 12.3 fF); A1B0 at 95 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.631 V, 55.23 C, 91.56 ps, 9.428 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | rise_transition | A0B1 at 160 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.622 V, 50 C, 28.21 ps, 10.87 fF); A1B0 at 48 points: 0.486 to 0.9 V, -40 to 125 C, 5.212 to 320 ps, 1.44 to 92.16 fF (median 0.734 V, -15 C, 174.8 ps, 15.15 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | fall_transition | A1B0 at 153 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.636 V, 60.74 C, 32.2 ps, 7.549 fF); A0B1 at 55 points: 0.413 to 0.9 V, -40 to 125 C, 5 to 320 ps, 2.212 to 92.16 fF (median 0.67 V, -14.38 C, 104.9 ps, 24.18 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | cell_rise | C0A1 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 43.28 C, 42.67 ps, 2.684 fF); C1A0 at 6 points: 0.505 to 0.9 V, -40 to 125 C, 5 to 11.5 ps, 20.35 to 23.04 fF (median 0.895 V, 37.02 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | cell_fall | C1A0 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 46.64 C, 42.67 ps, 2.684 fF); C0A1 at 6 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 5.212 ps, 22.1 to 23.04 fF (median 0.895 V, -40 C, 5.106 ps, 22.57 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | rise_transition | C0A1 at 134 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.637 V, 37.27 C, 56.67 ps, 1.752 fF); C1A0 at 74 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.692 V, 46.64 C, 22.41 ps, 9.867 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | fall_transition | C1A0 at 154 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.652 V, 50 C, 71.52 ps, 1.49 fF); C0A1 at 54 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 123.7 ps, 2.65 to 23.04 fF (median 0.634 V, 25 C, 12.89 ps, 12.69 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | cell_rise | B1A0 at 131 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.652 V, 25 C, 25.18 ps, 6.427 fF); B0A1 at 77 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.639 V, 50 C, 86.4 ps, 0.9606 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | cell_fall | B0A1 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.667 V, 40.84 C, 33.29 ps, 3.473 fF); B1A0 at 15 points: 0.4 to 0.749 V, -40 to 125 C, 86.4 to 320 ps, 0.36 to 9.724 fF (median 0.562 V, 50 C, 209.6 ps, 0.662 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | rise_transition | B0A1 at 152 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.628 V, 50 C, 44.1 ps, 1.5 fF); B1A0 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 5.467 to 23.04 fF (median 0.696 V, 25 C, 33.25 ps, 15.83 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | fall_transition | B1A0 at 142 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 11.97 fF (median 0.643 V, 50 C, 47.33 ps, 1.318 fF); B0A1 at 66 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.626 to 23.04 fF (median 0.658 V, 25 C, 27.57 ps, 15.65 fF) |
+| MAJIxp5_ASAP7_75t_SL | A->Y | cell_rise | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.75 C, 39.82 ps, 2.881 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | cell_fall | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.75 C, 39.82 ps, 2.881 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | rise_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.75 C, 39.82 ps, 2.881 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | fall_transition | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 42.75 C, 39.82 ps, 2.881 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_SL | A->Y | cell_rise | B0C1 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.659 V, 50 C, 39.27 ps, 9.769 fF); B1C0 at 13 points: 0.4 to 0.9 V, -40 to 0 C, 5 to 320 ps, 12.1 to 92.16 fF (median 0.421 V, -40 C, 188.6 ps, 64.86 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | cell_fall | B1C0 at 183 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.656 V, 25 C, 32.04 ps, 8.706 fF); B0C1 at 25 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 20.82 to 92.16 fF (median 0.55 V, 100 C, 124.6 ps, 57.01 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | rise_transition | B1C0 at 194 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.669 V, 50 C, 42.3 ps, 9.653 fF); B0C1 at 14 points: 0.4 to 0.624 V, -40 to 100 C, 5 to 320 ps, 36.01 to 92.16 fF (median 0.433 V, -0.09644 C, 26.9 ps, 76.1 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | fall_transition | B0C1 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 48.21 C, 41.13 ps, 11.22 fF); B1C0 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 5 to 5.212 ps, 88.41 to 92.16 fF (median 0.403 V, -40 C, 5.106 ps, 90.28 fF) |
+| MAJx2_ASAP7_75t_SL | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 41.98 C, 39.73 ps, 11.48 fF); A1C0 nowhere |
+| MAJx2_ASAP7_75t_SL | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 41.98 C, 39.73 ps, 11.48 fF); A0C1 nowhere |
+| MAJx2_ASAP7_75t_SL | B->Y | rise_transition | A1C0 at 149 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 25 C, 61.71 ps, 10.3 fF); A0C1 at 59 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.628 V, 92.27 C, 11.01 ps, 21.11 fF) |
+| MAJx2_ASAP7_75t_SL | B->Y | fall_transition | A0C1 at 177 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 25.07 C, 52.54 ps, 12.32 fF); A1C0 at 31 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.543 V, 75 C, 9.326 ps, 3.317 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | cell_rise | A0B1 at 119 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.614 V, 75 C, 41.17 ps, 13.79 fF); A1B0 at 89 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.71 V, 0 C, 36.73 ps, 8.743 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | cell_fall | A1B0 at 126 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.623 V, 73.95 C, 57.21 ps, 10.31 fF); A0B1 at 82 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.723 V, 0.1293 C, 19.42 ps, 13.69 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | rise_transition | A0B1 at 185 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 50 C, 30.45 ps, 12.27 fF); A1B0 at 23 points: 0.4 to 0.9 V, -40 to 100 C, 131.4 to 320 ps, 1.44 to 92.16 fF (median 0.642 V, -11.21 C, 250.5 ps, 7.002 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | fall_transition | A1B0 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 50 C, 32.09 ps, 10.82 fF); A0B1 at 17 points: 0.4 to 0.9 V, -40 to 72.9 C, 71.46 to 320 ps, 1.44 to 92.16 fF (median 0.577 V, -19.6 C, 250.5 ps, 21.02 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | cell_rise | B0C1 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.659 V, 50 C, 40.34 ps, 10.11 fF); B1C0 at 12 points: 0.4 to 0.9 V, -40 to -15 C, 5 to 320 ps, 15.02 to 92.16 fF (median 0.43 V, -40 C, 39.58 ps, 72.79 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | cell_fall | B1C0 at 197 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.656 V, 25 C, 36.9 ps, 10.23 fF); B0C1 at 11 points: 0.4 to 0.9 V, 62.4 to 125 C, 5 to 320 ps, 44.57 to 92.16 fF (median 0.406 V, 125 C, 277.3 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | rise_transition | B1C0 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.655 V, 45.02 C, 41.2 ps, 11.35 fF); B0C1 at 2 points: 0.4 to 0.405 V, -40 to -40 C, 5 to 5.212 ps, 88.41 to 92.16 fF (median 0.403 V, -40 C, 5.106 ps, 90.28 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | fall_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, 41.59 C, 40.34 ps, 11.65 fF); B1C0 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 43.56 C, 40.23 ps, 11.45 fF); A1C0 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 43.56 C, 40.23 ps, 11.45 fF); A0C1 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | rise_transition | A1C0 at 146 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 25 C, 51.91 ps, 16.18 fF); A0C1 at 62 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.648 V, 75 C, 12.97 ps, 2.969 fF) |
+| MAJx3_ASAP7_75t_SL | B->Y | fall_transition | A0C1 at 169 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.646 V, 40.93 C, 49.83 ps, 17.49 fF); A1C0 at 39 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.66 V, 46.18 C, 9.32 ps, 2.304 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | cell_rise | A0B1 at 104 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.601 V, 75 C, 51.79 ps, 11.26 fF); A1B0 at 104 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.733 V, 0 C, 28.49 ps, 12.09 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | cell_fall | A1B0 at 110 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.585 V, 51.21 C, 65.62 ps, 13.56 fF); A0B1 at 98 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.747 V, 25 C, 22.08 ps, 9.831 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | rise_transition | A0B1 at 185 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 50 C, 30.36 ps, 11.8 fF); A1B0 at 23 points: 0.4 to 0.9 V, -40 to 88.97 C, 57.94 to 320 ps, 1.44 to 92.16 fF (median 0.62 V, -15 C, 262.8 ps, 10.88 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | fall_transition | A1B0 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 50 C, 36.19 ps, 9.79 fF); A0B1 at 18 points: 0.401 to 0.9 V, -40 to 52.42 C, 5 to 320 ps, 6.198 to 92.16 fF (median 0.617 V, -37.12 C, 153.1 ps, 57.2 fF) |
 
 ## Operating points and dips
 
@@ -386,6 +530,8 @@ A run (one point on one side state) whose operating point fails is started again
 | AOI22x1_ASAP7_75t_R | A2 | 2 | 5 | 2 |
 | AOI22x1_ASAP7_75t_R | A1 | 5 | 6 | 5 |
 | XOR2x2_ASAP7_75t_R | A | 0 | 2 | 0 |
+| MAJx2_ASAP7_75t_R | B | 0 | 2 | 0 |
+| MAJx2_ASAP7_75t_R | C | 0 | 1 | 0 |
 
 The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
@@ -450,3 +596,11 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | XOR2x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, four cells, on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | XOR2x2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx2_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx3_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJIxp5_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx2_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx3_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJIxp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx2_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx3_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |

@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of the whole set from its baseline files at 02b49b7, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -109,6 +109,30 @@ Made by `cornerwatch report` from the surfaces of the whole set from its baselin
 | MAJIxp5_ASAP7_75t_R | B->Y | negative | 624 | 0.17 | rise_transition | sobol 41 (0.721 V, 68.53 C, 130.6 ps, 2.019 fF) | 0.09 | 0.12 | 0.17 | 0.14 | DR-33c 0.08 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | C->Y | negative | 528 | 0.17 | rise_transition | sobol 40 (0.45 V, 52.56 C, 231.2 ps, 0.9838 fF) | 0.13 | 0.12 | 0.17 | 0.12 | DR-33c 0.04 | 0 | pass | passed |
 | MAJIxp5_ASAP7_75t_R | A->Y | negative | 640 | 0.26 | cell_fall | sobol 20 (0.878 V, -36.89 C, 227 ps, 13.77 fF) | 0.15 | 0.26 | 0.18 | 0.16 | DR-33c 0.04 | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | A->Y | positive | 384 | 0.14 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 1.44 fF) | 0.08 | 0.09 | 0.13 | 0.14 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | B->Y | positive | 480 | 0.28 | fall_transition | corner 6 (0.4 V, 125 C, 320 ps, 1.44 fF) | 0.07 | 0.08 | 0.18 | 0.28 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_R | C->Y | positive | 384 | 0.17 | fall_transition | sobol 25 (0.502 V, 104 C, 109.7 ps, 4.84 fF) | 0.08 | 0.10 | 0.12 | 0.17 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | A->Y | positive | 432 | 0.14 | fall_transition | sobol 33 (0.468 V, 75.9 C, 117.4 ps, 1.748 fF) | 0.09 | 0.09 | 0.12 | 0.14 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | B->Y | positive | 480 | 0.20 | fall_transition | sobol 26 (0.626 V, 19.22 C, 77.16 ps, 1.576 fF) | 0.10 | 0.07 | 0.10 | 0.20 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_R | C->Y | positive | 384 | 0.11 | cell_rise | corner 3 (0.4 V, -40 C, 320 ps, 92.16 fF) | 0.11 | 0.11 | 0.08 | 0.10 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | B->Y | negative | 480 | 0.22 | fall_transition | sobol 31 (0.48 V, 123.5 C, 60.3 ps, 0.9989 fF) | 0.10 | 0.13 | 0.20 | 0.22 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | C->Y | negative | 480 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.14 | 0.15 | 0.11 | 0.16 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_L | A->Y | negative | 480 | 0.33 | rise_transition | sobol 27 (0.63 V, 123.3 C, 74.41 ps, 1.296 fF) | 0.13 | 0.17 | 0.33 | 0.18 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | A->Y | positive | 384 | 0.07 | rise_transition | sobol 34 (0.431 V, 50.2 C, 307.6 ps, 75.22 fF) | 0.06 | 0.06 | 0.07 | 0.06 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | B->Y | positive | 432 | 0.20 | fall_transition | sobol 33 (0.401 V, -13.91 C, 212.1 ps, 1.975 fF) | 0.07 | 0.07 | 0.10 | 0.20 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_L | C->Y | positive | 336 | 0.09 | fall_transition | sobol 11 (0.439 V, -27.22 C, 147.5 ps, 9.314 fF) | 0.09 | 0.06 | 0.06 | 0.09 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | A->Y | positive | 432 | 0.08 | fall_transition | sobol 31 (0.703 V, 101.8 C, 46.83 ps, 2.442 fF) | 0.05 | 0.04 | 0.06 | 0.08 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | B->Y | positive | 432 | 0.18 | rise_transition | sobol 19 (0.448 V, 104.8 C, 124.1 ps, 2.173 fF) | 0.08 | 0.07 | 0.18 | 0.12 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_L | C->Y | positive | 336 | 0.10 | fall_transition | sobol 17 (0.567 V, -31.88 C, 83.94 ps, 12.31 fF) | 0.08 | 0.05 | 0.07 | 0.10 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | B->Y | negative | 528 | 0.15 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.14 | 0.10 | 0.12 | 0.15 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | C->Y | negative | 480 | 0.18 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.36 fF) | 0.07 | 0.07 | 0.07 | 0.18 | - | 0 | pass | passed |
+| MAJIxp5_ASAP7_75t_SL | A->Y | negative | 480 | 0.18 | rise_transition | sobol 23 (0.425 V, 86.29 C, 97.49 ps, 0.7178 fF) | 0.09 | 0.09 | 0.18 | 0.12 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | A->Y | positive | 336 | 0.07 | cell_rise | sobol 44 (0.445 V, -0.1929 C, 210.6 ps, 65.83 fF) | 0.07 | 0.05 | 0.07 | 0.06 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | B->Y | positive | 336 | 0.18 | fall_transition | sobol 24 (0.496 V, -20.42 C, 59.22 ps, 9.703 fF) | 0.05 | 0.06 | 0.08 | 0.18 | - | 0 | pass | passed |
+| MAJx2_ASAP7_75t_SL | C->Y | positive | 288 | 0.13 | rise_transition | sobol 11 (0.785 V, 55.04 C, 133.5 ps, 1.735 fF) | 0.10 | 0.05 | 0.13 | 0.11 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | A->Y | positive | 336 | 0.10 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.06 | 0.10 | 0.10 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | B->Y | positive | 336 | 0.15 | fall_transition | sobol 18 (0.414 V, -4.898 C, 287.5 ps, 9.371 fF) | 0.04 | 0.04 | 0.15 | 0.15 | - | 0 | pass | passed |
+| MAJx3_ASAP7_75t_SL | C->Y | positive | 336 | 0.09 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.07 | 0.05 | 0.08 | 0.09 | - | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -203,6 +227,30 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | MAJIxp5_ASAP7_75t_R | B | 624 | 10 | 0.22, 0.24 | C0A1 C1A0 | none |
 | MAJIxp5_ASAP7_75t_R | C | 528 | 8 | 0.34, 0.21 | B0A1 B1A0 | none |
 | MAJIxp5_ASAP7_75t_R | A | 640 | 11 | 0.27, 0.31 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_R | A | 384 | 5 | 0.28, 0.36 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_R | B | 480 | 7 | 0.31, 0.33 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_R | C | 384 | 5 | 0.31, 0.19 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_R | A | 432 | 6 | 0.21, 0.35 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_R | B | 480 | 7 | 0.38, 0.32 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_R | C | 384 | 5 | 0.36, 0.23 | A0B1 A1B0 | none |
+| MAJIxp5_ASAP7_75t_L | B | 480 | 7 | 0.31, 0.33 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_L | C | 480 | 7 | 0.36, 0.26 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_L | A | 480 | 7 | 0.36, 0.33 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_L | A | 384 | 5 | 0.34, 0.27 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_L | B | 432 | 6 | 0.29, 0.23 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_L | C | 336 | 4 | 0.31, 0.22 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_L | A | 432 | 6 | 0.30, 0.34 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_L | B | 432 | 6 | 0.27, 0.31 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_L | C | 336 | 4 | 0.39, 0.30 | A0B1 A1B0 | none |
+| MAJIxp5_ASAP7_75t_SL | B | 528 | 8 | 0.38, 0.23 | C0A1 C1A0 | none |
+| MAJIxp5_ASAP7_75t_SL | C | 480 | 7 | 0.31, 0.24 | B0A1 B1A0 | none |
+| MAJIxp5_ASAP7_75t_SL | A | 480 | 7 | 0.38, 0.31 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_SL | A | 336 | 4 | 0.30, 0.17 | B0C1 B1C0 | none |
+| MAJx2_ASAP7_75t_SL | B | 336 | 4 | 0.31, 0.25 | A0C1 A1C0 | none |
+| MAJx2_ASAP7_75t_SL | C | 288 | 3 | 0.39, 0.23 | A0B1 A1B0 | none |
+| MAJx3_ASAP7_75t_SL | A | 336 | 4 | 0.38, 0.20 | B0C1 B1C0 | none |
+| MAJx3_ASAP7_75t_SL | B | 336 | 4 | 0.27, 0.23 | A0C1 A1C0 | none |
+| MAJx3_ASAP7_75t_SL | C | 336 | 4 | 0.33, 0.19 | A0B1 A1B0 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
@@ -210,7 +258,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | mapping | 9 | 9 | 0 | 0 |
 | aoi22 | 36 | 108 | 0 | 0 |
 | xor2 | 18 | 36 | 0 | 0 |
-| majority | 3 | 6 | 0 | 0 |
+| majority | 27 | 54 | 0 | 0 |
 
 ## Slowest side state
 
@@ -374,6 +422,102 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJIxp5_ASAP7_75t_R | A->Y | cell_fall | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | rise_transition | B0C1 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B1C0 nowhere |
 | MAJIxp5_ASAP7_75t_R | A->Y | fall_transition | B1C0 at 209 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 40.39 C, 40.26 ps, 2.864 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_R | A->Y | cell_rise | B0C1 at 150 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.729 V, 75 C, 46.49 ps, 10.49 fF); B1C0 at 58 points: 0.4 to 0.732 V, -40 to 75 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.483 V, -4.41 C, 32.08 ps, 14.02 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | cell_fall | B1C0 at 121 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.757 V, 24.71 C, 41.1 ps, 5.902 fF); B0C1 at 87 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.5 V, 72.14 C, 39.83 ps, 26.53 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | rise_transition | B1C0 at 158 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.684 V, 50 C, 43.59 ps, 6.411 fF); B0C1 at 50 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 9.977 to 92.16 fF (median 0.532 V, 25 C, 20.88 ps, 66.66 fF) |
+| MAJx2_ASAP7_75t_R | A->Y | fall_transition | B0C1 at 183 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.679 V, 35.87 C, 42.18 ps, 8.526 fF); B1C0 at 25 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 27.03 to 92.16 fF (median 0.433 V, 50 C, 29.2 ps, 80.81 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | cell_rise | A0C1 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.674 V, 50 C, 36.33 ps, 11.75 fF); A1C0 at 16 points: 0.4 to 0.496 V, -40 to 25 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.416 V, -40 C, 86.54 ps, 8.122 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | cell_fall | A1C0 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.672 V, 50 C, 35.61 ps, 11.22 fF); A0C1 at 15 points: 0.4 to 0.501 V, -40 to 125 C, 19.32 to 320 ps, 1.44 to 92.16 fF (median 0.417 V, 0 C, 97.71 ps, 16.41 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | rise_transition | A1C0 at 119 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.695 V, 25 C, 48.66 ps, 5.295 fF); A0C1 at 89 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.554 V, 50 C, 33.91 ps, 37.04 fF) |
+| MAJx2_ASAP7_75t_R | B->Y | fall_transition | A0C1 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.68 V, 39.6 C, 44.75 ps, 7.335 fF); A1C0 at 53 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.512 V, 50 C, 26.15 ps, 62.19 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | cell_rise | A1B0 at 116 points: 0.4 to 0.897 V, -40 to 125 C, 5.212 to 320 ps, 1.44 to 92.16 fF (median 0.64 V, 25 C, 51.13 ps, 9.104 fF); A0B1 at 92 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 75 C, 14.6 ps, 17.93 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | cell_fall | A1B0 at 105 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.692 V, 50 C, 13.26 ps, 9.629 fF); A0B1 at 103 points: 0.4 to 0.897 V, -40 to 125 C, 7.881 to 320 ps, 1.44 to 92.16 fF (median 0.615 V, 25 C, 61.94 ps, 14.09 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | rise_transition | A0B1 at 189 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.628 V, 50 C, 32.25 ps, 13.67 fF); A1B0 at 19 points: 0.57 to 0.9 V, -40 to 125 C, 52.74 to 320 ps, 1.44 to 19.16 fF (median 0.82 V, 0 C, 236.2 ps, 3.871 fF) |
+| MAJx2_ASAP7_75t_R | C->Y | fall_transition | A1B0 at 136 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.598 V, 75 C, 26.09 ps, 17.52 fF); A0B1 at 72 points: 0.4 to 0.9 V, -40 to 125 C, 5.212 to 320 ps, 1.44 to 92.16 fF (median 0.694 V, -15 C, 98.54 ps, 7.512 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | cell_rise | B0C1 at 153 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.721 V, 75 C, 46.24 ps, 8.911 fF); B1C0 at 55 points: 0.4 to 0.738 V, -40 to 75 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.491 V, -15 C, 29.69 ps, 22.51 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | cell_fall | B1C0 at 137 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.737 V, 25 C, 39.91 ps, 5.821 fF); B0C1 at 71 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.491 V, 75 C, 42.95 ps, 35.28 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | rise_transition | B1C0 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.678 V, 37.42 C, 38.95 ps, 9.371 fF); B0C1 at 18 points: 0.4 to 0.57 V, -40 to 125 C, 5 to 320 ps, 35.28 to 92.16 fF (median 0.409 V, 57.82 C, 56.13 ps, 87.26 fF) |
+| MAJx3_ASAP7_75t_R | A->Y | fall_transition | B0C1 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.668 V, 43.71 C, 39.91 ps, 9.793 fF); B1C0 at 13 points: 0.4 to 0.498 V, -40 to 125 C, 5 to 320 ps, 50.1 to 92.16 fF (median 0.405 V, 38.78 C, 59.55 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | cell_rise | A0C1 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 50 C, 35.17 ps, 11.59 fF); A1C0 at 12 points: 0.4 to 0.531 V, -40 to 50 C, 27.2 to 320 ps, 1.44 to 92.16 fF (median 0.412 V, -31.78 C, 159.1 ps, 12.22 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | cell_fall | A1C0 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 45.58 C, 35.17 ps, 10.46 fF); A0C1 at 12 points: 0.4 to 0.505 V, -40 to 125 C, 22.54 to 320 ps, 1.44 to 92.16 fF (median 0.408 V, 23.54 C, 181.3 ps, 45.49 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | rise_transition | A1C0 at 134 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.675 V, 25 C, 41.39 ps, 8.562 fF); A0C1 at 74 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.568 V, 75 C, 27.8 ps, 39.13 fF) |
+| MAJx3_ASAP7_75t_R | B->Y | fall_transition | A0C1 at 171 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.657 V, 35.82 C, 35.22 ps, 11.01 fF); A1C0 at 37 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.499 V, 50 C, 84.3 ps, 41.65 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | cell_rise | A1B0 at 130 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 25 C, 49.36 ps, 9.896 fF); A0B1 at 78 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.622 V, 75 C, 14.34 ps, 14.35 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | cell_fall | A0B1 at 115 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.64 V, 45.27 C, 59.43 ps, 14.05 fF); A1B0 at 93 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.673 V, 34.49 C, 12.6 ps, 9.369 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | rise_transition | A0B1 at 180 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.615 V, 50 C, 32.36 ps, 11.84 fF); A1B0 at 28 points: 0.481 to 0.9 V, -40 to 125 C, 5.561 to 320 ps, 1.44 to 92.16 fF (median 0.77 V, -15 C, 204.9 ps, 8.822 fF) |
+| MAJx3_ASAP7_75t_R | C->Y | fall_transition | A1B0 at 122 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.589 V, 75 C, 26.79 ps, 8.375 fF); A0B1 at 86 points: 0.405 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.714 V, 0 C, 79.86 ps, 16.34 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | cell_rise | C0A1 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.643 V, 42.93 C, 42.52 ps, 2.7 fF); C1A0 at 6 points: 0.649 to 0.9 V, -40 to 125 C, 5 to 7.803 ps, 19.13 to 23.04 fF (median 0.895 V, 41.19 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | cell_fall | C1A0 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 44.32 C, 42.84 ps, 2.692 fF); C0A1 at 7 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 7.642 ps, 21.46 to 23.04 fF (median 0.895 V, -40 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | rise_transition | C0A1 at 143 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.633 V, 46.28 C, 54.84 ps, 1.469 fF); C1A0 at 65 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.676 V, 29.8 C, 22.08 ps, 13.35 fF) |
+| MAJIxp5_ASAP7_75t_L | B->Y | fall_transition | C1A0 at 150 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.655 V, 50 C, 59.95 ps, 1.452 fF); C0A1 at 58 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 3.104 to 23.04 fF (median 0.646 V, 25 C, 18.16 ps, 14.32 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | cell_rise | B1A0 at 124 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.626 V, 29.04 C, 41.28 ps, 7.154 fF); B0A1 at 84 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.691 V, 50 C, 28.12 ps, 0.8948 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | cell_fall | B0A1 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.647 V, 33.09 C, 35.42 ps, 3.463 fF); B1A0 at 15 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 1.511 fF (median 0.666 V, 75 C, 239.3 ps, 0.5347 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | rise_transition | B0A1 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.624 V, 50 C, 40.37 ps, 1.647 fF); B1A0 at 49 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 7.534 to 23.04 fF (median 0.759 V, 5.994 C, 36.53 ps, 17.08 fF) |
+| MAJIxp5_ASAP7_75t_L | C->Y | fall_transition | B1A0 at 146 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 10.66 fF (median 0.644 V, 48.08 C, 46.24 ps, 1.461 fF); B0A1 at 62 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.674 V, 25 C, 24.81 ps, 15.95 fF) |
+| MAJIxp5_ASAP7_75t_L | A->Y | cell_rise | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.15 ps, 2.883 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | cell_fall | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.15 ps, 2.883 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | rise_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.15 ps, 2.883 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_L | A->Y | fall_transition | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.82 C, 40.15 ps, 2.883 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_L | A->Y | cell_rise | B0C1 at 172 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.697 V, 50.99 C, 45.76 ps, 9.851 fF); B1C0 at 36 points: 0.4 to 0.9 V, -40 to 50 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.46 V, -22.71 C, 17.33 ps, 20.79 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | cell_fall | B1C0 at 157 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.707 V, 25 C, 37.13 ps, 6.248 fF); B0C1 at 51 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 7.206 to 92.16 fF (median 0.471 V, 82.68 C, 46.13 ps, 45.77 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | rise_transition | B1C0 at 163 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.685 V, 50 C, 45.4 ps, 6.668 fF); B0C1 at 45 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 18.47 to 92.16 fF (median 0.508 V, 26.25 C, 21.75 ps, 69.29 fF) |
+| MAJx2_ASAP7_75t_L | A->Y | fall_transition | B0C1 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.671 V, 42.45 C, 40.67 ps, 9.548 fF); B1C0 at 16 points: 0.4 to 0.602 V, -40 to 125 C, 5 to 320 ps, 45.77 to 92.16 fF (median 0.408 V, 30.4 C, 28.07 ps, 88.41 fF) |
+| MAJx2_ASAP7_75t_L | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 42.78 C, 39.99 ps, 11.51 fF); A1C0 nowhere |
+| MAJx2_ASAP7_75t_L | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 42.78 C, 39.99 ps, 11.51 fF); A0C1 nowhere |
+| MAJx2_ASAP7_75t_L | B->Y | rise_transition | A1C0 at 119 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.675 V, 25 C, 74.64 ps, 7.324 fF); A0C1 at 89 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.586 V, 75 C, 17.68 ps, 28.08 fF) |
+| MAJx2_ASAP7_75t_L | B->Y | fall_transition | A0C1 at 160 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 29.55 C, 48.32 ps, 9.725 fF); A1C0 at 48 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.629 V, 53.74 C, 15.46 ps, 61.05 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | cell_rise | A0B1 at 109 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.676 V, 75 C, 66.8 ps, 18.96 fF); A1B0 at 99 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.617 V, 5.464 C, 31.31 ps, 7.661 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | cell_fall | A1B0 at 128 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.705 V, 50 C, 46.46 ps, 11.46 fF); A0B1 at 80 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.587 V, 10.67 C, 38.08 ps, 11.62 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | rise_transition | A0B1 at 188 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.632 V, 50 C, 31.94 ps, 13.57 fF); A1B0 at 20 points: 0.529 to 0.9 V, -40 to 125 C, 107.8 to 320 ps, 1.44 to 50.36 fF (median 0.766 V, 0 C, 236.2 ps, 4.786 fF) |
+| MAJx2_ASAP7_75t_L | C->Y | fall_transition | A1B0 at 168 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.637 V, 50 C, 26.78 ps, 11.25 fF); A0B1 at 40 points: 0.4 to 0.9 V, -40 to 125 C, 9.202 to 320 ps, 1.44 to 92.16 fF (median 0.666 V, -14.45 C, 205.8 ps, 12.12 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | cell_rise | B0C1 at 174 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.701 V, 50 C, 45.48 ps, 9.506 fF); B1C0 at 34 points: 0.4 to 0.658 V, -40 to 50 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.458 V, -15.12 C, 20.77 ps, 24.02 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | cell_fall | B1C0 at 169 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.69 V, 25 C, 37.99 ps, 7.358 fF); B0C1 at 39 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 9.808 to 92.16 fF (median 0.461 V, 75 C, 58.09 ps, 57.24 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | rise_transition | B1C0 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.67 V, 41.84 C, 40.86 ps, 9.61 fF); B0C1 at 15 points: 0.4 to 0.516 V, -40 to 125 C, 5 to 320 ps, 38.52 to 92.16 fF (median 0.405 V, 48.26 C, 29.64 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_L | A->Y | fall_transition | B0C1 at 202 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.661 V, 49.13 C, 40.33 ps, 10.89 fF); B1C0 at 6 points: 0.4 to 0.422 V, -40 to 125 C, 5 to 320 ps, 88.41 to 92.16 fF (median 0.403 V, -40 C, 68.63 ps, 90.36 fF) |
+| MAJx3_ASAP7_75t_L | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, 40.97 C, 39.84 ps, 11.59 fF); A1C0 nowhere |
+| MAJx3_ASAP7_75t_L | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, 40.97 C, 39.84 ps, 11.59 fF); A0C1 nowhere |
+| MAJx3_ASAP7_75t_L | B->Y | rise_transition | A1C0 at 135 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.665 V, 25 C, 50.89 ps, 12.1 fF); A0C1 at 73 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.637 V, 86.12 C, 19.75 ps, 4.753 fF) |
+| MAJx3_ASAP7_75t_L | B->Y | fall_transition | A0C1 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.628 V, 36.7 C, 43.41 ps, 15.02 fF); A1C0 at 42 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.733 V, 50 C, 20.54 ps, 3.031 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | cell_rise | A1B0 at 110 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.634 V, 8.011 C, 32.04 ps, 10.02 fF); A0B1 at 98 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.682 V, 75 C, 78.17 ps, 15.81 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | cell_fall | A1B0 at 117 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.695 V, 66.97 C, 67.18 ps, 9.521 fF); A0B1 at 91 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.617 V, 25 C, 33.05 ps, 13.24 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | rise_transition | A0B1 at 183 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.626 V, 50 C, 30.63 ps, 11.83 fF); A1B0 at 25 points: 0.501 to 0.9 V, -40 to 100 C, 84.81 to 320 ps, 1.44 to 92.16 fF (median 0.752 V, -14.38 C, 243.5 ps, 8.375 fF) |
+| MAJx3_ASAP7_75t_L | C->Y | fall_transition | A1B0 at 165 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.642 V, 50 C, 33.05 ps, 8.271 fF); A0B1 at 43 points: 0.43 to 0.9 V, -40 to 100 C, 5 to 320 ps, 1.682 to 92.16 fF (median 0.679 V, -15 C, 138.2 ps, 22.61 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | cell_rise | C0A1 at 200 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.642 V, 43.28 C, 43.42 ps, 2.629 fF); C1A0 at 8 points: 0.505 to 0.9 V, -40 to 125 C, 5 to 11.5 ps, 17.9 to 23.04 fF (median 0.869 V, 39.58 C, 5.212 ps, 21.67 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | cell_fall | C1A0 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.65 V, 49.03 C, 43.26 ps, 2.647 fF); C0A1 at 7 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 8.413 ps, 21.24 to 23.04 fF (median 0.895 V, -40 C, 5.212 ps, 22.1 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | rise_transition | C0A1 at 143 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.622 V, 50 C, 48.78 ps, 1.736 fF); C1A0 at 65 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.717 V, 25 C, 25.34 ps, 11.45 fF) |
+| MAJIxp5_ASAP7_75t_SL | B->Y | fall_transition | C1A0 at 156 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.651 V, 50 C, 64.88 ps, 1.551 fF); C0A1 at 52 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 3.098 to 23.04 fF (median 0.632 V, 16.25 C, 13.87 ps, 13.54 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | cell_rise | B1A0 at 110 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.3682 to 23.04 fF (median 0.648 V, 25 C, 26.15 ps, 7.77 fF); B0A1 at 98 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.655 V, 55.05 C, 80.07 ps, 0.9318 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | cell_fall | B0A1 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.672 V, 40.84 C, 35.05 ps, 3.473 fF); B1A0 at 17 points: 0.4 to 0.716 V, -40 to 125 C, 5 to 320 ps, 0.36 to 4.308 fF (median 0.507 V, 50 C, 209.6 ps, 0.8662 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | rise_transition | B0A1 at 161 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.632 V, 50 C, 43.75 ps, 1.627 fF); B1A0 at 47 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 8.017 to 23.04 fF (median 0.682 V, 23.68 C, 26.69 ps, 17.74 fF) |
+| MAJIxp5_ASAP7_75t_SL | C->Y | fall_transition | B1A0 at 152 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 14.32 fF (median 0.65 V, 50 C, 45.16 ps, 1.507 fF); B0A1 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.18 to 23.04 fF (median 0.65 V, 25 C, 27.28 ps, 17.7 fF) |
+| MAJIxp5_ASAP7_75t_SL | A->Y | cell_rise | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.75 C, 39.47 ps, 2.873 fF); B0C1 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | cell_fall | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.75 C, 39.47 ps, 2.873 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | rise_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.75 C, 39.47 ps, 2.873 fF); B1C0 nowhere |
+| MAJIxp5_ASAP7_75t_SL | A->Y | fall_transition | B1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.36 to 23.04 fF (median 0.649 V, 42.75 C, 39.47 ps, 2.873 fF); B0C1 nowhere |
+| MAJx2_ASAP7_75t_SL | A->Y | cell_rise | B0C1 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.658 V, 50 C, 39.31 ps, 9.757 fF); B1C0 at 16 points: 0.4 to 0.9 V, -40 to 0 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.425 V, -40 C, 130.5 ps, 59.55 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | cell_fall | B1C0 at 168 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.668 V, 25 C, 32.62 ps, 7.364 fF); B0C1 at 40 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 14.81 to 92.16 fF (median 0.514 V, 75 C, 125.5 ps, 53.8 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | rise_transition | B1C0 at 187 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.666 V, 50 C, 44.29 ps, 8.932 fF); B0C1 at 21 points: 0.4 to 0.9 V, -40 to 112.5 C, 5 to 320 ps, 42.4 to 92.16 fF (median 0.468 V, -15 C, 19.96 ps, 73.34 fF) |
+| MAJx2_ASAP7_75t_SL | A->Y | fall_transition | B0C1 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 49.64 C, 41.24 ps, 10.87 fF); B1C0 at 3 points: 0.4 to 0.405 V, -40 to -40 C, 5 to 320 ps, 88.41 to 92.16 fF (median 0.4 V, -40 C, 5.212 ps, 92.16 fF) |
+| MAJx2_ASAP7_75t_SL | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 41.98 C, 40.47 ps, 11.44 fF); A1C0 nowhere |
+| MAJx2_ASAP7_75t_SL | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 41.98 C, 40.47 ps, 11.44 fF); A0C1 nowhere |
+| MAJx2_ASAP7_75t_SL | B->Y | rise_transition | A1C0 at 129 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.672 V, 25 C, 79.22 ps, 8.679 fF); A0C1 at 79 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.619 V, 75 C, 11.77 ps, 22.41 fF) |
+| MAJx2_ASAP7_75t_SL | B->Y | fall_transition | A0C1 at 163 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.653 V, 25.07 C, 61.52 ps, 11.34 fF); A1C0 at 45 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.604 V, 73.42 C, 9.154 ps, 27.56 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | cell_rise | A0B1 at 136 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.629 V, 73.95 C, 41.75 ps, 14.92 fF); A1B0 at 72 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.723 V, 0 C, 35.19 ps, 6.827 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | cell_fall | A1B0 at 152 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.65 V, 55.55 C, 48.23 ps, 10.81 fF); A0B1 at 56 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, 0 C, 28.92 ps, 13.37 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | rise_transition | A0B1 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.66 V, 50 C, 33.31 ps, 12.73 fF); A1B0 at 13 points: 0.4 to 0.815 V, -40 to 75 C, 160 to 320 ps, 1.44 to 17.8 fF (median 0.567 V, -15 C, 255 ps, 3.454 fF) |
+| MAJx2_ASAP7_75t_SL | C->Y | fall_transition | A1B0 at 192 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.654 V, 50 C, 32.99 ps, 11.59 fF); A0B1 at 16 points: 0.4 to 0.9 V, -40 to 50 C, 160 to 320 ps, 1.44 to 92.16 fF (median 0.608 V, -26.09 C, 265.5 ps, 12.29 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | cell_rise | B0C1 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.656 V, 50 C, 40.51 ps, 10.5 fF); B1C0 at 10 points: 0.4 to 0.9 V, -40 to 0 C, 5 to 320 ps, 14.19 to 92.16 fF (median 0.432 V, -40 C, 99.15 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | cell_fall | B1C0 at 183 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.663 V, 25 C, 37.83 ps, 8.55 fF); B0C1 at 25 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 27.71 to 92.16 fF (median 0.459 V, 100 C, 93.47 ps, 73.09 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | rise_transition | B1C0 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.659 V, 48.1 C, 41.09 ps, 10.62 fF); B0C1 at 7 points: 0.4 to 0.472 V, -40 to 62.4 C, 5 to 320 ps, 61.52 to 92.16 fF (median 0.405 V, -40 C, 29.75 ps, 88.41 fF) |
+| MAJx3_ASAP7_75t_SL | A->Y | fall_transition | B0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.651 V, 41.59 C, 40.51 ps, 11.65 fF); B1C0 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | cell_rise | A0C1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 43.56 C, 39.76 ps, 11.51 fF); A1C0 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | cell_fall | A1C0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 43.56 C, 39.76 ps, 11.51 fF); A0C1 nowhere |
+| MAJx3_ASAP7_75t_SL | B->Y | rise_transition | A1C0 at 134 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.659 V, 25 C, 57.75 ps, 15.49 fF); A0C1 at 74 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.635 V, 75 C, 15.01 ps, 4.184 fF) |
+| MAJx3_ASAP7_75t_SL | B->Y | fall_transition | A0C1 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 34.12 C, 56.49 ps, 18.54 fF); A1C0 at 49 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.641 V, 50 C, 12.4 ps, 2.823 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | cell_rise | A0B1 at 127 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.624 V, 75 C, 48.3 ps, 13.31 fF); A1B0 at 81 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.713 V, 0 C, 27 ps, 9.504 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | cell_fall | A1B0 at 132 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.624 V, 74.19 C, 57.9 ps, 13.21 fF); A0B1 at 76 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.706 V, 0 C, 22.43 ps, 8.763 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | rise_transition | A0B1 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 50 C, 32.03 ps, 12.22 fF); A1B0 at 17 points: 0.4 to 0.9 V, -40 to 52.42 C, 156.3 to 320 ps, 1.44 to 92.16 fF (median 0.677 V, -15 C, 260.7 ps, 9.23 fF) |
+| MAJx3_ASAP7_75t_SL | C->Y | fall_transition | A1B0 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 50 C, 37.45 ps, 10.64 fF); A0B1 at 9 points: 0.492 to 0.9 V, -40 to -11.33 C, 35.29 to 320 ps, 17.29 to 92.16 fF (median 0.557 V, -40 C, 230.5 ps, 37.2 fF) |
 
 ## Operating points and dips
 
@@ -389,6 +533,8 @@ A run (one point on one side state) whose operating point fails is started again
 | XOR2x1_ASAP7_75t_R | B | 0 | 1 | 0 |
 | XOR2x2_ASAP7_75t_R | A | 0 | 1 | 0 |
 | XOR2xp5_ASAP7_75t_SL | A | 1 | - | - |
+| MAJx2_ASAP7_75t_R | B | 0 | 1 | 0 |
+| MAJx3_ASAP7_75t_R | C | 0 | 2 | 0 |
 
 The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
@@ -453,3 +599,11 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | XOR2x1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, five cells, on tt at 67bdaa2, 2026-12-21 | 67bdaa270f69 | deck, measure |
 | XOR2x2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/XOR2x2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
 | MAJIxp5_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL and MAJIxp5 R on tt at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
+| MAJx2_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJx2_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/MAJx3_ASAP7_75t_R.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJIxp5_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJIxp5_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx2_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJx2_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/MAJx3_ASAP7_75t_L.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJIxp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| MAJx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx3_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
