@@ -12,7 +12,8 @@ was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 w
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
-completed, and DR-54 while the majority family was. They changed the plan, so they are held to the
+completed, DR-54 while the majority family was, and DR-55 while FAx1 was characterised on TT. They
+changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -1123,6 +1124,25 @@ Found on 2026-12-22, when the XOR2 family's last runs (XOR2x2 on TT and FF, eigh
      - ``tests/test_inversion.py`` (the MAJx2 R C->Y line as read; a whole line of one sign; one
        failed supply of a whole line; a sign change across a failed supply; three and four
        supplies).
+   * - DR-55
+     - FAx1 R was characterised by the full job on 7nm_TT at 7979a52 and its baseline file
+       committed, and no library held it: the liberty stage wrote a cell only with surfaces on
+       every model file of the job, while FAx1 on 7nm_SS and 7nm_FF is a later issue's. Its TT
+       tables, mapping, timed chain and inversion map could not be built, and its baseline file
+       was written with no grids or pin capacitance.
+     - high
+     - A cell is written into the libraries of the corners of every model file where it has
+       surfaces, and left out of the others, where the sign-off configuration's cell list holds
+       it and ``signoff/pending`` names it at each such corner
+       (``cornerwatch_full:liberty:CELL/CORNER/present``). A flavour with no cell on a corner's
+       model file writes no library there and stops the stage. The playback report of a model
+       file holds the cells with surfaces on it, the inversion map the cells on TT, and the
+       baseline stage refuses a cell that no library holds on any model file where it has
+       surfaces. The ``cell:`` rows still name every cell not yet on every model file.
+     - ``tests/test_full_job.py`` (a cell on tt of a tt and ss job in the tt library and not the
+       ss one, the inversion stage's tt cells, a flavour with no cell on ff refused);
+       ``tests/test_baseline.py`` (a cell on tt of a tt and ss job that no library holds refused,
+       then written with the tt grids).
 
 Review of the plan for the repairs of the cold corner and for the watch
 -----------------------------------------------------------------------

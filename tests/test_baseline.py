@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cornerwatch import baseline, kit, liberty, store
-from cornerwatch.baseline import AGREEMENT_PS, AGREEMENT_RELATIVE, misses, write_baselines
+from cornerwatch.baseline import AGREEMENT_PS, AGREEMENT_RELATIVE, misses, write_baseline, write_baselines
 from cornerwatch.cli import mapping_cells_missing
 from cornerwatch.config import ROOT, Corner, Domain, corner_by_name, load_job
 from cornerwatch.errors import CornerwatchError
@@ -198,25 +198,24 @@ def test_writer_needs_the_run_liberty(tmp_path):
         write_baselines(job(), CORNERS[:2], build, tmp_path / "baselines")
 
 
-def test_cell_on_one_process_of_two_gets_its_file(tmp_path, places, no_capacitance_runs):
-    """A model file that ends before the others commits its files: a cell with tt surfaces only is in no
-    library of a tt and ss job, and its file holds no grids, read back on the kit grids. The same
-    cell on every process of its job, with no library record, is still refused."""
+def test_cell_on_one_process_of_two_is_refused_without_its_library(tmp_path, places, no_capacitance_runs):
+    """A cell with tt surfaces only is written into the tt libraries of a tt and ss job (DR-55), so a baseline
+    stage that finds no library record of it is refused, as on a job of tt alone."""
     build, root = places
     write_surfaces(build, "tt")
-    # The liberty stage has run, and written no library that holds the cell
     (build / "lib" / "probe").mkdir(parents=True)
     (build / "lib" / "probe" / store.RECORD_FILE).write_text("{}")
-    print("baseline: BUFx2 R on tt of a tt and ss job, in no library")
-    (entry,) = write_baselines(job(("tt", "ss")), CORNERS, build, root)
+    for processes in (("tt", "ss"), ("tt",)):
+        print(f"baseline: BUFx2 R on tt of a {' and '.join(processes)} job, in no library, is refused")
+        with pytest.raises(CornerwatchError, match="no library of the job holds it; run the liberty stage first"):
+            write_baselines(job(processes), CORNERS, build, root)
+    print("baseline: once the tt libraries of the tt and ss job hold it, its file is written with their grids")
+    write_libraries([BUFFER], [corner for corner in TT_SS if corner.process == "tt"], "probe", build=build,
+                    budget=BUDGET)
+    (entry,) = write_baselines(job(("tt", "ss")), TT_SS, build, root)
     assert entry.process == "tt" and entry.path == baseline_path(BUFFER, "tt", "probe", root)
-    assert 0.0 < entry.worst_ps <= AGREEMENT_PS
-    surfaces, metadata = read_baseline(entry.path)
-    assert set(surfaces) == {f"A->Y/{quantity}" for quantity in QUANTITIES}
-    print(f"baseline: written with no stored grid, read back within {entry.worst_ps:.2e} ps on the kit grids")
-    print("baseline: the same cell on the only process of a tt job, in no library, is refused")
-    with pytest.raises(CornerwatchError, match="no library of the job holds it; run the liberty stage first"):
-        write_baselines(job(("tt",)), CORNERS, build, root)
+    _, metadata = read_baseline(entry.path)
+    assert {corner for _, corner in metadata["stored_grids"]} == {c.name for c in TT_SS if c.process == "tt"}
 
 
 TT_SS = [corner for corner in CORNERS if corner.process in ("tt", "ss")]
@@ -226,9 +225,8 @@ def grid_less_tt_file_then_ss(build, root):
     """BUFx2 R characterised on tt of a tt and ss job (its file written with no grids), then on ss in a later
     session, and the libraries of both written: the tt part from its file, the ss part from its surfaces."""
     write_surfaces(build, "tt")
-    (build / "lib" / "probe").mkdir(parents=True)
-    (build / "lib" / "probe" / store.RECORD_FILE).write_text("{}")
-    write_baselines(job(("tt", "ss")), TT_SS, build, root)
+    # Written as the rule before DR-55 wrote it: a cell on some model files only was in no library
+    write_baseline(BUFFER, "tt", "probe", TT_SS, {}, build, root, written=False)
     surface_path(BUFFER, "tt", build).unlink()
     write_surfaces(build, "ss")
     paths, _ = write_libraries([BUFFER], TT_SS, "probe", build=build, budget=BUDGET)
@@ -562,10 +560,17 @@ def test_committed_whole_set_files_load(process):
     print(f"baseline: {len(cells)} cells signed off in the whole set, each with a committed file on {process}")
     for cell in cells:
         path = baseline_path(cell, process, "full", BASELINES)
+        corners = {name for name in full["corners"] if corner_by_name(name).process == process}
+        if not path.is_file():
+            # A signed-off cell not yet characterised on this process is in no library of its corners (DR-55)
+            missing = [name for name in sorted(corners)
+                       if f"cornerwatch_full:liberty:{cell}/{name}/present" not in pending]
+            assert not missing, f"{cell} has no file on {process} but no pending row at {missing}"
+            print(f"baseline: {cell} has no file on {process} and stands in signoff/pending at its corners")
+            continue
         surfaces, meta = read_baseline(path)
         assert meta["process"] == process and meta["budget"] == full["budget"]
         assert len(surfaces) == 4 * len(meta["arcs"])
-        corners = {name for name in full["corners"] if corner_by_name(name).process == process}
         if not all(arc["status"] == "passed" for arc in meta["arcs"]):
             # A signed-off cell with a missed arc on this process is left out at each of its corners, by name,
             # and no library of those corners measured its pins

@@ -22,8 +22,8 @@ JOB = {"set": "two", "cells": [BUFFER, INVERTER], "corners": ["tt_0p70v_25c"], "
        "budget": BUDGET}
 
 
-def write_cell(build, cell, sense, budget=BUDGET):
-    write_fitted_cell(build, cell, ["A"], [passed_arc("A->Y", "A", sense)], budget)
+def write_cell(build, cell, sense, budget=BUDGET, process="tt"):
+    write_fitted_cell(build, cell, ["A"], [passed_arc("A->Y", "A", sense)], budget, process)
 
 
 @pytest.fixture
@@ -62,6 +62,27 @@ def test_cell_on_one_process_of_two_is_not_characterised(tmp_path):
     write_cell(tmp_path, BUFFER, "positive_unate")
     assert characterised_cells(dict(JOB, processes=["tt", "ss"]), JOB["cells"], tmp_path) == []
     assert characterised_cells(JOB, JOB["cells"], tmp_path) == [BUFFER]
+
+
+def test_cell_on_one_process_is_written_at_its_corners(tmp_path, no_capacitance_runs):
+    print("full job: a cell with tt surfaces only is written into the tt library of a tt and ss job, "
+          "not the ss one (DR-55)")
+    job = dict(JOB, processes=["tt", "ss"])
+    write_cell(tmp_path, BUFFER, "positive_unate")
+    write_cell(tmp_path, BUFFER, "positive_unate", process="ss")
+    write_cell(tmp_path, INVERTER, "negative_unate")
+    assert written_cells(job, None, tmp_path) == [BUFFER, INVERTER]
+    corners = [corner_by_name("tt_0p70v_25c"), corner_by_name("ss_0p63v_100c")]
+    tt, ss = write_libraries(written_cells(job, None, tmp_path), corners, job["set"], build=tmp_path)[0]
+    assert f"cell ({BUFFER})" in tt.read_text() and f"cell ({INVERTER})" in tt.read_text()
+    assert f"cell ({BUFFER})" in ss.read_text() and INVERTER not in ss.read_text()
+    print("full job: the inversion stage takes the cells on tt only")
+    write_cell(tmp_path, "BUFx3_ASAP7_75t_R", "positive_unate", process="ss")
+    assert written_cells(dict(job, cells=[*JOB["cells"], "BUFx3_ASAP7_75t_R"]), None, tmp_path,
+                         processes=["tt"]) == [BUFFER, INVERTER]
+    print("full job: a flavour with no cell on a corner's model file writes no library there and is refused")
+    with pytest.raises(CornerwatchError, match="no R cell has surfaces on ff, so no library of ff_0p77v_0c"):
+        write_libraries([BUFFER], [corner_by_name("ff_0p77v_0c")], job["set"], build=tmp_path)
 
 
 def test_cell_rows_follow_the_surfaces(tmp_path):

@@ -299,7 +299,7 @@ def passed_arc(name, related_pin, sense, when=None):
                 coverage={"v": [0.4, 0.9], "t": [-40.0, 125.0]})
 
 
-def write_fitted_cell(build, cell, inputs, arcs, budget=None):
+def write_fitted_cell(build, cell, inputs, arcs, budget=None, process="tt"):
     """Surfaces of a smooth made-up delay for every arc, so that tables can be written."""
     domain = Domain(0.40, 0.90, -40.0, 125.0, 5.0, 320.0, 0.72, 46.08, (-40.0, 25.0, 125.0))
     points = first_design(domain, 24, 5)
@@ -310,10 +310,10 @@ def write_fitted_cell(build, cell, inputs, arcs, budget=None):
         for quantity in QUANTITIES:
             name = f"{arc['name']}/{quantity}"
             surfaces[name] = fit_surface(points, values, domain, name)
-    metadata = {"cell": cell, "process": "tt", "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
+    metadata = {"cell": cell, "process": process, "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08], "arcs": arcs,
                 "budget": budget or {}}
-    path = build / "surfaces" / "tt" / "R" / f"{cell}.json"
+    path = build / "surfaces" / process / "R" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     save_surfaces(path, surfaces, metadata)
 
@@ -382,6 +382,8 @@ def write_made_up(tmp_path, monkeypatch, function):
     source = Source("surfaces", tmp_path / "made-up.json", "made-up run", "none")
     monkeypatch.setattr(liberty, "require_cell_surfaces",
                         lambda cell, process, set_name, build, budget=None: (surfaces, metadata, source))
+    monkeypatch.setattr(liberty, "cell_surfaces",
+                        lambda cell, process, set_name, build, root=None, budget=None: (surfaces, metadata, source))
     monkeypatch.setattr(liberty, "load_domain", lambda low, high: Domain(0.4, 0.9, -40.0, 125.0, 5.0, 20.0, 1.0, 4.0))
     monkeypatch.setattr(liberty, "measure_capacitance",
                         lambda cells, corner, build, thresholds, workers=None, metadata_of=None:

@@ -166,9 +166,10 @@ class Written:
 def write_baseline(cell, process, set_name, corners, records, build=kit.BUILD, root=None, written=True):
     """Write one cell's file, read it back and widen to float64 each surface whose tables miss the agreement.
 
-    written says whether the cell has surfaces on every process of the job, so that the liberty
-    stage writes it. One that lacks a process is in no library yet: its file holds no grids or pin
-    capacitance, and its tables are read back on the kit cell's grids.
+    written says whether the liberty stage has written the cell, as it does at the corners of every
+    model file where the cell has surfaces (DR-55). A file written with written=False, as the rule
+    before DR-55 wrote a cell on some model files only, holds no grids or pin capacitance, and its
+    tables are read back on the kit cell's grids; complete_baseline gives it those later.
     """
     surfaces, metadata = read_cell_surfaces(cell, process, build)
     source = surface_path(cell, process, build)
@@ -252,17 +253,13 @@ def complete_baseline(cell, process, set_name, corners, records, root=None):
 def write_baselines(job, corners, build=kit.BUILD, root=None, run="the last characterisation"):
     """Files of every cell that the job's last characterisation fitted, on every process it fitted."""
     records = liberty_records(job["set"], build)
-    # A cell characterised on some processes of the job only is in no library yet
-    fitted = [cell for cell in job["cells"] if any(surface_path(cell, process, build).is_file()
-                                                   for process in job["processes"])]
-    complete = set(characterised_cells(job, fitted, build, root))
     written = []
     for process in job["processes"]:
         for cell in job["cells"]:
             path = surface_path(cell, process, build)
             if not path.is_file() or read_cell_surfaces(cell, process, build)[1].get("budget") != dict(job["budget"]):
                 continue
-            entry = write_baseline(cell, process, job["set"], corners, records, build, root, cell in complete)
+            entry = write_baseline(cell, process, job["set"], corners, records, build, root)
             log(f"wrote {entry.path} ({entry.size} bytes, {sum(entry.points.values())} points over "
                 f"{len(entry.points)} pins), largest table difference {entry.worst_ps:.2e} ps "
                 f"({entry.worst_relative:.2e} relative)"

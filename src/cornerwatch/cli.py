@@ -16,20 +16,26 @@ def job_cells(job, chosen):
     return chosen.split(",") if chosen else list(job["cells"])
 
 
-def written_cells(job, chosen, build=None):
-    """Cells that the writing stages take: every chosen cell of the job with surfaces on each of its
-    processes, so that a family characterised later adds to the libraries and replaces nothing."""
+def written_cells(job, chosen, build=None, processes=None):
+    """Cells that the writing stages take: every chosen cell of the job with surfaces on at least one of the
+    given processes (default: the job's), so that a family characterised later adds to the libraries and
+    replaces nothing. A cell is written only into the libraries of the corners of its processes."""
     from . import kit
-    from .store import characterised_cells
+    from .store import cells_on_any_process, characterised_cells
     cells = job_cells(job, chosen)
-    found = characterised_cells(job, cells, build or kit.BUILD)
+    scope = dict(job, processes=list(processes)) if processes is not None else job
+    found = cells_on_any_process(scope, cells, build or kit.BUILD)
     missing = [cell for cell in cells if cell not in found]
+    partial = [cell for cell in found if cell not in characterised_cells(scope, [cell], build or kit.BUILD)]
     if missing:
-        print(f"[{job['set']}] {len(missing)} cells of the job have no surfaces on every process and are not "
-              f"written: {', '.join(missing)}", flush=True)
+        print(f"[{job['set']}] {len(missing)} cells of the job have no surfaces on any process "
+              f"({', '.join(scope['processes'])}) and are not written: {', '.join(missing)}", flush=True)
+    if partial:
+        print(f"[{job['set']}] {len(partial)} cells have surfaces on some processes only and are written at the "
+              f"corners of those: {', '.join(partial)}", flush=True)
     if not found:
-        raise CornerwatchError(f"no cell of set {job['set']} has surfaces on every process "
-                               f"({', '.join(job['processes'])}); characterise it first")
+        raise CornerwatchError(f"no cell of set {job['set']} has surfaces on any process "
+                               f"({', '.join(scope['processes'])}); characterise it first")
     return found
 
 
@@ -128,7 +134,8 @@ def command_map(options):
 def command_inversion(options):
     from .inversion import write_inversion
     job = load_job(options.job)
-    write_inversion(job, written_cells(job, options.cells), run=options.run, workers=options.workers)
+    write_inversion(job, written_cells(job, options.cells, processes=["tt"]), run=options.run,
+                    workers=options.workers)
 
 
 def command_paths(options):

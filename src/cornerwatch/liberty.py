@@ -15,7 +15,7 @@ from .logic import parse_function
 from .measure import Thresholds
 from .ngspice import Session, plan_window
 from .spice import Simulator
-from .store import QUANTITIES, RECORD_FILE, read_cell_surfaces, read_records, require_cell_surfaces
+from .store import QUANTITIES, RECORD_FILE, cell_surfaces, read_cell_surfaces, read_records, require_cell_surfaces
 from .surface import bound_units
 
 # Interpolation share of the bound, and the most points an axis may hold
@@ -442,7 +442,16 @@ def write_libraries(cells, corners, set_name, build=kit.BUILD, workers=None, bud
     for cell in cells:
         by_flavour.setdefault(kit.flavour_of(cell), []).append(cell)
     for corner in corners:
-        for flavour, members in by_flavour.items():
+        for flavour, cells_of_flavour in by_flavour.items():
+            # A cell characterised on some model files only is written at the corners of those
+            members = [cell for cell in cells_of_flavour
+                       if cell_surfaces(cell, corner.process, set_name, build, budget=budget) is not None]
+            absent = [cell for cell in cells_of_flavour if cell not in members]
+            if absent:
+                log(f"not written at {corner.name}: {', '.join(absent)}, with no surfaces on {corner.process}")
+            if not members:
+                raise CornerwatchError(f"no {flavour} cell has surfaces on {corner.process}, so no library of "
+                                       f"{corner.name} can be written")
             header = kitlib.read_header(kitlib.find_cell(members[0]))
             thresholds = Thresholds.from_header(header)
             models = []

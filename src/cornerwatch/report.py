@@ -232,10 +232,12 @@ def write_report(job, cells, build=kit.BUILD, pending=PENDING, run="the last cha
         log(problem)
     if problems:
         raise CornerwatchError(f"{len(problems)} cell rows disagree with signoff/pending")
-    cells = characterised_cells(job, cells, build)
+    chosen = cells
 
     all_missed = {}
     for process in job.get("processes", ["tt"]):
+        # Each model file's report holds the cells with surfaces on it, also those not yet on the others
+        cells = characterised_cells(job, chosen, build, processes=[process])
         rows, missed = table_rows(job, cells, process, build)
         all_missed.update(missed)
         stops, saved = stop_rows(job, cells, process, build)

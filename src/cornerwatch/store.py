@@ -315,15 +315,25 @@ def require_cell_surfaces(cell, process, set_name, build=kit.BUILD, root=None, b
     return found
 
 
-def characterised_cells(job, cells, build=kit.BUILD, root=None):
-    """The cells with surfaces on every process of the job, each fitted at the job's budget, in the given order.
+def characterised_cells(job, cells, build=kit.BUILD, root=None, processes=None):
+    """The cells with surfaces on every given process (default: every process of the job), each fitted at the
+    job's budget, in the given order.
 
     A cell's surfaces on a process come from build/surfaces, or from the committed baseline where
     build/ lacks them. Every job writes its surfaces to the same place, so the budget tells a CI
     sample's surfaces from a full job's.
     """
+    processes = job["processes"] if processes is None else processes
     return [cell for cell in cells
             if all(cell_surfaces(cell, process, job["set"], build, root, job["budget"]) is not None
+                   for process in processes)]
+
+
+def cells_on_any_process(job, cells, build=kit.BUILD, root=None):
+    """The cells with surfaces on at least one process of the job, in the given order: each is written into
+    the libraries of the corners of those processes only."""
+    return [cell for cell in cells
+            if any(cell_surfaces(cell, process, job["set"], build, root, job["budget"]) is not None
                    for process in job["processes"])]
 
 
