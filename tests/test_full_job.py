@@ -115,13 +115,14 @@ BIG_BUFFER = "BUFx8_ASAP7_75t_R"
 
 
 def plain_delays(folder, vdd, temp, slew, load, process="tt", cell=BIG_BUFFER, related="A", held=None,
-                 positive=True):
+                 positive=True, output="Y", others=()):
     """Output rise and fall delay of a kit cell in a deck of its own, with ngspice's .meas at 50 % of the
     supply: the related pin rises then falls, the other inputs held at the given levels (1 high, 0 low).
-    positive says whether the output follows the related pin (a buffer) or inverts it (AOI22)."""
+    positive says whether the output follows the related pin (a buffer) or inverts it (AOI22). The other
+    outputs carry the same load, as in characterisation."""
     held = held or {}
     ports = kit.cell_ports(cell)
-    inputs = [port for port in ports if port not in ("VSS", "VDD", "Y")]
+    inputs = [port for port in ports if port not in ("VSS", "VDD", output, *others)]
     assert set(inputs) == {related, *held}, f"{cell}: ports {ports}, related {related}, held {held}"
     ramp = slew / 0.8
     fall = 5.0 + ramp + 1500.0
@@ -131,7 +132,8 @@ def plain_delays(folder, vdd, temp, slew, load, process="tt", cell=BIG_BUFFER, r
     # The output rises on the input's rising edge when the arc is positive, on its falling edge otherwise
     edges = {"rise": "RISE" if positive else "FALL", "fall": "FALL" if positive else "RISE"}
     measures = "\n".join(f".meas tran {edge}_delay TRIG v({related}) VAL={half} {edges[edge]}=1 "
-                         f"TARG v(Y) VAL={half} {edge.upper()}=1" for edge in ("rise", "fall"))
+                         f"TARG v({output}) VAL={half} {edge.upper()}=1" for edge in ("rise", "fall"))
+    loads = "\n".join(f"CL{pin} {pin} 0 {load}f" for pin in (output, *others))
     deck = f"""* {cell} plain delay check
 .include "{kit.model_file(process)}"
 .include "{kit.prepare(cell)}"
@@ -142,7 +144,7 @@ VSS VSS 0 0
 V{related} {related} 0 PWL(0 0 5p 0 {5.0 + ramp}p {vdd} {fall}p {vdd} {fall + ramp}p 0)
 {sources}
 X1 {" ".join(ports)} {cell}
-CL Y 0 {load}f
+{loads}
 .tran 0.25p {stop}p 0 0.25p
 {measures}
 .end
@@ -318,3 +320,52 @@ def test_xor2x1_l_senses_of_a_against_plain_decks(tmp_path):
             assert not within_bound(2 * table[name][edge], plain[name][f"{edge}_delay"]), (name, edge)
         # The other sense's deck misses on at least one edge
         assert not all(within_bound(table[name][edge], plain[other][f"{edge}_delay"]) for edge in ("rise", "fall"))
+
+
+# FAx1 SL at tt_0p70v_25c: one sense of A->SN against a plain deck on each of its two side states
+
+FULL_ADDER = "FAx1_ASAP7_75t_SL"
+# SN follows A where B and CI differ
+DIFFER = ({"B": 0, "CI": 1}, {"B": 1, "CI": 0})
+
+
+def test_fax1_sl_sense_of_a_holds_the_slower_side_state(tmp_path):
+    """A->SN:pos (when B and CI differ) holds the slower of its two side states: at one entry of tt_0p70v_25c
+    each edge lies within the bound of the slower state's plain deck, not at twice itself, and not at the
+    other edge."""
+    from cornerwatch.liberty import cell_model
+    corner = corner_by_name("tt_0p70v_25c")
+    model, missed = cell_model(FULL_ADDER, corner, tmp_path, "full", BUDGET)
+    assert not missed and model.source.kind == "baseline"
+    (arc, index_1, index_2, tables) = [(arc, index_1, index_2, tables) for arc, index_1, index_2, tables, _
+                                       in model.timing if arc["name"] == "A->SN:pos"][0]
+    assert arc["when"] == "(B * !CI) + (!B * CI)" and arc["sense"] == "positive_unate"
+
+    # Take the entry where the edges differ most, so that a swapped edge would show
+    rise, fall = tables["cell_rise"], tables["cell_fall"]
+    apart = np.abs(rise - fall) / np.maximum(0.05 * np.minimum(rise, fall), 2.0)
+    i, j = np.unravel_index(np.argmax(apart), apart.shape)
+    slew, load = index_1[i], index_2[j]
+    table = {edge: tables[f"cell_{edge}"][i, j] for edge in ("rise", "fall")}
+    states = []
+    for k, held in enumerate(DIFFER):
+        folder = tmp_path / f"state{k}"
+        folder.mkdir()
+        states.append(plain_delays(folder, corner.vdd, corner.temp, slew, load, corner.process, FULL_ADDER, "A", held,
+                                   positive=True, output="SN", others=("CON",)))
+    print(f"full job: {FULL_ADDER} A->SN:pos at {corner.name}, {slew:g} ps and {load:g} fF: table rise "
+          f"{table['rise']:.3f} ps, fall {table['fall']:.3f} ps")
+    for held, delays in zip(DIFFER, states):
+        print(f"full job: plain deck with {held}: rise {delays['rise_delay']:.3f} ps, fall {delays['fall_delay']:.3f} ps")
+    for edge in ("rise", "fall"):
+        values = [delays[f"{edge}_delay"] for delays in states]
+        slower = max(values)
+        assert within_bound(table[edge], slower), edge
+        assert not within_bound(2 * table[edge], slower), edge
+        # The two states lie within the bound of each other here, so the table is also held nearer the slower
+        assert abs(table[edge] - slower) < abs(table[edge] - min(values)), edge
+        other = "fall" if edge == "rise" else "rise"
+        assert not within_bound(table[edge], max(delays[f"{other}_delay"] for delays in states)), edge
+        print(f"full job: {edge}: slower state {DIFFER[values.index(slower)]} {slower:.3f} ps, faster "
+              f"{min(values):.3f} ps, table {table[edge]:.3f} ps")
+

@@ -151,6 +151,14 @@ def command_replay(options):
         write_replay(job, process, job_cells(job, options.cells), workers=options.workers, run=options.run)
 
 
+def command_seeded_step(options):
+    from .replay import write_seeded_step
+    job = load_job(options.job)
+    for process in job_processes(job, options.processes):
+        cells = written_cells(job, options.cells, processes=[process])
+        write_seeded_step(job, process, cells, workers=options.workers, run=options.run)
+
+
 def command_run(options):
     """make run in one command; --cells narrows only the characterisation, as CELLS= does there."""
     writing = argparse.Namespace(**dict(vars(options), cells=None))
@@ -195,7 +203,9 @@ def main(argv=None):
             ("baseline", command_baseline, "write the baseline file of every cell that the job's last characterisation "
                                            "fitted, and read each back"),
             ("replay", command_replay, "run the points that the cells' surfaces record as failed again, and play "
-                                       "them back against those surfaces")):
+                                       "them back against those surfaces"),
+            ("seeded-step", command_seeded_step, "run one point a pin that started from a warmer operating point at "
+                                                 "the characterisation step and the fine step, and compare")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
@@ -205,7 +215,7 @@ def main(argv=None):
                          "by characterise, into each surface file")
         if name == "baseline":
             sub.add_argument("--out", help="folder of the baseline files, default baselines/ of the project")
-        if name in ("characterise", "run", "replay"):
+        if name in ("characterise", "run", "replay", "seeded-step"):
             sub.add_argument("--processes", help="comma-separated model files of the job (tt, ss, ff) to "
                              "characterise or replay, default all")
         if name in ("characterise", "run"):

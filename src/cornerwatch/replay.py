@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import arcs as arcs_module
 from . import kit, kitlib
-from .characterise import new_design, playback_entry, record, sessions_for
+from .characterise import FINE_PERCENT, FINE_PS, FINE_STEP, new_design, playback_entry, record, sessions_for
 from .errors import CornerwatchError
 from .measure import Thresholds
 from .spice import Simulator
@@ -90,4 +90,128 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
     path.write_text(text)
     print(text, flush=True)
     log(f"wrote {path} in {time.time() - started:.0f} s")
+    return rows
+
+
+# Step check of runs started from a warmer point
+
+STEP_QUANTITIES = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
+
+
+def seeded_runs(cell, metadata, source):
+    """Each related pin's runs that started from a warmer operating point and converged, as {pin: [(state, at)]}."""
+    runs = {}
+    for number, entry in enumerate(metadata.get("seeded", [])):
+        at = entry.get("at") if isinstance(entry, dict) else None
+        if (not isinstance(entry, dict) or not isinstance(entry.get("pin"), str) or not isinstance(entry.get("state"), str)
+                or not isinstance(entry.get("converged"), bool) or not isinstance(at, list) or len(at) != 4
+                or not all(isinstance(value, (int, float)) for value in at)):
+            raise CornerwatchError(f"{source.describe()}: {cell} seeded run {number} is garbled: {entry!r}")
+        if entry["converged"]:
+            runs.setdefault(entry["pin"], []).append((entry["state"], tuple(float(value) for value in at)))
+    return runs
+
+
+def pick_seeded(runs):
+    """The run that a pin's step check takes: the lowest supply, then the coldest, the smallest slew and load,
+    then the first side state by name."""
+    if not runs:
+        raise CornerwatchError("no run started from a warmer point to check")
+    return min(runs, key=lambda run: (*run[1], run[0]))
+
+
+def compare_steps(coarse, fine):
+    """Rows (output, quantity, coarse ps, fine ps, limit ps, passed) of every output quantity of one run at the
+    characterisation step and at the fine step, with the fine-step check's limit."""
+    for name, result in (("characterisation step", coarse), ("fine step", fine)):
+        if "failed" in result:
+            raise CornerwatchError(f"the run at the {name} failed: {result['failed']}")
+    rows = []
+    for output in sorted(name for name in fine if name != "op"):
+        for quantity in STEP_QUANTITIES:
+            if quantity not in fine[output] or quantity not in coarse.get(output, {}):
+                raise CornerwatchError(f"output {output} has no {quantity} at both steps")
+            first, second = float(coarse[output][quantity]), float(fine[output][quantity])
+            limit = max(FINE_PERCENT / 100 * abs(second), FINE_PS)
+            rows.append((output, quantity, first, second, limit, bool(abs(first - second) <= limit)))
+    return rows
+
+
+def seeded_step_cases(cell, process, set_name, build=kit.BUILD, root=None, budget=None):
+    """One case a related pin that started a run from a warmer operating point: (cell, pin, run described,
+    session at the characterisation step, session at the fine step, surfaces' run)."""
+    surfaces, metadata, source = require_cell_surfaces(cell, process, set_name, build, root, budget)
+    runs = seeded_runs(cell, metadata, source)
+    inputs, outputs, table, _, cell_arcs = arcs_module.cell_arcs(cell)
+    cases = []
+    for pin in sorted(runs):
+        state_name, point = pick_seeded(runs[pin])
+        pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
+        design = new_design(cell, process, pin, pin_arcs, inputs, outputs, table, None)
+        design.surfaces = {(arc.name, quantity): surfaces[f"{arc.name}/{quantity}"]
+                           for arc in pin_arcs for quantity in QUANTITIES}
+        design.points = [point]
+        states = [state for state in design.states if "".join(f"{name}{value}" for name, value in state) == state_name]
+        if len(states) != 1:
+            raise CornerwatchError(f"{source.describe()}: {cell} pin {pin} has no side state {state_name}")
+        coarse, fine = (sessions_for(design, [0], lambda i: states, step=step)[0][0] for step in (None, FINE_STEP))
+        vdd, temp, slew, load = point
+        cases.append((cell, pin, f"{state_name} at {vdd:.4g} V, {temp:.4g} C, {slew:.4g} ps, {load:.4g} fF",
+                      coarse, fine, source.run))
+    return cases
+
+
+def seeded_step_row(case, results, seeded):
+    """The report row of one case from its two results and the simulator's seeded runs."""
+    cell, pin, where, coarse, fine, run = case
+    steps = f"{coarse.windows[0].step:.3g} / {fine.windows[0].step:.3g}"
+    cold = [name for name, session in (("characterisation step", coarse), ("fine step", fine))
+            if not any(entry[0] == session and entry[3] for entry in seeded)]
+    if cold:
+        return [cell, pin, where, steps, "-", "-", "not a check: " + ", ".join(f"the {name} run started cold"
+                                                                             for name in cold), run]
+    try:
+        compared = compare_steps(*results)
+    except CornerwatchError as error:
+        return [cell, pin, where, steps, "-", "-", f"failed: {error}", run]
+    worst = max(compared, key=lambda row: abs(row[2] - row[3]) / row[4])
+    passed = all(row[5] for row in compared)
+    return [cell, pin, where, steps, f"{worst[0]} {worst[1]} {worst[2]:.3f} / {worst[3]:.3f}",
+            f"{abs(worst[2] - worst[3]):.3f} / {worst[4]:.3f}", "passed" if passed else "failed", run]
+
+
+def write_seeded_step(job, process, cells, workers=None, build=kit.BUILD, root=None, run="the last step check"):
+    header = kitlib.read_header(kitlib.find_cell(cells[0]))
+    simulator = Simulator(Thresholds.from_header(header), workers=workers, use_cache=False,
+                          runs=Path(build) / "runs" / "seeded_step")
+    started = time.time()
+    cases = []
+    for cell in cells:
+        found = seeded_step_cases(cell, process, job["set"], build, root, job["budget"])
+        log(f"{cell} on {process}: {len(found)} pins with a point started from a warmer one")
+        cases.extend(found)
+
+    # Run every case at both steps at once; each run must start from a warmer point again
+    results = simulator.run([session for case in cases for session in case[3:5]])
+    rows = [seeded_step_row(case, [results[2 * k][0], results[2 * k + 1][0]], simulator.seeded)
+            for k, case in enumerate(cases)]
+    text = (f"# Step check of points started from a warmer one, {job['set']} set, {process}\n\n"
+            f"Made by `cornerwatch seeded-step` in {run}. For each related pin whose surfaces record a run that "
+            f"started from a warmer operating point, the run of lowest supply (then coldest, smallest slew and load) "
+            f"is simulated again at the characterisation step and at {FINE_STEP:g} ps, each with no cache and each "
+            f"started from a warmer point again, and every output delay and slew is compared with the fine-step "
+            f"check's limit ({FINE_PERCENT:g} % or {FINE_PS:g} ps, whichever is larger). A run that converges cold "
+            f"is not a check of the seeded start and is said so.\n\n"
+            + markdown(["cell", "pin", "run", "step (ps)", "quantity nearest its limit (step / fine, ps)",
+                        "difference / limit (ps)", "status", "surfaces of"], rows))
+    out = Path(build) / "reports" / job["set"]
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"seeded_step_{process}.md"
+    path.write_text(text)
+    print(text, flush=True)
+    log(f"wrote {path} in {time.time() - started:.0f} s")
+    failed = [row for row in rows if row[6] != "passed"]
+    if failed:
+        raise CornerwatchError(f"{len(failed)} pins fail the step check of their seeded point: "
+                               + ", ".join(f"{row[0]} {row[1]}" for row in failed))
     return rows
