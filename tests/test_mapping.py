@@ -9,7 +9,8 @@ from cornerwatch import kitlib
 from cornerwatch.config import ROOT
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.mapping import (
-    Mapping, check_pending, library_areas, map_library, missing_required, parse_proof, parse_stat, prove,
+    Mapping, check_pending, library_areas, map_library, missing_required, multi_output_cells, parse_proof,
+    parse_set_aside, parse_stat, prove,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -178,3 +179,33 @@ def test_foreign_cell_in_mapping_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(module, "parse_stat", lambda text, source: ({"$_NAND_": 3, "INVx1_ASAP7_75t_R": 2}, 1.0))
     with pytest.raises(CornerwatchError, match=r"uses \$_NAND_, not cells of"):
         map_library(LIBRARY, "R", JOB_CELLS, tmp_path)
+
+
+# Multi-output cells that ABC sets aside
+
+WARNING = 'ABC: Warning: Detected 1 multi-output cells (for example, "FAx1_ASAP7_75t_R").'
+
+
+def test_set_aside_read_from_the_log():
+    print("mapping: ABC's warning names FAx1 R, the library's one multi-output cell")
+    assert parse_set_aside(f"ABC: + strash\n{WARNING}\n", ["FAx1_ASAP7_75t_R"], "map.log") == ["FAx1_ASAP7_75t_R"]
+    print("mapping: a library without multi-output cells and a log without the warning set nothing aside")
+    assert parse_set_aside("ABC: + strash\n", [], "map.log") == []
+
+
+@pytest.mark.parametrize("text, cells, message", [
+    ("ABC: + strash\n", ["FAx1_ASAP7_75t_R"], "does not say that it set them aside"),
+    (WARNING, [], "the library holds 0"),
+    (WARNING, ["FAx1_ASAP7_75t_L", "FAx1_ASAP7_75t_R"], "the library holds 2"),
+    (WARNING.replace("FAx1_ASAP7_75t_R", "FAx1_ASAP7_75t_L"), ["FAx1_ASAP7_75t_R"], "for example FAx1_ASAP7_75t_L"),
+    (f"{WARNING}\n{WARNING.replace('1 multi', '2 multi')}", ["FAx1_ASAP7_75t_R"], "counts multi-output cells differently"),
+])
+def test_set_aside_that_disagrees_fails(text, cells, message):
+    print(f"mapping: ABC's log against the library's multi-output cells {cells} fails: {message}")
+    with pytest.raises(CornerwatchError, match=message):
+        parse_set_aside(text, cells, "map.log")
+
+
+def test_multi_output_cells_of_a_library():
+    print("mapping: the CI library holds no multi-output cell")
+    assert multi_output_cells(LIBRARY) == []

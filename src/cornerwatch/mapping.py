@@ -36,6 +36,9 @@ STAT_CELL = re.compile(r"(\d+)\s+(?:-|[\d.]+)\s+(\S+)")
 STAT_AREA = re.compile(r"Chip area for module '\\?(\S+)': ([\d.]+)")
 STAT_SEQUENTIAL = re.compile(r"of which used for sequential elements: [\d.]+ \([\d.]+%\)")
 
+# ABC's standard-cell mapper takes single-output gates only, and says how many cells it set aside
+MULTI_OUTPUT = re.compile(r'ABC: Warning: Detected (\d+) multi-output cells \(for example, "(\S+)"\)\.')
+
 
 def log(message):
     print(f"[map] {message}", flush=True)
@@ -48,6 +51,7 @@ class Mapping:
     left_out: list = field(default_factory=list)  # required cells that the library lacks
     cells: dict = field(default_factory=dict)   # cell -> count
     area: float = 0.0            # as Yosys reports it, in square microns
+    set_aside: list = field(default_factory=list)  # multi-output cells of the library that ABC cannot map to
 
     @property
     def reason(self):
@@ -57,6 +61,32 @@ class Mapping:
 def library_areas(path):
     """Area of each cell of a written library."""
     return {name: kitlib.read_cell(path, name).area for name in kitlib.cell_names(path)}
+
+
+def multi_output_cells(path):
+    """Cells of a written library with more than one output pin, by name."""
+    cells = [kitlib.read_cell(path, name) for name in kitlib.cell_names(path)]
+    return sorted(cell.name for cell in cells
+                  if sum(1 for pin in cell.pins.values() if pin.direction == "output") > 1)
+
+
+def parse_set_aside(text, multi_output, source):
+    """The multi-output cells that ABC set aside, checked against the library's own: ABC names one of them and
+    counts them all, and both must agree with the library."""
+    found = MULTI_OUTPUT.findall(text)
+    if not found:
+        if multi_output:
+            raise CornerwatchError(f"{source}: the library holds multi-output cells ({', '.join(multi_output)}) "
+                                   f"but ABC's log does not say that it set them aside")
+        return []
+    counts = {(int(count), example) for count, example in found}
+    if len(counts) != 1:
+        raise CornerwatchError(f"{source}: ABC's log counts multi-output cells differently: {sorted(counts)}")
+    ((count, example),) = counts
+    if count != len(multi_output) or example not in multi_output:
+        raise CornerwatchError(f"{source}: ABC set aside {count} multi-output cells (for example {example}), the "
+                               f"library holds {len(multi_output)} ({', '.join(multi_output) or 'none'})")
+    return list(multi_output)
 
 
 def missing_required(cells, flavour):
@@ -157,13 +187,14 @@ def map_library(path, flavour, job_cells, folder):
         return Mapping(name, "not run", left_out=missing)
 
     folder = Path(folder)
-    run_yosys("map", script("map", liberty=path.resolve(), stat="stat.txt", mapped="mapped.v"), folder)
+    text = run_yosys("map", script("map", liberty=path.resolve(), stat="stat.txt", mapped="mapped.v"), folder)
+    set_aside = parse_set_aside(text, multi_output_cells(path), folder / "map.log")
     counts, area = parse_stat((folder / "stat.txt").read_text(), folder / "stat.txt")
     foreign = sorted(cell for cell in counts if cell not in areas)
     if foreign:
         raise CornerwatchError(f"{name}: mapped netlist uses {', '.join(foreign)}, not cells of {path}")
     prove(path, folder / "mapped.v", folder)
-    return Mapping(name, "proved", cells=counts, area=area)
+    return Mapping(name, "proved", cells=counts, area=area, set_aside=set_aside)
 
 
 def check_pending(set_name, mappings, rows):
@@ -206,12 +237,14 @@ def check_mapping(job, cells, corners, build=kit.BUILD, pending=PENDING, run="th
     rows = [[mapping.library, mapping.status,
              ", ".join(f"{cell} {count}" for cell, count in sorted(mapping.cells.items())) or mapping.reason,
              str(sum(mapping.cells.values())) if mapping.cells else "-",
-             f"{mapping.area:.4f}" if mapping.cells else "-"] for mapping in mappings]
+             f"{mapping.area:.4f}" if mapping.cells else "-", ", ".join(mapping.set_aside) or "none"]
+            for mapping in mappings]
     text = (f"# Mapping of the {job['set']} set\n\n"
             f"Made by `cornerwatch map` from the libraries of {run}. Yosys maps {DESIGN.name} with "
             f"`abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the "
-            f"RTL over the cells' Liberty functions.\n\n"
-            + markdown(["library", "status", "cells", "count", "area (um2)"], rows)
+            f"RTL over the cells' Liberty functions. ABC maps to single-output cells only: the last column "
+            f"names the library's multi-output cells, which ABC's log says it set aside.\n\n"
+            + markdown(["library", "status", "cells", "count", "area (um2)", "set aside by ABC"], rows)
             + sources_section(job, cells, sorted({corner.process for corner in corners}), build))
     out = Path(build) / "reports" / job["set"]
     out.mkdir(parents=True, exist_ok=True)
