@@ -12,8 +12,8 @@ was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 w
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
-completed, DR-54 while the majority family was, and DR-55 while FAx1 was characterised on TT. They
-changed the plan, so they are held to the
+completed, DR-54 while the majority family was, and DR-55 and DR-56 while FAx1 was characterised on
+TT. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -1143,6 +1143,19 @@ Found on 2026-12-22, when the XOR2 family's last runs (XOR2x2 on TT and FF, eigh
        ss one, the inversion stage's tt cells, a flavour with no cell on ff refused);
        ``tests/test_baseline.py`` (a cell on tt of a tt and ss job that no library holds refused,
        then written with the tt grids).
+   * - DR-56
+     - With FAx1 in the TT libraries (whole set from the baselines at 75c627c, 2026-12-22), the
+       mapping report gave the same 26 cells in every flavour and said nothing of FAx1. ABC's log
+       held "Detected 1 multi-output cells (for example, "FAx1_ASAP7_75t_R")": its standard-cell
+       mapper takes single-output cells only, so the report could not tell a cell that ABC never
+       considered from one that it considered and did not choose.
+     - medium
+     - The mapping stage reads ABC's count of multi-output cells and its example from the map
+       log, checks both against the library's own cells with more than one output, and names
+       those cells in the report as set aside by ABC. A library with such cells and no warning,
+       another count, another example or two different counts stops the stage.
+     - ``tests/test_mapping.py`` (the warning read; no cell and no warning; each disagreement
+       fails); ``doc/results/full/mapping.md``.
 
 Review of the plan for the repairs of the cold corner and for the watch
 -----------------------------------------------------------------------

@@ -244,8 +244,11 @@ class Runner:
         flavour = kit.flavour_of(cell)
         if flavour not in self.simulators:
             header = kitlib.read_header(kitlib.find_cell(cell))
-            self.simulators[flavour] = Simulator(Thresholds.from_header(header), workers=self.workers,
-                                                 cache=self.build / "cache", runs=self.build / "runs" / "inversion")
+            self.simulators[flavour] = Simulator(
+                Thresholds.from_header(header), workers=self.workers, cache=self.build / "cache",
+                runs=self.build / "runs" / "inversion",
+                report=lambda done, total, elapsed: log(f"{flavour}: {done} of {total} sessions of this batch, "
+                                                        f"about {elapsed / done * (total - done) / 60:.1f} min left in it"))
         return self.simulators[flavour]
 
     def estimate(self, item, v, temp):

@@ -1023,6 +1023,76 @@ Its baseline file is committed (`doc/results/full/baseline_fax1_r_tt.md`, 191,83
 library holds it yet, because the liberty stage writes a cell only with surfaces on every model
 file.
 
+### The whole set: FAx1 on TT
+
+The full job characterised FAx1 L and SL on 7nm_TT, each on 6 cores from an empty cache (runs
+"full job FAx1 L on TT at b18d522" and "full job FAx1 SL on TT at 7211f03", 2026-12-22). With
+FAx1 R's run at 7979a52 the three flavours cost:
+
+| flavour | wall time | runs simulated | core-hours | core-seconds a run | runs a pin and side state | failed both ways | started warm |
+|---|---|---|---|---|---|---|---|
+| R | 8122 s | 8954 | 12.65 | 5.09 | about 830 | 408 | 188 |
+| L | 1554 s | 6738 | 2.22 | 1.19 | about 560 | 0 | 0 |
+| SL | 1724 s | 5621 | 1.86 | 1.19 | about 470 | 0 | 0 |
+
+`release1:perf:whole-set` estimated 1.46 core-seconds a run and about 630 runs a pin and side
+state. L and SL run faster and stop earlier than that. R costs four times as much, because each
+cold run whose operating point fails is tried again from 25, 75 and 125 C, and 408 of them fail
+every way. Every arc of the three cells met the playback bound
+(`doc/results/full/playback_tt.md`, worst in bound units):
+
+| arc | R | L | SL |
+|---|---|---|---|
+| A->CON | 0.24 | 0.14 | 0.11 |
+| A->SN:pos | 0.20 | 0.16 | 0.19 |
+| A->SN:neg | 0.09 | 0.20 | 0.32 |
+| B->CON | 0.21 | 0.15 | 0.17 |
+| B->SN:pos | 0.12 | 0.18 | 0.19 |
+| B->SN:neg | 0.18 | 0.12 | 0.16 |
+| CI->CON | 0.17 | 0.14 | 0.17 |
+| CI->SN:pos | 0.09 | 0.19 | 0.19 |
+| CI->SN:neg | 0.12 | 0.19 | 0.16 |
+
+A pin took 480 to 528 points in R, 432 to 528 in L and 336 to 480 in SL. Each input to CON is
+written without `when` and holds the slower of the two side states where the other inputs
+differ. Each input to SN gives one arc a sense, with `when` and `sdf_cond` over its two side
+states, such as `(B * !CI) + (!B * CI)` and `(B & ~CI) | (~B & CI)` for A->SN:pos. The playback
+report's side-state table shows that the two states of a sense are not equal: for FAx1 L
+A->SN:pos, B low and CI high is the slower rising output at all 208 points, and B high and CI low
+the slower falling one.
+
+Only FAx1 R has runs that started from a warmer operating point (56 on A, 73 on B, 59 on CI; the
+report's operating-point table). `cornerwatch seeded-step` ran one such point a pin again, with
+no cache, at the characterisation step and at 0.1 ps, each started warm again. Every delay and
+slew of both outputs agreed within the fine-step limit (0.5 % or 0.2 ps), at most 0.089 ps of
+0.618 ps (CI, SN rise slew at 0.4005 V, -16.6 C; `doc/results/full/seeded_step_tt.md`).
+
+A cell is now written into the libraries of every model file where it has surfaces (DR-55), so
+the TT libraries hold FAx1 and the SS and FF ones do not. The sign-off configuration lists the
+three cells, and `signoff/pending` names each at the SS and FF corners. `signoff run
+signoff/cornerwatch_full.toml` on the fifteen libraries written from the baselines then ended
+SIGNOFF OPEN with only those six rows open (liberty 857 of 863, logic 288 of 288, arcs 6390 of
+6390, reference 3 of 3). Its decks found no operating point for FAx1 R at tt_0p45v_m40c with every
+input low, because the nodes of its three-high NMOS stack float between off transistors. The
+`start` key sets N_13_1 to ground, and with it the logic and arcs checks pass. N_13_1 alone,
+N_14_1 alone, both, and N_12_1, N_7_1 and N_10_1 together were each tried at that corner, and each
+let both checks pass.
+
+FAx1 moves the kit median at tt_0p70v_25c by a hundredth of a percent or so
+(`doc/results/full/kit_error_summary.md`): R 2.64 %, L 2.01 % and SL 1.88 %, 2.19 % in all.
+FAx1's own medians are 2.26 % (R), 1.98 % (L) and 2.28 % (SL) on cell_rise.
+
+ABC does not choose FAx1 for the adder. Its standard-cell mapper takes single-output cells only,
+and its log says so for every TT library ("Detected 1 multi-output cells"), so each flavour still
+maps to 26 cells and 2.5223 um2. The mapping report now names the multi-output cells that ABC
+set aside, and stops where ABC's count disagrees with the library's own
+(`doc/results/full/mapping.md`).
+
+A second simulation checks one entry: FAx1 SL A->SN:pos at tt_0p70v_25c, 320 ps and 0.72 fF.
+The table gives 32.669 ps rising and 56.755 ps falling. Plain `.meas` decks give 32.603 and
+55.833 ps with B low and CI high, and 31.365 and 56.793 ps with B high and CI low, so each edge
+of the table lies nearest the slower state (`tests/test_full_job.py`).
+
 ### The whole set from baselines
 
 `make baseline JOB=config/full.toml` after that run wrote 81 files (27 cells on three model

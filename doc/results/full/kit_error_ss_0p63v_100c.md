@@ -1,6 +1,6 @@
 # Error against the kit's tables at ss_0p63v_100c
 
-Made by `cornerwatch histogram` from the sign-off report of sign-off of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 41736 entries is 3.09 %. The picture is kit_error_ss_0p63v_100c.png.
+Made by `cornerwatch histogram` from the sign-off report of the whole set from the baselines at 0987561. Each entry is one delay or slew table value at the kit's own grid point, as the sign-off interpolated it from the written library. The sign-off's median over all 41736 entries is 3.09 %. The picture is kit_error_ss_0p63v_100c.png.
 
 | flavour | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|

@@ -1,24 +1,24 @@
 # Mapping of the full set
 
-Made by `cornerwatch map` from the libraries of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions.
+Made by `cornerwatch map` from the libraries of the whole set from the baselines at 0987561. Yosys maps adder4_parity.v with `abc -liberty` and each library alone, and a SAT miter proves the mapped netlist equal to the RTL over the cells' Liberty functions. ABC maps to single-output cells only: the last column names the library's multi-output cells, which ABC's log says it set aside.
 
-| library | status | cells | count | area (um2) |
-|---|---|---|---|---|
-| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
-| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
-| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
-| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
-| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
-| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
-| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
-| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
-| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
-| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
-| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
-| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
-| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 |
-| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 |
-| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 |
+| library | status | cells | count | area (um2) | set aside by ABC |
+|---|---|---|---|---|---|
+| cornerwatch_R_tt_0p70v_25c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 | FAx1_ASAP7_75t_R |
+| cornerwatch_L_tt_0p70v_25c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 | FAx1_ASAP7_75t_L |
+| cornerwatch_SL_tt_0p70v_25c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 | FAx1_ASAP7_75t_SL |
+| cornerwatch_R_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 | FAx1_ASAP7_75t_R |
+| cornerwatch_L_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 | FAx1_ASAP7_75t_L |
+| cornerwatch_SL_tt_0p45v_m40c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 | FAx1_ASAP7_75t_SL |
+| cornerwatch_R_tt_0p45v_125c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 | FAx1_ASAP7_75t_R |
+| cornerwatch_L_tt_0p45v_125c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 | FAx1_ASAP7_75t_L |
+| cornerwatch_SL_tt_0p45v_125c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 | FAx1_ASAP7_75t_SL |
+| cornerwatch_R_ss_0p63v_100c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 | none |
+| cornerwatch_L_ss_0p63v_100c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 | none |
+| cornerwatch_SL_ss_0p63v_100c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 | none |
+| cornerwatch_R_ff_0p77v_0c | proved | INVx1_ASAP7_75t_R 5, MAJIxp5_ASAP7_75t_R 3, MAJx2_ASAP7_75t_R 2, NAND2xp5_ASAP7_75t_R 5, XOR2xp5_ASAP7_75t_R 11 | 26 | 2.5223 | none |
+| cornerwatch_L_ff_0p77v_0c | proved | INVx1_ASAP7_75t_L 5, MAJIxp5_ASAP7_75t_L 3, MAJx2_ASAP7_75t_L 2, NAND2xp5_ASAP7_75t_L 5, XOR2xp5_ASAP7_75t_L 11 | 26 | 2.5223 | none |
+| cornerwatch_SL_ff_0p77v_0c | proved | INVx1_ASAP7_75t_SL 5, MAJIxp5_ASAP7_75t_SL 3, MAJx2_ASAP7_75t_SL 2, NAND2xp5_ASAP7_75t_SL 5, XOR2xp5_ASAP7_75t_SL 11 | 26 | 2.5223 | none |
 
 ## Sources
 
@@ -188,3 +188,12 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | MAJx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx3_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
 | MAJx3_ASAP7_75t_SL | ss | baseline `baselines/full/ss/SL/MAJx3_ASAP7_75t_SL.npz` | full on ss at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
 | MAJx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx3_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| FAx1_ASAP7_75t_R | ff | none | - | - | - |
+| FAx1_ASAP7_75t_R | ss | none | - | - | - |
+| FAx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/FAx1_ASAP7_75t_R.npz` | full on tt at 7979a52812c1, 2026-12-22 09:26 UTC | 7979a52812c1 | none |
+| FAx1_ASAP7_75t_L | ff | none | - | - | - |
+| FAx1_ASAP7_75t_L | ss | none | - | - | - |
+| FAx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/FAx1_ASAP7_75t_L.npz` | full job FAx1 L on TT at b18d522 | b18d5221caa1 | none |
+| FAx1_ASAP7_75t_SL | ff | none | - | - | - |
+| FAx1_ASAP7_75t_SL | ss | none | - | - | - |
+| FAx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/FAx1_ASAP7_75t_SL.npz` | full job FAx1 SL on TT at 7211f03 | 7211f03884de | none |

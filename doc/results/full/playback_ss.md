@@ -1,6 +1,6 @@
 # Playback of the full set, ss
 
-Made by `cornerwatch report` from the surfaces of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from the baselines at 75c627c. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

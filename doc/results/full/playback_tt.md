@@ -1,6 +1,6 @@
 # Playback of the full set, tt
 
-Made by `cornerwatch report` from the surfaces of whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from the baselines at 75c627c. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -133,6 +133,33 @@ Made by `cornerwatch report` from the surfaces of whole set from its baseline fi
 | MAJx3_ASAP7_75t_SL | A->Y | positive | 336 | 0.10 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.06 | 0.06 | 0.10 | 0.10 | - | 0 | pass | passed |
 | MAJx3_ASAP7_75t_SL | B->Y | positive | 336 | 0.15 | fall_transition | sobol 18 (0.414 V, -4.898 C, 287.5 ps, 9.371 fF) | 0.04 | 0.04 | 0.15 | 0.15 | - | 0 | pass | passed |
 | MAJx3_ASAP7_75t_SL | C->Y | positive | 336 | 0.09 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 1.44 fF) | 0.07 | 0.05 | 0.08 | 0.09 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_R | A->CON | negative | 528 | 0.24 | cell_rise | sobol 19 (0.404 V, -35.04 C, 144.6 ps, 4.675 fF) | 0.24 | 0.13 | 0.11 | 0.15 | - | 4 | pass | passed |
+| FAx1_ASAP7_75t_R | A->SN:pos | positive | 528 | 0.20 | cell_fall | sobol 19 (0.404 V, -35.04 C, 144.6 ps, 4.675 fF) | 0.18 | 0.20 | 0.12 | 0.07 | - | 4 | pass | passed |
+| FAx1_ASAP7_75t_R | A->SN:neg | negative | 528 | 0.09 | fall_transition | sobol 17 (0.707 V, 26.21 C, 81.37 ps, 0.8058 fF) | 0.08 | 0.06 | 0.08 | 0.09 | - | 11 | pass | passed |
+| FAx1_ASAP7_75t_R | B->CON | negative | 480 | 0.21 | cell_fall | sobol 46 (0.854 V, -7.434 C, 178.7 ps, 7.6 fF) | 0.18 | 0.21 | 0.12 | 0.14 | - | 5 | pass | passed |
+| FAx1_ASAP7_75t_R | B->SN:pos | positive | 480 | 0.12 | cell_rise | sobol 4 (0.505 V, 18.7 C, 174.7 ps, 2.11 fF) | 0.12 | 0.07 | 0.08 | 0.11 | - | 5 | pass | passed |
+| FAx1_ASAP7_75t_R | B->SN:neg | negative | 480 | 0.18 | cell_rise | sobol 24 (0.557 V, -15.46 C, 273.3 ps, 5.495 fF) | 0.18 | 0.07 | 0.11 | 0.10 | - | 13 | pass | passed |
+| FAx1_ASAP7_75t_R | CI->CON | negative | 528 | 0.17 | rise_transition | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.10 | 0.16 | 0.17 | 0.15 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_R | CI->SN:pos | positive | 528 | 0.09 | fall_transition | corner 0 (0.4 V, -40 C, 5 ps, 0.72 fF) | 0.08 | 0.08 | 0.09 | 0.09 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_R | CI->SN:neg | negative | 528 | 0.12 | rise_transition | sobol 41 (0.473 V, -6.434 C, 104.5 ps, 1.385 fF) | 0.11 | 0.11 | 0.12 | 0.11 | - | 13 | pass | passed |
+| FAx1_ASAP7_75t_L | A->CON | negative | 432 | 0.14 | cell_rise | sobol 1 (0.448 V, -39.22 C, 261.7 ps, 9.418 fF) | 0.14 | 0.11 | 0.14 | 0.12 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | A->SN:pos | positive | 432 | 0.16 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.07 | 0.06 | 0.15 | 0.16 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | A->SN:neg | negative | 432 | 0.20 | fall_transition | sobol 20 (0.729 V, 50.03 C, 67.16 ps, 1.974 fF) | 0.11 | 0.09 | 0.10 | 0.20 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | B->CON | negative | 528 | 0.15 | rise_transition | sobol 31 (0.687 V, -19.71 C, 172.6 ps, 3.063 fF) | 0.14 | 0.12 | 0.15 | 0.12 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | B->SN:pos | positive | 528 | 0.18 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.09 | 0.08 | 0.17 | 0.18 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | B->SN:neg | negative | 528 | 0.12 | cell_rise | sobol 20 (0.889 V, 79.45 C, 301.5 ps, 12.62 fF) | 0.12 | 0.10 | 0.07 | 0.08 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | CI->CON | negative | 528 | 0.14 | cell_rise | sobol 44 (0.829 V, -15.65 C, 216 ps, 11.22 fF) | 0.14 | 0.12 | 0.12 | 0.06 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | CI->SN:pos | positive | 528 | 0.19 | rise_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.05 | 0.05 | 0.19 | 0.11 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_L | CI->SN:neg | negative | 528 | 0.19 | rise_transition | sobol 3 (0.787 V, 68.71 C, 153.6 ps, 1.279 fF) | 0.09 | 0.14 | 0.19 | 0.10 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | A->CON | negative | 384 | 0.11 | cell_fall | sobol 43 (0.547 V, 8.035 C, 270.3 ps, 4.986 fF) | 0.09 | 0.11 | 0.11 | 0.07 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | A->SN:pos | positive | 384 | 0.19 | fall_transition | corner 2 (0.4 V, -40 C, 320 ps, 0.72 fF) | 0.05 | 0.05 | 0.17 | 0.19 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | A->SN:neg | negative | 384 | 0.32 | cell_rise | corner 4 (0.4 V, 125 C, 5 ps, 0.72 fF) | 0.32 | 0.08 | 0.18 | 0.09 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | B->CON | negative | 336 | 0.17 | rise_transition | sobol 24 (0.414 V, 123.6 C, 171.9 ps, 2.046 fF) | 0.17 | 0.13 | 0.17 | 0.11 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | B->SN:pos | positive | 336 | 0.19 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.07 | 0.06 | 0.16 | 0.19 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | B->SN:neg | negative | 336 | 0.16 | rise_transition | sobol 24 (0.414 V, 123.6 C, 171.9 ps, 2.046 fF) | 0.09 | 0.08 | 0.16 | 0.10 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | CI->CON | negative | 480 | 0.17 | rise_transition | sobol 35 (0.576 V, -23.71 C, 97.3 ps, 0.8778 fF) | 0.08 | 0.07 | 0.17 | 0.17 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | positive | 480 | 0.19 | fall_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.03 | 0.03 | 0.11 | 0.19 | - | 0 | pass | passed |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | negative | 480 | 0.16 | rise_transition | corner 14 (0.9 V, 125 C, 320 ps, 0.72 fF) | 0.08 | 0.09 | 0.16 | 0.13 | - | 0 | pass | passed |
 
 ## Stops and side states
 
@@ -251,6 +278,15 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | MAJx3_ASAP7_75t_SL | A | 336 | 4 | 0.38, 0.20 | B0C1 B1C0 | none |
 | MAJx3_ASAP7_75t_SL | B | 336 | 4 | 0.27, 0.23 | A0C1 A1C0 | none |
 | MAJx3_ASAP7_75t_SL | C | 336 | 4 | 0.33, 0.19 | A0B1 A1B0 | none |
+| FAx1_ASAP7_75t_R | A | 528 | 8 | 0.39, 0.30 | B0CI1 B1CI0 B0CI0 B1CI1 | none |
+| FAx1_ASAP7_75t_R | B | 480 | 7 | 0.35, 0.23 | A0CI1 A1CI0 A0CI0 A1CI1 | none |
+| FAx1_ASAP7_75t_R | CI | 528 | 8 | 0.36, 0.29 | A0B1 A1B0 A0B0 A1B1 | none |
+| FAx1_ASAP7_75t_L | A | 432 | 6 | 0.34, 0.32 | B0CI1 B1CI0 B0CI0 B1CI1 | none |
+| FAx1_ASAP7_75t_L | B | 528 | 8 | 0.21, 0.21 | A0CI1 A1CI0 A0CI0 A1CI1 | none |
+| FAx1_ASAP7_75t_L | CI | 528 | 8 | 0.37, 0.26 | A0B1 A1B0 A0B0 A1B1 | none |
+| FAx1_ASAP7_75t_SL | A | 384 | 5 | 0.31, 0.34 | B0CI1 B1CI0 B0CI0 B1CI1 | none |
+| FAx1_ASAP7_75t_SL | B | 336 | 4 | 0.37, 0.38 | A0CI1 A1CI0 A0CI0 A1CI1 | none |
+| FAx1_ASAP7_75t_SL | CI | 480 | 7 | 0.27, 0.30 | A0B1 A1B0 A0B0 A1B1 | none |
 
 | family | pins | side states | dropped | round runs saved |
 |---|---|---|---|---|
@@ -259,6 +295,7 @@ A related pin stops at its cap or once the batches of 2 rounds in a row each mis
 | aoi22 | 36 | 108 | 0 | 0 |
 | xor2 | 18 | 36 | 0 | 0 |
 | majority | 27 | 54 | 0 | 0 |
+| full_adder | 9 | 36 | 0 | 0 |
 
 ## Slowest side state
 
@@ -518,6 +555,114 @@ For each arc of more than one side state and each quantity, the states by the nu
 | MAJx3_ASAP7_75t_SL | C->Y | cell_fall | A1B0 at 132 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.624 V, 74.19 C, 57.9 ps, 13.21 fF); A0B1 at 76 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.706 V, 0 C, 22.43 ps, 8.763 fF) |
 | MAJx3_ASAP7_75t_SL | C->Y | rise_transition | A0B1 at 191 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.649 V, 50 C, 32.03 ps, 12.22 fF); A1B0 at 17 points: 0.4 to 0.9 V, -40 to 52.42 C, 156.3 to 320 ps, 1.44 to 92.16 fF (median 0.677 V, -15 C, 260.7 ps, 9.23 fF) |
 | MAJx3_ASAP7_75t_SL | C->Y | fall_transition | A1B0 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.44 to 92.16 fF (median 0.652 V, 50 C, 37.45 ps, 10.64 fF); A0B1 at 9 points: 0.492 to 0.9 V, -40 to -11.33 C, 35.29 to 320 ps, 17.29 to 92.16 fF (median 0.557 V, -40 C, 230.5 ps, 37.2 fF) |
+| FAx1_ASAP7_75t_R | A->CON | cell_rise | B1CI0 at 159 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.664 V, 50 C, 46.13 ps, 9.207 fF); B0CI1 at 41 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 6.685 fF (median 0.601 V, 50 C, 14.97 ps, 1.289 fF) |
+| FAx1_ASAP7_75t_R | A->CON | cell_fall | B0CI1 at 182 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 40.53 C, 40.13 ps, 7.049 fF); B1CI0 at 18 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 15.49 fF (median 0.639 V, 95.46 C, 95.49 ps, 1.179 fF) |
+| FAx1_ASAP7_75t_R | A->CON | rise_transition | B0CI1 at 118 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 17.84 fF (median 0.643 V, 50 C, 41.7 ps, 2.086 fF); B1CI0 at 82 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.622 to 46.08 fF (median 0.683 V, 26.4 C, 39.63 ps, 23.9 fF) |
+| FAx1_ASAP7_75t_R | A->CON | fall_transition | B1CI0 at 110 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 15.49 fF (median 0.644 V, 50 C, 44.34 ps, 1.912 fF); B0CI1 at 90 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 5.734 to 46.08 fF (median 0.672 V, 40.53 C, 38.44 ps, 21.66 fF) |
+| FAx1_ASAP7_75t_R | A->SN:pos | cell_rise | B0CI1 at 200 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 40.13 ps, 5.765 fF); B1CI0 nowhere |
+| FAx1_ASAP7_75t_R | A->SN:pos | cell_fall | B1CI0 at 200 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.659 V, 50 C, 40.13 ps, 5.765 fF); B0CI1 nowhere |
+| FAx1_ASAP7_75t_R | A->SN:pos | rise_transition | B0CI1 at 182 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.661 V, 35.52 C, 35.48 ps, 7.153 fF); B1CI0 at 18 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 1.942 fF (median 0.546 V, 95.61 C, 243.8 ps, 0.8454 fF) |
+| FAx1_ASAP7_75t_R | A->SN:pos | fall_transition | B1CI0 at 195 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.648 V, 50 C, 38.33 ps, 5.981 fF); B0CI1 at 5 points: 0.816 to 0.9 V, -40 to 125 C, 252.6 to 320 ps, 0.72 to 0.7506 fF (median 0.895 V, 125 C, 307 ps, 0.7332 fF) |
+| FAx1_ASAP7_75t_R | A->SN:neg | cell_rise | B0CI0 at 173 points: 0.4 to 0.9 V, -28.72 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.85 ps, 5.796 fF); B1CI1 nowhere |
+| FAx1_ASAP7_75t_R | A->SN:neg | cell_fall | B1CI1 at 173 points: 0.4 to 0.9 V, -28.72 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.85 ps, 5.796 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_R | A->SN:neg | rise_transition | B0CI0 at 173 points: 0.4 to 0.9 V, -28.72 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.85 ps, 5.796 fF); B1CI1 nowhere |
+| FAx1_ASAP7_75t_R | A->SN:neg | fall_transition | B1CI1 at 173 points: 0.4 to 0.9 V, -28.72 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.653 V, 50 C, 39.85 ps, 5.796 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_R | B->CON | cell_rise | A0CI1 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 40.82 ps, 5.663 fF); A1CI0 nowhere |
+| FAx1_ASAP7_75t_R | B->CON | cell_fall | A1CI0 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.662 V, 50 C, 40.27 ps, 5.731 fF); A0CI1 at 1 points: 0.405 to 0.405 V, -40 to -40 C, 307 to 307 ps, 0.7506 to 0.7506 fF (median 0.405 V, -40 C, 307 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_R | B->CON | rise_transition | A0CI1 at 198 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.657 V, 50 C, 41.59 ps, 5.731 fF); A1CI0 at 1 points: 0.9 to 0.9 V, -40 to -40 C, 5 to 5 ps, 0.72 to 0.72 fF (median 0.9 V, -40 C, 5 ps, 0.72 fF) |
+| FAx1_ASAP7_75t_R | B->CON | fall_transition | A1CI0 at 199 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.66 V, 50 C, 40.82 ps, 5.663 fF); A0CI1 nowhere |
+| FAx1_ASAP7_75t_R | B->SN:pos | cell_rise | A1CI0 at 118 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.717 V, 70 C, 93.2 ps, 5.198 fF); A0CI1 at 81 points: 0.401 to 0.9 V, -40 to 125 C, 5 to 307 ps, 0.72 to 46.08 fF (median 0.568 V, 25 C, 13.86 ps, 6.553 fF) |
+| FAx1_ASAP7_75t_R | B->SN:pos | cell_fall | A0CI1 at 123 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.741 V, 32.98 C, 76.49 ps, 3.985 fF); A1CI0 at 76 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 307 ps, 0.72 to 46.08 fF (median 0.514 V, 50 C, 18.43 ps, 13.93 fF) |
+| FAx1_ASAP7_75t_R | B->SN:pos | rise_transition | A1CI0 at 116 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 15.61 fF (median 0.629 V, 50 C, 41.59 ps, 2.138 fF); A0CI1 at 83 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.041 to 46.08 fF (median 0.707 V, 50 C, 39.13 ps, 23.47 fF) |
+| FAx1_ASAP7_75t_R | B->SN:pos | fall_transition | A1CI0 at 135 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.719 to 46.08 fF (median 0.651 V, 50 C, 39.13 ps, 12.24 fF); A0CI1 at 64 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 2.855 fF (median 0.68 V, 50 C, 42.69 ps, 1.13 fF) |
+| FAx1_ASAP7_75t_R | B->SN:neg | cell_rise | A0CI0 at 171 points: 0.4 to 0.9 V, -19.77 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.652 V, 51.76 C, 40.82 ps, 5.663 fF); A1CI1 nowhere |
+| FAx1_ASAP7_75t_R | B->SN:neg | cell_fall | A1CI1 at 170 points: 0.4 to 0.9 V, -19.77 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.654 V, 53.28 C, 40.27 ps, 5.731 fF); A0CI0 at 1 points: 0.613 to 0.613 V, 25 to 25 C, 298.6 to 298.6 ps, 0.7313 to 0.7313 fF (median 0.613 V, 25 C, 298.6 ps, 0.7313 fF) |
+| FAx1_ASAP7_75t_R | B->SN:neg | rise_transition | A0CI0 at 171 points: 0.4 to 0.9 V, -19.77 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.652 V, 51.76 C, 40.82 ps, 5.663 fF); A1CI1 nowhere |
+| FAx1_ASAP7_75t_R | B->SN:neg | fall_transition | A1CI1 at 171 points: 0.4 to 0.9 V, -19.77 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.652 V, 51.76 C, 40.82 ps, 5.663 fF); A0CI0 nowhere |
+| FAx1_ASAP7_75t_R | CI->CON | cell_rise | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.55 C, 40.05 ps, 5.722 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_R | CI->CON | cell_fall | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.55 C, 40.05 ps, 5.722 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_R | CI->CON | rise_transition | A1B0 at 106 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 7.932 fF (median 0.634 V, 50 C, 44.15 ps, 1.716 fF); A0B1 at 102 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.236 to 46.08 fF (median 0.671 V, 31.84 C, 37.16 ps, 20.48 fF) |
+| FAx1_ASAP7_75t_R | CI->CON | fall_transition | A1B0 at 121 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 2.661 to 46.08 fF (median 0.661 V, 50 C, 33.26 ps, 16.29 fF); A0B1 at 87 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.96 fF (median 0.641 V, 25 C, 48.91 ps, 1.385 fF) |
+| FAx1_ASAP7_75t_R | CI->SN:pos | cell_rise | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.55 C, 40.05 ps, 5.722 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_R | CI->SN:pos | cell_fall | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 43.55 C, 40.05 ps, 5.722 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_R | CI->SN:pos | rise_transition | A1B0 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 50 C, 38.64 ps, 6.135 fF); A0B1 at 3 points: 0.677 to 0.9 V, -40 to -40 C, 255.8 to 320 ps, 0.72 to 1.007 fF (median 0.895 V, -40 C, 307 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_R | CI->SN:pos | fall_transition | A0B1 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 50 C, 38.33 ps, 6.146 fF); A1B0 at 4 points: 0.595 to 0.9 V, -40 to -15 C, 255.8 to 320 ps, 0.72 to 1.377 fF (median 0.786 V, -40 C, 301.6 ps, 0.8788 fF) |
+| FAx1_ASAP7_75t_R | CI->SN:neg | cell_rise | A0B0 at 171 points: 0.4 to 0.9 V, -21.15 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 51.74 C, 40.38 ps, 5.831 fF); A1B1 nowhere |
+| FAx1_ASAP7_75t_R | CI->SN:neg | cell_fall | A1B1 at 171 points: 0.4 to 0.9 V, -21.15 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 51.74 C, 40.38 ps, 5.831 fF); A0B0 nowhere |
+| FAx1_ASAP7_75t_R | CI->SN:neg | rise_transition | A0B0 at 171 points: 0.4 to 0.9 V, -21.15 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 51.74 C, 40.38 ps, 5.831 fF); A1B1 nowhere |
+| FAx1_ASAP7_75t_R | CI->SN:neg | fall_transition | A1B1 at 171 points: 0.4 to 0.9 V, -21.15 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 51.74 C, 40.38 ps, 5.831 fF); A0B0 nowhere |
+| FAx1_ASAP7_75t_L | A->CON | cell_rise | B1CI0 at 171 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.645 V, 41.64 C, 35.7 ps, 9.064 fF); B0CI1 at 37 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 7.199 fF (median 0.705 V, 50 C, 112.9 ps, 1.047 fF) |
+| FAx1_ASAP7_75t_L | A->CON | cell_fall | B0CI1 at 188 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 40.74 C, 36.15 ps, 7.297 fF); B1CI0 at 20 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.93 fF (median 0.69 V, 64.63 C, 230.3 ps, 1.013 fF) |
+| FAx1_ASAP7_75t_L | A->CON | rise_transition | B0CI1 at 120 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 14.84 fF (median 0.629 V, 50 C, 47.98 ps, 2.048 fF); B1CI0 at 88 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 5.361 to 46.08 fF (median 0.675 V, 25 C, 31.67 ps, 23.77 fF) |
+| FAx1_ASAP7_75t_L | A->CON | fall_transition | B1CI0 at 112 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 10.08 fF (median 0.635 V, 50 C, 45.96 ps, 1.915 fF); B0CI1 at 96 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.666 V, 26.39 C, 33.56 ps, 21.99 fF) |
+| FAx1_ASAP7_75t_L | A->SN:pos | cell_rise | B0CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B1CI0 nowhere |
+| FAx1_ASAP7_75t_L | A->SN:pos | cell_fall | B1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B0CI1 nowhere |
+| FAx1_ASAP7_75t_L | A->SN:pos | rise_transition | B0CI1 at 194 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 36.27 C, 35.31 ps, 6.711 fF); B1CI0 at 14 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 1.945 fF (median 0.735 V, 123.2 C, 278.9 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_L | A->SN:pos | fall_transition | B1CI0 at 200 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.642 V, 44.6 C, 36.15 ps, 6.214 fF); B0CI1 at 8 points: 0.634 to 0.9 V, -40 to 125 C, 163.9 to 320 ps, 0.72 to 1.319 fF (median 0.876 V, 6.382 C, 288 ps, 0.7638 fF) |
+| FAx1_ASAP7_75t_L | A->SN:neg | cell_rise | B0CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B1CI1 nowhere |
+| FAx1_ASAP7_75t_L | A->SN:neg | cell_fall | B1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_L | A->SN:neg | rise_transition | B0CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B1CI1 nowhere |
+| FAx1_ASAP7_75t_L | A->SN:neg | fall_transition | B1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.3 C, 40.36 ps, 5.72 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_L | B->CON | cell_rise | A0CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A1CI0 nowhere |
+| FAx1_ASAP7_75t_L | B->CON | cell_fall | A1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A0CI1 nowhere |
+| FAx1_ASAP7_75t_L | B->CON | rise_transition | A0CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A1CI0 nowhere |
+| FAx1_ASAP7_75t_L | B->CON | fall_transition | A1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A0CI1 nowhere |
+| FAx1_ASAP7_75t_L | B->SN:pos | cell_rise | A1CI0 at 155 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.679 V, 50 C, 76.19 ps, 4.648 fF); A0CI1 at 53 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 111.5 ps, 0.72 to 46.08 fF (median 0.54 V, 0 C, 10.54 ps, 13.67 fF) |
+| FAx1_ASAP7_75t_L | B->SN:pos | cell_fall | A0CI1 at 172 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.654 V, 50 C, 57.03 ps, 3.881 fF); A1CI0 at 36 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.502 to 46.08 fF (median 0.586 V, 25 C, 12.16 ps, 33.48 fF) |
+| FAx1_ASAP7_75t_L | B->SN:pos | rise_transition | A1CI0 at 112 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 11.17 fF (median 0.631 V, 50 C, 37.75 ps, 1.852 fF); A0CI1 at 96 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.856 to 46.08 fF (median 0.682 V, 26.85 C, 41.61 ps, 21.97 fF) |
+| FAx1_ASAP7_75t_L | B->SN:pos | fall_transition | A1CI0 at 125 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.036 to 46.08 fF (median 0.643 V, 50 C, 41.9 ps, 15.35 fF); A0CI1 at 83 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.049 fF (median 0.654 V, 30.11 C, 37 ps, 1.34 fF) |
+| FAx1_ASAP7_75t_L | B->SN:neg | cell_rise | A0CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A1CI1 nowhere |
+| FAx1_ASAP7_75t_L | B->SN:neg | cell_fall | A1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A0CI0 nowhere |
+| FAx1_ASAP7_75t_L | B->SN:neg | rise_transition | A0CI0 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 45.61 C, 39.04 ps, 5.869 fF); A1CI1 at 2 points: 0.895 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, -40 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_L | B->SN:neg | fall_transition | A1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.651 V, 42.58 C, 40.14 ps, 5.673 fF); A0CI0 nowhere |
+| FAx1_ASAP7_75t_L | CI->CON | cell_rise | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_L | CI->CON | cell_fall | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_L | CI->CON | rise_transition | A0B1 at 109 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 3.828 to 46.08 fF (median 0.665 V, 28.53 C, 31.97 ps, 18.44 fF); A1B0 at 99 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 8.137 fF (median 0.627 V, 50 C, 49.28 ps, 1.577 fF) |
+| FAx1_ASAP7_75t_L | CI->CON | fall_transition | A1B0 at 127 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.924 to 46.08 fF (median 0.658 V, 50 C, 32.08 ps, 14.88 fF); A0B1 at 81 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 5.85 fF (median 0.635 V, 25 C, 56.6 ps, 1.288 fF) |
+| FAx1_ASAP7_75t_L | CI->SN:pos | cell_rise | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_L | CI->SN:pos | cell_fall | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_L | CI->SN:pos | rise_transition | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_L | CI->SN:pos | fall_transition | A0B1 at 205 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 47.09 C, 38.38 ps, 5.85 fF); A1B0 at 3 points: 0.4 to 0.9 V, -40 to -40 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.405 V, -40 C, 320 ps, 0.72 fF) |
+| FAx1_ASAP7_75t_L | CI->SN:neg | cell_rise | A0B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A1B1 nowhere |
+| FAx1_ASAP7_75t_L | CI->SN:neg | cell_fall | A1B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A0B0 nowhere |
+| FAx1_ASAP7_75t_L | CI->SN:neg | rise_transition | A0B0 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 40.41 C, 38.63 ps, 5.808 fF); A1B1 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_L | CI->SN:neg | fall_transition | A1B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.65 V, 42.21 C, 39.72 ps, 5.754 fF); A0B0 nowhere |
+| FAx1_ASAP7_75t_SL | A->CON | cell_rise | B1CI0 at 166 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.657 V, 36.96 C, 27.56 ps, 9.592 fF); B0CI1 at 42 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.986 fF (median 0.639 V, 50 C, 149.1 ps, 1.212 fF) |
+| FAx1_ASAP7_75t_SL | A->CON | cell_fall | B0CI1 at 190 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.674 V, 36.96 C, 34.74 ps, 7.028 fF); B1CI0 at 18 points: 0.4 to 0.76 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.986 fF (median 0.533 V, 50 C, 191.5 ps, 1.291 fF) |
+| FAx1_ASAP7_75t_SL | A->CON | rise_transition | B0CI1 at 126 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 16.84 fF (median 0.639 V, 50 C, 48.23 ps, 2.151 fF); B1CI0 at 82 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 6.198 to 46.08 fF (median 0.674 V, 25 C, 33.2 ps, 26.01 fF) |
+| FAx1_ASAP7_75t_SL | A->CON | fall_transition | B1CI0 at 116 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 10.11 fF (median 0.644 V, 49.75 C, 48.23 ps, 1.986 fF); B0CI1 at 92 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.028 to 46.08 fF (median 0.658 V, 26.45 C, 33.38 ps, 23.48 fF) |
+| FAx1_ASAP7_75t_SL | A->SN:pos | cell_rise | B0CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 42.32 C, 39.79 ps, 5.745 fF); B1CI0 nowhere |
+| FAx1_ASAP7_75t_SL | A->SN:pos | cell_fall | B1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 42.32 C, 39.79 ps, 5.745 fF); B0CI1 nowhere |
+| FAx1_ASAP7_75t_SL | A->SN:pos | rise_transition | B0CI1 at 193 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 43.74 C, 33.57 ps, 6.82 fF); B1CI0 at 15 points: 0.4 to 0.9 V, -40 to 125 C, 132.1 to 320 ps, 0.72 to 1.4 fF (median 0.656 V, 36.51 C, 307 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_SL | A->SN:pos | fall_transition | B1CI0 at 196 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 46.62 C, 34.74 ps, 6.648 fF); B0CI1 at 12 points: 0.4 to 0.9 V, -40 to 125 C, 170.5 to 320 ps, 0.72 to 1.312 fF (median 0.669 V, -7.5 C, 307 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_SL | A->SN:neg | cell_rise | B0CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 42.32 C, 39.79 ps, 5.745 fF); B1CI1 nowhere |
+| FAx1_ASAP7_75t_SL | A->SN:neg | cell_fall | B1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 42.32 C, 39.79 ps, 5.745 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_SL | A->SN:neg | rise_transition | B0CI0 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.644 V, 42.32 C, 38.54 ps, 6.099 fF); B1CI1 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_SL | A->SN:neg | fall_transition | B1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 42.32 C, 39.79 ps, 5.745 fF); B0CI0 nowhere |
+| FAx1_ASAP7_75t_SL | B->CON | cell_rise | A0CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A1CI0 nowhere |
+| FAx1_ASAP7_75t_SL | B->CON | cell_fall | A1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A0CI1 nowhere |
+| FAx1_ASAP7_75t_SL | B->CON | rise_transition | A0CI1 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 40.41 C, 38.24 ps, 5.936 fF); A1CI0 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_SL | B->CON | fall_transition | A1CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A0CI1 nowhere |
+| FAx1_ASAP7_75t_SL | B->SN:pos | cell_rise | A1CI0 at 178 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.661 V, 50 C, 56.94 ps, 4.884 fF); A0CI1 at 30 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 28.82 ps, 0.72 to 46.08 fF (median 0.553 V, -11.34 C, 7.56 ps, 26.03 fF) |
+| FAx1_ASAP7_75t_SL | B->SN:pos | cell_fall | A0CI1 at 184 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 50 C, 53.35 ps, 4.3 fF); A1CI0 at 24 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 28.82 ps, 16.28 to 46.08 fF (median 0.66 V, 12.5 C, 7.897 ps, 35.42 fF) |
+| FAx1_ASAP7_75t_SL | B->SN:pos | rise_transition | A0CI1 at 106 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 4.841 to 46.08 fF (median 0.666 V, 31.49 C, 45.55 ps, 19.26 fF); A1CI0 at 102 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 6.225 fF (median 0.632 V, 49.12 C, 35.84 ps, 1.623 fF) |
+| FAx1_ASAP7_75t_SL | B->SN:pos | fall_transition | A1CI0 at 125 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.666 V, 50 C, 56.66 ps, 15.27 fF); A0CI1 at 83 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 5.896 fF (median 0.632 V, 25 C, 26.26 ps, 1.412 fF) |
+| FAx1_ASAP7_75t_SL | B->SN:neg | cell_rise | A0CI0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A1CI1 nowhere |
+| FAx1_ASAP7_75t_SL | B->SN:neg | cell_fall | A1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A0CI0 nowhere |
+| FAx1_ASAP7_75t_SL | B->SN:neg | rise_transition | A0CI0 at 206 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 40.41 C, 38.24 ps, 5.936 fF); A1CI1 at 2 points: 0.895 to 0.9 V, 125 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 125 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_SL | B->SN:neg | fall_transition | A1CI1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.42 C, 39.6 ps, 5.74 fF); A0CI0 nowhere |
+| FAx1_ASAP7_75t_SL | CI->CON | cell_rise | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_SL | CI->CON | cell_fall | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_SL | CI->CON | rise_transition | A0B1 at 116 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 2.892 to 46.08 fF (median 0.662 V, 44.76 C, 32.61 ps, 17.08 fF); A1B0 at 92 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 6.75 fF (median 0.629 V, 37.5 C, 55.47 ps, 1.478 fF) |
+| FAx1_ASAP7_75t_SL | CI->CON | fall_transition | A1B0 at 131 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 1.853 to 46.08 fF (median 0.655 V, 50 C, 30.98 ps, 14.24 fF); A0B1 at 77 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 4.533 fF (median 0.636 V, 25 C, 59.15 ps, 1.222 fF) |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | cell_rise | A1B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A0B1 nowhere |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | cell_fall | A0B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A1B0 nowhere |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | rise_transition | A1B0 at 203 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.646 V, 47.47 C, 36.45 ps, 6.256 fF); A0B1 at 5 points: 0.4 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.895 V, -40 C, 320 ps, 0.72 fF) |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | fall_transition | A0B1 at 201 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.647 V, 49.16 C, 35.77 ps, 6.331 fF); A1B0 at 7 points: 0.4 to 0.9 V, -40 to 125 C, 226.1 to 320 ps, 0.72 to 0.7608 fF (median 0.895 V, -40 C, 307 ps, 0.7506 fF) |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | cell_rise | A0B0 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A1B1 nowhere |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | cell_fall | A1B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A0B0 nowhere |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | rise_transition | A0B0 at 204 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.645 V, 44.76 C, 37.48 ps, 6.114 fF); A1B1 at 4 points: 0.895 to 0.9 V, -40 to 125 C, 307 to 320 ps, 0.72 to 0.7506 fF (median 0.897 V, 42.5 C, 313.5 ps, 0.7353 fF) |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | fall_transition | A1B1 at 208 points: 0.4 to 0.9 V, -40 to 125 C, 5 to 320 ps, 0.72 to 46.08 fF (median 0.649 V, 44.76 C, 40.42 ps, 5.752 fF); A0B0 nowhere |
 
 ## Operating points and dips
 
@@ -535,6 +680,9 @@ A run (one point on one side state) whose operating point fails is started again
 | XOR2xp5_ASAP7_75t_SL | A | 1 | - | - |
 | MAJx2_ASAP7_75t_R | B | 0 | 1 | 0 |
 | MAJx3_ASAP7_75t_R | C | 0 | 2 | 0 |
+| FAx1_ASAP7_75t_R | A | 105 | 56 | 105 |
+| FAx1_ASAP7_75t_R | B | 175 | 73 | 175 |
+| FAx1_ASAP7_75t_R | CI | 128 | 59 | 128 |
 
 The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
 
@@ -546,6 +694,12 @@ An output dipped where it crossed a threshold and turned back before its edge; i
 | XOR2x1_ASAP7_75t_R | B->Y:pos | 10 | 14.9 | 0.4 V, -40 C, 5 ps, 0.72 fF |
 | XOR2xp5_ASAP7_75t_L | B->Y:pos | 4 | 11.3 | 0.4 V, -40 C, 5 ps, 0.36 fF |
 | XOR2x1_ASAP7_75t_L | B->Y:pos | 5 | 11.7 | 0.4 V, -40 C, 5 ps, 0.72 fF |
+| FAx1_ASAP7_75t_R | A->SN:pos | 3 | 10.4 | 0.9 V, 125 C, 5 ps, 0.72 fF |
+| FAx1_ASAP7_75t_R | CI->SN:pos | 93 | 19.7 | 0.9 V, 125 C, 5 ps, 0.72 fF |
+| FAx1_ASAP7_75t_L | A->SN:pos | 2 | 10.2 | 0.603 V, 87.5 C, 5.06 ps, 0.7216 fF |
+| FAx1_ASAP7_75t_L | CI->SN:pos | 80 | 20.1 | 0.9 V, 125 C, 5 ps, 0.72 fF |
+| FAx1_ASAP7_75t_SL | A->SN:pos | 2 | 10.0 | 0.504 V, 12.5 C, 5.085 ps, 0.7263 fF |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | 66 | 19.5 | 0.653 V, 43.75 C, 5.155 ps, 0.728 fF |
 
 ## Sources
 
@@ -607,3 +761,6 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | MAJIxp5_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
 | MAJx2_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx2_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
 | MAJx3_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/MAJx3_ASAP7_75t_SL.npz` | full on tt at 5581db3925ae, 2026-12-22 04:01 UTC | 5581db3925ae | none |
+| FAx1_ASAP7_75t_R | tt | baseline `baselines/full/tt/R/FAx1_ASAP7_75t_R.npz` | full on tt at 7979a52812c1, 2026-12-22 09:26 UTC | 7979a52812c1 | none |
+| FAx1_ASAP7_75t_L | tt | baseline `baselines/full/tt/L/FAx1_ASAP7_75t_L.npz` | full job FAx1 L on TT at b18d522 | b18d5221caa1 | none |
+| FAx1_ASAP7_75t_SL | tt | baseline `baselines/full/tt/SL/FAx1_ASAP7_75t_SL.npz` | full job FAx1 SL on TT at 7211f03 | 7211f03884de | none |
