@@ -21,7 +21,7 @@ ${instances}
 ${wire}
 
 * Path output load
-CLOAD out 0 ${load}f
+${loads}
 
 .control
 set filetype=binary

@@ -3,6 +3,7 @@
 # Run in a run folder whose setup.tcl sets libraries, netlist, top, spef, sdf, input_port,
 # output_port, input_transition and output_load (in the units of the first library),
 # case_values (port value pairs), driver_arc (the wire driver's input and output pins) and digits.
+# A chain that loads an output off the path also sets side_loads (port load pairs).
 
 source setup.tcl
 source [file join [file dirname [info script]] chain_common.tcl]

@@ -16,6 +16,13 @@ proc constrain_chain {case_values input_port input_transition output_port output
   }
   set_input_transition $input_transition [get_ports $input_port]
   set_load $output_load [get_ports $output_port]
+
+  # Load the outputs off the path, where the setup names any in side_loads
+  if {[info exists ::side_loads]} {
+    foreach {port load} $::side_loads {
+      set_load $load [get_ports $port]
+    }
+  }
 }
 
 # Report the units and the path for each input edge

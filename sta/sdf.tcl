@@ -2,7 +2,8 @@
 #
 # Run in a run folder whose setup.tcl sets libraries, netlist, top, sdf, input_port, output_port,
 # input_transition and output_load (in the units of the first library), case_values (port value
-# pairs) and digits. No SPEF is read: the wire's delay comes from the SDF.
+# pairs) and digits. A chain that loads an output off the path also sets side_loads (port load
+# pairs). No SPEF is read: the wire's delay comes from the SDF.
 
 source setup.tcl
 source [file join [file dirname [info script]] chain_common.tcl]

@@ -2,7 +2,7 @@
 import pytest
 
 from cornerwatch import paths
-from cornerwatch.chain import STAGES
+from cornerwatch.chain import ADDER_CHAIN, CHAIN
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.paths import PATH_LIMIT, check_paths, path_error, within_limit, worst_error
 
@@ -62,11 +62,54 @@ def test_job_without_the_chain_needs_its_row(tmp_path):
 
 
 def test_row_of_a_chain_that_can_be_timed_fails(tmp_path, monkeypatch):
-    job = {"set": "two", "cells": [stage.cell for stage in STAGES], "processes": ["tt"], "budget": {"cap": 640},
+    job = {"set": "two", "cells": CHAIN.cells, "processes": ["tt"], "budget": {"cap": 640},
            "corners": ["tt_0p70v_25c"]}
-    monkeypatch.setattr(paths, "characterised_cells", lambda job, cells, build: list(cells))
+    monkeypatch.setattr(paths, "characterised_cells", lambda job, cells, build, processes=None: list(cells))
     pending = tmp_path / "pending"
     pending.write_text("paths:two/chain  not timed yet\n")
     print("paths: a row for a chain whose cells are all written must go")
     with pytest.raises(CornerwatchError, match="timed-path rows disagree"):
         check_paths(job, [], build=tmp_path, pending=pending)
+
+
+# Adder chain rows by corner
+
+ADDER_JOB = {"set": "two", "cells": ADDER_CHAIN.cells, "processes": ["tt", "ss"], "budget": {"cap": 640},
+             "corners": ["tt_0p70v_25c", "ss_0p63v_100c"]}
+ADDER_ROW = "paths:two/adder/ss_0p63v_100c  no library of ss_0p63v_100c holds FAx1_ASAP7_75t_L\n"
+
+
+def without_adder_on_ss(job, cells, build, processes=None):
+    """Every cell is written on every process but FAx1 L, which has surfaces on tt only."""
+    return [cell for cell in cells if not (cell == "FAx1_ASAP7_75t_L" and processes != ["tt"])]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("# rows\n", "paths:two/adder/ss_0p63v_100c is not timed"),
+    (ADDER_ROW + "paths:two/adder/tt_0p70v_25c  no FAx1 yet\n", "row paths:two/adder/tt_0p70v_25c names a chain"),
+    (ADDER_ROW + "paths:two/chain  no chain yet\n", "row paths:two/chain names a chain"),
+], ids=["ss row missing", "row for a timed corner", "row for the timed chain"])
+def test_adder_rows_that_disagree_fail(tmp_path, monkeypatch, capsys, rows, message):
+    monkeypatch.setattr(paths, "characterised_cells", without_adder_on_ss)
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    print(f"paths: FAx1 L on tt only, and signoff/pending holding {rows.split()[0]}")
+    with pytest.raises(CornerwatchError, match="timed-path rows disagree"):
+        check_paths(ADDER_JOB, [], build=tmp_path, pending=pending)
+    assert message in capsys.readouterr().out
+
+
+def test_adder_rows_for_corners_without_fax1_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "characterised_cells", without_adder_on_ss)
+    pending = tmp_path / "pending"
+    pending.write_text(ADDER_ROW)
+    untimed = paths.check_rows(ADDER_JOB, tmp_path, pending)
+    print(f"paths: with the ss row the adder chain is left out at {untimed['adder']}")
+    assert untimed["chain"] == {}
+    assert list(untimed["adder"]) == ["ss_0p63v_100c"]
+    key, reason = untimed["adder"]["ss_0p63v_100c"]
+    assert key == "paths:two/adder/ss_0p63v_100c" and "FAx1_ASAP7_75t_L" in reason and "ss" in reason
+
+    print("paths: a job that does not list FAx1 L has no adder chain and needs no adder rows")
+    pending.write_text("# rows\n")
+    assert paths.check_rows(dict(ADDER_JOB, cells=CHAIN.cells), tmp_path, pending) == {"chain": {}}

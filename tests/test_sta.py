@@ -4,20 +4,21 @@ import re
 
 import pytest
 
-from cornerwatch import arcs, kitlib, sta
-from cornerwatch.chain import INPUT_SLEW_PS, STAGES, WIRE_FF
-from cornerwatch.config import ROOT
+from cornerwatch import arcs, kitlib, liberty, pathsim, sta
+from cornerwatch.chain import ADDER_CHAIN, CARRY_LOAD_FF, CHAIN, INPUT_SLEW_PS, WIRE_FF
+from cornerwatch.config import ROOT, corner_by_name, load_job
 from cornerwatch.errors import CornerwatchError
 
 CI = ROOT / "lib" / "ci"
 CORNER = "tt_0p70v_25c"
+STAGES = CHAIN.stages
 
 # Hand interpolation against the SDF: well under the 0.42 ps between the edges of u1 and the SDF's 4 digits
 HAND_PS = 0.01
 
 
 def libraries():
-    return sta.chain_libraries(CI, CORNER)
+    return sta.chain_libraries(CHAIN, CI, CORNER)
 
 
 def without_sdf_cond(folder):
@@ -35,7 +36,7 @@ def without_sdf_cond(folder):
 @pytest.mark.parametrize("sense", ["low", "high"])
 def test_opensta_times_chain_with_spef(tmp_path, sense):
     print(f"chain at {CORNER}, XOR2 B {sense}: netlist and SPEF through OpenSTA")
-    timed = sta.run_sta(libraries(), tmp_path, sense)
+    timed = sta.run_sta(CHAIN, libraries(), tmp_path, sense)
     print(f"OpenSTA {timed.version}: path {timed.rise:.4f} ps rising, {timed.fall:.4f} ps falling")
     assert timed.version
     assert 20 < timed.rise < 500 and 20 < timed.fall < 500
@@ -60,7 +61,7 @@ def test_opensta_times_chain_with_spef(tmp_path, sense):
 # Log check
 
 def good_log(tmp_path):
-    timed = sta.run_sta(libraries(), tmp_path, "low")
+    timed = sta.run_sta(CHAIN, libraries(), tmp_path, "low")
     return timed.log.read_text()
 
 
@@ -99,7 +100,7 @@ def test_log_check_fails_on_units(tmp_path):
 
 def test_missing_spef_fails(tmp_path):
     with pytest.raises(CornerwatchError, match="missing.spef: SPEF not found") as caught:
-        sta.run_sta(libraries(), tmp_path, "low", spef=tmp_path / "missing.spef")
+        sta.run_sta(CHAIN, libraries(), tmp_path, "low", spef=tmp_path / "missing.spef")
     print(f"missing SPEF fails: {caught.value}")
 
 
@@ -111,19 +112,19 @@ def test_missing_spef_fails(tmp_path):
     ("*END\n", "", r"chain.spef: net n1 has no \*END"),
 ], ids=["res node", "cap node", "short res", "no r unit", "no end"])
 def test_garbled_spef_fails(tmp_path, old, new, message):
-    path = sta.write_spef(tmp_path / "chain.spef", sta.library_header(libraries()))
+    path = sta.write_spef(CHAIN, tmp_path / "chain.spef", sta.library_header(libraries()))
     sta.check_spef(path)
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(CornerwatchError, match=message) as caught:
-        sta.run_sta(libraries(), tmp_path / "run", "low", spef=path)
+        sta.run_sta(CHAIN, libraries(), tmp_path / "run", "low", spef=path)
     print(f"garbled SPEF fails: {caught.value}")
 
 
 def test_spef_units_follow_library(tmp_path):
     header = dataclasses.replace(sta.library_header(libraries()), time_unit="1ns",
                                  capacitive_load_unit=(1.0, "pf"), pulling_resistance_unit="1ohm")
-    summary = sta.check_spef(sta.write_spef(tmp_path / "chain.spef", header), header)
+    summary = sta.check_spef(sta.write_spef(CHAIN, tmp_path / "chain.spef", header), header)
     print(f"SPEF units of a ns, pF and ohm library: {summary['units']}")
     assert summary["units"]["T_UNIT"] == "1 NS" and summary["units"]["C_UNIT"] == "1 PF"
     net = summary["nets"]["n1"]
@@ -133,7 +134,7 @@ def test_spef_units_follow_library(tmp_path):
 
 def test_missing_sdf_fails(tmp_path):
     with pytest.raises(CornerwatchError, match="missing.sdf: SDF not found") as caught:
-        sta.read_back(libraries(), tmp_path, "low", tmp_path / "missing.sdf")
+        sta.read_back(CHAIN, libraries(), tmp_path, "low", tmp_path / "missing.sdf")
     print(f"missing SDF fails: {caught.value}")
     with pytest.raises(CornerwatchError, match="missing.sdf: SDF not found"):
         sta.sdf_iopath(tmp_path / "missing.sdf", "u1", "A", "Y")
@@ -142,13 +143,13 @@ def test_missing_sdf_fails(tmp_path):
 def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CornerwatchError, match="sta \\(OpenSTA\\) not found on PATH") as caught:
-        sta.run_sta(libraries(), tmp_path, "low")
+        sta.run_sta(CHAIN, libraries(), tmp_path, "low")
     print(f"missing OpenSTA fails: {caught.value}")
 
 
 def test_missing_library_fails():
     with pytest.raises(CornerwatchError, match="cornerwatch_R_nokit.lib: library not found") as caught:
-        sta.chain_libraries(CI, "nokit")
+        sta.chain_libraries(CHAIN, CI, "nokit")
     print(f"missing library fails: {caught.value}")
 
 
@@ -156,7 +157,7 @@ def test_missing_library_fails():
 
 @pytest.mark.parametrize("sense", ["low", "high"])
 def test_sdf_round_trip(tmp_path, sense):
-    timed, read, differences = sta.round_trip(libraries(), tmp_path, sense)
+    timed, read, differences = sta.round_trip(CHAIN, libraries(), tmp_path, sense)
     print(f"XOR2 B {sense}: SPEF session {timed.rise:.4f} / {timed.fall:.4f} ps, SDF session {read.rise:.4f} / "
           f"{read.fall:.4f} ps")
     assert all(abs(value) <= sta.ROUND_TRIP_PS for value in differences.values())
@@ -176,7 +177,7 @@ def test_sdf_round_trip(tmp_path, sense):
 def test_round_trip_without_sdf_cond_misses(tmp_path):
     print("R4-1: without sdf_cond, the SDF session with XOR2 B high misses the SPEF session")
     with pytest.raises(CornerwatchError, match="misses by more than 0.1 ps") as caught:
-        sta.round_trip(without_sdf_cond(tmp_path / "lib"), tmp_path, "high")
+        sta.round_trip(CHAIN, without_sdf_cond(tmp_path / "lib"), tmp_path, "high")
     print(f"round trip fails: {caught.value}")
 
 
@@ -201,7 +202,7 @@ def test_sdf_iopath_reads_conditions(tmp_path):
 
 
 def test_sdf_iopath_against_hand_interpolation(tmp_path):
-    timed = sta.run_sta(libraries(), tmp_path, "low")
+    timed = sta.run_sta(CHAIN, libraries(), tmp_path, "low")
     rise, fall = sta.sdf_iopath(timed.sdf, "u1", "A", "Y")
     library = libraries()[0]
     header = kitlib.read_header(library)
@@ -267,13 +268,13 @@ def hand_bilinear(table, slew, load):
 def low_study_own_path(study, edge):
     """OpenSTA's own path delay of the study's first session."""
     own = study.enabled.log.parent.parent / "own" / "slews.log"
-    return sta.chain_timing(sta.check_log(own.read_text(), own, sta.slew_sections(len(STAGES))), own, study.sense,
-                            sta.library_header(libraries())).__getattribute__(edge)
+    return sta.chain_timing(CHAIN, sta.check_log(own.read_text(), own, sta.slew_sections(len(STAGES))), own,
+                            study.sense, sta.library_header(libraries())).__getattribute__(edge)
 
 
 @pytest.fixture(scope="module")
 def low_study(tmp_path_factory):
-    return sta.slew_study(libraries(), tmp_path_factory.mktemp("slews"), "low")
+    return sta.slew_study(CHAIN, libraries(), tmp_path_factory.mktemp("slews"), "low")
 
 
 def test_slew_study_against_hand_interpolation(low_study):
@@ -320,8 +321,8 @@ def test_slew_study_against_hand_interpolation(low_study):
 def test_slew_study_leaves_the_high_sense_alone(tmp_path):
     """With XOR2 B high the enabled `when B` arc gives the larger slew, so no slew is assigned at
     0.70 V and the path is OpenSTA's own."""
-    study = sta.slew_study(libraries(), tmp_path, "high")
-    timed = sta.run_sta(libraries(), tmp_path / "own", "high")
+    study = sta.slew_study(CHAIN, libraries(), tmp_path, "high")
+    timed = sta.run_sta(CHAIN, libraries(), tmp_path / "own", "high")
     print(f"XOR2 B high: {study.assigned} assigned, path {study.enabled.rise:.4f} / {study.enabled.fall:.4f} ps "
           f"against {timed.rise:.4f} / {timed.fall:.4f} ps")
     assert study.assigned == [] and study.sessions == 1
@@ -401,3 +402,115 @@ def test_no_variable_keeps_the_disabled_arc_slew_out(low_study, tmp_path, settin
     slew = float(line.split()[0])
     print(f"{setting}: u3/Y {slew:.4f} ps, the disabled arc's {own.propagated:.4f}, the enabled {own.enabled:.4f}")
     assert slew == pytest.approx(own.propagated, abs=1e-3)
+
+
+# Adder chain
+
+FULL_ADDER = "FAx1_ASAP7_75t_L"
+
+# The two senses of FAx1 A to SN as the written library gives them
+SN_WHEN = {"differ": ("positive_unate", "(B * !CI) + (!B * CI)"), "agree": ("negative_unate", "(B * CI) + (!B * !CI)")}
+
+
+def test_adder_netlist_loads_the_carry_output(tmp_path):
+    text = sta.write_netlist(ADDER_CHAIN, tmp_path / "chain.v").read_text()
+    print(text)
+    assert "module chain (in, out, u2_A2, u2_B1, u2_B2, u3_B, u4_B, u4_C, u5_B, u5_CI, u5_CON);" in text
+    assert "  output u5_CON;" in text and "  input u5_CI;" in text
+    assert "  FAx1_ASAP7_75t_L u5 (.A(n5), .B(u5_B), .CI(u5_CI), .SN(n6), .CON(u5_CON));" in text
+    assert "  BUFx2_ASAP7_75t_SL u6 (.A(n6), .Y(out));" in text
+    assert "  wire n6;" in text and "n7" not in text
+
+
+@pytest.mark.parametrize("sense, values", [
+    ("low_differ", {"u3_B": 0, "u5_B": 0, "u5_CI": 1}),
+    ("low_agree", {"u3_B": 0, "u5_B": 0, "u5_CI": 0}),
+    ("high_differ", {"u3_B": 1, "u5_B": 0, "u5_CI": 1}),
+    ("high_agree", {"u3_B": 1, "u5_B": 0, "u5_CI": 0}),
+])
+def test_adder_case_values_of_each_sense(tmp_path, sense, values):
+    header = sta.library_header(libraries())
+    sta.write_setup(ADDER_CHAIN, tmp_path, libraries(), header, sense, tmp_path / "chain.sdf")
+    setup = (tmp_path / sta.SETUP).read_text()
+    held = dict(re.findall(r"^  (u\d_\w+) (\d)$", setup.split("set case_values {")[1].split("}")[0], re.M))
+    print(f"adder, {sense}: OpenSTA holds {held}")
+    assert {port: int(value) for port, value in held.items()} == {
+        "u2_A2": 1, "u2_B1": 0, "u2_B2": 0, "u4_B": 0, "u4_C": 1, **values}
+    assert f"set side_loads {{\n  u5_CON {CARRY_LOAD_FF / header.load_scale_ff:g}\n}}" in setup
+    assert f"# Timed case of the adder chain, sense {sense}" in setup
+
+    print("chain: the five-stage chain's setup names no side load")
+    sta.write_setup(CHAIN, tmp_path, libraries(), header, "low", tmp_path / "chain.sdf")
+    assert "side_loads" not in (tmp_path / sta.SETUP).read_text()
+
+
+def test_library_without_the_adder_fails():
+    with pytest.raises(CornerwatchError, match="cornerwatch_L_tt_0p70v_25c.lib: the library holds no "
+                                               "FAx1_ASAP7_75t_L") as caught:
+        sta.chain_libraries(ADDER_CHAIN, CI, CORNER)
+    print(f"library without FAx1 L fails: {caught.value}")
+
+
+@pytest.fixture(scope="module")
+def adder_libraries(tmp_path_factory):
+    """The CI libraries at the CI corner with a fourth that holds FAx1 L alone, written from its committed
+    baseline by the liberty stage."""
+    folder = tmp_path_factory.mktemp("adder")
+    job = load_job(ROOT / "config" / "full.toml")
+    (written,), _ = liberty.write_libraries([FULL_ADDER], [corner_by_name(CORNER)], job["set"], build=folder,
+                                            workers=2, budget=job["budget"])
+    alone = folder / f"cornerwatch_FAx1_{CORNER}.lib"
+    alone.write_text(written.read_text().replace(f"library ({written.stem})", f"library ({alone.stem})", 1))
+    print(f"adder: {FULL_ADDER} written at {CORNER} into {alone}")
+    return [*libraries(), alone]
+
+
+@pytest.mark.xfail(strict=True, raises=CornerwatchError, reason=(
+    "OpenSTA 3.1.0 writes each FAx1 SN arc under its sdf_cond verbatim, as COND (B & ~CI) | (~B & CI), and "
+    "read_sdf matches neither COND to its arc: Warning 191 'cell FAx1_ASAP7_75t_L IOPATH A -> SN not found' "
+    "for both entries (and those of B and CI to SN), which stay not annotated; without the blank after each & "
+    "it matches both"))
+def test_fax1_sense_arcs_keep_their_sdf_conditions(adder_libraries, tmp_path):
+    """FAx1 A to SN has one arc a sense, each with a joined when and sdf_cond. The SDF that OpenSTA writes
+    must hold each under its own COND, and read_sdf must give each sense its own delay."""
+    cell = kitlib.read_cell(adder_libraries[-1], FULL_ADDER)
+    found = {(arc.timing_sense, arc.when) for arc in cell.timing if (arc.related_pin, arc.output) == ("A", "SN")}
+    assert found == set(SN_WHEN.values())
+    text = adder_libraries[-1].read_text()
+    assert 'sdf_cond : "(B & ~CI) | (~B & CI)";' in text and 'sdf_cond : "(B & CI) | (~B & ~CI)";' in text
+
+    # Write the SDF with B and CI differing, and take both entries from it
+    timed = sta.run_sta(ADDER_CHAIN, adder_libraries, tmp_path / "spef", "low_differ")
+    entries = {relation: sta.sdf_iopath(timed.sdf, "u5", "A", "SN", cond=arcs.sdf_condition(when))
+               for relation, (_, when) in SN_WHEN.items()}
+    print(f"u5 A to SN in the SDF: {entries['differ']} ps where B and CI differ, {entries['agree']} ps where "
+          f"they agree")
+    assert min(abs(entries["differ"][k] - entries["agree"][k]) for k in (0, 1)) > 10.0
+
+    # Read that one SDF in each sense; the enabled arc's entry must time u5
+    for relation, (sense, _) in SN_WHEN.items():
+        print(f"{relation}: reading the SDF back with B low and CI {'high' if relation == 'differ' else 'low'}")
+        read = sta.read_back(ADDER_CHAIN, adder_libraries, tmp_path / relation, f"low_{relation}", timed.sdf)
+        for edge in ("rise", "fall"):
+            u5 = read.stages[edge][4]
+            index = 0 if u5.output_edge == "rise" else 1
+            print(f"{relation}, path input {edge}: u5 A {u5.input_edge} to SN {u5.output_edge} {u5.delay:.4f} ps, "
+                  f"the SDF entry {entries[relation][index]:.4f} ps")
+            assert (u5.input_edge == u5.output_edge) == (sense == "positive_unate")
+            assert u5.delay == pytest.approx(entries[relation][index], abs=1e-3)
+
+
+def test_adder_chain_times_each_sense_with_spef(adder_libraries, tmp_path):
+    delays = {}
+    for sense in ADDER_CHAIN.senses:
+        timed = sta.run_sta(ADDER_CHAIN, adder_libraries, tmp_path / sense.name, sense.name)
+        stages = timed.stages["rise"]
+        print(f"adder chain, {sense.text}: path {timed.rise:.4f} / {timed.fall:.4f} ps, u5 A {stages[4].input_edge} "
+              f"to SN {stages[4].output_edge} in {stages[4].delay:.4f} ps")
+        assert [stage.instance for stage in stages] == [stage.name for stage in ADDER_CHAIN.stages]
+        assert (stages[4].input_edge == stages[4].output_edge) == sense.name.endswith("differ")
+        assert stages[5].output_edge == ("rise" if pathsim.levels(ADDER_CHAIN, sense)["out"] == (0, 1) else "fall")
+        delays[sense.name] = stages[4].delay
+
+    print("adder chain: u5 takes the arc of its sense")
+    assert abs(delays["low_differ"] - delays["low_agree"]) > 10.0

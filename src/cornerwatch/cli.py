@@ -198,7 +198,7 @@ def main(argv=None):
             ("report", command_report, "playback report and the pending rows that it needs"),
             ("map", command_map, "map the small design with each written library and prove it equal to the RTL"),
             ("inversion", command_inversion, "temperature-inversion map of the job's cells on tt, with bisection"),
-            ("paths", command_paths, "time the chain of written cells in OpenSTA against ngspice, with its SPEF and SDF"),
+            ("paths", command_paths, "time the chains of written cells in OpenSTA against ngspice, with their SPEF and SDF"),
             ("run", command_run, "characterise, liberty, report, map, inversion and paths in turn, as make run does"),
             ("baseline", command_baseline, "write the baseline file of every cell that the job's last characterisation "
                                            "fitted, and read each back"),

@@ -1,4 +1,4 @@
-# OpenSTA runs of the timed chain
+# OpenSTA runs of the timed chains
 import importlib.metadata
 import re
 import subprocess
@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kitlib
-from .chain import INPUT_SLEW_PS, NETS, OUTPUT_LOAD_FF, SENSES, STA_CASE, STAGES, side_port, wire_segments
+from .chain import side_port, wire_segments
 from .config import ROOT
 from .errors import CornerwatchError
 
@@ -20,8 +20,7 @@ STA_SECONDS = 60
 DIGITS = 4
 ROUND_TRIP_PS = 0.1
 
-# Wire ends: the first stage drives the ladder and the second takes its far end
-DRIVER, RECEIVER = STAGES[0], STAGES[1]
+# Wire ends: the first stage of a chain drives the ladder and the second takes its far end
 DRIVER_NODE = wire_segments()[0][0]
 FAR_NODE = wire_segments()[-1][1]
 INTERNAL_NODE = re.compile(rf"^{re.escape(DRIVER_NODE)}_(\d+)$")
@@ -80,80 +79,84 @@ class ChainTiming:
 
 # Chain netlist
 
-def netlist_nets():
+def netlist_nets(chain):
     """Verilog nets from the path input to the path output; the wire is one net, named by its driver end."""
-    nets = [net for net in NETS if net != FAR_NODE]
-    if len(nets) != len(STAGES) + 1:
-        raise CornerwatchError(f"chain has {len(STAGES)} stages but {len(nets)} netlist nets {nets}")
+    nets = [net for net in chain.nets if net != FAR_NODE]
+    if len(nets) != len(chain.stages) + 1:
+        raise CornerwatchError(f"{chain.title} has {len(chain.stages)} stages but {len(nets)} netlist nets {nets}")
     return nets
 
 
-def side_ports():
-    return [side_port(stage, pin) for stage in STAGES for pin, _ in stage.held] + \
-           [side_port(stage, pin) for stage in STAGES for pin in stage.free]
+def side_ports(chain):
+    return [side_port(stage, pin) for stage in chain.stages for pin, _ in stage.held] + \
+           [side_port(stage, pin) for stage in chain.stages for pin in stage.free]
 
 
-def write_netlist(path):
+def load_ports(chain):
+    """(port, fF) of each output off the path, which the netlist brings out to be loaded."""
+    return [(side_port(stage, pin), farads) for stage in chain.stages for pin, farads in stage.loads]
+
+
+def write_netlist(chain, path):
     path = Path(path)
-    nets = netlist_nets()
-    ports = side_ports()
+    nets = netlist_nets(chain)
+    ports = side_ports(chain)
+    loaded = [port for port, _ in load_ports(chain)]
     lines = [f"// Timed chain of written cells; the wire {nets[1]} has its ladder in the SPEF",
-             f"module {TOP} ({', '.join([nets[0], nets[-1]] + ports)});",
+             f"module {TOP} ({', '.join([nets[0], nets[-1]] + ports + loaded)});",
              f"  input {nets[0]};",
              f"  output {nets[-1]};"]
     lines += [f"  input {port};" for port in ports]
+    lines += [f"  output {port};" for port in loaded]
     lines += [f"  wire {net};" for net in nets[1:-1]]
     lines.append("")
 
-    # Connect each stage to its path nets and side ports
-    for k, stage in enumerate(STAGES):
+    # Connect each stage to its path nets, side ports and loaded outputs
+    for k, stage in enumerate(chain.stages):
         pins = [(stage.input, nets[k])]
         pins += [(pin, side_port(stage, pin)) for pin, _ in stage.held]
         pins += [(pin, side_port(stage, pin)) for pin in stage.free]
         pins.append((stage.output, nets[k + 1]))
+        pins += [(pin, side_port(stage, pin)) for pin, _ in stage.loads]
         lines.append(f"  {stage.cell} {stage.name} ({', '.join(f'.{pin}({net})' for pin, net in pins)});")
     lines.append("endmodule")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def case_values(sense):
-    """Side port -> value that OpenSTA holds in the timed case of a sense of the XOR2 stage."""
-    if sense not in SENSES:
-        raise CornerwatchError(f"sense {sense!r} is not one of {', '.join(SENSES)}")
+def case_values(chain, sense):
+    """Side port -> value that OpenSTA holds in the timed case of a sense of a chain."""
+    sense = chain.sense(sense)
+    held = dict(chain.sta_case) | dict(sense.case)
     values = {}
-    open_stages = []
-    for stage in STAGES:
+    for stage in chain.stages:
         for pin, value in stage.held:
             values[side_port(stage, pin)] = value
-        if not stage.free:
-            continue
-        if stage.name in STA_CASE:
-            values.update(zip((side_port(stage, pin) for pin in stage.free), STA_CASE[stage.name], strict=True))
-            continue
-
-        # Give the sense to the one side pin the case leaves open
-        open_stages.append(stage)
-        values.update((side_port(stage, pin), SENSES[sense]) for pin in stage.free)
-    if len(open_stages) != 1 or len(open_stages[0].free) != 1:
-        raise CornerwatchError(f"chain should leave one side pin to the sense, found "
-                               f"{[(stage.name, stage.free) for stage in open_stages]}")
+        if stage.free:
+            values.update(zip((side_port(stage, pin) for pin in stage.free), held[stage.name], strict=True))
     return values
 
 
 # Libraries
 
-def chain_libraries(folder, corner):
-    """Written libraries of the chain's flavours at a corner, in the order the stages first use them."""
-    flavours = []
-    for stage in STAGES:
-        flavour = kitlib.flavour_of(stage.cell)
-        if flavour not in flavours:
-            flavours.append(flavour)
-    paths = [Path(folder) / f"cornerwatch_{flavour}_{corner}.lib" for flavour in flavours]
-    for path in paths:
+def chain_libraries(chain, folder, corner):
+    """Written libraries of the chain's flavours at a corner, in the order the stages first use them.
+
+    Each must hold the chain's cells of its flavour, because the liberty stage leaves a cell out at
+    the corners of a model file where it has no surfaces.
+    """
+    cells = {}
+    for stage in chain.stages:
+        cells.setdefault(kitlib.flavour_of(stage.cell), []).append(stage.cell)
+    paths = [Path(folder) / f"cornerwatch_{flavour}_{corner}.lib" for flavour in cells]
+    for path, members in zip(paths, cells.values()):
         if not path.is_file():
             raise CornerwatchError(f"{path}: library not found; write it first")
+        names = kitlib.cell_names(path)
+        missing = [cell for cell in dict.fromkeys(members) if cell not in names]
+        if missing:
+            raise CornerwatchError(f"{path}: the library holds no {', '.join(missing)}; write it with "
+                                   f"{'that cell' if len(missing) == 1 else 'those cells'} first")
     return paths
 
 
@@ -213,18 +216,19 @@ def spef_units(header):
 
 # SPEF of the wire
 
-def spef_node(node):
+def spef_node(chain, node):
+    driver, receiver = chain.stages[0], chain.stages[1]
     if node == DRIVER_NODE:
-        return f"{DRIVER.name}:{DRIVER.output}"
+        return f"{driver.name}:{driver.output}"
     if node == FAR_NODE:
-        return f"{RECEIVER.name}:{RECEIVER.input}"
+        return f"{receiver.name}:{receiver.input}"
     match = INTERNAL_NODE.match(node)
     if not match:
         raise CornerwatchError(f"wire node {node} is neither an end nor {DRIVER_NODE}_<n>")
     return f"{DRIVER_NODE}:{match[1]}"
 
 
-def write_spef(path, header):
+def write_spef(chain, path, header):
     path = Path(path)
     units = spef_units(header)
     ohms = resistance_scale_ohms(header)
@@ -255,13 +259,13 @@ def write_spef(path, header):
              f"*D_NET {DRIVER_NODE} {total:.6g}",
              "",
              "*CONN",
-             f"*I {spef_node(DRIVER_NODE)} O",
-             f"*I {spef_node(FAR_NODE)} I",
+             f"*I {spef_node(chain, DRIVER_NODE)} O",
+             f"*I {spef_node(chain, FAR_NODE)} I",
              "",
              "*CAP"]
-    lines += [f"{k} {spef_node(far)} {cap / farads:.6g}" for k, (_, far, _, cap) in enumerate(segments, 1)]
+    lines += [f"{k} {spef_node(chain, far)} {cap / farads:.6g}" for k, (_, far, _, cap) in enumerate(segments, 1)]
     lines += ["", "*RES"]
-    lines += [f"{k} {spef_node(near)} {spef_node(far)} {resistance / ohms:.6g}"
+    lines += [f"{k} {spef_node(chain, near)} {spef_node(chain, far)} {resistance / ohms:.6g}"
               for k, (near, far, resistance, _) in enumerate(segments, 1)]
     lines.append("*END")
     path.write_text("\n".join(lines) + "\n")
@@ -397,9 +401,9 @@ def tcl_word(text):
     return f"{{{text}}}"
 
 
-def write_setup(folder, libraries, header, sense, sdf, spef=None):
-    values = case_values(sense)
-    lines = [f"# Timed case of the chain, sense {sense}",
+def write_setup(chain, folder, libraries, header, sense, sdf, spef=None):
+    values = case_values(chain, sense)
+    lines = [f"# Timed case of the {chain.title}, sense {sense}",
              "set libraries {",
              *(f"  {tcl_word(Path(library).resolve())}" for library in libraries),
              "}",
@@ -408,23 +412,26 @@ def write_setup(folder, libraries, header, sense, sdf, spef=None):
              f"set sdf {tcl_word(sdf)}"]
     if spef is not None:
         lines.append(f"set spef {tcl_word(spef)}")
-    nets = netlist_nets()
+    nets = netlist_nets(chain)
+    driver = chain.stages[0]
     lines += [f"set input_port {nets[0]}",
               f"set output_port {nets[-1]}",
-              f"set input_transition {INPUT_SLEW_PS / header.time_scale_ps:.6g}",
-              f"set output_load {OUTPUT_LOAD_FF / header.load_scale_ff:.6g}",
-              "set case_values {",
+              f"set input_transition {chain.input_slew / header.time_scale_ps:.6g}",
+              f"set output_load {chain.output_load / header.load_scale_ff:.6g}"]
+    if load_ports(chain):
+        lines += ["set side_loads {",
+                  *(f"  {port} {farads / header.load_scale_ff:.6g}" for port, farads in load_ports(chain)),
+                  "}"]
+    lines += ["set case_values {",
               *(f"  {port} {value}" for port, value in values.items()),
               "}",
-              f"set driver_arc {{{DRIVER.name}/{DRIVER.input} {DRIVER.name}/{DRIVER.output}}}",
+              f"set driver_arc {{{driver.name}/{driver.input} {driver.name}/{driver.output}}}",
               f"set digits {DIGITS}"]
     (folder / SETUP).write_text("\n".join(lines) + "\n")
 
 
-def case_name(header, sense):
-    low, high = case_values("low"), case_values("high")
-    ports = [port for port in low if low[port] != high[port]]
-    return f"{header.nom_voltage:g} V {header.nom_temperature:g} C, {' '.join(ports)} {sense}"
+def case_name(chain, header, sense):
+    return f"{chain.title} at {header.nom_voltage:g} V {header.nom_temperature:g} C, {chain.sense(sense).text}"
 
 
 def run_session(script, folder, name, timeout=STA_SECONDS):
@@ -447,47 +454,49 @@ def run_session(script, folder, name, timeout=STA_SECONDS):
     return log_path, run.stdout
 
 
-def run_sta(libraries, folder, sense="low", spef=None, timeout=STA_SECONDS):
-    """Time the chain with the wire's SPEF and write its SDF; returns a ChainTiming."""
+def run_sta(chain, libraries, folder, sense, spef=None, timeout=STA_SECONDS):
+    """Time a chain with the wire's SPEF and write its SDF; returns a ChainTiming."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = library_header(libraries)
-    write_netlist(folder / NETLIST)
-    spef = write_spef(folder / SPEF, header) if spef is None else Path(spef)
+    write_netlist(chain, folder / NETLIST)
+    spef = write_spef(chain, folder / SPEF, header) if spef is None else Path(spef)
     check_spef(spef, header)
     sdf = folder / SDF
     sdf.unlink(missing_ok=True)
-    write_setup(folder, libraries, header, sense, sdf.resolve(), spef.resolve())
+    write_setup(chain, folder, libraries, header, sense, sdf.resolve(), spef.resolve())
 
     log_path, text = run_session(SCRIPTS / "chain.tcl", folder, "chain", timeout)
     report = check_log(text, log_path, CHAIN_SECTIONS, header)
     if not sdf.is_file() or sdf.stat().st_size == 0:
         raise CornerwatchError(f"{sdf}: OpenSTA wrote no SDF")
-    timing = chain_timing(report, log_path, sense, header)
+    timing = chain_timing(chain, report, log_path, sense, header)
     timing.sdf = sdf
-    log(f"{case_name(header, sense)}: path {timing.rise:.4f} ps rising, {timing.fall:.4f} ps falling, with the SPEF")
+    log(f"{case_name(chain, header, sense)}: path {timing.rise:.4f} ps rising, {timing.fall:.4f} ps falling, "
+        f"with the SPEF")
     return timing
 
 
-def read_back(libraries, folder, sense, sdf, timeout=STA_SECONDS):
-    """Time the chain from its SDF alone, with no SPEF; returns a ChainTiming."""
+def read_back(chain, libraries, folder, sense, sdf, timeout=STA_SECONDS):
+    """Time a chain from its SDF alone, with no SPEF; returns a ChainTiming."""
     folder = Path(folder)
     sdf = Path(sdf)
     if not sdf.is_file():
         raise CornerwatchError(f"{sdf}: SDF not found")
     folder.mkdir(parents=True, exist_ok=True)
     header = library_header(libraries)
-    write_netlist(folder / NETLIST)
-    write_setup(folder, libraries, header, sense, sdf.resolve())
+    write_netlist(chain, folder / NETLIST)
+    write_setup(chain, folder, libraries, header, sense, sdf.resolve())
 
     log_path, text = run_session(SCRIPTS / "sdf.tcl", folder, "sdf", timeout)
     report = check_log(text, log_path, SDF_SECTIONS, header)
     missing = {kind: counts[2] for kind, counts in report["annotation"].items() if counts[2]}
     if missing:
         raise CornerwatchError(f"{log_path}: the SDF leaves arcs not annotated: {missing}")
-    timing = chain_timing(report, log_path, sense, header)
+    timing = chain_timing(chain, report, log_path, sense, header)
     timing.sdf = sdf
-    log(f"{case_name(header, sense)}: path {timing.rise:.4f} ps rising, {timing.fall:.4f} ps falling, from the SDF")
+    log(f"{case_name(chain, header, sense)}: path {timing.rise:.4f} ps rising, {timing.fall:.4f} ps falling, "
+        f"from the SDF")
     return timing
 
 
@@ -502,14 +511,20 @@ def compare_round_trip(timed, read, tolerance=ROUND_TRIP_PS):
     return differences
 
 
-def round_trip(libraries, folder, sense="low"):
-    """Both sessions of a sense and their agreement; returns (timed, read, differences)."""
-    folder = Path(folder)
-    timed = run_sta(libraries, folder / f"{sense}_spef", sense)
-    read = read_back(libraries, folder / f"{sense}_sdf", sense, timed.sdf)
+def sdf_session(chain, libraries, folder, sense, timed):
+    """The SDF session of a sense read back from the SPEF session's SDF, and their agreement; returns
+    (read, differences)."""
+    read = read_back(chain, libraries, Path(folder) / f"{sense}_sdf", sense, timed.sdf)
     differences = compare_round_trip(timed, read)
-    log(f"{case_name(library_header(libraries), sense)}: SDF round trip within "
+    log(f"{case_name(chain, library_header(libraries), sense)}: SDF round trip within "
         f"{max(abs(value) for value in differences.values()):.4f} ps")
+    return read, differences
+
+
+def round_trip(chain, libraries, folder, sense):
+    """Both sessions of a sense and their agreement; returns (timed, read, differences)."""
+    timed = run_sta(chain, libraries, Path(folder) / f"{sense}_spef", sense)
+    read, differences = sdf_session(chain, libraries, folder, sense, timed)
     return timed, read, differences
 
 
@@ -561,13 +576,13 @@ def slew_sections(count):
     return ("units", "path rise", "path fall", *(["dcalc"] * count), "end")
 
 
-def slew_session(libraries, folder, sense, header, spef, assigned, stages, timeout=STA_SECONDS):
-    """One OpenSTA session of the chain with slews assigned at stage outputs, reporting the delay
+def slew_session(chain, libraries, folder, sense, header, spef, assigned, stages, timeout=STA_SECONDS):
+    """One OpenSTA session of a chain with slews assigned at stage outputs, reporting the delay
     calculation of the given stages; returns (ChainTiming, {stage name: its dcalc report})."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_netlist(folder / NETLIST)
-    write_setup(folder, libraries, header, sense, (folder / SDF).resolve(), Path(spef).resolve())
+    write_netlist(chain, folder / NETLIST)
+    write_setup(chain, folder, libraries, header, sense, (folder / SDF).resolve(), Path(spef).resolve())
     lines = ["# Slews given to stage outputs and stages whose delay calculation is reported", "set assigned {",
              *(f"  {pin} {edge} {slew / header.time_scale_ps:.{DIGITS}f}" for pin, edge, slew in assigned), "}",
              "set dcalc_stages {", *(f"  {stage.name}/{stage.input} {stage.name}/{stage.output}" for stage in stages),
@@ -581,11 +596,11 @@ def slew_session(libraries, folder, sense, header, spef, assigned, stages, timeo
             raise CornerwatchError(f"{log_path}: delay calculation of {entry['from']} to {entry['to']} where "
                                    f"{stage.name} is due")
         reported[stage.name] = entry
-    return chain_timing(report, log_path, sense, header), reported
+    return chain_timing(chain, report, log_path, sense, header), reported
 
 
-def slew_study(libraries, folder, sense="low", timeout=STA_SECONDS):
-    """The slews of the chain as OpenSTA propagates them and as the enabled arcs give them.
+def slew_study(chain, libraries, folder, sense, timeout=STA_SECONDS):
+    """The slews of a chain as OpenSTA propagates them and as the enabled arcs give them.
 
     The first session gives each stage's own slew and, from report_dcalc at the same input slew
     and load, the slew of the arc the case enables. Then stage by stage, where the enabled arc's
@@ -596,15 +611,16 @@ def slew_study(libraries, folder, sense="low", timeout=STA_SECONDS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = library_header(libraries)
-    spef = write_spef(folder / SPEF, header)
+    spef = write_spef(chain, folder / SPEF, header)
     check_spef(spef, header)
     # Two printed slews are the same when they agree to the report's last digit
     same = 0.5 * 10 ** -DIGITS * header.time_scale_ps
 
-    timing, reported = slew_session(libraries, folder / "own", sense, header, spef, [], STAGES, timeout)
+    stages = chain.stages
+    timing, reported = slew_session(chain, libraries, folder / "own", sense, header, spef, [], stages, timeout)
     sessions = 1
     own = {edge: [] for edge in ("rise", "fall")}
-    for index, stage in enumerate(STAGES):
+    for index, stage in enumerate(stages):
         for edge in own:
             into = timing.stages[edge][index]
             load, slew = enabled_arc(reported[stage.name], stage, into, timing.log)
@@ -615,10 +631,10 @@ def slew_study(libraries, folder, sense="low", timeout=STA_SECONDS):
     # Give each stage its enabled arc's slew, read at the slews given before it
     assigned = []
     current = timing
-    for index, stage in enumerate(STAGES):
+    for index, stage in enumerate(stages):
         if stage.name not in reported:
-            current, reported = slew_session(libraries, folder / f"{sessions}_{stage.name}", sense, header, spef,
-                                             assigned, STAGES[index:], timeout)
+            current, reported = slew_session(chain, libraries, folder / f"{sessions}_{stage.name}", sense, header,
+                                             spef, assigned, stages[index:], timeout)
             sessions += 1
         given = len(assigned)
         for edge in own:
@@ -632,10 +648,10 @@ def slew_study(libraries, folder, sense="low", timeout=STA_SECONDS):
             reported = {}
     enabled = timing
     if assigned:
-        enabled, _ = slew_session(libraries, folder / f"{sessions}_enabled", sense, header, spef, assigned, [],
-                                  timeout)
+        enabled, _ = slew_session(chain, libraries, folder / f"{sessions}_enabled", sense, header, spef, assigned,
+                                  [], timeout)
         sessions += 1
-    log(f"{case_name(header, sense)}: path {enabled.rise:.4f} ps rising, {enabled.fall:.4f} ps falling with the "
+    log(f"{case_name(chain, header, sense)}: path {enabled.rise:.4f} ps rising, {enabled.fall:.4f} ps falling with the "
         f"enabled arcs' slews at {len(assigned)} stage outputs ({timing.rise:.4f}, {timing.fall:.4f} ps on its own)")
     return SlewStudy(sense=sense, own=own, assigned=assigned, enabled=enabled, sessions=sessions)
 
@@ -879,10 +895,10 @@ def check_units(units, header, source):
 
 # Timing from the reports
 
-def chain_timing(report, source, sense, header):
+def chain_timing(chain, report, source, sense, header):
     time_scale = header.time_scale_ps
     load_scale = header.load_scale_ff
-    nets = netlist_nets()
+    nets = netlist_nets(chain)
     stages, delays = {}, {}
     for edge in ("rise", "fall"):
         path = report["paths"][edge]
@@ -894,7 +910,7 @@ def chain_timing(report, source, sense, header):
 
         # Take each stage's input and output rows
         stages[edge] = []
-        for stage in STAGES:
+        for stage in chain.stages:
             pins = (f"{stage.name}/{stage.input}", f"{stage.name}/{stage.output}")
             missing = [pin for pin in pins if pin not in rows]
             if missing:
@@ -903,7 +919,7 @@ def chain_timing(report, source, sense, header):
             if out["cap"] is None:
                 raise CornerwatchError(f"{source}: the {edge} path report has no Cap on {pins[1]}")
             if into["cell"] != stage.cell or out["cell"] != stage.cell:
-                raise CornerwatchError(f"{source}: {stage.name} is {out['cell']}, the chain has {stage.cell}")
+                raise CornerwatchError(f"{source}: {stage.name} is {out['cell']}, the {chain.title} has {stage.cell}")
             stages[edge].append(StageTiming(
                 instance=stage.name, cell=stage.cell, input_edge=into["edge"], output_edge=out["edge"],
                 input_slew=into["slew"] * time_scale, wire_delay=into["delay"] * time_scale,
