@@ -330,7 +330,7 @@ def test_fax1_arcs_from_the_truth_table(isolated, cell):
     assert sorted(got, key=str) == sorted(expected, key=str)
     conditions = {(arc.output, arc.related_pin, arc.sense): sdf_condition(arc.when) for arc in found if arc.when}
     print(f"arcs: {cell} sdf_cond {conditions}")
-    assert conditions[("SN", "A", POSITIVE)] == "(B & ~CI) | (~B & CI)"
-    assert conditions[("SN", "A", NEGATIVE)] == "(B & CI) | (~B & ~CI)"
-    assert conditions[("SN", "CI", POSITIVE)] == "(A & ~B) | (~A & B)"
+    assert conditions[("SN", "A", POSITIVE)] == "(B&~CI) | (~B&CI)"
+    assert conditions[("SN", "A", NEGATIVE)] == "(B&CI) | (~B&~CI)"
+    assert conditions[("SN", "CI", POSITIVE)] == "(A&~B) | (~A&B)"
     assert len(conditions) == 6

@@ -441,8 +441,8 @@ def test_inserted_point_goes_to_the_bend():
 
 # SDF conditions
 
-@pytest.mark.parametrize("when, condition", [("!B", "~B"), ("A", "A"), ("(A1 * !B2) + B1", "(A1 & ~B2) | B1"),
-                                             ("!A * !B + A * B", "~A & ~B | A & B")])
+@pytest.mark.parametrize("when, condition", [("!B", "~B"), ("A", "A"), ("(A1 * !B2) + B1", "(A1&~B2) | B1"),
+                                             ("!A * !B + A * B", "~A&~B | A&B"), ("(B*!CI)", "(B&~CI)")])
 def test_sdf_condition_beside_when(when, condition):
     print(f"liberty: when {when} has sdf_cond {condition}")
     assert sdf_condition(when) == condition

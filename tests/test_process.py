@@ -106,7 +106,7 @@ def test_library_at_a_corner_not_characterised_fails(tmp_path):
     print("process: writing ss_0p63v_100c from tt surfaces alone fails and names ss")
     write_surfaces(tmp_path, "tt")
     corner = Corner("ss_0p63v_100c", "ss", 0.63, 100.0)
-    with pytest.raises(CornerwatchError, match="no surfaces on process ss"):
+    with pytest.raises(CornerwatchError, match="no R cell has surfaces on ss, so no library of ss_0p63v_100c"):
         write_libraries([BUFFER], [corner], "probe", build=tmp_path)
     assert not (tmp_path / "lib").exists()
 

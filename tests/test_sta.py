@@ -465,19 +465,16 @@ def adder_libraries(tmp_path_factory):
     return [*libraries(), alone]
 
 
-@pytest.mark.xfail(strict=True, raises=CornerwatchError, reason=(
-    "OpenSTA 3.1.0 writes each FAx1 SN arc under its sdf_cond verbatim, as COND (B & ~CI) | (~B & CI), and "
-    "read_sdf matches neither COND to its arc: Warning 191 'cell FAx1_ASAP7_75t_L IOPATH A -> SN not found' "
-    "for both entries (and those of B and CI to SN), which stay not annotated; without the blank after each & "
-    "it matches both"))
 def test_fax1_sense_arcs_keep_their_sdf_conditions(adder_libraries, tmp_path):
     """FAx1 A to SN has one arc a sense, each with a joined when and sdf_cond. The SDF that OpenSTA writes
-    must hold each under its own COND, and read_sdf must give each sense its own delay."""
+    must hold each under its own COND, and read_sdf must give each sense its own delay. OpenSTA 3.1.0
+    matches no arc to (B & ~CI) | (~B & CI), with a blank after each &, so the sdf_cond is written
+    without blanks beside & (DR-57)."""
     cell = kitlib.read_cell(adder_libraries[-1], FULL_ADDER)
     found = {(arc.timing_sense, arc.when) for arc in cell.timing if (arc.related_pin, arc.output) == ("A", "SN")}
     assert found == set(SN_WHEN.values())
     text = adder_libraries[-1].read_text()
-    assert 'sdf_cond : "(B & ~CI) | (~B & CI)";' in text and 'sdf_cond : "(B & CI) | (~B & ~CI)";' in text
+    assert 'sdf_cond : "(B&~CI) | (~B&CI)";' in text and 'sdf_cond : "(B&CI) | (~B&~CI)";' in text
 
     # Write the SDF with B and CI differing, and take both entries from it
     timed = sta.run_sta(ADDER_CHAIN, adder_libraries, tmp_path / "spef", "low_differ")

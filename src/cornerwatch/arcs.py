@@ -136,8 +136,10 @@ def sdf_condition(when):
     and | for +.
 
     Without it OpenSTA writes both senses of an XOR2 input as IOPATH entries with no COND, and
-    read_sdf gives the last one to both.
+    read_sdf gives the last one to both. The & is written with no blank beside it, because OpenSTA
+    3.1.0's read_sdf matches no arc to a COND with a blank between & and ~, such as FAx1's
+    (B & ~CI) | (~B & CI) (DR-57).
     """
     if not re.fullmatch(r"[\w\s!*+()]+", when):
         raise CornerwatchError(f"when {when!r} holds a character that has no SDF form here")
-    return when.replace("!", "~").replace("*", "&").replace("+", "|")
+    return re.sub(r"\s*\*\s*", "&", when.replace("!", "~")).replace("+", "|")
