@@ -12,8 +12,8 @@ was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 w
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
-completed, DR-54 while the majority family was, and DR-55 and DR-56 while FAx1 was characterised on
-TT. They changed the plan, so they are held to the
+completed, DR-54 while the majority family was, and DR-55 to DR-58 while FAx1 was characterised on
+TT and timed in the adder chain. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -1156,6 +1156,36 @@ Found on 2026-12-22, when the XOR2 family's last runs (XOR2x2 on TT and FF, eigh
        another count, another example or two different counts stops the stage.
      - ``tests/test_mapping.py`` (the warning read; no cell and no warning; each disagreement
        fails); ``doc/results/full/mapping.md``.
+   * - DR-57
+     - The adder chain's SDF round trip failed in every sense at the three TT corners (f444a34,
+       2026-12-22). OpenSTA 3.1.0 writes each FAx1 SN arc under its ``sdf_cond`` as it stands,
+       ``COND (B & ~CI) | (~B & CI)``, and its ``read_sdf`` gave "Warning 191 ... IOPATH A -> SN
+       not found" for both senses of every input, which stayed unannotated. Edited copies of the
+       SDF showed the trigger: a blank between ``&`` and ``~``. ``(B &~CI)`` and ``(B&~CI)`` were
+       read, ``(B & ~CI)`` and ``(B& ~CI)`` were not.
+     - high
+     - ``sdf_cond`` is written with no blank beside ``&``, such as ``(B&~CI) | (~B&CI)``, so one
+       arc a sense stays, as the Liberty ``when`` joins the two side states. No cell written
+       before FAx1 has an ``&`` in its ``sdf_cond``. The three FAx1 baseline files keep the older
+       spelling in their arc records, which no stage reads; the liberty stage writes the
+       condition from ``when``.
+     - ``tests/test_sta.py`` (an SDF written by OpenSTA holds both FAx1 A->SN entries under their
+       COND, 31.24 and 18.42 ps apart, and ``read_sdf`` gives each sense its own entry);
+       ``tests/test_arcs.py`` and ``tests/test_liberty.py`` (the conditions);
+       ``doc/results/full/paths.md``.
+   * - DR-58
+     - The adder chain's deck at tt_0p45v_m40c found no operating point wherever FAx1 has A, B and
+       CI high (gmin stepping, source stepping and the transient operating point all failed): five
+       held operating points in one sense and five transient starts in another (f444a34).
+     - high
+     - A part of a chain case whose operating point fails is run again alone from the node
+       voltages of the same part at 25, 75 or 125 C in turn, as characterisation starts a point
+       (DR-48), and the report names each case started so. A part that no warmer point starts stays
+       failed and stops the stage. All ten parts started from 25 C. An SDF session that OpenSTA
+       cannot read back is recorded on its row, the report is written, and the stage then fails.
+     - ``tests/test_pathsim.py`` (warmer temperatures tried in turn; a part that never converges
+       stays failed; the adder's held part at the cold corner started from 25 C; warm starts in
+       the cache, and a garbled one fails).
 
 Review of the plan for the repairs of the cold corner and for the watch
 -----------------------------------------------------------------------

@@ -115,11 +115,11 @@ BIG_BUFFER = "BUFx8_ASAP7_75t_R"
 
 
 def plain_delays(folder, vdd, temp, slew, load, process="tt", cell=BIG_BUFFER, related="A", held=None,
-                 positive=True, output="Y", others=()):
+                 positive=True, output="Y", others=(), other_load=None):
     """Output rise and fall delay of a kit cell in a deck of its own, with ngspice's .meas at 50 % of the
     supply: the related pin rises then falls, the other inputs held at the given levels (1 high, 0 low).
     positive says whether the output follows the related pin (a buffer) or inverts it (AOI22). The other
-    outputs carry the same load, as in characterisation."""
+    outputs carry the same load, as in characterisation, or other_load where it is given."""
     held = held or {}
     ports = kit.cell_ports(cell)
     inputs = [port for port in ports if port not in ("VSS", "VDD", output, *others)]
@@ -133,7 +133,8 @@ def plain_delays(folder, vdd, temp, slew, load, process="tt", cell=BIG_BUFFER, r
     edges = {"rise": "RISE" if positive else "FALL", "fall": "FALL" if positive else "RISE"}
     measures = "\n".join(f".meas tran {edge}_delay TRIG v({related}) VAL={half} {edges[edge]}=1 "
                          f"TARG v({output}) VAL={half} {edge.upper()}=1" for edge in ("rise", "fall"))
-    loads = "\n".join(f"CL{pin} {pin} 0 {load}f" for pin in (output, *others))
+    loads = "\n".join(f"CL{pin} {pin} 0 {load if pin == output or other_load is None else other_load}f"
+                      for pin in (output, *others))
     deck = f"""* {cell} plain delay check
 .include "{kit.model_file(process)}"
 .include "{kit.prepare(cell)}"
@@ -368,4 +369,38 @@ def test_fax1_sl_sense_of_a_holds_the_slower_side_state(tmp_path):
         assert not within_bound(table[edge], max(delays[f"{other}_delay"] for delays in states)), edge
         print(f"full job: {edge}: slower state {DIFFER[values.index(slower)]} {slower:.3f} ps, faster "
               f"{min(values):.3f} ps, table {table[edge]:.3f} ps")
+
+
+# FAx1 L A->SN:pos with CON loaded otherwise than SN, as in the adder chain
+
+CARRY_LOAD_FF = 2.0
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "FAx1's sum stage is driven by its own CON, so an SN delay depends on the load on CON; the SN tables are "
+    "characterised with CON at the same load as SN, and NLDM has no index for the other output's load. With "
+    "CON at 2 fF and SN at 0.72 fF at tt_0p70v_25c and 20 ps the plain deck is 30 % slower than the table"))
+def test_fax1_l_sn_entry_with_con_at_the_chain_load(tmp_path):
+    """The smallest-load entry of FAx1 L A->SN:pos at tt_0p70v_25c and 20 ps against a plain deck with B low,
+    CI high, SN at that load and CON at the adder chain's 2 fF."""
+    from cornerwatch.liberty import cell_model
+    corner = corner_by_name("tt_0p70v_25c")
+    cell = "FAx1_ASAP7_75t_L"
+    model, missed = cell_model(cell, corner, tmp_path, "full", BUDGET)
+    assert not missed
+    (index_1, index_2, tables) = [(index_1, index_2, tables) for arc, index_1, index_2, tables, _ in model.timing
+                                  if arc["name"] == "A->SN:pos"][0]
+    i = int(np.argmin(np.abs(np.array(index_1) - 20.0)))
+    slew, load = index_1[i], index_2[0]
+    table = {edge: tables[f"cell_{edge}"][i, 0] for edge in ("rise", "fall")}
+    equal = plain_delays(tmp_path, corner.vdd, corner.temp, slew, load, corner.process, cell, "A", {"B": 0, "CI": 1},
+                         output="SN", others=("CON",))
+    (tmp_path / "carry").mkdir()
+    heavy = plain_delays(tmp_path / "carry", corner.vdd, corner.temp, slew, load, corner.process, cell, "A",
+                         {"B": 0, "CI": 1}, output="SN", others=("CON",), other_load=CARRY_LOAD_FF)
+    for edge in ("rise", "fall"):
+        print(f"full job: {cell} A->SN:pos {edge} at {slew:g} ps and {load:g} fF: table {table[edge]:.3f} ps, "
+              f"plain deck with CON at {load:g} fF {equal[f'{edge}_delay']:.3f} ps, with CON at {CARRY_LOAD_FF:g} fF "
+              f"{heavy[f'{edge}_delay']:.3f} ps")
+        assert within_bound(table[edge], heavy[f"{edge}_delay"]), edge
 

@@ -401,8 +401,20 @@ node of its net, a missing SDF, an SDF session that leaves an arc without annota
 ngspice case whose output does not cross 50 % exactly once. A job that does not write every cell
 of the chain cannot time it: its paths stage writes a report that says so and needs the row
 `paths:<set>/chain` in `signoff/pending`; the full job writes the chain's cells since XOR2xp5 SL
-and MAJIxp5 R were characterised on the three model files. The chain through FAx1 A to SN waits
-for FAx1's characterisation.
+and MAJIxp5 R were characterised on the three model files.
+
+The whole set also times the adder chain, whose chain value in `chain.py` adds one stage before the
+last buffer: MAJIxp5 R Y drives FAx1 L A, and FAx1 L SN drives BUFx2 SL. FAx1 CON carries a stated
+2 fF. OpenSTA holds FAx1 B and CI by `set_case_analysis`, B low with CI high where they differ (SN
+follows A) and both low where they agree (SN inverts A), so with the two XOR2 senses the chain has
+four senses. ngspice runs both side states of each FAx1 sense, (B, CI) = (0, 1) and (1, 0) or
+(0, 0) and (1, 1), at each of the six AOI22 and MAJI combinations, 48 cases a corner, and OpenSTA
+is compared with the slowest of each sense. The adder chain is timed at every corner whose
+libraries hold FAx1 L, and each other corner of the job needs its row `paths:<set>/adder/<corner>`
+in `signoff/pending`. A chain case whose operating point fails is started from the same case at a
+warmer temperature, as characterisation starts a point (DR-58). `sdf_cond` is written with no
+blank beside `&`, because OpenSTA 3.1.0's `read_sdf` matches no arc to `(B & ~CI) | (~B & CI)`
+(DR-57).
 
 ## Kit comparison
 
@@ -1070,9 +1082,9 @@ slew of both outputs agreed within the fine-step limit (0.5 % or 0.2 ps), at mos
 A cell is now written into the libraries of every model file where it has surfaces (DR-55), so
 the TT libraries hold FAx1 and the SS and FF ones do not. The sign-off configuration lists the
 three cells, and `signoff/pending` names each at the SS and FF corners. `signoff run
-signoff/cornerwatch_full.toml` on the fifteen libraries written from the baselines then ended
-SIGNOFF OPEN with only those six rows open (liberty 857 of 863, logic 288 of 288, arcs 6390 of
-6390, reference 3 of 3). Its decks found no operating point for FAx1 R at tt_0p45v_m40c with every
+signoff/cornerwatch_full.toml` on the fifteen libraries written from the baselines at cd088a7
+ended SIGNOFF OPEN with only those six rows open (liberty 857 of 863, logic 288 of 288, arcs 6390
+of 6390, reference 3 of 3), in 256 s on 8 cores shared with the inversion map and the tests. Its decks found no operating point for FAx1 R at tt_0p45v_m40c with every
 input low, because the nodes of its three-high NMOS stack float between off transistors. The
 `start` key sets N_13_1 to ground, and with it the logic and arcs checks pass. N_13_1 alone,
 N_14_1 alone, both, and N_12_1, N_7_1 and N_10_1 together were each tried at that corner, and each
@@ -1092,6 +1104,30 @@ A second simulation checks one entry: FAx1 SL A->SN:pos at tt_0p70v_25c, 320 ps 
 The table gives 32.669 ps rising and 56.755 ps falling. Plain `.meas` decks give 32.603 and
 55.833 ps with B low and CI high, and 31.365 and 56.793 ps with B high and CI low, so each edge
 of the table lies nearest the slower state (`tests/test_full_job.py`).
+
+The adder chain was timed at the three TT corners from the libraries written from the baselines
+(`doc/results/full/paths.md`, run "the whole set from the baselines at cd088a7", 1224 s on 4
+workers for both chains). Every path is within 10 %. Where FAx1 B and CI agree, OpenSTA is 1.9 to
+4.8 % slower than ngspice. Where they differ, it is 3.5 to 8.6 % faster, worst -8.59 % at
+tt_0p45v_m40c with XOR2 B high and the input rising (332.228 ps against 363.464 ps). The SDF
+session gives every path within 0.0002 ps of the SPEF session. Ten cases at tt_0p45v_m40c, those
+with FAx1 A, B and CI all high in the held or the starting operating point, were started from 25 C.
+
+| corner | B and CI differ (STA, ngspice, error) | B and CI agree (STA, ngspice, error) |
+|---|---|---|
+| tt_0p70v_25c | 133.3 to 144.0 ps, 142.8 to 153.0 ps, -4.03 to -6.65 % | 121.8 to 132.5 ps, 119.5 to 128.5 ps, +1.94 to +4.80 % |
+| tt_0p45v_m40c | 332.2 to 364.4 ps, 363.5 to 380.8 ps, -3.52 to -8.59 % | 308.5 to 331.4 ps, 301.5 to 317.8 ps, +2.32 to +4.79 % |
+| tt_0p45v_125c | 282.3 to 303.0 ps, 304.7 to 324.6 ps, -3.62 to -7.33 % | 258.1 to 278.8 ps, 252.3 to 269.6 ps, +2.31 to +4.52 % |
+
+The FAx1 stage causes the difference. FAx1's sum stage is driven by its own CON, so its SN delay
+depends on the load on CON when A moves the carry, which it does only where B and CI differ. The
+SN tables were characterised with CON at the same load as SN, while the chain loads CON with
+2 fF and SN with BUFx2 SL's input. A plain deck of FAx1 L A->SN:pos at tt_0p70v_25c, 20 ps and
+0.72 fF gives 31.18 ps with CON at 0.72 fF, which the table holds (31.19 ps), and 40.59 ps with
+CON at 2 fF. NLDM has no index for the other output's load, so this stands as a listed miss
+(`release1:liberty:fax1-con-load`). The slew columns show the merged slew of the disabled sense
+arc at u5 as at the XOR2 stage: 30.21 ps from OpenSTA, 21.40 ps from the enabled arc and 25.75 ps
+in ngspice at tt_0p70v_25c.
 
 ### The whole set from baselines
 
