@@ -1129,6 +1129,18 @@ CON at 2 fF. NLDM has no index for the other output's load, so this stands as a 
 arc at u5 as at the XOR2 stage: 30.21 ps from OpenSTA, 21.40 ps from the enabled arc and 25.75 ps
 in ngspice at tt_0p70v_25c.
 
+The inversion map on TT (`doc/results/full/inversion.md`, the same run, 8592 line points and
+16316 in all from an empty cache) puts all 18 FAx1 SL edges in the map, with bisection roots from
+0.3992 V (CI->SN:neg fall) to 0.4648 V (A->SN:pos rise), and step checks within 0.03 mV. Only 3
+FAx1 L edges are in the map (A->SN:neg at 0.5039 and 0.4602 V, B->CON fall at 0.4602 V). Its
+other 11 edges with a root have line and bisection roots within 0.7 mV of each other, from 0.4680
+to 0.5227 V, but no step check, and 4 have no line. No FAx1 R edge has a line. At -40 C and the
+map's reltol of 1e-4, FAx1 R finds no operating point at 7 to 13 of the 13 supplies in every side
+state, also when started from a warmer point, and FAx1 L none with A high at most supplies, where
+characterisation at the default reltol converged. The 33 edges stand in `signoff/pending`. The
+other cells' rows of the map are those of the earlier run, to the digits printed, from an empty
+cache on this machine.
+
 ### The whole set from baselines
 
 `make baseline JOB=config/full.toml` after that run wrote 81 files (27 cells on three model

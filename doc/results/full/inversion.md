@@ -1,6 +1,6 @@
 # Temperature-inversion map of the full set, tt
 
-Made by `cornerwatch inversion` from whole set from its baseline files at 7979a52 with the majority family, 2026-12-22. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
+Made by `cornerwatch inversion` from the whole set from the baselines at cd088a7. Each arc and output edge is sampled at 20 ps and the kit cell's fourth load index from 0.30 to 0.90 V at -40 C and 125 C, with a 1 ps maximum step and reltol 0.0001. g(V) = delay(125 C) - delay(-40 C). The line root comes from brentq on the line's spline, refined until |g| at the root over its slope is under 5 mV; the bisection root from ngspice, halving to 2 mV. The step check reruns the bisection root at 0.5 ps and reltol 1e-05, and gives the change of g over the slope (limit 5 mV). Where the finer run finds no operating point, every node of its transient's operating point is held at the standard run's converged voltages (.ic), and the status says so. The 4-D roots come from the characterised surfaces, which cover 0.40 to 0.90 V only, at the fourth, the smallest and the largest load index.
 
 | flavour | family | cell | arc | edge | load (fF) | line root (V) | bisection root (V) | difference (mV) | slope (ps/mV) | refine (mV) | step check (mV) | 4-D root (V) | 4-D at smallest load | 4-D at largest load | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -42,6 +42,24 @@ Made by `cornerwatch inversion` from whole set from its baseline files at 7979a5
 | R | buffer | BUFx6f_ASAP7_75t_R | A->Y | fall | 23.04 | 0.5378 | 0.5383 | 0.5 | 0.0692 | 0.06 | 0.06 | 0.537 | 0.582 | 0.516 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | rise | 46.08 | 0.5439 | 0.5445 | 0.6 | 0.1213 | 0.02 | 0.02 | 0.545 | 0.597 | 0.529 | in the map |
 | R | buffer | BUFx8_ASAP7_75t_R | A->Y | fall | 46.08 | 0.5285 | 0.5289 | 0.4 | 0.1358 | 0.06 | 0.02 | 0.530 | 0.562 | 0.512 | in the map |
+| R | full_adder | FAx1_ASAP7_75t_R | A->CON | rise | 5.76 | - | - | - | - | - | - | 0.555 | 0.572 | 0.552 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | A->CON | fall | 5.76 | - | - | - | - | - | - | 0.527 | 0.552 | 0.523 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | A->SN:pos | rise | 5.76 | - | - | - | - | - | - | 0.574 | 0.579 | 0.574 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | A->SN:pos | fall | 5.76 | - | - | - | - | - | - | 0.561 | 0.562 | 0.562 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | A->SN:neg | rise | 5.76 | - | - | - | - | - | - | 0.561 | 0.582 | 0.557 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | A->SN:neg | fall | 5.76 | - | - | - | - | - | - | 0.521 | 0.523 | 0.523 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->CON | rise | 5.76 | - | - | - | - | - | - | 0.556 | 0.578 | 0.551 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->CON | fall | 5.76 | - | - | - | - | - | - | 0.521 | 0.534 | 0.521 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->SN:pos | rise | 5.76 | - | - | - | - | - | - | 0.572 | 0.591 | 0.573 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->SN:pos | fall | 5.76 | - | - | - | - | - | - | 0.559 | 0.561 | 0.561 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->SN:neg | rise | 5.76 | - | - | - | - | - | - | 0.559 | 0.572 | 0.558 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | B->SN:neg | fall | 5.76 | - | - | - | - | - | - | 0.529 | 0.552 | 0.527 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->CON | rise | 5.76 | - | - | - | - | - | - | 0.558 | 0.588 | 0.554 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->CON | fall | 5.76 | - | - | - | - | - | - | 0.527 | 0.555 | 0.524 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->SN:pos | rise | 5.76 | - | - | - | - | - | - | 0.572 | 0.579 | 0.576 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->SN:pos | fall | 5.76 | - | - | - | - | - | - | 0.562 | 0.573 | 0.564 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->SN:neg | rise | 5.76 | - | - | - | - | - | - | 0.562 | 0.584 | 0.561 | no line: only 0 supplies have both delays |
+| R | full_adder | FAx1_ASAP7_75t_R | CI->SN:neg | fall | 5.76 | - | - | - | - | - | - | 0.524 | 0.536 | 0.528 | no line: only 0 supplies have both delays |
 | R | majority | MAJIxp5_ASAP7_75t_R | B->Y | rise | 2.88 | 0.5638 | 0.5633 | 0.5 | 0.0886 | 0.35 | 0.03 | 0.565 | 0.604 | 0.552 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
 | R | majority | MAJIxp5_ASAP7_75t_R | B->Y | fall | 2.88 | 0.5251 | 0.5256 | 0.5 | 0.0612 | 3.74 | 0.03 | 0.527 | 0.563 | 0.524 | in the map |
 | R | majority | MAJIxp5_ASAP7_75t_R | C->Y | rise | 2.88 | 0.5623 | 0.5617 | 0.6 | 0.0906 | 1.11 | 0.00 | 0.564 | 0.612 | 0.551 | in the map |
@@ -128,6 +146,24 @@ Made by `cornerwatch inversion` from whole set from its baseline files at 7979a5
 | L | buffer | BUFx6f_ASAP7_75t_L | A->Y | fall | 23.04 | 0.4870 | 0.4867 | 0.3 | 0.0502 | 0.08 | 0.09 | 0.485 | 0.539 | 0.458 | in the map |
 | L | buffer | BUFx8_ASAP7_75t_L | A->Y | rise | 46.08 | 0.4892 | 0.4898 | 0.7 | 0.0963 | 0.03 | 0.03 | 0.489 | 0.548 | 0.472 | in the map |
 | L | buffer | BUFx8_ASAP7_75t_L | A->Y | fall | 46.08 | 0.4744 | 0.4742 | 0.2 | 0.1021 | 0.07 | 0.04 | 0.474 | 0.514 | 0.453 | in the map |
+| L | full_adder | FAx1_ASAP7_75t_L | A->CON | rise | 5.76 | 0.5010 | 0.5008 | 0.2 | 0.1719 | 0.22 | - | 0.501 | 0.530 | 0.494 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | A->CON | fall | 5.76 | 0.4729 | 0.4727 | 0.3 | 0.0787 | 0.13 | - | 0.472 | 0.547 | 0.461 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | A->SN:pos | rise | 5.76 | 0.5227 | 0.5227 | 0.0 | 0.1925 | 0.00 | - | 0.522 | 0.540 | 0.518 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | A->SN:pos | fall | 5.76 | 0.5087 | 0.5086 | 0.1 | 0.2669 | 0.30 | - | 0.508 | 0.516 | 0.507 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | A->SN:neg | rise | 5.76 | 0.5040 | 0.5039 | 0.1 | 0.2222 | 0.31 | 0.00 | 0.504 | 0.537 | 0.496 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | full_adder | FAx1_ASAP7_75t_L | A->SN:neg | fall | 5.76 | 0.4605 | 0.4602 | 0.3 | 0.1411 | 0.10 | 0.00 | 0.460 | 0.482 | 0.459 | in the map (the step check's operating point at reltol 1e-05 failed, so its transient started from the standard run's node voltages) |
+| L | full_adder | FAx1_ASAP7_75t_L | B->CON | rise | 5.76 | 0.5001 | 0.5008 | 0.7 | 0.1539 | 0.00 | - | 0.501 | 0.528 | 0.492 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | B->CON | fall | 5.76 | 0.4602 | 0.4602 | 0.0 | 0.0982 | 0.05 | 0.02 | 0.462 | 0.482 | 0.458 | in the map (step check at 0.4597 V, where the root's own run failed) |
+| L | full_adder | FAx1_ASAP7_75t_L | B->SN:pos | rise | 5.76 | 0.5184 | 0.5180 | 0.5 | 0.2075 | 0.01 | - | 0.518 | 0.535 | 0.518 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | B->SN:pos | fall | 5.76 | 0.5055 | 0.5055 | 0.0 | 0.2886 | 0.01 | - | 0.506 | 0.511 | 0.506 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | B->SN:neg | rise | 5.76 | - | - | - | - | - | - | 0.504 | 0.529 | 0.498 | no line: only 0 supplies have both delays |
+| L | full_adder | FAx1_ASAP7_75t_L | B->SN:neg | fall | 5.76 | - | - | - | - | - | - | 0.469 | 0.534 | 0.460 | no line: only 0 supplies have both delays |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->CON | rise | 5.76 | 0.5037 | 0.5039 | 0.2 | 0.1431 | 0.02 | - | 0.504 | 0.545 | 0.493 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->CON | fall | 5.76 | 0.4674 | 0.4680 | 0.5 | 0.0861 | 0.08 | - | 0.470 | 0.511 | 0.459 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->SN:pos | rise | 5.76 | 0.5201 | 0.5195 | 0.5 | 0.1977 | 0.00 | - | 0.520 | 0.530 | 0.518 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->SN:pos | fall | 5.76 | 0.5082 | 0.5086 | 0.4 | 0.2999 | 0.94 | - | 0.509 | 0.524 | 0.507 | step check not run |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->SN:neg | rise | 5.76 | - | - | - | - | - | - | 0.505 | 0.535 | 0.498 | no line: only 1 supplies have both delays |
+| L | full_adder | FAx1_ASAP7_75t_L | CI->SN:neg | fall | 5.76 | - | - | - | - | - | - | 0.462 | 0.485 | 0.459 | no line: only 1 supplies have both delays |
 | L | majority | MAJIxp5_ASAP7_75t_L | B->Y | rise | 2.88 | 0.5127 | 0.5133 | 0.6 | 0.0702 | 0.00 | 0.04 | 0.513 | 0.557 | 0.492 | in the map |
 | L | majority | MAJIxp5_ASAP7_75t_L | B->Y | fall | 2.88 | 0.4704 | 0.4711 | 0.7 | 0.0439 | 0.10 | 0.05 | 0.471 | 0.521 | 0.462 | in the map |
 | L | majority | MAJIxp5_ASAP7_75t_L | C->Y | rise | 2.88 | 0.5131 | 0.5133 | 0.2 | 0.0679 | 0.10 | 0.02 | 0.513 | 0.582 | 0.495 | in the map |
@@ -214,6 +250,24 @@ Made by `cornerwatch inversion` from whole set from its baseline files at 7979a5
 | SL | buffer | BUFx6f_ASAP7_75t_SL | A->Y | fall | 23.04 | 0.4330 | 0.4336 | 0.6 | 0.0407 | 0.07 | 0.11 | 0.433 | 0.480 | none | in the map |
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | rise | 46.08 | 0.4304 | 0.4305 | 0.1 | 0.0824 | 0.03 | 0.04 | 0.431 | 0.483 | 0.408 | in the map |
 | SL | buffer | BUFx8_ASAP7_75t_SL | A->Y | fall | 46.08 | 0.4180 | 0.4180 | 0.0 | 0.0834 | 0.07 | 0.05 | 0.419 | 0.459 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->CON | rise | 5.76 | 0.4470 | 0.4477 | 0.6 | 0.0928 | 0.57 | 0.01 | 0.448 | 0.499 | 0.434 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->CON | fall | 5.76 | 0.4210 | 0.4211 | 0.1 | 0.0608 | 0.04 | 0.01 | 0.422 | 0.522 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->SN:pos | rise | 5.76 | 0.4641 | 0.4648 | 0.8 | 0.1698 | 0.03 | 0.00 | 0.465 | 0.492 | 0.459 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->SN:pos | fall | 5.76 | 0.4512 | 0.4508 | 0.4 | 0.1816 | 0.21 | 0.00 | 0.451 | 0.472 | 0.446 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->SN:neg | rise | 5.76 | 0.4354 | 0.4352 | 0.2 | 0.2055 | 0.08 | 0.00 | 0.436 | 0.478 | 0.434 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | A->SN:neg | fall | 5.76 | 0.4003 | 0.4008 | 0.5 | 0.1169 | 0.00 | 0.00 | none | 0.452 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->CON | rise | 5.76 | 0.4403 | 0.4398 | 0.4 | 0.1337 | 0.01 | 0.02 | 0.444 | 0.470 | 0.431 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->CON | fall | 5.76 | 0.4029 | 0.4023 | 0.6 | 0.0798 | 0.04 | 0.02 | 0.407 | 0.439 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->SN:pos | rise | 5.76 | 0.4549 | 0.4555 | 0.5 | 0.1939 | 0.02 | 0.02 | 0.458 | 0.461 | 0.459 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->SN:pos | fall | 5.76 | 0.4457 | 0.4461 | 0.4 | 0.2527 | 0.08 | 0.01 | 0.449 | 0.450 | 0.446 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->SN:neg | rise | 5.76 | 0.4450 | 0.4461 | 1.1 | 0.1772 | 0.11 | 0.00 | 0.447 | 0.486 | 0.436 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | B->SN:neg | fall | 5.76 | 0.4084 | 0.4086 | 0.2 | 0.1042 | 0.06 | 0.01 | 0.411 | 0.491 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->CON | rise | 5.76 | 0.4449 | 0.4445 | 0.4 | 0.1221 | 0.01 | 0.02 | 0.446 | 0.486 | 0.434 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->CON | fall | 5.76 | 0.4106 | 0.4102 | 0.4 | 0.0701 | 0.08 | 0.03 | 0.412 | 0.464 | none | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->SN:pos | rise | 5.76 | 0.4594 | 0.4602 | 0.7 | 0.1777 | 0.02 | 0.01 | 0.459 | 0.470 | 0.459 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->SN:pos | fall | 5.76 | 0.4469 | 0.4477 | 0.8 | 0.2431 | 0.00 | 0.01 | 0.446 | 0.457 | 0.446 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->SN:neg | rise | 5.76 | 0.4428 | 0.4430 | 0.2 | 0.1892 | 0.01 | 0.01 | 0.443 | 0.469 | 0.436 | in the map |
+| SL | full_adder | FAx1_ASAP7_75t_SL | CI->SN:neg | fall | 5.76 | 0.3985 | 0.3992 | 0.8 | 0.1229 | 0.02 | 0.01 | none | 0.439 | none | in the map |
 | SL | majority | MAJIxp5_ASAP7_75t_SL | B->Y | rise | 2.88 | 0.4558 | 0.4555 | 0.3 | 0.0599 | 0.02 | 0.05 | 0.457 | 0.504 | 0.431 | in the map |
 | SL | majority | MAJIxp5_ASAP7_75t_SL | B->Y | fall | 2.88 | 0.4190 | 0.4195 | 0.6 | 0.0345 | 0.09 | 0.05 | 0.422 | 0.479 | none | in the map |
 | SL | majority | MAJIxp5_ASAP7_75t_SL | C->Y | rise | 2.88 | 0.4678 | 0.4680 | 0.1 | 0.0473 | 0.68 | 0.02 | 0.465 | 0.551 | 0.437 | in the map |
@@ -269,7 +323,7 @@ Made by `cornerwatch inversion` from whole set from its baseline files at 7979a5
 |---|---|
 | R | 0.8 |
 | L | 0.8 |
-| SL | 0.7 |
+| SL | 1.1 |
 
 ## Sign of the temperature coefficient at each corner supply
 
@@ -363,6 +417,24 @@ Made by `cornerwatch inversion` from whole set from its baseline files at 7979a5
 | MAJx3 | B->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | MAJx3 | C->Y | rise | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
 | MAJx3 | C->Y | fall | R - L - SL + (flavours disagree) | R + L + SL + | R + L + SL + | R + L + SL + |
+| FAx1 | A->CON | rise | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | A->CON | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | A->SN:pos | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | A->SN:pos | fall | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | A->SN:neg | rise | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | A->SN:neg | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | B->CON | rise | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | B->CON | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | B->SN:pos | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | B->SN:pos | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | B->SN:neg | rise | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) |
+| FAx1 | B->SN:neg | fall | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) |
+| FAx1 | CI->CON | rise | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | CI->CON | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | CI->SN:pos | rise | R ? L - SL - (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | CI->SN:pos | fall | R ? L - SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) | R ? L + SL + (flavours disagree) |
+| FAx1 | CI->SN:neg | rise | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) |
+| FAx1 | CI->SN:neg | fall | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) | R ? L ? SL + (flavours disagree) |
 
 ## Linear derate from tt_0p70v_25c
 
@@ -628,3 +700,57 @@ One supply and one temperature factor, each the 4-D surface's relative slope at 
 | MAJx3_ASAP7_75t_SL | B->Y | fall | 57.80 | 43.52 | -24.7 % | 59.29 | 50.31 | -15.1 % |
 | MAJx3_ASAP7_75t_SL | C->Y | rise | 50.79 | 38.28 | -24.6 % | 51.14 | 43.78 | -14.4 % |
 | MAJx3_ASAP7_75t_SL | C->Y | fall | 56.02 | 41.90 | -25.2 % | 56.85 | 48.33 | -15.0 % |
+| FAx1_ASAP7_75t_R | A->CON | rise | nan | 96.17 | +nan % | 156.91 | 112.63 | -28.2 % |
+| FAx1_ASAP7_75t_R | A->CON | fall | nan | 72.41 | +nan % | 124.25 | 80.78 | -35.0 % |
+| FAx1_ASAP7_75t_R | A->SN:pos | rise | nan | 204.46 | +nan % | 337.90 | 227.62 | -32.6 % |
+| FAx1_ASAP7_75t_R | A->SN:pos | fall | nan | 222.69 | +nan % | 383.21 | 254.65 | -33.5 % |
+| FAx1_ASAP7_75t_R | A->SN:neg | rise | nan | 134.66 | +nan % | 221.85 | 158.15 | -28.7 % |
+| FAx1_ASAP7_75t_R | A->SN:neg | fall | nan | 97.14 | +nan % | 175.88 | 110.78 | -37.0 % |
+| FAx1_ASAP7_75t_R | B->CON | rise | nan | 97.92 | +nan % | 160.53 | 114.13 | -28.9 % |
+| FAx1_ASAP7_75t_R | B->CON | fall | nan | 73.11 | +nan % | 127.54 | 82.05 | -35.7 % |
+| FAx1_ASAP7_75t_R | B->SN:pos | rise | nan | 201.22 | +nan % | 337.36 | 225.04 | -33.3 % |
+| FAx1_ASAP7_75t_R | B->SN:pos | fall | nan | 219.61 | +nan % | 383.14 | 252.13 | -34.2 % |
+| FAx1_ASAP7_75t_R | B->SN:neg | rise | nan | 135.02 | +nan % | 223.33 | 159.14 | -28.7 % |
+| FAx1_ASAP7_75t_R | B->SN:neg | fall | nan | 97.03 | +nan % | 174.40 | 110.23 | -36.8 % |
+| FAx1_ASAP7_75t_R | CI->CON | rise | nan | 95.23 | +nan % | 155.12 | 110.61 | -28.7 % |
+| FAx1_ASAP7_75t_R | CI->CON | fall | nan | 71.29 | +nan % | 123.07 | 79.58 | -35.3 % |
+| FAx1_ASAP7_75t_R | CI->SN:pos | rise | nan | 202.74 | +nan % | 336.51 | 225.96 | -32.9 % |
+| FAx1_ASAP7_75t_R | CI->SN:pos | fall | nan | 220.59 | +nan % | 379.95 | 251.30 | -33.9 % |
+| FAx1_ASAP7_75t_R | CI->SN:neg | rise | nan | 137.22 | +nan % | 226.04 | 160.57 | -29.0 % |
+| FAx1_ASAP7_75t_R | CI->SN:neg | fall | nan | 97.99 | +nan % | 177.50 | 111.51 | -37.2 % |
+| FAx1_ASAP7_75t_L | A->CON | rise | 115.43 | 69.40 | -39.9 % | 103.31 | 82.34 | -20.3 % |
+| FAx1_ASAP7_75t_L | A->CON | fall | 77.00 | 51.87 | -32.6 % | 74.73 | 57.73 | -22.8 % |
+| FAx1_ASAP7_75t_L | A->SN:pos | rise | 232.71 | 142.65 | -38.7 % | 205.93 | 161.00 | -21.8 % |
+| FAx1_ASAP7_75t_L | A->SN:pos | fall | 258.34 | 151.01 | -41.5 % | 230.12 | 175.27 | -23.8 % |
+| FAx1_ASAP7_75t_L | A->SN:neg | rise | 163.01 | 95.08 | -41.7 % | 144.42 | 113.44 | -21.5 % |
+| FAx1_ASAP7_75t_L | A->SN:neg | fall | 104.43 | 67.94 | -34.9 % | 102.78 | 77.39 | -24.7 % |
+| FAx1_ASAP7_75t_L | B->CON | rise | 118.21 | 70.59 | -40.3 % | 105.81 | 83.89 | -20.7 % |
+| FAx1_ASAP7_75t_L | B->CON | fall | 77.96 | 52.72 | -32.4 % | 76.86 | 59.43 | -22.7 % |
+| FAx1_ASAP7_75t_L | B->SN:pos | rise | 230.98 | 139.92 | -39.4 % | 204.99 | 159.63 | -22.1 % |
+| FAx1_ASAP7_75t_L | B->SN:pos | fall | 257.46 | 149.74 | -41.8 % | 229.86 | 174.42 | -24.1 % |
+| FAx1_ASAP7_75t_L | B->SN:neg | rise | nan | 95.34 | +nan % | 144.91 | 115.03 | -20.6 % |
+| FAx1_ASAP7_75t_L | B->SN:neg | fall | nan | 67.44 | +nan % | 101.52 | 76.67 | -24.5 % |
+| FAx1_ASAP7_75t_L | CI->CON | rise | 114.81 | 69.19 | -39.7 % | 102.11 | 80.99 | -20.7 % |
+| FAx1_ASAP7_75t_L | CI->CON | fall | 76.03 | 51.61 | -32.1 % | 74.23 | 57.37 | -22.7 % |
+| FAx1_ASAP7_75t_L | CI->SN:pos | rise | 231.35 | 142.44 | -38.4 % | 205.34 | 160.71 | -21.7 % |
+| FAx1_ASAP7_75t_L | CI->SN:pos | fall | 256.69 | 150.21 | -41.5 % | 228.39 | 173.11 | -24.2 % |
+| FAx1_ASAP7_75t_L | CI->SN:neg | rise | nan | 97.34 | +nan % | 146.97 | 115.88 | -21.2 % |
+| FAx1_ASAP7_75t_L | CI->SN:neg | fall | nan | 69.15 | +nan % | 103.90 | 78.56 | -24.4 % |
+| FAx1_ASAP7_75t_SL | A->CON | rise | 73.71 | 53.38 | -27.6 % | 73.97 | 63.62 | -14.0 % |
+| FAx1_ASAP7_75t_SL | A->CON | fall | 51.65 | 40.38 | -21.8 % | 53.04 | 45.04 | -15.1 % |
+| FAx1_ASAP7_75t_SL | A->SN:pos | rise | 147.03 | 107.26 | -27.1 % | 144.37 | 123.46 | -14.5 % |
+| FAx1_ASAP7_75t_SL | A->SN:pos | fall | 156.91 | 111.26 | -29.1 % | 156.69 | 131.16 | -16.3 % |
+| FAx1_ASAP7_75t_SL | A->SN:neg | rise | 101.35 | 71.82 | -29.1 % | 104.01 | 86.68 | -16.7 % |
+| FAx1_ASAP7_75t_SL | A->SN:neg | fall | 68.30 | 52.61 | -23.0 % | 72.05 | 60.05 | -16.7 % |
+| FAx1_ASAP7_75t_SL | B->CON | rise | 75.29 | 54.51 | -27.6 % | 76.48 | 65.08 | -14.9 % |
+| FAx1_ASAP7_75t_SL | B->CON | fall | 52.83 | 41.46 | -21.5 % | 55.32 | 46.79 | -15.4 % |
+| FAx1_ASAP7_75t_SL | B->SN:pos | rise | 145.42 | 105.94 | -27.1 % | 144.43 | 122.91 | -14.9 % |
+| FAx1_ASAP7_75t_SL | B->SN:pos | fall | 156.22 | 110.54 | -29.2 % | 157.28 | 130.73 | -16.9 % |
+| FAx1_ASAP7_75t_SL | B->SN:neg | rise | 101.78 | 71.80 | -29.5 % | 102.63 | 87.44 | -14.8 % |
+| FAx1_ASAP7_75t_SL | B->SN:neg | fall | 67.58 | 51.42 | -23.9 % | 70.60 | 58.71 | -16.8 % |
+| FAx1_ASAP7_75t_SL | CI->CON | rise | 73.13 | 53.12 | -27.4 % | 73.72 | 62.97 | -14.6 % |
+| FAx1_ASAP7_75t_SL | CI->CON | fall | 51.46 | 40.71 | -20.9 % | 53.43 | 45.53 | -14.8 % |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | rise | 146.64 | 107.54 | -26.7 % | 144.84 | 123.72 | -14.6 % |
+| FAx1_ASAP7_75t_SL | CI->SN:pos | fall | 155.61 | 110.54 | -29.0 % | 156.35 | 129.84 | -17.0 % |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | rise | 103.60 | 73.74 | -28.8 % | 104.89 | 89.01 | -15.1 % |
+| FAx1_ASAP7_75t_SL | CI->SN:neg | fall | 69.28 | 53.46 | -22.8 % | 73.29 | 61.22 | -16.5 % |
