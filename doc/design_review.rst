@@ -1207,7 +1207,8 @@ Review of the plan for the repairs of the cold corner and for the watch
      - Fixed by DR-50: the output-slew step stays, and a short ramp is written in 16 segments, at
        about 13 % a point. The TT sample's stage of the clean-clone CI took 1916 s at c8c3494 and
        2316 s at 5581db3 on this host, a day apart, for the same 12,208 points, so it met its 35
-       minutes on the first day and missed it on the second; ``release1:perf:ci-time`` holds both.
+       minutes on the first day and missed it on the second. The clean-clone CI of 7fc2b2c took
+       942 s for that stage and 39 min 40 s in all, and ``release1:perf:ci-time`` is gone.
      - DR-50; the CI stage times in the README's CI section.
    * - R6-2
      - The decks set no ``reltol``, so a drift run "from 1e-4 to 1e-3" re-simulates the baseline's

@@ -1163,6 +1163,17 @@ digits that Liberty is printed with, or differs by one unit in the last (at most
 
 ### CI
 
+The clean-clone `.ci/run` of 7fc2b2c (2026-12-22, with FAx1 on TT and the adder chain) on 2 cores
+(`taskset -c 0,1`, `env -i` with an empty HOME, shared/ beside the clone) ended with exit 0 in
+39 min 40 s, both sign-offs SIGNOFF PASS: tests 284 s (682 passed and the one listed miss),
+TT characterisation 942 s (0.51 core-hours for 12,208 points, one run started warm), sign-off
+140 s, paths 101 s, inversion 257 s, SS and FF characterisation 584 s. The whole set's inversion
+map ran on the six other cores through its first 20 minutes, and nothing after that. This is
+within the specification's 60 minutes and the goal of 40, and the TT stage within the 35 minutes
+that the segmented short ramp is held to (R6-1), so `release1:perf:ci-time` is gone. The run of
+5581db3 below took 89 min 56 s on this kind of machine two days before, so the time of the same
+work can differ by more than twice between hosts and days.
+
 The clean-clone `.ci/run` of 5581db3 (2026-12-22, with the repairs of DR-46 to DR-52) on 2 cores
 (`taskset -c 0,1`, `env -i` with an empty HOME, shared/ beside the clone) ended with exit 0, and
 `signoff run signoff/cornerwatch.toml` and `signoff run signoff/cornerwatch_ffss.toml` both ended
@@ -1229,7 +1240,7 @@ but it took 52 min 21 s on the host of that session. There the CI characterisati
 0.168 s a BUFx2 point of bare ngspice (0.15 s in the facts of the architecture) and one kernel
 search at 320 points took 5.8 s (1.5 to 5 s before), so the fits ran about twice as long. The two
 baseline stages took 7 s together and the baseline tests about 30 s. The goal of 40 minutes
-stands in `signoff/pending` as `release1:perf:ci-time`.
+stood in `signoff/pending` as `release1:perf:ci-time` until the run of 7fc2b2c above met it.
 
 | stage | wall time at d6e97ea | at 72f2ff2 | at 1058100 |
 |---|---|---|---|
