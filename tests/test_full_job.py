@@ -162,6 +162,19 @@ X1 {" ".join(ports)} {cell}
 
 
 
+def plain_decks_on_states(folder, corner, slew, load, cell, related, states, **options):
+    """plain_delays on each side state of an arc at one corner, each deck in a folder of its own."""
+    found = []
+    for k, held in enumerate(states):
+        place = folder / f"state{k}"
+        place.mkdir()
+        found.append(plain_delays(place, corner.vdd, corner.temp, slew, load, corner.process, cell, related, held,
+                                  **options))
+        print(f"full job: plain deck with {held}: rise {found[-1]['rise_delay']:.3f} ps, "
+              f"fall {found[-1]['fall_delay']:.3f} ps")
+    return found
+
+
 def within_bound(table, simulated):
     return abs(table - simulated) <= max(0.05 * abs(simulated), 2.0)
 
@@ -244,16 +257,9 @@ def a1_entry_and_plain_decks(tmp_path, cell, corner_name, i, j):
     (arc, index_1, index_2, tables, _) = [entry for entry in model.timing if entry[0]["related_pin"] == "A1"][0]
     slew, load = index_1[i], index_2[j]
     table = {edge: tables[f"cell_{edge}"][i, j] for edge in ("rise", "fall")}
-    states = []
-    for k, held in enumerate(A1_STATES):
-        folder = tmp_path / f"state{k}"
-        folder.mkdir()
-        states.append(plain_delays(folder, corner.vdd, corner.temp, slew, load, corner.process, cell, "A1", held,
-                                   positive=False))
     print(f"full job: {cell} A1->Y at {corner.name}, {slew:g} ps and {load:g} fF: table rise {table['rise']:.3f} ps, "
           f"fall {table['fall']:.3f} ps")
-    for held, delays in zip(A1_STATES, states):
-        print(f"full job: plain deck with {held}: rise {delays['rise_delay']:.3f} ps, fall {delays['fall_delay']:.3f} ps")
+    states = plain_decks_on_states(tmp_path, corner, slew, load, cell, "A1", A1_STATES, positive=False)
     return table, states
 
 
@@ -348,16 +354,10 @@ def test_fax1_sl_sense_of_a_holds_the_slower_side_state(tmp_path):
     i, j = np.unravel_index(np.argmax(apart), apart.shape)
     slew, load = index_1[i], index_2[j]
     table = {edge: tables[f"cell_{edge}"][i, j] for edge in ("rise", "fall")}
-    states = []
-    for k, held in enumerate(DIFFER):
-        folder = tmp_path / f"state{k}"
-        folder.mkdir()
-        states.append(plain_delays(folder, corner.vdd, corner.temp, slew, load, corner.process, FULL_ADDER, "A", held,
-                                   positive=True, output="SN", others=("CON",)))
     print(f"full job: {FULL_ADDER} A->SN:pos at {corner.name}, {slew:g} ps and {load:g} fF: table rise "
           f"{table['rise']:.3f} ps, fall {table['fall']:.3f} ps")
-    for held, delays in zip(DIFFER, states):
-        print(f"full job: plain deck with {held}: rise {delays['rise_delay']:.3f} ps, fall {delays['fall_delay']:.3f} ps")
+    states = plain_decks_on_states(tmp_path, corner, slew, load, FULL_ADDER, "A", DIFFER, output="SN",
+                                   others=("CON",))
     for edge in ("rise", "fall"):
         values = [delays[f"{edge}_delay"] for delays in states]
         slower = max(values)

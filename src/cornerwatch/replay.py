@@ -30,6 +30,26 @@ def failed_points(cell, metadata, source):
     return points
 
 
+def pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, points):
+    """A pin's design at the given points, with the cell's stored surfaces for the window estimates."""
+    design = new_design(cell, process, pin, pin_arcs, inputs, outputs, table, None)
+    design.surfaces = {(arc.name, quantity): surfaces[f"{arc.name}/{quantity}"]
+                       for arc in pin_arcs for quantity in QUANTITIES}
+    design.points = list(points)
+    design.measured = [{} for _ in design.points]
+    return design
+
+
+def publish(build, set_name, name, text, started):
+    """Write a report of the set, print it and log where it went."""
+    out = Path(build) / "reports" / set_name
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / name
+    path.write_text(text)
+    print(text, flush=True)
+    log(f"wrote {path} in {time.time() - started:.0f} s")
+
+
 def replay_cell(cell, process, set_name, simulator, build=kit.BUILD, root=None, budget=None):
     """Run every failed point of a cell again on every side state of its pin, with the start of this code,
     and play it back against the cell's committed surfaces; one row a related pin."""
@@ -43,11 +63,7 @@ def replay_cell(cell, process, set_name, simulator, build=kit.BUILD, root=None, 
         pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
         if not pin_arcs:
             raise CornerwatchError(f"{source.describe()}: {cell} records a failed point on pin {pin}, which has no arc")
-        design = new_design(cell, process, pin, pin_arcs, inputs, outputs, table, None)
-        design.surfaces = {(arc.name, quantity): surfaces[f"{arc.name}/{quantity}"]
-                           for arc in pin_arcs for quantity in QUANTITIES}
-        design.points = list(pin_points)
-        design.measured = [{} for _ in pin_points]
+        design = pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, pin_points)
         sessions, owners = sessions_for(design, list(range(len(pin_points))), lambda i: design.states)
         seeded_before = len(simulator.seeded)
         record(design, owners, simulator.run(sessions))
@@ -84,12 +100,7 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
             f"and played back against those surfaces, in bound units (1.0 is 5 % or 2 ps, whichever is larger).\n\n"
             + markdown(["cell", "pin", "points", "runs started from a warmer point", "points still failed", "worst",
                         "at", "surfaces of"], rows))
-    out = Path(build) / "reports" / job["set"]
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"replay_{process}.md"
-    path.write_text(text)
-    print(text, flush=True)
-    log(f"wrote {path} in {time.time() - started:.0f} s")
+    publish(build, job["set"], f"replay_{process}.md", text, started)
     return rows
 
 
@@ -147,10 +158,7 @@ def seeded_step_cases(cell, process, set_name, build=kit.BUILD, root=None, budge
     for pin in sorted(runs):
         state_name, point = pick_seeded(runs[pin])
         pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
-        design = new_design(cell, process, pin, pin_arcs, inputs, outputs, table, None)
-        design.surfaces = {(arc.name, quantity): surfaces[f"{arc.name}/{quantity}"]
-                           for arc in pin_arcs for quantity in QUANTITIES}
-        design.points = [point]
+        design = pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, [point])
         states = [state for state in design.states if "".join(f"{name}{value}" for name, value in state) == state_name]
         if len(states) != 1:
             raise CornerwatchError(f"{source.describe()}: {cell} pin {pin} has no side state {state_name}")
@@ -204,12 +212,7 @@ def write_seeded_step(job, process, cells, workers=None, build=kit.BUILD, root=N
             f"is not a check of the seeded start and is said so.\n\n"
             + markdown(["cell", "pin", "run", "step (ps)", "quantity nearest its limit (step / fine, ps)",
                         "difference / limit (ps)", "status", "surfaces of"], rows))
-    out = Path(build) / "reports" / job["set"]
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"seeded_step_{process}.md"
-    path.write_text(text)
-    print(text, flush=True)
-    log(f"wrote {path} in {time.time() - started:.0f} s")
+    publish(build, job["set"], f"seeded_step_{process}.md", text, started)
     failed = [row for row in rows if row[6] != "passed"]
     if failed:
         raise CornerwatchError(f"{len(failed)} pins fail the step check of their seeded point: "
