@@ -50,7 +50,7 @@ def write_surfaces(build, process, run="made-up run", cell=BUFFER, extra=None):
         name = f"A->Y/{quantity}"
         surfaces[name] = fit_surface(points, made_up_delay(points, process, quantity), DOMAIN, name)
     metadata = {"cell": cell, "process": process, "flavour": kit.flavour_of(cell), "family": "buffer", "budget": BUDGET,
-                "failures": [], "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
+                "failures": [], "starts": [], "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08],
                 "arcs": [dict(passed_arc("A->Y", "A", "positive_unate"), points=40,
                               playback={"worst": 0.1})],
@@ -111,24 +111,41 @@ def test_round_trip_agrees_off_the_fitted_points(tmp_path, places, no_capacitanc
         assert np.all((difference <= AGREEMENT_PS) | (difference <= AGREEMENT_RELATIVE * np.abs(expected)))
 
 
-def test_warm_starts_and_dips_kept(tmp_path, places, no_capacitance_runs):
-    print("baseline: a run's warm starts and an arc's dips are kept; a run that recorded no warm starts keeps none")
+def test_starts_and_dips_kept(tmp_path, places, no_capacitance_runs):
+    print("baseline: a run's record of the start aids and an arc's dips are kept")
     build, root = places
     (entry,) = written(build, root)
     _, meta = read_baseline(entry.path)
-    assert "seeded" not in meta
+    assert meta["starts"] == []
 
-    # Record warm starts and dips in the run's surface file, and write the baseline again
-    seeded = [{"pin": "A", "state": "none", "at": [0.4, -40.0, 5.0, 1.0], "from": 25.0, "converged": True}]
+    # Record started runs and dips in the run's surface file, and write the baseline again
+    starts = [{"pin": "A", "state": "none", "at": [0.4, -40.0, 5.0, 1.0], "aid": "klu", "converged": True, "reason": ""},
+              {"pin": "A", "state": "none", "at": [0.4, -40.0, 9.0, 1.0], "aid": None, "converged": False,
+               "reason": "dc: no start"}]
     dips = {"points": 2, "deepest_pct": 9.5, "at": [0.41, -40.0, 5.2, 0.75]}
     path = surface_path(BUFFER, "tt", build)
     document = json.loads(path.read_text())
-    document["metadata"]["seeded"] = seeded
+    document["metadata"]["starts"] = starts
     document["metadata"]["arcs"][0]["dips"] = dips
     path.write_text(json.dumps(document))
     (entry,) = write_baselines(job(("tt",)), [corner for corner in CORNERS if corner.process == "tt"], build, root)
     _, meta = read_baseline(entry.path)
-    assert meta["seeded"] == seeded and meta["arcs"][0]["dips"] == dips
+    assert meta["starts"] == starts and meta["arcs"][0]["dips"] == dips
+
+
+def test_a_version_1_file_is_read_with_its_warm_starts(good_file):
+    seeded = [{"pin": "A", "state": "none", "at": [0.4, -40.0, 5.0, 1.0], "from": 25.0, "converged": True}]
+
+    def older(arrays):
+        meta = json.loads(str(arrays["meta"]))
+        del meta["starts"]
+        meta["seeded"] = seeded
+        arrays["meta"] = np.array(json.dumps(meta))
+        arrays["version"] = np.array(1)
+    rewrite(good_file, older)
+    _, meta = read_baseline(good_file)
+    print(f"baseline: a file of version 1 reads its warm starts as {meta['starts']}")
+    assert [(entry["aid"], entry["converged"]) for entry in meta["starts"]] == [("warm 25", True)]
 
 
 def test_agreement_limits(tmp_path):
@@ -340,7 +357,11 @@ def nan_target(arrays):
 
 
 BAD = {
-    "wrong version": (put("version", np.array(FORMAT_VERSION + 1)), r"field version: format version 2"),
+    "wrong version": (put("version", np.array(FORMAT_VERSION + 1)), r"field version: format version 3"),
+    "missing record of the aids": (drop_meta("starts"), r"field meta.starts: starts is missing"),
+    "garbled record of an aid": (change_meta("starts", [{"pin": "A", "state": "none", "at": [0.4, -40.0, 5.0, 1.0],
+                                                          "aid": "gmin", "converged": True, "reason": ""}]),
+                                 r"field meta.starts: starts\[0\] records no known start aid"),
     "missing array": (drop("surface2_kernel"), r"field surface2_kernel: missing"),
     "misshapen array": (lambda a: a.update(pin0_inputs=a["pin0_inputs"][:, :3]), r"field pin0_inputs: shape \(\d+, 3\)"),
     "non-finite value": (nan_target, r"field surface1_targets: holds a non-finite value"),

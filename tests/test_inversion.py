@@ -403,10 +403,10 @@ def test_step_check_held_at_the_standard_operating_point(majority):
     assert np.isfinite(standard) and np.isfinite(fine) and np.isfinite(held)
     assert 0 < abs(held - standard) < 0.05
     assert abs(held - fine) < 0.001
-    cold = [(window.vdd, warm) for session, window, warm, converged in
-            (entry for simulator in runner.simulators.values() for entry in simulator.seeded)
+    cold = [(window.vdd, aid) for session, window, aid, converged, _ in
+            (entry for simulator in runner.simulators.values() for entry in simulator.started)
             if converged and session.temp == -40.0]
-    assert (0.5635, 25.0) in cold
+    assert (0.5635, "warm 25") in cold
 
 
 def test_held_and_direct_operating_points_agree(majority):

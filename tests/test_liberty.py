@@ -269,7 +269,7 @@ def write_cell_surfaces(build, cell):
     path.parent.mkdir(parents=True)
     loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
     metadata = {"cell": cell, "process": "tt", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "A"},
-                "index_1": [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], "index_2": loads, "arcs": []}
+                "index_1": [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], "index_2": loads, "arcs": [], "starts": []}
     save_surfaces(path, {}, metadata)
 
 
@@ -312,7 +312,7 @@ def write_fitted_cell(build, cell, inputs, arcs, budget=None, process="tt"):
             surfaces[name] = fit_surface(points, values, domain, name)
     metadata = {"cell": cell, "process": process, "inputs": inputs, "outputs": ["Y"], "functions": {"Y": "A"},
                 "index_1": [5.0, 20.0, 80.0, 320.0], "index_2": [0.72, 5.76, 46.08], "arcs": arcs,
-                "budget": budget or {}}
+                "budget": budget or {}, "starts": []}
     path = build / "surfaces" / process / "R" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     save_surfaces(path, surfaces, metadata)

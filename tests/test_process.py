@@ -32,7 +32,8 @@ def write_surfaces(build, process, fitted_on=None):
     path = surface_path(BUFFER, process, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     metadata = {"cell": BUFFER, "process": fitted_on or process, "inputs": ["A"], "outputs": ["Y"],
-                "functions": {"Y": "A"}, "index_1": [5.0, 320.0], "index_2": [0.72, 46.08], "arcs": []}
+                "functions": {"Y": "A"}, "index_1": [5.0, 320.0], "index_2": [0.72, 46.08], "arcs": [],
+                "starts": []}
     save_surfaces(path, {}, metadata)
     return path
 

@@ -1,11 +1,13 @@
 # Replay tests
 import pytest
 
-from cornerwatch import kitlib
+from cornerwatch import kitlib, start_aids
 from cornerwatch.config import load_job
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
-from cornerwatch.replay import compare_steps, failed_points, pick_seeded, replay_cell, seeded_runs, seeded_step_row
+from cornerwatch.replay import (
+    compare_steps, failed_points, pick_seeded, replay_cell, run_outcomes, seeded_runs, seeded_step_row,
+)
 from cornerwatch.spice import Simulator
 from cornerwatch.store import Source
 
@@ -42,20 +44,40 @@ def test_nand2_failed_point_runs_again(tmp_path):
     print("replay: NAND2xp5 R B's failed point on TT starts from a warmer point and meets its surfaces")
     header = kitlib.read_header(kitlib.find_cell("NAND2xp5_ASAP7_75t_R"))
     simulator = Simulator(Thresholds.from_header(header), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
-    rows = replay_cell("NAND2xp5_ASAP7_75t_R", "tt", "full", simulator, tmp_path / "build", None, JOB["budget"])
-    print(f"replay: {rows}")
-    assert [row[:5] for row in rows] == [["NAND2xp5_ASAP7_75t_R", "B", "1", "1", "0"]]
-    assert float(rows[0][5]) < 0.6
+    rows, outcomes = replay_cell("NAND2xp5_ASAP7_75t_R", "tt", "full", simulator, tmp_path / "build", None,
+                                 JOB["budget"])
+    print(f"replay: {rows}, {outcomes}")
+    aids = start_aids.cell_aids("NAND2xp5_ASAP7_75t_R")
+    assert [row[:4] + row[5:7] for row in rows] == [["NAND2xp5_ASAP7_75t_R", "B", "1", "1", "0", "0"]]
+    (outcome,) = outcomes.values()
+    assert outcome.split()[0] in aids and rows[0][4] == f"{outcome} 1"
+    assert float(rows[0][7]) < 0.6
+
+
+def test_run_outcomes_name_the_start_of_each_recorded_run():
+    from types import SimpleNamespace
+    window = SimpleNamespace(vdd=0.45, slew=10.0, load=1.0)
+    session = SimpleNamespace(pin="B", state_name="A1", temp=-40.0)
+    runs = {("B", "A1", (0.45, -40.0, 10.0, 1.0)), ("B", "A0", (0.45, -40.0, 10.0, 1.0)),
+            ("B", "A1", (0.5, -40.0, 10.0, 1.0))}
+    measured = {("B", "A1", (0.45, -40.0, 10.0, 1.0)): {"Y": {}}, ("B", "A0", (0.45, -40.0, 10.0, 1.0)): {"Y": {}},
+                ("B", "A1", (0.5, -40.0, 10.0, 1.0)): {"failed": "no start"}}
+    outcomes = run_outcomes(runs, [(session, window, "klu", True, "")], lambda *run: measured[run])
+    print(f"replay: outcomes {outcomes}")
+    assert outcomes == {("B", "A1", (0.45, -40.0, 10.0, 1.0)): "klu", ("B", "A0", (0.45, -40.0, 10.0, 1.0)): "plain",
+                        ("B", "A1", (0.5, -40.0, 10.0, 1.0)): "failed: no start"}
+    with pytest.raises(CornerwatchError, match="was not run again"):
+        run_outcomes(runs, [], lambda *run: None)
 
 
 # Step check of a point started from a warmer one
 
 def seeded_entry(pin, state, at, converged=True):
-    return {"pin": pin, "state": state, "at": at, "from": 25.0 if converged else None, "converged": converged}
+    return {"pin": pin, "state": state, "at": at, "aid": "klu" if converged else None, "converged": converged}
 
 
 def test_seeded_runs_by_pin_converged_only():
-    metadata = {"seeded": [seeded_entry("B", "A1", [0.5, -40, 5.0, 1.0]),
+    metadata = {"starts": [seeded_entry("B", "A1", [0.5, -40, 5.0, 1.0]),
                            seeded_entry("A", "B1", [0.4, -40, 5.0, 1.0], converged=False),
                            seeded_entry("A", "B1", [0.6, -40, 20.0, 2.0])]}
     runs = seeded_runs("NAND2xp5_ASAP7_75t_R", metadata, SOURCE)
@@ -69,8 +91,8 @@ def test_seeded_runs_by_pin_converged_only():
                                    seeded_entry("B", None, [0.5, -40, 5.0, 1.0]), "B"])
 def test_garbled_seeded_run_fails(entry):
     print(f"replay: garbled seeded run {entry!r} fails with the cell's name")
-    with pytest.raises(CornerwatchError, match="NAND2xp5_ASAP7_75t_R seeded run 0 is garbled"):
-        seeded_runs("NAND2xp5_ASAP7_75t_R", {"seeded": [entry]}, SOURCE)
+    with pytest.raises(CornerwatchError, match="NAND2xp5_ASAP7_75t_R started run 0 is garbled"):
+        seeded_runs("NAND2xp5_ASAP7_75t_R", {"starts": [entry]}, SOURCE)
 
 
 def test_pick_seeded_lowest_supply_then_coldest_in_both_orders():
@@ -115,13 +137,14 @@ def test_seeded_step_row_needs_both_runs_started_warm():
     case = ("FAx1_ASAP7_75t_R", "A", "B1CI0 at 0.42 V", coarse, fine, "run")
     quantities = {"rise_delay": 300.0, "fall_delay": 400.0, "rise_slew": 90.0, "fall_slew": 80.0}
     results = [{"SN": dict(quantities)}, {"SN": dict(quantities, fall_delay=400.3)}]
-    both = [(coarse, None, 25.0, True), (fine, None, 25.0, True)]
+    both = [(coarse, None, "warm 25", True, ""), (fine, None, "warm 25", True, "")]
     print("replay: both runs started from a warmer point and within the limit pass")
     row = seeded_step_row(case, results, both)
     assert row[6] == "passed" and row[3] == "4 / 0.1" and row[4] == "SN fall_delay 400.000 / 400.300"
     print("replay: a run that converged cold is not a check of the seeded start, at either step")
-    for seeded, name in (([both[1], (coarse, None, None, False)], "characterisation step"), ([both[0]], "fine step")):
-        assert seeded_step_row(case, results, seeded)[6] == f"not a check: the {name} run started cold"
+    for seeded, name in (([both[1], (coarse, None, None, False, "dc: no start")], "characterisation step"),
+                         ([both[0]], "fine step")):
+        assert seeded_step_row(case, results, seeded)[6] == f"not a check: the {name} run started plain"
     print("replay: a difference past the limit, or a failed run, fails")
     assert seeded_step_row(case, [results[0], {"SN": dict(quantities, fall_delay=402.1)}], both)[6] == "failed"
     assert seeded_step_row(case, [results[0], {"failed": "no operating point"}], both)[6].startswith("failed: ")

@@ -109,33 +109,24 @@ def test_slowest_state_foreign_to_the_arc_fails(monkeypatch):
 
 # Operating points and dips
 
-def start_metadata(seeded=True):
-    metadata = {"arcs": [{"name": "A1->Y", "related_pin": "A1"}, {"name": "B1->Y", "related_pin": "B1"},
-                         {"name": "B2->Y", "related_pin": "B2"}],
-                "failures": [{"pin": "A1", "reason": "operating point failed"}, {"pin": "B1", "reason": "x"}]}
-    if seeded:
-        metadata["seeded"] = [{"pin": "A1", "converged": True}, {"pin": "A1", "converged": False},
-                              {"pin": "B2", "converged": True}]
-    return metadata
+def start_metadata():
+    run = {"state": "B10", "at": [0.45, -40.0, 10.0, 1.0], "reason": ""}
+    return {"arcs": [{"name": "A1->Y", "related_pin": "A1"}, {"name": "B1->Y", "related_pin": "B1"},
+                     {"name": "B2->Y", "related_pin": "B2"}],
+            "failures": [{"pin": "A1", "reason": "operating point failed"}, {"pin": "B1", "reason": "x"}],
+            "starts": [dict(run, pin="A1", aid="klu", converged=True), dict(run, pin="A1", aid=None, converged=False),
+                       dict(run, pin="B2", aid="warm 25", converged=True), dict(run, pin="B2", aid="klu", converged=True),
+                       dict(run, pin="B2", aid="klu", converged=True)]}
 
 
 def test_start_rows_per_pin(monkeypatch):
     from cornerwatch import report
     monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: start_metadata())
-    rows, unrecorded = report.start_rows({"set": "full"}, ["AOI22x1_ASAP7_75t_R"], "tt", None)
+    rows = report.start_rows({"set": "full"}, ["AOI22x1_ASAP7_75t_R"], "tt", None)
     print(f"report: starts {rows}")
-    assert rows == [["AOI22x1_ASAP7_75t_R", "A1", "1", "1", "1"], ["AOI22x1_ASAP7_75t_R", "B1", "1", "0", "0"],
-                    ["AOI22x1_ASAP7_75t_R", "B2", "0", "1", "0"]]
-    assert unrecorded == []
-
-
-def test_start_rows_of_an_older_run(monkeypatch):
-    from cornerwatch import report
-    monkeypatch.setattr(report, "cell_metadata", lambda job, cell, process, build: start_metadata(seeded=False))
-    rows, unrecorded = report.start_rows({"set": "full"}, ["AOI22x1_ASAP7_75t_R"], "tt", None)
-    print(f"report: an older run gives {rows}")
-    assert rows == [["AOI22x1_ASAP7_75t_R", "A1", "1", "-", "-"], ["AOI22x1_ASAP7_75t_R", "B1", "1", "-", "-"]]
-    assert unrecorded == ["AOI22x1_ASAP7_75t_R"]
+    assert rows == [["AOI22x1_ASAP7_75t_R", "A1", "1", "1", "klu 1", "1"],
+                    ["AOI22x1_ASAP7_75t_R", "B1", "1", "0", "-", "0"],
+                    ["AOI22x1_ASAP7_75t_R", "B2", "0", "3", "klu 2, warm 25 1", "0"]]
 
 
 def test_dip_rows(monkeypatch):

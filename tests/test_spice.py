@@ -114,7 +114,8 @@ def test_buffer_deck(tmp_path):
     assert ".nodeset v(Y)={hold*vdd}\n" in deck
     assert "PWL(0 {hold*vdd} {t_rise} {hold*vdd} {t_rise+slew/0.8} {vdd} {t_fall} {vdd} {t_fall+slew/0.8} {hold*vdd})" in deck
     assert deck.count("alterparam hold=1\nreset\nlet outside = 1\nop\n") == 2
-    assert ("let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)\necho cw-level 0 $&v(Y)\nif outside\n"
+    assert ("let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77) or (abs(i(VDD)) gt 0.001) or (abs(i(VIN)) gt 0.001)"
+            "\necho cw-level 0 $&v(Y)\nif outside\n"
             "  echo cw-bad-op 0\nelse\n  alterparam hold=0\n  reset\n  let outside = 1\n  op\n") in deck
     assert f'.include "{os.path.relpath(netlist, folder)}"' in deck
     assert not os.path.isabs(os.path.relpath(netlist, folder))
@@ -126,7 +127,8 @@ def test_buffer_deck(tmp_path):
     assert "alterparam vdd=0.9\nalterparam slew=40p\nalterparam load=5.76f\n" in deck
     assert f"alterparam t_fall={first.t_fall:g}p" in deck
     assert f"tran {second.step:g}p {second.stop:g}p 0 {second.step:g}p" in deck
-    assert "  let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\n  if outside\n    echo cw-bad-op 0" in deck
+    assert ("  let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07) or (abs(i(VDD)) gt 0.001) or (abs(i(VIN)) gt 0.001)"
+            "\n  if outside\n    echo cw-bad-op 0") in deck
     assert "echo cw-bad-op 1" in deck
     assert "write p1.raw v(A) v(Y)\n" in deck
 
@@ -137,8 +139,8 @@ def test_inverter_deck(tmp_path):
                              outputs=(("Y", 1, 0),))
     deck = deck_text(session, kit.prepare("INVx1_ASAP7_75t_R"), tmp_path)
     assert ".nodeset v(Y)={(1-hold)*vdd}\n" in deck
-    assert "let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07)\necho cw-level" in deck
-    assert "  let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77)\n  if outside" in deck
+    assert "let outside = (v(Y) lt -0.07) or (v(Y) gt 0.07) or (abs(i(VDD)) gt 0.001)" in deck
+    assert "  let outside = (v(Y) lt 0.63) or (v(Y) gt 0.77) or (abs(i(VDD)) gt 0.001)" in deck
 
 
 def test_side_pins_and_current(tmp_path):
@@ -539,21 +541,23 @@ def test_seed_leaves_out_parasitic_nodes():
 
 def test_cold_point_seeded_from_a_warmer_one(tmp_path):
     print("spice: AOI22xp5 R A1 at 0.51 V and -40 C finds no operating point at reltol 1e-4; seeded from 25 C it runs")
-    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     direct = simulator.run_once([cold_session(0.51)])[0][0]
     assert direct == {"failed": OP_FAILURE}
     result = simulator.run([cold_session(0.51)])[0][0]
     print(f"spice: seeded result {result}")
     assert "failed" not in result and 25.0 < result["Y"]["fall_delay"] < 40.0
-    assert [(window.vdd, warm, converged) for _, window, warm, converged in simulator.seeded] == [(0.51, 25.0, True)]
+    assert [(window.vdd, aid, converged) for _, window, aid, converged, _ in simulator.started] == [(0.51, "warm 25", True)]
     assert simulator.failures == []
 
 
 def test_seeded_and_direct_starts_agree(tmp_path):
     print("spice: at 0.54 V both starts converge and give the same delays within 0.01 ps")
-    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     direct = simulator.run([cold_session(0.54)])[0][0]
-    assert simulator.seeded == []
+    assert simulator.started == []
     warm = simulator.run([replace(cold_session(0.54, temp=25.0), keep_op=True)])[0][0]
     seeded = simulator.run([replace(cold_session(0.54), seed=seed_nodes(warm["op"]))])[0][0]
     for quantity in ("rise_delay", "fall_delay"):
@@ -566,23 +570,25 @@ def test_next_warmer_start_where_the_first_fails(tmp_path):
     cell = "AOI22x1_ASAP7_75t_R"
     window = plan_window(0.40000078480743473, 100.34609115405729, 0.7211457690386582, 100.0, 100.0)
     session = Session(cell, "tt", -40.0, "A1", (("B2", 0), ("B1", 0), ("A2", 1)), (("Y", 1, 0),), (window,))
-    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     warm = simulator.run_once([replace(session, temp=25.0, keep_op=True)])[0][0]
     assert simulator.run_once([replace(session, seed=seed_nodes(warm["op"]))])[0][0] == {"failed": OP_FAILURE}
     result = simulator.run([session])[0][0]
     print(f"spice: seeded result {result}")
     assert "failed" not in result
-    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(75.0, True)]
+    assert [(aid, converged) for _, _, aid, converged, _ in simulator.started] == [("warm 75", True)]
 
 
 def test_point_failing_both_ways_stays_failed(tmp_path, monkeypatch):
     print("spice: a point whose warmer operating point fails too stays a failed point")
     import cornerwatch.ngspice as ngspice
     monkeypatch.setattr(ngspice, "SEED_TEMPERATURES", (398.0,))
-    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     result = simulator.run([cold_session(0.51)])[0][0]
     assert result == {"failed": OP_FAILURE}
-    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(None, False)]
+    assert [(aid, converged) for _, _, aid, converged, _ in simulator.started] == [(None, False)]
     assert [reason for _, _, reason in simulator.failures] == [OP_FAILURE]
 
 
@@ -675,23 +681,25 @@ def full_adder_session(vdd):
 
 def test_fax1_point_seeded_from_a_warmer_one(tmp_path):
     print("spice: FAx1 R A at 0.42 V and -40 C with B high and CI low finds no operating point; seeded from 25 C it runs")
-    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     # A point enters the seeded list only when its own operating point failed
     result = simulator.run([full_adder_session(0.42)])[0][0]
     print(f"spice: seeded result {result}")
     assert "failed" not in result
     # CON falls and SN rises as A rises; the sum output is the slower of the two here
     assert 50.0 < result["CON"]["fall_delay"] < result["SN"]["rise_delay"] < 400.0
-    assert [(window.vdd, warm, converged) for _, window, warm, converged in simulator.seeded] == [(0.42, 25.0, True)]
+    assert [(window.vdd, aid, converged) for _, window, aid, converged, _ in simulator.started] == [(0.42, "warm 25", True)]
     assert simulator.failures == []
 
 
 def test_fax1_point_failing_both_ways_stays_failed(tmp_path):
     print("spice: FAx1 R A at 0.40 V and -40 C with B high and CI low fails cold and from 25, 75 and 125 C: "
           "it stays a failed point")
-    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs")
+    simulator = Simulator(Thresholds(), workers=1, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                          aids=("warm",))
     result = simulator.run([full_adder_session(0.40)])[0][0]
     assert result == {"failed": OP_FAILURE}
-    assert [(warm, converged) for _, _, warm, converged in simulator.seeded] == [(None, False)]
+    assert [(aid, converged) for _, _, aid, converged, _ in simulator.started] == [(None, False)]
     assert [reason for _, _, reason in simulator.failures] == [OP_FAILURE]
 

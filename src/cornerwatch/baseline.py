@@ -97,7 +97,7 @@ def pack(set_name, metadata, surfaces, pins, owner, inputs, indices, grids, capa
         "inputs": metadata["inputs"], "outputs": metadata["outputs"], "functions": metadata["functions"],
         "index_1": metadata["index_1"], "index_2": metadata["index_2"], "arcs": arcs,
         "failures": metadata.get("failures", []), "run": metadata["run"], "pins": pins,
-        **({"seeded": metadata["seeded"]} if "seeded" in metadata else {}),
+        "starts": metadata["starts"],
         "surfaces": [{"name": name, "pin": owner[name]} for name in names],
         "grids": [entry for entry, _, _ in grids],
         "capacitance": [entry for entry, _ in capacitance],

@@ -573,10 +573,10 @@ class Characteriser:
             log(f"failed {session.cell} {session.pin} {session.state_name} at {window.vdd:.4g} V, "
                 f"{session.temp:.4g} C, {window.slew:.4g} ps, {window.load:.4g} fF: {reason}")
         self.seconds, self.core_seconds = time.time() - started, cpu_seconds() - used
-        started_warm = sum(1 for *_, converged in self.simulator.seeded if converged)
+        aided = sum(1 for entry in self.simulator.started if entry[3])
         log(f"done in {self.seconds:.0f} s, {self.core_seconds / 3600:.2f} core-hours: {self.simulator.simulated} "
             f"points simulated, {self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun, "
-            f"{started_warm} started from a warmer operating point")
+            f"{aided} started by a start aid")
         return designs
 
     def playback(self, designs):
@@ -680,13 +680,14 @@ class Characteriser:
         failures = [{"pin": session.pin, "state": session.state_name,
                      "at": [window.vdd, session.temp, window.slew, window.load], "reason": reason}
                     for session, window, reason in self.simulator.failures if session.cell == cell]
-        seeded = [{"pin": session.pin, "state": session.state_name,
-                   "at": [window.vdd, session.temp, window.slew, window.load], "from": warm, "converged": converged}
-                  for session, window, warm, converged in self.simulator.seeded if session.cell == cell]
+        starts = [{"pin": session.pin, "state": session.state_name,
+                   "at": [window.vdd, session.temp, window.slew, window.load], "aid": aid, "converged": converged,
+                   "reason": reason}
+                  for session, window, aid, converged, reason in self.simulator.started if session.cell == cell]
         metadata = {
             "cell": cell, "process": self.process, "flavour": info["spec"].flavour, "family": info["spec"].family,
             "budget": dict(self.budget),
-            "failures": failures, "seeded": seeded,
+            "failures": failures, "starts": starts,
             "inputs": info["inputs"], "outputs": info["outputs"], "functions": info["functions"],
             "index_1": info["index_1"], "index_2": info["index_2"], "arcs": arcs_out,
             "run": run_record(self.run_name, cell, info["netlist"], self.process, self.commit),

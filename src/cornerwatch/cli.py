@@ -151,6 +151,13 @@ def command_replay(options):
         write_replay(job, process, job_cells(job, options.cells), workers=options.workers, run=options.run)
 
 
+def command_start_aids(options):
+    from .replay import write_start_aids
+    job = load_job(options.job)
+    write_start_aids(job, job_cells(job, options.cells), job_processes(job, options.processes),
+                     workers=options.workers, run=options.run)
+
+
 def command_seeded_step(options):
     from .replay import write_seeded_step
     job = load_job(options.job)
@@ -204,8 +211,10 @@ def main(argv=None):
                                            "fitted, and read each back"),
             ("replay", command_replay, "run the points that the cells' surfaces record as failed again, and play "
                                        "them back against those surfaces"),
-            ("seeded-step", command_seeded_step, "run one point a pin that started from a warmer operating point at "
-                                                 "the characterisation step and the fine step, and compare")):
+            ("seeded-step", command_seeded_step, "run one point a pin that a start aid started at the "
+                                                 "characterisation step and the fine step, and compare"),
+            ("start-aids", command_start_aids, "measure each start aid on the recorded failed runs and at cold points, "
+                                               "and write each measured cell's ladder")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", nargs="?", default=str(CONFIG / "default.toml"))
         sub.add_argument("--cells", help="comma-separated cells, default the job's")
@@ -215,7 +224,7 @@ def main(argv=None):
                          "by characterise, into each surface file")
         if name == "baseline":
             sub.add_argument("--out", help="folder of the baseline files, default baselines/ of the project")
-        if name in ("characterise", "run", "replay", "seeded-step"):
+        if name in ("characterise", "run", "replay", "seeded-step", "start-aids"):
             sub.add_argument("--processes", help="comma-separated model files of the job (tt, ss, ff) to "
                              "characterise or replay, default all")
         if name in ("characterise", "run"):

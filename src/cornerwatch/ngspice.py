@@ -31,6 +31,19 @@ OP_FAILURE = "operating point failed or lies outside the rails"
 # Temperatures whose operating point seeds a colder point's failed one, tried in turn
 SEED_TEMPERATURES = (25.0, 75.0, 125.0)
 
+# Start aids, tried in this order where the plain start fails (architecture, "Stimulus and measurement"):
+# the warm .nodeset start, KLU, a shunt of 1e12 ohm on every node, both, and the DC continuation from the
+# held-high operating point. A cell takes only the aids whose measured effect on it is within the limit
+# (config/start_aids.toml, written by `cornerwatch start-aids`).
+AIDS = ("warm", "klu", "shunt", "klu+shunt", "dc")
+AID_OPTIONS = {"klu": "klu", "shunt": "rshunt=1e12", "klu+shunt": "klu rshunt=1e12"}
+
+# A start fails when a supply or input source carries more than this, in A
+SOURCE_LIMIT = 1e-3
+
+# Points of the DC continuation's sweep of the input from the supply down to 0 V
+SWEEP_STEPS = 50
+
 # A ramp shorter than this many maximum steps is written as this many segments
 RAMP_SEGMENTS = 16
 
@@ -110,6 +123,8 @@ class Session:
     keep_op: bool = False  # return every node voltage of the operating point with the input low
     initial: tuple = ()   # ((node, volts), ...) that the transient's operating point holds, one window only
     seed: tuple = ()      # ((node, volts), ...) that start the operating points' search, one window only
+    aid: str = ""         # the start aid of AIDS that this session runs with, or "" for the plain start
+    sweep: bool = False   # run only the DC continuation from the held-high operating point, and return its end
 
     @property
     def state_name(self):
@@ -133,9 +148,16 @@ def outside_test(levels, vdd):
     return " or ".join(tests)
 
 
+def current_test(sources):
+    """ngspice test that is true when any of the named voltage sources carries more than SOURCE_LIMIT."""
+    return " or ".join(f"(abs(i({name})) gt {number(SOURCE_LIMIT)})" for name in sources)
+
+
 def deck_text(session, netlist, folder):
     template = Template((DECKS / "transient.sp").read_text())
-    point_template = Template((DECKS / "point.sp").read_text())
+    point_template = Template((DECKS / ("sweep.sp" if session.sweep else "point.sp")).read_text())
+    if session.aid and session.aid not in AIDS:
+        raise CornerwatchError(f"{session.cell} {session.pin}: unknown start aid {session.aid!r}")
     ports = kit.cell_ports(session.cell)
     side = dict(session.state)
 
@@ -168,6 +190,8 @@ def deck_text(session, netlist, folder):
                                    f"not {len(session.windows)}")
         initial = "\n.ic " + " ".join(f"v({node})={number(volts)}" for node, volts in session.initial)
 
+    # A start is bad when an output lies off its rail or a supply or input source carries more than the limit
+    sources = ["VDD", "VIN", *(f"V{pin}" for pin, _ in session.state)]
     vectors = [f"v({session.pin})"] + [f"v({name})" for name, _, _ in session.outputs]
     if session.save_current:
         vectors.append("i(VIN)")
@@ -180,14 +204,17 @@ def deck_text(session, netlist, folder):
             low_op=f"echo cw-op-held {index}" if session.initial else "op",
             keep_op=f"    set numdgt=10\n    echo cw-op {index}\n    print all\n    echo cw-op-end {index}\n" if session.keep_op else "",
             outside="0" if session.initial else
-            outside_test([(name, before) for name, before, _ in session.outputs], window.vdd),
-            held_outside=outside_test([(name, after) for name, _, after in session.outputs], window.vdd),
+            outside_test([(name, before) for name, before, _ in session.outputs], window.vdd)
+            + " or " + current_test(sources),
+            held_outside=outside_test([(name, after) for name, _, after in session.outputs], window.vdd)
+            + " or " + current_test(sources),
+            sweep_step=number(-window.vdd / SWEEP_STEPS),
             levels=" ".join(f"$&v({name})" for name, _, _ in session.outputs)).rstrip())
 
     return template.substitute(
         cell=session.cell, pin=session.pin, state=session.state_name, process=session.process,
         temp=number(session.temp), model=kit.model_file(session.process),
-        options=" ".join(["itl1=1000", *session.options.split()]),
+        options=" ".join(["itl1=1000", *session.options.split(), *AID_OPTIONS.get(session.aid, "").split()]),
         netlist=os.path.relpath(netlist, folder), ports=" ".join(ports),
         inputs="\n".join(inputs), loads="\n".join(loads), nodesets="\n".join(nodesets), initial=initial,
         points="\n".join(points))
@@ -320,8 +347,49 @@ def run_ngspice(folder, name, deck, raw_pattern):
     return run
 
 
+def sweep_end(folder, index, session, window):
+    """The node voltages at the end of a DC continuation's sweep of the input down to 0 V, or the reason
+    that the continuation gives no start: the sweep stopped short, an output lies more than 10 % of the
+    supply off the rail of the input-low state, or a supply or input source carries more than SOURCE_LIMIT.
+
+    Supplies, driven inputs and the devices' own internal nodes (named with a '#') are left out, because
+    a .ic line can hold none of them.
+    """
+    path = folder / f"p{index}.raw"
+    try:
+        raw = RawRead(str(path), verbose=False)
+        waves = {name.lower(): raw.get_trace(name).get_wave() for name in raw.get_trace_names()}
+    except Exception as error:
+        return {"failed": f"raw file of the DC continuation unreadable: {error}"}
+    finally:
+        path.unlink(missing_ok=True)
+    sweep = waves.get("v(v-sweep)")
+    if sweep is None or not len(sweep) or abs(sweep[-1]) > 1e-9:
+        reached = "no point" if sweep is None or not len(sweep) else f"{sweep[-1]:.4g} V"
+        return {"failed": f"{OP_FAILURE}: the DC continuation stopped at {reached}"}
+    end = {name: float(wave[-1]) for name, wave in waves.items()}
+    vdd = window.vdd
+    for name, before, _ in session.outputs:
+        level = end.get(f"v({name.lower()})")
+        rail = vdd if before else 0.0
+        if level is None or abs(level - rail) > 0.1 * vdd:
+            return {"failed": f"{OP_FAILURE}: the DC continuation ends with {name} at {level} V"}
+    for source in ["vdd", "vin", *(f"v{pin.lower()}" for pin, _ in session.state)]:
+        current = end.get(f"i({source})")
+        if current is None or abs(current) > SOURCE_LIMIT:
+            return {"failed": f"{OP_FAILURE}: the DC continuation ends with {current} A in {source}"}
+    driven = {"vdd", "vss", session.pin.lower(), *(pin.lower() for pin, _ in session.state)}
+    nodes = {name[2:-1]: volts for name, volts in end.items()
+             if name.startswith("v(") and name != "v(v-sweep)" and "#" not in name and name[2:-1] not in driven}
+    return {"op": nodes}
+
+
 def run_session(session, netlist, folder, thresholds):
     run = run_ngspice(folder, "deck.sp", deck_text(session, netlist, folder), "p*.raw")
+    if session.sweep:
+        bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
+        return [{"failed": OP_FAILURE} if index in bad else sweep_end(folder, index, session, window)
+                for index, window in enumerate(session.windows)]
 
     bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
     levels = read_levels(run.stdout, session)

@@ -140,22 +140,24 @@ def slowest_rows(job, cells, process, build):
 
 
 def start_rows(job, cells, process, build):
-    """One row a related pin with failed points or points started from a warmer operating point; and the
-    cells whose run recorded no such starts."""
-    rows, unrecorded = [], []
+    """One row a related pin with failed points or runs that the plain start failed: the failed runs, the runs
+    that a start aid started, by aid, and the runs that no aid started."""
+    rows = []
     for cell in cells:
         metadata = cell_metadata(job, cell, process, build)
-        failures, seeded = metadata.get("failures", []), metadata.get("seeded")
-        if seeded is None:
-            unrecorded.append(cell)
+        failures, starts = metadata.get("failures", []), metadata["starts"]
         for pin in dict.fromkeys(arc["related_pin"] for arc in metadata["arcs"]):
             failed = sum(1 for failure in failures if failure["pin"] == pin)
-            warm = None if seeded is None else [entry for entry in seeded if entry["pin"] == pin]
-            if failed or warm:
-                started = "-" if warm is None else str(sum(1 for entry in warm if entry["converged"]))
-                both = "-" if warm is None else str(sum(1 for entry in warm if not entry["converged"]))
-                rows.append([cell, pin, str(failed), started, both])
-    return rows, unrecorded
+            aided = [entry for entry in starts if entry["pin"] == pin]
+            if failed or aided:
+                by_aid = {}
+                for entry in aided:
+                    if entry["converged"]:
+                        by_aid[entry["aid"]] = by_aid.get(entry["aid"], 0) + 1
+                rows.append([cell, pin, str(failed), str(sum(by_aid.values())),
+                             ", ".join(f"{aid} {count}" for aid, count in sorted(by_aid.items())) or "-",
+                             str(sum(1 for entry in aided if not entry["converged"]))])
+    return rows
 
 
 def dip_rows(job, cells, process, build):
@@ -203,16 +205,15 @@ def check_cells(job, cells, rows, build=kit.BUILD):
 
 def starts_section(job, cells, process, build):
     """Failed points and warm starts per pin, and dips per arc."""
-    starts, unrecorded = start_rows(job, cells, process, build)
-    text = ("\n## Operating points and dips\n\nA run (one point on one side state) whose operating point fails is "
-            "started again from the node voltages of the same run at a warmer temperature; one that fails both ways "
-            "stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with "
-            "neither are not listed.\n\n"
-            + markdown(["cell", "pin", "failed runs", "runs started from a warmer point", "runs failed both ways"],
+    starts = start_rows(job, cells, process, build)
+    text = ("\n## Operating points and dips\n\nA run (one point on one side state) whose plain start fails (no "
+            "operating point, an output more than 10 % of the supply off its rail, or a source past 1 mA) goes "
+            "through its cell's start aids in a fixed order; one that no aid starts stays failed. A run of a file "
+            "of format version 1 records only the warm start, as aid warm with the temperature that it came from. "
+            "Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are "
+            "not listed.\n\n"
+            + markdown(["cell", "pin", "failed runs", "runs started by an aid", "aids", "runs that no aid started"],
                        starts))
-    if unrecorded:
-        text += (f"\nThe runs of {len(unrecorded)} cells recorded no warm starts ({', '.join(unrecorded)}); "
-                 "their failed points are counted, and - stands for the starts.\n")
     dips = dip_rows(job, cells, process, build)
     text += ("\nAn output dipped where it crossed a threshold and turned back before its edge; its delay and slew "
              "are taken at the last crossings. The deepest dip is in percent of the supply, from the output's "

@@ -9,6 +9,7 @@ from pathlib import Path
 from . import kit
 from .cache import Cache, deck_key
 from . import ngspice
+from . import start_aids
 from .ngspice import CACHE, OP_FAILURE, RUNS, deck_text, run_session, seed_nodes, spiceinit_text
 
 # A point that the cluster could not run is not rerun with a longer window, because its window was
@@ -19,7 +20,8 @@ CLUSTER_FAILURE = "cluster:"
 class Simulator:
     """Runs sessions through the cache and a pool of workers, one run folder each."""
 
-    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None, scheduler=None):
+    def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None, scheduler=None,
+                 aids=None):
         self.thresholds = thresholds
         self.scheduler = scheduler    # address of a Dask scheduler that runs the sessions instead of the pool
         self.report = report          # called with (done, total, seconds) at each tenth of a large batch
@@ -30,7 +32,10 @@ class Simulator:
         self.simulated = 0
         self.cached = 0
         self.failures = []
-        self.seeded = []      # (session, window, warmer temperature or None, whether the seeded start converged)
+        # (session, window, aid or None, whether a start converged, last reason) of each point that the plain
+        # start failed
+        self.started = []
+        self.aids = aids if aids is not None else start_aids.cell_aids
 
     def key(self, session, netlist):
         folder = self.runs / "w0"
@@ -40,11 +45,11 @@ class Simulator:
     def run(self, sessions):
         """Results per session, in order.
 
-        A point whose operating point fails is started again from a warmer point's, and a point that
-        fails otherwise is rerun once with twice the window.
+        A point whose plain start fails goes through its cell's start ladder, and a point that fails
+        otherwise is rerun once with twice the window, with the start that it ran with.
         """
         results = self.run_once(sessions)
-        seeds = self.seed(sessions, results)
+        aided = self.ladder(sessions, results)
         retries = []
         for position, (session, outcome) in enumerate(zip(sessions, results)):
             for index, result in enumerate(outcome):
@@ -55,15 +60,15 @@ class Simulator:
             # Rerun the plain failures of each deck of the session together
             groups = {}
             for index in failed:
-                if (position, index) not in seeds:
+                if (position, index) not in aided:
                     groups.setdefault(session.windows[index].segments, []).append(index)
             for plain in groups.values():
                 windows = tuple(session.windows[index].retried() for index in plain)
                 retries.append((position, plain, replace(session, windows=windows)))
             for index in failed:
-                if (position, index) in seeds:
-                    retries.append((position, [index], replace(session, windows=(session.windows[index].retried(),),
-                                                               seed=seeds[position, index])))
+                if (position, index) in aided:
+                    started = aided[position, index]
+                    retries.append((position, [index], replace(started, windows=(started.windows[0].retried(),))))
         if retries:
             second = self.run_once([retry for _, _, retry in retries])
             for (position, failed, retry), outcome in zip(retries, second):
@@ -74,40 +79,80 @@ class Simulator:
                     results[position][index] = result
         return results
 
-    def seed(self, sessions, results):
-        """Start each point whose operating point failed from the node voltages of the same point at a warmer
-        temperature, trying those of SEED_TEMPERATURES in turn until the started point's own operating point
-        converges; returns the seeds taken by (session, point).
+    def ladder(self, sessions, results):
+        """Take each point whose plain start failed through its cell's start aids in the order of
+        ngspice.AIDS, keeping the first whose own start does not fail; returns the one-point session
+        that each started point ran with, by (session, point).
 
-        A supply ramp is not used instead, because it leaves a floating node where the ramp put it.
+        Only points that failed on the plain start go through it, so a point that the plain start
+        converges keeps the plain start's value.
         """
         waiting = [(position, index) for position, outcome in enumerate(results) for index, result in enumerate(outcome)
                    if result.get("failed") == OP_FAILURE and not sessions[position].initial
-                   and not sessions[position].seed]
-        seeds = {}
-        for temp in ngspice.SEED_TEMPERATURES:
-            trying = [(position, index) for position, index in waiting if temp > sessions[position].temp]
+                   and not sessions[position].seed and not sessions[position].aid]
+        aided, last = {}, {}
+        for aid in ngspice.AIDS:
+            trying = [item for item in waiting if aid in self.aids_of(sessions[item[0]].cell)]
             if not trying:
                 continue
-            warm = [replace(sessions[position], temp=temp, windows=(sessions[position].windows[index],), keep_op=True)
-                    for position, index in trying]
-            found = {item: seed_nodes(outcome[0]["op"]) for item, outcome in zip(trying, self.run_once(warm))
-                     if "op" in outcome[0]}
-
-            # Start each point from its warm operating point, and keep the starts that converge
-            order = list(found)
-            started = [replace(sessions[position], windows=(sessions[position].windows[index],), seed=found[position, index])
-                       for position, index in order]
-            for (position, index), outcome in zip(order, self.run_once(started)):
+            single = {(position, index): replace(sessions[position], windows=(sessions[position].windows[index],))
+                      for position, index in trying}
+            started = self.aided_sessions(aid, single, last)
+            order = list(started)
+            for item, outcome in zip(order, self.run_once([started[item][0] for item in order])):
                 if outcome[0].get("failed") == OP_FAILURE:
+                    last[item] = f"{aid}: {OP_FAILURE}"
                     continue
+                position, index = item
                 results[position][index] = outcome[0]
-                seeds[position, index] = found[position, index]
-                self.seeded.append((sessions[position], sessions[position].windows[index], temp, True))
-            waiting = [item for item in waiting if item not in seeds]
+                aided[item] = started[item][0]
+                self.started.append((sessions[position], sessions[position].windows[index], started[item][1],
+                                     True, ""))
+            waiting = [item for item in waiting if item not in aided]
         for position, index in waiting:
-            self.seeded.append((sessions[position], sessions[position].windows[index], None, False))
-        return seeds
+            self.started.append((sessions[position], sessions[position].windows[index], None, False,
+                                 last.get((position, index), "no start aid for this cell")))
+        return aided
+
+    def aided_sessions(self, aid, single, last):
+        """The one-point session and the record of an aid for each point that it can start, by (session,
+        point); a point that the aid cannot start (no warmer operating point, a DC continuation that fails)
+        gets the reason in last. The warm start's record names the temperature that it came from."""
+        if aid in ngspice.AID_OPTIONS:
+            return {item: (replace(session, aid=aid), aid) for item, session in single.items()}
+        if aid == "dc":
+            order = list(single)
+            sweeps = self.run_once([replace(single[item], sweep=True) for item in order])
+            started = {}
+            for item, outcome in zip(order, sweeps):
+                if "op" in outcome[0]:
+                    started[item] = (replace(single[item], aid=aid, initial=tuple(sorted(outcome[0]["op"].items()))),
+                                     aid)
+                else:
+                    last[item] = f"dc: {outcome[0].get('failed')}"
+            return started
+        # The warm start: the node voltages of the same point at the first warmer temperature whose
+        # operating point converges and whose seeded start does
+        started = {}
+        for temp in ngspice.SEED_TEMPERATURES:
+            trying = [item for item in single if item not in started and temp > single[item].temp]
+            if not trying:
+                continue
+            warm = self.run_once([replace(single[item], temp=temp, keep_op=True) for item in trying])
+            found = {item: replace(single[item], aid=aid, seed=seed_nodes(outcome[0]["op"]))
+                     for item, outcome in zip(trying, warm) if "op" in outcome[0]}
+            order = list(found)
+            for item, outcome in zip(order, self.run_once([found[item] for item in order])):
+                if outcome[0].get("failed") != OP_FAILURE:
+                    started[item] = (found[item], f"warm {temp:g}")
+        for item in single:
+            if item not in started:
+                last[item] = f"warm: {OP_FAILURE} at every warmer temperature"
+        return started
+
+    def aids_of(self, cell):
+        """The start aids of a cell's ladder."""
+        return self.aids(cell) if callable(self.aids) else self.aids
 
     def run_once(self, sessions):
         """Results per session, in order, each split by its input ramps' segments, because one deck drives

@@ -14,13 +14,15 @@ from . import kit
 from .cache import run_digests
 from .config import ROOT, Domain
 from .errors import CornerwatchError
-from .ngspice import DECKS, reference_decks, spiceinit_text
+from .ngspice import AIDS, DECKS, OP_FAILURE, SEED_TEMPERATURES, reference_decks, spiceinit_text
 from .surface import Surface, check_domain, load_surfaces, matern, save_surfaces
 
 # Liberty tables of an arc, one surface each
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-FORMAT_VERSION = 1
+# Version 2 records the start aid of every run that the plain start failed; version 1 is still read
+FORMAT_VERSION = 2
+READ_VERSIONS = (1, 2)
 BASELINES = ROOT / "baselines"
 DIGEST_INPUTS = ("deck", "netlist", "model", "spiceinit", "ngspice", "osdi", "measure")
 
@@ -60,6 +62,11 @@ def read_cell_surfaces(cell, process, build=kit.BUILD):
     if metadata.get("process") != process:
         raise CornerwatchError(f"{path}: surfaces fitted on process {metadata.get('process')!r}, "
                                f"read for process {process}")
+    try:
+        metadata["starts"] = start_records(metadata, 1 if "seeded" in metadata and "starts" not in metadata else 2)
+    except CornerwatchError as error:
+        raise CornerwatchError(f"{path}: {error}") from None
+    metadata.pop("seeded", None)
     return surfaces, metadata
 
 
@@ -121,10 +128,62 @@ def numeric(path, arrays, key, shape, dtypes=(np.float32, np.float64)):
     return values
 
 
+def start_records(metadata, version=FORMAT_VERSION):
+    """Each run that the plain start failed, as {pin, state, at, aid, converged, reason}, from a file's
+    metadata, or the reason that the record is garbled or missing, as a CornerwatchError.
+
+    A file of version 1 records only the runs of the warm start, as "seeded" with the temperature that
+    each came from, and they are read as aid "warm T"; a later file must record "starts".
+    """
+    if version < 2:
+        entries = []
+        for number, entry in enumerate(metadata.get("seeded", [])):
+            if not isinstance(entry, dict) or not isinstance(entry.get("converged"), bool):
+                raise CornerwatchError(f"seeded[{number}] is garbled: {entry!r}")
+            warm = entry.get("from")
+            if entry["converged"] and not isinstance(warm, (int, float)):
+                raise CornerwatchError(f"seeded[{number}] converged from no warmer temperature: {entry!r}")
+            entries.append({**{key: entry.get(key) for key in ("pin", "state", "at")},
+                            "aid": f"warm {warm:g}" if entry["converged"] else None,
+                            "converged": entry["converged"], "reason": "" if entry["converged"] else OP_FAILURE})
+    else:
+        if "starts" not in metadata:
+            raise CornerwatchError("starts is missing: no record of the start aid of each run that the plain "
+                                   "start failed")
+        entries = metadata["starts"]
+        if not isinstance(entries, list):
+            raise CornerwatchError(f"starts is not a list: {entries!r}")
+    for number, entry in enumerate(entries):
+        at = entry.get("at") if isinstance(entry, dict) else None
+        if (not isinstance(entry, dict) or not isinstance(entry.get("pin"), str) or not isinstance(entry.get("state"), str)
+                or not isinstance(entry.get("converged"), bool) or not isinstance(at, list) or len(at) != 4
+                or not all(isinstance(value, (int, float)) for value in at)):
+            raise CornerwatchError(f"starts[{number}] is garbled: {entry!r}")
+        aid = entry.get("aid")
+        if entry["converged"] != (aid is not None) or (aid is not None and not known_aid(aid)):
+            raise CornerwatchError(f"starts[{number}] records no known start aid for a run that "
+                                   f"{'converged' if entry['converged'] else 'failed'}: {entry!r}")
+    return [dict(entry) for entry in entries]
+
+
+def known_aid(aid):
+    """Whether a record names a start aid of the ladder: one of AIDS, the warm one with its temperature."""
+    if not isinstance(aid, str):
+        return False
+    name, _, temp = aid.partition(" ")
+    if name == "warm":
+        try:
+            return float(temp) in SEED_TEMPERATURES
+        except ValueError:
+            return False
+    return name in AIDS and not temp
+
+
 def read_meta(path, arrays):
     version = numeric(path, arrays, "version", (), (np.int64, np.int32))
-    if int(version) != FORMAT_VERSION:
-        fail(path, "version", f"format version {int(version)}, this reader takes {FORMAT_VERSION}")
+    if int(version) not in READ_VERSIONS:
+        fail(path, "version", f"format version {int(version)}, this reader takes "
+                              f"{', '.join(str(v) for v in READ_VERSIONS)}")
     text = arrays.get("meta")
     if text is None:
         fail(path, "meta", "missing")
@@ -145,6 +204,11 @@ def read_meta(path, arrays):
         for key in ARC_FIELDS:
             if key not in arc:
                 fail(path, f"meta.arcs[{number}].{key}", "missing")
+    try:
+        meta["starts"] = start_records(meta, int(version))
+    except CornerwatchError as error:
+        fail(path, "meta.starts", str(error))
+    meta.pop("seeded", None)
     return meta
 
 
