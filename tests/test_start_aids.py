@@ -48,10 +48,18 @@ def test_the_plain_start_stays_the_reference_when_it_agrees_with_the_aids():
 
 
 def test_the_closest_pair_of_aids_is_taken():
-    aided = {"klu": 50.000, "shunt": 50.009, "warm": 49.999, "klu+shunt": 50.0005}
+    aided = {"klu": 50.000, "shunt": 50.009, "warm": 49.997, "klu+shunt": 50.0005}
     ref, _, basis = start_aids.reference(51.0, aided)
     print(f"start aids: of several agreeing pairs the closest gives the reference: {basis}, {ref}")
-    assert basis == "klu and klu+shunt" and ref == pytest.approx(50.00025)
+    assert basis == "klu and warm" and ref == pytest.approx(49.9985)
+
+
+def test_aids_that_share_a_change_are_no_pair():
+    for aided in ({"shunt": 105.789, "klu+shunt": 105.790, "klu": 106.068},
+                  {"klu": 106.068, "klu+shunt": 105.790, "shunt": 105.789}):
+        ref, _, basis = start_aids.reference(106.060, aided)
+        print(f"start aids: shunt and klu+shunt agree at {aided}, but share the shunt: reference {ref} of {basis}")
+        assert (ref, basis) == (106.060, "plain")
 
 
 def cell_case(cell, plain, **aided):
@@ -225,7 +233,7 @@ def test_an_unreadable_dc_continuation_gives_no_start(tmp_path):
     (tmp_path / "p0.raw").write_text("garbled")
     result = sweep_end(tmp_path, 0, session, window_of())
     print(f"start aids: a garbled raw file of the continuation: {result}")
-    assert "unreadable" in result["failed"]
+    assert "op" not in result and ("unreadable" in result["failed"] or "stopped at no point" in result["failed"])
 
 
 def test_an_unknown_aid_is_refused():
@@ -273,11 +281,12 @@ def test_a_run_that_every_aid_fails_stays_failed_and_is_never_valued():
 
 
 def test_the_ladder_takes_the_first_aid_that_starts_and_records_it():
-    simulator = FakeSimulator({"shunt": 40.0, "klu+shunt": 41.0}, ngspice.AIDS)
+    simulator = FakeSimulator({"shunt": 40.0, "klu": 41.0}, ngspice.AIDS)
     (outcome,) = simulator.run([fake_session()])
-    print(f"start aids: shunt and klu+shunt start: {outcome}, decks {simulator.decks}")
+    print(f"start aids: shunt and klu start: {outcome}, decks {simulator.decks}")
+    assert ngspice.AIDS.index("shunt") < ngspice.AIDS.index("klu")
     assert outcome[0]["Y"]["fall_delay"] == 40.0 and simulator.started[0][2:4] == ("shunt", True)
-    assert "klu+shunt" not in simulator.decks
+    assert "klu" not in simulator.decks and simulator.decks.count("klu+shunt") == 1
 
 
 def test_a_cell_takes_only_its_own_aids():

@@ -31,11 +31,14 @@ OP_FAILURE = "operating point failed or lies outside the rails"
 # Temperatures whose operating point seeds a colder point's failed one, tried in turn
 SEED_TEMPERATURES = (25.0, 75.0, 125.0)
 
-# Start aids, tried in this order where the plain start fails (architecture, "Stimulus and measurement"):
-# the warm .nodeset start, KLU, a shunt of 1e12 ohm on every node, both, and the DC continuation from the
-# held-high operating point. A cell takes only the aids whose measured effect on it is within the limit
-# (config/start_aids.toml, written by `cornerwatch start-aids`).
-AIDS = ("warm", "klu", "shunt", "klu+shunt", "dc")
+# Start aids, tried in this order where the plain start fails (architecture, "Stimulus and measurement";
+# doc/results/start_aids.md): the warm .nodeset start first, because it changes neither the circuit nor the
+# solver and it is the start of every committed baseline and of the CI sample, so a run that it converges
+# keeps its value; then by the recorded failed runs that each converged alone, KLU with a shunt of 1e12 ohm
+# on every node, the shunt alone, KLU alone, and last the DC continuation from the held-high operating
+# point, which converged only runs that every other aid converged too. A cell takes only the aids whose
+# measured effect on it is within the limit (config/start_aids.toml, written by `cornerwatch start-aids`).
+AIDS = ("warm", "klu+shunt", "shunt", "klu", "dc")
 AID_OPTIONS = {"klu": "klu", "shunt": "rshunt=1e12", "klu+shunt": "klu rshunt=1e12"}
 
 # A start fails when a supply or input source carries more than this, in A

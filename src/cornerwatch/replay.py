@@ -104,7 +104,7 @@ def replay_cell(cell, process, set_name, simulator, build=kit.BUILD, root=None, 
         sessions, owners = sessions_for(design, list(range(len(pin_points))), lambda i: design.states)
         before = len(simulator.started)
         record(design, owners, simulator.run(sessions))
-        names = {"".join(f"{name}{value}" for name, value in state): state for state in design.states}
+        names = {state_label(state): state for state in design.states}
 
         def measured_of(run_pin, state_name, at):
             if run_pin != pin or state_name not in names or at not in design.points:
@@ -222,7 +222,7 @@ def seeded_step_cases(cell, process, set_name, build=kit.BUILD, root=None, budge
         state_name, point = pick_seeded(runs[pin])
         pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
         design = pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, [point])
-        states = [state for state in design.states if "".join(f"{name}{value}" for name, value in state) == state_name]
+        states = [state for state in design.states if state_label(state) == state_name]
         if len(states) != 1:
             raise CornerwatchError(f"{source.describe()}: {cell} pin {pin} has no side state {state_name}")
         coarse, fine = (sessions_for(design, [0], lambda i: states, step=step)[0][0] for step in (None, FINE_STEP))
@@ -295,6 +295,11 @@ COLD_SUPPLY = (0.40, 0.50)
 COLD_TEMP = -40.0
 
 
+def state_label(state):
+    """A side state's name as a session and the recorded runs give it."""
+    return "".join(f"{pin}{value}" for pin, value in state) or "none"
+
+
 def one_run_sessions(cell, process, runs, surfaces):
     """A one-point session of each (pin, state name, at) run, with windows from the cell's surfaces."""
     inputs, outputs, table, _, cell_arcs = arcs_module.cell_arcs(cell)
@@ -302,7 +307,7 @@ def one_run_sessions(cell, process, runs, surfaces):
     for pin, state_name, at in runs:
         pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
         design = pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, [at])
-        states = [state for state in design.states if "".join(f"{n}{v}" for n, v in state) == state_name]
+        states = [state for state in design.states if state_label(state) == state_name]
         if len(states) != 1:
             raise CornerwatchError(f"{cell} pin {pin} has no side state {state_name}")
         sessions.append(sessions_for(design, [0], lambda i: states)[0][0])
@@ -318,7 +323,7 @@ def cold_runs(cell, metadata, count):
     for arc in cell_arcs:
         design = new_design(cell, metadata["process"], arc.related_pin, [arc], inputs, outputs, table, None)
         for state in design.states:
-            name = "".join(f"{n}{v}" for n, v in state)
+            name = state_label(state)
             if (arc.related_pin, name) not in choices:
                 choices.append((arc.related_pin, name))
     rng = np.random.default_rng(sampling.design_seed(cell, "start aids") & 0xFFFFFFFF)

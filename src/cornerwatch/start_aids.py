@@ -60,7 +60,10 @@ def reference(plain, aided):
 
     The reference is the plain start's value, or, where two aids agree with each other within AGREE_PS
     and the plain start lies further than that from their mean, that mean; the plain start's distance
-    from it is then its ambiguity. Of several such pairs the closest pair is taken.
+    from it is then its ambiguity. Of several such pairs the closest pair is taken. Two aids that share
+    a change (klu+shunt with klu or with shunt) are no pair: the shunt and klu+shunt agree because both
+    carry the shunt, and at 47 of FAx1 R's cold quantities they would outvote a plain start that warm and
+    klu agree with.
     """
     if not math.isfinite(plain):
         raise CornerwatchError("the reference needs the plain start's value")
@@ -68,6 +71,8 @@ def reference(plain, aided):
     names = sorted(name for name, value in aided.items() if math.isfinite(value))
     for k, first in enumerate(names):
         for second in names[k + 1:]:
+            if set(first.split("+")) & set(second.split("+")):
+                continue
             gap = abs(aided[first] - aided[second])
             mean = (aided[first] + aided[second]) / 2
             if gap <= AGREE_PS and abs(plain - mean) > AGREE_PS:
