@@ -12,14 +12,17 @@ was cut, the Dask path was built and the buffer family was run, DR-39 to DR-41 w
 timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while the AOI22, XOR2
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
-completed, DR-54 while the majority family was, and DR-55 to DR-58 while FAx1 was characterised on
-TT and timed in the adder chain. They changed the plan, so they are held to the
+completed, DR-54 while the majority family was, DR-55 to DR-58 while FAx1 was characterised on
+TT and timed in the adder chain, and DR-59 and DR-60 while the start ladder of the cold operating
+points was built. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
 distributed runs, the whole set and timed paths, and R5-1 to R5-5 those of the review of the plan
 for the baseline, the whole set across sessions and the watch, and R6-1 to R6-5 those of the review
-of the plan for the repairs of the cold corner and for the watch; each ends with what became of it.
+of the plan for the repairs of the cold corner and for the watch, and R7-2 and R7-5 those of the
+review of the plan for the start ladder and the delay cells that the start ladder covers (R7-1, R7-3
+and R7-4 belong to the delay cells, which are not built yet); each ends with what became of it.
 
 A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -1234,3 +1237,98 @@ Review of the plan for the repairs of the cold corner and for the watch
      - low
      - Fixed by DR-52: the refactor landed first, alone, with its reports equal.
      - DR-52.
+
+Findings while building the start ladder
+----------------------------------------
+
+The figures of these rows come from ``cornerwatch start-aids`` at 5b93810
+(``doc/results/start_aids.md``) and from ``cornerwatch replay`` through the ladder at 5b93810
+(``doc/results/full/replay_*.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-59
+     - The committed baselines held runs whose operating point failed both ways, all at -40 C to
+       0 C: FAx1 R on TT 408, AOI22x1 R 129 (TT 15, SS 104, FF 10), MAJx2 R and MAJx3 R on SS 59,
+       and one or two each of AOI22xp33 R, AOI22xp5 R, NAND2xp5 R, XOR2x1 R, BUFx2 L and
+       XOR2xp5 SL. At the AOI22x1 R point of issue 25's note (B1 at 0.7058 V, -40 C, A1 and A2 low,
+       B2 high on TT) the project's plain start fails in every one of the 24 orders of the related
+       and side sources, and converges with ``.option klu``, ``rshunt=1e12`` or both. A start
+       could also succeed at a false operating point, which the deck did not test for a source
+       current.
+     - high
+     - A start fails on no operating point, an output more than 10 % of the supply off its
+       rail, or a supply or input source past 1 mA, tested in the deck after each ``op``. A run
+       whose plain start fails goes through its cell's start ladder: the warm start, KLU with the
+       shunt, the shunt, KLU, then the DC continuation; each run records the aid that started it,
+       or the last reason, in the surfaces and the baseline file (format version 2; a file of
+       version 1 is read with its warm starts as aid ``warm T``, and a missing or garbled record
+       in a later file stops the reader with the file). Each aid's runs converged and its change
+       of delay and slew at cold points are measured per cell, and an aid past 0.05 bound units is
+       left out of that cell's ladder (``config/start_aids.toml``): the shunt and KLU with the
+       shunt for FAx1 R (0.051) and MAJx3 R (0.056 and 0.055). The DC continuation converged none
+       of the failed runs of AOI22x1 R, FAx1 R, MAJx2 R and MAJx3 R, because the plain solver's
+       sweep stops where the output turns (AOI22x1 R at 0.4376 V), so it comes last.
+     - ``tests/test_start_aids.py`` (the AOI22x1 R point in both source orders through the
+       ladder; the plain start's order dependence as a listed miss; a run that every aid fails;
+       the first aid taken and recorded; 11 % and 9 % off the rail; 1.1 and 0.9 mA; the DC
+       continuation's end; a garbled or missing record; a point started by each kept aid against a
+       plain ``.meas`` deck from its node voltages within 0.01 ps); ``tests/test_baseline.py``;
+       ``doc/results/start_aids.md``; ``doc/results/full/replay_*.md``.
+   * - DR-60
+     - In the first measurement of the aids, the shunt and KLU with the shunt agreed within
+       0.01 ps at 47 of FAx1 R's cold quantities and outvoted the plain start there, which warm
+       and KLU agreed with: the reference moved by up to 0.46 ps (SN rise delay, A with B low and
+       CI high at 0.41 V), the shunt counted 0.002 bound units, and warm and KLU 0.052 and 0.053,
+       so the rule would have kept the aid that moves the result and dropped the two that do not.
+     - medium
+     - Two aids that share a change (KLU with the shunt against KLU or against the shunt) are no
+       pair for the reference. With that rule the plain start stays the reference at all but one
+       of FAx1 R's quantities, warm and KLU move it by 0.001 and 0.002 bound units, and the shunt
+       by 0.051, past the limit.
+     - ``tests/test_start_aids.py`` (aids that share a change are no pair, in both orders; two
+       agreeing aids outvote the plain start; the closest pair is taken).
+
+Review of the plan for the start ladder and the delay cells
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what became of it
+     - covered by
+   * - R7-2
+     - With the default Sparse solver an operating point can report success with an output off
+       its rail while the input is low, and whether AOI22x1 R's cold point converges depended on
+       the order of its side sources.
+     - high
+     - Fixed by DR-59 for the kit cells: the deck tests each ``op`` for an output more than 10 %
+       of the supply off the rail of its input state and for a supply or input source past 1 mA,
+       and such a start goes to the start aids. The source-order dependence is not reproduced
+       with this deck writer, where the plain start fails in every order; that case stays a
+       listed miss. The delay-cell decks with KLU are not built yet.
+     - ``tests/test_start_aids.py``; ``release1:start:source-order``;
+       ``release3:delaycells:csi`` and ``release3:delaycells:osi`` for the delay cells.
+   * - R7-5
+     - The plan held each start aid to 0.05 bound units pooled over the R cells, while KLU and
+       KLU with the shunt moved FAx1 R by 0.084 and 0.086 bound units, so no aid would pass for
+       the cell whose runs fail most.
+     - medium
+     - Each aid is measured and held per cell, against the plain start or, where two aids that
+       share no change agree within 0.01 ps and the plain start lies further, their mean (DR-60).
+       The shunt alone and the DC continuation were measured on FAx1 R before the order was
+       fixed. On FAx1 R's cold points KLU moved results by 0.002 bound units and is kept; the
+       shunt, alone or with KLU, by 0.051, and is left out.
+     - ``doc/results/start_aids.md``; ``tests/test_start_aids.py``.
+

@@ -102,7 +102,7 @@ def test_pick_seeded_lowest_supply_then_coldest_in_both_orders():
     for runs in ([low, high, warmer], [warmer, high, low]):
         print(f"replay: of {runs} the step check takes {low}")
         assert pick_seeded(runs) == low
-    with pytest.raises(CornerwatchError, match="no run started from a warmer point"):
+    with pytest.raises(CornerwatchError, match="no run started by a start aid"):
         pick_seeded([])
 
 

@@ -395,3 +395,55 @@ def test_a_point_started_by_each_kept_aid_against_a_plain_meas_deck(tmp_path, ai
           f"{result['Y']['fall_delay']:.4f} ps; the plain .meas deck from its node voltages {hand}")
     for quantity in ("rise_delay", "fall_delay"):
         assert abs(result["Y"][quantity] - hand[quantity]) <= 0.01
+
+
+def test_a_point_started_by_the_dc_continuation_against_a_plain_meas_deck(tmp_path):
+    # NAND2xp5 R's recorded failed run on TT, which the DC continuation starts (doc/results/start_aids.md)
+    cell = "NAND2xp5_ASAP7_75t_R"
+    surfaces, _, _ = require_cell_surfaces(cell, "tt", "full")
+    inputs, outputs, table, _, cell_arcs = arcs_module.cell_arcs(cell)
+    pin_arcs = [arc for arc in cell_arcs if arc.related_pin == "B"]
+    point = (0.5936388551257551, 25.0, SECOND_SLEW, 0.540351220211196)
+    design = pin_design(cell, "tt", "B", pin_arcs, inputs, outputs, table, surfaces, [point])
+    (state,) = [state for state in design.states if dict(state) == {"A": 1}]
+    session = sessions_for(design, [0], lambda i: [state])[0][0]
+    header = kitlib.read_header(kitlib.find_cell(cell))
+    simulator = Simulator(Thresholds.from_header(header), workers=1, use_cache=False, runs=tmp_path / "runs", aids=())
+    assert "dc" in start_aids.cell_aids(cell)
+    last = {}
+    started = simulator.aided_sessions("dc", {0: session}, last)
+    assert 0 in started, last
+    aided, record = started[0]
+    (result,) = simulator.run_once([aided])[0]
+    assert record == "dc" and "failed" not in result, result
+    hand = plain_meas_from(tmp_path, aided, dict(aided.initial))
+    print(f"start aids: dc start gives rise {result['Y']['rise_delay']:.4f} and fall {result['Y']['fall_delay']:.4f} ps; "
+          f"the plain .meas deck from its {len(aided.initial)} held node voltages {hand}")
+    for quantity in ("rise_delay", "fall_delay"):
+        assert abs(result["Y"][quantity] - hand[quantity]) <= 0.01
+
+
+def test_a_transient_that_wrote_no_vector_is_a_failed_start(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    session = Session(AOI, "tt", -40.0, "A2", (("B2", 0), ("B1", 0), ("A1", 1)), (("Y", 1, 0),), (window_of(),))
+    for stderr, expected in (("Error during 'write': no writable vector found.\n", OP_FAILURE),
+                             ("Error: something else\n", "ngspice: Error: something else")):
+        monkeypatch.setattr(ngspice, "run_ngspice", lambda *args, stderr=stderr: SimpleNamespace(
+            stdout="", stderr=stderr, returncode=0))
+        (result,) = ngspice.run_session(session, kit.prepare(AOI), tmp_path, Thresholds())
+        print(f"start aids: no raw file and {stderr.strip()!r}: {result}")
+        assert result == {"failed": expected}
+
+
+def test_the_transient_start_that_failed_in_the_map_goes_through_the_ladder(tmp_path):
+    # AOI22x1 R A2 with B2 and B1 low and A1 high at 0.5696 V, -40 C and reltol 1e-4: the op before the
+    # transient converges and the transient's own operating point fails
+    window = ngspice.plan_window(0.5696, 20.0, 5.76, 120.0, 120.0, step=1.0)
+    session = Session(AOI, "tt", -40.0, "A2", (("B2", 0), ("B1", 0), ("A1", 1)), (("Y", 1, 0),), (window,),
+                      options="reltol=0.0001")
+    simulator = aoi_simulator(tmp_path)
+    plain = simulator.run_once([session])[0][0]
+    (result,) = simulator.run([session])[0]
+    print(f"start aids: plain start {plain}; through the ladder {result}, started by {simulator.started}")
+    assert plain == {"failed": OP_FAILURE}
+    assert "failed" not in result and simulator.started[0][3]

@@ -13,6 +13,17 @@ SETTLE_SHARE = 0.10
 RESTART_SHARE = 0.001
 
 
+# A run whose transient wrote no vector stopped at the transient's own operating point, before its first
+# time point, so it is a failed start and goes to the start aids (AOI22x1 R A2 at 0.5696 V, -40 C and
+# reltol 1e-4, where the op before it converged)
+NO_TRANSIENT = "no writable vector found"
+
+
+def transient_never_started(errors):
+    """Whether ngspice's error lines of a run say that a transient wrote no vector."""
+    return any(NO_TRANSIENT in line for line in errors)
+
+
 class MeasureFailure(Exception):
     """A point whose waveform breaks a measurement rule; it never gets a value."""
 

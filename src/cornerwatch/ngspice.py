@@ -10,7 +10,7 @@ from spicelib import RawRead
 from . import kit
 from .config import ROOT, cell_spec
 from .errors import CornerwatchError
-from .measure import MeasureFailure, input_charge, measure_point
+from .measure import MeasureFailure, input_charge, measure_point, transient_never_started
 
 DECKS = ROOT / "decks"
 RUNS = kit.BUILD / "runs"
@@ -404,6 +404,9 @@ def run_session(session, netlist, folder, thresholds):
         if index in bad:
             results.append({"failed": OP_FAILURE})
         elif not (folder / f"p{index}.raw").is_file():
+            if transient_never_started(errors):
+                results.append({"failed": OP_FAILURE})
+                continue
             reason = errors[-1] if errors else f"ngspice wrote no result (exit {run.returncode})"
             results.append({"failed": f"ngspice: {reason}"})
         else:

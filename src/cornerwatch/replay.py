@@ -43,6 +43,11 @@ def pin_design(cell, process, pin, pin_arcs, inputs, outputs, table, surfaces, p
     return design
 
 
+def progress(done, total, elapsed):
+    """Progress of a large batch of sessions, with the time left in it."""
+    log(f"{done} of {total} sessions of this batch, about {elapsed / done * (total - done) / 60:.1f} min left in it")
+
+
 def publish(build, set_name, name, text, started):
     """Write a report of the set, print it and log where it went."""
     out = Path(build) / "reports" / set_name
@@ -139,7 +144,7 @@ def replay_cell(cell, process, set_name, simulator, build=kit.BUILD, root=None, 
 def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, run="the last replay"):
     header = kitlib.read_header(kitlib.find_cell(cells[0]))
     simulator = Simulator(Thresholds.from_header(header), workers=workers, cache=Path(build) / "cache",
-                          runs=Path(build) / "runs" / "replay")
+                          runs=Path(build) / "runs" / "replay", report=progress)
     started = time.time()
     rows, failed = [], []
     for cell in cells:
@@ -166,7 +171,7 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
     return rows
 
 
-# Step check of runs started from a warmer point
+# Step check of runs started by a start aid
 
 STEP_QUANTITIES = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
 
@@ -190,7 +195,7 @@ def pick_seeded(runs):
     """The run that a pin's step check takes: the lowest supply, then the coldest, the smallest slew and load,
     then the first side state by name."""
     if not runs:
-        raise CornerwatchError("no run started from a warmer point to check")
+        raise CornerwatchError("no run started by a start aid to check")
     return min(runs, key=lambda run: (*run[1], run[0]))
 
 
@@ -212,7 +217,7 @@ def compare_steps(coarse, fine):
 
 
 def seeded_step_cases(cell, process, set_name, build=kit.BUILD, root=None, budget=None):
-    """One case a related pin that started a run from a warmer operating point: (cell, pin, run described,
+    """One case a related pin that a start aid started a run of: (cell, pin, run described,
     session at the characterisation step, session at the fine step, surfaces' run)."""
     surfaces, metadata, source = require_cell_surfaces(cell, process, set_name, build, root, budget)
     runs = seeded_runs(cell, metadata, source)
@@ -259,20 +264,20 @@ def write_seeded_step(job, process, cells, workers=None, build=kit.BUILD, root=N
     cases = []
     for cell in cells:
         found = seeded_step_cases(cell, process, job["set"], build, root, job["budget"])
-        log(f"{cell} on {process}: {len(found)} pins with a point started from a warmer one")
+        log(f"{cell} on {process}: {len(found)} pins with a point started by a start aid")
         cases.extend(found)
 
-    # Run every case at both steps at once; each run must start from a warmer point again
+    # Run every case at both steps at once; each run must be started by an aid again
     results = simulator.run([session for case in cases for session in case[3:5]])
     rows = [seeded_step_row(case, [results[2 * k][0], results[2 * k + 1][0]], simulator.started)
             for k, case in enumerate(cases)]
-    text = (f"# Step check of points started from a warmer one, {job['set']} set, {process}\n\n"
+    text = (f"# Step check of points started by a start aid, {job['set']} set, {process}\n\n"
             f"Made by `cornerwatch seeded-step` in {run}. For each related pin whose surfaces record a run that "
-            f"started from a warmer operating point, the run of lowest supply (then coldest, smallest slew and load) "
+            f"a start aid started, the run of lowest supply (then coldest, smallest slew and load) "
             f"is simulated again at the characterisation step and at {FINE_STEP:g} ps, each with no cache and each "
-            f"started from a warmer point again, and every output delay and slew is compared with the fine-step "
-            f"check's limit ({FINE_PERCENT:g} % or {FINE_PS:g} ps, whichever is larger). A run that converges cold "
-            f"is not a check of the seeded start and is said so.\n\n"
+            f"through the cell's start ladder again, and every output delay and slew is compared with the fine-step "
+            f"check's limit ({FINE_PERCENT:g} % or {FINE_PS:g} ps, whichever is larger). A run that converges on "
+            f"the plain start is not a check of the aided start and is said so.\n\n"
             + markdown(["cell", "pin", "run", "step (ps)", "quantity nearest its limit (step / fine, ps)",
                         "difference / limit (ps)", "status", "surfaces of"], rows))
     publish(build, job["set"], f"seeded_step_{process}.md", text, started)
@@ -363,7 +368,7 @@ def write_start_aids(job, cells, processes, workers=None, build=kit.BUILD, root=
     from . import start_aids
     header = kitlib.read_header(kitlib.find_cell(cells[0]))
     simulator = Simulator(Thresholds.from_header(header), workers=workers, cache=Path(build) / "cache",
-                          runs=Path(build) / "runs" / "start_aids", aids=())
+                          runs=Path(build) / "runs" / "start_aids", aids=(), report=progress)
     started = time.time()
 
     # The recorded failed runs of each cell and model file, each aid alone
@@ -386,11 +391,16 @@ def write_start_aids(job, cells, processes, workers=None, build=kit.BUILD, root=
             converged_rows.append([cell, process, str(len(runs)), str(len(tried)),
                                    *(str(counts[name]) for name in ("plain", *ngspice.AIDS))])
 
-    # Each aid's change at cold points where the plain start converges, on each cell with a failed run
+    # Each aid's change at cold points where the plain start converges, on each cell given: on the model file
+    # where it records most failed runs, or on the first of the processes given where it records none
     cases, where = [], {}
-    for cell in dict.fromkeys(cell for cell, _ in failing):
-        process = max((p for c, p in failing if c == cell), key=lambda p: failing[cell, p])
-        surfaces, metadata, source = cell_surfaces(cell, process, job["set"], build, root, job["budget"])
+    for cell in cells:
+        recorded = [p for c, p in failing if c == cell]
+        process = max(recorded, key=lambda p: failing[cell, p]) if recorded else processes[0]
+        found = cell_surfaces(cell, process, job["set"], build, root, job["budget"])
+        if found is None:
+            raise CornerwatchError(f"{cell} has no surfaces on {process} to measure the start aids on")
+        surfaces, metadata, source = found
         runs = cold_runs(cell, metadata, COLD_POINTS_OF.get(cell, COLD_POINTS))
         where[cell] = process
         log(f"{cell} on {process}: {len(runs)} cold points, plain and each aid")
@@ -437,10 +447,10 @@ def write_start_aids(job, cells, processes, workers=None, build=kit.BUILD, root=
             f"a cell and model file, the first by supply, run again with each start alone; the count of runs that give a value.\n\n"
             + markdown(["cell", "process", "recorded failed runs", "tried", *names], converged_rows)
             + f"\n## Change of delay and slew where the plain start converges\n\n"
-              f"At cold points of each cell with a recorded failed run ({COLD_POINTS} a cell, "
+              f"At cold points of each cell ({COLD_POINTS} a cell, "
               f"{', '.join(f'{c} {n}' for c, n in COLD_POINTS_OF.items())}; -40 C, {COLD_SUPPLY[0]:.2f} to "
               f"{COLD_SUPPLY[1]:.2f} V, pin, side state, slew and load from a seed of the cell's name), on the model "
-              f"file where it records most failed runs. Each aid's worst change of every output's delay and slew "
+              f"file where it records most failed runs, or on {processes[0]} where it records none. Each aid's worst change of every output's delay and slew "
               f"against the reference, in bound units (1.0 is 5 % or 2 ps, whichever is larger), over the points "
               f"where the plain start and the aid converge (their count in brackets). The reference is the plain "
               f"start's value, or, where two aids agree within {start_aids.AGREE_PS:g} ps and the plain start lies "

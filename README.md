@@ -72,13 +72,34 @@ it AOI22xp33 R A1 on SS at 0.445 V, 0 C, 5.05 ps and 0.481 fF read cell_rise 0.2
 0.1 ps run (limit 0.277 ps) at a 2 ps step; with it the two are 0.020 ps apart. A finer step
 everywhere would cost 43,000 steps a point on AOI22xp5 L at 6 ps.
 
-Where a point's operating point fails, the same point is run at the first warmer temperature of
-25, 75 and 125 C whose operating point converges, and the point is started again from a
-`.nodeset` of every node of that operating point. The nodes inside the kit's `PM_` subcircuits
-(named with a `%`) are left out, because with them AOI22xp5 R at 0.51 V and -40 C failed again
-and without them it converged. A point that fails both ways is recorded failed. Where both starts
-converge they agree within 0.001 ps (AOI22xp5 R A1 at 0.54 V and -40 C, reltol 1e-4). A supply
-ramp with `uic` is not used, because it leaves a floating node where the ramp put it.
+A run's start fails when its operating point does not converge, when an output lies more than 10 %
+of the supply off the rail of its input state, or when the supply or an input source carries more
+than 1 mA; the deck tests all three after each `op`. Where the plain start fails, the run goes
+through its cell's start ladder, and the first aid whose own start does not fail gives its value:
+
+1. the warm start: the same run at the first warmer temperature of 25, 75 and 125 C whose
+   operating point converges, then the run started again from a `.nodeset` of every node of that
+   operating point (the nodes inside the kit's `PM_` subcircuits, named with a `%`, are left out,
+   because with them AOI22xp5 R at 0.51 V and -40 C failed again);
+2. `.option klu rshunt=1e12`;
+3. `.option rshunt=1e12`;
+4. `.option klu`;
+5. the DC continuation: the input swept from the supply to 0 V in a `dc` run from the converged
+   held-high operating point, and the transient's operating point held at its end point (`.ic`).
+
+The order and each cell's aids come from `cornerwatch start-aids` (`doc/results/start_aids.md`).
+It runs the recorded failed runs again with each aid alone, and measures each aid's change of delay
+and slew at cold points (-40 C, 0.40 to 0.50 V) where the plain start converges, against the plain
+start's value, or, where two aids that share no change agree within 0.01 ps and the plain start lies
+further from them, their mean. An aid that moves a cell's results by more than 0.05 bound units is
+left out of that cell's ladder (`config/start_aids.toml`, written by the command); a cell with no
+recorded failed run takes the warm start alone, as before the ladder. The warm start comes first
+because it changes neither the circuit nor the solver and is the start of every committed baseline
+and of the CI sample, so every run that it converges keeps its value; the others follow by the
+failed runs that each converged. Each run that the plain start failed is recorded in the surfaces
+and baseline files with the aid that started it, or with the last reason where none did. A run that
+no aid starts stays failed and is never valued. A supply ramp with `uic` is not used, because it
+leaves a floating node where the ramp put it.
 
 A job's `processes` list chooses the model files: `tt`, `ss` and `ff` are the kit's `7nm_TT.pm`,
 `7nm_SS.pm` and `7nm_FF.pm`. Each process is characterised on its own, over the same (V, T,
@@ -216,8 +237,8 @@ those files. A file holds one cell on one model file, `baselines/<set>/<process>
 
 | field | contents |
 |---|---|
-| `version` | format version, now 1 |
-| `meta` | JSON text: cell, process, flavour, family, set and budget; inputs, outputs and functions; kit index grids; every arc with its related pin, sense, `when`, `sdf_cond`, playback figures, points at the stop, dips and status; failed points and points started from a warmer operating point; the run's name, project commit and the seven cache-key digests (the deck templates with the decks that the writer renders from them at fixed points, prepared netlist, model file, `.spiceinit`, `ngspice -v`, `bsimcmg.osdi`, `measure.py`) |
+| `version` | format version, now 2; a file of version 1 is still read, its warm starts as aid `warm T` |
+| `meta` | JSON text: cell, process, flavour, family, set and budget; inputs, outputs and functions; kit index grids; every arc with its related pin, sense, `when`, `sdf_cond`, playback figures, points at the stop, dips and status; failed points and each run that the plain start failed, with the start aid that started it or the last reason (`starts`); the run's name, project commit and the seven cache-key digests (the deck templates with the decks that the writer renders from them at fixed points, prepared netlist, model file, `.spiceinit`, `ngspice -v`, `bsimcmg.osdi`, `measure.py`) |
 | `pin<k>_inputs` | scaled (V, T, slew, load) of the related pin's fitted points |
 | `surface<k>_points` | indices of a surface's points among its pin's |
 | `surface<k>_targets` | the fitted asinh(q / 40 ps) at those points |
