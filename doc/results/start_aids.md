@@ -1,6 +1,6 @@
 # Start aids of the cold operating points, full set
 
-Made by `cornerwatch start-aids` in start-aids measurement. The aids are the warm `.nodeset` start (the node voltages of the same run at 25, 75 or 125 C), `.option klu`, `.option rshunt=1e12`, both, and the DC continuation (the input swept from the supply to 0 V in a `dc` run from the held-high operating point, then `.ic` of every node at its end, in 50 steps). A start fails when its operating point does not converge, an output lies more than 10 % of the supply off the rail of its input state, or a supply or input source carries more than 1 mA.
+Made by `cornerwatch start-aids` in start-aids at 9b1f787. The aids are the warm `.nodeset` start (the node voltages of the same run at 25, 75 or 125 C), `.option klu`, `.option rshunt=1e12`, both, and the DC continuation (the input swept from the supply to 0 V in a `dc` run from the held-high operating point, then `.ic` of every node at its end, in 50 steps). A start fails when its operating point does not converge, an output lies more than 10 % of the supply off the rail of its input state, or a supply or input source carries more than 1 mA.
 
 ## Recorded failed runs that each start converges
 
@@ -10,7 +10,7 @@ The runs that the cells' surfaces record as failed (one side state at one point)
 |---|---|---|---|---|---|---|---|---|---|
 | AOI22x1_ASAP7_75t_R | tt | 15 | 15 | 0 | 11 | 14 | 12 | 14 | 0 |
 | AOI22x1_ASAP7_75t_R | ss | 104 | 100 | 0 | 47 | 98 | 86 | 44 | 0 |
-| AOI22x1_ASAP7_75t_R | ff | 10 | 10 | 0 | 5 | 10 | 8 | 10 | 0 |
+| AOI22x1_ASAP7_75t_R | ff | 10 | 10 | 0 | 6 | 10 | 8 | 10 | 0 |
 | FAx1_ASAP7_75t_R | tt | 408 | 100 | 0 | 0 | 97 | 70 | 21 | 0 |
 | MAJx2_ASAP7_75t_R | ss | 33 | 33 | 0 | 0 | 33 | 33 | 29 | 0 |
 | MAJx3_ASAP7_75t_R | ss | 26 | 26 | 0 | 0 | 26 | 26 | 24 | 0 |
@@ -23,7 +23,7 @@ The runs that the cells' surfaces record as failed (one side state at one point)
 
 ## Change of delay and slew where the plain start converges
 
-At cold points of each cell with a recorded failed run (24 a cell, FAx1_ASAP7_75t_R 48; -40 C, 0.40 to 0.50 V, pin, side state, slew and load from a seed of the cell's name), on the model file where it records most failed runs. Each aid's worst change of every output's delay and slew against the reference, in bound units (1.0 is 5 % or 2 ps, whichever is larger), over the points where the plain start and the aid converge (their count in brackets). The reference is the plain start's value, or, where two aids agree within 0.01 ps and the plain start lies further from their mean, that mean, and the plain start's distance from it is its ambiguity. An aid whose worst change is past 0.05 is left out of the cell's ladder.
+At cold points of each cell (24 a cell, FAx1_ASAP7_75t_R 48; -40 C, 0.40 to 0.50 V, pin, side state, slew and load from a seed of the cell's name), on the model file where it records most failed runs, or on tt where it records none. Each aid's worst change of every output's delay and slew against the reference, in bound units (1.0 is 5 % or 2 ps, whichever is larger), over the points where the plain start and the aid converge (their count in brackets). The reference is the plain start's value, or, where two aids agree within 0.01 ps and the plain start lies further from their mean, that mean, and the plain start's distance from it is its ambiguity. An aid whose worst change is past 0.05 is left out of the cell's ladder.
 
 | cell | process | cold points | plain converged | warm | klu+shunt | shunt | klu | dc | quantities with an aid-pair reference | aids kept |
 |---|---|---|---|---|---|---|---|---|---|---|
