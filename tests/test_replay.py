@@ -58,14 +58,22 @@ def test_run_outcomes_name_the_start_of_each_recorded_run():
     from types import SimpleNamespace
     window = SimpleNamespace(vdd=0.45, slew=10.0, load=1.0)
     session = SimpleNamespace(pin="B", state_name="A1", temp=-40.0)
+    cold, late = SimpleNamespace(vdd=0.4, slew=10.0, load=1.0), SimpleNamespace(vdd=0.42, slew=10.0, load=1.0)
     runs = {("B", "A1", (0.45, -40.0, 10.0, 1.0)), ("B", "A0", (0.45, -40.0, 10.0, 1.0)),
-            ("B", "A1", (0.5, -40.0, 10.0, 1.0))}
+            ("B", "A1", (0.5, -40.0, 10.0, 1.0)), ("B", "A1", (0.4, -40.0, 10.0, 1.0)),
+            ("B", "A1", (0.42, -40.0, 10.0, 1.0))}
     measured = {("B", "A1", (0.45, -40.0, 10.0, 1.0)): {"Y": {}}, ("B", "A0", (0.45, -40.0, 10.0, 1.0)): {"Y": {}},
-                ("B", "A1", (0.5, -40.0, 10.0, 1.0)): {"failed": "no start"}}
-    outcomes = run_outcomes(runs, [(session, window, "klu", True, "")], lambda *run: measured[run])
+                ("B", "A1", (0.5, -40.0, 10.0, 1.0)): {"failed": "no start"},
+                ("B", "A1", (0.4, -40.0, 10.0, 1.0)): {"failed": "operating point failed"},
+                ("B", "A1", (0.42, -40.0, 10.0, 1.0)): {"failed": "transient ended early"}}
+    started = [(session, window, "klu", True, ""), (session, cold, None, False, "dc: the continuation stopped"),
+               (session, late, "shunt", True, "")]
+    outcomes = run_outcomes(runs, started, lambda *run: measured[run])
     print(f"replay: outcomes {outcomes}")
     assert outcomes == {("B", "A1", (0.45, -40.0, 10.0, 1.0)): "klu", ("B", "A0", (0.45, -40.0, 10.0, 1.0)): "plain",
-                        ("B", "A1", (0.5, -40.0, 10.0, 1.0)): "failed: no start"}
+                        ("B", "A1", (0.5, -40.0, 10.0, 1.0)): "failed: no start",
+                        ("B", "A1", (0.4, -40.0, 10.0, 1.0)): "failed: dc: the continuation stopped",
+                        ("B", "A1", (0.42, -40.0, 10.0, 1.0)): "failed: started by shunt, then transient ended early"}
     with pytest.raises(CornerwatchError, match="was not run again"):
         run_outcomes(runs, [], lambda *run: None)
 

@@ -414,8 +414,11 @@ def test_a_point_started_by_the_dc_continuation_against_a_plain_meas_deck(tmp_pa
     started = simulator.aided_sessions("dc", {0: session}, last)
     assert 0 in started, last
     aided, record = started[0]
+    aided = replace(aided, keep_op=True)
+    assert "print all" not in ngspice.deck_text(aided, kit.prepare(cell), tmp_path)
     (result,) = simulator.run_once([aided])[0]
     assert record == "dc" and "failed" not in result, result
+    assert result["op"] == dict(aided.initial)
     hand = plain_meas_from(tmp_path, aided, dict(aided.initial))
     print(f"start aids: dc start gives rise {result['Y']['rise_delay']:.4f} and fall {result['Y']['fall_delay']:.4f} ps; "
           f"the plain .meas deck from its {len(aided.initial)} held node voltages {hand}")

@@ -205,7 +205,8 @@ def deck_text(session, netlist, folder):
             t_rise=number(window.t_rise), t_fall=number(window.t_fall), stop=number(window.stop),
             step=number(window.step), raw=f"p{index}.raw", vectors=" ".join(vectors),
             low_op=f"echo cw-op-held {index}" if session.initial else "op",
-            keep_op=f"    set numdgt=10\n    echo cw-op {index}\n    print all\n    echo cw-op-end {index}\n" if session.keep_op else "",
+            keep_op=f"    set numdgt=10\n    echo cw-op {index}\n    print all\n    echo cw-op-end {index}\n"
+            if session.keep_op and not session.initial else "",
             outside="0" if session.initial else
             outside_test([(name, before) for name, before, _ in session.outputs], window.vdd)
             + " or " + current_test(sources),
@@ -413,6 +414,9 @@ def run_session(session, netlist, folder, thresholds):
             result = read_point(folder, index, session, window, thresholds, levels.get(index, {}))
             if "failed" in result and errors:
                 result["failed"] += f" (ngspice: {errors[-1]})"
+            elif "failed" not in result and session.keep_op and session.initial:
+                # A held run's operating point is the one it holds; the last op printed would be the held-high one
+                result["op"] = dict(session.initial)
             elif "failed" not in result and session.keep_op:
                 if index not in operating_points:
                     result = {"failed": "operating point's node voltages missing or unreadable in the log"}

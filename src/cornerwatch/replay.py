@@ -83,10 +83,16 @@ def run_outcomes(runs, started_entries, measured_of):
         result = measured_of(*run)
         if result is None:
             raise CornerwatchError(f"recorded failed run {run} was not run again")
-        if "failed" in result:
+        started = aids.get(run)
+        if "failed" not in result:
+            outcomes[run] = started or "plain"
+        elif started is None:
             outcomes[run] = f"failed: {result['failed']}"
+        elif started.startswith("failed: "):
+            # No aid started it: the ladder's last reason
+            outcomes[run] = started
         else:
-            outcomes[run] = aids.get(run, "plain")
+            outcomes[run] = f"failed: started by {started}, then {result['failed']}"
     return outcomes
 
 

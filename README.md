@@ -1162,6 +1162,28 @@ characterisation at the default reltol converged. The 33 edges stand in `signoff
 other cells' rows of the map are those of the earlier run, to the digits printed, from an empty
 cache on this machine.
 
+### The start ladder of the cold operating points
+
+`cornerwatch start-aids config/full.toml --cells ...` at 9b1f787 (`doc/results/start_aids.md`,
+1919 s on 8 cores with a cold cache) ran the first 100 recorded failed runs of each cell with one
+(a cell and model file) again, with each start alone, and measured each aid at 24 cold points a
+cell (48 for FAx1 R) where the plain start converges. No recorded failed run converged on the
+plain start. Of those tried, KLU with the shunt converged 285 of 291, the shunt 242, KLU 149, the
+warm start 70 and the DC continuation 3 (the one-run cells only; on the others the plain solver's
+sweep stops where the output turns, AOI22x1 R at 0.4376 V). FAx1 R: KLU with the shunt 97 of
+100, the shunt 70, KLU 21, warm and DC none.
+
+Where the plain start converges, warm, KLU and the DC continuation moved delay and slew by at most
+0.004 bound units on every cell. The shunt, alone or with KLU, moved FAx1 R by 0.051 bound units
+(CON fall delay, B with A low and CI high at 0.428 V: 105.79 ps against 106.06 ps) and MAJx3 R by
+0.056 (Y rise delay at 0.404 V: 284.67 ps against 285.46 ps), past the 0.05 limit, so those two
+cells' ladders leave them out; it moved the other R cells by 0.017 to 0.032 and BUFx2 L and
+XOR2xp5 SL by less than 0.001. On AOI22x1 R, MAJx2 R, MAJx3 R and FAx1 R the plain start agreed with
+two aids that share no change at all but four quantities, where it differed from them by at most
+0.013 ps (DR-60).
+
+@@REPLAY@@
+
 ### The whole set from baselines
 
 `make baseline JOB=config/full.toml` after that run wrote 81 files (27 cells on three model
