@@ -13,7 +13,7 @@ timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while 
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
 completed, DR-54 while the majority family was, DR-55 to DR-58 while FAx1 was characterised on
-TT and timed in the adder chain, and DR-59 and DR-60 while the start ladder of the cold operating
+TT and timed in the adder chain, and DR-59 to DR-61 while the start ladder of the cold operating
 points was built. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
@@ -1241,9 +1241,11 @@ Review of the plan for the repairs of the cold corner and for the watch
 Findings while building the start ladder
 ----------------------------------------
 
-The figures of these rows come from ``cornerwatch start-aids`` at 5b93810
-(``doc/results/start_aids.md``) and from ``cornerwatch replay`` through the ladder at 5b93810
-(``doc/results/full/replay_*.md``).
+The figures of these rows come from ``cornerwatch start-aids`` at 9b1f787
+(``doc/results/start_aids.md``), from its first run on the working tree before 5b93810 (DR-60),
+from ``cornerwatch replay`` through the ladder at 9b1f787 (``doc/results/full/replay_*.md``) and
+from the inversion map of three cells through the ladder at 5b93810
+(``doc/results/full/inversion_start_ladder.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1295,6 +1297,22 @@ The figures of these rows come from ``cornerwatch start-aids`` at 5b93810
        by 0.051, past the limit.
      - ``tests/test_start_aids.py`` (aids that share a change are no pair, in both orders; two
        agreeing aids outvote the plain start; the closest pair is taken).
+   * - DR-61
+     - The inversion map of AOI22x1 R, MAJx2 R and MAJx3 R through the ladder at 5b93810 left
+       AOI22x1 R A2's edges without a root where the transient's own operating point failed after
+       the ``op`` before it had converged (ngspice wrote no vector), because such a run was a plain
+       failure and never reached the ladder. Run again at 9b1f787, where it does, the map stopped
+       with no report when one run started by KLU (A2 with B2 and B1 low and A1 high, -40 C,
+       reltol 1e-4) ran past the 3600 s hang limit.
+     - medium
+     - A transient that wrote no vector is a failed start and goes through the ladder
+       (``measure.transient_never_started``, so the measurement module's digest and every cache
+       key change with it). A run of an aid that hangs still stops the stage; taking it as that
+       aid's failed start is not built, and ``release1:start:hung-aid`` holds the map of the
+       three cells at its run of 5b93810 (``doc/results/full/inversion_start_ladder.md``).
+     - ``tests/test_start_aids.py`` (a transient that wrote no vector, and another error, with no
+       raw file; AOI22x1 R A2 at 0.5696 V and reltol 1e-4 through the ladder);
+       ``release1:start:hung-aid``.
 
 Review of the plan for the start ladder and the delay cells
 -----------------------------------------------------------

@@ -152,8 +152,12 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
     simulator = Simulator(Thresholds.from_header(header), workers=workers, cache=Path(build) / "cache",
                           runs=Path(build) / "runs" / "replay", report=progress)
     started = time.time()
-    rows, failed = [], []
+    rows, failed, absent = [], [], []
     for cell in cells:
+        if cell_surfaces(cell, process, job["set"], build, root, job["budget"]) is None:
+            log(f"{cell} has no surfaces on {process}, so it has no failed runs there to run again")
+            absent.append(cell)
+            continue
         found, outcomes = replay_cell(cell, process, job["set"], simulator, build, root, job["budget"])
         log(f"{cell} on {process}: {sum(int(row[2]) for row in found)} failed points run again")
         rows.extend(found)
@@ -170,6 +174,8 @@ def write_replay(job, process, cells, workers=None, build=kit.BUILD, root=None, 
             f"plain start, the aid that started it, or failed with its last reason (listed below the table).\n\n"
             + markdown(["cell", "pin", "points", "recorded failed runs", "now started by", "still failed",
                         "points with a failed run", "worst", "at", "surfaces of"], rows))
+    if absent:
+        text += f"\nNot characterised on {process}, so not run again here: {', '.join(absent)}.\n"
     if failed:
         text += ("\n## Recorded failed runs that still fail\n\n"
                  + markdown(["cell", "pin", "side state", "at", "last reason"], failed))

@@ -1182,7 +1182,22 @@ XOR2xp5 SL by less than 0.001. On AOI22x1 R, MAJx2 R, MAJx3 R and FAx1 R the pla
 two aids that share no change at all but four quantities, where it differed from them by at most
 0.013 ps (DR-60).
 
-@@REPLAY@@
+`cornerwatch replay` at 9b1f787 ran every recorded failed run again through the ladder, with
+every side state of its pin at the same points, and played the points back against the committed
+surfaces (`doc/results/full/replay_tt.md`, `replay_ss.md`, `replay_ff.md`). On TT, FAx1 R's
+ladder (warm, KLU, DC continuation) started 81 of its 408 failed runs (KLU 80, DC 1), and 327 stay
+failed with their last reason; the points played back within 0.24 (A), 0.31 (B) and 0.23 (CI)
+bound units. Every other failed run on TT converged: AOI22x1 R's 15 (warm 11, KLU with the shunt
+4; worst playback 0.52 bound units, A1 rise slew at 0.40 V), NAND2xp5 R's and XOR2xp5 SL's.
+@@SSFF@@
+
+The inversion map of AOI22x1 R, MAJx2 R and MAJx3 R on TT through the ladder at 5b93810
+(`doc/results/full/inversion_start_ladder.md`) gives a bisection root with the step check to 7
+of the 16 edges that had none: AOI22x1 R B2 rise and fall, MAJx2 R B and C, both edges each, and
+MAJx3 R B fall. Their bisection roots lie within 0.7 mV of the line roots and their step checks
+within 0.55 mV. The other nine stand in `signoff/pending` with the runs that failed. Run again at
+9b1f787, where a transient that writes no vector also goes through the ladder, the map stopped on
+a KLU-started run that passed the 3600 s hang limit (DR-61).
 
 ### The whole set from baselines
 
