@@ -1182,14 +1182,19 @@ XOR2xp5 SL by less than 0.001. On AOI22x1 R, MAJx2 R, MAJx3 R and FAx1 R the pla
 two aids that share no change at all but four quantities, where it differed from them by at most
 0.013 ps (DR-60).
 
-`cornerwatch replay` at 9b1f787 ran every recorded failed run again through the ladder, with
+`cornerwatch replay` ran every recorded failed run again through the ladder, with
 every side state of its pin at the same points, and played the points back against the committed
-surfaces (`doc/results/full/replay_tt.md`, `replay_ss.md`, `replay_ff.md`). On TT, FAx1 R's
+surfaces at d157861 (`doc/results/full/replay_tt.md`, `replay_ss.md`, `replay_ff.md`). On TT, FAx1 R's
 ladder (warm, KLU, DC continuation) started 81 of its 408 failed runs (KLU 80, DC 1), and 327 stay
 failed with their last reason; the points played back within 0.24 (A), 0.31 (B) and 0.23 (CI)
 bound units. Every other failed run on TT converged: AOI22x1 R's 15 (warm 11, KLU with the shunt
 4; worst playback 0.52 bound units, A1 rise slew at 0.40 V), NAND2xp5 R's and XOR2xp5 SL's.
-@@SSFF@@
+On SS and FF every recorded failed run of AOI22x1 R (104 and 10), MAJx2 R (33), AOI22xp33 R,
+AOI22xp5 R and BUFx2 L converged, and their points played back within 0.36 bound units. MAJx3 R,
+whose ladder leaves out the shunt, started 24 of its 26 on SS with KLU, and two runs of pin B at
+0.89 V stay failed. XOR2x1 R's one failed run on SS is a transient that aborts at 18 ps, not a
+failed start, and stays failed. Of the 603 recorded failed runs, 273 now converge, and 330 stay
+failed (FAx1 R 327, MAJx3 R 2, XOR2x1 R 1). The committed surfaces are not fitted again with them.
 
 The inversion map of AOI22x1 R, MAJx2 R and MAJx3 R on TT through the ladder at 5b93810
 (`doc/results/full/inversion_start_ladder.md`) gives a bisection root with the step check to 7

@@ -1,6 +1,6 @@
 # Playback of the full set, ff
 
-Made by `cornerwatch report` from the surfaces of the whole set from the baselines at 75c627c. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
+Made by `cornerwatch report` from the surfaces of the whole set from the baselines at d157861. Each figure is the worst error over points that no fit saw, in bound units (1.0 is 5 % or 2 ps, whichever is larger); an arc past 0.6 is not written.
 
 | cell | arc | sense | points | worst | quantity | at | cell_rise | cell_fall | rise_transition | fall_transition | fixed cases | failed playback points | fine step | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -521,19 +521,17 @@ For each arc of more than one side state and each quantity, the states by the nu
 
 ## Operating points and dips
 
-A run (one point on one side state) whose operating point fails is started again from the node voltages of the same run at a warmer temperature; one that fails both ways stays failed. Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are not listed.
+A run (one point on one side state) whose plain start fails (no operating point, an output more than 10 % of the supply off its rail, or a source past 1 mA) goes through its cell's start aids in a fixed order; one that no aid starts stays failed. A run of a file of format version 1 records only the warm start, as aid warm with the temperature that it came from. Failed runs are those of the fitted points, playback and the fine-step check. Pins with neither are not listed.
 
-| cell | pin | failed runs | runs started from a warmer point | runs failed both ways |
-|---|---|---|---|---|
-| AOI22x1_ASAP7_75t_R | B2 | 0 | 3 | 0 |
-| AOI22x1_ASAP7_75t_R | B1 | 3 | 6 | 2 |
-| AOI22x1_ASAP7_75t_R | A2 | 2 | 5 | 2 |
-| AOI22x1_ASAP7_75t_R | A1 | 5 | 6 | 5 |
-| XOR2x2_ASAP7_75t_R | A | 0 | 2 | 0 |
-| MAJx2_ASAP7_75t_R | B | 0 | 2 | 0 |
-| MAJx2_ASAP7_75t_R | C | 0 | 1 | 0 |
-
-The runs of 38 cells recorded no warm starts (BUFx2_ASAP7_75t_R, BUFx3_ASAP7_75t_R, BUFx4_ASAP7_75t_R, BUFx4f_ASAP7_75t_R, BUFx5_ASAP7_75t_R, BUFx6f_ASAP7_75t_R, BUFx8_ASAP7_75t_R, BUFx2_ASAP7_75t_L, BUFx3_ASAP7_75t_L, BUFx4_ASAP7_75t_L, BUFx4f_ASAP7_75t_L, BUFx5_ASAP7_75t_L, BUFx6f_ASAP7_75t_L, BUFx8_ASAP7_75t_L, BUFx2_ASAP7_75t_SL, BUFx3_ASAP7_75t_SL, BUFx4_ASAP7_75t_SL, BUFx4f_ASAP7_75t_SL, BUFx5_ASAP7_75t_SL, BUFx6f_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL, AOI22xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, AOI22xp33_ASAP7_75t_L, AOI22xp5_ASAP7_75t_L, AOI22x1_ASAP7_75t_L, AOI22xp33_ASAP7_75t_SL, AOI22xp5_ASAP7_75t_SL, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, XOR2x1_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R); their failed points are counted, and - stands for the starts.
+| cell | pin | failed runs | runs started by an aid | aids | runs that no aid started |
+|---|---|---|---|---|---|
+| AOI22x1_ASAP7_75t_R | B2 | 0 | 3 | warm 25 3 | 0 |
+| AOI22x1_ASAP7_75t_R | B1 | 3 | 6 | warm 25 6 | 2 |
+| AOI22x1_ASAP7_75t_R | A2 | 2 | 5 | warm 25 5 | 2 |
+| AOI22x1_ASAP7_75t_R | A1 | 5 | 6 | warm 25 6 | 5 |
+| XOR2x2_ASAP7_75t_R | A | 0 | 2 | warm 25 2 | 0 |
+| MAJx2_ASAP7_75t_R | B | 0 | 2 | warm 25 2 | 0 |
+| MAJx2_ASAP7_75t_R | C | 0 | 1 | warm 25 1 | 0 |
 
 An output dipped where it crossed a threshold and turned back before its edge; its delay and slew are taken at the last crossings. The deepest dip is in percent of the supply, from the output's starting level. Arcs with no dip, and arcs of runs that recorded none, are not listed.
 
@@ -579,28 +577,28 @@ Each cell's surfaces come from `build/surfaces/` where it holds them, and from t
 | NAND2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/NAND2xp5_ASAP7_75t_SL.npz` | full on ff at 2d8d10c59edc, 2026-12-21 05:40 UTC | 2d8d10c59edc | deck, measure |
 | AOI22xp33_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp33_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22xp5_ASAP7_75t_R.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
-| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
+| AOI22x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/AOI22x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | deck, measure |
 | AOI22xp33_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp33_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22xp5_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/AOI22x1_ASAP7_75t_L.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp33_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp33_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22xp5_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
 | AOI22x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/AOI22x1_ASAP7_75t_SL.npz` | full AOI22 family on ff at 7209d7b, 2026-12-21 | 7209d7bb42ba | deck, measure |
-| XOR2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2xp5_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
-| XOR2x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
-| XOR2x2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x2_ASAP7_75t_R.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
-| XOR2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2xp5_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
-| XOR2x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x1_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | none |
-| XOR2x2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x2_ASAP7_75t_L.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2xp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2xp5_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | deck, measure |
+| XOR2x1_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x1_ASAP7_75t_R.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | deck, measure |
+| XOR2x2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/XOR2x2_ASAP7_75t_R.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | deck, measure |
+| XOR2xp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2xp5_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | deck, measure |
+| XOR2x1_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x1_ASAP7_75t_L.npz` | full on ff at 066a1c5e8b84, 2026-12-21 21:13 UTC | 066a1c5e8b84 | deck, measure |
+| XOR2x2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/XOR2x2_ASAP7_75t_L.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | deck, measure |
 | XOR2xp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2xp5_ASAP7_75t_SL.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
 | XOR2x1_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x1_ASAP7_75t_SL.npz` | full XOR2 family, four cells, on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
-| XOR2x2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | none |
+| XOR2x2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/XOR2x2_ASAP7_75t_SL.npz` | full on ff at 5581db3925ae, 2026-12-22 02:56 UTC | 5581db3925ae | deck, measure |
 | MAJIxp5_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJIxp5_ASAP7_75t_R.npz` | full XOR2xp5 SL, MAJIxp5 R and XOR2x1 L on ff at 668baaa, 2026-12-21 | 668baaa1aeb1 | deck, measure |
-| MAJx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx2_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx3_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJIxp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJIxp5_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx2_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx3_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJIxp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx2_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
-| MAJx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx3_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | none |
+| MAJx2_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx2_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJx3_ASAP7_75t_R | ff | baseline `baselines/full/ff/R/MAJx3_ASAP7_75t_R.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJIxp5_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJIxp5_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJx2_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx2_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJx3_ASAP7_75t_L | ff | baseline `baselines/full/ff/L/MAJx3_ASAP7_75t_L.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJIxp5_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJIxp5_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJx2_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx2_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
+| MAJx3_ASAP7_75t_SL | ff | baseline `baselines/full/ff/SL/MAJx3_ASAP7_75t_SL.npz` | full on ff at 7979a52812c1, 2026-12-22 07:15 UTC | 7979a52812c1 | deck, measure |
