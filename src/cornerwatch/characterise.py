@@ -1,14 +1,14 @@
 # Adaptive characterisation of kit cells
-import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import arcs as arcs_module
-from . import guard, kit, kitlib, sampling
+from . import cost, guard, kit, kitlib, sampling
 from .cache import project_commit
 from .config import CONFIG, ROOT, cell_spec, load_domain, read_toml
 from .errors import CornerwatchError
@@ -72,30 +72,44 @@ def progress_line(process, stage, done, left, elapsed):
     return f"{process} {stage}: {done} points done, at most {left} left, {estimate}"
 
 
-def cpu_seconds():
-    """CPU time of this process and of its ended children (ngspice runs and fit workers)."""
-    return sum(usage.ru_utime + usage.ru_stime for usage in
-               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
-def record_cost(path, process, cells, seconds, core_seconds, simulated, cached, scheduler=None):
-    """Add one row a characterisation to the set's cost table."""
+def record_cost(path, process, cells, seconds, core_seconds, simulated, cached, scheduler=None, split=None,
+                run=None):
+    """Add one record a characterisation to the set's cost records (cost.json beside path) and write the
+    cost table of every record again."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.is_file():
-        path.write_text("# Cost of each characterisation\n\n"
-                        "Written by `cornerwatch characterise`, one row a run and process. Core-hours are the CPU "
-                        "time of the characterising process and of its ngspice runs and fit workers; a run on a "
-                        "Dask cluster counts only the client's.\n\n"
-                        "| process | cells by family | points simulated | points from cache | wall (s) | core-hours | where |\n"
-                        "|---|---|---|---|---|---|---|\n")
     families = {}
     for cell in cells:
         family = cell_spec(cell).family
         families[family] = families.get(family, 0) + 1
-    with open(path, "a") as handle:
-        handle.write(f"| {process} | {', '.join(f'{family} {count}' for family, count in families.items())} | "
-                     f"{simulated} | {cached} | {seconds:.0f} | {core_seconds / 3600:.2f} | {scheduler or 'local pool'} |\n")
+    entry = {"run": run or process, "process": process, "families": families, "simulated": simulated,
+             "cached": cached, "wall": seconds, "core_seconds": core_seconds, "where": scheduler or "local pool"}
+    if split:
+        entry.update(split)
+    records = cost.append_record(path.with_suffix(".json"), entry)
+    path.write_text(cost_text(records))
+
+
+def cost_text(records):
+    lines = ["# Cost of each characterisation", "",
+             "Written by `cornerwatch characterise` from `cost.json` beside it, one row a run and process. Core-hours "
+             "are the CPU time of the characterising process and of its ngspice runs and fit workers; a run on a "
+             "Dask cluster counts only the client's and has no split.", "",
+             "| run | process | cells by family | points simulated | points from cache | wall (s) | core-hours | where |",
+             "|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        families = ", ".join(f"{family} {count}" for family, count in record["families"].items())
+        lines.append(f"| {record['run']} | {record['process']} | {families} | {record['simulated']} | "
+                     f"{record['cached']} | {record['wall']:.0f} | {record['core_seconds'] / 3600:.2f} | "
+                     f"{record['where']} |")
+    split = cost.split_table(records)
+    if split:
+        lines += ["", "## Split by stage", "",
+                  "Core-seconds of each stage. An ngspice run is counted by its own outcome, and a deck's CPU time "
+                  "is shared equally among its points. Decks and measurement is the Python time of writing decks, "
+                  "keying the cache and reading the raw files. Overhead is the characterising process's CPU outside "
+                  "its timed stages.", "", split.rstrip(), "",
+                  "## ngspice runs by stage", "", cost.run_counts(records).rstrip()]
+    return "\n".join(lines) + "\n"
 
 
 def state_key(state):
@@ -264,8 +278,11 @@ def first_design(design, budget):
 
 
 def fit_job(job):
+    """One fit in a worker, with the worker's CPU seconds for it."""
     points, values, domain, name, seed, start, search = job
-    return fit_surface(points, values, domain, name, seed=seed, start=start, search=search)
+    before = time.process_time()
+    surface = fit_surface(points, values, domain, name, seed=seed, start=start, search=search)
+    return surface, time.process_time() - before
 
 
 def needs_search(design, key, count, final=False):
@@ -278,7 +295,7 @@ def stale(design):
     return any(design.searched.get(key) != surface.samples for key, surface in design.surfaces.items())
 
 
-def fit_designs(designs, workers, final=False):
+def fit_designs(designs, workers, final=False, split=None):
     """Fit every surface of the designs in a process pool; returns the worst CV error of each design.
 
     Between searches a surface keeps its last kernel and only solves for its weights,
@@ -295,9 +312,11 @@ def fit_designs(designs, workers, final=False):
                              design.surfaces.get(key), search))
                 owners.append((design, key, search))
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        surfaces = list(pool.map(fit_job, jobs))
+        fitted = list(pool.map(fit_job, jobs))
     worst = {id(design): 0.0 for design in designs}
-    for (design, key, search), surface in zip(owners, surfaces):
+    for (design, key, search), (surface, seconds) in zip(owners, fitted):
+        if split:
+            split.add("kernel searches" if search else "weight solves", seconds)
         design.surfaces[key] = surface
         if search:
             design.searched[key] = surface.samples
@@ -447,8 +466,9 @@ def playback_cases(cell, path=None):
 
 class Characteriser:
     def __init__(self, cells, process, budget, workers=None, build=kit.BUILD, use_cache=True, scheduler=None,
-                 run_name=None):
+                 run_name=None, pins=None):
         self.cells = list(cells)
+        self.pins = list(pins) if pins else None     # related pins to characterise, or None for all
         self.process = process
         self.budget = budget
         self.run_name = run_name or f"characterise on {process}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}"
@@ -457,8 +477,10 @@ class Characteriser:
         self.build = Path(build)
         header = kitlib.read_header(kitlib.find_cell(self.cells[0]))
         self.thresholds = Thresholds.from_header(header)
+        # A Dask cluster's ngspice time is its workers', which the client does not see
+        self.cost = None if scheduler else cost.CostSplit()
         self.simulator = Simulator(self.thresholds, workers=workers, use_cache=use_cache, scheduler=scheduler,
-                                   report=lambda done, total, elapsed: log(
+                                   cost=self.cost, report=lambda done, total, elapsed: log(
                                        f"{process}: {done} of {total} sessions of this batch, "
                                        f"about {elapsed / done * (total - done) / 60:.1f} min left in it"))
         self.cell_info = {}
@@ -488,6 +510,8 @@ class Characteriser:
                                     index_1=list(index_1), index_2=list(index_2))
         designs = []
         for pin in inputs:
+            if self.pins and pin not in self.pins:
+                continue
             pin_arcs = [arc for arc in cell_arcs if arc.related_pin == pin]
             if pin_arcs:
                 designs.append(new_design(cell, self.process, pin, pin_arcs, inputs, outputs, table, domain))
@@ -495,17 +519,25 @@ class Characteriser:
 
     def run(self):
         started = time.time()
-        used = cpu_seconds()
+        used = sum(cost.cpu_seconds())
+        if self.cost:
+            self.cost.start()
         designs = [design for cell in self.cells for design in self.prepare(cell)]
+        if self.pins:
+            missing = [pin for pin in self.pins if not any(design.pin == pin for design in designs)]
+            if missing:
+                raise CornerwatchError(f"no cell of the run has related pin {', '.join(missing)}")
 
         # Simulate the first design on every side state
-        jobs = [(design, *first_design(design, self.budget)) for design in designs]
+        with self.timed("batch choice and stop test"):
+            jobs = [(design, *first_design(design, self.budget)) for design in designs]
         log(f"first design: {sum(d.first for d in designs)} points on {len(designs)} pins")
         self.simulate(jobs)
 
         # Drop side states that are never the slowest, nor close to it, in the first design
         for design in designs:
-            design.kept = kept_states(design, range(design.first))
+            with self.timed("batch choice and stop test"):
+                design.kept = kept_states(design, range(design.first))
             dropped = [state_key(state) for state in design.states if state not in design.kept]
             if dropped:
                 log(f"{design.cell} {design.pin}: later rounds drop side state {', '.join(dropped)}")
@@ -521,19 +553,20 @@ class Characteriser:
                               runs_left(designs, self.budget), time.time() - started))
 
             # Judge each last batch before it joins the fit
-            for design in active:
-                if design.batch:
-                    design.batch_errors.append(batch_error(design, design.batch))
+            with self.timed("batch choice and stop test"):
+                for design in active:
+                    if design.batch:
+                        design.batch_errors.append(batch_error(design, design.batch))
 
             jobs = []
             fitting = time.time()
-            worsts = fit_designs(active, self.simulator.workers)
+            worsts = fit_designs(active, self.simulator.workers, split=self.cost)
 
             # Search the kernels of every finished design once more, so that none is written stale
             finished = [design for design in active
                         if stops(design.batch_errors, len(design.points), self.budget["cap"]) and stale(design)]
             if finished:
-                fit_designs(finished, self.simulator.workers, final=True)
+                fit_designs(finished, self.simulator.workers, final=True, split=self.cost)
             log(f"fitted {sum(len(d.arcs) for d in active) * len(QUANTITIES)} surfaces in {time.time() - fitting:.0f} s")
             for design, worst in zip(active, worsts):
                 count = len(design.points)
@@ -544,22 +577,8 @@ class Characteriser:
                 if stops(design.batch_errors, count, self.budget["cap"]) and not stale(design):
                     design.done = True
                     continue
-                batch = min(self.budget["round"], self.budget["cap"] - count)
-                candidates = within_coverage(design, sampling.candidates(
-                    design.domain, CANDIDATES, (design.seed + 7919 * (design.rounds + 1)) & 0xFFFFFFFF))
-                spread = spread_function(design)
-                # Place new rungs only midway between ladder rungs, so that sessions stay full
-                new_points, _ = sampling.next_batch(
-                    np.array(design.points), spread(candidates), candidates, batch, design.domain.ladder,
-                    spread_at=spread, domain=design.domain)
-                design.rounds += 1
-                start = len(design.points)
-                for point in new_points:
-                    design.points.append(tuple(map(float, point)))
-                    design.measured.append({})
-                design.batch = list(range(start, len(design.points)))
-                sessions, owners = sessions_for(design, design.batch, lambda i: design.kept)
-                jobs.append((design, sessions, owners))
+                with self.timed("batch choice and stop test"):
+                    jobs.append((design, *self.next_round(design, count)))
             if jobs:
                 self.simulate(jobs)
 
@@ -568,18 +587,57 @@ class Characteriser:
         self.playback(designs)
         self.fine_step(designs)
         for cell in self.cells:
-            self.save(cell, [design for design in designs if design.cell == cell])
+            cell_designs = [design for design in designs if design.cell == cell]
+            if self.pins:
+                # A cell with some of its pins is not a cell's surfaces, so nothing is written over a whole one
+                for design in cell_designs:
+                    for arc in design.arcs:
+                        log(f"{cell} {arc.name}: playback worst {design.playback[arc.name]['worst']:.2f} bound units "
+                            f"at {len(design.points)} points; surfaces of pins {', '.join(self.pins)} only, not written")
+                continue
+            self.save(cell, cell_designs)
         for session, window, reason in self.simulator.failures:
             log(f"failed {session.cell} {session.pin} {session.state_name} at {window.vdd:.4g} V, "
                 f"{session.temp:.4g} C, {window.slew:.4g} ps, {window.load:.4g} fF: {reason}")
-        self.seconds, self.core_seconds = time.time() - started, cpu_seconds() - used
+        self.seconds, self.core_seconds = time.time() - started, sum(cost.cpu_seconds()) - used
+        self.split = self.cost.finish() if self.cost else None
         aided = sum(1 for entry in self.simulator.started if entry[3])
         log(f"done in {self.seconds:.0f} s, {self.core_seconds / 3600:.2f} core-hours: {self.simulator.simulated} "
             f"points simulated, {self.simulator.cached} from cache, {len(self.simulator.failures)} failed after a rerun, "
             f"{aided} started by a start aid")
         return designs
 
+    def timed(self, stage):
+        return self.cost.stage(stage) if self.cost else nullcontext()
+
+    def next_round(self, design, count):
+        """Place the design's next batch where its surfaces are least certain; returns its sessions and owners."""
+        batch = min(self.budget["round"], self.budget["cap"] - count)
+        candidates = within_coverage(design, sampling.candidates(
+            design.domain, CANDIDATES, (design.seed + 7919 * (design.rounds + 1)) & 0xFFFFFFFF))
+        spread = spread_function(design)
+
+        # Place new rungs only midway between ladder rungs, so that sessions stay full
+        new_points, _ = sampling.next_batch(
+            np.array(design.points), spread(candidates), candidates, batch, design.domain.ladder,
+            spread_at=spread, domain=design.domain)
+        design.rounds += 1
+        start = len(design.points)
+        for point in new_points:
+            design.points.append(tuple(map(float, point)))
+            design.measured.append({})
+        design.batch = list(range(start, len(design.points)))
+        return sessions_for(design, design.batch, lambda i: design.kept)
+
     def playback(self, designs):
+        with self.timed("playback and step check"):
+            jobs, layout = self.playback_jobs(designs)
+        log(f"playback: {sum(len(h.points) for _, h, _ in layout)} points")
+        self.simulate(jobs)
+        with self.timed("playback and step check"):
+            self.judge_playback(layout)
+
+    def playback_jobs(self, designs):
         jobs, layout = [], []
         for design in designs:
             points = sampling.playback_points(design.domain, self.budget["playback"],
@@ -593,9 +651,9 @@ class Characteriser:
             sessions, owners = sessions_for(holder, list(range(len(points))), lambda i: holder.states)
             jobs.append((holder, sessions, owners))
             layout.append((design, holder, names))
-        log(f"playback: {sum(len(h.points) for _, h, _ in layout)} points")
-        self.simulate(jobs)
+        return jobs, layout
 
+    def judge_playback(self, layout):
         for design, holder, names in layout:
             cases = [name for name, _ in playback_cases(design.cell)]
             design.playback = {arc.name: playback_entry(arc, design.surfaces, holder.points, holder.measured,
@@ -611,6 +669,13 @@ class Characteriser:
 
     def fine_step(self, designs):
         """Rerun one point an arc at a 0.1 ps maximum step and compare."""
+        with self.timed("playback and step check"):
+            jobs, picks = self.fine_step_jobs(designs)
+        self.simulate(jobs)
+        with self.timed("playback and step check"):
+            self.judge_fine_step(picks)
+
+    def fine_step_jobs(self, designs):
         jobs, picks = [], []
         for design in designs:
             for arc in design.arcs:
@@ -630,8 +695,9 @@ class Characteriser:
                 sessions, owners = sessions_for(holder, [0], lambda i: list(arc.side_states), step=FINE_STEP)
                 jobs.append((holder, sessions, owners))
                 picks.append((design, arc, best, holder))
-        self.simulate(jobs)
+        return jobs, picks
 
+    def judge_fine_step(self, picks):
         for design, arc, index, holder in picks:
             rows, passed = {}, True
             for quantity in QUANTITIES:

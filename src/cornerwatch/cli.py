@@ -54,12 +54,14 @@ def command_characterise(options):
         commit = project_commit(ROOT)
         run_name = named or (f"{job['set']} on {process} at {commit[:12]}{'-dirty' if commit.endswith('-dirty') else ''}, "
                              f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
+        pins = options.pins.split(",") if getattr(options, "pins", None) else None
         characteriser = Characteriser(cells, process, job["budget"], workers=options.workers,
-                                      scheduler=getattr(options, "scheduler", None), run_name=run_name)
+                                      scheduler=getattr(options, "scheduler", None), run_name=run_name, pins=pins)
         characteriser.run()
         record_cost(kit.BUILD / "reports" / job["set"] / "cost.md", process, cells, characteriser.seconds,
                     characteriser.core_seconds, characteriser.simulator.simulated, characteriser.simulator.cached,
-                    getattr(options, "scheduler", None))
+                    getattr(options, "scheduler", None), characteriser.split,
+                    run_name + (f", pins {options.pins}" if pins else ""))
 
 
 def job_processes(job, chosen):
@@ -227,6 +229,9 @@ def main(argv=None):
         if name in ("characterise", "run", "replay", "seeded-step", "start-aids"):
             sub.add_argument("--processes", help="comma-separated model files of the job (tt, ss, ff) to "
                              "characterise or replay, default all")
+        if name == "characterise":
+            sub.add_argument("--pins", help="comma-separated related pins to characterise, for a cost or accuracy "
+                             "study; the surfaces of such a run are not written")
         if name in ("characterise", "run"):
             sub.add_argument("--scheduler", metavar="ADDRESS", help="Dask scheduler that runs the ngspice sessions, "
                              "such as tcp://host:8786, default the local pool")

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, replace
 from string import Template
 
@@ -332,21 +333,46 @@ def read_point(folder, index, session, window, thresholds, held):
     return result
 
 
+@dataclass(frozen=True)
+class NgspiceRun:
+    returncode: int
+    stdout: str
+    stderr: str
+    cpu_seconds: float     # user and system CPU time of the ngspice process, from its own resource usage
+
+
 def run_ngspice(folder, name, deck, raw_pattern):
-    """Write a deck and its .spiceinit into a run folder, run ngspice on one thread, keep its log."""
+    """Write a deck and its .spiceinit into a run folder, run ngspice on one thread, keep its log.
+
+    The process is reaped with os.wait4, which gives its own CPU time, because the children's total of
+    getrusage mixes the runs of every worker thread.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob(raw_pattern):
         stale.unlink()
     (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit_text())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                             env=environment, timeout=HANG_SECONDS)
-    except FileNotFoundError:
-        raise CornerwatchError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CornerwatchError(f"{folder / name}: ngspice hung past {HANG_SECONDS} s") from None
+    hung = threading.Event()
+    with open(folder / "ngspice.stdout", "w+", errors="replace") as out, \
+            open(folder / "ngspice.stderr", "w+", errors="replace") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=err,
+                                       stdin=subprocess.DEVNULL, env=environment)
+        except FileNotFoundError:
+            raise CornerwatchError("ngspice not found on PATH") from None
+        timer = threading.Timer(HANG_SECONDS, lambda: (hung.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if hung.is_set():
+            raise CornerwatchError(f"{folder / name}: ngspice hung past {HANG_SECONDS} s")
+        out.seek(0)
+        err.seek(0)
+        run = NgspiceRun(process.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     return run
 
@@ -388,8 +414,11 @@ def sweep_end(folder, index, session, window):
     return {"op": nodes}
 
 
-def run_session(session, netlist, folder, thresholds):
+def run_session(session, netlist, folder, thresholds, timing=None):
+    """Results of each point of the session; timing, where given, gets the ngspice run's CPU seconds."""
     run = run_ngspice(folder, "deck.sp", deck_text(session, netlist, folder), "p*.raw")
+    if timing is not None:
+        timing["ngspice"] = run.cpu_seconds
     if session.sweep:
         bad = {int(match) for match in re.findall(r"^cw-bad-op (\d+)", run.stdout, re.M)}
         return [{"failed": OP_FAILURE} if index in bad else sweep_end(folder, index, session, window)

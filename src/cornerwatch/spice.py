@@ -1,4 +1,5 @@
 # ngspice sessions
+import contextlib
 import os
 import queue
 import time
@@ -6,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+from . import cost as cost_module
 from . import kit
 from .cache import Cache, deck_key
 from . import ngspice
@@ -21,7 +23,7 @@ class Simulator:
     """Runs sessions through the cache and a pool of workers, one run folder each."""
 
     def __init__(self, thresholds, workers=None, cache=CACHE, runs=RUNS, use_cache=True, report=None, scheduler=None,
-                 aids=None):
+                 aids=None, cost=None):
         self.thresholds = thresholds
         self.scheduler = scheduler    # address of a Dask scheduler that runs the sessions instead of the pool
         self.report = report          # called with (done, total, seconds) at each tenth of a large batch
@@ -36,6 +38,7 @@ class Simulator:
         # start failed
         self.started = []
         self.aids = aids if aids is not None else start_aids.cell_aids
+        self.cost = cost              # a cost.CostSplit that takes each run's CPU time, or None
 
     def key(self, session, netlist):
         folder = self.runs / "w0"
@@ -70,7 +73,7 @@ class Simulator:
                     started = aided[position, index]
                     retries.append((position, [index], replace(started, windows=(started.windows[0].retried(),))))
         if retries:
-            second = self.run_once([retry for _, _, retry in retries])
+            second = self.run_once([retry for _, _, retry in retries], kind="aided")
             for (position, failed, retry), outcome in zip(retries, second):
                 for index, result in zip(failed, outcome):
                     if "failed" in result:
@@ -99,7 +102,7 @@ class Simulator:
                       for position, index in trying}
             started = self.aided_sessions(aid, single, last)
             order = list(started)
-            for item, outcome in zip(order, self.run_once([started[item][0] for item in order])):
+            for item, outcome in zip(order, self.run_once([started[item][0] for item in order], kind="aided")):
                 if outcome[0].get("failed") == OP_FAILURE:
                     last[item] = f"{aid}: {OP_FAILURE}"
                     continue
@@ -122,7 +125,7 @@ class Simulator:
             return {item: (replace(session, aid=aid), aid) for item, session in single.items()}
         if aid == "dc":
             order = list(single)
-            sweeps = self.run_once([replace(single[item], sweep=True) for item in order])
+            sweeps = self.run_once([replace(single[item], sweep=True) for item in order], kind="aided")
             started = {}
             for item, outcome in zip(order, sweeps):
                 if "op" in outcome[0]:
@@ -138,11 +141,11 @@ class Simulator:
             trying = [item for item in single if item not in started and temp > single[item].temp]
             if not trying:
                 continue
-            warm = self.run_once([replace(single[item], temp=temp, keep_op=True) for item in trying])
+            warm = self.run_once([replace(single[item], temp=temp, keep_op=True) for item in trying], kind="aided")
             found = {item: replace(single[item], aid=aid, seed=seed_nodes(outcome[0]["op"]))
                      for item, outcome in zip(trying, warm) if "op" in outcome[0]}
             order = list(found)
-            for item, outcome in zip(order, self.run_once([found[item] for item in order])):
+            for item, outcome in zip(order, self.run_once([found[item] for item in order], kind="aided")):
                 if outcome[0].get("failed") != OP_FAILURE:
                     started[item] = (found[item], f"warm {temp:g}")
         for item in single:
@@ -154,9 +157,9 @@ class Simulator:
         """The start aids of a cell's ladder."""
         return self.aids(cell) if callable(self.aids) else self.aids
 
-    def run_once(self, sessions):
+    def run_once(self, sessions, kind="plain"):
         """Results per session, in order, each split by its input ramps' segments, because one deck drives
-        one source."""
+        one source. kind says whether the runs are plain starts or start aids and reruns, for the cost split."""
         parts, places = [], []
         for position, session in enumerate(sessions):
             groups = {}
@@ -166,22 +169,23 @@ class Simulator:
                 parts.append(replace(session, windows=tuple(session.windows[index] for index in indices)))
                 places.append((position, indices))
         results = [[None] * len(session.windows) for session in sessions]
-        for (position, indices), outcome in zip(places, self.run_decks(parts)):
+        for (position, indices), outcome in zip(places, self.run_decks(parts, kind)):
             for index, result in zip(indices, outcome):
                 results[position][index] = result
         return results
 
-    def run_decks(self, sessions):
+    def run_decks(self, sessions, kind="plain"):
         netlists = {cell: kit.prepare(cell) for cell in {session.cell for session in sessions}}
         results, pending = [None] * len(sessions), []
-        for index, session in enumerate(sessions):
-            key = self.key(session, netlists[session.cell])
-            hit = self.cache.get(key) if self.use_cache else None
-            if hit is not None and len(hit) == len(session.windows):
-                results[index] = hit
-                self.cached += len(hit)
-            else:
-                pending.append((index, key))
+        with self.timed("decks and measurement"):
+            for index, session in enumerate(sessions):
+                key = self.key(session, netlists[session.cell])
+                hit = self.cache.get(key) if self.use_cache else None
+                if hit is not None and len(hit) == len(session.windows):
+                    results[index] = hit
+                    self.cached += len(hit)
+                else:
+                    pending.append((index, key))
 
         folders = queue.Queue()
         for worker in range(self.workers):
@@ -190,10 +194,13 @@ class Simulator:
         def work(item):
             index, key = item
             folder = folders.get()
+            timing = {}
+            before = time.thread_time()
             try:
-                return index, key, run_session(sessions[index], netlists[sessions[index].cell], folder, self.thresholds)
+                outcome = run_session(sessions[index], netlists[sessions[index].cell], folder, self.thresholds, timing)
             finally:
                 folders.put(folder)
+            return outcome, timing.get("ngspice"), time.thread_time() - before
 
         started, marks = time.time(), progress_marks(len(pending))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
@@ -202,7 +209,8 @@ class Simulator:
                 outcomes = run_sessions(self.scheduler, [sessions[index] for index, _ in pending], netlists,
                                         self.thresholds, self.runs / "w0")
             else:
-                outcomes = ((outcome, True) for _, _, outcome in pool.map(work, pending))
+                outcomes = (self.charged(outcome, kind, ngspice_seconds, own) for outcome, ngspice_seconds, own
+                            in pool.map(work, pending))
             for done, ((index, key), (outcome, verified)) in enumerate(zip(pending, outcomes), start=1):
                 results[index] = outcome
                 self.simulated += len(outcome)
@@ -211,6 +219,20 @@ class Simulator:
                 if self.report and done in marks:
                     self.report(done, len(pending), time.time() - started)
         return results
+
+    def timed(self, stage):
+        return self.cost.stage(stage) if self.cost else contextlib.nullcontext()
+
+    def charged(self, outcome, kind, ngspice_seconds, own):
+        """Charge a deck's ngspice CPU to the cost split, shared equally among its points, each by its own
+        outcome, and the worker thread's own time to decks and measurement; returns (outcome, verified)."""
+        if self.cost:
+            share = ngspice_seconds / len(outcome)
+            for result in outcome:
+                label = cost_module.NGSPICE_LABEL["failed" if "failed" in result else kind]
+                self.cost.add(label, share, runs=1)
+            self.cost.add_thread("decks and measurement", own)
+        return outcome, True
 
 
 def progress_marks(total, smallest=100):
