@@ -16,7 +16,7 @@ from .measure import Thresholds
 from .ngspice import Session, plan_window
 from .spice import Simulator
 from .store import QUANTITIES, run_record, write_cell_surfaces
-from .surface import bound_units, fit_surface
+from .surface import bound_units, fit_surface, single_thread
 
 MEASURED = {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
             "rise_transition": "rise_slew", "fall_transition": "fall_slew"}
@@ -521,6 +521,16 @@ class Characteriser:
         return designs
 
     def run(self):
+        """Characterise the cells; returns their pin designs.
+
+        BLAS runs on one thread in this process too. Threaded, the spread over the candidates took 32
+        core-seconds where one thread took 1, and its last bits, and so a pin's points, depended on the
+        host's core count.
+        """
+        with single_thread():
+            return self.run_designs()
+
+    def run_designs(self):
         started = time.time()
         used = sum(cost.cpu_seconds())
         if self.cost:
