@@ -2,6 +2,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from .cache import project_commit
 from .config import CONFIG, ROOT, all_cells, load_job
@@ -192,6 +193,18 @@ def command_histogram(options):
     return write_histograms(signoff=options.signoff, out=options.out, run=options.run)
 
 
+def command_cost(options):
+    from .characterise import cost_text
+    from .cost import read_records
+    path = Path(options.records)
+    records = read_records(path)
+    if not records:
+        raise CornerwatchError(f"{path}: no cost records")
+    out = Path(options.out) if options.out else path.with_suffix(".md")
+    out.write_text(cost_text(records))
+    print(f"[cost] wrote {out} from {len(records)} records", flush=True)
+
+
 def command_bench(options):
     from .bench import run_bench
     return run_bench(options.points, options.workers)
@@ -246,6 +259,11 @@ def main(argv=None):
     sub.add_argument("--out", default="build/reports/ci", help="folder for the histogram files")
     sub.add_argument("--run", default="the last make check", help="name of the run, written into each file")
     sub.set_defaults(function=command_histogram)
+
+    sub = commands.add_parser("cost", help="write a set's cost table, with each run's split by stage, from its records")
+    sub.add_argument("records", help="cost.json of a set, such as build/reports/full/cost.json")
+    sub.add_argument("--out", help="the table to write, default cost.md beside the records")
+    sub.set_defaults(function=command_cost)
 
     sub = commands.add_parser("bench", help="points per core-second against a bare ngspice loop")
     sub.add_argument("--points", type=int, default=32)
