@@ -171,7 +171,6 @@ def test_a_fit_stage_timed_by_the_split_matches_the_same_fit_under_time(tmp_path
         from cornerwatch import characterise, cost
         from cornerwatch.characterise import PinDesign, fit_designs
         from cornerwatch.config import load_domain
-        import sklearn.gaussian_process
         points = np.load("{tmp_path / 'points.npy'}")
         arc = SimpleNamespace(name="A->Y", output="Y", side_states=[()])
         design = PinDesign("{INV}", "tt", "A", [arc], [()], {{}}, load_domain(5.0, 320.0))

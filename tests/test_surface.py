@@ -391,3 +391,50 @@ def test_understatement_is_the_mean_square_of_the_nearest_ratios(fitted):
         assert alone == pytest.approx(4.0)
         assert near == pytest.approx(math.sqrt((16.0 + 0.25) / 2))
         assert np.all(others == 1.0)
+
+
+# The kernel search's likelihood against scikit-learn's
+
+def test_the_likelihood_and_its_gradient_match_scikit_learn(fitted):
+    from cornerwatch.surface import negative_log_likelihood, squared_differences
+    print("surface: negative log likelihood and gradient against scikit-learn's regressor at three kernels")
+    surface, points = fitted
+    normal = normal_target(surface, smooth_delay(points))
+    kernel = (ConstantKernel(1.0, (1e-3, 1e4)) * Matern(np.ones(4), (1e-2, 1e2), nu=2.5)
+              + WhiteKernel(1e-6, (1e-10, 1e-3)))
+    reference = GaussianProcessRegressor(kernel, optimizer=None).fit(surface.inputs, normal)
+    squared = squared_differences(surface.inputs)
+    for values in ([1.0, 1.0, 1.0, 1.0, 1.0, 1e-6], [0.7, 0.5, 1.3, 2.0, 0.9, 1e-7], [40.0, 3.0, 9.0, 2.0, 5.0, 1e-4]):
+        theta = np.log(values)
+        expected, expected_gradient = reference.log_marginal_likelihood(theta, eval_gradient=True)
+        value, gradient = negative_log_likelihood(theta, squared, normal)
+        print(f"surface: at {values}: {-value:.6f} against {expected:.6f}, gradient {np.round(-gradient, 4)}")
+        assert -value == pytest.approx(expected, rel=1e-9)
+        assert -gradient == pytest.approx(expected_gradient, rel=1e-6, abs=1e-6)
+
+
+def test_the_search_finds_the_kernel_that_scikit_learn_finds(fitted):
+    from cornerwatch.surface import AMPLITUDE_BOUNDS, LENGTH_BOUNDS, NOISE_BOUNDS, RESTARTS, search_kernel
+    print("surface: the kernel search and scikit-learn's regressor from the same start and seeded restart")
+    surface, points = fitted
+    normal = normal_target(surface, smooth_delay(points))
+    amplitude, lengths, noise = search_kernel(surface.inputs, normal, [(1.0, np.ones(4), 1e-6, RESTARTS)], 11)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        model = GaussianProcessRegressor(
+            ConstantKernel(1.0, AMPLITUDE_BOUNDS) * Matern(np.ones(4), LENGTH_BOUNDS, nu=2.5)
+            + WhiteKernel(1e-6, NOISE_BOUNDS), n_restarts_optimizer=RESTARTS, random_state=11).fit(surface.inputs, normal)
+    found = model.log_marginal_likelihood(np.log([amplitude, *lengths, noise]))
+    print(f"surface: search {amplitude:.4g}, {np.round(lengths, 4)}, {noise:.3g}, log likelihood {found:.6f}; "
+          f"scikit-learn {np.round(np.exp(model.kernel_.theta), 4)}, {model.log_marginal_likelihood_value_:.6f}")
+    assert found == pytest.approx(model.log_marginal_likelihood_value_, abs=1e-4)
+    assert lengths == pytest.approx(model.kernel_.k1.k2.length_scale, rel=0.02)
+
+
+def test_a_search_with_no_start_that_factors_stops():
+    from cornerwatch.surface import search_kernel
+    print("surface: a kernel search whose every start fails to factor stops with a message")
+    scaled = np.zeros((12, 4))
+    scaled[3, 1] = np.nan
+    with pytest.raises(CornerwatchError, match="no start gave a kernel"):
+        search_kernel(scaled, np.linspace(-1, 1, 12), [(1.0, np.ones(4), 1e-10, 0)], 1)

@@ -311,9 +311,6 @@ def fit_designs(designs, workers, final=False, split=None):
                 jobs.append((points, values, design.domain, f"{arc.name}/{quantity}", design.seed,
                              design.surfaces.get(key), search))
                 owners.append((design, key, search))
-    # Load scikit-learn before the workers fork, so that no worker imports it on its own
-    import sklearn.gaussian_process  # noqa: F401
-
     with ProcessPoolExecutor(max_workers=workers) as pool:
         fitted = list(pool.map(fit_job, jobs))
     worst = {id(design): 0.0 for design in designs}

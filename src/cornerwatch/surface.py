@@ -1,12 +1,13 @@
 # Surface fits
 import json
 import math
-import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import solve_triangular
+from scipy.linalg import cho_solve, cholesky, solve_triangular
+from scipy.linalg.lapack import dpotri as potri
+from scipy.optimize import minimize
 
 from .config import Domain
 from .errors import CornerwatchError
@@ -26,6 +27,8 @@ LENGTH_BOUNDS = (1e-2, 1e2)
 AMPLITUDE_BOUNDS = (1e-3, 1e4)
 NOISE_BOUNDS = (1e-10, 1e-3)
 RESTARTS = 1
+# Added to the covariance's diagonal in the search, as scikit-learn's regressor adds its alpha
+JITTER = 1e-10
 SQRT5 = math.sqrt(5.0)
 
 
@@ -282,11 +285,6 @@ def fit_surface(points, values_ps, domain, name, seed=0, start=None, search=True
 
 
 def _fit(points, values_ps, domain, name, seed, start, search):
-    from sklearn.gaussian_process import GaussianProcessRegressor
-    from scipy.linalg import cho_solve
-    from sklearn.exceptions import ConvergenceWarning
-    from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
-
     points, values = check_samples(points, values_ps)
     check_domain(domain)
     scaled = scale_points(points, domain)
@@ -302,20 +300,7 @@ def _fit(points, values_ps, domain, name, seed, start, search):
         if start is not None:
             starts.insert(0, (start.amplitude, np.clip(start.length_scales, *LENGTH_BOUNDS),
                               np.clip(start.noise, *NOISE_BOUNDS), 0))
-        best = None
-        for amplitude, lengths, noise, restarts in starts:
-            kernel = (ConstantKernel(amplitude, AMPLITUDE_BOUNDS) * Matern(lengths, LENGTH_BOUNDS, nu=2.5)
-                      + WhiteKernel(noise, NOISE_BOUNDS))
-            # The data are deterministic, so the noise often sits on its lower bound
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore", ConvergenceWarning)
-                model = GaussianProcessRegressor(kernel, normalize_y=False, n_restarts_optimizer=restarts,
-                                                 random_state=seed % (2 ** 32)).fit(scaled, normal)
-            if best is None or model.log_marginal_likelihood_value_ > best.log_marginal_likelihood_value_:
-                best = model
-        amplitude = float(best.kernel_.k1.k1.constant_value)
-        lengths = np.asarray(best.kernel_.k1.k2.length_scale, dtype=float)
-        noise = float(best.kernel_.k2.noise_level)
+        amplitude, lengths, noise = search_kernel(scaled, normal, starts, seed)
 
     # Solve for the weights and the leave-one-out residuals
     covariance = amplitude * matern(scaled, scaled, lengths)
@@ -329,6 +314,79 @@ def _fit(points, values_ps, domain, name, seed, start, search):
     cv_worst = float(bound_units(from_target(offset + spread * held_out), values).max())
     return Surface(name, domain, amplitude, lengths, noise, offset, spread, scaled, dual,
                    cv_worst, int(values.size), target)
+
+
+def log_bounds():
+    return np.log(np.array([AMPLITUDE_BOUNDS, *[LENGTH_BOUNDS] * 4, NOISE_BOUNDS], dtype=float))
+
+
+def squared_differences(scaled):
+    """Squared differences of the scaled points along each axis, shape (4, n, n)."""
+    return np.stack([(column[:, None] - column[None, :]) ** 2 for column in np.asarray(scaled, dtype=float).T])
+
+
+def negative_log_likelihood(theta, squared, normal):
+    """Negative log marginal likelihood of the normalised target, and its gradient, at theta = the logs of
+    (amplitude, four length scales, noise).
+
+    It is that of an amplitude times a Matern 5/2 kernel plus white noise, with JITTER on the diagonal as
+    scikit-learn's regressor adds it, but the gradient is taken as sums over n x n matrices instead of
+    from an n x n x 6 stack of kernel derivatives, which is where scikit-learn spent most of a search.
+    """
+    amplitude, lengths, noise = math.exp(theta[0]), np.exp(theta[1:5]), math.exp(theta[5])
+    count = len(normal)
+    inverse_squares = 1.0 / lengths ** 2
+    r = SQRT5 * np.sqrt(np.tensordot(inverse_squares, squared, axes=1))
+    decay = np.exp(-r)
+    signal = amplitude * (1.0 + r + r * r / 3.0) * decay
+    covariance = signal.copy()
+    covariance[np.diag_indices(count)] += noise + JITTER
+    try:
+        factor = cholesky(covariance, lower=True, check_finite=False)
+    except np.linalg.LinAlgError:
+        return np.inf, np.zeros_like(theta)
+    dual = cho_solve((factor, True), normal, check_finite=False)
+    likelihood = -0.5 * normal @ dual - np.log(np.diag(factor)).sum() - count / 2 * math.log(2 * math.pi)
+
+    # Invert the covariance from its factor, which LAPACK gives as the lower triangle only
+    inverse, status = potri(factor, lower=1)
+    if status:
+        return np.inf, np.zeros_like(theta)
+    inverse = np.tril(inverse) + np.tril(inverse, -1).T
+
+    # Take each derivative's trace against (dual dual^T - K^-1) / 2
+    inner = np.outer(dual, dual) - inverse
+    gradient = np.empty(6)
+    gradient[0] = 0.5 * np.vdot(inner, signal)
+    weighted = inner * (amplitude * 5.0 / 3.0 * (1.0 + r) * decay)
+    gradient[1:5] = 0.5 * inverse_squares * (squared.reshape(4, -1) @ weighted.ravel())
+    gradient[5] = 0.5 * noise * np.trace(inner)
+    return -likelihood, -gradient
+
+
+def search_kernel(scaled, normal, starts, seed):
+    """Kernel of the largest marginal likelihood: amplitude, length scales and noise.
+
+    Each start is (amplitude, length scales, noise, restarts). L-BFGS-B climbs from the start in log
+    space within the search box, then from that many points drawn log-uniformly in the box by a
+    generator seeded with seed, as scikit-learn's regressor does; the likeliest end of every climb wins.
+    """
+    squared = squared_differences(scaled)
+    bounds = log_bounds()
+    best, best_value = None, np.inf
+    for amplitude, lengths, noise, restarts in starts:
+        generator = np.random.RandomState(seed % (2 ** 32))
+        origins = [np.log(np.concatenate([[amplitude], lengths, [noise]]))]
+        origins += [generator.uniform(bounds[:, 0], bounds[:, 1]) for _ in range(restarts)]
+        for origin in origins:
+            result = minimize(negative_log_likelihood, origin, args=(squared, normal), method="L-BFGS-B", jac=True,
+                              bounds=bounds)
+            if result.fun < best_value:
+                best, best_value = result.x, result.fun
+    if best is None:
+        raise CornerwatchError("kernel search: no start gave a kernel whose covariance has a Cholesky factor")
+    theta = np.exp(best)
+    return float(theta[0]), theta[1:5], float(theta[5])
 
 
 def save_surfaces(path, surfaces, metadata=None):
