@@ -406,9 +406,9 @@ def test_cost_rows_by_hand(tmp_path):
     record_cost(path, "tt", ["BUFx2_ASAP7_75t_R"], 612.4, 5400.0, 2048, 16)
     record_cost(path, "ss", ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], 100.0, 360.0, 10, 0, "tcp://10.0.0.2:8786")
     lines = path.read_text().splitlines()
-    assert sum(line.startswith("| process |") for line in lines) == 1
-    assert lines[-2] == "| tt | buffer 1 | 2048 | 16 | 612 | 1.50 | local pool |"
-    assert lines[-1] == "| ss | buffer 1, mapping 1 | 10 | 0 | 100 | 0.10 | tcp://10.0.0.2:8786 |"
+    assert sum(line.startswith("| run | process |") for line in lines) == 1
+    assert lines[-2] == "| tt | tt | buffer 1 | 2048 | 16 | 612 | 1.50 | local pool |"
+    assert lines[-1] == "| ss | ss | buffer 1, mapping 1 | 10 | 0 | 100 | 0.10 | tcp://10.0.0.2:8786 |"
 
 
 # Dips before an edge

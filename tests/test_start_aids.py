@@ -252,7 +252,7 @@ class FakeSimulator(Simulator):
         self.converging = converging
         self.decks = []
 
-    def run_decks(self, sessions):
+    def run_decks(self, sessions, kind="plain"):
         results = []
         for session in sessions:
             self.decks.append(session.aid or ("sweep" if session.sweep else "plain"))

@@ -90,9 +90,9 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.4887, 14.8819, 19.331, 27.9446, 45.0157, 79.0216, 147.108", \
-            "13.3877, 15.8754, 20.3336, 28.9099, 45.9677, 79.9905, 148.177", \
-            "15.1099, 17.6366, 22.0862, 30.6612, 47.766, 81.8021, 150.09", \
+            "12.4888, 14.8819, 19.331, 27.9446, 45.0157, 79.0216, 147.108", \
+            "13.3878, 15.8755, 20.3337, 28.9099, 45.9677, 79.9905, 148.177", \
+            "15.11, 17.6367, 22.0862, 30.6612, 47.766, 81.8021, 150.09", \
             "17.7132, 20.1792, 24.6116, 33.1771, 50.2879, 84.304, 152.545", \
             "21.0433, 23.503, 27.9427, 36.4751, 53.5448, 87.5002, 155.579", \
             "24.5054, 27.2321, 31.8533, 40.3999, 57.3816, 91.3309, 159.352", \
@@ -104,13 +104,13 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.9535, 15.2431, 19.2996, 26.822, 41.5656, 70.8483, 129.358", \
-            "13.9788, 16.3455, 20.413, 27.9098, 42.6178, 71.858, 130.467", \
-            "16.1044, 18.531, 22.5801, 30.0841, 44.8436, 74.0855, 132.888", \
-            "19.7509, 22.2325, 26.3308, 33.8589, 48.5946, 77.7822, 136.555", \
+            "12.9536, 15.2431, 19.2995, 26.822, 41.5656, 70.8483, 129.358", \
+            "13.9793, 16.3458, 20.413, 27.9098, 42.6178, 71.858, 130.467", \
+            "16.1049, 18.5312, 22.5802, 30.0841, 44.8437, 74.0855, 132.888", \
+            "19.751, 22.2325, 26.3308, 33.8589, 48.5946, 77.7821, 136.555", \
             "25.3134, 27.8429, 32.0987, 39.772, 54.5071, 83.6254, 142.236", \
             "33.7909, 36.4681, 40.9783, 48.959, 63.784, 92.93, 151.445", \
-            "39.9029, 42.7652, 47.4815, 55.7033, 70.645, 99.8963, 158.446", \
+            "39.9029, 42.7652, 47.4815, 55.7033, 70.6449, 99.8963, 158.446", \
             "46.7232, 49.8449, 54.8141, 63.2884, 78.4213, 107.889, 166.627"\
           );
         }
@@ -118,28 +118,28 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "8.6142, 13.0743, 22.4098, 41.5352, 80.3573, 158.414, 314.94", \
-            "8.54965, 13.1143, 22.405, 41.5155, 80.356, 158.417, 314.879", \
-            "8.81355, 13.402, 22.5582, 41.5872, 80.4175, 158.444, 314.88", \
-            "9.6708, 14.1183, 23.0535, 41.8566, 80.5241, 158.438, 315.028", \
-            "11.2505, 15.4737, 24.1609, 42.5842, 80.8836, 158.593, 315.231", \
-            "14.0508, 18.0836, 26.46, 44.343, 82.0034, 159.146, 315.431", \
-            "16.3056, 20.249, 28.4567, 46.0356, 83.2663, 159.9, 315.76", \
-            "19.0257, 22.8618, 30.9244, 48.2538, 85.0981, 161.23, 316.619"\
+            "8.61364, 13.0742, 22.4099, 41.5352, 80.3573, 158.414, 314.94", \
+            "8.54781, 13.1135, 22.4049, 41.5155, 80.356, 158.417, 314.879", \
+            "8.81182, 13.4013, 22.5582, 41.5874, 80.4176, 158.444, 314.88", \
+            "9.67018, 14.1182, 23.0534, 41.8567, 80.5242, 158.438, 315.028", \
+            "11.2503, 15.4737, 24.1608, 42.5843, 80.8837, 158.592, 315.231", \
+            "14.0507, 18.0836, 26.46, 44.3431, 82.0034, 159.146, 315.431", \
+            "16.3056, 20.249, 28.4566, 46.0356, 83.2663, 159.9, 315.76", \
+            "19.0257, 22.8618, 30.9244, 48.2538, 85.098, 161.23, 316.619"\
           );
         }
         fall_transition (delay_template_8x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "8.03356, 11.6823, 19.0922, 34.3524, 65.5508, 128.585, 255.253", \
-            "7.99791, 11.721, 19.1275, 34.3678, 65.5275, 128.53, 255.225", \
-            "8.28627, 11.9722, 19.264, 34.4413, 65.5821, 128.682, 255.434", \
-            "9.32822, 12.876, 19.9096, 34.8275, 65.7423, 128.683, 255.415", \
-            "11.1212, 14.5191, 21.3421, 35.8476, 66.3226, 128.847, 255.41", \
-            "14.1026, 17.3589, 24.0034, 37.9481, 67.7288, 129.552, 255.718", \
-            "16.4702, 19.668, 26.2182, 39.866, 69.2051, 130.446, 256.072", \
-            "19.3243, 22.4411, 28.9122, 42.3638, 71.3375, 132.018, 256.967"\
+            "8.03351, 11.6824, 19.0919, 34.3522, 65.5508, 128.585, 255.253", \
+            "7.99779, 11.7211, 19.1274, 34.3679, 65.5276, 128.53, 255.225", \
+            "8.28612, 11.9722, 19.264, 34.4414, 65.5822, 128.682, 255.434", \
+            "9.32819, 12.876, 19.9096, 34.8275, 65.7422, 128.683, 255.415", \
+            "11.1212, 14.5191, 21.3421, 35.8476, 66.3225, 128.847, 255.41", \
+            "14.1026, 17.3588, 24.0034, 37.9481, 67.7289, 129.552, 255.718", \
+            "16.4701, 19.6678, 26.2183, 39.866, 69.2052, 130.446, 256.072", \
+            "19.3242, 22.441, 28.9123, 42.3639, 71.3377, 132.018, 256.967"\
           );
         }
       }
@@ -177,8 +177,8 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "4.81163, 7.04624, 9.1981, 11.3241, 15.0226, 19.7719, 26.1249, 36.7399, 49.4525, 70.5769, 95.9637, 138.62", \
-            "5.85418, 8.13092, 10.2381, 12.3451, 16.0568, 20.8418, 27.2264, 37.854, 50.5528, 71.6269, 96.9233, 139.408", \
+            "4.81163, 7.04625, 9.19811, 11.3241, 15.0226, 19.7719, 26.1249, 36.74, 49.4525, 70.577, 95.9637, 138.62", \
+            "5.85417, 8.13092, 10.2381, 12.3451, 16.0568, 20.8418, 27.2264, 37.854, 50.5529, 71.6269, 96.9233, 139.408", \
             "7.49634, 10.144, 12.4101, 14.5793, 18.311, 23.0699, 29.3951, 39.929, 52.5699, 73.6494, 99.0061, 141.556", \
             "9.92293, 13.3258, 16.1662, 18.7224, 22.8187, 27.7279, 34.0347, 44.4101, 56.8911, 77.8877, 103.307, 145.917", \
             "11.8996, 15.794, 19.0815, 22.027, 26.6547, 32.019, 38.6628, 49.2118, 61.6508, 82.4781, 107.703, 149.947", \
@@ -209,15 +209,15 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 230, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04, 31.68, 46.08");
           values ( \
-            "6.98035, 11.7025, 16.468, 21.2388, 29.6123, 40.4127, 54.8565, 79.0001, 108.016, 156.385, 214.419, 311.077", \
-            "7.97826, 12.4214, 17.001, 21.6303, 29.841, 40.5371, 54.9326, 79.0741, 108.091, 156.375, 214.252, 310.83", \
-            "10.45, 14.6278, 18.8358, 23.1658, 30.996, 41.3484, 55.4274, 79.281, 108.183, 156.421, 214.194, 310.632", \
-            "14.9085, 19.437, 23.5379, 27.6381, 34.9824, 44.6804, 57.9845, 80.9082, 109.129, 156.776, 214.304, 310.931", \
+            "6.98035, 11.7025, 16.468, 21.2388, 29.6123, 40.4127, 54.8564, 79, 108.016, 156.385, 214.419, 311.077", \
+            "7.97827, 12.4214, 17.001, 21.6303, 29.841, 40.5371, 54.9326, 79.074, 108.091, 156.375, 214.252, 310.83", \
+            "10.45, 14.6278, 18.8357, 23.1658, 30.996, 41.3484, 55.4274, 79.281, 108.183, 156.421, 214.194, 310.632", \
+            "14.9085, 19.437, 23.5378, 27.6381, 34.9824, 44.6804, 57.9845, 80.9082, 109.129, 156.776, 214.304, 310.931", \
             "18.8748, 23.9775, 28.35, 32.5271, 39.745, 49.0587, 61.7604, 83.7911, 111.204, 157.982, 215.001, 311.416", \
             "22.5931, 28.1818, 32.906, 37.29, 44.6348, 53.8421, 66.1836, 87.5123, 114.176, 160.021, 216.324, 312.016", \
             "29.6792, 35.9352, 41.2955, 46.1689, 54.071, 63.5481, 75.7512, 96.3232, 121.878, 166.04, 220.717, 314.253", \
             "36.5506, 43.2284, 49.0471, 54.335, 62.8318, 72.8096, 85.3097, 105.781, 130.758, 173.704, 226.944, 318.282", \
-            "48.2425, 55.4497, 61.8135, 67.6473, 77.06, 88.0144, 101.418, 122.495, 147.278, 189.013, 240.423, 328.631", \
+            "48.2424, 55.4497, 61.8135, 67.6473, 77.06, 88.0144, 101.418, 122.495, 147.278, 189.013, 240.423, 328.631", \
             "62.8962, 70.5898, 77.5287, 83.964, 94.4378, 106.628, 121.32, 143.624, 168.815, 209.959, 259.935, 345.299"\
           );
         }
@@ -280,60 +280,60 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.12, 23.04");
           values ( \
-            "5.64962, 7.25314, 10.4792, 13.6697, 16.8465, 23.1975, 29.5525, 39.0708, 54.8754, 70.6689, 105.781", \
-            "6.72786, 8.35254, 11.5634, 14.7386, 17.9144, 24.2805, 30.6596, 40.2228, 56.0947, 71.9245, 107.041", \
-            "8.71024, 10.5385, 13.8507, 16.9945, 20.1221, 26.418, 32.7649, 42.3176, 58.2105, 74.0698, 109.226", \
-            "11.7945, 14.0837, 18.0175, 21.4756, 24.7492, 31.1085, 37.387, 46.7712, 62.4558, 78.2471, 113.409", \
-            "16.9138, 19.7075, 24.5951, 28.8839, 32.8257, 40.0717, 46.7923, 56.3492, 71.8058, 87.2827, 121.834", \
-            "21.4215, 24.6373, 30.1845, 35.0922, 39.6019, 47.8023, 55.2525, 65.5338, 81.4749, 96.9853, 131.099", \
-            "25.5783, 29.2063, 35.3187, 40.691, 45.6219, 54.5999, 62.7471, 73.8719, 90.6853, 106.59, 140.781", \
-            "32.3673, 36.6233, 43.5865, 49.5897, 55.0891, 65.1825, 74.423, 87.0156, 105.653, 122.667, 157.796", \
-            "40.4411, 45.369, 53.2732, 59.9736, 66.1237, 77.5217, 88.0463, 102.403, 123.371, 141.976, 178.893"\
+            "5.64955, 7.25318, 10.479, 13.6694, 16.8463, 23.1974, 29.5526, 39.0711, 54.8757, 70.6691, 105.78", \
+            "6.72796, 8.35251, 11.5634, 14.7387, 17.9145, 24.2806, 30.6597, 40.2229, 56.0948, 71.9246, 107.041", \
+            "8.71024, 10.5384, 13.8507, 16.9946, 20.1222, 26.4181, 32.7648, 42.3174, 58.2104, 74.0698, 109.226", \
+            "11.7944, 14.0836, 18.0174, 21.4755, 24.749, 31.1083, 37.3869, 46.7711, 62.4558, 78.2471, 113.409", \
+            "16.9138, 19.7075, 24.5952, 28.8839, 32.8257, 40.0717, 46.7923, 56.3492, 71.8058, 87.2827, 121.834", \
+            "21.4214, 24.6372, 30.1845, 35.0922, 39.6019, 47.8023, 55.2525, 65.5338, 81.4749, 96.9852, 131.099", \
+            "25.5783, 29.2062, 35.3186, 40.6909, 45.6219, 54.5998, 62.747, 73.8719, 90.6853, 106.59, 140.781", \
+            "32.3674, 36.6232, 43.5865, 49.5898, 55.0891, 65.1825, 74.423, 87.0156, 105.653, 122.667, 157.796", \
+            "40.4411, 45.3689, 53.2733, 59.9738, 66.1238, 77.5218, 88.0464, 102.403, 123.371, 141.976, 178.893"\
           );
         }
         cell_fall (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.12, 23.04");
           values ( \
-            "4.75494, 6.29001, 9.32239, 12.3191, 15.3019, 21.265, 27.23, 36.1578, 50.9807, 65.816, 98.9014", \
-            "5.08683, 6.70573, 9.76923, 12.7691, 15.7553, 21.7287, 27.7087, 36.6692, 51.5469, 66.4049, 99.4156", \
-            "5.40669, 7.31853, 10.6341, 13.7077, 16.6994, 22.6267, 28.5607, 37.4873, 52.3679, 67.2487, 100.259", \
-            "5.44596, 7.79059, 11.7135, 15.1735, 18.3977, 24.5294, 30.5005, 39.3785, 54.1637, 69.0001, 101.932", \
-            "4.60768, 7.49341, 12.39, 16.669, 20.5408, 27.5684, 34.0609, 43.3041, 58.1834, 72.8895, 105.301", \
-            "3.21584, 6.55714, 12.2132, 17.1611, 21.5894, 29.4897, 36.6386, 46.5612, 61.9953, 76.857, 109.103", \
-            "1.46737, 5.21114, 11.4906, 16.9939, 21.8888, 30.546, 38.3209, 48.9907, 65.2435, 80.5613, 113.219", \
-            "-2.16041, 2.17228, 9.39398, 15.6999, 21.2826, 31.0893, 39.8547, 51.7949, 69.6726, 86.1329, 120.304", \
-            "-7.13348, -2.19487, 6.11143, 13.24, 19.5315, 30.5598, 40.3776, 53.7028, 73.5085, 91.5008, 128.049"\
+            "4.75497, 6.28999, 9.32237, 12.319, 15.3018, 21.2649, 27.2299, 36.1578, 50.9808, 65.8161, 98.9013", \
+            "5.08685, 6.70569, 9.76925, 12.7692, 15.7552, 21.7285, 27.7084, 36.669, 51.5468, 66.405, 99.4156", \
+            "5.40673, 7.31843, 10.634, 13.7076, 16.6994, 22.6265, 28.5605, 37.487, 52.3678, 67.2487, 100.259", \
+            "5.44595, 7.79049, 11.7133, 15.1733, 18.3974, 24.5292, 30.5003, 39.3784, 54.1637, 69.0001, 101.932", \
+            "4.60769, 7.49341, 12.3901, 16.6689, 20.5408, 27.5684, 34.061, 43.3043, 58.1834, 72.8894, 105.301", \
+            "3.21585, 6.55716, 12.2132, 17.1611, 21.5894, 29.4898, 36.6387, 46.5613, 61.9953, 76.8569, 109.103", \
+            "1.46738, 5.21114, 11.4905, 16.9939, 21.8888, 30.5461, 38.3209, 48.9907, 65.2434, 80.5611, 113.219", \
+            "-2.1604, 2.17225, 9.39394, 15.6999, 21.2826, 31.0893, 39.8547, 51.7949, 69.6725, 86.1328, 120.304", \
+            "-7.13344, -2.19492, 6.11142, 13.24, 19.5315, 30.5598, 40.3776, 53.7028, 73.5085, 91.5007, 128.049"\
           );
         }
         rise_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.12, 23.04");
           values ( \
-            "8.29892, 11.7241, 18.8113, 26.0272, 33.2648, 47.7066, 62.1247, 83.7751, 119.957, 156.212, 236.087", \
-            "9.20054, 12.4693, 19.2613, 26.2923, 33.4262, 47.8032, 62.2441, 83.966, 120.21, 156.433, 236.186", \
-            "11.6471, 14.8005, 21.0637, 27.6613, 34.471, 48.4112, 62.5739, 84.0295, 120.029, 156.163, 236.135", \
-            "16.554, 19.876, 25.8393, 31.9495, 38.2883, 51.4248, 64.9435, 85.6483, 120.813, 156.507, 236.383", \
-            "25.285, 29.1166, 35.8186, 42.061, 48.1532, 60.3842, 72.914, 92.2904, 125.736, 160.159, 238.012", \
-            "33.5231, 37.7479, 45.0999, 51.8096, 58.098, 70.2062, 82.3061, 100.882, 133.039, 166.323, 241.807", \
-            "41.4311, 46.0072, 53.8566, 61.0341, 67.6649, 80.072, 92.1433, 110.397, 141.771, 174.18, 247.502", \
-            "54.7619, 59.9433, 68.6667, 76.5856, 83.8599, 97.1082, 109.532, 127.79, 158.502, 189.856, 260.178", \
-            "71.5024, 77.3646, 87.282, 96.1051, 104.157, 118.526, 131.576, 150.187, 180.632, 211.166, 278.772"\
+            "8.30001, 11.7247, 18.811, 26.0265, 33.2642, 47.7067, 62.125, 83.7752, 119.957, 156.211, 236.088", \
+            "9.20079, 12.4696, 19.2612, 26.2919, 33.4259, 47.8034, 62.2447, 83.9666, 120.21, 156.433, 236.186", \
+            "11.6469, 14.8007, 21.0639, 27.6612, 34.4708, 48.411, 62.5739, 84.0296, 120.029, 156.163, 236.134", \
+            "16.5538, 19.8759, 25.8397, 31.9499, 38.2887, 51.4251, 64.9436, 85.6481, 120.813, 156.507, 236.383", \
+            "25.285, 29.116, 35.8183, 42.0608, 48.1531, 60.3841, 72.9138, 92.2902, 125.736, 160.159, 238.012", \
+            "33.5228, 37.7471, 45.0996, 51.8093, 58.0977, 70.2059, 82.3059, 100.881, 133.039, 166.323, 241.806", \
+            "41.4308, 46.0065, 53.8564, 61.0339, 67.6646, 80.0717, 92.1431, 110.397, 141.771, 174.18, 247.501", \
+            "54.7619, 59.943, 68.6669, 76.5856, 83.8598, 97.108, 109.531, 127.79, 158.503, 189.857, 260.178", \
+            "71.5023, 77.3644, 87.2824, 96.1053, 104.157, 118.526, 131.576, 150.187, 180.633, 211.166, 278.772"\
           );
         }
         fall_transition (delay_template_9x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 7.92, 11.52, 15.12, 23.04");
           values ( \
-            "6.76707, 10.0247, 16.6478, 23.3689, 30.1111, 43.5879, 57.0552, 77.2683, 111.023, 144.854, 219.523", \
-            "7.59179, 10.7509, 17.1013, 23.6637, 30.3152, 43.7135, 57.1719, 77.4153, 111.197, 144.972, 219.368", \
-            "9.72116, 12.7253, 18.6019, 24.8191, 31.2337, 44.3168, 57.5653, 77.6138, 111.243, 144.964, 219.419", \
-            "14.0747, 17.0243, 22.6621, 28.468, 34.475, 46.8815, 59.6043, 79.0518, 112.02, 145.376, 219.669", \
-            "22.4269, 25.4404, 31.2629, 36.9706, 42.7035, 54.3692, 66.3176, 84.7074, 116.274, 148.613, 221.45", \
-            "30.2996, 33.5887, 39.6915, 45.5814, 51.3519, 62.8013, 74.367, 92.109, 122.646, 154.078, 225.078", \
-            "37.9391, 41.4865, 47.8972, 54.062, 59.9857, 71.4666, 82.8937, 100.303, 130.161, 160.858, 230.091", \
-            "51.1114, 54.879, 61.827, 68.5044, 74.7813, 86.5857, 98.0755, 115.317, 144.503, 174.267, 240.949", \
-            "67.9838, 71.7302, 79.2682, 86.482, 93.1935, 105.581, 117.371, 134.715, 163.518, 192.51, 256.795"\
+            "6.76703, 10.0248, 16.6477, 23.3688, 30.1111, 43.5881, 57.0554, 77.2683, 111.022, 144.853, 219.523", \
+            "7.59153, 10.7511, 17.1013, 23.6636, 30.3153, 43.714, 57.1726, 77.416, 111.197, 144.971, 219.368", \
+            "9.72071, 12.7255, 18.6022, 24.8192, 31.2338, 44.3172, 57.5659, 77.6146, 111.244, 144.964, 219.418", \
+            "14.0745, 17.0245, 22.6624, 28.4685, 34.4755, 46.882, 59.6047, 79.052, 112.02, 145.376, 219.669", \
+            "22.4269, 25.4404, 31.2629, 36.9708, 42.7037, 54.3691, 66.3173, 84.707, 116.273, 148.613, 221.45", \
+            "30.2997, 33.5887, 39.6915, 45.5815, 51.352, 62.8012, 74.3668, 92.1088, 122.646, 154.078, 225.078", \
+            "37.9391, 41.4866, 47.8973, 54.0621, 59.9858, 71.4666, 82.8936, 100.303, 130.161, 160.858, 230.092", \
+            "51.1114, 54.8791, 61.827, 68.5044, 74.7813, 86.5858, 98.0755, 115.318, 144.504, 174.267, 240.95", \
+            "67.9839, 71.7303, 79.268, 86.4818, 93.1933, 105.581, 117.371, 134.715, 163.518, 192.51, 256.795"\
           );
         }
       }
@@ -345,12 +345,12 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "5.04537, 6.75603, 10.0715, 13.3092, 16.5264, 21.3374, 29.3222, 38.8562, 54.6712, 73.6157, 105.389", \
-            "6.0259, 7.84645, 11.1381, 14.3453, 17.5435, 22.3394, 30.3179, 39.8542, 55.685, 74.6847, 106.647", \
+            "5.04537, 6.75602, 10.0715, 13.3092, 16.5264, 21.3374, 29.3222, 38.8562, 54.6712, 73.6157, 105.389", \
+            "6.0259, 7.84644, 11.1381, 14.3453, 17.5435, 22.3394, 30.3179, 39.8542, 55.685, 74.6847, 106.647", \
             "7.69318, 9.73273, 13.2747, 16.5638, 19.762, 24.5165, 32.4395, 41.9625, 57.8399, 76.9464, 109.137", \
             "10.1827, 12.7158, 17.0445, 20.7992, 24.2408, 29.1289, 37.0162, 46.4019, 62.1004, 81.0963, 113.128", \
             "14.0192, 17.2915, 22.7731, 27.4591, 31.6722, 37.4264, 46.1245, 55.871, 71.5503, 90.1672, 121.299", \
-            "16.8608, 20.6347, 26.8813, 32.2029, 36.9929, 43.4914, 53.1073, 63.5311, 79.7249, 98.4633, 129.339", \
+            "16.8607, 20.6347, 26.8813, 32.2029, 36.9929, 43.4914, 53.1073, 63.5311, 79.7249, 98.4633, 129.339", \
             "20.1107, 24.4423, 31.5394, 37.5396, 42.9292, 50.221, 60.9257, 72.3201, 89.5233, 108.869, 140.082", \
             "25.2221, 30.4009, 38.7407, 45.7417, 51.9915, 60.4353, 72.8409, 85.9525, 105.282, 126.284, 159.049", \
             "29.7727, 35.6735, 45.0424, 52.904, 59.9079, 69.3768, 83.3273, 98.0557, 119.532, 142.393, 177.155"\
@@ -360,13 +360,13 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "4.74007, 6.29575, 9.32947, 12.3448, 15.3545, 19.8574, 27.3368, 36.2854, 51.1586, 68.9895, 98.8826", \
-            "5.46725, 7.26867, 10.334, 13.2912, 16.2532, 20.714, 28.1747, 37.1331, 52.0391, 69.9323, 99.9933", \
-            "6.31016, 8.47027, 12.0521, 15.1948, 18.1975, 22.6363, 30.0345, 38.9509, 53.854, 71.8004, 101.983", \
-            "7.22753, 9.91804, 14.4733, 18.2765, 21.6791, 26.4154, 33.9265, 42.781, 57.5249, 75.3066, 105.179", \
-            "7.88112, 11.3381, 17.0588, 21.9238, 26.2862, 32.1954, 40.9686, 50.5661, 65.6292, 83.1757, 112.184", \
+            "4.74007, 6.29575, 9.32947, 12.3448, 15.3545, 19.8574, 27.3368, 36.2854, 51.1586, 68.9896, 98.8826", \
+            "5.46726, 7.26867, 10.334, 13.2912, 16.2532, 20.714, 28.1747, 37.1331, 52.0391, 69.9323, 99.9933", \
+            "6.31017, 8.47027, 12.0521, 15.1948, 18.1975, 22.6363, 30.0345, 38.9509, 53.854, 71.8004, 101.983", \
+            "7.22753, 9.91803, 14.4733, 18.2765, 21.6791, 26.4154, 33.9265, 42.781, 57.5249, 75.3066, 105.179", \
+            "7.88113, 11.3381, 17.0588, 21.9238, 26.2862, 32.1954, 40.9686, 50.5661, 65.6292, 83.1757, 112.184", \
             "7.90194, 11.9312, 18.3872, 23.9207, 28.9264, 35.7124, 45.66, 56.2265, 72.1798, 90.1456, 119.193", \
-            "7.51519, 12.1644, 19.4395, 25.6881, 31.3384, 38.9902, 50.187, 61.9683, 79.363, 98.3847, 128.305", \
+            "7.51518, 12.1645, 19.4395, 25.6881, 31.3384, 38.9902, 50.187, 61.9683, 79.363, 98.3847, 128.305", \
             "6.17006, 11.5611, 20.142, 27.482, 34.0439, 42.8844, 55.8611, 69.5706, 89.647, 111.061, 143.57", \
             "4.5845, 10.4114, 20.1117, 28.3584, 35.6727, 45.5021, 59.9814, 75.369, 97.929, 121.767, 157.2"\
           );
@@ -375,14 +375,14 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.58666, 10.0893, 17.2504, 24.4686, 31.6947, 42.5346, 60.6146, 82.3447, 118.631, 162.222, 234.831", \
-            "7.5805, 10.7845, 17.568, 24.6166, 31.7626, 42.5544, 60.6111, 82.3157, 118.55, 162.119, 234.931", \
-            "10.0638, 13.0737, 19.3018, 25.9219, 32.7664, 43.2537, 61.0261, 82.5707, 118.666, 162.138, 235.105", \
-            "14.6005, 18.019, 24.2786, 30.3887, 36.6259, 46.2894, 63.0279, 83.7528, 119.109, 162.293, 235.449", \
-            "22.7088, 26.9338, 34.2228, 40.504, 46.4359, 55.3056, 70.6065, 89.832, 123.326, 164.985, 236.294", \
-            "29.457, 34.1612, 42.0107, 48.786, 54.9988, 63.9432, 78.8897, 97.4271, 129.669, 169.859, 238.847", \
-            "37.7566, 42.9316, 51.2418, 58.715, 65.5191, 74.9962, 90.1572, 108.404, 139.644, 178.341, 244.72", \
-            "51.7895, 57.5467, 66.748, 75.4605, 83.4022, 94.1202, 110.306, 128.774, 159.266, 196.348, 259.593", \
+            "6.58666, 10.0893, 17.2504, 24.4686, 31.6947, 42.5345, 60.6145, 82.3447, 118.631, 162.222, 234.831", \
+            "7.58051, 10.7845, 17.568, 24.6166, 31.7626, 42.5544, 60.6111, 82.3158, 118.55, 162.119, 234.931", \
+            "10.0638, 13.0737, 19.3018, 25.922, 32.7664, 43.2537, 61.0261, 82.5707, 118.666, 162.139, 235.105", \
+            "14.6005, 18.019, 24.2786, 30.3887, 36.6259, 46.2894, 63.0278, 83.7526, 119.109, 162.293, 235.449", \
+            "22.7089, 26.9338, 34.2228, 40.504, 46.4359, 55.3056, 70.6064, 89.832, 123.326, 164.985, 236.294", \
+            "29.457, 34.1612, 42.0107, 48.786, 54.9988, 63.9432, 78.8898, 97.4271, 129.669, 169.859, 238.847", \
+            "37.7566, 42.9316, 51.2417, 58.715, 65.5191, 74.9963, 90.1572, 108.404, 139.645, 178.341, 244.72", \
+            "51.7895, 57.5467, 66.748, 75.4605, 83.4022, 94.1203, 110.306, 128.774, 159.267, 196.348, 259.593", \
             "65.555, 71.6215, 81.9147, 91.7778, 100.743, 112.632, 129.938, 148.897, 179.246, 215.543, 277.021"\
           );
         }
@@ -390,8 +390,8 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 115, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 3.96, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "6.76828, 9.97711, 16.5762, 23.3023, 30.0607, 40.2188, 57.1546, 77.4607, 111.292, 151.899, 219.659", \
-            "8.01201, 10.9327, 17.1447, 23.6284, 30.2191, 40.2306, 57.0758, 77.3535, 111.186, 151.858, 219.943", \
+            "6.76833, 9.9771, 16.5762, 23.3023, 30.0607, 40.2188, 57.1546, 77.4607, 111.292, 151.899, 219.659", \
+            "8.01203, 10.9327, 17.1447, 23.6284, 30.2191, 40.2306, 57.0758, 77.3535, 111.186, 151.858, 219.943", \
             "10.7206, 13.586, 19.3103, 25.4148, 31.7123, 41.3692, 57.7847, 77.7417, 111.279, 151.816, 220.109", \
             "15.1086, 18.4919, 24.4696, 30.3159, 36.2072, 45.2318, 60.726, 79.8192, 112.353, 152.172, 219.932", \
             "23.0852, 27.0738, 34.1121, 40.3169, 46.1621, 54.8148, 69.4655, 87.5041, 118.395, 156.472, 221.707", \
@@ -452,7 +452,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
             "17.9543, 19.9478, 23.9136, 31.6925, 47.1301, 77.712, 139.015", \
             "21.3697, 23.3209, 27.1683, 34.8193, 50.1416, 80.6912, 141.927", \
             "25.9382, 27.9522, 31.7654, 39.223, 54.2717, 84.677, 145.745", \
-            "29.2862, 31.4382, 35.368, 42.7417, 57.5734, 87.788, 148.658", \
+            "29.2862, 31.4383, 35.368, 42.7417, 57.5734, 87.788, 148.658", \
             "32.0971, 34.3741, 38.4367, 45.7869, 60.4784, 90.5344, 151.226"\
           );
         }
@@ -460,14 +460,14 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5387, 12.8372, 15.0724, 19.0261, 26.4953, 41.1171, 70.2638", \
-            "12.0626, 13.3725, 15.6386, 19.6193, 27.0711, 41.6832, 70.9444", \
-            "13.2139, 14.5001, 16.7877, 20.8321, 28.3306, 42.934, 72.1658", \
-            "15.2579, 16.5289, 18.8465, 22.9751, 30.5409, 45.1532, 74.2523", \
-            "18.3208, 19.6806, 22.1327, 26.4088, 34.1268, 48.8336, 77.8506", \
-            "22.5432, 24.13, 26.8723, 31.4595, 39.5532, 54.6228, 83.9251", \
-            "25.4512, 27.192, 30.164, 35.0557, 43.5517, 59.0835, 88.8734", \
-            "27.6074, 29.4488, 32.6032, 37.7707, 46.6423, 62.6339, 92.9483"\
+            "11.5387, 12.8372, 15.0724, 19.0261, 26.4954, 41.1171, 70.2637", \
+            "12.0626, 13.3725, 15.6386, 19.6193, 27.071, 41.6831, 70.9445", \
+            "13.2139, 14.5002, 16.7878, 20.8321, 28.3305, 42.9339, 72.1658", \
+            "15.2579, 16.5289, 18.8465, 22.9751, 30.5409, 45.1532, 74.2524", \
+            "18.3208, 19.6806, 22.1327, 26.4088, 34.1268, 48.8335, 77.8508", \
+            "22.5432, 24.13, 26.8723, 31.4596, 39.5532, 54.6228, 83.9253", \
+            "25.4512, 27.192, 30.164, 35.0557, 43.5518, 59.0835, 88.8733", \
+            "27.6074, 29.4488, 32.6032, 37.7707, 46.6423, 62.6337, 92.948"\
           );
         }
         rise_transition (delay_template_8x7) {
@@ -476,7 +476,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           values ( \
             "11.656, 15.9229, 24.5648, 42.1717, 77.7291, 149.171, 291.694", \
             "11.716, 15.9097, 24.5703, 42.2187, 77.8074, 149.293, 291.856", \
-            "11.968, 16.0959, 24.7373, 42.3078, 77.8314, 149.331, 292.049", \
+            "11.9681, 16.0959, 24.7373, 42.3078, 77.8314, 149.331, 292.049", \
             "12.4453, 16.5304, 25.0618, 42.5199, 78.0343, 149.385, 291.738", \
             "13.3298, 17.2401, 25.5207, 42.8638, 78.3969, 149.61, 291.519", \
             "15.1624, 18.664, 26.5364, 43.4649, 78.6398, 149.834, 292.134", \
@@ -488,14 +488,14 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.61997, 8.47176, 12.1735, 19.6023, 34.703, 65.2516, 127.11", \
-            "6.72631, 8.54074, 12.2357, 19.6682, 34.7185, 65.2872, 127.303", \
-            "7.0776, 8.84871, 12.5064, 19.8694, 34.8523, 65.3658, 127.324", \
-            "7.82323, 9.53813, 13.1412, 20.354, 35.1881, 65.5481, 127.31", \
-            "9.34172, 11.0137, 14.4649, 21.5064, 36.1118, 66.1495, 127.516", \
-            "12.15, 13.7693, 17.0317, 24.0282, 38.413, 67.9794, 128.635", \
-            "14.593, 16.172, 19.3882, 26.4676, 40.8017, 70.1108, 130.276", \
-            "16.7838, 18.3458, 21.5765, 28.74, 43.0942, 72.2902, 132.158"\
+            "6.61912, 8.47078, 12.1722, 19.6015, 34.7023, 65.2493, 127.108", \
+            "6.7262, 8.54098, 12.2364, 19.6689, 34.7186, 65.2864, 127.305", \
+            "7.07747, 8.84888, 12.5071, 19.8698, 34.8518, 65.3639, 127.325", \
+            "7.82312, 9.53784, 13.1414, 20.3543, 35.1875, 65.5459, 127.31", \
+            "9.34176, 11.0134, 14.4649, 21.5067, 36.1117, 66.149, 127.516", \
+            "12.1499, 13.7695, 17.0319, 24.0282, 38.413, 67.9796, 128.635", \
+            "14.5925, 16.1721, 19.3883, 26.4674, 40.8016, 70.1108, 130.276", \
+            "16.783, 18.3456, 21.5765, 28.7397, 43.0941, 72.2899, 132.156"\
           );
         }
       }
@@ -509,29 +509,29 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "7.51404, 9.53886, 13.4636, 21.1831, 28.8902, 36.5708, 48.0385, 67.0641, 128.071", \
-            "8.09359, 10.1279, 14.0652, 21.7367, 29.3969, 37.0623, 48.5459, 67.6421, 129.03", \
-            "9.324, 11.4009, 15.3594, 22.9666, 30.5561, 38.1721, 49.6093, 68.6779, 130.267", \
-            "11.5761, 13.8231, 17.9784, 25.7347, 33.3087, 40.852, 52.1612, 71.0519, 132.363", \
-            "15.3905, 18.0178, 22.7533, 31.232, 39.1459, 46.8153, 58.1301, 76.8575, 137.315", \
+            "7.51409, 9.53891, 13.4637, 21.1831, 28.8901, 36.5707, 48.0384, 67.0641, 128.071", \
+            "8.0936, 10.1278, 14.0652, 21.7366, 29.3968, 37.0622, 48.5459, 67.6421, 129.03", \
+            "9.32404, 11.4008, 15.3594, 22.9666, 30.5561, 38.1721, 49.6093, 68.6779, 130.267", \
+            "11.5761, 13.8231, 17.9784, 25.7347, 33.3087, 40.852, 52.1613, 71.052, 132.362", \
+            "15.3905, 18.0178, 22.7533, 31.232, 39.1459, 46.8153, 58.1302, 76.8575, 137.315", \
             "18.6999, 21.6629, 26.939, 36.1409, 44.5229, 52.4978, 64.079, 82.9694, 143.044", \
             "21.6845, 24.9459, 30.6996, 40.5589, 49.4269, 57.7739, 69.7445, 88.9796, 149.08", \
             "26.3855, 30.1062, 36.5893, 47.5014, 57.2148, 66.2584, 79.0212, 99.0714, 159.867", \
-            "31.7765, 36.0057, 43.3134, 55.5026, 66.2731, 76.2024, 90.0112, 111.245, 173.606"\
+            "31.7765, 36.0057, 43.3134, 55.5025, 66.2731, 76.2024, 90.0112, 111.245, 173.606"\
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "5.77685, 7.35438, 10.4299, 16.4575, 22.4681, 28.4651, 37.4291, 52.2983, 99.8949", \
+            "5.77684, 7.35438, 10.4299, 16.4575, 22.4681, 28.4651, 37.4291, 52.2983, 99.8949", \
             "6.20821, 7.8206, 10.9042, 16.8952, 22.8574, 28.8303, 37.7909, 52.6946, 100.551", \
-            "6.90798, 8.6417, 11.8514, 17.8645, 23.7876, 29.726, 38.649, 53.5264, 101.5", \
+            "6.90797, 8.6417, 11.8514, 17.8645, 23.7876, 29.726, 38.649, 53.5264, 101.5", \
             "7.72736, 9.74331, 13.3742, 19.7833, 25.8049, 31.7429, 40.6152, 55.3953, 103.054", \
             "8.26516, 10.7573, 15.2005, 22.7335, 29.4311, 35.7469, 44.8767, 59.7143, 106.622", \
-            "8.18291, 11.0422, 16.0967, 24.605, 32.0475, 38.9077, 48.5797, 63.8835, 110.911", \
+            "8.1829, 11.0422, 16.0967, 24.605, 32.0475, 38.9077, 48.5797, 63.8835, 110.911", \
             "7.69676, 10.8719, 16.4271, 25.7551, 33.8801, 41.2967, 51.5991, 67.5652, 115.343", \
-            "6.24572, 9.90985, 16.2239, 26.7463, 35.8993, 44.2046, 55.6015, 72.8831, 122.772", \
+            "6.24573, 9.90985, 16.2239, 26.7463, 35.8993, 44.2046, 55.6015, 72.8831, 122.772", \
             "4.02609, 8.1829, 15.3298, 27.1061, 37.3181, 46.5632, 59.1902, 78.119, 131.234"\
           );
         }
@@ -539,14 +539,14 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "12.5503, 16.9423, 25.8259, 43.5836, 61.3814, 79.2268, 106.049, 150.768, 293.489", \
-            "13.1673, 17.3649, 26.0378, 43.6826, 61.4709, 79.3315, 106.172, 150.876, 293.593", \
-            "14.9772, 18.8746, 27.1513, 44.3535, 61.8739, 79.558, 106.235, 150.844, 294.182", \
-            "19.4965, 23.2541, 30.9572, 47.1478, 63.9431, 81.0727, 107.138, 151.166, 294.912", \
-            "29.1155, 33.019, 40.403, 55.4886, 71.1755, 87.2773, 112.007, 154.379, 295.917", \
-            "38.5651, 42.6099, 50.0295, 64.7742, 79.8689, 95.2961, 119.027, 159.95, 298.099", \
-            "47.7604, 51.9734, 59.5235, 74.2447, 89.0761, 104.106, 127.162, 166.968, 301.843", \
-            "63.4017, 67.991, 75.8901, 90.9123, 105.702, 120.437, 142.833, 181.343, 311.624", \
+            "12.55, 16.942, 25.8256, 43.5839, 61.3822, 79.2278, 106.05, 150.769, 293.488", \
+            "13.1673, 17.3651, 26.0381, 43.6832, 61.4716, 79.3322, 106.173, 150.877, 293.594", \
+            "14.977, 18.8746, 27.1515, 44.3537, 61.8739, 79.5579, 106.234, 150.844, 294.183", \
+            "19.4964, 23.2541, 30.9573, 47.1478, 63.943, 81.0724, 107.137, 151.165, 294.912", \
+            "29.1155, 33.019, 40.4031, 55.4886, 71.1755, 87.2773, 112.007, 154.378, 295.917", \
+            "38.5651, 42.6099, 50.0295, 64.7742, 79.8689, 95.2961, 119.027, 159.95, 298.098", \
+            "47.7604, 51.9734, 59.5235, 74.2446, 89.0761, 104.106, 127.162, 166.968, 301.842", \
+            "63.4017, 67.991, 75.8901, 90.9123, 105.702, 120.437, 142.833, 181.343, 311.623", \
             "83.1688, 88.2641, 96.7656, 112.406, 127.402, 142.07, 164.098, 201.68, 327.989"\
           );
         }
@@ -554,7 +554,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 7.92, 11.52, 23.04");
           values ( \
-            "9.68256, 12.9532, 19.6326, 33.1559, 46.7548, 60.3656, 80.7808, 114.775, 223.323", \
+            "9.68254, 12.9531, 19.6326, 33.1559, 46.7548, 60.3656, 80.7808, 114.775, 223.323", \
             "10.4859, 13.6061, 20.0262, 33.3375, 46.8524, 60.4229, 80.8145, 114.817, 223.675", \
             "12.5377, 15.497, 21.5366, 34.3111, 47.4833, 60.8237, 80.9954, 114.827, 223.941", \
             "17.126, 19.9509, 25.5793, 37.471, 49.9672, 62.7905, 82.3711, 115.533, 224.156", \
@@ -562,7 +562,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
             "36.1691, 39.0915, 44.575, 55.4676, 66.6352, 78.1099, 95.8083, 126.325, 229.483", \
             "45.4056, 48.444, 54.0366, 64.9947, 76.0278, 87.255, 104.484, 134.12, 234.323", \
             "61.091, 64.3904, 70.3224, 81.6619, 92.7764, 103.867, 120.647, 149.226, 245.157", \
-            "80.8905, 84.5187, 91.0382, 103.048, 114.457, 125.574, 142.086, 169.805, 261.737"\
+            "80.8905, 84.5187, 91.0382, 103.048, 114.457, 125.574, 142.086, 169.805, 261.736"\
           );
         }
       }
@@ -590,10 +590,10 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.266, 12.4957, 14.6785, 18.6101, 26.0581, 40.5998, 69.8315", \
-            "12.2721, 13.5027, 15.6815, 19.6217, 27.0411, 41.5428, 70.7951", \
-            "14.1166, 15.3867, 17.5992, 21.5727, 29.0078, 43.5384, 72.8553", \
-            "17.0536, 18.3717, 20.6413, 24.6608, 32.1317, 46.7076, 76.0225", \
+            "11.266, 12.4957, 14.6784, 18.6101, 26.0581, 40.5997, 69.8316", \
+            "12.2721, 13.5027, 15.6815, 19.6217, 27.0411, 41.5428, 70.7952", \
+            "14.1166, 15.3867, 17.5992, 21.5727, 29.0078, 43.5385, 72.8554", \
+            "17.0536, 18.3717, 20.6413, 24.6608, 32.1317, 46.7077, 76.0225", \
             "21.7199, 23.0795, 25.4315, 29.5474, 37.1263, 51.7972, 81.0807", \
             "29.1354, 30.6006, 33.1177, 37.446, 45.2611, 60.1439, 89.5424", \
             "34.5155, 36.1015, 38.7535, 43.2433, 51.2575, 66.3673, 96.0132", \
@@ -618,11 +618,11 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60097, 8.53255, 12.2878, 19.6941, 34.7833, 65.3239, 127.45", \
-            "6.75389, 8.64868, 12.3485, 19.7342, 34.7604, 65.2769, 127.309", \
-            "7.13616, 9.01211, 12.6491, 19.982, 34.9283, 65.4103, 127.394", \
-            "7.85979, 9.673, 13.224, 20.4165, 35.2212, 65.6328, 127.568", \
-            "9.3237, 10.9276, 14.2843, 21.2781, 35.8369, 66.047, 127.843", \
+            "6.60095, 8.53257, 12.2878, 19.6941, 34.7834, 65.3242, 127.45", \
+            "6.75387, 8.64869, 12.3486, 19.7342, 34.7604, 65.277, 127.309", \
+            "7.13617, 9.01211, 12.6491, 19.9821, 34.9283, 65.4104, 127.394", \
+            "7.85981, 9.673, 13.224, 20.4165, 35.2212, 65.6329, 127.568", \
+            "9.32371, 10.9276, 14.2843, 21.2781, 35.8369, 66.047, 127.843", \
             "12.0511, 13.4556, 16.6555, 23.4171, 37.5738, 67.2514, 128.478", \
             "14.211, 15.6253, 18.7855, 25.3628, 39.2545, 68.5779, 129.342", \
             "16.7861, 18.2616, 21.3863, 27.7519, 41.4017, 70.4249, 130.78"\
@@ -639,10 +639,10 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "7.0687, 9.13267, 13.1498, 16.5784, 20.941, 27.6987, 36.3505, 47.814, 66.8125, 89.6255, 128.063", \
-            "7.71026, 9.73268, 13.7068, 17.13, 21.4906, 28.2457, 36.9024, 48.3838, 67.4114, 90.2387, 128.652", \
-            "8.72417, 10.8869, 14.9223, 18.3225, 22.6391, 29.3414, 37.9633, 49.4398, 68.5092, 91.3995, 129.882", \
-            "10.403, 12.9162, 17.3443, 20.8958, 25.2792, 31.9611, 40.4936, 51.8674, 70.8816, 93.8136, 132.336", \
+            "7.06869, 9.13267, 13.1498, 16.5784, 20.941, 27.6988, 36.3506, 47.8141, 66.8126, 89.6256, 128.063", \
+            "7.71025, 9.73267, 13.7068, 17.13, 21.4906, 28.2457, 36.9024, 48.3838, 67.4114, 90.2387, 128.652", \
+            "8.72416, 10.8869, 14.9223, 18.3225, 22.6391, 29.3414, 37.9633, 49.4398, 68.5092, 91.3995, 129.882", \
+            "10.403, 12.9162, 17.3443, 20.8958, 25.2791, 31.961, 40.4935, 51.8674, 70.8816, 93.8136, 132.336", \
             "11.8186, 14.5945, 19.4517, 23.2768, 27.8982, 34.774, 43.3752, 54.7058, 73.5754, 96.3574, 134.629", \
             "13.0385, 16.0461, 21.3021, 25.4015, 30.293, 37.4502, 46.2427, 57.6548, 76.4626, 99.0695, 137", \
             "14.848, 18.2415, 24.1188, 28.6398, 33.9706, 41.6529, 50.9112, 62.6721, 81.6365, 104.11, 141.589", \
@@ -661,7 +661,7 @@ library (cornerwatch_SL_tt_0p70v_25c) {
             "10.3095, 12.6353, 16.6228, 19.6495, 23.2443, 28.5704, 35.2543, 44.0868, 58.8165, 76.6214, 106.625", \
             "11.5788, 14.2193, 18.8358, 22.3262, 26.3834, 32.1937, 39.2171, 48.2147, 62.9139, 80.5437, 110.139", \
             "12.6117, 15.499, 20.5779, 24.4575, 28.9639, 35.3363, 42.8561, 52.2132, 67.0782, 84.6271, 113.911", \
-            "14.0766, 17.3309, 23.0079, 27.4154, 32.5756, 39.8471, 48.2758, 58.4483, 73.9829, 91.7692, 120.984", \
+            "14.0766, 17.3309, 23.0079, 27.4154, 32.5756, 39.8471, 48.2758, 58.4483, 73.9829, 91.7693, 120.984", \
             "15.52, 19.1719, 25.4661, 30.3983, 36.208, 44.4024, 53.8491, 65.0925, 81.8325, 100.451, 130.321", \
             "17.175, 21.3385, 28.4544, 34.0343, 40.6225, 49.9289, 60.6722, 73.4317, 92.1887, 112.529, 144.171", \
             "18.7794, 23.4667, 31.4691, 37.7085, 45.0818, 55.5311, 67.6433, 82.0781, 103.226, 125.797, 160.005"\
@@ -671,12 +671,12 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 60, 80, 115, 160, 230, 320");
           index_2 ("0.36, 0.72, 1.44, 2.07, 2.88, 4.14, 5.76, 7.92, 11.52, 15.84, 23.04");
           values ( \
-            "10.8738, 15.3056, 24.2823, 32.0786, 42.0802, 57.6457, 77.6961, 104.469, 149.085, 202.547, 291.517", \
-            "11.2541, 15.6694, 24.4705, 32.1767, 42.1343, 57.6985, 77.7857, 104.616, 149.298, 202.787, 291.782", \
-            "13.1851, 17.2127, 25.4632, 32.9277, 42.7026, 58.0794, 77.9992, 104.684, 149.256, 202.773, 292.123", \
-            "17.8714, 21.6323, 29.2413, 36.1994, 45.4234, 60.1243, 79.4118, 105.545, 149.663, 203.08, 292.843", \
-            "22.3943, 26.2003, 33.6863, 40.3637, 49.1605, 63.2242, 81.849, 107.359, 150.862, 203.904, 293.421", \
-            "26.8462, 30.699, 38.2295, 44.8166, 53.386, 67.008, 85.0832, 109.985, 152.764, 205.234, 294.065", \
+            "10.8738, 15.3056, 24.2823, 32.0786, 42.0802, 57.6456, 77.696, 104.469, 149.085, 202.547, 291.516", \
+            "11.2541, 15.6694, 24.4705, 32.1767, 42.1344, 57.6985, 77.7857, 104.616, 149.298, 202.787, 291.782", \
+            "13.1851, 17.2127, 25.4632, 32.9277, 42.7026, 58.0795, 77.9992, 104.684, 149.256, 202.773, 292.123", \
+            "17.8714, 21.6323, 29.2413, 36.1994, 45.4234, 60.1244, 79.4118, 105.545, 149.663, 203.08, 292.843", \
+            "22.3943, 26.2003, 33.6863, 40.3636, 49.1605, 63.2242, 81.849, 107.359, 150.862, 203.904, 293.421", \
+            "26.8462, 30.699, 38.2295, 44.8166, 53.386, 67.0079, 85.0832, 109.985, 152.764, 205.234, 294.065", \
             "34.6024, 38.4474, 46.1246, 52.782, 61.2685, 74.5084, 91.9168, 115.908, 157.385, 208.628, 295.726", \
             "44.4653, 48.2483, 56.1004, 62.9718, 71.5861, 84.7141, 101.671, 124.874, 165.006, 214.749, 299.48", \
             "59.5336, 63.2862, 71.3613, 78.5313, 87.4135, 100.653, 117.41, 140.047, 178.942, 227.035, 308.827", \
@@ -689,10 +689,10 @@ library (cornerwatch_SL_tt_0p70v_25c) {
           values ( \
             "9.54373, 12.8416, 19.5984, 25.5377, 33.1768, 45.0631, 60.3534, 80.7433, 114.696, 155.401, 223.325", \
             "10.5373, 13.7064, 20.094, 25.8078, 33.2732, 45.045, 60.3213, 80.7602, 114.781, 155.512, 223.501", \
-            "13.2052, 16.1493, 22.0008, 27.3711, 34.5, 45.8652, 60.7565, 80.8662, 114.669, 155.469, 223.974", \
+            "13.2052, 16.1493, 22.0008, 27.3711, 34.5, 45.8652, 60.7564, 80.8662, 114.669, 155.469, 223.974", \
             "18.3886, 21.4911, 27.2261, 32.2858, 38.9453, 49.5792, 63.6337, 82.8605, 115.695, 155.892, 224.101", \
             "23.2159, 26.5414, 32.5691, 37.6356, 44.1096, 54.303, 67.775, 86.3194, 118.237, 157.574, 224.662", \
-            "27.9736, 31.4059, 37.7042, 42.904, 49.3807, 59.3827, 72.5067, 90.5721, 121.743, 160.265, 226.085", \
+            "27.9736, 31.4059, 37.7042, 42.9041, 49.3807, 59.3827, 72.5067, 90.5721, 121.743, 160.265, 226.085", \
             "36.2653, 39.7615, 46.3738, 51.8615, 58.5327, 68.5348, 81.4072, 98.9701, 129.174, 166.495, 230.244", \
             "46.7579, 50.3363, 57.2497, 63.058, 70.0537, 80.3144, 93.2236, 110.545, 140.008, 176.221, 237.86", \
             "62.5893, 66.3849, 73.758, 79.948, 87.4158, 98.2572, 111.602, 129.06, 158.112, 193.345, 252.805", \
