@@ -17,7 +17,7 @@ from cornerwatch.ngspice import Session, plan_window, run_ngspice, deck_text
 from cornerwatch.spice import Simulator
 
 INV = "INVx1_ASAP7_75t_R"
-TINY = {"first": 16, "round": 8, "cap": 32, "playback": 8}
+TINY = {"first": 16, "round": 8, "cap": 40, "playback": 8}
 
 
 def split_record(total=100.0, summed=100.0):
@@ -114,10 +114,24 @@ def test_the_cost_table_is_written_from_its_records(tmp_path):
 
 # A characterisation's split
 
-def test_a_small_characterisation_records_a_split_that_adds_up(tmp_path):
+def test_a_small_characterisation_records_a_split_that_adds_up(tmp_path, monkeypatch):
+    from threadpoolctl import threadpool_info
+    from cornerwatch import characterise
+
+    # Note the BLAS threads of the characterising process while it places a batch (DR-62)
+    threads = []
+    spread_function = characterise.spread_function
+
+    def noted(design):
+        threads.extend(pool["num_threads"] for pool in threadpool_info() if pool["user_api"] == "blas")
+        return spread_function(design)
+    monkeypatch.setattr(characterise, "spread_function", noted)
+
     characteriser = Characteriser([INV], "tt", TINY, workers=2, build=tmp_path / "build", use_cache=False)
     characteriser.simulator.cache = type(characteriser.simulator.cache)(tmp_path / "cache")
     characteriser.run()
+    print(f"cost: BLAS threads while placing each batch: {threads}")
+    assert threads and set(threads) == {1}
     record = characteriser.split
     print(f"cost: {INV} at a tiny budget: {json.dumps(record)}")
     stages = cost.check_split(record, "tiny run")

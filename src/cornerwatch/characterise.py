@@ -107,7 +107,7 @@ def cost_text(records):
                   "Core-seconds of each stage. An ngspice run is counted by its own outcome, and a deck's CPU time "
                   "is shared equally among its points. Decks and measurement is the Python time of writing decks, "
                   "keying the cache and reading the raw files. Overhead is the characterising process's CPU outside "
-                  "its timed stages.", "", split.rstrip(), "",
+                  "its timed stages, with the fit workers' outside their fits.", "", split.rstrip(), "",
                   "## ngspice runs by stage", "", cost.run_counts(records).rstrip()]
     return "\n".join(lines) + "\n"
 
@@ -311,16 +311,22 @@ def fit_designs(designs, workers, final=False, split=None):
                 jobs.append((points, values, design.domain, f"{arc.name}/{quantity}", design.seed,
                              design.surfaces.get(key), search))
                 owners.append((design, key, search))
+    # Time the workers whole too, because no ngspice run ends while they fit
+    before = cost.cpu_seconds()[1]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         fitted = list(pool.map(fit_job, jobs))
+    workers_seconds = cost.cpu_seconds()[1] - before
     worst = {id(design): 0.0 for design in designs}
     for (design, key, search), (surface, seconds) in zip(owners, fitted):
         if split:
             split.add("kernel searches" if search else "weight solves", seconds)
+            workers_seconds -= seconds
         design.surfaces[key] = surface
         if search:
             design.searched[key] = surface.samples
         worst[id(design)] = max(worst[id(design)], surface.cv_worst)
+    if split:
+        split.add("overhead", max(workers_seconds, 0.0))
     return [worst[id(design)] for design in designs]
 
 

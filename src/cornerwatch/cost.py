@@ -34,8 +34,9 @@ class CostSplit:
 
     ngspice runs are timed from each process's own resource usage and the fits inside their workers.
     Work of the characterising process is timed stage by stage, and what it spends outside those
-    stages is its overhead. The children's total that getrusage gives is kept apart, so that a
-    child that no stage timed shows as a split that does not add up.
+    stages is its overhead, with what the fit workers spend outside their fits. The children's total
+    that getrusage gives is kept apart, so that a child that no stage timed shows as a split that does
+    not add up.
     """
 
     def __init__(self):
@@ -77,7 +78,7 @@ class CostSplit:
         own, children = cpu_seconds()
         own -= self.started[0]
         self.children = children - self.started[1]
-        self.seconds["overhead"] = max(own - self.own, 0.0)
+        self.seconds["overhead"] += max(own - self.own, 0.0)
         self.total = own + self.children
         return self.record()
 
