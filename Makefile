@@ -61,6 +61,7 @@ check:
 	$(STAGE) signoff-ffss signoff run signoff/cornerwatch_ffss.toml
 	$(STAGE) map-ffss $(CW) map $(CI_FFSS_JOB)
 	$(STAGE) histogram-ffss $(CW) histogram --signoff build/signoff/cornerwatch_ffss --out build/reports/ci_ffss
+	@echo "== cost of the characterisations"; cat build/reports/ci/cost.md build/reports/ci_ffss/cost.md
 	@echo "== wall time by stage"; cat build/stage-times
 
 venv: $(VENV)/.installed

@@ -13,8 +13,8 @@ timed chain was built, DR-42 while the baseline was built, DR-43 to DR-45 while 
 and majority families were characterised, DR-46 to DR-52 are the repairs that the review of
 the baseline store and those families asked for, DR-53 was found while the XOR2 family was
 completed, DR-54 while the majority family was, DR-55 to DR-58 while FAx1 was characterised on
-TT and timed in the adder chain, and DR-59 to DR-61 while the start ladder of the cold operating
-points was built. They changed the plan, so they are held to the
+TT and timed in the adder chain, DR-59 to DR-61 while the start ladder of the cold operating
+points was built, and DR-62 to DR-64 while the cost of a characterisation was split by stage. They changed the plan, so they are held to the
 same standard. R2-1 to R2-5 are the cases of the second reading of the plan,
 R3-1 to R3-4 those of the review of the plan for the complete CI sample, its SS and FF part and
 the inversion map, R4-1 to R4-5 those of the review of the plan for the cost of an arc,
@@ -999,11 +999,13 @@ on an 8-core Intel host on 2026-12-21.
        inputs. The dependence on the other cells of the job was not reproduced here: the whole SS
        job and its three SL cells alone gave equal surfaces with either kernel set, on 4 cores, and
        a fit of NAND2xp5 SL B->Y cell_rise with its inputs shifted by 0 to 5 words and the heap
-       shifted gave bitwise equal kernels and weights. That part stands in ``signoff/pending``
-       until an AMD host runs the pinned CI.
+       shifted gave bitwise equal kernels and weights. A clean clone of b18d522 on an AMD EPYC
+       host (Zen 3, AVX2 only, 2 cores, empty HOME) was green in 44 min 51 s with ``rebuilt`` 9 of
+       9 and 6 of 6, so the row that stood for it is gone. The characterising process's BLAS
+       threads, which made the last bits of the spread depend on the core count, run on one
+       thread since DR-62.
      - ``tests/test_characterise.py`` (INVx1 R A at a tiny budget alone and beside BUFx2 R takes
-       the same points and batch errors); the ``rebuilt`` check of every ``make check``;
-       ``release1:ci:other-host``.
+       the same points and batch errors); the ``rebuilt`` check of every ``make check``.
    * - DR-47
      - The sign-off's logic and arcs decks of AOI22x1 R at 0.45 V and -40 C found no operating
        point with every input low, and two ``tool:`` rows stood for them, although ``signoff help
@@ -1313,6 +1315,60 @@ from the inversion map of three cells through the ladder at 5b93810
      - ``tests/test_start_aids.py`` (a transient that wrote no vector, and another error, with no
        raw file; AOI22x1 R A2 at 0.5696 V and reltol 1e-4 through the ladder);
        ``release1:start:hung-aid``.
+
+Findings while splitting the cost of a characterisation
+-------------------------------------------------------
+
+The figures of these rows come from characterisations from an empty cache on this session's
+8-core AMD EPYC host, each with its split by stage (``doc/results/full/cost.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-62
+     - The CI sample on TT at ff3462a took 3895 core-seconds, 2.21 times its 1761 of ngspice, of
+       which 1711 went to placing the batches: numpy's BLAS ran on one thread a core in the
+       characterising process, and the spread over 4096 candidates of eight XOR2xp5 SL surfaces
+       took 32.2 core-seconds against 1.0 on one thread. The two spreads differed by up to
+       5.8e-9, so a pin's points could depend on the host's core count (DR-46).
+     - high
+     - The characterising process runs BLAS on one thread, as the fit workers already did. At
+       b091b7d the same sample spent 37 core-seconds placing its batches, and its libraries
+       equalled the committed ones.
+     - ``tests/test_cost.py`` (BLAS threads while a batch is placed); the rebuilt libraries of
+       the sign-off.
+   * - DR-63
+     - With the batch choice cut, the kernel searches were the largest share outside ngspice:
+       402 core-seconds against 1721 of ngspice on TT at b091b7d, and 198 and 190 against 453 and
+       337 on SS and FF, 1.54 and 1.68 times ngspice in all. scikit-learn's regressor takes the
+       gradient from an n x n x 6 stack of kernel derivatives; one search took 11.3 core-seconds
+       at 500 points.
+     - medium
+     - The search climbs the same likelihood from the same starts and seeded restart with its
+       own likelihood and gradient, as sums over n x n matrices with the inverse from the
+       Cholesky factor: 3.4 core-seconds at 500 points. It agrees with scikit-learn's likelihood
+       within 1e-9 and its gradient within 1e-6, and the kernels that the two find differ by
+       about 1e-4 in their length scales, so the CI sample libraries were written again at
+       13d5556; their numbers moved by at most 0.16 % and no pin took more points. The searches
+       of the same samples took 113, 59 and 64 core-seconds (1.12, 1.25 and 1.28 times ngspice).
+     - ``tests/test_surface.py`` (likelihood and gradient against scikit-learn's at three
+       kernels; the kernel found against scikit-learn's; a search that cannot factor stops);
+       ``tests/test_cost.py``.
+   * - DR-64
+     - FAx1 R pin A on TT spent 6303 of its 11,450 core-seconds on 965 runs that failed, 6.53 s
+       each against 1.53 s for a run that converged, because an ``op`` that fails iterates
+       ``itl1=1000`` times through gmin and source stepping, and the ladder tries each failed
+       point with the warm start at up to three temperatures, KLU and the DC continuation.
+     - medium
+     - Not cut: it is ngspice time, and the start ladder and the iteration limit decide which
+       points converge. It is the largest share of ``release1:perf:whole-set``.
+     - ``doc/results/full/cost.md``; ``release1:perf:whole-set``.
 
 Review of the plan for the start ladder and the delay cells
 -----------------------------------------------------------

@@ -203,8 +203,9 @@ make signoff JOB=config/full.toml
 `PROCESSES=ss` (or `tt,ff`) narrows the characterisation to some model files of the job, so
 that a 2-core session can run one model file and commit its baseline files as it ends. The
 libraries go to `build/lib/full/`, the reports to `build/reports/full/`, and each
-characterisation adds a row to `build/reports/full/cost.md` with its points simulated, points
-from the cache, wall time and core-hours. `signoff/cornerwatch_full.toml` signs off the cells
+characterisation adds a record to `build/reports/full/cost.json` and writes `cost.md` beside it
+again, with each run's points simulated, points from the cache, wall time, core-hours and split
+by stage (see Cost of a characterisation). `signoff/cornerwatch_full.toml` signs off the cells
 written so far; its `[library]` list gains a family once that family is written. `cornerwatch
 run JOB` runs the same stages as `make run` in one command.
 
@@ -1203,6 +1204,71 @@ MAJx3 R B fall. Their bisection roots lie within 0.7 mV of the line roots and th
 within 0.55 mV. The other nine stand in `signoff/pending` with the runs that failed. Run again at
 9b1f787, where a transient that writes no vector also goes through the ladder, the map stopped on
 a KLU-started run that passed the 3600 s hang limit (DR-61).
+
+### Cost of a characterisation
+
+Every characterisation on the local pool records its CPU time by stage. An ngspice run is timed
+from its own process's resource usage (`os.wait4`), and a deck's time is shared equally among its
+points. The fits are timed inside their workers, and the work of the characterising process stage
+by stage. Its CPU outside those stages, with the fit workers' outside their fits, is the overhead.
+
+| stage | what it holds |
+|---|---|
+| ngspice, plain start | runs that the plain start measured |
+| ngspice, start aids and reruns | runs of the start ladder and reruns with twice the window that measured their point, and the warm operating points and DC continuations that gave a start |
+| ngspice, failed runs | every run whose own start or transient failed, the ladder's failed attempts among them |
+| decks and measurement | writing decks, keying the cache, reading the raw files and measuring them |
+| kernel searches, weight solves | the fits, a search with its solve counted as a search |
+| batch choice and stop test | the first design, the side states kept, each batch's error and placing the next batch |
+| playback and step check | placing and judging the playback points and the fine-step point of each arc |
+| overhead | the rest |
+
+The split is written to `cost.json` and the table to `cost.md` beside it.
+`cornerwatch cost RECORDS` writes the table again. It stops with the run's name when a stage is
+missing or garbled, or when the stages do not add up to the run's total within 2 %. A run's total
+may be at most 1.3 times its ngspice time, and the table marks each run within or past that
+ratio. A run on a Dask cluster has no split, because its ngspice time is the workers'.
+
+`make bench` prints the characteriser's points per core-second against a bare ngspice loop over
+the same 32 BUFx2 R decks, and again with one round of fits of that pin's four surfaces, each
+with its kernel search, so that a slow host can be told apart from slow code.
+
+These runs started from an empty cache on this session's 8-core AMD EPYC host, two or three at
+once (`doc/results/full/cost.md`, in core-seconds). The other column holds decks and measurement,
+weight solves, playback and step check, and overhead.
+
+| run | ngspice | kernel searches | batch choice | other | total | total / ngspice |
+|---|---|---|---|---|---|---|
+| CI sample on TT at ff3462a, 2 workers | 1761 | 368 | 1711 | 52 | 3895 | 2.21 |
+| CI sample on TT at b091b7d, 2 workers | 1720 | 402 | 37 | 50 | 2212 | 1.29 |
+| CI sample on TT at 13d5556, 3 workers | 1787 | 113 | 36 | 53 | 1993 | 1.12 |
+| CI sample on SS at b091b7d, 2 workers | 453 | 198 | 23 | 24 | 700 | 1.54 |
+| CI sample on SS at 13d5556, 2 workers | 414 | 59 | 23 | 23 | 519 | 1.25 |
+| CI sample on FF at b091b7d, 2 workers | 337 | 190 | 19 | 19 | 567 | 1.68 |
+| CI sample on FF at 13d5556, 2 workers | 389 | 64 | 21 | 22 | 498 | 1.28 |
+| FAx1 R pin A on TT at 68444c0, 6 workers | 10873 | 207 | 306 | 62 | 11450 | 1.05 |
+| FAx1 R pin A on TT at fa90f72, 6 workers | 11281 | 182 | 10 | 50 | 11526 | 1.02 |
+FAX1_FINAL_ROW
+
+Two cuts made the difference. numpy's BLAS ran on a thread a core in the characterising
+process, where the spread over the candidates of each round took 32 times the CPU of one thread
+and its last bits depended on the core count (DR-62), so that process now runs BLAS on one
+thread, as the fit workers did. The kernel search then took the largest share, and it now climbs
+scikit-learn's likelihood with its own gradient, 3 to 5 times faster (DR-63). The first cut left
+every CI sample library as it was; after the second the libraries were written again at 13d5556,
+with numbers that moved by at most 0.16 %, the same points a pin and the playback within the
+bound on every arc. The step check, the stop test and the caps are as they were.
+
+FAx1 R pin A at 68444c0 ran 3792 runs in 2375 s (3.18 core-hours): 2143 runs that the plain start
+measured, at 1.53 s each, 684 of the ladder and reruns at 1.90 s, and 965 that failed at 6.53 s,
+which took 55 % of its time (DR-64). The committed FAx1 R run at 7979a52 took 12.65 core-hours for
+8954 runs over three pins, 5.09 s a run. Its baseline records 596 points whose plain start
+failed, 188 started warm and 408 failed both ways, each tried from up to three warmer points.
+At this run's times those failures would take about 4.2 core-hours in 3628 runs (a failed start
+at 6.53 s, each warm try a transient at the warmer point and a seeded start), its other 5326 runs
+about 2.3, and the kernel searches and the batch choice on eight BLAS threads about 0.4 for the
+three pins. That leaves about 5.7 of the 12.65 core-hours that this split cannot place, because
+that run's own stage times were not recorded.
 
 ### The whole set from baselines
 
