@@ -107,7 +107,7 @@ def test_the_cost_table_is_written_from_its_records(tmp_path):
     text = path.read_text()
     print(text)
     assert [record["run"] for record in records] == ["tiny run", "cluster run"]
-    assert "| tiny run | 70 | 0 | 0 | 0 | 30 | 0 | 0 | 0 | 0 | 100 | 1.43 (past 1.3) |" in text
+    assert "| tiny run | tt | 70 | 0 | 0 | 0 | 30 | 0 | 0 | 0 | 0 | 100 | 1.43 (past 1.3) |" in text
     assert "cluster run" in text.split("## Split by stage")[0] and "cluster run" not in text.split("## Split by stage")[1]
     assert text == cost_text(records)
 

@@ -91,7 +91,8 @@ def record_cost(path, process, cells, seconds, core_seconds, simulated, cached, 
 
 def cost_text(records):
     lines = ["# Cost of each characterisation", "",
-             "Written by `cornerwatch characterise` from `cost.json` beside it, one row a run and process. Core-hours "
+             "Written by `cornerwatch characterise` or `cornerwatch cost` from `cost.json` beside it, one row a run "
+             "and process. Core-hours "
              "are the CPU time of the characterising process and of its ngspice runs and fit workers; a run on a "
              "Dask cluster counts only the client's and has no split.", "",
              "| run | process | cells by family | points simulated | points from cache | wall (s) | core-hours | where |",

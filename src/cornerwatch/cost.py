@@ -151,12 +151,12 @@ def split_table(records):
         total = record["total"]
         ratio = total / ngspice if ngspice > 0 else float("inf")
         verdict = "within" if within_ratio(total, ngspice) else "past"
-        rows.append(f"| {name} | " + " | ".join(f"{stages[stage]:.0f}" for stage in STAGES)
+        rows.append(f"| {name} | {record.get('process', '?')} | " + " | ".join(f"{stages[stage]:.0f}" for stage in STAGES)
                     + f" | {total:.0f} | {ratio:.2f} ({verdict} {NGSPICE_RATIO}) |")
     if not rows:
         return ""
-    header = "| run | " + " | ".join(STAGES) + " | total | total / ngspice |"
-    return "\n".join([header, "|---" * (len(STAGES) + 3) + "|", *rows]) + "\n"
+    header = "| run | process | " + " | ".join(STAGES) + " | total | total / ngspice |"
+    return "\n".join([header, "|---" * (len(STAGES) + 4) + "|", *rows]) + "\n"
 
 
 def run_counts(records):
@@ -170,8 +170,9 @@ def run_counts(records):
             runs = record.get("runs", {}).get(stage, 0)
             seconds = record["stages"][stage]
             cells.append(f"{runs} ({seconds / runs:.2f} s)" if runs else "0")
-        rows.append(f"| {record.get('run', '?')} | " + " | ".join(cells) + f" | {record.get('cached', 0)} |")
+        rows.append(f"| {record.get('run', '?')} | {record.get('process', '?')} | " + " | ".join(cells)
+                    + f" | {record.get('cached', 0)} |")
     if not rows:
         return ""
-    header = "| run | " + " | ".join(f"{stage} (mean)" for stage in NGSPICE) + " | from cache |"
-    return "\n".join([header, "|---" * (len(NGSPICE) + 2) + "|", *rows]) + "\n"
+    header = "| run | process | " + " | ".join(f"{stage} (mean)" for stage in NGSPICE) + " | from cache |"
+    return "\n".join([header, "|---" * (len(NGSPICE) + 3) + "|", *rows]) + "\n"

@@ -1248,14 +1248,15 @@ weight solves, playback and step check, and overhead.
 | CI sample on FF at 13d5556, 2 workers | 389 | 64 | 21 | 22 | 498 | 1.28 |
 | FAx1 R pin A on TT at 68444c0, 6 workers | 10873 | 207 | 306 | 62 | 11450 | 1.05 |
 | FAx1 R pin A on TT at fa90f72, 6 workers | 11281 | 182 | 10 | 50 | 11526 | 1.02 |
-FAX1_FINAL_ROW
+| FAx1 R pin A on TT at cc31283, 6 workers | 9846 | 44 | 9 | 52 | 9951 | 1.01 |
 
 Two cuts made the difference. numpy's BLAS ran on a thread a core in the characterising
 process, where the spread over the candidates of each round took 32 times the CPU of one thread
 and its last bits depended on the core count (DR-62), so that process now runs BLAS on one
 thread, as the fit workers did. The kernel search then took the largest share, and it now climbs
 scikit-learn's likelihood with its own gradient, 3 to 5 times faster (DR-63). The first cut left
-every CI sample library as it was; after the second the libraries were written again at 13d5556,
+every CI sample library as it was; after the second the libraries were written again at 13d5556
+(the runs of 13d5556 above),
 with numbers that moved by at most 0.16 %, the same points a pin and the playback within the
 bound on every arc. The step check, the stop test and the caps are as they were.
 
