@@ -507,13 +507,15 @@ The CI run writes its playback, kit error and mapping reports to `build/reports/
 `build/reports/ci_ffss/`, and `make run` with `make signoff` to `build/reports/default/`.
 `doc/results/` keeps those of the runs named in each file: `ci/` and `ci_ffss/` of a clean-clone
 CI run, `default/` of a `make run`, and `full/` of the full job with `cost.md` of its characterisation.
-A `cost.md` names no run of its own: `ci/` and `ci_ffss/` hold that of the clean-clone CI run of
-1058100 and `default/` that of `make run` at 0c50f12, each from an empty cache, and `full/` that
-of the full job's buffer family, first at 8ca2706 from an empty cache and then at 2d8d10c from
-that run's cache, of its AOI22 family at 7209d7b from an empty cache, and of the XOR2 and
-majority runs at 668baaa and 67bdaa2, each partly from the cache of a stopped first attempt,
-of the repairs at 066a1c5, and of the XOR2 family's last runs and the majority family's TT run
-at 5581db3. The other reports of
+`ci/cost.md` and `ci_ffss/cost.md` are those of the clean-clone CI run of fb71ba5, whose rows
+name it, and `default/cost.md` that of `make run` at 0c50f12, written before rows named their run
+or held a split. `full/cost.md` is written by `cornerwatch cost` from `full/cost.json`. Its rows
+named "earlier run, no split recorded" are the full job's runs before the split, in this order:
+the buffer family at 8ca2706 from an empty cache and again at 2d8d10c from that run's cache, the
+AOI22 family at 7209d7b, the XOR2 and majority runs at 668baaa and 67bdaa2, each partly from the
+cache of a stopped first attempt, the repairs at 066a1c5, and the XOR2 family's last runs and the
+majority family's TT run at 5581db3. Its named rows are the runs of the cost split (see Cost of a
+characterisation). The other reports of
 `full/` cover every written cell, written from the baseline files at 02b49b7;
 `full/baseline.md` is that of the buffer family's files, `full/baseline_aoi22.md` that of the
 AOI22 family's, `full/baseline_xor2_majority.md` that of the first XOR2 and majority cells',
@@ -1292,6 +1294,41 @@ digits that Liberty is printed with, or differs by one unit in the last (at most
 1.0e-5 relative).
 
 ### CI
+
+The clean-clone `.ci/run` of fb71ba5 (2026-12-23, with the cost split, one BLAS thread in the
+characterising process and the kernel search's own gradient) on 2 cores (`taskset -c 0,1`,
+`env -i` with an empty HOME, shared/ beside the clone), with nothing else running, ended with
+exit 0 in 39 min 35 s. Both sign-offs ended SIGNOFF PASS, with `rebuilt` 9 of 9 and 6 of 6
+against the CI sample libraries written at 13d5556, and the faults 2 of 2. The tests gave 742
+passed and the two listed misses. The TT characterisation took 0.45 core-hours for 12,208
+points, 1.11 times its ngspice time, and SS and FF 1.23 and 1.25 times theirs
+(`doc/results/ci/cost.md`, `doc/results/ci_ffss/cost.md`). `make bench` on the same two cores
+just before it gave 8.77 points per core-second of bare ngspice on BUFx2 R (0.114 s a point), 8.79
+through the characteriser and 8.06 with one round of its fits. The kit median error was 2.23 % at
+tt_0p70v_25c (R 2.81 %, L 2.11 %, SL 1.90 %), 3.11 % at ss_0p63v_100c (R 3.74 %, L 2.86 %, SL
+2.58 %) and 1.97 % at ff_0p77v_0c (R 2.36 %, L 1.77 %, SL 1.63 %). The timed chain came within
+10 % at every corner, the worst +5.68 % at tt_0p70v_25c with XOR2 B low and a rising input
+(97.321 against 92.094 ps), and the mapping figures were those below.
+
+| stage | wall time |
+|---|---|
+| install | 23 s |
+| tests | 359 s |
+| characterise (TT) | 843 s |
+| liberty, baseline, report | 17 s |
+| signoff (faults included) | 138 s |
+| paths | 120 s |
+| map, histogram | 6 s |
+| inversion | 298 s |
+| characterise-ffss | 538 s |
+| the SS and FF stages after it | 32 s |
+
+A clean clone of b18d522 on an AMD EPYC host (Zen 3, AVX2 only), pinned to 2 cores with an
+empty HOME, was green in 44 min 51 s with SIGNOFF PASS in both sign-offs and `rebuilt` 9 of 9
+and 6 of 6, so the committed samples were reproduced on another host and
+`release1:ci:other-host` is gone. This session's host is an 8-core AMD EPYC too; the CI sample
+characterised there at b091b7d, from an empty cache with 2 workers, wrote libraries equal to the
+committed ones of that time.
 
 The clean-clone `.ci/run` of 7fc2b2c (2026-12-22, with FAx1 on TT and the adder chain) on 2 cores
 (`taskset -c 0,1`, `env -i` with an empty HOME, shared/ beside the clone) ended with exit 0 in
