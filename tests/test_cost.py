@@ -206,3 +206,10 @@ def test_a_fit_stage_timed_by_the_split_matches_the_same_fit_under_time(tmp_path
     print(f"cost: one fit stage of four surfaces at 240 points: {split_seconds:.2f} core-seconds by the split, "
           f"{alone:.2f} under time after the {before:.2f} of the imports")
     assert split_seconds == pytest.approx(alone, rel=0.10)
+
+
+def test_a_pin_that_no_cell_of_the_run_has_stops(tmp_path):
+    print("cost: a cost study of pin B on INVx1 R, which has only pin A, stops with the pin")
+    characteriser = Characteriser([INV], "tt", TINY, workers=1, build=tmp_path / "build", use_cache=False, pins=["B"])
+    with pytest.raises(CornerwatchError, match="no cell of the run has related pin B"):
+        characteriser.run()
