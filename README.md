@@ -1257,10 +1257,11 @@ process, where the spread over the candidates of each round took 32 times the CP
 and its last bits depended on the core count (DR-62), so that process now runs BLAS on one
 thread, as the fit workers did. The kernel search then took the largest share, and it now climbs
 scikit-learn's likelihood with its own gradient, 3 to 5 times faster (DR-63). The first cut left
-every CI sample library as it was; after the second the libraries were written again at 13d5556
-(the runs of 13d5556 above),
-with numbers that moved by at most 0.16 %, the same points a pin and the playback within the
-bound on every arc. The step check, the stop test and the caps are as they were.
+every CI sample library as it was. After the second the libraries were written again from the
+runs of 13d5556 above. Their numbers moved by at most 0.16 %, every pin took as many points as
+before, and every arc played back within the bound. FAx1 R pin A took the same 3792 runs and
+played back at the same worst errors (0.16, 0.12 and 0.10 bound units for A->CON, A->SN:pos and
+A->SN:neg). The step check, the stop test and the caps are as they were.
 
 FAx1 R pin A at 68444c0 ran 3792 runs in 2375 s (3.18 core-hours): 2143 runs that the plain start
 measured, at 1.53 s each, 684 of the ladder and reruns at 1.90 s, and 965 that failed at 6.53 s,
