@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from cornerwatch import cost, kit
-from cornerwatch.characterise import Characteriser, cost_text, fit_designs, record_cost
+from cornerwatch.characterise import Characteriser, cost_text, record_cost
 from cornerwatch.errors import CornerwatchError
 from cornerwatch.measure import Thresholds
 from cornerwatch.ngspice import Session, plan_window, run_ngspice, deck_text
@@ -169,11 +169,7 @@ exec 3>&2
 
 
 def test_a_fit_stage_timed_by_the_split_matches_the_same_fit_under_time(tmp_path):
-    from cornerwatch.characterise import PinDesign
-    from cornerwatch.config import load_domain
-
     # A smooth delay over the box at 240 points, one arc with its four quantities
-    domain = load_domain(5.0, 320.0)
     generator = np.random.default_rng(7)
     unit = generator.random((240, 4))
     points = np.column_stack([0.4 + 0.5 * unit[:, 0], -40 + 165 * unit[:, 1], 5.0 * 64 ** unit[:, 2],
@@ -182,7 +178,7 @@ def test_a_fit_stage_timed_by_the_split_matches_the_same_fit_under_time(tmp_path
     script = textwrap.dedent(f"""
         import numpy as np
         from types import SimpleNamespace
-        from cornerwatch import characterise, cost
+        from cornerwatch import cost
         from cornerwatch.characterise import PinDesign, fit_designs
         from cornerwatch.config import load_domain
         points = np.load("{tmp_path / 'points.npy'}")

@@ -1,6 +1,5 @@
 # Characteriser throughput bench
 import os
-import resource
 import shutil
 import subprocess
 import tempfile
@@ -18,10 +17,7 @@ CELL = "BUFx2_ASAP7_75t_R"
 
 
 def core_seconds():
-    """CPU time of this process and its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return sum(cost.cpu_seconds())
 
 
 def bench_design(count):

@@ -1,7 +1,6 @@
 # Adaptive characterisation of kit cells
 import time
 from concurrent.futures import ProcessPoolExecutor
-from contextlib import nullcontext
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -625,7 +624,7 @@ class Characteriser:
         return designs
 
     def timed(self, stage):
-        return self.cost.stage(stage) if self.cost else nullcontext()
+        return cost.timed(self.cost, stage)
 
     def next_round(self, design, count):
         """Place the design's next batch where its surfaces are least certain; returns its sessions and owners."""

@@ -2,7 +2,7 @@
 import json
 import resource
 import time
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 from .errors import CornerwatchError
@@ -84,6 +84,11 @@ class CostSplit:
 
     def record(self):
         return {"stages": dict(self.seconds), "runs": dict(self.runs), "total": self.total}
+
+
+def timed(split, stage):
+    """The split's timer of a stage, or nothing where the run keeps no split."""
+    return split.stage(stage) if split else nullcontext()
 
 
 def ngspice_seconds(split):

@@ -1,5 +1,4 @@
 # ngspice sessions
-import contextlib
 import os
 import queue
 import time
@@ -177,7 +176,7 @@ class Simulator:
     def run_decks(self, sessions, kind="plain"):
         netlists = {cell: kit.prepare(cell) for cell in {session.cell for session in sessions}}
         results, pending = [None] * len(sessions), []
-        with self.timed("decks and measurement"):
+        with cost_module.timed(self.cost, "decks and measurement"):
             for index, session in enumerate(sessions):
                 key = self.key(session, netlists[session.cell])
                 hit = self.cache.get(key) if self.use_cache else None
@@ -219,9 +218,6 @@ class Simulator:
                 if self.report and done in marks:
                     self.report(done, len(pending), time.time() - started)
         return results
-
-    def timed(self, stage):
-        return self.cost.stage(stage) if self.cost else contextlib.nullcontext()
 
     def charged(self, outcome, kind, ngspice_seconds, own):
         """Charge a deck's ngspice CPU to the cost split, shared equally among its points, each by its own
