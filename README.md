@@ -154,7 +154,11 @@ written, and the liberty stage prints its library, cell, arc, table and figure. 
 it in `interpolation.md`, and it must stand in `signoff/pending` as
 `interpolation:<set>/<library>/<cell>/<arc>/<table>`. Input pin capacitance is the charge drawn
 from the input source over a full swing, divided by the swing, at the corner's supply and
-temperature.
+temperature. It is taken under one side state, the first of the pin's first arc, at 20 ps input
+slew and the smallest `index_2` load; the larger of the rise and fall figures is written as
+`capacitance`, and each as `rise_capacitance` and `fall_capacitance`. It is not the largest over
+the pin's side states, as the kit's Liberty writes it: XOR2x1 B and FAx1 CI draw more in their
+other states.
 
 ## Installing
 
